@@ -1,0 +1,110 @@
+"""ngspice deck runner"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+STDCELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+# corner settings of the locked limits, for runs outside signoff
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "rescap": "res_typical__cap_typical"},
+    "ss": {"process": "ss", "vdd": 1.71, "temp": 125, "rescap": "res_high__cap_high"},
+    "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "rescap": "res_low__cap_low"},
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(corner, vdd=None, temp=None):
+    """Model header for a run outside signoff, the kit's combined library at one corner."""
+    setting = CORNERS[corner]
+    combined = PDK / "libs.tech/combined"
+    lines = [f"* {corner}"]
+    for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                 "process_mc_factor=1", "mismatch_factor=1"):
+        lines.append(f".param {name}")
+    resistor = {"tt": "nom", "ss": "high", "ff": "low"}[corner]
+    lines += [
+        f".include {combined}/continuous/parameters_fet_{setting['process']}.spice",
+        f".include {combined}/continuous/parameters_res_{resistor}.spice",
+        f".include {combined}/continuous/parameters_cap_{resistor}.spice",
+    ]
+    for name in ("models_global", "models_fet", "models_bjt", "models_diodes",
+                 "models_resistors", "models_capacitors"):
+        lines.append(f".include {combined}/continuous/{name}.spice")
+    lines += [
+        f".include {combined}/corners/{setting['process']}.spice",
+        f".include {combined}/corners/{setting['process']}/specialized_cells.spice",
+        f".include {combined}/rescap/{setting['rescap']}.spice",
+        f".include {combined}/rescap/{setting['rescap']}__lin.spice",
+        ".option seed=1",
+        f".temp {setting['temp'] if temp is None else temp}",
+        f".param vdd={setting['vdd'] if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(cells=None):
+    """Netlists of the project's leaf cells from build/netlist, and the kit's standard cells."""
+    folder = ROOT / "build/netlist"
+    names = sorted(folder.glob("*.spice")) if cells is None else [folder / f"{c}.spice" for c in cells]
+    lines = ["* cells"]
+    for path in names:
+        if not path.exists():
+            raise SimulationError(f"missing netlist {path}; run make netlist")
+        lines.append(f'.include "{path}"')
+    lines.append(f'.include "{STDCELLS}"')
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            "set ngbehavior=hsa\n"
+            f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def parse_figures(text):
+    """name = number lines of a log, the last value of each name."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def run(deck_text, folder, header=None, netlist=None, corner="tt", timeout=None):
+    """Run one deck in its folder, with the header and cells ahead of its body.
+
+    The deck is written as signoff writes a deck bench: a title line, then the body with
+    no model or cell includes. header and netlist are file paths (signoff's) or None for
+    the kit's corner and build/netlist.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    if header is None:
+        (folder / "header.spice").write_text(corner_header(corner))
+        header = folder / "header.spice"
+    if netlist is None:
+        (folder / "cells.spice").write_text(cell_netlist())
+        netlist = folder / "cells.spice"
+    title, _, body = deck_text.partition("\n")
+    deck = f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
+    (folder / "deck.sp").write_text(deck)
+    log = folder / "deck.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|doAnalyses: TRAN:  Timestep too small", text, re.M):
+        raise SimulationError(f"ngspice failed in {folder}, see {log}")
+    return parse_figures(text), text
