@@ -88,7 +88,7 @@ def run(deck_text, folder, header=None, netlist=None, corner="tt", timeout=None)
     no model or cell includes. header and netlist are file paths (signoff's) or None for
     the kit's corner and build/netlist.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     if header is None:

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the plan was changed before any circuit was drawn. A second set of cases, found later by reading the plan and the specification, is listed after the first. The last column names the run or test that covers each fix, or says that it is still pending in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Varactor gates on the tank and channel on vctrl invert only at low vctrl, so the gain near vmid is about zero at every corner.
+     - Serious
+     - Gates AC-coupled to the tank through MIM and biased through res_high_po. Three sections whose C-V midpoints sit about 0.3 V apart, with gate biases that track an nfet threshold.
+     - ``blocks`` bench: rows bank_low, bank_high, band_overlap and the printed gain at the ends and middle of the window (``gain_low_mhz_per_v``, ``gain_mid_mhz_per_v``, ``gain_high_mhz_per_v``).
+   * - R2
+     - One count in 256 reference cycles is half a band step, so a plain binary search leaves the lock point up to a step away and vctrl rails for a fifth of references.
+     - Serious
+     - Fractional count bits, shorter upper windows, a nearest-of-two compare, a fine reach of 0.6 step plus drift, and a vctrl monitor that steps the band once.
+     - Pending: the logic and its cocotb sweep of the reference are not built.
+   * - R3
+     - MIM spread with its edge term moves the bank ends to about 3.25 and 4.7 GHz, outside the planned divider range.
+     - Serious
+     - Bank sized from the kit's area and edge spread. div2 designed for 3.2 to 4.8 GHz and the buffer and TSPC for 2.4 GHz at ss, 125 C, 1.71 V.
+     - ``blocks`` bench: row div2_toggle at both bank ends, and ``fb_ratio`` of the whole feedback chain at the highest band. The crossing runs are pending.
+   * - R4
+     - Lock at 25 C and wake at 85 C rails vctrl, so a full search runs and the output sweeps.
+     - Serious
+     - Fine reach covers the whole temperature drift, the vctrl monitor re-centres the band, and the output is gated while lock is not held.
+     - Pending: the relock row and the standby case need the model and the logic.
+   * - R5
+     - The first filter put the crossover at 3.2 MHz but the closed-loop -3 dB bandwidth near 5 MHz.
+     - Serious
+     - The model prints both under ``bandwidth_mhz``, and the filter is re-centred (9.2 kOhm, 38 pF, 1.9 pF).
+     - Pending: rows bandwidth and phase_margin need the model.
+   * - R6
+     - The static phase error budget assumed a 0.25 ns reset pulse, but the kit flip-flop at ss gives 0.55 to 0.85 ns.
+     - Minor
+     - Pulse budgeted at ss, pump mismatch held below 1 % systematic and 1 % sigma.
+     - ``pfdcp`` deck: row static_phase_error with 12 mismatch samples.
+   * - R7
+     - Without a reset, the PFD holds UP through standby and the pump dumps about 80 pC on wake.
+     - Minor
+     - The PFD has a reset held through standby. The divider and PFD are released together on a reference edge, and the pump is enabled on that release.
+     - The PFD reset exists and the ``loop`` bench releases them together. The cocotb standby case is pending.
+   * - R8
+     - The cold-lock sum was 15.7 us against the 15 us stretch.
+     - Minor
+     - Shorter upper windows and a one-code trim check, about 12 us.
+     - Pending: row cold_lock_stretch needs the model and the logic.
+   * - R9
+     - The loop bench needed results of the blocks bench, but benches share none.
+     - Minor
+     - The loop bench chooses its own band by an open-loop frequency run. See case S1 below for how the model's parameters must be found.
+     - ``loop`` bench (``preset_band``). Row model_agreement is pending.
+   * - R10
+     - About 140 CPU-minutes against a 30 minute CI aim.
+     - Minor
+     - Runs are spread over 8 cores, with the loop as the longest path.
+     - The CI time is recorded with every change.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - If the loop bench fits the oscillator gain and pump current from its own transistor run, a wrong gain in the blocks bench moves bandwidth, margin, relock and jitter while the step-response agreement still passes.
+     - Serious
+     - The loop bench reruns the short gain and pump benches of the blocks bench at its corner and gives those values to the model unchanged. Nothing is fitted to the closed-loop response.
+     - Pending: row model_agreement. The rule stands in its pending reason.
+   * - S2
+     - q4 and q8 repeat every half feedback cycle, so the half-cycle bit is missing and the search can end 0.8 step off, depending on the divider's starting phase.
+     - Serious
+     - Sample the fb level as the half-cycle bit and q8 as the quarter-cycle bit, aligned with the Gray count, and test the search over all 16 starting phases.
+     - Pending: the logic. The rule stands in its pending reason.
+   * - S3
+     - A trim found at a middle band and corrected by one code cannot hold the amplitude at the chosen band when the tank resistance rises with frequency, so the amplitude ends about 21 % high at ss.
+     - Serious
+     - Repeat the whole 4-bit trim at the chosen band. The blocks bench finds the trim code with the transistor amplitude detector and comparator and fails outside 10 %.
+     - Pending: the trim logic and the blocks bench's trim search. The rule stands in its pending reason.

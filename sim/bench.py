@@ -1,0 +1,45 @@
+"""Command bench plumbing"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+from sim import ngspice
+
+
+class Bench:
+    """Corner, model header and cell netlist of a command bench, from signoff or for a run by hand."""
+
+    def __init__(self, name):
+        self.name = name
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS.get(self.corner, ngspice.CORNERS["tt"])["vdd"]))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", ngspice.CORNERS.get(self.corner, ngspice.CORNERS["tt"])["temp"]))
+        folder = os.environ.get("SIGNOFF_DIR") or ngspice.ROOT / "build/dev" / name / self.corner
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.started = time.process_time()
+        self.figures = {}
+
+    def run(self, step, deck):
+        """One deck in its own subfolder; returns its figures and log."""
+        self.progress(f"running {step}")
+        started = time.time()
+        figures, log = ngspice.run(deck, self.folder / step, header=self.header,
+                                   netlist=self.netlist, corner=self.corner)
+        self.progress(f"{step} done in {time.time() - started:.0f} s")
+        return figures, log
+
+    def progress(self, text):
+        print(f"# {self.name} {self.corner}: {text}", file=sys.stderr, flush=True)
+
+    def figure(self, name, value, digits=4):
+        self.figures[name] = value
+        print(f"{name} = {value:.{digits}g}", flush=True)
+
+    def child_cpu_seconds(self):
+        usage = os.times()
+        return usage.children_user + usage.children_system + time.process_time() - self.started

@@ -1,0 +1,87 @@
+"""Waveform measurement tests"""
+
+import numpy as np
+import pytest
+
+from sim import measure
+
+
+def sine(frequency, stop, step, phase=0.0, offset=0.9, amplitude=0.5):
+    time = np.arange(0.0, stop, step)
+    return time, offset + amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def square(period, duty, stop, step, delay=0.0):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) / period) % 1.0
+    return time, np.where(phase < duty, 1.8, 0.0)
+
+
+def test_frequency_of_a_4ghz_sine():
+    time, signal = sine(4.0e9, 10e-9, 1e-12)
+    value = measure.frequency(time, signal, 0.9)
+    print(f"measured {value / 1e9:.6f} GHz")
+    assert value == pytest.approx(4.0e9, rel=1e-4)
+
+
+def test_frequency_is_not_doubled_by_falling_edges():
+    time, signal = square(1e-9, 0.3, 20e-9, 1e-12, delay=0.1e-9)
+    assert measure.frequency(time, signal, 0.9) == pytest.approx(1e9, rel=1e-3)
+
+
+def test_duty_cycle_tells_high_from_low():
+    time, signal = square(1e-9, 0.3, 20e-9, 1e-12, delay=0.1e-9)
+    assert measure.duty_cycle(time, signal, 0.9) == pytest.approx(30.0, abs=0.5)
+    assert measure.duty_cycle(time, 1.8 - signal, 0.9) == pytest.approx(70.0, abs=0.5)
+
+
+def test_phase_error_sign_and_size():
+    reference = np.arange(10) * 8e-9
+    late = reference + 50e-12
+    early = reference - 30e-12
+    assert np.allclose(measure.phase_errors(reference, late), 50e-12)
+    assert np.allclose(measure.phase_errors(reference, early), -30e-12)
+
+
+def test_worst_absolute_in_both_orders():
+    values = [10e-12, -70e-12, 30e-12]
+    assert measure.worst_absolute(values) == (pytest.approx(70e-12), 1)
+    assert measure.worst_absolute(values[::-1]) == (pytest.approx(70e-12), 1)
+    assert measure.worst_absolute([-5.0, 4.0])[0] == 5.0
+    assert measure.worst_absolute([4.0, -5.0])[0] == 5.0
+
+
+def test_average_of_a_known_ramp():
+    time = np.linspace(0.0, 1.0, 101)
+    assert measure.average(time, 2.0 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_too_few_edges_fail():
+    time, signal = sine(1e9, 2e-9, 1e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, signal, 0.9)
+
+
+def test_nan_fails():
+    time, signal = sine(1e9, 20e-9, 1e-12)
+    signal[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings(time, signal, 0.9)
+
+
+def test_table_errors(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 1\n1 2\n")
+    assert measure.load_table(good, ["time", "v(a)"])[1].tolist() == [1.0, 2.0]
+    with pytest.raises(measure.MeasurementError, match="cannot read"):
+        measure.load_table(tmp_path / "missing.txt", ["time"])
+    with pytest.raises(measure.MeasurementError, match="no column"):
+        measure.load_table(good, ["time", "v(b)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a)\n0 1\n1 x2\n")
+    with pytest.raises(measure.MeasurementError, match="not numeric"):
+        measure.load_table(garbled, ["time"])
+    nan = tmp_path / "nan.txt"
+    nan.write_text("time v(a)\n0 1\n1 nan\n")
+    with pytest.raises(measure.MeasurementError, match="NaN"):
+        measure.load_table(nan, ["time"])
