@@ -1,0 +1,69 @@
+VCO amplitude and common mode in steady state
+.include spice/coil.spice
+.include spice/vco.spice
+
+.param band=0 vc=0.85 trim=6
+.param vb1v=1.0 vb2v=1.4 vb3v=1.8
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vctl vctrl 0 {vc}
+vbias1 vb1 0 {vb1v}
+vbias2 vb2 0 {vb2v}
+vbias3 vb3 0 {vb3v}
+
+* bit levels from the codes
+vband4 band4 0 {vdd*floor(band/16)}
+vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vtrim3 trim3 0 {vdd*floor(trim/8)}
+vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+
+xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
+
+* div2 and amplitude detector inputs, 15 fF a side as an equivalent
+cloadp outp 0 15f
+cloadn outn 0 15f
+
+* start-up kick
+ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
+
+.option method=trap
+
+.control
+set num_threads=1
+
+foreach b 00 31
+  alterparam band=$b
+  reset
+  tran 4p 52n 0 4p
+  let vd = v(outp) - v(outn)
+  let vcm = (v(outp) + v(outn)) / 2
+
+  * average over exactly 40 cycles from the first rising crossing after 38 ns
+  meas tran tstart when vd=0 rise=1 td=38n
+  meas tran tstop when vd=0 rise=41 td=38n
+  meas tran vdhigh max vd from=38n to=52n
+  meas tran vdlow min vd from=38n to=52n
+  meas tran vcmavg avg vcm from=$&tstart to=$&tstop
+  meas tran iavg avg i(vsup) from=$&tstart to=$&tstop
+  meas tran vgate max v(xvco.xvar.gp3) from=38n to=52n
+  meas tran vswitch max v(xvco.xbank.sa4) from=38n to=52n
+  let amp = (vdhigh - vdlow) / 2
+  let fosc = 40 / (tstop - tstart) / 1e9
+  let idd = -iavg * 1e3
+  echo amp_diff_peak_b{$b}_v = $&amp
+  echo vcm_tran_b{$b}_v = $&vcmavg
+  echo f_b{$b}_ghz = $&fosc
+  echo i_vdd_b{$b}_ma = $&idd
+
+  * oxide stress: top varactor gate against its body (vss), off bank switch drain against its gate (vss)
+  echo vgate_body_peak_b{$b}_v = $&vgate
+  echo bank_switch_peak_b{$b}_v = $&vswitch
+end
+.endc
+.end
