@@ -4,14 +4,31 @@ K {}
 V {}
 S {}
 E {}
-T {Loop filter (format example, to be redrawn)} 0 -300 0 0 0.4 0.4 {}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=vctrl}
-C {iopin.sym} -200 -160 0 0 {name=p2 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {placeholder length} 30 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=vctrl}
-C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=zero}
-C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 -130 0 0 {name=l4 lab=zero}
-C {lab_pin.sym} 100 -70 0 0 {name=l5 lab=vss}
+T {Loop filter} 0 -400 0 0 0.5 0.5 {}
+C {iopin.sym} -400 -270 0 0 {name=p1 lab=vctrl}
+C {iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=38.88 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=zero}
+C {lab_pin.sym} -20 0 0 1 {name=l3 lab=vss}
+T {9.2 kOhm series resistor} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
+C {lab_pin.sym} 360 -30 0 0 {name=l4 lab=zero}
+C {lab_pin.sym} 360 30 0 0 {name=l5 lab=vss}
+T {C1 38 pF, 21 plates} 400 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1b model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l6 lab=zero}
+C {lab_pin.sym} 720 30 0 0 {name=l7 lab=vss}
+T {C1 38 pF, 21 plates} 760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 0 0 0 {name=C1c model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
+C {lab_pin.sym} 1080 -30 0 0 {name=l8 lab=zero}
+C {lab_pin.sym} 1080 30 0 0 {name=l9 lab=vss}
+T {C1 38 pF, 21 plates} 1120 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=C2 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 -30 0 0 {name=l10 lab=vctrl}
+C {lab_pin.sym} 1440 30 0 0 {name=l11 lab=vss}
+T {C2 1.9 pF, two plates} 1480 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2b model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l12 lab=vctrl}
+C {lab_pin.sym} 1800 30 0 0 {name=l13 lab=vss}
+T {C2 1.9 pF, two plates} 1840 40 0 0 0.2 0.2 {}

@@ -1,0 +1,68 @@
+* cp up and down current match over the vctrl window
+* The supply is {vdd}, so the ss run is the 1.71 V case.
+* Up and down are switched to vctrl together for half of each 8 ns cycle, as in lock, so the
+* replica loop keeps its operating point and the net vctrl current is the up/down difference.
+* i_up_ua and i_dn_ua are the source and sink currents at the operating point (dump path),
+* which the replica loop makes equal, so they give the pump level and not its match.
+
+.param vc=0.85 tper=8n ton=4n
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vpre preset 0 0
+xbias icp idiv idet vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xddiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2
+xddet idet idet 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1
+
+* switch drive through kit inverters, true and complement from opposite pulses
+vpa pa 0 PULSE({vdd} 0 2n 50p 50p {ton-50p} {tper})
+vpb pb 0 PULSE(0 {vdd} 2n 50p 50p {ton-50p} {tper})
+xiup pa 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
+xiupb pb 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
+xidn pa 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
+xidnb pb 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
+
+* vctrl held by a DC source in place of the loop filter
+vc vctrl 0 {vc}
+xcp up upb dn dnb icp preset vmid en vctrl vdd 0 cp
+
+.control
+set num_threads=1
+let points = vector(8)
+let mismatch = vector(8)
+let iup = vector(8)
+let idn = vector(8)
+let k = 0
+foreach v 0.35 0.50 0.65 0.80 0.95 1.10 1.25 1.40
+  alterparam vc = $v
+  reset
+  echo "cp_match: vctrl = $v V"
+  op
+  let iup[k] = @m.xcp.xmupdump.msky130_fd_pr__pfet_01v8[id]
+  let idn[k] = @m.xcp.xmdndump.msky130_fd_pr__nfet_01v8[id]
+  let inet = 1
+  tran 5p 50n
+  meas tran inet avg i(vc) from=26n to=50n
+  if abs(inet) > 0.1
+    echo "Error: vctrl current not measured at vctrl $v V"
+    quit 1
+  end
+  let ratio = inet / (0.5 * (iup[k] + idn[k]) / 2)
+  let mismatch[k] = 100 * ratio
+  let points[k] = $v
+  let k = k + 1
+  destroy all
+end
+print points mismatch iup idn
+let mismatch_max_pct = vecmax(abs(mismatch))
+let i_up_ua = 1e6 * mean(iup)
+let i_dn_ua = 1e6 * mean(idn)
+let i_up_min_ua = 1e6 * vecmin(iup)
+let i_up_max_ua = 1e6 * vecmax(iup)
+echo "mismatch_max_pct = $&mismatch_max_pct"
+echo "i_up_ua = $&i_up_ua"
+echo "i_dn_ua = $&i_dn_ua"
+echo "i_up_min_ua = $&i_up_min_ua"
+echo "i_up_max_ua = $&i_up_max_ua"
+.endc
+.end

@@ -1,0 +1,221 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias} 0 -400 0 0 0.5 0.5 {}
+C {iopin.sym} -400 -270 0 0 {name=p1 lab=ibias_cp}
+C {iopin.sym} -400 -240 0 0 {name=p2 lab=ibias_div}
+C {iopin.sym} -400 -210 0 0 {name=p3 lab=ibias_det}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=vmid}
+C {iopin.sym} -400 -150 0 0 {name=p5 lab=vref}
+C {iopin.sym} -400 -120 0 0 {name=p6 lab=vlo}
+C {iopin.sym} -400 -90 0 0 {name=p7 lab=vhi}
+C {iopin.sym} -400 -60 0 0 {name=p8 lab=vb1}
+C {iopin.sym} -400 -30 0 0 {name=p9 lab=vb2}
+C {iopin.sym} -400 0 0 0 {name=p10 lab=vb3}
+C {iopin.sym} -400 30 0 0 {name=p11 lab=en}
+C {iopin.sym} -400 60 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -400 90 0 0 {name=p13 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Meninvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=enb}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=en}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {enable inverter} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Meninvn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=enb}
+C {lab_pin.sym} 340 0 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
+T {enable inverter} 400 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=Mstr W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 30 0 0 {name=l9 lab=stop}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=enb}
+C {lab_pin.sym} 740 -30 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vdd}
+T {string switch, 6 mV drop} 760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 0 0 0 {name=Rs1 L=24.122 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=stop}
+C {lab_pin.sym} 1080 30 0 0 {name=l14 lab=vhi}
+C {lab_pin.sym} 1060 0 0 0 {name=l15 lab=vss}
+T {25.0 kOhm string segment} 1120 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 0 0 0 {name=Rs2 L=11.77 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 -30 0 0 {name=l16 lab=vhi}
+C {lab_pin.sym} 1440 30 0 0 {name=l17 lab=vc3}
+C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=vss}
+T {12.5 kOhm string segment} 1480 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=Rs3 L=6.006 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -30 0 0 {name=l19 lab=vc3}
+C {lab_pin.sym} 1800 30 0 0 {name=l20 lab=vref}
+C {lab_pin.sym} 1780 0 0 0 {name=l21 lab=vss}
+T {6.7 kOhm string segment} 1840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 220 0 0 {name=Rs4 L=1.614 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 190 0 0 {name=l22 lab=vref}
+C {lab_pin.sym} 0 250 0 0 {name=l23 lab=vmid}
+C {lab_pin.sym} -20 220 0 1 {name=l24 lab=vss}
+T {2.2 kOhm string segment} 40 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 220 0 0 {name=Rs5 L=1.614 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 190 0 0 {name=l25 lab=vmid}
+C {lab_pin.sym} 360 250 0 0 {name=l26 lab=vc2}
+C {lab_pin.sym} 340 220 0 0 {name=l27 lab=vss}
+T {2.2 kOhm string segment} 400 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 220 0 0 {name=Rs6 L=11.276 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 190 0 0 {name=l28 lab=vc2}
+C {lab_pin.sym} 720 250 0 0 {name=l29 lab=vc1}
+C {lab_pin.sym} 700 220 0 0 {name=l30 lab=vss}
+T {12.0 kOhm string segment} 760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 220 0 0 {name=Rs7 L=3.011 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 190 0 0 {name=l31 lab=vc1}
+C {lab_pin.sym} 1080 250 0 0 {name=l32 lab=vlo}
+C {lab_pin.sym} 1060 220 0 0 {name=l33 lab=vss}
+T {3.6 kOhm string segment} 1120 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 220 0 0 {name=Rs8 L=13.791 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 190 0 0 {name=l34 lab=vlo}
+C {lab_pin.sym} 1440 250 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1420 220 0 0 {name=l36 lab=vss}
+T {14.5 kOhm string segment} 1480 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1800 220 0 0 {name=Rset L=77.1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 190 0 0 {name=l37 lab=vset}
+C {lab_pin.sym} 1800 250 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1780 220 0 0 {name=l39 lab=vss}
+T {18 kOhm, vdd/2 gives 50 uA} 1840 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=Mmaster W=2 L=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l40 lab=vset}
+C {lab_pin.sym} -20 440 0 1 {name=l41 lab=pg}
+C {lab_pin.sym} 20 410 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 20 440 0 0 {name=l43 lab=vdd}
+T {50 uA master, 10 units} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Motail W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 410 0 0 {name=l44 lab=ot}
+C {lab_pin.sym} 340 440 0 0 {name=l45 lab=vc2}
+C {lab_pin.sym} 380 470 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 380 440 0 0 {name=l47 lab=vss}
+T {few uA tail from string tap} 400 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=Moina W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 410 0 0 {name=l48 lab=oa}
+C {lab_pin.sym} 700 440 0 0 {name=l49 lab=vset}
+C {lab_pin.sym} 740 470 0 0 {name=l50 lab=ot}
+C {lab_pin.sym} 740 440 0 0 {name=l51 lab=vss}
+T {amplifier input pair} 760 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=Moinb W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 410 0 0 {name=l52 lab=pg}
+C {lab_pin.sym} 1060 440 0 0 {name=l53 lab=vref}
+C {lab_pin.sym} 1100 470 0 0 {name=l54 lab=ot}
+C {lab_pin.sym} 1100 440 0 0 {name=l55 lab=vss}
+T {amplifier input pair} 1120 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 440 0 0 {name=Moloada W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 470 0 0 {name=l56 lab=oa}
+C {lab_pin.sym} 1420 440 0 0 {name=l57 lab=oa}
+C {lab_pin.sym} 1460 410 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 1460 440 0 0 {name=l59 lab=vdd}
+T {mirror load} 1480 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=Moloadb W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 0 {name=l60 lab=pg}
+C {lab_pin.sym} 1780 440 0 0 {name=l61 lab=oa}
+C {lab_pin.sym} 1820 410 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 1820 440 0 0 {name=l63 lab=vdd}
+T {mirror load} 1840 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=Mpgpu W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 690 0 0 {name=l64 lab=pg}
+C {lab_pin.sym} -20 660 0 1 {name=l65 lab=en}
+C {lab_pin.sym} 20 630 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 20 660 0 0 {name=l67 lab=vdd}
+T {turns mirrors off} 40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 660 0 0 {name=Ccomp model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 360 630 0 0 {name=l68 lab=vdd}
+C {lab_pin.sym} 360 690 0 0 {name=l69 lab=pg}
+T {dominant pole of master loop} 400 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 660 0 0 {name=Mcp W=2 L=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 690 0 0 {name=l70 lab=ibias_cp}
+C {lab_pin.sym} 700 660 0 0 {name=l71 lab=pg}
+C {lab_pin.sym} 740 630 0 0 {name=l72 lab=vdd}
+C {lab_pin.sym} 740 660 0 0 {name=l73 lab=vdd}
+T {50 uA to pump} 760 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 660 0 0 {name=Mdiv W=2 L=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 690 0 0 {name=l74 lab=ibias_div}
+C {lab_pin.sym} 1060 660 0 0 {name=l75 lab=pg}
+C {lab_pin.sym} 1100 630 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 1100 660 0 0 {name=l77 lab=vdd}
+T {50 uA to divider bias} 1120 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 660 0 0 {name=Mdet W=2 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 690 0 0 {name=l78 lab=ibias_det}
+C {lab_pin.sym} 1420 660 0 0 {name=l79 lab=pg}
+C {lab_pin.sym} 1460 630 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 1460 660 0 0 {name=l81 lab=vdd}
+T {20 uA to detector} 1480 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=Mvb1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 0 {name=l82 lab=vb1}
+C {lab_pin.sym} 1780 660 0 0 {name=l83 lab=pg}
+C {lab_pin.sym} 1820 630 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 1820 660 0 0 {name=l85 lab=vdd}
+T {2.5 uA into threshold diode} 1840 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Mdvb1 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 850 0 0 {name=l86 lab=vb1}
+C {lab_pin.sym} -20 880 0 1 {name=l87 lab=vb1}
+C {lab_pin.sym} 20 910 0 0 {name=l88 lab=vc1}
+C {lab_pin.sym} 20 880 0 0 {name=l89 lab=vss}
+T {near threshold, tracks varactor} 40 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 880 0 0 {name=Mpdvb1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 850 0 0 {name=l90 lab=vb1}
+C {lab_pin.sym} 340 880 0 0 {name=l91 lab=enb}
+C {lab_pin.sym} 380 910 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 380 880 0 0 {name=l93 lab=vss}
+T {pulls bias low when off} 400 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 880 0 0 {name=Cvb1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 850 0 0 {name=l94 lab=vb1}
+C {lab_pin.sym} 720 910 0 0 {name=l95 lab=vss}
+T {2 pF against tank coupling} 760 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 880 0 0 {name=Mvb2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 910 0 0 {name=l96 lab=vb2}
+C {lab_pin.sym} 1060 880 0 0 {name=l97 lab=pg}
+C {lab_pin.sym} 1100 850 0 0 {name=l98 lab=vdd}
+C {lab_pin.sym} 1100 880 0 0 {name=l99 lab=vdd}
+T {2.5 uA into threshold diode} 1120 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 880 0 0 {name=Mdvb2 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 850 0 0 {name=l100 lab=vb2}
+C {lab_pin.sym} 1420 880 0 0 {name=l101 lab=vb2}
+C {lab_pin.sym} 1460 910 0 0 {name=l102 lab=vc2}
+C {lab_pin.sym} 1460 880 0 0 {name=l103 lab=vss}
+T {near threshold, tracks varactor} 1480 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=Mpdvb2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 850 0 0 {name=l104 lab=vb2}
+C {lab_pin.sym} 1780 880 0 0 {name=l105 lab=enb}
+C {lab_pin.sym} 1820 910 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 1820 880 0 0 {name=l107 lab=vss}
+T {pulls bias low when off} 1840 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=Cvb2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1070 0 0 {name=l108 lab=vb2}
+C {lab_pin.sym} 0 1130 0 0 {name=l109 lab=vss}
+T {2 pF against tank coupling} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1100 0 0 {name=Mvb3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1130 0 0 {name=l110 lab=vb3}
+C {lab_pin.sym} 340 1100 0 0 {name=l111 lab=pg}
+C {lab_pin.sym} 380 1070 0 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 380 1100 0 0 {name=l113 lab=vdd}
+T {2.5 uA into threshold diode} 400 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=Mdvb3 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 0 {name=l114 lab=vb3}
+C {lab_pin.sym} 700 1100 0 0 {name=l115 lab=vb3}
+C {lab_pin.sym} 740 1130 0 0 {name=l116 lab=vc3}
+C {lab_pin.sym} 740 1100 0 0 {name=l117 lab=vss}
+T {near threshold, tracks varactor} 760 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1100 0 0 {name=Mpdvb3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 1070 0 0 {name=l118 lab=vb3}
+C {lab_pin.sym} 1060 1100 0 0 {name=l119 lab=enb}
+C {lab_pin.sym} 1100 1130 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 1100 1100 0 0 {name=l121 lab=vss}
+T {pulls bias low when off} 1120 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1100 0 0 {name=Cvb3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 1070 0 0 {name=l122 lab=vb3}
+C {lab_pin.sym} 1440 1130 0 0 {name=l123 lab=vss}
+T {2 pF against tank coupling} 1480 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=Cvref model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1070 0 0 {name=l124 lab=vref}
+C {lab_pin.sym} 1800 1130 0 0 {name=l125 lab=vss}
+T {2 pF decoupling} 1840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=Cvmid model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1290 0 0 {name=l126 lab=vmid}
+C {lab_pin.sym} 0 1350 0 0 {name=l127 lab=vss}
+T {2 pF decoupling} 40 1360 0 0 0.2 0.2 {}
