@@ -11,11 +11,11 @@ import numpy as np
 
 from model import cm_predict
 from sim import measure, tuning
-from sim.bench import Bench
+from sim.bench import Bench, bias_levels
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLS = (0.4, 0.85, 1.3)
-TRIM_CODE = 8
+TRIM_CODE = 4
 CHAIN_STOP_S = 60e-9
 CHAIN_SETTLE_S = 12e-9
 
@@ -25,14 +25,18 @@ def bits(code, width):
 
 
 def code_sources(band, trim):
-    lines = [f"vband{4 - index} band{4 - index} 0 {value}*{{vdd}}" for index, value in enumerate(bits(band, 5))]
-    lines += [f"vtrim{3 - index} trim{3 - index} 0 {value}*{{vdd}}" for index, value in enumerate(bits(trim, 4))]
+    lines = [f"vband{4 - index} band{4 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(band, 5))]
+    lines += [f"vtrim{3 - index} trim{3 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(trim, 4))]
     return "\n".join(lines)
 
 
-def chain_deck(band, vctrl, trim):
+def chain_deck(band, vctrl, trim, levels):
     """VCO, divide-by-two, both buffers and the TSPC divider at one band and control voltage."""
+    start = " ".join(f"v({node})={value:.4f}" for node, value in levels.items())
+    start += f" v(vdd)={{vdd}} v(en)={{vdd}} v(vctrl)={vctrl}"
     return f"""feedback chain at one band
+.include spice/coil.spice
+.include spice/vco.spice
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vctrl vctrl 0 {vctrl}
@@ -48,14 +52,14 @@ xbuffb d2p d2n fbclk en vdd 0 cml2cmos
 xdiv16 fbclk rst_n fb q4 q8 vdd 0 tspc_div16
 cout clk_out 0 20f
 cfb fb 0 10f
-.ic v(outp)=1.0 v(outn)=0.4
+.ic v(outp)=0.9 v(outn)=0.6 {start}
 .option method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(d2p) v(d2n) v(clk_out) v(fb)
-tran 5p {CHAIN_STOP_S} 0 5p
+tran 5p {CHAIN_STOP_S} 0 5p uic
 wrdata chain.txt v(outp) v(outn) v(d2p) v(d2n) v(clk_out) v(fb)
 echo chain_done = 1
 .endc
@@ -77,8 +81,16 @@ def read_points(figures, pattern):
     return bands, np.array([[points[(band, control)] for control in controls] for band in bands]) * 1e9
 
 
+def with_trim(path):
+    """A VCO bench deck with its trim code set to the one of this bench."""
+    text, count = re.subn(r"^(\.param .*\btrim=)\d+", rf"\g<1>{TRIM_CODE}", path.read_text(), flags=re.M)
+    if count != 1:
+        raise RuntimeError(f"{path} has no single trim parameter")
+    return text
+
+
 def tuning_figures(bench):
-    figures, _ = bench.run("tuning", (ROOT / "benches/cells/vco_tune.sp").read_text())
+    figures, _ = bench.run("tuning", with_trim(ROOT / "benches/cells/vco_tune.sp"))
     bands, table = read_points(figures, r"f_b(\d+)_v(\d)_ghz")
     bench.figure("f_min_ghz", table.min() / 1e9, 5)
     bench.figure("f_max_ghz", table.max() / 1e9, 5)
@@ -94,8 +106,8 @@ def tuning_figures(bench):
     return [(bands[low[0]], CONTROLS[low[1]], "low"), (bands[high[0]], CONTROLS[high[1]], "high")]
 
 
-def chain_figures(bench, band, vctrl, end, sweep):
-    figures, _ = bench.run(f"chain_{end}", chain_deck(band, vctrl, TRIM_CODE))
+def chain_figures(bench, band, vctrl, end, sweep, levels):
+    figures, _ = bench.run(f"chain_{end}", chain_deck(band, vctrl, TRIM_CODE, levels))
     if figures.get("chain_done") != 1:
         raise RuntimeError("the chain run did not finish")
     time, outp, outn, d2p, d2n, fb = measure.load_table(
@@ -124,10 +136,11 @@ def main():
     bench = Bench("blocks")
     ends = tuning_figures(bench)
 
-    bench.run("cm_sweep", (ROOT / "benches/cells/vco_cm_sweep.sp").read_text())
+    bench.run("cm_sweep", with_trim(ROOT / "benches/cells/vco_cm_sweep.sp"))
     sweep = cm_predict.load_sweep(bench.folder / "cm_sweep" / "cm_sweep.txt")
 
-    pairs = [chain_figures(bench, band, vctrl, end, sweep) for band, vctrl, end in ends]
+    levels = bias_levels(bench)
+    pairs = [chain_figures(bench, band, vctrl, end, sweep, levels) for band, vctrl, end in ends]
     worst, _ = cm_predict.worst_error(pairs)
     bench.figure("cm_error_mv", worst)
     bench.figure("blocks_cpu_s", bench.child_cpu_seconds(), 5)

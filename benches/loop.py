@@ -9,15 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from sim import measure
-from sim.bench import Bench
+from sim.bench import Bench, bias_levels
 
 REFERENCE_HZ = 125e6
 DIVIDE = 32
-RELEASE_S = 100e-9
+RELEASE_S = 150e-9
 PHASE_OFFSET_S = 1.0e-9
 STOP_S = 1.6e-6
 LAST_CYCLES = 16
-TRIM_CODE = 8
+TRIM_CODE = 4
 
 
 def bits(code, width):
@@ -25,13 +25,15 @@ def bits(code, width):
 
 
 def code_sources(band, trim):
-    lines = [f"vband{4 - index} band{4 - index} 0 {value}*{{vdd}}" for index, value in enumerate(bits(band, 5))]
-    lines += [f"vtrim{3 - index} trim{3 - index} 0 {value}*{{vdd}}" for index, value in enumerate(bits(trim, 4))]
+    lines = [f"vband{4 - index} band{4 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(band, 5))]
+    lines += [f"vtrim{3 - index} trim{3 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(trim, 4))]
     return "\n".join(lines)
 
 
 def count_deck(band, trim):
     return f"""open-loop frequency at vmid
+.include spice/coil.spice
+.include spice/vco.spice
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {code_sources(band, trim)}
@@ -42,22 +44,28 @@ xdiv2 outp outn d2p d2n div_bias vdd 0 div2
 xamp outp outn vpk en vdd 0 amp_detect
 cload_p d2p 0 10f
 cload_n d2n 0 10f
-.ic v(outp)=1.0 v(outn)=0.4
+ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 .option method=trap
 .control
 set num_threads=1
-tran 5p 14n 0 5p
-meas tran first when v(outp)=v(outn) rise=20
-meas tran last when v(outp)=v(outn) rise=50
-let frequency = 30/(last-first)
+tran 5p 26n 0 5p
+meas tran first when v(outp)=v(outn) rise=60
+meas tran last when v(outp)=v(outn) rise=100
+let frequency = 40/(last-first)
 echo frequency_hz = $&frequency
 .endc
 .end
 """
 
 
-def loop_deck(band, trim, reference_delay):
+def loop_deck(band, trim, reference_delay, levels):
+    start = " ".join(f"v(xpll.{node})={value:.4f}" for node, value in levels.items())
+    start += " v(vdd)={vdd} v(en)={vdd} v(preset)={vdd} v(out_en)={vdd}"
+    vmid = levels["vmid"]
     return f"""whole loop from preset codes
+.include spice/coil.spice
+.include spice/vco.spice
+.include spice/pll_analog.spice
 .param tref={1 / REFERENCE_HZ} tdelay={reference_delay} trelease={RELEASE_S}
 vdd vdd 0 {{vdd}}
 vbench bench 0 {{vdd}}
@@ -84,14 +92,16 @@ xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd 0 pll_analog
 cout clk_out 0 20f
 
-.ic v(xpll.outp)=1.0 v(xpll.outn)=0.4
+* start from zero, with the bias nodes, the filter and the pump's dump node at their operating point
+.ic v(xpll.outp)=0.9 v(xpll.outn)=0.6 {start}
++ v(vctrl)={vmid:.4f} v(xpll.xfilter.zero)={vmid:.4f} v(xpll.xcp.dump)={vmid:.4f}
 .option method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
-tran 12.5p {STOP_S} 0 12.5p
+tran 12.5p {STOP_S} 0 12.5p uic
 wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)
 echo loop_done = 1
 .endc
@@ -128,7 +138,8 @@ def main():
     bench.figure("preset_band", band)
     bench.figure("preset_f_ghz", measured[band] / 1e9, 6)
 
-    figures, _ = bench.run("loop", loop_deck(band, TRIM_CODE, RELEASE_S % (1 / REFERENCE_HZ) + PHASE_OFFSET_S))
+    levels = bias_levels(bench)
+    figures, _ = bench.run("loop", loop_deck(band, TRIM_CODE, RELEASE_S % (1 / REFERENCE_HZ) + PHASE_OFFSET_S, levels))
     if figures.get("loop_done") != 1:
         raise RuntimeError("the loop run did not finish")
     time, reference, feedback, vctrl, current = measure.load_table(

@@ -3,3 +3,80 @@ Design notes
 
 Each entry is a failure met while the design was built, with its cause and the fix.
 
+Oscillator
+----------
+
+Tail in triode
+   Cause: pfet_01v8 at L 0.3 um has a threshold near 1.0 V, so the tail had no headroom and code 15 gave 0.77 mA. Fix: pfet_01v8_lvt for the PMOS pair and the tail, with wider units.
+
+Frequency drift after start-up
+   Cause: the tank common mode falls about 0.2 V as the amplitude grows, and it couples into the varactor gates and the bank's switch nodes, whose bias RC was about 40 ns. Fix: bias resistors of about 10 and 20 kOhm, and frequency read after 15 ns.
+
+Peaked gain
+   Cause: each varactor section's averaged C-V curve is about 0.65 V wide under the tank swing, so sections 0.3 V apart gave 87 to 150 MHz/V. Fix: larger outer sections. The spread is still 86 to 164 MHz/V with the bias block's levels, see the open items.
+
+Off bank switch overstressed
+   Cause: with its nodes biased at vdd, an off switch's drain peaked at 2.3 to 2.5 V. Fix: a follower holds the nodes one threshold below vdd, which gives 1.45 to 1.85 V.
+
+Common-mode sweep with a forced current
+   Cause: past the pair's peak current a forced current has several solutions, and the DC sweep jumped between them. Fix: the sweep forces the differential voltage with a floating source and leaves the common mode free. Every point of the curve is still a point of the forced-current characteristic, with the source's current as the forced current.
+
+Start-up with an initial condition across the coil
+   Cause: an ``.ic`` of 0.6 V between the tank nodes, solved at DC with the coil as a short, put 0.19 A in the coil, so the first cycles swung to tens of volts and the transient crawled. Fix: runs that solve a DC point start the tank with a 1 mA current pulse, and runs that start from zero (``uic``) keep the ``.ic``, which then leaves the coil current at zero.
+
+Divide-by-two
+-------------
+
+No division at 0.5 V tank common mode
+   Cause: standard-threshold clock switches were both off near the input crossing, so the loads pulled both outputs to vdd and the latch lost its state. Fix: nfet_01v8_lvt clock switches, 10 um wide.
+
+Failure at ss with 300 uA loads
+   Cause: the same loss of state at 125 C. Fix: loads of 200 uA per side, with the load-to-switch width ratio kept at about 0.4 or below.
+
+Buffers and TSPC divider
+------------------------
+
+Duty cycle 32 to 57 % over corners
+   Cause: the single-ended gate and driver skew moved with the corner. Fix: weak cross-coupling between the two inverter paths, a dummy load to balance them, and sized gate stacks.
+
+No output at ss and -40 C at 2.4 GHz
+   Cause: self-biased standard-threshold inverters carried about 4 uA at their trip point. Fix: low-threshold input inverters, about 40 uA.
+
+Enable stuck at ss and -40 C
+   Cause: minimum-size enable latches could not flip in half a period. Fix: wider forward inverters and weaker feedback.
+
+Runt pulse at wake
+   Cause: a short first cycle left the gating latch half switched. Fix: a second synchronising flip-flop ahead of the gating latch.
+
+DC solution of a chain with the buffers
+   Cause: the buffers' enable latches and self-biased inverters leave the whole loop's DC solution singular, and the pseudo-transient start then ran for minutes. Fix: long runs start from zero (``uic``), with the bias nodes, the filter and the pump's dump node set from a separate operating point of the bias block.
+
+Detector, pump and bias
+-----------------------
+
+Reference string taps 7 to 10 % low
+   Cause: the res_high_po_0p35 symbol's length formula gives more resistance than the model. Fix: segment lengths from the model's value, with the varactor bias diode currents included.
+
+vb3 above vdd
+   Cause: a narrow diode at 5 uA has 0.8 V of Vgs with body effect. Fix: a wide diode near weak inversion at 2.5 uA. vb3 is 1.73 V at tt and 1.60 V at ss.
+
+Replica amplifier dead near vctrl 1.4 V
+   Cause: the NMOS pair's output sat below its own source, and a standard PMOS pair turns off above about 0.6 V. Fix: a folded complementary transconductor with low-threshold PMOS devices.
+
+Dump node 40 to 50 mV off vctrl at the window ends
+   Cause: charge sharing and the amplifier's systematic offset, worth -30 ps at ss. Fix: an integral trim path and L = 2 um mirrors. The dump node now tracks within 3 to 4.5 mV.
+
+Static phase error 22 ps at tt
+   Cause: each output pulse ended on its own flip-flop's reset-to-output delay. Fix: both outputs are gated by the shared reset.
+
+Timestep too small in the detector bench
+   Cause: a source breakpoint fell on a whole nanosecond. Fix: clock delay of 1.013 ns and a 3.9 ns pulse width.
+
+Comparator and amplitude detector
+---------------------------------
+
+NMOS-input comparator starved at 0.4 V
+   Cause: the latch node fell only 0.35 V in 8 ns at tt. Fix: a low-threshold PMOS input pair.
+
+Hysteresis of 9 mV
+   Cause: the set-reset latch loaded the comparator nodes differently in each state. Fix: buffer inverters between the core and the latch.

@@ -1,5 +1,5 @@
 VCO core common mode against forced differential voltage
-.param trim=6
+.param trim=4
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}

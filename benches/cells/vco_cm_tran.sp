@@ -2,15 +2,12 @@ VCO amplitude and common mode in steady state
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param band=0 vc=0.85 trim=6
-.param vb1v=1.0 vb2v=1.4 vb3v=1.8
+.param band=0 vc=0.85 trim=4
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vctl vctrl 0 {vc}
-vbias1 vb1 0 {vb1v}
-vbias2 vb2 0 {vb2v}
-vbias3 vb3 0 {vb3v}
+xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 
 * bit levels from the codes
 vband4 band4 0 {vdd*floor(band/16)}
@@ -25,9 +22,12 @@ vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
 
-* div2 and amplitude detector inputs, 15 fF a side as an equivalent
-cloadp outp 0 15f
-cloadn outn 0 15f
+* next stages: divide-by-two with its bias, amplitude detector, buffer inputs as 10 fF a side
+xdiv2bias ibias_div div_bias en vdd 0 div2_bias
+xdiv2 outp outn d2p d2n div_bias vdd 0 div2
+xamp outp outn vpk en vdd 0 amp_detect
+cbufp d2p 0 10f
+cbufn d2n 0 10f
 
 * start-up kick
 ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
