@@ -11,7 +11,7 @@ import numpy as np
 
 from model import cm_predict
 from sim import measure, tuning
-from sim.bench import Bench, bias_levels
+from sim.bench import Bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLS = (0.4, 0.85, 1.3)
@@ -30,10 +30,8 @@ def code_sources(band, trim):
     return "\n".join(lines)
 
 
-def chain_deck(band, vctrl, trim, levels):
+def chain_deck(band, vctrl, trim):
     """VCO, divide-by-two, both buffers and the TSPC divider at one band and control voltage."""
-    start = " ".join(f"v({node})={value:.4f}" for node, value in levels.items())
-    start += f" v(vdd)={{vdd}} v(en)={{vdd}} v(vctrl)={vctrl}"
     return f"""feedback chain at one band
 .include spice/coil.spice
 .include spice/vco.spice
@@ -52,14 +50,14 @@ xbuffb d2p d2n fbclk en vdd 0 cml2cmos
 xdiv16 fbclk rst_n fb q4 q8 vdd 0 tspc_div16
 cout clk_out 0 20f
 cfb fb 0 10f
-.ic v(outp)=0.9 v(outn)=0.6 {start}
+ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 .option method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(d2p) v(d2n) v(clk_out) v(fb)
-tran 5p {CHAIN_STOP_S} 0 5p uic
+tran 5p {CHAIN_STOP_S} 0 5p
 wrdata chain.txt v(outp) v(outn) v(d2p) v(d2n) v(clk_out) v(fb)
 echo chain_done = 1
 .endc
@@ -97,17 +95,18 @@ def tuning_figures(bench):
     percent, pair = tuning.least_overlap(table)
     bench.figure("overlap_min_pct", percent)
     bench.progress(f"least overlap between bands {bands[pair[0]]} and {bands[pair[1]]}")
-    middle = len(bands) // 2
-    slopes = tuning.gain(CONTROLS, table[middle]) / 1e6
-    bench.figure("gain_low_mhz_per_v", slopes[0])
-    bench.figure("gain_high_mhz_per_v", slopes[1])
+    for end in ("low", "mid", "high"):
+        name = f"kvco_{end}_mhz_per_v"
+        if name not in figures:
+            raise RuntimeError(f"the tuning run printed no {name}")
+        bench.figure(f"gain_{end}_mhz_per_v", figures[name])
     low = np.unravel_index(np.argmin(table), table.shape)
     high = np.unravel_index(np.argmax(table), table.shape)
     return [(bands[low[0]], CONTROLS[low[1]], "low"), (bands[high[0]], CONTROLS[high[1]], "high")]
 
 
-def chain_figures(bench, band, vctrl, end, sweep, levels):
-    figures, _ = bench.run(f"chain_{end}", chain_deck(band, vctrl, TRIM_CODE, levels))
+def chain_figures(bench, band, vctrl, end, sweep):
+    figures, _ = bench.run(f"chain_{end}", chain_deck(band, vctrl, TRIM_CODE))
     if figures.get("chain_done") != 1:
         raise RuntimeError("the chain run did not finish")
     time, outp, outn, d2p, d2n, fb = measure.load_table(
@@ -139,8 +138,7 @@ def main():
     bench.run("cm_sweep", with_trim(ROOT / "benches/cells/vco_cm_sweep.sp"))
     sweep = cm_predict.load_sweep(bench.folder / "cm_sweep" / "cm_sweep.txt")
 
-    levels = bias_levels(bench)
-    pairs = [chain_figures(bench, band, vctrl, end, sweep, levels) for band, vctrl, end in ends]
+    pairs = [chain_figures(bench, band, vctrl, end, sweep) for band, vctrl, end in ends]
     worst, _ = cm_predict.worst_error(pairs)
     bench.figure("cm_error_mv", worst)
     bench.figure("blocks_cpu_s", bench.child_cpu_seconds(), 5)

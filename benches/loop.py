@@ -9,13 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from sim import measure
-from sim.bench import Bench, bias_levels
+from sim.bench import Bench
 
 REFERENCE_HZ = 125e6
 DIVIDE = 32
-RELEASE_S = 150e-9
+RELEASE_S = 60e-9
 PHASE_OFFSET_S = 1.0e-9
-STOP_S = 1.6e-6
+STOP_S = 1.1e-6
 LAST_CYCLES = 16
 TRIM_CODE = 4
 
@@ -48,9 +48,9 @@ ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 .option method=trap
 .control
 set num_threads=1
-tran 5p 26n 0 5p
-meas tran first when v(outp)=v(outn) rise=60
-meas tran last when v(outp)=v(outn) rise=100
+tran 5p 30n 0 5p
+meas tran first when v(outp)=v(outn) rise=1 td=15n
+meas tran last when v(outp)=v(outn) rise=41 td=15n
 let frequency = 40/(last-first)
 echo frequency_hz = $&frequency
 .endc
@@ -58,10 +58,7 @@ echo frequency_hz = $&frequency
 """
 
 
-def loop_deck(band, trim, reference_delay, levels):
-    start = " ".join(f"v(xpll.{node})={value:.4f}" for node, value in levels.items())
-    start += " v(vdd)={vdd} v(en)={vdd} v(preset)={vdd} v(out_en)={vdd}"
-    vmid = levels["vmid"]
+def loop_deck(band, trim, reference_delay):
     return f"""whole loop from preset codes
 .include spice/coil.spice
 .include spice/vco.spice
@@ -74,7 +71,7 @@ vbench bench 0 {{vdd}}
 ven en 0 {{vdd}}
 {code_sources(band, trim)}
 vpreset preset 0 pwl(0 {{vdd}} {{trelease}} {{vdd}} {{trelease+50p}} 0)
-vcpen cp_en 0 pwl(0 0 {{trelease}} 0 {{trelease+50p}} {{vdd}})
+vcpen cp_en 0 {{vdd}}
 vpfdrst pfd_rst_n 0 pwl(0 0 {{trelease}} 0 {{trelease+50p}} {{vdd}})
 vdivrst div_rst_n 0 pwl(0 0 {{trelease}} 0 {{trelease+50p}} {{vdd}})
 vouten out_en 0 {{vdd}}
@@ -92,16 +89,15 @@ xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd 0 pll_analog
 cout clk_out 0 20f
 
-* start from zero, with the bias nodes, the filter and the pump's dump node at their operating point
-.ic v(xpll.outp)=0.9 v(xpll.outn)=0.6 {start}
-+ v(vctrl)={vmid:.4f} v(xpll.xfilter.zero)={vmid:.4f} v(xpll.xcp.dump)={vmid:.4f}
+* start-up kick of the tank
+ikick xpll.outp xpll.outn pulse(0 1m 0 20p 20p 100p 1)
 .option method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
-tran 12.5p {STOP_S} 0 12.5p uic
+tran 12.5p {STOP_S} 0 12.5p
 wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)
 echo loop_done = 1
 .endc
@@ -138,8 +134,7 @@ def main():
     bench.figure("preset_band", band)
     bench.figure("preset_f_ghz", measured[band] / 1e9, 6)
 
-    levels = bias_levels(bench)
-    figures, _ = bench.run("loop", loop_deck(band, TRIM_CODE, RELEASE_S % (1 / REFERENCE_HZ) + PHASE_OFFSET_S, levels))
+    figures, _ = bench.run("loop", loop_deck(band, TRIM_CODE, RELEASE_S % (1 / REFERENCE_HZ) + PHASE_OFFSET_S))
     if figures.get("loop_done") != 1:
         raise RuntimeError("the loop run did not finish")
     time, reference, feedback, vctrl, current = measure.load_table(

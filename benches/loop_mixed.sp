@@ -8,7 +8,7 @@ vzero zero 0 0
 * controls, logic stand-ins
 ven en 0 {vdd}
 vpreset preset 0 pwl(0 {vdd} {trelease} {vdd} {trelease+50p} 0)
-vcpen cp_en 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})
+vcpen cp_en 0 {vdd}
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})
 abridge_rst [rst_n] [rst_d] adc
 .model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)

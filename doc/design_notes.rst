@@ -22,7 +22,7 @@ Common-mode sweep with a forced current
    Cause: past the pair's peak current a forced current has several solutions, and the DC sweep jumped between them. Fix: the sweep forces the differential voltage with a floating source and leaves the common mode free. Every point of the curve is still a point of the forced-current characteristic, with the source's current as the forced current.
 
 Start-up with an initial condition across the coil
-   Cause: an ``.ic`` of 0.6 V between the tank nodes, solved at DC with the coil as a short, put 0.19 A in the coil, so the first cycles swung to tens of volts and the transient crawled. Fix: runs that solve a DC point start the tank with a 1 mA current pulse, and runs that start from zero (``uic``) keep the ``.ic``, which then leaves the coil current at zero.
+   Cause: an ``.ic`` of 0.6 V between the tank nodes, solved at DC with the coil as a short, put 0.19 A in the coil, so the first cycles swung to tens of volts and the transient crawled. The runs looked like a DC solution that would not converge, and a start from zero (``uic``) was tried first. That start left the bias block's compensation capacitor charged the wrong way, so the divide-by-two had no load current and did not divide. Fix: every run solves its DC point with no ``.ic`` on the tank and starts the tank with a 1 mA current pulse of 100 ps.
 
 Divide-by-two
 -------------
@@ -47,9 +47,6 @@ Enable stuck at ss and -40 C
 
 Runt pulse at wake
    Cause: a short first cycle left the gating latch half switched. Fix: a second synchronising flip-flop ahead of the gating latch.
-
-DC solution of a chain with the buffers
-   Cause: the buffers' enable latches and self-biased inverters leave the whole loop's DC solution singular, and the pseudo-transient start then ran for minutes. Fix: long runs start from zero (``uic``), with the bias nodes, the filter and the pump's dump node set from a separate operating point of the bias block.
 
 Detector, pump and bias
 -----------------------
@@ -80,3 +77,13 @@ NMOS-input comparator starved at 0.4 V
 
 Hysteresis of 9 mV
    Cause: the set-reset latch loaded the comparator nodes differently in each state. Fix: buffer inverters between the core and the latch.
+Loop
+----
+
+The loop was closed in three steps. ``benches/loop_behavioural.sp`` has an XSPICE oscillator, divide-by-32 and detector around the loop filter cell with an ideal pump current, and locks vctrl at 1.2667 V, exactly where its oscillator's 4.00 GHz lies. ``benches/loop_mixed.sp`` swaps in the transistor detector, pump, bias and filter. ``benches/loop.py`` then runs every analog block as transistors.
+
+Preset did not hold vctrl
+   Cause: the mixed loop held the pump disabled during preset, and the pump's enable also powers its replica amplifier, which is the preset driver. vctrl sat at 0.55 V instead of vmid when the loop was released. Fix: the pump stays enabled through preset. Its currents go to the dump node while the detector is held in reset.
+
+Feedback chain silent in the whole loop
+   Cause: the tank's start-up ``.ic`` described under the oscillator, and with it a divider without load current. Fix: the current-pulse start.

@@ -1,7 +1,6 @@
 """Command bench plumbing"""
 
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -45,42 +44,3 @@ class Bench:
         usage = os.times()
         return usage.children_user + usage.children_system + time.process_time() - self.started
 
-
-BIAS_DECK = """bias operating point
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
-xdiv2bias ibias_div div_bias en vdd 0 div2_bias
-.control
-set num_threads=1
-op
-print all
-echo bias_done = 1
-.endc
-.end
-"""
-
-BIAS_OUTPUTS = ("vmid", "vref", "vlo", "vhi", "vb1", "vb2", "vb3", "ibias_div", "div_bias")
-NODE = re.compile(r"^\s*([a-z][a-z0-9_.]*)\s*=\s*([-+]?\d+\.?\d*(?:e[-+]?\d+)?)\s*$", re.I)
-
-
-def bias_levels(bench):
-    """Operating point of the bias block and the divider's bias, every node.
-
-    The whole loop's DC solution does not converge (the buffers' enable latches), so long
-    runs start from zero with uic, and these levels let the bias start settled: its
-    master loop takes hundreds of nanoseconds to start from zero.
-    """
-    figures, log = bench.run("bias_op", BIAS_DECK)
-    if figures.get("bias_done") != 1:
-        raise RuntimeError("the bias operating point did not finish")
-    levels = {}
-    for line in log.splitlines():
-        match = NODE.match(line)
-        name = match.group(1) if match else ""
-        if (name.startswith(("xbias.", "xdiv2bias.")) and name.count(".") == 1) or name in BIAS_OUTPUTS:
-            levels[match.group(1)] = float(match.group(2))
-    missing = [node for node in BIAS_OUTPUTS if node not in levels]
-    if missing:
-        raise RuntimeError(f"bias operating point misses {', '.join(missing)}")
-    return levels

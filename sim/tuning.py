@@ -40,11 +40,3 @@ def least_overlap(frequencies):
     index = int(np.argmin(percentages))
     return float(percentages[index]), pairs[index]
 
-
-def gain(controls, frequencies):
-    """Oscillator gain in Hz/V between successive control points."""
-    controls = np.asarray(controls, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if controls.size < 2 or controls.shape != frequencies.shape or np.any(np.diff(controls) <= 0):
-        raise MeasurementError("control points must rise and match the frequencies")
-    return np.diff(frequencies) / np.diff(controls)

@@ -37,13 +37,6 @@ def test_worst_pair_found_in_both_orders():
     assert sorted(backward[1]) == [31 - 6, 31 - 5]
 
 
-def test_gain_sign():
-    slope = tuning.gain(CONTROLS, 4.0e9 + 120e6 * (CONTROLS - 0.85))
-    assert slope == pytest.approx([120e6, 120e6])
-    slope = tuning.gain(CONTROLS, 4.0e9 - 120e6 * (CONTROLS - 0.85))
-    assert slope == pytest.approx([-120e6, -120e6])
-
-
 def test_bad_tables_fail():
     with pytest.raises(MeasurementError):
         tuning.least_overlap([[4e9, 4.1e9]])
@@ -51,5 +44,3 @@ def test_bad_tables_fail():
     table[3, 1] = np.nan
     with pytest.raises(MeasurementError):
         tuning.least_overlap(table)
-    with pytest.raises(MeasurementError):
-        tuning.gain([0.4, 0.4], [1.0, 2.0])

@@ -1,0 +1,60 @@
+# Boctide
+
+Boctide is a 4 GHz integer-N clock generator IP for a system on chip in SKY130, at 1.8 V (1.71 to 1.89 V) from -40 to 125 C. A 120 to 125 MHz reference is multiplied by 32. A complementary LC VCO with a switched MIM bank and nfet_01v8 varactors runs at 3.84 to 4.00 GHz. A DC-coupled source-coupled-latch divide-by-two gives the 1.92 to 2.00 GHz output and also clocks a TSPC divide-by-16 that closes the loop through a tri-state phase-frequency detector, a current-steering charge pump and a passive second-order filter.
+
+The divide-by-two takes the tank's common mode directly, so its input bias rests on a prediction of that common mode. A DC sweep of the VCO's active core gives the common mode as an even function of the differential voltage, and the zero-order Fourier term of that function over a sinusoid of the tank's amplitude predicts the steady-state common mode (the reference on LC VCO common mode, Sect. II.C and III). `model/cm_predict.py` makes the prediction, and the `blocks` bench checks it against the transient at both ends of the bank.
+
+```
+ ref ──► PFD ──► CP ──┬──► VCO: core, bank, varactor, coil ──► div2 ──┬──► cml2cmos ──► clk_out
+  125 MHz  up/dn      │        4 GHz       ▲ band trim                │      2 GHz
+                 loop_filter    vctrl      │ vb1-3                    └──► cml2cmos ──► tspc_div16 ──► fb
+                                         bias ──► div2_bias                                        (to PFD)
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) unless it says model. Runs are `signoff sim signoff/boctide.toml BENCH --corner tt` unless named otherwise. Rows not yet built are listed in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## Set-up
+
+You need the tools of this machine: ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Two commands do the whole set-up and run:
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the cells and runs the closed loop at typical (`signoff sim signoff/boctide.toml loop --corner tt`) |
+| `make test` | netlists the cells and passes the tests (`pytest`) |
+
+`make signoff` runs `signoff run signoff/boctide.toml`, which runs every bench at the tt, ss and ff corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs the Python packages, copies the locked limits, builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
+| `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
+| `benches/` | `blocks.py` and `loop.py` (command benches), `pfdcp.sp` (deck bench), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), and each cell's own benches in `benches/cells/` |
+| `model/` | `cm_predict.py`, the common-mode prediction |
+| `sim/` | the deck runner and the waveform and tuning measurements used by the benches |
+| `tests/` | known-answer tests of the prediction and the measurements, with their inputs in `tests/cases/` |
+| `signoff/` | `boctide.toml`, the locked `boctide.limits.toml` and the pending list |
+| `doc/` | design notes, the design review table and the plots, made by `doc/plots.py` from the `blocks` and `loop` runs |
+
+## Cells
+
+| Cell | Ports | Function |
+|---|---|---|
+| `vco_core` | outp outn trim3 trim2 trim1 trim0 en vdd vss | NMOS and low-threshold PMOS cross-coupled pairs, PMOS tail with a 4-bit binary trim, standby switch |
+| `vco_bank` | outp outn band4 band3 band2 band1 band0 vdd vss | 5-bit binary MIM bank with NMOS switches and gate bias |
+| `vco_varactor` | outp outn vctrl vb1 vb2 vb3 vss | three nfet_01v8 varactor sections, gates AC-coupled to the tank and biased from vb1 to vb3 |
+| `div2` | inp inn outp outn bias vdd vss | two source-coupled latches with low-threshold clock switches and no tail device, DC-coupled to the tank |
+| `div2_bias` | ibias bias en vdd vss | load bias of div2 |
+| `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output |
+| `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release |
+| `pfd` | ref fb rst_n up upb dn dnb vdd vss | kit dfrtp_1 flip-flops with a delayed reset and a reset input |
+| `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 400 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid |
+| `loop_filter` | vctrl vss | 9.2 kOhm res_high_po with 38 pF, and 1.9 pF in shunt |
+| `bias` | ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | currents of vdd over res_high_po, reference levels and threshold-tracking varactor biases |
+| `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair |
+| `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd |
