@@ -11,23 +11,13 @@ import numpy as np
 
 from model import cm_predict
 from sim import measure, tuning
-from sim.bench import Bench
+from sim.bench import Bench, code_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLS = (0.4, 0.85, 1.3)
 TRIM_CODE = 4
 CHAIN_STOP_S = 60e-9
 CHAIN_SETTLE_S = 12e-9
-
-
-def bits(code, width):
-    return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
-
-
-def code_sources(band, trim):
-    lines = [f"vband{4 - index} band{4 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(band, 5))]
-    lines += [f"vtrim{3 - index} trim{3 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(trim, 4))]
-    return "\n".join(lines)
 
 
 def chain_deck(band, vctrl, trim):

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from sim import measure
-from sim.bench import Bench
+from sim.bench import Bench, code_sources
 
 REFERENCE_HZ = 125e6
 DIVIDE = 32
@@ -18,16 +18,6 @@ PHASE_OFFSET_S = 1.0e-9
 STOP_S = 1.1e-6
 LAST_CYCLES = 16
 TRIM_CODE = 4
-
-
-def bits(code, width):
-    return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
-
-
-def code_sources(band, trim):
-    lines = [f"vband{4 - index} band{4 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(band, 5))]
-    lines += [f"vtrim{3 - index} trim{3 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(trim, 4))]
-    return "\n".join(lines)
 
 
 def count_deck(band, trim):

@@ -44,3 +44,17 @@ class Bench:
         usage = os.times()
         return usage.children_user + usage.children_system + time.process_time() - self.started
 
+
+
+def bits(code, width):
+    """Bits of a code, highest first."""
+    if not 0 <= code < 1 << width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def code_sources(band, trim):
+    """DC sources for the band and trim bits, logic stand-ins at 0 or vdd."""
+    lines = [f"vband{4 - index} band{4 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(band, 5))]
+    lines += [f"vtrim{3 - index} trim{3 - index} 0 {{{value}*vdd}}" for index, value in enumerate(bits(trim, 4))]
+    return "\n".join(lines)

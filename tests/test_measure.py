@@ -85,3 +85,15 @@ def test_table_errors(tmp_path):
     nan.write_text("time v(a)\n0 1\n1 nan\n")
     with pytest.raises(measure.MeasurementError, match="NaN"):
         measure.load_table(nan, ["time"])
+
+
+def test_code_bits_highest_first():
+    from sim.bench import bits, code_sources
+
+    assert bits(13, 5) == [0, 1, 1, 0, 1]
+    assert bits(4, 4) == [0, 1, 0, 0]
+    text = code_sources(16, 1)
+    assert "vband4 band4 0 {1*vdd}" in text and "vband0 band0 0 {0*vdd}" in text
+    assert "vtrim0 trim0 0 {1*vdd}" in text and "vtrim3 trim3 0 {0*vdd}" in text
+    with pytest.raises(ValueError):
+        bits(32, 5)
