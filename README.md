@@ -15,7 +15,36 @@ The divide-by-two takes the tank's common mode directly, so its input bias rests
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) unless it says model. Runs are `signoff sim signoff/boctide.toml BENCH --corner tt` unless named otherwise. Rows not yet built are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+The table gives the figures of `signoff run signoff/boctide.toml` at each corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Every figure comes from the schematic. Rows that need the model, the logic or the flow are not built yet.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| Lowest VCO frequency (bank_low) | at most 3.84 GHz | 3.420 | 3.277 | 3.498 | `blocks` | met |
+| Highest VCO frequency (bank_high) | at least 4.00 GHz | 4.648 | 4.577 | 4.574 | `blocks` | met |
+| Least band overlap (band_overlap) | at least 30 % of a step | 244 | 173 | 291 | `blocks` | met |
+| Common-mode prediction against transient (cm_prediction) | at most 25 mV | 28.2 | 31.9 | 24.2 | `blocks` | missed, pending |
+| Divide-by-two ratio at both bank ends (div2_toggle) | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks` | met |
+| Static phase error, 12 mismatch samples (static_phase_error) | at most 60 ps | 29.3 | 42.1 | 40.1 | `pfdcp` | met |
+| Lock error, last 16 reference cycles (lock_typical, lock_corners) | at most 100 ps | 8.6 | 19.6 | 30.0 | `loop` | met |
+| Supply power of the locked loop (power) | at most 36 mW | 9.04 | 7.24 | 11.61 | `loop` | met at tt |
+
+The `blocks` bench also prints the figures that the design review asked for. They are not rows.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Oscillator gain at vctrl 0.45, 0.85, 1.25 V, band nearest 3.92 GHz (MHz/V) | 119, 168, 81 | 132, 165, 56 | 94, 165, 109 |
+| Feedback chain ratio, VCO to fb, at the lowest and highest frequency | 32.00, 32.00 | 32.00, 32.00 | 32.00, 32.00 |
+| Tank amplitude at the bank ends, trim code 4 (V differential peak) | 0.83, 1.07 | 0.56, 0.94 | 1.04, 1.19 |
+| Tank common mode, transient, at the bank ends (V) | 0.559, 0.556 | 0.619, 0.536 | 0.557, 0.580 |
+
+The loop starts from band 13 at tt (chosen by the bench's open-loop frequency run at vmid), with vctrl preset to vmid and the detector and divider released together 60 ns into the run. The loop bench took 827 s of CPU at tt on one thread in that sign-off run, band choice included. The lock transient and the tuning curves at tt are in `doc/lock_tt.png` and `doc/tuning_tt.png`.
+
+### Open items
+
+- The top varactor section needs vb3 near vdd. The bias block gives 1.73 V at tt and 1.60 V at ss, so the gain at the top of the window falls to 56 MHz/V at ss, and the gain over the window spreads from 56 to 168 MHz/V. The loop's bandwidth rows will need a flatter gain.
+- The varactor's gate-to-body voltage peaks at 2.2 to 2.4 V, above the 1.8 V device rating.
+- The tank amplitude at trim code 4 ranges from 0.56 to 1.19 V over bands and corners. The trim search at the chosen band is not built yet.
+- `ibias_det` of the bias block has no consumer, because the amplitude detector makes its own bias.
 
 ## Set-up
 
