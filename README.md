@@ -13,9 +13,7 @@ The divide-by-two takes the tank's common mode directly, so its input bias rests
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) unless it says model. Runs are `signoff sim signoff/boctide.toml BENCH --corner tt` unless named otherwise. Rows not yet built are listed in `signoff/pending`, which CI prints.
-
-The table gives the figures of `signoff run signoff/boctide.toml` at each corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Every figure comes from the schematic. Rows that need the model, the logic or the flow are not built yet.
+The table gives the figures of one `signoff run signoff/boctide.toml` at each corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Every figure comes from the schematic, that is transistors with junction areas and estimated wire loads. Rows that need the model, the logic or the flow are not built yet, and they stand in `signoff/pending` with every other open item. CI prints that list.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
