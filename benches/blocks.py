@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block benches and the model"""
+"""Block benches"""
 
 import re
 import sys

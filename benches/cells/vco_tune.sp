@@ -62,46 +62,19 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 2
   end
 end
 
+* The range and overlap figures are formed from these points by the blocks bench.
 setplot const
-let f_min_ghz = vecmin(fr)
-let f_max_ghz = vecmax(fr)
-echo f_min_ghz = $&f_min_ghz
-echo f_max_ghz = $&f_max_ghz
-
-* Overlap of neighbour bands. The frequency falls as the code rises, so band b+1 lies below band b.
-* A band's range is [min, max] over the three vctrl points and its centre is the middle of that range.
-* overlap_pct = 100 * (max(b+1) - min(b)) / (centre(b) - centre(b+1)), the least over b = 0..30.
-let overlap_min_pct = 1e3
-let order_ok = 1
 let fbest = 1e3
 let mid_band = 0
 let b = 0
 while b < 32
-  let i0 = 3 * b
-  let i1 = i0 + 1
-  let i2 = i0 + 2
-  let lo = min(min(fr[$&i0], fr[$&i1]), fr[$&i2])
-  let hi = max(max(fr[$&i0], fr[$&i1]), fr[$&i2])
+  let i1 = 3 * b + 1
   if abs(fr[$&i1] - 3.92) < fbest
     let fbest = abs(fr[$&i1] - 3.92)
     let mid_band = b
   end
-  if b > 0
-    let step = (lo_prev + hi_prev) / 2 - (lo + hi) / 2
-    if step <= 0
-      let order_ok = 0
-    end
-    let ov = 100 * (hi - lo_prev) / abs(step)
-    if ov < overlap_min_pct
-      let overlap_min_pct = ov
-    end
-  end
-  let lo_prev = lo
-  let hi_prev = hi
   let b = b + 1
 end
-echo overlap_min_pct = $&overlap_min_pct
-echo band_order_ok = $&order_ok
 echo mid_band = $&mid_band
 
 * gain of the band nearest 3.92 GHz, 0.1 V steps at the ends and middle of the window
