@@ -13,7 +13,7 @@ Frequency drift after start-up
    Cause: the tank common mode falls about 0.2 V as the amplitude grows, and it couples into the varactor gates and the bank's switch nodes, whose bias RC was about 40 ns. Fix: bias resistors of about 10 and 20 kOhm, and frequency read after 15 ns.
 
 Peaked gain
-   Cause: each varactor section's averaged C-V curve is about 0.65 V wide under the tank swing, so sections 0.3 V apart gave 87 to 150 MHz/V. Fix: larger outer sections. The spread is still 86 to 164 MHz/V with the bias block's levels, see the open items.
+   Cause: each varactor section's averaged C-V curve is about 0.65 V wide under the tank swing, so sections 0.3 V apart gave 87 to 150 MHz/V. Fix: larger outer sections. With the bias block's levels the gain still spreads from 81 to 168 MHz/V at tt (blocks bench), which the README lists as open.
 
 Off bank switch overstressed
    Cause: with its nodes biased at vdd, an off switch's drain peaked at 2.3 to 2.5 V. Fix: a follower holds the nodes one threshold below vdd, which gives 1.45 to 1.85 V.
