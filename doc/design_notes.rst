@@ -24,6 +24,9 @@ Common-mode sweep with a forced current
 Start-up with an initial condition across the coil
    Cause: an ``.ic`` of 0.6 V between the tank nodes, solved at DC with the coil as a short, put 0.19 A in the coil, so the first cycles swung to tens of volts and the transient crawled. The runs looked like a DC solution that would not converge, and a start from zero (``uic``) was tried first. That start left the bias block's compensation capacitor charged the wrong way, so the divide-by-two had no load current and did not divide. Fix: every run solves its DC point with no ``.ic`` on the tank and starts the tank with a 1 mA current pulse of 100 ps.
 
+Common-mode prediction high by up to 32 mV
+   Cause: likely the core's memory at 4 GHz. 5 pF added on the tail node raised the error at tt from 28.2 to 32.6 mV. Fix: not found yet. A narrower PMOS pair lowered the error at ss and ff but not at tt, and it moved the bank up to 5.18 GHz, so it was reverted (attempt 1 in ``doc/attempts``). The row stays pending.
+
 Divide-by-two
 -------------
 
