@@ -17,12 +17,10 @@ class Bench:
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS.get(self.corner, ngspice.CORNERS["tt"])["vdd"]))
-        self.temp = float(os.environ.get("SIGNOFF_TEMP", ngspice.CORNERS.get(self.corner, ngspice.CORNERS["tt"])["temp"]))
         folder = os.environ.get("SIGNOFF_DIR") or ngspice.ROOT / "build/dev" / name / self.corner
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.started = time.process_time()
-        self.figures = {}
 
     def run(self, step, deck):
         """One deck in its own subfolder; returns its figures and log."""
@@ -37,13 +35,11 @@ class Bench:
         print(f"# {self.name} {self.corner}: {text}", file=sys.stderr, flush=True)
 
     def figure(self, name, value, digits=4):
-        self.figures[name] = value
         print(f"{name} = {value:.{digits}g}", flush=True)
 
     def child_cpu_seconds(self):
         usage = os.times()
         return usage.children_user + usage.children_system + time.process_time() - self.started
-
 
 
 def bits(code, width):
