@@ -1,11 +1,22 @@
 # Boctide build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*.sp)))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER ?= tt
 
-.PHONY: all netlist loop test signoff clean
+.PHONY: all setup netlist loop test signoff cells plots clean
 
 all: loop
+
+# Python packages, once per requirements change
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	@mkdir -p build
+	@echo "install the Python packages of requirements.txt"
+	python3 -m pip install -q -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -16,14 +27,26 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@test -s $@ && grep -q '^.subckt $* ' $@ || (echo "no subcircuit $* in $@"; exit 1)
 
-loop: netlist
-	signoff sim signoff/boctide.toml loop --corner tt
+# Closed loop at one corner, with the bench's progress shown as it runs
+loop: setup netlist
+	@bash benches/follow.sh loop $(CORNER)
 
-test: netlist
+test: setup netlist
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: setup netlist
 	signoff run signoff/boctide.toml
+
+# Every cell bench at one corner, outside sign-off
+cells: setup netlist
+	@for bench in $(CELL_BENCHES); do \
+	  echo "== $$bench ($(CORNER))"; \
+	  SIGNOFF_CORNER=$(CORNER) python3 benches/deck.py benches/cells/$$bench.sp || exit 1; \
+	done
+
+# Datasheet plots from the last signoff sim or signoff run at tt
+plots: setup
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

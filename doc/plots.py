@@ -65,8 +65,18 @@ def lock(run, output):
     print(f"wrote {output}")
 
 
+def newest_run(bench):
+    """Run folder of a bench at tt from the last signoff sim or signoff run."""
+    folders = [ROOT / f"build/signoff/boctide.sim.{bench}/spec/{bench}/tt",
+               ROOT / f"build/signoff/boctide/spec/{bench}/tt"]
+    found = [folder for folder in folders if (folder / "command.log").exists()]
+    if not found:
+        raise SystemExit(f"no run of the {bench} bench at tt; run make, or signoff sim signoff/boctide.toml {bench} --corner tt")
+    return max(found, key=lambda folder: (folder / "command.log").stat().st_mtime)
+
+
 if __name__ == "__main__":
-    blocks = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/dev/blocks/tt"
-    loop = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/dev/loop/tt"
+    blocks = Path(sys.argv[1]) if len(sys.argv) > 1 else newest_run("blocks")
+    loop = Path(sys.argv[2]) if len(sys.argv) > 2 else newest_run("loop")
     tuning(blocks / "tuning", ROOT / "doc/tuning_tt.png")
     lock(loop, ROOT / "doc/lock_tt.png")

@@ -2,14 +2,38 @@
 
 Boctide is a 4 GHz integer-N clock generator IP for a system on chip in SKY130, at 1.8 V (1.71 to 1.89 V) from -40 to 125 C. A 120 to 125 MHz reference is multiplied by 32. A complementary LC VCO with a switched MIM bank and nfet_01v8 varactors runs at 3.84 to 4.00 GHz. A DC-coupled source-coupled-latch divide-by-two gives the 1.92 to 2.00 GHz output and also clocks a TSPC divide-by-16 that closes the loop through a tri-state phase-frequency detector, a current-steering charge pump and a passive second-order filter.
 
-The divide-by-two takes the tank's common mode directly, so its input bias rests on a prediction of that common mode. A DC sweep of the VCO's active core gives the common mode as an even function of the differential voltage, and the zero-order Fourier term of that function over a sinusoid of the tank's amplitude predicts the steady-state common mode (the reference on LC VCO common mode, Sect. II.C and III). `model/cm_predict.py` makes the prediction, and the `blocks` bench checks it against the transient at both ends of the bank.
-
 ```
  ref ──► PFD ──► CP ──┬──► VCO: core, bank, varactor, coil ──► div2 ──┬──► cml2cmos ──► clk_out
   125 MHz  up/dn      │        4 GHz       ▲ band trim                │      2 GHz
                  loop_filter    vctrl      │ vb1-3                    └──► cml2cmos ──► tspc_div16 ──► fb
                                          bias ──► div2_bias                                        (to PFD)
 ```
+
+The divide-by-two takes the tank's common mode directly, so its input bias rests on a prediction of that common mode. A DC sweep of the VCO's active core gives the common mode as an even function of the differential voltage, and the zero-order Fourier term of that function over a sinusoid of the tank's amplitude predicts the steady-state common mode (the reference on LC VCO common mode, Sect. II.C and III). `model/cm_predict.py` makes the prediction, and the `blocks` bench checks it against the transient at both ends of the bank.
+
+## Ports of the analog loop
+
+`spice/pll_analog.spice` holds the whole analog loop. The logic drives its codes and controls at the levels of vdd and vss.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| ref | in | CMOS | reference clock, 120 to 125 MHz |
+| band4 to band0 | in | CMOS | bank code, a higher code gives a lower frequency |
+| trim3 to trim0 | in | CMOS | tail-current trim of the oscillator core |
+| en | in | CMOS | low powers down the bias block, oscillator, divide-by-two, buffers and comparators |
+| cp_en | in | CMOS | pump enable, low in standby |
+| preset | in | CMOS | high drives vctrl to vmid through the pump's replica amplifier |
+| pfd_rst_n | in | CMOS | low holds the phase detector in reset |
+| div_rst_n | in | CMOS | low holds the divide-by-16 in reset, released synchronously |
+| out_en | in | CMOS | output clock gate |
+| clk_logic | in | CMOS | logic clock (reference divided by two), clocks the three comparators |
+| clk_out | out | CMOS | 1.92 to 2.00 GHz output |
+| fb | out | CMOS | feedback clock, VCO divided by 32 |
+| q4, q8 | out | CMOS | divide-by-4 and divide-by-8 states of the TSPC divider, for the band search's fractional count |
+| amp_high | out | CMOS | tank amplitude above its reference |
+| vctrl_high, vctrl_low | out | CMOS | vctrl above vhi or below vlo |
+| vctrl | inout | analog | control voltage on the loop filter, for observation only |
+| vdd, vss | supply | 1.71 to 1.89 V | supply and ground |
 
 ## Results
 
@@ -46,14 +70,22 @@ The loop starts from band 13 at tt (chosen by the bench's open-loop frequency ru
 
 ## Set-up
 
-You need the tools of this machine: ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Two commands do the whole set-up and run:
+You need the tools of this machine: ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command. Two commands do the whole set-up and run. Each installs the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells and runs the closed loop at typical (`signoff sim signoff/boctide.toml loop --corner tt`) |
+| `make` | netlists the cells and runs the closed loop at typical (`signoff sim signoff/boctide.toml loop --corner tt`), showing the bench's progress as it runs |
 | `make test` | netlists the cells and passes the tests (`pytest`) |
 
-`make signoff` runs `signoff run signoff/boctide.toml`, which runs every bench at the tt, ss and ff corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs the Python packages, copies the locked limits, builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | `signoff run signoff/boctide.toml`, every bench at the tt, ss and ff corners, each figure held to the specification |
+| `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures |
+| `make plots` | the plots in `doc/` from the last `make` or `make signoff` |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs the Python packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The project commits its copies of the locked limits (`signoff/*.limits.toml`), and `signoff run` compares them with the lock.
 
 ## Tree
 
@@ -61,7 +93,7 @@ You need the tools of this machine: ngspice, xschem, the SKY130 kit under `$PDK_
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
-| `benches/` | `blocks.py` and `loop.py` (command benches), `pfdcp.sp` (deck bench), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), and each cell's own benches in `benches/cells/` |
+| `benches/` | `blocks.py` and `loop.py` (command benches), `pfdcp.sp` (deck bench), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | `cm_predict.py`, the common-mode prediction |
 | `sim/` | the deck runner and the waveform and tuning measurements used by the benches |
 | `tests/` | known-answer tests of the prediction and the measurements, with their inputs in `tests/cases/` |
@@ -70,18 +102,18 @@ You need the tools of this machine: ngspice, xschem, the SKY130 kit under `$PDK_
 
 ## Cells
 
-| Cell | Ports | Function |
-|---|---|---|
-| `vco_core` | outp outn trim3 trim2 trim1 trim0 en vdd vss | NMOS and low-threshold PMOS cross-coupled pairs, PMOS tail with a 4-bit binary trim, standby switch |
-| `vco_bank` | outp outn band4 band3 band2 band1 band0 vdd vss | 5-bit binary MIM bank with NMOS switches and gate bias |
-| `vco_varactor` | outp outn vctrl vb1 vb2 vb3 vss | three nfet_01v8 varactor sections, gates AC-coupled to the tank and biased from vb1 to vb3 |
-| `div2` | inp inn outp outn bias vdd vss | two source-coupled latches with low-threshold clock switches and no tail device, DC-coupled to the tank |
-| `div2_bias` | ibias bias en vdd vss | load bias of div2 |
-| `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output |
-| `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release |
-| `pfd` | ref fb rst_n up upb dn dnb vdd vss | kit dfrtp_1 flip-flops with a delayed reset and a reset input |
-| `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 400 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid |
-| `loop_filter` | vctrl vss | 9.2 kOhm res_high_po with 38 pF, and 1.9 pF in shunt |
-| `bias` | ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | currents of vdd over res_high_po, reference levels and threshold-tracking varactor biases |
-| `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair |
-| `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd |
+| Cell | Ports | Function | Cell benches |
+|---|---|---|---|
+| `vco_core` | outp outn trim3 trim2 trim1 trim0 en vdd vss | NMOS and low-threshold PMOS cross-coupled pairs, PMOS tail with a 4-bit binary trim, standby switch | vco_startup, vco_cm_sweep, vco_cm_tran |
+| `vco_bank` | outp outn band4 band3 band2 band1 band0 vdd vss | 5-bit binary MIM bank with NMOS switches and gate bias | vco_tune |
+| `vco_varactor` | outp outn vctrl vb1 vb2 vb3 vss | three nfet_01v8 varactor sections, gates AC-coupled to the tank and biased from vb1 to vb3 | vco_tune |
+| `div2` | inp inn outp outn bias vdd vss | two source-coupled latches with low-threshold clock switches and no tail device, DC-coupled to the tank | div2_toggle, div2_weak, div2_standby |
+| `div2_bias` | ibias bias en vdd vss | load bias of div2 | div2_toggle |
+| `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output | cml2cmos_duty |
+| `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
+| `pfd` | ref fb rst_n up upb dn dnb vdd vss | kit dfrtp_1 flip-flops with a delayed reset and a reset input | pfd_reset |
+| `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 400 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
+| `loop_filter` | vctrl vss | 9.2 kOhm res_high_po with 38 pF, and 1.9 pF in shunt | loop_filter_values |
+| `bias` | ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | currents of vdd over res_high_po, reference levels and threshold-tracking varactor biases | bias_levels |
+| `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
+| `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd | amp_detect_level |
