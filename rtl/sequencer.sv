@@ -1,0 +1,206 @@
+// Start-up and standby sequencer
+
+module sequencer (
+    input  logic        clk,
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        standby,
+    input  logic        search,
+    input  logic        override_band,
+    input  logic        override_trim,
+    input  logic [15:0] bias_wait,
+    input  logic [15:0] wake_wait,
+    input  logic        trim_done,
+    input  logic        search_done,
+    input  logic        search_fail,
+    input  logic [4:0]  search_result,
+    input  logic [4:0]  search_band,
+    input  logic        locked,
+    input  logic        step_request,
+    input  logic        step_up,
+    input  logic        search_request,
+    output logic [3:0]  state,
+    output logic        trim_start,
+    output logic        search_start,
+    output logic        tracking,
+    output logic        failed,
+    output logic        codes_valid,
+    output logic [4:0]  band,
+    output logic        en,
+    output logic        cp_en,
+    output logic        preset,
+    output logic        pfd_rst_n,
+    output logic        div_rst_n,
+    output logic        out_en
+);
+
+    localparam logic [3:0] OFF       = 4'd0;
+    localparam logic [3:0] BIAS      = 4'd1;
+    localparam logic [3:0] TRIM      = 4'd2;
+    localparam logic [3:0] SEARCH    = 4'd3;
+    localparam logic [3:0] RETRIM    = 4'd4;
+    localparam logic [3:0] RELEASE   = 4'd5;
+    localparam logic [3:0] TRACK     = 4'd6;
+    localparam logic [3:0] FAIL      = 4'd7;
+    localparam logic [3:0] STANDBY   = 4'd8;
+    localparam logic [3:0] WAKE_BIAS = 4'd9;
+    localparam logic [3:0] WAKE_AMP  = 4'd10;
+
+    logic [15:0] wait_left;
+    logic [4:0]  band_code;
+    logic        started;
+    logic [4:0]  request;
+
+    assign tracking = state == TRACK;
+    assign failed   = state == FAIL;
+
+    // Sequence the states
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= OFF;
+            wait_left    <= '0;
+            band_code    <= 5'd16;
+            started      <= 1'b0;
+            trim_start   <= 1'b0;
+            search_start <= 1'b0;
+            codes_valid  <= 1'b0;
+        end else begin
+            trim_start   <= 1'b0;
+            search_start <= 1'b0;
+
+            if (standby && state != STANDBY) begin
+                state <= STANDBY;
+            end else begin
+                case (state)
+                    OFF: begin
+                        wait_left <= bias_wait;
+                        state     <= BIAS;
+                    end
+
+                    BIAS: begin
+                        if (wait_left != 0) begin
+                            wait_left <= wait_left - 1'b1;
+                        end else begin
+                            trim_start <= !override_trim;
+                            started    <= 1'b0;
+                            state      <= TRIM;
+                        end
+                    end
+
+                    // Trim at the middle band
+                    TRIM: begin
+                        started <= 1'b1;
+                        if (override_trim || (started && trim_done)) begin
+                            search_start <= !override_band;
+                            started      <= 1'b0;
+                            state        <= SEARCH;
+                        end
+                    end
+
+                    SEARCH: begin
+                        started <= 1'b1;
+                        if (override_band) begin
+                            codes_valid <= 1'b1;
+                            state       <= RELEASE;
+                        end else if (started && search_done) begin
+                            band_code   <= search_result;
+                            codes_valid <= !search_fail;
+                            trim_start  <= !search_fail && !override_trim;
+                            started     <= 1'b0;
+                            state       <= search_fail ? FAIL : RETRIM;
+                        end
+                    end
+
+                    // Trim again at the chosen band
+                    RETRIM: begin
+                        started <= 1'b1;
+                        if (override_trim || (started && trim_done))
+                            state <= RELEASE;
+                    end
+
+                    RELEASE: state <= TRACK;
+
+                    TRACK: begin
+                        if (search || search_request) begin
+                            search_start <= !override_band;
+                            started      <= 1'b0;
+                            state        <= SEARCH;
+                        end else if (step_request) begin
+                            if (step_up && band_code != 5'd31) begin
+                                band_code <= band_code + 1'b1;
+                            end else if (!step_up && band_code != 5'd0) begin
+                                band_code <= band_code - 1'b1;
+                            end else begin
+                                search_start <= !override_band;
+                                started      <= 1'b0;
+                                state        <= SEARCH;
+                            end
+                        end
+                    end
+
+                    FAIL: begin
+                        if (search) begin
+                            search_start <= !override_band;
+                            started      <= 1'b0;
+                            state        <= SEARCH;
+                        end
+                    end
+
+                    // Keep the codes and wake without a search when they are valid
+                    STANDBY: begin
+                        wait_left <= bias_wait;
+                        if (!standby) state <= codes_valid ? WAKE_BIAS : BIAS;
+                    end
+
+                    WAKE_BIAS: begin
+                        if (wait_left != 0) begin
+                            wait_left <= wait_left - 1'b1;
+                        end else begin
+                            wait_left <= wake_wait;
+                            state     <= WAKE_AMP;
+                        end
+                    end
+
+                    WAKE_AMP: begin
+                        if (wait_left != 0) wait_left <= wait_left - 1'b1;
+                        else                state     <= TRACK;
+                    end
+
+                    default: state <= OFF;
+                endcase
+            end
+        end
+    end
+
+    // Drive the band from the search while it runs
+    assign band = state == SEARCH ? search_band : band_code;
+
+    // Request the analog controls: {en, cp_en, preset, pfd_rst_n, div_rst_n}
+    always_comb begin
+        case (state)
+            BIAS, WAKE_BIAS, WAKE_AMP: request = 5'b10000;
+            TRIM, RELEASE:             request = 5'b11100;
+            SEARCH, RETRIM, FAIL:      request = 5'b11101;
+            TRACK:                     request = 5'b11011;
+            default:                   request = 5'b00000;
+        endcase
+    end
+
+    // Retime the controls on the reference falling edge. The logic clock rises
+    // with the reference, so a request is set up for half a reference period.
+    // The divider's first fb edge comes about 1 ns after div_rst_n rises, and
+    // releasing it and the detector together half a period before the next
+    // reference rising edge brings that fb edge within about 3 ns of it, with
+    // the detector already out of reset for both.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) {en, cp_en, preset, pfd_rst_n, div_rst_n} <= '0;
+        else        {en, cp_en, preset, pfd_rst_n, div_rst_n} <= request;
+    end
+
+    // Gate the output clock on lock
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) out_en <= 1'b0;
+        else        out_en <= state == TRACK && locked;
+    end
+
+endmodule
