@@ -1,0 +1,238 @@
+// Standby, wake and re-centring test
+
+`timescale 1ps/1fs
+
+module tb_standby;
+
+    localparam real REF_PERIOD = 8000.0;
+    localparam int  BIAS_WAIT  = 8;
+    localparam int  WAKE_WAIT  = 6;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n;
+    logic        fb, q4, q8;
+    logic        clk_logic;
+    logic [4:0]  band;
+    logic [3:0]  trim;
+    logic        en, cp_en, preset, pfd_rst_n, div_rst_n, out_en;
+    logic        vctrl_high = 1'b0;
+    logic [3:0]  reg_address = 4'd0;
+    logic [15:0] reg_write_data = 16'd0;
+    logic        reg_write_enable = 1'b0;
+    logic [15:0] reg_read_data;
+    logic        divider_rst_n = 1'b0;
+    logic        closed;
+    real         detune = 0.0;
+    int          failures = 0;
+    realtime     ref_fall_time = -1.0;
+    realtime     clk_rise_time = -1.0;
+    realtime     en_rise_time = -1.0;
+    realtime     pfd_rise_time = -1.0;
+    realtime     div_rise_time = -1.0;
+    realtime     cp_rise_time = -1.0;
+    realtime     preset_fall_time = -1.0;
+    logic        pfd_rise_on_ref_fall = 1'b0;
+    logic        watch_wake = 1'b0;
+    logic        searched_in_wake = 1'b0;
+    logic        preset_in_wake = 1'b0;
+
+    always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
+
+    tspc_model divider (.rst_n(divider_rst_n), .fb(fb), .q4(q4), .q8(q8));
+
+    boctide_logic #(
+        .BIAS_WAIT   (16'(BIAS_WAIT)),
+        .WAKE_WAIT   (16'(WAKE_WAIT)),
+        .TRIM_SETTLE (8'd2),
+        .BAND_SETTLE (8'd4),
+        .WINDOW_LOCK (11'd32)
+    ) dut (
+        .ref_clk          (ref_clk),
+        .rst_n            (rst_n),
+        .clk_logic        (clk_logic),
+        .fb               (fb),
+        .q4               (q4),
+        .q8               (q8),
+        .amp_high         (trim >= 4'd9),
+        .vctrl_high       (vctrl_high),
+        .vctrl_low        (1'b0),
+        .band             (band),
+        .trim             (trim),
+        .en               (en),
+        .cp_en            (cp_en),
+        .preset           (preset),
+        .pfd_rst_n        (pfd_rst_n),
+        .div_rst_n        (div_rst_n),
+        .out_en           (out_en),
+        .reg_address      (reg_address),
+        .reg_write_data   (reg_write_data),
+        .reg_write_enable (reg_write_enable),
+        .reg_read_data    (reg_read_data)
+    );
+
+    // Model the loop: fb equals ref once the detector runs, else the band sets it
+    assign closed = pfd_rst_n && cp_en && !preset;
+
+    always @(band or closed or detune)
+        divider.period = closed ? 500.0 / (1.0 + detune)
+                                : 500.0 / (1.0 + 0.0125 * (16.3 - real'(band)));
+
+    always @(div_rst_n) begin
+        if (div_rst_n) #(1021.0) divider_rst_n = 1'b1;
+        else           divider_rst_n = 1'b0;
+    end
+
+    // Record the edges of the controls
+    always @(negedge ref_clk) ref_fall_time = $realtime;
+    always @(posedge clk_logic) clk_rise_time = $realtime;
+    always @(posedge en) en_rise_time = $realtime;
+    always @(posedge div_rst_n) div_rise_time = $realtime;
+    always @(posedge cp_en) cp_rise_time = $realtime;
+    always @(negedge preset) preset_fall_time = $realtime;
+    always @(posedge pfd_rst_n) begin
+        pfd_rise_time        = $realtime;
+        pfd_rise_on_ref_fall = ref_fall_time == $realtime && !ref_clk;
+    end
+
+    // Watch the wake for a search or a preset
+    always @(posedge clk_logic) begin
+        if (watch_wake && (dut.state == 4'd2 || dut.state == 4'd3 || dut.state == 4'd4))
+            searched_in_wake <= 1'b1;
+        if (watch_wake && preset)
+            preset_in_wake <= 1'b1;
+    end
+
+    // Check that out_en moves only on a logic clock edge
+    always @(out_en) begin
+        if ($realtime != clk_rise_time && rst_n === 1'b1) begin
+            failures++;
+            $display("FAIL out_en changed away from a logic clock edge at %0t", $realtime);
+        end
+    end
+
+    task automatic check(input bit condition, input string label);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s", label);
+        end
+    endtask
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(posedge clk_logic);
+        #100;
+        reg_address      = address;
+        reg_write_data   = data;
+        reg_write_enable = 1'b1;
+        @(posedge clk_logic);
+        #100;
+        reg_write_enable = 1'b0;
+    endtask
+
+    task automatic wait_lock(input string label);
+        fork : wait_or_time
+            begin
+                wait (out_en);
+                disable wait_or_time;
+            end
+            begin
+                repeat (5000) @(posedge clk_logic);
+                failures++;
+                $display("FAIL no lock %s", label);
+                disable wait_or_time;
+            end
+        join
+    endtask
+
+    task automatic check_release(input string label);
+        check(pfd_rise_time == div_rise_time, {label, ": pfd_rst_n and div_rst_n rise together"});
+        check(cp_rise_time <= pfd_rise_time, {label, ": pump enabled by the release"});
+        check(pfd_rise_on_ref_fall, {label, ": release on a reference falling edge"});
+    endtask
+
+    // Stop a run that hangs
+    initial begin
+        #(200e6);
+        $display("FAIL timeout");
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
+    initial begin
+        logic [4:0] band_held;
+        logic [3:0] trim_held;
+
+        #1 rst_n = 1'b0;
+        repeat (4) @(posedge ref_clk);
+        #100 rst_n = 1'b1;
+
+        $display("cold start");
+        wait_lock("after the cold start");
+        check(band == 5'd16, $sformatf("cold start chose band %0d, not 16", band));
+        check(preset_fall_time == pfd_rise_time, "cold start: preset drops on the release");
+        check_release("cold start");
+        band_held = band;
+        trim_held = trim;
+
+        $display("entering standby");
+        write_register(4'h0, 16'h0001);
+        repeat (4) @(posedge clk_logic);
+        #1;
+        check({en, cp_en, preset, pfd_rst_n, div_rst_n, out_en} == 6'b000000,
+              $sformatf("standby controls en cp_en preset pfd_rst_n div_rst_n out_en = %b",
+                        {en, cp_en, preset, pfd_rst_n, div_rst_n, out_en}));
+        check(dut.state == 4'd8, "standby state");
+        repeat (50) @(posedge clk_logic);
+        check(band == band_held && trim == trim_held, "codes held through standby");
+
+        $display("waking");
+        watch_wake = 1'b1;
+        write_register(4'h0, 16'h0000);
+        wait_lock("after the wake");
+        watch_wake = 1'b0;
+        check_release("wake");
+        check(cp_rise_time == pfd_rise_time, "wake: pump enabled on the release");
+        check(pfd_rise_time - en_rise_time >= (BIAS_WAIT + WAKE_WAIT) * 2 * REF_PERIOD,
+              "wake: bias and amplitude waits before the release");
+        check(!searched_in_wake, "wake ran a trim or a search");
+        check(!preset_in_wake, "wake asserted preset");
+        check(band == band_held && trim == trim_held, "codes kept after the wake");
+
+        $display("re-centring on vctrl_high");
+        vctrl_high = 1'b1;
+        wait (band != band_held);
+        #1;
+        check(band == band_held - 1'b1, $sformatf("vctrl_high stepped the band to %0d", band));
+        check(!out_en, "output gated during the re-centring");
+        wait (dut.state == 4'd3);
+        vctrl_high = 1'b0;
+        check(band == band_held - 1'b1, "band stepped once before the search");
+        wait_lock("after the re-centring search");
+        check(band == band_held, $sformatf("search after the step chose band %0d", band));
+
+        $display("losing lock");
+        begin
+            realtime detuned;
+            do @(posedge clk_logic); while (!dut.u_lock_detect.window_end);
+            detuned = $realtime;
+            detune  = 0.03;
+            wait (!out_en);
+            check($realtime - detuned > 1.5 * 32 * REF_PERIOD, "lock lost after one bad window");
+            check($realtime - detuned < 2.5 * 32 * REF_PERIOD,
+                  "lock held for more than two bad windows");
+            detune = 0.0;
+            wait_lock("after the frequency error is removed");
+        end
+
+        $display("forcing band and trim");
+        write_register(4'h3, 16'hc000 | 16'h0507);
+        #1;
+        check(band == 5'd7 && trim == 4'd5, $sformatf("override gave band %0d trim %0d", band, trim));
+        write_register(4'h3, 16'h0000);
+        #1;
+        check(band == band_held && trim == trim_held, "codes restored after the override");
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
