@@ -30,24 +30,26 @@ module tspc_model #(
 
     always @(negedge rst_n) {d16, d8, d4, d2} = 4'b0000;
 
-    // Ripple through the four inverting stages
-    always @(posedge clk) begin
+    // Ripple through the four inverting stages, each one stage delay late
+    always @(posedge clk)
         if (running && rst_n) begin
             #(STAGE_DELAY);
             if (rst_n) d2 = ~d2;
-            if (rst_n && d2) begin
-                #(STAGE_DELAY);
-                if (rst_n) d4 = ~d4;
-                if (rst_n && d4) begin
-                    #(STAGE_DELAY);
-                    if (rst_n) d8 = ~d8;
-                    if (rst_n && d8) begin
-                        #(STAGE_DELAY);
-                        if (rst_n) d16 = ~d16;
-                    end
-                end
-            end
         end
+
+    always @(posedge d2) begin
+        #(STAGE_DELAY);
+        if (rst_n) d4 = ~d4;
+    end
+
+    always @(posedge d4) begin
+        #(STAGE_DELAY);
+        if (rst_n) d8 = ~d8;
+    end
+
+    always @(posedge d8) begin
+        #(STAGE_DELAY);
+        if (rst_n) d16 = ~d16;
     end
 
 endmodule
