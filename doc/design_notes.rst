@@ -90,3 +90,14 @@ Preset did not hold vctrl
 
 Feedback chain silent in the whole loop
    Cause: the tank's start-up ``.ic`` described under the oscillator, and with it a divider without load current. Fix: the current-pulse start.
+
+Logic
+-----
+
+The logic was checked in Icarus against a behavioural divide-by-16 with a 40 ps delay in each stage (``tests/logic/run.py``), with no loop around it.
+
+Fractional count wrong near an fb edge
+   Cause: tspc_div16 is a ripple counter, so q8 changes one stage ahead of every fb edge, and both lead the Gray count by a clock-to-Q delay. The fb and q8 levels sampled beside the count, even through the same two-flop synchroniser, read half a cycle to a whole cycle wrong when a window edge fell in that gap (5 of 170 count checks). Fix: the half and quarter boundaries are recorded in flip-flops clocked by the falling edges of fb and q8, so exactly one synchronised bit changes at each boundary.
+
+Unknown outputs in the first reset test
+   Cause: the testbench set reset low at time zero without an edge, so no asynchronous reset acted in Icarus and 26 output bits stayed unknown. Fix: the testbench asserts reset with an edge after time zero. A driver of the logic (cocotb included) must do the same.

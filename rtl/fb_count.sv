@@ -10,17 +10,15 @@ module fb_count #(
     output logic [GRAY_WIDTH+1:0] phase
 );
 
-    // tspc_div16 is a ripple down-counter: each inverting TSPC stage toggles on
-    // the rising edge of the stage before it. After an fb rising edge the
-    // (fb, q8) levels run 11, 10, 01, 00 over the four quarters, but q8 rises
-    // one stage ahead of every fb edge and both lead this counter by a
-    // clock-to-Q delay. Sampled as levels beside the count, they read up to a
-    // whole cycle wrong near an fb edge. The half and quarter boundaries are
-    // therefore recorded in flops instead: the count parity captured on the fb
-    // falling edge marks the half, and a toggle on the q8 falling edge marks
-    // the quarter. Every boundary then changes exactly one flop bit, at least
-    // 2 ns apart, so the whole word is Gray-like and goes through one
-    // two-flop synchroniser of the same depth for every bit.
+    // tspc_div16 counts down by ripple, so after an fb rising edge the (fb, q8)
+    // levels run 11, 10, 01, 00 over the four quarters. q8 moves one stage
+    // ahead of each fb edge and both lead the count, so levels sampled beside
+    // the count can read up to a cycle wrong. The boundaries are kept in flops
+    // instead: the count parity taken on the fb falling edge marks the half,
+    // and a toggle on the q8 falling edge marks the quarter. Each boundary then
+    // changes one bit, a quarter cycle apart, and every bit passes the same
+    // synchroniser. quarter_ref is fixed after the first fb edge that follows
+    // a divider reset, which lies 4 ns from any window edge.
 
     logic [GRAY_WIDTH-1:0] count_bin;
     logic [GRAY_WIDTH-1:0] count_next;

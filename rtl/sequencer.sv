@@ -186,12 +186,12 @@ module sequencer (
         endcase
     end
 
-    // Retime the controls on the reference falling edge. The logic clock rises
-    // with the reference, so a request is set up for half a reference period.
-    // The divider's first fb edge comes about 1 ns after div_rst_n rises, and
-    // releasing it and the detector together half a period before the next
-    // reference rising edge brings that fb edge within about 3 ns of it, with
-    // the detector already out of reset for both.
+    // Retime the controls on the reference falling edge. A request leaves the
+    // logic clock with a reference rising edge, so it has half a reference
+    // period to set up. The divider's first fb edge comes about 1 ns after
+    // div_rst_n rises, so a release half a period before the next reference
+    // edge leaves the detector a first phase error of 2 to 3 ns, against 6 to 7
+    // ns for a release on the rising edge, which the detector would miss.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) {en, cp_en, preset, pfd_rst_n, div_rst_n} <= '0;
         else        {en, cp_en, preset, pfd_rst_n, div_rst_n} <= request;
