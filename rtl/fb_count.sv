@@ -18,7 +18,7 @@ module fb_count #(
     // and a toggle on the q8 falling edge marks the quarter. Each boundary then
     // changes one bit, a quarter cycle apart, and every bit passes the same
     // synchroniser. quarter_ref is fixed after the first fb edge that follows
-    // a divider reset, which lies 4 ns from any window edge.
+    // a divider reset, and that edge comes about 2 ns from a logic clock edge.
 
     logic [GRAY_WIDTH-1:0] count_bin;
     logic [GRAY_WIDTH-1:0] count_next;

@@ -85,7 +85,7 @@ def synth(workdir):
     progress("synth: yosys read_slang, synth")
     report = Path(workdir) / "stat.txt"
     script = (f"read_slang {' '.join(str(path) for path in RTL)} --top {TOP}; "
-              f"synth -top {TOP}; tee -q -o {report} stat")
+              f"synth -top {TOP}; check -assert; tee -q -o {report} stat")
     result = run(["yosys", "-q", "-p", script])
     if result.returncode != 0 or not report.exists():
         raise CheckError(f"yosys failed:\n{result.stderr}{result.stdout}")
