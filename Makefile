@@ -5,7 +5,7 @@ CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*.sp)))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist loop test signoff cells plots clean
+.PHONY: all setup netlist loop test logic signoff cells plots clean
 
 all: loop
 
@@ -33,6 +33,11 @@ loop: setup netlist
 
 test: setup netlist
 	python3 -m pytest -q tests
+	python3 tests/logic/run.py
+
+# Logic: Icarus reset, count and standby tests, Verilator lint, Yosys latch check
+logic: setup
+	python3 tests/logic/run.py
 
 signoff: setup netlist
 	signoff run signoff/boctide.toml
