@@ -1,0 +1,5 @@
+"""Loop model figures"""
+
+from model.analysis import main
+
+raise SystemExit(main())

@@ -1,0 +1,225 @@
+"""Loop bandwidth, phase margin and relock"""
+
+import argparse
+import math
+import sys
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model import parameters as parameter_set
+from model.loop import LOCK_PPM, band_curve, simulate
+
+REFERENCE_HZ = 125e6
+RELOCK_REFERENCES_HZ = (120e6, 125e6)
+RELOCK_PHASE_ERRORS_S = (0.0, -2e-9, -1e-9, 1e-9, 2e-9)
+RELOCK_RUN_S = 8e-6
+BANDWIDTH_WINDOW_MHZ = (1.5, 4.5)
+GRID = np.logspace(2, 11, 3601)
+
+
+class LoopFigures(NamedTuple):
+    gain_hz_per_v: float
+    crossover_hz: float
+    minus3db_hz: float
+    phase_margin_deg: float
+
+
+class RelockCase(NamedTuple):
+    reference_hz: float
+    direction: str
+    band: int
+    phase_error_s: float
+    settle_s: float
+    relock_s: float
+
+
+def open_loop(parameters, gain_hz_per_v, frequency_hz, reference_hz=REFERENCE_HZ, delay=True):
+    """Open-loop gain G(j 2 pi f), with the half-period sampling delay when asked."""
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    c1, c2, resistance = parameters.c1_f, parameters.c2_f, parameters.resistance_ohm
+    impedance = (1 + s * resistance * c1) / (s * (c1 + c2) * (1 + s * resistance * c1 * c2 / (c1 + c2)))
+    gain = parameters.pump_current_a / (2 * np.pi) * impedance * 2 * np.pi * gain_hz_per_v / (parameters.divide * s)
+    if delay:
+        gain = gain * np.exp(-s / (2 * reference_hz))
+    return gain
+
+
+def _crossing(function, grid, label):
+    """First frequency of the grid where a function falls through zero, refined by brentq."""
+    values = function(grid)
+    falls = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    if not len(falls):
+        raise ValueError(f"no {label} between {grid[0]:.3g} and {grid[-1]:.3g} Hz")
+    index = falls[0]
+    logarithm = brentq(lambda x: float(function(np.array([10.0 ** x]))[0]),
+                       math.log10(grid[index]), math.log10(grid[index + 1]), xtol=1e-12)
+    return 10.0 ** logarithm
+
+
+def loop_figures(parameters, gain_hz_per_v, reference_hz=REFERENCE_HZ, delay=True):
+    """Crossover, closed-loop -3 dB frequency and phase margin at one oscillator gain."""
+    if not gain_hz_per_v > 0 or not parameters.pump_current_a > 0:
+        raise ValueError(f"no crossover: gain {gain_hz_per_v} Hz/V and pump current "
+                         f"{parameters.pump_current_a} A must both be positive")
+
+    def magnitude(frequency):
+        return np.log(np.abs(open_loop(parameters, gain_hz_per_v, frequency, reference_hz, delay)))
+
+    def closed(frequency):
+        gain = open_loop(parameters, gain_hz_per_v, frequency, reference_hz, delay)
+        return np.abs(gain / (1 + gain))
+
+    crossover = _crossing(magnitude, GRID, "crossover")
+
+    # Search the -3 dB point above the peaking
+    peak = int(np.argmax(closed(GRID)))
+    minus3db = _crossing(lambda frequency: closed(frequency) - 1 / math.sqrt(2), GRID[peak:], "-3 dB point")
+
+    # Phase at crossover, without wrapping
+    omega = 2 * math.pi * crossover
+    pole = parameters.resistance_ohm * parameters.c1_f * parameters.c2_f / (parameters.c1_f + parameters.c2_f)
+    phase = (-math.pi + math.atan(omega * parameters.resistance_ohm * parameters.c1_f) - math.atan(omega * pole)
+             - (omega / (2 * reference_hz) if delay else 0.0))
+    return LoopFigures(gain_hz_per_v, crossover, minus3db, 180.0 + math.degrees(phase))
+
+
+def window_gains(parameters):
+    """Lowest and highest oscillator gain (Hz/V) of the chosen band inside the vctrl window."""
+    curve = band_curve(parameters, parameters.band)
+    low, high = parameters.vctrl_low_v, parameters.vctrl_high_v
+    vctrl = np.union1d(np.linspace(low, high, 2001), [v for v in curve.breaks if low <= v <= high])
+    gain = curve.gain(vctrl)
+    return float(gain.min()), float(gain.max())
+
+
+def worst_bandwidth(values_mhz, window=BANDWIDTH_WINDOW_MHZ):
+    """The value furthest outside the window, or nearest its edge when all are inside."""
+    low, high = window
+    values = [float(value) for value in values_mhz]
+    if not values:
+        raise ValueError("no bandwidth to judge")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def worst_phase_margin(values_deg):
+    values = [float(value) for value in values_deg]
+    if not values:
+        raise ValueError("no phase margin to judge")
+    return min(values)
+
+
+def bandwidth_figures(parameters, reference_hz=REFERENCE_HZ):
+    """Loop figures at the lowest and highest gain in the window."""
+    low, high = window_gains(parameters)
+    return {"low_gain": loop_figures(parameters, low, reference_hz),
+            "high_gain": loop_figures(parameters, high, reference_hz)}
+
+
+def bandwidth_mhz(parameters, reference_hz=REFERENCE_HZ):
+    """(worst, four points): crossover and -3 dB at both ends of the gain, in MHz."""
+    figures = bandwidth_figures(parameters, reference_hz)
+    points = {}
+    for row, figure in figures.items():
+        points[f"crossover_{row}"] = figure.crossover_hz / 1e6
+        points[f"minus3db_{row}"] = figure.minus3db_hz / 1e6
+    return worst_bandwidth(points.values()), points
+
+
+def phase_margin_deg(parameters, reference_hz=REFERENCE_HZ):
+    """(worst, both points) of the phase margin at crossover."""
+    figures = bandwidth_figures(parameters, reference_hz)
+    points = {row: figure.phase_margin_deg for row, figure in figures.items()}
+    return worst_phase_margin(points.values()), points
+
+
+def relock_band(parameters, reference_hz):
+    """Band whose curve at vmid is nearest the target, as the search leaves it."""
+    target = parameters.divide * reference_hz
+    if parameters.band_frequency_hz is None:
+        return parameters.band
+    distance = [abs(float(band_curve(parameters, band)(parameters.vmid_v)) - target) for band in range(32)]
+    return int(np.argmin(distance))
+
+
+def settle_time(trace, target_hz, ppm=LOCK_PPM):
+    """Time of the first reference edge from which the mean frequency stays within ppm of the target."""
+    outside = np.nonzero(~(np.abs(trace.frequency / target_hz - 1) < ppm * 1e-6))[0]
+    if not len(outside):
+        return float(trace.time[0])
+    last = outside[-1]
+    if last >= len(trace.time) - max(10, len(trace.time) // 10):
+        raise ValueError(f"frequency not within {ppm} ppm of {target_hz:.6g} Hz by the end of the run")
+    return float(trace.time[last + 1])
+
+
+def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=RELOCK_PHASE_ERRORS_S,
+                 run_s=RELOCK_RUN_S, progress=None):
+    """Relock from standby across the temperature range, both ways, at each reference and phase error."""
+    cases = []
+    shifts = {"cold_to_hot": (-parameters.drift_hz / 2, parameters.drift_hz / 2),
+              "hot_to_cold": (parameters.drift_hz / 2, -parameters.drift_hz / 2)}
+    for reference in references_hz:
+        target = parameters.divide * reference
+        band = relock_band(parameters, reference)
+        curve = band_curve(parameters, band)
+        for direction, (start, end) in shifts.items():
+
+            # Lock point at the first extreme, held on C1 through standby
+            vctrl = curve.lock_point(target - start)
+            for phase_error in phase_errors_s:
+                trace = simulate(parameters, reference, vctrl, phase_error, int(round(run_s * reference)),
+                                 frequency_shift_hz=end, band=band)
+                settle = settle_time(trace, target)
+                total = parameters.bias_wake_s + parameters.oscillator_start_s + settle
+                cases.append(RelockCase(reference, direction, band, phase_error, settle, total))
+                if progress:
+                    progress(f"relock {reference / 1e6:g} MHz {direction} band {band} "
+                             f"phase error {phase_error * 1e9:+.1f} ns: {total * 1e6:.3f} us")
+    return cases
+
+
+def relock_us(parameters, **options):
+    """(worst relock time in us, cases)."""
+    cases = relock_cases(parameters, **options)
+    return max(case.relock_s for case in cases) * 1e6, cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop figures of the edge-by-edge model")
+    parser.add_argument("path", nargs="?", default=str(parameter_set.CORNERS_FILE),
+                        help="corners file or single parameter set (JSON)")
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args(argv)
+
+    def progress(text):
+        print(f"# model {arguments.corner}: {text}", file=sys.stderr, flush=True)
+
+    try:
+        parameters = parameter_set.load(arguments.path, arguments.corner)
+        low, high = window_gains(parameters)
+        figures = bandwidth_figures(parameters)
+        bandwidth, _ = bandwidth_mhz(parameters)
+        margin, _ = phase_margin_deg(parameters)
+        relock, _ = relock_us(parameters, progress=progress)
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    progress(f"figures from the edge-by-edge model, parameters {arguments.path}")
+    print(f"model_gain_low_mhz_per_v = {low / 1e6:.4g}")
+    print(f"model_gain_high_mhz_per_v = {high / 1e6:.4g}")
+    for row, figure in figures.items():
+        print(f"model_crossover_{row}_mhz = {figure.crossover_hz / 1e6:.4g}")
+        print(f"model_minus3db_{row}_mhz = {figure.minus3db_hz / 1e6:.4g}")
+        print(f"model_phase_margin_{row}_deg = {figure.phase_margin_deg:.4g}")
+    print(f"bandwidth_mhz = {bandwidth:.4g}")
+    print(f"phase_margin_deg = {margin:.4g}")
+    print(f"relock_us = {relock:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
