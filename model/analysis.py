@@ -14,7 +14,7 @@ from model.loop import LOCK_PPM, band_curve, simulate
 REFERENCE_HZ = 125e6
 RELOCK_REFERENCES_HZ = (120e6, 125e6)
 RELOCK_PHASE_ERRORS_S = (0.0, -2e-9, -1e-9, 1e-9, 2e-9)
-RELOCK_RUN_S = 8e-6
+RELOCK_RUN_S = 4e-6
 BANDWIDTH_WINDOW_MHZ = (1.5, 4.5)
 GRID = np.logspace(2, 11, 3601)
 
@@ -144,14 +144,31 @@ def relock_band(parameters, reference_hz):
 
 
 def settle_time(trace, target_hz, ppm=LOCK_PPM):
-    """Time of the first reference edge from which the mean frequency stays within ppm of the target."""
+    """Time of the first reference edge from which the mean frequency stays within ppm of the target.
+
+    The frequency must then hold for at least the second half of the run.
+    """
     outside = np.nonzero(~(np.abs(trace.frequency / target_hz - 1) < ppm * 1e-6))[0]
     if not len(outside):
         return float(trace.time[0])
     last = outside[-1]
-    if last >= len(trace.time) - max(10, len(trace.time) // 10):
-        raise ValueError(f"frequency not within {ppm} ppm of {target_hz:.6g} Hz by the end of the run")
+    if last >= len(trace.time) // 2:
+        raise ValueError(f"frequency not within {ppm} ppm of {target_hz:.6g} Hz "
+                         f"for the second half of a {trace.time[-1] * 1e6:.3g} us run")
     return float(trace.time[last + 1])
+
+
+def relock_settle(parameters, reference_hz, vctrl_v, phase_error_s, frequency_shift_hz, band, run_s):
+    """Settling time from release, with the run doubled up to three times until it is long enough."""
+    for attempt in range(4):
+        trace = simulate(parameters, reference_hz, vctrl_v, phase_error_s, int(round(run_s * reference_hz)),
+                         frequency_shift_hz=frequency_shift_hz, band=band)
+        try:
+            return settle_time(trace, parameters.divide * reference_hz)
+        except ValueError:
+            if attempt == 3:
+                raise
+            run_s *= 2
 
 
 def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=RELOCK_PHASE_ERRORS_S,
@@ -169,9 +186,7 @@ def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=
             # Lock point at the first extreme, held on C1 through standby
             vctrl = curve.lock_point(target - start)
             for phase_error in phase_errors_s:
-                trace = simulate(parameters, reference, vctrl, phase_error, int(round(run_s * reference)),
-                                 frequency_shift_hz=end, band=band)
-                settle = settle_time(trace, target)
+                settle = relock_settle(parameters, reference, vctrl, phase_error, end, band, run_s)
                 total = parameters.bias_wake_s + parameters.oscillator_start_s + settle
                 cases.append(RelockCase(reference, direction, band, phase_error, settle, total))
                 if progress:

@@ -36,8 +36,8 @@ class Curve:
         self.high = vctrl[-1]
 
     def __call__(self, vctrl):
-        vctrl = np.clip(vctrl, self.low, self.high)
-        index = np.clip(np.searchsorted(self.breaks, vctrl, side="right") - 1, 0, len(self.breaks) - 2)
+        vctrl = np.minimum(np.maximum(vctrl, self.low), self.high)
+        index = np.minimum(np.searchsorted(self.breaks, vctrl, side="right") - 1, len(self.breaks) - 2)
         offset = vctrl - self.breaks[index]
         c = self.coefficients[:, index]
         return ((c[0] * offset + c[1]) * offset + c[2]) * offset + c[3]

@@ -1,0 +1,318 @@
+"""Edge-by-edge loop model tests"""
+
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import analysis, loop, parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = Path(__file__).resolve().parent / "cases" / "loop_parameters.json"
+REFERENCE = 125e6
+GAIN = 120e6
+
+
+def case(**changes):
+    data = json.loads(CASE.read_text())
+    data.pop("note")
+    data.update(changes)
+    return parameters.from_dict(data)
+
+
+def second_order(natural_hz=0.3e6, damping=0.7, **changes):
+    """A loop with C2 = 0, a straight tuning line and no offset, sized for a natural frequency and damping."""
+    vctrl = np.linspace(-20, 20, 9)
+    omega = 2 * math.pi * natural_hz
+    c1 = 480e-6 * GAIN / (32 * omega**2)
+    settings = dict(tuning_vctrl_v=list(vctrl), tuning_frequency_hz=list(4.0e9 + GAIN * (vctrl - 0.85)),
+                    band_vctrl_v=None, band_frequency_hz=None, pump_offset_s=0.0, c2_f=0.0,
+                    c1_f=c1, resistance_ohm=2 * damping / (c1 * omega), vctrl_low_v=-1.0, vctrl_high_v=2.0)
+    settings.update(changes)
+    return case(**settings), omega, damping
+
+
+def closed_forms(omega, damping):
+    x = 2 * damping**2 + math.sqrt(4 * damping**4 + 1)
+    crossover = omega * math.sqrt(x) / (2 * math.pi)
+    minus3db = omega * math.sqrt(1 + 2 * damping**2 + math.sqrt((1 + 2 * damping**2) ** 2 + 1)) / (2 * math.pi)
+    margin = math.degrees(math.atan(2 * damping * math.sqrt(x)))
+    return crossover, minus3db, margin
+
+
+# Linear loop figures
+@pytest.mark.parametrize("damping", [0.5, 1.2])
+def test_second_order_closed_forms(damping):
+    loop_parameters, omega, damping = second_order(damping=damping)
+    figures = analysis.loop_figures(loop_parameters, GAIN, delay=False)
+    crossover, minus3db, margin = closed_forms(omega, damping)
+    assert figures.crossover_hz == pytest.approx(crossover, rel=0.02)
+    assert figures.minus3db_hz == pytest.approx(minus3db, rel=0.02)
+    assert figures.phase_margin_deg == pytest.approx(margin, rel=0.02)
+
+
+def test_sampling_delay_costs_phase():
+    loop_parameters = case()
+    plain = analysis.loop_figures(loop_parameters, GAIN, delay=False)
+    delayed = analysis.loop_figures(loop_parameters, GAIN)
+    expected = math.degrees(math.pi * delayed.crossover_hz / REFERENCE)
+    assert delayed.crossover_hz == pytest.approx(plain.crossover_hz, rel=1e-9)
+    assert plain.phase_margin_deg - delayed.phase_margin_deg == pytest.approx(expected, rel=1e-6)
+
+
+def test_double_pump_current_moves_crossover():
+    loop_parameters, omega, damping = second_order(damping=1.0)
+    doubled = loop_parameters.replace(pump_current_a=2 * loop_parameters.pump_current_a)
+    ratio = (analysis.loop_figures(doubled, GAIN, delay=False).crossover_hz
+             / analysis.loop_figures(loop_parameters, GAIN, delay=False).crossover_hz)
+    expected = closed_forms(omega * math.sqrt(2), damping * math.sqrt(2))[0] / closed_forms(omega, damping)[0]
+    assert ratio == pytest.approx(expected, rel=1e-3)
+    assert 1.6 < ratio < 2.2
+
+    # Same on the case loop with C2 and the delay
+    base = case()
+    ratio = (analysis.loop_figures(base.replace(pump_current_a=960e-6), GAIN).crossover_hz
+             / analysis.loop_figures(base, GAIN).crossover_hz)
+    assert 1.6 < ratio < 2.2
+
+
+def test_no_crossover_fails():
+    with pytest.raises(ValueError, match="no crossover"):
+        analysis.loop_figures(case(), 0.0)
+    with pytest.raises(ValueError, match="no crossover"):
+        analysis.loop_figures(case(pump_current_a=-480e-6), GAIN)
+
+
+def test_window_gains_of_a_curved_line():
+    # Case curve is 4 GHz + 120 MHz/V (v - 0.85) + 15 MHz/V^2 (v - 0.85)^2
+    low, high = analysis.window_gains(case())
+    assert low == pytest.approx(120e6 - 30e6 * 0.45, rel=0.01)
+    assert high == pytest.approx(120e6 + 30e6 * 0.45, rel=0.01)
+
+
+# Worst picks
+@pytest.mark.parametrize("values, worst", [
+    ([2.0, 4.4], 4.4),
+    ([1.6, 3.0], 1.6),
+    ([1.3, 4.9], 4.9),
+    ([1.0, 4.6], 1.0),
+    ([3.0, 4.6, 1.45], 4.6),
+])
+def test_worst_bandwidth_either_order(values, worst):
+    assert analysis.worst_bandwidth(values) == worst
+    assert analysis.worst_bandwidth(values[::-1]) == worst
+
+
+def test_worst_phase_margin_either_order():
+    assert analysis.worst_phase_margin([62.0, 57.0]) == 57.0
+    assert analysis.worst_phase_margin([57.0, 62.0]) == 57.0
+    with pytest.raises(ValueError):
+        analysis.worst_phase_margin([])
+
+
+def test_bandwidth_rows_of_the_case():
+    worst, points = analysis.bandwidth_mhz(case())
+    assert set(points) == {"crossover_low_gain", "minus3db_low_gain", "crossover_high_gain", "minus3db_high_gain"}
+    assert worst == analysis.worst_bandwidth(points.values())
+    assert points["crossover_low_gain"] < points["crossover_high_gain"]
+    margin, rows = analysis.phase_margin_deg(case())
+    assert margin == min(rows.values())
+
+
+# Time-domain loop
+def test_feedback_edges_of_a_free_oscillator():
+    loop_parameters = case(tuning_frequency_hz=[4.01e9] * 13)
+    model = loop.Loop(loop_parameters, REFERENCE, 0.85, 300e-12)
+    model.set_pump_enable(False)
+    model.advance(5 / REFERENCE)
+    edges = np.array(model.feedback_edges)
+    assert edges[0] == pytest.approx(1 / REFERENCE + 300e-12, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(32 / 4.01e9, abs=1e-15)
+
+
+@pytest.mark.parametrize("step", [400e-12, -400e-12])
+def test_first_pair_charge(step):
+    loop_parameters = case()
+    model = loop.Loop(loop_parameters, REFERENCE, 0.85, step)
+    start = loop_parameters.c1_f * model.v_c1 + loop_parameters.c2_f * model.v_ctrl
+    model.advance(1.5 / REFERENCE)
+    index, reference, feedback = model.pairs[0]
+    charge = loop_parameters.c1_f * model.v_c1 + loop_parameters.c2_f * model.v_ctrl - start
+    expected = loop_parameters.pump_current_a * (feedback - reference - loop_parameters.pump_offset_s)
+    assert index == 1
+    assert 0.75 < (feedback - reference) / step < 1.0 + 1e-9
+    assert charge == pytest.approx(expected, rel=1e-9)
+    assert (model.v_ctrl - 0.85) * step > 0
+
+
+@pytest.mark.parametrize("step, charged", [(30e-12, False), (-30e-12, False), (100e-12, True), (-50e-12, True)])
+def test_dead_zone(step, charged):
+    loop_parameters = case(dead_zone_s=60e-12)
+    model = loop.Loop(loop_parameters, REFERENCE, 0.85, step)
+    start = loop_parameters.c1_f * model.v_c1 + loop_parameters.c2_f * model.v_ctrl
+    model.advance(1.5 / REFERENCE)
+    _, reference, feedback = model.pairs[0]
+    charge = loop_parameters.c1_f * model.v_c1 + loop_parameters.c2_f * model.v_ctrl - start
+    expected = loop_parameters.pump_current_a * (feedback - reference - loop_parameters.pump_offset_s)
+    assert charge == pytest.approx(expected if charged else 0.0, rel=1e-9, abs=1e-22)
+
+
+def test_step_response_matches_second_order():
+    loop_parameters, omega, damping = second_order()
+    step = 100e-12
+    trace = loop.simulate(loop_parameters, REFERENCE, 0.85, step, 1200)
+    damped = omega * math.sqrt(1 - damping**2)
+    time = trace.time
+    expected = step * np.exp(-damping * omega * time) * (
+        np.cos(damped * time) - damping / math.sqrt(1 - damping**2) * np.sin(damped * time))
+    assert np.max(np.abs(trace.phase_error - expected)) < 0.03 * step
+    assert loop.locks(trace, REFERENCE, 32)
+
+
+def test_case_locks_at_the_offset():
+    loop_parameters = case()
+    trace = loop.simulate(loop_parameters, REFERENCE, 0.85, 500e-12, 600)
+    assert loop.locks(trace, REFERENCE, 32)
+    assert trace.phase_error[-1] == pytest.approx(loop_parameters.pump_offset_s, abs=1e-12)
+    assert trace.frequency[-1] == pytest.approx(32 * REFERENCE, rel=1e-7)
+
+
+def test_flat_curve_does_not_lock():
+    trace = loop.simulate(case(tuning_frequency_hz=[4.01e9] * 13), REFERENCE, 0.85, 0.0, 600)
+    assert not loop.locks(trace, REFERENCE, 32)
+
+
+def test_swapped_pump_does_not_lock():
+    trace = loop.simulate(case(pump_current_a=-480e-6), REFERENCE, 0.85, 100e-12, 600)
+    assert not loop.locks(trace, REFERENCE, 32)
+    assert abs(trace.vctrl[-1] - 0.85) > 0.3
+
+
+def test_frequency_offset_is_pulled_in():
+    trace = loop.simulate(case(), REFERENCE, 0.85, 0.0, 800, frequency_shift_hz=-40e6)
+    assert trace.frequency[0] == pytest.approx(3.96e9, rel=1e-3)
+    assert loop.locks(trace, REFERENCE, 32)
+    assert trace.vctrl[-1] > 1.1
+
+
+# Controls
+def test_prediction_leaves_the_state_alone():
+    model = loop.Loop(case(), REFERENCE, 0.9, 200e-12)
+    model.advance(3.2 / REFERENCE)
+    before = (model.time, model.v_c1, model.v_ctrl, model.divider_phase, len(model.feedback_edges))
+    predicted = model.predict_feedback_edge()
+    assert (model.time, model.v_c1, model.v_ctrl, model.divider_phase, len(model.feedback_edges)) == before
+    model.advance(predicted + 1e-12)
+    assert model.feedback_edges[-1] == pytest.approx(predicted, abs=1e-16)
+
+
+def test_standby_holds_vctrl_on_c1():
+    model = loop.Loop(case(), REFERENCE, 0.85, 900e-12)
+    model.advance(1.2 / REFERENCE)
+    held = model.v_c1
+    edges = len(model.feedback_edges)
+    model.set_standby(True)
+    model.advance(20 / REFERENCE)
+    assert model.v_ctrl == model.v_c1 == pytest.approx(held, abs=1e-12)
+    assert len(model.feedback_edges) == edges
+    assert model.oscillator_frequency() == 0.0
+
+
+def test_preset_and_resets():
+    model = loop.Loop(case(), REFERENCE, 1.1, 0.0)
+    model.set_preset(True)
+    model.advance(4 / REFERENCE)
+    assert model.v_ctrl == model.v_c1 == 0.85
+
+    # Divider held in reset gives no edges and restarts from zero
+    model.set_divider_reset(True)
+    edges = len(model.feedback_edges)
+    model.advance(8 / REFERENCE)
+    assert len(model.feedback_edges) == edges
+    assert model.divider_levels() == (1, 1, 1)
+    model.set_divider_reset(False)
+    released = model.time
+    model.advance(released + 2 / REFERENCE)
+    assert model.feedback_edges[edges] == pytest.approx(released + 32 / model.oscillator_frequency(), rel=1e-9)
+
+    # Detector reset delivers no charge
+    model.set_preset(False)
+    model.set_detector_reset(True)
+    before = model.v_c1
+    model.advance(model.time + 10 / REFERENCE)
+    assert model.v_c1 == pytest.approx(before, abs=1e-12)
+
+
+def test_divider_levels_follow_the_count():
+    model = loop.Loop(case(), REFERENCE, 0.85, 0.0)
+    model.set_pump_enable(False)
+    model.set_divider_reset(True)
+    model.set_divider_reset(False)
+    period = 1 / model.oscillator_frequency()
+    levels = []
+    for cycle in range(32):
+        model.advance(model.time + 2 * period * (1.0 if cycle else 0.5))
+        levels.append((model.divider_count, model.divider_levels()))
+    assert [count for count, _ in levels[:16]] == list(range(16))
+    assert levels[3][1] == (1, 0, 1)
+    assert levels[4][1] == (1, 1, 0)
+    assert levels[8][1] == (0, 1, 1)
+
+
+def test_band_and_trim_tables():
+    model = loop.Loop(case(), REFERENCE, 0.85, 0.0)
+    model.set_band(17)
+    assert model.oscillator_frequency() == pytest.approx(3.8464e9, rel=1e-6)
+    assert model.amplitude(0) == pytest.approx(0.5)
+    assert model.amplitude(15) == pytest.approx(1.3)
+    assert model.amp_high(15) and not model.amp_high(0)
+    bare = loop.Loop(case(band_vctrl_v=None, band_frequency_hz=None, trim_amplitude_v=None),
+                     REFERENCE, 0.85, 0.0)
+    with pytest.raises(ValueError, match="no band table"):
+        bare.set_band(12)
+    with pytest.raises(ValueError, match="no trim"):
+        bare.amplitude(3)
+
+
+# Relock
+def test_relock_without_drift_is_wake_and_start():
+    loop_parameters = case(drift_hz=0.0, pump_offset_s=0.0)
+    worst, cases = analysis.relock_us(loop_parameters, references_hz=(REFERENCE,), phase_errors_s=(0.0,), run_s=2e-6)
+    assert len(cases) == 2
+    assert worst == pytest.approx(1.2 + 1e6 / REFERENCE, abs=1e-3)
+
+
+def test_relock_with_drift_both_ways():
+    worst, cases = analysis.relock_us(case(), references_hz=(REFERENCE,), phase_errors_s=(0.0,))
+    assert {item.direction for item in cases} == {"cold_to_hot", "hot_to_cold"}
+    assert all(1.6 < item.relock_s * 1e6 < 3.5 for item in cases)
+    assert worst == max(item.relock_s for item in cases) * 1e6
+
+
+def test_relock_that_never_settles_fails():
+    trace = loop.simulate(case(tuning_frequency_hz=[4.01e9] * 13), REFERENCE, 0.85, 0.0, 200)
+    with pytest.raises(ValueError, match="not within"):
+        analysis.settle_time(trace, 32 * REFERENCE)
+
+
+# Command line
+def test_command_line_prints_the_figures():
+    result = subprocess.run([sys.executable, "-m", "model.loop", str(CASE), "--corner", "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    for name in ("bandwidth_mhz", "phase_margin_deg", "relock_us", "model_crossover_low_gain_mhz",
+                 "model_minus3db_high_gain_mhz"):
+        assert math.isfinite(float(figures[name]))
+    assert "edge-by-edge model" in result.stderr
+
+
+def test_command_line_fails_without_parameters(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "model.loop", str(tmp_path / "absent.json")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert result.stdout == ""

@@ -1,0 +1,97 @@
+"""Loop parameter loading tests"""
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from model import parameters
+
+CASE = Path(__file__).resolve().parent / "cases" / "loop_parameters.json"
+
+
+def case():
+    data = json.loads(CASE.read_text())
+    data.pop("note")
+    return data
+
+
+def test_case_file_loads():
+    loaded = parameters.load(CASE, "tt")
+    assert loaded.divide == 32
+    assert loaded.band == 13
+    assert len(loaded.band_frequency_hz) == 32
+    assert loaded.c2_f == pytest.approx(2.35e-12)
+
+
+def test_corners_file_picks_the_corner(tmp_path):
+    slow = dict(case(), corner="ss", pump_current_a=400e-6)
+    path = tmp_path / "corners.json"
+    path.write_text(json.dumps({"generated": "test", "corners": {"tt": case(), "ss": slow}}))
+    assert parameters.load(path, "ss").pump_current_a == pytest.approx(400e-6)
+    assert parameters.load(path, "tt").pump_current_a == pytest.approx(480e-6)
+    with pytest.raises(ValueError, match="no corner 'ff'"):
+        parameters.load(path, "ff")
+
+
+def test_optional_tables_may_be_null():
+    data = dict(case(), band_vctrl_v=None, band_frequency_hz=None, trim_amplitude_v=None, amp_high_threshold_v=None)
+    assert parameters.from_dict(data).band_frequency_hz is None
+
+
+@pytest.mark.parametrize("key", ["c1_f", "tuning_frequency_hz", "band_frequency_hz", "drift_hz", "corner"])
+def test_missing_key_fails(key):
+    data = case()
+    del data[key]
+    with pytest.raises(ValueError, match=key):
+        parameters.from_dict(data)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("pump_current_a", math.nan, "not finite"),
+    ("resistance_ohm", math.inf, "not finite"),
+    ("c1_f", "38p", "not a number"),
+    ("c2_f", -1e-12, "must not be negative"),
+    ("c1_f", 0.0, "must be positive"),
+    ("divide", 32.5, "integer"),
+    ("band", 32, "integer"),
+    ("dead_zone_s", True, "not a number"),
+    ("vmid_v", 1.4, "does not hold vmid"),
+    ("tuning_vctrl_v", [0.3, 0.5, 0.4, 0.9, 1.2, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5, 1.5], "ascending"),
+    ("tuning_frequency_hz", [4e9] * 12, "12 entries"),
+    ("band_frequency_hz", [[4e9, 4.05e9, 4.1e9]] * 31, "expected 32 bands"),
+    ("band_frequency_hz", [[4e9, 4.05e9]] * 32, "2 entries"),
+    ("trim_amplitude_v", [0.9] * 15, "15 entries"),
+    ("trim_amplitude_v", [0.9] * 15 + [math.nan], "not finite"),
+])
+def test_garbled_value_fails(key, value, message):
+    data = case()
+    data[key] = value
+    with pytest.raises(ValueError, match=message):
+        parameters.from_dict(data)
+
+
+def test_half_band_table_fails():
+    data = dict(case(), band_vctrl_v=None)
+    with pytest.raises(ValueError, match="both"):
+        parameters.from_dict(data)
+
+
+def test_short_curve_fails():
+    data = dict(case(), tuning_vctrl_v=[0.3, 0.6, 0.9, 1.5], tuning_frequency_hz=[3.9e9, 3.95e9, 4.0e9, 4.1e9])
+    with pytest.raises(ValueError, match="at least 5"):
+        parameters.from_dict(data)
+
+
+def test_bad_files_fail(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        parameters.load(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", ')
+    with pytest.raises(ValueError, match="not JSON"):
+        parameters.load(garbled)
+    other = tmp_path / "other.json"
+    other.write_text(json.dumps(dict(case(), corner="ff")))
+    with pytest.raises(ValueError, match="not 'tt'"):
+        parameters.load(other, "tt")
