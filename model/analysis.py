@@ -202,7 +202,7 @@ def relock_us(parameters, **options):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Loop figures of the edge-by-edge model")
+    parser = argparse.ArgumentParser(prog="python3 -m model.loop", description="Loop figures of the edge-by-edge model")
     parser.add_argument("path", nargs="?", default=str(parameter_set.CORNERS_FILE),
                         help="corners file or single parameter set (JSON)")
     parser.add_argument("--corner", default="tt")

@@ -1,0 +1,119 @@
+Loop model
+==========
+
+The loop model in ``model/`` follows the charge-pump loop from one detector edge to the next. Between edges the filter state is advanced with the exact response of the filter to a constant pump current, and the oscillator's phase is the integral of its tuning curve along that response. The divider gives a feedback edge every ``divide`` oscillator cycles, and the edge time is found by solving for the phase at which that count is reached. The model takes one corner's parameters, measured by the block benches, and nothing is fitted to the loop's own run.
+
+Blocks
+------
+
+Detector and pump
+   The detector is tri-state. A reference edge turns the up output on and a feedback edge turns the down output on, and an edge that arrives while its own output is already on is ignored. The pump drives the pump current, with the sign of the active output, from the earlier edge of a pair to the later one. At the later edge a short pulse adds the charge ``-pump_current_a * pump_offset_s``, so the pair's net charge is ``pump_current_a * (error - pump_offset_s)`` with the error taken as the feedback edge minus the reference edge. The offset's share is placed after the later edge because its place inside the pair cannot be known until then. When ``|error - pump_offset_s|`` is below ``dead_zone_s`` the pair's net charge is zero.
+
+Filter
+   The series R and C1 are in shunt with C2 (``c2_f``, the whole shunt capacitance on vctrl). The state is the voltage on C1 and vctrl. With C2 of zero, vctrl steps by R times the pump current while the pump is on.
+
+Oscillator
+   The frequency of the chosen band is the monotone cubic (PCHIP) through ``tuning_vctrl_v`` and ``tuning_frequency_hz``, plus a frequency shift for temperature drift. Outside the measured points the frequency is held at the end value rather than extrapolated, because the varactor's capacitance flattens there. Another band uses the band table (``band_vctrl_v``, ``band_frequency_hz``) through the same interpolation. A set without a band table has the chosen band only.
+
+Divider
+   The divider count is the number of divide-by-two cycles since the last feedback edge, modulo 16. The feedback output, ``q4`` and ``q8`` are the complements of bits 3, 2 and 1 of the count, so all three rise together at the feedback edge.
+
+Parameters
+----------
+
+One corner's parameters are a JSON object, all in SI units. ``model/corners.json`` holds ``{"generated": ..., "corners": {"tt": {...}, "ss": {...}, "ff": {...}}}``, and a file that holds a single object is read as that corner's set. A missing key, a value that is not a finite number, a curve that is not strictly ascending, a band table without 32 rows, or a negative capacitance stops the load with an error that names the key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Key
+     - Meaning
+   * - ``corner``
+     - ``tt``, ``ss`` or ``ff``
+   * - ``divide``
+     - total feedback ratio (32)
+   * - ``band``
+     - band of the tuning curve, the one chosen for a 125 MHz reference at vmid
+   * - ``tuning_vctrl_v``, ``tuning_frequency_hz``
+     - the chosen band's curve, at least 5 ascending points that span the vctrl window
+   * - ``band_vctrl_v``, ``band_frequency_hz``
+     - frequency of each of the 32 bands at a few vctrl points, or both null
+   * - ``pump_current_a``
+     - effective pump gain, net charge per cycle over phase offset at plus and minus 100 ps
+   * - ``pump_offset_s``
+     - phase offset of zero net charge
+   * - ``dead_zone_s``
+     - dead zone of detector and pump, 0 when there is none
+   * - ``resistance_ohm``, ``c1_f``, ``c2_f``
+     - filter R, C1 and the total shunt capacitance on vctrl
+   * - ``vmid_v``, ``vctrl_low_v``, ``vctrl_high_v``
+     - preset level and the vctrl monitor's window
+   * - ``bias_wake_s``, ``oscillator_start_s``
+     - bias settling after ``en``, then the time to 10 % of the final tank amplitude
+   * - ``drift_hz``
+     - frequency of the chosen band at vmid at 125 C minus that at -40 C
+   * - ``trim_amplitude_v``, ``amp_high_threshold_v``
+     - tank amplitude for each of the 16 trim codes and the ``amp_high`` threshold, or null
+
+A positive phase error means the feedback edge lags. The pump then raises vctrl, and the frequency rises with vctrl.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Call
+     - Result
+   * - ``parameters.load(path, corner)``, ``parameters.from_dict(data)``
+     - validated ``Parameters``; ``Parameters.replace(**keys)`` gives a changed copy
+   * - ``loop.Loop(parameters, reference_hz, vctrl_v, phase_error_s, frequency_shift_hz=0, band=None)``
+     - a loop at time 0 on a reference edge, both capacitors at ``vctrl_v``, with the first feedback edge lagging the next reference edge by ``phase_error_s``
+   * - ``Loop.advance(time)``
+     - runs to an absolute time with the controls as they are
+   * - ``set_band``, ``set_pump_enable``, ``set_preset``, ``set_detector_reset``, ``set_divider_reset``, ``set_standby``, ``set_frequency_shift``, ``set_reference``
+     - the controls that the logic drives, plus drift and reference
+   * - ``Loop.predict_feedback_edge(horizon_s=None)``
+     - time of the next feedback edge from a copy, or None
+   * - ``Loop.divider_count``, ``Loop.divider_levels()``
+     - count 0 to 15 and the ``(fb, q4, q8)`` levels
+   * - ``Loop.amplitude(trim)``, ``Loop.amp_high(trim)``
+     - tank amplitude and comparator output for a trim code
+   * - ``Loop.pairs``, ``Loop.feedback_edges``, ``Loop.reference_log``
+     - records of detector pairs ``(reference index, reference time, feedback time)``, feedback edges, and ``(index, time, vctrl, oscillator cycles)`` at each reference edge
+   * - ``loop.simulate(parameters, reference_hz, vctrl_v, phase_error_s, cycles, frequency_shift_hz=0, band=None)``
+     - ``Trace`` of time, phase error, vctrl and mean frequency over the period before each reference edge
+   * - ``loop.locks(trace, reference_hz, divide)``
+     - whether the last quarter of a trace holds its phase error within 10 ps and its frequency within 100 ppm
+   * - ``analysis.loop_figures(parameters, gain_hz_per_v, reference_hz=125e6, delay=True)``
+     - crossover, closed-loop -3 dB frequency and phase margin of the linear loop
+   * - ``analysis.window_gains(parameters)``
+     - lowest and highest oscillator gain of the chosen band inside the vctrl window
+   * - ``analysis.bandwidth_mhz(parameters)``, ``analysis.phase_margin_deg(parameters)``
+     - the worst figure and all points at both gains
+   * - ``analysis.relock_us(parameters)``
+     - the worst relock time and every case
+
+Controls
+--------
+
+The preset switch is taken as ideal, so both capacitors sit at ``vmid_v`` while the preset is asserted. A detector reset clears the detector and any pulse in flight, and the pump delivers no charge while it is asserted. A divider reset holds the count at zero, and the first feedback edge comes ``divide`` oscillator cycles after the release. Standby stops the oscillator, the pump and the detector and sets vctrl equal to the voltage on C1, which then holds. The oscillator runs again at once on release, so the start-up time must be added by the caller, as the relock figure does.
+
+Loop figures
+------------
+
+The open-loop gain is ``G(s) = (Ip / 2 pi) Z(s) 2 pi Kvco / (N s) exp(-s T / 2)``, with ``Z`` the filter impedance and ``T`` the reference period. The crossover is where ``|G|`` is 1. The bandwidth is the -3 dB point of ``G / (1 + G)``, searched above its peaking. The phase margin is taken at the crossover and includes the delay. Both are worked out at the lowest and highest oscillator gain inside the vctrl window. The bandwidth figure is whichever of the four frequencies lies furthest outside the 1.5 to 4.5 MHz window, or nearest its edge when all are inside. The phase margin figure is the lower one.
+
+Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The relock time is ``bias_wake_s + oscillator_start_s`` plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does. Cold lock with the band search is not modelled yet.
+
+Command line
+------------
+
+Run the model on a corner of the corners file, or on any single parameter set::
+
+   python3 -m model.loop --corner tt
+   python3 -m model.loop tests/cases/loop_parameters.json
+
+Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg`` and ``relock_us`` are the judged figures, and the lines that start with ``model_`` give the gains and the figures at each gain.
