@@ -95,6 +95,10 @@ Interface
      - the worst figure and all points at both gains
    * - ``analysis.relock_us(parameters)``
      - the worst relock time and every case
+   * - ``analysis.band_search(parameters, reference_hz, frequency_shift_hz=0)``
+     - band left by the search and the time it took
+   * - ``analysis.cold_lock_us(parameters)``
+     - the worst cold lock time and every case
 
 Controls
 --------
@@ -106,7 +110,9 @@ Loop figures
 
 The open-loop gain is ``G(s) = (Ip / 2 pi) Z(s) 2 pi Kvco / (N s) exp(-s T / 2)``, with ``Z`` the filter impedance and ``T`` the reference period. The crossover is where ``|G|`` is 1. The bandwidth is the -3 dB point of ``G / (1 + G)``, searched above its peaking. The phase margin is taken at the crossover and includes the delay. Both are worked out at the lowest and highest oscillator gain inside the vctrl window. The bandwidth figure is whichever of the four frequencies lies furthest outside the 1.5 to 4.5 MHz window, or nearest its edge when all are inside. The phase margin figure is the lower one.
 
-Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The relock time is ``bias_wake_s + oscillator_start_s`` plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does. Cold lock with the band search is not modelled yet.
+Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The relock time is ``bias_wake_s + oscillator_start_s`` plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does.
+
+Cold lock adds the trim and the band search ahead of the settling. The trim takes six decisions (four for the binary search and one either side at the chosen band), each of ``oscillator_start_s`` unless you give another step time. The band search runs with vctrl preset to vmid and counts feedback edges, with two fractional bits, in windows of the logic clock at half the reference: 64 cycles for each of the upper four bits and 256 cycles for each of the two candidates of the last bit, of which the nearer count wins. The loop then settles from vmid with zero phase error. When the lock point lies outside the vctrl window, the band is stepped once towards it and the settling is run again. The figure is the worst of both references and both temperature extremes. A reference beyond the bank stops the run with an error that names the band where the search ended.
 
 Command line
 ------------
@@ -116,4 +122,4 @@ Run the model on a corner of the corners file, or on any single parameter set::
    python3 -m model.loop --corner tt
    python3 -m model.loop tests/cases/loop_parameters.json
 
-Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg`` and ``relock_us`` are the judged figures, and the lines that start with ``model_`` give the gains and the figures at each gain.
+Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg``, ``relock_us`` and ``cold_lock_us`` are the judged figures, and the lines that start with ``model_`` give the gains and the figures at each gain. ``cold_lock_us`` is left out, with a note on stderr, for a set without a band table.

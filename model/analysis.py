@@ -17,6 +17,10 @@ RELOCK_PHASE_ERRORS_S = (0.0, -2e-9, -1e-9, 1e-9, 2e-9)
 RELOCK_RUN_S = 4e-6
 BANDWIDTH_WINDOW_MHZ = (1.5, 4.5)
 GRID = np.logspace(2, 11, 3601)
+LOGIC_DIVIDE = 2
+SEARCH_WINDOW_CYCLES = 64
+LAST_WINDOW_CYCLES = 256
+TRIM_DECISIONS = 6
 
 
 class LoopFigures(NamedTuple):
@@ -195,10 +199,96 @@ def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=
     return cases
 
 
+def worst_time(seconds):
+    values = [float(value) for value in seconds]
+    if not values:
+        raise ValueError("no case to judge")
+    return max(values)
+
+
 def relock_us(parameters, **options):
     """(worst relock time in us, cases)."""
     cases = relock_cases(parameters, **options)
-    return max(case.relock_s for case in cases) * 1e6, cases
+    return worst_time(case.relock_s for case in cases) * 1e6, cases
+
+
+class ColdLockCase(NamedTuple):
+    reference_hz: float
+    frequency_shift_hz: float
+    band: int
+    search_s: float
+    settle_s: float
+    recentred: bool
+    cold_lock_s: float
+
+
+def window_count(parameters, band, reference_hz, logic_cycles, frequency_shift_hz=0.0):
+    """Feedback count in a window at vmid, with the two fractional bits from q4 and q8."""
+    curve = band_curve(parameters, band)
+    frequency = float(curve(parameters.vmid_v)) + frequency_shift_hz
+    window = logic_cycles * LOGIC_DIVIDE / reference_hz
+    return math.floor(4 * frequency * window / parameters.divide) / 4, window
+
+
+def band_search(parameters, reference_hz, frequency_shift_hz=0.0):
+    """(band, search time) of the 5-bit search with vctrl preset to vmid.
+
+    Bands fall in frequency as the code rises, so a bit stays set while the count is still high.
+    """
+    if parameters.band_frequency_hz is None:
+        raise ValueError("band search needs the band table")
+    code = 0
+    elapsed = 0.0
+    for bit in range(4, 0, -1):
+        trial = code | 1 << bit
+        count, window = window_count(parameters, trial, reference_hz, SEARCH_WINDOW_CYCLES, frequency_shift_hz)
+        if count > SEARCH_WINDOW_CYCLES * LOGIC_DIVIDE:
+            code = trial
+        elapsed += window
+
+    # Nearest of the last two
+    errors = []
+    for candidate in (code, code | 1):
+        count, window = window_count(parameters, candidate, reference_hz, LAST_WINDOW_CYCLES, frequency_shift_hz)
+        errors.append(abs(count - LAST_WINDOW_CYCLES * LOGIC_DIVIDE))
+        elapsed += window
+    return (code if errors[0] <= errors[1] else code | 1), elapsed
+
+
+def cold_lock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, trim_step_s=None, run_s=RELOCK_RUN_S,
+                    progress=None):
+    """Cold lock at each reference and temperature extreme: wake, trim, search and settling."""
+    trim_step = parameters.oscillator_start_s if trim_step_s is None else trim_step_s
+    trim = TRIM_DECISIONS * trim_step
+    cases = []
+    for reference in references_hz:
+        target = parameters.divide * reference
+        for shift in (-parameters.drift_hz / 2, parameters.drift_hz / 2):
+            band, search = band_search(parameters, reference, shift)
+            try:
+                vctrl = band_curve(parameters, band).lock_point(target - shift)
+            except ValueError as error:
+                raise ValueError(f"{reference / 1e6:g} MHz reference: search ended at band {band}, {error}") from None
+            settle = relock_settle(parameters, reference, parameters.vmid_v, 0.0, shift, band, run_s)
+
+            # Step the band once when the lock point is outside the window
+            recentred = not parameters.vctrl_low_v <= vctrl <= parameters.vctrl_high_v
+            if recentred:
+                band += -1 if vctrl > parameters.vctrl_high_v else 1
+                settle += relock_settle(parameters, reference, parameters.vmid_v, 0.0, shift, band, run_s)
+            total = parameters.bias_wake_s + parameters.oscillator_start_s + trim + search + settle
+            cases.append(ColdLockCase(reference, shift, band, search, settle, recentred, total))
+            if progress:
+                progress(f"cold lock {reference / 1e6:g} MHz shift {shift / 1e6:+g} MHz band {band}"
+                         f"{' re-centred' if recentred else ''}: search {search * 1e6:.3f} us, "
+                         f"settling {settle * 1e6:.3f} us, total {total * 1e6:.3f} us")
+    return cases
+
+
+def cold_lock_us(parameters, **options):
+    """(worst cold lock time in us, cases)."""
+    cases = cold_lock_cases(parameters, **options)
+    return worst_time(case.cold_lock_s for case in cases) * 1e6, cases
 
 
 def main(argv=None):
@@ -218,6 +308,11 @@ def main(argv=None):
         bandwidth, _ = bandwidth_mhz(parameters)
         margin, _ = phase_margin_deg(parameters)
         relock, _ = relock_us(parameters, progress=progress)
+        cold_lock = None
+        if parameters.band_frequency_hz is not None:
+            cold_lock, _ = cold_lock_us(parameters, progress=progress)
+        else:
+            progress("cold lock not modelled: the parameter set has no band table")
     except ValueError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -233,6 +328,8 @@ def main(argv=None):
     print(f"bandwidth_mhz = {bandwidth:.4g}")
     print(f"phase_margin_deg = {margin:.4g}")
     print(f"relock_us = {relock:.4g}")
+    if cold_lock is not None:
+        print(f"cold_lock_us = {cold_lock:.4g}")
     return 0
 
 

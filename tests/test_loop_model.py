@@ -299,6 +299,49 @@ def test_relock_that_never_settles_fails():
         analysis.settle_time(trace, 32 * REFERENCE)
 
 
+def test_worst_time_either_order():
+    assert analysis.worst_time([1.7e-6, 2.3e-6]) == 2.3e-6
+    assert analysis.worst_time([2.3e-6, 1.7e-6]) == 2.3e-6
+    with pytest.raises(ValueError):
+        analysis.worst_time([])
+
+
+# Cold lock
+@pytest.mark.parametrize("reference, band", [(125e6, 13), (120e6, 17), (118.6e6, 18)])
+def test_band_search_finds_the_nearest_band(reference, band):
+    found, elapsed = analysis.band_search(case(), reference)
+    assert found == band
+    assert elapsed == pytest.approx((4 * 64 + 2 * 256) * 2 / reference, rel=1e-12)
+
+
+def test_band_search_needs_the_table():
+    with pytest.raises(ValueError, match="band table"):
+        analysis.band_search(case(band_vctrl_v=None, band_frequency_hz=None), REFERENCE)
+
+
+def test_cold_lock_adds_up():
+    worst, cases = analysis.cold_lock_us(case(drift_hz=0.0), references_hz=(REFERENCE,))
+    search = (4 * 64 + 2 * 256) * 2 / REFERENCE
+    for item in cases:
+        assert item.band == 13 and not item.recentred
+        assert item.cold_lock_s == pytest.approx(1.2e-6 + 6 * 0.2e-6 + search + item.settle_s, rel=1e-12)
+        assert 0 < item.settle_s < 2e-6
+    assert worst == pytest.approx(max(item.cold_lock_s for item in cases) * 1e6)
+
+
+def test_cold_lock_steps_the_band_once_outside_the_window():
+    narrow = case(drift_hz=0.0, vctrl_low_v=0.8, vctrl_high_v=0.9)
+    _, cases = analysis.cold_lock_us(narrow, references_hz=(125.5e6,))
+    assert all(item.recentred and item.band == 12 for item in cases)
+    _, cases = analysis.cold_lock_us(case(drift_hz=0.0), references_hz=(125.5e6,))
+    assert all(not item.recentred and item.band == 13 for item in cases)
+
+
+def test_cold_lock_beyond_the_bank_fails():
+    with pytest.raises(ValueError, match="does not reach"):
+        analysis.cold_lock_us(case(), references_hz=(150e6,))
+
+
 # Command line
 def test_command_line_prints_the_figures():
     result = subprocess.run([sys.executable, "-m", "model.loop", str(CASE), "--corner", "tt"],
