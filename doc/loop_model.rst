@@ -73,8 +73,8 @@ Interface
      - a loop at time 0 on a reference edge, both capacitors at ``vctrl_v``, with the first feedback edge lagging the next reference edge by ``phase_error_s``
    * - ``Loop.advance(time)``
      - runs to an absolute time with the controls as they are
-   * - ``set_band``, ``set_pump_enable``, ``set_preset``, ``set_detector_reset``, ``set_divider_reset``, ``set_standby``, ``set_frequency_shift``, ``set_reference``
-     - the controls that the logic drives, plus drift and reference
+   * - ``set_band``, ``set_pump_enable``, ``set_preset``, ``set_detector_reset``, ``set_divider_reset``, ``set_standby``, ``set_frequency_shift``, ``set_reference``, ``shift_reference``
+     - the controls that the logic drives, plus drift, reference frequency and a reference phase step
    * - ``Loop.predict_feedback_edge(horizon_s=None)``
      - time of the next feedback edge from a copy, or None
    * - ``Loop.divider_count``, ``Loop.divider_levels()``

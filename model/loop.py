@@ -169,6 +169,12 @@ class Loop:
         self.reference_origin = last_edge
         self.reference_count = 1
 
+    def shift_reference(self, delay_s):
+        """Delay every later reference edge, a phase step of the reference."""
+        if self.next_reference + delay_s < self.time:
+            raise ValueError(f"a shift of {delay_s} s moves the next reference edge into the past")
+        self.reference_origin += delay_s
+
     @property
     def next_reference(self):
         return self.reference_origin + self.reference_count * self.period

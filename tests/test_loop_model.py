@@ -181,6 +181,19 @@ def test_case_locks_at_the_offset():
     assert trace.frequency[-1] == pytest.approx(32 * REFERENCE, rel=1e-7)
 
 
+def test_reference_phase_step():
+    loop_parameters = case()
+    model = loop.Loop(loop_parameters, REFERENCE, 0.85, loop_parameters.pump_offset_s)
+    model.advance(400.5 / REFERENCE)
+    model.shift_reference(300e-12)
+    model.advance(401.5 / REFERENCE)
+    index, reference, feedback = model.pairs[-1]
+    assert index == 401
+    assert feedback - reference == pytest.approx(loop_parameters.pump_offset_s - 300e-12, abs=2e-12)
+    with pytest.raises(ValueError, match="past"):
+        model.shift_reference(-10 / REFERENCE)
+
+
 def test_flat_curve_does_not_lock():
     trace = loop.simulate(case(tuning_frequency_hz=[4.01e9] * 13), REFERENCE, 0.85, 0.0, 600)
     assert not loop.locks(trace, REFERENCE, 32)
