@@ -90,3 +90,9 @@ Preset did not hold vctrl
 
 Feedback chain silent in the whole loop
    Cause: the tank's start-up ``.ic`` described under the oscillator, and with it a divider without load current. Fix: the current-pulse start.
+
+Loop model
+----------
+
+Feedback edges lost at the curve's end
+   Cause: the feedback edge search took a bisection step after a Newton step that had already converged, so it returned the middle of the segment, and the divider dropped the cycles between. It showed only where the frequency was held flat past the curve's last point, because there the first estimate is already exact. Fix: the search returns as soon as the Newton step is below the tolerance, and fails when it does not converge.
