@@ -101,3 +101,9 @@ Fractional count wrong near an fb edge
 
 Unknown outputs in the first reset test
    Cause: the testbench set reset low at time zero without an edge, so no asynchronous reset acted in Icarus and 26 output bits stayed unknown. Fix: the testbench asserts reset with an edge after time zero. A driver of the logic (cocotb included) must do the same.
+
+Loop model
+----------
+
+Feedback edges lost at the curve's end
+   Cause: the feedback edge search took a bisection step after a Newton step that had already converged, so it returned the middle of the segment, and the divider dropped the cycles between. It showed only where the frequency was held flat past the curve's last point, because there the first estimate is already exact. Fix: the search returns as soon as the Newton step is below the tolerance, and fails when it does not converge.

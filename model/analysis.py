@@ -1,0 +1,337 @@
+"""Loop bandwidth, phase margin and relock"""
+
+import argparse
+import math
+import sys
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model import parameters as parameter_set
+from model.loop import LOCK_PPM, band_curve, simulate
+
+REFERENCE_HZ = 125e6
+RELOCK_REFERENCES_HZ = (120e6, 125e6)
+RELOCK_PHASE_ERRORS_S = (0.0, -2e-9, -1e-9, 1e-9, 2e-9)
+RELOCK_RUN_S = 4e-6
+BANDWIDTH_WINDOW_MHZ = (1.5, 4.5)
+GRID = np.logspace(2, 11, 3601)
+LOGIC_DIVIDE = 2
+SEARCH_WINDOW_CYCLES = 64
+LAST_WINDOW_CYCLES = 256
+TRIM_DECISIONS = 6
+
+
+class LoopFigures(NamedTuple):
+    gain_hz_per_v: float
+    crossover_hz: float
+    minus3db_hz: float
+    phase_margin_deg: float
+
+
+class RelockCase(NamedTuple):
+    reference_hz: float
+    direction: str
+    band: int
+    phase_error_s: float
+    settle_s: float
+    relock_s: float
+
+
+def open_loop(parameters, gain_hz_per_v, frequency_hz, reference_hz=REFERENCE_HZ, delay=True):
+    """Open-loop gain G(j 2 pi f), with the half-period sampling delay when asked."""
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    c1, c2, resistance = parameters.c1_f, parameters.c2_f, parameters.resistance_ohm
+    impedance = (1 + s * resistance * c1) / (s * (c1 + c2) * (1 + s * resistance * c1 * c2 / (c1 + c2)))
+    gain = parameters.pump_current_a / (2 * np.pi) * impedance * 2 * np.pi * gain_hz_per_v / (parameters.divide * s)
+    if delay:
+        gain = gain * np.exp(-s / (2 * reference_hz))
+    return gain
+
+
+def _crossing(function, grid, label):
+    """First frequency of the grid where a function falls through zero, refined by brentq."""
+    values = function(grid)
+    falls = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    if not len(falls):
+        raise ValueError(f"no {label} between {grid[0]:.3g} and {grid[-1]:.3g} Hz")
+    index = falls[0]
+    logarithm = brentq(lambda x: float(function(np.array([10.0 ** x]))[0]),
+                       math.log10(grid[index]), math.log10(grid[index + 1]), xtol=1e-12)
+    return 10.0 ** logarithm
+
+
+def loop_figures(parameters, gain_hz_per_v, reference_hz=REFERENCE_HZ, delay=True):
+    """Crossover, closed-loop -3 dB frequency and phase margin at one oscillator gain."""
+    if not gain_hz_per_v > 0 or not parameters.pump_current_a > 0:
+        raise ValueError(f"no crossover: gain {gain_hz_per_v} Hz/V and pump current "
+                         f"{parameters.pump_current_a} A must both be positive")
+
+    def magnitude(frequency):
+        return np.log(np.abs(open_loop(parameters, gain_hz_per_v, frequency, reference_hz, delay)))
+
+    def closed(frequency):
+        gain = open_loop(parameters, gain_hz_per_v, frequency, reference_hz, delay)
+        return np.abs(gain / (1 + gain))
+
+    crossover = _crossing(magnitude, GRID, "crossover")
+
+    # Search the -3 dB point above the peaking
+    peak = int(np.argmax(closed(GRID)))
+    minus3db = _crossing(lambda frequency: closed(frequency) - 1 / math.sqrt(2), GRID[peak:], "-3 dB point")
+
+    # Phase at crossover, without wrapping
+    omega = 2 * math.pi * crossover
+    pole = parameters.resistance_ohm * parameters.c1_f * parameters.c2_f / (parameters.c1_f + parameters.c2_f)
+    phase = (-math.pi + math.atan(omega * parameters.resistance_ohm * parameters.c1_f) - math.atan(omega * pole)
+             - (omega / (2 * reference_hz) if delay else 0.0))
+    return LoopFigures(gain_hz_per_v, crossover, minus3db, 180.0 + math.degrees(phase))
+
+
+def window_gains(parameters):
+    """Lowest and highest oscillator gain (Hz/V) of the chosen band inside the vctrl window."""
+    curve = band_curve(parameters, parameters.band)
+    low, high = parameters.vctrl_low_v, parameters.vctrl_high_v
+    vctrl = np.union1d(np.linspace(low, high, 2001), [v for v in curve.breaks if low <= v <= high])
+    gain = curve.gain(vctrl)
+    return float(gain.min()), float(gain.max())
+
+
+def worst_bandwidth(values_mhz, window=BANDWIDTH_WINDOW_MHZ):
+    """The value furthest outside the window, or nearest its edge when all are inside."""
+    low, high = window
+    values = [float(value) for value in values_mhz]
+    if not values:
+        raise ValueError("no bandwidth to judge")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def worst_phase_margin(values_deg):
+    values = [float(value) for value in values_deg]
+    if not values:
+        raise ValueError("no phase margin to judge")
+    return min(values)
+
+
+def bandwidth_figures(parameters, reference_hz=REFERENCE_HZ):
+    """Loop figures at the lowest and highest gain in the window."""
+    low, high = window_gains(parameters)
+    return {"low_gain": loop_figures(parameters, low, reference_hz),
+            "high_gain": loop_figures(parameters, high, reference_hz)}
+
+
+def bandwidth_mhz(parameters, reference_hz=REFERENCE_HZ):
+    """(worst, four points): crossover and -3 dB at both ends of the gain, in MHz."""
+    figures = bandwidth_figures(parameters, reference_hz)
+    points = {}
+    for row, figure in figures.items():
+        points[f"crossover_{row}"] = figure.crossover_hz / 1e6
+        points[f"minus3db_{row}"] = figure.minus3db_hz / 1e6
+    return worst_bandwidth(points.values()), points
+
+
+def phase_margin_deg(parameters, reference_hz=REFERENCE_HZ):
+    """(worst, both points) of the phase margin at crossover."""
+    figures = bandwidth_figures(parameters, reference_hz)
+    points = {row: figure.phase_margin_deg for row, figure in figures.items()}
+    return worst_phase_margin(points.values()), points
+
+
+def relock_band(parameters, reference_hz):
+    """Band whose curve at vmid is nearest the target, as the search leaves it."""
+    target = parameters.divide * reference_hz
+    if parameters.band_frequency_hz is None:
+        return parameters.band
+    distance = [abs(float(band_curve(parameters, band)(parameters.vmid_v)) - target) for band in range(32)]
+    return int(np.argmin(distance))
+
+
+def settle_time(trace, target_hz, ppm=LOCK_PPM):
+    """Time of the first reference edge from which the mean frequency stays within ppm of the target.
+
+    The frequency must then hold for at least the second half of the run.
+    """
+    outside = np.nonzero(~(np.abs(trace.frequency / target_hz - 1) < ppm * 1e-6))[0]
+    if not len(outside):
+        return float(trace.time[0])
+    last = outside[-1]
+    if last >= len(trace.time) // 2:
+        raise ValueError(f"frequency not within {ppm} ppm of {target_hz:.6g} Hz "
+                         f"for the second half of a {trace.time[-1] * 1e6:.3g} us run")
+    return float(trace.time[last + 1])
+
+
+def relock_settle(parameters, reference_hz, vctrl_v, phase_error_s, frequency_shift_hz, band, run_s):
+    """Settling time from release, with the run doubled up to three times until it is long enough."""
+    for attempt in range(4):
+        trace = simulate(parameters, reference_hz, vctrl_v, phase_error_s, int(round(run_s * reference_hz)),
+                         frequency_shift_hz=frequency_shift_hz, band=band)
+        try:
+            return settle_time(trace, parameters.divide * reference_hz)
+        except ValueError:
+            if attempt == 3:
+                raise
+            run_s *= 2
+
+
+def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=RELOCK_PHASE_ERRORS_S,
+                 run_s=RELOCK_RUN_S, progress=None):
+    """Relock from standby across the temperature range, both ways, at each reference and phase error."""
+    cases = []
+    shifts = {"cold_to_hot": (-parameters.drift_hz / 2, parameters.drift_hz / 2),
+              "hot_to_cold": (parameters.drift_hz / 2, -parameters.drift_hz / 2)}
+    for reference in references_hz:
+        target = parameters.divide * reference
+        band = relock_band(parameters, reference)
+        curve = band_curve(parameters, band)
+        for direction, (start, end) in shifts.items():
+
+            # Lock point at the first extreme, held on C1 through standby
+            vctrl = curve.lock_point(target - start)
+            for phase_error in phase_errors_s:
+                settle = relock_settle(parameters, reference, vctrl, phase_error, end, band, run_s)
+                total = parameters.bias_wake_s + parameters.oscillator_start_s + settle
+                cases.append(RelockCase(reference, direction, band, phase_error, settle, total))
+                if progress:
+                    progress(f"relock {reference / 1e6:g} MHz {direction} band {band} "
+                             f"phase error {phase_error * 1e9:+.1f} ns: {total * 1e6:.3f} us")
+    return cases
+
+
+def worst_time(seconds):
+    values = [float(value) for value in seconds]
+    if not values:
+        raise ValueError("no case to judge")
+    return max(values)
+
+
+def relock_us(parameters, **options):
+    """(worst relock time in us, cases)."""
+    cases = relock_cases(parameters, **options)
+    return worst_time(case.relock_s for case in cases) * 1e6, cases
+
+
+class ColdLockCase(NamedTuple):
+    reference_hz: float
+    frequency_shift_hz: float
+    band: int
+    search_s: float
+    settle_s: float
+    recentred: bool
+    cold_lock_s: float
+
+
+def window_count(parameters, band, reference_hz, logic_cycles, frequency_shift_hz=0.0):
+    """Feedback count in a window at vmid, with the two fractional bits from q4 and q8."""
+    curve = band_curve(parameters, band)
+    frequency = float(curve(parameters.vmid_v)) + frequency_shift_hz
+    window = logic_cycles * LOGIC_DIVIDE / reference_hz
+    return math.floor(4 * frequency * window / parameters.divide) / 4, window
+
+
+def band_search(parameters, reference_hz, frequency_shift_hz=0.0):
+    """(band, search time) of the 5-bit search with vctrl preset to vmid.
+
+    Bands fall in frequency as the code rises, so a bit stays set while the count is still high.
+    """
+    if parameters.band_frequency_hz is None:
+        raise ValueError("band search needs the band table")
+    code = 0
+    elapsed = 0.0
+    for bit in range(4, 0, -1):
+        trial = code | 1 << bit
+        count, window = window_count(parameters, trial, reference_hz, SEARCH_WINDOW_CYCLES, frequency_shift_hz)
+        if count > SEARCH_WINDOW_CYCLES * LOGIC_DIVIDE:
+            code = trial
+        elapsed += window
+
+    # Nearest of the last two
+    errors = []
+    for candidate in (code, code | 1):
+        count, window = window_count(parameters, candidate, reference_hz, LAST_WINDOW_CYCLES, frequency_shift_hz)
+        errors.append(abs(count - LAST_WINDOW_CYCLES * LOGIC_DIVIDE))
+        elapsed += window
+    return (code if errors[0] <= errors[1] else code | 1), elapsed
+
+
+def cold_lock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, trim_step_s=None, run_s=RELOCK_RUN_S,
+                    progress=None):
+    """Cold lock at each reference and temperature extreme: wake, trim, search and settling."""
+    trim_step = parameters.oscillator_start_s if trim_step_s is None else trim_step_s
+    trim = TRIM_DECISIONS * trim_step
+    cases = []
+    for reference in references_hz:
+        target = parameters.divide * reference
+        for shift in (-parameters.drift_hz / 2, parameters.drift_hz / 2):
+            band, search = band_search(parameters, reference, shift)
+            try:
+                vctrl = band_curve(parameters, band).lock_point(target - shift)
+            except ValueError as error:
+                raise ValueError(f"{reference / 1e6:g} MHz reference: search ended at band {band}, {error}") from None
+            settle = relock_settle(parameters, reference, parameters.vmid_v, 0.0, shift, band, run_s)
+
+            # Step the band once when the lock point is outside the window
+            recentred = not parameters.vctrl_low_v <= vctrl <= parameters.vctrl_high_v
+            if recentred:
+                band += -1 if vctrl > parameters.vctrl_high_v else 1
+                settle += relock_settle(parameters, reference, parameters.vmid_v, 0.0, shift, band, run_s)
+            total = parameters.bias_wake_s + parameters.oscillator_start_s + trim + search + settle
+            cases.append(ColdLockCase(reference, shift, band, search, settle, recentred, total))
+            if progress:
+                progress(f"cold lock {reference / 1e6:g} MHz shift {shift / 1e6:+g} MHz band {band}"
+                         f"{' re-centred' if recentred else ''}: search {search * 1e6:.3f} us, "
+                         f"settling {settle * 1e6:.3f} us, total {total * 1e6:.3f} us")
+    return cases
+
+
+def cold_lock_us(parameters, **options):
+    """(worst cold lock time in us, cases)."""
+    cases = cold_lock_cases(parameters, **options)
+    return worst_time(case.cold_lock_s for case in cases) * 1e6, cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.loop", description="Loop figures of the edge-by-edge model")
+    parser.add_argument("path", nargs="?", default=str(parameter_set.CORNERS_FILE),
+                        help="corners file or single parameter set (JSON)")
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args(argv)
+
+    def progress(text):
+        print(f"# model {arguments.corner}: {text}", file=sys.stderr, flush=True)
+
+    try:
+        parameters = parameter_set.load(arguments.path, arguments.corner)
+        low, high = window_gains(parameters)
+        figures = bandwidth_figures(parameters)
+        bandwidth, _ = bandwidth_mhz(parameters)
+        margin, _ = phase_margin_deg(parameters)
+        relock, _ = relock_us(parameters, progress=progress)
+        cold_lock = None
+        if parameters.band_frequency_hz is not None:
+            cold_lock, _ = cold_lock_us(parameters, progress=progress)
+        else:
+            progress("cold lock not modelled: the parameter set has no band table")
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    progress(f"figures from the edge-by-edge model, parameters {arguments.path}")
+    print(f"model_gain_low_mhz_per_v = {low / 1e6:.4g}")
+    print(f"model_gain_high_mhz_per_v = {high / 1e6:.4g}")
+    for row, figure in figures.items():
+        print(f"model_crossover_{row}_mhz = {figure.crossover_hz / 1e6:.4g}")
+        print(f"model_minus3db_{row}_mhz = {figure.minus3db_hz / 1e6:.4g}")
+        print(f"model_phase_margin_{row}_deg = {figure.phase_margin_deg:.4g}")
+    print(f"bandwidth_mhz = {bandwidth:.4g}")
+    print(f"phase_margin_deg = {margin:.4g}")
+    print(f"relock_us = {relock:.4g}")
+    if cold_lock is not None:
+        print(f"cold_lock_us = {cold_lock:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
