@@ -103,7 +103,7 @@ Interface
 Controls
 --------
 
-The preset switch is taken as ideal, so both capacitors sit at ``vmid_v`` while the preset is asserted. A detector reset clears the detector and any pulse in flight, and the pump delivers no charge while it is asserted. A divider reset holds the count at zero, and the first feedback edge comes ``divide`` oscillator cycles after the release. Standby stops the oscillator, the pump and the detector and sets vctrl equal to the voltage on C1, which then holds. The oscillator runs again at once on release, so the start-up time must be added by the caller, as the relock figure does.
+The preset switch is taken as ideal, so both capacitors sit at ``vmid_v`` while the preset is asserted. A detector reset clears the detector and any pulse in flight, and the pump delivers no charge while it is asserted. A divider reset holds the count two div2 cycles short of a feedback edge, with ``fb``, ``q4`` and ``q8`` low as in ``tspc_div16``, so the first feedback edge comes 4 oscillator cycles after the release. Standby stops the oscillator, the pump and the detector and sets vctrl equal to the voltage on C1, which then holds. The oscillator runs again at once on release, so the start-up time must be added by the caller, as the relock figure does.
 
 Loop figures
 ------------

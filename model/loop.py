@@ -16,6 +16,7 @@ STEP_TIME_S = 1e-9
 MAXIMUM_STEPS = 2000
 EDGE_TOLERANCE_S = 1e-17
 DIVIDER_STAGES = 16
+RELEASE_CYCLES = 4
 LOCK_PPM = 100.0
 
 
@@ -361,10 +362,14 @@ class Loop:
             self._clear_detector()
 
     def set_divider_reset(self, asserted):
-        """Hold the divider at the start of its count; it counts again from release."""
+        """Hold the divider with fb, q4 and q8 low; the first feedback edge follows the release.
+
+        tspc_div16 clears every stage in reset and gives its first fb edge on the second div2
+        cycle after the release, so the count is held two div2 cycles short of the edge.
+        """
         self.divider_reset = bool(asserted)
         if self.divider_reset:
-            self.divider_phase = 0.0
+            self.divider_phase = float(self.divide - RELEASE_CYCLES)
 
     def set_standby(self, asserted):
         """Stop the oscillator and pump and leave vctrl on C1."""

@@ -241,16 +241,19 @@ def test_preset_and_resets():
     model.advance(4 / REFERENCE)
     assert model.v_ctrl == model.v_c1 == 0.85
 
-    # Divider held in reset gives no edges and restarts from zero
+    # Divider held in reset gives no edges, holds its outputs low, and gives its first edge
+    # two div2 cycles after the release, then every 32 cycles
     model.set_divider_reset(True)
     edges = len(model.feedback_edges)
     model.advance(8 / REFERENCE)
     assert len(model.feedback_edges) == edges
-    assert model.divider_levels() == (1, 1, 1)
+    assert model.divider_levels() == (0, 0, 0)
     model.set_divider_reset(False)
     released = model.time
     model.advance(released + 2 / REFERENCE)
-    assert model.feedback_edges[edges] == pytest.approx(released + 32 / model.oscillator_frequency(), rel=1e-9)
+    period = 1 / model.oscillator_frequency()
+    assert model.feedback_edges[edges] == pytest.approx(released + 4 * period, rel=1e-9)
+    assert model.feedback_edges[edges + 1] == pytest.approx(released + 36 * period, rel=1e-9)
 
     # Detector reset delivers no charge
     model.set_preset(False)
@@ -270,10 +273,13 @@ def test_divider_levels_follow_the_count():
     for cycle in range(32):
         model.advance(model.time + 2 * period * (1.0 if cycle else 0.5))
         levels.append((model.divider_count, model.divider_levels()))
-    assert [count for count, _ in levels[:16]] == list(range(16))
-    assert levels[3][1] == (1, 0, 1)
-    assert levels[4][1] == (1, 1, 0)
-    assert levels[8][1] == (0, 1, 1)
+    assert [count for count, _ in levels[:16]] == [(14 + step) % 16 for step in range(16)]
+    assert levels[0][1] == (0, 0, 0)
+    assert levels[1][1] == (0, 0, 0)
+    assert levels[2][1] == (1, 1, 1)
+    assert levels[5][1] == (1, 0, 1)
+    assert levels[6][1] == (1, 1, 0)
+    assert levels[10][1] == (0, 1, 1)
 
 
 def test_band_and_trim_tables():
