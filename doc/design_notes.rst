@@ -108,6 +108,5 @@ Loop model
 Feedback edges lost at the curve's end
    Cause: the feedback edge search took a bisection step after a Newton step that had already converged, so it returned the middle of the segment, and the divider dropped the cycles between. It showed only where the frequency was held flat past the curve's last point, because there the first estimate is already exact. Fix: the search returns as soon as the Newton step is below the tolerance, and fails when it does not converge.
 
-
 Divider released late in the model
-   Cause: the model held the divider's count at zero in reset, with ``fb`` high, and gave the first feedback edge 32 oscillator cycles after the release. ``tspc_div16`` clears every stage, holds its outputs low and gives the first edge on the second div2 cycle after the release, and the logic times the release on that. The first phase error after a release was 8 ns late by the model, about 4 ns of lag at 125 MHz where the divider gives about 3 ns of lead. Fix: the model holds the count two div2 cycles short of the edge. This was found by the cocotb bench.
+   Cause: the model held the divider's count at zero in reset, with ``fb`` high, and gave the first feedback edge 32 oscillator cycles after the release. ``tspc_div16`` clears every stage, holds its outputs low and gives the first edge on the second div2 cycle after the release, and the logic times the release on that. The first phase error after a release was 8 ns late by the model, about 4 ns of lag at 125 MHz where the divider gives about 3 ns of lead. Fix: the model holds the count two div2 cycles short of the edge. It was found while the cocotb bench was written.
