@@ -1,0 +1,292 @@
+"""Loop model around the logic"""
+
+import math
+from collections import deque
+
+from cocotb.triggers import ReadOnly, Timer
+from cocotb.utils import get_sim_time
+
+from model.loop import Loop
+
+FEMTOSECONDS = 1e15
+RESET_BAND = 16
+RESET_CYCLES = 4
+LEVEL_STEP = 4
+
+OFF, BIAS, TRIM, SEARCH, RETRIM, RELEASE, TRACK, FAIL, STANDBY, WAKE_BIAS, WAKE_AMP = range(11)
+
+CONTROL, STATUS, CODES, OVERRIDE, BIAS_TIME, WAKE_TIME = range(6)
+LOCK_WINDOW = 9
+
+ANALOG_CONTROLS = ("en", "cp_en", "preset", "pfd_rst_n", "div_rst_n")
+LOGIC_OUTPUTS = ("band", "trim", "out_en", "state", "locked")
+
+
+def level_changes(start_s, start_phase, end_s, end_phase, edges_s, divide):
+    """(time, count) at each even count from q4 up that the divider reaches in (start, end].
+
+    The feedback edges are the model's own. Between them the oscillator phase is taken as
+    linear in time, which places q4 and q8 within a small fraction of a picosecond.
+    """
+    if not start_s <= end_s or any(not start_s < edge <= end_s for edge in edges_s):
+        raise ValueError(f"divider edges {edges_s} are not inside ({start_s}, {end_s}]")
+    if not (0 <= start_phase < divide and 0 <= end_phase < divide):
+        raise ValueError(f"divider phases {start_phase}, {end_phase} are outside 0 to {divide}")
+    segments = []
+    time, phase = start_s, start_phase
+    for edge in edges_s:
+        segments.append((time, phase, edge, float(divide)))
+        time, phase = edge, 0.0
+    segments.append((time, phase, end_s, end_phase))
+
+    changes = []
+    for begin, low, finish, high in segments:
+        if high <= low:
+            continue
+        step = math.floor(low / LEVEL_STEP) + 1
+        while step * LEVEL_STEP <= high:
+            fraction = (step * LEVEL_STEP - low) / (high - low)
+            changes.append((begin + fraction * (finish - begin), (2 * step) % 16))
+            step += 1
+    return changes
+
+
+def count_levels(count):
+    """(fb, q4, q8) at a divider count, as the model gives them."""
+    return int(count < 8), int((count >> 1) & 1 == 0), int((count >> 2) & 1 == 0)
+
+
+class Harness:
+    """The model's reference, divider and comparators driven into the logic, and its controls read back.
+
+    The logic changes its outputs only on reference edges, so the model is advanced from one
+    reference edge (rising or falling) to the next with the controls as they stand, and the
+    divider edges found on the way are driven at their times before the edge itself.
+    """
+
+    def __init__(self, dut, parameters, reference_hz, frequency_shift_hz=0.0, release_delay_counts=0,
+                 log=None):
+        self.dut = dut
+        self.parameters = parameters
+        self.loop = Loop(parameters, reference_hz, parameters.vmid_v, 0.0, frequency_shift_hz, band=RESET_BAND)
+        self.release_delay_counts = release_delay_counts
+        self.log = log or (lambda text: None)
+
+        # Everything powered down until the logic says otherwise
+        self.loop.set_standby(True)
+        self.loop.set_divider_reset(True)
+        self.loop.set_detector_reset(True)
+        self.loop.set_pump_enable(False)
+
+        self.events = []
+        self.values = {name: 0 for name in ANALOG_CONTROLS + LOGIC_OUTPUTS}
+        self.values["band"] = RESET_BAND
+        self.history = {name: [] for name in ANALOG_CONTROLS + LOGIC_OUTPUTS}
+        self.driven = {"fb": 0, "q4": 0, "q8": 0, "amp_high": 0, "vctrl_high": 0, "vctrl_low": 0, "rst_n": 0}
+        self.amplitude_ready = False
+        self.register_steps = deque()
+        self.reads = {}
+        self.rises = 0
+        self.logic_cycles = 0
+        self.origin_fs = 0
+        self.now_fs = 0
+        self.after_read = False
+
+    # Time
+    def sim_fs(self, time_s):
+        return self.origin_fs + round(time_s * FEMTOSECONDS)
+
+    async def _wait_until(self, time_s):
+        target = self.sim_fs(time_s)
+        if target <= self.now_fs:
+            if not self.after_read:
+                return
+            target = self.now_fs + 1
+        await Timer(target - self.now_fs, "fs")
+        self.now_fs = target
+        self.after_read = False
+
+    def _write(self, name, value):
+        if self.driven.get(name) != value:
+            getattr(self.dut, name).value = value
+            self.driven[name] = value
+
+    # Start
+    async def start(self):
+        """Reset the logic with an edge and start the reference at model time 0."""
+        dut = self.dut
+        await Timer(1, "ns")
+        for name in ("ref_clk", "fb", "q4", "q8", "amp_high", "vctrl_high", "vctrl_low",
+                     "reg_address", "reg_write_data", "reg_write_enable"):
+            getattr(dut, name).value = 0
+        dut.rst_n.value = 1
+        await Timer(1, "ns")
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
+        self.now_fs = get_sim_time("fs")
+        self.origin_fs = self.now_fs + 1_000_000
+        await self._wait_until(0.0)
+        dut.ref_clk.value = 1
+        await ReadOnly()
+        self.after_read = True
+        self._sample_analog()
+        self._sample_logic()
+        await self._after_edge()
+
+    # Run
+    async def run(self, duration_s, stop=None):
+        """Run for a time, or until stop(harness) holds after a logic clock edge; True when stopped."""
+        end = self.loop.time + duration_s
+        while self.loop.time < end:
+            if await self._interval() and stop is not None and stop(self):
+                return True
+        return False
+
+    async def run_cycles(self, cycles, stop=None):
+        return await self.run(cycles * 2 * self.loop.period, stop)
+
+    async def _interval(self):
+        loop = self.loop
+        start = loop.time
+        rise = loop.next_reference
+        fall = rise - loop.period / 2
+        boundary, falling = (fall, True) if fall > start else (rise, False)
+        event = self.events and self.events[0][0] < boundary
+        if event:
+            boundary = self.events[0][0]
+
+        # Advance the model over the interval and drive the divider on the way
+        phase = loop.divider_phase
+        edges = len(loop.feedback_edges)
+        loop.advance(boundary)
+        for time, count in level_changes(start, phase, boundary, loop.divider_phase,
+                                         loop.feedback_edges[edges:], loop.divide):
+            await self._wait_until(time)
+            for name, level in zip(("fb", "q4", "q8"), count_levels(count)):
+                self._write(name, level)
+        await self._wait_until(boundary)
+
+        if event:
+            self._run_events()
+            await self._after_edge()
+            return False
+
+        self.dut.ref_clk.value = 0 if falling else 1
+        await ReadOnly()
+        self.after_read = True
+        logic_edge = False
+        if falling:
+            self._sample_analog()
+        else:
+            self.rises += 1
+            logic_edge = int(self.dut.clk_logic.value) == 1
+            if logic_edge:
+                self.logic_cycles += 1
+                self._sample_logic()
+        self._run_events()
+        await self._after_edge(logic_edge)
+        return logic_edge
+
+    def _run_events(self):
+        while self.events and self.events[0][0] <= self.loop.time:
+            _, action = self.events.pop(0)
+            action()
+
+    def schedule(self, time_s, action):
+        self.events.append((time_s, action))
+        self.events.sort(key=lambda item: item[0])
+
+    # Controls
+    def _record(self, name, value):
+        if self.values[name] != value:
+            self.values[name] = value
+            self.history[name].append((self.loop.time, value, self.loop.v_ctrl))
+            return True
+        return False
+
+    def _sample_analog(self):
+        loop = self.loop
+        values = {name: int(getattr(self.dut, name).value) for name in ANALOG_CONTROLS}
+        changed = {name for name, value in values.items() if self._record(name, value)}
+        if "en" in changed:
+            if values["en"]:
+                start = loop.time + self.parameters.bias_wake_s
+                self.schedule(start, lambda: loop.set_standby(not self.values["en"]))
+                self.schedule(start + self.parameters.oscillator_start_s, self._amplitude_settled)
+            else:
+                loop.set_standby(True)
+                self.amplitude_ready = False
+        if "cp_en" in changed:
+            loop.set_pump_enable(values["cp_en"])
+        if "preset" in changed:
+            loop.set_preset(values["preset"])
+        if "pfd_rst_n" in changed:
+            loop.set_detector_reset(not values["pfd_rst_n"])
+        if "div_rst_n" in changed:
+            if not values["div_rst_n"]:
+                loop.set_divider_reset(True)
+            elif self.release_delay_counts and loop.oscillator_frequency() > 0:
+                delay = 2 * self.release_delay_counts / loop.oscillator_frequency()
+                self.schedule(loop.time + delay, lambda: loop.set_divider_reset(not self.values["div_rst_n"]))
+            else:
+                loop.set_divider_reset(False)
+
+    def _amplitude_settled(self):
+        self.amplitude_ready = bool(self.values["en"]) and not self.loop.standby
+
+    def _sample_logic(self):
+        dut = self.dut
+        values = {"band": int(dut.band.value), "trim": int(dut.trim.value), "out_en": int(dut.out_en.value),
+                  "state": int(dut.state.value), "locked": int(dut.locked.value)}
+        for name, value in values.items():
+            self._record(name, value)
+        if values["band"] != self.loop.band:
+            self.loop.set_band(values["band"])
+
+    async def _after_edge(self, logic_edge=False):
+        """Drive the comparators, the divider's reset levels and the register port after an edge."""
+        loop = self.loop
+        parameters = self.parameters
+        writes = {
+            "amp_high": int(self.amplitude_ready and loop.amp_high(self.values["trim"])),
+            "vctrl_high": int(loop.v_ctrl > parameters.vctrl_high_v),
+            "vctrl_low": int(loop.v_ctrl < parameters.vctrl_low_v),
+        }
+        writes.update(zip(("fb", "q4", "q8"), loop.divider_levels()))
+        if self.rises >= RESET_CYCLES:
+            writes["rst_n"] = 1
+        if logic_edge:
+            if self.reads:
+                for address, request in list(self.reads.items()):
+                    if request["due"] == self.logic_cycles:
+                        request["value"] = int(self.dut.reg_read_data.value)
+                        del self.reads[address]
+            if self.register_steps:
+                address, data, enable = self.register_steps.popleft()
+                writes.update(reg_address=address, reg_write_data=data, reg_write_enable=enable)
+        writes = {name: value for name, value in writes.items() if self.driven.get(name) != value}
+        if writes:
+            await self._wait_until(loop.time)
+            for name, value in writes.items():
+                self._write(name, value)
+
+    # Register port
+    def write_register(self, address, data):
+        self.register_steps.append((address, data, 1))
+        self.register_steps.append((address, 0, 0))
+
+    def read_register(self, address):
+        """Start a read; the dictionary returned gets its value two logic cycles on."""
+        request = {"due": self.logic_cycles + len(self.register_steps) + 2, "value": None}
+        self.reads[address] = request
+        self.register_steps.append((address, 0, 0))
+        return request
+
+    # Readings
+    def times(self, name, value):
+        """Model times at which a logic output took a value."""
+        return [time for time, level, _ in self.history[name] if level == value]
+
+    @property
+    def logic_period(self):
+        return 2 * self.loop.period
