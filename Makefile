@@ -35,9 +35,11 @@ test: setup netlist
 	python3 -m pytest -q tests
 	python3 tests/logic/run.py
 
-# Logic: Icarus reset, count and standby tests, Verilator lint, Yosys latch check
+# Logic: Icarus reset, count and standby tests, Verilator lint, Yosys latch check, then the
+# cocotb cases around the loop model (PARAMETERS gives another parameter file)
 logic: setup
 	python3 tests/logic/run.py
+	python3 tests/logic/bench.py $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
 signoff: setup netlist
 	signoff run signoff/boctide.toml

@@ -69,6 +69,11 @@ def cocotb_cases(parameters, workdir, case_filter):
         cases.append((case.get("name"), not failed))
     if not cases:
         raise logic_run.CheckError("results file lists no cases")
+    if case_filter is None:
+        os.environ["BOCTIDE_LOOP_PARAMETERS"] = str(parameters)
+        import loop_cases
+        if len(cases) != loop_cases.case_count():
+            raise logic_run.CheckError(f"{len(cases)} cases reported, {loop_cases.case_count()} expected")
     return cases
 
 
@@ -82,11 +87,6 @@ def main():
     parameters = args.parameters.resolve()
     started = time.time()
 
-    if not parameters.is_file():
-        progress(f"logic bench: parameter file {parameters} not found; make it with the blocks bench "
-                 "or give --parameters")
-        return 1
-
     broken = False
     unknown = None
     with tempfile.TemporaryDirectory(prefix="logic-bench-") as workdir:
@@ -96,6 +96,12 @@ def main():
         except logic_run.CheckError as error:
             progress(f"reset: could not run: {error}")
             broken = True
+
+        # Stop without a failures figure when the model has no parameters
+        if not parameters.is_file():
+            progress(f"cocotb: parameter file {parameters} not found; generate "
+                     f"{CORNERS_FILE.relative_to(ROOT)} from the block benches, or give --parameters")
+            return 1
 
         try:
             cases = cocotb_cases(parameters, workdir, args.cases)

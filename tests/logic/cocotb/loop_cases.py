@@ -49,6 +49,11 @@ def corners():
 CORNERS = corners()
 
 
+def case_count():
+    """Cases of a whole run, for the runner to check that none went missing."""
+    return len(CORNERS) * (len(SWEEP_MHZ) + len(EDGE_MHZ) + 2 + 4)
+
+
 def load(corner):
     return model_parameters.load(PARAMETERS, corner)
 
@@ -189,8 +194,8 @@ async def beyond_bank(dut, corner, reference_mhz):
 
 # Every divider count at the start of the search
 @cocotb.test()
-async def divider_phases(dut):
-    corner = CORNERS[0]
+@cocotb.parametrize(corner=CORNERS)
+async def divider_phases(dut, corner):
     parameters = load(corner)
     check = Checks(dut)
     reference = PHASE_MHZ * 1e6
@@ -223,7 +228,8 @@ async def divider_phases(dut):
     check(sorted(counts) == list(range(DIVIDER_COUNTS)), f"divider counts {counts} miss some of the 16")
     spread = max(chosen) - min(chosen)
     check(spread <= (1 if boundary else 0), f"bands {chosen} differ with the divider phase")
-    check(at_vmid[0][1] in chosen, f"bands {chosen} miss the nearest band {at_vmid[0][1]}")
+    allowed = {at_vmid[0][1], at_vmid[1][1]} if boundary else {at_vmid[0][1]}
+    check(set(chosen) <= allowed, f"bands {chosen} are not the nearest at vmid, {sorted(allowed)}")
     check.close()
 
 

@@ -82,6 +82,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make signoff` | `signoff run signoff/boctide.toml`, every bench at the tt, ss and ff corners, each figure held to the specification |
+| `make logic` | the logic's Icarus tests, Verilator lint and Yosys latch check, then the cocotb cases around the loop model (`tests/logic/bench.py`, described in `doc/logic_bench.rst`), with the parameters of `model/corners.json` or of `PARAMETERS=file` |
 | `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures |
 | `make plots` | the plots in `doc/` from the last `make` or `make signoff` |
 
