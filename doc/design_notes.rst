@@ -94,13 +94,16 @@ Feedback chain silent in the whole loop
 Logic
 -----
 
-The logic was checked in Icarus against a behavioural divide-by-16 with a 40 ps delay in each stage (``tests/logic/run.py``), with no loop around it.
+The logic was first checked in Icarus against a behavioural divide-by-16 with a 40 ps delay in each stage (``tests/logic/run.py``), with no loop around it. The cocotb bench of ``doc/logic_bench.rst`` then closed the loop around the model.
 
 Fractional count wrong near an fb edge
    Cause: tspc_div16 is a ripple counter, so q8 changes one stage ahead of every fb edge, and both lead the Gray count by a clock-to-Q delay. The fb and q8 levels sampled beside the count, even through the same two-flop synchroniser, read half a cycle to a whole cycle wrong when a window edge fell in that gap (5 of 170 count checks). Fix: the half and quarter boundaries are recorded in flip-flops clocked by the falling edges of fb and q8, so exactly one synchronised bit changes at each boundary.
 
 Unknown outputs in the first reset test
    Cause: the testbench set reset low at time zero without an edge, so no asynchronous reset acted in Icarus and 26 output bits stayed unknown. Fix: the testbench asserts reset with an edge after time zero. A driver of the logic (cocotb included) must do the same.
+
+First trim on a stopped oscillator
+   Cause: the default bias wait is 32 logic cycles (0.51 us at 125 MHz), and the development parameter set gives the bias 1 us to wake, so in the cocotb bench the first trim ran before the oscillator started, read ``amp_high`` low throughout and ended at code 15. The search still started 0.2 us after the oscillator, and the trim at the chosen band set code 8. Fix: none yet. Once the wake bench has measured ``bias_wake_s`` at every corner, ``BIAS_WAIT`` must cover it, or the search can count a stopped oscillator.
 
 Loop model
 ----------

@@ -16,7 +16,6 @@ LEVEL_STEP = 4
 OFF, BIAS, TRIM, SEARCH, RETRIM, RELEASE, TRACK, FAIL, STANDBY, WAKE_BIAS, WAKE_AMP = range(11)
 
 CONTROL, STATUS, CODES, OVERRIDE, BIAS_TIME, WAKE_TIME = range(6)
-LOCK_WINDOW = 9
 
 ANALOG_CONTROLS = ("en", "cp_en", "preset", "pfd_rst_n", "div_rst_n")
 LOGIC_OUTPUTS = ("band", "trim", "out_en", "state", "locked")

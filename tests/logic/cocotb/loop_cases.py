@@ -7,8 +7,7 @@ from pathlib import Path
 
 import cocotb
 
-from harness import (BIAS_TIME, CONTROL, FAIL, LOCK_WINDOW, RETRIM, SEARCH, STANDBY, STATUS, TRIM,
-                     WAKE_TIME, Harness)
+from harness import BIAS_TIME, CONTROL, FAIL, RETRIM, SEARCH, STANDBY, STATUS, TRIM, WAKE_TIME, Harness
 from model import parameters as model_parameters
 from model.loop import band_curve
 from sim import loop_checks
@@ -85,10 +84,6 @@ def reachable_bands(parameters, reference_hz, frequency_shift_hz=0.0):
     return bands
 
 
-def lock_periods(harness):
-    return 2 * WINDOW_LOCK_CYCLES
-
-
 def check_out_en_after_lock(check, harness):
     """Every out_en rise must come while lock is claimed, and out_en must fall with lock."""
     locked = harness.history["locked"]
@@ -101,7 +96,7 @@ def check_out_en_after_lock(check, harness):
 def check_locked_frequency(check, harness, reference_hz, label=""):
     """Mean frequency over the last lock window within 100 ppm, and vctrl at the lock claim inside the window."""
     parameters = harness.parameters
-    frequency = loop_checks.mean_frequency(harness.loop.reference_log, lock_periods(harness))
+    frequency = loop_checks.mean_frequency(harness.loop.reference_log, 2 * WINDOW_LOCK_CYCLES)
     error = loop_checks.worst_ppm([frequency], reference_hz, parameters.divide)
     harness.log(f"{label}frequency {frequency / 1e9:.6f} GHz, {error:+.1f} ppm")
     check(abs(error) <= LOCK_PPM, f"{label}frequency {error:+.1f} ppm from 32 x reference")
@@ -263,7 +258,10 @@ async def standby_and_wake(harness, check, frequency_shift_hz, label):
     wake_wait = math.ceil(parameters.oscillator_start_s / harness.logic_period)
     allowed = bias_wait + wake_wait + 4 + (GOOD_WINDOWS + 1) * WINDOW_LOCK_CYCLES
     relocked = await harness.run_cycles(allowed + 8, stop=lambda h: h.values["out_en"] == 1)
-    after = lambda name: [(time, level) for time, level, _ in harness.history[name] if time >= woken]
+
+    def after(name):
+        return [(time, level) for time, level, _ in harness.history[name] if time >= woken]
+
     en_rise = [time for time, level in after("en") if level][:1]
     check(relocked and en_rise, f"{label}: no relock within {allowed} logic cycles of the wake")
     check(not [state for _, state in after("state") if state in (TRIM, SEARCH, RETRIM)],
@@ -296,6 +294,10 @@ async def standby_and_wake(harness, check, frequency_shift_hz, label):
               f"budget {RELOCK_BUDGET_S * 1e6:g} us ({budget_cycles} logic cycles)")
         await harness.run_cycles(2 * WINDOW_LOCK_CYCLES)
         check_locked_frequency(check, harness, loop.reference_hz, f"{label}: ")
+        if frequency_shift_hz is None:
+            check((harness.values["band"], harness.values["trim"]) == (band, trim),
+                  f"{label}: band and trim {harness.values['band']} {harness.values['trim']} after the wake, "
+                  f"{band} {trim} before the standby")
 
 
 def program_waits(harness):
