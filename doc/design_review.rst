@@ -24,7 +24,7 @@ Findings of the first review
      - One count in 256 reference cycles is half a band step, so a plain binary search leaves the lock point up to a step away and vctrl rails for a fifth of references.
      - Serious
      - Fractional count bits, shorter upper windows, a nearest-of-two compare, a fine reach of 0.6 step plus drift, and a vctrl monitor that steps the band once.
-     - Pending: the logic and its cocotb sweep of the reference are not built.
+     - Logic bench (``tests/logic/bench.py``): ``cold_start`` from 119 to 126 MHz and ``divider_phases``, at every corner of the model's parameters.
    * - R3
      - MIM spread with its edge term moves the bank ends to about 3.25 and 4.7 GHz, outside the planned divider range.
      - Serious
@@ -34,7 +34,7 @@ Findings of the first review
      - Lock at 25 C and wake at 85 C rails vctrl, so a full search runs and the output sweeps.
      - Serious
      - Fine reach covers the whole temperature drift, the vctrl monitor re-centres the band, and the output is gated while lock is not held.
-     - Pending: the relock row and the standby case need the model and the logic.
+     - Logic bench: ``standby_drift`` wakes at the other temperature extreme, both ways, and checks that no search runs. The relock row is pending.
    * - R5
      - The first filter put the crossover at 3.2 MHz but the closed-loop -3 dB bandwidth near 5 MHz.
      - Serious
@@ -49,7 +49,7 @@ Findings of the first review
      - Without a reset, the PFD holds UP through standby and the pump dumps about 80 pC on wake.
      - Minor
      - The PFD has a reset held through standby. The divider and PFD are released together on a reference edge, and the pump is enabled on that release.
-     - The PFD reset exists and the ``loop`` bench releases them together. The cocotb standby case is pending.
+     - The PFD reset exists and the ``loop`` bench releases them together. The logic bench's ``standby_wake`` checks that both rise together on a reference edge with the pump enabled on it.
    * - R8
      - The cold-lock sum was 15.7 us against the 15 us stretch.
      - Minor
