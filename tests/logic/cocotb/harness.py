@@ -22,7 +22,7 @@ LOGIC_OUTPUTS = ("band", "trim", "out_en", "state", "locked")
 
 
 def level_changes(start_s, start_phase, end_s, end_phase, edges_s, divide):
-    """(time, count) at each even count from q4 up that the divider reaches in (start, end].
+    """(time, count) at every even count that the divider reaches in (start, end], where q4 moves.
 
     The feedback edges are the model's own. Between them the oscillator phase is taken as
     linear in time, which places q4 and q8 within a small fraction of a picosecond.
@@ -71,7 +71,7 @@ class Harness:
         self.release_delay_counts = release_delay_counts
         self.log = log or (lambda text: None)
 
-        # Everything powered down until the logic says otherwise
+        # Power everything down until the logic says otherwise
         self.loop.set_standby(True)
         self.loop.set_divider_reset(True)
         self.loop.set_detector_reset(True)

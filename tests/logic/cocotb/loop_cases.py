@@ -127,7 +127,7 @@ def settle_after(harness, start_s, reference_hz):
     return None if settled is None else settled - start_s
 
 
-# Cold start across the reference range
+# Lock from a cold start across the reference range
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS, reference_mhz=SWEEP_MHZ + EDGE_MHZ)
 async def cold_start(dut, corner, reference_mhz):
@@ -135,7 +135,7 @@ async def cold_start(dut, corner, reference_mhz):
     check = Checks(dut)
     reference = reference_mhz * 1e6
 
-    # Lock is expected inside the range, and beside it wherever a band reaches the target
+    # Expect lock inside the range, and beside it wherever a band reaches the target
     bands = reachable_bands(parameters, reference)
     expect_lock = reference_mhz in SWEEP_MHZ or bool(bands)
     dut._log.info(f"{corner} {reference_mhz:g} MHz: bands {bands} reach the target, "
@@ -157,7 +157,7 @@ async def cold_start(dut, corner, reference_mhz):
     check.close()
 
 
-# References beyond the bank
+# Fail the search beyond the bank
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS, reference_mhz=(BELOW_BANK_MHZ, ABOVE_BANK_MHZ))
 async def beyond_bank(dut, corner, reference_mhz):
@@ -171,7 +171,7 @@ async def beyond_bank(dut, corner, reference_mhz):
                   f"bank {bottom / 1e9:.3f} to {top / 1e9:.3f} GHz")
     check(not bottom <= target <= top, "the reference is not beyond the bank in the band table")
 
-    # The search must end in its failure state
+    # Run until the search fails
     harness = Harness(dut, parameters, reference, log=dut._log.info)
     await harness.start()
     failed = await harness.run_cycles(FAIL_LIMIT_CYCLES, stop=lambda h: h.values["state"] == FAIL)
@@ -187,7 +187,7 @@ async def beyond_bank(dut, corner, reference_mhz):
     check.close()
 
 
-# Every divider count at the start of the search
+# Choose one band from every divider count at the search's start
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS)
 async def divider_phases(dut, corner):
@@ -195,7 +195,7 @@ async def divider_phases(dut, corner):
     check = Checks(dut)
     reference = PHASE_MHZ * 1e6
 
-    # A target within one count step of the midpoint of two bands may go either way
+    # Allow either of two bands for a target within one count of their midpoint
     target = parameters.divide * reference
     at_vmid = sorted((abs(band_curve(parameters, band)(parameters.vmid_v) - target), band) for band in range(32))
     resolution = target / (4 * 2 * 256)
@@ -234,7 +234,7 @@ async def standby_and_wake(harness, check, frequency_shift_hz, label):
     loop = harness.loop
     band, trim = harness.values["band"], harness.values["trim"]
 
-    # Standby
+    # Enter standby
     harness.write_register(CONTROL, 1)
     entered = await harness.run_cycles(16, stop=lambda h: h.values["state"] == STANDBY)
     await harness.run_cycles(2)
@@ -251,7 +251,7 @@ async def standby_and_wake(harness, check, frequency_shift_hz, label):
           and (harness.values["band"], harness.values["trim"]) == (band, trim),
           f"{label}: band or trim moved in standby")
 
-    # Wake
+    # Wake without a search
     woken = loop.time
     harness.write_register(CONTROL, 0)
     bias_wait = math.ceil(parameters.bias_wake_s / harness.logic_period)
@@ -268,7 +268,7 @@ async def standby_and_wake(harness, check, frequency_shift_hz, label):
           f"{label}: the wake ran a trim or a search")
     check(not [level for _, level in after("preset") if level], f"{label}: the wake asserted preset")
 
-    # Release of the detector and divider together, on a reference edge, with the pump
+    # Check that the detector, divider and pump are released together on a reference edge
     pfd = [time for time, level in after("pfd_rst_n") if level][:1]
     divider = [time for time, level in after("div_rst_n") if level][:1]
     pump = [time for time, level in after("cp_en") if level][:1]
@@ -281,7 +281,7 @@ async def standby_and_wake(harness, check, frequency_shift_hz, label):
         check(loop_checks.rise_together(pfd[0], pump[0], edges, 1e-15),
               f"{label}: cp_en did not rise on the release")
 
-    # Relock within the budget
+    # Check the relock against the budget
     if relocked and en_rise:
         settle = settle_after(harness, en_rise[0], loop.reference_hz)
         claim = harness.times("out_en", 1)[-1] - en_rise[0]
@@ -307,7 +307,7 @@ def program_waits(harness):
     harness.write_register(WAKE_TIME, math.ceil(parameters.oscillator_start_s / harness.logic_period))
 
 
-# Standby and wake at one temperature
+# Wake from standby at one temperature
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS)
 async def standby_wake(dut, corner):
@@ -323,7 +323,7 @@ async def standby_wake(dut, corner):
     check.close()
 
 
-# Standby begun at one temperature extreme and ended at the other, both ways
+# Wake at the other temperature extreme, both ways
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS)
 async def standby_drift(dut, corner):
@@ -341,7 +341,7 @@ async def standby_drift(dut, corner):
     check.close()
 
 
-# Loss of lock on a reference frequency step
+# Lose and regain lock on a reference frequency step
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS)
 async def reference_step(dut, corner):
@@ -360,7 +360,7 @@ async def reference_step(dut, corner):
         stepped = loop.next_reference
         harness.schedule(stepped, lambda: loop.set_reference(STEP_TO_MHZ * 1e6))
 
-        # Loss flagged and the output gated
+        # Wait for the loss of lock and the gated output
         lost = await harness.run_cycles(WATCH_WINDOWS * WINDOW_LOCK_CYCLES,
                                         stop=lambda h: h.values["locked"] == 0 and h.values["out_en"] == 0)
         check(lost, f"lock still claimed {WATCH_WINDOWS} windows after the step")
