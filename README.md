@@ -35,6 +35,44 @@ The divide-by-two takes the tank's common mode directly, so its input bias rests
 | vctrl | inout | analog | control voltage on the loop filter, for observation only |
 | vdd, vss | supply | 1.71 to 1.89 V | supply and ground |
 
+## Logic
+
+The logic in `rtl/` runs the loop: it trims the oscillator's amplitude, searches the band, detects lock and loss of lock, re-centres the band when vctrl leaves its window, and handles standby. It is clocked at the reference divided by two (`clk_logic`), and it retimes the analog controls on the reference's falling edge, so the detector, divider and pump are released together on a reference edge. The band search counts `fb` with a Gray counter and adds two fractional bits, the half cycle from the falling edge of `fb` and the quarter cycle from the falling edge of `q8`. These boundaries are caught in flip-flops rather than sampled as levels, because the TSPC divider ripples and its `q8` and `fb` lead the count by a stage delay. `doc/logic_bench.rst` describes the cocotb bench that closes the loops around the model.
+
+| Port of `boctide_logic` | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | reference (`ref` of `pll_analog`) |
+| rst_n | in | 1 | asynchronous reset, active low, asserted with an edge |
+| clk_logic | out | 1 | reference divided by two, clocks the logic and the register port |
+| fb, q8 | in | 1 | divide-by-16 output and divide-by-8 state |
+| q4 | in | 1 | divide-by-4 state, not used |
+| amp_high, vctrl_high, vctrl_low | in | 1 | comparator outputs, synchronised in two flip-flops |
+| band, trim | out | 5, 4 | bank and tail codes, overrides included |
+| en, cp_en, preset, pfd_rst_n, div_rst_n | out | 1 | analog controls, from one register on the reference's falling edge |
+| out_en | out | 1 | output clock enable, high only while lock is held |
+| reg_address, reg_write_data, reg_write_enable | in | 4, 16, 1 | register writes on the rising edge of clk_logic |
+| reg_read_data | out | 16 | registered, one cycle after the address |
+
+Waits are in logic cycles, windows in reference cycles.
+
+| Address | Register | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0x0 | CONTROL | [0] standby, [1] search | 0 | writing 1 to [1] requests a new search, and [1] reads 0 |
+| 0x1 | STATUS (read only) | [3:0] state, [4] locked, [5] search failed, [6] codes valid, [7] band stepped, [8] amp_high, [9] vctrl_high, [10] vctrl_low | 0 | states: 0 off, 1 bias, 2 trim, 3 search, 4 retrim, 5 release, 6 track, 7 fail, 8 standby, 9 wake bias, 10 wake amplitude |
+| 0x2 | CODES (read only) | [4:0] band, [11:8] trim | 16, 8 | codes in use |
+| 0x3 | OVERRIDE | [4:0] band, [11:8] trim, [14] band enable, [15] trim enable | 16, 8, 0, 0 | a forced band skips the search, a forced trim skips both trims |
+| 0x4 | BIAS_TIME | [15:0] | 32 | bias wait |
+| 0x5 | WAKE_TIME | [15:0] | 16 | amplitude settling on wake |
+| 0x6 | SETTLE_TIME | [7:0] trim, [15:8] band | 8, 8 | wait after each code change, at least 3 for the trim's comparator path |
+| 0x7 | COARSE_WINDOW | [10:1] | 64 | window of the upper four band bits |
+| 0x8 | FINE_WINDOW | [10:1] | 256 | window of the last bit and the nearest-of-two compare |
+| 0x9 | LOCK_WINDOW | [10:1] | 128 | lock window |
+| 0xA | TOLERANCE | [7:0] | 2 | lock tolerance in quarter counts |
+| 0xB | SEARCH_COUNT (read only) | [13:0] | 0 | last search window's fb count, in quarters |
+| 0xC | LOCK_COUNT (read only) | [13:0] | 0 | last lock window's fb count, in quarters |
+
+Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. Wake waits for the bias and the amplitude, then releases them together and skips the search.
+
 ## Results
 
 The table gives the figures of one `signoff run signoff/boctide.toml` at each corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Every figure comes from the schematic, that is transistors with junction areas and estimated wire loads. Rows that need the model, the logic or the flow are not built yet, and they stand in `signoff/pending` with every other open item. CI prints that list.
