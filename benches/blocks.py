@@ -10,49 +10,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from model import cm_predict
-from sim import measure, tuning
-from sim.bench import Bench, code_sources
+from sim import measure, ngspice, tuning
+from sim.bench import Bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLS = (0.4, 0.85, 1.3)
 TRIM_CODE = 4
-CHAIN_STOP_S = 60e-9
+TARGET_AMPLITUDE_V = 0.9
+AMPLITUDE_TOLERANCE = 0.10
+TARGET_FREQUENCY_HZ = 4.00e9
+CM_MARGIN_V = 0.05
 CHAIN_SETTLE_S = 12e-9
-
-
-def chain_deck(band, vctrl, trim):
-    """VCO, divide-by-two, both buffers and the TSPC divider at one band and control voltage."""
-    return f"""feedback chain at one band
-.include spice/coil.spice
-.include spice/vco.spice
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vctrl vctrl 0 {vctrl}
-vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})
-{code_sources(band, trim)}
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
-xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
-xamp outp outn vpk en vdd 0 amp_detect
-xdiv2bias ibias_div div_bias en vdd 0 div2_bias
-xdiv2 outp outn d2p d2n div_bias vdd 0 div2
-xbufout d2p d2n clk_out en vdd 0 cml2cmos
-xbuffb d2p d2n fbclk en vdd 0 cml2cmos
-xdiv16 fbclk rst_n fb q4 q8 vdd 0 tspc_div16
-cout clk_out 0 20f
-cfb fb 0 10f
-ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
-.option method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outn) v(d2p) v(d2n) v(clk_out) v(fb)
-tran 5p {CHAIN_STOP_S} 0 5p
-wrdata chain.txt v(outp) v(outn) v(d2p) v(d2n) v(clk_out) v(fb)
-echo chain_done = 1
-.endc
-.end
-"""
 
 
 def read_points(figures, pattern):
@@ -77,6 +45,16 @@ def with_trim(path):
     return text
 
 
+def with_params(path, **values):
+    """A deck with some of its .param values replaced."""
+    text = path.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"^(\.param .*\b{name}=)[-+.0-9eE]+", rf"\g<1>{value}", text, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"{path} has no single parameter {name}")
+    return text
+
+
 def tuning_figures(bench):
     figures, _ = bench.run("tuning", with_trim(ROOT / "benches/cells/vco_tune.sp"))
     bands, table = read_points(figures, r"f_b(\d+)_v(\d)_ghz")
@@ -95,12 +73,65 @@ def tuning_figures(bench):
     return [(bands[low[0]], CONTROLS[low[1]], "low"), (bands[high[0]], CONTROLS[high[1]], "high")]
 
 
-def chain_figures(bench, band, vctrl, end, sweep):
-    figures, _ = bench.run(f"chain_{end}", chain_deck(band, vctrl, TRIM_CODE))
-    if figures.get("chain_done") != 1:
-        raise RuntimeError("the chain run did not finish")
+def chosen_band(bench):
+    """Band nearest the target frequency at the middle control point of the tuning run."""
+    log = bench.folder / "tuning" / "deck.log"
+    if not log.is_file():
+        raise RuntimeError(f"no tuning log at {log}")
+    bands, table = read_points(ngspice.parse_figures(log.read_text(errors="replace")), r"f_b(\d+)_v(\d)_ghz")
+    middle = table[:, CONTROLS.index(0.85)]
+    index = int(np.argmin(np.abs(middle - TARGET_FREQUENCY_HZ)))
+    bench.progress(f"trim band {bands[index]} at {middle[index] / 1e9:.4f} GHz")
+    return bands[index], 0.85
+
+
+def trim_figures(bench, figures):
+    for name in ("trim_code", "amplitude_v"):
+        if name not in figures:
+            raise RuntimeError(f"the chain run printed no {name}")
+    for weight in (8, 4, 2, 1):
+        code = figures.get(f"trim_step_{weight}_code")
+        high = figures.get(f"trim_step_{weight}_amp_high")
+        if code is None or high is None:
+            raise RuntimeError(f"the trim search has no step of weight {weight}")
+        bench.progress(f"trim step {weight}: code {code:.0f}, amp_high {high:.2f} V, "
+                       f"vpk {figures[f'trim_step_{weight}_vpk_v']:.4f} V, "
+                       f"vref {figures[f'trim_step_{weight}_vref_v']:.4f} V, "
+                       f"amplitude {figures[f'trim_step_{weight}_amplitude_v']:.4f} V")
+    code, amplitude = int(figures["trim_code"]), figures["amplitude_v"]
+    bench.figure("trim_code", code)
+    bench.figure("amplitude_v", amplitude)
+    if abs(amplitude - TARGET_AMPLITUDE_V) > AMPLITUDE_TOLERANCE * TARGET_AMPLITUDE_V:
+        raise RuntimeError(f"trim code {code} gives {amplitude:.4f} V, outside "
+                           f"{TARGET_AMPLITUDE_V} V +-{AMPLITUDE_TOLERANCE:.0%}")
+    return code, amplitude
+
+
+def band_figures(bench, code, vctrl, pairs, tail):
+    """Held common mode of every band at its own amplitude with the trim code held."""
+    figures, _ = bench.run("bands", with_params(ROOT / "benches/cells/vco_cm_tran.sp", trim=code, vc=vctrl))
+    if figures.get("bands_done") != 1:
+        raise RuntimeError("the band run did not finish")
+    predicted = {}
+    for band in range(32):
+        name = f"amp_diff_peak_b{band:02d}_v"
+        if name not in figures:
+            raise RuntimeError(f"the band run printed no {name}")
+        predicted[band], _ = cm_predict.held_steady_state_cm(pairs, tail, figures[name])
+        bench.figure(f"amplitude_b{band:02d}_v", figures[name])
+        bench.figure(f"vcm_predicted_b{band:02d}_v", predicted[band])
+    low, low_band, high, high_band = cm_predict.band_range(predicted)
+    bench.progress(f"predicted common mode {low:.4f} V at band {low_band} to {high:.4f} V at band {high_band}")
+    bench.figure("vcm_predicted_min_v", low)
+    bench.figure("vcm_predicted_max_v", high)
+    bench.figure("div2_design_low_v", low - CM_MARGIN_V)
+    bench.figure("div2_design_high_v", high + CM_MARGIN_V)
+    return low, high
+
+
+def chain_figures(bench, end, amplitude, sweep, pairs, tail):
     time, outp, outn, d2p, d2n, fb = measure.load_table(
-        bench.folder / f"chain_{end}" / "chain.txt", ["time", "v(outp)", "v(outn)", "v(d2p)", "v(d2n)", "v(fb)"])
+        bench.folder / "chain" / f"chain_{end}.txt", ["time", "v(outp)", "v(outn)", "v(d2p)", "v(d2n)", "v(fb)"])
     tank = outp - outn
     f_vco = measure.frequency(time, tank, 0.0, start=CHAIN_SETTLE_S)
     f_div2 = measure.frequency(time, d2p - d2n, 0.0, start=CHAIN_SETTLE_S)
@@ -109,28 +140,64 @@ def chain_figures(bench, band, vctrl, end, sweep):
     edges = edges[edges >= CHAIN_SETTLE_S]
     start, stop = edges[0], edges[-1]
     inside = (time >= start) & (time <= stop)
-    amplitude = (tank[inside].max() - tank[inside].min()) / 2
+    transient_amplitude = (tank[inside].max() - tank[inside].min()) / 2
     vcm = measure.average(time, (outp + outn) / 2, start, stop)
-    predicted = cm_predict.steady_state_cm(sweep.vd, sweep.vcm, amplitude)
+    plain = cm_predict.steady_state_cm(sweep.vd, sweep.vcm, amplitude)
+    predicted, _ = cm_predict.held_steady_state_cm(pairs, tail, amplitude)
     bench.figure(f"f_vco_{end}_ghz", f_vco / 1e9, 5)
-    bench.figure("div2_ratio", f_vco / f_div2, 5)
     bench.figure(f"fb_ratio_{end}", f_vco / f_fb, 5)
-    bench.figure(f"amplitude_{end}_v", amplitude)
+    bench.figure(f"amplitude_{end}_v", transient_amplitude)
     bench.figure(f"vcm_transient_{end}_v", vcm)
+    bench.figure(f"vcm_plain_{end}_v", plain)
     bench.figure(f"vcm_predicted_{end}_v", predicted)
-    return predicted, vcm
+    return (predicted, vcm), f_vco / f_div2
+
+
+def div2_figures(bench, low, high):
+    figures, _ = bench.run("div2_cm", with_params(ROOT / "benches/cells/div2_cm.sp", cm_low=f"{low:.4f}",
+                                                  cm_high=f"{high:.4f}"))
+    if figures.get("div2_cm_done") != 1:
+        raise RuntimeError("the divide-by-two run did not finish")
+    for end in ("low", "high"):
+        ratios = []
+        for frequency in (3200, 4800):
+            name = f"div2_ratio_cm_{end}_f{frequency}"
+            if name not in figures:
+                raise RuntimeError(f"the divide-by-two run printed no {name}")
+            ratios.append(figures[name])
+        bench.figure(f"div2_ratio_cm_{end}", max(ratios, key=lambda ratio: abs(ratio - 2)), 5)
 
 
 def main():
     bench = Bench("blocks")
     ends = tuning_figures(bench)
+    trim_band, trim_vctrl = chosen_band(bench)
 
-    bench.run("cm_sweep", with_trim(ROOT / "benches/cells/vco_cm_sweep.sp"))
-    sweep = cm_predict.load_sweep(bench.folder / "cm_sweep" / "cm_sweep.txt")
+    # Trim at the chosen band, then run the chain at both bank ends with that code
+    (low_band, low_vctrl, _), (high_band, high_vctrl, _) = ends
+    chain, _ = bench.run("chain", with_params(
+        ROOT / "benches/chain.sp", trim_band=trim_band, trim_vctrl=trim_vctrl,
+        low_band=low_band, low_vctrl=low_vctrl, high_band=high_band, high_vctrl=high_vctrl))
+    if chain.get("chain_done") != 1:
+        raise RuntimeError("the chain run did not finish")
+    code, amplitude = trim_figures(bench, chain)
 
-    pairs = [chain_figures(bench, band, vctrl, end, sweep) for band, vctrl, end in ends]
-    worst, _ = cm_predict.worst_error(pairs)
+    # Sweep the core at the trimmed code
+    bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))
+    folder = bench.folder / "cm_sweep"
+    sweep = cm_predict.load_sweep(folder / "cm_sweep.txt")
+    pairs = cm_predict.load_pairs(folder / "cm_pairs.txt")
+    tail = cm_predict.load_tail(folder / "cm_tail.txt")
+
+    # Predict every band, then check the divider at both ends of the range
+    low, high = band_figures(bench, code, trim_vctrl, pairs, tail)
+    div2_figures(bench, low, high)
+
+    # Compare the prediction with the chain's transient at both bank ends
+    results = [chain_figures(bench, end, amplitude, sweep, pairs, tail) for _, _, end in ends]
+    worst, _ = cm_predict.worst_error([pair for pair, _ in results])
     bench.figure("cm_error_mv", worst)
+    bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)
     bench.figure("blocks_cpu_s", bench.child_cpu_seconds(), 5)
 
 

@@ -9,19 +9,34 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-from scipy import integrate, interpolate, special
+from scipy import integrate, interpolate, optimize, special
 
 MINIMUM_POINTS = 5
 QUADRATURE_POINTS = 2048
+GRID_TOLERANCE = 1e-3
 
 
 class Sweep(NamedTuple):
-    current: np.ndarray
+    forced: np.ndarray
     vd: np.ndarray
     vcm: np.ndarray
 
 
-def load_sweep(path):
+class PairSweep(NamedTuple):
+    vd: np.ndarray
+    vcm: np.ndarray
+    vtop: float
+    inmos: np.ndarray
+    ipmos: np.ndarray
+
+
+class TailSweep(NamedTuple):
+    vtop: np.ndarray
+    itail: np.ndarray
+
+
+def read_columns(path, wanted):
+    """Columns of a wrdata file by vector name, the first (the sweep variable) as 'sweep'."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: sweep file not found")
@@ -31,15 +46,13 @@ def load_sweep(path):
              enumerate(path.read_text(errors="replace").splitlines(), start=1) if line.strip()]
     if not lines:
         raise ValueError(f"{path}: file is empty")
-    names = lines[0][1]
-    names = [name.lower() for name in names]
+    names = [name.lower() for name in lines[0][1]]
     if all(_is_number(name) for name in names):
         raise ValueError(f"{path}: no header row of vector names (write it with set wr_vecnames)")
-    for wanted in ("vd", "vcm"):
-        if wanted not in names:
-            raise ValueError(f"{path}: no column named '{wanted}' in header {names}")
-    vd_column = names.index("vd")
-    vcm_column = names.index("vcm")
+    for name in wanted:
+        if name not in names:
+            raise ValueError(f"{path}: no column named '{name}' in header {names}")
+    columns = [0] + [names.index(name) for name in wanted]
 
     # Parse the numeric rows
     rows = []
@@ -51,29 +64,34 @@ def load_sweep(path):
         except ValueError:
             bad = next(field for field in fields if not _is_number(field))
             raise ValueError(f"{path}: line {number}: non-numeric value '{bad}'") from None
-        for column in (0, vd_column, vcm_column):
+        for column in columns:
             if not math.isfinite(values[column]):
                 raise ValueError(f"{path}: line {number}: {names[column]} is {fields[column]}")
-        rows.append((values[0], values[vd_column], values[vcm_column]))
+        rows.append([values[column] for column in columns])
     if len(rows) < MINIMUM_POINTS:
         raise ValueError(f"{path}: {len(rows)} data rows, at least {MINIMUM_POINTS} are needed")
+    data = np.array(rows).T
+    return dict(zip(["sweep", *wanted], data))
 
-    # Sort by the forced current
-    data = np.array(rows)
-    data = data[np.argsort(data[:, 0], kind="stable")]
-    current, vd, vcm = data.T
-    repeated = np.flatnonzero(np.diff(current) == 0)
+
+def load_sweep(path):
+    columns = read_columns(path, ["vd", "vcm"])
+
+    # Sort by the forced differential voltage
+    order = np.argsort(columns["sweep"], kind="stable")
+    forced, vd, vcm = (columns[name][order] for name in ("sweep", "vd", "vcm"))
+    repeated = np.flatnonzero(np.diff(forced) == 0)
     if repeated.size:
-        raise ValueError(f"{path}: forced current {current[repeated[0]]:.6g} A appears twice")
+        raise ValueError(f"{path}: forced voltage {forced[repeated[0]]:.6g} V appears twice")
 
-    # Check that vd is monotonic in the current
+    # Check that vd is monotonic in the forced voltage
     step = np.sign(np.diff(vd))
     wrong = np.flatnonzero(step != step[0]) if step[0] else np.array([0])
     if wrong.size:
         index = wrong[0]
-        raise ValueError(f"{path}: vd is not monotonic in the forced current near "
-                         f"{current[index]:.6g} A (vd {vd[index]:.6g} to {vd[index + 1]:.6g} V)")
-    return Sweep(current, vd, vcm)
+        raise ValueError(f"{path}: vd is not monotonic in the forced voltage near "
+                         f"{forced[index]:.6g} V (vd {vd[index]:.6g} to {vd[index + 1]:.6g} V)")
+    return Sweep(forced, vd, vcm)
 
 
 def _is_number(text):
@@ -141,6 +159,141 @@ def predict(path, amplitude):
         return steady_state_cm(sweep.vd, sweep.vcm, amplitude)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
+
+
+def load_pairs(path):
+    columns = read_columns(path, ["vd", "vcm", "vtail", "inmos", "ipmos"])
+    vd_grid, column = _grid(columns["vd"])
+    vcm_grid, row = _grid(columns["vcm"])
+    if vd_grid.size < MINIMUM_POINTS or vcm_grid.size < MINIMUM_POINTS:
+        raise ValueError(f"{path}: {vd_grid.size} vd by {vcm_grid.size} vcm values, "
+                         f"at least {MINIMUM_POINTS} of each are needed")
+    if columns["vd"].size != vd_grid.size * vcm_grid.size:
+        raise ValueError(f"{path}: {columns['vd'].size} rows do not fill a grid of "
+                         f"{vd_grid.size} vd by {vcm_grid.size} vcm values")
+
+    # Check that the tail node stayed where it was held
+    spread = np.ptp(columns["vtail"])
+    if spread > 1e-3:
+        raise ValueError(f"{path}: vtail spreads over {spread * 1e3:.3g} mV, the tail node was not held")
+
+    # Place each row on the grid
+    filled = np.zeros((vcm_grid.size, vd_grid.size), dtype=bool)
+    filled[row, column] = True
+    if not filled.all():
+        raise ValueError(f"{path}: the rows repeat a grid point and miss another")
+    inmos = np.empty(filled.shape)
+    ipmos = np.empty(filled.shape)
+    inmos[row, column] = columns["inmos"]
+    ipmos[row, column] = columns["ipmos"]
+    return PairSweep(vd_grid, vcm_grid, float(np.mean(columns["vtail"])), inmos, ipmos)
+
+
+def _grid(values, tolerance=GRID_TOLERANCE):
+    """Grid levels of a swept column and the level index of each row.
+
+    Values within the tolerance of each other are one level, because a held level moves
+    by the drop across its holding resistor.
+    """
+    order = np.argsort(values, kind="stable")
+    ordered = values[order]
+    starts = np.concatenate([[0], np.flatnonzero(np.diff(ordered) > tolerance) + 1])
+    index = np.empty(values.size, dtype=int)
+    index[order] = np.searchsorted(starts, np.arange(values.size), side="right") - 1
+    levels = np.array([ordered[start:stop].mean() for start, stop
+                       in zip(starts, np.append(starts[1:], values.size))])
+    return levels, index
+
+
+def load_tail(path):
+    columns = read_columns(path, ["vtail", "itail"])
+    order = np.argsort(columns["vtail"])
+    vtop, itail = columns["vtail"][order], columns["itail"][order]
+    if np.any(np.diff(vtop) <= 0):
+        raise ValueError(f"{path}: vtail repeats a value")
+    return TailSweep(vtop, itail)
+
+
+def held_steady_state_cm(pairs, tail, amplitude, points=QUADRATURE_POINTS // 8):
+    """Common mode and tail level held by their capacitance over vd = A cos(wt).
+
+    The tank's common mode and the tail node see only capacitance at the oscillation
+    frequency, so both stay near their averages through a cycle. They settle where the
+    zero-order Fourier terms of the NMOS and PMOS pair currents, each taken from a DC sweep
+    with both levels forced, equal the tail current at the tail level. The PMOS pair's
+    body is its source, so its current depends on vtail - vcm alone and one sweep at a
+    fixed tail level covers every tail level. Returns (vcm, vtail).
+    """
+    if not (math.isfinite(amplitude) and amplitude >= 0):
+        raise ValueError(f"amplitude {amplitude} V must be a finite value of 0 or more")
+    if amplitude > pairs.vd[-1] + 1e-6 or -amplitude < pairs.vd[0] - 1e-6:
+        raise ValueError(f"the pair sweep covers vd {pairs.vd[0]:.4g} to {pairs.vd[-1]:.4g} V, "
+                         f"amplitude {amplitude:.4g} V is larger")
+    theta = (np.arange(points) + 0.5) * np.pi / points
+    vd = np.clip(amplitude * np.cos(theta), pairs.vd[0], pairs.vd[-1])
+
+    # Average each pair's current over the cycle
+    nmos = interpolate.RectBivariateSpline(pairs.vcm, pairs.vd, pairs.inmos)
+    overdrive = pairs.vtop - pairs.vcm[::-1]
+    pmos = interpolate.RectBivariateSpline(overdrive, pairs.vd, pairs.ipmos[::-1])
+    tail_current = interpolate.PchipInterpolator(tail.vtop, tail.itail, extrapolate=False)
+
+    def level(spline, grid, current):
+        def balance(value):
+            return float(np.mean(spline(np.full_like(vd, value), vd, grid=False))) - current
+        low, high = balance(grid[0]), balance(grid[-1])
+        if low * high > 0:
+            return None
+        return optimize.brentq(balance, grid[0], grid[-1], xtol=1e-9)
+
+    def levels(vtop):
+        current = float(tail_current(vtop))
+        vcm = level(nmos, pairs.vcm, current)
+        gap = level(pmos, overdrive, current)
+        if vcm is None or gap is None:
+            return None
+        return vcm, vcm + gap
+
+    # Find the tail level that the two pairs' levels reproduce
+    trials = np.linspace(tail.vtop[0], tail.vtop[-1], 61)
+    mismatch = []
+    for vtop in trials:
+        found = levels(vtop)
+        mismatch.append(np.nan if found is None else found[1] - vtop)
+    mismatch = np.array(mismatch)
+    crossing = np.flatnonzero(np.isfinite(mismatch[:-1]) & np.isfinite(mismatch[1:])
+                              & (np.sign(mismatch[:-1]) != np.sign(mismatch[1:])))
+    if not crossing.size:
+        raise ValueError(f"no held common mode within vcm {pairs.vcm[0]:.3g} to {pairs.vcm[-1]:.3g} V "
+                         f"and vtail {tail.vtop[0]:.3g} to {tail.vtop[-1]:.3g} V "
+                         f"at amplitude {amplitude:.4g} V")
+    index = crossing[0]
+    vtop = optimize.brentq(lambda value: levels(value)[1] - value,
+                           trials[index], trials[index + 1], xtol=1e-9)
+    vcm, _ = levels(vtop)
+    return float(vcm), float(vtop)
+
+
+def predict_held(pairs_path, tail_path, amplitude):
+    pairs = load_pairs(pairs_path)
+    tail = load_tail(tail_path)
+    try:
+        return held_steady_state_cm(pairs, tail, amplitude)
+    except ValueError as error:
+        raise ValueError(f"{pairs_path}: {error}") from None
+
+
+def band_range(values):
+    """Lowest and highest value of a mapping of band to value, with their bands."""
+    items = list(values.items())
+    if not items:
+        raise ValueError("no band values given")
+    for band, value in items:
+        if not math.isfinite(float(value)):
+            raise ValueError(f"band {band!r} holds a NaN or infinite value")
+    low = min(items, key=lambda item: float(item[1]))
+    high = max(items, key=lambda item: float(item[1]))
+    return float(low[1]), low[0], float(high[1]), high[0]
 
 
 def worst_error(pairs):
@@ -227,22 +380,36 @@ def level1_steady_state_cm(amplitude, vt, ib, beta):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Steady-state VCO common mode from a DC sweep of the core")
-    parser.add_argument("sweep", help="wrdata file with columns vd and vcm")
+    parser = argparse.ArgumentParser(description="Steady-state VCO common mode from DC sweeps of the core")
+    parser.add_argument("sweep", help="wrdata file with columns vd and vcm, common mode free")
     parser.add_argument("--amplitude", type=float, action="append", required=True,
                         help="differential peak amplitude in V (repeat for more)")
+    parser.add_argument("--pairs", help="wrdata file with columns vd, vcm, vtail, inmos and ipmos, levels held")
+    parser.add_argument("--tail", help="wrdata file with columns vtail and itail")
     args = parser.parse_args(argv)
 
     try:
+        if (args.pairs is None) != (args.tail is None):
+            raise ValueError("--pairs and --tail go together")
         sweep = load_sweep(args.sweep)
         print(f"read {sweep.vd.size} points from {args.sweep}, "
               f"vd {sweep.vd.min():.4f} to {sweep.vd.max():.4f} V", flush=True)
+        if args.pairs:
+            pairs, tail = load_pairs(args.pairs), load_tail(args.tail)
+            print(f"read {pairs.vd.size} by {pairs.vcm.size} pair points from {args.pairs}, "
+                  f"tail held at {pairs.vtop:.4f} V", flush=True)
         for amplitude in args.amplitude:
             try:
                 value = steady_state_cm(sweep.vd, sweep.vcm, amplitude)
             except ValueError as error:
                 raise ValueError(f"{args.sweep}: {error}") from None
             print(f"vcm_pred_v = {value:.6f}  (amplitude {amplitude:.4f} V)", flush=True)
+            if args.pairs:
+                try:
+                    held, vtop = held_steady_state_cm(pairs, tail, amplitude)
+                except ValueError as error:
+                    raise ValueError(f"{args.pairs}: {error}") from None
+                print(f"vcm_held_v = {held:.6f}  (amplitude {amplitude:.4f} V, vtail {vtop:.4f} V)", flush=True)
     except ValueError as error:
         print(f"cm_predict: error: {error}", file=sys.stderr)
         return 1

@@ -4,6 +4,7 @@ import math
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 import pytest
@@ -28,20 +29,20 @@ QUADRATIC_B = -0.25
 AMPLITUDE = 0.9
 
 
-def write_sweep(path, vd, vcm):
-    vd = np.asarray(vd, dtype=float)
-    vcm = np.asarray(vcm, dtype=float)
-
-    # Fill the current column from a -500 ohm resistor
-    # The level-1 core draws a constant IB above vd = VB, so no real current sweep
-    # reaches that region and the column is a stand-in with the usual falling vd.
-    current = -vd / 500.0
-    order = np.argsort(current)
-    lines = ["".join(f"{name:<16}" for name in ("i-sweep", "vd", "vcm"))]
-    for row in zip(current[order], vd[order], vcm[order]):
+def write_columns(path, names, columns):
+    lines = ["".join(f"{name:<16}" for name in names)]
+    for row in zip(*columns):
         lines.append("".join(f"{value: .8e} " for value in row))
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
+
+
+def write_sweep(path, vd, vcm):
+    # Write the forced differential voltage first, as the sweep's wrdata does
+    vd = np.asarray(vd, dtype=float)
+    vcm = np.asarray(vcm, dtype=float)
+    order = np.argsort(vd)
+    return write_columns(path, ("v-sweep", "vd", "vcm"), (vd[order], vd[order], vcm[order]))
 
 
 def quadratic(vd, odd=0.0):
@@ -323,3 +324,245 @@ def test_bad_input_is_refused(tmp_path, name, change, amplitude, message):
     result = run_script(path, "--amplitude", amplitude)
     assert result.returncode != 0
     assert "error" in result.stderr and message in result.stderr
+
+
+def repeat_row(lines):
+    lines.insert(6, lines[5])
+
+
+def test_repeated_point_is_named_as_a_voltage(tmp_path):
+    path = spoil(tmp_path, "cm_repeated.txt", repeat_row)
+    with pytest.raises(ValueError, match=r"forced voltage -?[0-9.e+-]+ V appears twice") as caught:
+        cm_predict.predict(path, 0.5)
+    print(caught.value)
+    assert "current" not in str(caught.value)
+
+
+# Common mode and tail held by their capacitance
+
+def channel(vg, vdrain, vsource, vt, beta):
+    """Level-1 channel current from drain to source, either way round."""
+    if vdrain < vsource:
+        return -channel(vg, vsource, vdrain, vt, beta)
+    overdrive = vg - vsource - vt
+    vds = vdrain - vsource
+    if overdrive <= 0:
+        return 0.0
+    if vds >= overdrive:
+        return beta / 2 * overdrive**2
+    return beta * (overdrive * vds - vds**2 / 2)
+
+
+def pair_currents(vd, vcm, vtop, vt, beta):
+    """NMOS pair current to ground and PMOS pair current from the tail node."""
+    v1, v2 = vcm + vd / 2, vcm - vd / 2
+    nmos = channel(v2, v1, 0.0, vt, beta) + channel(v1, v2, 0.0, vt, beta)
+    pmos = channel(-v2, -v1, -vtop, vt, beta) + channel(-v1, -v2, -vtop, vt, beta)
+    return nmos, pmos
+
+
+class Core(NamedTuple):
+    vt: float
+    beta: float
+    ib: float
+    slope: float = 0.0
+    vdd: float = 2.0
+
+    def tail(self, vtop):
+        return self.ib * (1 + self.slope * (self.vdd - vtop))
+
+
+# Quadratic core: both pairs saturated over the whole cycle at amplitude 0.4 V
+QUADRATIC_CORE = Core(vt=0.5, beta=10e-3, ib=1e-3)
+HELD_AMPLITUDE = 0.4
+HELD_TOP = 2.0
+
+
+def write_held(folder, core, vd=np.arange(-1.0, 1.0001, 0.02), vcm=np.arange(0.5, 1.3001, 0.02), top=HELD_TOP):
+    rows = [(x, y, top, *pair_currents(x, y, top, core.vt, core.beta)) for y in vcm for x in vd]
+    pairs = write_columns(folder / "cm_pairs.txt", ("v-sweep", "vd", "vcm", "vtail", "inmos", "ipmos"),
+                          [[row[0] for row in rows], *zip(*rows)])
+    vtop = np.arange(0.4, core.vdd + 1e-9, 0.01)
+    tail = write_columns(folder / "cm_tail.txt", ("v-sweep", "vtail", "itail"),
+                         (core.vdd - vtop, vtop, [core.tail(value) for value in vtop]))
+    return pairs, tail
+
+
+def test_held_quadratic_core_by_hand(tmp_path):
+    # Average beta ((vcm - VT)^2 + vd^2 / 4) over vd = A cos(wt) and set it to IB
+    core = QUADRATIC_CORE
+    pairs, tail = write_held(tmp_path, core)
+    expected = core.vt + math.sqrt(core.ib / core.beta - HELD_AMPLITUDE**2 / 8)
+    vcm, vtop = cm_predict.predict_held(pairs, tail, HELD_AMPLITUDE)
+    print(f"held vcm {vcm:.6f} V, by hand {expected:.6f} V; vtail {vtop:.6f} V, by hand {2 * expected:.6f} V")
+    assert vcm == pytest.approx(expected, abs=0.1e-3)
+    assert vtop == pytest.approx(2 * expected, abs=0.2e-3)
+
+    # Reject a doubled ripple term and a swapped sign
+    for wrong in (core.vt + math.sqrt(core.ib / core.beta - HELD_AMPLITUDE**2 / 4),
+                  core.vt + math.sqrt(core.ib / core.beta + HELD_AMPLITUDE**2 / 8)):
+        print(f"wrong answer {wrong:.6f} V is {abs(vcm - wrong) * 1e3:.1f} mV away")
+        assert abs(vcm - wrong) > 10e-3
+
+
+def test_held_tail_with_output_conductance(tmp_path):
+    # Solve vtail = 2 (VT + sqrt(IT(vtail) / beta - A^2 / 8)) for a tail with a slope
+    core = QUADRATIC_CORE._replace(slope=0.5)
+    pairs, tail = write_held(tmp_path, core)
+
+    def mismatch(vtop):
+        return 2 * (core.vt + math.sqrt(core.tail(vtop) / core.beta - HELD_AMPLITUDE**2 / 8)) - vtop
+
+    expected_top = optimize.brentq(mismatch, 1.0, 2.0, xtol=1e-12)
+    vcm, vtop = cm_predict.predict_held(pairs, tail, HELD_AMPLITUDE)
+    print(f"held vcm {vcm:.6f} V, vtail {vtop:.6f} V against {expected_top / 2:.6f} V, {expected_top:.6f} V; "
+          f"a constant tail would give {QUADRATIC_CORE.vt + math.sqrt(0.1 - HELD_AMPLITUDE**2 / 8):.6f} V")
+    assert vtop == pytest.approx(expected_top, abs=0.2e-3)
+    assert vcm == pytest.approx(expected_top / 2, abs=0.1e-3)
+
+
+def held_by_quadrature(core, amplitude):
+    # Solve each pair's balance by adaptive quadrature of the device equations
+    def average(function):
+        value, _ = integrate.quad(function, 0, math.pi, limit=200, epsabs=1e-13)
+        return value / math.pi
+
+    def nmos(vcm):
+        return average(lambda theta: pair_currents(amplitude * math.cos(theta), vcm, 0, core.vt, core.beta)[0])
+
+    def pmos(gap):
+        return average(lambda theta: pair_currents(amplitude * math.cos(theta), 0.0, gap,
+                                                   core.vt, core.beta)[1])
+
+    vcm = optimize.brentq(lambda value: nmos(value) - core.ib, 0.0, 1.3, xtol=1e-12)
+    gap = optimize.brentq(lambda value: pmos(value) - core.ib, 0.0, 1.5, xtol=1e-12)
+    return vcm, vcm + gap
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 0.3, 0.6, 0.9])
+def test_held_level1_core_of_the_reference(tmp_path, amplitude):
+    # Level-1 core of Sect. III.B, with cut-off and triode over the cycle at the larger amplitudes
+    core = Core(vt=VT, beta=BETA, ib=IB)
+    vd = np.arange(-1.0, 1.0001, 0.01)
+    pairs, tail = write_held(tmp_path, core, vd=vd, vcm=np.arange(0.2, 1.2001, 0.01), top=0.75)
+    expected, expected_top = held_by_quadrature(core, amplitude)
+    vcm, vtop = cm_predict.predict_held(pairs, tail, amplitude)
+    plain = float(cm_predict.level1_steady_state_cm(amplitude, VT, IB, BETA))
+    print(f"A {amplitude:.2f} V: held {vcm * 1e3:.3f} mV, quadrature {expected * 1e3:.3f} mV, "
+          f"memory-less {plain * 1e3:.3f} mV, vtail {vtop * 1e3:.3f} mV against {expected_top * 1e3:.3f} mV")
+    assert vcm == pytest.approx(expected, abs=0.5e-3)
+    assert vtop == pytest.approx(expected_top, abs=1e-3)
+    if amplitude == 0:
+        assert vcm == pytest.approx(VT + VB / math.sqrt(2), abs=0.5e-3)
+    else:
+        assert abs(plain - vcm) > 2e-3
+
+
+def test_held_script_prints_both_predictions(tmp_path):
+    pairs, tail = write_held(tmp_path, QUADRATIC_CORE)
+    vd = np.linspace(-1.0, 1.0, 41)
+    sweep = write_sweep(tmp_path / "cm_sweep.txt", vd, quadratic(vd))
+    result = run_script(sweep, "--amplitude", HELD_AMPLITUDE, "--pairs", pairs, "--tail", tail)
+    assert result.returncode == 0
+    held = [float(line.split("=")[1].split()[0]) for line in result.stdout.splitlines()
+            if line.startswith("vcm_held_v =")]
+    expected = QUADRATIC_CORE.vt + math.sqrt(0.1 - HELD_AMPLITUDE**2 / 8)
+    assert held == pytest.approx([expected], abs=0.1e-3)
+
+
+# Band range
+
+@pytest.mark.parametrize("order", ["low first", "low last"])
+def test_band_range_names_both_ends(order):
+    values = {3: 0.571, 17: 0.552, 30: 0.603, 8: 0.580}
+    items = list(values.items())
+    if order == "low last":
+        items = list(reversed(items))
+    low, low_band, high, high_band = cm_predict.band_range(dict(items))
+    print(f"{order}: {low} V at band {low_band}, {high} V at band {high_band}")
+    assert (low, low_band, high, high_band) == (0.552, 17, 0.603, 30)
+
+
+def test_band_range_refuses_bad_values():
+    with pytest.raises(ValueError, match="no band values"):
+        cm_predict.band_range({})
+    with pytest.raises(ValueError, match="band 4 holds a NaN"):
+        cm_predict.band_range({3: 0.5, 4: float("nan")})
+
+
+# Bad held input
+
+def drop_grid_row(lines):
+    del lines[20]
+
+
+def move_tail_node(lines):
+    fields = lines[30].split()
+    fields[3] = f"{HELD_TOP - 0.05:.8e}"
+    lines[30] = " ".join(fields)
+
+
+def garble_current(lines):
+    fields = lines[12].split()
+    fields[4] = "1.2e-3x"
+    lines[12] = " ".join(fields)
+
+
+def nan_current(lines):
+    fields = lines[40].split()
+    fields[5] = "nan"
+    lines[40] = " ".join(fields)
+
+
+def rename_ipmos(lines):
+    lines[0] = lines[0].replace("ipmos", "ip")
+
+
+HELD_BAD_CASES = [
+    ("missing", None, HELD_AMPLITUDE, "not found"),
+    ("short grid", drop_grid_row, HELD_AMPLITUDE, "do not fill a grid"),
+    ("tail node moved", move_tail_node, HELD_AMPLITUDE, "not held"),
+    ("garbled", garble_current, HELD_AMPLITUDE, "non-numeric"),
+    ("nan", nan_current, HELD_AMPLITUDE, "ipmos is nan"),
+    ("no ipmos", rename_ipmos, HELD_AMPLITUDE, "no column named 'ipmos'"),
+    ("amplitude beyond grid", None, 1.3, "amplitude 1.3 V is larger"),
+]
+
+
+@pytest.mark.parametrize("name, change, amplitude, message", HELD_BAD_CASES)
+def test_bad_held_input_is_refused(tmp_path, name, change, amplitude, message):
+    pairs, tail = write_held(tmp_path, QUADRATIC_CORE)
+    if name == "missing":
+        pairs.unlink()
+    elif change:
+        lines = pairs.read_text().splitlines()
+        change(lines)
+        pairs.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match=message) as caught:
+        cm_predict.predict_held(pairs, tail, amplitude)
+    print(f"{name}: {caught.value}")
+    assert str(pairs) in str(caught.value)
+
+    sweep = write_sweep(tmp_path / "cm_sweep.txt", np.linspace(-1.4, 1.4, 41), quadratic(np.linspace(-1.4, 1.4, 41)))
+    result = run_script(sweep, "--amplitude", amplitude, "--pairs", pairs, "--tail", tail)
+    assert result.returncode != 0
+    assert "error" in result.stderr and message in result.stderr
+
+
+def test_held_level_outside_the_sweep_is_refused(tmp_path):
+    # Ask for four times the tail current, which no held level inside the sweep carries
+    pairs, tail = write_held(tmp_path, QUADRATIC_CORE._replace(ib=4e-3))
+    with pytest.raises(ValueError, match="no held common mode within") as caught:
+        cm_predict.predict_held(pairs, tail, HELD_AMPLITUDE)
+    print(caught.value)
+
+
+def test_tail_sweep_must_be_complete(tmp_path):
+    _, tail = write_held(tmp_path, QUADRATIC_CORE)
+    lines = tail.read_text().splitlines()
+    tail.write_text("\n".join(lines[:4]) + "\n")
+    with pytest.raises(ValueError, match="at least"):
+        cm_predict.load_tail(tail)
+    missing = tmp_path / "none.txt"
+    with pytest.raises(ValueError, match="not found"):
+        cm_predict.load_tail(missing)

@@ -14,22 +14,57 @@ xcore outp outn trim3 trim2 trim1 trim0 en vdd 0 vco_core
 * them, so the differential voltage is forced instead and the common mode is left free.
 vforce outp outn dc 0
 
+* Hold the tank midpoint and the tail node for the held sweeps. Each is tied through a
+* resistor that is 1 TOhm in the free sweep and 1 mOhm in the held ones.
+emid mid outn outp mid 1
+rhold mid held 1e12
+vhold held 0 dc 0.7
+rtop xcore.top topforce 1e12
+vtop vdd topforce dc 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* sweep with the common mode and tail free
 dc vforce -1.6 1.6 10m
 let vd = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 wrdata cm_sweep.txt vd vcm
-
-* report the reach and the centre of the curve
 let vd_max_v = vecmax(vd)
 let vd_min_v = vecmin(vd)
 meas dc vcm_zero_v find vcm when vd=0
+meas dc vtop_zero_v find v(xcore.top) when vd=0
 echo vd_max_v = $&vd_max_v
 echo vd_min_v = $&vd_min_v
 echo vcm_zero_v = $&vcm_zero_v
+echo vtop_zero_v = $&vtop_zero_v
+let top_drop = v(vdd)[0] - vtop_zero_v
+
+* tail current against the tail node, with the pairs fed from the forcing source
+alter rhold = 1e-3
+alter rtop = 1e-3
+alter vforce dc = 0
+dc vtop 0 1.2 10m
+let iref = -i(vsup)[0] - i(vtop)[0]
+set iref = $&iref
+let vtail = v(xcore.top)
+let itail = -i(vsup) - i(vtop) - iref
+wrdata cm_tail.txt vtail itail
+
+* pair currents over the differential voltage and the held common mode
+* The tail node is held where the free sweep has it at vd = 0.
+alter vtop dc = $&dc1.top_drop
+dc vforce -1.6 1.6 20m vhold 0.2 1.3 20m
+let vd = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+let vtail = v(xcore.top)
+let ipmos = -i(vsup) - $iref
+let inmos = ipmos - i(vhold)
+wrdata cm_pairs.txt vd vcm vtail inmos ipmos
+let held_points = length(vd)
+echo held_points = $&held_points
+echo cm_sweep_done = 1
 .endc
 .end

@@ -1,4 +1,4 @@
-VCO amplitude and common mode in steady state
+VCO amplitude and common mode of every band at one trim code
 .include spice/coil.spice
 .include spice/vco.spice
 
@@ -36,34 +36,23 @@ ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 
 .control
 set num_threads=1
+save v(outp) v(outn)
 
-foreach b 00 31
+* The amplitude is within about 1 % of its 60 ns value 8 ns after the kick.
+foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam band=$b
   reset
-  tran 4p 52n 0 4p
+  tran 5p 12n 0 5p
   let vd = v(outp) - v(outn)
   let vcm = (v(outp) + v(outn)) / 2
-
-  * average over exactly 40 cycles from the first rising crossing after 38 ns
-  meas tran tstart when vd=0 rise=1 td=38n
-  meas tran tstop when vd=0 rise=41 td=38n
-  meas tran vdhigh max vd from=38n to=52n
-  meas tran vdlow min vd from=38n to=52n
-  meas tran vcmavg avg vcm from=$&tstart to=$&tstop
-  meas tran iavg avg i(vsup) from=$&tstart to=$&tstop
-  meas tran vgate max v(xvco.xvar.gp3) from=38n to=52n
-  meas tran vswitch max v(xvco.xbank.sa4) from=38n to=52n
+  meas tran vdhigh max vd from=8n to=12n
+  meas tran vdlow min vd from=8n to=12n
+  meas tran vcmavg avg vcm from=8n to=12n
   let amp = (vdhigh - vdlow) / 2
-  let fosc = 40 / (tstop - tstart) / 1e9
-  let idd = -iavg * 1e3
   echo amp_diff_peak_b{$b}_v = $&amp
   echo vcm_tran_b{$b}_v = $&vcmavg
-  echo f_b{$b}_ghz = $&fosc
-  echo i_vdd_b{$b}_ma = $&idd
-
-  * oxide stress: top varactor gate against its body (vss), off bank switch drain against its gate (vss)
-  echo vgate_body_peak_b{$b}_v = $&vgate
-  echo bank_switch_peak_b{$b}_v = $&vswitch
+  destroy all
 end
+echo bands_done = 1
 .endc
 .end

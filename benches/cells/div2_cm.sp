@@ -1,0 +1,83 @@
+Divide-by-two at the ends of the predicted common-mode range
+.param cm_low=0.50 cm_high=0.65 apk=0.405
+.param fin_mhz=3200 vcm=0.5
+.param fin={fin_mhz*1e6}
+.csparam range_low = cm_low
+.csparam range_high = cm_high
+.option method=trap
+
+* supply, enable and the bias block that feeds the divider's bias
+vsupply vdd 0 {vdd}
+venable en 0 {vdd}
+xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+
+* tank drive, 25 ohm a side
+* The tank's own capacitance is about 2 pF a side, 10 to 12 Ohm at the second harmonic,
+* so 25 Ohm leaves the divider's kickback larger than in the oscillator.
+vtankp tankp 0 sin({vcm} {apk} {fin} 0 0 0)
+vtankn tankn 0 sin({vcm} {apk} {fin} 0 0 180)
+rtankp tankp inp 25
+rtankn tankn inn 25
+
+xdiv2bias ibias_div bias en vdd 0 div2_bias
+xdiv inp inn outp outn bias vdd 0 div2
+
+* both buffers, loaded as in the product
+xbufout outp outn clk_out en vdd 0 cml2cmos
+xbuffb outp outn fbclk en vdd 0 cml2cmos
+cout clk_out 0 20f
+cfbclk fbclk 0 10f
+
+.control
+set num_threads=1
+
+foreach level 0 1
+  foreach fmhz 3200 4800
+    if $level = 0
+      alterparam vcm = $&const.range_low
+      set end = low
+    else
+      alterparam vcm = $&const.range_high
+      set end = high
+    end
+    alterparam fin_mhz = $fmhz
+    reset
+    echo running input common mode $end, fin $fmhz MHz
+
+    * settle 4 ns, then 20 output cycles at fin/2
+    let tpin = 1e-6 / $fmhz
+    let tmax = tpin / 50
+    if tmax > 5e-12
+      let tmax = 5e-12
+    end
+    let tstop = 4.2e-9 + 46 * tpin
+    tran $&tmax $&tstop 0 $&tmax
+
+    let vdin = v(inp) - v(inn)
+    let vdout = v(outp) - v(outn)
+    let tin1 = -1
+    let tin2 = -1
+    let tout1 = -1
+    let tout2 = -1
+    meas tran tin1 when vdin=0 rise=1 td=4n
+    meas tran tin2 when vdin=0 rise=41 td=4n
+    meas tran tout1 when vdout=0 rise=1 td=4n
+    meas tran tout2 when vdout=0 rise=21 td=4n
+    let vpmax = 0
+    let vpmin = 0
+    meas tran vpmax max v(outp) from=4n to=$&tstop
+    meas tran vpmin min v(outp) from=4n to=$&tstop
+    if tin2 > tin1 and tin1 > 0 and tout2 > tout1 and tout1 > 0
+      let ratio = (tout2 - tout1) / (tin2 - tin1) * 2
+    else
+      let ratio = 0
+    end
+    let swing = (vpmax - vpmin) / 2
+    echo div2_ratio_cm_{$end}_f{$fmhz} = $&ratio
+    echo div2_swing_cm_{$end}_f{$fmhz}_v = $&swing
+    destroy all
+  end
+end
+echo div2_cm_done = 1
+.endc
+.end
