@@ -85,10 +85,11 @@ def chosen_band(bench):
     return bands[index], 0.85
 
 
-def trim_figures(bench, figures):
+def trim_figures(bench, band, vctrl):
+    figures, _ = bench.run("trim", with_params(ROOT / "benches/trim.sp", band=band, vctrl=vctrl))
     for name in ("trim_code", "amplitude_v"):
         if name not in figures:
-            raise RuntimeError(f"the chain run printed no {name}")
+            raise RuntimeError(f"the trim run printed no {name}")
     for weight in (8, 4, 2, 1):
         code = figures.get(f"trim_step_{weight}_code")
         high = figures.get(f"trim_step_{weight}_amp_high")
@@ -112,13 +113,14 @@ def band_figures(bench, code, vctrl, pairs, tail):
     figures, _ = bench.run("bands", with_params(ROOT / "benches/cells/vco_cm_tran.sp", trim=code, vc=vctrl))
     if figures.get("bands_done") != 1:
         raise RuntimeError("the band run did not finish")
-    predicted = {}
+    amplitudes, predicted = {}, {}
     for band in range(32):
         name = f"amp_diff_peak_b{band:02d}_v"
         if name not in figures:
             raise RuntimeError(f"the band run printed no {name}")
-        predicted[band], _ = cm_predict.held_steady_state_cm(pairs, tail, figures[name])
-        bench.figure(f"amplitude_b{band:02d}_v", figures[name])
+        amplitudes[band] = figures[name]
+        predicted[band], _ = cm_predict.held_steady_state_cm(pairs, tail, amplitudes[band])
+        bench.figure(f"amplitude_b{band:02d}_v", amplitudes[band])
         bench.figure(f"vcm_predicted_b{band:02d}_v", predicted[band])
     low, low_band, high, high_band = cm_predict.band_range(predicted)
     bench.progress(f"predicted common mode {low:.4f} V at band {low_band} to {high:.4f} V at band {high_band}")
@@ -126,10 +128,10 @@ def band_figures(bench, code, vctrl, pairs, tail):
     bench.figure("vcm_predicted_max_v", high)
     bench.figure("div2_design_low_v", low - CM_MARGIN_V)
     bench.figure("div2_design_high_v", high + CM_MARGIN_V)
-    return low, high
+    return amplitudes, low, high
 
 
-def chain_figures(bench, end, amplitude, sweep, pairs, tail):
+def chain_figures(bench, end, amplitude, trim_amplitude, sweep, pairs, tail):
     time, outp, outn, d2p, d2n, fb = measure.load_table(
         bench.folder / "chain" / f"chain_{end}.txt", ["time", "v(outp)", "v(outn)", "v(d2p)", "v(d2n)", "v(fb)"])
     tank = outp - outn
@@ -144,12 +146,14 @@ def chain_figures(bench, end, amplitude, sweep, pairs, tail):
     vcm = measure.average(time, (outp + outn) / 2, start, stop)
     plain = cm_predict.steady_state_cm(sweep.vd, sweep.vcm, amplitude)
     predicted, _ = cm_predict.held_steady_state_cm(pairs, tail, amplitude)
+    at_trim, _ = cm_predict.held_steady_state_cm(pairs, tail, trim_amplitude)
     bench.figure(f"f_vco_{end}_ghz", f_vco / 1e9, 5)
     bench.figure(f"fb_ratio_{end}", f_vco / f_fb, 5)
     bench.figure(f"amplitude_{end}_v", transient_amplitude)
     bench.figure(f"vcm_transient_{end}_v", vcm)
     bench.figure(f"vcm_plain_{end}_v", plain)
     bench.figure(f"vcm_predicted_{end}_v", predicted)
+    bench.figure(f"vcm_predicted_trim_amplitude_{end}_v", at_trim)
     return (predicted, vcm), f_vco / f_div2
 
 
@@ -172,15 +176,7 @@ def main():
     bench = Bench("blocks")
     ends = tuning_figures(bench)
     trim_band, trim_vctrl = chosen_band(bench)
-
-    # Trim at the chosen band, then run the chain at both bank ends with that code
-    (low_band, low_vctrl, _), (high_band, high_vctrl, _) = ends
-    chain, _ = bench.run("chain", with_params(
-        ROOT / "benches/chain.sp", trim_band=trim_band, trim_vctrl=trim_vctrl,
-        low_band=low_band, low_vctrl=low_vctrl, high_band=high_band, high_vctrl=high_vctrl))
-    if chain.get("chain_done") != 1:
-        raise RuntimeError("the chain run did not finish")
-    code, amplitude = trim_figures(bench, chain)
+    code, amplitude = trim_figures(bench, trim_band, trim_vctrl)
 
     # Sweep the core at the trimmed code
     bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))
@@ -190,11 +186,17 @@ def main():
     tail = cm_predict.load_tail(folder / "cm_tail.txt")
 
     # Predict every band, then check the divider at both ends of the range
-    low, high = band_figures(bench, code, trim_vctrl, pairs, tail)
+    amplitudes, low, high = band_figures(bench, code, trim_vctrl, pairs, tail)
     div2_figures(bench, low, high)
 
-    # Compare the prediction with the chain's transient at both bank ends
-    results = [chain_figures(bench, end, amplitude, sweep, pairs, tail) for _, _, end in ends]
+    # Run the chain at both bank ends and compare each with its band's prediction
+    (low_band, low_vctrl, _), (high_band, high_vctrl, _) = ends
+    chain, _ = bench.run("chain", with_params(ROOT / "benches/chain.sp", trim=code, low_band=low_band,
+                                              low_vctrl=low_vctrl, high_band=high_band, high_vctrl=high_vctrl))
+    if chain.get("chain_done") != 1:
+        raise RuntimeError("the chain run did not finish")
+    results = [chain_figures(bench, end, amplitudes[band], amplitude, sweep, pairs, tail)
+               for band, _, end in ends]
     worst, _ = cm_predict.worst_error([pair for pair, _ in results])
     bench.figure("cm_error_mv", worst)
     bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)

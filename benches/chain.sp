@@ -1,19 +1,14 @@
-Feedback chain with the amplitude trim
+Feedback chain at both bank ends
 .include spice/coil.spice
 .include spice/vco.spice
 
-* codes and control voltage of the run in progress
-.param band=13 vctrl=0.85 trim=0
-
-* trim band at vmid and the two bank ends, set by the blocks bench from its tuning table
-.param trim_band=13 trim_vctrl=0.85 low_band=31 low_vctrl=0.4 high_band=0 high_vctrl=1.3
-.csparam plan_trim_band = trim_band
-.csparam plan_trim_vctrl = trim_vctrl
-.csparam plan_low_band = low_band
-.csparam plan_low_vctrl = low_vctrl
-.csparam plan_high_band = high_band
-.csparam plan_high_vctrl = high_vctrl
-.csparam supply = vdd
+* trim code and the two bank ends, set by the blocks bench from its trim and tuning runs
+.param band=31 vctrl=0.4 trim=4
+.param low_band=31 low_vctrl=0.4 high_band=0 high_vctrl=1.3
+.csparam end_low_band = low_band
+.csparam end_low_vctrl = low_vctrl
+.csparam end_high_band = high_band
+.csparam end_high_vctrl = high_vctrl
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -40,16 +35,7 @@ xbuffb d2p d2n fbclk en vdd 0 cml2cmos
 xdiv16 fbclk rst_n fb q4 q8 vdd 0 tspc_div16
 cout clk_out 0 20f
 cfb fb 0 10f
-
-* amplitude path: detector, comparator against vref, logic input as load
 xamp outp outn vpk en vdd 0 amp_detect
-xcomp vpk vref clk amp_high en vdd 0 comp
-camp amp_high 0 5f
-
-* 62.5 MHz logic clock through a kit inverter, rising at 8 ns + k 16 ns
-vck ckin 0 pulse({vdd} 0 8n 30p 30p 7.97n 16n)
-rck ckin ckdrive 200
-xck ckdrive 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * start-up kick
 ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
@@ -60,60 +46,19 @@ ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vpk) v(vref) v(amp_high) v(d2p) v(d2n) v(fb)
+save v(outp) v(outn) v(d2p) v(d2n) v(fb)
 
-* search the trim code at the trim band, highest bit first, as the logic does
-* Each step starts the oscillator from rest and reads amp_high after the edge at 40 ns,
-* by which vpk has settled. The code kept last is the result, so its run gives the amplitude.
-setplot const
-let trim_code = 0
-let amplitude_v = -1
-foreach weight 8 4 2 1
-  let trial = const.trim_code + $weight
-  alterparam band = $&const.plan_trim_band
-  alterparam vctrl = $&const.plan_trim_vctrl
-  alterparam trim = $&trial
-  reset
-  tran 5p 41n 0 5p
-  let vdiff = v(outp) - v(outn)
-  let decision = -1
-  meas tran decision find v(amp_high) at=41n
-  meas tran vpk_end find v(vpk) at=40n
-  meas tran vref_end find v(vref) at=40n
-  meas tran vd_high max vdiff from=30n to=40n
-  meas tran vd_low min vdiff from=30n to=40n
-  if decision < 0
-    echo Error: the trim search read no decision
-    quit
-  end
-  let amplitude = (vd_high - vd_low) / 2
-  if decision < 0.5 * const.supply
-    let const.trim_code = trial
-    let const.amplitude_v = amplitude
-  end
-  echo trim_step_{$weight}_code = $&trial
-  echo trim_step_{$weight}_amp_high = $&decision
-  echo trim_step_{$weight}_vpk_v = $&vpk_end
-  echo trim_step_{$weight}_vref_v = $&vref_end
-  echo trim_step_{$weight}_amplitude_v = $&amplitude
-  setplot const
-  destroy all
-end
-echo trim_code = $&const.trim_code
-echo amplitude_v = $&const.amplitude_v
-
-* run the chain at the two bank ends with the chosen code
-alterparam trim = $&const.trim_code
-alterparam band = $&const.plan_low_band
-alterparam vctrl = $&const.plan_low_vctrl
+* run the chain at the two bank ends
+alterparam band = $&const.end_low_band
+alterparam vctrl = $&const.end_low_vctrl
 reset
 tran 5p 48n 0 5p
 wrdata chain_low.txt v(outp) v(outn) v(d2p) v(d2n) v(fb)
 setplot const
 destroy all
 
-alterparam band = $&const.plan_high_band
-alterparam vctrl = $&const.plan_high_vctrl
+alterparam band = $&const.end_high_band
+alterparam vctrl = $&const.end_high_vctrl
 reset
 tran 5p 48n 0 5p
 wrdata chain_high.txt v(outp) v(outn) v(d2p) v(d2n) v(fb)

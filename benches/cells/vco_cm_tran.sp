@@ -38,16 +38,16 @@ ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 set num_threads=1
 save v(outp) v(outn)
 
-* The amplitude is within about 1 % of its 60 ns value 8 ns after the kick.
+* The amplitude is within 1.5 % of its 60 ns value 6 ns after the kick.
 foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam band=$b
   reset
-  tran 5p 12n 0 5p
+  tran 5p 10n 0 5p
   let vd = v(outp) - v(outn)
   let vcm = (v(outp) + v(outn)) / 2
-  meas tran vdhigh max vd from=8n to=12n
-  meas tran vdlow min vd from=8n to=12n
-  meas tran vcmavg avg vcm from=8n to=12n
+  meas tran vdhigh max vd from=6n to=10n
+  meas tran vdlow min vd from=6n to=10n
+  meas tran vcmavg avg vcm from=6n to=10n
   let amp = (vdhigh - vdlow) / 2
   echo amp_diff_peak_b{$b}_v = $&amp
   echo vcm_tran_b{$b}_v = $&vcmavg
