@@ -79,10 +79,10 @@ def chosen_band(bench):
     if not log.is_file():
         raise RuntimeError(f"no tuning log at {log}")
     bands, table = read_points(ngspice.parse_figures(log.read_text(errors="replace")), r"f_b(\d+)_v(\d)_ghz")
-    middle = table[:, CONTROLS.index(0.85)]
+    middle = table[:, 1]
     index = int(np.argmin(np.abs(middle - TARGET_FREQUENCY_HZ)))
     bench.progress(f"trim band {bands[index]} at {middle[index] / 1e9:.4f} GHz")
-    return bands[index], 0.85
+    return bands[index], CONTROLS[1]
 
 
 def trim_figures(bench, band, vctrl):

@@ -85,6 +85,19 @@ foreach weight 8 4 2 1
   setplot const
   destroy all
 end
+
+* run code 0 when the search kept no code, to read its amplitude
+if const.amplitude_v < 0
+  alterparam trim = 0
+  reset
+  tran 5p 41n 0 5p
+  let vdiff = v(outp) - v(outn)
+  meas tran vd_high max vdiff from=30n to=40n
+  meas tran vd_low min vdiff from=30n to=40n
+  let const.amplitude_v = (vd_high - vd_low) / 2
+  setplot const
+  destroy all
+end
 echo trim_code = $&const.trim_code
 echo amplitude_v = $&const.amplitude_v
 .endc

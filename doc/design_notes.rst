@@ -25,7 +25,13 @@ Start-up with an initial condition across the coil
    Cause: an ``.ic`` of 0.6 V between the tank nodes, solved at DC with the coil as a short, put 0.19 A in the coil, so the first cycles swung to tens of volts and the transient crawled. The runs looked like a DC solution that would not converge, and a start from zero (``uic``) was tried first. That start left the bias block's compensation capacitor charged the wrong way, so the divide-by-two had no load current and did not divide. Fix: every run solves its DC point with no ``.ic`` on the tank and starts the tank with a 1 mA current pulse of 100 ps.
 
 Common-mode prediction high by up to 32 mV
-   Cause: likely the core's memory at 4 GHz. 5 pF added on the tail node raised the error at tt from 28.2 to 32.6 mV. Fix: not found yet. A narrower PMOS pair lowered the error at ss and ff but not at tt, and it moved the bank up to 5.18 GHz, so it was reverted (attempt 1 in ``doc/attempts``). The row stays pending.
+   Cause: the memory-less prediction lets the common mode follow the cycle, 185 to 257 mV peak to peak, but the tank's common mode and the tail node see only capacitance at 4 GHz and move 43 to 69 mV. Narrowing the PMOS pair to cut the tail node's capacitance (attempt 1 in ``doc/attempts``) moved the bank and was reverted. Fix: the prediction holds both levels. A DC sweep with the tank midpoint and the tail node forced gives each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current at the held tail level. The memory-less value is still printed beside it (``vcm_plain_<end>_v``).
+
+Amplitude trip below 0.9 V
+   Cause: vref falls from 0.900 to 0.878 V within 40 ns of oscillation at tt (trim run). vref shares the bias block's resistor string with the varactor bias taps, which the tank's swing pulls, so that is the most likely path. amp_high then trips near 0.85 V and the search lands at 0.833 V. Fix: none in the detector. From the trim steps' vpk against amplitude (0.29 V/V), vpk meets vref at about 0.93 V while vref holds its DC value, so the stiffer varactor bias must remove the sag. The blocks bench fails if the trimmed amplitude leaves 0.81 to 0.99 V.
+
+Amplitude across the bank at one trim code
+   Cause: the tank's parallel resistance grows with frequency, so the code found at the band nearest 4.00 GHz gives 0.69 V at the lowest frequency and 0.95 V at the highest (tt). A prediction made with the chosen band's amplitude was 42 mV off at the low bank end. Fix: each band is predicted at its own amplitude with the trim code held, from a short run of every band, and the bench also prints the prediction at the chosen band's amplitude (``vcm_predicted_trim_amplitude_<end>_v``).
 
 Divide-by-two
 -------------
