@@ -47,7 +47,7 @@ C {lab_pin.sym} 470 -230 0 1 {name=l83 lab=mirror}
 C {lab_pin.sym} 430 -200 0 0 {name=l84 lab=ibias}
 C {lab_pin.sym} 470 -170 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 470 -200 0 1 {name=l86 lab=vss}
-T {2x mirror, 100 uA to the pmos diode} 540 -208 0 0 0.2 0.2 {}
+T {2x mirror, 100 uA to the pmos diode, loads that divide from 0.40 V tank cm} 540 -208 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -350 0 0 {name=MEN
 L=0.15
 W=4

@@ -54,9 +54,10 @@ let itail = -i(vsup) - i(vtop) - iref
 wrdata cm_tail.txt vtail itail
 
 * pair currents over the differential voltage and the held common mode
-* The tail node is held where the free sweep has it at vd = 0.
+* The tail node is held where the free sweep has it at vd = 0. The grid stops at 1.3 V of
+* vd and 0.3 to 1.1 V of common mode because every point needs gmin stepping at ff.
 alter vtop dc = $&dc1.top_drop
-dc vforce -1.6 1.6 20m vhold 0.2 1.3 20m
+dc vforce -1.3 1.3 20m vhold 0.3 1.1 20m
 let vd = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let vtail = v(xcore.top)
