@@ -36,7 +36,7 @@ ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(xvco.xvar.gp3) v(xvco.xbank.sa4)
 
 * The amplitude is within 1.5 % of its 60 ns value 6 ns after the kick.
 foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -51,6 +51,12 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 2
   let amp = (vdhigh - vdlow) / 2
   echo amp_diff_peak_b{$b}_v = $&amp
   echo vcm_tran_b{$b}_v = $&vcmavg
+
+  * oxide stress: top varactor gate against its body (vss), off bank switch drain against its gate (vss)
+  meas tran vgate max v(xvco.xvar.gp3) from=6n to=10n
+  meas tran vswitch max v(xvco.xbank.sa4) from=6n to=10n
+  echo vgate_body_peak_b{$b}_v = $&vgate
+  echo bank_switch_peak_b{$b}_v = $&vswitch
   destroy all
 end
 echo bands_done = 1
