@@ -30,7 +30,7 @@ C {lab_pin.sym} 340 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
 T {enable inverter} 400 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=Mstr W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=Mstr W=4 L=0.15 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l9 lab=stop}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 740 -30 0 0 {name=l11 lab=vdd}
@@ -87,12 +87,12 @@ C {lab_pin.sym} -20 440 0 1 {name=l41 lab=pg}
 C {lab_pin.sym} 20 410 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 20 440 0 0 {name=l43 lab=vdd}
 T {50 uA master, 10 units} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Motail W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Motail W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 410 0 0 {name=l44 lab=ot}
 C {lab_pin.sym} 340 440 0 0 {name=l45 lab=vc2}
 C {lab_pin.sym} 380 470 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 380 440 0 0 {name=l47 lab=vss}
-T {few uA tail from string tap} 400 480 0 0 0.2 0.2 {}
+T {8 uA tail, slews pg 2 V/us} 400 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=Moina W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 410 0 0 {name=l48 lab=oa}
 C {lab_pin.sym} 700 440 0 0 {name=l49 lab=vset}
@@ -145,18 +145,18 @@ C {lab_pin.sym} 1420 660 0 0 {name=l79 lab=pg}
 C {lab_pin.sym} 1460 630 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 1460 660 0 0 {name=l81 lab=vdd}
 T {20 uA to detector} 1480 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=Mvb1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=Mvb1 W=1 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 690 0 0 {name=l82 lab=vb1}
 C {lab_pin.sym} 1780 660 0 0 {name=l83 lab=pg}
 C {lab_pin.sym} 1820 630 0 0 {name=l84 lab=vdd}
 C {lab_pin.sym} 1820 660 0 0 {name=l85 lab=vdd}
-T {2.5 uA into threshold diode} 1840 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Mdvb1 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 uA into threshold diode, stiff against tank kick} 1840 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Mdvb1 W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l86 lab=vb1}
 C {lab_pin.sym} -20 880 0 1 {name=l87 lab=vb1}
 C {lab_pin.sym} 20 910 0 0 {name=l88 lab=vc1}
 C {lab_pin.sym} 20 880 0 0 {name=l89 lab=vss}
-T {near threshold, tracks varactor} 40 920 0 0 0.2 0.2 {}
+T {weak inversion, tracks varactor threshold} 40 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 880 0 0 {name=Mpdvb1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 850 0 0 {name=l90 lab=vb1}
 C {lab_pin.sym} 340 880 0 0 {name=l91 lab=enb}
@@ -167,18 +167,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 880 0 0 {name=Cvb1 model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 720 850 0 0 {name=l94 lab=vb1}
 C {lab_pin.sym} 720 910 0 0 {name=l95 lab=vss}
 T {2 pF against tank coupling} 760 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 880 0 0 {name=Mvb2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 880 0 0 {name=Mvb2 W=1 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 910 0 0 {name=l96 lab=vb2}
 C {lab_pin.sym} 1060 880 0 0 {name=l97 lab=pg}
 C {lab_pin.sym} 1100 850 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 1100 880 0 0 {name=l99 lab=vdd}
-T {2.5 uA into threshold diode} 1120 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 880 0 0 {name=Mdvb2 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 uA into threshold diode, stiff against tank kick} 1120 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 880 0 0 {name=Mdvb2 W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 850 0 0 {name=l100 lab=vb2}
 C {lab_pin.sym} 1420 880 0 0 {name=l101 lab=vb2}
 C {lab_pin.sym} 1460 910 0 0 {name=l102 lab=vc2}
 C {lab_pin.sym} 1460 880 0 0 {name=l103 lab=vss}
-T {near threshold, tracks varactor} 1480 920 0 0 0.2 0.2 {}
+T {weak inversion, tracks varactor threshold} 1480 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=Mpdvb2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 850 0 0 {name=l104 lab=vb2}
 C {lab_pin.sym} 1780 880 0 0 {name=l105 lab=enb}
@@ -189,18 +189,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=Cvb2 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 0 1070 0 0 {name=l108 lab=vb2}
 C {lab_pin.sym} 0 1130 0 0 {name=l109 lab=vss}
 T {2 pF against tank coupling} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1100 0 0 {name=Mvb3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1100 0 0 {name=Mvb3 W=1 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1130 0 0 {name=l110 lab=vb3}
 C {lab_pin.sym} 340 1100 0 0 {name=l111 lab=pg}
 C {lab_pin.sym} 380 1070 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 380 1100 0 0 {name=l113 lab=vdd}
-T {2.5 uA into threshold diode} 400 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=Mdvb3 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 uA into threshold diode, stiff against tank kick} 400 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=Mdvb3 W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1070 0 0 {name=l114 lab=vb3}
 C {lab_pin.sym} 700 1100 0 0 {name=l115 lab=vb3}
 C {lab_pin.sym} 740 1130 0 0 {name=l116 lab=vc3}
 C {lab_pin.sym} 740 1100 0 0 {name=l117 lab=vss}
-T {near threshold, tracks varactor} 760 1140 0 0 0.2 0.2 {}
+T {weak inversion, tracks varactor threshold} 760 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1100 0 0 {name=Mpdvb3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 1070 0 0 {name=l118 lab=vb3}
 C {lab_pin.sym} 1060 1100 0 0 {name=l119 lab=enb}
@@ -219,3 +219,185 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=Cvmid model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 0 1290 0 0 {name=l126 lab=vmid}
 C {lab_pin.sym} 0 1350 0 0 {name=l127 lab=vss}
 T {2 pF decoupling} 40 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=Rs1b L=24.122 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l128 lab=stop}
+C {lab_pin.sym} 0 1630 0 0 {name=l129 lab=vhi}
+C {lab_pin.sym} -20 1600 0 1 {name=l130 lab=vss}
+T {parallel copy of Rs1} 40 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 1600 0 0 {name=Rs1c L=24.122 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 1570 0 0 {name=l131 lab=stop}
+C {lab_pin.sym} 360 1630 0 0 {name=l132 lab=vhi}
+C {lab_pin.sym} 340 1600 0 1 {name=l133 lab=vss}
+T {parallel copy of Rs1} 400 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1600 0 0 {name=Rs1d L=24.122 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 1570 0 0 {name=l134 lab=stop}
+C {lab_pin.sym} 720 1630 0 0 {name=l135 lab=vhi}
+C {lab_pin.sym} 700 1600 0 1 {name=l136 lab=vss}
+T {parallel copy of Rs1} 760 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1600 0 0 {name=Rs2b L=11.77 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 1570 0 0 {name=l137 lab=vhi}
+C {lab_pin.sym} 1080 1630 0 0 {name=l138 lab=vc3}
+C {lab_pin.sym} 1060 1600 0 1 {name=l139 lab=vss}
+T {parallel copy of Rs2} 1120 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 1600 0 0 {name=Rs2c L=11.77 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 1570 0 0 {name=l140 lab=vhi}
+C {lab_pin.sym} 1440 1630 0 0 {name=l141 lab=vc3}
+C {lab_pin.sym} 1420 1600 0 1 {name=l142 lab=vss}
+T {parallel copy of Rs2} 1480 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1600 0 0 {name=Rs2d L=11.77 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1570 0 0 {name=l143 lab=vhi}
+C {lab_pin.sym} 1800 1630 0 0 {name=l144 lab=vc3}
+C {lab_pin.sym} 1780 1600 0 1 {name=l145 lab=vss}
+T {parallel copy of Rs2} 1840 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1820 0 0 {name=Rs3b L=6.006 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1790 0 0 {name=l146 lab=vc3}
+C {lab_pin.sym} 0 1850 0 0 {name=l147 lab=vref}
+C {lab_pin.sym} -20 1820 0 1 {name=l148 lab=vss}
+T {parallel copy of Rs3} 40 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 1820 0 0 {name=Rs3c L=6.006 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 1790 0 0 {name=l149 lab=vc3}
+C {lab_pin.sym} 360 1850 0 0 {name=l150 lab=vref}
+C {lab_pin.sym} 340 1820 0 1 {name=l151 lab=vss}
+T {parallel copy of Rs3} 400 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1820 0 0 {name=Rs3d L=6.006 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 1790 0 0 {name=l152 lab=vc3}
+C {lab_pin.sym} 720 1850 0 0 {name=l153 lab=vref}
+C {lab_pin.sym} 700 1820 0 1 {name=l154 lab=vss}
+T {parallel copy of Rs3} 760 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1820 0 0 {name=Rs4b L=1.614 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 1790 0 0 {name=l155 lab=vref}
+C {lab_pin.sym} 1080 1850 0 0 {name=l156 lab=vmid}
+C {lab_pin.sym} 1060 1820 0 1 {name=l157 lab=vss}
+T {parallel copy of Rs4} 1120 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 1820 0 0 {name=Rs4c L=1.614 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 1790 0 0 {name=l158 lab=vref}
+C {lab_pin.sym} 1440 1850 0 0 {name=l159 lab=vmid}
+C {lab_pin.sym} 1420 1820 0 1 {name=l160 lab=vss}
+T {parallel copy of Rs4} 1480 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1820 0 0 {name=Rs4d L=1.614 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1790 0 0 {name=l161 lab=vref}
+C {lab_pin.sym} 1800 1850 0 0 {name=l162 lab=vmid}
+C {lab_pin.sym} 1780 1820 0 1 {name=l163 lab=vss}
+T {parallel copy of Rs4} 1840 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2040 0 0 {name=Rs5b L=1.614 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2010 0 0 {name=l164 lab=vmid}
+C {lab_pin.sym} 0 2070 0 0 {name=l165 lab=vc2}
+C {lab_pin.sym} -20 2040 0 1 {name=l166 lab=vss}
+T {parallel copy of Rs5} 40 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 2040 0 0 {name=Rs5c L=1.614 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 2010 0 0 {name=l167 lab=vmid}
+C {lab_pin.sym} 360 2070 0 0 {name=l168 lab=vc2}
+C {lab_pin.sym} 340 2040 0 1 {name=l169 lab=vss}
+T {parallel copy of Rs5} 400 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 2040 0 0 {name=Rs5d L=1.614 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 2010 0 0 {name=l170 lab=vmid}
+C {lab_pin.sym} 720 2070 0 0 {name=l171 lab=vc2}
+C {lab_pin.sym} 700 2040 0 1 {name=l172 lab=vss}
+T {parallel copy of Rs5} 760 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 2040 0 0 {name=Rs6b L=11.276 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 2010 0 0 {name=l173 lab=vc2}
+C {lab_pin.sym} 1080 2070 0 0 {name=l174 lab=vc1}
+C {lab_pin.sym} 1060 2040 0 1 {name=l175 lab=vss}
+T {parallel copy of Rs6} 1120 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2040 0 0 {name=Rs6c L=11.276 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 2010 0 0 {name=l176 lab=vc2}
+C {lab_pin.sym} 1440 2070 0 0 {name=l177 lab=vc1}
+C {lab_pin.sym} 1420 2040 0 1 {name=l178 lab=vss}
+T {parallel copy of Rs6} 1480 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 2040 0 0 {name=Rs6d L=11.276 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2010 0 0 {name=l179 lab=vc2}
+C {lab_pin.sym} 1800 2070 0 0 {name=l180 lab=vc1}
+C {lab_pin.sym} 1780 2040 0 1 {name=l181 lab=vss}
+T {parallel copy of Rs6} 1840 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2260 0 0 {name=Rs7b L=3.011 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2230 0 0 {name=l182 lab=vc1}
+C {lab_pin.sym} 0 2290 0 0 {name=l183 lab=vlo}
+C {lab_pin.sym} -20 2260 0 1 {name=l184 lab=vss}
+T {parallel copy of Rs7} 40 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 2260 0 0 {name=Rs7c L=3.011 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 2230 0 0 {name=l185 lab=vc1}
+C {lab_pin.sym} 360 2290 0 0 {name=l186 lab=vlo}
+C {lab_pin.sym} 340 2260 0 1 {name=l187 lab=vss}
+T {parallel copy of Rs7} 400 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 2260 0 0 {name=Rs7d L=3.011 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 2230 0 0 {name=l188 lab=vc1}
+C {lab_pin.sym} 720 2290 0 0 {name=l189 lab=vlo}
+C {lab_pin.sym} 700 2260 0 1 {name=l190 lab=vss}
+T {parallel copy of Rs7} 760 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 2260 0 0 {name=Rs8b L=13.791 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 2230 0 0 {name=l191 lab=vlo}
+C {lab_pin.sym} 1080 2290 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 1060 2260 0 1 {name=l193 lab=vss}
+T {parallel copy of Rs8} 1120 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2260 0 0 {name=Rs8c L=13.791 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 2230 0 0 {name=l194 lab=vlo}
+C {lab_pin.sym} 1440 2290 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 1420 2260 0 1 {name=l196 lab=vss}
+T {parallel copy of Rs8} 1480 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 2260 0 0 {name=Rs8d L=13.791 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2230 0 0 {name=l197 lab=vlo}
+C {lab_pin.sym} 1800 2290 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 1780 2260 0 1 {name=l199 lab=vss}
+T {parallel copy of Rs8} 1840 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1320 0 0 {name=Msupu W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1290 0 0 {name=l200 lab=vc3}
+C {lab_pin.sym} 340 1320 0 1 {name=l201 lab=vset}
+C {lab_pin.sym} 380 1350 0 0 {name=l202 lab=sn}
+C {lab_pin.sym} 380 1320 0 0 {name=l203 lab=vc3}
+T {on while vset is a threshold below vc3, off in steady state} 400 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1320 0 0 {name=Msudis W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1290 0 0 {name=l204 lab=sn}
+C {lab_pin.sym} 700 1320 0 1 {name=l205 lab=vset}
+C {lab_pin.sym} 740 1350 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 740 1320 0 0 {name=l207 lab=vss}
+T {ends the start-up once the master runs} 760 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1320 0 0 {name=Msurst W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 1290 0 0 {name=l208 lab=sn}
+C {lab_pin.sym} 1060 1320 0 1 {name=l209 lab=enb}
+C {lab_pin.sym} 1100 1350 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 1100 1320 0 0 {name=l211 lab=vss}
+T {holds start-up off in standby} 1120 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1320 0 0 {name=Msu W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1290 0 0 {name=l212 lab=pg}
+C {lab_pin.sym} 1420 1320 0 1 {name=l213 lab=sn}
+C {lab_pin.sym} 1460 1350 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 1460 1320 0 0 {name=l215 lab=vss}
+T {start-up pull-down of pg, about 150 uA} 1480 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1320 0 0 {name=Cvlo model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {lab_pin.sym} 1800 1290 0 0 {name=l216 lab=vlo}
+C {lab_pin.sym} 1800 1350 0 0 {name=l217 lab=vss}
+T {6 pF, holds the kickback within 1 %} 1840 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=Msuip W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 0 {name=l218 lab=vdd}
+C {lab_pin.sym} -20 1540 0 1 {name=l219 lab=sn}
+C {lab_pin.sym} 20 1570 0 0 {name=l220 lab=snb}
+C {lab_pin.sym} 20 1540 0 0 {name=l221 lab=vdd}
+T {start-up flag inverter, trips low} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=Msuin W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1510 0 0 {name=l222 lab=snb}
+C {lab_pin.sym} 340 1540 0 1 {name=l223 lab=sn}
+C {lab_pin.sym} 380 1570 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 380 1540 0 0 {name=l225 lab=vss}
+T {start-up flag inverter, trips low} 400 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1540 0 0 {name=Mvbpu1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 1510 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 1060 1540 0 1 {name=l227 lab=snb}
+C {lab_pin.sym} 1100 1570 0 0 {name=l228 lab=vb1}
+C {lab_pin.sym} 1100 1540 0 0 {name=l229 lab=vdd}
+T {charges the gate bias during start-up, the diode then clamps it} 1120 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1540 0 0 {name=Mvbpu2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1510 0 0 {name=l230 lab=vdd}
+C {lab_pin.sym} 1420 1540 0 1 {name=l231 lab=snb}
+C {lab_pin.sym} 1460 1570 0 0 {name=l232 lab=vb2}
+C {lab_pin.sym} 1460 1540 0 0 {name=l233 lab=vdd}
+T {charges the gate bias during start-up, the diode then clamps it} 1480 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1540 0 0 {name=Mvbpu3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1510 0 0 {name=l234 lab=vdd}
+C {lab_pin.sym} 1780 1540 0 1 {name=l235 lab=snb}
+C {lab_pin.sym} 1820 1570 0 0 {name=l236 lab=vb3}
+C {lab_pin.sym} 1820 1540 0 0 {name=l237 lab=vdd}
+T {charges the gate bias during start-up, the diode then clamps it} 1840 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1320 0 0 {name=Cvhi model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2160 1290 0 0 {name=l238 lab=vhi}
+C {lab_pin.sym} 2160 1350 0 0 {name=l239 lab=vss}
+T {2 pF against comparator kickback} 2200 1360 0 0 0.2 0.2 {}

@@ -180,3 +180,15 @@ C {lab_pin.sym} 1820 170 0 0 {name=l52 lab=vb3}
 C {lab_pin.sym} 1820 230 0 0 {name=l53 lab=gn3}
 C {lab_pin.sym} 1800 200 0 0 {name=l54 lab=vss}
 T {gate bias, far above gate impedance} 1850 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CH1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=l55 lab=vb1}
+C {lab_pin.sym} 0 430 0 0 {name=l56 lab=vss}
+T {4 pF hold against the start-up dip} 30 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CH2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 260 370 0 0 {name=l57 lab=vb2}
+C {lab_pin.sym} 260 430 0 0 {name=l58 lab=vss}
+T {4 pF hold against the start-up dip} 290 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CH3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 520 370 0 0 {name=l59 lab=vb3}
+C {lab_pin.sym} 520 430 0 0 {name=l60 lab=vss}
+T {4 pF hold against the start-up dip} 550 440 0 0 0.2 0.2 {}

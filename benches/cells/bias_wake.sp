@@ -1,0 +1,81 @@
+bias wake from en low
+* The DC point is solved with en low, and en rises at 5 ns. Every output is loaded as in
+* the analog top level. A output is awake once it stays within 1 % of its value at the
+* end of the run, or 2 mV for a voltage if that is wider.
+
+.param ten=5n
+
+vsup vdd 0 {vdd}
+ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+xbias icp idiv idet vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+
+* current outputs through zero-volt sources
+vicp icp icp_l 0
+vidiv idiv idiv_l 0
+
+* varactor at the tank common mode and a held vctrl
+vtank tank 0 0.7
+vctl vctrl 0 0.85
+xvar tank tank vctrl vb1 vb2 vb3 0 vco_varactor
+
+* pump, detector idle through kit inverters, no preset
+vlow lo 0 0
+vhigh hi 0 {vdd}
+xiup hi 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
+xiupb lo 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
+xidn hi 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
+xidnb lo 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
+xcp up upb dn dnb icp_l lo vmid en vctrl vdd 0 cp
+
+* divider bias and divide-by-two at rest
+xdiv2bias idiv_l div_bias en vdd 0 div2_bias
+xdiv2 tank tank d2p d2n div_bias vdd 0 div2
+cwire_bias div_bias 0 5f
+
+* amplitude and window comparators on the logic clock, 62.5 MHz
+vclk clk_src 0 pulse(0 {vdd} 3.013n 100p 100p 7.9n 16n)
+xiclk clk_src 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
+xiclk2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+vpk vpk 0 0.6
+xcompamp vpk vref clk amp_high en vdd 0 comp
+xcomphigh vctrl vhi clk vctrl_high en vdd 0 comp
+xcomplow vlo vctrl clk vctrl_low en vdd 0 comp
+
+.control
+set num_threads=1
+tran 1n 2u 0 1n
+let ten = 5n
+let twake = 0
+let last = length(time) - 1
+
+* voltages, 1 % or 2 mV
+foreach node vmid vref vlo vhi vb1 vb2 vb3
+  let sig = v($node)
+  let final = sig[last]
+  let tol = 0.01 * abs(final)
+  if tol < 2m
+    let tol = 2m
+  end
+  let t = vecmax(time * (abs(sig - final) gt tol)) - ten
+  echo "{$node}_final_v = $&final"
+  echo "wake_{$node}_s = $&t"
+  if t > twake
+    let twake = t
+  end
+end
+
+* currents into the pump and divider bias, 1 %
+foreach source vicp vidiv
+  let sig = i($source)
+  let final = sig[last]
+  let tol = 0.01 * abs(final)
+  let t = vecmax(time * (abs(sig - final) gt tol)) - ten
+  echo "{$source}_final_a = $&final"
+  echo "wake_{$source}_s = $&t"
+  if t > twake
+    let twake = t
+  end
+end
+echo "bias_wake_s = $&twake"
+.endc
+.end
