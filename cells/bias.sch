@@ -151,12 +151,12 @@ C {lab_pin.sym} 1780 660 0 0 {name=l83 lab=pg}
 C {lab_pin.sym} 1820 630 0 0 {name=l84 lab=vdd}
 C {lab_pin.sym} 1820 660 0 0 {name=l85 lab=vdd}
 T {10 uA into threshold diode, stiff against tank kick} 1840 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Mdvb1 W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 880 0 0 {name=Mdvb1 W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l86 lab=vb1}
 C {lab_pin.sym} -20 880 0 1 {name=l87 lab=vb1}
 C {lab_pin.sym} 20 910 0 0 {name=l88 lab=vc1}
 C {lab_pin.sym} 20 880 0 0 {name=l89 lab=vss}
-T {weak inversion, tracks varactor threshold} 40 920 0 0 0.2 0.2 {}
+T {low threshold, sets section 1 centre below vc1} 40 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 880 0 0 {name=Mpdvb1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 850 0 0 {name=l90 lab=vb1}
 C {lab_pin.sym} 340 880 0 0 {name=l91 lab=enb}
