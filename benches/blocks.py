@@ -12,9 +12,10 @@ import numpy as np
 from model import cm_predict
 from sim import measure, tuning
 from sim.bench import Bench, code_sources
+from vco_oxide import oxide_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-CONTROLS = (0.4, 0.85, 1.3)
+CONTROLS = [0.4, 0.85, 1.3]
 TRIM_CODE = 4
 CHAIN_STOP_S = 60e-9
 CHAIN_SETTLE_S = 12e-9
@@ -55,18 +56,20 @@ echo chain_done = 1
 """
 
 
-def read_points(figures, pattern):
-    """Figures named f_bNN_vK_ghz as an array of bands by control points."""
-    points = {}
-    for name, value in figures.items():
-        match = re.fullmatch(pattern, name)
-        if match:
-            points[(int(match.group(1)), int(match.group(2)))] = value
-    bands = sorted({band for band, _ in points})
-    controls = sorted({control for _, control in points})
-    if len(points) != len(bands) * len(controls):
-        raise RuntimeError("the tuning run misses points")
-    return bands, np.array([[points[(band, control)] for control in controls] for band in bands]) * 1e9
+TUNE_STEP_S = 5e-12
+TUNE_EDGE_S = 100e-12
+TUNE_SETTLE_S = 8e-9
+TUNE_COUNT_S = 5e-9
+TUNE_START_S = 40e-9
+TUNE_CONTROL_SETTLE_S = 20e-9
+TUNE_HOLD_S = 50e-9
+GAIN_POINTS = 10
+GAIN_TARGET_HZ = 4.00e9
+SETTLE_LIMIT_PPM = 500
+
+# Trim codes nearest 0.9 V differential peak at the bank ends, from a sweep at each corner,
+# until the blocks bench finds them with the transistor detector.
+OXIDE_TRIM = {"tt": {0: 0, 31: 6}, "ss": {0: 3, 31: 14}, "ff": {0: 0, 31: 1}}
 
 
 def with_trim(path):
@@ -77,22 +80,111 @@ def with_trim(path):
     return text
 
 
+def tuning_deck(slots, name, vdd):
+    """The tuning deck's circuit with band and vctrl stepped through the slots."""
+    text = with_trim(ROOT / "benches/cells/vco_tune.sp")
+    circuit, marker, _ = text.partition("\n* schedule\n")
+    if not marker:
+        raise RuntimeError("vco_tune.sp has no schedule marker")
+    times = [slot.start for slot in slots]
+    lines = [circuit, f"vctl vctrl 0 pwl({tuning.steps([slot.control for slot in slots], times, TUNE_EDGE_S)})"]
+    for bit in range(5):
+        levels = [vdd * ((slot.band >> bit) & 1) for slot in slots]
+        lines.append(f"vband{bit} band{bit} 0 pwl({tuning.steps(levels, times, TUNE_EDGE_S)})")
+    stop = slots[-1].stop
+    lines.append(f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vlo) v(vhi) v(vmid)
+tran {TUNE_STEP_S} {stop:.6g} 0 {TUNE_STEP_S}
+wrdata {name}.txt v(outp) v(outn) v(vlo) v(vhi) v(vmid)
+echo {name}_done = 1
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+def run_slots(bench, slots, name):
+    figures, _ = bench.run(name, tuning_deck(slots, name, bench.vdd))
+    if figures.get(f"{name}_done") != 1:
+        raise RuntimeError(f"the {name} run did not finish")
+    time, outp, outn, vlo, vhi, vmid = measure.load_table(
+        bench.folder / name / f"{name}.txt", ["time", "v(outp)", "v(outn)", "v(vlo)", "v(vhi)", "v(vmid)"])
+    tank = outp - outn
+    readings = [tuning.window_frequency(time, tank, slot.read_from, slot.stop) for slot in slots]
+    return readings, {"vlo": vlo[-1], "vhi": vhi[-1], "vmid": vmid[-1]}
+
+
 def tuning_figures(bench):
-    figures, _ = bench.run("tuning", with_trim(ROOT / "benches/cells/vco_tune.sp"))
-    bands, table = read_points(figures, r"f_b(\d+)_v(\d)_ghz")
+    started = bench.child_cpu_seconds()
+
+    # whole table, bands in Gray order so one bit moves at a time; the bank ends are held
+    # for a second reading 50 ns after the first at the middle control voltage
+    order = [tuning.gray(index) for index in range(32)]
+    points = []
+    repeats = []
+    for control in CONTROLS:
+        for index, band in enumerate(order):
+            points.append((band, control, TUNE_CONTROL_SETTLE_S if index == 0 else None))
+            if control == 0.85 and band in (0, 31):
+                repeats.append(len(points) - 1)
+                points.append((band, control, TUNE_HOLD_S - TUNE_COUNT_S))
+    slots = tuning.schedule(points, TUNE_SETTLE_S, TUNE_COUNT_S, first_settle=TUNE_START_S)
+    readings, levels = run_slots(bench, slots, "tuning")
+    table = np.zeros((32, len(CONTROLS)))
+    for index, (slot, reading) in enumerate(zip(slots, readings)):
+        if index - 1 not in repeats:
+            table[slot.band, CONTROLS.index(slot.control)] = reading
     bench.figure("f_min_ghz", table.min() / 1e9, 5)
     bench.figure("f_max_ghz", table.max() / 1e9, 5)
     percent, pair = tuning.least_overlap(table)
     bench.figure("overlap_min_pct", percent)
-    bench.progress(f"least overlap between bands {bands[pair[0]]} and {bands[pair[1]]}")
-    for end in ("low", "mid", "high"):
-        name = f"kvco_{end}_mhz_per_v"
-        if name not in figures:
-            raise RuntimeError(f"the tuning run printed no {name}")
-        bench.figure(f"gain_{end}_mhz_per_v", figures[name])
+    bench.progress(f"least overlap between bands {pair[0]} and {pair[1]}")
+    pairs = []
+    for index in repeats:
+        pairs.append((readings[index], readings[index + 1]))
+        bench.progress(f"band {slots[index].band} at {slots[index].control} V: {readings[index] / 1e9:.5f} GHz, "
+                       f"{readings[index + 1] / 1e9:.5f} GHz 50 ns later")
+
+    # gain of the band nearest 4.00 GHz over the monitor's window, both ends held for a second reading
+    middle = CONTROLS.index(0.85)
+    band = int(np.argmin(np.abs(table[:, middle] - GAIN_TARGET_HZ)))
+    controls = np.linspace(levels["vlo"], levels["vhi"], GAIN_POINTS)
+    points = [(band, float(control), None) for control in controls]
+    points.insert(1, (band, float(controls[0]), TUNE_HOLD_S - TUNE_COUNT_S))
+    points.append((band, float(controls[-1]), TUNE_HOLD_S - TUNE_COUNT_S))
+    slots = tuning.schedule(points, TUNE_SETTLE_S, TUNE_COUNT_S, first_settle=TUNE_START_S)
+    gain_readings, _ = run_slots(bench, slots, "gain")
+    for first in (0, len(slots) - 2):
+        pairs.append((gain_readings[first], gain_readings[first + 1]))
+        bench.progress(f"band {band} at {slots[first].control:.3f} V: {gain_readings[first] / 1e9:.5f} GHz, "
+                       f"{gain_readings[first + 1] / 1e9:.5f} GHz 50 ns later")
+    gain_readings = [gain_readings[0]] + gain_readings[2:-1]
+    middles, slopes = tuning.gains(controls, gain_readings)
+    bench.figure("gain_band", band)
+    for control, slope in zip(middles, slopes):
+        bench.figure(f"gain_{round(control * 1e3)}_mhz_per_v", slope / 1e6)
+    bench.figure("gain_mean_mhz_per_v", float(np.mean(slopes)) / 1e6)
+    bench.figure("gain_spread_pct", tuning.gain_spread(slopes))
+
+    # reach each side of vmid in band steps at vmid
+    centre = float(np.interp(levels["vmid"], controls, gain_readings))
+    neighbours = [table[other, middle] for other in (band - 1, band + 1) if 0 <= other < 32]
+    step = float(np.mean([abs(value - table[band, middle]) for value in neighbours]))
+    bench.figure("vlo_v", levels["vlo"])
+    bench.figure("vhi_v", levels["vhi"])
+    bench.figure("reach_down_steps", (centre - gain_readings[0]) / step)
+    bench.figure("reach_up_steps", (gain_readings[-1] - centre) / step)
+
+    settle = tuning.settle_ppm(pairs)
+    bench.figure("settle_ppm", settle)
+    bench.figure("tuning_cpu_s", bench.child_cpu_seconds() - started, 4)
     low = np.unravel_index(np.argmin(table), table.shape)
     high = np.unravel_index(np.argmax(table), table.shape)
-    return [(bands[low[0]], CONTROLS[low[1]], "low"), (bands[high[0]], CONTROLS[high[1]], "high")]
+    return [(int(low[0]), CONTROLS[low[1]], "low"), (int(high[0]), CONTROLS[high[1]], "high")], settle
 
 
 def chain_figures(bench, band, vctrl, end, sweep):
@@ -123,7 +215,8 @@ def chain_figures(bench, band, vctrl, end, sweep):
 
 def main():
     bench = Bench("blocks")
-    ends = tuning_figures(bench)
+    ends, settle = tuning_figures(bench)
+    oxide_figures(bench, OXIDE_TRIM[bench.corner])
 
     bench.run("cm_sweep", with_trim(ROOT / "benches/cells/vco_cm_sweep.sp"))
     sweep = cm_predict.load_sweep(bench.folder / "cm_sweep" / "cm_sweep.txt")
@@ -132,6 +225,8 @@ def main():
     worst, _ = cm_predict.worst_error(pairs)
     bench.figure("cm_error_mv", worst)
     bench.figure("blocks_cpu_s", bench.child_cpu_seconds(), 5)
+    if settle > SETTLE_LIMIT_PPM:
+        raise SystemExit(f"tuning readings moved {settle:.0f} ppm in 50 ns, above {SETTLE_LIMIT_PPM} ppm")
 
 
 if __name__ == "__main__":
