@@ -1,0 +1,55 @@
+"""Gate oxide stress of the tank devices"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from sim import measure, oxide
+
+ROOT = Path(__file__).resolve().parent.parent
+BANDS = (0, 31)
+READ_FROM_S = 12e-9
+
+DEVICES = [oxide.Device(f"varactor {side}{index}", f"xvco.xvar.g{side}{index}", "vctrl", "vctrl", "0")
+           for index in (1, 2, 3) for side in "pn"]
+DEVICES += [oxide.Device(f"bank switch {bit}", f"band{bit}", f"xvco.xbank.sb{bit}", f"xvco.xbank.sa{bit}", "0")
+            for bit in range(5)]
+
+
+def oxide_deck(band, trim):
+    text = (ROOT / "benches/cells/vco_oxide.sp").read_text()
+    text, count = re.subn(r"^\.param band=\d+ trim=\d+", f".param band={band} trim={trim}", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError("vco_oxide.sp has no single band and trim line")
+    return text
+
+
+def oxide_figures(bench, trim):
+    """Peak gate voltages at both bank ends and window ends; trim is a code or a code for each band."""
+    codes = trim if isinstance(trim, dict) else {band: trim for band in BANDS}
+    worst = (0.0, None)
+    worst_body = (0.0, None)
+    for band in BANDS:
+        step = f"oxide_b{band}"
+        figures, _ = bench.run(step, oxide_deck(band, codes[band]))
+        for end in ("lo", "hi"):
+            if figures.get(f"oxide_{end}_done") != 1:
+                raise RuntimeError(f"the oxide run of band {band} at v{end} did not finish")
+            path = bench.folder / step / f"oxide_{end}.txt"
+            (channel, device), (body, body_device) = oxide.peak_from_file(path, DEVICES, READ_FROM_S)
+            time, outp, outn = measure.load_table(path, ["time", "v(outp)", "v(outn)"])
+            tank = (outp - outn)[time >= READ_FROM_S]
+            amplitude = (tank.max() - tank.min()) / 2
+            bench.progress(f"band {band} trim {codes[band]} at v{end}: amplitude {amplitude:.3f} V, "
+                           f"{channel:.3f} V on {device}, {body:.3f} V to body on {body_device}")
+            bench.figure(f"oxide_b{band}_v{end}_v", channel)
+            bench.figure(f"amplitude_oxide_b{band}_v{end}_v", amplitude)
+            if channel > worst[0]:
+                worst = (channel, device)
+            if body > worst_body[0]:
+                worst_body = (body, body_device)
+    bench.progress(f"largest gate-to-channel voltage on {worst[1]}")
+    bench.figure("oxide_peak_v", worst[0])
+    bench.figure("oxide_body_peak_v", worst_body[0])
+    return worst[0]
