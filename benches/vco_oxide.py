@@ -15,6 +15,8 @@ DEVICES = [oxide.Device(f"varactor {side}{index}", f"xvco.xvar.g{side}{index}", 
            for index in (1, 2, 3) for side in "pn"]
 DEVICES += [oxide.Device(f"bank switch {bit}", f"band{bit}", f"xvco.xbank.sb{bit}", f"xvco.xbank.sa{bit}", "0")
             for bit in range(5)]
+DEVICES += [oxide.Device(f"bank ground {side}{bit}", f"band{bit}", "0", f"xvco.xbank.s{side}{bit}", "0")
+            for bit in (3, 4) for side in "ab"]
 
 
 def oxide_deck(band, trim):

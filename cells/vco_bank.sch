@@ -583,3 +583,79 @@ C {lab_pin.sym} 1280 800 0 0 {name=l150 lab=band4}
 C {lab_pin.sym} 1320 830 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1320 800 0 0 {name=l152 lab=vss}
 T {on bias to ground} 1330 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MGA4
+L=0.15
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 0 {name=l153 lab=sa4}
+C {lab_pin.sym} -20 1000 0 0 {name=l154 lab=band4}
+C {lab_pin.sym} 20 1030 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l156 lab=vss}
+T {holds the on switch's node near ground against the tank's 2f common mode} 10 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MGB4
+L=0.15
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 280 970 0 0 {name=l157 lab=sb4}
+C {lab_pin.sym} 240 1000 0 0 {name=l158 lab=band4}
+C {lab_pin.sym} 280 1030 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 280 1000 0 0 {name=l160 lab=vss}
+T {holds the on switch's node near ground against the tank's 2f common mode} 270 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MGA3
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 540 970 0 0 {name=l161 lab=sa3}
+C {lab_pin.sym} 500 1000 0 0 {name=l162 lab=band3}
+C {lab_pin.sym} 540 1030 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 540 1000 0 0 {name=l164 lab=vss}
+T {holds the on switch's node near ground against the tank's 2f common mode} 530 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1000 0 0 {name=MGB3
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 800 970 0 0 {name=l165 lab=sb3}
+C {lab_pin.sym} 760 1000 0 0 {name=l166 lab=band3}
+C {lab_pin.sym} 800 1030 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 800 1000 0 0 {name=l168 lab=vss}
+T {holds the on switch's node near ground against the tank's 2f common mode} 790 1040 0 0 0.2 0.2 {}

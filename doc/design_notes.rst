@@ -15,6 +15,12 @@ Frequency drift after start-up
 Peaked gain
    Cause: each varactor section's averaged C-V curve is about 0.65 V wide under the tank swing, so sections 0.3 V apart gave 87 to 150 MHz/V. Fix: larger outer sections. With the bias block's levels the gain still spreads from 81 to 168 MHz/V at tt (blocks bench), which the README lists as open.
 
+Gain peaked in the middle of the window
+   Cause: the three varactor sections sat at vc1, vc2 and vc3 (0.50, 0.79 and 1.05 V at tt), and under the tank swing their curves merged into one hump at 0.85 V. vb3 was already within 0.07 V of vdd, so the top section could not move up. Fix: the top section uses nfet_01v8_lvt against a standard-threshold bias diode, which lifts its centre by about 0.15 V, and the bottom section's bias diode uses nfet_01v8_lvt against standard varactors, which lowers its centre by about the same. The middle section grew from 9 to 13 um to fill the gap between them.
+
+Varactor gate bias slow after start-up
+   Cause: when the tank common mode falls as the amplitude grows, the varactor gate nodes draw charge from vb1 to vb3 through their bias resistors. The 2.5 uA diode legs returned it with a time constant of about 180 ns, and the diode current that went missing also pulled the string taps and vref down. Fix: 10 uA diode legs at the same current density, the string at four times its current so that the taps still carry them, and 4 pF hold capacitors beside the varactor bias resistors. The tuning bench now reads each band twice 50 ns apart.
+
 Off bank switch overstressed
    Cause: with its nodes biased at vdd, an off switch's drain peaked at 2.3 to 2.5 V. Fix: a follower holds the nodes one threshold below vdd, which gives 1.45 to 1.85 V.
 
@@ -59,6 +65,15 @@ Reference string taps 7 to 10 % low
 
 vb3 above vdd
    Cause: a narrow diode at 5 uA has 0.8 V of Vgs with body effect. Fix: a wide diode near weak inversion at 2.5 uA. vb3 is 1.73 V at tt and 1.60 V at ss.
+
+Bias block slow to wake
+   Cause: from standby only the amplifier's 1 uA tail pulled the mirror gate down through 3.6 pF, so vb3 took 7.4 to 65.7 us to reach 1.0 V over the corners. Fix: a start-up pull-down on the mirror gate, enabled while vset is a threshold below vc3 and held off in standby, an 8 uA amplifier tail, and pull-ups that charge vb1 to vb3 while the start-up is on. The start-up path draws no current once vset is near vref.
+
+Window references kicked by the comparators
+   Cause: vlo and vhi had no decoupling, so the clocked comparators' kickback moved vlo by up to 150 mV at each clock edge. Fix: 6 pF on vlo and 2 pF on vhi.
+
+String resistors with mult
+   Cause: the kit's res_high_po subcircuits ignore mult, so a string segment with mult=4 kept its resistance and the diode currents pushed every tap up by 0.3 V. Fix: each segment is four repeated instances.
 
 Replica amplifier dead near vctrl 1.4 V
    Cause: the NMOS pair's output sat below its own source, and a standard PMOS pair turns off above about 0.6 V. Fix: a folded complementary transconductor with low-threshold PMOS devices.

@@ -40,13 +40,16 @@ set wr_vecnames
 
 * window ends from the bias block
 op
+* Shell variables outlive the operating point's plot, which each tran replaces.
 let lo = v(vlo)
 let hi = v(vhi)
 echo "vlo_v = $&lo"
 echo "vhi_v = $&hi"
+set vlo_value = "$&lo"
+set vhi_value = "$&hi"
 
 * window low end
-alterparam vc = $&lo
+alterparam vc = $vlo_value
 reset
 save v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
 tran 5p 25n 0 5p
@@ -54,7 +57,7 @@ wrdata oxide_lo.txt v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3)
 echo "oxide_lo_done = 1"
 
 * window high end
-alterparam vc = $&hi
+alterparam vc = $vhi_value
 reset
 save v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
 tran 5p 25n 0 5p
