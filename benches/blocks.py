@@ -121,13 +121,14 @@ def run_slots(bench, slots, name):
 def tuning_figures(bench):
     started = bench.child_cpu_seconds()
 
-    # whole table, bands in Gray order so one bit moves at a time; the bank ends are held
-    # for a second reading 50 ns after the first at the middle control voltage
+    # whole table, bands in Gray order so one bit moves at a time, every other control voltage
+    # in reverse so that the band holds across each control step; the bank ends are held for a
+    # second reading 50 ns after the first at the middle control voltage
     order = [tuning.gray(index) for index in range(32)]
     points = []
     repeats = []
-    for control in CONTROLS:
-        for index, band in enumerate(order):
+    for turn, control in enumerate(CONTROLS):
+        for index, band in enumerate(order if turn % 2 == 0 else order[::-1]):
             points.append((band, control, TUNE_CONTROL_SETTLE_S if index == 0 else None))
             if control == 0.85 and band in (0, 31):
                 repeats.append(len(points) - 1)

@@ -24,6 +24,9 @@ Varactor gate bias slow after start-up
 Off bank switch overstressed
    Cause: with its nodes biased at vdd, an off switch's drain peaked at 2.3 to 2.5 V. Fix: a follower holds the nodes one threshold below vdd, which gives 1.45 to 1.85 V.
 
+On bank switch over its oxide range
+   Cause: an on switch's nodes are tied to ground only through its 20 kOhm bias resistors, so the tank's common mode at twice the oscillator frequency took them about 0.11 V below ground. The largest switch then saw 2.00 V from gate to channel at ff, above the kit's 1.95 V. Fix: a device from each node of the two largest switches to ground, switched with the bit, which gives 1.93 V at ff (oxide deck, trimmed amplitude).
+
 Common-mode sweep with a forced current
    Cause: past the pair's peak current a forced current has several solutions, and the DC sweep jumped between them. Fix: the sweep forces the differential voltage with a floating source and leaves the common mode free. Every point of the curve is still a point of the forced-current characteristic, with the source's current as the forced current.
 
