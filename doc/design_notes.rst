@@ -16,10 +16,10 @@ Peaked gain
    Cause: each varactor section's averaged C-V curve is about 0.65 V wide under the tank swing, so sections 0.3 V apart gave 87 to 150 MHz/V. Fix: larger outer sections. With the bias block's levels the gain still spreads from 81 to 168 MHz/V at tt (blocks bench), which the README lists as open.
 
 Gain peaked in the middle of the window
-   Cause: the three varactor sections sat at vc1, vc2 and vc3 (0.50, 0.79 and 1.05 V at tt), and under the tank swing their curves merged into one hump at 0.85 V. vb3 was already within 0.07 V of vdd, so the top section could not move up. Fix: the top section uses nfet_01v8_lvt against a standard-threshold bias diode, which lifts its centre by about 0.15 V, and the bottom section's bias diode uses nfet_01v8_lvt against standard varactors, which lowers its centre by about the same. The middle section grew from 9 to 13 um to fill the gap between them.
+   Cause: the three varactor sections sat at vc1, vc2 and vc3 (0.50, 0.79 and 1.05 V at tt), and under the tank swing their curves merged into one hump at 0.85 V. vb3 was already within 0.07 V of vdd, so the top section could not move up. Fix: the top section uses nfet_01v8_lvt against a standard-threshold bias diode, which lifts its centre by about 0.15 V, and the bottom section's bias diode uses nfet_01v8_lvt against standard varactors, which lowers its centre by about the same. The middle section grew from 9 to 13 um to fill the gap between them. The band nearest 4.00 GHz now has 104 to 135 MHz/V over vlo to vhi at tt (spread 12.3 %), 116 to 139 at ss (8.6 %) and 93 to 128 at ff (14.8 %), blocks bench.
 
 Varactor gate bias slow after start-up
-   Cause: when the tank common mode falls as the amplitude grows, the varactor gate nodes draw charge from vb1 to vb3 through their bias resistors. The 2.5 uA diode legs returned it with a time constant of about 180 ns, and the diode current that went missing also pulled the string taps and vref down. Fix: 10 uA diode legs at the same current density, the string at four times its current so that the taps still carry them, and 4 pF hold capacitors beside the varactor bias resistors. The tuning bench now reads each band twice 50 ns apart.
+   Cause: when the tank common mode falls as the amplitude grows, the varactor gate nodes draw charge from vb1 to vb3 through their bias resistors. The 2.5 uA diode legs returned it with a time constant of about 180 ns, and the diode current that went missing also pulled the string taps and vref down. Fix: 10 uA diode legs at the same current density, the string at four times its current so that the taps still carry them, and 4 pF hold capacitors beside the varactor bias resistors. The gate biases still recover with a time constant near 100 ns after a common-mode step, so readings shortly after a large band or control step move by up to 0.4 %. The tuning run therefore steps one band bit at a time and holds the band across each control step, and it checks the bank ends and the band nearest 4.00 GHz by a second reading 50 ns later: 375 ppm at tt, 208 ppm at ff, and 622 ppm at ss, which misses the 500 ppm limit.
 
 Off bank switch overstressed
    Cause: with its nodes biased at vdd, an off switch's drain peaked at 2.3 to 2.5 V. Fix: a follower holds the nodes one threshold below vdd, which gives 1.45 to 1.85 V.

@@ -30,7 +30,10 @@ The `blocks` bench also prints the figures that the design review asked for. The
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Oscillator gain at vctrl 0.45, 0.85, 1.25 V, band nearest 3.92 GHz (MHz/V) | 119, 168, 81 | 132, 165, 56 | 94, 165, 109 |
+| Oscillator gain over vlo to vhi, least and most of nine points, band nearest 4.00 GHz (MHz/V) | 104, 135 | 116, 139 | 93, 128 |
+| Gain spread, (most - least) / mean / 2 (%) | 12.3 | 8.6 | 14.8 |
+| Largest move of a frequency reading in 50 ns (settle_ppm) | 375 | 622 | 208 |
+| Peak gate-to-channel voltage of varactors and bank switches, trimmed amplitude (oxide_peak_v, V) | 1.855 | 1.787 | 1.925 |
 | Feedback chain ratio, VCO to fb, at the lowest and highest frequency | 32.00, 32.00 | 32.00, 32.00 | 32.00, 32.00 |
 | Tank amplitude at the bank ends, trim code 4 (V differential peak) | 0.83, 1.07 | 0.56, 0.94 | 1.04, 1.19 |
 | Tank common mode, transient, at the bank ends (V) | 0.559, 0.556 | 0.619, 0.536 | 0.557, 0.580 |
@@ -39,8 +42,8 @@ The loop starts from band 13 at tt (chosen by the bench's open-loop frequency ru
 
 ### Open items
 
-- The top varactor section needs vb3 near vdd. The bias block gives 1.73 V at tt and 1.60 V at ss, so the gain at the top of the window falls to 56 MHz/V at ss, and the gain over the window spreads from 56 to 168 MHz/V. The loop's bandwidth rows will need a flatter gain.
-- The varactor's gate-to-body voltage peaks at 2.2 to 2.4 V, above the 1.8 V device rating.
+- The varactor gate biases recover from a tank common-mode step with a time constant near 100 ns, so a frequency read 8 ns after a band step at ss moved 622 ppm in the next 50 ns, against 500 ppm. A low-impedance driver for vb1 to vb3 is needed.
+- The varactor's gate-to-body voltage peaks at 2.08 to 2.26 V. The gate-to-channel voltage, which the varactor_oxide row holds to 1.95 V, peaks at 1.93 V at ff.
 - The tank amplitude at trim code 4 ranges from 0.56 to 1.19 V over bands and corners. The trim search at the chosen band is not built yet.
 - `ibias_det` of the bias block has no consumer, because the amplitude detector makes its own bias.
 
