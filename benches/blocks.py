@@ -10,11 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from model import cm_predict
-from sim import measure, ngspice, tuning
+from sim import measure, tuning
 from sim.bench import Bench
+from vco_oxide import oxide_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-CONTROLS = (0.4, 0.85, 1.3)
+CONTROLS = [0.4, 0.85, 1.3]
 TRIM_CODE = 4
 TARGET_AMPLITUDE_V = 0.9
 AMPLITUDE_TOLERANCE = 0.10
@@ -23,18 +24,16 @@ CM_MARGIN_V = 0.05
 CHAIN_SETTLE_S = 12e-9
 
 
-def read_points(figures, pattern):
-    """Figures named f_bNN_vK_ghz as an array of bands by control points."""
-    points = {}
-    for name, value in figures.items():
-        match = re.fullmatch(pattern, name)
-        if match:
-            points[(int(match.group(1)), int(match.group(2)))] = value
-    bands = sorted({band for band, _ in points})
-    controls = sorted({control for _, control in points})
-    if len(points) != len(bands) * len(controls):
-        raise RuntimeError("the tuning run misses points")
-    return bands, np.array([[points[(band, control)] for control in controls] for band in bands]) * 1e9
+TUNE_STEP_S = 5e-12
+TUNE_EDGE_S = 100e-12
+TUNE_SETTLE_S = 8e-9
+TUNE_COUNT_S = 5e-9
+TUNE_START_S = 40e-9
+TUNE_CONTROL_SETTLE_S = 20e-9
+TUNE_HOLD_S = 50e-9
+GAIN_POINTS = 10
+GAIN_TARGET_HZ = 4.00e9
+
 
 
 def with_trim(path):
@@ -55,57 +54,158 @@ def with_params(path, **values):
     return text
 
 
+def tuning_deck(slots, name, vdd):
+    """The tuning deck's circuit with band and vctrl stepped through the slots."""
+    text = with_trim(ROOT / "benches/cells/vco_tune.sp")
+    circuit, marker, _ = text.partition("\n* schedule\n")
+    if not marker:
+        raise RuntimeError("vco_tune.sp has no schedule marker")
+    times = [slot.start for slot in slots]
+    lines = [circuit, f"vctl vctrl 0 pwl({tuning.steps([slot.control for slot in slots], times, TUNE_EDGE_S)})"]
+    for bit in range(5):
+        levels = [vdd * ((slot.band >> bit) & 1) for slot in slots]
+        lines.append(f"vband{bit} band{bit} 0 pwl({tuning.steps(levels, times, TUNE_EDGE_S)})")
+    stop = slots[-1].stop
+    lines.append(f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vlo) v(vhi) v(vmid)
+tran {TUNE_STEP_S} {stop:.6g} 0 {TUNE_STEP_S}
+wrdata {name}.txt v(outp) v(outn) v(vlo) v(vhi) v(vmid)
+echo {name}_done = 1
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+def run_slots(bench, slots, name):
+    figures, _ = bench.run(name, tuning_deck(slots, name, bench.vdd))
+    if figures.get(f"{name}_done") != 1:
+        raise RuntimeError(f"the {name} run did not finish")
+    time, outp, outn, vlo, vhi, vmid = measure.load_table(
+        bench.folder / name / f"{name}.txt", ["time", "v(outp)", "v(outn)", "v(vlo)", "v(vhi)", "v(vmid)"])
+    tank = outp - outn
+    readings = [tuning.window_frequency(time, tank, slot.read_from, slot.stop) for slot in slots]
+    return readings, {"vlo": vlo[-1], "vhi": vhi[-1], "vmid": vmid[-1]}
+
+
 def tuning_figures(bench):
-    figures, _ = bench.run("tuning", with_trim(ROOT / "benches/cells/vco_tune.sp"))
-    bands, table = read_points(figures, r"f_b(\d+)_v(\d)_ghz")
+    started = bench.child_cpu_seconds()
+
+    # whole table, bands in Gray order so one bit moves at a time, every other control voltage
+    # in reverse so that the band holds across each control step; the bank ends are held for a
+    # second reading 50 ns after the first at the middle control voltage
+    order = [tuning.gray(index) for index in range(32)]
+    points = []
+    repeats = []
+    for turn, control in enumerate(CONTROLS):
+        for index, band in enumerate(order if turn % 2 == 0 else order[::-1]):
+            points.append((band, control, TUNE_CONTROL_SETTLE_S if index == 0 else None))
+            if control == 0.85 and band in (0, 31):
+                repeats.append(len(points) - 1)
+                points.append((band, control, TUNE_HOLD_S - TUNE_COUNT_S))
+    slots = tuning.schedule(points, TUNE_SETTLE_S, TUNE_COUNT_S, first_settle=TUNE_START_S)
+    readings, levels = run_slots(bench, slots, "tuning")
+    table = np.zeros((32, len(CONTROLS)))
+    for index, (slot, reading) in enumerate(zip(slots, readings)):
+        if index - 1 not in repeats:
+            table[slot.band, CONTROLS.index(slot.control)] = reading
     bench.figure("f_min_ghz", table.min() / 1e9, 5)
     bench.figure("f_max_ghz", table.max() / 1e9, 5)
     percent, pair = tuning.least_overlap(table)
     bench.figure("overlap_min_pct", percent)
-    bench.progress(f"least overlap between bands {bands[pair[0]]} and {bands[pair[1]]}")
-    for end in ("low", "mid", "high"):
-        name = f"kvco_{end}_mhz_per_v"
-        if name not in figures:
-            raise RuntimeError(f"the tuning run printed no {name}")
-        bench.figure(f"gain_{end}_mhz_per_v", figures[name])
+    bench.progress(f"least overlap between bands {pair[0]} and {pair[1]}")
+    pairs = []
+    for index in repeats:
+        pairs.append((readings[index], readings[index + 1]))
+        bench.progress(f"band {slots[index].band} at {slots[index].control} V: {readings[index] / 1e9:.5f} GHz, "
+                       f"{readings[index + 1] / 1e9:.5f} GHz 50 ns later")
+
+    # gain of the band nearest 4.00 GHz over the monitor's window, both ends held for a second reading
+    middle = CONTROLS.index(0.85)
+    band = int(np.argmin(np.abs(table[:, middle] - GAIN_TARGET_HZ)))
+    controls = np.linspace(levels["vlo"], levels["vhi"], GAIN_POINTS)
+    points = [(band, float(control), None) for control in controls]
+    points.insert(1, (band, float(controls[0]), TUNE_HOLD_S - TUNE_COUNT_S))
+    points.append((band, float(controls[-1]), TUNE_HOLD_S - TUNE_COUNT_S))
+    slots = tuning.schedule(points, TUNE_SETTLE_S, TUNE_COUNT_S, first_settle=TUNE_START_S)
+    gain_readings, _ = run_slots(bench, slots, "gain")
+    for first in (0, len(slots) - 2):
+        pairs.append((gain_readings[first], gain_readings[first + 1]))
+        bench.progress(f"band {band} at {slots[first].control:.3f} V: {gain_readings[first] / 1e9:.5f} GHz, "
+                       f"{gain_readings[first + 1] / 1e9:.5f} GHz 50 ns later")
+    gain_readings = [gain_readings[0]] + gain_readings[2:-1]
+    middles, slopes = tuning.gains(controls, gain_readings)
+    bench.figure("gain_band", band)
+    for control, slope in zip(middles, slopes):
+        bench.figure(f"gain_{round(control * 1e3)}_mhz_per_v", slope / 1e6)
+    bench.figure("gain_mean_mhz_per_v", float(np.mean(slopes)) / 1e6)
+    bench.figure("gain_spread_pct", tuning.gain_spread(slopes))
+
+    # reach each side of vmid in band steps at vmid
+    centre = float(np.interp(levels["vmid"], controls, gain_readings))
+    neighbours = [table[other, middle] for other in (band - 1, band + 1) if 0 <= other < 32]
+    step = float(np.mean([abs(value - table[band, middle]) for value in neighbours]))
+    bench.figure("vlo_v", levels["vlo"])
+    bench.figure("vhi_v", levels["vhi"])
+    bench.figure("reach_down_steps", (centre - gain_readings[0]) / step)
+    bench.figure("reach_up_steps", (gain_readings[-1] - centre) / step)
+
+    settle = tuning.settle_ppm(pairs)
+    bench.figure("settle_ppm", settle)
+    bench.figure("tuning_cpu_s", bench.child_cpu_seconds() - started, 4)
     low = np.unravel_index(np.argmin(table), table.shape)
     high = np.unravel_index(np.argmax(table), table.shape)
-    return [(bands[low[0]], CONTROLS[low[1]], "low"), (bands[high[0]], CONTROLS[high[1]], "high")]
+    return [(int(low[0]), CONTROLS[low[1]], "low"), (int(high[0]), CONTROLS[high[1]], "high")], table, settle
 
 
-def chosen_band(bench):
-    """Band nearest the target frequency at the middle control point of the tuning run."""
-    log = bench.folder / "tuning" / "deck.log"
-    if not log.is_file():
-        raise RuntimeError(f"no tuning log at {log}")
-    bands, table = read_points(ngspice.parse_figures(log.read_text(errors="replace")), r"f_b(\d+)_v(\d)_ghz")
-    middle = table[:, 1]
-    index = int(np.argmin(np.abs(middle - TARGET_FREQUENCY_HZ)))
-    bench.progress(f"trim band {bands[index]} at {middle[index] / 1e9:.4f} GHz")
-    return bands[index], CONTROLS[1]
+def chosen_band(bench, table):
+    """Band nearest the target frequency at the middle control point of the tuning table."""
+    middle = table[:, CONTROLS.index(0.85)]
+    band = int(np.argmin(np.abs(middle - TARGET_FREQUENCY_HZ)))
+    bench.progress(f"trim band {band} at {middle[band] / 1e9:.4f} GHz")
+    return band, 0.85
 
 
-def trim_figures(bench, band, vctrl):
-    figures, _ = bench.run("trim", with_params(ROOT / "benches/trim.sp", band=band, vctrl=vctrl))
+def trim_search(bench, band, vctrl, step="trim"):
+    """The logic's 4-bit search on the transistor detector and comparator at one band."""
+    figures, _ = bench.run(step, with_params(ROOT / "benches/trim.sp", band=band, vctrl=vctrl))
     for name in ("trim_code", "amplitude_v"):
         if name not in figures:
-            raise RuntimeError(f"the trim run printed no {name}")
+            raise RuntimeError(f"the {step} run printed no {name}")
     for weight in (8, 4, 2, 1):
         code = figures.get(f"trim_step_{weight}_code")
         high = figures.get(f"trim_step_{weight}_amp_high")
         if code is None or high is None:
-            raise RuntimeError(f"the trim search has no step of weight {weight}")
-        bench.progress(f"trim step {weight}: code {code:.0f}, amp_high {high:.2f} V, "
+            raise RuntimeError(f"the {step} search has no step of weight {weight}")
+        bench.progress(f"{step} band {band} step {weight}: code {code:.0f}, amp_high {high:.2f} V, "
                        f"vpk {figures[f'trim_step_{weight}_vpk_v']:.4f} V, "
                        f"vref {figures[f'trim_step_{weight}_vref_v']:.4f} V, "
                        f"amplitude {figures[f'trim_step_{weight}_amplitude_v']:.4f} V")
-    code, amplitude = int(figures["trim_code"]), figures["amplitude_v"]
+    return int(figures["trim_code"]), figures["amplitude_v"]
+
+
+def trim_figures(bench, band, vctrl):
+    code, amplitude = trim_search(bench, band, vctrl)
     bench.figure("trim_code", code)
     bench.figure("amplitude_v", amplitude)
     if abs(amplitude - TARGET_AMPLITUDE_V) > AMPLITUDE_TOLERANCE * TARGET_AMPLITUDE_V:
         raise RuntimeError(f"trim code {code} gives {amplitude:.4f} V, outside "
                            f"{TARGET_AMPLITUDE_V} V +-{AMPLITUDE_TOLERANCE:.0%}")
     return code, amplitude
+
+
+def oxide_trim(bench, vctrl):
+    """Trim codes of the bank's end bands, as the logic finds them when it chooses those bands."""
+    codes = {}
+    for band in (0, 31):
+        codes[band], amplitude = trim_search(bench, band, vctrl, step=f"trim_b{band}")
+        bench.figure(f"trim_code_b{band}", codes[band])
+        bench.figure(f"amplitude_trim_b{band}_v", amplitude)
+    return codes
 
 
 def band_figures(bench, code, vctrl, pairs, tail):
@@ -174,9 +274,10 @@ def div2_figures(bench, low, high):
 
 def main():
     bench = Bench("blocks")
-    ends = tuning_figures(bench)
-    trim_band, trim_vctrl = chosen_band(bench)
+    ends, table, settle = tuning_figures(bench)
+    trim_band, trim_vctrl = chosen_band(bench, table)
     code, amplitude = trim_figures(bench, trim_band, trim_vctrl)
+    oxide_figures(bench, oxide_trim(bench, trim_vctrl))
 
     # Sweep the core at the trimmed code
     bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))
