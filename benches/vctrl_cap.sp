@@ -1,0 +1,77 @@
+Capacitance on vctrl from a charge step, loop blocks attached
+.include spice/coil.spice
+.include spice/vco.spice
+.include spice/pll_analog.spice
+
+.param band=13 trim=4 qstep=100f tstep=14n trelease=8n
+.csparam tstop={tstep+5n}
+
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+vbenchgnd bench_gnd 0 0
+
+* code bits
+vband4 band4 0 {vdd*floor(band/16)}
+vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vtrim3 trim3 0 {vdd*floor(trim/8)}
+vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+
+* controls, detector and divider held in reset, pump enabled and idle
+ven en 0 {vdd}
+vpreset preset 0 pwl(0 {vdd} {trelease} {vdd} {trelease+50p} 0)
+vcpen cp_en 0 {vdd}
+vpfdrst pfd_rst_n 0 0
+vdivrst div_rst_n 0 0
+vouten out_en 0 {vdd}
+vclk clk_logic 0 0
+
+* reference input idle through its buffers
+vrefsrc refin 0 0
+xrefa refin bench_gnd bench_gnd bench bench refb sky130_fd_sc_hd__inv_2
+xrefb refb bench_gnd bench_gnd bench bench ref sky130_fd_sc_hd__inv_4
+
+xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
++ en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
++ clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd 0 pll_analog
+cout clk_out 0 20f
+
+* charge step, qstep over 1 ns
+istep 0 vctrl pulse(0 {qstep/1n} {tstep} 10p 10p {1n-10p} 1)
+
+* filter alone for its element values
+iac 0 lfin dc 0 ac 1
+xlfa lfin 0 loop_filter
+
+* start-up kick of the tank
+ikick xpll.outp xpll.outn pulse(0 1m 0 20p 20p 100p 1)
+
+.option method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* filter elements from the admittance at 10 kHz and 1 GHz
+ac lin 1 10k 10k
+let c_total = imag(1 / v(lfin)) / (2 * pi * 1e4)
+echo filter_c_total_f = $&c_total
+ac lin 1 1g 1g
+let y = 1 / v(lfin)
+let resistance_ohm = 1 / real(y)
+let filter_c2_f = imag(y) / (2 * pi * 1e9)
+echo resistance_ohm = $&resistance_ohm
+echo filter_c2_f = $&filter_c2_f
+
+* charge step with the oscillator running
+save v(vctrl) v(xpll.xfilter.zero)
+tran 5p $&const.tstop 0 5p
+wrdata step.txt v(vctrl) v(xpll.xfilter.zero)
+echo step_done = 1
+.endc
+.end

@@ -1,0 +1,175 @@
+import numpy as np
+import pytest
+
+from sim.loop_measure import (pump_gain, settled_reading, start_time, step_capacitance,
+                              vctrl_for_frequency, with_params)
+from sim.measure import MeasurementError
+
+
+# pump gain: slope and zero crossing
+def test_pump_gain_known_line():
+    offsets = [-100e-12, 0.0, 100e-12]
+    charges = [480e-6 * (offset + 20e-12) for offset in offsets]
+    current, zero = pump_gain(offsets, charges)
+    assert current == pytest.approx(480e-6, rel=1e-9)
+    assert zero == pytest.approx(-20e-12, abs=1e-16)
+
+
+def test_pump_gain_uses_bracketing_neighbours():
+    # steeper near zero than at the ends, as a detector with overlapping pulses
+    offsets = [-100e-12, 0.0, 100e-12]
+    charges = [-40e-15, 10e-15, 60e-15]
+    current, zero = pump_gain(offsets, charges)
+    assert current == pytest.approx(500e-6)
+    assert zero == pytest.approx(-20e-12)
+
+
+def test_pump_gain_either_order():
+    offsets = [100e-12, -100e-12, 0.0]
+    charges = [60e-15, -40e-15, 10e-15]
+    assert pump_gain(offsets, charges) == pytest.approx(pump_gain(sorted(offsets), sorted(charges)))
+
+
+def test_pump_gain_zero_on_a_point():
+    assert pump_gain([0.0, 100e-12, -100e-12], [0.0, 50e-15, -50e-15])[1] == 0.0
+
+
+def test_pump_gain_wrong_sign_fails():
+    with pytest.raises(MeasurementError):
+        pump_gain([-100e-12, 0.0, 100e-12], [40e-15, 0.0, -40e-15])
+
+
+def test_pump_gain_no_zero_fails():
+    with pytest.raises(MeasurementError):
+        pump_gain([-100e-12, 0.0, 100e-12], [10e-15, 60e-15, 110e-15])
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([-100e-12, 100e-12], [np.nan, 1e-15]),
+    ([-100e-12, -100e-12], [-1e-15, 1e-15]),
+    ([0.0], [0.0]),
+    ([-100e-12, 0.0, 100e-12], [1e-15, 2e-15]),
+])
+def test_pump_gain_garbled_fails(offsets, charges):
+    with pytest.raises(MeasurementError):
+        pump_gain(offsets, charges)
+
+
+# capacitance from a charge step
+def step_waveforms(capacitance, resistance, charge, start=10e-9, width=1e-9, ripple=0.0):
+    """vctrl of a shunt capacitance with R to a large series capacitance at 0.8 V."""
+    time = np.arange(0, 20e-9, 1e-12)
+    current = np.where((time >= start) & (time < start + width), charge / width, 0.0)
+    vctrl = np.empty_like(time)
+    vctrl[0] = 0.8
+    for index in range(1, time.size):
+        leak = (vctrl[index - 1] - 0.8) / resistance
+        vctrl[index] = vctrl[index - 1] + (current[index - 1] - leak) * 1e-12 / capacitance
+    vctrl += ripple * np.sin(2 * np.pi * 8e9 * time)
+    return time, vctrl, np.full_like(time, 0.8)
+
+
+def test_step_capacitance_known_answer():
+    time, vctrl, zero = step_waveforms(2.35e-12, 9.2e3, 100e-15)
+    assert step_capacitance(time, vctrl, zero, 9.2e3, 100e-15, 10e-9, 1e-9) == pytest.approx(2.35e-12, rel=0.01)
+
+
+def test_step_capacitance_with_ripple():
+    time, vctrl, zero = step_waveforms(1.25e-12, 7e3, 100e-15, ripple=2e-3)
+    assert step_capacitance(time, vctrl, zero, 7e3, 100e-15, 10e-9, 1e-9) == pytest.approx(1.25e-12, rel=0.02)
+
+
+def test_step_capacitance_leak_matters():
+    # without the resistor's share the answer would be several per cent high
+    time, vctrl, zero = step_waveforms(2.35e-12, 2e3, 100e-15)
+    assert step_capacitance(time, vctrl, zero, 2e3, 100e-15, 10e-9, 1e-9) == pytest.approx(2.35e-12, rel=0.02)
+
+
+def test_step_capacitance_wrong_sign_fails():
+    time, vctrl, zero = step_waveforms(2.35e-12, 9.2e3, 100e-15)
+    with pytest.raises(MeasurementError):
+        step_capacitance(time, vctrl, zero, 9.2e3, -100e-15, 10e-9, 1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "outside"])
+def test_step_capacitance_garbled_fails(garble):
+    time, vctrl, zero = step_waveforms(2.35e-12, 9.2e3, 100e-15)
+    start = 10e-9
+    if garble == "nan":
+        vctrl[5000] = np.nan
+    elif garble == "short":
+        zero = zero[:-1]
+    else:
+        start = 19.5e-9
+    with pytest.raises(MeasurementError):
+        step_capacitance(time, vctrl, zero, 9.2e3, 100e-15, start, 1e-9)
+
+
+# settling check
+def test_settled_reading_agrees():
+    assert settled_reading(4.0000e9, 4.0015e9) == 4.0015e9
+    assert settled_reading(4.0015e9, 4.0000e9) == 4.0000e9
+
+
+@pytest.mark.parametrize("first, second", [(4.0e9, 4.0021e9), (4.0021e9, 4.0e9)])
+def test_settled_reading_drift_fails(first, second):
+    with pytest.raises(MeasurementError):
+        settled_reading(first, second)
+
+
+@pytest.mark.parametrize("first, second", [(np.nan, 4e9), (4e9, 0.0), (-1.0, -1.0)])
+def test_settled_reading_garbled_fails(first, second):
+    with pytest.raises(MeasurementError):
+        settled_reading(first, second)
+
+
+# preset from the tuning curve
+def test_vctrl_for_frequency_interpolates():
+    vctrl = [0.3, 0.5, 0.7, 0.9]
+    frequency = [3.90e9, 3.94e9, 3.96e9, 3.98e9]
+    assert vctrl_for_frequency(vctrl, frequency, 3.95e9) == pytest.approx(0.6)
+    assert vctrl_for_frequency(vctrl[::-1], frequency[::-1], 3.95e9) == pytest.approx(0.6)
+
+
+def test_vctrl_for_frequency_outside_fails():
+    with pytest.raises(MeasurementError):
+        vctrl_for_frequency([0.3, 1.5], [3.9e9, 4.1e9], 4.2e9)
+
+
+def test_vctrl_for_frequency_falling_curve_fails():
+    with pytest.raises(MeasurementError):
+        vctrl_for_frequency([0.3, 0.9, 1.5], [3.9e9, 4.1e9, 4.0e9], 3.95e9)
+
+
+# start-up time
+def test_start_time_known_envelope():
+    time = np.arange(0, 40e-9, 2e-12)
+    amplitude = 0.9 * (1 - np.exp(-time / 2e-9))
+    differential = amplitude * np.sin(2 * np.pi * 4e9 * time)
+    # within 10 % once 1 - exp(-t/2 ns) > 0.9, so after 4.6 ns
+    assert start_time(time, differential) == pytest.approx(2e-9 * np.log(10), abs=0.3e-9)
+
+
+def test_start_time_not_settled_fails():
+    time = np.arange(0, 40e-9, 2e-12)
+    differential = (time / 40e-9) * np.sin(2 * np.pi * 4e9 * time)
+    with pytest.raises(MeasurementError):
+        start_time(time, differential)
+
+
+def test_start_time_no_oscillation_fails():
+    time = np.arange(0, 40e-9, 2e-12)
+    with pytest.raises(MeasurementError):
+        start_time(time, np.zeros_like(time))
+
+
+# deck parameters
+def test_with_params_replaces_values():
+    deck = "title\n.param band=13 trim=4 vc=0.85\nr1 a b 1k\n"
+    text = with_params(deck, {"band": 7, "vc": 0.625})
+    assert ".param band=7 trim=4 vc=0.625" in text
+
+
+def test_with_params_unknown_name_fails():
+    with pytest.raises(MeasurementError):
+        with_params("title\n.param band=13\n", {"vcx": 1.0})
