@@ -48,9 +48,9 @@ echo vctrl_low_v = $&vctrl_low_v
 echo vctrl_high_v = $&vctrl_high_v
 alterparam vc = $&vmid_v
 
-* charge of four reference cycles at each offset
+* charge of two reference cycles at each offset
 setplot const
-let tstop = 6 * tref
+let tstop = 4 * tref
 let tfrom = 2 * tref
 foreach k 0 1 2
   setplot const
@@ -64,7 +64,7 @@ foreach k 0 1 2
     echo "Error: pump charge not measured at offset $&const.offset_s"
     quit 1
   end
-  let cycle_charge = charge / 4
+  let cycle_charge = charge / 2
   echo offset_{$k}_s = $&const.offset_s
   echo charge_{$k}_c = $&cycle_charge
 end

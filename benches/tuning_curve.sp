@@ -3,7 +3,7 @@ VCO tuning curve of one band, settled readings
 .include spice/vco.spice
 
 .param band=13 trim=4 vc=0.85 kick=1m tread=50n tlater=100n
-.csparam tread={tread} tlater={tlater} tstop={tlater+12n}
+.csparam tread={tread} tlater={tlater} tstop={tlater+6n}
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -86,15 +86,15 @@ foreach k 0 1 2 3 4 5 6 7 8
   let later_a = -1
   let later_b = -1
   meas tran first_a when vd=0 rise=1 td=$&const.tread
-  meas tran first_b when vd=0 rise=41 td=$&const.tread
+  meas tran first_b when vd=0 rise=21 td=$&const.tread
   meas tran later_a when vd=0 rise=1 td=$&const.tlater
-  meas tran later_b when vd=0 rise=41 td=$&const.tlater
+  meas tran later_b when vd=0 rise=21 td=$&const.tlater
   if first_a < 0 or first_b <= first_a or later_a < 0 or later_b <= later_a
     echo "Error: no oscillation to count at point $k"
     quit 1
   end
-  let first_hz = 40 / (first_b - first_a)
-  let later_hz = 40 / (later_b - later_a)
+  let first_hz = 20 / (first_b - first_a)
+  let later_hz = 20 / (later_b - later_a)
   echo point_{$k}_vctrl_v = $&const.vcv
   echo point_{$k}_first_hz = $&first_hz
   echo point_{$k}_later_hz = $&later_hz

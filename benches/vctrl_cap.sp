@@ -43,8 +43,9 @@ cout clk_out 0 20f
 * charge step, qstep over 1 ns
 istep 0 vctrl pulse(0 {qstep/1n} {tstep} 10p 10p {1n-10p} 1)
 
-* filter alone for its element values
+* filter alone for its element values, 1 GOhm for a DC path
 iac 0 lfin dc 0 ac 1
+rdc lfin 0 1g
 xlfa lfin 0 loop_filter
 
 * start-up kick of the tank

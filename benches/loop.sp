@@ -1,0 +1,63 @@
+Whole loop on transistors from preset codes and vctrl
+.include spice/coil.spice
+.include spice/vco.spice
+.include spice/pll_analog.spice
+
+.param band=13 trim=4 vpre=0.85 tref=8n trelease=30n tdelay=1.2n tstop=500n
+.csparam tstop={tstop}
+
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+vbenchgnd bench_gnd 0 0
+
+* code bits
+vband4 band4 0 {vdd*floor(band/16)}
+vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vtrim3 trim3 0 {vdd*floor(trim/8)}
+vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+
+* controls, logic stand-ins
+ven en 0 {vdd}
+vpreset preset 0 0
+vcpen cp_en 0 {vdd}
+vpfdrst pfd_rst_n 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})
+vdivrst div_rst_n 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})
+vouten out_en 0 {vdd}
+vclk clk_logic 0 0
+
+* reference through a source impedance and kit buffers
+vrefsrc refsrc 0 pulse(0 {vdd} {tdelay} 100p 100p {tref/2-100p} {tref})
+rrefsrc refsrc refin 50
+xrefa refin bench_gnd bench_gnd bench bench refb sky130_fd_sc_hd__inv_2
+xrefb refb bench_gnd bench_gnd bench bench ref sky130_fd_sc_hd__inv_4
+
+xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
++ en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
++ clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd 0 pll_analog
+cout clk_out 0 20f
+
+* vctrl preset away from vmid
+* The pump's preset switch can only give vmid, so the filter's two capacitor nodes start
+* at vpre by initial conditions instead, with the switch open and the detector in reset.
+.ic v(vctrl)={vpre} v(xpll.xfilter.zero)={vpre}
+
+* start-up kick of the tank
+ikick xpll.outp xpll.outn pulse(0 1m 0 20p 20p 100p 1)
+
+.option method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(vctrl) i(vdd)
+tran 5p $&tstop 0 5p
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)
+echo loop_done = 1
+.endc
+.end

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Loop model parameters from the block benches"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from sim import measure
+from sim.bench import Bench
+from sim.loop_measure import pump_gain, settled_reading, start_time, step_capacitance, with_params
+from sim.measure import MeasurementError
+
+BENCHES = Path(__file__).resolve().parent
+REFERENCE_HZ = 125e6
+DIVIDE = 32
+TRIM_CODE = 4
+STEP_CHARGE_C = 100e-15
+STEP_START_S = 14e-9
+GENERATED = ("made by `make parameters` (benches/parameters.py) from the block benches at each corner; "
+             "do not edit by hand")
+KEYS = ["corner", "divide", "band", "tuning_vctrl_v", "tuning_frequency_hz", "band_vctrl_v",
+        "band_frequency_hz", "pump_current_a", "pump_offset_s", "dead_zone_s", "resistance_ohm",
+        "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v", "bias_wake_s",
+        "oscillator_start_s", "drift_hz", "trim_amplitude_v", "amp_high_threshold_v"]
+
+
+def deck(name, **values):
+    return with_params((BENCHES / name).read_text(), values)
+
+
+def required(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the run")
+    return [figures[name] for name in names]
+
+
+class Collector:
+    """Runs the block benches in the bench's folder and gathers the parameter set."""
+
+    def __init__(self, bench, prefix="parameters"):
+        self.bench = bench
+        self.prefix = prefix
+        self.values = {key: None for key in KEYS}
+        self.values.update(corner=bench.corner, divide=DIVIDE, dead_zone_s=0.0)
+        self.failures = {}
+        self.band_counts = {}
+
+    def run(self, step, text):
+        return self.bench.run(f"{self.prefix}/{step}", text)
+
+    def folder(self, step):
+        return self.bench.folder / self.prefix / step
+
+    def set(self, key, value, digits=6):
+        self.values[key] = value
+        if isinstance(value, (int, float)):
+            self.bench.figure(key, value, digits)
+
+    def fail(self, key, reason):
+        self.failures[key] = reason
+        self.bench.progress(f"{key} failed: {reason}")
+
+    # bias levels and detector-and-pump gain
+    def pump(self):
+        figures, _ = self.run("pump_gain", deck("pump_gain.sp"))
+        vmid, low, high = required(figures, "vmid_v", "vctrl_low_v", "vctrl_high_v")
+        self.set("vmid_v", vmid)
+        self.set("vctrl_low_v", low)
+        self.set("vctrl_high_v", high)
+        offsets = required(figures, "offset_0_s", "offset_1_s", "offset_2_s")
+        charges = required(figures, "charge_0_c", "charge_1_c", "charge_2_c")
+        current, offset = pump_gain(offsets, charges)
+        self.set("pump_current_a", current)
+        self.set("pump_offset_s", offset)
+
+    # band nearest the target at vmid
+    def count(self, band):
+        if band not in self.band_counts:
+            figures, _ = self.run(f"count_{band:02d}", deck("count.sp", band=band, trim=TRIM_CODE,
+                                                            vc=self.values["vmid_v"]))
+            (self.band_counts[band],) = required(figures, "frequency_hz")
+            self.bench.progress(f"band {band}: {self.band_counts[band] / 1e9:.5f} GHz")
+        return self.band_counts[band]
+
+    def choose_band(self, target=DIVIDE * REFERENCE_HZ):
+        band = 0
+        for bit in range(4, -1, -1):
+            if self.count(band | 1 << bit) >= target:
+                band |= 1 << bit
+        candidates = [code for code in (band - 1, band, band + 1) if 0 <= code <= 31]
+        chosen = min(candidates, key=lambda code: abs(self.count(code) - target))
+        self.set("band", chosen)
+        return chosen
+
+    # tuning curve, start-up and drift of the chosen band
+    def tuning(self):
+        step = "tuning_curve"
+        figures, _ = self.run(step, deck("tuning_curve.sp", band=self.values["band"], trim=TRIM_CODE))
+        points = []
+        for index in range(9):
+            vctrl, first, later = required(figures, f"point_{index}_vctrl_v", f"point_{index}_first_hz",
+                                           f"point_{index}_later_hz")
+            points.append((vctrl, first, later))
+            self.bench.progress(f"vctrl {vctrl:.3f} V: {first / 1e9:.5f} then {later / 1e9:.5f} GHz")
+
+        unsettled = []
+        for vctrl, first, later in points:
+            try:
+                settled_reading(first, later)
+            except MeasurementError as error:
+                unsettled.append(f"{vctrl:.3f} V ({error})")
+        curve = sorted(points[:7])
+        self.set("tuning_vctrl_v", [point[0] for point in curve])
+        self.set("tuning_frequency_hz", [point[2] for point in curve])
+        gains = np.diff([point[2] for point in curve]) / np.diff([point[0] for point in curve])
+        self.bench.figure("gain_min_hz_per_v", float(gains.min()))
+        self.bench.figure("gain_max_hz_per_v", float(gains.max()))
+        if unsettled:
+            self.fail("tuning_frequency_hz", "readings 50 ns apart differ by more than 0.05 % at "
+                      + ", ".join(unsettled))
+            self.bench.progress(f"drift from these readings {(points[8][2] - points[7][2]) / 1e6:.1f} MHz, "
+                                "not used")
+        else:
+            self.set("drift_hz", points[8][2] - points[7][2])
+
+        time, differential = measure.load_table(self.folder(step) / "start.txt", ["time", "vd"])
+        self.set("oscillator_start_s", start_time(time, differential))
+
+    # shunt capacitance on vctrl and the filter's elements
+    def capacitance(self):
+        step = "vctrl_cap"
+        figures, _ = self.run(step, deck("vctrl_cap.sp", band=self.values["band"], trim=TRIM_CODE,
+                                         qstep=STEP_CHARGE_C, tstep=STEP_START_S))
+        resistance, total, filter_c2 = required(figures, "resistance_ohm", "filter_c_total_f", "filter_c2_f")
+        self.set("resistance_ohm", resistance)
+        self.set("c1_f", total - filter_c2)
+        time, vctrl, zero = measure.load_table(self.folder(step) / "step.txt",
+                                               ["time", "v(vctrl)", "v(xpll.xfilter.zero)"])
+        shunt = step_capacitance(time, vctrl, zero, resistance, STEP_CHARGE_C, STEP_START_S, 1e-9)
+        self.bench.figure("c_vctrl_f", shunt - filter_c2, 4)
+        self.set("c2_f", shunt)
+
+    # bias wake time from its own bench
+    def wake(self):
+        path = BENCHES / "cells/bias_wake.sp"
+        if not path.exists():
+            self.fail("bias_wake_s", "no wake bench")
+            return
+        figures, _ = self.run("bias_wake", path.read_text())
+        if "bias_wake_s" not in figures:
+            self.fail("bias_wake_s", "the wake bench printed no bias_wake_s")
+            return
+        self.set("bias_wake_s", figures["bias_wake_s"])
+
+    def collect(self):
+        steps = [(self.pump, "pump_current_a"), (self.choose_band, "band"),
+                 (self.tuning, "tuning_frequency_hz"), (self.capacitance, "c2_f"), (self.wake, "bias_wake_s")]
+        for step, key in steps:
+            try:
+                step()
+            except (MeasurementError, RuntimeError) as error:
+                self.fail(key, str(error))
+                if key in ("pump_current_a", "band"):
+                    break
+        for key in ("band_frequency_hz", "trim_amplitude_v", "amp_high_threshold_v"):
+            self.bench.progress(f"{key} left null, it comes from the blocks bench")
+        result = dict(self.values)
+        result["failures"] = dict(self.failures)
+        return result
+
+
+def merge(paths, output):
+    corners = {}
+    failed = []
+    for path in paths:
+        try:
+            values = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as error:
+            raise SystemExit(f"{path}: no parameter set ({error})")
+        corners[values["corner"]] = values
+        failed += [f"{values['corner']} {key}: {reason}" for key, reason in values.get("failures", {}).items()]
+    Path(output).write_text(json.dumps({"generated": GENERATED, "corners": corners}, indent=1) + "\n")
+    print(f"wrote {output}", file=sys.stderr)
+    if failed:
+        raise SystemExit("parameters failed:\n  " + "\n  ".join(failed))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="loop model parameters at one corner")
+    parser.add_argument("--merge", nargs="+", metavar="JSON", help="corner sets to merge")
+    parser.add_argument("--output", default="model/corners.json")
+    arguments = parser.parse_args()
+    if arguments.merge:
+        merge(arguments.merge, arguments.output)
+        return
+
+    bench = Bench("parameters")
+    values = Collector(bench).collect()
+    path = bench.folder / "parameters.json"
+    path.write_text(json.dumps(values, indent=1) + "\n")
+    bench.progress(f"wrote {path}")
+    bench.figure("parameters_cpu_s", bench.child_cpu_seconds(), 5)
+    if values["failures"]:
+        raise SystemExit("failed: " + "; ".join(f"{key}: {reason}" for key, reason in values["failures"].items()))
+
+
+if __name__ == "__main__":
+    main()
