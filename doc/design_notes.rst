@@ -92,7 +92,7 @@ Feedback chain silent in the whole loop
    Cause: the tank's start-up ``.ic`` described under the oscillator, and with it a divider without load current. Fix: the current-pulse start.
 
 Filter sized without the vctrl parasitics
-   Cause: the first filter counted 1.9 pF of shunt capacitance, but a charge step on vctrl with the oscillator, pump and comparators attached reads 0.41 to 0.46 pF more (``benches/vctrl_cap.sp``), and the detector and pump deliver 1.2 to 1.25 times their DC current per unit of phase at 100 ps offsets (``benches/pump_gain.sp``). The phase margin at ss fell to 52.8 deg. Fix: R 7.37 kOhm, C1 58 pF and C2 0.95 pF, sized for 90 to 150 MHz/V with the measured shunt capacitance and pump gain at tt, ss and ff.
+   Cause: the first filter counted 1.9 pF of shunt capacitance, but a charge step on vctrl with the oscillator, pump and comparators attached reads 0.41 to 0.46 pF more (``benches/vctrl_cap.sp``), and the detector and pump give an effective current of 499 uA at tt (409 uA at ss, 629 uA at ff) from the charge per cycle at +-100 ps offsets, against the 400 uA design current (``benches/pump_gain.sp``). The phase margin at ss fell to 52.8 deg. Fix: R 7.37 kOhm, C1 58 pF and C2 0.95 pF, sized for 90 to 150 MHz/V with the measured shunt capacitance and pump gain at tt, ss and ff.
 
 Oscillator detuned by the loop's time step
    Cause: at 12.5 ps the transistor loop ran band 13 at 3.97704 GHz against 3.99982 GHz at 5 ps, so it locked at vctrl 1.045 V. Fix: 5 ps with trap in every oscillator run, and the loop starts from vctrl preset to the tuning curve's 4.00 GHz point, so that it settles within the run.
