@@ -16,7 +16,7 @@ from sim.loop_measure import vctrl_for_frequency
 
 RELEASE_S = 20e-9
 REFERENCE_LEAD_S = 2.6e-9
-STOP_S = 820e-9
+STOP_S = 1.1e-6
 MINIMUM_INITIAL_ERROR_S = 1e-9
 LAST_CYCLES = 16
 
