@@ -101,7 +101,7 @@ Tuning readings not settled
    Cause: with the present bias block, two readings 50 ns apart differ by up to 0.076 % (ss), because vb1 to vb3 are still recovering from the oscillator's start (time constant about 180 ns). ``benches/parameters.py`` reports the tuning curve as failed until the varactor bias settles faster.
 
 Loop bench over its CPU budget
-   Cause: at 5 ps the whole transistor loop costs 1.2 to 1.45 s of CPU per ns of simulated time, and a phase step of 1 ns or more excites the closed-loop pole next to the filter zero (time constant 250 to 500 ns), so the error overshoots to 100 to 160 ps and decays slowly. With the present bias block the preset also sits 32 to 36 mV below the lock point, because the oscillator keeps drifting after the tuning readings. An 820 ns run took 21 to 23 CPU-minutes a corner, parameter benches included, and its error was still falling (80 to 50 ps at tt over the last 32 cycles). The bench now runs 1.1 us, which takes 24 to 26 CPU-minutes and ends at 9 ps (tt) and 35 ps (ss). A stiffer varactor bias will remove the preset offset, and the specification's two-run scheme remains the way to a bench within 15 CPU-minutes.
+   Cause: at 5 ps the whole transistor loop costs 1.2 to 1.45 s of CPU per ns of simulated time, and a phase step of 1 ns or more excites the closed-loop pole next to the filter zero (time constant 250 to 500 ns), so the error overshoots to 100 to 160 ps and decays slowly. With the present bias block the preset also sits 32 to 36 mV below the lock point, because the oscillator keeps drifting after the tuning readings. An 820 ns run took 21 to 23 CPU-minutes a corner, parameter benches included, and its error was still falling (80 to 50 ps at tt over the last 32 cycles). The bench now runs 1.1 us, which takes 24 to 29 CPU-minutes and ends at 9 ps (tt), 35 ps (ss, still falling) and 20 ps (ff, moving towards its static offset of -31 ps). A stiffer varactor bias will remove the preset offset, and the specification's two-run scheme remains the way to a bench within 15 CPU-minutes.
 
 Drift between the temperature extremes
    Cause: at fixed codes and vctrl at vmid, the chosen band moves by -295 MHz at tt, -356 MHz at ss and -214 MHz at ff from -40 to 125 C (tuning curve bench, readings not yet settled), while the band's whole tuning range over 0.3 to 1.5 V is about 150 MHz. Relock from standby across the temperature range then needs a new band. No fix yet.
