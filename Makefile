@@ -5,7 +5,7 @@ CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*.sp)))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist loop test logic signoff cells plots clean
+.PHONY: all setup netlist loop parameters test logic signoff cells plots clean
 
 all: loop
 
@@ -30,6 +30,19 @@ build/netlist/%.spice: cells/%.sch
 # Closed loop at one corner, with the bench's progress shown as it runs
 loop: setup netlist
 	@bash benches/follow.sh loop $(CORNER)
+
+# model parameters at the three corners, three runs at once
+PARAMETER_JOBS ?= 3
+PARAMETER_SETS := $(foreach corner,tt ss ff,build/parameters/$(corner)/parameters.json)
+
+parameters: setup netlist
+	@rm -f $(PARAMETER_SETS)
+	-@$(MAKE) --no-print-directory -k -j$(PARAMETER_JOBS) $(PARAMETER_SETS)
+	python3 benches/parameters.py --merge $(PARAMETER_SETS) --output model/corners.json
+
+build/parameters/%/parameters.json:
+	@mkdir -p $(dir $@)
+	SIGNOFF_CORNER=$* SIGNOFF_DIR=$(dir $@) python3 benches/parameters.py >$(dir $@)figures.txt 2>$(dir $@)progress.txt
 
 test: setup netlist
 	python3 -m pytest -q tests
