@@ -1,0 +1,111 @@
+"""Loop model figures from the block benches"""
+
+import json
+import math
+from pathlib import Path
+
+from model import analysis
+from model import parameters as parameter_set
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "model/corners.json"
+TOLERANCE = 0.05
+
+# Scale of a parameter whose value can sit near zero: 5 % of the span it is measured over
+SCALES = {"pump_offset_s": 100e-12, "dead_zone_s": 100e-12}
+IGNORED = {"corner", "failures"}
+
+
+def differences(fresh, committed, tolerance=TOLERANCE):
+    """Names and sizes of the parameters of a fresh set that differ from the committed set by more than tolerance.
+
+    Numbers and lists of numbers are compared element by element, relative to the committed
+    value, or to the scale in SCALES where there is one. A key that one set has and the other
+    lacks, or a list of another length, counts as a difference.
+    """
+    found = []
+    for key in sorted(set(fresh) | set(committed)):
+        if key in IGNORED:
+            continue
+        if key not in fresh or key not in committed:
+            found.append((key, "present in one set only"))
+            continue
+        new, old = fresh[key], committed[key]
+        if new is None and old is None:
+            continue
+        if new is None or old is None:
+            found.append((key, "null in one set only"))
+            continue
+        pairs = _pairs(key, new, old)
+        if pairs is None:
+            found.append((key, "shapes differ"))
+            continue
+        worst = 0.0
+        for value, reference in pairs:
+            scale = SCALES.get(key, abs(reference))
+            if not (math.isfinite(value) and math.isfinite(reference)):
+                worst = math.inf
+                break
+            change = abs(value - reference) / scale if scale else (0.0 if value == reference else math.inf)
+            worst = max(worst, change)
+        if worst > tolerance:
+            found.append((key, f"{100 * worst:.1f} %"))
+    return found
+
+
+def _pairs(key, new, old):
+    if isinstance(new, list) and isinstance(old, list):
+        if len(new) != len(old):
+            return None
+        pairs = []
+        for first, second in zip(new, old):
+            inner = _pairs(key, first, second)
+            if inner is None:
+                return None
+            pairs += inner
+        return pairs
+    if isinstance(new, bool) or isinstance(old, bool):
+        return None
+    if isinstance(new, (int, float)) and isinstance(old, (int, float)):
+        return [(float(new), float(old))]
+    return None
+
+
+def compare_committed(bench, values, path=COMMITTED):
+    """Fail when the fresh set of this corner differs from the committed one by more than 5 %."""
+    try:
+        committed = json.loads(Path(path).read_text())["corners"][bench.corner]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RuntimeError(f"{path}: no committed parameter set for {bench.corner} ({error})") from None
+    found = differences(values, committed)
+    for key, size in found:
+        bench.progress(f"{key} differs from {path.name}: {size}")
+    bench.figure("parameters_differing", len(found))
+    if found:
+        raise RuntimeError(f"the fresh parameters differ from {path.name} by more than 5 %: "
+                           + ", ".join(key for key, _ in found) + "; run make parameters and commit it")
+
+
+def model_figures(bench, values):
+    """Bandwidth, phase margin and relock of the edge-by-edge model, from this run's parameters."""
+    loop = parameter_set.from_dict({key: value for key, value in values.items() if key != "failures"})
+    bench.progress("figures below come from the edge-by-edge model with this run's parameters")
+    low, high = analysis.window_gains(loop)
+    bench.figure("model_gain_low_mhz_per_v", low / 1e6)
+    bench.figure("model_gain_high_mhz_per_v", high / 1e6)
+    for row, figure in analysis.bandwidth_figures(loop).items():
+        bench.figure(f"model_crossover_{row}_mhz", figure.crossover_hz / 1e6)
+        bench.figure(f"model_minus3db_{row}_mhz", figure.minus3db_hz / 1e6)
+        bench.figure(f"model_phase_margin_{row}_deg", figure.phase_margin_deg)
+    bandwidth, _ = analysis.bandwidth_mhz(loop)
+    margin, _ = analysis.phase_margin_deg(loop)
+    bench.figure("bandwidth_mhz", bandwidth)
+    bench.figure("phase_margin_deg", margin)
+    relock, cases = analysis.relock_us(loop, progress=bench.progress)
+    bench.figure("relock_us", relock)
+    worst = max(cases, key=lambda case: case.relock_s)
+    bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction}, "
+                   f"settling {worst.settle_s * 1e6:.3f} us after {loop.bias_wake_s * 1e6:.3f} us of bias wake")
+    if loop.band_frequency_hz is not None:
+        cold, _ = analysis.cold_lock_us(loop, progress=bench.progress)
+        bench.figure("cold_lock_us", cold)
