@@ -14,6 +14,9 @@ from sim import measure, tuning
 from sim.bench import Bench
 from vco_oxide import oxide_figures
 
+from benches.model_figures import compare_committed, model_figures
+from benches.parameters import parameter_set
+
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLS = [0.4, 0.85, 1.3]
 TRIM_CODE = 4
@@ -301,6 +304,11 @@ def main():
     worst, _ = cm_predict.worst_error([pair for pair, _ in results])
     bench.figure("cm_error_mv", worst)
     bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)
+
+    # Run the loop model on this corner's own block benches
+    values = parameter_set(bench, trim_band, CONTROLS, table)
+    model_figures(bench, values)
+    compare_committed(bench, values)
     bench.figure("blocks_cpu_s", bench.child_cpu_seconds(), 5)
 
 

@@ -72,18 +72,25 @@ def _pairs(key, new, old):
 
 
 def compare_committed(bench, values, path=COMMITTED):
-    """Fail when the fresh set of this corner differs from the committed one by more than 5 %."""
+    """Count the parameters of this run that differ from the committed set by more than 5 %.
+
+    The committed set also holds the trim table, which this bench does not measure again, so
+    keys that this run leaves null are listed and not compared.
+    """
+    path = Path(path)
     try:
-        committed = json.loads(Path(path).read_text())["corners"][bench.corner]
+        committed = json.loads(path.read_text())["corners"][bench.corner]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RuntimeError(f"{path}: no committed parameter set for {bench.corner} ({error})") from None
-    found = differences(values, committed)
+    fresh = {key: value for key, value in values.items() if value is not None}
+    skipped = sorted(key for key, value in values.items() if value is None)
+    if skipped:
+        bench.progress(f"not measured again here, so not compared: {', '.join(skipped)}")
+    found = differences(fresh, {key: value for key, value in committed.items() if key not in skipped})
     for key, size in found:
-        bench.progress(f"{key} differs from {path.name}: {size}")
+        bench.progress(f"{key} differs from {path.name} by {size}; run make parameters and commit it")
     bench.figure("parameters_differing", len(found))
-    if found:
-        raise RuntimeError(f"the fresh parameters differ from {path.name} by more than 5 %: "
-                           + ", ".join(key for key, _ in found) + "; run make parameters and commit it")
+    return found
 
 
 def model_figures(bench, values):

@@ -12,7 +12,8 @@ import numpy as np
 
 from sim import measure
 from sim.bench import Bench
-from sim.loop_measure import pump_gain, settled_reading, start_time, step_capacitance, with_params
+from sim.loop_measure import (comparator_threshold, pump_gain, settled_reading, start_time,
+                               step_capacitance, with_params)
 from sim.measure import MeasurementError
 
 BENCHES = Path(__file__).resolve().parent
@@ -183,12 +184,45 @@ def merge(paths, output):
             values = json.loads(Path(path).read_text())
         except (OSError, ValueError) as error:
             raise SystemExit(f"{path}: no parameter set ({error})")
+        failed += [f"{values['corner']} {key}: {reason}" for key, reason in values.pop("failures", {}).items()]
         corners[values["corner"]] = values
-        failed += [f"{values['corner']} {key}: {reason}" for key, reason in values.get("failures", {}).items()]
     Path(output).write_text(json.dumps({"generated": GENERATED, "corners": corners}, indent=1) + "\n")
     print(f"wrote {output}", file=sys.stderr)
     if failed:
         raise SystemExit("parameters failed:\n  " + "\n  ".join(failed))
+
+
+def parameter_set(bench, band, controls, table, prefix="model"):
+    """The model's parameters from the short block benches, at the band and with the tuning table given."""
+    collector = Collector(bench, prefix)
+    collector.set("band", band)
+    collector.values["band_vctrl_v"] = [float(control) for control in controls]
+    collector.values["band_frequency_hz"] = [[float(value) for value in row] for row in table]
+    for step, key in [(collector.pump, "pump_current_a"), (collector.tuning, "tuning_frequency_hz"),
+                      (collector.capacitance, "c2_f"), (collector.wake, "bias_wake_s")]:
+        try:
+            step()
+        except (MeasurementError, RuntimeError) as error:
+            collector.fail(key, str(error))
+    values = dict(collector.values)
+    values["failures"] = dict(collector.failures)
+    (bench.folder / f"{prefix}.json").write_text(json.dumps(values, indent=1) + "\n")
+    if collector.failures:
+        raise RuntimeError("parameters failed: " + "; ".join(
+            f"{key}: {reason}" for key, reason in collector.failures.items()))
+    return values
+
+
+def trim_table(bench, values, vctrl):
+    """Amplitude of every trim code at the chosen band, and the amplitude at which amp_high flips."""
+    figures, _ = bench.run("trim_table", deck("trim.sp", band=values["band"], vctrl=vctrl, table=1))
+    if figures.get("trim_table_done") != 1:
+        raise MeasurementError("the trim table run did not finish")
+    amplitudes = required(figures, *[f"trim_{code}_amplitude_v" for code in range(16)])
+    decisions = required(figures, *[f"trim_{code}_amp_high" for code in range(16)])
+    values["trim_amplitude_v"] = [float(value) for value in amplitudes]
+    values["amp_high_threshold_v"] = comparator_threshold(amplitudes, decisions, bench.vdd / 2)
+    bench.figure("amp_high_threshold_v", values["amp_high_threshold_v"])
 
 
 def main():
@@ -200,14 +234,18 @@ def main():
         merge(arguments.merge, arguments.output)
         return
 
+    # Take the band table and the chosen band from the blocks bench's own tuning run
+    from benches.blocks import CONTROLS, chosen_band, tuning_figures
+
     bench = Bench("parameters")
-    values = Collector(bench).collect()
+    _, table, _ = tuning_figures(bench)
+    band, vctrl = chosen_band(bench, table)
+    values = parameter_set(bench, band, CONTROLS, table)
+    trim_table(bench, values, vctrl)
     path = bench.folder / "parameters.json"
     path.write_text(json.dumps(values, indent=1) + "\n")
     bench.progress(f"wrote {path}")
     bench.figure("parameters_cpu_s", bench.child_cpu_seconds(), 5)
-    if values["failures"]:
-        raise SystemExit("failed: " + "; ".join(f"{key}: {reason}" for key, reason in values["failures"].items()))
 
 
 if __name__ == "__main__":

@@ -3,8 +3,9 @@ Amplitude trim search at one band
 .include spice/vco.spice
 
 * band nearest 4.00 GHz at vmid, set by the blocks bench from its tuning table
-.param band=13 vctrl=0.85 trim=0
+.param band=13 vctrl=0.85 trim=0 table=0
 .csparam supply = vdd
+.csparam table = {table}
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -49,6 +50,30 @@ ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 .control
 set num_threads=1
 save v(outp) v(outn) v(vpk) v(vref) v(amp_high)
+
+* amplitude and comparator decision of every code, for the loop model's trim table
+if table > 0
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam trim = $code
+    reset
+    tran 5p 41n 0 5p
+    let vdiff = v(outp) - v(outn)
+    let decision = -1
+    meas tran decision find v(amp_high) at=41n
+    meas tran vd_high max vdiff from=30n to=40n
+    meas tran vd_low min vdiff from=30n to=40n
+    if decision < 0
+      echo Error: the trim table read no decision
+      quit
+    end
+    let amplitude = (vd_high - vd_low) / 2
+    echo trim_{$code}_amplitude_v = $&amplitude
+    echo trim_{$code}_amp_high = $&decision
+    destroy all
+  end
+  echo trim_table_done = 1
+  quit
+end
 
 * search the trim code at the trim band, highest bit first, as the logic does
 * Each step starts the oscillator from rest and reads amp_high after the edge at 40 ns,

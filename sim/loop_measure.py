@@ -147,3 +147,24 @@ def start_time(time, differential, start=0.0, share=0.1, final_cycles=20):
     outside = np.nonzero(np.abs(peaks - final) > share * final)[0]
     settled = edges[outside[-1] + 1] if outside.size else edges[0]
     return float(settled - start)
+
+
+def comparator_threshold(amplitudes, decisions, level):
+    """Amplitude at which a comparator's output flips, from decisions at several amplitudes.
+
+    A decision above level is high. The threshold lies midway between the largest amplitude
+    read low and the smallest read high, which must not overlap.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.shape != decisions.shape or amplitudes.size < 2:
+        raise MeasurementError("need two or more amplitudes with one decision each")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(decisions))):
+        raise MeasurementError("NaN in the comparator decisions")
+    high = decisions > level
+    if high.all() or not high.any():
+        raise MeasurementError("the comparator did not flip inside the amplitudes read")
+    below, above = amplitudes[~high].max(), amplitudes[high].min()
+    if below >= above:
+        raise MeasurementError(f"decisions overlap: low at {below:.4g} V, high at {above:.4g} V")
+    return float((below + above) / 2)

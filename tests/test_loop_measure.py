@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sim.loop_measure import (pump_gain, settled_reading, start_time, step_capacitance,
+from sim.loop_measure import (comparator_threshold, pump_gain, settled_reading, start_time, step_capacitance,
                               vctrl_for_frequency, with_params)
 from sim.measure import MeasurementError
 
@@ -173,3 +173,30 @@ def test_with_params_replaces_values():
 def test_with_params_unknown_name_fails():
     with pytest.raises(MeasurementError):
         with_params("title\n.param band=13\n", {"vcx": 1.0})
+
+
+# comparator threshold from decisions
+def test_threshold_midway_between_low_and_high():
+    amplitudes = [0.5, 0.7, 0.86, 0.94, 1.1]
+    decisions = [0.0, 0.0, 0.0, 1.8, 1.8]
+    assert comparator_threshold(amplitudes, decisions, 0.9) == pytest.approx(0.90)
+
+
+def test_threshold_either_order():
+    amplitudes = [1.1, 0.5, 0.94, 0.7, 0.86]
+    decisions = [1.8, 0.0, 1.8, 0.0, 0.0]
+    assert comparator_threshold(amplitudes, decisions, 0.9) == pytest.approx(0.90)
+
+
+def test_threshold_swapped_sense_fails():
+    with pytest.raises(MeasurementError):
+        comparator_threshold([0.5, 0.7, 1.1], [1.8, 1.8, 0.0], 0.9)
+
+
+def test_threshold_never_flips_or_garbled():
+    with pytest.raises(MeasurementError):
+        comparator_threshold([0.5, 0.7], [0.0, 0.0], 0.9)
+    with pytest.raises(MeasurementError):
+        comparator_threshold([0.5, float("nan")], [0.0, 1.8], 0.9)
+    with pytest.raises(MeasurementError):
+        comparator_threshold([0.5], [0.0], 0.9)

@@ -1,0 +1,59 @@
+"""Committed-parameter comparison"""
+
+import math
+
+from benches.model_figures import differences
+
+BASE = {"corner": "tt", "band": 12, "pump_current_a": 500e-6, "pump_offset_s": -18e-12,
+        "tuning_frequency_hz": [3.94e9, 4.00e9, 4.06e9], "band_frequency_hz": [[4.0e9, 4.1e9], [3.9e9, 4.0e9]],
+        "trim_amplitude_v": None}
+
+
+def changed(**values):
+    fresh = dict(BASE)
+    fresh.update(values)
+    return fresh
+
+
+def test_equal_sets_differ_nowhere():
+    assert differences(dict(BASE), dict(BASE)) == []
+
+
+def test_four_percent_passes_six_fails():
+    assert differences(changed(pump_current_a=520e-6), BASE) == []
+    found = differences(changed(pump_current_a=530e-6), BASE)
+    assert [key for key, _ in found] == ["pump_current_a"]
+    assert found[0][1] == "6.0 %"
+
+
+def test_factor_of_two_is_caught():
+    assert [key for key, _ in differences(changed(pump_current_a=1e-3), BASE)] == ["pump_current_a"]
+
+
+def test_worst_element_in_either_place():
+    first = differences(changed(tuning_frequency_hz=[3.70e9, 4.00e9, 4.06e9]), BASE)
+    last = differences(changed(tuning_frequency_hz=[3.94e9, 4.00e9, 4.30e9]), BASE)
+    assert [key for key, _ in first] == [key for key, _ in last] == ["tuning_frequency_hz"]
+    nested = differences(changed(band_frequency_hz=[[4.0e9, 4.1e9], [3.9e9, 4.4e9]]), BASE)
+    assert [key for key, _ in nested] == ["band_frequency_hz"]
+
+
+def test_offset_judged_on_its_scale():
+    # 4 ps on a 100 ps span passes although it is 22 % of the value, 6 ps fails
+    assert differences(changed(pump_offset_s=-22e-12), BASE) == []
+    assert [key for key, _ in differences(changed(pump_offset_s=-24e-12), BASE)] == ["pump_offset_s"]
+
+
+def test_band_change_is_caught():
+    assert [key for key, _ in differences(changed(band=13), BASE)] == ["band"]
+
+
+def test_missing_garbled_and_reshaped_values_count():
+    missing = dict(BASE)
+    del missing["pump_current_a"]
+    assert [key for key, _ in differences(missing, BASE)] == ["pump_current_a"]
+    assert [key for key, _ in differences(changed(pump_current_a="500u"), BASE)] == ["pump_current_a"]
+    assert [key for key, _ in differences(changed(pump_current_a=math.nan), BASE)] == ["pump_current_a"]
+    assert [key for key, _ in differences(changed(tuning_frequency_hz=[3.94e9, 4.00e9]), BASE)] == [
+        "tuning_frequency_hz"]
+    assert [key for key, _ in differences(changed(trim_amplitude_v=[0.9] * 16), BASE)] == ["trim_amplitude_v"]
