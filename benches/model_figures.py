@@ -108,11 +108,21 @@ def model_figures(bench, values):
     margin, _ = analysis.phase_margin_deg(loop)
     bench.figure("bandwidth_mhz", bandwidth)
     bench.figure("phase_margin_deg", margin)
-    relock, cases = analysis.relock_us(loop, progress=bench.progress)
-    bench.figure("relock_us", relock)
-    worst = max(cases, key=lambda case: case.relock_s)
-    bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction}, "
-                   f"settling {worst.settle_s * 1e6:.3f} us after {loop.bias_wake_s * 1e6:.3f} us of bias wake")
+
+    # A relock that the model cannot run prints no figure, so its row fails as not measured
+    try:
+        relock, cases = analysis.relock_us(loop, progress=bench.progress)
+    except ValueError as error:
+        bench.progress(f"no relock without a search: {error}")
+    else:
+        bench.figure("relock_us", relock)
+        worst = max(cases, key=lambda case: case.relock_s)
+        bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction}, settling "
+                       f"{worst.settle_s * 1e6:.3f} us after {loop.bias_wake_s * 1e6:.3f} us of bias wake")
     if loop.band_frequency_hz is not None:
-        cold, _ = analysis.cold_lock_us(loop, progress=bench.progress)
-        bench.figure("cold_lock_us", cold)
+        try:
+            cold, _ = analysis.cold_lock_us(loop, progress=bench.progress)
+        except ValueError as error:
+            bench.progress(f"no cold lock: {error}")
+        else:
+            bench.figure("cold_lock_us", cold)
