@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors"""
+"""Closed loop in two runs, with the model beside each"""
 
 import json
 import sys
@@ -8,17 +8,65 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
+from scipy.optimize import brentq
 
 from benches.parameters import DIVIDE, REFERENCE_HZ, TRIM_CODE, Collector, deck
+from model import loop as loop_model
+from model import parameters as model_parameters
 from sim import measure
 from sim.bench import Bench
+from sim.loop_compare import correction_sign, count_errors, model_error_pct
 from sim.loop_measure import vctrl_for_frequency
 
+PERIOD_S = 1 / REFERENCE_HZ
 RELEASE_S = 20e-9
 REFERENCE_LEAD_S = 2.6e-9
-STOP_S = 1.1e-6
 MINIMUM_INITIAL_ERROR_S = 1e-9
 LAST_CYCLES = 16
+SETTLING_LAG_S = 1.5e-9
+SETTLING_CYCLES = 240
+SETTLED_S = 5e-12
+TRANSISTOR_CYCLES = 20
+POWER_CYCLES = 8
+CURVE_POINTS = 7
+
+
+def edges_after_release(bench, path, columns, minimum):
+    """Waveforms, reference edges after release with a whole feedback edge each, and their errors."""
+    waves = measure.load_table(path, ["time", "v(ref)", "v(fb)"] + columns)
+    time, reference, feedback = waves[:3]
+    level = bench.vdd / 2
+    reference_edges = measure.crossings(time, reference, level)
+    feedback_edges = measure.crossings(time, feedback, level)
+    reference_edges = reference_edges[(reference_edges > RELEASE_S) & (reference_edges < time[-1] - PERIOD_S / 2)]
+    if reference_edges.size < minimum or feedback_edges.size < minimum:
+        raise SystemExit(f"too few edges in {path.name}")
+    errors = measure.phase_errors(reference_edges, feedback_edges)
+    if abs(errors[0]) < MINIMUM_INITIAL_ERROR_S:
+        raise SystemExit(f"initial phase error {errors[0] * 1e12:.0f} ps in {path.name} is under 1 ns")
+    return waves, reference_edges, feedback_edges, errors
+
+
+def model_trace(parameters, vctrl, errors):
+    """Model phase error at the same reference edges, from the run's preset and first error.
+
+    The model's start error is the lag the first feedback edge would have at the preset
+    frequency, while the run's first error already has the first up pulse's speed-up in it.
+    The start error is solved so that the model's first edge matches the run's.
+    """
+    def first(start):
+        trace = loop_model.simulate(parameters, REFERENCE_HZ, vctrl, start, 1, band=parameters.band)
+        return float(trace.phase_error[0]) - float(errors[0])
+
+    margin = 0.2 * abs(errors[0])
+    start = brentq(first, errors[0] - margin, errors[0] + margin, xtol=1e-15)
+    trace = loop_model.simulate(parameters, REFERENCE_HZ, vctrl, start, errors.size, band=parameters.band)
+    return trace.phase_error
+
+
+def save_trace(path, edges, measured, model):
+    np.savetxt(path, np.column_stack([edges, measured, model]),
+               header="reference_edge_s run_phase_error_s model_phase_error_s")
 
 
 def main():
@@ -28,48 +76,90 @@ def main():
     collector = Collector(bench)
     values = collector.collect()
     (bench.folder / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
-    if values["band"] is None or values["tuning_frequency_hz"] is None:
-        raise SystemExit("no band or tuning curve, so the loop cannot be preset")
+    if values["band"] is None or values["tuning_frequency_hz"] is None or collector.vctrl_load_f is None:
+        raise SystemExit("no band, tuning curve or vctrl load, so the loop cannot be built")
+    parameters = model_parameters.from_dict(values)
 
-    # preset at the curve's lock point, reference late by a few ns
+    # settling run, behavioural oscillator and dividers on the curve
     target = DIVIDE * REFERENCE_HZ
     preset = vctrl_for_frequency(values["tuning_vctrl_v"], values["tuning_frequency_hz"], target)
     bench.figure("vctrl_preset_v", preset)
-    period = 1 / REFERENCE_HZ
-    delay = RELEASE_S % period + REFERENCE_LEAD_S
-    text = deck("loop.sp", band=values["band"], trim=TRIM_CODE, vpre=preset, tref=period,
-                trelease=RELEASE_S, tdelay=delay, tstop=STOP_S)
-    figures, _ = bench.run("loop", text)
-    if figures.get("loop_done") != 1:
-        raise SystemExit("the loop run did not finish")
-
-    # phase error at each reference edge after release
-    time, reference, feedback, vctrl, current = measure.load_table(
-        bench.folder / "loop" / "loop.txt", ["time", "v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"])
-    level = bench.vdd / 2
-    reference_edges = measure.crossings(time, reference, level)
-    feedback_edges = measure.crossings(time, feedback, level)
-    reference_edges = reference_edges[reference_edges > RELEASE_S]
-    if reference_edges.size < 2 * LAST_CYCLES + 1 or feedback_edges.size < 2 * LAST_CYCLES:
-        raise SystemExit("too few edges in the loop run")
-    errors = measure.phase_errors(reference_edges, feedback_edges)
-    np.savetxt(bench.folder / "phase_error.txt", np.column_stack([reference_edges, errors]),
-               header="reference_edge_s phase_error_s")
-    bench.figure("initial_error_ps", errors[0] * 1e12)
-    if abs(errors[0]) < MINIMUM_INITIAL_ERROR_S:
-        raise SystemExit(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
+    delay = RELEASE_S % PERIOD_S + REFERENCE_LEAD_S
+    first_reference = delay + np.ceil((RELEASE_S - delay) / PERIOD_S) * PERIOD_S
+    if len(values["tuning_vctrl_v"]) != CURVE_POINTS:
+        raise SystemExit(f"the settling deck takes a curve of {CURVE_POINTS} points")
+    curve = {f"v{index}": vctrl for index, vctrl in enumerate(values["tuning_vctrl_v"])}
+    curve.update({f"f{index}": frequency for index, frequency in enumerate(values["tuning_frequency_hz"])})
+    phase = 360 * ((0.5 - REFERENCE_HZ * (first_reference + SETTLING_LAG_S)) % 1)
+    text = deck("loop_settling.sp", **curve, cvar=collector.vctrl_load_f, vpre=preset, phase0=phase,
+                tref=PERIOD_S, trelease=RELEASE_S, tdelay=delay,
+                tstop=first_reference + (SETTLING_CYCLES + 0.6) * PERIOD_S)
+    figures, _ = bench.run("settling", text)
+    if figures.get("settling_done") != 1:
+        raise SystemExit("the settling run did not finish")
+    waves, edges, _, errors = edges_after_release(bench, bench.folder / "settling/settling.txt", ["v(vctrl)"],
+                                                2 * LAST_CYCLES)
+    time, vctrl = waves[0], waves[3]
+    bench.progress(f"settling run: initial phase error {errors[0] * 1e12:.0f} ps over {errors.size} cycles")
     earlier, _ = measure.worst_absolute(errors[-2 * LAST_CYCLES:-LAST_CYCLES])
     worst, _ = measure.worst_absolute(errors[-LAST_CYCLES:])
-    bench.progress(f"largest error {earlier * 1e12:.1f} ps over the 16 cycles before the last 16")
+    bench.progress(f"settling run: largest error {earlier * 1e12:.1f} ps over the 16 cycles before the last 16")
+    if abs(worst - earlier) > SETTLED_S:
+        raise SystemExit(f"the settling run has not settled: {earlier * 1e12:.1f} then {worst * 1e12:.1f} ps")
+
+    # lock figures from the settling run
+    bench.progress("settling run: lock_error_ps and vctrl_locked_v")
     bench.figure("lock_error_ps", worst * 1e12)
-    start, stop = reference_edges[-LAST_CYCLES - 1], reference_edges[-1]
-    bench.figure("vctrl_locked_v", measure.average(time, vctrl, start, stop))
-    bench.figure("power_mw", -measure.average(time, current, start, stop) * bench.vdd * 1e3)
+    locked = measure.average(time, vctrl, edges[-LAST_CYCLES - 1], edges[-1])
+    bench.figure("vctrl_locked_v", locked)
+
+    # model against the settling run
+    model = model_trace(parameters, preset, errors)
+    save_trace(bench.folder / "settling_trace.txt", edges, errors, model)
+    bench.progress("settling run against the model: model_error_settling_pct")
+    bench.figure("model_error_settling_pct", model_error_pct(errors, model))
+
+    # transistor run, started at the settling run's locked vctrl with a reference phase step
+    text = deck("loop.sp", band=values["band"], trim=TRIM_CODE, vpre=locked, tref=PERIOD_S,
+                trelease=RELEASE_S, tdelay=delay,
+                tstop=first_reference + (TRANSISTOR_CYCLES + 0.6) * PERIOD_S)
+    figures, _ = bench.run("transistors", text)
+    if figures.get("loop_done") != 1:
+        raise SystemExit("the transistor run did not finish")
+    waves, edges, feedback_edges, errors = edges_after_release(
+        bench, bench.folder / "transistors/loop.txt", ["v(vctrl)", "i(vdd)"], TRANSISTOR_CYCLES)
+    time, vctrl, current = waves[0], waves[3], waves[4]
+    np.savetxt(bench.folder / "phase_error.txt", np.column_stack([edges, errors]),
+               header="reference_edge_s phase_error_s")
+
+    # count, sign and power from the transistor run
+    bench.progress(f"transistor run: {errors.size} cycles, initial_error_ps, count_errors, "
+                   "correction_sign, power_mw")
+    bench.figure("initial_error_ps", errors[0] * 1e12)
+    counted = feedback_edges[(feedback_edges > edges[0] - PERIOD_S / 2) & (feedback_edges < edges[-1] + PERIOD_S / 2)]
+    counts = count_errors(np.append(edges - PERIOD_S / 2, edges[-1] + PERIOD_S / 2), counted)
+    bench.figure("count_errors", counts)
+    means = [measure.average(time, vctrl, first, second) for first, second in zip(edges[:-1], edges[1:])]
+    start = measure.average(time, vctrl, edges[0] - PERIOD_S, edges[0])
+    sign = correction_sign(errors, means, start)
+    bench.figure("correction_sign", sign)
+    bench.figure("power_mw", -measure.average(time, current, edges[-POWER_CYCLES - 1], edges[-1]) * bench.vdd * 1e3)
+
+    # model against the transistor run
+    model = model_trace(parameters, locked, errors)
+    save_trace(bench.folder / "transistor_trace.txt", edges, errors, model)
+    bench.progress("transistor run against the model: model_error_pct")
+    bench.figure("model_error_pct", model_error_pct(errors, model))
     bench.figure("loop_cpu_s", bench.child_cpu_seconds(), 5)
 
-    if values["failures"]:
-        raise SystemExit("parameters failed: " + "; ".join(
-            f"{key}: {reason}" for key, reason in values["failures"].items()))
+    failed = []
+    if counts != 0:
+        failed.append(f"{counts} reference cycles without exactly one feedback edge")
+    if sign != 1:
+        failed.append(f"correction sign {sign}")
+    failed += [f"parameters {key}: {reason}" for key, reason in values["failures"].items()]
+    if failed:
+        raise SystemExit("failed: " + "; ".join(failed))
 
 
 if __name__ == "__main__":

@@ -50,6 +50,7 @@ class Collector:
         self.values.update(corner=bench.corner, divide=DIVIDE, dead_zone_s=0.0)
         self.failures = {}
         self.band_counts = {}
+        self.vctrl_load_f = None
 
     def run(self, step, text):
         return self.bench.run(f"{self.prefix}/{step}", text)
@@ -143,7 +144,8 @@ class Collector:
         time, vctrl, zero = measure.load_table(self.folder(step) / "step.txt",
                                                ["time", "v(vctrl)", "v(xpll.xfilter.zero)"])
         shunt = step_capacitance(time, vctrl, zero, resistance, STEP_CHARGE_C, STEP_START_S, 1e-9)
-        self.bench.figure("c_vctrl_f", shunt - filter_c2, 4)
+        self.vctrl_load_f = shunt - filter_c2
+        self.bench.figure("c_vctrl_f", self.vctrl_load_f, 4)
         self.set("c2_f", shunt)
 
     # bias wake time from its own bench

@@ -109,6 +109,16 @@ Loop
 
 The loop was closed in three steps. ``benches/loop_behavioural.sp`` has an XSPICE oscillator, divide-by-32 and detector around the loop filter cell with an ideal pump current, and locks vctrl at 1.2667 V, exactly where its oscillator's 4.00 GHz lies. ``benches/loop_mixed.sp`` swaps in the transistor detector, pump, bias and filter. ``benches/loop.py`` then runs every analog block as transistors.
 
+The loop bench now makes its figures in two runs, because the whole loop on transistors would need more than 30 CPU-minutes a corner to settle. Both start from the parameter set that the bench makes at its corner.
+
+Settling run (``benches/loop_settling.sp``)
+   The detector, pump, filter, bias block and comparators are transistors. The oscillator and the divide-by-32 are an XSPICE ``d_osc`` on the chosen band's tuning curve, with each frequency divided by 32, so it integrates the phase and gives ``fb`` at f(vctrl)/32 directly. Its edge goes through a ``dac_bridge`` with 60 ps ramps and the kit ``buf_2`` that drives ``fb`` in ``tspc_div16``. The varactors' load on vctrl is a kit MIM capacitor of ``c2_f`` less the filter's own shunt capacitor. The run starts at the curve's 4.00 GHz point with the feedback 1.5 ns late and runs 240 reference cycles at 50 ps steps at most. It gives ``lock_error_ps`` and ``vctrl_locked_v``, and it fails when the largest error over the last 16 cycles differs by more than 5 ps from that over the 16 cycles before.
+
+Transistor run (``benches/loop.sp``)
+   Every block is transistors. vctrl and the filter's C1 node start at the settling run's ``vctrl_locked_v``, and the reference is placed so that the first feedback edge after release lags it by more than 1 ns. The run gives ``count_errors`` (reference cycles without exactly one feedback edge in the half period either side), ``correction_sign``, ``power_mw`` (last 8 cycles) and ``initial_error_ps`` over 20 reference cycles.
+
+The model is run from each run's start with the parameter set unchanged. Its start error is solved so that its first feedback edge matches the run's, because the run's first error already includes the speed-up from the first up pulse. ``model_error_pct`` compares it with the transistor run and ``model_error_settling_pct`` with the settling run.
+
 Preset did not hold vctrl
    Cause: the mixed loop held the pump disabled during preset, and the pump's enable also powers its replica amplifier, which is the preset driver. vctrl sat at 0.55 V instead of vmid when the loop was released. Fix: the pump stays enabled through preset. Its currents go to the dump node while the detector is held in reset.
 

@@ -135,9 +135,9 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
-| `benches/` | `blocks.py` and `loop.py` (command benches), `pfdcp.sp` (deck bench), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | `blocks.py` and `loop.py` (command benches), `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | `cm_predict.py`, the common-mode prediction |
-| `sim/` | the deck runner and the waveform and tuning measurements used by the benches |
+| `sim/` | the deck runner, the waveform and tuning measurements used by the benches, and the loop runs' edge count, correction sign and model comparison (`loop_compare.py`) |
 | `tests/` | known-answer tests of the prediction and the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | `boctide.toml`, the locked `boctide.limits.toml` and the pending list |
 | `doc/` | design notes, the design review table and the plots, made by `doc/plots.py` from the `blocks` and `loop` runs |
