@@ -63,7 +63,9 @@ cwire_bias div_bias 0 5f
 * vctrl preset on both filter nodes, detector in reset until trelease
 .ic v(vctrl)={vpre} v(xfilter.zero)={vpre}
 
-.option method=trap
+* A 1 TOhm shunt on every node lets the operating point converge at ff, where it hung
+* without one. It leaks under 2 pA from vctrl.
+.option method=trap rshunt=1e12
 
 .control
 set num_threads=1

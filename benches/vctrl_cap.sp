@@ -51,7 +51,9 @@ xlfa lfin 0 loop_filter
 * start-up kick of the tank
 ikick xpll.outp xpll.outn pulse(0 1m 0 20p 20p 100p 1)
 
-.option method=trap
+* A 1 TOhm shunt on every node lets the operating point converge at ff, where it hung
+* without one. It leaks under 2 pA from vctrl.
+.option method=trap rshunt=1e12
 
 .control
 set num_threads=1

@@ -112,7 +112,7 @@ The loop was closed in three steps. ``benches/loop_behavioural.sp`` has an XSPIC
 The loop bench now makes its figures in two runs, because the whole loop on transistors would need more than 30 CPU-minutes a corner to settle. Both start from the parameter set that the bench makes at its corner.
 
 Settling run (``benches/loop_settling.sp``)
-   The detector, pump, filter, bias block and comparators are transistors. The oscillator and the divide-by-32 are an XSPICE ``d_osc`` on the chosen band's tuning curve, with each frequency divided by 32, so it integrates the phase and gives ``fb`` at f(vctrl)/32 directly. Its edge goes through a ``dac_bridge`` with 60 ps ramps and the kit ``buf_2`` that drives ``fb`` in ``tspc_div16``. The varactors' load on vctrl is a kit MIM capacitor of ``c2_f`` less the filter's own shunt capacitor. The run starts at the curve's 4.00 GHz point with the feedback 1.5 ns late and runs 240 reference cycles at 50 ps steps at most. It gives ``lock_error_ps`` and ``vctrl_locked_v``, and it fails when the largest error over the last 16 cycles differs by more than 5 ps from that over the 16 cycles before.
+   The detector, pump, filter, bias block and comparators are transistors. The oscillator and the divide-by-32 are an XSPICE ``d_osc`` on the chosen band's tuning curve, with each frequency divided by 32, so it integrates the phase and gives ``fb`` at f(vctrl)/32 directly. Its edge goes through a ``dac_bridge`` with 60 ps ramps and the kit ``buf_2`` that drives ``fb`` in ``tspc_div16``. The varactors' load on vctrl is a kit MIM capacitor of ``c2_f`` less the filter's own shunt capacitor. That difference also holds the pump's and comparators' own capacitance on vctrl, which the settling run has again as transistors, so that small part is counted twice. The run starts at the curve's 4.00 GHz point with the feedback 1.5 ns late and runs 240 reference cycles at 50 ps steps at most. It gives ``lock_error_ps`` and ``vctrl_locked_v``, and it fails when the largest error over the last 16 cycles differs by more than 5 ps from that over the 16 cycles before.
 
 Transistor run (``benches/loop.sp``)
    Every block is transistors. vctrl and the filter's C1 node start at the settling run's ``vctrl_locked_v``, and the reference is placed so that the first feedback edge after release lags it by more than 1 ns. The run gives ``count_errors`` (reference cycles without exactly one feedback edge in the half period either side), ``correction_sign``, ``power_mw`` (last 8 cycles) and ``initial_error_ps`` over 20 reference cycles.
@@ -135,7 +135,13 @@ Tuning readings not settled
    Cause: with the present bias block, two readings 50 ns apart differ by up to 0.076 % (ss), because vb1 to vb3 are still recovering from the oscillator's start (time constant about 180 ns). ``benches/parameters.py`` reports the tuning curve as failed until the varactor bias settles faster.
 
 Loop bench over its CPU budget
-   Cause: at 5 ps the whole transistor loop costs 1.2 to 1.45 s of CPU per ns of simulated time, and a phase step of 1 ns or more excites the closed-loop pole next to the filter zero (time constant 250 to 500 ns), so the error overshoots to 100 to 160 ps and decays slowly. With the present bias block the preset also sits 32 to 36 mV below the lock point, because the oscillator keeps drifting after the tuning readings. An 820 ns run took 21 to 23 CPU-minutes a corner, parameter benches included, and its error was still falling (80 to 50 ps at tt over the last 32 cycles). The bench now runs 1.1 us, which takes 24 to 29 CPU-minutes and ends at 9 ps (tt), 35 ps (ss, still falling) and 20 ps (ff, moving towards its static offset of -31 ps). A stiffer varactor bias will remove the preset offset, and the specification's two-run scheme remains the way to a bench within 15 CPU-minutes.
+   Cause: at 5 ps the whole transistor loop costs 1.2 to 1.45 s of CPU per ns of simulated time, and a phase step of 1 ns or more excites the closed-loop pole next to the filter zero (time constant 250 to 500 ns), so the error overshoots to 100 to 160 ps and decays slowly. A 1.1 us run took 24 to 29 CPU-minutes a corner. Fix: the two runs described above. The settling run costs about 150 s, the 20 transistor cycles about 220 s, and the parameter benches about 400 s, of which the wake bench takes 170 s.
+
+Operating point of the vctrl step bench hung at ff
+   Cause: not found. With the whole analog loop, the detector and divider in reset and the preset asserted, the DC solution failed by gmin and source stepping at ff, and the transient operating point then ran for over 15 CPU-minutes without an end. Fix: ``rshunt=1e12`` in ``vctrl_cap.sp``, ``loop.sp`` and ``loop_settling.sp``, with which the step bench finishes in 35 s at ff. The shunts leak under 2 pA from vctrl.
+
+Transistor loop slower than the model after a phase step
+   Cause: not found. After a step of -1.35 ns at tt the transistor run's error falls by 31 ps in the first cycle against the model's 82 ps, and the two traces are up to 208 ps apart (15.4 % of the step, at most 20 % allowed). The settling run, with the same detector, pump and filter as transistors, stays within 6.8 % of the model, so the difference lies in the oscillator or the dividers. A likely cause is that the varactors follow the large vctrl pulses of the first cycles more slowly than the tuning curve, which was read at fixed vctrl.
 
 Drift between the temperature extremes
    Cause: at fixed codes and vctrl at vmid, the chosen band moves by -295 MHz at tt, -356 MHz at ss and -214 MHz at ff from -40 to 125 C (tuning curve bench, readings not yet settled), while the band's whole tuning range over 0.3 to 1.5 V is about 150 MHz. Relock from standby across the temperature range then needs a new band. No fix yet.
