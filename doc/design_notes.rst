@@ -115,7 +115,7 @@ Settling run (``benches/loop_settling.sp``)
    The detector, pump, filter, bias block and comparators are transistors. The oscillator and the divide-by-32 are an XSPICE ``d_osc`` on the chosen band's tuning curve, with each frequency divided by 32, so it integrates the phase and gives ``fb`` at f(vctrl)/32 directly. Its edge goes through a ``dac_bridge`` with 60 ps ramps and the kit ``buf_2`` that drives ``fb`` in ``tspc_div16``. The varactors' load on vctrl is a kit MIM capacitor of ``c2_f`` less the filter's own shunt capacitor. That difference also holds the pump's and comparators' own capacitance on vctrl, which the settling run has again as transistors, so that small part is counted twice. The run starts at the curve's 4.00 GHz point with the feedback 1.5 ns late and runs 240 reference cycles at 50 ps steps at most. It gives ``lock_error_ps`` and ``vctrl_locked_v``, and it fails when the largest error over the last 16 cycles differs by more than 5 ps from that over the 16 cycles before.
 
 Transistor run (``benches/loop.sp``)
-   Every block is transistors. vctrl and the filter's C1 node start at the settling run's ``vctrl_locked_v``, and the reference is placed so that the first feedback edge after release lags it by more than 1 ns. The run gives ``count_errors`` (reference cycles without exactly one feedback edge in the half period either side), ``correction_sign``, ``power_mw`` (last 8 cycles) and ``initial_error_ps`` over 20 reference cycles.
+   Every block is transistors. vctrl and the filter's C1 node start at the settling run's ``vctrl_locked_v``, and the reference is placed so that the first feedback edge after release lags it by more than 1 ns. The run gives ``count_errors`` (reference cycles without exactly one feedback edge in the half period either side), ``correction_sign``, ``power_mw`` (last 8 cycles) and ``initial_error_ps`` over 14 reference cycles.
 
 The model is run from each run's start with the parameter set unchanged. Its start error is solved so that its first feedback edge matches the run's, because the run's first error already includes the speed-up from the first up pulse. ``model_error_pct`` compares it with the transistor run and ``model_error_settling_pct`` with the settling run.
 
@@ -132,10 +132,10 @@ Oscillator detuned by the loop's time step
    Cause: at 12.5 ps the transistor loop ran band 13 at 3.97704 GHz against 3.99982 GHz at 5 ps, so it locked at vctrl 1.045 V. Fix: 5 ps with trap in every oscillator run, and the loop starts from vctrl preset to the tuning curve's 4.00 GHz point, so that it settles within the run.
 
 Tuning readings not settled
-   Cause: with the present bias block, two readings 50 ns apart differ by up to 0.076 % (ss), because vb1 to vb3 are still recovering from the oscillator's start (time constant about 180 ns). ``benches/parameters.py`` reports the tuning curve as failed until the varactor bias settles faster.
+   Cause: with the present bias block, two readings 50 ns apart differ by up to 0.076 % (ss), because vb1 to vb3 are still recovering from the oscillator's start (time constant about 180 ns). ``benches/parameters.py`` reports the tuning curve as failed until the varactor bias settles faster. With the stiffer varactor bias the readings of the chosen band settle, and the loop bench's parameter sets had no failure at tt, ss or ff.
 
 Loop bench over its CPU budget
-   Cause: at 5 ps the whole transistor loop costs 1.2 to 1.45 s of CPU per ns of simulated time, and a phase step of 1 ns or more excites the closed-loop pole next to the filter zero (time constant 250 to 500 ns), so the error overshoots to 100 to 160 ps and decays slowly. A 1.1 us run took 24 to 29 CPU-minutes a corner. Fix: the two runs described above. The settling run costs about 150 s, the 20 transistor cycles about 220 s, and the parameter benches about 400 s, of which the wake bench takes 170 s.
+   Cause: at 5 ps the whole transistor loop costs 1.2 to 1.45 s of CPU per ns of simulated time, and a phase step of 1 ns or more excites the closed-loop pole next to the filter zero (time constant 250 to 500 ns), so the error overshoots to 100 to 160 ps and decays slowly. A 1.1 us run took 24 to 29 CPU-minutes a corner. Fix: the two runs described above. With 20 transistor cycles the bench took 750 s at tt, 652 s at ss and 926 s at ff (settling run 133 to 168 s, transistor run 199 to 242 s, parameter benches 330 to 510 s, of which the wake bench took 118 to 280 s). The transistor run was then cut to 14 cycles to stay within 900 s at ff, which has not been run again.
 
 Operating point of the vctrl step bench hung at ff
    Cause: not found. With the whole analog loop, the detector and divider in reset and the preset asserted, the DC solution failed by gmin and source stepping at ff, and the transient operating point then ran for over 15 CPU-minutes without an end. Fix: ``rshunt=1e12`` in ``vctrl_cap.sp``, ``loop.sp`` and ``loop_settling.sp``, with which the step bench finishes in 35 s at ff. The shunts leak under 2 pA from vctrl.

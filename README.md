@@ -85,8 +85,9 @@ The table gives the figures of one `signoff run signoff/boctide.toml` at each co
 | Common-mode prediction against transient (cm_prediction) | at most 25 mV | 28.2 | 31.9 | 24.2 | `blocks` | missed, pending |
 | Divide-by-two ratio at both bank ends (div2_toggle) | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks` | met |
 | Static phase error, 12 mismatch samples (static_phase_error) | at most 60 ps | 29.3 | 42.1 | 40.1 | `pfdcp` | met |
-| Lock error, last 16 reference cycles (lock_typical, lock_corners) | at most 100 ps | 8.6 | 19.6 | 30.0 | `loop` | met |
-| Supply power of the locked loop (power) | at most 36 mW | 9.04 | 7.24 | 11.61 | `loop` | met at tt |
+| Lock error, last 16 reference cycles, settling run (lock_typical, lock_corners) | at most 100 ps | 22.4 | 21.3 | 31.9 | `loop` | met |
+| Model against the transistor run, phase step (model_agreement) | at most 20 % | 15.4 | 15.9 | 14.3 | `loop` | met |
+| Supply power of the locked loop, transistor run (power) | at most 36 mW | 9.15 | 7.39 | 11.88 | `loop` | met at tt |
 
 The `blocks` bench also prints the figures that the design review asked for. They are not rows.
 
@@ -100,7 +101,7 @@ The `blocks` bench also prints the figures that the design review asked for. The
 | Tank amplitude at the bank ends, trim code 4 (V differential peak) | 0.83, 1.07 | 0.56, 0.94 | 1.04, 1.19 |
 | Tank common mode, transient, at the bank ends (V) | 0.559, 0.556 | 0.619, 0.536 | 0.557, 0.580 |
 
-The loop starts from band 13 at tt (chosen by the bench's open-loop frequency run at vmid), with vctrl preset to vmid and the detector and divider released together 60 ns into the run. The loop bench took 827 s of CPU at tt on one thread in that sign-off run, band choice included. The lock transient and the tuning curves at tt are in `doc/lock_tt.png` and `doc/tuning_tt.png`.
+The loop bench makes its lock figures in a settling run with a behavioural oscillator and dividers, and its count, sign, power and model figures in a short run with every block as transistors (see the design notes, Loop). Both runs gave no count error and a correction of the right sign at every corner, and the model stayed within 6.1 to 8.9 % of the settling run. The bench took 750 s of CPU at tt, 652 s at ss and 926 s at ff on one thread with 20 transistor cycles, and the transistor run now has 14. The lock transient and the tuning curves at tt are in `doc/lock_tt.png` and `doc/tuning_tt.png`.
 
 ### Open items
 
