@@ -75,40 +75,33 @@ Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl 
 
 ## Results
 
-The table gives the figures of one `signoff run signoff/boctide.toml` at each corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Every figure comes from the schematic, that is transistors with junction areas and estimated wire loads. Rows that need the model, the logic or the flow are not built yet, and they stand in `signoff/pending` with every other open item. CI prints that list.
+The table gives the figures of one `signoff sim signoff/boctide.toml BENCH --corner X` run of each bench at each corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), made on the design as committed. Figures marked schematic come from transistors with junction areas and estimated wire loads, and figures marked model from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Rows not met or not built stand in `signoff/pending`, which CI prints.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest VCO frequency (bank_low) | at most 3.84 GHz | 3.420 | 3.277 | 3.498 | `blocks` | met |
-| Highest VCO frequency (bank_high) | at least 4.00 GHz | 4.648 | 4.577 | 4.574 | `blocks` | met |
-| Least band overlap (band_overlap) | at least 30 % of a step | 244 | 173 | 291 | `blocks` | met |
-| Common-mode prediction against transient (cm_prediction) | at most 25 mV | 28.2 | 31.9 | 24.2 | `blocks` | missed, pending |
-| Divide-by-two ratio at both bank ends (div2_toggle) | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks` | met |
-| Static phase error, 12 mismatch samples (static_phase_error) | at most 60 ps | 29.3 | 42.1 | 40.1 | `pfdcp` | met |
-| Lock error, last 16 reference cycles, settling run (lock_typical, lock_corners) | at most 100 ps | 22.4 | 21.3 | 31.9 | `loop` | met |
-| Model against the transistor run, phase step (model_agreement) | at most 20 % | 15.4 | 15.9 | 14.3 | `loop` | met |
-| Supply power of the locked loop, transistor run (power) | at most 36 mW | 9.15 | 7.39 | 11.88 | `loop` | met at tt |
+| bank_low (GHz) | at most 3.84 | 3.407 | 3.268 | 3.484 | `blocks`, schematic | met |
+| bank_high (GHz) | at least 4.00 | 4.580 | 4.516 | 4.513 | `blocks`, schematic | met |
+| band_overlap (% of a step) | at least 30 | 168 | 126 | 208 | `blocks`, schematic | met |
+| cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.5 | `blocks`, schematic and held prediction | met |
+| div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 29.3 | 42.1 | 40.1 | `pfdcp`, schematic, last sign-off run | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.98 | 1.94 | 1.85 | `blocks`, model | met |
+| phase_margin (deg) | at least 55 | 69.1 | 68.6 | 67.1 | `blocks`, model | met |
+| relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
+| cold_lock_stretch (us) | at most 15, stretch | 14.3 | 14.6 | 14.3 | `blocks`, model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 22.4 | 21.2 | 31.9 | `loop`, settling run | met |
+| model_agreement (%) | at most 20 | 15.0 | 15.9 | 14.3 | `loop`, transistor run against the model | met |
+| power (mW) | at most 36 at tt | 8.98 | 7.24 | 11.73 | `loop`, transistor run | met |
+| logic_reset | 0 | 0 | | | `logic`, Icarus | met |
+| varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `blocks`, schematic | met |
+| varactor_settle, the project's own (ppm) | at most 500 | 375 | 622 | 208 | `blocks`, schematic | missed at ss, pending |
+| model_parameters_current, the project's own | 0 | 0 | 0 | 5 | `blocks` against `model/corners.json` | missed at ff, pending |
 
-The `blocks` bench also prints the figures that the design review asked for. They are not rows.
+The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -356 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Oscillator gain over vlo to vhi, least and most of nine points, band nearest 4.00 GHz (MHz/V) | 104, 135 | 116, 139 | 93, 128 |
-| Gain spread, (most - least) / mean / 2 (%) | 12.3 | 8.6 | 14.8 |
-| Largest move of a frequency reading in 50 ns (settle_ppm) | 375 | 622 | 208 |
-| Peak gate-to-channel voltage of varactors and bank switches, trimmed amplitude (oxide_peak_v, V) | 1.855 | 1.787 | 1.925 |
-| Feedback chain ratio, VCO to fb, at the lowest and highest frequency | 32.00, 32.00 | 32.00, 32.00 | 32.00, 32.00 |
-| Tank amplitude at the bank ends, trim code 4 (V differential peak) | 0.83, 1.07 | 0.56, 0.94 | 1.04, 1.19 |
-| Tank common mode, transient, at the bank ends (V) | 0.559, 0.556 | 0.619, 0.536 | 0.557, 0.580 |
+The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench took 886, 659 and 763 s of CPU at tt, ss and ff, and the blocks bench 852, 938 and 1136 s.
 
-The loop bench makes its lock figures in a settling run with a behavioural oscillator and dividers, and its count, sign, power and model figures in a short run with every block as transistors (see the design notes, Loop). Both runs gave no count error and a correction of the right sign at every corner, and the model stayed within 6.1 to 8.9 % of the settling run. The bench took 750 s of CPU at tt, 652 s at ss and 926 s at ff on one thread with 20 transistor cycles, and the transistor run now has 14. The lock transient and the tuning curves at tt are in `doc/lock_tt.png` and `doc/tuning_tt.png`.
-
-### Open items
-
-- The varactor gate biases recover from a tank common-mode step with a time constant near 100 ns, so a frequency read 8 ns after a band step at ss moved 622 ppm in the next 50 ns, against 500 ppm. A low-impedance driver for vb1 to vb3 is needed.
-- The varactor's gate-to-body voltage peaks at 2.08 to 2.26 V. The gate-to-channel voltage, which the varactor_oxide row holds to 1.95 V, peaks at 1.93 V at ff.
-- The tank amplitude at trim code 4 ranges from 0.56 to 1.19 V over bands and corners. The trim search at the chosen band is not built yet.
-- `ibias_det` of the bias block has no consumer, because the amplitude detector makes its own bias.
+The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
 
 ## Set-up
 
@@ -156,7 +149,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | kit dfrtp_1 flip-flops with a delayed reset and a reset input | pfd_reset |
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 400 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
-| `loop_filter` | vctrl vss | 9.2 kOhm res_high_po with 38 pF, and 1.9 pF in shunt | loop_filter_values |
+| `loop_filter` | vctrl vss | 7.37 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | currents of vdd over res_high_po, reference levels and threshold-tracking varactor biases | bias_levels |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
 | `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd | amp_detect_level |
