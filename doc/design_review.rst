@@ -93,3 +93,61 @@ Cases of the second reading
      - Serious
      - Repeat the whole 4-bit trim at the chosen band. The blocks bench finds the trim code with the transistor amplitude detector and comparator and fails outside 10 %.
      - Pending: the trim logic and the blocks bench's trim search. The rule stands in its pending reason.
+
+Cases of the review of the first loop
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI copied the lock before the lock check, so the check passed whatever was committed.
+     - Serious
+     - CI copies nothing. The project commits its copies of both locked files.
+     - The ``lock`` check of ``signoff run`` in CI.
+   * - D2
+     - The bias block took 7 to 66 us to wake from ``en`` low.
+     - Serious
+     - A start-up pull-down on the amplifier's output that turns itself off, and stronger diode legs.
+     - ``benches/cells/bias_wake.sp``: 0.568, 0.600 and 0.566 us at tt, ss and ff, 0.720 us at ss and -40 C. The ``blocks`` bench gives the wake time to the model.
+   * - D3
+     - The oscillator's gain spread over the window and corners equalled the bandwidth window.
+     - Serious
+     - Low-threshold outer varactor sections and a wider middle section.
+     - ``blocks`` bench: ``gain_spread_pct`` 12.3, 8.6 and 14.8 % at tt, ss and ff, and the model's bandwidth and phase margin at the lowest and highest gain in the window.
+   * - D4
+     - vctrl carries 2.35 pF and the detector and pump give 1.16 to 1.21 times the DC current, so the phase margin fell to 52.8 deg.
+     - Serious
+     - Filter re-sized to 7.37 kOhm, 58 pF and 0.95 pF from the measured shunt capacitance and pump gain, which the model takes unchanged.
+     - ``benches/vctrl_cap.sp`` and ``benches/pump_gain.sp`` in the ``blocks`` and ``loop`` benches; rows bandwidth and phase_margin.
+   * - D5
+     - A 12.5 ps step detuned the oscillator by 0.57 %.
+     - Serious
+     - 5 ps in every oscillator run. The loop bench uses the specification's two-run scheme within 15 CPU-minutes.
+     - ``loop`` bench: lock rows, model_agreement, ``loop_cpu_s``.
+   * - D6
+     - The varactor gate biases recovered over 180 ns, while frequencies were read at 15 to 20 ns.
+     - Serious
+     - A 4 pF hold capacitor on each gate bias and stronger bias legs. Readings are taken from a run whose bands and controls hold across each step.
+     - Row varactor_settle of the project's own: met at tt and ff, missed at ss (622 ppm against 500), pending.
+   * - D7
+     - Nothing of the prediction reached the divider's bias.
+     - Serious
+     - The predicted common mode of all 32 bands at the trimmed amplitude sets the divider's design range, and the divider is checked at both ends of it. The divider divides from 0.40 to 0.90 V, wider than every range, so its bias was not changed.
+     - ``blocks`` bench: ``vcm_predicted_min_v``, ``vcm_predicted_max_v``, ``div2_ratio_cm_low`` and ``div2_ratio_cm_high``.
+   * - D8
+     - The memory-less prediction ran 24 to 32 mV high.
+     - Serious
+     - The prediction holds the common mode and the tail node, from DC sweeps of the core and zero-order terms over the same sinusoid.
+     - Row cm_prediction: 8.1, 7.4 and 3.5 mV at tt, ss and ff. The crossings are not run again yet.
+   * - D9
+     - The top varactor's gate peaked at 1.90 V to its channel at ff.
+     - Minor
+     - Bank switch nodes grounded while on, and the amplitude trimmed at the bank's end bands.
+     - Row varactor_oxide of the project's own: 1.854, 1.787 and 1.924 V.
