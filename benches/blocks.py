@@ -283,7 +283,9 @@ def main():
     oxide_figures(bench, oxide_trim(bench, trim_vctrl))
 
     # Sweep the core at the trimmed code
-    bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))
+    figures, _ = bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))
+    if figures.get("cm_sweep_done") != 1:
+        raise RuntimeError("the common-mode sweep did not finish")
     folder = bench.folder / "cm_sweep"
     sweep = cm_predict.load_sweep(folder / "cm_sweep.txt")
     pairs = cm_predict.load_pairs(folder / "cm_pairs.txt")

@@ -107,7 +107,8 @@ meas tran hfb max v(fb) from=22n to=30n
 meas tran h4 max v(q4) from=22n to=30n
 meas tran h8 max v(q8) from=22n to=30n
 if hfb < -5 or h4 < -5 or h8 < -5
-  echo "hold_fail = 1"
+  echo "Error: a hold measure of the outputs failed"
+  quit 1
 else
   let hmax = hfb
   if h4 > hmax
