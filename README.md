@@ -84,7 +84,8 @@ The table gives the figures of one `signoff sim signoff/boctide.toml BENCH --cor
 | band_overlap (% of a step) | at least 30 | 168 | 126 | 208 | `blocks`, schematic | met |
 | cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.5 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 29.3 | 42.1 | 40.1 | `pfdcp`, schematic, last sign-off run | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 29.3 | 66.4 | 40.1 | `pfdcp`, schematic, the last CI run at ss, earlier runs at tt and ff | missed at ss, pending |
+| pump_match, the project's own (%) | at most 1 | 0.20 | 0.40 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.98 | 1.94 | 1.85 | `blocks`, model | met |
 | phase_margin (deg) | at least 55 | 69.1 | 68.6 | 67.1 | `blocks`, model | met |
 | relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
