@@ -27,7 +27,8 @@ GENERATED = ("made by `make parameters` (benches/parameters.py) from the block b
 KEYS = ["corner", "divide", "band", "tuning_vctrl_v", "tuning_frequency_hz", "band_vctrl_v",
         "band_frequency_hz", "pump_current_a", "pump_offset_s", "dead_zone_s", "resistance_ohm",
         "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v", "bias_wake_s",
-        "oscillator_start_s", "drift_hz", "trim_amplitude_v", "amp_high_threshold_v"]
+        "oscillator_start_s", "drift_hz", "trim_amplitude_v", "trim_amp_high",
+        "amp_high_threshold_v"]
 
 
 def deck(name, **values):
@@ -171,7 +172,7 @@ class Collector:
                 self.fail(key, str(error))
                 if key in ("pump_current_a", "band"):
                     break
-        for key in ("band_frequency_hz", "trim_amplitude_v", "amp_high_threshold_v"):
+        for key in ("band_frequency_hz", "trim_amplitude_v", "trim_amp_high", "amp_high_threshold_v"):
             self.bench.progress(f"{key} left null, it comes from the blocks bench")
         result = dict(self.values)
         result["failures"] = dict(self.failures)
@@ -223,6 +224,15 @@ def trim_table(bench, values, vctrl):
     amplitudes = required(figures, *[f"trim_{code}_amplitude_v" for code in range(16)])
     decisions = required(figures, *[f"trim_{code}_amp_high" for code in range(16)])
     values["trim_amplitude_v"] = [float(value) for value in amplitudes]
+    values["trim_amp_high"] = [bool(decision > bench.vdd / 2) for decision in decisions]
+
+    # Leave the threshold null where every code reads the same, since the flip lies outside the range
+    if len(set(values["trim_amp_high"])) == 1:
+        side = "high" if values["trim_amp_high"][0] else "low"
+        values["amp_high_threshold_v"] = None
+        bench.progress(f"amp_high reads {side} at every trim code of band {values['band']}, so the model "
+                       "takes the decisions and no threshold is measured")
+        return
     values["amp_high_threshold_v"] = comparator_threshold(amplitudes, decisions, bench.vdd / 2)
     bench.figure("amp_high_threshold_v", values["amp_high_threshold_v"])
 

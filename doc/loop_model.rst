@@ -53,8 +53,8 @@ One corner's parameters are a JSON object, all in SI units. ``model/corners.json
      - bias settling after ``en``, then the time to 10 % of the final tank amplitude
    * - ``drift_hz``
      - frequency of the chosen band at vmid at 125 C minus that at -40 C
-   * - ``trim_amplitude_v``, ``amp_high_threshold_v``
-     - tank amplitude for each of the 16 trim codes and the ``amp_high`` threshold, or null
+   * - ``trim_amplitude_v``, ``trim_amp_high``, ``amp_high_threshold_v``
+     - tank amplitude and the comparator's ``amp_high`` decision for each of the 16 trim codes, and the amplitude at which ``amp_high`` flips, or null. The model takes the decisions where they are given, because at ff every code reads high and the flip lies below the trim range, so no threshold is measured there
 
 A positive phase error means the feedback edge lags. The pump then raises vctrl, and the frequency rises with vctrl.
 

@@ -420,9 +420,13 @@ class Loop:
         return 0.0 if self.standby else self.parameters.trim_amplitude_v[trim]
 
     def amp_high(self, trim):
+        """Comparator decision at a trim code: the measured one where the set has it."""
+        amplitude = self.amplitude(trim)
+        if self.parameters.trim_amp_high is not None:
+            return amplitude > 0 and self.parameters.trim_amp_high[trim]
         if self.parameters.amp_high_threshold_v is None:
-            raise ValueError("the parameter set has no amp_high threshold")
-        return self.amplitude(trim) > self.parameters.amp_high_threshold_v
+            raise ValueError("the parameter set has no amp_high decisions or threshold")
+        return amplitude > self.parameters.amp_high_threshold_v
 
 
 def simulate(parameters, reference_hz, vctrl_v, phase_error_s, cycles, frequency_shift_hz=0.0, band=None):

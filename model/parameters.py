@@ -14,7 +14,7 @@ SCALARS = ("divide", "band", "pump_current_a", "pump_offset_s", "dead_zone_s",
            "resistance_ohm", "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v",
            "bias_wake_s", "oscillator_start_s", "drift_hz")
 CURVES = ("tuning_vctrl_v", "tuning_frequency_hz")
-OPTIONAL = ("band_vctrl_v", "band_frequency_hz", "trim_amplitude_v", "amp_high_threshold_v")
+OPTIONAL = ("band_vctrl_v", "band_frequency_hz", "trim_amplitude_v", "trim_amp_high", "amp_high_threshold_v")
 
 
 @dataclass(frozen=True)
@@ -39,6 +39,7 @@ class Parameters:
     oscillator_start_s: float
     drift_hz: float
     trim_amplitude_v: tuple | None
+    trim_amp_high: tuple | None
     amp_high_threshold_v: float | None
 
     def replace(self, **changes):
@@ -49,7 +50,7 @@ class Parameters:
 
     def as_dict(self):
         data = {name: getattr(self, name) for name in self.__dataclass_fields__}
-        for name in ("tuning_vctrl_v", "tuning_frequency_hz", "band_vctrl_v", "trim_amplitude_v"):
+        for name in ("tuning_vctrl_v", "tuning_frequency_hz", "band_vctrl_v", "trim_amplitude_v", "trim_amp_high"):
             if data[name] is not None:
                 data[name] = list(data[name])
         if data["band_frequency_hz"] is not None:
@@ -151,6 +152,15 @@ def from_dict(data):
         if min(amplitude) < 0:
             raise ValueError("trim_amplitude_v: amplitudes must not be negative")
         values["trim_amplitude_v"] = amplitude
+    values["trim_amp_high"] = None
+    if data["trim_amp_high"] is not None:
+        decisions = data["trim_amp_high"]
+        if not isinstance(decisions, (list, tuple)) or len(decisions) != TRIM_CODES:
+            size = len(decisions) if isinstance(decisions, (list, tuple)) else decisions
+            raise ValueError(f"trim_amp_high: expected {TRIM_CODES} decisions, got {size!r}")
+        if not all(isinstance(decision, bool) for decision in decisions):
+            raise ValueError("trim_amp_high: decisions must be true or false")
+        values["trim_amp_high"] = tuple(decisions)
     values["amp_high_threshold_v"] = None
     if data["amp_high_threshold_v"] is not None:
         values["amp_high_threshold_v"] = _number("amp_high_threshold_v", data["amp_high_threshold_v"])

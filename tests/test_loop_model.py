@@ -282,6 +282,28 @@ def test_divider_levels_follow_the_count():
     assert levels[10][1] == (0, 1, 1)
 
 
+def test_measured_decisions_take_the_place_of_the_threshold():
+    # Every code high, as at ff, where no code reaches below the flip
+    every_high = loop.Loop(case(trim_amp_high=[True] * 16), REFERENCE, 0.85, 0.0)
+    assert every_high.amp_high(0) and every_high.amp_high(15)
+
+    # A flip between codes 3 and 4, against the threshold's between 8 and 9
+    flipped = loop.Loop(case(trim_amp_high=[False] * 4 + [True] * 12), REFERENCE, 0.85, 0.0)
+    assert not flipped.amp_high(3) and flipped.amp_high(4)
+    reversed_flip = loop.Loop(case(trim_amp_high=[True] * 4 + [False] * 12), REFERENCE, 0.85, 0.0)
+    assert reversed_flip.amp_high(3) and not reversed_flip.amp_high(4)
+
+    # No decision in standby, where the oscillator is off
+    every_high.standby = True
+    assert not every_high.amp_high(15)
+
+
+def test_no_decisions_and_no_threshold_fails():
+    bare = loop.Loop(case(amp_high_threshold_v=None), REFERENCE, 0.85, 0.0)
+    with pytest.raises(ValueError, match="no amp_high decisions or threshold"):
+        bare.amp_high(4)
+
+
 def test_band_and_trim_tables():
     model = loop.Loop(case(), REFERENCE, 0.85, 0.0)
     model.set_band(17)

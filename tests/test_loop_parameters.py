@@ -40,7 +40,8 @@ def test_optional_tables_may_be_null():
     assert parameters.from_dict(data).band_frequency_hz is None
 
 
-@pytest.mark.parametrize("key", ["c1_f", "tuning_frequency_hz", "band_frequency_hz", "drift_hz", "corner"])
+@pytest.mark.parametrize("key", ["c1_f", "tuning_frequency_hz", "band_frequency_hz", "drift_hz", "corner",
+                                 "trim_amp_high"])
 def test_missing_key_fails(key):
     data = case()
     del data[key]
@@ -64,6 +65,9 @@ def test_missing_key_fails(key):
     ("band_frequency_hz", [[4e9, 4.05e9]] * 32, "2 entries"),
     ("trim_amplitude_v", [0.9] * 15, "15 entries"),
     ("trim_amplitude_v", [0.9] * 15 + [math.nan], "not finite"),
+    ("trim_amp_high", [True] * 15, "expected 16 decisions"),
+    ("trim_amp_high", [True] * 15 + [1.8], "true or false"),
+    ("trim_amp_high", "high", "expected 16 decisions"),
 ])
 def test_garbled_value_fails(key, value, message):
     data = case()
