@@ -42,6 +42,9 @@ Amplitude trip below 0.9 V
 Amplitude across the bank at one trim code
    Cause: the tank's parallel resistance grows with frequency, so the code found at the band nearest 4.00 GHz gives 0.69 V at the lowest frequency and 0.95 V at the highest (tt). A prediction made with the chosen band's amplitude was 42 mV off at the low bank end. Fix: each band is predicted at its own amplitude with the trim code held, from a short run of every band, and the bench also prints the prediction at the chosen band's amplitude (``vcm_predicted_trim_amplitude_<end>_v``).
 
+Band drift with temperature
+   Cause: the PMOS pair (pfet_01v8_lvt, W 280 um) sits in moderate inversion, and the kit gives this device a threshold that falls about 0.34 V from -40 to 125 C with nearly flat mobility. Its gate capacitance, a large share of the tank's, grows from 400 to 506 fF a device at zero amplitude, and about twice that in effect under the swing. At band 13, trim 4 and vmid (tt, drift points of the tuning curve, schematic) the band moves by -286 MHz. With the pair held at its 27 C model it moves by -7 MHz, with the NMOS pair held by -274 MHz, and with an ideal negative conductance in place of the core by +2 MHz. The tail current's rise with temperature makes up about 68 MHz of the pair's share. Fix: none in the design. A smaller pair cuts the drift to about -40 MHz but costs start-up gain at trim 0, and a narrow pair fed from the tank's common mode also starves the tail at ss (relock attempts 2 to 5). Note that the design as it stands gives a start-up gain of 1.42 at ss and band 31 at trim 0.
+
 Divide-by-two
 -------------
 
