@@ -41,6 +41,10 @@ xcompamp vpk vref clk amp_high en vdd 0 comp
 xcomphigh vctrl vhi clk vctrl_high en vdd 0 comp
 xcomplow vlo vctrl clk vctrl_low en vdd 0 comp
 
+* Gear, because trapezoidal steps ring at the comparators' clock edges and took 17 Newton
+* iterations a point, ten times the run time, for a wake time within 3 % of this one.
+.option method=gear
+
 .control
 set num_threads=1
 tran 1n 2u 0 1n
