@@ -104,6 +104,16 @@ The loop bench uses the specification's two-run scheme, because the whole transi
 
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
 
+### Planted faults
+
+`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `out_en_without_reset` | the output gate's flip-flop has no reset | logic_reset |
+| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (41 % at tt) |
+| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | phase_margin (30.7 deg at tt, model) |
+
 ## Set-up
 
 You need the tools of this machine: ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command. Two commands do the whole set-up and run. Each installs the Python packages of `requirements.txt` first.
