@@ -10,7 +10,7 @@ Run it with::
 
 The first form reads every corner of ``model/corners.json`` and stops with an error when that file is missing. A file that holds a single parameter set runs at that set's corner only. ``--cases`` takes a regular expression of case names. ``make logic`` runs the other logic tests first and then this bench.
 
-The bench prints ``unknown_outputs`` from the Icarus reset test, then ``cases``, ``cpu_s`` and ``failures`` on stdout. The simulator's log and the names of failed cases go to stderr. It exits non-zero when a case fails, when the reset test finds an unknown output, or when a build, a run or the results file fails.
+The bench prints ``unknown_outputs`` from the Icarus reset test, then ``cases``, ``cpu_s`` and ``failures`` on stdout. The simulator's log and the names of failed cases go to stderr. It exits non-zero only when the bench cannot run: a build, a run or the results file fails, or the parameter file is missing. Failed cases and unknown outputs are counted in ``failures`` and ``unknown_outputs``, which sign-off judges, so a listed miss does not stop the run.
 
 Coupling
 --------

@@ -94,9 +94,10 @@ The table gives the figures of one `signoff sim signoff/boctide.toml BENCH --cor
 | model_agreement (%) | at most 20 | 15.0 | 15.9 | 14.3 | `loop`, transistor run against the model | met |
 | power (mW) | at most 36 at tt | 8.98 | 7.24 | 11.73 | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
+| logic_bench (failed cases of 42) | 0 | 5 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `blocks`, schematic | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 375 | 622 | 208 | `blocks`, schematic | missed at ss, pending |
-| model_parameters_current, the project's own | 0 | 0 | 0 | 5 | `blocks` against `model/corners.json` | missed at ff, pending |
+| model_parameters_current, the project's own | 0 | 0 | 0 | 5 | `blocks` against `model/corners.json`, before the ff set was made again | ff set made again by `make parameters`, to be confirmed by the next CI run |
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -356 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
