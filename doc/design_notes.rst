@@ -161,7 +161,7 @@ Unknown outputs in the first reset test
    Cause: the testbench set reset low at time zero without an edge, so no asynchronous reset acted in Icarus and 26 output bits stayed unknown. Fix: the testbench asserts reset with an edge after time zero. A driver of the logic (cocotb included) must do the same.
 
 First trim on a stopped oscillator
-   Cause: the default bias wait is 32 logic cycles (0.51 us at 125 MHz), and the development parameter set gives the bias 1 us to wake, so in the cocotb bench the first trim ran before the oscillator started, read ``amp_high`` low throughout and ended at code 15. The search still started 0.2 us after the oscillator, and the trim at the chosen band set code 8. Fix: none yet. Once the wake bench has measured ``bias_wake_s`` at every corner, ``BIAS_WAIT`` must cover it, or the search can count a stopped oscillator.
+   Cause: the default bias wait is 32 logic cycles (0.51 us at 125 MHz), and the development parameter set gives the bias 1 us to wake, so in the cocotb bench the first trim ran before the oscillator started, read ``amp_high`` low throughout and ended at code 15. The search still started 0.2 us after the oscillator, and the trim at the chosen band set code 8. Fix: the bias wake bench (Gear steps, schematic) gives 0.583, 0.599 and 0.566 us at tt, ss and ff, so the default bias wait is now 48 cycles (0.77 us).
 
 Loop model
 ----------

@@ -22,7 +22,7 @@ The model has no start-up of its own. The bench holds the oscillator stopped unt
 Cases
 -----
 
-No window or wait of the logic is shortened. The standby cases program ``BIAS_TIME`` and ``WAKE_TIME`` to cover ``bias_wake_s`` and ``oscillator_start_s`` in whole logic cycles, as the register block allows, because the defaults (32 and 16 cycles) can be shorter than the analog needs.
+No window or wait of the logic is shortened. The standby cases program ``BIAS_TIME`` and ``WAKE_TIME`` to cover ``bias_wake_s`` and ``oscillator_start_s`` in whole logic cycles, as the register block allows, because a fixed default (48 and 16 cycles) can be longer or shorter than a corner needs.
 
 .. list-table::
    :header-rows: 1
