@@ -21,6 +21,9 @@ Gain peaked in the middle of the window
 Varactor gate bias slow after start-up
    Cause: when the tank common mode falls as the amplitude grows, the varactor gate nodes draw charge from vb1 to vb3 through their bias resistors. The 2.5 uA diode legs returned it with a time constant of about 180 ns, and the diode current that went missing also pulled the string taps and vref down. Fix: 10 uA diode legs at the same current density, the string at four times its current so that the taps still carry them, and 4 pF hold capacitors beside the varactor bias resistors. The gate biases still recover with a time constant near 100 ns after a common-mode step, so readings shortly after a large band or control step move by up to 0.4 %. The tuning run therefore steps one band bit at a time and holds the band across each control step, and it checks the bank ends and the band nearest 4.00 GHz by a second reading 50 ns later: 375 ppm at tt, 208 ppm at ff, and 622 ppm at ss, which misses the 500 ppm limit.
 
+Band 0 reading still rising at ss
+   Cause: not the varactor bias. In the tuning run at ss, band 0 at 0.85 V rises by 622 ppm over its 50 ns hold while vb1 to vb3 move by about 1 mV, and its first reading sits about 0.2 % below the same band read after a short history. The start-up step does draw 0.23 to 0.39 pC from vb1 to vb3 at ss (dips of 21 to 36 mV, time constant 112 to 128 ns), and 12 pF hold capacitors with wider start-up pull-ups cut the drift of a start-up reading from 292 to 109 ppm, but the row went to 648.7 ppm (varactor_settle attempt 1, blocks bench at ss, schematic). That change was reverted. Fix: none yet. The next suspects are the off bank switches, whose nodes are held by a follower, and the varactor gates behind their bias resistors.
+
 Off bank switch overstressed
    Cause: with its nodes biased at vdd, an off switch's drain peaked at 2.3 to 2.5 V. Fix: a follower holds the nodes one threshold below vdd, which gives 1.45 to 1.85 V.
 
