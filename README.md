@@ -97,7 +97,7 @@ The table gives the figures of one `signoff sim signoff/boctide.toml BENCH --cor
 | logic_bench (failed cases of 42) | 0 | 5 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `blocks`, schematic | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 375 | 622 | 208 | `blocks`, schematic | missed at ss, pending |
-| model_parameters_current, the project's own | 0 | 0 | 0 | 5 | `blocks` against `model/corners.json`, before the ff set was made again | ff set made again by `make parameters`, to be confirmed by the next CI run |
+| model_parameters_current, the project's own | 0 | 0 | | 0 | `blocks` against `model/corners.json` | met at tt and ff, ss to be run |
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -356 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
