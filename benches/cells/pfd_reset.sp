@@ -27,19 +27,19 @@ set num_threads=1
 echo "pfd_reset: ref and fb in phase, 6 cycles"
 tran 2p 50n
 let half = v(vdd)[0] / 2
-meas tran t_up_rise when v(xpfd.qu)=$&half rise=4
-meas tran t_up_fall when v(xpfd.qu)=$&half fall=4
-meas tran t_dn_rise when v(xpfd.qd)=$&half rise=4
-meas tran t_dn_fall when v(xpfd.qd)=$&half fall=4
-meas tran t_rb_fall when v(xpfd.rb)=$&half fall=4
-meas tran t_rb_rise when v(xpfd.rb)=$&half rise=4
-meas tran t_pu_rise when v(up)=$&half rise=4
-meas tran t_pu_fall when v(up)=$&half fall=4
-meas tran t_pub_fall when v(upb)=$&half fall=4
-meas tran t_pub_rise when v(upb)=$&half rise=4
-meas tran t_pd_rise when v(dn)=$&half rise=4
-meas tran t_pd_fall when v(dn)=$&half fall=4
-meas tran t_pdb_fall when v(dnb)=$&half fall=4
+meas tran t_up_rise when v(xpfd.qu)=$&half td=24n rise=1
+meas tran t_up_fall when v(xpfd.qu)=$&half td=24n fall=1
+meas tran t_dn_rise when v(xpfd.qd)=$&half td=24n rise=1
+meas tran t_dn_fall when v(xpfd.qd)=$&half td=24n fall=1
+meas tran t_rb_fall when v(xpfd.rb)=$&half td=24n fall=1
+meas tran t_rb_rise when v(xpfd.rb)=$&half td=24n rise=1
+meas tran t_pu_rise when v(up)=$&half td=24n rise=1
+meas tran t_pu_fall when v(up)=$&half td=24n fall=1
+meas tran t_pub_fall when v(upb)=$&half td=24n fall=1
+meas tran t_pub_rise when v(upb)=$&half td=24n rise=1
+meas tran t_pd_rise when v(dn)=$&half td=24n rise=1
+meas tran t_pd_fall when v(dn)=$&half td=24n fall=1
+meas tran t_pdb_fall when v(dnb)=$&half td=24n fall=1
 let reset_pulse_ps = 1e12 * (t_rb_rise - t_rb_fall)
 let up_pulse_ps = 1e12 * (t_pu_fall - t_pu_rise)
 let dn_pulse_ps = 1e12 * (t_pd_fall - t_pd_rise)
