@@ -93,6 +93,12 @@ Dump node 40 to 50 mV off vctrl at the window ends
 Static phase error 22 ps at tt
    Cause: each output pulse ended on its own flip-flop's reset-to-output delay. Fix: both outputs are gated by the shared reset.
 
+Static phase error 66 ps at ss
+   Cause: each pulse started on the kit flip-flop's clock-to-output delay, whose up-dn difference had a sigma of 16 ps over the mismatch samples at ss, and the minimum-size gates and drivers added 13 ps. Larger kit gates and drivers left the sigma unchanged (attempt 1 in ``doc/attempts``). Fix: the flip-flops are gone. Each input edge drives one static complex gate with a 3 um NMOS stack, and the shared reset ends the pulse through a 4 um PMOS in the same gate, so both edges of a pulse pass one gate and two driver stages. Two nand2_1 latches per side hold the pulse after the input falls and re-arm the gate only while the input is low. The pfdcp bench gives 24.6 ps at ss, 15.4 ps at tt and 19.1 ps at ff (schematic, 12 samples), with sigmas of 3 to 6 ps.
+
+Detector gain near zero phase
+   Cause: near zero phase, the flip-flop detector and the pump gave 1.16 to 1.21 times the pump's DC current (review case D4), and the filter was sized for that gain. The new detector's charge is linear in phase from -400 to 400 ps (pfdcp deck at tt without mismatch), and its slope is close to the DC current (``pump_gain`` deck: 416, 328 and 525 uA at tt, ss and ff, against 500, 410 and 629 uA in ``model/corners.json``). With these currents and the rest of ``model/corners.json``, the loop model's bandwidth falls from 1.98 to 1.66 MHz at tt and from 1.94 to 1.56 MHz at ss, against the 1.5 MHz floor. Fix: none yet. ``model/corners.json`` must be made again with ``make parameters``, and the filter resistor can be raised if the blocks bench's bandwidth comes too close to the floor.
+
 Timestep too small in the detector bench
    Cause: a source breakpoint fell on a whole nanosecond. Fix: clock delay of 1.013 ns and a 3.9 ns pulse width.
 

@@ -84,22 +84,24 @@ The table gives the figures of one `signoff sim signoff/boctide.toml BENCH --cor
 | band_overlap (% of a step) | at least 30 | 168 | 126 | 208 | `blocks`, schematic | met |
 | cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.5 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 29.3 | 42.1 | 40.1 | `pfdcp`, schematic, last sign-off run | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 15.4 | 24.6 | 19.1 | `pfdcp`, schematic | met |
 | bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.98 | 1.94 | 1.85 | `blocks`, model | met |
 | phase_margin (deg) | at least 55 | 69.1 | 68.6 | 67.1 | `blocks`, model | met |
 | relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
 | cold_lock_stretch (us) | at most 15, stretch | 14.3 | 14.6 | 14.3 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 22.4 | 21.2 | 31.9 | `loop`, settling run | met |
-| model_agreement (%) | at most 20 | 15.0 | 15.9 | 14.3 | `loop`, transistor run against the model | met |
-| power (mW) | at most 36 at tt | 8.98 | 7.24 | 11.73 | `loop`, transistor run | met |
+| lock_typical, lock_corners (ps) | at most 100 | 13.9 | 21.2 | 31.9 | `loop`, settling run | met |
+| model_agreement (%) | at most 20 | 8.6 | 15.9 | 14.3 | `loop`, transistor run against the model | met |
+| power (mW) | at most 36 at tt | 9.03 | 7.24 | 11.73 | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `blocks`, schematic | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 375 | 622 | 208 | `blocks`, schematic | missed at ss, pending |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 5 | `blocks` against `model/corners.json` | missed at ff, pending |
 
+The detector was redrawn after the other runs, so the loop rows at ss and ff and every `blocks` row come from the earlier flip-flop detector. The new detector gives about 17 % less detector gain near zero phase, which lowers the model's bandwidth (design notes, detector gain near zero phase).
+
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -356 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
-The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench took 886, 659 and 763 s of CPU at tt, ss and ff, and the blocks bench 852, 938 and 1136 s.
+The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench took 886, 659 and 763 s of CPU at tt, ss and ff, and the blocks bench 852, 938 and 1136 s. The tt loop run with the redrawn detector took 1510 s, of which its tuning-curve and bias-wake steps, which hold no detector, took 726 s.
 
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
 
@@ -147,7 +149,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `div2_bias` | ibias bias en vdd vss | load bias of div2 | div2_toggle |
 | `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output | cml2cmos_duty |
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
-| `pfd` | ref fb rst_n up upb dn dnb vdd vss | kit dfrtp_1 flip-flops with a delayed reset and a reset input | pfd_reset |
+| `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 400 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
 | `loop_filter` | vctrl vss | 7.37 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | currents of vdd over res_high_po, reference levels and threshold-tracking varactor biases | bias_levels |
