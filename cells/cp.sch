@@ -58,12 +58,12 @@ C {lab_pin.sym} -20 220 0 1 {name=l26 lab=enb}
 C {lab_pin.sym} 20 250 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=vss}
 T {turns mirrors off} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=Msink W=20 L=1 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=Msink W=20 L=1 nf=2 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 190 0 0 {name=l29 lab=nsrc}
 C {lab_pin.sym} 340 220 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 380 250 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 380 220 0 0 {name=l32 lab=vss}
-T {400 uA sink, 8 units} 400 260 0 0 0.2 0.2 {}
+T {500 uA sink, 10 units, for the linear detector's gain} 400 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mpref W=20 L=1 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 190 0 0 {name=l33 lab=pb}
 C {lab_pin.sym} 700 220 0 0 {name=l34 lab=nb}
@@ -76,12 +76,12 @@ C {lab_pin.sym} 1060 220 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 1100 190 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1100 220 0 0 {name=l40 lab=vdd}
 T {source diode, two units for speed} 1120 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 0 {name=Msrc W=40 L=0.5 nf=4 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 0 {name=Msrc W=40 L=0.5 nf=4 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 250 0 0 {name=l41 lab=psrc}
 C {lab_pin.sym} 1420 220 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} 1460 190 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1460 220 0 0 {name=l44 lab=vdd}
-T {350 uA source, 7 units} 1480 260 0 0 0.2 0.2 {}
+T {450 uA source, 9 units} 1480 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 220 0 0 {name=Mtrim W=40 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 250 0 0 {name=l45 lab=psrc}
 C {lab_pin.sym} 1780 220 0 0 {name=l46 lab=pc}

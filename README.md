@@ -84,15 +84,15 @@ The table gives the figures of one `signoff sim signoff/boctide.toml BENCH --cor
 | band_overlap (% of a step) | at least 30 | 168 | 126 | 208 | `blocks`, schematic | met |
 | cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.5 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 29.3 | 66.4 | 40.1 | `pfdcp`, schematic, the last CI run at ss, earlier runs at tt and ff | missed at ss, pending |
+| static_phase_error, 12 samples (ps) | at most 60 | 15.4 | 24.6 | 19.1 | `pfdcp`, schematic | met |
 | pump_match, the project's own (%) | at most 1 | 0.20 | 0.40 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.98 | 1.94 | 1.85 | `blocks`, model | met |
 | phase_margin (deg) | at least 55 | 69.1 | 68.6 | 67.1 | `blocks`, model | met |
 | relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
 | cold_lock_stretch (us) | at most 15, stretch | 14.3 | 14.6 | 14.3 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 22.4 | 21.2 | 31.9 | `loop`, settling run | met |
-| model_agreement (%) | at most 20 | 15.0 | 15.9 | 14.3 | `loop`, transistor run against the model | met |
-| power (mW) | at most 36 at tt | 8.98 | 7.24 | 11.73 | `loop`, transistor run | met |
+| lock_typical, lock_corners (ps) | at most 100 | 13.9 | 21.2 | 31.9 | `loop`, settling run | met |
+| model_agreement (%) | at most 20 | 8.6 | 15.9 | 14.3 | `loop`, transistor run against the model | met |
+| power (mW) | at most 36 at tt | 9.03 | 7.24 | 11.73 | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
 | logic_bench (failed cases of 42) | 0 | 5 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `blocks`, schematic | met |
@@ -159,8 +159,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `div2_bias` | ibias bias en vdd vss | load bias of div2 | div2_toggle |
 | `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output | cml2cmos_duty |
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
-| `pfd` | ref fb rst_n up upb dn dnb vdd vss | kit dfrtp_1 flip-flops with a delayed reset and a reset input | pfd_reset |
-| `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 400 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
+| `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
+| `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
 | `loop_filter` | vctrl vss | 7.37 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | currents of vdd over res_high_po, reference levels and threshold-tracking varactor biases | bias_levels |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
