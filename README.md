@@ -75,7 +75,7 @@ Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl 
 
 ## Results
 
-The table gives the figures of one `signoff sim signoff/boctide.toml BENCH --corner X` run of each bench at each corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), made on the design as committed unless the Run column names an earlier design. The CI run of the closing note gives every row on one design. Figures marked schematic come from transistors with junction areas and estimated wire loads, and figures marked model from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Rows not met or not built stand in `signoff/pending`, which CI prints.
+The table gives the figures of one `.ci/run` on a clean clone of the design as committed (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Figures marked schematic come from transistors with junction areas and estimated wire loads, and figures marked model from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Rows not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -84,24 +84,24 @@ The table gives the figures of one `signoff sim signoff/boctide.toml BENCH --cor
 | band_overlap (% of a step) | at least 30 | 168 | 126 | 208 | `blocks`, schematic | met |
 | cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.5 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 15.4 | 29.5 | 19.1 | `pfdcp`, schematic, tt and ff before the pump went from 400 to 500 uA | met |
-| pump_match, the project's own (%) | at most 1 | 0.20 | 0.60 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic, tt and ff at 400 uA | met |
-| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 2.06 | 1.94 | 1.92 | model, with the `pump_gain` deck's figures at 500 uA and the rest of `model/corners.json` | met |
-| phase_margin (deg) | at least 55 | 69.0 | 68.6 | 67.4 | model, as bandwidth | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 14.4 | 29.5 | 18.6 | `pfdcp`, schematic | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 2.06 | 1.94 | 1.92 | `blocks`, model | met |
+| phase_margin (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `blocks`, model | met |
 | relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
-| cold_lock_stretch (us) | at most 15, stretch | 14.3 | 14.6 | 14.3 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 13.9 | 15.8 | 31.9 | `loop`, settling run, tt at 400 uA, ff with the earlier detector | met |
-| model_agreement (%) | at most 20 | 8.6 | 8.4 | 14.3 | `loop`, transistor run against the model, tt at 400 uA, ff with the earlier detector | met |
-| power (mW) | at most 36 at tt | 9.03 | 7.45 | 11.73 | `loop`, transistor run, tt at 400 uA, ff with the earlier detector | met |
+| cold_lock_stretch (us) | at most 15, stretch | 14.27 | 14.56 | 14.31 | `blocks`, model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 13.0 | 15.8 | 18.9 | `loop`, settling run | met |
+| model_agreement (%) | at most 20 | 9.7 | 8.4 | 8.7 | `loop`, transistor run against the model | met |
+| power (mW) | at most 36 at tt | 9.21 | | | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
 | logic_bench (failed cases of 42) | 0 | 5 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
+| pump_match, the project's own (%) | at most 1 | 0.26 | 0.60 | 0.19 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `blocks`, schematic | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 375 | 622 | 208 | `blocks`, schematic | missed at ss, pending |
-| model_parameters_current, the project's own | 0 | 0 | | 0 | `blocks` against `model/corners.json`, before the pump change, which `make parameters` has since followed | met at tt and ff |
+| model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -356 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
-The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench took 886, 659 and 763 s of CPU at tt, ss and ff, and the blocks bench 852, 938 and 1136 s.
+The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. In the same CI run, under its own parallel load, the loop bench took 1521, 1364 and 1448 s of CPU at tt, ss and ff, and the blocks bench 2026, 1801 and 1852 s.
 
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
 
@@ -112,7 +112,7 @@ The common-mode prediction holds the tank's common mode and the tail node at the
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `out_en_without_reset` | the output gate's flip-flop has no reset | logic_reset |
-| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (41 % at tt) |
+| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (37.7 % at tt, `cp_match` deck) |
 | `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | phase_margin (30.7 deg at tt, model) |
 
 ## Set-up
