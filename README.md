@@ -101,7 +101,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -356 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
-The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. In the same CI run, under its own parallel load, the loop bench took 1521, 1364 and 1448 s of CPU at tt, ss and ff, and the blocks bench 2026, 1801 and 1852 s.
+The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. That CI run took 81 minutes on 8 cores and 289 CPU-minutes, of which the planted faults took 46 minutes, mostly the filter fault's three blocks runs. In the same run, under its own parallel load, the loop bench took 1521, 1364 and 1448 s of CPU at tt, ss and ff, and the blocks bench 2026, 1801 and 1852 s.
 
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
 
