@@ -26,6 +26,10 @@ TARGET_FREQUENCY_HZ = 4.00e9
 CM_MARGIN_V = 0.05
 CHAIN_SETTLE_S = 12e-9
 
+# Last time of the band and chain runs, less 0.1 % for the printed digits
+BAND_STOP_S = 10e-9 * 0.999
+CHAIN_STOP_S = 48e-9 * 0.999
+
 
 TUNE_STEP_S = 5e-12
 TUNE_EDGE_S = 100e-12
@@ -214,8 +218,9 @@ def oxide_trim(bench, vctrl):
 def band_figures(bench, code, vctrl, pairs, tail):
     """Held common mode of every band at its own amplitude with the trim code held."""
     figures, _ = bench.run("bands", with_params(ROOT / "benches/cells/vco_cm_tran.sp", trim=code, vc=vctrl))
-    if figures.get("bands_done") != 1:
-        raise RuntimeError("the band run did not finish")
+    unfinished = [band for band in range(32) if figures.get(f"band_{band:02d}_end_s", 0) < BAND_STOP_S]
+    if unfinished:
+        raise RuntimeError(f"the band run did not reach {BAND_STOP_S * 1e9:g} ns at bands {unfinished}")
     amplitudes, predicted = {}, {}
     for band in range(32):
         name = f"amp_diff_peak_b{band:02d}_v"
@@ -284,11 +289,13 @@ def main():
 
     # Sweep the core at the trimmed code
     figures, _ = bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))
-    if figures.get("cm_sweep_done") != 1:
-        raise RuntimeError("the common-mode sweep did not finish")
     folder = bench.folder / "cm_sweep"
     sweep = cm_predict.load_sweep(folder / "cm_sweep.txt")
     pairs = cm_predict.load_pairs(folder / "cm_pairs.txt")
+    written = cm_predict.read_columns(folder / "cm_pairs.txt", ["vd"])["vd"].size
+    if figures.get("held_points") != written:
+        raise RuntimeError(f"the common-mode sweep wrote {written} held points, "
+                           f"and its run printed {figures.get('held_points')}")
     tail = cm_predict.load_tail(folder / "cm_tail.txt")
 
     # Predict every band, then check the divider at both ends of the range
@@ -299,8 +306,8 @@ def main():
     (low_band, low_vctrl, _), (high_band, high_vctrl, _) = ends
     chain, _ = bench.run("chain", with_params(ROOT / "benches/chain.sp", trim=code, low_band=low_band,
                                               low_vctrl=low_vctrl, high_band=high_band, high_vctrl=high_vctrl))
-    if chain.get("chain_done") != 1:
-        raise RuntimeError("the chain run did not finish")
+    if chain.get("chain_end_s", 0) < CHAIN_STOP_S:
+        raise RuntimeError(f"the chain run did not reach {CHAIN_STOP_S * 1e9:g} ns")
     results = [chain_figures(bench, end, amplitudes[band], amplitude, sweep, pairs, tail)
                for band, _, end in ends]
     worst, _ = cm_predict.worst_error([pair for pair, _ in results])

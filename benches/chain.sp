@@ -62,6 +62,7 @@ alterparam vctrl = $&const.end_high_vctrl
 reset
 tran 5p 48n 0 5p
 wrdata chain_high.txt v(outp) v(outn) v(d2p) v(d2n) v(fb)
-echo chain_done = 1
+let chain_end_s = time[length(time) - 1]
+echo chain_end_s = $&chain_end_s
 .endc
 .end

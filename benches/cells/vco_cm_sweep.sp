@@ -66,6 +66,5 @@ let inmos = ipmos - i(vhold)
 wrdata cm_pairs.txt vd vcm vtail inmos ipmos
 let held_points = length(vd)
 echo held_points = $&held_points
-echo cm_sweep_done = 1
 .endc
 .end

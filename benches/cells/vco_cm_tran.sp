@@ -57,8 +57,9 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 2
   meas tran vswitch max v(xvco.xbank.sa4) from=6n to=10n
   echo vgate_body_peak_b{$b}_v = $&vgate
   echo bank_switch_peak_b{$b}_v = $&vswitch
+  let bands_end_s = time[length(time) - 1]
+  echo band_{$b}_end_s = $&bands_end_s
   destroy all
 end
-echo bands_done = 1
 .endc
 .end

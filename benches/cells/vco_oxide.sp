@@ -54,7 +54,8 @@ reset
 save v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
 tran 5p 25n 0 5p
 wrdata oxide_lo.txt v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
-echo "oxide_lo_done = 1"
+let oxide_lo_end_s = time[length(time) - 1]
+echo oxide_lo_end_s = $&oxide_lo_end_s
 
 * window high end
 alterparam vc = $vhi_value
@@ -62,6 +63,7 @@ reset
 save v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
 tran 5p 25n 0 5p
 wrdata oxide_hi.txt v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
-echo "oxide_hi_done = 1"
+let oxide_hi_end_s = time[length(time) - 1]
+echo oxide_hi_end_s = $&oxide_hi_end_s
 .endc
 .end
