@@ -12,7 +12,6 @@ import numpy as np
 from model import cm_predict
 from sim import measure, tuning
 from sim.bench import Bench
-from vco_oxide import oxide_figures
 
 from benches.model_figures import compare_committed, model_figures
 from benches.parameters import parameter_set
@@ -27,8 +26,9 @@ CM_MARGIN_V = 0.05
 CHAIN_SETTLE_S = 12e-9
 
 # Last time of the band and chain runs, less 0.1 % for the printed digits
-BAND_STOP_S = 10e-9 * 0.999
-CHAIN_STOP_S = 48e-9 * 0.999
+STOP_DIGITS = 0.999
+BAND_STOP_S = 10e-9 * STOP_DIGITS
+CHAIN_STOP_S = 48e-9 * STOP_DIGITS
 
 
 TUNE_STEP_S = 5e-12
@@ -81,7 +81,8 @@ set wr_vecnames
 save v(outp) v(outn) v(vlo) v(vhi) v(vmid)
 tran {TUNE_STEP_S} {stop:.6g} 0 {TUNE_STEP_S}
 wrdata {name}.txt v(outp) v(outn) v(vlo) v(vhi) v(vmid)
-echo {name}_done = 1
+let {name}_end_s = time[length(time) - 1]
+echo {name}_end_s = $&{name}_end_s
 .endc
 .end
 """)
@@ -90,8 +91,8 @@ echo {name}_done = 1
 
 def run_slots(bench, slots, name):
     figures, _ = bench.run(name, tuning_deck(slots, name, bench.vdd))
-    if figures.get(f"{name}_done") != 1:
-        raise RuntimeError(f"the {name} run did not finish")
+    if figures.get(f"{name}_end_s", 0) < slots[-1].stop * STOP_DIGITS:
+        raise RuntimeError(f"the {name} run did not reach {slots[-1].stop * 1e9:g} ns")
     time, outp, outn, vlo, vhi, vmid = measure.load_table(
         bench.folder / name / f"{name}.txt", ["time", "v(outp)", "v(outn)", "v(vlo)", "v(vhi)", "v(vmid)"])
     tank = outp - outn
@@ -205,16 +206,6 @@ def trim_figures(bench, band, vctrl):
     return code, amplitude
 
 
-def oxide_trim(bench, vctrl):
-    """Trim codes of the bank's end bands, as the logic finds them when it chooses those bands."""
-    codes = {}
-    for band in (0, 31):
-        codes[band], amplitude = trim_search(bench, band, vctrl, step=f"trim_b{band}")
-        bench.figure(f"trim_code_b{band}", codes[band])
-        bench.figure(f"amplitude_trim_b{band}_v", amplitude)
-    return codes
-
-
 def band_figures(bench, code, vctrl, pairs, tail):
     """Held common mode of every band at its own amplitude with the trim code held."""
     figures, _ = bench.run("bands", with_params(ROOT / "benches/cells/vco_cm_tran.sp", trim=code, vc=vctrl))
@@ -268,14 +259,16 @@ def chain_figures(bench, end, amplitude, trim_amplitude, sweep, pairs, tail):
 def div2_figures(bench, low, high):
     figures, _ = bench.run("div2_cm", with_params(ROOT / "benches/cells/div2_cm.sp", cm_low=f"{low:.4f}",
                                                   cm_high=f"{high:.4f}"))
-    if figures.get("div2_cm_done") != 1:
-        raise RuntimeError("the divide-by-two run did not finish")
     for end in ("low", "high"):
         ratios = []
         for frequency in (3200, 4800):
-            name = f"div2_ratio_cm_{end}_f{frequency}"
-            if name not in figures:
-                raise RuntimeError(f"the divide-by-two run printed no {name}")
+            case = f"cm_{end}_f{frequency}"
+            name = f"div2_ratio_{case}"
+            for printed in (name, f"div2_end_{case}_s", f"div2_stop_{case}_s"):
+                if printed not in figures:
+                    raise RuntimeError(f"the divide-by-two run printed no {printed}")
+            if figures[f"div2_end_{case}_s"] < figures[f"div2_stop_{case}_s"] * STOP_DIGITS:
+                raise RuntimeError(f"the divide-by-two run of {case} ended at {figures[f'div2_end_{case}_s']:g} s")
             ratios.append(figures[name])
         bench.figure(f"div2_ratio_cm_{end}", max(ratios, key=lambda ratio: abs(ratio - 2)), 5)
 
@@ -285,7 +278,6 @@ def main():
     ends, table, settle = tuning_figures(bench)
     trim_band, trim_vctrl = chosen_band(bench, table)
     code, amplitude = trim_figures(bench, trim_band, trim_vctrl)
-    oxide_figures(bench, oxide_trim(bench, trim_vctrl))
 
     # Sweep the core at the trimmed code
     figures, _ = bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))

@@ -24,11 +24,14 @@ REFERENCE_LEAD_S = 2.6e-9
 MINIMUM_INITIAL_ERROR_S = 1e-9
 LAST_CYCLES = 16
 SETTLING_LAG_S = 1.5e-9
-SETTLING_CYCLES = 240
+SETTLING_CYCLES = 200
 SETTLED_S = 5e-12
 TRANSISTOR_CYCLES = 14
 POWER_CYCLES = 8
 CURVE_POINTS = 7
+
+# Last time of each run, less 0.1 % for the printed digits
+STOP_DIGITS = 0.999
 
 
 def edges_after_release(bench, path, columns, minimum):
@@ -74,7 +77,7 @@ def main():
 
     # parameter set at this corner
     collector = Collector(bench)
-    values = collector.collect()
+    values = collector.collect(standby=False)
     (bench.folder / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
     if values["band"] is None or values["tuning_frequency_hz"] is None or collector.vctrl_load_f is None:
         raise SystemExit("no band, tuning curve or vctrl load, so the loop cannot be built")
@@ -91,12 +94,12 @@ def main():
     curve = {f"v{index}": vctrl for index, vctrl in enumerate(values["tuning_vctrl_v"])}
     curve.update({f"f{index}": frequency for index, frequency in enumerate(values["tuning_frequency_hz"])})
     phase = 360 * ((0.5 - REFERENCE_HZ * (first_reference + SETTLING_LAG_S)) % 1)
+    stop = first_reference + (SETTLING_CYCLES + 0.6) * PERIOD_S
     text = deck("loop_settling.sp", **curve, cvar=collector.vctrl_load_f, vpre=preset, phase0=phase,
-                tref=PERIOD_S, trelease=RELEASE_S, tdelay=delay,
-                tstop=first_reference + (SETTLING_CYCLES + 0.6) * PERIOD_S)
+                tref=PERIOD_S, trelease=RELEASE_S, tdelay=delay, tstop=stop)
     figures, _ = bench.run("settling", text)
-    if figures.get("settling_done") != 1:
-        raise SystemExit("the settling run did not finish")
+    if figures.get("settling_end_s", 0) < stop * STOP_DIGITS:
+        raise SystemExit(f"the settling run did not reach {stop * 1e9:g} ns")
     waves, edges, _, errors = edges_after_release(bench, bench.folder / "settling/settling.txt", ["v(vctrl)"],
                                                 2 * LAST_CYCLES)
     time, vctrl = waves[0], waves[3]
@@ -120,12 +123,12 @@ def main():
     bench.figure("model_error_settling_pct", model_error_pct(errors, model))
 
     # transistor run, started at the settling run's locked vctrl with a reference phase step
+    stop = first_reference + (TRANSISTOR_CYCLES + 0.6) * PERIOD_S
     text = deck("loop.sp", band=values["band"], trim=TRIM_CODE, vpre=locked, tref=PERIOD_S,
-                trelease=RELEASE_S, tdelay=delay,
-                tstop=first_reference + (TRANSISTOR_CYCLES + 0.6) * PERIOD_S)
+                trelease=RELEASE_S, tdelay=delay, tstop=stop)
     figures, _ = bench.run("transistors", text)
-    if figures.get("loop_done") != 1:
-        raise SystemExit("the transistor run did not finish")
+    if figures.get("loop_end_s", 0) < stop * STOP_DIGITS:
+        raise SystemExit(f"the transistor run did not reach {stop * 1e9:g} ns")
     waves, edges, feedback_edges, errors = edges_after_release(
         bench, bench.folder / "transistors/loop.txt", ["v(vctrl)", "i(vdd)"], TRANSISTOR_CYCLES)
     time, vctrl, current = waves[0], waves[3], waves[4]

@@ -60,6 +60,7 @@ set wr_vecnames
 save v(ref) v(fb) v(vctrl) i(vdd)
 tran 5p $&tstop 0 5p
 wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)
-echo loop_done = 1
+let loop_end_s = time[length(time) - 1]
+echo loop_end_s = $&loop_end_s
 .endc
 .end

@@ -76,6 +76,7 @@ save v(ref) v(fb) v(vctrl)
 * error by up to 3 ps and save a third of the CPU time.
 tran 10p $&tstop 0 50p
 wrdata settling.txt v(ref) v(fb) v(vctrl)
-echo settling_done = 1
+let settling_end_s = time[length(time) - 1]
+echo settling_end_s = $&settling_end_s
 .endc
 .end

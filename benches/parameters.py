@@ -22,6 +22,8 @@ DIVIDE = 32
 TRIM_CODE = 4
 STEP_CHARGE_C = 100e-15
 STEP_START_S = 14e-9
+STEP_LENGTH_S = 5e-9
+STOP_DIGITS = 0.999
 GENERATED = ("made by `make parameters` (benches/parameters.py) from the block benches at each corner; "
              "do not edit by hand")
 KEYS = ["corner", "divide", "band", "tuning_vctrl_v", "tuning_frequency_hz", "band_vctrl_v",
@@ -102,11 +104,12 @@ class Collector:
         return chosen
 
     # tuning curve, start-up and drift of the chosen band
-    def tuning(self):
+    def tuning(self, drift=True):
         step = "tuning_curve"
-        figures, _ = self.run(step, deck("tuning_curve.sp", band=self.values["band"], trim=TRIM_CODE))
+        figures, _ = self.run(step, deck("tuning_curve.sp", band=self.values["band"], trim=TRIM_CODE,
+                                         drift=int(drift)))
         points = []
-        for index in range(9):
+        for index in range(9 if drift else 7):
             vctrl, first, later = required(figures, f"point_{index}_vctrl_v", f"point_{index}_first_hz",
                                            f"point_{index}_later_hz")
             points.append((vctrl, first, later))
@@ -127,6 +130,9 @@ class Collector:
         if unsettled:
             self.fail("tuning_frequency_hz", "readings 50 ns apart differ by more than 0.05 % at "
                       + ", ".join(unsettled))
+        if not drift:
+            self.bench.progress("no drift points asked for, so drift_hz stays null")
+        elif unsettled:
             self.bench.progress(f"drift from these readings {(points[8][2] - points[7][2]) / 1e6:.1f} MHz, "
                                 "not used")
         else:
@@ -140,7 +146,10 @@ class Collector:
         step = "vctrl_cap"
         figures, _ = self.run(step, deck("vctrl_cap.sp", band=self.values["band"], trim=TRIM_CODE,
                                          qstep=STEP_CHARGE_C, tstep=STEP_START_S))
-        resistance, total, filter_c2 = required(figures, "resistance_ohm", "filter_c_total_f", "filter_c2_f")
+        resistance, total, filter_c2, end = required(figures, "resistance_ohm", "filter_c_total_f", "filter_c2_f",
+                                                     "step_end_s")
+        if end < (STEP_START_S + STEP_LENGTH_S) * STOP_DIGITS:
+            raise MeasurementError(f"the charge step run ended at {end * 1e9:g} ns")
         self.set("resistance_ohm", resistance)
         self.set("c1_f", total - filter_c2)
         time, vctrl, zero = measure.load_table(self.folder(step) / "step.txt",
@@ -162,9 +171,14 @@ class Collector:
             return
         self.set("bias_wake_s", figures["bias_wake_s"])
 
-    def collect(self):
+    def collect(self, standby=True):
+        """The whole set, or without the standby figures (bias wake and drift) that only relock uses."""
         steps = [(self.pump, "pump_current_a"), (self.choose_band, "band"),
-                 (self.tuning, "tuning_frequency_hz"), (self.capacitance, "c2_f"), (self.wake, "bias_wake_s")]
+                 (lambda: self.tuning(drift=standby), "tuning_frequency_hz"), (self.capacitance, "c2_f")]
+        if standby:
+            steps.append((self.wake, "bias_wake_s"))
+        else:
+            self.bench.progress("bias wake and drift not measured: this set does not run relock")
         for step, key in steps:
             try:
                 step()
@@ -219,8 +233,6 @@ def parameter_set(bench, band, controls, table, prefix="model"):
 def trim_table(bench, values, vctrl):
     """Amplitude of every trim code at the chosen band, and the amplitude at which amp_high flips."""
     figures, _ = bench.run("trim_table", deck("trim.sp", band=values["band"], vctrl=vctrl, table=1))
-    if figures.get("trim_table_done") != 1:
-        raise MeasurementError("the trim table run did not finish")
     amplitudes = required(figures, *[f"trim_{code}_amplitude_v" for code in range(16)])
     decisions = required(figures, *[f"trim_{code}_amp_high" for code in range(16)])
     values["trim_amplitude_v"] = [float(value) for value in amplitudes]

@@ -71,7 +71,6 @@ if table > 0
     echo trim_{$code}_amp_high = $&decision
     destroy all
   end
-  echo trim_table_done = 1
   quit
 end
 

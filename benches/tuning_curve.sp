@@ -2,8 +2,8 @@ VCO tuning curve of one band, settled readings
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param band=13 trim=4 vc=0.85 kick=1m tread=50n tlater=100n
-.csparam tread={tread} tlater={tlater} tstop={tlater+6n}
+.param band=13 trim=4 vc=0.85 kick=1m tread=50n tlater=100n drift=1
+.csparam tread={tread} tlater={tlater} tstop={tlater+6n} drift={drift}
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -60,6 +60,13 @@ let points[7] = vmid_v
 let points[8] = vmid_v
 foreach k 0 1 2 3 4 5 6 7 8
   setplot const
+
+  * the drift points only where the run asks for them
+  if $k > 6
+    if drift = 0
+      break
+    end
+  end
   let vcv = points[$k]
   alterparam vc = $&vcv
   if $k = 0

@@ -1,11 +1,14 @@
 """Gate oxide stress of the tank devices"""
 
 import re
+import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.blocks import CONTROLS, trim_search
 from sim import measure, oxide
+from sim.bench import Bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = (0, 31)
@@ -58,3 +61,23 @@ def oxide_figures(bench, trim):
     bench.figure("oxide_peak_v", worst[0])
     bench.figure("oxide_body_peak_v", worst_body[0])
     return worst[0]
+
+
+def oxide_trim(bench, vctrl):
+    """Trim codes of the bank's end bands, as the logic finds them when it chooses those bands."""
+    codes = {}
+    for band in BANDS:
+        codes[band], amplitude = trim_search(bench, band, vctrl, step=f"trim_b{band}")
+        bench.figure(f"trim_code_b{band}", codes[band])
+        bench.figure(f"amplitude_trim_b{band}_v", amplitude)
+    return codes
+
+
+def main():
+    bench = Bench("oxide")
+    oxide_figures(bench, oxide_trim(bench, CONTROLS[1]))
+    bench.figure("oxide_cpu_s", bench.child_cpu_seconds(), 4)
+
+
+if __name__ == "__main__":
+    main()

@@ -75,6 +75,7 @@ echo filter_c2_f = $&filter_c2_f
 save v(vctrl) v(xpll.xfilter.zero)
 tran 5p $&const.tstop 0 5p
 wrdata step.txt v(vctrl) v(xpll.xfilter.zero)
-echo step_done = 1
+let step_end_s = time[length(time) - 1]
+echo step_end_s = $&step_end_s
 .endc
 .end

@@ -125,7 +125,7 @@ Cases of the review of the first loop
      - vctrl carries 2.35 pF and the detector and pump give 1.16 to 1.21 times the DC current, so the phase margin fell to 52.8 deg.
      - Serious
      - Filter re-sized to 7.37 kOhm, 58 pF and 0.95 pF from the measured shunt capacitance and pump gain, which the model takes unchanged.
-     - ``benches/vctrl_cap.sp`` and ``benches/pump_gain.sp`` in the ``blocks`` and ``loop`` benches; rows bandwidth and phase_margin.
+     - ``benches/vctrl_cap.sp`` and ``benches/pump_gain.sp`` in the ``blocks``, ``loop`` and ``margin`` benches; rows bandwidth, phase_margin and filter_margin.
    * - D5
      - A 12.5 ps step detuned the oscillator by 0.57 %.
      - Serious
@@ -150,4 +150,4 @@ Cases of the review of the first loop
      - The top varactor's gate peaked at 1.90 V to its channel at ff.
      - Minor
      - Bank switch nodes grounded while on, and the amplitude trimmed at the bank's end bands.
-     - Row varactor_oxide of the project's own: 1.854, 1.787 and 1.924 V.
+     - Row varactor_oxide of the project's own (``oxide`` bench): 1.854, 1.787 and 1.924 V.

@@ -175,9 +175,17 @@ def relock_settle(parameters, reference_hz, vctrl_v, phase_error_s, frequency_sh
             run_s *= 2
 
 
+def standby_measured(parameters):
+    """Relock and cold lock need the bias wake time and the drift between temperature extremes."""
+    missing = [name for name in ("bias_wake_s", "drift_hz") if getattr(parameters, name) is None]
+    if missing:
+        raise ValueError(f"the parameter set has no {', '.join(missing)}")
+
+
 def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=RELOCK_PHASE_ERRORS_S,
                  run_s=RELOCK_RUN_S, progress=None):
     """Relock from standby across the temperature range, both ways, at each reference and phase error."""
+    standby_measured(parameters)
     cases = []
     shifts = {"cold_to_hot": (-parameters.drift_hz / 2, parameters.drift_hz / 2),
               "hot_to_cold": (parameters.drift_hz / 2, -parameters.drift_hz / 2)}
@@ -258,6 +266,7 @@ def band_search(parameters, reference_hz, frequency_shift_hz=0.0):
 def cold_lock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, trim_step_s=None, run_s=RELOCK_RUN_S,
                     progress=None):
     """Cold lock at each reference and temperature extreme: wake, trim, search and settling."""
+    standby_measured(parameters)
     trim_step = parameters.oscillator_start_s if trim_step_s is None else trim_step_s
     trim = TRIM_DECISIONS * trim_step
     cases = []

@@ -12,9 +12,13 @@ CORNERS_FILE = Path(__file__).resolve().parent / "corners.json"
 
 SCALARS = ("divide", "band", "pump_current_a", "pump_offset_s", "dead_zone_s",
            "resistance_ohm", "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v",
-           "bias_wake_s", "oscillator_start_s", "drift_hz")
+           "oscillator_start_s")
 CURVES = ("tuning_vctrl_v", "tuning_frequency_hz")
-OPTIONAL = ("band_vctrl_v", "band_frequency_hz", "trim_amplitude_v", "trim_amp_high", "amp_high_threshold_v")
+
+# Present in every set, and null where the set's bench did not measure them
+STANDBY = ("bias_wake_s", "drift_hz")
+OPTIONAL = STANDBY + ("band_vctrl_v", "band_frequency_hz", "trim_amplitude_v", "trim_amp_high",
+                      "amp_high_threshold_v")
 
 
 @dataclass(frozen=True)
@@ -35,9 +39,9 @@ class Parameters:
     vmid_v: float
     vctrl_low_v: float
     vctrl_high_v: float
-    bias_wake_s: float
+    bias_wake_s: float | None
     oscillator_start_s: float
-    drift_hz: float
+    drift_hz: float | None
     trim_amplitude_v: tuple | None
     trim_amp_high: tuple | None
     amp_high_threshold_v: float | None
@@ -106,8 +110,10 @@ def from_dict(data):
     for name in ("resistance_ohm", "c1_f"):
         if values[name] <= 0:
             raise ValueError(f"{name}: {values[name]} must be positive")
+    for name in STANDBY:
+        values[name] = None if data[name] is None else _number(name, data[name])
     for name in ("c2_f", "dead_zone_s", "bias_wake_s", "oscillator_start_s"):
-        if values[name] < 0:
+        if values[name] is not None and values[name] < 0:
             raise ValueError(f"{name}: {values[name]} must not be negative")
     if not values["vctrl_low_v"] < values["vmid_v"] < values["vctrl_high_v"]:
         raise ValueError(f"vctrl window {values['vctrl_low_v']} to {values['vctrl_high_v']} V "

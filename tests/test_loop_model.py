@@ -400,3 +400,12 @@ def test_command_line_fails_without_parameters(tmp_path):
     assert result.returncode != 0
     assert "not found" in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("key", ["drift_hz", "bias_wake_s"])
+def test_relock_and_cold_lock_need_standby_figures(key):
+    loop_parameters = case(**{key: None})
+    with pytest.raises(ValueError, match=key):
+        analysis.relock_us(loop_parameters)
+    with pytest.raises(ValueError, match=key):
+        analysis.cold_lock_us(loop_parameters)

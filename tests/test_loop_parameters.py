@@ -99,3 +99,14 @@ def test_bad_files_fail(tmp_path):
     other.write_text(json.dumps(dict(case(), corner="ff")))
     with pytest.raises(ValueError, match="not 'tt'"):
         parameters.load(other, "tt")
+
+
+def test_standby_figures_may_be_null():
+    loop_parameters = parameters.from_dict(dict(case(), drift_hz=None, bias_wake_s=None))
+    assert loop_parameters.drift_hz is None and loop_parameters.bias_wake_s is None
+
+
+@pytest.mark.parametrize("key, value", [("drift_hz", "fast"), ("bias_wake_s", -1e-9)])
+def test_garbled_standby_figure_fails(key, value):
+    with pytest.raises(ValueError, match=key):
+        parameters.from_dict(dict(case(), **{key: value}))

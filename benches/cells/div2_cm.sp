@@ -73,11 +73,13 @@ foreach level 0 1
       let ratio = 0
     end
     let swing = (vpmax - vpmin) / 2
+    let case_end_s = time[length(time) - 1]
     echo div2_ratio_cm_{$end}_f{$fmhz} = $&ratio
+    echo div2_end_cm_{$end}_f{$fmhz}_s = $&case_end_s
+    echo div2_stop_cm_{$end}_f{$fmhz}_s = $&tstop
     echo div2_swing_cm_{$end}_f{$fmhz}_v = $&swing
     destroy all
   end
 end
-echo div2_cm_done = 1
 .endc
 .end

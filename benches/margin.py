@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Loop margin from the pump and filter benches"""
+
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import analysis
+from model import parameters as parameter_set
+from benches.parameters import Collector
+from sim.bench import Bench
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "model/corners.json"
+
+# Keys that this bench measures again; the oscillator's keys stay as committed
+MEASURED = ("vmid_v", "vctrl_low_v", "vctrl_high_v", "pump_current_a", "pump_offset_s",
+            "resistance_ohm", "c1_f", "c2_f")
+
+
+def committed_set(corner, path=COMMITTED):
+    """The committed parameter set of one corner."""
+    try:
+        values = json.loads(Path(path).read_text())["corners"][corner]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"{path}: no committed parameter set for {corner} ({error})") from None
+    return {key: value for key, value in values.items() if key != "failures"}
+
+
+def merged(committed, fresh):
+    """The committed set with the keys of MEASURED taken from this run; each must be measured."""
+    missing = [key for key in MEASURED if fresh.get(key) is None]
+    if missing:
+        raise SystemExit(f"not measured: {', '.join(missing)}")
+    values = dict(committed)
+    values.update({key: fresh[key] for key in MEASURED})
+    return values
+
+
+def main():
+    bench = Bench("margin")
+    committed = committed_set(bench.corner)
+    bench.progress(f"band {committed['band']} and its tuning curve from {COMMITTED.name}; "
+                   "pump and filter measured here")
+
+    collector = Collector(bench, "margin")
+    collector.set("band", committed["band"])
+    collector.pump()
+    collector.capacitance()
+    values = merged(committed, collector.values)
+
+    loop = parameter_set.from_dict(values)
+    bench.progress("figures below come from the edge-by-edge model")
+    for row, figure in analysis.bandwidth_figures(loop).items():
+        bench.figure(f"crossover_{row}_mhz", figure.crossover_hz / 1e6)
+        bench.figure(f"phase_margin_{row}_deg", figure.phase_margin_deg)
+    bandwidth, _ = analysis.bandwidth_mhz(loop)
+    margin, _ = analysis.phase_margin_deg(loop)
+    bench.figure("bandwidth_mhz", bandwidth)
+    bench.figure("phase_margin_deg", margin)
+    bench.figure("margin_cpu_s", bench.child_cpu_seconds(), 4)
+
+
+if __name__ == "__main__":
+    main()

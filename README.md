@@ -95,9 +95,10 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
 | logic_bench (failed cases of 42) | 0 | 5 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | pump_match, the project's own (%) | at most 1 | 0.26 | 0.60 | 0.19 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
-| varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `blocks`, schematic | met |
+| varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `oxide`, schematic | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 375 | 622 | 208 | `blocks`, schematic | missed at ss, pending |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
+| filter_margin, the project's own (deg) | at least 55 | 68.97 | 68.58 | | `margin`, model with this run's pump and filter | met at tt and ss (single runs); ff from CI |
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -356 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
@@ -107,13 +108,13 @@ The common-mode prediction holds the tank's common mode and the tail node at the
 
 ### Planted faults
 
-`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make.
+`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make. A fault reruns its row's bench at every corner, so each is aimed at a short bench. The filter fault is caught by filter_margin, whose `margin` bench measures the pump and the filter at the corner (about 1.5 CPU-minutes) and runs the model with the oscillator curve of `model/corners.json`, which the `blocks` bench holds current through model_parameters_current. The same slip also moves phase_margin in the `blocks` bench (30.7 deg at tt).
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `out_en_without_reset` | the output gate's flip-flop has no reset | logic_reset |
 | `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (37.7 % at tt, `cp_match` deck) |
-| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | phase_margin (30.7 deg at tt, model) |
+| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (30.3 deg at tt, model, `margin` bench) |
 
 ## Set-up
 
@@ -141,7 +142,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
-| `benches/` | `blocks.py` and `loop.py` (command benches), `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress at the bank ends) and `margin.py` (the model's margin from this run's pump and filter) as command benches, `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | `cm_predict.py`, the common-mode prediction |
 | `sim/` | the deck runner, the waveform and tuning measurements used by the benches, and the loop runs' edge count, correction sign and model comparison (`loop_compare.py`) |
 | `tests/` | known-answer tests of the prediction and the measurements, with their inputs in `tests/cases/` |
