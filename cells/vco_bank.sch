@@ -659,3 +659,28 @@ C {lab_pin.sym} 760 1000 0 0 {name=l166 lab=band3}
 C {lab_pin.sym} 800 1030 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 800 1000 0 0 {name=l168 lab=vss}
 T {holds the on switch's node near ground against the tank's 2f common mode} 790 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 30 1400 0 0 {name=RBL0 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 30 1370 0 0 {name=lbl0a lab=bandb0}
+C {lab_pin.sym} 30 1430 0 0 {name=lbl0b lab=vss}
+C {lab_pin.sym} 10 1400 0 0 {name=lbl0c lab=vss}
+T {off level bleeder, keeps the follower out of its slow tail} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 290 1400 0 0 {name=RBL1 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 290 1370 0 0 {name=lbl1a lab=bandb1}
+C {lab_pin.sym} 290 1430 0 0 {name=lbl1b lab=vss}
+C {lab_pin.sym} 270 1400 0 0 {name=lbl1c lab=vss}
+T {off level bleeder, keeps the follower out of its slow tail} 320 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 550 1400 0 0 {name=RBL2 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 550 1370 0 0 {name=lbl2a lab=bandb2}
+C {lab_pin.sym} 550 1430 0 0 {name=lbl2b lab=vss}
+C {lab_pin.sym} 530 1400 0 0 {name=lbl2c lab=vss}
+T {off level bleeder, keeps the follower out of its slow tail} 580 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 810 1400 0 0 {name=RBL3 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 810 1370 0 0 {name=lbl3a lab=bandb3}
+C {lab_pin.sym} 810 1430 0 0 {name=lbl3b lab=vss}
+C {lab_pin.sym} 790 1400 0 0 {name=lbl3c lab=vss}
+T {off level bleeder, keeps the follower out of its slow tail} 840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1070 1400 0 0 {name=RBL4 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1070 1370 0 0 {name=lbl4a lab=bandb4}
+C {lab_pin.sym} 1070 1430 0 0 {name=lbl4b lab=vss}
+C {lab_pin.sym} 1050 1400 0 0 {name=lbl4c lab=vss}
+T {off level bleeder, keeps the follower out of its slow tail} 1100 1440 0 0 0.2 0.2 {}

@@ -19,10 +19,10 @@ Gain peaked in the middle of the window
    Cause: the three varactor sections sat at vc1, vc2 and vc3 (0.50, 0.79 and 1.05 V at tt), and under the tank swing their curves merged into one hump at 0.85 V. vb3 was already within 0.07 V of vdd, so the top section could not move up. Fix: the top section uses nfet_01v8_lvt against a standard-threshold bias diode, which lifts its centre by about 0.15 V, and the bottom section's bias diode uses nfet_01v8_lvt against standard varactors, which lowers its centre by about the same. The middle section grew from 9 to 13 um to fill the gap between them. The band nearest 4.00 GHz now has 104 to 135 MHz/V over vlo to vhi at tt (spread 12.3 %), 116 to 139 at ss (8.6 %) and 93 to 128 at ff (14.8 %), blocks bench.
 
 Varactor gate bias slow after start-up
-   Cause: when the tank common mode falls as the amplitude grows, the varactor gate nodes draw charge from vb1 to vb3 through their bias resistors. The 2.5 uA diode legs returned it with a time constant of about 180 ns, and the diode current that went missing also pulled the string taps and vref down. Fix: 10 uA diode legs at the same current density, the string at four times its current so that the taps still carry them, and 4 pF hold capacitors beside the varactor bias resistors. The gate biases still recover with a time constant near 100 ns after a common-mode step, so readings shortly after a large band or control step move by up to 0.4 %. The tuning run therefore steps one band bit at a time and holds the band across each control step, and it checks the bank ends and the band nearest 4.00 GHz by a second reading 50 ns later: 375 ppm at tt, 208 ppm at ff, and 622 ppm at ss, which misses the 500 ppm limit.
+   Cause: when the tank common mode falls as the amplitude grows, the varactor gate nodes draw charge from vb1 to vb3 through their bias resistors. The 2.5 uA diode legs returned it with a time constant of about 180 ns, and the diode current that went missing also pulled the string taps and vref down. Fix: 10 uA diode legs at the same current density, the string at four times its current so that the taps still carry them, and 4 pF hold capacitors beside the varactor bias resistors. The gate biases still recover with a time constant near 100 ns after a common-mode step, so readings shortly after a large band or control step move by up to 0.4 %. The tuning run therefore steps one band bit at a time and holds the band across each control step, and it checks the bank ends and the band nearest 4.00 GHz by a second reading 50 ns later: 375 ppm at tt, 208 ppm at ff, and 622 ppm at ss, which missed the 500 ppm limit until the bank's off nodes were fixed (next entry).
 
 Band 0 reading still rising at ss
-   Cause: not the varactor bias. In the tuning run at ss, band 0 at 0.85 V rises by 622 ppm over its 50 ns hold while vb1 to vb3 move by about 1 mV, and its first reading sits about 0.2 % below the same band read after a short history. The start-up step does draw 0.23 to 0.39 pC from vb1 to vb3 at ss (dips of 21 to 36 mV, time constant 112 to 128 ns), and 12 pF hold capacitors with wider start-up pull-ups cut the drift of a start-up reading from 292 to 109 ppm, but the row went to 648.7 ppm (varactor_settle attempt 1, blocks bench at ss, schematic). That change was reverted. Fix: none yet. The next suspects are the off bank switches, whose nodes are held by a follower, and the varactor gates behind their bias resistors.
+   Cause: the bank's off switches. Their nodes are held one threshold below vdd by a source follower that nothing else loads, so it charges them in its subthreshold tail and they creep upward for hundreds of nanoseconds. The switches' junction capacitance falls with them, and band 0 at 0.85 V rose by 622 ppm over its 50 ns hold at ss. Bigger hold capacitors on vb1 to vb3 had not helped (varactor_settle attempt 1, 648.7 ppm). Fix: a res_xhigh_po bleeder of about 180 kOhm from each follower's output to ground, so the follower carries 3 to 5 uA while its bit is off and settles the nodes exponentially. settle_ppm fell to 219 ppm at ss and 147 ppm at ff (varactor_settle attempt 2, blocks bench, schematic).
 
 Off bank switch overstressed
    Cause: with its nodes biased at vdd, an off switch's drain peaked at 2.3 to 2.5 V. Fix: a follower holds the nodes one threshold below vdd, which gives 1.45 to 1.85 V.
@@ -124,7 +124,7 @@ The loop was closed in three steps. ``benches/loop_behavioural.sp`` has an XSPIC
 The loop bench now makes its figures in two runs, because the whole loop on transistors would need more than 30 CPU-minutes a corner to settle. Both start from the parameter set that the bench makes at its corner.
 
 Settling run (``benches/loop_settling.sp``)
-   The detector, pump, filter, bias block and comparators are transistors. The oscillator and the divide-by-32 are an XSPICE ``d_osc`` on the chosen band's tuning curve, with each frequency divided by 32, so it integrates the phase and gives ``fb`` at f(vctrl)/32 directly. Its edge goes through a ``dac_bridge`` with 60 ps ramps and the kit ``buf_2`` that drives ``fb`` in ``tspc_div16``. The varactors' load on vctrl is a kit MIM capacitor of ``c2_f`` less the filter's own shunt capacitor. That difference also holds the pump's and comparators' own capacitance on vctrl, which the settling run has again as transistors, so that small part is counted twice. The run starts at the curve's 4.00 GHz point with the feedback 1.5 ns late and runs 240 reference cycles at 50 ps steps at most. It gives ``lock_error_ps`` and ``vctrl_locked_v``, and it fails when the largest error over the last 16 cycles differs by more than 5 ps from that over the 16 cycles before.
+   The detector, pump, filter, bias block and comparators are transistors. The oscillator and the divide-by-32 are an XSPICE ``d_osc`` on the chosen band's tuning curve, with each frequency divided by 32, so it integrates the phase and gives ``fb`` at f(vctrl)/32 directly. Its edge goes through a ``dac_bridge`` with 60 ps ramps and the kit ``buf_2`` that drives ``fb`` in ``tspc_div16``. The varactors' load on vctrl is a kit MIM capacitor of ``c2_f`` less the filter's own shunt capacitor. That difference also holds the pump's and comparators' own capacitance on vctrl, which the settling run has again as transistors, so that small part is counted twice. The run starts at the curve's 4.00 GHz point with the feedback 1.5 ns late and runs 200 reference cycles at 50 ps steps at most (240 before the bench's CPU time was cut; in single loop runs at tt that raised lock_error_ps from 13.0 to 15.8 ps). It gives ``lock_error_ps`` and ``vctrl_locked_v``, and it fails when the largest error over the last 16 cycles differs by more than 5 ps from that over the 16 cycles before.
 
 Transistor run (``benches/loop.sp``)
    Every block is transistors. vctrl and the filter's C1 node start at the settling run's ``vctrl_locked_v``, and the reference is placed so that the first feedback edge after release lags it by more than 1 ns. The run gives ``count_errors`` (reference cycles without exactly one feedback edge in the half period either side), ``correction_sign``, ``power_mw`` (last 8 cycles) and ``initial_error_ps`` over 14 reference cycles.
