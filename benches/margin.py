@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import analysis
 from model import parameters as parameter_set
+from benches.model_figures import stability_figures
 from benches.parameters import Collector
 from sim.bench import Bench
 
@@ -51,15 +51,8 @@ def main():
     collector.capacitance()
     values = merged(committed, collector.values)
 
-    loop = parameter_set.from_dict(values)
     bench.progress("figures below come from the edge-by-edge model")
-    for row, figure in analysis.bandwidth_figures(loop).items():
-        bench.figure(f"crossover_{row}_mhz", figure.crossover_hz / 1e6)
-        bench.figure(f"phase_margin_{row}_deg", figure.phase_margin_deg)
-    bandwidth, _ = analysis.bandwidth_mhz(loop)
-    margin, _ = analysis.phase_margin_deg(loop)
-    bench.figure("bandwidth_mhz", bandwidth)
-    bench.figure("phase_margin_deg", margin)
+    stability_figures(bench, parameter_set.from_dict(values))
     bench.figure("margin_cpu_s", bench.child_cpu_seconds(), 4)
 
 

@@ -93,10 +93,8 @@ def compare_committed(bench, values, path=COMMITTED):
     return found
 
 
-def model_figures(bench, values):
-    """Bandwidth, phase margin and relock of the edge-by-edge model, from this run's parameters."""
-    loop = parameter_set.from_dict({key: value for key, value in values.items() if key != "failures"})
-    bench.progress("figures below come from the edge-by-edge model with this run's parameters")
+def stability_figures(bench, loop):
+    """Bandwidth and phase margin at the lowest and highest gain in the window, and the worst of each."""
     low, high = analysis.window_gains(loop)
     bench.figure("model_gain_low_mhz_per_v", low / 1e6)
     bench.figure("model_gain_high_mhz_per_v", high / 1e6)
@@ -108,6 +106,13 @@ def model_figures(bench, values):
     margin, _ = analysis.phase_margin_deg(loop)
     bench.figure("bandwidth_mhz", bandwidth)
     bench.figure("phase_margin_deg", margin)
+
+
+def model_figures(bench, values):
+    """Bandwidth, phase margin and relock of the edge-by-edge model, from this run's parameters."""
+    loop = parameter_set.from_dict({key: value for key, value in values.items() if key != "failures"})
+    bench.progress("figures below come from the edge-by-edge model with this run's parameters")
+    stability_figures(bench, loop)
 
     # A relock that the model cannot run prints no figure, so its row fails as not measured
     try:

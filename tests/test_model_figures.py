@@ -57,3 +57,39 @@ def test_missing_garbled_and_reshaped_values_count():
     assert [key for key, _ in differences(changed(tuning_frequency_hz=[3.94e9, 4.00e9]), BASE)] == [
         "tuning_frequency_hz"]
     assert [key for key, _ in differences(changed(trim_amplitude_v=[0.9] * 16), BASE)] == ["trim_amplitude_v"]
+
+
+class Printed:
+    """A bench stand-in that keeps the printed figures."""
+
+    def __init__(self):
+        self.figures = {}
+
+    def figure(self, name, value, digits=4):
+        self.figures[name] = value
+
+    def progress(self, text):
+        pass
+
+
+def test_stability_figures_give_the_worst_of_both_gains():
+    from benches.model_figures import stability_figures
+    from model import parameters
+
+    bench = Printed()
+    stability_figures(bench, parameters.from_dict(_case()))
+    low, high = bench.figures["model_phase_margin_low_gain_deg"], bench.figures["model_phase_margin_high_gain_deg"]
+    assert low != high
+    assert bench.figures["phase_margin_deg"] == min(low, high)
+    crossings = [bench.figures[f"model_{kind}_{row}_mhz"] for kind in ("crossover", "minus3db")
+                 for row in ("low_gain", "high_gain")]
+    assert min(crossings) <= bench.figures["bandwidth_mhz"] <= max(crossings)
+
+
+def _case():
+    import json
+    from pathlib import Path
+
+    data = json.loads((Path(__file__).resolve().parent / "cases" / "loop_parameters.json").read_text())
+    data.pop("note")
+    return data
