@@ -22,7 +22,7 @@ Varactor gate bias slow after start-up
    Cause: when the tank common mode falls as the amplitude grows, the varactor gate nodes draw charge from vb1 to vb3 through their bias resistors. The 2.5 uA diode legs returned it with a time constant of about 180 ns, and the diode current that went missing also pulled the string taps and vref down. Fix: 10 uA diode legs at the same current density, the string at four times its current so that the taps still carry them, and 4 pF hold capacitors beside the varactor bias resistors. The gate biases still recover with a time constant near 100 ns after a common-mode step, so readings shortly after a large band or control step move by up to 0.4 %. The tuning run therefore steps one band bit at a time and holds the band across each control step, and it checks the bank ends and the band nearest 4.00 GHz by a second reading 50 ns later: 375 ppm at tt, 208 ppm at ff, and 622 ppm at ss, which missed the 500 ppm limit until the bank's off nodes were fixed (next entry).
 
 Band 0 reading still rising at ss
-   Cause: the bank's off switches. Their nodes are held one threshold below vdd by a source follower that nothing else loads, so it charges them in its subthreshold tail and they creep upward for hundreds of nanoseconds. The switches' junction capacitance falls with them, and band 0 at 0.85 V rose by 622 ppm over its 50 ns hold at ss. Bigger hold capacitors on vb1 to vb3 had not helped (varactor_settle attempt 1, 648.7 ppm). Fix: a res_xhigh_po bleeder of about 180 kOhm from each follower's output to ground, so the follower carries 3 to 5 uA while its bit is off and settles the nodes exponentially. settle_ppm fell to 219 ppm at ss and 147 ppm at ff (varactor_settle attempt 2, blocks bench, schematic).
+   Cause: the bank's off switches. Their nodes are held one threshold below vdd by a source follower that nothing else loads, so it charges them in its subthreshold tail and they creep upward for hundreds of nanoseconds. The switches' junction capacitance falls with them, and band 0 at 0.85 V rose by 622 ppm over its 50 ns hold at ss. Bigger hold capacitors on vb1 to vb3 had not helped (varactor_settle attempt 1, 648.7 ppm). Fix: a res_xhigh_po bleeder of about 180 kOhm from each follower's output to ground, so the follower carries 3 to 5 uA while its bit is off and settles the nodes exponentially. settle_ppm fell to 127, 219 and 147 ppm at tt, ss and ff (varactor_settle attempt 2, blocks bench in CI, schematic).
 
 Off bank switch overstressed
    Cause: with its nodes biased at vdd, an off switch's drain peaked at 2.3 to 2.5 V. Fix: a follower holds the nodes one threshold below vdd, which gives 1.45 to 1.85 V.

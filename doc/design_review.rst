@@ -135,7 +135,7 @@ Cases of the review of the first loop
      - The varactor gate biases recovered over 180 ns, while frequencies were read at 15 to 20 ns.
      - Serious
      - A 4 pF hold capacitor on each gate bias and stronger bias legs. Readings are taken from a run whose bands and controls hold across each step.
-     - Row varactor_settle of the project's own. It missed at ss (622 ppm against 500) until the bank's off-switch nodes, held by a follower in its subthreshold tail, got a bleeder: 219 ppm at ss and 147 ppm at ff (varactor_settle attempts 1 and 2, blocks bench).
+     - Row varactor_settle of the project's own. It missed at ss (622 ppm against 500) until the bank's off-switch nodes, held by a follower in its subthreshold tail, got a bleeder: 127, 219 and 147 ppm at tt, ss and ff (varactor_settle attempts 1 and 2, blocks bench in CI).
    * - D7
      - Nothing of the prediction reached the divider's bias.
      - Serious

@@ -80,29 +80,43 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
 | bank_low (GHz) | at most 3.84 | 3.407 | 3.268 | 3.484 | `blocks`, schematic | met |
-| bank_high (GHz) | at least 4.00 | 4.580 | 4.516 | 4.513 | `blocks`, schematic | met |
-| band_overlap (% of a step) | at least 30 | 168 | 126 | 208 | `blocks`, schematic | met |
-| cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.5 | `blocks`, schematic and held prediction | met |
+| bank_high (GHz) | at least 4.00 | 4.575 | 4.510 | 4.509 | `blocks`, schematic | met |
+| band_overlap (% of a step) | at least 30 | 169 | 127 | 209 | `blocks`, schematic | met |
+| cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.4 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
 | static_phase_error, 12 samples (ps) | at most 60 | 14.4 | 29.5 | 18.6 | `pfdcp`, schematic | met |
-| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 2.06 | 1.94 | 1.92 | `blocks`, model | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 2.05 | 1.94 | 1.92 | `blocks`, model | met |
 | phase_margin (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `blocks`, model | met |
 | relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
-| cold_lock_stretch (us) | at most 15, stretch | 14.27 | 14.56 | 14.31 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 13.0 | 15.8 | 18.9 | `loop`, settling run | met |
-| model_agreement (%) | at most 20 | 9.7 | 8.4 | 8.7 | `loop`, transistor run against the model | met |
-| power (mW) | at most 36 at tt | 9.21 | | | `loop`, transistor run | met |
+| cold_lock_stretch (us) | at most 15, stretch | 14.24 | 14.51 | 14.30 | `blocks`, model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 17.4 | 15.9 | 15.0 | `loop`, settling run | met |
+| model_agreement (%) | at most 20 | 9.6 | 11.3 | 8.9 | `loop`, transistor run against the model | met |
+| power (mW) | at most 36 at tt | 9.26 | | | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| logic_bench (failed cases of 42) | 0 | 5 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
+| logic_bench (failed cases of 42) | 0 | 4 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | pump_match, the project's own (%) | at most 1 | 0.26 | 0.60 | 0.19 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `oxide`, schematic | met |
-| varactor_settle, the project's own (ppm) | at most 500 | 375 | 622 | 208 | `blocks`, schematic | missed at ss, pending |
+| varactor_settle, the project's own (ppm) | at most 500 | 127 | 219 | 147 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
-| filter_margin, the project's own (deg) | at least 55 | 68.97 | 68.58 | | `margin`, model with this run's pump and filter | met at tt and ss (single runs); ff from CI |
+| filter_margin, the project's own (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `margin`, model with this run's pump and filter | met |
 
-The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -356 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
+The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -355 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
-The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. That CI run took 81 minutes on 8 cores and 289 CPU-minutes, of which the planted faults took 46 minutes, mostly the filter fault's three blocks runs. In the same run, under its own parallel load, the loop bench took 1521, 1364 and 1448 s of CPU at tt, ss and ff, and the blocks bench 2026, 1801 and 1852 s.
+The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 200 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench measures its parameter set without the bias wake and the temperature drift, which only relock uses.
+
+### Run time
+
+The CI run behind the table (`.ci/run` on a clean clone of the bank bleeder commit, empty HOME, 8 cores) took 2346 s (39 minutes) and 245 CPU-minutes. Sign-off's eight parallel jobs slow each ngspice run: the same bench costs about 1.5 to 1.9 times the CPU time that it costs alone.
+
+| Bench | Limit (min) | CPU in the CI run, tt / ss / ff (s) | CPU alone at tt (s) |
+|---|---|---|---|
+| `blocks` | 45 | 1977 / 1919 / 2129 | 1389 with the oxide runs still inside (one other run beside it); not run alone since |
+| `loop` | 30 | 1381 / 1300 / 1442 | 941 (four other runs beside it) |
+| `oxide` | 15 | 288 / 240 / 369 | 173 |
+| `margin` | 8 | 104 / 98 / 140 | 62 |
+| `pfdcp` | | about 60 s a sample, 12 samples a corner | not run |
+
+Under CI's load the `blocks` and `loop` benches still use more than half of their limits, and the whole run uses more than 200 CPU-minutes. The planted faults took 156 s, down from 46 minutes, since the filter fault reruns the short `margin` bench instead of `blocks`.
 
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
 
@@ -154,7 +168,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | Cell | Ports | Function | Cell benches |
 |---|---|---|---|
 | `vco_core` | outp outn trim3 trim2 trim1 trim0 en vdd vss | NMOS and low-threshold PMOS cross-coupled pairs, PMOS tail with a 4-bit binary trim, standby switch | vco_startup, vco_cm_sweep, vco_cm_tran |
-| `vco_bank` | outp outn band4 band3 band2 band1 band0 vdd vss | 5-bit binary MIM bank with NMOS switches and gate bias | vco_tune |
+| `vco_bank` | outp outn band4 band3 band2 band1 band0 vdd vss | 5-bit binary MIM bank with NMOS switches; an off switch's nodes are held by a bled follower one threshold below vdd | vco_tune |
 | `vco_varactor` | outp outn vctrl vb1 vb2 vb3 vss | three nfet_01v8 varactor sections, gates AC-coupled to the tank and biased from vb1 to vb3 | vco_tune |
 | `div2` | inp inn outp outn bias vdd vss | two source-coupled latches with low-threshold clock switches and no tail device, DC-coupled to the tank | div2_toggle, div2_weak, div2_standby |
 | `div2_bias` | ibias bias en vdd vss | load bias of div2 | div2_toggle |

@@ -29,4 +29,4 @@ A res_xhigh_po_0p35 resistor of L 24 um (about 180 kOhm at tt) from bandb of eac
 | ss | 622 | 219 | 4.43390, 4.43487 |
 | ff | 208 | 147 | 4.43222, 4.43229 |
 
-Kept. The row is met at ss and ff in these runs. The figure at tt comes from the CI run that follows this change.
+Kept. The CI run on a clean clone of this change (`.ci/run`, all three corners) gave 127, 219 and 147 ppm at tt, ss and ff, so the row is met at every corner. The other blocks rows kept their figures within their margins there (bank_high 4.575 / 4.510 / 4.509 GHz, band_overlap 169 / 127 / 209 %).
