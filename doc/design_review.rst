@@ -150,4 +150,4 @@ Cases of the review of the first loop
      - The top varactor's gate peaked at 1.90 V to its channel at ff.
      - Minor
      - Bank switch nodes grounded while on, and the amplitude trimmed at the bank's end bands.
-     - Row varactor_oxide of the project's own (``oxide`` bench): 1.854, 1.787 and 1.924 V.
+     - Row varactor_oxide of the project's own (``oxide`` bench): 1.854, 1.786 and 1.924 V.

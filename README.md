@@ -95,7 +95,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
 | logic_bench (failed cases of 42) | 0 | 4 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | pump_match, the project's own (%) | at most 1 | 0.26 | 0.60 | 0.19 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
-| varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.787 | 1.924 | `oxide`, schematic | met |
+| varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.786 | 1.924 | `oxide`, schematic | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 127 | 219 | 147 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
 | filter_margin, the project's own (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `margin`, model with this run's pump and filter | met |
