@@ -25,10 +25,9 @@ TARGET_FREQUENCY_HZ = 4.00e9
 CM_MARGIN_V = 0.05
 CHAIN_SETTLE_S = 12e-9
 
-# Last time of the band and chain runs, less 0.1 % for the printed digits
-STOP_DIGITS = 0.999
-BAND_STOP_S = 10e-9 * STOP_DIGITS
-CHAIN_STOP_S = 48e-9 * STOP_DIGITS
+# Last time of the band and chain runs
+BAND_STOP_S = 10e-9
+CHAIN_STOP_S = 48e-9
 
 
 TUNE_STEP_S = 5e-12
@@ -91,8 +90,7 @@ echo {name}_end_s = $&{name}_end_s
 
 def run_slots(bench, slots, name):
     figures, _ = bench.run(name, tuning_deck(slots, name, bench.vdd))
-    if figures.get(f"{name}_end_s", 0) < slots[-1].stop * STOP_DIGITS:
-        raise RuntimeError(f"the {name} run did not reach {slots[-1].stop * 1e9:g} ns")
+    measure.reached(figures, f"{name}_end_s", slots[-1].stop)
     time, outp, outn, vlo, vhi, vmid = measure.load_table(
         bench.folder / name / f"{name}.txt", ["time", "v(outp)", "v(outn)", "v(vlo)", "v(vhi)", "v(vmid)"])
     tank = outp - outn
@@ -209,9 +207,8 @@ def trim_figures(bench, band, vctrl):
 def band_figures(bench, code, vctrl, pairs, tail):
     """Held common mode of every band at its own amplitude with the trim code held."""
     figures, _ = bench.run("bands", with_params(ROOT / "benches/cells/vco_cm_tran.sp", trim=code, vc=vctrl))
-    unfinished = [band for band in range(32) if figures.get(f"band_{band:02d}_end_s", 0) < BAND_STOP_S]
-    if unfinished:
-        raise RuntimeError(f"the band run did not reach {BAND_STOP_S * 1e9:g} ns at bands {unfinished}")
+    for band in range(32):
+        measure.reached(figures, f"band_{band:02d}_end_s", BAND_STOP_S)
     amplitudes, predicted = {}, {}
     for band in range(32):
         name = f"amp_diff_peak_b{band:02d}_v"
@@ -264,11 +261,10 @@ def div2_figures(bench, low, high):
         for frequency in (3200, 4800):
             case = f"cm_{end}_f{frequency}"
             name = f"div2_ratio_{case}"
-            for printed in (name, f"div2_end_{case}_s", f"div2_stop_{case}_s"):
+            for printed in (name, f"div2_stop_{case}_s"):
                 if printed not in figures:
                     raise RuntimeError(f"the divide-by-two run printed no {printed}")
-            if figures[f"div2_end_{case}_s"] < figures[f"div2_stop_{case}_s"] * STOP_DIGITS:
-                raise RuntimeError(f"the divide-by-two run of {case} ended at {figures[f'div2_end_{case}_s']:g} s")
+            measure.reached(figures, f"div2_end_{case}_s", figures[f"div2_stop_{case}_s"])
             ratios.append(figures[name])
         bench.figure(f"div2_ratio_cm_{end}", max(ratios, key=lambda ratio: abs(ratio - 2)), 5)
 
@@ -298,8 +294,7 @@ def main():
     (low_band, low_vctrl, _), (high_band, high_vctrl, _) = ends
     chain, _ = bench.run("chain", with_params(ROOT / "benches/chain.sp", trim=code, low_band=low_band,
                                               low_vctrl=low_vctrl, high_band=high_band, high_vctrl=high_vctrl))
-    if chain.get("chain_end_s", 0) < CHAIN_STOP_S:
-        raise RuntimeError(f"the chain run did not reach {CHAIN_STOP_S * 1e9:g} ns")
+    measure.reached(chain, "chain_end_s", CHAIN_STOP_S)
     results = [chain_figures(bench, end, amplitudes[band], amplitude, sweep, pairs, tail)
                for band, _, end in ends]
     worst, _ = cm_predict.worst_error([pair for pair, _ in results])

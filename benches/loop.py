@@ -30,9 +30,6 @@ TRANSISTOR_CYCLES = 14
 POWER_CYCLES = 8
 CURVE_POINTS = 7
 
-# Last time of each run, less 0.1 % for the printed digits
-STOP_DIGITS = 0.999
-
 
 def edges_after_release(bench, path, columns, minimum):
     """Waveforms, reference edges after release with a whole feedback edge each, and their errors."""
@@ -98,8 +95,7 @@ def main():
     text = deck("loop_settling.sp", **curve, cvar=collector.vctrl_load_f, vpre=preset, phase0=phase,
                 tref=PERIOD_S, trelease=RELEASE_S, tdelay=delay, tstop=stop)
     figures, _ = bench.run("settling", text)
-    if figures.get("settling_end_s", 0) < stop * STOP_DIGITS:
-        raise SystemExit(f"the settling run did not reach {stop * 1e9:g} ns")
+    measure.reached(figures, "settling_end_s", stop)
     waves, edges, _, errors = edges_after_release(bench, bench.folder / "settling/settling.txt", ["v(vctrl)"],
                                                 2 * LAST_CYCLES)
     time, vctrl = waves[0], waves[3]
@@ -127,8 +123,7 @@ def main():
     text = deck("loop.sp", band=values["band"], trim=TRIM_CODE, vpre=locked, tref=PERIOD_S,
                 trelease=RELEASE_S, tdelay=delay, tstop=stop)
     figures, _ = bench.run("transistors", text)
-    if figures.get("loop_end_s", 0) < stop * STOP_DIGITS:
-        raise SystemExit(f"the transistor run did not reach {stop * 1e9:g} ns")
+    measure.reached(figures, "loop_end_s", stop)
     waves, edges, feedback_edges, errors = edges_after_release(
         bench, bench.folder / "transistors/loop.txt", ["v(vctrl)", "i(vdd)"], TRANSISTOR_CYCLES)
     time, vctrl, current = waves[0], waves[3], waves[4]

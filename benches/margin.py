@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop margin from the pump and filter benches"""
 
-import json
 import sys
 from pathlib import Path
 
@@ -20,15 +19,6 @@ MEASURED = ("vmid_v", "vctrl_low_v", "vctrl_high_v", "pump_current_a", "pump_off
             "resistance_ohm", "c1_f", "c2_f")
 
 
-def committed_set(corner, path=COMMITTED):
-    """The committed parameter set of one corner."""
-    try:
-        values = json.loads(Path(path).read_text())["corners"][corner]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SystemExit(f"{path}: no committed parameter set for {corner} ({error})") from None
-    return {key: value for key, value in values.items() if key != "failures"}
-
-
 def merged(committed, fresh):
     """The committed set with the keys of MEASURED taken from this run; each must be measured."""
     missing = [key for key in MEASURED if fresh.get(key) is None]
@@ -41,7 +31,7 @@ def merged(committed, fresh):
 
 def main():
     bench = Bench("margin")
-    committed = committed_set(bench.corner)
+    committed = parameter_set.load(COMMITTED, bench.corner).as_dict()
     bench.progress(f"band {committed['band']} and its tuning curve from {COMMITTED.name}; "
                    "pump and filter measured here")
 

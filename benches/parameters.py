@@ -22,8 +22,6 @@ DIVIDE = 32
 TRIM_CODE = 4
 STEP_CHARGE_C = 100e-15
 STEP_START_S = 14e-9
-STEP_LENGTH_S = 5e-9
-STOP_DIGITS = 0.999
 GENERATED = ("made by `make parameters` (benches/parameters.py) from the block benches at each corner; "
              "do not edit by hand")
 KEYS = ["corner", "divide", "band", "tuning_vctrl_v", "tuning_frequency_hz", "band_vctrl_v",
@@ -146,10 +144,9 @@ class Collector:
         step = "vctrl_cap"
         figures, _ = self.run(step, deck("vctrl_cap.sp", band=self.values["band"], trim=TRIM_CODE,
                                          qstep=STEP_CHARGE_C, tstep=STEP_START_S))
-        resistance, total, filter_c2, end = required(figures, "resistance_ohm", "filter_c_total_f", "filter_c2_f",
-                                                     "step_end_s")
-        if end < (STEP_START_S + STEP_LENGTH_S) * STOP_DIGITS:
-            raise MeasurementError(f"the charge step run ended at {end * 1e9:g} ns")
+        resistance, total, filter_c2, stop = required(figures, "resistance_ohm", "filter_c_total_f", "filter_c2_f",
+                                                      "step_stop_s")
+        measure.reached(figures, "step_end_s", stop)
         self.set("resistance_ohm", resistance)
         self.set("c1_f", total - filter_c2)
         time, vctrl, zero = measure.load_table(self.folder(step) / "step.txt",

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BANDS = (0, 31)
 READ_FROM_S = 12e-9
 
-# Last time of each oxide run, less 0.1 % for the printed digits
-STOP_S = 25e-9 * 0.999
+# Last time of each oxide run
+STOP_S = 25e-9
 
 DEVICES = [oxide.Device(f"varactor {side}{index}", f"xvco.xvar.g{side}{index}", "vctrl", "vctrl", "0")
            for index in (1, 2, 3) for side in "pn"]
@@ -42,8 +42,7 @@ def oxide_figures(bench, trim):
         step = f"oxide_b{band}"
         figures, _ = bench.run(step, oxide_deck(band, codes[band]))
         for end in ("lo", "hi"):
-            if figures.get(f"oxide_{end}_end_s", 0) < STOP_S:
-                raise RuntimeError(f"the oxide run of band {band} at v{end} did not finish")
+            measure.reached(figures, f"oxide_{end}_end_s", STOP_S)
             path = bench.folder / step / f"oxide_{end}.txt"
             (channel, device), (body, body_device) = oxide.peak_from_file(path, DEVICES, READ_FROM_S)
             time, outp, outn = measure.load_table(path, ["time", "v(outp)", "v(outn)"])

@@ -77,5 +77,6 @@ tran 5p $&const.tstop 0 5p
 wrdata step.txt v(vctrl) v(xpll.xfilter.zero)
 let step_end_s = time[length(time) - 1]
 echo step_end_s = $&step_end_s
+echo step_stop_s = $&const.tstop
 .endc
 .end

@@ -7,6 +7,18 @@ class MeasurementError(ValueError):
     pass
 
 
+# An end time printed by a deck may fall short of its stop time by its printed digits
+PRINTED_DIGITS = 1e-3
+
+
+def reached(figures, name, stop_s):
+    """Fails unless the run's printed end time `name` reaches stop_s."""
+    if name not in figures:
+        raise MeasurementError(f"the run printed no {name}")
+    if not figures[name] >= stop_s * (1 - PRINTED_DIGITS):
+        raise MeasurementError(f"the run ended at {figures[name] * 1e9:g} ns, before {stop_s * 1e9:g} ns ({name})")
+
+
 def load_table(path, columns):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:

@@ -46,16 +46,11 @@ def test_unmeasured_key_fails(key):
         margin.merged(committed(), fresh(**{key: None}))
 
 
-def test_missing_corner_fails(tmp_path):
-    path = tmp_path / "corners.json"
-    path.write_text(json.dumps({"corners": {"tt": committed()}}))
-    assert margin.committed_set("tt", path)["band"] == committed()["band"]
-    with pytest.raises(SystemExit, match="ss"):
-        margin.committed_set("ss", path)
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "corners.json"
-    path.write_text("{corners: tt")
-    with pytest.raises(SystemExit, match="no committed parameter set"):
-        margin.committed_set("tt", path)
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_corner_takes_a_fresh_measurement(corner):
+    """Each committed corner, as the bench loads it, merges with a measured set into a valid one."""
+    committed = parameters.load(margin.COMMITTED, corner).as_dict()
+    measured = {key: committed[key] for key in margin.MEASURED}
+    measured["c1_f"] = 2 * committed["c1_f"]
+    loop = parameters.from_dict(margin.merged(committed, measured))
+    assert loop.c1_f == 2 * committed["c1_f"] and loop.band == committed["band"]

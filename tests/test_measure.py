@@ -97,3 +97,15 @@ def test_code_bits_highest_first():
     assert "vtrim0 trim0 0 {1*vdd}" in text and "vtrim3 trim3 0 {0*vdd}" in text
     with pytest.raises(ValueError):
         bits(32, 5)
+
+
+def test_reached_accepts_the_stop_within_printed_digits():
+    measure.reached({"run_end_s": 48e-9}, "run_end_s", 48e-9)
+    measure.reached({"run_end_s": 47.96e-9}, "run_end_s", 48e-9)
+
+
+@pytest.mark.parametrize("figures", [{"run_end_s": 24e-9}, {"run_end_s": 47.9e-9}, {"run_end_s": float("nan")}, {},
+                                     {"other_end_s": 48e-9}])
+def test_reached_fails_short_missing_or_garbled(figures):
+    with pytest.raises(measure.MeasurementError, match="run_end_s"):
+        measure.reached(figures, "run_end_s", 48e-9)
