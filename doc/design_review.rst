@@ -129,7 +129,7 @@ Cases of the review of the first loop
    * - D5
      - A 12.5 ps step detuned the oscillator by 0.57 %.
      - Serious
-     - 5 ps in every oscillator run. The loop bench uses the specification's two-run scheme. It took 941 s of CPU at tt with four other runs beside it, but 1189 to 1298 s under CI's eight parallel jobs, above the 15 CPU-minutes aimed at.
+     - 5 ps in every oscillator run. The loop bench uses the specification's two-run scheme. It took 941 s of CPU at tt with four other runs beside it, but 1189 to 1404 s under CI's eight parallel jobs, above the 15 CPU-minutes aimed at.
      - ``loop`` bench: lock rows, model_agreement, ``loop_cpu_s``.
    * - D6
      - The varactor gate biases recovered over 180 ns, while frequencies were read at 15 to 20 ns.

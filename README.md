@@ -106,17 +106,17 @@ The loop bench uses the specification's two-run scheme, because the whole transi
 
 ### Run time
 
-Two CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the design as committed gave the table's figures, each the same. The later one took 2070 s (34.5 minutes) and 215 CPU-minutes, the earlier one 2346 s and 245 CPU-minutes. Sign-off's eight parallel jobs slow each ngspice run: the same bench costs about 1.3 to 2 times the CPU time that it costs with fewer runs beside it.
+Three CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the design as committed gave the table's figures, each the same. They took 2346, 2070 and 2281 s (39, 34.5 and 38 minutes) and 245, 215 and 233 CPU-minutes; the last ran on the commit that shares the end-time check. Sign-off's eight parallel jobs slow each ngspice run: the same bench costs about 1.3 to 2 times the CPU time that it costs with fewer runs beside it.
 
-| Bench | Limit (min) | CPU in the later CI run, tt / ss / ff (s) | CPU at tt with fewer runs beside it (s) |
+| Bench | Limit (min) | CPU in the last CI run, tt / ss / ff (s) | CPU at tt with fewer runs beside it (s) |
 |---|---|---|---|
-| `blocks` | 45 | 1747 / 1661 / 1845 | 1389 with the oxide runs still inside (one other run beside it); not run alone since |
-| `loop` | 30 | 1249 / 1189 / 1298 | 941 (four other runs beside it) |
-| `oxide` | 15 | 237 / 255 / 311 | 173 (four other runs beside it) |
-| `margin` | 8 | 97 / 103 / 129 | 62 (alone) |
+| `blocks` | 45 | 1968 / 1872 / 2073 | 1389 with the oxide runs still inside (one other run beside it); not run alone since |
+| `loop` | 30 | 1299 / 1272 / 1404 | 941 (four other runs beside it) |
+| `oxide` | 15 | 317 / 250 / 267 | 173 (four other runs beside it) |
+| `margin` | 8 | 93 / 88 / 135 | 62 (alone) |
 | `pfdcp` | | about 60 s a sample, 12 samples a corner | not run |
 
-Under CI's load the `blocks` and `loop` benches still use more than half of their limits, and the whole run uses more than 200 CPU-minutes. The planted faults took 171 s, down from 46 minutes, since the filter fault reruns the short `margin` bench instead of `blocks`.
+Under CI's load the `blocks` and `loop` benches still use more than half of their limits, and the whole run uses more than 200 CPU-minutes. The planted faults took 147 s, down from 46 minutes, since the filter fault reruns the short `margin` bench instead of `blocks`.
 
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
 
