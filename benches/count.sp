@@ -37,6 +37,7 @@ ikick outp outn pulse(0 1m 0 20p 20p 100p 1)
 
 .control
 set num_threads=1
+save v(outp) v(outn)
 tran 5p $&tstop 0 5p
 let vd = v(outp) - v(outn)
 let first = -1

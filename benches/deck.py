@@ -19,6 +19,7 @@ def main():
         raise SystemExit(f"{deck} printed no figure")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    bench.figure(f"{deck.stem}_cpu_s", bench.child_cpu_seconds(), 4)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@ VCO tuning curve of one band, settled readings
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param band=13 trim=4 vc=0.85 kick=1m tread=50n tlater=100n drift=1
+.param band=13 trim=4 vc=0.85 kick=1m tread=25n tlater=75n drift=1
+* first reading 25 ns after start, the second 50 ns after it
 .csparam tread={tread} tlater={tlater} tstop={tlater+6n} drift={drift}
 
 vsup vdd 0 {vdd}
@@ -39,6 +40,7 @@ ikick outp outn pulse(0 {kick} 0 20p 20p 100p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(outp) v(outn) v(vmid)
 
 * vctrl window from the bias block
 op

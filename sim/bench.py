@@ -25,10 +25,11 @@ class Bench:
     def run(self, step, deck):
         """One deck in its own subfolder; returns its figures and log."""
         self.progress(f"running {step}")
-        started = time.time()
+        started, used = time.time(), self.child_cpu_seconds()
         figures, log = ngspice.run(deck, self.folder / step, header=self.header,
                                    netlist=self.netlist, corner=self.corner)
-        self.progress(f"{step} done in {time.time() - started:.0f} s")
+        self.progress(f"{step} done in {time.time() - started:.0f} s, "
+                      f"{self.child_cpu_seconds() - used:.0f} s CPU")
         return figures, log
 
     def progress(self, text):

@@ -41,8 +41,10 @@ foreach v 0.35 0.50 0.65 0.80 0.95 1.10 1.25 1.40
   let iup[k] = @m.xcp.xmupdump.msky130_fd_pr__pfet_01v8[id]
   let idn[k] = @m.xcp.xmdndump.msky130_fd_pr__nfet_01v8[id]
   let inet = 1
-  tran 5p 50n
-  meas tran inet avg i(vc) from=26n to=50n
+
+  * cycles 3 and 4; cycles 4 to 6 gave 0.263 against 0.268 % at tt
+  tran 5p 34n
+  meas tran inet avg i(vc) from=18n to=34n
   if abs(inet) > 0.1
     echo "Error: vctrl current not measured at vctrl $v V"
     quit 1
