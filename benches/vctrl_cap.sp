@@ -71,9 +71,10 @@ let filter_c2_f = imag(y) / (2 * pi * 1e9)
 echo resistance_ohm = $&resistance_ohm
 echo filter_c2_f = $&filter_c2_f
 
-* charge step with the oscillator running
+* charge step with the oscillator running, at 10 ps since no frequency is read;
+* 5 ps gave C2 within 0.1 % at tt, ss and ff
 save v(vctrl) v(xpll.xfilter.zero)
-tran 5p $&const.tstop 0 5p
+tran 10p $&const.tstop 0 10p
 wrdata step.txt v(vctrl) v(xpll.xfilter.zero)
 let step_end_s = time[length(time) - 1]
 echo step_end_s = $&step_end_s
