@@ -5,7 +5,7 @@ CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*.sp)))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist loop parameters test logic signoff cells plots clean
+.PHONY: all setup netlist loop parameters test logic signoff cells standby plots clean
 
 all: loop
 
@@ -63,6 +63,10 @@ cells: setup netlist
 	  echo "== $$bench ($(CORNER))"; \
 	  SIGNOFF_CORNER=$(CORNER) python3 benches/deck.py benches/cells/$$bench.sp || exit 1; \
 	done
+
+# Supply power in standby and powered down, on the transistors at one corner
+standby: setup netlist
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/dev/standby/$(CORNER) python3 benches/deck.py benches/standby.sp
 
 # Datasheet plots from the last signoff sim or signoff run at tt
 plots: setup

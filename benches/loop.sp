@@ -22,6 +22,7 @@ vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 * controls, logic stand-ins
+vbiasen bias_en 0 {vdd}
 ven en 0 {vdd}
 vpreset preset 0 0
 vcpen cp_en 0 {vdd}
@@ -37,7 +38,7 @@ xrefa refin bench_gnd bench_gnd bench bench refb sky130_fd_sc_hd__inv_2
 xrefb refb bench_gnd bench_gnd bench bench ref sky130_fd_sc_hd__inv_4
 
 xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
++ bias_en en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
 + clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd 0 pll_analog
 cout clk_out 0 20f
 

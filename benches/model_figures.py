@@ -123,7 +123,7 @@ def model_figures(bench, values):
         bench.figure("relock_us", relock)
         worst = max(cases, key=lambda case: case.relock_s)
         bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction}, settling "
-                       f"{worst.settle_s * 1e6:.3f} us after {loop.bias_wake_s * 1e6:.3f} us of bias wake")
+                       f"{worst.settle_s * 1e6:.3f} us after {loop.oscillator_start_s * 1e6:.3f} us of oscillator start")
     if loop.band_frequency_hz is not None:
         try:
             cold, _ = analysis.cold_lock_us(loop, progress=bench.progress)

@@ -169,13 +169,13 @@ class Collector:
         self.set("bias_wake_s", figures["bias_wake_s"])
 
     def collect(self, standby=True):
-        """The whole set, or without the standby figures (bias wake and drift) that only relock uses."""
+        """The whole set, or without the standby figures (bias wake and drift) that only relock and cold lock use."""
         steps = [(self.pump, "pump_current_a"), (self.choose_band, "band"),
                  (lambda: self.tuning(drift=standby), "tuning_frequency_hz"), (self.capacitance, "c2_f")]
         if standby:
             steps.append((self.wake, "bias_wake_s"))
         else:
-            self.bench.progress("bias wake and drift not measured: this set does not run relock")
+            self.bench.progress("bias wake and drift not measured: this set runs neither relock nor cold lock")
         for step, key in steps:
             try:
                 step()

@@ -172,6 +172,9 @@ Unknown outputs in the first reset test
 First trim on a stopped oscillator
    Cause: the default bias wait is 32 logic cycles (0.51 us at 125 MHz), and the development parameter set gives the bias 1 us to wake, so in the cocotb bench the first trim ran before the oscillator started, read ``amp_high`` low throughout and ended at code 15. The search still started 0.2 us after the oscillator, and the trim at the chosen band set code 8. Fix: the bias wake bench (Gear steps, schematic) gives 0.583, 0.599 and 0.566 us at tt, ss and ff, so the default bias wait is now 48 cycles (0.77 us).
 
+Wake from standby over 2 us at ss
+   Cause: standby powered the bias block down with the oscillator, so every wake waited 48 logic cycles for the bias before the oscillator ran, and at ss the frequency came within 100 ppm 2.284 us after ``en`` rose (cocotb bench, model). Fix: a separate ``bias_en`` that the logic holds high in standby, so a wake waits only for the amplitude: 1.372, 1.660 and 1.332 us at tt, ss and ff (logic_bench attempt 1). The bias block then draws about 0.2 mA in standby.
+
 Loop model
 ----------
 

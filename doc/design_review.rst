@@ -115,7 +115,7 @@ Cases of the review of the first loop
      - The bias block took 7 to 66 us to wake from ``en`` low.
      - Serious
      - A start-up pull-down on the amplifier's output that turns itself off, and stronger diode legs.
-     - ``benches/cells/bias_wake.sp``: 0.568, 0.600 and 0.566 us at tt, ss and ff, 0.720 us at ss and -40 C. The ``blocks`` bench gives the wake time to the model.
+     - ``benches/cells/bias_wake.sp``: 0.568, 0.600 and 0.566 us at tt, ss and ff, 0.720 us at ss and -40 C. The ``blocks`` bench gives the wake time to the model's cold lock. Relock no longer waits for it, since the bias block stays on in standby (logic_bench attempt 1).
    * - D3
      - The oscillator's gain spread over the window and corners equalled the bandwidth window.
      - Serious

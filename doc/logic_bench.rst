@@ -17,12 +17,12 @@ Coupling
 
 The logic changes its outputs only on reference edges, because the controls are retimed on the falling edge and the codes come from the logic clock on the rising edge. The model is therefore advanced from one reference edge to the next with the controls as they stand, which is the prediction of the divider's edges, and the edges found on the way are driven before the reference edge itself. The feedback edges are the model's own. ``q4`` and ``q8`` are placed between them with the oscillator phase taken as linear in time, which is accurate to a small fraction of a picosecond. After each edge the logic's outputs are read and applied to the model, and the comparators are driven from the model's amplitude at the current trim and from vctrl against the monitor's window.
 
-The model has no start-up of its own. The bench holds the oscillator stopped until ``bias_wake_s`` after ``en`` rises, and holds ``amp_high`` low for a further ``oscillator_start_s``. Every case begins with ``rst_n`` asserted with an edge and released after four reference cycles.
+The model has no start-up of its own. The bench holds the oscillator stopped until ``en`` is high and ``bias_wake_s`` has passed since ``bias_en`` rose, and holds ``amp_high`` low for a further ``oscillator_start_s``. The bias block stays on in standby, so a wake waits for ``oscillator_start_s`` alone. Every case begins with ``rst_n`` asserted with an edge and released after four reference cycles.
 
 Cases
 -----
 
-No window or wait of the logic is shortened. The standby cases program ``BIAS_TIME`` and ``WAKE_TIME`` to cover ``bias_wake_s`` and ``oscillator_start_s`` in whole logic cycles, as the register block allows, because a fixed default (48 and 16 cycles) can be longer or shorter than a corner needs.
+No window or wait of the logic is shortened. The standby cases program ``BIAS_TIME`` and ``WAKE_TIME`` to cover ``bias_wake_s`` at power-up and ``oscillator_start_s`` at each start in whole logic cycles, as the register block allows, because a fixed default (48 and 16 cycles) can be longer or shorter than a corner needs.
 
 .. list-table::
    :header-rows: 1

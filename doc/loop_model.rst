@@ -110,9 +110,9 @@ Loop figures
 
 The open-loop gain is ``G(s) = (Ip / 2 pi) Z(s) 2 pi Kvco / (N s) exp(-s T / 2)``, with ``Z`` the filter impedance and ``T`` the reference period, taken at 125 MHz. The crossover is where ``|G|`` is 1. The bandwidth is the -3 dB point of ``G / (1 + G)``, searched above its peaking. The phase margin is taken at the crossover and includes the delay. Both are worked out at the lowest and highest oscillator gain inside the vctrl window. The bandwidth figure is whichever of the four frequencies lies furthest outside the 1.5 to 4.5 MHz window, or nearest its edge when all are inside. The phase margin figure is the lower one.
 
-Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The relock time is ``bias_wake_s + oscillator_start_s`` plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does.
+Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The bias block stays on in standby, so the relock time is ``oscillator_start_s`` plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does.
 
-Cold lock adds the trim and the band search ahead of the settling. The trim takes six decisions (four for the binary search and one either side at the chosen band), each of ``oscillator_start_s`` unless you give another step time. The band search runs with vctrl preset to vmid and counts feedback edges, with two fractional bits, in windows of the logic clock at half the reference: 64 cycles for each of the upper four bits and 256 cycles for each of the two candidates of the last bit, of which the nearer count wins. The loop then settles from vmid with zero phase error. When the lock point lies outside the vctrl window, the band is stepped once towards it and the settling is run again. The figure is the worst of both references and both temperature extremes. A reference beyond the bank stops the run with an error that names the band where the search ended.
+Cold lock adds ``bias_wake_s``, the trim and the band search ahead of the settling. The trim takes six decisions (four for the binary search and one either side at the chosen band), each of ``oscillator_start_s`` unless you give another step time. The band search runs with vctrl preset to vmid and counts feedback edges, with two fractional bits, in windows of the logic clock at half the reference: 64 cycles for each of the upper four bits and 256 cycles for each of the two candidates of the last bit, of which the nearer count wins. The loop then settles from vmid with zero phase error. When the lock point lies outside the vctrl window, the band is stepped once towards it and the settling is run again. The figure is the worst of both references and both temperature extremes. A reference beyond the bank stops the run with an error that names the band where the search ended.
 
 Command line
 ------------

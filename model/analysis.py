@@ -175,17 +175,20 @@ def relock_settle(parameters, reference_hz, vctrl_v, phase_error_s, frequency_sh
             run_s *= 2
 
 
-def standby_measured(parameters):
-    """Relock and cold lock need the bias wake time and the drift between temperature extremes."""
-    missing = [name for name in ("bias_wake_s", "drift_hz") if getattr(parameters, name) is None]
+def standby_measured(parameters, names=("bias_wake_s", "drift_hz")):
+    """Cold lock needs the bias wake time and the drift between temperature extremes, relock the drift."""
+    missing = [name for name in names if getattr(parameters, name) is None]
     if missing:
         raise ValueError(f"the parameter set has no {', '.join(missing)}")
 
 
 def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=RELOCK_PHASE_ERRORS_S,
                  run_s=RELOCK_RUN_S, progress=None):
-    """Relock from standby across the temperature range, both ways, at each reference and phase error."""
-    standby_measured(parameters)
+    """Relock from standby across the temperature range, both ways, at each reference and phase error.
+
+    The bias block stays on in standby, so the wake waits for the oscillator's start alone.
+    """
+    standby_measured(parameters, ("drift_hz",))
     cases = []
     shifts = {"cold_to_hot": (-parameters.drift_hz / 2, parameters.drift_hz / 2),
               "hot_to_cold": (parameters.drift_hz / 2, -parameters.drift_hz / 2)}
@@ -199,7 +202,7 @@ def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=
             vctrl = curve.lock_point(target - start)
             for phase_error in phase_errors_s:
                 settle = relock_settle(parameters, reference, vctrl, phase_error, end, band, run_s)
-                total = parameters.bias_wake_s + parameters.oscillator_start_s + settle
+                total = parameters.oscillator_start_s + settle
                 cases.append(RelockCase(reference, direction, band, phase_error, settle, total))
                 if progress:
                     progress(f"relock {reference / 1e6:g} MHz {direction} band {band} "

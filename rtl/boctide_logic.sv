@@ -23,6 +23,7 @@ module boctide_logic #(
 
     output logic [4:0]  band,
     output logic [3:0]  trim,
+    output logic        bias_en,
     output logic        en,
     output logic        cp_en,
     output logic        preset,
@@ -187,6 +188,7 @@ module boctide_logic #(
         .failed         (failed),
         .codes_valid    (codes_valid),
         .band           (band_code),
+        .bias_en        (bias_en),
         .en             (en),
         .cp_en          (cp_en),
         .preset         (preset),

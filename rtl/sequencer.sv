@@ -26,6 +26,7 @@ module sequencer (
     output logic        failed,
     output logic        codes_valid,
     output logic [4:0]  band,
+    output logic        bias_en,
     output logic        en,
     output logic        cp_en,
     output logic        preset,
@@ -43,13 +44,12 @@ module sequencer (
     localparam logic [3:0] TRACK     = 4'd6;
     localparam logic [3:0] FAIL      = 4'd7;
     localparam logic [3:0] STANDBY   = 4'd8;
-    localparam logic [3:0] WAKE_BIAS = 4'd9;
-    localparam logic [3:0] WAKE_AMP  = 4'd10;
+    localparam logic [3:0] WAKE      = 4'd9;
 
     logic [15:0] wait_left;
     logic [4:0]  band_code;
     logic        started;
-    logic [4:0]  request;
+    logic [5:0]  request;
 
     assign tracking = state == TRACK;
     assign failed   = state == FAIL;
@@ -146,22 +146,14 @@ module sequencer (
                         end
                     end
 
-                    // Keep the codes and wake without a search when they are valid
+                    // Keep the codes and wake without a search when they are valid.
+                    // The bias block stays on, so the wake waits for the amplitude alone.
                     STANDBY: begin
-                        wait_left <= bias_wait;
-                        if (!standby) state <= codes_valid ? WAKE_BIAS : BIAS;
+                        wait_left <= codes_valid ? wake_wait : bias_wait;
+                        if (!standby) state <= codes_valid ? WAKE : BIAS;
                     end
 
-                    WAKE_BIAS: begin
-                        if (wait_left != 0) begin
-                            wait_left <= wait_left - 1'b1;
-                        end else begin
-                            wait_left <= wake_wait;
-                            state     <= WAKE_AMP;
-                        end
-                    end
-
-                    WAKE_AMP: begin
+                    WAKE: begin
                         if (wait_left != 0) wait_left <= wait_left - 1'b1;
                         else                state     <= TRACK;
                     end
@@ -175,14 +167,15 @@ module sequencer (
     // Drive the band from the search while it runs
     assign band = state == SEARCH ? search_band : band_code;
 
-    // Request the analog controls: {en, cp_en, preset, pfd_rst_n, div_rst_n}
+    // Request the analog controls: {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n}
     always_comb begin
         case (state)
-            BIAS, WAKE_BIAS, WAKE_AMP: request = 5'b10000;
-            TRIM, RELEASE:             request = 5'b11100;
-            SEARCH, RETRIM, FAIL:      request = 5'b11101;
-            TRACK:                     request = 5'b11011;
-            default:                   request = 5'b00000;
+            STANDBY:              request = 6'b100000;
+            BIAS, WAKE:           request = 6'b110000;
+            TRIM, RELEASE:        request = 6'b111100;
+            SEARCH, RETRIM, FAIL: request = 6'b111101;
+            TRACK:                request = 6'b111011;
+            default:              request = 6'b000000;
         endcase
     end
 
@@ -193,8 +186,8 @@ module sequencer (
     // edge leaves the detector a first phase error of 2 to 3 ns, against 6 to 7
     // ns for a release on the rising edge, which the detector would miss.
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) {en, cp_en, preset, pfd_rst_n, div_rst_n} <= '0;
-        else        {en, cp_en, preset, pfd_rst_n, div_rst_n} <= request;
+        if (!rst_n) {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n} <= '0;
+        else        {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n} <= request;
     end
 
     // Gate the output clock on lock

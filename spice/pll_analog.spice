@@ -1,11 +1,11 @@
 * Boctide analog loop
 
 .subckt pll_analog ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
++ bias_en en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
 + clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd vss
 
-* bias
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss bias
+* bias, on through standby
+xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 bias_en vdd vss bias
 
 * oscillator
 xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0

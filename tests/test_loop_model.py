@@ -320,17 +320,23 @@ def test_band_and_trim_tables():
 
 
 # Relock
-def test_relock_without_drift_is_wake_and_start():
+def test_relock_without_drift_is_oscillator_start():
     loop_parameters = case(drift_hz=0.0, pump_offset_s=0.0)
     worst, cases = analysis.relock_us(loop_parameters, references_hz=(REFERENCE,), phase_errors_s=(0.0,), run_s=2e-6)
     assert len(cases) == 2
-    assert worst == pytest.approx(1.2 + 1e6 / REFERENCE, abs=1e-3)
+    assert worst == pytest.approx(0.2 + 1e6 / REFERENCE, abs=1e-3)
+
+
+def test_relock_leaves_out_the_bias_wake():
+    short, _ = analysis.relock_us(case(bias_wake_s=1e-9), references_hz=(REFERENCE,), phase_errors_s=(0.0,))
+    long, _ = analysis.relock_us(case(bias_wake_s=5e-6), references_hz=(REFERENCE,), phase_errors_s=(0.0,))
+    assert short == pytest.approx(long)
 
 
 def test_relock_with_drift_both_ways():
     worst, cases = analysis.relock_us(case(), references_hz=(REFERENCE,), phase_errors_s=(0.0,))
     assert {item.direction for item in cases} == {"cold_to_hot", "hot_to_cold"}
-    assert all(1.6 < item.relock_s * 1e6 < 3.5 for item in cases)
+    assert all(0.6 < item.relock_s * 1e6 < 2.5 for item in cases)
     assert worst == max(item.relock_s for item in cases) * 1e6
 
 
@@ -403,9 +409,11 @@ def test_command_line_fails_without_parameters(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["drift_hz", "bias_wake_s"])
-def test_relock_and_cold_lock_need_standby_figures(key):
-    loop_parameters = case(**{key: None})
+def test_cold_lock_needs_standby_figures(key):
     with pytest.raises(ValueError, match=key):
-        analysis.relock_us(loop_parameters)
-    with pytest.raises(ValueError, match=key):
-        analysis.cold_lock_us(loop_parameters)
+        analysis.cold_lock_us(case(**{key: None}))
+
+
+def test_relock_needs_the_drift():
+    with pytest.raises(ValueError, match="drift_hz"):
+        analysis.relock_us(case(drift_hz=None))

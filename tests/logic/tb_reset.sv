@@ -10,7 +10,7 @@ module tb_reset;
     logic        clk_logic;
     logic [4:0]  band;
     logic [3:0]  trim;
-    logic        en, cp_en, preset, pfd_rst_n, div_rst_n, out_en;
+    logic        bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en;
     logic [3:0]  reg_address = 4'd0;
     logic [15:0] reg_read_data;
     int          unknown = 0;
@@ -31,6 +31,7 @@ module tb_reset;
         .vctrl_low        (1'b0),
         .band             (band),
         .trim             (trim),
+        .bias_en          (bias_en),
         .en               (en),
         .cp_en            (cp_en),
         .preset           (preset),
@@ -45,9 +46,9 @@ module tb_reset;
 
     // Count unknown bits over every output
     task automatic count_unknown(input string when);
-        logic [36:0] outputs;
+        logic [37:0] outputs;
         int          found = 0;
-        outputs = {clk_logic, band, trim, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en,
+        outputs = {clk_logic, band, trim, bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en,
                    reg_read_data};
         foreach (outputs[i])
             if ($isunknown(outputs[i])) found++;

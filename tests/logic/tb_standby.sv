@@ -14,7 +14,7 @@ module tb_standby;
     logic        clk_logic;
     logic [4:0]  band;
     logic [3:0]  trim;
-    logic        en, cp_en, preset, pfd_rst_n, div_rst_n, out_en;
+    logic        bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en;
     logic        vctrl_high = 1'b0;
     logic [3:0]  reg_address = 4'd0;
     logic [15:0] reg_write_data = 16'd0;
@@ -58,6 +58,7 @@ module tb_standby;
         .vctrl_low        (1'b0),
         .band             (band),
         .trim             (trim),
+        .bias_en          (bias_en),
         .en               (en),
         .cp_en            (cp_en),
         .preset           (preset),
@@ -177,9 +178,9 @@ module tb_standby;
         write_register(4'h0, 16'h0001);
         repeat (4) @(posedge clk_logic);
         #1;
-        check({en, cp_en, preset, pfd_rst_n, div_rst_n, out_en} == 6'b000000,
-              $sformatf("standby controls en cp_en preset pfd_rst_n div_rst_n out_en = %b",
-                        {en, cp_en, preset, pfd_rst_n, div_rst_n, out_en}));
+        check({bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en} == 7'b1000000,
+              $sformatf("standby controls bias_en en cp_en preset pfd_rst_n div_rst_n out_en = %b",
+                        {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en}));
         check(dut.state == 4'd8, "standby state");
         repeat (50) @(posedge clk_logic);
         check(band == band_held && trim == trim_held, "codes held through standby");
@@ -191,8 +192,10 @@ module tb_standby;
         watch_wake = 1'b0;
         check_release("wake");
         check(cp_rise_time == pfd_rise_time, "wake: pump enabled on the release");
-        check(pfd_rise_time - en_rise_time >= (BIAS_WAIT + WAKE_WAIT) * 2 * REF_PERIOD,
-              "wake: bias and amplitude waits before the release");
+        check(pfd_rise_time - en_rise_time >= WAKE_WAIT * 2 * REF_PERIOD,
+              "wake: amplitude wait before the release");
+        check(pfd_rise_time - en_rise_time < (BIAS_WAIT + WAKE_WAIT) * 2 * REF_PERIOD,
+              "wake: no bias wait, since the bias block stayed on");
         check(!searched_in_wake, "wake ran a trim or a search");
         check(!preset_in_wake, "wake asserted preset");
         check(band == band_held && trim == trim_held, "codes kept after the wake");

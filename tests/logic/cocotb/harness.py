@@ -13,11 +13,11 @@ RESET_BAND = 16
 RESET_CYCLES = 4
 LEVEL_STEP = 4
 
-OFF, BIAS, TRIM, SEARCH, RETRIM, RELEASE, TRACK, FAIL, STANDBY, WAKE_BIAS, WAKE_AMP = range(11)
+OFF, BIAS, TRIM, SEARCH, RETRIM, RELEASE, TRACK, FAIL, STANDBY, WAKE = range(10)
 
 CONTROL, STATUS, CODES, OVERRIDE, BIAS_TIME, WAKE_TIME = range(6)
 
-ANALOG_CONTROLS = ("en", "cp_en", "preset", "pfd_rst_n", "div_rst_n")
+ANALOG_CONTROLS = ("bias_en", "en", "cp_en", "preset", "pfd_rst_n", "div_rst_n")
 LOGIC_OUTPUTS = ("band", "trim", "out_en", "state", "locked")
 
 
@@ -83,6 +83,7 @@ class Harness:
         self.history = {name: [] for name in ANALOG_CONTROLS + LOGIC_OUTPUTS}
         self.driven = {"fb": 0, "q4": 0, "q8": 0, "amp_high": 0, "vctrl_high": 0, "vctrl_low": 0, "rst_n": 0}
         self.amplitude_ready = False
+        self.bias_ready_s = math.inf
         self.register_steps = deque()
         self.reads = {}
         self.rises = 0
@@ -207,14 +208,10 @@ class Harness:
         loop = self.loop
         values = {name: int(getattr(self.dut, name).value) for name in ANALOG_CONTROLS}
         changed = {name for name, value in values.items() if self._record(name, value)}
-        if "en" in changed:
-            if values["en"]:
-                start = loop.time + self.parameters.bias_wake_s
-                self.schedule(start, lambda: loop.set_standby(not self.values["en"]))
-                self.schedule(start + self.parameters.oscillator_start_s, self._amplitude_settled)
-            else:
-                loop.set_standby(True)
-                self.amplitude_ready = False
+        if "bias_en" in changed:
+            self.bias_ready_s = loop.time + self.parameters.bias_wake_s if values["bias_en"] else math.inf
+        if changed & {"bias_en", "en"}:
+            self._power_changed()
         if "cp_en" in changed:
             loop.set_pump_enable(values["cp_en"])
         if "preset" in changed:
@@ -230,8 +227,22 @@ class Harness:
             else:
                 loop.set_divider_reset(False)
 
+    # The oscillator runs once en is high and the bias block has woken
+    def _powered(self):
+        return bool(self.values["en"] and self.values["bias_en"]) and self.loop.time >= self.bias_ready_s - 1e-15
+
+    def _power_changed(self):
+        loop = self.loop
+        if not (self.values["en"] and self.values["bias_en"]):
+            loop.set_standby(True)
+            self.amplitude_ready = False
+            return
+        start = max(loop.time, self.bias_ready_s)
+        self.schedule(start, lambda: loop.set_standby(not self._powered()))
+        self.schedule(start + self.parameters.oscillator_start_s, self._amplitude_settled)
+
     def _amplitude_settled(self):
-        self.amplitude_ready = bool(self.values["en"]) and not self.loop.standby
+        self.amplitude_ready = self._powered() and not self.loop.standby
 
     def _sample_logic(self):
         dut = self.dut

@@ -243,6 +243,7 @@ async def standby_and_wake(harness, check, frequency_shift_hz, label):
     check((values["en"], values["cp_en"], values["pfd_rst_n"], values["div_rst_n"], values["out_en"]) == (0,) * 5,
           f"{label}: en cp_en pfd_rst_n div_rst_n out_en = "
           f"{values['en']} {values['cp_en']} {values['pfd_rst_n']} {values['div_rst_n']} {values['out_en']} in standby")
+    check(values["bias_en"] == 1, f"{label}: the bias block was powered down in standby")
     held_from = loop.time
     await harness.run(STANDBY_HOLD_S)
     if frequency_shift_hz is not None:
@@ -254,9 +255,8 @@ async def standby_and_wake(harness, check, frequency_shift_hz, label):
     # Wake without a search
     woken = loop.time
     harness.write_register(CONTROL, 0)
-    bias_wait = math.ceil(parameters.bias_wake_s / harness.logic_period)
     wake_wait = math.ceil(parameters.oscillator_start_s / harness.logic_period)
-    allowed = bias_wait + wake_wait + 4 + (GOOD_WINDOWS + 1) * WINDOW_LOCK_CYCLES
+    allowed = wake_wait + 4 + (GOOD_WINDOWS + 1) * WINDOW_LOCK_CYCLES
     relocked = await harness.run_cycles(allowed + 8, stop=lambda h: h.values["out_en"] == 1)
 
     def after(name):

@@ -20,7 +20,8 @@ The divide-by-two takes the tank's common mode directly, so its input bias rests
 | ref | in | CMOS | reference clock, 120 to 125 MHz |
 | band4 to band0 | in | CMOS | bank code, a higher code gives a lower frequency |
 | trim3 to trim0 | in | CMOS | tail-current trim of the oscillator core |
-| en | in | CMOS | low powers down the bias block, oscillator, divide-by-two, buffers and comparators |
+| bias_en | in | CMOS | low powers down the bias block; the logic keeps it high in standby, so a wake need not wait for the bias |
+| en | in | CMOS | low powers down the oscillator, divide-by-two, buffers and comparators |
 | cp_en | in | CMOS | pump enable, low in standby |
 | preset | in | CMOS | high drives vctrl to vmid through the pump's replica amplifier |
 | pfd_rst_n | in | CMOS | low holds the phase detector in reset |
@@ -48,7 +49,7 @@ The logic in `rtl/` runs the loop: it trims the oscillator's amplitude, searches
 | q4 | in | 1 | divide-by-4 state, not used |
 | amp_high, vctrl_high, vctrl_low | in | 1 | comparator outputs, synchronised in two flip-flops |
 | band, trim | out | 5, 4 | bank and tail codes, overrides included |
-| en, cp_en, preset, pfd_rst_n, div_rst_n | out | 1 | analog controls, from one register on the reference's falling edge |
+| bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n | out | 1 | analog controls, from one register on the reference's falling edge |
 | out_en | out | 1 | output clock enable, high only while lock is held |
 | reg_address, reg_write_data, reg_write_enable | in | 4, 16, 1 | register writes on the rising edge of clk_logic |
 | reg_read_data | out | 16 | registered, one cycle after the address |
@@ -58,10 +59,10 @@ Waits are in logic cycles, windows in reference cycles.
 | Address | Register | Bits | Reset | Function |
 |---|---|---|---|---|
 | 0x0 | CONTROL | [0] standby, [1] search | 0 | writing 1 to [1] requests a new search, and [1] reads 0 |
-| 0x1 | STATUS (read only) | [3:0] state, [4] locked, [5] search failed, [6] codes valid, [7] band stepped, [8] amp_high, [9] vctrl_high, [10] vctrl_low | 0 | states: 0 off, 1 bias, 2 trim, 3 search, 4 retrim, 5 release, 6 track, 7 fail, 8 standby, 9 wake bias, 10 wake amplitude |
+| 0x1 | STATUS (read only) | [3:0] state, [4] locked, [5] search failed, [6] codes valid, [7] band stepped, [8] amp_high, [9] vctrl_high, [10] vctrl_low | 0 | states: 0 off, 1 bias, 2 trim, 3 search, 4 retrim, 5 release, 6 track, 7 fail, 8 standby, 9 wake |
 | 0x2 | CODES (read only) | [4:0] band, [11:8] trim | 16, 8 | codes in use |
 | 0x3 | OVERRIDE | [4:0] band, [11:8] trim, [14] band enable, [15] trim enable | 16, 8, 0, 0 | a forced band skips the search, a forced trim skips both trims |
-| 0x4 | BIAS_TIME | [15:0] | 48 | bias wait, 0.77 us, over the 0.57 to 0.60 us that the bias block takes to wake |
+| 0x4 | BIAS_TIME | [15:0] | 48 | bias wait after power-up, 0.77 us, over the 0.57 to 0.60 us that the bias block takes to wake |
 | 0x5 | WAKE_TIME | [15:0] | 16 | amplitude settling on wake |
 | 0x6 | SETTLE_TIME | [7:0] trim, [15:8] band | 8, 8 | wait after each code change, at least 3 for the trim's comparator path |
 | 0x7 | COARSE_WINDOW | [10:1] | 64 | window of the upper four band bits |
@@ -71,7 +72,7 @@ Waits are in logic cycles, windows in reference cycles.
 | 0xB | SEARCH_COUNT (read only) | [13:0] | 0 | last search window's fb count, in quarters |
 | 0xC | LOCK_COUNT (read only) | [13:0] | 0 | last lock window's fb count, in quarters |
 
-Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. Wake waits for the bias and the amplitude, then releases them together and skips the search.
+Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so wake waits only for the amplitude, then releases them together and skips the search. Keeping the bias block on costs 345, 259 and 477 uW at tt, ss and ff (`make standby`, `benches/standby.sp`, schematic), and it takes the bias wait out of every wake (logic_bench attempt 1). The same run shows that the two CML-to-CMOS buffers do not yet power down in standby at tt and ss (listed under standby in `signoff/pending`).
 
 ## Results
 
@@ -102,7 +103,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -355 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
-The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 200 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench measures its parameter set without the bias wake and the temperature drift, which only relock uses.
+The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 200 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench measures its parameter set without the bias wake and the temperature drift, which only relock and cold lock use.
 
 ### Run time
 
