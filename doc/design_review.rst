@@ -129,13 +129,13 @@ Cases of the review of the first loop
    * - D5
      - A 12.5 ps step detuned the oscillator by 0.57 %.
      - Serious
-     - 5 ps in every oscillator run. The loop bench uses the specification's two-run scheme. It took 941 s of CPU at tt with four other runs beside it, but 1189 to 1404 s under CI's eight parallel jobs, above the 15 CPU-minutes aimed at.
+     - 5 ps in every oscillator run. The loop bench uses the specification's two-run scheme. It took 788 s of CPU at tt with one other run beside it, within the 15 CPU-minutes aimed at, and 954 to 1075 s under CI's eight parallel jobs (last CI run).
      - ``loop`` bench: lock rows, model_agreement, ``loop_cpu_s``.
    * - D6
      - The varactor gate biases recovered over 180 ns, while frequencies were read at 15 to 20 ns.
      - Serious
      - A 4 pF hold capacitor on each gate bias and stronger bias legs. Readings are taken from a run whose bands and controls hold across each step.
-     - Row varactor_settle of the project's own. It missed at ss (622 ppm against 500) until the bank's off-switch nodes, held by a follower in its subthreshold tail, got a bleeder: 127, 219 and 147 ppm at tt, ss and ff (varactor_settle attempts 1 and 2, blocks bench in CI).
+     - Row varactor_settle of the project's own. It missed at ss (622 ppm against 500) until the bank's off-switch nodes, held by a follower in its subthreshold tail, got a bleeder: 127, 219 and 147 ppm at tt, ss and ff (varactor_settle attempts 1 and 2, blocks bench in CI). With the tuning slots cut from 8 + 5 to 7 + 4 ns, a harder test, the last CI run gives 145, 384 and 170 ppm.
    * - D7
      - Nothing of the prediction reached the divider's bias.
      - Serious

@@ -80,24 +80,24 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| bank_low (GHz) | at most 3.84 | 3.407 | 3.268 | 3.484 | `blocks`, schematic | met |
+| bank_low (GHz) | at most 3.84 | 3.408 | 3.268 | 3.484 | `blocks`, schematic | met |
 | bank_high (GHz) | at least 4.00 | 4.575 | 4.510 | 4.509 | `blocks`, schematic | met |
-| band_overlap (% of a step) | at least 30 | 169 | 127 | 209 | `blocks`, schematic | met |
+| band_overlap (% of a step) | at least 30 | 166 | 125 | 204 | `blocks`, schematic | met |
 | cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.4 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 14.4 | 29.5 | 18.6 | `pfdcp`, schematic | met |
-| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 2.05 | 1.94 | 1.92 | `blocks`, model | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 14.4 | 29.7 | 18.6 | `pfdcp`, schematic | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 2.04 | 1.92 | 1.92 | `blocks`, model | met |
 | phase_margin (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `blocks`, model | met |
 | relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
 | cold_lock_stretch (us) | at most 15, stretch | 14.24 | 14.51 | 14.30 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 17.4 | 15.9 | 15.0 | `loop`, settling run | met |
-| model_agreement (%) | at most 20 | 9.6 | 11.3 | 8.9 | `loop`, transistor run against the model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 17.4 | 15.7 | 14.9 | `loop`, settling run | met |
+| model_agreement (%) | at most 20 | 9.4 | 11.2 | 8.6 | `loop`, transistor run against the model | met |
 | power (mW) | at most 36 at tt | 9.26 | | | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| logic_bench (failed cases of 42) | 0 | 4 over tt, ss and ff | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
-| pump_match, the project's own (%) | at most 1 | 0.26 | 0.60 | 0.19 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
+| logic_bench (failed cases of 42) | 0 | 3 over tt, ss and ff (standby_drift) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
+| pump_match, the project's own (%) | at most 1 | 0.27 | 0.60 | 0.18 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.786 | 1.924 | `oxide`, schematic | met |
-| varactor_settle, the project's own (ppm) | at most 500 | 127 | 219 | 147 | `blocks`, schematic | met |
+| varactor_settle, the project's own (ppm) | at most 500 | 145 | 384 | 170 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
 | filter_margin, the project's own (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `margin`, model with this run's pump and filter | met |
 
@@ -107,29 +107,44 @@ The loop bench uses the specification's two-run scheme, because the whole transi
 
 ### Run time
 
-Three CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the design as committed gave the table's figures, each the same. They took 2346, 2070 and 2281 s (39, 34.5 and 38 minutes) and 245, 215 and 233 CPU-minutes; the last ran on the commit that shares the end-time check. Sign-off's eight parallel jobs slow each ngspice run: the same bench costs about 1.3 to 2 times the CPU time that it costs with fewer runs beside it.
+The last CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) gave the table's figures. It took 1640 s (27 minutes) and 157 CPU-minutes; `.ci/run` prints both at its end. The run before it, on the commit without the 10 ps charge step and with other runs on the machine beside it, took 2092 s and 199 CPU-minutes. The three runs before these cuts took 215 to 245 CPU-minutes. Sign-off's eight parallel jobs slow each ngspice run, so a bench costs about 1.2 to 1.5 times the CPU time that it costs with one other run beside it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines.
 
-| Bench | Limit (min) | CPU in the last CI run, tt / ss / ff (s) | CPU at tt with fewer runs beside it (s) |
+| Bench | Limit (min) | CPU in the last CI run, tt / ss / ff (s) | CPU at tt with one other run beside it (s) |
 |---|---|---|---|
-| `blocks` | 45 | 1968 / 1872 / 2073 | 1389 with the oxide runs still inside (one other run beside it); not run alone since |
-| `loop` | 30 | 1299 / 1272 / 1404 | 941 (four other runs beside it) |
-| `oxide` | 15 | 317 / 250 / 267 | 173 (four other runs beside it) |
-| `margin` | 8 | 93 / 88 / 135 | 62 (alone) |
-| `pfdcp` | | about 60 s a sample, 12 samples a corner | not run |
+| `blocks` | 45 | 1321 / 1274 / 1460 | 1150 |
+| `loop` | 30 | 991 / 954 / 1075 | 788 |
+| `oxide` | 15 | 219 / 194 / 262 | not run since |
+| `margin` | 8 | 57 / 55 / 88 | not run since |
+| `pump` | 30 a run | 40 / 40 / 41 | not run since |
+| `pfdcp` | 30 a run | 19 to 33 a sample, 772 over 36 samples | 18 to 20 a sample at each corner, with the nominal devices, three runs at once |
+| `logic` | 10 | 172 | not run since |
 
-Under CI's load the `blocks` and `loop` benches still use more than half of their limits, and the whole run uses more than 200 CPU-minutes. The planted faults took 147 s, down from 46 minutes, since the filter fault reruns the short `margin` bench instead of `blocks`.
+At tt with one other run beside them, `blocks` took 1150 s and `loop` 788 s, within half of their limits (1350 and 900 s); ss and ff were run only under CI's load, where `blocks` at ff and `loop` at every corner use more than half. The planted faults took 130 s.
+
+What the cuts were, each checked against the longer run at tt, ss and ff before it was made:
+
+| Run | Before | After | Change in its figure |
+|---|---|---|---|
+| `pfdcp.sp`, each of 9 runs | 56 ns, average over 32 to 56 ns | 24 ns, average over 16 to 24 ns | at most 0.13 ps |
+| `cp_match.sp`, each of 8 runs | 50 ns, average over 26 to 50 ns | 34 ns, average over 18 to 34 ns | 0.263 to 0.268 % at tt |
+| `tuning_curve.sp`, each point | readings at 50 and 100 ns | readings at 25 and 75 ns | within 100 ppm; readings 50 ns apart still within 300 ppm |
+| tuning table and gain run of `blocks` | 8 ns settle and 5 ns count a slot | 7 and 4 ns | settle_ppm 127 / 219 / 147 to 145 / 384 / 170 |
+| `vctrl_cap.sp` charge step | 5 ps | 10 ps, since no frequency is read | C2 within 0.1 % |
+| `count.sp`, `tuning_curve.sp` | every vector kept | only the tank and vmid saved | none |
+
+A 6 ns settle gave 517 ppm at ss, over the varactor_settle limit, so the slots stay at 7 ns. A 100 ps step in the settling run moved lock_error_ps by 2 ps and the first cycles' errors by up to 8 ps, so it stays at 50 ps.
 
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
 
 ### Planted faults
 
-`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make. A fault reruns its row's bench at every corner, so each is aimed at a short bench. The filter fault is caught by filter_margin, whose `margin` bench measures the pump and the filter at the corner (about 1.5 CPU-minutes) and runs the model with the oscillator curve of `model/corners.json`, which the `blocks` bench holds current through model_parameters_current. The same slip also moves phase_margin in the `blocks` bench (30.7 deg at tt).
+`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make. A fault reruns its row's bench at every corner, so each is aimed at a short bench. The filter fault is caught by filter_margin, whose `margin` bench measures the pump and the filter at the corner (about 1 CPU-minute) and runs the model with the oscillator curve of `model/corners.json`, which the `blocks` bench holds current through model_parameters_current. The same slip also moves phase_margin in the `blocks` bench (30.7 deg at tt).
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `out_en_without_reset` | the output gate's flip-flop has no reset | logic_reset |
-| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (37.7 % at tt, `cp_match` deck) |
-| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (30.3 deg at tt, model, `margin` bench) |
+| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (38.4 to 41.1 % over tt, ss and ff in the last CI run, `cp_match` deck) |
+| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (28.3 to 32.0 deg over tt, ss and ff in the last CI run, model, `margin` bench) |
 
 ## Set-up
 
@@ -147,6 +162,7 @@ Other targets:
 | `make signoff` | `signoff run signoff/boctide.toml`, every bench at the tt, ss and ff corners, each figure held to the specification |
 | `make logic` | the logic's Icarus tests, Verilator lint and Yosys latch check, then the cocotb cases around the loop model (`tests/logic/bench.py`, described in `doc/logic_bench.rst`), with the parameters of `model/corners.json` or of `PARAMETERS=file` |
 | `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures |
+| `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
 | `make plots` | the plots in `doc/` from the last `make` or `make signoff` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs the Python packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The project commits its copies of the locked limits (`signoff/*.limits.toml`), and `signoff run` compares them with the lock.
@@ -157,7 +173,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
-| `benches/` | `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress at the bank ends) and `margin.py` (the model's margin from this run's pump and filter) as command benches, `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress at the bank ends) and `margin.py` (the model's margin from this run's pump and filter) as command benches, `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), the standby power deck (`standby.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | `cm_predict.py`, the common-mode prediction |
 | `sim/` | the deck runner, the waveform and tuning measurements used by the benches, and the loop runs' edge count, correction sign and model comparison (`loop_compare.py`) |
 | `tests/` | known-answer tests of the prediction and the measurements, with their inputs in `tests/cases/` |
