@@ -25,7 +25,7 @@ standby_drift fails for the reason that the relock row gives: between the temper
 
 failures went from 4 to 3.
 
-`benches/standby.sp` (schematic, 10 ps steps), supply power averaged over 30 to 40 ns, 25 ns after the controls fall:
+`benches/standby.sp` (schematic, 10 ps steps), supply power averaged over 30 to 40 ns, 15 to 25 ns after the controls fall:
 
 | Case | tt | ss | ff |
 |---|---|---|---|
