@@ -32,7 +32,7 @@ vdivrst div_rst_n 0 0
 vouten out_en 0 pwl(0 {vdd} {tstandby} {vdd} {tstandby+50p} 0)
 vclk clk_logic 0 0
 
-* reference running through its buffers, vctrl held on C1
+* reference input held low through its buffers, vctrl held at 0.85 V by a source
 vrefsrc refin 0 0
 xrefa refin bench_gnd bench_gnd bench bench refb sky130_fd_sc_hd__inv_2
 xrefb refb bench_gnd bench_gnd bench bench ref sky130_fd_sc_hd__inv_4
