@@ -150,7 +150,7 @@ Loop bench over its CPU budget
    Cause: at 5 ps the whole transistor loop costs 1.2 to 1.45 s of CPU per ns of simulated time, and a phase step of 1 ns or more excites the closed-loop pole next to the filter zero (time constant 250 to 500 ns), so the error overshoots to 100 to 160 ps and decays slowly. A 1.1 us run took 24 to 29 CPU-minutes a corner. Fix: the two runs described above. With 20 transistor cycles the bench took 750 s at tt, 652 s at ss and 926 s at ff (settling run 133 to 168 s, transistor run 199 to 242 s, parameter benches 330 to 510 s, of which the wake bench took 118 to 280 s). The transistor run was then cut to 14 cycles to stay within 900 s at ff, which has not been run again.
 
 Sign-off over its CPU budget
-   Cause: the benches measured over longer windows than their figures need: the detector-and-pump and pump-match runs averaged three cycles after four of settling, the tuning curve read each point 50 ns after start, the tuning table's slots were 8 + 5 ns, and the vctrl charge step ran at 5 ps although it reads no frequency. CI took 215 to 245 CPU-minutes, and ``blocks`` and ``loop`` used more than half of their limits. Fix: shorter windows and steps, each checked against the longer run at tt, ss and ff (the README's run-time table), and only the tank saved in the oscillator runs. The last two CI runs took 157 and 190 CPU-minutes; ``loop`` took 788 s and ``blocks`` 1150 s at tt with one other run beside them. A 6 ns slot settle was tried and left settle_ppm at 517 ppm at ss, so the slot settle is 7 ns.
+   Cause: the benches measured over longer windows than their figures need: the detector-and-pump and pump-match runs averaged three cycles after four of settling, the tuning curve read each point 50 ns after start, the tuning table's slots were 8 + 5 ns, and the vctrl charge step ran at 5 ps although it reads no frequency. CI took 215 to 245 CPU-minutes, and ``blocks`` and ``loop`` used more than half of their limits. Fix: shorter windows and steps, each checked against the longer run at tt, ss and ff (the README's run-time table), and only the tank saved in the oscillator runs. The last three CI runs of the same design took 157, 190 and 203 CPU-minutes, as the shared host's load varied; ``loop`` took 788 s and ``blocks`` 1150 s at tt with one other run beside them. A 6 ns slot settle was tried and left settle_ppm at 517 ppm at ss, so the slot settle is 7 ns.
 
 Operating point of the vctrl step bench hung at ff
    Cause: not found. With the whole analog loop, the detector and divider in reset and the preset asserted, the DC solution failed by gmin and source stepping at ff, and the transient operating point then ran for over 15 CPU-minutes without an end. Fix: ``rshunt=1e12`` in ``vctrl_cap.sp``, ``loop.sp`` and ``loop_settling.sp``, with which the step bench finishes in 35 s at ff. The shunts leak under 2 pA from vctrl.

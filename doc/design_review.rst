@@ -129,7 +129,7 @@ Cases of the review of the first loop
    * - D5
      - A 12.5 ps step detuned the oscillator by 0.57 %.
      - Serious
-     - 5 ps in every oscillator run. The loop bench uses the specification's two-run scheme. It took 788 s of CPU at tt with one other run beside it, within the 15 CPU-minutes aimed at, and 954 to 1305 s under CI's eight parallel jobs (last two CI runs).
+     - 5 ps in every oscillator run. The loop bench uses the specification's two-run scheme. It took 788 s of CPU at tt with one other run beside it, within the 15 CPU-minutes aimed at, and 954 to 1327 s under CI's eight parallel jobs (last three CI runs).
      - ``loop`` bench: lock rows, model_agreement, ``loop_cpu_s``.
    * - D6
      - The varactor gate biases recovered over 180 ns, while frequencies were read at 15 to 20 ns.

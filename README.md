@@ -107,19 +107,19 @@ The loop bench uses the specification's two-run scheme, because the whole transi
 
 ### Run time
 
-The last two CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the same design gave the table's figures, each the same. They took 1640 and 1920 s (27 and 32 minutes) and 157 and 190 CPU-minutes; `.ci/run` prints both at its end. The CPU time of the same bench varies by up to a fifth between runs, with the machine's other load. The run before them, on the commit without the 10 ps charge step and with other runs on the machine beside it, took 2092 s and 199 CPU-minutes. The three runs before these cuts took 215 to 245 CPU-minutes. Sign-off's eight parallel jobs slow each ngspice run, so a bench costs about 1.2 to 1.7 times the CPU time that it costs with one other run beside it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines.
+The last three CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the same design gave the table's figures, each the same. They took 1640, 1920 and 2125 s (27, 32 and 35 minutes) and 157, 190 and 203 CPU-minutes; `.ci/run` prints both at its end. The machine is a virtual one on a shared host, and the CPU time of the same bench varies by up to a third between runs with the host's load, so the whole run is not reliably under 200 CPU-minutes: the last run was over. The three runs before these cuts took 215 to 245 CPU-minutes. Sign-off's eight parallel jobs slow each ngspice run, so a bench costs about 1.2 to 1.7 times the CPU time that it costs with one other run beside it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines.
 
-| Bench | Limit (min) | CPU in the last two CI runs, tt / ss / ff (s) | CPU at tt with one other run beside it (s) |
+| Bench | Limit (min) | CPU in the last three CI runs, tt / ss / ff (s) | CPU at tt with one other run beside it (s) |
 |---|---|---|---|
-| `blocks` | 45 | 1321 to 1616 / 1274 to 1528 / 1460 to 1728 | 1150 |
-| `loop` | 30 | 991 to 1194 / 954 to 1130 / 1075 to 1305 | 788 |
-| `oxide` | 15 | 219 to 256 / 194 to 254 / 262 to 383 | not run since |
-| `margin` | 8 | 57 to 61 / 55 to 61 / 88 to 96 | not run since |
-| `pump` | 30 a run | 40 to 69 / 40 to 66 / 41 to 54 | not run since |
-| `pfdcp` | 30 a run | 19 to 33 a sample, 772 and 956 over 36 samples | 18 to 20 a sample at each corner, with the nominal devices, three runs at once |
-| `logic` | 10 | 172 and 196 | not run since |
+| `blocks` | 45 | 1321 to 1700 / 1274 to 1659 / 1460 to 1895 | 1150 |
+| `loop` | 30 | 991 to 1277 / 954 to 1188 / 1075 to 1327 | 788 |
+| `oxide` | 15 | 219 to 289 / 194 to 278 / 262 to 383 | not run since |
+| `margin` | 8 | 57 to 87 / 55 to 82 / 88 to 122 | not run since |
+| `pump` | 30 a run | 40 to 69 / 40 to 66 / 41 to 57 | not run since |
+| `pfdcp` | 30 a run | 19 to 33 a sample, 772 to 961 over 36 samples | 18 to 20 a sample at each corner, with the nominal devices, three runs at once |
+| `logic` | 10 | 172 to 212 | not run since |
 
-At tt with one other run beside them, `blocks` took 1150 s and `loop` 788 s, within half of their limits (1350 and 900 s); ss and ff were run only under CI's load, where `blocks` and `loop` use more than half at every corner in the slower run. The planted faults took 130 s in both runs.
+At tt with one other run beside them, `blocks` took 1150 s and `loop` 788 s, within half of their limits (1350 and 900 s); ss and ff were run only under CI's load, where `blocks` and `loop` use more than half at every corner in the slower runs. The planted faults took 130 to 173 s.
 
 What the cuts were, each checked against the longer run at tt, ss and ff before it was made:
 
