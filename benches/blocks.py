@@ -10,15 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from model import cm_predict
-from sim import measure, tuning
+from sim import measure, oscillator, tuning
 from sim.bench import Bench
 
 from benches.model_figures import compare_committed, model_figures
-from benches.parameters import parameter_set
+from benches.parameters import RESET_TRIM, TRIM_BAND, Collector, parameter_set, trim_search
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLS = [0.4, 0.85, 1.3]
-TRIM_CODE = 4
 TARGET_AMPLITUDE_V = 0.9
 AMPLITUDE_TOLERANCE = 0.10
 TARGET_FREQUENCY_HZ = 4.00e9
@@ -40,11 +39,15 @@ TUNE_HOLD_S = 50e-9
 GAIN_POINTS = 10
 GAIN_TARGET_HZ = 4.00e9
 
+# Output range, supply step of the pushing runs
+OUTPUT_LOW_HZ = 3.84e9
+OUTPUT_HIGH_HZ = 4.00e9
+PUSHING_STEP_V = 0.01
 
 
-def with_trim(path):
-    """A VCO bench deck with its trim code set to the one of this bench."""
-    text, count = re.subn(r"^(\.param .*\btrim=)\d+", rf"\g<1>{TRIM_CODE}", path.read_text(), flags=re.M)
+def with_trim(path, code):
+    """A VCO bench deck with its trim code set."""
+    text, count = re.subn(r"^(\.param .*\btrim=)\d+", rf"\g<1>{code}", path.read_text(), flags=re.M)
     if count != 1:
         raise RuntimeError(f"{path} has no single trim parameter")
     return text
@@ -60,9 +63,9 @@ def with_params(path, **values):
     return text
 
 
-def tuning_deck(slots, name, vdd):
+def tuning_deck(slots, name, vdd, code):
     """The tuning deck's circuit with band and vctrl stepped through the slots."""
-    text = with_trim(ROOT / "benches/cells/vco_tune.sp")
+    text = with_trim(ROOT / "benches/cells/vco_tune.sp", code)
     circuit, marker, _ = text.partition("\n* schedule\n")
     if not marker:
         raise RuntimeError("vco_tune.sp has no schedule marker")
@@ -88,8 +91,8 @@ echo {name}_end_s = $&{name}_end_s
     return "\n".join(lines)
 
 
-def run_slots(bench, slots, name):
-    figures, _ = bench.run(name, tuning_deck(slots, name, bench.vdd))
+def run_slots(bench, slots, name, code):
+    figures, _ = bench.run(name, tuning_deck(slots, name, bench.vdd, code))
     measure.reached(figures, f"{name}_end_s", slots[-1].stop)
     time, outp, outn, vlo, vhi, vmid = measure.load_table(
         bench.folder / name / f"{name}.txt", ["time", "v(outp)", "v(outn)", "v(vlo)", "v(vhi)", "v(vmid)"])
@@ -98,7 +101,8 @@ def run_slots(bench, slots, name):
     return readings, {"vlo": vlo[-1], "vhi": vhi[-1], "vmid": vmid[-1]}
 
 
-def tuning_figures(bench):
+def tuning_figures(bench, code):
+    """Whole bank table at the power-up search's trim code, as the band search sees it."""
     started = bench.child_cpu_seconds()
 
     # whole table, bands in Gray order so one bit moves at a time, every other control voltage
@@ -114,7 +118,7 @@ def tuning_figures(bench):
                 repeats.append(len(points) - 1)
                 points.append((band, control, TUNE_HOLD_S - TUNE_COUNT_S))
     slots = tuning.schedule(points, TUNE_SETTLE_S, TUNE_COUNT_S, first_settle=TUNE_START_S)
-    readings, levels = run_slots(bench, slots, "tuning")
+    readings, levels = run_slots(bench, slots, "tuning", code)
     table = np.zeros((32, len(CONTROLS)))
     for index, (slot, reading) in enumerate(zip(slots, readings)):
         if index - 1 not in repeats:
@@ -129,16 +133,25 @@ def tuning_figures(bench):
         pairs.append((readings[index], readings[index + 1]))
         bench.progress(f"band {slots[index].band} at {slots[index].control} V: {readings[index] / 1e9:.5f} GHz, "
                        f"{readings[index + 1] / 1e9:.5f} GHz 50 ns later")
+    bench.figure("tuning_cpu_s", bench.child_cpu_seconds() - started, 4)
+    low = np.unravel_index(np.argmin(table), table.shape)
+    high = np.unravel_index(np.argmax(table), table.shape)
+    ends = [(int(low[0]), CONTROLS[low[1]], "low"), (int(high[0]), CONTROLS[high[1]], "high")]
+    return ends, table, pairs, levels
 
-    # gain of the band nearest 4.00 GHz over the monitor's window, both ends held for a second reading
+
+def gain_figures(bench, band, code, table, levels):
+    """Gain of the chosen band at the kept trim code over the monitor's window, both ends held for a
+    second reading; reach each side of vmid in band steps."""
+    started = bench.child_cpu_seconds()
     middle = CONTROLS.index(0.85)
-    band = int(np.argmin(np.abs(table[:, middle] - GAIN_TARGET_HZ)))
     controls = np.linspace(levels["vlo"], levels["vhi"], GAIN_POINTS)
     points = [(band, float(control), None) for control in controls]
     points.insert(1, (band, float(controls[0]), TUNE_HOLD_S - TUNE_COUNT_S))
     points.append((band, float(controls[-1]), TUNE_HOLD_S - TUNE_COUNT_S))
     slots = tuning.schedule(points, TUNE_SETTLE_S, TUNE_COUNT_S, first_settle=TUNE_START_S)
-    gain_readings, _ = run_slots(bench, slots, "gain")
+    gain_readings, _ = run_slots(bench, slots, "gain", code)
+    pairs = []
     for first in (0, len(slots) - 2):
         pairs.append((gain_readings[first], gain_readings[first + 1]))
         bench.progress(f"band {band} at {slots[first].control:.3f} V: {gain_readings[first] / 1e9:.5f} GHz, "
@@ -155,17 +168,58 @@ def tuning_figures(bench):
     centre = float(np.interp(levels["vmid"], controls, gain_readings))
     neighbours = [table[other, middle] for other in (band - 1, band + 1) if 0 <= other < 32]
     step = float(np.mean([abs(value - table[band, middle]) for value in neighbours]))
+    bench.figure("band_step_mhz", step / 1e6)
     bench.figure("vlo_v", levels["vlo"])
     bench.figure("vhi_v", levels["vhi"])
-    bench.figure("reach_down_steps", (centre - gain_readings[0]) / step)
-    bench.figure("reach_up_steps", (gain_readings[-1] - centre) / step)
+    reach = {"down": (centre - gain_readings[0]) / step, "up": (gain_readings[-1] - centre) / step}
+    bench.figure("reach_down_steps", reach["down"])
+    bench.figure("reach_up_steps", reach["up"])
+    bench.figure("gain_cpu_s", bench.child_cpu_seconds() - started, 4)
+    return reach, step, levels["vmid"], pairs
 
-    settle = tuning.settle_ppm(pairs)
-    bench.figure("settle_ppm", settle)
-    bench.figure("tuning_cpu_s", bench.child_cpu_seconds() - started, 4)
-    low = np.unravel_index(np.argmin(table), table.shape)
-    high = np.unravel_index(np.argmax(table), table.shape)
-    return [(int(low[0]), CONTROLS[low[1]], "low"), (int(high[0]), CONTROLS[high[1]], "high")], table, settle
+
+def sensitivity_figures(bench, band, code, vmid, step):
+    """Trim pull and supply pushing of the chosen band at vmid, from open-loop counts."""
+    collector = Collector(bench, "sensitivity", code)
+    collector.values["vmid_v"] = vmid
+    frequencies = {other: collector.count(band, trim=other) for other in (code - 1, code, code + 1) if 0 <= other < 16}
+    pull = oscillator.trim_pull_steps(frequencies, code, step)
+    for other, frequency in sorted(frequencies.items()):
+        bench.figure(f"f_trim_{other:02d}_ghz", frequency / 1e9, 6)
+    bench.figure("trim_pull_steps", pull)
+    low = collector.count(band, supply_offset=-PUSHING_STEP_V)
+    high = collector.count(band, supply_offset=PUSHING_STEP_V)
+    pushing = oscillator.pushing(bench.vdd - PUSHING_STEP_V, low, bench.vdd + PUSHING_STEP_V, high)
+    bench.figure("pushing_mhz_per_v", pushing / 1e6)
+    return pushing
+
+
+def startup_figures(bench, table, codes):
+    """Small-signal start-up gain over the bands of the output range at the codes the trim runs at."""
+    bands = oscillator.window_bands(table, CONTROLS, OUTPUT_LOW_HZ, OUTPUT_HIGH_HZ)
+    bench.progress(f"bands {bands[0]} to {bands[-1]} meet {OUTPUT_LOW_HZ / 1e9:.2f} to "
+                   f"{OUTPUT_HIGH_HZ / 1e9:.2f} GHz over the control points")
+    text = (ROOT / "benches/cells/vco_startup.sp").read_text()
+    text, found_codes = re.subn(r"^(\s*foreach trimcode) .*$", lambda match: match.group(1) + " " + " ".join(
+        f"{code:02d}" for code in sorted(set(codes) | {0})), text, flags=re.M)
+    text, found_bands = re.subn(r"^(\s*foreach bandcode) .*$", lambda match: match.group(1) + " " + " ".join(
+        f"{band:02d}" for band in bands), text, flags=re.M)
+    if found_codes != 1 or found_bands != 1:
+        raise RuntimeError("vco_startup.sp has no single trim and band loop")
+    figures, _ = bench.run("startup", text)
+    gains = {}
+    for code in sorted(set(codes) | {0}):
+        for band in bands:
+            name = f"startup_gain_b{band:02d}_t{code:02d}"
+            if name not in figures:
+                raise RuntimeError(f"the start-up run printed no {name}")
+            gains[(band, code)] = figures[name]
+    worst, (band, code) = oscillator.worst_gain({key: value for key, value in gains.items() if key[1] in codes})
+    bench.progress(f"lowest start-up gain at the trim's codes {sorted(set(codes))}: band {band} code {code}")
+    bench.figure("startup_gain", worst)
+    lowest, (band, _) = oscillator.worst_gain({key: value for key, value in gains.items() if key[1] == 0})
+    bench.progress(f"lowest start-up gain at code 0: band {band}")
+    bench.figure("startup_gain_code_0", lowest)
 
 
 def chosen_band(bench, table):
@@ -174,24 +228,6 @@ def chosen_band(bench, table):
     band = int(np.argmin(np.abs(middle - TARGET_FREQUENCY_HZ)))
     bench.progress(f"trim band {band} at {middle[band] / 1e9:.4f} GHz")
     return band, 0.85
-
-
-def trim_search(bench, band, vctrl, step="trim"):
-    """The logic's 4-bit search on the transistor detector and comparator at one band."""
-    figures, _ = bench.run(step, with_params(ROOT / "benches/trim.sp", band=band, vctrl=vctrl))
-    for name in ("trim_code", "amplitude_v"):
-        if name not in figures:
-            raise RuntimeError(f"the {step} run printed no {name}")
-    for weight in (8, 4, 2, 1):
-        code = figures.get(f"trim_step_{weight}_code")
-        high = figures.get(f"trim_step_{weight}_amp_high")
-        if code is None or high is None:
-            raise RuntimeError(f"the {step} search has no step of weight {weight}")
-        bench.progress(f"{step} band {band} step {weight}: code {code:.0f}, amp_high {high:.2f} V, "
-                       f"vpk {figures[f'trim_step_{weight}_vpk_v']:.4f} V, "
-                       f"vref {figures[f'trim_step_{weight}_vref_v']:.4f} V, "
-                       f"amplitude {figures[f'trim_step_{weight}_amplitude_v']:.4f} V")
-    return int(figures["trim_code"]), figures["amplitude_v"]
 
 
 def trim_figures(bench, band, vctrl):
@@ -271,9 +307,20 @@ def div2_figures(bench, low, high):
 
 def main():
     bench = Bench("blocks")
-    ends, table, settle = tuning_figures(bench)
+
+    # Trim at the reset band, then the bank table at that code, as the band search sees it
+    power_up, power_up_amplitude = trim_search(bench, TRIM_BAND, CONTROLS[1], step="trim_power_up")
+    bench.figure("trim_power_up_code", power_up)
+    bench.figure("amplitude_power_up_v", power_up_amplitude)
+    ends, table, pairs, levels = tuning_figures(bench, power_up)
+
+    # Retrim at the chosen band; every figure below is at the kept code
     trim_band, trim_vctrl = chosen_band(bench, table)
     code, amplitude = trim_figures(bench, trim_band, trim_vctrl)
+    reach, step, vmid, gain_pairs = gain_figures(bench, trim_band, code, table, levels)
+    bench.figure("settle_ppm", tuning.settle_ppm(pairs + gain_pairs))
+    pushing = sensitivity_figures(bench, trim_band, code, vmid, step)
+    startup_figures(bench, table, {RESET_TRIM, power_up, code})
 
     # Sweep the core at the trimmed code
     figures, _ = bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))
@@ -302,7 +349,11 @@ def main():
     bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)
 
     # Run the loop model on this corner's own block benches
-    values = parameter_set(bench, trim_band, CONTROLS, table)
+    values = parameter_set(bench, trim_band, code, CONTROLS, table)
+    margin, side = oscillator.reach_margin_steps(reach["down"], reach["up"], values["drift_hz"], pushing, step)
+    bench.progress(f"least reach margin on the {side} side: reach less {oscillator.SEARCH_RESIDUAL_STEPS} step, "
+                   f"the drift and the pushing over {oscillator.SUPPLY_SPAN_V} V")
+    bench.figure("reach_margin_steps", margin)
     model_figures(bench, values)
     compare_committed(bench, values)
     bench.figure("blocks_cpu_s", bench.child_cpu_seconds(), 5)

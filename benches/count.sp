@@ -2,24 +2,26 @@ VCO open-loop frequency at one band and vctrl
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param band=13 trim=4 vc=0.85 tstart=8n tcount=12n
+.param band=13 trim=4 vc=0.85 tstart=8n tcount=12n dvdd=0
+.param supply={vdd+dvdd}
 .csparam tstart={tstart} tstop={tstart+tcount}
 
-vsup vdd 0 {vdd}
-ven en 0 {vdd}
+* supply with an offset for pushing
+vsup vdd 0 {supply}
+ven en 0 {supply}
 vctl vctrl 0 {vc}
 xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 
 * code bits
-vband4 band4 0 {vdd*floor(band/16)}
-vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
-vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband0 band0 0 {vdd*(band-2*floor(band/2))}
-vtrim3 trim3 0 {vdd*floor(trim/8)}
-vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
-vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+vband4 band4 0 {supply*floor(band/16)}
+vband3 band3 0 {supply*(floor(band/8)-2*floor(band/16))}
+vband2 band2 0 {supply*(floor(band/4)-2*floor(band/8))}
+vband1 band1 0 {supply*(floor(band/2)-2*floor(band/4))}
+vband0 band0 0 {supply*(band-2*floor(band/2))}
+vtrim3 trim3 0 {supply*floor(trim/8)}
+vtrim2 trim2 0 {supply*(floor(trim/4)-2*floor(trim/8))}
+vtrim1 trim1 0 {supply*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim0 0 {supply*(trim-2*floor(trim/2))}
 
 xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
 

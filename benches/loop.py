@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 from scipy.optimize import brentq
 
-from benches.parameters import DIVIDE, REFERENCE_HZ, TRIM_CODE, Collector, deck
+from benches.parameters import DIVIDE, REFERENCE_HZ, Collector, deck
 from model import loop as loop_model
 from model import parameters as model_parameters
 from sim import measure
@@ -120,7 +120,7 @@ def main():
 
     # transistor run, started at the settling run's locked vctrl with a reference phase step
     stop = first_reference + (TRANSISTOR_CYCLES + 0.6) * PERIOD_S
-    text = deck("loop.sp", band=values["band"], trim=TRIM_CODE, vpre=locked, tref=PERIOD_S,
+    text = deck("loop.sp", band=values["band"], trim=collector.trim, vpre=locked, tref=PERIOD_S,
                 trelease=RELEASE_S, tdelay=delay, tstop=stop)
     figures, _ = bench.run("transistors", text)
     measure.reached(figures, "loop_end_s", stop)

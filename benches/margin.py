@@ -38,6 +38,7 @@ def main():
     collector = Collector(bench, "margin")
     collector.set("band", committed["band"])
     collector.pump()
+    collector.retrim()
     collector.capacitance()
     values = merged(committed, collector.values)
 

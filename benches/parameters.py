@@ -19,7 +19,10 @@ from sim.measure import MeasurementError
 BENCHES = Path(__file__).resolve().parent
 REFERENCE_HZ = 125e6
 DIVIDE = 32
-TRIM_CODE = 4
+
+# Band and trim registers' reset values: the logic runs its first trim search at this band
+TRIM_BAND = 16
+RESET_TRIM = 8
 STEP_CHARGE_C = 100e-15
 STEP_START_S = 14e-9
 GENERATED = ("made by `make parameters` (benches/parameters.py) from the block benches at each corner; "
@@ -35,6 +38,24 @@ def deck(name, **values):
     return with_params((BENCHES / name).read_text(), values)
 
 
+def trim_search(bench, band, vctrl, step="trim"):
+    """The logic's 4-bit search on the transistor detector and comparator at one band."""
+    figures, _ = bench.run(step, deck("trim.sp", band=band, vctrl=vctrl))
+    for name in ("trim_code", "amplitude_v"):
+        if name not in figures:
+            raise RuntimeError(f"the {step} run printed no {name}")
+    for weight in (8, 4, 2, 1):
+        code = figures.get(f"trim_step_{weight}_code")
+        high = figures.get(f"trim_step_{weight}_amp_high")
+        if code is None or high is None:
+            raise RuntimeError(f"the {step} search has no step of weight {weight}")
+        bench.progress(f"{step} band {band} step {weight}: code {code:.0f}, amp_high {high:.2f} V, "
+                       f"vpk {figures[f'trim_step_{weight}_vpk_v']:.4f} V, "
+                       f"vref {figures[f'trim_step_{weight}_vref_v']:.4f} V, "
+                       f"amplitude {figures[f'trim_step_{weight}_amplitude_v']:.4f} V")
+    return int(figures["trim_code"]), figures["amplitude_v"]
+
+
 def required(figures, *names):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -45,9 +66,10 @@ def required(figures, *names):
 class Collector:
     """Runs the block benches in the bench's folder and gathers the parameter set."""
 
-    def __init__(self, bench, prefix="parameters"):
+    def __init__(self, bench, prefix="parameters", trim=None):
         self.bench = bench
         self.prefix = prefix
+        self.trim = trim
         self.values = {key: None for key in KEYS}
         self.values.update(corner=bench.corner, divide=DIVIDE, dead_zone_s=0.0)
         self.failures = {}
@@ -82,14 +104,33 @@ class Collector:
         self.set("pump_current_a", current)
         self.set("pump_offset_s", offset)
 
-    # band nearest the target at vmid
-    def count(self, band):
-        if band not in self.band_counts:
-            figures, _ = self.run(f"count_{band:02d}", deck("count.sp", band=band, trim=TRIM_CODE,
-                                                            vc=self.values["vmid_v"]))
-            (self.band_counts[band],) = required(figures, "frequency_hz")
-            self.bench.progress(f"band {band}: {self.band_counts[band] / 1e9:.5f} GHz")
-        return self.band_counts[band]
+    # trim searches as the logic runs them: first at its reset band, then at the chosen band
+    def power_up_trim(self):
+        self.trim, amplitude = trim_search(self.bench, TRIM_BAND, self.values["vmid_v"],
+                                           step=f"{self.prefix}/trim_power_up")
+        self.bench.figure("trim_power_up_code", self.trim)
+        self.bench.figure("amplitude_power_up_v", amplitude)
+
+    def retrim(self):
+        self.trim, amplitude = trim_search(self.bench, self.values["band"], self.values["vmid_v"],
+                                           step=f"{self.prefix}/trim")
+        self.bench.figure("trim_code", self.trim)
+        self.bench.figure("amplitude_v", amplitude)
+
+    # frequency at one band and code, vctrl at vmid unless given
+    def count(self, band, trim=None, vctrl=None, supply_offset=0.0):
+        trim = self.trim if trim is None else trim
+        vctrl = self.values["vmid_v"] if vctrl is None else vctrl
+        key = (band, trim, vctrl, supply_offset)
+        if trim is None:
+            raise RuntimeError("no trim code for a count")
+        if key not in self.band_counts:
+            name = f"count_b{band:02d}_t{trim:02d}" + (f"_s{round(supply_offset * 1e3):+d}mv" if supply_offset else "")
+            figures, _ = self.run(name, deck("count.sp", band=band, trim=trim, vc=vctrl, dvdd=supply_offset))
+            (self.band_counts[key],) = required(figures, "frequency_hz")
+            self.bench.progress(f"band {band} trim {trim} vctrl {vctrl:.3f} V supply {supply_offset * 1e3:+.0f} mV: "
+                                f"{self.band_counts[key] / 1e9:.5f} GHz")
+        return self.band_counts[key]
 
     def choose_band(self, target=DIVIDE * REFERENCE_HZ):
         band = 0
@@ -104,7 +145,7 @@ class Collector:
     # tuning curve, start-up and drift of the chosen band
     def tuning(self, drift=True):
         step = "tuning_curve"
-        figures, _ = self.run(step, deck("tuning_curve.sp", band=self.values["band"], trim=TRIM_CODE,
+        figures, _ = self.run(step, deck("tuning_curve.sp", band=self.values["band"], trim=self.trim,
                                          drift=int(drift)))
         points = []
         for index in range(9 if drift else 7):
@@ -142,7 +183,7 @@ class Collector:
     # shunt capacitance on vctrl and the filter's elements
     def capacitance(self):
         step = "vctrl_cap"
-        figures, _ = self.run(step, deck("vctrl_cap.sp", band=self.values["band"], trim=TRIM_CODE,
+        figures, _ = self.run(step, deck("vctrl_cap.sp", band=self.values["band"], trim=self.trim,
                                          qstep=STEP_CHARGE_C, tstep=STEP_START_S))
         resistance, total, filter_c2, stop = required(figures, "resistance_ohm", "filter_c_total_f", "filter_c2_f",
                                                       "step_stop_s")
@@ -170,8 +211,9 @@ class Collector:
 
     def collect(self, standby=True):
         """The whole set, or without the standby figures (bias wake and drift) that only relock and cold lock use."""
-        steps = [(self.pump, "pump_current_a"), (self.choose_band, "band"),
-                 (lambda: self.tuning(drift=standby), "tuning_frequency_hz"), (self.capacitance, "c2_f")]
+        steps = [(self.pump, "pump_current_a"), (self.power_up_trim, "trim"), (self.choose_band, "band"),
+                 (self.retrim, "trim"), (lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
+                 (self.capacitance, "c2_f")]
         if standby:
             steps.append((self.wake, "bias_wake_s"))
         else:
@@ -181,7 +223,7 @@ class Collector:
                 step()
             except (MeasurementError, RuntimeError) as error:
                 self.fail(key, str(error))
-                if key in ("pump_current_a", "band"):
+                if key in ("pump_current_a", "trim", "band"):
                     break
         for key in ("band_frequency_hz", "trim_amplitude_v", "trim_amp_high", "amp_high_threshold_v"):
             self.bench.progress(f"{key} left null, it comes from the blocks bench")
@@ -206,9 +248,9 @@ def merge(paths, output):
         raise SystemExit("parameters failed:\n  " + "\n  ".join(failed))
 
 
-def parameter_set(bench, band, controls, table, prefix="model"):
-    """The model's parameters from the short block benches, at the band and with the tuning table given."""
-    collector = Collector(bench, prefix)
+def parameter_set(bench, band, trim, controls, table, prefix="model"):
+    """The model's parameters from the short block benches, at the band and code and with the tuning table given."""
+    collector = Collector(bench, prefix, trim)
     collector.set("band", band)
     collector.values["band_vctrl_v"] = [float(control) for control in controls]
     collector.values["band_frequency_hz"] = [[float(value) for value in row] for row in table]
@@ -259,9 +301,12 @@ def main():
     from benches.blocks import CONTROLS, chosen_band, tuning_figures
 
     bench = Bench("parameters")
-    _, table, _ = tuning_figures(bench)
+    power_up, _ = trim_search(bench, TRIM_BAND, CONTROLS[1], step="trim_power_up")
+    _, table, _, _ = tuning_figures(bench, power_up)
     band, vctrl = chosen_band(bench, table)
-    values = parameter_set(bench, band, CONTROLS, table)
+    code, _ = trim_search(bench, band, vctrl)
+    bench.figure("trim_code", code)
+    values = parameter_set(bench, band, code, CONTROLS, table)
     trim_table(bench, values, vctrl)
     path = bench.folder / "parameters.json"
     path.write_text(json.dumps(values, indent=1) + "\n")

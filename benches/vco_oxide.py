@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.blocks import CONTROLS, trim_search
+from benches.blocks import CONTROLS
+from benches.parameters import RESET_TRIM, TRIM_BAND, trim_search
 from sim import measure, oxide
 from sim.bench import Bench
 
@@ -33,14 +34,13 @@ def oxide_deck(band, trim):
     return text
 
 
-def oxide_figures(bench, trim):
-    """Peak gate voltages at both bank ends and window ends; trim is a code or a code for each band."""
-    codes = trim if isinstance(trim, dict) else {band: trim for band in BANDS}
+def oxide_figures(bench, cases):
+    """Peak gate voltages at both window ends of each (band, trim code) case."""
     worst = (0.0, None)
     worst_body = (0.0, None)
-    for band in BANDS:
-        step = f"oxide_b{band}"
-        figures, _ = bench.run(step, oxide_deck(band, codes[band]))
+    for band, code in cases:
+        step = f"oxide_b{band}_t{code}"
+        figures, _ = bench.run(step, oxide_deck(band, code))
         for end in ("lo", "hi"):
             measure.reached(figures, f"oxide_{end}_end_s", STOP_S)
             path = bench.folder / step / f"oxide_{end}.txt"
@@ -48,10 +48,10 @@ def oxide_figures(bench, trim):
             time, outp, outn = measure.load_table(path, ["time", "v(outp)", "v(outn)"])
             tank = (outp - outn)[time >= READ_FROM_S]
             amplitude = (tank.max() - tank.min()) / 2
-            bench.progress(f"band {band} trim {codes[band]} at v{end}: amplitude {amplitude:.3f} V, "
+            bench.progress(f"band {band} trim {code} at v{end}: amplitude {amplitude:.3f} V, "
                            f"{channel:.3f} V on {device}, {body:.3f} V to body on {body_device}")
-            bench.figure(f"oxide_b{band}_v{end}_v", channel)
-            bench.figure(f"amplitude_oxide_b{band}_v{end}_v", amplitude)
+            bench.figure(f"oxide_b{band}_t{code}_v{end}_v", channel)
+            bench.figure(f"amplitude_oxide_b{band}_t{code}_v{end}_v", amplitude)
             if channel > worst[0]:
                 worst = (channel, device)
             if body > worst_body[0]:
@@ -64,17 +64,21 @@ def oxide_figures(bench, trim):
 
 def oxide_trim(bench, vctrl):
     """Trim codes of the bank's end bands, as the logic finds them when it chooses those bands."""
-    codes = {}
+    cases = []
     for band in BANDS:
-        codes[band], amplitude = trim_search(bench, band, vctrl, step=f"trim_b{band}")
-        bench.figure(f"trim_code_b{band}", codes[band])
+        code, amplitude = trim_search(bench, band, vctrl, step=f"trim_b{band}")
+        bench.figure(f"trim_code_b{band}", code)
         bench.figure(f"amplitude_trim_b{band}_v", amplitude)
-    return codes
+        cases.append((band, code))
+    return cases
 
 
 def main():
     bench = Bench("oxide")
-    oxide_figures(bench, oxide_trim(bench, CONTROLS[1]))
+
+    # Trimmed codes at the bank ends, and the power-up search's first step at its band
+    cases = oxide_trim(bench, CONTROLS[1]) + [(TRIM_BAND, RESET_TRIM)]
+    oxide_figures(bench, cases)
     bench.figure("oxide_cpu_s", bench.child_cpu_seconds(), 4)
 
 

@@ -3,14 +3,14 @@ VCO small-signal start-up gain and tail current over trim
 .include spice/vco.spice
 
 .param band=0 vc=0.85 trim=0
-.param vb1v=1.0 vb2v=1.4 vb3v=1.8
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vctl vctrl 0 {vc}
-vbias1 vb1 0 {vb1v}
-vbias2 vb2 0 {vb2v}
-vbias3 vb3 0 {vb3v}
+
+* varactor gate biases from the bias block
+vsupb vddb 0 {vdd}
+xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vddb 0 bias
 
 * bit levels from the codes
 vband4 band4 0 {vdd*floor(band/16)}
@@ -46,24 +46,31 @@ foreach t 00 06 15
   echo i_tail_t{$t}_ma = $&itail
 end
 
-* start-up gain with the lowest trim across the bank
-alterparam trim=0
-foreach b 00 08 16 24 31
-  alterparam band=$b
-  reset
-  ac lin 401 3.0e9 5.0e9
-  let yfull = 1 / v(outp, outn)
-  let ycore = 1 / v(coutp, coutn)
-  let gtank = real(yfull - ycore)
-  let gcore = real(ycore)
-  let im = imag(yfull)
-  meas ac fres when im=0 cross=1
-  meas ac gtk find gtank at=$&fres
-  meas ac gcr find gcore at=$&fres
-  let gain = -gcr / gtk
-  let fres_ghz = fres / 1e9
-  echo f_res_b{$b}_ghz = $&fres_ghz
-  echo startup_gain_b{$b} = $&gain
+* start-up gain at the lowest and the power-up trim codes across the bank
+foreach trimcode 00 08
+  alterparam trim=$trimcode
+  foreach bandcode 00 08 16 24 31
+    alterparam band=$bandcode
+    reset
+    ac lin 401 3.0e9 5.0e9
+    let yfull = 1 / v(outp, outn)
+    let ycore = 1 / v(coutp, coutn)
+    let gtank = real(yfull - ycore)
+    let gcore = real(ycore)
+    let im = imag(yfull)
+    let fres = -1
+    meas ac fres when im=0 cross=1
+    if fres < 0
+      echo "Error: no resonance at band $bandcode trim $trimcode"
+      quit 1
+    end
+    meas ac gtk find gtank at=$&fres
+    meas ac gcr find gcore at=$&fres
+    let gain = -gcr / gtk
+    let fres_ghz = fres / 1e9
+    echo f_res_b{$bandcode}_t{$trimcode}_ghz = $&fres_ghz
+    echo startup_gain_b{$bandcode}_t{$trimcode} = $&gain
+  end
 end
 .endc
 .end
