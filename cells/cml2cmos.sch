@@ -16,6 +16,10 @@ T {flip-flop was left half-switched by the short first cycle after wake-up and} 
 T {clipped the next output pulse.} 0 -210 0 0 0.2 0.2 {}
 T {The input inverters and their followers are low-Vt because standard devices} 0 -190 0 0 0.2 0.2 {}
 T {at ss, 1.71 V, -40 C carry only a few uA at the trip point.} 0 -170 0 0 0.2 0.2 {}
+T {With en low the front end is switched off once the latched enable has fallen,} 0 -150 0 0 0.2 0.2 {}
+T {or when the timer RT, CT lapses, because a stopped input never clocks en} 0 -130 0 0 0.2 0.2 {}
+T {through. From off until about 1 ns after a wake, latches A and C are held clear} 0 -110 0 0 0.2 0.2 {}
+T {and RFP, RFN are shorted, so ap and an start at the trip and the first cycles are whole.} 0 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CCP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 T {AC coupling, 128 fF, 10 % loss} 230 140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 70 0 0 {name=l1 lab=ap}
@@ -143,28 +147,28 @@ C {lab_pin.sym} 2000 620 0 0 {name=l76 lab=cn}
 C {lab_pin.sym} 2040 650 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 2040 620 0 0 {name=l78 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 880 0 0 {name=MPS1 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {NOR of enable and latched enable} 230 920 0 0 0.15 0.15 {}
+T {AOI: off unless en, or enl while armed} 230 920 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 910 0 0 {name=l79 lab=ns}
 C {lab_pin.sym} 180 880 0 0 {name=l80 lab=en}
 C {lab_pin.sym} 220 850 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 220 880 0 0 {name=l82 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 460 880 0 0 {name=MPS2 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {NOR of enable and latched enable} 490 920 0 0 0.15 0.15 {}
+T {AOI, parallel to MPS4} 490 920 0 0 0.15 0.15 {}
 C {lab_pin.sym} 480 910 0 0 {name=l83 lab=off}
 C {lab_pin.sym} 440 880 0 0 {name=l84 lab=enl}
 C {lab_pin.sym} 480 850 0 0 {name=l85 lab=ns}
 C {lab_pin.sym} 480 880 0 0 {name=l86 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=MNS1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {NOR of enable and latched enable} 750 920 0 0 0.15 0.15 {}
+T {AOI, holds off low while en is high} 750 920 0 0 0.15 0.15 {}
 C {lab_pin.sym} 740 850 0 0 {name=l87 lab=off}
 C {lab_pin.sym} 700 880 0 0 {name=l88 lab=en}
 C {lab_pin.sym} 740 910 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 740 880 0 0 {name=l90 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 980 880 0 0 {name=MNS2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {NOR of enable and latched enable} 1010 920 0 0 0.15 0.15 {}
+T {AOI, in series with MNS4} 1010 920 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1000 850 0 0 {name=l91 lab=off}
 C {lab_pin.sym} 960 880 0 0 {name=l92 lab=enl}
-C {lab_pin.sym} 1000 910 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 1000 910 0 0 {name=l93 lab=sn}
 C {lab_pin.sym} 1000 880 0 0 {name=l94 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 880 0 0 {name=MPS3 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 T {minimum inverter} 1270 920 0 0 0.15 0.15 {}
@@ -482,3 +486,132 @@ C {capa.sym} 200 2700 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic 
 T {estimated wire load} 230 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 2670 0 0 {name=l303 lab=g}
 C {lab_pin.sym} 200 2730 0 0 {name=l304 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 2700 0 0 {name=MPS4 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {AOI, parallel to MPS2} 490 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 480 2730 0 0 {name=l305 lab=off}
+C {lab_pin.sym} 440 2700 0 0 {name=l306 lab=armed}
+C {lab_pin.sym} 480 2670 0 0 {name=l307 lab=ns}
+C {lab_pin.sym} 480 2700 0 0 {name=l308 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2700 0 0 {name=MNS4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {AOI, in series with MNS2} 750 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 2670 0 0 {name=l309 lab=sn}
+C {lab_pin.sym} 700 2700 0 0 {name=l310 lab=armed}
+C {lab_pin.sym} 740 2730 0 0 {name=l311 lab=vss}
+C {lab_pin.sym} 740 2700 0 0 {name=l312 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 2700 0 0 {name=MPT1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1010 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 2730 0 0 {name=l313 lab=disable}
+C {lab_pin.sym} 960 2700 0 0 {name=l314 lab=en}
+C {lab_pin.sym} 1000 2670 0 0 {name=l315 lab=vdd}
+C {lab_pin.sym} 1000 2700 0 0 {name=l316 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2700 0 0 {name=MNT1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 1270 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 2670 0 0 {name=l317 lab=disable}
+C {lab_pin.sym} 1220 2700 0 0 {name=l318 lab=en}
+C {lab_pin.sym} 1260 2730 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 1260 2700 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2700 0 0 {name=MPT2 W=1.0 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {rearms the timer in 1.1 ns at ss} 1530 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 2730 0 0 {name=l321 lab=hold}
+C {lab_pin.sym} 1480 2700 0 0 {name=l322 lab=disable}
+C {lab_pin.sym} 1520 2670 0 0 {name=l323 lab=vdd}
+C {lab_pin.sym} 1520 2700 0 0 {name=l324 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 2700 0 0 {name=MNT2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum, RT sets the current} 1790 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1780 2670 0 0 {name=l325 lab=tail}
+C {lab_pin.sym} 1740 2700 0 0 {name=l326 lab=disable}
+C {lab_pin.sym} 1780 2730 0 0 {name=l327 lab=vss}
+C {lab_pin.sym} 1780 2700 0 0 {name=l328 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 2700 0 0 {name=RT L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {timer, 4.1 to 6.8 ns over corners with CT} 2050 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 2670 0 0 {name=l329 lab=hold}
+C {lab_pin.sym} 2020 2730 0 0 {name=l330 lab=tail}
+C {lab_pin.sym} 2000 2700 0 0 {name=l331 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2960 0 0 {name=CT model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {timer capacitor} 230 3000 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 2930 0 0 {name=l332 lab=hold}
+C {lab_pin.sym} 200 2990 0 0 {name=l333 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 2960 0 0 {name=MPT3 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum, slow input} 490 3000 0 0 0.15 0.15 {}
+C {lab_pin.sym} 480 2990 0 0 {name=l334 lab=lapsed}
+C {lab_pin.sym} 440 2960 0 0 {name=l335 lab=hold}
+C {lab_pin.sym} 480 2930 0 0 {name=l336 lab=vdd}
+C {lab_pin.sym} 480 2960 0 0 {name=l337 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2960 0 0 {name=MNT3 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum, slow input} 750 3000 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 2930 0 0 {name=l338 lab=lapsed}
+C {lab_pin.sym} 700 2960 0 0 {name=l339 lab=hold}
+C {lab_pin.sym} 740 2990 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 740 2960 0 0 {name=l341 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 2960 0 0 {name=MPT4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1010 3000 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 2990 0 0 {name=l342 lab=armed}
+C {lab_pin.sym} 960 2960 0 0 {name=l343 lab=lapsed}
+C {lab_pin.sym} 1000 2930 0 0 {name=l344 lab=vdd}
+C {lab_pin.sym} 1000 2960 0 0 {name=l345 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2960 0 0 {name=MNT4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 1270 3000 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 2930 0 0 {name=l346 lab=armed}
+C {lab_pin.sym} 1220 2960 0 0 {name=l347 lab=lapsed}
+C {lab_pin.sym} 1260 2990 0 0 {name=l348 lab=vss}
+C {lab_pin.sym} 1260 2960 0 0 {name=l349 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2960 0 0 {name=MPR1 W=1.0 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {clears latch A while waking, beats its keeper} 1530 3000 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 2990 0 0 {name=l350 lab=xa}
+C {lab_pin.sym} 1480 2960 0 0 {name=l351 lab=settled}
+C {lab_pin.sym} 1520 2930 0 0 {name=l352 lab=vdd}
+C {lab_pin.sym} 1520 2960 0 0 {name=l353 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 2960 0 0 {name=MPR2 W=1.0 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {clears latch C while waking, beats its keeper} 1790 3000 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1780 2990 0 0 {name=l354 lab=xc}
+C {lab_pin.sym} 1740 2960 0 0 {name=l355 lab=settled}
+C {lab_pin.sym} 1780 2930 0 0 {name=l356 lab=vdd}
+C {lab_pin.sym} 1780 2960 0 0 {name=l357 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 2960 0 0 {name=MPK1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum, waking rises at once} 2050 3000 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2040 2990 0 0 {name=l358 lab=waking}
+C {lab_pin.sym} 2000 2960 0 0 {name=l359 lab=on}
+C {lab_pin.sym} 2040 2930 0 0 {name=l360 lab=vdd}
+C {lab_pin.sym} 2040 2960 0 0 {name=l361 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3220 0 0 {name=MNK1 W=0.42 L=3 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long, waking falls 0.7 to 1.5 ns after on} 230 3260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 3190 0 0 {name=l362 lab=waking}
+C {lab_pin.sym} 180 3220 0 0 {name=l363 lab=on}
+C {lab_pin.sym} 220 3250 0 0 {name=l364 lab=vss}
+C {lab_pin.sym} 220 3220 0 0 {name=l365 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 3220 0 0 {name=MPK2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum, slow input} 490 3260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 480 3250 0 0 {name=l366 lab=settled}
+C {lab_pin.sym} 440 3220 0 0 {name=l367 lab=waking}
+C {lab_pin.sym} 480 3190 0 0 {name=l368 lab=vdd}
+C {lab_pin.sym} 480 3220 0 0 {name=l369 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 3220 0 0 {name=MNK2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum, slow input} 750 3260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 3190 0 0 {name=l370 lab=settled}
+C {lab_pin.sym} 700 3220 0 0 {name=l371 lab=waking}
+C {lab_pin.sym} 740 3250 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 740 3220 0 0 {name=l373 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 3220 0 0 {name=MNBP W=2.0 L=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {shorts RFP while waking, 2 um to settle ap in time} 1010 3260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 3190 0 0 {name=l374 lab=ap}
+C {lab_pin.sym} 960 3220 0 0 {name=l375 lab=waking}
+C {lab_pin.sym} 1000 3250 0 0 {name=l376 lab=bp}
+C {lab_pin.sym} 1000 3220 0 0 {name=l377 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 3220 0 0 {name=MPBP W=2.0 L=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {shorts RFP while waking, 2 um to settle ap in time} 1270 3260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 3250 0 0 {name=l378 lab=ap}
+C {lab_pin.sym} 1220 3220 0 0 {name=l379 lab=settled}
+C {lab_pin.sym} 1260 3190 0 0 {name=l380 lab=bp}
+C {lab_pin.sym} 1260 3220 0 0 {name=l381 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3220 0 0 {name=MNBN W=2.0 L=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {shorts RFN while waking, 2 um to settle an in time} 1530 3260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 3190 0 0 {name=l382 lab=an}
+C {lab_pin.sym} 1480 3220 0 0 {name=l383 lab=waking}
+C {lab_pin.sym} 1520 3250 0 0 {name=l384 lab=bn}
+C {lab_pin.sym} 1520 3220 0 0 {name=l385 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 3220 0 0 {name=MPBN W=2.0 L=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {shorts RFN while waking, 2 um to settle an in time} 1790 3260 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1780 3250 0 0 {name=l386 lab=an}
+C {lab_pin.sym} 1740 3220 0 0 {name=l387 lab=settled}
+C {lab_pin.sym} 1780 3190 0 0 {name=l388 lab=bn}
+C {lab_pin.sym} 1780 3220 0 0 {name=l389 lab=vdd}
