@@ -72,6 +72,12 @@ Enable stuck at ss and -40 C
 Runt pulse at wake
    Cause: a short first cycle left the gating latch half switched. Fix: a second synchronising flip-flop ahead of the gating latch.
 
+Buffers on in standby
+   Cause: the enable was latched on the buffer's own output, and in standby the oscillator stops with ``en``, so the latch never took the low enable and each buffer kept 0.49 mA in its self-biased inverters (``benches/standby.sp``, tt, schematic: 2177 uW in standby, 1832 uW powered down). Fix: when the latched enable has not fallen, a timer (RT, CT) switches the front end off 4.1 to 6.8 ns after ``en`` falls, and switching off clears latches A and C, so that a later wake passes both flip-flops again. With the input running, the latched enable still switches the front end off, 1.07 to 1.31 ns after ``en`` falls (``benches/cells/cml2cmos_standby.sp``, tt, ss and ff, schematic).
+
+Runt pulse after a short disable
+   Cause: with the timer and the latch clear in place, the enable toggle of ``cml2cmos_duty.sp`` gave a 73 ps output pulse at ss and 2.4 GHz (schematic). While the buffer is off, RFP and RFN pull ap to vdd and an to ground, so after a wake both return to the trip through 31 kOhm and 128 fF. cp then stayed high for 2.2 to 4.5 ns and toggled with pulses down to 57 ps (``cml2cmos_standby.sp`` run at 2.4 GHz with ``en`` low for 20 ns, tt, ss and ff, schematic). The synchroniser took the enable during those pulses, and the gating latch switched as cp rose. Fix: a 2 um transmission gate across each of RFP and RFN, closed from off until 0.7 to 1.5 ns after a wake, so that the input inverters self-bias at once, with latches A and C held clear over the same window. The shortest pulse of the enable toggle is now 193 ps at ss (198 ps before the timer), and the duty cycle is unchanged within 0.05 %. The gates add 2.7 fF to each input (``cin_ff`` 8.7 against 6.0 fF at tt).
+
 Detector, pump and bias
 -----------------------
 

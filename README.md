@@ -72,7 +72,15 @@ Waits are in logic cycles, windows in reference cycles.
 | 0xB | SEARCH_COUNT (read only) | [13:0] | 0 | last search window's fb count, in quarters |
 | 0xC | LOCK_COUNT (read only) | [13:0] | 0 | last lock window's fb count, in quarters |
 
-Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so wake waits only for the amplitude, then releases them together and skips the search. Keeping the bias block on costs 345, 259 and 477 uW at tt, ss and ff (`make standby`, `benches/standby.sp`, schematic), and it takes the bias wait out of every wake (logic_bench attempt 1). The same run shows that the two CML-to-CMOS buffers do not yet power down in standby at tt and ss (listed under standby in `signoff/pending`).
+Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so wake waits only for the amplitude, then releases them together and skips the search. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power.
+
+| Corner | Standby (uW) | Powered down (uW) | Bias block (uW) |
+|---|---|---|---|
+| tt | 425 | 56 | 369 |
+| ss | 336 | 49 | 287 |
+| ff | 555 | 79 | 476 |
+
+Both CML-to-CMOS buffers power down with `en` low whether or not their input runs. With the input running, the latched enable switches the buffer off 1.07 to 1.31 ns after `en` falls. When the input has stopped, a timer switches it off after 4.1 to 6.8 ns. From 25 to 35 ns after `en` falls, a buffer draws 0.02 to 0.33 uA with its input stopped and 0.13 to 0.90 uA with it running, and no output pulse is shorter than a quarter period (`benches/cells/cml2cmos_standby.sp`, tt, ss and ff, schematic).
 
 ## Results
 
@@ -189,7 +197,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `vco_varactor` | outp outn vctrl vb1 vb2 vb3 vss | three nfet_01v8 varactor sections, gates AC-coupled to the tank and biased from vb1 to vb3 | vco_tune |
 | `div2` | inp inn outp outn bias vdd vss | two source-coupled latches with low-threshold clock switches and no tail device, DC-coupled to the tank | div2_toggle, div2_weak, div2_standby |
 | `div2_bias` | ibias bias en vdd vss | load bias of div2 | div2_toggle |
-| `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output | cml2cmos_duty |
+| `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output, and a timer that powers it down when the input has stopped | cml2cmos_duty, cml2cmos_standby |
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
