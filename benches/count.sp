@@ -8,7 +8,7 @@ VCO open-loop frequency at one band and vctrl
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vctl vctrl 0 {vc}
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 
 * code bits
 vband4 band4 0 {vdd*floor(band/16)}

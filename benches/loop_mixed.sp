@@ -32,7 +32,7 @@ xfba fba 0 0 bench bench fbb sky130_fd_sc_hd__inv_2
 xfbb fbb 0 0 bench bench fb sky130_fd_sc_hd__inv_2
 
 * transistor blocks
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 xpfd ref fb rst_n up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb ibias_cp preset vmid cp_en vctrl vdd 0 cp
 xfilter vctrl 0 loop_filter

@@ -42,7 +42,7 @@ xfbbuf fbin 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 xvarcap vctrl 0 sky130_fd_pr__cap_mim_m3_1 W={wvar} L={wvar} MF=1 m=1
 
 * transistor blocks
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 xdiv2bias ibias_div div_bias en vdd 0 div2_bias
 xpfd ref fb pfd_rst_n up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb ibias_cp preset vmid cp_en vctrl vdd 0 cp

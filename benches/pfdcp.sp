@@ -9,7 +9,7 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vpre preset 0 0
 vrst rst_n 0 PWL(0 0 0.5n 0 0.55n {vdd})
-xbias icp idiv idet vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias icp idiv idet ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 xddiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2
 xddet idet idet 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1
 

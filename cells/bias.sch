@@ -8,16 +8,17 @@ T {Bias} 0 -400 0 0 0.5 0.5 {}
 C {iopin.sym} -400 -270 0 0 {name=p1 lab=ibias_cp}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=ibias_div}
 C {iopin.sym} -400 -210 0 0 {name=p3 lab=ibias_det}
-C {iopin.sym} -400 -180 0 0 {name=p4 lab=vmid}
-C {iopin.sym} -400 -150 0 0 {name=p5 lab=vref}
-C {iopin.sym} -400 -120 0 0 {name=p6 lab=vlo}
-C {iopin.sym} -400 -90 0 0 {name=p7 lab=vhi}
-C {iopin.sym} -400 -60 0 0 {name=p8 lab=vb1}
-C {iopin.sym} -400 -30 0 0 {name=p9 lab=vb2}
-C {iopin.sym} -400 0 0 0 {name=p10 lab=vb3}
-C {iopin.sym} -400 30 0 0 {name=p11 lab=en}
-C {iopin.sym} -400 60 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -400 90 0 0 {name=p13 lab=vss}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=ibias_vco}
+C {iopin.sym} -400 -150 0 0 {name=p5 lab=vmid}
+C {iopin.sym} -400 -120 0 0 {name=p6 lab=vref}
+C {iopin.sym} -400 -90 0 0 {name=p7 lab=vlo}
+C {iopin.sym} -400 -60 0 0 {name=p8 lab=vhi}
+C {iopin.sym} -400 -30 0 0 {name=p9 lab=vb1}
+C {iopin.sym} -400 0 0 0 {name=p10 lab=vb2}
+C {iopin.sym} -400 30 0 0 {name=p11 lab=vb3}
+C {iopin.sym} -400 60 0 0 {name=p12 lab=en}
+C {iopin.sym} -400 90 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -400 120 0 0 {name=p14 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Meninvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=en}
@@ -401,3 +402,215 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1320 0 0 {name=Cvhi model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2160 1290 0 0 {name=l238 lab=vhi}
 C {lab_pin.sym} 2160 1350 0 0 {name=l239 lab=vss}
 T {2 pF against comparator kickback} 2200 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2500 0 0 {name=Mcpa W=8 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 0 {name=l240 lab=vdd}
+C {lab_pin.sym} -20 2500 0 1 {name=l241 lab=pgc}
+C {lab_pin.sym} 20 2530 0 0 {name=l242 lab=ca}
+C {lab_pin.sym} 20 2500 0 0 {name=l243 lab=vdd}
+T {threshold loop mirror, long for supply rejection} 40 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 2500 0 0 {name=Mcpb W=8 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 2470 0 0 {name=l244 lab=vdd}
+C {lab_pin.sym} 340 2500 0 1 {name=l245 lab=pgc}
+C {lab_pin.sym} 380 2530 0 0 {name=l246 lab=pgc}
+C {lab_pin.sym} 380 2500 0 0 {name=l247 lab=vdd}
+T {threshold loop mirror diode} 400 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2500 0 0 {name=Mca W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 2470 0 0 {name=l248 lab=ca}
+C {lab_pin.sym} 700 2500 0 1 {name=l249 lab=ca}
+C {lab_pin.sym} 740 2530 0 0 {name=l250 lab=ce}
+C {lab_pin.sym} 740 2500 0 0 {name=l251 lab=vss}
+T {level shift over the diode} 760 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2500 0 0 {name=Mcb W=16 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 2470 0 0 {name=l252 lab=pgc}
+C {lab_pin.sym} 1060 2500 0 1 {name=l253 lab=ca}
+C {lab_pin.sym} 1100 2530 0 0 {name=l254 lab=cr}
+C {lab_pin.sym} 1100 2500 0 0 {name=l255 lab=vss}
+T {twice Mca, puts the diode voltage plus 18 mV on Rc} 1120 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2500 0 0 {name=Mcd W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2470 0 0 {name=l256 lab=ce}
+C {lab_pin.sym} 1420 2500 0 1 {name=l257 lab=ce}
+C {lab_pin.sym} 1460 2530 0 0 {name=l258 lab=vss}
+C {lab_pin.sym} 1460 2500 0 0 {name=l259 lab=vss}
+T {threshold diode, falls with temperature} 1480 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2500 0 0 {name=Ccr model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 2470 0 0 {name=l260 lab=cr}
+C {lab_pin.sym} 1800 2530 0 0 {name=l261 lab=vss}
+T {holds cr, whose only load is Rc} 1840 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2720 0 0 {name=Rc L=56 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2690 0 0 {name=l262 lab=cr}
+C {lab_pin.sym} 0 2750 0 0 {name=l263 lab=vss}
+C {lab_pin.sym} -20 2720 0 1 {name=l264 lab=vss}
+T {diode voltage over Rc, 10 uA} 40 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 2720 0 0 {name=Mcsn W=8 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 2690 0 0 {name=l265 lab=vdd}
+C {lab_pin.sym} 340 2720 0 1 {name=l266 lab=pgc}
+C {lab_pin.sym} 380 2750 0 0 {name=l267 lab=csn}
+C {lab_pin.sym} 380 2720 0 0 {name=l268 lab=vdd}
+T {start-up sense, lifts csn once the loop runs} 400 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2720 0 0 {name=Mcsl W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2690 0 0 {name=l269 lab=csn}
+C {lab_pin.sym} 700 2720 0 1 {name=l270 lab=en}
+C {lab_pin.sym} 740 2750 0 0 {name=l271 lab=vss}
+C {lab_pin.sym} 740 2720 0 0 {name=l272 lab=vss}
+T {weak pull-down of csn, under 1 uA} 760 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2720 0 0 {name=Mcsu W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 2690 0 0 {name=l273 lab=vdd}
+C {lab_pin.sym} 1060 2720 0 1 {name=l274 lab=csn}
+C {lab_pin.sym} 1100 2750 0 0 {name=l275 lab=ca}
+C {lab_pin.sym} 1100 2720 0 0 {name=l276 lab=vdd}
+T {start-up, feeds ca while csn is low} 1120 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2720 0 0 {name=Mcsh W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2690 0 0 {name=l277 lab=vdd}
+C {lab_pin.sym} 1420 2720 0 1 {name=l278 lab=en}
+C {lab_pin.sym} 1460 2750 0 0 {name=l279 lab=csn}
+C {lab_pin.sym} 1460 2720 0 0 {name=l280 lab=vdd}
+T {holds the start-up off in standby} 1480 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2720 0 0 {name=Cpgc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 2690 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} 1800 2750 0 0 {name=l282 lab=pgc}
+T {slows the threshold loop's gate} 1840 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2940 0 0 {name=Mcoff W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2910 0 0 {name=l283 lab=vdd}
+C {lab_pin.sym} -20 2940 0 1 {name=l284 lab=en}
+C {lab_pin.sym} 20 2970 0 0 {name=l285 lab=pgc}
+C {lab_pin.sym} 20 2940 0 0 {name=l286 lab=vdd}
+T {turns the threshold loop off} 40 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 2940 0 0 {name=Mppa W=8 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 2910 0 0 {name=l287 lab=vdd}
+C {lab_pin.sym} 340 2940 0 1 {name=l288 lab=pgp}
+C {lab_pin.sym} 380 2970 0 0 {name=l289 lab=pn}
+C {lab_pin.sym} 380 2940 0 0 {name=l290 lab=vdd}
+T {PTAT loop mirror, long for supply rejection} 400 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2940 0 0 {name=Mppb W=8 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 2910 0 0 {name=l291 lab=vdd}
+C {lab_pin.sym} 700 2940 0 1 {name=l292 lab=pgp}
+C {lab_pin.sym} 740 2970 0 0 {name=l293 lab=pgp}
+C {lab_pin.sym} 740 2940 0 0 {name=l294 lab=vdd}
+T {PTAT loop mirror diode} 760 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2940 0 0 {name=Mp1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 2910 0 0 {name=l295 lab=pn}
+C {lab_pin.sym} 1060 2940 0 1 {name=l296 lab=pn}
+C {lab_pin.sym} 1100 2970 0 0 {name=l297 lab=vss}
+C {lab_pin.sym} 1100 2940 0 0 {name=l298 lab=vss}
+T {weak inversion unit} 1120 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2940 0 0 {name=Mp2 W=8 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2910 0 0 {name=l299 lab=pgp}
+C {lab_pin.sym} 1420 2940 0 1 {name=l300 lab=pn}
+C {lab_pin.sym} 1460 2970 0 0 {name=l301 lab=ps}
+C {lab_pin.sym} 1460 2940 0 0 {name=l302 lab=vss}
+T {eight units, nVt ln 8 on Rp} 1480 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2940 0 0 {name=Cps model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 2910 0 0 {name=l303 lab=ps}
+C {lab_pin.sym} 1800 2970 0 0 {name=l304 lab=vss}
+T {holds ps, whose only load is Rp} 1840 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 3160 0 0 {name=Rp L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3130 0 0 {name=l305 lab=ps}
+C {lab_pin.sym} 0 3190 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} -20 3160 0 1 {name=l307 lab=vss}
+T {sets the PTAT current} 40 3200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 3160 0 0 {name=Mpsn W=8 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 3130 0 0 {name=l308 lab=vdd}
+C {lab_pin.sym} 340 3160 0 1 {name=l309 lab=pgp}
+C {lab_pin.sym} 380 3190 0 0 {name=l310 lab=psn}
+C {lab_pin.sym} 380 3160 0 0 {name=l311 lab=vdd}
+T {start-up sense} 400 3200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 3160 0 0 {name=Mpsl W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 3130 0 0 {name=l312 lab=psn}
+C {lab_pin.sym} 700 3160 0 1 {name=l313 lab=en}
+C {lab_pin.sym} 740 3190 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 740 3160 0 0 {name=l315 lab=vss}
+T {weak pull-down of psn} 760 3200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 3160 0 0 {name=Mpsu W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 3130 0 0 {name=l316 lab=vdd}
+C {lab_pin.sym} 1060 3160 0 1 {name=l317 lab=psn}
+C {lab_pin.sym} 1100 3190 0 0 {name=l318 lab=pn}
+C {lab_pin.sym} 1100 3160 0 0 {name=l319 lab=vdd}
+T {start-up, feeds pn while psn is low} 1120 3200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 3160 0 0 {name=Mpsh W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 3130 0 0 {name=l320 lab=vdd}
+C {lab_pin.sym} 1420 3160 0 1 {name=l321 lab=en}
+C {lab_pin.sym} 1460 3190 0 0 {name=l322 lab=psn}
+C {lab_pin.sym} 1460 3160 0 0 {name=l323 lab=vdd}
+T {holds the start-up off in standby} 1480 3200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3160 0 0 {name=Cpgp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 3130 0 0 {name=l324 lab=vdd}
+C {lab_pin.sym} 1800 3190 0 0 {name=l325 lab=pgp}
+T {slows the PTAT loop's gate} 1840 3200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3380 0 0 {name=Mpoff W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3350 0 0 {name=l326 lab=vdd}
+C {lab_pin.sym} -20 3380 0 1 {name=l327 lab=en}
+C {lab_pin.sym} 20 3410 0 0 {name=l328 lab=pgp}
+C {lab_pin.sym} 20 3380 0 0 {name=l329 lab=vdd}
+T {turns the PTAT loop off} 40 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 3380 0 0 {name=Msc W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 3350 0 0 {name=l330 lab=vdd}
+C {lab_pin.sym} 340 3380 0 1 {name=l331 lab=pgc}
+C {lab_pin.sym} 380 3410 0 0 {name=l332 lab=ns}
+C {lab_pin.sym} 380 3380 0 0 {name=l333 lab=vdd}
+T {falling share of the sum} 400 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 3380 0 0 {name=Msp W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 3350 0 0 {name=l334 lab=vdd}
+C {lab_pin.sym} 700 3380 0 1 {name=l335 lab=pgp}
+C {lab_pin.sym} 740 3410 0 0 {name=l336 lab=ns}
+C {lab_pin.sym} 740 3380 0 0 {name=l337 lab=vdd}
+T {rising share of the sum} 760 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 3380 0 0 {name=Mns W=4 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 3350 0 0 {name=l338 lab=ns}
+C {lab_pin.sym} 1060 3380 0 1 {name=l339 lab=ns}
+C {lab_pin.sym} 1100 3410 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 1100 3380 0 0 {name=l341 lab=vss}
+T {sum diode, 10 uA} 1120 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 3380 0 0 {name=Mnsoff W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 3350 0 0 {name=l342 lab=ns}
+C {lab_pin.sym} 1420 3380 0 1 {name=l343 lab=enb}
+C {lab_pin.sym} 1460 3410 0 0 {name=l344 lab=vss}
+C {lab_pin.sym} 1460 3380 0 0 {name=l345 lab=vss}
+T {turns the outputs off} 1480 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3380 0 0 {name=Mpgs W=4 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3350 0 0 {name=l346 lab=pgs}
+C {lab_pin.sym} 1780 3380 0 1 {name=l347 lab=ns}
+C {lab_pin.sym} 1820 3410 0 0 {name=l348 lab=vss}
+C {lab_pin.sym} 1820 3380 0 0 {name=l349 lab=vss}
+T {copy to the PMOS rail} 1840 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=Mpgsd W=4 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 0 {name=l350 lab=vdd}
+C {lab_pin.sym} -20 3600 0 1 {name=l351 lab=pgs}
+C {lab_pin.sym} 20 3630 0 0 {name=l352 lab=pgs}
+C {lab_pin.sym} 20 3600 0 0 {name=l353 lab=vdd}
+T {PMOS rail diode, 10 uA} 40 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 3600 0 0 {name=Mpgsoff W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 3570 0 0 {name=l354 lab=vdd}
+C {lab_pin.sym} 340 3600 0 1 {name=l355 lab=en}
+C {lab_pin.sym} 380 3630 0 0 {name=l356 lab=pgs}
+C {lab_pin.sym} 380 3600 0 0 {name=l357 lab=vdd}
+T {turns the PMOS rail off} 400 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 3600 0 0 {name=Mvco W=4 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 3570 0 0 {name=l358 lab=vcos}
+C {lab_pin.sym} 700 3600 0 1 {name=l359 lab=ns}
+C {lab_pin.sym} 740 3630 0 0 {name=l360 lab=vss}
+C {lab_pin.sym} 740 3600 0 0 {name=l361 lab=vss}
+T {50 uA to the oscillator} 760 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 3600 0 0 {name=Mvcoc W=4 L=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 3570 0 0 {name=l362 lab=ibias_vco}
+C {lab_pin.sym} 1060 3600 0 1 {name=l363 lab=vcas}
+C {lab_pin.sym} 1100 3630 0 0 {name=l364 lab=vcos}
+C {lab_pin.sym} 1100 3600 0 0 {name=l365 lab=vss}
+T {cascode, holds the current against the port voltage} 1120 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 3600 0 0 {name=Mcasp W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 3570 0 0 {name=l366 lab=vdd}
+C {lab_pin.sym} 1420 3600 0 1 {name=l367 lab=pgs}
+C {lab_pin.sym} 1460 3630 0 0 {name=l368 lab=vcas}
+C {lab_pin.sym} 1460 3600 0 0 {name=l369 lab=vdd}
+T {5 uA into the cascode bias} 1480 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3600 0 0 {name=Mcas W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3570 0 0 {name=l370 lab=vcas}
+C {lab_pin.sym} 1780 3600 0 1 {name=l371 lab=vcas}
+C {lab_pin.sym} 1820 3630 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 1820 3600 0 0 {name=l373 lab=vss}
+T {cascode bias, a narrow diode} 1840 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3820 0 0 {name=Mcasoff W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3790 0 0 {name=l374 lab=vcas}
+C {lab_pin.sym} -20 3820 0 1 {name=l375 lab=enb}
+C {lab_pin.sym} 20 3850 0 0 {name=l376 lab=vss}
+C {lab_pin.sym} 20 3820 0 0 {name=l377 lab=vss}
+T {pulls the cascode bias low when off} 40 3860 0 0 0.2 0.2 {}

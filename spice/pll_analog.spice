@@ -5,7 +5,7 @@
 + clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd vss
 
 * bias, on through standby
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 bias_en vdd vss bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 bias_en vdd vss bias
 
 * oscillator
 xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0

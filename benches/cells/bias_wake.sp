@@ -3,15 +3,19 @@ bias wake from en low
 * the analog top level. A output is awake once it stays within 1 % of its value at the
 * end of the run, or 2 mV for a voltage if that is wider.
 
-.param ten=5n
+.param ten=5n vco_diode_w=6 vco_diode_l=0.35
 
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
-xbias icp idiv idet vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias icp idiv idet ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 
 * current outputs through zero-volt sources
 vicp icp icp_l 0
 vidiv idiv idiv_l 0
+
+* oscillator tail reference into the core's pfet_01v8_lvt diode
+vivco ivco_d ibias_vco 0
+xdvco ivco_d ivco_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W={vco_diode_w} L={vco_diode_l}
 
 * varactor at the tank common mode and a held vctrl
 vtank tank 0 0.7
@@ -68,8 +72,8 @@ foreach node vmid vref vlo vhi vb1 vb2 vb3
   end
 end
 
-* currents into the pump and divider bias, 1 %
-foreach source vicp vidiv
+* currents into the pump, divider bias and oscillator, 1 %
+foreach source vicp vidiv vivco
   let sig = i($source)
   let final = sig[last]
   let tol = 0.01 * abs(final)

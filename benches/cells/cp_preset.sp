@@ -6,7 +6,7 @@ vsup vdd 0 {vdd}
 vbias_en ben 0 {vdd}
 ven en 0 PWL(0 {vdd} 4u {vdd} 4.01u 0)
 vpre preset 0 PWL(0 0 0.1u 0 0.11u {vdd} 3.5u {vdd} 3.51u 0)
-xbias icp idiv idet vmid vref vlo vhi vb1 vb2 vb3 ben vdd 0 bias
+xbias icp idiv idet ibias_vco vmid vref vlo vhi vb1 vb2 vb3 ben vdd 0 bias
 xddiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2
 xddet idet idet 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1
 

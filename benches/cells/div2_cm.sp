@@ -9,7 +9,7 @@ Divide-by-two at the ends of the predicted common-mode range
 * supply, enable and the bias block that feeds the divider's bias
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 
 * tank drive, 25 ohm a side
 * The tank's own capacitance is about 2 pF a side, 10 to 12 Ohm at the second harmonic,

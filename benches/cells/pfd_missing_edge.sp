@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vpre preset 0 0
 vrst rst_n 0 PWL(0 0 0.5n 0 0.55n {vdd})
-xbias icp idiv idet vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias icp idiv idet ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 xddiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2
 xddet idet idet 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1
 
@@ -24,7 +24,7 @@ xpfddn stop run rst_n up2 upb2 dn2 dnb2 vdd 0 pfd
 vc vctrl 0 0.85
 xcp up1 upb1 dn1 dnb1 icp preset vmid en vctrl vdd 0 cp
 xcpb up2 upb2 dn2 dnb2 icp2 preset vmid en vctrl vdd 0 cp
-xbias2 icp2 idiv2 idet2 vmid2 vref2 vlo2 vhi2 vb12 vb22 vb32 en vdd 0 bias
+xbias2 icp2 idiv2 idet2 ibias_vco2 vmid2 vref2 vlo2 vhi2 vb12 vb22 vb32 en vdd 0 bias
 xddiv2 idiv2 idiv2 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2
 xddet2 idet2 idet2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1
 

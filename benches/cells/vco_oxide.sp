@@ -7,7 +7,7 @@ VCO gate oxide stress at the bank and window ends
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vctl vctrl 0 {vc}
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 
 * bit levels from the codes
 vband4 band4 0 {vdd*floor(band/16)}

@@ -6,7 +6,7 @@ VCO tuning at one band, read twice 50 ns apart
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 vtrim3 trim3 0 {vdd*floor(trim/8)}
 vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
