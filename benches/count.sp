@@ -21,7 +21,7 @@ vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
-xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
+xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 ibias_vco en vdd 0 vco
 
 * next stages
 xdiv2bias ibias_div div_bias en vdd 0 div2_bias

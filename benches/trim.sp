@@ -23,7 +23,7 @@ vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
-xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
+xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 ibias_vco en vdd 0 vco
 xdiv2bias ibias_div div_bias en vdd 0 div2_bias
 xdiv2 outp outn d2p d2n div_bias vdd 0 div2
 

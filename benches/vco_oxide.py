@@ -23,6 +23,11 @@ DEVICES += [oxide.Device(f"bank switch {bit}", f"band{bit}", f"xvco.xbank.sb{bit
             for bit in range(5)]
 DEVICES += [oxide.Device(f"bank ground {side}{bit}", f"band{bit}", "0", f"xvco.xbank.s{side}{bit}", "0")
             for bit in (3, 4) for side in "ab"]
+DEVICES += [oxide.Device("core NMOS 1", "outn", "0", "outp", "0"),
+            oxide.Device("core NMOS 2", "outp", "0", "outn", "0"),
+            oxide.Device("core PMOS 1", "xvco.xcore.gp1", "xvco.xcore.top", "outp", "xvco.xcore.top"),
+            oxide.Device("core PMOS 2", "xvco.xcore.gp2", "xvco.xcore.top", "outn", "xvco.xcore.top")]
+POWER_UP_CODE = 8
 
 
 def oxide_deck(band, trim):
@@ -33,13 +38,13 @@ def oxide_deck(band, trim):
     return text
 
 
-def oxide_figures(bench, trim):
+def oxide_figures(bench, trim, tag=""):
     """Peak gate voltages at both bank ends and window ends; trim is a code or a code for each band."""
     codes = trim if isinstance(trim, dict) else {band: trim for band in BANDS}
     worst = (0.0, None)
     worst_body = (0.0, None)
     for band in BANDS:
-        step = f"oxide_b{band}"
+        step = f"oxide_b{band}{tag}"
         figures, _ = bench.run(step, oxide_deck(band, codes[band]))
         for end in ("lo", "hi"):
             measure.reached(figures, f"oxide_{end}_end_s", STOP_S)
@@ -50,16 +55,16 @@ def oxide_figures(bench, trim):
             amplitude = (tank.max() - tank.min()) / 2
             bench.progress(f"band {band} trim {codes[band]} at v{end}: amplitude {amplitude:.3f} V, "
                            f"{channel:.3f} V on {device}, {body:.3f} V to body on {body_device}")
-            bench.figure(f"oxide_b{band}_v{end}_v", channel)
-            bench.figure(f"amplitude_oxide_b{band}_v{end}_v", amplitude)
+            bench.figure(f"oxide_b{band}{tag}_v{end}_v", channel)
+            bench.figure(f"amplitude_oxide_b{band}{tag}_v{end}_v", amplitude)
             if channel > worst[0]:
                 worst = (channel, device)
             if body > worst_body[0]:
                 worst_body = (body, body_device)
-    bench.progress(f"largest gate-to-channel voltage on {worst[1]}")
-    bench.figure("oxide_peak_v", worst[0])
-    bench.figure("oxide_body_peak_v", worst_body[0])
-    return worst[0]
+    bench.progress(f"largest gate-to-channel voltage{tag.replace('_', ' ')} on {worst[1]}")
+    bench.figure(f"oxide{tag}_channel_v", worst[0])
+    bench.figure(f"oxide{tag}_body_v", worst_body[0])
+    return worst[0], worst_body[0]
 
 
 def oxide_trim(bench, vctrl):
@@ -74,7 +79,11 @@ def oxide_trim(bench, vctrl):
 
 def main():
     bench = Bench("oxide")
-    oxide_figures(bench, oxide_trim(bench, CONTROLS[1]))
+    # trimmed codes, then the power-up code that the trim search tries first
+    trimmed = oxide_figures(bench, oxide_trim(bench, CONTROLS[1]))
+    power_up = oxide_figures(bench, POWER_UP_CODE, tag=f"_t{POWER_UP_CODE}")
+    bench.figure("oxide_peak_v", max(trimmed[0], power_up[0]))
+    bench.figure("oxide_body_peak_v", max(trimmed[1], power_up[1]))
     bench.figure("oxide_cpu_s", bench.child_cpu_seconds(), 4)
 
 

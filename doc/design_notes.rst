@@ -48,6 +48,12 @@ Amplitude across the bank at one trim code
 Band drift with temperature
    Cause: the PMOS pair (pfet_01v8_lvt, W 280 um) sits in moderate inversion, and the kit gives this device a threshold that falls about 0.34 V from -40 to 125 C with nearly flat mobility. Its gate capacitance, a large share of the tank's, grows from 400 to 506 fF a device at zero amplitude, and about twice that in effect under the swing. At band 13, trim 4 and vmid (tt, drift points of the tuning curve, schematic) the band moves by -286 MHz. With the pair held at its 27 C model it moves by -7 MHz, with the NMOS pair held by -274 MHz, and with an ideal negative conductance in place of the core by +2 MHz. The tail current's rise with temperature makes up about 68 MHz of the pair's share. Fix: none in the design. A smaller pair cuts the drift to about -40 MHz but costs start-up gain at trim 0, and a narrow pair fed from the tank's common mode also starves the tail at ss (relock attempts 2 to 5). Note that the design as it stands gives a start-up gain of 1.42 at ss and band 31 at trim 0.
 
+Reference cut off at -40 C
+   Cause: the first version of the new core cut its reference in standby with a standard-threshold pfet_01v8 (W 4 um) between the ``ibias_vco`` port and the reference diode, gated from the inverted ``en``. Its source sits a diode drop below vdd, so at ss, 1.71 V and -40 C its Vsg of about 1.0 V barely exceeded its 0.92 V threshold. The bias block's sink pulled the port to 16 mV, the core drew 0.35 mA at trim 8, and the oscillator did not start in 40 ns at band 9 (operating point and transient of the bias block with the core, outside sign-off, schematic). Fix: the cut device is a pfet_01v8_lvt (W 8 um, L 0.35 um). The port then sits at 0.62 V and the core draws 1.34 mA at the same point.
+
+Tail in triode at ss and -40 C
+   Cause: with the PMOS gate bias vbp at half an NMOS Vgs, the tail node rose to 1.52 V at ss, 1.71 V and -40 C, because vbp and the pair's Vsg both grow in the cold. The tail left saturation and gave 1.25 mA at trim 8 against 1.9 mA at 125 C (operating point of the core with a 50 uA sink, outside sign-off, schematic). Fix: vbp at a quarter of the diode voltage (RB1 L 120 um, RB2 L 40 um), which gives 1.59 mA and a tail node at 1.37 V at the same point.
+
 Divide-by-two
 -------------
 

@@ -9,7 +9,7 @@ xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 bias_
 
 * oscillator
 xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ en vdd vss vco
++ ibias_vco en vdd vss vco
 xamp outp outn vpk en vdd vss amp_detect
 
 * divide-by-two and buffers

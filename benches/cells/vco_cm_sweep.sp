@@ -8,7 +8,9 @@ vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
-xcore outp outn trim3 trim2 trim1 trim0 en vdd 0 vco_core
+* tail reference as the bias block sinks it
+iref ibias_vco 0 dc 50u
+xcore outp outn trim3 trim2 trim1 trim0 ibias_vco en vdd 0 vco_core
 
 * A forced current finds several solutions past the pair's peak current and jumps between
 * them, so the differential voltage is forced instead and the common mode is left free.

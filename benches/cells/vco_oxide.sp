@@ -20,7 +20,7 @@ vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
-xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
+xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 ibias_vco en vdd 0 vco
 
 * next stages
 xdiv2bias ibias_div div_bias en vdd 0 div2_bias
@@ -51,18 +51,18 @@ set vhi_value = "$&hi"
 * window low end
 alterparam vc = $vlo_value
 reset
-save v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
+save v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4) v(xvco.xcore.gp1) v(xvco.xcore.gp2) v(xvco.xcore.top)
 tran 5p 25n 0 5p
-wrdata oxide_lo.txt v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
+wrdata oxide_lo.txt v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4) v(xvco.xcore.gp1) v(xvco.xcore.gp2) v(xvco.xcore.top)
 let oxide_lo_end_s = time[length(time) - 1]
 echo oxide_lo_end_s = $&oxide_lo_end_s
 
 * window high end
 alterparam vc = $vhi_value
 reset
-save v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
+save v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4) v(xvco.xcore.gp1) v(xvco.xcore.gp2) v(xvco.xcore.top)
 tran 5p 25n 0 5p
-wrdata oxide_hi.txt v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4)
+wrdata oxide_hi.txt v(outp) v(outn) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4) v(xvco.xvar.gp1) v(xvco.xvar.gn1) v(xvco.xvar.gp2) v(xvco.xvar.gn2) v(xvco.xvar.gp3) v(xvco.xvar.gn3) v(xvco.xbank.sa0) v(xvco.xbank.sb0) v(xvco.xbank.sa1) v(xvco.xbank.sb1) v(xvco.xbank.sa2) v(xvco.xbank.sb2) v(xvco.xbank.sa3) v(xvco.xbank.sb3) v(xvco.xbank.sa4) v(xvco.xbank.sb4) v(xvco.xcore.gp1) v(xvco.xcore.gp2) v(xvco.xcore.top)
 let oxide_hi_end_s = time[length(time) - 1]
 echo oxide_hi_end_s = $&oxide_hi_end_s
 .endc

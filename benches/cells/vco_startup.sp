@@ -12,6 +12,10 @@ vbias1 vb1 0 {vb1v}
 vbias2 vb2 0 {vb2v}
 vbias3 vb3 0 {vb3v}
 
+* tail reference as the bias block sinks it, one for each copy of the core
+iref ibias_vco 0 dc 50u
+irefc cibias 0 dc 50u
+
 * bit levels from the codes
 vband4 band4 0 {vdd*floor(band/16)}
 vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
@@ -24,14 +28,14 @@ vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 * whole oscillator, driven across the tank
-xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
+xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 ibias_vco en vdd 0 vco
 cloadp outp 0 15f
 cloadn outn 0 15f
 itank outn outp dc 0 ac 1
 
 * core alone at the same bias, to split its conductance from the tank
 vsupc vddc 0 {vdd}
-xcore coutp coutn trim3 trim2 trim1 trim0 en vddc 0 vco_core
+xcore coutp coutn trim3 trim2 trim1 trim0 cibias en vddc 0 vco_core
 icore coutn coutp dc 0 ac 1
 
 .control
