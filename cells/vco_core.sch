@@ -241,15 +241,15 @@ C {lab_pin.sym} 2060 220 0 0 {name=l58 lab=pdiode}
 C {lab_pin.sym} 2100 190 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 2100 220 0 0 {name=l60 lab=vdd}
 T {mirror input, 50 uA sunk by the bias block} 2110 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 440 0 0 {name=RF L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 440 0 0 {name=RF L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 410 0 0 {name=l61 lab=pdiode}
 C {lab_pin.sym} 0 470 0 0 {name=l62 lab=pbias}
 C {lab_pin.sym} -20 440 0 0 {name=l63 lab=vss}
-T {mirror gate filter, 40 kOhm} 30 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {mirror gate filter, 20 kOhm} 30 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=CF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 410 0 0 {name=l64 lab=pbias}
 C {lab_pin.sym} 260 470 0 0 {name=l65 lab=vdd}
-T {mirror gate filter, 70 ns, to vdd as the sources} 290 480 0 0 0.2 0.2 {}
+T {mirror gate filter, 20 ns, to vdd as the sources} 290 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 440 0 0 {name=MOFF
 L=0.15
 W=1
