@@ -287,7 +287,7 @@ C {lab_pin.sym} 800 470 0 0 {name=l70 lab=top}
 C {lab_pin.sym} 760 440 0 0 {name=l71 lab=pbias}
 C {lab_pin.sym} 800 410 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 800 440 0 0 {name=l73 lab=vdd}
-T {fixed 0.8 mA share, low Vt for headroom} 810 480 0 0 0.2 0.2 {}
+T {fixed 0.87 mA share, low Vt for headroom} 810 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 440 0 0 {name=MT3
 L=0.35
 W=136
@@ -306,7 +306,7 @@ C {lab_pin.sym} 1060 470 0 0 {name=l74 lab=slice3}
 C {lab_pin.sym} 1020 440 0 0 {name=l75 lab=pbias}
 C {lab_pin.sym} 1060 410 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 1060 440 0 0 {name=l77 lab=vdd}
-T {8 unit slice, 0.1 mA a unit, low Vt for headroom} 1070 480 0 0 0.2 0.2 {}
+T {8 unit slice, 0.12 mA a unit, low Vt for headroom} 1070 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 440 0 0 {name=MS3
 L=0.15
 W=96
@@ -382,7 +382,7 @@ C {lab_pin.sym} 2100 470 0 0 {name=l90 lab=slice2}
 C {lab_pin.sym} 2060 440 0 0 {name=l91 lab=pbias}
 C {lab_pin.sym} 2100 410 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 2100 440 0 0 {name=l93 lab=vdd}
-T {4 unit slice, 0.1 mA a unit, low Vt for headroom} 2110 480 0 0 0.2 0.2 {}
+T {4 unit slice, 0.12 mA a unit, low Vt for headroom} 2110 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MS2
 L=0.15
 W=48
@@ -458,7 +458,7 @@ C {lab_pin.sym} 800 690 0 0 {name=l106 lab=slice1}
 C {lab_pin.sym} 760 660 0 0 {name=l107 lab=pbias}
 C {lab_pin.sym} 800 630 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 800 660 0 0 {name=l109 lab=vdd}
-T {2 unit slice, 0.1 mA a unit, low Vt for headroom} 810 700 0 0 0.2 0.2 {}
+T {2 unit slice, 0.12 mA a unit, low Vt for headroom} 810 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 660 0 0 {name=MS1
 L=0.15
 W=24
@@ -534,7 +534,7 @@ C {lab_pin.sym} 1840 690 0 0 {name=l122 lab=slice0}
 C {lab_pin.sym} 1800 660 0 0 {name=l123 lab=pbias}
 C {lab_pin.sym} 1840 630 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 1840 660 0 0 {name=l125 lab=vdd}
-T {1 unit slice, 0.1 mA a unit, low Vt for headroom} 1850 700 0 0 0.2 0.2 {}
+T {1 unit slice, 0.12 mA a unit, low Vt for headroom} 1850 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 660 0 0 {name=MS0
 L=0.15
 W=12

@@ -46,7 +46,7 @@ Amplitude across the bank at one trim code
    Cause: the tank's parallel resistance grows with frequency, so the code found at the band nearest 4.00 GHz gives 0.69 V at the lowest frequency and 0.95 V at the highest (tt). A prediction made with the chosen band's amplitude was 42 mV off at the low bank end. Fix: each band is predicted at its own amplitude with the trim code held, from a short run of every band, and the bench also prints the prediction at the chosen band's amplitude (``vcm_predicted_trim_amplitude_<end>_v``).
 
 Band drift with temperature
-   Cause: the PMOS pair (pfet_01v8_lvt, W 280 um) sits in moderate inversion, and the kit gives this device a threshold that falls about 0.34 V from -40 to 125 C with nearly flat mobility. Its gate capacitance, a large share of the tank's, grows from 400 to 506 fF a device at zero amplitude, and about twice that in effect under the swing. At band 13, trim 4 and vmid (tt, drift points of the tuning curve, schematic) the band moves by -286 MHz. With the pair held at its 27 C model it moves by -7 MHz, with the NMOS pair held by -274 MHz, and with an ideal negative conductance in place of the core by +2 MHz. The tail current's rise with temperature makes up about 68 MHz of the pair's share. Fix: none in the design. A smaller pair cuts the drift to about -40 MHz but costs start-up gain at trim 0, and a narrow pair fed from the tank's common mode also starves the tail at ss (relock attempts 2 to 5). Note that the design as it stands gives a start-up gain of 1.42 at ss and band 31 at trim 0.
+   Cause: the PMOS pair (pfet_01v8_lvt, W 280 um) sits in moderate inversion, and the kit gives this device a threshold that falls about 0.34 V from -40 to 125 C with nearly flat mobility. Its gate capacitance, a large share of the tank's, grows from 400 to 506 fF a device at zero amplitude, and about twice that in effect under the swing. At band 13, trim 4 and vmid (tt, drift points of the tuning curve, schematic) the band moves by -286 MHz. With the pair held at its 27 C model it moves by -7 MHz, with the NMOS pair held by -274 MHz, and with an ideal negative conductance in place of the core by +2 MHz. The tail current's rise with temperature makes up about 68 MHz of the pair's share. Fix: a pfet_01v8 pair of W 64 um with its gates AC-coupled from the opposite node and biased from vbp, a MIM across the tank in place of the old pair's capacitance, and a tail mirrored from the bias block's ``ibias_vco``. The drift at the trimmed code is -32.0, -36.0 and -30.1 MHz at tt, ss and ff (relock attempt 6, study decks, schematic).
 
 Reference cut off at -40 C
    Cause: the first version of the new core cut its reference in standby with a standard-threshold pfet_01v8 (W 4 um) between the ``ibias_vco`` port and the reference diode, gated from the inverted ``en``. Its source sits a diode drop below vdd, so at ss, 1.71 V and -40 C its Vsg of about 1.0 V barely exceeded its 0.92 V threshold. The bias block's sink pulled the port to 16 mV, the core drew 0.35 mA at trim 8, and the oscillator did not start in 40 ns at band 9 (operating point and transient of the bias block with the core, outside sign-off, schematic). Fix: the cut device is a pfet_01v8_lvt (W 8 um, L 0.35 um). The port then sits at 0.62 V and the core draws 1.34 mA at the same point.

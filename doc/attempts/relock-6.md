@@ -15,7 +15,7 @@ Attempt 4 met the drift aim with a small standard-threshold PMOS pair biased off
 | RB1, RB2 | res_high_po_0p69, L 120 and 40 um | vbp at a quarter of the NMOS diode voltage, so the tail stays in saturation at ss -40 C |
 | MREF, MSR | pfet_01v8_lvt W 6 um L 0.35 um, cut device pfet_01v8_lvt W 8 um L 0.35 um | reference diode for the 50 uA sunk by the bias block, cut in standby |
 | RF, CF | res_high_po_0p35 L 20 um, MIM 20 x 20 um to vdd | mirror gate filter (design review D10) |
-| MTB, MT3 to MT0 | pfet_01v8_lvt L 0.35 um, W 100 um and 136, 68, 34, 17 um | about 0.87 mA fixed and 0.11 mA a code |
+| MTB, MT3 to MT0 | pfet_01v8_lvt L 0.35 um, W 100 um and 136, 68, 34, 17 um | about 0.87 mA fixed and 0.12 mA a code at tt |
 
 ## Run
 
