@@ -24,6 +24,10 @@ DEVICES += [oxide.Device(f"bank switch {bit}", f"band{bit}", f"xvco.xbank.sb{bit
             for bit in range(5)]
 DEVICES += [oxide.Device(f"bank ground {side}{bit}", f"band{bit}", "0", f"xvco.xbank.s{side}{bit}", "0")
             for bit in (3, 4) for side in "ab"]
+DEVICES += [oxide.Device("core NMOS 1", "outn", "0", "outp", "0"),
+            oxide.Device("core NMOS 2", "outp", "0", "outn", "0"),
+            oxide.Device("core PMOS 1", "xvco.xcore.gp1", "xvco.xcore.top", "outp", "xvco.xcore.top"),
+            oxide.Device("core PMOS 2", "xvco.xcore.gp2", "xvco.xcore.top", "outn", "xvco.xcore.top")]
 
 
 def oxide_deck(band, trim):
@@ -56,10 +60,10 @@ def oxide_figures(bench, cases):
                 worst = (channel, device)
             if body > worst_body[0]:
                 worst_body = (body, body_device)
-    bench.progress(f"largest gate-to-channel voltage on {worst[1]}")
-    bench.figure("oxide_peak_v", worst[0])
-    bench.figure("oxide_body_peak_v", worst_body[0])
-    return worst[0]
+    bench.progress(f"largest gate-to-channel voltage{tag.replace('_', ' ')} on {worst[1]}")
+    bench.figure(f"oxide{tag}_channel_v", worst[0])
+    bench.figure(f"oxide{tag}_body_v", worst_body[0])
+    return worst[0], worst_body[0]
 
 
 def oxide_trim(bench, vctrl):

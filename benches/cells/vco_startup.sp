@@ -8,9 +8,10 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vctl vctrl 0 {vc}
 
-* varactor gate biases from the bias block
+* varactor gate biases and tail references from the bias block, one for each copy of the core
 vsupb vddb 0 {vdd}
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vddb 0 bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vddb 0 bias
+xbiasc cbias_cp cbias_div cbias_det cibias cvmid cvref cvlo cvhi cvb1 cvb2 cvb3 en vddb 0 bias
 
 * bit levels from the codes
 vband4 band4 0 {vdd*floor(band/16)}
@@ -24,14 +25,14 @@ vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 * whole oscillator, driven across the tank
-xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 en vdd 0 vco
+xvco outp outn vctrl vb1 vb2 vb3 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 ibias_vco en vdd 0 vco
 cloadp outp 0 15f
 cloadn outn 0 15f
 itank outn outp dc 0 ac 1
 
 * core alone at the same bias, to split its conductance from the tank
 vsupc vddc 0 {vdd}
-xcore coutp coutn trim3 trim2 trim1 trim0 en vddc 0 vco_core
+xcore coutp coutn trim3 trim2 trim1 trim0 cibias en vddc 0 vco_core
 icore coutn coutp dc 0 ac 1
 
 .control
