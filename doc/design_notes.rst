@@ -84,6 +84,12 @@ vb3 above vdd
 Bias block slow to wake
    Cause: from standby only the amplifier's 1 uA tail pulled the mirror gate down through 3.6 pF, so vb3 took 7.4 to 65.7 us to reach 1.0 V over the corners. Fix: a start-up pull-down on the mirror gate, enabled while vset is a threshold below vc3 and held off in standby, an 8 uA amplifier tail, and pull-ups that charge vb1 to vb3 while the start-up is on. The start-up path draws no current once vset is near vref.
 
+Oscillator reference stopped the wake deck at ss
+   Cause: the first ``ibias_vco`` reference put a pnp_05v5 emitter under its threshold loop and started both loops by pulling their PMOS gates to ground. At ss the wake deck (``benches/cells/bias_wake.sp``, Gear, schematic) stopped at about 20 ns with a timestep too small, first at the pnp and, once the pnp was replaced by an nfet_01v8 diode, at the loop's resistor node. Fix: an nfet_01v8 diode in place of the pnp, and start-up devices that feed the loops' NMOS diodes from vdd while the sense node is low. The deck then runs at tt, ss and ff, and ``ibias_vco`` settles in 0.38, 0.46 and 0.26 us.
+
+Oscillator reference follows vdd
+   Cause: the loops' PMOS mirrors (pfet_01v8_lvt, L 2 um) have one drain at a fixed level and the other at vdd less a gate voltage, so ``ibias_vco`` moves by 11.3, 10.4 and 21.2 %/V at tt, ss and ff (``bias_levels``, schematic). At ff the 0.42/8 um start-up pull-down also outdrives the PTAT loop's sense copy, so its start-up stays partly on. Mirrors of L 8 um gave 5.8, 5.1 and 6.0 %/V but woke in 1.2 to 1.7 us, so they are not in the design. Fix: none yet. The mirrors need cascodes whose wake stays under 0.6 us.
+
 Window references kicked by the comparators
    Cause: vlo and vhi had no decoupling, so the clocked comparators' kickback moved vlo by up to 150 mV at each clock edge. Fix: 6 pF on vlo and 2 pF on vhi.
 
