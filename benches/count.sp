@@ -2,11 +2,12 @@ VCO open-loop frequency at one band and vctrl
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param band=13 trim=4 vc=0.85 tstart=8n tcount=12n
+.param band=13 trim=4 vc=0.85 dvdd=0 tstart=8n tcount=12n
 .csparam tstart={tstart} tstop={tstart+tcount}
 
-vsup vdd 0 {vdd}
-ven en 0 {vdd}
+* dvdd offsets the supply from the corner's vdd, for pushing at a held vctrl
+vsup vdd 0 {vdd+dvdd}
+ven en 0 {vdd+dvdd}
 vctl vctrl 0 {vc}
 xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 
