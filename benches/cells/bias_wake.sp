@@ -1,7 +1,8 @@
 bias wake from en low
 * The DC point is solved with en low, and en rises at 5 ns. Every output is loaded as in
-* the analog top level. A output is awake once it stays within 1 % of its value at the
-* end of the run, or 2 mV for a voltage if that is wider.
+* the analog top level. A output is awake once its average over one comparator clock period
+* (16 ns) stays within 1 % of its value at the end of the run, or 2 mV for a voltage if that
+* is wider. The average keeps the comparators' kick on vlo and vhi out of the settling time.
 
 .param ten=5n vco_diode_w=6 vco_diode_l=0.35
 
@@ -52,19 +53,32 @@ xcomplow vlo vctrl clk vctrl_low en vdd 0 comp
 .control
 set num_threads=1
 tran 1n 2u 0 1n
+linearize
 let ten = 5n
 let twake = 0
-let last = length(time) - 1
+let period = 16
+let samples = length(time)
+let last = samples - period
+
+* moving average over one clock period, stamped at the window's end
+let tavg = time[period - 1, samples - 1]
 
 * voltages, 1 % or 2 mV
 foreach node vmid vref vlo vhi vb1 vb2 vb3
-  let sig = v($node)
+  let raw = v($node)
+  let sig = raw[0, last] * 0
+  let k = 0
+  while k < period
+    let sig = sig + raw[k, last + k]
+    let k = k + 1
+  end
+  let sig = sig / period
   let final = sig[last]
   let tol = 0.01 * abs(final)
   if tol < 2m
     let tol = 2m
   end
-  let t = vecmax(time * (abs(sig - final) gt tol)) - ten
+  let t = vecmax(tavg * (abs(sig - final) gt tol)) - ten
   echo "{$node}_final_v = $&final"
   echo "wake_{$node}_s = $&t"
   if t > twake
@@ -74,10 +88,17 @@ end
 
 * currents into the pump, divider bias and oscillator, 1 %
 foreach source vicp vidiv vivco
-  let sig = i($source)
+  let raw = i($source)
+  let sig = raw[0, last] * 0
+  let k = 0
+  while k < period
+    let sig = sig + raw[k, last + k]
+    let k = k + 1
+  end
+  let sig = sig / period
   let final = sig[last]
   let tol = 0.01 * abs(final)
-  let t = vecmax(time * (abs(sig - final) gt tol)) - ten
+  let t = vecmax(tavg * (abs(sig - final) gt tol)) - ten
   echo "{$source}_final_a = $&final"
   echo "wake_{$source}_s = $&t"
   if t > twake
