@@ -90,6 +90,18 @@ Oscillator reference stopped the wake deck at ss
 Oscillator reference follows vdd
    Cause: the loops' PMOS mirrors (pfet_01v8_lvt, L 2 um) have one drain at a fixed level and the other at vdd less a gate voltage, so ``ibias_vco`` moves by 11.3, 10.4 and 21.2 %/V at tt, ss and ff (``bias_levels``, schematic). At ff the 0.42/8 um start-up pull-down also outdrives the PTAT loop's sense copy, so its start-up stays partly on. Mirrors of L 8 um gave 5.8, 5.1 and 6.0 %/V but woke in 1.2 to 1.7 us, so they are not in the design. Fix: none yet. The mirrors need cascodes whose wake stays under 0.6 us.
 
+Varactor biases follow vdd
+   Cause: vb1 to vb3 were threshold diodes above taps of the vdd string, so they moved by 0.37, 0.59 and 0.83 V/V, and ``count.sp`` at band 13, vctrl 0.848 V, trim 4 gave -418.5 MHz/V of pushing at tt (schematic). Fix: the diodes now sit on vc1 and vc2 of a res_high_po string, and vc3 on its own res_high_po, fed by cascoded copies of the threshold loop's current, so vc1 to vc3 are a gate-source voltage times a resistor ratio. The diode legs take 10 uA each from the same rail, and vb3's leg has no cascode because it sits 0.25 V below vdd. ``bias_levels`` (schematic) gives 0.042, 0.074 and 0.123 V/V at tt, and ``count.sp`` gives -361, -307 and -447.5 MHz/V at tt, ss and ff against -418.5, -371.5 and -496.5 before. vb3 is 1.550 V at tt, 0.18 V below its old level.
+
+Oscillator reference still follows vdd
+   Cause: see above. Fix so far: PMOS cascodes on both loops' mirrors and their copies, with a gate from a lvt diode on a tn copy and a res_high_po start-up share. ``bias_levels`` gives 4.6, 4.2 and 14.8 %/V at tt, ss and ff against 11.3, 10.4 and 21.2. The ff figure is not under 3 %/V yet.
+
+Varactor biases slow to wake
+   Cause: the new legs wait for the threshold loop and its rail (about 250 ns at tt), and the diodes pull vb1 to vb3 down meanwhile, so ``bias_wake`` (schematic, tt) read 1.36 to 1.39 us. Fix so far: pull-ups on vb1 to vb3 while csn is low. vb3 then wakes in 1.21 us at tt, over the 0.6 us target. A sense of the leg rail that held the pull-ups on longer woke in 0.40 us at tt but left them on at ff and at -40 C, so it is not in the design.
+
+Standby leak of the oscillator reference
+   Cause: in standby the lvt mirrors' leakage kept both loops self-biased a little, 0.148 uA at ff and 0.008 uA at tt (``bias_levels``). Fix: pull-downs on ca and pn while en is low. The off supply is 0.004 and 0.001 uA at tt and ff.
+
 Window references kicked by the comparators
    Cause: vlo and vhi had no decoupling, so the clocked comparators' kickback moved vlo by up to 150 mV at each clock edge. Fix: 6 pF on vlo and 2 pF on vhi.
 
