@@ -322,8 +322,14 @@ def main():
     pushing = sensitivity_figures(bench, trim_band, code, vmid, step)
     startup_figures(bench, table, {RESET_TRIM, power_up, code})
 
-    # Sweep the core at the trimmed code
-    figures, _ = bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code))
+    # Sweep the core at the trimmed code, its tail reference at the bias block's current
+    bias_figures, _ = bench.run("reference", (ROOT / "benches/cells/bias_levels.sp").read_text())
+    reference = bias_figures.get("ibias_vco_ua")
+    if reference is None or not 0 < reference < 1000:
+        raise RuntimeError(f"the bias run gave no oscillator reference current ({reference})")
+    bench.figure("ibias_vco_ua", reference)
+    figures, _ = bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code,
+                                                   reference=f"{reference * 1e-6:.6g}"))
     folder = bench.folder / "cm_sweep"
     sweep = cm_predict.load_sweep(folder / "cm_sweep.txt")
     pairs = cm_predict.load_pairs(folder / "cm_pairs.txt")
