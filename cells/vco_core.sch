@@ -115,7 +115,7 @@ C {lab_pin.sym} 2080 30 0 0 {name=l28 lab=outn}
 T {tank capacitance the old LVT pair gave} 2110 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MBP
 L=0.35
-W=6
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -131,7 +131,7 @@ C {lab_pin.sym} 20 250 0 0 {name=l29 lab=vgsn}
 C {lab_pin.sym} -20 220 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 20 190 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 20 220 0 0 {name=l32 lab=vdd}
-T {gate bias leg, one reference current} 30 260 0 0 0.2 0.2 {}
+T {gate bias leg, two reference currents} 30 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 220 0 0 {name=MBN
 L=0.15
 W=5
@@ -151,12 +151,12 @@ C {lab_pin.sym} 240 220 0 0 {name=l34 lab=vgsn}
 C {lab_pin.sym} 280 250 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 280 220 0 0 {name=l36 lab=vss}
 T {NMOS Vgs that vbp follows} 290 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 520 220 0 0 {name=RB1 L=120 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 520 220 0 0 {name=RB1 L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 190 0 0 {name=l37 lab=vgsn}
 C {lab_pin.sym} 520 250 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 500 220 0 0 {name=l39 lab=vss}
-T {vbp at a quarter of the diode voltage} 550 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 780 220 0 0 {name=RB2 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {quarter of the diode voltage, low enough in ohms that the gates' rectified charge settles in ns} 550 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 780 220 0 0 {name=RB2 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 190 0 0 {name=l40 lab=vbp}
 C {lab_pin.sym} 780 250 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 760 220 0 0 {name=l42 lab=vss}
