@@ -3,7 +3,7 @@ Whole loop on transistors from preset codes and vctrl
 .include spice/vco.spice
 .include spice/pll_analog.spice
 
-.param band=13 trim=4 vpre=0.85 tref=8n trelease=30n tdelay=1.2n tstop=500n
+.param band=13 trim=4 vpre=0.85 tref=8n trelease=30n tclkq=0.4n tdelay=1.2n tstop=500n
 .csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
@@ -29,13 +29,17 @@ vcpen cp_en 0 {vdd}
 vpfdrst pfd_rst_n 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})
 vdivrst div_rst_n 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})
 vouten out_en 0 {vdd}
-vclk clk_logic 0 0
 
 * reference through a source impedance and kit buffers
 vrefsrc refsrc 0 pulse(0 {vdd} {tdelay} 100p 100p {tref/2-100p} {tref})
 rrefsrc refsrc refin 50
 xrefa refin bench_gnd bench_gnd bench bench refb sky130_fd_sc_hd__inv_2
 xrefb refb bench_gnd bench_gnd bench bench ref sky130_fd_sc_hd__inv_4
+
+* logic clock from the logic's divide-by-two, rising tclkq after every second reference edge
+vclksrc clksrc 0 pulse({vdd} 0 {tdelay+tclkq} 100p 100p {tref-100p} {2*tref})
+rclksrc clksrc clkin 50
+xclk clkin bench_gnd bench_gnd bench bench clk_logic sky130_fd_sc_hd__inv_2
 
 xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + bias_en en cp_en preset pfd_rst_n div_rst_n out_en clk_logic

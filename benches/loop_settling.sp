@@ -4,7 +4,7 @@ Loop settling with behavioural oscillator and dividers
 
 .param v0=0.3 v1=0.54 v2=0.78 v3=0.85 v4=1.02 v5=1.26 v6=1.5
 .param f0=3.918e9 f1=3.945e9 f2=3.985e9 f3=3.997e9 f4=4.026e9 f5=4.056e9 f6=4.070e9
-.param cvar=0.45p vpre=0.85 phase0=0 tref=8n trelease=20n tdelay=6.6n tstop=3u
+.param cvar=0.45p vpre=0.85 phase0=0 tref=8n trelease=20n tclkq=0.4n tdelay=6.6n tstop=3u
 .csparam tstop={tstop}
 
 * varactor load on vctrl as a kit capacitor, square sides from the kit's own area terms
@@ -19,7 +19,6 @@ ven en 0 {vdd}
 vpreset preset 0 0
 vcpen cp_en 0 {vdd}
 vpfdrst pfd_rst_n 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})
-vclk clk_logic 0 0
 vpk vpk 0 0
 
 * reference through a source impedance and kit buffers
@@ -27,6 +26,11 @@ vrefsrc refsrc 0 pulse(0 {vdd} {tdelay} 100p 100p {tref/2-100p} {tref})
 rrefsrc refsrc refin 50
 xrefa refin bench_gnd bench_gnd bench bench refb sky130_fd_sc_hd__inv_2
 xrefb refb bench_gnd bench_gnd bench bench ref sky130_fd_sc_hd__inv_4
+
+* logic clock from the logic's divide-by-two, rising tclkq after every second reference edge
+vclksrc clksrc 0 pulse({vdd} 0 {tdelay+tclkq} 100p 100p {tref-100p} {2*tref})
+rclksrc clksrc clkin 50
+xclk clkin bench_gnd bench_gnd bench bench clk_logic sky130_fd_sc_hd__inv_2
 
 * oscillator and divide-by-32 on the tuning curve
 * d_osc interpolates the table linearly, and its delays are set to 1 ps because the default is 1 ns.
@@ -48,8 +52,9 @@ xpfd ref fb pfd_rst_n up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb ibias_cp preset vmid cp_en vctrl vdd 0 cp
 xfilter vctrl 0 loop_filter
 xcompamp vpk vref clk_logic amp_high en vdd 0 comp
-xcomphigh vctrl vhi clk_logic vctrl_high en vdd 0 comp
-xcomplow vlo vctrl clk_logic vctrl_low en vdd 0 comp
+xsense vctrl vsense 0 vctrl_sense
+xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp
+xcomplow vlo vsense clk_logic vctrl_low en vdd 0 comp
 
 * wire loads as in the analog loop, less vctrl's, which the varactor load includes
 cwire_fb fb 0 5f

@@ -3,8 +3,8 @@ Supply power of the analog loop in standby and powered down
 .include spice/vco.spice
 .include spice/pll_analog.spice
 
-.param band=13 trim=4 biason=1 tstandby=15n tstop=40n
-.csparam tstop={tstop} tfrom={tstop-10n} supply={vdd}
+.param band=13 trim=4 biason=1 tstandby=15n tstop=48n tref=8n tdelay=1.2n tclkq=0.4n
+.csparam tstop={tstop} tfrom={tstop-2*tref} supply={vdd}
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
@@ -30,17 +30,24 @@ vcpen cp_en 0 0
 vpfdrst pfd_rst_n 0 0
 vdivrst div_rst_n 0 0
 vouten out_en 0 pwl(0 {vdd} {tstandby} {vdd} {tstandby+50p} 0)
-vclk clk_logic 0 0
 
-* reference input held low through its buffers, vctrl held at 0.85 V by a source
-vrefsrc refin 0 0
+* reference running through a source impedance and kit buffers, since the logic runs on it in standby
+vrefsrc refsrc 0 pulse(0 {vdd} {tdelay} 100p 100p {tref/2-100p} {tref})
+rrefsrc refsrc refin 50
 xrefa refin bench_gnd bench_gnd bench bench refb sky130_fd_sc_hd__inv_2
 xrefb refb bench_gnd bench_gnd bench bench ref sky130_fd_sc_hd__inv_4
+
+* logic clock from the logic's divide-by-two, rising tclkq after every second reference edge
+vclksrc clksrc 0 pulse({vdd} 0 {tdelay+tclkq} 100p 100p {tref-100p} {2*tref})
+rclksrc clksrc clkin 50
+xclk clkin bench_gnd bench_gnd bench bench clk_logic sky130_fd_sc_hd__inv_2
 
 xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + bias_en en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
 + clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd 0 pll_analog
 cout clk_out 0 20f
+
+* vctrl held at 0.85 V by a source
 vhold vctrl 0 0.85
 
 * start-up kick of the tank

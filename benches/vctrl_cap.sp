@@ -3,7 +3,7 @@ Capacitance on vctrl from a charge step, loop blocks attached
 .include spice/vco.spice
 .include spice/pll_analog.spice
 
-.param band=13 trim=4 qstep=100f tstep=14n trelease=8n
+.param band=13 trim=4 qstep=100f tstep=14n trelease=8n tref=8n tclkq=0.4n
 .csparam tstop={tstep+5n}
 
 vdd vdd 0 {vdd}
@@ -29,12 +29,16 @@ vcpen cp_en 0 {vdd}
 vpfdrst pfd_rst_n 0 0
 vdivrst div_rst_n 0 0
 vouten out_en 0 {vdd}
-vclk clk_logic 0 0
 
 * reference input idle through its buffers
 vrefsrc refin 0 0
 xrefa refin bench_gnd bench_gnd bench bench refb sky130_fd_sc_hd__inv_2
 xrefb refb bench_gnd bench_gnd bench bench ref sky130_fd_sc_hd__inv_4
+
+* logic clock running as in lock, rising tclkq after every second edge of a reference at multiples of tref
+vclksrc clksrc 0 pulse({vdd} 0 {tclkq} 100p 100p {tref-100p} {2*tref})
+rclksrc clksrc clkin 50
+xclk clkin bench_gnd bench_gnd bench bench clk_logic sky130_fd_sc_hd__inv_2
 
 xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + bias_en en cp_en preset pfd_rst_n div_rst_n out_en clk_logic

@@ -26,8 +26,9 @@ xfilter vctrl vss loop_filter
 
 * monitors
 xcompamp vpk vref clk_logic amp_high en vdd vss comp
-xcomphigh vctrl vhi clk_logic vctrl_high en vdd vss comp
-xcomplow vlo vctrl clk_logic vctrl_low en vdd vss comp
+xsense vctrl vsense vss vctrl_sense
+xcomphigh vsense vhi clk_logic vctrl_high en vdd vss comp
+xcomplow vlo vsense clk_logic vctrl_low en vdd vss comp
 
 * estimated wire loads between blocks
 cwire_d2p d2p vss 5f
