@@ -116,6 +116,9 @@ NMOS-input comparator starved at 0.4 V
 
 Hysteresis of 9 mV
    Cause: the set-reset latch loaded the comparator nodes differently in each state. Fix: buffer inverters between the core and the latch.
+
+Window comparators kicking vctrl at half the reference
+   Cause: the two window comparators took vctrl directly, and the charge of their input pairs at each edge of the 62.5 MHz logic clock stepped vctrl. The loop decks held ``clk_logic`` low, so no loop figure showed it. With the clock running, ``benches/logic_spur.sp`` gives a 62.5 MHz term of 7.42, 7.32 and 8.35 mV on vctrl at tt, ss and ff, which is -42.0, -41.6 and -41.4 dBc through the committed tuning curve's steepest slope in the window (134, 142 and 128 MHz/V). Fix: the comparators see vctrl through ``vctrl_sense``, 100 kOhm of res_high_po and 1 pF of MIM (100 ns at tt). The ``spur`` bench then gives 0.191, 0.144 and 0.283 mV, so -73.7, -75.8 and -70.8 dBc (schematic tone, committed gain). On a ramp of about 0.34 V/us through vhi, ``vctrl_high`` rises 139, 200 and 95 ns after vctrl crosses vhi, against a lock window of about 1 us. At 82 mV/us and tt it rises 121 ns after the crossing and 9.3 mV above vhi, of which the filter's lag gives 8.2 mV, so the kick moves the trip level by about 1 mV (1.9 mV without the filter). The filter adds about 0.4 pF to vctrl at the loop's crossover, which the model's C2 from the 1 ns charge step holds only in part. The loop decks now run ``clk_logic`` at half the reference from a source through 50 Ohm and a kit inverter, rising 0.4 ns after every second reference edge.
 Loop
 ----
 
@@ -124,10 +127,10 @@ The loop was closed in three steps. ``benches/loop_behavioural.sp`` has an XSPIC
 The loop bench now makes its figures in two runs, because the whole loop on transistors would need more than 30 CPU-minutes a corner to settle. Both start from the parameter set that the bench makes at its corner.
 
 Settling run (``benches/loop_settling.sp``)
-   The detector, pump, filter, bias block and comparators are transistors. The oscillator and the divide-by-32 are an XSPICE ``d_osc`` on the chosen band's tuning curve, with each frequency divided by 32, so it integrates the phase and gives ``fb`` at f(vctrl)/32 directly. Its edge goes through a ``dac_bridge`` with 60 ps ramps and the kit ``buf_2`` that drives ``fb`` in ``tspc_div16``. The varactors' load on vctrl is a kit MIM capacitor of ``c2_f`` less the filter's own shunt capacitor. That difference also holds the pump's and comparators' own capacitance on vctrl, which the settling run has again as transistors, so that small part is counted twice. The run starts at the curve's 4.00 GHz point with the feedback 1.5 ns late and runs 200 reference cycles at 50 ps steps at most (240 before the bench's CPU time was cut; in single loop runs at tt that raised lock_error_ps from 13.0 to 15.8 ps). It gives ``lock_error_ps`` and ``vctrl_locked_v``, and it fails when the largest error over the last 16 cycles differs by more than 5 ps from that over the 16 cycles before.
+   The detector, pump, filter, bias block, sense filter and comparators are transistors, and ``clk_logic`` runs as the logic drives it in lock. The oscillator and the divide-by-32 are an XSPICE ``d_osc`` on the chosen band's tuning curve, with each frequency divided by 32, so it integrates the phase and gives ``fb`` at f(vctrl)/32 directly. Its edge goes through a ``dac_bridge`` with 60 ps ramps and the kit ``buf_2`` that drives ``fb`` in ``tspc_div16``. The varactors' load on vctrl is a kit MIM capacitor of ``c2_f`` less the filter's own shunt capacitor. That difference also holds the pump's and comparators' own capacitance on vctrl, which the settling run has again as transistors, so that small part is counted twice. The run starts at the curve's 4.00 GHz point with the feedback 1.5 ns late and runs 200 reference cycles at 50 ps steps at most (240 before the bench's CPU time was cut; in single loop runs at tt that raised lock_error_ps from 13.0 to 15.8 ps). It gives ``lock_error_ps`` and ``vctrl_locked_v``, and it fails when the largest error over the last 16 cycles differs by more than 5 ps from that over the 16 cycles before.
 
 Transistor run (``benches/loop.sp``)
-   Every block is transistors. vctrl and the filter's C1 node start at the settling run's ``vctrl_locked_v``, and the reference is placed so that the first feedback edge after release lags it by more than 1 ns. The run gives ``count_errors`` (reference cycles without exactly one feedback edge in the half period either side), ``correction_sign``, ``power_mw`` (last 8 cycles) and ``initial_error_ps`` over 14 reference cycles.
+   Every block is transistors, with ``clk_logic`` running as in the settling run. vctrl and the filter's C1 node start at the settling run's ``vctrl_locked_v``, and the reference is placed so that the first feedback edge after release lags it by more than 1 ns. The run gives ``count_errors`` (reference cycles without exactly one feedback edge in the half period either side), ``correction_sign``, ``power_mw`` (last 8 cycles) and ``initial_error_ps`` over 14 reference cycles.
 
 The model is run from each run's start with the parameter set unchanged. Its start error is solved so that its first feedback edge matches the run's, because the run's first error already includes the speed-up from the first up pulse. ``model_error_pct`` compares it with the transistor run and ``model_error_settling_pct`` with the settling run.
 

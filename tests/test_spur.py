@@ -1,0 +1,120 @@
+"""Logic clock tone and sideband tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sim import measure
+from sim.measure import MeasurementError
+from sim.spur import largest_slope, sideband_dbc, tone_amplitude
+
+# 300 ns on an uneven 0.1 to 0.4 ns grid: vctrl is 0.85 V plus 2 mV/us of drift, 0.5 mV at 62.5 MHz
+# and 0.3 mV at 125 MHz; vsense is a square wave of 8 mV at 62.5 MHz
+CASE = Path(__file__).resolve().parent / "cases" / "spur_vctrl.txt"
+CLOCK_HZ = 62.5e6
+
+
+def sine(amplitude=1e-3, phase=0.0, points=4000, stop=200e-9):
+    time = np.sort(np.random.default_rng(3).uniform(0, stop, points))
+    time[0], time[-1] = 0.0, stop
+    return time, 0.9 + amplitude * np.sin(2 * np.pi * CLOCK_HZ * time + phase)
+
+
+def test_tone_of_the_case_file():
+    print("reading the case file's vctrl and vsense")
+    time, vctrl, sense = measure.load_table(CASE, ["time", "v(vctrl)", "v(vsense)"])
+    assert tone_amplitude(time, vctrl, CLOCK_HZ, 100e-9, 8) == pytest.approx(0.5e-3, rel=5e-3)
+    assert tone_amplitude(time, sense, CLOCK_HZ, 100e-9, 8) == pytest.approx(4 / math.pi * 8e-3, rel=1e-2)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, math.pi / 2, 4.0])
+@pytest.mark.parametrize("amplitude", [0.2e-3, 1e-3, 7e-3])
+def test_tone_amplitude_is_the_peak_at_any_phase(amplitude, phase):
+    time, signal = sine(amplitude, phase)
+    assert tone_amplitude(time, signal, CLOCK_HZ, 40e-9, 8) == pytest.approx(amplitude, rel=2e-3)
+
+
+def test_tone_ignores_drift_and_other_harmonics():
+    time, signal = sine(1e-3)
+    signal = signal + 5e3 * time + 2e-3 * np.cos(2 * np.pi * 2 * CLOCK_HZ * time)
+    assert tone_amplitude(time, signal, CLOCK_HZ, 40e-9, 8) == pytest.approx(1e-3, rel=5e-3)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "unequal", "backwards"])
+def test_garbled_waveform_fails(change):
+    time, signal = sine()
+    if change == "nan":
+        signal[100] = np.nan
+    elif change == "short":
+        time, signal = time[:3], signal[:3]
+    elif change == "unequal":
+        signal = signal[:-1]
+    else:
+        time[50], time[51] = time[51], time[50]
+    with pytest.raises(MeasurementError):
+        tone_amplitude(time, signal, CLOCK_HZ, 40e-9, 8)
+
+
+@pytest.mark.parametrize("start, periods", [(100e-9, 8), (-1e-9, 2), (40e-9, 2.5), (40e-9, 1)])
+def test_window_outside_the_run_or_not_whole_fails(start, periods):
+    time, signal = sine()
+    with pytest.raises(MeasurementError):
+        tone_amplitude(time, signal, CLOCK_HZ, start, periods)
+
+
+def test_garbled_case_file_fails(tmp_path):
+    broken = tmp_path / "spur.txt"
+    lines = CASE.read_text().splitlines()
+    lines[40] = lines[40].replace("e-01", "e-0x", 1)
+    broken.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        measure.load_table(broken, ["time", "v(vctrl)"])
+    with pytest.raises(MeasurementError):
+        measure.load_table(tmp_path / "missing.txt", ["time", "v(vctrl)"])
+
+
+def test_sideband_known_values():
+    assert sideband_dbc(125e6, 1e-3, CLOCK_HZ) == pytest.approx(-60.0, abs=1e-9)
+    assert sideband_dbc(125e6, 2e-3, CLOCK_HZ) - sideband_dbc(125e6, 1e-3, CLOCK_HZ) == pytest.approx(6.0206, abs=1e-3)
+    assert sideband_dbc(134.4e6, 7.417e-3, CLOCK_HZ) == pytest.approx(-42.0, abs=0.05)
+
+
+@pytest.mark.parametrize("gain, amplitude", [(0.0, 1e-3), (120e6, 0.0), (-120e6, 1e-3), (120e6, -1e-3)])
+def test_sideband_of_a_missing_tone_or_gain_fails(gain, amplitude):
+    with pytest.raises(MeasurementError):
+        sideband_dbc(gain, amplitude, CLOCK_HZ)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_slope_picks_the_steepest_segment_inside(order):
+    slopes = np.array([100e6, 130e6, 120e6, 90e6])[::order]
+    vctrl = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    frequency = 3.9e9 + np.concatenate([[0.0], np.cumsum(slopes * 0.3)])
+    assert largest_slope(vctrl, frequency, 0.4, 1.3) == pytest.approx(130e6)
+    assert largest_slope(vctrl, frequency, 0.61, 0.89) == pytest.approx(slopes[1])
+
+
+def test_largest_slope_leaves_out_segments_beyond_the_window():
+    vctrl = [0.3, 0.6, 0.9, 1.2, 1.5]
+    frequency = [3.90e9, 3.93e9, 3.96e9, 3.99e9, 4.29e9]
+    assert largest_slope(vctrl, frequency, 0.4, 1.2) == pytest.approx(100e6)
+    assert largest_slope(vctrl, frequency, 0.4, 1.21) == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("change", ["nan", "unequal", "backwards", "window", "outside"])
+def test_garbled_curve_fails(change):
+    vctrl, frequency, low, high = [0.3, 0.6, 0.9], [3.9e9, 3.93e9, 3.96e9], 0.4, 1.3
+    if change == "nan":
+        frequency[1] = float("nan")
+    elif change == "unequal":
+        frequency = frequency[:2]
+    elif change == "backwards":
+        vctrl = [0.3, 0.9, 0.6]
+    elif change == "window":
+        low, high = 1.3, 0.4
+    else:
+        low, high = 1.0, 1.3
+    with pytest.raises(MeasurementError):
+        largest_slope(vctrl, frequency, low, high)

@@ -72,7 +72,7 @@ Waits are in logic cycles, windows in reference cycles.
 | 0xB | SEARCH_COUNT (read only) | [13:0] | 0 | last search window's fb count, in quarters |
 | 0xC | LOCK_COUNT (read only) | [13:0] | 0 | last lock window's fb count, in quarters |
 
-Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so wake waits only for the amplitude, then releases them together and skips the search. Keeping the bias block on costs 345, 259 and 477 uW at tt, ss and ff (`make standby`, `benches/standby.sp`, schematic), and it takes the bias wait out of every wake (logic_bench attempt 1). The same run shows that the two CML-to-CMOS buffers do not yet power down in standby at tt and ss (listed under standby in `signoff/pending`).
+Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so wake waits only for the amplitude, then releases them together and skips the search. Keeping the bias block on costs 346, 261 and 477 uW at tt, ss and ff, with the reference and `clk_logic` running (`make standby`, `benches/standby.sp`, schematic), and it takes the bias wait out of every wake (logic_bench attempt 1). The same run shows that the two CML-to-CMOS buffers do not yet power down in standby at tt and ss (listed under standby in `signoff/pending`).
 
 ## Results
 
@@ -100,6 +100,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | varactor_settle, the project's own (ppm) | at most 500 | 145 | 384 | 170 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
 | filter_margin, the project's own (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `margin`, model with this run's pump and filter | met |
+| logic_clock_spur, the project's own (dBc) | at most -60 | -73.7 | -75.8 | -70.8 | `spur`, schematic vctrl tone through the committed gain, from `signoff sim` at each corner, not yet in a CI run | met |
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -355 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
@@ -118,6 +119,7 @@ The last three CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the 
 | `pump` | 30 a run | 40 to 69 / 40 to 66 / 41 to 57 | not run since |
 | `pfdcp` | 30 a run | 19 to 33 a sample, 772 to 961 over 36 samples | 18 to 20 a sample at each corner, with the nominal devices, three runs at once |
 | `logic` | 10 | 172 to 212 | not run since |
+| `spur` | 8 | not yet in a CI run | 19.7 at tt, 20.5 at ss and 21.3 at ff, from `signoff sim` with other runs on the machine |
 
 At tt with one other run beside them, `blocks` took 1150 s and `loop` 788 s, within half of their limits (1350 and 900 s); ss and ff were run only under CI's load, where `blocks` and `loop` use more than half at every corner in the slower runs. The planted faults took 130 to 173 s.
 
@@ -173,7 +175,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
-| `benches/` | `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress at the bank ends) and `margin.py` (the model's margin from this run's pump and filter) as command benches, `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), the standby power deck (`standby.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress at the bank ends), `margin.py` (the model's margin from this run's pump and filter) and `logic_spur.py` (the logic clock's sideband from the window comparators' kick on vctrl) as command benches, `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), the standby power deck (`standby.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | `cm_predict.py`, the common-mode prediction |
 | `sim/` | the deck runner, the waveform and tuning measurements used by the benches, and the loop runs' edge count, correction sign and model comparison (`loop_compare.py`) |
 | `tests/` | known-answer tests of the prediction and the measurements, with their inputs in `tests/cases/` |
@@ -196,4 +198,5 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `loop_filter` | vctrl vss | 7.37 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | currents of vdd over res_high_po, reference levels and threshold-tracking varactor biases | bias_levels |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
+| `vctrl_sense` | vctrl sense vss | 100 kOhm res_high_po and 1 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `spur` bench |
 | `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd | amp_detect_level |
