@@ -118,7 +118,8 @@ Hysteresis of 9 mV
    Cause: the set-reset latch loaded the comparator nodes differently in each state. Fix: buffer inverters between the core and the latch.
 
 Window comparators kicking vctrl at half the reference
-   Cause: the two window comparators took vctrl directly, and the charge of their input pairs at each edge of the 62.5 MHz logic clock stepped vctrl. The loop decks held ``clk_logic`` low, so no loop figure showed it. With the clock running, ``benches/logic_spur.sp`` gives a 62.5 MHz term of 7.42, 7.32 and 8.35 mV on vctrl at tt, ss and ff, which is -42.0, -41.6 and -41.4 dBc through the committed tuning curve's steepest slope in the window (134, 142 and 128 MHz/V). Fix: the comparators see vctrl through ``vctrl_sense``, 100 kOhm of res_high_po and 1 pF of MIM (100 ns at tt). The ``spur`` bench then gives 0.191, 0.144 and 0.283 mV, so -73.7, -75.8 and -70.8 dBc (schematic tone, committed gain). On a ramp of about 0.34 V/us through vhi, ``vctrl_high`` rises 139, 200 and 95 ns after vctrl crosses vhi, against a lock window of about 1 us. At 82 mV/us and tt it rises 121 ns after the crossing and 9.3 mV above vhi, of which the filter's lag gives 8.2 mV, so the kick moves the trip level by about 1 mV (1.9 mV without the filter). The filter adds about 0.4 pF to vctrl at the loop's crossover, which the model's C2 from the 1 ns charge step holds only in part. The loop decks now run ``clk_logic`` at half the reference from a source through 50 Ohm and a kit inverter, rising 0.4 ns after every second reference edge.
+   Cause: the two window comparators took vctrl directly, and the charge of their input pairs at each edge of the 62.5 MHz logic clock stepped vctrl. The loop decks held ``clk_logic`` low, so no loop figure showed it. With the clock running, ``benches/logic_spur.sp`` gives a 62.5 MHz term of 7.42, 7.32 and 8.35 mV on vctrl at tt, ss and ff, which is -42.0, -41.6 and -41.4 dBc through the committed tuning curve's steepest slope in the window (134, 142 and 128 MHz/V). Fix: the comparators see vctrl through ``vctrl_sense``, 200 kOhm of res_high_po and 0.5 pF of MIM (100 ns at tt). The ``spur`` bench then gives 0.187, 0.141 and 0.278 mV, so -73.9, -76.0 and -70.9 dBc (schematic tone, committed gain). On a ramp of about 0.34 V/us through vhi, ``vctrl_high`` rises 136, 189 and 105 ns after vctrl crosses vhi, against a lock window of about 1 us. At 83 mV/us and tt it rises 113 ns after the crossing and 8.8 mV above vhi, of which the filter's lag gives 8.3 mV, so the kick moves the trip level by about 0.5 mV (1.9 mV without the filter). A first size of 1 pF and 100 kOhm gave the same tone, but it adds 0.4 pF to vctrl at the loop's crossover, which the model's C2 from the 1 ns charge step does not hold, and the transistor run's model_error_pct at tt rose from 9.4 to 11.05 % (11.02 % with the clock held). With 0.5 pF the filter adds 0.2 pF there. The loop decks now run ``clk_logic`` at half the reference from a source through 50 Ohm and a kit inverter, rising 0.4 ns after every second reference edge. With the filter and the running clock, the ``loop`` bench at tt (``signoff sim``, schematic) gives lock_error_ps 17.49, model_error_pct 10.2 and power_mw 9.301, against 17.4, 9.4 and 9.265 in the last CI run without them.
+
 Loop
 ----
 

@@ -100,7 +100,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | varactor_settle, the project's own (ppm) | at most 500 | 145 | 384 | 170 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
 | filter_margin, the project's own (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `margin`, model with this run's pump and filter | met |
-| logic_clock_spur, the project's own (dBc) | at most -60 | -73.7 | -75.8 | -70.8 | `spur`, schematic vctrl tone through the committed gain, from `signoff sim` at each corner, not yet in a CI run | met |
+| logic_clock_spur, the project's own (dBc) | at most -60 | -73.9 | -76.0 | -70.9 | `spur`, schematic vctrl tone through the committed gain, from `signoff sim` at each corner, not yet in a CI run | met |
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -355 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
@@ -119,7 +119,7 @@ The last three CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the 
 | `pump` | 30 a run | 40 to 69 / 40 to 66 / 41 to 57 | not run since |
 | `pfdcp` | 30 a run | 19 to 33 a sample, 772 to 961 over 36 samples | 18 to 20 a sample at each corner, with the nominal devices, three runs at once |
 | `logic` | 10 | 172 to 212 | not run since |
-| `spur` | 8 | not yet in a CI run | 19.7 at tt, 20.5 at ss and 21.3 at ff, from `signoff sim` with other runs on the machine |
+| `spur` | 8 | not yet in a CI run | 19.2 at tt, 19.4 at ss and 20.1 at ff, from `signoff sim` with other runs on the machine |
 
 At tt with one other run beside them, `blocks` took 1150 s and `loop` 788 s, within half of their limits (1350 and 900 s); ss and ff were run only under CI's load, where `blocks` and `loop` use more than half at every corner in the slower runs. The planted faults took 130 to 173 s.
 
@@ -198,5 +198,5 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `loop_filter` | vctrl vss | 7.37 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | currents of vdd over res_high_po, reference levels and threshold-tracking varactor biases | bias_levels |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
-| `vctrl_sense` | vctrl sense vss | 100 kOhm res_high_po and 1 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `spur` bench |
+| `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `spur` bench |
 | `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd | amp_detect_level |
