@@ -16,7 +16,7 @@ class Bench:
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS.get(self.corner, ngspice.CORNERS["tt"])["vdd"]))
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS.get(self.corner.partition("_")[0], ngspice.CORNERS["tt"])["vdd"]))
         folder = os.environ.get("SIGNOFF_DIR") or ngspice.ROOT / "build/dev" / name / self.corner
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)

@@ -23,19 +23,39 @@ class SimulationError(RuntimeError):
     pass
 
 
+def corner_setting(corner):
+    """Process, supply, temperature and kit resistor-capacitor corner of a corner name.
+
+    A name is tt, ss or ff, or one of them followed by a kit resistor-capacitor corner
+    (ss_res_low__cap_low), which keeps that process corner's supply and temperature.
+    """
+    process, separator, rescap = corner.partition("_")
+    if process not in CORNERS:
+        raise KeyError(f"unknown corner {corner}")
+    setting = dict(CORNERS[process])
+    if separator:
+        if not (PDK / f"libs.tech/combined/rescap/{rescap}.spice").exists():
+            raise KeyError(f"unknown resistor-capacitor corner {rescap} in {corner}")
+        setting["rescap"] = rescap
+    return setting
+
+
 def corner_header(corner, vdd=None, temp=None):
     """Model header for a run outside signoff, the kit's combined library at one corner."""
-    setting = CORNERS[corner]
+    setting = corner_setting(corner)
     combined = PDK / "libs.tech/combined"
     lines = [f"* {corner}"]
     for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
                  "process_mc_factor=1", "mismatch_factor=1"):
         lines.append(f".param {name}")
-    resistor = {"tt": "nom", "ss": "high", "ff": "low"}[corner]
+
+    # res_typical__cap_typical takes the nominal parameter files
+    resistor, capacitor = (part.split("_")[1].replace("typical", "nom")
+                           for part in setting["rescap"].split("__"))
     lines += [
         f".include {combined}/continuous/parameters_fet_{setting['process']}.spice",
         f".include {combined}/continuous/parameters_res_{resistor}.spice",
-        f".include {combined}/continuous/parameters_cap_{resistor}.spice",
+        f".include {combined}/continuous/parameters_cap_{capacitor}.spice",
     ]
     for name in ("models_global", "models_fet", "models_bjt", "models_diodes",
                  "models_resistors", "models_capacitors"):
