@@ -82,25 +82,25 @@ C {lab_pin.sym} 1420 220 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} 1460 190 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1460 220 0 0 {name=l44 lab=vdd}
 T {450 uA source, 9 units} 1480 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 220 0 0 {name=Mtrim W=40 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 220 0 0 {name=Mtrim W=40 L=2 nf=4 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 250 0 0 {name=l45 lab=psrc}
 C {lab_pin.sym} 1780 220 0 0 {name=l46 lab=pc}
 C {lab_pin.sym} 1820 190 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1820 220 0 0 {name=l48 lab=vdd}
-T {integral trim, long for low gain} 1840 260 0 0 0.2 0.2 {}
+T {integral trim, long for low gain, two units for range} 1840 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=Mpbpu W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l49 lab=pb}
 C {lab_pin.sym} -20 440 0 1 {name=l50 lab=en}
 C {lab_pin.sym} 20 410 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 440 0 0 {name=l52 lab=vdd}
 T {turns sources off} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 440 0 0 {name=Mupout W=16 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 440 0 0 {name=Mupout W=32 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 470 0 0 {name=l53 lab=vctrl}
 C {lab_pin.sym} 340 440 0 0 {name=l54 lab=upb}
 C {lab_pin.sym} 380 410 0 0 {name=l55 lab=psrc}
 C {lab_pin.sym} 380 440 0 0 {name=l56 lab=vdd}
-T {low drop at vctrl 1.4 V} 400 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 440 0 0 {name=Mupdump W=16 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide, source keeps headroom at vctrl 1.40 V} 400 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 440 0 0 {name=Mupdump W=32 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 470 0 0 {name=l57 lab=dump}
 C {lab_pin.sym} 700 440 0 0 {name=l58 lab=up}
 C {lab_pin.sym} 740 410 0 0 {name=l59 lab=psrc}
@@ -232,10 +232,10 @@ C {lab_pin.sym} 1780 1100 0 0 {name=l142 lab=ap}
 C {lab_pin.sym} 1820 1130 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1820 1100 0 0 {name=l144 lab=vss}
 T {copy of sinking output} 1840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=Cint model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=Cint model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 0 1290 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 0 1350 0 0 {name=l146 lab=pc}
-T {integral path, zero near 1 MHz} 40 1360 0 0 0.2 0.2 {}
+T {integral path, zero near 1 MHz, scaled with trim} 40 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1320 0 0 {name=Mpcpu W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1350 0 0 {name=l147 lab=pc}
 C {lab_pin.sym} 340 1320 0 0 {name=l148 lab=en}
