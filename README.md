@@ -95,13 +95,21 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | power (mW) | at most 36 at tt | 9.26 | | | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
 | logic_bench (failed cases of 42) | 0 | 3 over tt, ss and ff (standby_drift) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
-| pump_match, the project's own (%) | at most 1 | 0.27 | 0.60 | 0.18 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
+| pump_match, the project's own (%) | at most 1 | 0.19 | 0.26 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.786 | 1.924 | `oxide`, schematic | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 145 | 384 | 170 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
 | filter_margin, the project's own (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `margin`, model with this run's pump and filter | met |
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -355 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
+
+The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C and 1.71 V with the corner's process, resistors and capacitors. Only the corner's own window (`mismatch_max_pct`) is held to pump_match. At ff, whose resistors and capacitors are low, the hot case is the fast, hot, low-supply crossing, and `make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match` gives the slow one with low passives. Both were over 1 % before the pump's up switches were widened (`doc/design_notes.rst`). The table's pump_match figures come from `signoff sim` of the widened pump at each corner (0.27, 0.60 and 0.18 % before), not from the CI run.
+
+| Crossing, `cp_match` deck, schematic | Mismatch (%) | Before |
+|---|---|---|
+| ff, 125 C, 1.71 V, resistors and capacitors low | 0.55 | 2.14 |
+| ss, 125 C, 1.71 V, resistors and capacitors low | 0.38 | 4.38 |
+| largest of 34 crossings of process, supply, temperature and passives | 0.55 | 4.38, largest of the 8 crossings then run |
 
 The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 200 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench measures its parameter set without the bias wake and the temperature drift, which only relock and cold lock use.
 
@@ -118,6 +126,8 @@ The last three CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the 
 | `pump` | 30 a run | 40 to 69 / 40 to 66 / 41 to 57 | not run since |
 | `pfdcp` | 30 a run | 19 to 33 a sample, 772 to 961 over 36 samples | 18 to 20 a sample at each corner, with the nominal devices, three runs at once |
 | `logic` | 10 | 172 to 212 | not run since |
+
+The `pump` row of the run-time table predates the deck's hot case, which doubled its work: `signoff sim` alone took 47 to 52 s CPU a corner.
 
 At tt with one other run beside them, `blocks` took 1150 s and `loop` 788 s, within half of their limits (1350 and 900 s); ss and ff were run only under CI's load, where `blocks` and `loop` use more than half at every corner in the slower runs. The planted faults took 130 to 173 s.
 
@@ -161,7 +171,7 @@ Other targets:
 |---|---|
 | `make signoff` | `signoff run signoff/boctide.toml`, every bench at the tt, ss and ff corners, each figure held to the specification |
 | `make logic` | the logic's Icarus tests, Verilator lint and Yosys latch check, then the cocotb cases around the loop model (`tests/logic/bench.py`, described in `doc/logic_bench.rst`), with the parameters of `model/corners.json` or of `PARAMETERS=file` |
-| `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures |
+| `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures; a corner may name the kit's resistor and capacitor corner too (`CORNER=ss_res_low__cap_low`), and `CELL_BENCHES=cp_match` runs one bench |
 | `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
 | `make plots` | the plots in `doc/` from the last `make` or `make signoff` |
 
