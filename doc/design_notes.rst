@@ -97,7 +97,7 @@ Dump node 40 to 50 mV off vctrl at the window ends
    Cause: charge sharing and the amplifier's systematic offset, worth -30 ps at ss. Fix: an integral trim path and L = 2 um mirrors. The dump node now tracks within 3 to 4.5 mV.
 
 Up source out of headroom at vctrl 1.40 V
-   Cause: at 1.71 V and vctrl 1.40 V the up switch and source share 0.31 V. At 125 C with low resistors the pump current is 512 to 527 uA, the 16 um switch dropped 0.12 to 0.15 V, and the source sat at a |Vds| of 0.155 V against a Vdsat of 0.164 V. The integral trim ran its gate down to 0.15 V and the dump node fell 25 mV below vctrl. The ``cp_match`` deck gave 2.14 % at ff, 125 C, 1.71 V and 4.38 % at ss, 125 C, 1.71 V with low resistors and capacitors (schematic), while the three corners stayed within 0.60 %. Fix: up switches of 32 um, which drop 61 to 77 mV and leave the source 0.22 V, and two trim units with twice the integrator capacitor, so the trim has range without a faster integral path. A source twice as wide (Vdsat 0.125 V) was also tried and moved no figure by more than 0.05 %. Over 34 crossings of process, supply, temperature and passives the largest mismatch is now 0.55 %, at vctrl 0.35 V at ff, 125 C, 1.71 V, and 0.41 % at 1.40 V there (``cp_match`` single window per crossing, schematic). The deck's hot case repeats the window at 125 C and 1.71 V at every corner, and the trim's larger capacitor slows the preset from 0.49 to 0.71 us at tt and from 0.22 to 0.40 us at ff (``cp_preset``, schematic), while ss, the slowest, went from 2.51 to 2.37 us.
+   Cause: at 1.71 V and vctrl 1.40 V the up switch and source share 0.31 V. At 125 C with low resistors the pump current is 512 to 527 uA, the 16 um switch dropped 0.12 to 0.15 V, and the source sat at a |Vds| of 0.155 V against a Vdsat of 0.164 V. The integral trim ran its gate down to 0.15 V and the dump node fell 25 mV below vctrl. The ``cp_match`` deck gave 2.14 % at ff, 125 C, 1.71 V and 4.38 % at ss, 125 C, 1.71 V with low resistors and capacitors (schematic), while the three corners stayed within 0.60 %. Fix: up switches of 32 um, which drop 61 to 77 mV and leave the source 0.22 V, and two trim units with twice the integrator capacitor, so the trim has range without a faster integral path. A source twice as wide (Vdsat 0.125 V) was also tried and moved no figure by more than 0.05 %. Over 34 crossings of process, supply, temperature and passives the largest mismatch is now 0.55 %, at vctrl 0.35 V at ff, 125 C, 1.71 V, and 0.41 % at 1.40 V there (``cp_match`` single window per crossing, schematic). The deck's hot case repeats the window at 125 C and 1.71 V at every corner, and the trim's larger capacitor slows the preset from 0.49 to 0.71 us at tt and from 0.22 to 0.40 us at ff (``cp_preset``, schematic), while ss, the slowest, went from 2.51 to 2.37 us. The ``pfdcp`` bench gives 13.3 ps at tt over 12 samples (14.4 ps before, schematic).
 
 Static phase error 22 ps at tt
    Cause: each output pulse ended on its own flip-flop's reset-to-output delay. Fix: both outputs are gated by the shared reset.

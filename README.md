@@ -85,7 +85,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | band_overlap (% of a step) | at least 30 | 166 | 125 | 204 | `blocks`, schematic | met |
 | cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.4 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 14.4 | 29.7 | 18.6 | `pfdcp`, schematic | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 13.3 | 29.7 | 18.6 | `pfdcp`, schematic | met |
 | bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 2.04 | 1.92 | 1.92 | `blocks`, model | met |
 | phase_margin (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `blocks`, model | met |
 | relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
@@ -103,7 +103,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -355 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
 
-The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C and 1.71 V with the corner's process, resistors and capacitors. Only the corner's own window (`mismatch_max_pct`) is held to pump_match. At ff, whose resistors and capacitors are low, the hot case is the fast, hot, low-supply crossing, and `make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match` gives the slow one with low passives. Both were over 1 % before the pump's up switches were widened (`doc/design_notes.rst`). The table's pump_match figures come from `signoff sim` of the widened pump at each corner (0.27, 0.60 and 0.18 % before), not from the CI run.
+The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C and 1.71 V with the corner's process, resistors and capacitors. Only the corner's own window (`mismatch_max_pct`) is held to pump_match. At ff, whose resistors and capacitors are low, the hot case is the fast, hot, low-supply crossing, and `make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match` gives the slow one with low passives. Both were over 1 % before the pump's up switches were widened (`doc/design_notes.rst`). The table's pump_match figures (0.27, 0.60 and 0.18 % before) and static_phase_error at tt (14.4 ps before) come from `signoff sim` of the widened pump, not from the CI run.
 
 | Crossing, `cp_match` deck, schematic | Mismatch (%) | Before |
 |---|---|---|
@@ -153,7 +153,7 @@ The common-mode prediction holds the tank's common mode and the tail node at the
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `out_en_without_reset` | the output gate's flip-flop has no reset | logic_reset |
-| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (38.4 to 41.1 % over tt, ss and ff in the last CI run, `cp_match` deck) |
+| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (106 % at tt with the widened pump, and 38.4 to 41.1 % over tt, ss and ff in the last CI run before it, `cp_match` deck) |
 | `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (28.3 to 32.0 deg over tt, ss and ff in the last CI run, model, `margin` bench) |
 
 ## Set-up
