@@ -21,7 +21,7 @@ rclksrc clksrc clkin 50
 xclk clkin bench_gnd bench_gnd bench bench clk_logic sky130_fd_sc_hd__inv_2
 
 * loop blocks on vctrl
-xbias ibias_cp ibias_div ibias_det vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 xpfd ref fb pfd_rst_n up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb ibias_cp preset vmid cp_en vctrl vdd 0 cp
 xfilter vctrl 0 loop_filter

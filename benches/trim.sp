@@ -62,7 +62,7 @@ if table > 0
     meas tran decision find v(amp_high) at=41n
     meas tran vd_high max vdiff from=30n to=40n
     meas tran vd_low min vdiff from=30n to=40n
-    if decision < 0
+    if decision < -0.5
       echo Error: the trim table read no decision
       quit
     end
@@ -86,13 +86,15 @@ foreach weight 8 4 2 1
   reset
   tran 5p 41n 0 5p
   let vdiff = v(outp) - v(outn)
+  * A failed meas keeps the -1 mark; a comparator low can settle nanovolts below 0 V, so the
+  * mark is told apart at -0.5 V.
   let decision = -1
   meas tran decision find v(amp_high) at=41n
   meas tran vpk_end find v(vpk) at=40n
   meas tran vref_end find v(vref) at=40n
   meas tran vd_high max vdiff from=30n to=40n
   meas tran vd_low min vdiff from=30n to=40n
-  if decision < 0
+  if decision < -0.5
     echo Error: the trim search read no decision
     quit
   end
