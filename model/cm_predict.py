@@ -14,6 +14,7 @@ from scipy import integrate, interpolate, optimize, special
 MINIMUM_POINTS = 5
 QUADRATURE_POINTS = 2048
 GRID_TOLERANCE = 1e-3
+TAIL_LEVEL_TOLERANCE = 0.02
 
 
 class Sweep(NamedTuple):
@@ -23,9 +24,11 @@ class Sweep(NamedTuple):
 
 
 class PairSweep(NamedTuple):
+    """Pair currents on a grid of vcm by vd, at one held tail level (vtop a float) or at
+    several (vtop an array, currents of tail levels by vcm by vd)."""
     vd: np.ndarray
     vcm: np.ndarray
-    vtop: float
+    vtop: float | np.ndarray
     inmos: np.ndarray
     ipmos: np.ndarray
 
@@ -54,9 +57,11 @@ def read_columns(path, wanted):
             raise ValueError(f"{path}: no column named '{name}' in header {names}")
     columns = [0] + [names.index(name) for name in wanted]
 
-    # Parse the numeric rows
+    # Parse the numeric rows; an appended block repeats the header exactly
     rows = []
     for number, fields in lines[1:]:
+        if [field.lower() for field in fields] == names:
+            continue
         if len(fields) != len(names):
             raise ValueError(f"{path}: line {number} has {len(fields)} fields, header has {len(names)}")
         try:
@@ -165,28 +170,37 @@ def load_pairs(path):
     columns = read_columns(path, ["vd", "vcm", "vtail", "inmos", "ipmos"])
     vd_grid, column = _grid(columns["vd"])
     vcm_grid, row = _grid(columns["vcm"])
+    top_grid, level = _grid(columns["vtail"], TAIL_LEVEL_TOLERANCE)
     if vd_grid.size < MINIMUM_POINTS or vcm_grid.size < MINIMUM_POINTS:
         raise ValueError(f"{path}: {vd_grid.size} vd by {vcm_grid.size} vcm values, "
                          f"at least {MINIMUM_POINTS} of each are needed")
-    if columns["vd"].size != vd_grid.size * vcm_grid.size:
-        raise ValueError(f"{path}: {columns['vd'].size} rows do not fill a grid of "
-                         f"{vd_grid.size} vd by {vcm_grid.size} vcm values")
+    counts = np.bincount(level, minlength=top_grid.size)
+    if top_grid.size > 1 and np.any(counts != counts[0]):
+        raise ValueError(f"{path}: vtail takes {top_grid.size} levels of {', '.join(map(str, counts))} rows, "
+                         "the tail node was not held")
+    if columns["vd"].size != top_grid.size * vd_grid.size * vcm_grid.size:
+        raise ValueError(f"{path}: {columns['vd'].size} rows do not fill a grid of {top_grid.size} "
+                         f"tail levels by {vd_grid.size} vd by {vcm_grid.size} vcm values")
 
-    # Check that the tail node stayed where it was held
-    spread = np.ptp(columns["vtail"])
-    if spread > 1e-3:
-        raise ValueError(f"{path}: vtail spreads over {spread * 1e3:.3g} mV, the tail node was not held")
+    # Check that the tail node stayed where it was held at each level
+    for index, top in enumerate(top_grid):
+        spread = np.ptp(columns["vtail"][level == index])
+        if spread > 1e-3:
+            raise ValueError(f"{path}: vtail spreads over {spread * 1e3:.3g} mV at {top:.3f} V, "
+                             "the tail node was not held")
 
     # Place each row on the grid
-    filled = np.zeros((vcm_grid.size, vd_grid.size), dtype=bool)
-    filled[row, column] = True
+    filled = np.zeros((top_grid.size, vcm_grid.size, vd_grid.size), dtype=bool)
+    filled[level, row, column] = True
     if not filled.all():
         raise ValueError(f"{path}: the rows repeat a grid point and miss another")
     inmos = np.empty(filled.shape)
     ipmos = np.empty(filled.shape)
-    inmos[row, column] = columns["inmos"]
-    ipmos[row, column] = columns["ipmos"]
-    return PairSweep(vd_grid, vcm_grid, float(np.mean(columns["vtail"])), inmos, ipmos)
+    inmos[level, row, column] = columns["inmos"]
+    ipmos[level, row, column] = columns["ipmos"]
+    if top_grid.size == 1:
+        return PairSweep(vd_grid, vcm_grid, float(top_grid[0]), inmos[0], ipmos[0])
+    return PairSweep(vd_grid, vcm_grid, top_grid, inmos, ipmos)
 
 
 def _grid(values, tolerance=GRID_TOLERANCE):
@@ -231,6 +245,8 @@ def held_steady_state_cm(pairs, tail, amplitude, points=QUADRATURE_POINTS // 8):
                          f"amplitude {amplitude:.4g} V is larger")
     theta = (np.arange(points) + 0.5) * np.pi / points
     vd = np.clip(amplitude * np.cos(theta), pairs.vd[0], pairs.vd[-1])
+    if np.ndim(pairs.vtop) == 1:
+        return _held_over_tail_levels(pairs, tail, amplitude, vd)
 
     # Average each pair's current over the cycle
     nmos = interpolate.RectBivariateSpline(pairs.vcm, pairs.vd, pairs.inmos)
@@ -272,6 +288,51 @@ def held_steady_state_cm(pairs, tail, amplitude, points=QUADRATURE_POINTS // 8):
                            trials[index], trials[index + 1], xtol=1e-9)
     vcm, _ = levels(vtop)
     return float(vcm), float(vtop)
+
+
+def _held_over_tail_levels(pairs, tail, amplitude, vd):
+    """Held levels from a sweep at several tail levels, for a PMOS pair whose gates do not
+    follow the tank's common mode: its current is a table over tail level, vcm and vd.
+
+    The NMOS pair's current depends on vcm and vd alone, so vcm follows from the tail
+    current at each trial tail level, and the tail level is where the PMOS pair carries
+    that current.
+    """
+    nmos = interpolate.RectBivariateSpline(pairs.vcm, pairs.vd, pairs.inmos[pairs.vtop.size // 2])
+    pmos = interpolate.RegularGridInterpolator((pairs.vtop, pairs.vcm, pairs.vd), pairs.ipmos)
+    tail_current = interpolate.PchipInterpolator(tail.vtop, tail.itail, extrapolate=False)
+
+    def common_mode(current):
+        def balance(value):
+            return float(np.mean(nmos(np.full_like(vd, value), vd, grid=False))) - current
+        low, high = balance(pairs.vcm[0]), balance(pairs.vcm[-1])
+        if low * high > 0:
+            return None
+        return optimize.brentq(balance, pairs.vcm[0], pairs.vcm[-1], xtol=1e-9)
+
+    def mismatch(vtop):
+        current = float(tail_current(vtop))
+        if not math.isfinite(current):
+            return None, None
+        vcm = common_mode(current)
+        if vcm is None:
+            return None, None
+        points = np.column_stack([np.full_like(vd, vtop), np.full_like(vd, vcm), vd])
+        return float(np.mean(pmos(points))) - current, vcm
+
+    # Find the tail level where the PMOS pair carries the tail current
+    low = max(pairs.vtop[0], tail.vtop[0])
+    high = min(pairs.vtop[-1], tail.vtop[-1])
+    trials = np.linspace(low, high, 61) if high > low else np.array([])
+    values = np.array([np.nan if mismatch(vtop)[0] is None else mismatch(vtop)[0] for vtop in trials])
+    crossing = np.flatnonzero(np.isfinite(values[:-1]) & np.isfinite(values[1:])
+                              & (np.sign(values[:-1]) != np.sign(values[1:])))
+    if not crossing.size:
+        raise ValueError(f"no held common mode within vcm {pairs.vcm[0]:.3g} to {pairs.vcm[-1]:.3g} V "
+                         f"and vtail {low:.3g} to {high:.3g} V at amplitude {amplitude:.4g} V")
+    index = crossing[0]
+    vtop = optimize.brentq(lambda value: mismatch(value)[0], trials[index], trials[index + 1], xtol=1e-9)
+    return float(mismatch(vtop)[1]), float(vtop)
 
 
 def predict_held(pairs_path, tail_path, amplitude):
@@ -397,7 +458,7 @@ def main(argv=None):
         if args.pairs:
             pairs, tail = load_pairs(args.pairs), load_tail(args.tail)
             print(f"read {pairs.vd.size} by {pairs.vcm.size} pair points from {args.pairs}, "
-                  f"tail held at {pairs.vtop:.4f} V", flush=True)
+                  f"tail held at {np.min(pairs.vtop):.4f} to {np.max(pairs.vtop):.4f} V", flush=True)
         for amplitude in args.amplitude:
             try:
                 value = steady_state_cm(sweep.vd, sweep.vcm, amplitude)

@@ -566,3 +566,85 @@ def test_tail_sweep_must_be_complete(tmp_path):
     missing = tmp_path / "none.txt"
     with pytest.raises(ValueError, match="not found"):
         cm_predict.load_tail(missing)
+
+
+# Held prediction over several tail levels, for PMOS gates that do not follow the tank
+LEVEL_TOPS = np.round(np.arange(0.9, 1.51, 0.1), 3)
+LEVEL_VD = np.round(np.arange(-1.3, 1.3001, 0.02), 4)
+LEVEL_VCM = np.round(np.arange(0.3, 1.1001, 0.02), 4)
+
+
+def level_currents(vtop, vcm, vd):
+    """NMOS (vcm, vd) and PMOS (vtop, vd) currents with closed-form cycle averages."""
+    inmos = 8e-3 * (vcm - 0.2) ** 2 + 1e-3 * vd ** 2
+    ipmos = 4e-3 * (vtop - 0.6) + 0.5e-3 * vd ** 2
+    return inmos, ipmos
+
+
+def level_answer(amplitude):
+    """Tail current 2 mA - 1 mA/V (vtop - 1 V); PMOS mean 4 mA/V (vtop - 0.6) + 0.25 mA A^2."""
+    vtop = (2e-3 + 1e-3 + 4e-3 * 0.6 - 0.25e-3 * amplitude ** 2) / (4e-3 + 1e-3)
+    current = 2e-3 - 1e-3 * (vtop - 1.0)
+    vcm = 0.2 + math.sqrt((current - 0.5e-3 * amplitude ** 2) / 8e-3)
+    return vcm, vtop
+
+
+def write_levels(folder, tops=LEVEL_TOPS):
+    rows = []
+    for vtop in tops:
+        for vcm in LEVEL_VCM:
+            for vd in LEVEL_VD:
+                inmos, ipmos = level_currents(vtop, vcm, vd)
+                rows.append((vd, vd, vcm, vtop, inmos, ipmos))
+    header = " ".join(("v-sweep", "vd", "vcm", "vtail", "inmos", "ipmos"))
+    per_level = LEVEL_VCM.size * LEVEL_VD.size
+    text = []
+    for start in range(0, len(rows), per_level):
+        text.append(header)
+        text += [" ".join(f"{value:.10e}" for value in row) for row in rows[start:start + per_level]]
+    pairs = folder / "cm_pairs.txt"
+    pairs.write_text("\n".join(text) + "\n")
+    vtail = np.linspace(0.5, 1.8, 131)
+    tail = write_columns(folder / "cm_tail.txt", ("v-sweep", "vtail", "itail"),
+                         [vtail, vtail, 2e-3 - 1e-3 * (vtail - 1.0)])
+    return pairs, tail
+
+
+@pytest.mark.parametrize("amplitude", [0.5, 0.9, 1.2])
+def test_held_over_tail_levels_known_answer(tmp_path, amplitude):
+    pairs_path, tail_path = write_levels(tmp_path)
+    pairs = cm_predict.load_pairs(pairs_path)
+    assert pairs.ipmos.shape == (LEVEL_TOPS.size, LEVEL_VCM.size, LEVEL_VD.size)
+    vcm, vtop = cm_predict.held_steady_state_cm(pairs, cm_predict.load_tail(tail_path), amplitude)
+    expected_vcm, expected_top = level_answer(amplitude)
+    print(f"A {amplitude} V: vcm {vcm:.5f} V (expected {expected_vcm:.5f}), "
+          f"vtop {vtop:.5f} V (expected {expected_top:.5f})")
+    assert vcm == pytest.approx(expected_vcm, abs=1e-3)
+    assert vtop == pytest.approx(expected_top, abs=1e-3)
+
+
+def test_held_over_tail_levels_follows_the_amplitude(tmp_path):
+    pairs_path, tail_path = write_levels(tmp_path)
+    pairs, tail = cm_predict.load_pairs(pairs_path), cm_predict.load_tail(tail_path)
+    low = cm_predict.held_steady_state_cm(pairs, tail, 0.5)
+    high = cm_predict.held_steady_state_cm(pairs, tail, 1.2)
+    assert high[1] < low[1]
+    assert high[0] != pytest.approx(low[0], abs=5e-3)
+
+
+def test_held_over_tail_levels_refuses_a_short_level(tmp_path):
+    pairs_path, _ = write_levels(tmp_path)
+    lines = pairs_path.read_text().splitlines()
+    del lines[-5:]
+    pairs_path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not held"):
+        cm_predict.load_pairs(pairs_path)
+
+
+def test_held_over_tail_levels_refuses_a_garbled_header(tmp_path):
+    pairs_path, _ = write_levels(tmp_path)
+    text = pairs_path.read_text()
+    last = text.rindex("v-sweep vd vcm")
+    pairs_path.write_text(text[:last] + "v-sweep vd vcm vtail inmos ipnos" + text[last + len("v-sweep vd vcm vtail inmos ipmos"):])
+    with pytest.raises(ValueError, match="non-numeric"):
+        cm_predict.load_pairs(pairs_path)

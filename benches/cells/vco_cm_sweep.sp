@@ -64,6 +64,7 @@ echo vcm_zero_v = $&vcm_zero_v
 echo vtop_zero_v = $&vtop_zero_v
 echo gate_bias_v = $&gate_bias_v
 let top_drop = v(vdd)[0] - vtop_zero_v
+set top_drop = $&top_drop
 
 * drive the gates as the coupling does from here on
 let gain_p1 = -$gate_coupling / 2
@@ -85,18 +86,26 @@ let vtail = v(xcore.top)
 let itail = -i(vsup) - i(vtop) - iref
 wrdata cm_tail.txt vtail itail
 
-* pair currents over the differential voltage and the held common mode
-* The tail node is held where the free sweep has it at vd = 0. The grid stops at 1.3 V of
-* vd and 0.3 to 1.1 V of common mode because every point needs gmin stepping at ff.
-alter vtop dc = $&dc1.top_drop
-dc vforce -1.3 1.3 20m vhold 0.3 1.1 20m
-let vd = v(outp) - v(outn)
-let vcm = (v(outp) + v(outn)) / 2
-let vtail = v(xcore.top)
-let ipmos = -i(vsup) - $iref
-let inmos = ipmos - i(vhold)
-wrdata cm_pairs.txt vd vcm vtail inmos ipmos
-let held_points = length(vd)
-echo held_points = $&held_points
+* pair currents over the differential voltage and the held common mode, at tail levels
+* 0.3 V either side of the free sweep's level at vd = 0. The PMOS gates no longer follow the
+* tank's common mode, so the PMOS current needs the tail level as a third axis. The grid stops
+* at 1.3 V of vd and 0.3 to 1.1 V of common mode because every point needs gmin stepping at ff.
+unset appendwrite
+setplot const
+let held_points = 0
+foreach offset -0.3 -0.2 -0.1 0 0.1 0.2 0.3
+  let drop = $top_drop + $offset
+  alter vtop dc = $&drop
+  dc vforce -1.3 1.3 20m vhold 0.3 1.1 20m
+  let vd = v(outp) - v(outn)
+  let vcm = (v(outp) + v(outn)) / 2
+  let vtail = v(xcore.top)
+  let ipmos = -i(vsup) - $iref
+  let inmos = ipmos - i(vhold)
+  wrdata cm_pairs.txt vd vcm vtail inmos ipmos
+  set appendwrite
+  let const.held_points = const.held_points + length(vd)
+end
+echo held_points = $&const.held_points
 .endc
 .end
