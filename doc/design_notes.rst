@@ -94,14 +94,14 @@ Varactor biases follow vdd
    Cause: vb1 to vb3 were threshold diodes above taps of the vdd string, so they moved by 0.37, 0.59 and 0.83 V/V, and ``count.sp`` at band 13, vctrl 0.848 V, trim 4 gave -418.5 MHz/V of pushing at tt (schematic). Fix: the diodes now sit on vc1 and vc2 of a res_high_po string, and vc3 on its own res_high_po, fed by cascoded copies of the threshold loop's current, so vc1 to vc3 are a gate-source voltage times a resistor ratio. The diode legs take 10 uA each from the same rail, and vb3's leg has no cascode because it sits 0.25 V below vdd. ``bias_levels`` (schematic) gives 0.042, 0.074 and 0.123 V/V at tt, and ``count.sp`` gives -361, -307 and -447.5 MHz/V at tt, ss and ff against -418.5, -371.5 and -496.5 before. vb3 is 1.550 V at tt, 0.18 V below its old level.
 
 Oscillator reference still follows vdd
-   Cause: PMOS cascodes on both loops' mirrors and their copies, with a gate from a lvt diode on a tn copy and a res_high_po start-up share, gave 4.6, 4.2 and 14.8 %/V at tt, ss and ff against 11.3, 10.4 and 21.2. At ff the 0.42/8 um pull-down of psn outdrove the PTAT loop's two-unit sense copy, so psn sat at 0.63 V and the start-up device kept feeding pn from vdd (``bias_levels``, schematic). Fix: a ten-unit sense copy, which holds psn within 0.05 V of vdd at every crossing. ``bias_levels`` gives 4.6, 4.2 and 4.6 %/V at tt, ss and ff.
+   Cause: PMOS cascodes on both loops' mirrors and their copies, with a gate from a lvt diode on a tn copy and a res_high_po start-up share, gave 4.6, 4.2 and 14.8 %/V at tt, ss and ff against 11.3, 10.4 and 21.2. At ff the 0.42/8 um pull-down of psn outdrove the PTAT loop's two-unit sense copy, so psn sat at 0.63 V and the start-up device kept feeding pn from vdd (``bias_levels``, schematic). Fix: a six-unit sense copy, which holds psn within 0.09 V of vdd at all 24 crossings. ``bias_levels`` gives 4.6, 4.2 and 4.6 %/V at tt, ss and ff. A ten-unit copy let the start-up go earlier and slowed the wake of ``ibias_vco`` at tt from 0.50 to 0.57 us. At 1.71 V and -40 C the figure is still 6.0 to 39.9 %/V (ss with low resistors the worst), which points at the headroom of the output and its cascode there.
 
 Varactor biases slow to wake
    Cause: the ground-referred legs woke in 1.21 us at tt and 1.46 us at ss (``bias_wake``, schematic), against 0.57 to 0.60 us before. Four things added up. The cascode gate pcas came down from vdd on its 1.8 uA start-up share. The leg rail's NMOS cascode sat on vcas, which waits for the PTAT loop, and the rail's 47 gates of L 2 um slewed on 12 uA, so the rail ran about 150 ns after the threshold loop. The pull-ups on vb1 to vb3 let go with the threshold loop, and the diodes drained vb1 to vb3 into the vc resistors until the rail ran. Last, vb1 to vb3 settle through their diode and the vc resistors with a time constant of 130 to 180 ns at tt (small-signal ac at each node, schematic), so an error left at the end of the start-up took most of a microsecond to fall under 1 %. A sense of the rail that held the pull-ups on had woken in 0.40 us at tt but stuck on at ff and at -40 C.
-   Fix: a pull-down on pcas while csn is low, the rail's cascode on ca, the rail's devices at L 1 um and twice the rail current, and the pull-ups held on until a copy of the rail lifts rs against a 0.42/8 um pull-down, with each pull-up sized for its node. The vc resistors are a quarter of their old value with four times the feed current (80 and 128 uA), which brings the time constant to 90 to 115 ns at tt and 135 to 165 ns at tt 1.71 V 125 C with high resistors and capacitors. The supply current of the block rises from 573 to 672 uA at tt (``bias_levels``). WAKE_FIGURES
+   Fix: a pull-down on pcas while csn is low, the rail's cascode on ca, the rail's devices at L 1 um and twice the rail current, and the pull-ups held on until a copy of the rail lifts rs against a 0.42/8 um pull-down, with each pull-up sized for its node. The vc resistors are a quarter of their old value with four times the feed current (80 and 128 uA), which brings the time constant to 90 to 115 ns at tt and 135 to 165 ns at tt 1.71 V 125 C with high resistors and capacitors. The block's supply current rises from 505 to 672 uA at tt (``bias_levels``). WAKE_FIGURES
 
 Start-up stuck half on at ff -40 C
-   Cause: the wake deck at ff, 1.89 V, -40 C with high resistors and capacitors settled with csn at 0.80 V and rs at 0.92 V, so the threshold loop's start-up kept feeding ca and the pull-ups kept lifting vb1 to vb3 (vb3 1.811 V against 1.659 V from the DC solution). The 0.42/8 um pull-downs sink up to about 19 uA there, more than the two-unit and six-unit sense copies. Fix: sense copies of eight units on pgc and 24 units on pgt. The sense node sits in triode near vdd, so the copy adds no current. ``bias_levels`` at all 24 crossings puts csn, rs and psn within 0.05 V of vdd, and the wake deck's settled levels follow the tt trend at every crossing.
+   Cause: the wake deck at ff, 1.89 V, -40 C with high resistors and capacitors settled with csn at 0.80 V and rs at 0.92 V, so the threshold loop's start-up kept feeding ca and the pull-ups kept lifting vb1 to vb3 (vb3 1.811 V against 1.659 V from the DC solution). The 0.42/8 um pull-downs sink up to about 19 uA there, more than the two-unit and six-unit sense copies. Fix: sense copies of eight units on pgc and 24 units on pgt. The sense node sits in triode near vdd, so the copy adds no current. ``bias_levels`` at all 24 crossings puts csn and rs within 0.04 V of vdd, and the wake deck's settled levels follow the tt trend at every crossing.
 
 Gain spread with vb3 on the ground-referred legs
    Cause: vb3 at 1.55 V (tt) moved the top varactor section's midpoint down by 0.18 V, so the gain of the band nearest 4.00 GHz fell off towards vhi. Its spread over the window grew from 8.5, 5.5 and 11.9 % to 17.5, 20.1 and 16.9 % at tt, ss and ff (gain points of the ``blocks`` tuning deck, 10 points from vlo to vhi, trim 4, schematic). Fix: vb3 at 1.62 V at tt (Rv3 L 28.0 um), which gives 10.5, 13.0 and 13.6 % with a vb3 slope of 0.20, 0.18 and 0.17 V/V (``bias_levels``). vb3 at 1.67 V had a slope of 0.31 V/V at tt, over the 0.3 V/V that the pushing budget leaves it.
