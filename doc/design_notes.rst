@@ -98,13 +98,13 @@ Oscillator reference still follows vdd
 
 Varactor biases slow to wake
    Cause: the ground-referred legs woke in 1.21 us at tt and 1.46 us at ss (``bias_wake``, schematic), against 0.57 to 0.60 us before. Four things added up. The cascode gate pcas came down from vdd on its 1.8 uA start-up share. The leg rail's NMOS cascode sat on vcas, which waits for the PTAT loop, and the rail's 47 gates of L 2 um slewed on 12 uA, so the rail ran about 150 ns after the threshold loop. The pull-ups on vb1 to vb3 let go with the threshold loop, and the diodes drained vb1 to vb3 into the vc resistors until the rail ran. Last, vb1 to vb3 settle through their diode and the vc resistors with a time constant of 130 to 180 ns at tt (small-signal ac at each node, schematic), so an error left at the end of the start-up took most of a microsecond to fall under 1 %. A sense of the rail that held the pull-ups on had woken in 0.40 us at tt but stuck on at ff and at -40 C.
-   Fix: a pull-down on pcas while csn is low, the rail's cascode on ca, the rail's devices at L 1 um and twice the rail current, and the pull-ups held on until a copy of the rail lifts rs against a 0.42/8 um pull-down, with each pull-up sized for its node. The vc resistors are a quarter of their old value with four times the feed current (80 and 128 uA), which brings the time constant to 90 to 115 ns at tt and 135 to 165 ns at tt 1.71 V 125 C with high resistors and capacitors. The block's supply current rises from 505 to 672 uA at tt (``bias_levels``). WAKE_FIGURES
+   Fix: a pull-down on pcas while csn is low, the rail's cascode on ca, the rail's devices at L 1 um and twice the rail current, and the pull-ups held on until a copy of the rail lifts rs against a 0.42/8 um pull-down, with each pull-up sized for its node. The vc resistors are a quarter of their old value with four times the feed current (80 and 128 uA), which brings the time constant to 90 to 115 ns at tt and 130 to 160 ns at ss (small-signal ac). The block's supply current rises from 505 to 672 uA at tt (``bias_levels``). ``bias_wake`` (schematic) gives 0.53, 0.65 and 0.42 us at tt, ss and ff, and 0.42 to 0.72 us over the 24 crossings of process, 1.71 and 1.89 V, -40 and 125 C, and resistors and capacitors both low or both high. The slowest is ss at 1.71 V and -40 C with high resistors and capacitors, where vb1 is last. Five crossings miss 0.6 us, all with high resistors and capacitors (0.63 to 0.72 us), so the 0.77 us bias wait keeps 6 % of margin over the slowest instead of 25 %, and a wait of at least 57 logic cycles would restore it.
 
 Start-up stuck half on at ff -40 C
-   Cause: the wake deck at ff, 1.89 V, -40 C with high resistors and capacitors settled with csn at 0.80 V and rs at 0.92 V, so the threshold loop's start-up kept feeding ca and the pull-ups kept lifting vb1 to vb3 (vb3 1.811 V against 1.659 V from the DC solution). The 0.42/8 um pull-downs sink up to about 19 uA there, more than the two-unit and six-unit sense copies. Fix: sense copies of eight units on pgc and 24 units on pgt. The sense node sits in triode near vdd, so the copy adds no current. ``bias_levels`` at all 24 crossings puts csn and rs within 0.04 V of vdd, and the wake deck's settled levels follow the tt trend at every crossing.
+   Cause: the wake deck at ff, 1.89 V, -40 C with high resistors and capacitors settled with csn at 0.80 V and rs at 0.92 V, so the threshold loop's start-up kept feeding ca and the pull-ups kept lifting vb1 to vb3 (vb3 1.811 V against 1.659 V from the DC solution). The 0.42/8 um pull-downs are at their strongest there and outdrew the two-unit and six-unit sense copies. Fix: sense copies of eight units on pgc and 24 units on pgt. The sense node sits in triode near vdd, so the copy adds no current. ``bias_levels`` at all 24 crossings puts csn and rs within 0.04 V of vdd, and the wake deck's settled levels follow the tt trend at every crossing.
 
 Gain spread with vb3 on the ground-referred legs
-   Cause: vb3 at 1.55 V (tt) moved the top varactor section's midpoint down by 0.18 V, so the gain of the band nearest 4.00 GHz fell off towards vhi. Its spread over the window grew from 8.5, 5.5 and 11.9 % to 17.5, 20.1 and 16.9 % at tt, ss and ff (gain points of the ``blocks`` tuning deck, 10 points from vlo to vhi, trim 4, schematic). Fix: vb3 at 1.62 V at tt (Rv3 L 28.0 um), which gives 10.5, 13.0 and 13.6 % with a vb3 slope of 0.20, 0.18 and 0.17 V/V (``bias_levels``). vb3 at 1.67 V had a slope of 0.31 V/V at tt, over the 0.3 V/V that the pushing budget leaves it.
+   Cause: vb3 at 1.55 V (tt) moved the top varactor section's midpoint down by 0.18 V, so the gain of the band nearest 4.00 GHz fell off towards vhi. Its spread over the window grew from 8.5, 5.5 and 11.9 % to 17.5, 20.1 and 16.9 % at tt, ss and ff (``vco_tune.sp`` with the ``blocks`` bench's gain schedule, 10 points from vlo to vhi, trim 4, schematic). Fix: vb3 at 1.62 V at tt (Rv3 L 28.0 um), which gives 10.5, 13.0 and 13.6 % with a vb3 slope of 0.20, 0.18 and 0.17 V/V (``bias_levels``). vb3 at 1.67 V had a slope of 0.31 V/V at tt, over the 0.3 V/V that the pushing budget leaves it. At 1.71 V and -40 C, vb3 comes within 0.05 to 0.08 V of vdd, and its leg leaves saturation, so its slope rises to 0.38 to 0.82 V/V at those six crossings (``bias_levels``).
 
 Standby leak of the oscillator reference
    Cause: in standby the lvt mirrors' leakage kept both loops self-biased a little, 0.148 uA at ff and 0.008 uA at tt (``bias_levels``). Fix: pull-downs on ca and pn while en is low. The off supply is 0.004 and 0.001 uA at tt and ff.

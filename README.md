@@ -62,7 +62,7 @@ Waits are in logic cycles, windows in reference cycles.
 | 0x1 | STATUS (read only) | [3:0] state, [4] locked, [5] search failed, [6] codes valid, [7] band stepped, [8] amp_high, [9] vctrl_high, [10] vctrl_low | 0 | states: 0 off, 1 bias, 2 trim, 3 search, 4 retrim, 5 release, 6 track, 7 fail, 8 standby, 9 wake |
 | 0x2 | CODES (read only) | [4:0] band, [11:8] trim | 16, 8 | codes in use |
 | 0x3 | OVERRIDE | [4:0] band, [11:8] trim, [14] band enable, [15] trim enable | 16, 8, 0, 0 | a forced band skips the search, a forced trim skips both trims |
-| 0x4 | BIAS_TIME | [15:0] | 48 | bias wait after power-up, 0.77 us, over the 0.57 to 0.60 us that the bias block takes to wake |
+| 0x4 | BIAS_TIME | [15:0] | 48 | bias wait after power-up, 0.77 us, over the 0.42 to 0.72 us that the bias block takes to wake over the crossings (`bias_wake`, schematic) |
 | 0x5 | WAKE_TIME | [15:0] | 16 | amplitude settling on wake |
 | 0x6 | SETTLE_TIME | [7:0] trim, [15:8] band | 8, 8 | wait after each code change, at least 3 for the trim's comparator path |
 | 0x7 | COARSE_WINDOW | [10:1] | 64 | window of the upper four band bits |
