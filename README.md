@@ -62,7 +62,7 @@ Waits are in logic cycles, windows in reference cycles.
 | 0x1 | STATUS (read only) | [3:0] state, [4] locked, [5] search failed, [6] codes valid, [7] band stepped, [8] amp_high, [9] vctrl_high, [10] vctrl_low | 0 | states: 0 off, 1 bias, 2 trim, 3 search, 4 retrim, 5 release, 6 track, 7 fail, 8 standby, 9 wake |
 | 0x2 | CODES (read only) | [4:0] band, [11:8] trim | 16, 8 | codes in use |
 | 0x3 | OVERRIDE | [4:0] band, [11:8] trim, [14] band enable, [15] trim enable | 16, 8, 0, 0 | a forced band skips the search, a forced trim skips both trims |
-| 0x4 | BIAS_TIME | [15:0] | 48 | bias wait after power-up, 0.77 us, over the 0.57 to 0.60 us that the bias block takes to wake |
+| 0x4 | BIAS_TIME | [15:0] | 48 | bias wait after power-up, 0.77 us, over the 0.42 to 0.72 us that the bias block takes to wake over the crossings (`bias_wake`, schematic) |
 | 0x5 | WAKE_TIME | [15:0] | 16 | amplitude settling on wake |
 | 0x6 | SETTLE_TIME | [7:0] trim, [15:8] band | 8, 8 | wait after each code change, at least 3 for the trim's comparator path |
 | 0x7 | COARSE_WINDOW | [10:1] | 64 | window of the upper four band bits |
@@ -214,7 +214,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
 | `loop_filter` | vctrl vss | 7.37 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
-| `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground | bias_levels, bias_wake |
+| `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
 | `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `spur` bench |
 | `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd | amp_detect_level |
