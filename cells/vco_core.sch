@@ -271,8 +271,8 @@ C {lab_pin.sym} 540 440 0 0 {name=l69 lab=vdd}
 T {standby pull-up of tail gates} 550 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 440 0 0 {name=MTB
 L=0.35
-W=100
-nf=5
+W=115
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -287,10 +287,10 @@ C {lab_pin.sym} 800 470 0 0 {name=l70 lab=top}
 C {lab_pin.sym} 760 440 0 0 {name=l71 lab=pbias}
 C {lab_pin.sym} 800 410 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 800 440 0 0 {name=l73 lab=vdd}
-T {fixed 0.87 mA share, low Vt for headroom} 810 480 0 0 0.2 0.2 {}
+T {fixed 1.0 mA share, sets code 0's start-up at ss} 810 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 440 0 0 {name=MT3
 L=0.35
-W=136
+W=170
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,7 +306,7 @@ C {lab_pin.sym} 1060 470 0 0 {name=l74 lab=slice3}
 C {lab_pin.sym} 1020 440 0 0 {name=l75 lab=pbias}
 C {lab_pin.sym} 1060 410 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 1060 440 0 0 {name=l77 lab=vdd}
-T {8 unit slice, 0.12 mA a unit, low Vt for headroom} 1070 480 0 0 0.2 0.2 {}
+T {8 unit slice, 0.15 mA a unit, spans ss to ff within codes 2 to 13} 1070 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 440 0 0 {name=MS3
 L=0.15
 W=96
@@ -366,7 +366,7 @@ C {lab_pin.sym} 1840 440 0 0 {name=l89 lab=vss}
 T {trim bit inverter} 1850 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 440 0 0 {name=MT2
 L=0.35
-W=68
+W=85
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -382,7 +382,7 @@ C {lab_pin.sym} 2100 470 0 0 {name=l90 lab=slice2}
 C {lab_pin.sym} 2060 440 0 0 {name=l91 lab=pbias}
 C {lab_pin.sym} 2100 410 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 2100 440 0 0 {name=l93 lab=vdd}
-T {4 unit slice, 0.12 mA a unit, low Vt for headroom} 2110 480 0 0 0.2 0.2 {}
+T {4 unit slice, 0.15 mA a unit, spans ss to ff within codes 2 to 13} 2110 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MS2
 L=0.15
 W=48
@@ -442,8 +442,8 @@ C {lab_pin.sym} 540 660 0 0 {name=l105 lab=vss}
 T {trim bit inverter} 550 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 660 0 0 {name=MT1
 L=0.35
-W=34
-nf=1
+W=42
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -458,7 +458,7 @@ C {lab_pin.sym} 800 690 0 0 {name=l106 lab=slice1}
 C {lab_pin.sym} 760 660 0 0 {name=l107 lab=pbias}
 C {lab_pin.sym} 800 630 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 800 660 0 0 {name=l109 lab=vdd}
-T {2 unit slice, 0.12 mA a unit, low Vt for headroom} 810 700 0 0 0.2 0.2 {}
+T {2 unit slice, 0.15 mA a unit, spans ss to ff within codes 2 to 13} 810 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 660 0 0 {name=MS1
 L=0.15
 W=24
@@ -518,7 +518,7 @@ C {lab_pin.sym} 1580 660 0 0 {name=l121 lab=vss}
 T {trim bit inverter} 1590 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 660 0 0 {name=MT0
 L=0.35
-W=17
+W=21
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -534,7 +534,7 @@ C {lab_pin.sym} 1840 690 0 0 {name=l122 lab=slice0}
 C {lab_pin.sym} 1800 660 0 0 {name=l123 lab=pbias}
 C {lab_pin.sym} 1840 630 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 1840 660 0 0 {name=l125 lab=vdd}
-T {1 unit slice, 0.12 mA a unit, low Vt for headroom} 1850 700 0 0 0.2 0.2 {}
+T {1 unit slice, 0.15 mA a unit, spans ss to ff within codes 2 to 13} 1850 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 660 0 0 {name=MS0
 L=0.15
 W=12
