@@ -54,6 +54,18 @@ Reference cut off at -40 C
 Tail in triode at ss and -40 C
    Cause: with the PMOS gate bias vbp at half an NMOS Vgs, the tail node rose to 1.52 V at ss, 1.71 V and -40 C, because vbp and the pair's Vsg both grow in the cold. The tail left saturation and gave 1.25 mA at trim 8 against 1.9 mA at 125 C (operating point of the core with a 50 uA sink, outside sign-off, schematic). Fix: vbp at a quarter of the diode voltage (RB1 L 120 um, RB2 L 40 um), which gives 1.59 mA and a tail node at 1.37 V at the same point.
 
+First reading of a run still rising with the new core
+   Cause: the PMOS gates' bias vbp came from a divider of about 14 kOhm, which with the two coupling capacitors behind the gate resistors gave a time constant near 28 ns. The gates' rectified charge moved vbp for about 100 ns after start, so the gain run's first reading (band 14 at vlo, tt, blocks bench) rose by 500 ppm in 50 ns, at the varactor_settle limit. With vbp held by an ideal source the same count moved by 55 ppm between 40 and 90 ns (``count.sp``, tt, study run). Fix: the divider at a tenth of its resistance (RB1 L 12 um, RB2 L 4 um) and the leg at two reference currents, which moved the count by 0 ppm.
+
+No held common mode with coupled PMOS gates
+   Cause: the held prediction took the PMOS pair's current as a function of vtail - vcm alone, which held while the PMOS gates sat on the tank. With the gates coupled about their own bias, that current follows the tail level and hardly the common mode, and at ss and ff the balance had no solution at the 1.09 V amplitude of band 0 (blocks bench). Fix: the held sweeps drive the gates as their coupling does at 4 GHz (vbp -+ alpha vd / 2, with alpha read from an AC run, 0.92 at tt), hold the tail node at seven levels 0.3 V either side of its free level, and the prediction interpolates the PMOS current over tail level, vcm and vd. Known-answer tests in ``tests/test_cm_predict.py`` cover the new path.
+
+Common-mode sweep slow with the bias block in the deck
+   Cause: the bias block's loops needed gmin stepping at every point of the DC sweeps, 468 s of CPU at tt against 2.7 s without them. Fix: the ``blocks`` bench reads ``ibias_vco`` from ``bias_levels.sp`` at the corner, and the sweep takes the tail reference from a source at that current.
+
+Trim range too narrow for the corners
+   Cause: the first sizing of the new core (0.87 mA fixed, 0.12 mA a code) trimmed to code 15 at band 16 at ss, the power-up search, with no code to spare, and code 0 started at ss with a gain of 1.16 against the 1.2 of the budget (blocks bench, study run). The current needed for 0.9 V spans about 2.3 to 1 from ss at band 16 to ff at band 16. Fix: a 1.0 mA fixed share and 0.15 mA a code, which puts the power-up search at codes 13, 6 and 2 at ss, tt and ff (``trim.sp``, study run).
+
 Divide-by-two
 -------------
 

@@ -40,6 +40,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* gate bias at rest, before any sweep
+op
+let gate_bias_v = v(xcore.vbp)
+set gate_bias_v = $&gate_bias_v
+
 * coupling of the tank to the PMOS gates at 4 GHz, gates free
 alter vforce ac = 1
 ac lin 1 4e9 4e9
@@ -57,21 +62,18 @@ let vd_max_v = vecmax(vd)
 let vd_min_v = vecmin(vd)
 meas dc vcm_zero_v find vcm when vd=0
 meas dc vtop_zero_v find v(xcore.top) when vd=0
-meas dc gate_bias_v find v(xcore.vbp) when vd=0
 echo vd_max_v = $&vd_max_v
 echo vd_min_v = $&vd_min_v
 echo vcm_zero_v = $&vcm_zero_v
 echo vtop_zero_v = $&vtop_zero_v
-echo gate_bias_v = $&gate_bias_v
-let top_drop = v(vdd)[0] - vtop_zero_v
-set top_drop = $&top_drop
+echo gate_bias_v = $gate_bias_v
 
 * drive the gates as the coupling does from here on
 let gain_p1 = -$gate_coupling / 2
 let gain_p2 = $gate_coupling / 2
 alter egp1 gain = $&gain_p1
 alter egp2 gain = $&gain_p2
-alter vgbias dc = $&gate_bias_v
+alter vgbias dc = $gate_bias_v
 alter rgp1 = 1e-3
 alter rgp2 = 1e-3
 
@@ -87,15 +89,14 @@ let itail = -i(vsup) - i(vtop) - iref
 wrdata cm_tail.txt vtail itail
 
 * pair currents over the differential voltage and the held common mode, at tail levels
-* 0.3 V either side of the free sweep's level at vd = 0. The PMOS gates no longer follow the
-* tank's common mode, so the PMOS current needs the tail level as a third axis. The grid stops
-* at 1.3 V of vd and 0.3 to 1.1 V of common mode because every point needs gmin stepping at ff.
+* 0.1 to 1.2 V below vdd. The PMOS gates no longer follow the tank's common mode, so the
+* PMOS current needs the tail level as a third axis. The grid stops at 1.3 V of vd and 0.3
+* to 1.1 V of common mode because every point needs gmin stepping at ff.
 unset appendwrite
 setplot const
 let held_points = 0
-foreach offset -0.3 -0.2 -0.1 0 0.1 0.2 0.3
-  let drop = $top_drop + $offset
-  alter vtop dc = $&drop
+foreach drop 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
+  alter vtop dc = $drop
   dc vforce -1.3 1.3 20m vhold 0.3 1.1 20m
   let vd = v(outp) - v(outn)
   let vcm = (v(outp) + v(outn)) / 2
