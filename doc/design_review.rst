@@ -151,3 +151,63 @@ Cases of the review of the first loop
      - Minor
      - Bank switch nodes grounded while on, and the amplitude trimmed at the bank's end bands.
      - Row varactor_oxide of the project's own (``oxide`` bench): 1.854, 1.786 and 1.924 V.
+   * - D10
+     - The tail mirror's gate carried 2 fF, so the reference device's noise reached the tail about 96 times over.
+     - Minor
+     - The new core filters the mirror gate (20 kOhm and a 20 x 20 um MIM to vdd).
+     - Pending: the phase noise by source, which needs the jitter estimate.
+
+Cases of the review of the logic, model and corners
+---------------------------------------------------
+
+Only the cases that the redesigned oscillator and its benches cover are listed here. D13, D16, D17, D20 to D22, D25 and D26 concern the logic and the model and stay open in ``signoff/pending`` under relock and logic_bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D11
+     - The trim pulled the band by about a band step a code, and every bench ran at trim code 4 while the trim picks other codes.
+     - Serious
+     - Every bench that sets a trim code finds it with the transistor trim search at its corner and prints it: the power-up search at band 16 for the bank table, the search at the chosen band for the gain, common-mode, chain and model runs, its own searches in the ``loop``, ``oxide`` and ``margin`` benches. The new core pulls far less (D15). The logic's last band decision with the kept trim is pending.
+     - ``blocks`` bench: ``trim_power_up_code``, ``trim_code`` and row trim_pull of the project's own.
+   * - D12
+     - The window comparators kicked vctrl at half the reference, giving sidebands of -42.8 to -40.3 dBc, and the loop decks held ``clk_logic`` at 0.
+     - Serious
+     - ``vctrl_sense``, 200 kOhm and 0.5 pF, between vctrl and both window comparators. The loop's settling, transistor and charge-step decks run ``clk_logic`` at half the reference.
+     - Row logic_clock_spur of the project's own (``spur`` bench), and the ``loop`` rows with the clock running.
+   * - D14
+     - Supply pushing was -386 to -449 MHz/V, three times the tuning gain.
+     - Serious
+     - The core's tail mirrors ``ibias_vco``, a cascoded threshold and PTAT reference of the bias block, and vb1 to vb3 are threshold diodes on a threshold current into res_high_po, referred to ground.
+     - Row supply_pushing of the project's own (``blocks`` bench, 20 mV supply step at fixed codes and vctrl).
+   * - D15
+     - The core's PMOS pair set the frequency, so the band moved -215 to -355 MHz from -40 to 125 C, and the trim ended at code 0 at ff.
+     - Serious
+     - A pfet_01v8 pair of W 64 um with its gates AC-coupled from the opposite node and biased from a stiff vbp, a MIM across the tank, and a tail of a 1.0 mA share and 0.15 mA a code.
+     - ``blocks`` bench: ``drift_hz``, ``trim_power_up_code``, ``trim_code`` and rows trim_pull and startup_gain of the project's own, with ``startup_gain_code_0`` beside it.
+   * - D18
+     - The pump's up source ran out of headroom at vctrl 1.40 V at 125 C and 1.71 V with low resistors, 2.14 and 4.38 %.
+     - Minor
+     - Wider up switches and a doubled integral trim.
+     - ``cp_match.sp`` prints the hot, low-supply case as ``mismatch_hot_max_pct`` at every corner, and ``make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match`` runs the slow crossing with low passives.
+   * - D19
+     - The bias block woke in 0.84 us at ff, -40 C, 1.89 V with high passives, over the logic's 0.77 us bias wait.
+     - Minor
+     - A wake path for the new varactor legs and start-up senses that release at every crossing.
+     - ``bias_wake.sp`` at the 24 crossings of process, supply, temperature and passives: 0.42 to 0.72 us, slowest at ss, 1.71 V, -40 C with high passives. Five crossings exceed 0.6 us, so the default bias wait keeps 6 % margin there, not 25 %, which stands in ``signoff/pending`` under bias-wake.
+   * - D23
+     - A tail reference that powers down with ``en`` would wake inside the relock time.
+     - Serious
+     - The tail's reference is ``ibias_vco`` of the bias block, which stays on in standby.
+     - ``vco_core`` port ``ibias_vco``; ``bias_wake.sp`` checks ``ibias_vco`` (0.26 to 0.53 us at the crossings).
+   * - D24
+     - Supply pushing was not in the fine-reach budget.
+     - Serious
+     - The reach each side must hold the search residual, the drift from -40 to 125 C and the pushing over 1.71 to 1.89 V.
+     - Row reach_margin of the project's own (``blocks`` bench).

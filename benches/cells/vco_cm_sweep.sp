@@ -1,5 +1,5 @@
 VCO core common mode against forced differential voltage
-.param trim=4 reference=50u
+.param trim=4 reference=50e-6
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
