@@ -2,8 +2,8 @@ VCO tuning curve of one band, settled readings
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param band=13 trim=4 vc=0.85 kick=1m tread=25n tlater=75n drift=1
-* first reading 25 ns after start, the second 50 ns after it
+.param band=13 trim=4 vc=0.85 kick=1m tread=50n tlater=100n drift=1
+* first reading 50 ns after start, where the coupled gates have settled to within 0.02 %, the second 50 ns after it
 .csparam tread={tread} tlater={tlater} tstop={tlater+6n} drift={drift}
 
 vsup vdd 0 {vdd}
