@@ -60,10 +60,10 @@ def oxide_figures(bench, cases):
                 worst = (channel, device)
             if body > worst_body[0]:
                 worst_body = (body, body_device)
-    bench.progress(f"largest gate-to-channel voltage{tag.replace('_', ' ')} on {worst[1]}")
-    bench.figure(f"oxide{tag}_channel_v", worst[0])
-    bench.figure(f"oxide{tag}_body_v", worst_body[0])
-    return worst[0], worst_body[0]
+    bench.progress(f"largest gate-to-channel voltage on {worst[1]}")
+    bench.figure("oxide_peak_v", worst[0])
+    bench.figure("oxide_body_peak_v", worst_body[0])
+    return worst[0]
 
 
 def oxide_trim(bench, vctrl):

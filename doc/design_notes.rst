@@ -196,6 +196,9 @@ Feedback chain silent in the whole loop
 Filter sized without the vctrl parasitics
    Cause: the first filter counted 1.9 pF of shunt capacitance, but a charge step on vctrl with the oscillator, pump and comparators attached reads 0.41 to 0.46 pF more (``benches/vctrl_cap.sp``), and the detector and pump give an effective current of 499 uA at tt (409 uA at ss, 629 uA at ff) from the charge per cycle at +-100 ps offsets, against the 400 uA design current (``benches/pump_gain.sp``). The phase margin at ss fell to 52.8 deg. Fix: R 7.37 kOhm, C1 58 pF and C2 0.95 pF, sized for 90 to 150 MHz/V with the measured shunt capacitance and pump gain at tt, ss and ff.
 
+Bandwidth over 4.5 MHz with the new core
+   Cause: the redesigned core leaves the varactors a larger share of the tank, so the highest gain in the window rose to about 155 MHz/V at ff, and the model's closed-loop -3 dB bandwidth at that gain reached 4.79 MHz at ff and 4.48 MHz at tt (``blocks`` bench, model), while the lowest crossover at ss was 1.74 MHz. Fix: R from 7.37 to 6.7 kOhm (res_high_po_1p41, L 28.0 um). The model on the same benches' parameters then gives a worst bandwidth of 1.66, 1.59 and 4.30 MHz at tt, ss and ff, phase margin 66 deg or more, and relock 1.32, 1.66 and 1.07 us.
+
 Oscillator detuned by the loop's time step
    Cause: at 12.5 ps the transistor loop ran band 13 at 3.97704 GHz against 3.99982 GHz at 5 ps, so it locked at vctrl 1.045 V. Fix: 5 ps with trap in every oscillator run, and the loop starts from vctrl preset to the tuning curve's 4.00 GHz point, so that it settles within the run.
 

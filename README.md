@@ -110,8 +110,6 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | filter_margin, the project's own (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `margin`, model with this run's pump and filter | met |
 | logic_clock_spur, the project's own (dBc) | at most -60 | -73.9 | -76.0 | -70.9 | `spur`, schematic vctrl tone through the committed gain, from `signoff sim` at each corner, not yet in a CI run | met |
 
-The relock row gives no figure because the model cannot relock without a search: at fixed codes the chosen band moves by -293 MHz (tt) and -355 MHz (ss) from -40 to 125 C, twice its tuning range. Trials traced this to the core's PMOS pair and cut it to -40 MHz with a narrower pair, but that lost start-up gain at ss, so the change is not in the design.
-
 The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C and 1.71 V with the corner's process, resistors and capacitors. Only the corner's own window (`mismatch_max_pct`) is held to pump_match. At ff, whose resistors and capacitors are low, the hot case is the fast, hot, low-supply crossing, and `make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match` gives the slow one with low passives. Both were over 1 % before the pump's up switches were widened (`doc/design_notes.rst`). The table's pump_match figures (0.27, 0.60 and 0.18 % before) and static_phase_error at tt (14.4 ps before) come from `signoff sim` of the widened pump, not from the CI run.
 
 | Crossing, `cp_match` deck, schematic | Mismatch (%) | Before |
@@ -204,7 +202,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 
 | Cell | Ports | Function | Cell benches |
 |---|---|---|---|
-| `vco_core` | outp outn trim3 trim2 trim1 trim0 en vdd vss | NMOS and low-threshold PMOS cross-coupled pairs, PMOS tail with a 4-bit binary trim, standby switch | vco_startup, vco_cm_sweep, vco_cm_tran |
+| `vco_core` | outp outn trim3 trim2 trim1 trim0 ibias_vco en vdd vss | NMOS cross-coupled pair, a pfet_01v8 pair whose gates are AC-coupled from the opposite node and biased from a quarter of an NMOS diode voltage, a MIM across the tank, PMOS tail of a 1.0 mA share and a 4-bit binary trim of 0.15 mA a code mirrored from `ibias_vco`, standby switch | vco_startup, vco_cm_sweep, vco_cm_tran |
 | `vco_bank` | outp outn band4 band3 band2 band1 band0 vdd vss | 5-bit binary MIM bank with NMOS switches; an off switch's nodes are held by a bled follower one threshold below vdd | vco_tune |
 | `vco_varactor` | outp outn vctrl vb1 vb2 vb3 vss | three nfet_01v8 varactor sections, gates AC-coupled to the tank and biased from vb1 to vb3 | vco_tune |
 | `div2` | inp inn outp outn bias vdd vss | two source-coupled latches with low-threshold clock switches and no tail device, DC-coupled to the tank | div2_toggle, div2_weak, div2_standby |
@@ -213,7 +211,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
-| `loop_filter` | vctrl vss | 7.37 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
+| `loop_filter` | vctrl vss | 6.7 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
 | `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `spur` bench |
