@@ -245,3 +245,44 @@ Feedback edges lost at the curve's end
 
 Divider released late in the model
    Cause: the model held the divider's count at zero in reset, with ``fb`` high, and gave the first feedback edge 32 oscillator cycles after the release. ``tspc_div16`` clears every stage, holds its outputs low and gives the first edge on the second div2 cycle after the release, and the logic times the release on that. The first phase error after a release was 8 ns late by the model, about 4 ns of lag at 125 MHz where the divider gives about 3 ns of lead. Fix: the model holds the count two div2 cycles short of the edge. It was found while the cocotb bench was written.
+
+Run time
+--------
+
+Sign-off over its CPU budget
+   Cause: the benches measured over longer windows and finer steps than their figures need, and CI took 215 to 245 CPU-minutes. Fix: the cuts below, each checked against the longer run at tt, ss and ff before it was made. A 6 ns settle gave 517 ppm at ss, over the varactor_settle limit, so the tuning slots stay at 7 ns. A 100 ps step in the settling run moved lock_error_ps by 2 ps and the first cycles' errors by up to 8 ps, so it stays at 50 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+     - Change in its figure
+   * - ``pfdcp.sp``, each of 9 runs
+     - 56 ns, average over 32 to 56 ns
+     - 24 ns, average over 16 to 24 ns
+     - at most 0.13 ps
+   * - ``cp_match.sp``, each of 8 runs
+     - 50 ns, average over 26 to 50 ns
+     - 34 ns, average over 18 to 34 ns
+     - 0.263 to 0.268 % at tt
+   * - ``tuning_curve.sp``, each point
+     - readings at 50 and 100 ns
+     - readings at 25 and 75 ns
+     - within 100 ppm; readings 50 ns apart still within 300 ppm
+   * - tuning table and gain run of ``blocks``
+     - 8 ns settle and 5 ns count a slot
+     - 7 and 4 ns
+     - settle_ppm 127 / 219 / 147 to 145 / 384 / 170
+   * - ``vctrl_cap.sp`` charge step
+     - 5 ps
+     - 10 ps, since no frequency is read
+     - C2 within 0.1 %
+   * - ``count.sp``, ``tuning_curve.sp``
+     - every vector kept
+     - only the tank and vmid saved
+     - none
+
+Two of the cuts were taken back for the redesigned core
+   Cause: the core's coupled PMOS gates settle with about 30 ns after a start, so the tuning curve's readings at 25 and 75 ns differed by up to 0.058 % at ss (1.5 V), over the 0.05 % check, and the lower loop gain at ss left the settling run still moving by 5.1 ps a window at 200 reference cycles. Fix: readings at 50 and 100 ns again (0.019 % at the same point), and 240 reference cycles in the settling run. With the trim searches that every bench now runs, this costs more CPU time, which the README's run-time table gives.

@@ -145,12 +145,12 @@ Cases of the review of the first loop
      - The memory-less prediction ran 24 to 32 mV high.
      - Serious
      - The prediction holds the common mode and the tail node, from DC sweeps of the core and zero-order terms over the same sinusoid.
-     - Row cm_prediction: 8.1, 7.4 and 3.5 mV at tt, ss and ff. The crossings are not run again yet.
+     - Row cm_prediction: 13.5, 8.6 and 15.5 mV at tt, ss and ff with the redesigned core, whose coupled PMOS gates the sweeps drive as the coupling does and whose tail node they hold at twelve levels (CI run). The crossings are not run again yet.
    * - D9
      - The top varactor's gate peaked at 1.90 V to its channel at ff.
      - Minor
      - Bank switch nodes grounded while on, and the amplitude trimmed at the bank's end bands.
-     - Row varactor_oxide of the project's own (``oxide`` bench): 1.854, 1.786 and 1.924 V.
+     - Row varactor_oxide of the project's own (``oxide`` bench, bank ends at their trimmed codes and band 16 at the power-up code 8, the core's devices included): 1.858, 1.788 and 1.925 V (CI run).
    * - D10
      - The tail mirror's gate carried 2 fF, so the reference device's noise reached the tail about 96 times over.
      - Minor

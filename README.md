@@ -72,45 +72,70 @@ Waits are in logic cycles, windows in reference cycles.
 | 0xB | SEARCH_COUNT (read only) | [13:0] | 0 | last search window's fb count, in quarters |
 | 0xC | LOCK_COUNT (read only) | [13:0] | 0 | last lock window's fb count, in quarters |
 
-Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so wake waits only for the amplitude, then releases them together and skips the search. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power.
+Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so wake waits only for the amplitude, then releases them together and skips the search. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power. It is 2.6 times the old block's 369 uW at tt, mostly in the 80 and 128 uA strings that hold the varactor biases off vdd (`make standby` at each corner on the committed design).
 
 | Corner | Standby (uW) | Powered down (uW) | Bias block (uW) |
 |---|---|---|---|
-| tt | 425 | 56 | 369 |
-| ss | 336 | 49 | 287 |
-| ff | 555 | 79 | 476 |
+| tt | 1023 | 68 | 955 |
+| ss | 804 | 66 | 738 |
+| ff | 1318 | 75 | 1243 |
 
 Both CML-to-CMOS buffers power down with `en` low whether or not their input runs. With the input running, the latched enable switches the buffer off 1.07 to 1.31 ns after `en` falls. When the input has stopped, a timer switches it off after 4.1 to 6.8 ns. From 25 to 35 ns after `en` falls, a buffer draws 0.02 to 0.33 uA with its input stopped and 0.13 to 0.90 uA with it running, and no output pulse is shorter than a quarter period (`benches/cells/cml2cmos_standby.sp`, tt, ss and ff, schematic).
 
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of the design as committed (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Figures marked schematic come from transistors with junction areas and estimated wire loads, and figures marked model from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Rows not met or not built stand in `signoff/pending`, which CI prints.
+The table gives the figures of one `.ci/run` on a clean clone of the design as committed (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Figures marked schematic come from transistors with junction areas and estimated wire loads, and figures marked model from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Every bench that sets a trim code finds it with the transistor trim search at its own corner: the `blocks` bench trims at band 16 as the logic does at power-up, reads the bank table at that code, and trims again at the chosen band for every figure after that. Rows not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| bank_low (GHz) | at most 3.84 | 3.408 | 3.268 | 3.484 | `blocks`, schematic | met |
-| bank_high (GHz) | at least 4.00 | 4.575 | 4.510 | 4.509 | `blocks`, schematic | met |
-| band_overlap (% of a step) | at least 30 | 166 | 125 | 204 | `blocks`, schematic | met |
-| cm_prediction (mV) | at most 25 | 8.1 | 7.4 | 3.4 | `blocks`, schematic and held prediction | met |
+| bank_low (GHz) | at most 3.84 | 3.417 | 3.230 | 3.623 | `blocks`, schematic | met |
+| bank_high (GHz) | at least 4.00 | 4.744 | 4.528 | 4.986 | `blocks`, schematic | met |
+| band_overlap (% of a step) | at least 30 | 169 | 122 | 228 | `blocks`, schematic | met |
+| cm_prediction (mV) | at most 25 | 13.5 | 8.6 | 15.5 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 13.3 | 29.7 | 18.6 | `pfdcp`, schematic | met |
-| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 2.04 | 1.92 | 1.92 | `blocks`, model | met |
-| phase_margin (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `blocks`, model | met |
-| relock (us) | at most 2 | none | none | none | `blocks`, model | missed, pending |
-| cold_lock_stretch (us) | at most 15, stretch | 14.24 | 14.51 | 14.30 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 17.4 | 15.7 | 14.9 | `loop`, settling run | met |
-| model_agreement (%) | at most 20 | 9.4 | 11.2 | 8.6 | `loop`, transistor run against the model | met |
-| power (mW) | at most 36 at tt | 9.26 | | | `loop`, transistor run | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 20.7 | 31.8 | 14.4 | `pfdcp`, schematic | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.67 | 1.60 | 4.32 | `blocks`, model | met |
+| phase_margin (deg) | at least 55 | 68.5 | 69.0 | 66.3 | `blocks`, model | met |
+| relock (us) | at most 2 | 1.32 | 1.67 | 1.08 | `blocks`, model | met |
+| cold_lock_stretch (us) | at most 15, stretch | 14.42 | none | 13.99 | `blocks`, model | met at tt and ff, no figure at ss |
+| lock_typical, lock_corners (ps) | at most 100 | 12.6 | 9.9 | 16.9 | `loop`, settling run | met |
+| model_agreement (%) | at most 20 | 9.0 | 10.3 | 9.7 | `loop`, transistor run against the model | met |
+| power (mW) | at most 36 at tt | 9.16 | | | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| logic_bench (failed cases of 42) | 0 | 3 over tt, ss and ff (standby_drift) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
+| logic_bench (failed cases of 42) | 0 | 1 over tt, ss and ff (beyond_bank at ff, 150 MHz) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | pump_match, the project's own (%) | at most 1 | 0.19 | 0.26 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
-| varactor_oxide, the project's own (V) | at most 1.95 | 1.854 | 1.786 | 1.924 | `oxide`, schematic | met |
-| varactor_settle, the project's own (ppm) | at most 500 | 145 | 384 | 170 | `blocks`, schematic | met |
+| varactor_oxide, the project's own (V) | at most 1.95 | 1.858 | 1.788 | 1.925 | `oxide`, schematic | met |
+| varactor_settle, the project's own (ppm) | at most 500 | 111 | 334 | 275 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
-| filter_margin, the project's own (deg) | at least 55 | 69.0 | 68.6 | 67.4 | `margin`, model with this run's pump and filter | met |
-| logic_clock_spur, the project's own (dBc) | at most -60 | -73.9 | -76.0 | -70.9 | `spur`, schematic vctrl tone through the committed gain, from `signoff sim` at each corner, not yet in a CI run | met |
+| filter_margin, the project's own (deg) | at least 55 | 68.5 | 69.0 | 66.3 | `margin`, model with this run's pump and filter | met |
+| logic_clock_spur, the project's own (dBc) | at most -60 | -72.5 | -75.0 | -69.2 | `spur`, schematic vctrl tone through the committed gain | met |
+| supply_pushing, the project's own (MHz/V) | -50 to 50 | -34.5 | -32.0 | -42.0 | `blocks`, schematic | met |
+| reach_margin, the project's own (band steps) | at least 0 | 0.117 | -0.108 | 0.208 | `blocks`, schematic and drift | missed at ss, pending |
+| trim_pull, the project's own (band steps) | at most 0.33 | 0.131 | 0.094 | 0.218 | `blocks`, schematic | met |
+| startup_gain, the project's own | at least 2 | 2.55 | 2.33 | 2.69 | `blocks`, schematic (AC) | met |
 
-The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C and 1.71 V with the corner's process, resistors and capacitors. Only the corner's own window (`mismatch_max_pct`) is held to pump_match. At ff, whose resistors and capacitors are low, the hot case is the fast, hot, low-supply crossing, and `make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match` gives the slow one with low passives. Both were over 1 % before the pump's up switches were widened (`doc/design_notes.rst`). The table's pump_match figures (0.27, 0.60 and 0.18 % before) and static_phase_error at tt (14.4 ps before) come from `signoff sim` of the widened pump, not from the CI run.
+Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.67, 1.29 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start. The model's cold lock at ss with a 125 MHz reference and a drift shift ends its band search at a band whose curve does not reach the target, so the stretch row has no figure there (`cold-lock` in `signoff/pending`).
+
+### Oscillator
+
+The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run above (`blocks` bench, schematic).
+
+| Figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| band, trimmed code | 12, 1 | 14, 5 | 9, 6 | 9, 9 | 12, 0 | 20, 3 |
+| trim code at band 16 at power-up | | 6 | | 13 | | 2 |
+| drift at fixed codes, -40 to 125 C (MHz) | -293 | -27.9 | -355 | -34.3 | -215 | -24.6 |
+| supply pushing (MHz/V) | -433 | -34.5 | -386 | -32.0 | -449 | -42.0 |
+| trim pull (MHz a code) | -25 | -5.0 | -18 | -3.3 | -31 | -7.4 |
+| band step (MHz) | 31 to 36 | 38.2 | | 35.5 | | 34.1 |
+| fine reach below, above vmid (band steps) | | 1.61, 1.66 | | 1.73, 1.62 | | 1.75, 1.98 |
+| gain over the window, mean (MHz/V) and spread (%) | | 140, 11.8 | | 140, 13.4 | | 135, 17.7 |
+
+The trim keeps two codes to spare at both ends at the three corners: the searches settle within codes 2 to 13, and the code sits at 5 and 6 at tt. The temperature ends of each corner were not run with the final core.
+
+The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The coupled PMOS gates are driven in those sweeps as their capacitors drive them at 4 GHz, about their own DC level, and because their current then follows the tail level and hardly the common mode, the sweeps hold the tail node at twelve levels. The memory-less prediction is still printed (`vcm_plain_*`).
+
+The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C and 1.71 V with the corner's process, resistors and capacitors: 0.32, 0.26 and 0.54 % in the CI run. Only the corner's own window (`mismatch_max_pct`) is held to pump_match. At ff, whose resistors and capacitors are low, the hot case is the fast, hot, low-supply crossing, and `make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match` gives the slow one with low passives. Both were over 1 % before the pump's up switches were widened (`doc/design_notes.rst`).
 
 | Crossing, `cp_match` deck, schematic | Mismatch (%) | Before |
 |---|---|---|
@@ -118,51 +143,34 @@ The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C
 | ss, 125 C, 1.71 V, resistors and capacitors low | 0.38 | 4.38 |
 | largest of 34 crossings of process, supply, temperature and passives | 0.55 | 4.38, largest of the 8 crossings then run |
 
-The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 200 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench measures its parameter set without the bias wake and the temperature drift, which only relock and cold lock use.
+The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with `clk_logic` running at half the reference and an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 240 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench runs its own trim searches and measures its parameter set without the bias wake and the temperature drift, which only relock and cold lock use.
 
 ### Run time
 
-The last three CI runs (`.ci/run` on a clean clone, empty HOME, 8 cores) of the same design gave the table's figures, each the same. They took 1640, 1920 and 2125 s (27, 32 and 35 minutes) and 157, 190 and 203 CPU-minutes; `.ci/run` prints both at its end. The machine is a virtual one on a shared host, and the CPU time of the same bench varies by up to a third between runs with the host's load, so the whole run is not reliably under 200 CPU-minutes: the last run was over. The three runs before these cuts took 215 to 245 CPU-minutes. Sign-off's eight parallel jobs slow each ngspice run, so a bench costs about 1.2 to 1.7 times the CPU time that it costs with one other run beside it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines.
+The CI run above took 1539 s (26 minutes) on 8 cores and 143 CPU-minutes; `.ci/run` prints both at its end. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
 
-| Bench | Limit (min) | CPU in the last three CI runs, tt / ss / ff (s) | CPU at tt with one other run beside it (s) |
-|---|---|---|---|
-| `blocks` | 45 | 1321 to 1700 / 1274 to 1659 / 1460 to 1895 | 1150 |
-| `loop` | 30 | 991 to 1277 / 954 to 1188 / 1075 to 1327 | 788 |
-| `oxide` | 15 | 219 to 289 / 194 to 278 / 262 to 383 | not run since |
-| `margin` | 8 | 57 to 87 / 55 to 82 / 88 to 122 | not run since |
-| `pump` | 30 a run | 40 to 69 / 40 to 66 / 41 to 57 | not run since |
-| `pfdcp` | 30 a run | 19 to 33 a sample, 772 to 961 over 36 samples | 18 to 20 a sample at each corner, with the nominal devices, three runs at once |
-| `logic` | 10 | 172 to 212 | not run since |
-| `spur` | 8 | not yet in a CI run | 19.2 at tt, 19.4 at ss and 20.1 at ff, from `signoff sim` with other runs on the machine |
+| Bench | Limit (min) | CPU in the CI run, tt / ss / ff (s) |
+|---|---|---|
+| `blocks` | 45 | 1190 / 1167 / 1307 |
+| `loop` | 30 | 777 / 765 / 839 |
+| `oxide` | 15 | 168 / 152 / 190 |
+| `margin` | 8 | 96 / 91 / 119 |
+| `pump` | 4 | 89 / 85 / 89 |
+| `pfdcp` | 30 a run | 217 / 228 / 234 over 12 samples each |
+| `spur` | 8 | 29 / 29 / 29 |
+| `logic` | 10 | 95 |
 
-The `pump` row of the run-time table predates the deck's hot case, which doubled its work: `signoff sim` alone took 47 to 52 s CPU a corner.
-
-At tt with one other run beside them, `blocks` took 1150 s and `loop` 788 s, within half of their limits (1350 and 900 s); ss and ff were run only under CI's load, where `blocks` and `loop` use more than half at every corner in the slower runs. The planted faults took 130 to 173 s.
-
-What the cuts were, each checked against the longer run at tt, ss and ff before it was made:
-
-| Run | Before | After | Change in its figure |
-|---|---|---|---|
-| `pfdcp.sp`, each of 9 runs | 56 ns, average over 32 to 56 ns | 24 ns, average over 16 to 24 ns | at most 0.13 ps |
-| `cp_match.sp`, each of 8 runs | 50 ns, average over 26 to 50 ns | 34 ns, average over 18 to 34 ns | 0.263 to 0.268 % at tt |
-| `tuning_curve.sp`, each point | readings at 50 and 100 ns | readings at 25 and 75 ns | within 100 ppm; readings 50 ns apart still within 300 ppm |
-| tuning table and gain run of `blocks` | 8 ns settle and 5 ns count a slot | 7 and 4 ns | settle_ppm 127 / 219 / 147 to 145 / 384 / 170 |
-| `vctrl_cap.sp` charge step | 5 ps | 10 ps, since no frequency is read | C2 within 0.1 % |
-| `count.sp`, `tuning_curve.sp` | every vector kept | only the tank and vmid saved | none |
-
-A 6 ns settle gave 517 ppm at ss, over the varactor_settle limit, so the slots stay at 7 ns. A 100 ps step in the settling run moved lock_error_ps by 2 ps and the first cycles' errors by up to 8 ps, so it stays at 50 ps.
-
-The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The memory-less prediction is still printed (`vcm_plain_*`) and was 27 to 37 mV off.
+The planted faults took 197 s.
 
 ### Planted faults
 
-`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make. A fault reruns its row's bench at every corner, so each is aimed at a short bench. The filter fault is caught by filter_margin, whose `margin` bench measures the pump and the filter at the corner (about 1 CPU-minute) and runs the model with the oscillator curve of `model/corners.json`, which the `blocks` bench holds current through model_parameters_current. The same slip also moves phase_margin in the `blocks` bench (30.7 deg at tt).
+`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make. A fault reruns its row's bench at every corner, so each is aimed at a short bench. The filter fault is caught by filter_margin, whose `margin` bench measures the pump and the filter at the corner (about 1 CPU-minute) and runs the model with the oscillator curve of `model/corners.json`, which the `blocks` bench holds current through model_parameters_current, and it runs its own trim search at that band.
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `out_en_without_reset` | the output gate's flip-flop has no reset | logic_reset |
-| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (106 % at tt with the widened pump, and 38.4 to 41.1 % over tt, ss and ff in the last CI run before it, `cp_match` deck) |
-| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (28.3 to 32.0 deg over tt, ss and ff in the last CI run, model, `margin` bench) |
+| `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (97.5 to 107.3 % over tt, ss and ff in the CI run, `cp_match` deck) |
+| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (29.0 to 31.5 deg over tt, ss and ff in the CI run, model, `margin` bench) |
 
 ## Set-up
 
