@@ -142,7 +142,7 @@ def tuning_figures(bench, code):
 
 def gain_figures(bench, band, code, table, levels):
     """Gain of the chosen band at the kept trim code over the monitor's window, both ends held for a
-    second reading; reach each side of vmid in band steps."""
+    second reading; reach each side of vmid in Hz."""
     started = bench.child_cpu_seconds()
     middle = CONTROLS.index(0.85)
     controls = np.linspace(levels["vlo"], levels["vhi"], GAIN_POINTS)
@@ -164,24 +164,29 @@ def gain_figures(bench, band, code, table, levels):
     bench.figure("gain_mean_mhz_per_v", float(np.mean(slopes)) / 1e6)
     bench.figure("gain_spread_pct", tuning.gain_spread(slopes))
 
-    # reach each side of vmid in band steps at vmid
+    # reach each side of vmid in Hz; the table's step is printed only beside the settled one,
+    # since its slots read the bands 7 ns after a bank bit switches off
     centre = float(np.interp(levels["vmid"], controls, gain_readings))
     neighbours = [table[other, middle] for other in (band - 1, band + 1) if 0 <= other < 32]
-    step = float(np.mean([abs(value - table[band, middle]) for value in neighbours]))
-    bench.figure("band_step_mhz", step / 1e6)
+    bench.figure("band_step_table_mhz", float(np.mean([abs(value - table[band, middle]) for value in neighbours])) / 1e6)
     bench.figure("vlo_v", levels["vlo"])
     bench.figure("vhi_v", levels["vhi"])
-    reach = {"down": (centre - gain_readings[0]) / step, "up": (gain_readings[-1] - centre) / step}
-    bench.figure("reach_down_steps", reach["down"])
-    bench.figure("reach_up_steps", reach["up"])
+    reach_hz = {"down": centre - gain_readings[0], "up": gain_readings[-1] - centre}
     bench.figure("gain_cpu_s", bench.child_cpu_seconds() - started, 4)
-    return reach, step, levels["vmid"], pairs
+    return reach_hz, levels["vmid"], pairs
 
 
-def sensitivity_figures(bench, band, code, vmid, step):
-    """Trim pull and supply pushing of the chosen band at vmid, from open-loop counts."""
+def sensitivity_figures(bench, band, code, vmid, reach_hz):
+    """Band step, fine reach, trim pull and supply pushing of the chosen band at vmid, from
+    open-loop counts."""
     collector = Collector(bench, "sensitivity", code)
     collector.values["vmid_v"] = vmid
+    bands = {other: collector.count(other) for other in (band - 1, band, band + 1) if 0 <= other < 32}
+    step = oscillator.band_step(bands, band)
+    bench.figure("band_step_mhz", step / 1e6)
+    reach = {side: value / step for side, value in reach_hz.items()}
+    bench.figure("reach_down_steps", reach["down"])
+    bench.figure("reach_up_steps", reach["up"])
     frequencies = {other: collector.count(band, trim=other) for other in (code - 1, code, code + 1) if 0 <= other < 16}
     pull = oscillator.trim_pull_steps(frequencies, code, step)
     for other, frequency in sorted(frequencies.items()):
@@ -191,7 +196,7 @@ def sensitivity_figures(bench, band, code, vmid, step):
     high = collector.count(band, supply_offset=PUSHING_STEP_V)
     pushing = oscillator.pushing(bench.vdd - PUSHING_STEP_V, low, bench.vdd + PUSHING_STEP_V, high)
     bench.figure("pushing_mhz_per_v", pushing / 1e6)
-    return pushing
+    return pushing, reach, step
 
 
 def startup_figures(bench, table, codes):
@@ -317,9 +322,9 @@ def main():
     # Retrim at the chosen band; every figure below is at the kept code
     trim_band, trim_vctrl = chosen_band(bench, table)
     code, amplitude = trim_figures(bench, trim_band, trim_vctrl)
-    reach, step, vmid, gain_pairs = gain_figures(bench, trim_band, code, table, levels)
+    reach_hz, vmid, gain_pairs = gain_figures(bench, trim_band, code, table, levels)
     bench.figure("settle_ppm", tuning.settle_ppm(pairs + gain_pairs))
-    pushing = sensitivity_figures(bench, trim_band, code, vmid, step)
+    pushing, reach, step = sensitivity_figures(bench, trim_band, code, vmid, reach_hz)
     startup_figures(bench, table, {RESET_TRIM, power_up, code})
 
     # Sweep the core at the trimmed code, its tail reference at the bias block's current

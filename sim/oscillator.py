@@ -26,6 +26,28 @@ def pushing(low_supply_v, low_hz, high_supply_v, high_hz):
     return (high_hz - low_hz) / (high_supply_v - low_supply_v)
 
 
+def band_step(frequencies, band):
+    """Mean frequency change of one band code either side of band, in Hz.
+
+    frequencies maps band codes to settled frequencies at one trim code and vctrl. A higher
+    band code switches in more bank capacitance, so the frequency must fall with the code.
+    """
+    if band not in frequencies:
+        raise MeasurementError(f"no reading at band {band}")
+    neighbours = [other for other in (band - 1, band + 1) if other in frequencies]
+    if not neighbours:
+        raise MeasurementError(f"no reading one band either side of {band}")
+    _finite(*(frequencies[other] for other in [band] + neighbours))
+    steps = []
+    for other in neighbours:
+        step = (frequencies[other] - frequencies[band]) * (band - other)
+        if step <= 0:
+            raise MeasurementError(f"band {other} does not lie on the far side of band {band} "
+                                   "from the higher codes, so the bank does not step down")
+        steps.append(step)
+    return sum(steps) / len(steps)
+
+
 def trim_pull_steps(frequencies, code, step_hz):
     """Largest change of one trim code either side of code, in band steps.
 

@@ -44,6 +44,30 @@ def test_trim_pull_bad_input_fails():
         oscillator.trim_pull_steps({5: 4e9, 6: 4e9}, 6, 0.0)
 
 
+def test_band_step_known_answer():
+    # 40 MHz down to the next code and 44 MHz up to the one before is a 42 MHz mean step
+    frequencies = {8: 4.044e9, 9: 4.000e9, 10: 3.960e9}
+    value = oscillator.band_step(frequencies, 9)
+    print(f"band step {value / 1e6:.2f} MHz")
+    assert value == pytest.approx(42e6, rel=1e-9)
+    assert oscillator.band_step({9: 4.000e9, 10: 3.960e9}, 9) == pytest.approx(40e6, rel=1e-9)
+    assert oscillator.band_step({0: 4.500e9, 1: 4.444e9}, 0) == pytest.approx(56e6, rel=1e-9)
+
+
+def test_band_step_swapped_or_bad_input_fails():
+    # frequencies that rise with the code are a swapped bank or swapped readings
+    with pytest.raises(MeasurementError):
+        oscillator.band_step({8: 3.960e9, 9: 4.000e9, 10: 4.044e9}, 9)
+    with pytest.raises(MeasurementError):
+        oscillator.band_step({8: 4.044e9, 9: 4.000e9, 10: 4.010e9}, 9)
+    with pytest.raises(MeasurementError):
+        oscillator.band_step({8: 4.044e9, 10: 3.960e9}, 9)
+    with pytest.raises(MeasurementError):
+        oscillator.band_step({9: 4.000e9}, 9)
+    with pytest.raises(MeasurementError):
+        oscillator.band_step({8: math.nan, 9: 4.000e9}, 9)
+
+
 def test_reach_margin_known_answer():
     # 30 MHz step: 0.6 residual, 15 MHz drift is 0.5, 50 MHz/V over 0.18 V is 0.3
     margin, side = oscillator.reach_margin_steps(1.6, 1.9, -15e6, -50e6, 30e6)
