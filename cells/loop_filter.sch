@@ -7,11 +7,11 @@ E {}
 T {Loop filter} 0 -400 0 0 0.5 0.5 {}
 C {iopin.sym} -400 -270 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=28.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=22.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=zero}
 C {lab_pin.sym} -20 0 0 1 {name=l3 lab=vss}
-T {6.7 kOhm series resistor} 40 40 0 0 0.2 0.2 {}
+T {5.5 kOhm series resistor} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l4 lab=zero}
 C {lab_pin.sym} 360 30 0 0 {name=l5 lab=vss}

@@ -14,21 +14,21 @@ C {iopin.sym} -400 -20 0 0 {name=p6 lab=band1}
 C {iopin.sym} -400 10 0 0 {name=p7 lab=band0}
 C {iopin.sym} -400 40 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 70 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CFX model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CFX model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outn}
 T {fixed share, sets top band at 4.5 GHz} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=CP0 model=cap_mim_m3_1 W=4.75 L=4.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=CP0 model=cap_mim_m3_1 W=4.36 L=4.36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 260 30 0 0 {name=l4 lab=sa0}
 T {1 unit bank step} 290 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=CN0 model=cap_mim_m3_1 W=4.75 L=4.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=CN0 model=cap_mim_m3_1 W=4.36 L=4.36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 520 30 0 0 {name=l6 lab=sb0}
 T {1 unit bank step} 550 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MSW0
 L=0.15
-W=12
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -131,17 +131,17 @@ C {lab_pin.sym} 2320 0 0 0 {name=l30 lab=band0}
 C {lab_pin.sym} 2360 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 2360 0 0 0 {name=l32 lab=vss}
 T {on bias to ground} 2370 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CP1 model=cap_mim_m3_1 W=4.75 L=4.75 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CP1 model=cap_mim_m3_1 W=4.36 L=4.36 MF=2 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 0 230 0 0 {name=l34 lab=sa1}
 T {2 unit bank step} 30 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 200 0 0 {name=CN1 model=cap_mim_m3_1 W=4.75 L=4.75 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 200 0 0 {name=CN1 model=cap_mim_m3_1 W=4.36 L=4.36 MF=2 spiceprefix=X}
 C {lab_pin.sym} 260 170 0 0 {name=l35 lab=outn}
 C {lab_pin.sym} 260 230 0 0 {name=l36 lab=sb1}
 T {2 unit bank step} 290 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MSW1
 L=0.15
-W=24
+W=20
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -244,17 +244,17 @@ C {lab_pin.sym} 2060 200 0 0 {name=l60 lab=band1}
 C {lab_pin.sym} 2100 230 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 2100 200 0 0 {name=l62 lab=vss}
 T {on bias to ground} 2110 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 200 0 0 {name=CP2 model=cap_mim_m3_1 W=4.75 L=4.75 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 200 0 0 {name=CP2 model=cap_mim_m3_1 W=4.36 L=4.36 MF=4 spiceprefix=X}
 C {lab_pin.sym} 2340 170 0 0 {name=l63 lab=outp}
 C {lab_pin.sym} 2340 230 0 0 {name=l64 lab=sa2}
 T {4 unit bank step} 2370 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CN2 model=cap_mim_m3_1 W=4.75 L=4.75 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CN2 model=cap_mim_m3_1 W=4.36 L=4.36 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l65 lab=outn}
 C {lab_pin.sym} 0 430 0 0 {name=l66 lab=sb2}
 T {4 unit bank step} 30 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MSW2
 L=0.15
-W=48
+W=40
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -357,17 +357,17 @@ C {lab_pin.sym} 1800 400 0 0 {name=l90 lab=band2}
 C {lab_pin.sym} 1840 430 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1840 400 0 0 {name=l92 lab=vss}
 T {on bias to ground} 1850 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 400 0 0 {name=CP3 model=cap_mim_m3_1 W=4.75 L=4.75 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 400 0 0 {name=CP3 model=cap_mim_m3_1 W=4.36 L=4.36 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2080 370 0 0 {name=l93 lab=outp}
 C {lab_pin.sym} 2080 430 0 0 {name=l94 lab=sa3}
 T {8 unit bank step} 2110 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 400 0 0 {name=CN3 model=cap_mim_m3_1 W=4.75 L=4.75 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 400 0 0 {name=CN3 model=cap_mim_m3_1 W=4.36 L=4.36 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2340 370 0 0 {name=l95 lab=outn}
 C {lab_pin.sym} 2340 430 0 0 {name=l96 lab=sb3}
 T {8 unit bank step} 2370 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSW3
 L=0.15
-W=96
+W=80
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -470,17 +470,17 @@ C {lab_pin.sym} 1540 600 0 0 {name=l120 lab=band3}
 C {lab_pin.sym} 1580 630 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 1580 600 0 0 {name=l122 lab=vss}
 T {on bias to ground} 1590 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 600 0 0 {name=CP4 model=cap_mim_m3_1 W=4.75 L=4.75 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 600 0 0 {name=CP4 model=cap_mim_m3_1 W=4.36 L=4.36 MF=16 spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l123 lab=outp}
 C {lab_pin.sym} 1820 630 0 0 {name=l124 lab=sa4}
 T {16 unit bank step} 1850 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 600 0 0 {name=CN4 model=cap_mim_m3_1 W=4.75 L=4.75 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 600 0 0 {name=CN4 model=cap_mim_m3_1 W=4.36 L=4.36 MF=16 spiceprefix=X}
 C {lab_pin.sym} 2080 570 0 0 {name=l125 lab=outn}
 C {lab_pin.sym} 2080 630 0 0 {name=l126 lab=sb4}
 T {16 unit bank step} 2110 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 600 0 0 {name=MSW4
 L=0.15
-W=192
+W=160
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -585,7 +585,7 @@ C {lab_pin.sym} 1320 800 0 0 {name=l152 lab=vss}
 T {on bias to ground} 1330 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MGA4
 L=0.15
-W=24
+W=20
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -604,7 +604,7 @@ C {lab_pin.sym} 20 1000 0 0 {name=l156 lab=vss}
 T {holds the on switch's node near ground against the tank's 2f common mode} 10 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MGB4
 L=0.15
-W=24
+W=20
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -623,7 +623,7 @@ C {lab_pin.sym} 280 1000 0 0 {name=l160 lab=vss}
 T {holds the on switch's node near ground against the tank's 2f common mode} 270 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MGA3
 L=0.15
-W=12
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -642,7 +642,7 @@ C {lab_pin.sym} 540 1000 0 0 {name=l164 lab=vss}
 T {holds the on switch's node near ground against the tank's 2f common mode} 530 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1000 0 0 {name=MGB3
 L=0.15
-W=12
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

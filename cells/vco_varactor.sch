@@ -12,13 +12,13 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=vb1}
 C {iopin.sym} -400 -50 0 0 {name=p5 lab=vb2}
 C {iopin.sym} -400 -20 0 0 {name=p6 lab=vb3}
 C {iopin.sym} -400 10 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCP1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCP1 model=cap_mim_m3_1 W=20.8 L=20.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gp1}
 T {coupling, five times varactor Cmax} 30 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MVP1
 L=0.5
-W=27
+W=32.4
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -40,13 +40,13 @@ C {lab_pin.sym} 520 -30 0 0 {name=l7 lab=vb1}
 C {lab_pin.sym} 520 30 0 0 {name=l8 lab=gp1}
 C {lab_pin.sym} 500 0 0 0 {name=l9 lab=vss}
 T {gate bias, far above gate impedance} 550 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CCN1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CCN1 model=cap_mim_m3_1 W=20.8 L=20.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 780 30 0 0 {name=l11 lab=gn1}
 T {coupling, five times varactor Cmax} 810 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MVN1
 L=0.5
-W=27
+W=32.4
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,13 +68,13 @@ C {lab_pin.sym} 1300 -30 0 0 {name=l16 lab=vb1}
 C {lab_pin.sym} 1300 30 0 0 {name=l17 lab=gn1}
 C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=vss}
 T {gate bias, far above gate impedance} 1330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CCP2 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CCP2 model=cap_mim_m3_1 W=15.9 L=15.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 1560 30 0 0 {name=l20 lab=gp2}
 T {coupling, five times varactor Cmax} 1590 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 0 0 0 {name=MVP2
 L=0.5
-W=13
+W=15.6
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,13 +96,13 @@ C {lab_pin.sym} 2080 -30 0 0 {name=l25 lab=vb2}
 C {lab_pin.sym} 2080 30 0 0 {name=l26 lab=gp2}
 C {lab_pin.sym} 2060 0 0 0 {name=l27 lab=vss}
 T {gate bias, far above gate impedance} 2110 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 0 0 0 {name=CCN2 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 0 0 0 {name=CCN2 model=cap_mim_m3_1 W=15.9 L=15.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2340 -30 0 0 {name=l28 lab=outn}
 C {lab_pin.sym} 2340 30 0 0 {name=l29 lab=gn2}
 T {coupling, five times varactor Cmax} 2370 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MVN2
 L=0.5
-W=13
+W=15.6
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,13 +124,13 @@ C {lab_pin.sym} 260 170 0 0 {name=l34 lab=vb2}
 C {lab_pin.sym} 260 230 0 0 {name=l35 lab=gn2}
 C {lab_pin.sym} 240 200 0 0 {name=l36 lab=vss}
 T {gate bias, far above gate impedance} 290 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 0 0 {name=CCP3 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 0 0 {name=CCP3 model=cap_mim_m3_1 W=23.6 L=23.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 520 230 0 0 {name=l38 lab=gp3}
 T {coupling, five times varactor Cmax} 550 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=MVP3
 L=0.5
-W=34
+W=40.8
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -152,13 +152,13 @@ C {lab_pin.sym} 1040 170 0 0 {name=l43 lab=vb3}
 C {lab_pin.sym} 1040 230 0 0 {name=l44 lab=gp3}
 C {lab_pin.sym} 1020 200 0 0 {name=l45 lab=vss}
 T {gate bias, far above gate impedance} 1070 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=CCN3 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=CCN3 model=cap_mim_m3_1 W=23.6 L=23.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l46 lab=outn}
 C {lab_pin.sym} 1300 230 0 0 {name=l47 lab=gn3}
 T {coupling, five times varactor Cmax} 1330 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 200 0 0 {name=MVN3
 L=0.5
-W=34
+W=40.8
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,15 +180,15 @@ C {lab_pin.sym} 1820 170 0 0 {name=l52 lab=vb3}
 C {lab_pin.sym} 1820 230 0 0 {name=l53 lab=gn3}
 C {lab_pin.sym} 1800 200 0 0 {name=l54 lab=vss}
 T {gate bias, far above gate impedance} 1850 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CH1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CH1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l55 lab=vb1}
 C {lab_pin.sym} 0 430 0 0 {name=l56 lab=vss}
-T {4 pF hold against the start-up dip} 30 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CH2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+T {7 pF hold against the start-up dip, for the larger varactor} 30 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CH2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 260 370 0 0 {name=l57 lab=vb2}
 C {lab_pin.sym} 260 430 0 0 {name=l58 lab=vss}
-T {4 pF hold against the start-up dip} 290 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CH3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+T {7 pF hold against the start-up dip, for the larger varactor} 290 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CH3 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l59 lab=vb3}
 C {lab_pin.sym} 520 430 0 0 {name=l60 lab=vss}
-T {4 pF hold against the start-up dip} 550 440 0 0 0.2 0.2 {}
+T {7 pF hold against the start-up dip, for the larger varactor} 550 440 0 0 0.2 0.2 {}

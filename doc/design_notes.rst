@@ -66,6 +66,15 @@ Common-mode sweep slow with the bias block in the deck
 Trim range too narrow for the corners
    Cause: the first sizing of the new core (0.87 mA fixed, 0.12 mA a code) trimmed to code 15 at band 16 at ss, the power-up search, with no code to spare, and code 0 started at ss with a gain of 1.16 against the 1.2 of the budget (blocks bench, study run). The current needed for 0.9 V spans about 2.3 to 1 from ss at band 16 to ff at band 16. Fix: a 1.0 mA fixed share and 0.15 mA a code, which puts the power-up search at codes 13, 6 and 2 at ss, tt and ff (``trim.sp``, study run).
 
+Band step read a fifth short at ss
+   Cause: the bank table reads each band 7 ns after the one before it. After the largest bank bit switches off, its nodes reach their off level with a time constant of about 30 ns, so the bands read soon after it are low: band 8 at ss read 4.0236 GHz 7 ns after band 16 and 4.0450 GHz once settled. The step either side of the ss band came out 35.5 MHz against 44.4 MHz from settled counts, and reach_margin looked 0.1 step better than it was (reach_margin attempt 2). Fix: the ``blocks`` bench takes the band step from settled counts either side of the chosen band and prints the table's beside it (``band_step_table_mhz``). The logic waits 128 ns after a band change, by which time the reading is within 0.3 MHz.
+
+Reach margin short at ss
+   Cause: at ss the fine reach above vmid was 55 MHz, against 0.6 of a 44 MHz band step, 32 MHz of drift and 6 MHz of pushing. A narrower bank alone moved the ss band to one with fewer units on, whose drift is larger, and took trim_pull and pushing over their limits at ff (attempt 2). Fix: varactor sections 1.2 times wider with their coupling capacitors, bank units 0.85 of their capacitance and switch width, the fixed MIM from 5 to 6 um a side, the filter resistor from 6.7 to 5.5 kOhm for the higher gain, and vb3's source at L 2 um, which halves vb3's supply slope and keeps ff pushing within 50 MHz/V (reach_margin attempt 3).
+
+Start-up dip of the varactor biases
+   Cause: the varactor gates' rectified charge pulls vb2 and vb3 down by about 40 mV when the oscillator starts, and they recover over about 100 ns. With the 1.2 times wider varactor, readings 50 and 100 ns after start differed by 0.054 to 0.060 % at ff, over the 0.05 % of the tuning curve (``make parameters``). A gate resistor of a third did not change it. Fix: hold capacitors of 7 pF in place of 4 pF on vb1 to vb3, which gives 0.030 to 0.035 % at ff (``count.sp``, study runs, schematic).
+
 Divide-by-two
 -------------
 
