@@ -32,4 +32,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1d model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 0 270 0 0 {name=l12 lab=zero}
 C {lab_pin.sym} 0 330 0 0 {name=l13 lab=vss}
 T {C1 58 pF, 32 plates} 40 340 0 0 0.2 0.2 {}
-T {Sized for the measured 0.40 pF besides C2 on vctrl and the measured detector-and-pump gain of 409 to 658 uA over the corners: crossover 1.6 to 3.0 MHz, -3 dB 2.2 to 4.4 MHz, phase margin 66 deg or more with the half-period sampling delay, for 93 to 159 MHz/V at tt, ss and ff} 0 -340 0 0 0.2 0.2 {}
+T {Sized for the measured 0.45 to 0.47 pF besides C2 on vctrl and the measured detector-and-pump gain of 409 to 658 uA over the corners: crossover 1.6 to 3.0 MHz, -3 dB 2.2 to 4.4 MHz, phase margin 63 deg or more with the half-period sampling delay, for 109 to 201 MHz/V at tt, ss and ff} 0 -340 0 0 0.2 0.2 {}

@@ -76,9 +76,9 @@ Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl 
 
 | Corner | Standby (uW) | Powered down (uW) | Bias block (uW) |
 |---|---|---|---|
-| tt | 1023 | 68 | 955 |
-| ss | 804 | 66 | 738 |
-| ff | 1318 | 75 | 1243 |
+| tt | 1018 | 60 | 958 |
+| ss | 800 | 60 | 740 |
+| ff | 1311 | 74 | 1237 |
 
 Both CML-to-CMOS buffers power down with `en` low whether or not their input runs. With the input running, the latched enable switches the buffer off 1.07 to 1.31 ns after `en` falls. When the input has stopped, a timer switches it off after 4.1 to 6.8 ns. From 25 to 35 ns after `en` falls, a buffer draws 0.02 to 0.33 uA with its input stopped and 0.13 to 0.90 uA with it running, and no output pulse is shorter than a quarter period (`benches/cells/cml2cmos_standby.sp`, tt, ss and ff, schematic).
 
@@ -118,7 +118,7 @@ Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's ga
 
 ### Oscillator
 
-The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run above (`blocks` bench, schematic).
+The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The varactor sections are a fifth wider than in the first redesign and the bank units 0.85 of their size, so the fine reach holds the drift and the pushing at ss (reach_margin attempts 2 and 3), and the filter resistor is 5.5 kOhm for the higher gain. The band step is read from settled counts either side of the chosen band: the bank table reads each band 7 ns after the one before it, too soon after the largest bit switches off, and gave a step a fifth short at ss (`band_step_table_mhz`, printed beside it). The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run above (`blocks` bench, schematic).
 
 | Figure | tt before | tt | ss before | ss | ff before | ff |
 |---|---|---|---|---|---|---|
