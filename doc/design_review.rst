@@ -209,5 +209,5 @@ Only the cases that the redesigned oscillator and its benches cover are listed h
    * - D24
      - Supply pushing was not in the fine-reach budget.
      - Serious
-     - The reach each side must hold the search residual, the drift from -40 to 125 C and the pushing over 1.71 to 1.89 V.
-     - Row reach_margin of the project's own (``blocks`` bench).
+     - The reach each side must hold the search residual, the drift from -40 to 125 C and the pushing over 1.71 to 1.89 V. A varactor a fifth wider, bank units at 0.85 of their size and a 5.5 kOhm filter resistor give that reach at ss (reach_margin attempt 3).
+     - Row reach_margin of the project's own (``blocks`` bench), with the band step from settled counts either side of the chosen band, since the bank table's step read a fifth short at ss (attempt 2).
