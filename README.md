@@ -88,33 +88,33 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| bank_low (GHz) | at most 3.84 | 3.417 | 3.230 | 3.623 | `blocks`, schematic | met |
-| bank_high (GHz) | at least 4.00 | 4.744 | 4.528 | 4.986 | `blocks`, schematic | met |
-| band_overlap (% of a step) | at least 30 | 169 | 122 | 228 | `blocks`, schematic | met |
-| cm_prediction (mV) | at most 25 | 13.5 | 8.6 | 15.5 | `blocks`, schematic and held prediction | met |
+| bank_low (GHz) | at most 3.84 | 3.503 | 3.317 | 3.708 | `blocks`, schematic | met |
+| bank_high (GHz) | at least 4.00 | 4.698 | 4.489 | 4.939 | `blocks`, schematic | met |
+| band_overlap (% of a step) | at least 30 | 294 | 221 | 384 | `blocks`, schematic | met |
+| cm_prediction (mV) | at most 25 | 15.5 | 9.5 | 13.9 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
 | static_phase_error, 12 samples (ps) | at most 60 | 20.7 | 31.8 | 14.4 | `pfdcp`, schematic | met |
-| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.67 | 1.60 | 4.32 | `blocks`, model | met |
-| phase_margin (deg) | at least 55 | 68.5 | 69.0 | 66.3 | `blocks`, model | met |
-| relock (us) | at most 2 | 1.32 | 1.67 | 1.08 | `blocks`, model | met |
-| cold_lock_stretch (us) | at most 15, stretch | 14.42 | none | 13.99 | `blocks`, model | met at tt and ff, no figure at ss |
-| lock_typical, lock_corners (ps) | at most 100 | 12.6 | 9.9 | 16.9 | `loop`, settling run | met |
-| model_agreement (%) | at most 20 | 9.0 | 10.3 | 9.7 | `loop`, transistor run against the model | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.59 | 1.58 | 4.39 | `blocks`, model | met |
+| phase_margin (deg) | at least 55 | 66.1 | 68.9 | 63.0 | `blocks`, model | met |
+| relock (us) | at most 2 | 1.13 | 1.44 | 0.92 | `blocks`, model | met |
+| cold_lock_stretch (us) | at most 15, stretch | 14.55 | 14.73 | 14.18 | `blocks`, model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 9.1 | 10.2 | 18.2 | `loop`, settling run | met |
+| model_agreement (%) | at most 20 | 9.2 | 8.9 | 8.4 | `loop`, transistor run against the model | met |
 | power (mW) | at most 36 at tt | 9.16 | | | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| logic_bench (failed cases of 42) | 0 | 1 over tt, ss and ff (beyond_bank at ff, 150 MHz) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
+| logic_bench (failed cases of 42) | 0 | 3 over tt, ss and ff (beyond_bank at ff, divider_phases and reference_step at ss) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | pump_match, the project's own (%) | at most 1 | 0.19 | 0.26 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
-| varactor_oxide, the project's own (V) | at most 1.95 | 1.858 | 1.788 | 1.925 | `oxide`, schematic | met |
-| varactor_settle, the project's own (ppm) | at most 500 | 111 | 334 | 275 | `blocks`, schematic | met |
+| varactor_oxide, the project's own (V) | at most 1.95 | 1.851 | 1.784 | 1.920 | `oxide`, schematic | met |
+| varactor_settle, the project's own (ppm) | at most 500 | 106 | 201 | 250 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
-| filter_margin, the project's own (deg) | at least 55 | 68.5 | 69.0 | 66.3 | `margin`, model with this run's pump and filter | met |
-| logic_clock_spur, the project's own (dBc) | at most -60 | -72.5 | -75.0 | -69.2 | `spur`, schematic vctrl tone through the committed gain | met |
-| supply_pushing, the project's own (MHz/V) | -50 to 50 | -34.5 | -32.0 | -42.0 | `blocks`, schematic | met |
-| reach_margin, the project's own (band steps) | at least 0 | 0.117 | -0.108 | 0.208 | `blocks`, schematic and drift | missed at ss, pending |
-| trim_pull, the project's own (band steps) | at most 0.33 | 0.131 | 0.094 | 0.218 | `blocks`, schematic | met |
-| startup_gain, the project's own | at least 2 | 2.55 | 2.33 | 2.69 | `blocks`, schematic (AC) | met |
+| filter_margin, the project's own (deg) | at least 55 | 66.1 | 68.9 | 63.0 | `margin`, model with this run's pump and filter | met |
+| logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.3 | -67.6 | `spur`, schematic vctrl tone through the committed gain | met |
+| supply_pushing, the project's own (MHz/V) | -50 to 50 | -36.5 | -30.5 | -43.0 | `blocks`, schematic | met |
+| reach_margin, the project's own (band steps) | at least 0 | 0.661 | 0.237 | 0.964 | `blocks`, schematic and drift | met |
+| trim_pull, the project's own (band steps) | at most 0.33 | 0.163 | 0.098 | 0.289 | `blocks`, schematic | met |
+| startup_gain, the project's own | at least 2 | 2.53 | 2.39 | 2.69 | `blocks`, schematic (AC) | met |
 
-Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.67, 1.29 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start. The model's cold lock at ss with a 125 MHz reference and a drift shift ends its band search at a band whose curve does not reach the target, so the stretch row has no figure there (`cold-lock` in `signoff/pending`).
+Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start. The model's cold lock at ss with a 125 MHz reference and a drift shift ends its band search at a band whose curve does not reach the target, so the stretch row has no figure there (`cold-lock` in `signoff/pending`).
 
 ### Oscillator
 
@@ -147,15 +147,15 @@ The loop bench uses the specification's two-run scheme, because the whole transi
 
 ### Run time
 
-The CI run above took 1539 s (26 minutes) on 8 cores and 143 CPU-minutes; `.ci/run` prints both at its end. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
+The CI run above took 1735 s (29 minutes) on 8 cores and 164 CPU-minutes; `.ci/run` prints both at its end. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
 
 | Bench | Limit (min) | CPU in the CI run, tt / ss / ff (s) |
 |---|---|---|
-| `blocks` | 45 | 1190 / 1167 / 1307 |
-| `loop` | 30 | 777 / 765 / 839 |
-| `oxide` | 15 | 168 / 152 / 190 |
-| `margin` | 8 | 96 / 91 / 119 |
-| `pump` | 4 | 89 / 85 / 89 |
+| `blocks` | 45 | 1343 / 1307 / 1480 |
+| `loop` | 30 | 987 / 891 / 1067 |
+| `oxide` | 15 | 161 / 166 / 212 |
+| `margin` | 8 | 91 / 94 / 138 |
+| `pump` | 4 | 100 / 87 / 86 |
 | `pfdcp` | 30 a run | 217 / 228 / 234 over 12 samples each |
 | `spur` | 8 | 29 / 29 / 29 |
 | `logic` | 10 | 95 |
