@@ -26,24 +26,29 @@ def pushing(low_supply_v, low_hz, high_supply_v, high_hz):
     return (high_hz - low_hz) / (high_supply_v - low_supply_v)
 
 
+def _neighbours(frequencies, code, name):
+    """Codes one either side of code that have readings, after checking every reading used."""
+    if code not in frequencies:
+        raise MeasurementError(f"no reading at {name} {code}")
+    neighbours = [other for other in (code - 1, code + 1) if other in frequencies]
+    if not neighbours:
+        raise MeasurementError(f"no reading one {name} either side of {code}")
+    _finite(*(frequencies[other] for other in [code] + neighbours))
+    return neighbours
+
+
 def band_step(frequencies, band):
     """Mean frequency change of one band code either side of band, in Hz.
 
     frequencies maps band codes to settled frequencies at one trim code and vctrl. A higher
     band code switches in more bank capacitance, so the frequency must fall with the code.
     """
-    if band not in frequencies:
-        raise MeasurementError(f"no reading at band {band}")
-    neighbours = [other for other in (band - 1, band + 1) if other in frequencies]
-    if not neighbours:
-        raise MeasurementError(f"no reading one band either side of {band}")
-    _finite(*(frequencies[other] for other in [band] + neighbours))
     steps = []
-    for other in neighbours:
+    for other in _neighbours(frequencies, band, "band"):
         step = (frequencies[other] - frequencies[band]) * (band - other)
         if step <= 0:
-            raise MeasurementError(f"band {other} does not lie on the far side of band {band} "
-                                   "from the higher codes, so the bank does not step down")
+            low, high = sorted((band, other))
+            raise MeasurementError(f"the frequency does not fall from band {low} to band {high}")
         steps.append(step)
     return sum(steps) / len(steps)
 
@@ -56,12 +61,7 @@ def trim_pull_steps(frequencies, code, step_hz):
     _finite(step_hz)
     if step_hz <= 0:
         raise MeasurementError("the band step must be positive")
-    if code not in frequencies:
-        raise MeasurementError(f"no reading at the trimmed code {code}")
-    neighbours = [other for other in (code - 1, code + 1) if other in frequencies]
-    if not neighbours:
-        raise MeasurementError(f"no reading one code either side of {code}")
-    _finite(*(frequencies[other] for other in [code] + neighbours))
+    neighbours = _neighbours(frequencies, code, "trim code")
     return max(abs(frequencies[other] - frequencies[code]) for other in neighbours) / step_hz
 
 
