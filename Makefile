@@ -5,7 +5,7 @@ CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*.sp)))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist loop parameters test logic signoff cells standby plots clean
+.PHONY: all setup netlist loop parameters test logic signoff cells standby trim-ends plots clean
 
 all: loop
 
@@ -68,8 +68,20 @@ cells: setup netlist
 standby: setup netlist
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/dev/standby/$(CORNER) python3 benches/deck.py benches/standby.sp
 
-# Datasheet plots from the last signoff sim or signoff run at tt
-plots: setup
+# Trim search at both temperature ends of every corner, at the power-up and chosen bands
+trim-ends: setup netlist
+	python3 benches/trim_ends.py
+
+# Datasheet plots at tt, running the blocks and loop benches first where no run of them is there
+
+plots: setup netlist
+	@for bench in blocks loop; do \
+	  if [ ! -e build/signoff/boctide.sim.$$bench/spec/$$bench/tt/command.log ] && \
+	     [ ! -e build/signoff/boctide/spec/$$bench/tt/command.log ]; then \
+	    echo "no $$bench run at tt, running signoff sim signoff/boctide.toml $$bench --corner tt"; \
+	    signoff sim signoff/boctide.toml $$bench --corner tt || exit 1; \
+	  fi; \
+	done
 	python3 doc/plots.py
 
 clean:

@@ -14,9 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from benches.blocks import CONTROLS
 from sim import measure, ngspice
-
-CONTROLS = (0.4, 0.85, 1.3)
 
 
 def tuning(run, output):
@@ -31,7 +30,7 @@ def tuning(run, output):
     bands = sorted({band for band, _ in points})
     figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
     for band in bands:
-        axes.plot(CONTROLS, [points[(band, index)] for index in range(3)], color="tab:blue", linewidth=0.8)
+        axes.plot(CONTROLS, [points[(band, index)] for index in range(len(CONTROLS))], color="tab:blue", linewidth=0.8)
     axes.axhspan(3.84, 4.00, color="tab:orange", alpha=0.25, label="3.84 to 4.00 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
@@ -71,7 +70,7 @@ def newest_run(bench):
                ROOT / f"build/signoff/boctide/spec/{bench}/tt"]
     found = [folder for folder in folders if (folder / "command.log").exists()]
     if not found:
-        raise SystemExit(f"no run of the {bench} bench at tt; run make, or signoff sim signoff/boctide.toml {bench} --corner tt")
+        raise SystemExit(f"no run of the {bench} bench at tt; make plots runs it with signoff sim signoff/boctide.toml {bench} --corner tt")
     return max(found, key=lambda folder: (folder / "command.log").stat().st_mtime)
 
 

@@ -114,7 +114,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | trim_pull, the project's own (band steps) | at most 0.33 | 0.163 | 0.098 | 0.289 | `blocks`, schematic | met |
 | startup_gain, the project's own | at least 2 | 2.53 | 2.39 | 2.69 | `blocks`, schematic (AC) | met |
 
-Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start. The model's cold lock at ss with a 125 MHz reference and a drift shift ends its band search at a band whose curve does not reach the target, so the stretch row has no figure there (`cold-lock` in `signoff/pending`).
+Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start.
 
 ### Oscillator
 
@@ -131,7 +131,15 @@ The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from t
 | fine reach below, above vmid (band steps) | | 1.61, 1.66 | | 1.73, 1.62 | | 1.75, 1.98 |
 | gain over the window, mean (MHz/V) and spread (%) | | 140, 11.8 | | 140, 13.4 | | 135, 17.7 |
 
-The trim keeps two codes to spare at both ends at the three corners: the searches settle within codes 2 to 13, and the code sits at 5 and 6 at tt. The temperature ends of each corner were not run with the final core.
+The trim keeps two codes to spare at both ends at the three corners and at both temperature ends. `make trim-ends` runs the transistor trim search (`benches/trim.sp`, vctrl at vmid) at -40 and 125 C with each corner's process, supply and passives, at band 16 and at the corner's chosen band of `model/corners.json`. Its run gave these codes (schematic):
+
+| Corner | -40 C, band 16 | -40 C, chosen band | 125 C, band 16 | 125 C, chosen band |
+|---|---|---|---|---|
+| tt (band 15) | 6 | 5 | 7 | 6 |
+| ss (band 9) | 11 | 8 | 12 | 9 |
+| ff (band 22) | 2 | 3 | 4 | 5 |
+
+The fewest codes to spare are two, at ff -40 C at band 16 (code 2), which is the ff corner itself. The amplitudes of these runs lie between 0.866 and 0.956 V.
 
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The coupled PMOS gates are driven in those sweeps as their capacitors drive them at 4 GHz, about their own DC level, and because their current then follows the tail level and hardly the common mode, the sweeps hold the tail node at twelve levels. The memory-less prediction is still printed (`vcm_plain_*`).
 
@@ -189,7 +197,8 @@ Other targets:
 | `make logic` | the logic's Icarus tests, Verilator lint and Yosys latch check, then the cocotb cases around the loop model (`tests/logic/bench.py`, described in `doc/logic_bench.rst`), with the parameters of `model/corners.json` or of `PARAMETERS=file` |
 | `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures; a corner may name the kit's resistor and capacitor corner too (`CORNER=ss_res_low__cap_low`), and `CELL_BENCHES=cp_match` runs one bench |
 | `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
-| `make plots` | the plots in `doc/` from the last `make` or `make signoff` |
+| `make trim-ends` | the transistor trim search at -40 and 125 C at every corner, at band 16 and the chosen band, with the codes to spare (`benches/trim_ends.py`) |
+| `make plots` | the tuning and lock plots in `doc/` from the last runs of the `blocks` and `loop` benches at tt, running either bench first (`signoff sim`) where it has no run |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs the Python packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The project commits its copies of the locked limits (`signoff/*.limits.toml`), and `signoff run` compares them with the lock.
 
@@ -199,12 +208,14 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
-| `benches/` | `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress at the bank ends), `margin.py` (the model's margin from this run's pump and filter) and `logic_spur.py` (the logic clock's sideband from the window comparators' kick on vctrl) as command benches, `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), the standby power deck (`standby.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
-| `model/` | `cm_predict.py`, the common-mode prediction |
-| `sim/` | the deck runner, the waveform and tuning measurements used by the benches, and the loop runs' edge count, correction sign and model comparison (`loop_compare.py`) |
-| `tests/` | known-answer tests of the prediction and the measurements, with their inputs in `tests/cases/` |
+| `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter) and `logic_spur.py` (the logic clock's sideband on vctrl); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
+| `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison |
+| `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
 | `signoff/` | `boctide.toml`, the locked `boctide.limits.toml` and the pending list |
-| `doc/` | design notes, the design review table and the plots, made by `doc/plots.py` from the `blocks` and `loop` runs |
+| `doc/` | design notes, the design review table, the logic bench's cases, the loop model, the attempts at missed rows (`doc/attempts/`) and the plots, made by `doc/plots.py` from the `blocks` and `loop` runs at tt |
+| `.ci/` | `run`, the CI job |
 
 ## Cells
 
