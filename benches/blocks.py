@@ -17,7 +17,7 @@ from benches.model_figures import compare_committed, model_figures
 from benches.parameters import RESET_TRIM, TRIM_BAND, Collector, parameter_set, trim_search
 
 ROOT = Path(__file__).resolve().parent.parent
-CONTROLS = [0.4, 0.85, 1.3]
+CONTROLS = [0.35, 0.85, 1.4]
 TARGET_AMPLITUDE_V = 0.9
 AMPLITUDE_TOLERANCE = 0.10
 TARGET_FREQUENCY_HZ = 4.00e9
