@@ -8,6 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
+from model import parameters as parameter_set
 from model.parameters import TRIM_CODES
 
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(8)
@@ -18,6 +19,8 @@ EDGE_TOLERANCE_S = 1e-17
 DIVIDER_STAGES = 16
 RELEASE_CYCLES = 4
 LOCK_PPM = 100.0
+TEMPERATURE_SPAN_C = 165.0
+PHASE_CHECK_DELAY_S = 1e-9
 
 
 class Curve:
@@ -75,6 +78,45 @@ def band_curve(parameters, band):
     return Curve(parameters.band_vctrl_v, parameters.band_frequency_hz[band])
 
 
+def curve_trim_code(parameters, band):
+    """Trim code at which a band's curve was measured: the retrim's for the chosen band, else the table's."""
+    return parameters.trim_code if band == parameters.band else parameters.table_trim_code
+
+
+def trim_shift(parameters, band, trim):
+    """Frequency change of a trim code against the code of the band's own curve.
+
+    f = curve(vctrl) + trim_pull_hz (trim - code of the curve)
+    """
+    if trim is None:
+        return 0.0
+    parameter_set.require(parameters, ("trim_pull_hz", "trim_code", "table_trim_code"), "a trim code")
+    return parameters.trim_pull_hz * (trim - curve_trim_code(parameters, band))
+
+
+def temperature_shift(parameters, celsius):
+    """Frequency change at a temperature against the corner's own, linear over -40 to 125 C.
+
+    f = curve(vctrl) + drift_hz (T - temperature_c) / 165
+    """
+    if celsius is None:
+        return 0.0
+    parameter_set.require(parameters, ("drift_hz", "temperature_c"), "a temperature")
+    return parameters.drift_hz * (celsius - parameters.temperature_c) / TEMPERATURE_SPAN_C
+
+
+def phase_outside(parameters, error_s):
+    """Phase check of one pair: the error (fb minus ref) beyond the bound on its own side.
+
+    A feedback edge early by more than phase_bound_lead_s, or late by more than
+    phase_bound_lag_s, sets the bit.
+    """
+    parameter_set.require(parameters, parameter_set.PHASE_BOUNDS, "the phase check")
+    if error_s < 0:
+        return -error_s > parameters.phase_bound_lead_s
+    return error_s > parameters.phase_bound_lag_s
+
+
 class Filter:
     """Series R and C1 in shunt with C2, driven by a constant current."""
 
@@ -118,6 +160,13 @@ class Loop:
     Time starts at a reference edge at 0. The loop starts with both capacitors at vctrl_v and
     the divider placed so that, at that vctrl, the first feedback edge lags the next reference
     edge by phase_error_s.
+
+    The oscillator frequency is
+
+        f = curve(vctrl) + trim_pull_hz (trim - code of the curve)
+            + drift_hz (T - temperature_c) / 165 + frequency_shift_hz
+
+    where the trim and temperature terms are zero until set_trim and set_temperature are called.
     """
 
     def __init__(self, parameters, reference_hz, vctrl_v, phase_error_s, frequency_shift_hz=0.0, band=None):
@@ -128,6 +177,10 @@ class Loop:
         self.band = parameters.band if band is None else band
         self.curve = band_curve(parameters, self.band)
         self.frequency_shift = float(frequency_shift_hz)
+        self.trim = None
+        self.temperature = None
+        self.offset = self.frequency_shift
+        self.reference_gaps = []
         self.set_reference(reference_hz, last_edge=0.0)
 
         # Loop state
@@ -139,6 +192,12 @@ class Loop:
         self.detector_since = 0.0
         self.correction_end = None
         self.correction_current = 0.0
+
+        # Phase check
+        self.check_time = None
+        self.last_error = None
+        self.phase_high = 0
+        self.phase_changes = []
 
         # Controls
         self.pump_enabled = True
@@ -176,6 +235,17 @@ class Loop:
             raise ValueError(f"a shift of {delay_s} s moves the next reference edge into the past")
         self.reference_origin += delay_s
 
+    def hold_reference(self, start_s, end_s):
+        """Drop every reference edge after start_s and before end_s, the reference held low or high."""
+        if not self.time <= start_s < end_s:
+            raise ValueError(f"a reference hold from {start_s} to {end_s} s must start at or after "
+                             f"{self.time} s and end after it starts")
+        self.reference_gaps.append((float(start_s), float(end_s)))
+
+    def reference_missing(self, time_s):
+        """Whether a reference edge at a time falls inside a hold."""
+        return any(start < time_s < end for start, end in self.reference_gaps)
+
     @property
     def next_reference(self):
         return self.reference_origin + self.reference_count * self.period
@@ -184,7 +254,7 @@ class Loop:
     def oscillator_frequency(self, vctrl=None):
         if self.standby:
             return 0.0
-        frequency = float(self.curve(self.v_ctrl if vctrl is None else vctrl)) + self.frequency_shift
+        frequency = float(self.curve(self.v_ctrl if vctrl is None else vctrl)) + self.offset
         if frequency <= 0:
             raise ValueError(f"oscillator frequency {frequency} Hz is not positive")
         return frequency
@@ -216,7 +286,7 @@ class Loop:
         steps = min(MAXIMUM_STEPS, max(1, math.ceil(length / STEP_TIME_S), math.ceil(swing / STEP_VCTRL_V)))
         width = length / steps
         times = (np.arange(steps)[:, None] + 0.5 * (GAUSS_NODES + 1)) * width
-        frequency = self.curve(self._vctrl(current, times)) + self.frequency_shift
+        frequency = self.curve(self._vctrl(current, times)) + self.offset
         return float(np.sum(frequency * GAUSS_WEIGHTS)) * 0.5 * width
 
     def _edge_time(self, current, length, target, total):
@@ -229,7 +299,7 @@ class Loop:
                 high = time
             else:
                 low = time
-            step = error / float(self.curve(self._vctrl(current, time)) + self.frequency_shift)
+            step = error / float(self.curve(self._vctrl(current, time)) + self.offset)
             if abs(step) < EDGE_TOLERANCE_S or high - low < EDGE_TOLERANCE_S:
                 return min(max(time - step, low), high)
 
@@ -258,6 +328,8 @@ class Loop:
             end = min(until, reference)
             if self.correction_end is not None:
                 end = min(end, self.correction_end)
+            if self.check_time is not None:
+                end = min(end, self.check_time)
             length = max(0.0, end - self.time)
             current = self._pump_output()
             cycles = self._cycles(current, length)
@@ -274,10 +346,15 @@ class Loop:
             self._flow(current, length, cycles)
             self.time = end
             if end == reference:
-                self._reference_edge()
+                if self.reference_missing(end):
+                    self.reference_count += 1
+                else:
+                    self._reference_edge()
             elif self.correction_end is not None and end == self.correction_end:
                 self.correction_end = None
                 self.correction_current = 0.0
+            if self.check_time is not None and end >= self.check_time:
+                self._phase_check()
             if end >= until:
                 return self
 
@@ -291,6 +368,7 @@ class Loop:
             self.detector = 1
             self.detector_since = self.time
             self.waiting_references = [(self.reference_index, self.time)]
+            self._start_check()
         elif self.detector > 0:
             self.waiting_references.append((self.reference_index, self.time))
         else:
@@ -304,6 +382,7 @@ class Loop:
         if self.detector == 0:
             self.detector = -1
             self.detector_since = self.time
+            self._start_check()
         elif self.detector > 0:
             for index, time in self.waiting_references:
                 self.pairs.append((index, time, self.time))
@@ -318,6 +397,7 @@ class Loop:
         """
         parameters = self.parameters
         self.detector = 0
+        self.last_error = error
         if abs(error - parameters.pump_offset_s) < parameters.dead_zone_s:
             charge, width = -self.pump_current * error, abs(error)
         else:
@@ -338,14 +418,55 @@ class Loop:
         self.waiting_references = []
         self.correction_end = None
         self.correction_current = 0.0
+        self.check_time = None
+        self.last_error = None
+        self._set_phase_high(0)
+
+    # Phase check, sampled a fixed delay after the earlier edge of each pair
+    def _start_check(self):
+        if self.parameters.phase_bound_lead_s is not None and self.parameters.phase_bound_lag_s is not None:
+            self.check_time = self.time + PHASE_CHECK_DELAY_S
+
+    def _phase_check(self):
+        self.check_time = None
+        if self.detector != 0:
+            bound = (self.parameters.phase_bound_lag_s if self.detector > 0 else self.parameters.phase_bound_lead_s)
+            high = self.time - self.detector_since > bound
+        else:
+            high = self.last_error is not None and phase_outside(self.parameters, self.last_error)
+        self._set_phase_high(int(high))
+
+    def _set_phase_high(self, level):
+        if level != self.phase_high:
+            self.phase_high = level
+            self.phase_changes.append((self.time, level))
 
     # Controls
     def set_band(self, band):
         self.curve = band_curve(self.parameters, band)
         self.band = band
+        self._update_offset()
+
+    def _update_offset(self):
+        self.offset = (self.frequency_shift + trim_shift(self.parameters, self.band, self.trim)
+                       + temperature_shift(self.parameters, self.temperature))
 
     def set_frequency_shift(self, frequency_shift_hz):
         self.frequency_shift = float(frequency_shift_hz)
+        self._update_offset()
+
+    def set_trim(self, code):
+        """Apply the trim's pull; the curve's own code gives none."""
+        if not 0 <= code < TRIM_CODES or code != int(code):
+            raise ValueError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+        self.trim = int(code)
+        self._update_offset()
+
+    def set_temperature(self, celsius):
+        if not math.isfinite(celsius):
+            raise ValueError(f"temperature {celsius!r} is not finite")
+        self.temperature = float(celsius)
+        self._update_offset()
 
     def set_pump_enable(self, enabled):
         self.pump_enabled = bool(enabled)
@@ -387,6 +508,8 @@ class Loop:
         twin.pairs = []
         twin.reference_log = []
         twin.feedback_edges = []
+        twin.phase_changes = []
+        twin.reference_gaps = list(self.reference_gaps)
         return twin
 
     def predict_feedback_edge(self, horizon_s=None):

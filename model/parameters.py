@@ -20,6 +20,12 @@ STANDBY = ("bias_wake_s", "drift_hz")
 OPTIONAL = STANDBY + ("band_vctrl_v", "band_frequency_hz", "trim_amplitude_v", "trim_amp_high",
                       "amp_high_threshold_v")
 
+# Newer keys, read as null where an older set lacks them; a run that needs one refuses it
+PHASE_BOUNDS = ("phase_bound_lead_s", "phase_bound_lag_s")
+TRIM = ("trim_code", "table_trim_code", "trim_pull_hz")
+LATER = PHASE_BOUNDS + TRIM + ("temperature_c",)
+PHASE_BOUND_RANGE_S = (10e-12, 1e-9)
+
 
 @dataclass(frozen=True)
 class Parameters:
@@ -45,6 +51,12 @@ class Parameters:
     trim_amplitude_v: tuple | None
     trim_amp_high: tuple | None
     amp_high_threshold_v: float | None
+    phase_bound_lead_s: float | None = None
+    phase_bound_lag_s: float | None = None
+    trim_code: int | None = None
+    table_trim_code: int | None = None
+    trim_pull_hz: float | None = None
+    temperature_c: float | None = None
 
     def replace(self, **changes):
         """A copy with some keys changed, validated again."""
@@ -171,7 +183,28 @@ def from_dict(data):
     if data["amp_high_threshold_v"] is not None:
         values["amp_high_threshold_v"] = _number("amp_high_threshold_v", data["amp_high_threshold_v"])
 
+    # Phase check, trim pull and temperature
+    for name in LATER:
+        values[name] = None if data.get(name) is None else _number(name, data[name])
+    for name in PHASE_BOUNDS:
+        low, high = PHASE_BOUND_RANGE_S
+        if values[name] is not None and not low <= values[name] <= high:
+            raise ValueError(f"{name}: {values[name]} s is outside {low} to {high} s")
+    for name in ("trim_code", "table_trim_code"):
+        if values[name] is not None:
+            values[name] = _integer(name, data[name], 0, TRIM_CODES - 1)
+    if values["temperature_c"] is not None and not -60 <= values["temperature_c"] <= 150:
+        raise ValueError(f"temperature_c: {values['temperature_c']} C is not a corner temperature")
+
     return Parameters(**values)
+
+
+def require(parameters, names, purpose):
+    """Refuse a run that needs keys the set leaves null."""
+    missing = [name for name in names if getattr(parameters, name) is None]
+    if missing:
+        raise ValueError(f"{purpose} needs {', '.join(missing)}, which the {parameters.corner} "
+                         f"parameter set lacks")
 
 
 def load(path=CORNERS_FILE, corner="tt"):

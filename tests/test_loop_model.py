@@ -417,3 +417,110 @@ def test_cold_lock_needs_standby_figures(key):
 def test_relock_needs_the_drift():
     with pytest.raises(ValueError, match="drift_hz"):
         analysis.relock_us(case(drift_hz=None))
+
+
+# Trim pull and temperature
+def pulled(**changes):
+    settings = dict(trim_pull_hz=-10e6, trim_code=6, table_trim_code=9, temperature_c=27.0, drift_hz=-40e6)
+    settings.update(changes)
+    return case(**settings)
+
+
+def test_trim_pull_is_taken_from_the_curve_own_code():
+    model = loop.Loop(pulled(), REFERENCE, 0.85, 0.0)
+    centre = model.oscillator_frequency()
+    model.set_trim(8)
+    assert model.oscillator_frequency() - centre == pytest.approx(-20e6, rel=1e-9)
+    model.set_trim(6)
+    assert model.oscillator_frequency() == pytest.approx(centre, rel=1e-12)
+
+    # A band of the table was measured at the power-up code 9
+    model.set_trim(8)
+    model.set_band(17)
+    assert model.oscillator_frequency() == pytest.approx(3.8464e9 + 10e6, rel=1e-9)
+
+
+def test_temperature_follows_the_drift():
+    model = loop.Loop(pulled(), REFERENCE, 0.85, 0.0)
+    centre = model.oscillator_frequency()
+    model.set_temperature(125.0)
+    assert model.oscillator_frequency() - centre == pytest.approx(-40e6 * 98 / 165, rel=1e-9)
+    model.set_temperature(-40.0)
+    assert model.oscillator_frequency() - centre == pytest.approx(40e6 * 67 / 165, rel=1e-9)
+
+    # Both terms and the shift add
+    model.set_trim(7)
+    model.set_frequency_shift(1e6)
+    assert model.oscillator_frequency() - centre == pytest.approx(40e6 * 67 / 165 - 10e6 + 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("call, key", [("set_trim", "trim_pull_hz"), ("set_trim", "table_trim_code"),
+                                       ("set_temperature", "temperature_c"), ("set_temperature", "drift_hz")])
+def test_pull_and_temperature_need_their_keys(call, key):
+    model = loop.Loop(pulled(**{key: None}), REFERENCE, 0.85, 0.0)
+    with pytest.raises(ValueError, match=key):
+        getattr(model, call)(3)
+
+
+def test_trim_code_outside_the_range_fails():
+    model = loop.Loop(pulled(), REFERENCE, 0.85, 0.0)
+    with pytest.raises(ValueError, match="outside"):
+        model.set_trim(16)
+
+
+# Phase check
+def free_running(error_s, **changes):
+    """A flat curve on 32 x the reference, so every pair keeps the initial error exactly."""
+    settings = dict(tuning_frequency_hz=[4.0e9] * 13, phase_bound_lead_s=100e-12, phase_bound_lag_s=150e-12)
+    settings.update(changes)
+    model = loop.Loop(case(**settings), REFERENCE, 0.85, error_s)
+    model.set_pump_enable(False)
+    return model
+
+
+@pytest.mark.parametrize("error, high", [(-120e-12, 1), (-80e-12, 0), (120e-12, 0), (160e-12, 1)])
+def test_phase_bit_on_each_side(error, high):
+    model = free_running(error)
+    model.advance(6.2 / REFERENCE)
+    assert [feedback - reference for _, reference, feedback in model.pairs] == pytest.approx([error] * 6, abs=1e-15)
+    assert model.phase_high == high
+    if high:
+        earlier = 1 / REFERENCE + min(error, 0.0)
+        assert model.phase_changes == [(pytest.approx(earlier + 1e-9, abs=1e-15), 1)]
+    else:
+        assert model.phase_changes == []
+
+
+def test_phase_check_needs_the_bounds():
+    model = free_running(-300e-12, phase_bound_lead_s=None)
+    model.advance(3.5 / REFERENCE)
+    assert model.phase_high == 0
+    with pytest.raises(ValueError, match="phase_bound_lead_s"):
+        loop.phase_outside(model.parameters, -300e-12)
+
+
+def test_held_reference_leaves_the_pump_down():
+    model = free_running(40e-12)
+    model.set_pump_enable(True)
+    model.advance(5.2 / REFERENCE)
+    start = model.v_ctrl
+    model.hold_reference(5.5 / REFERENCE, 15.5 / REFERENCE)
+    model.advance(15.2 / REFERENCE)
+
+    # No reference edges, feedback edges every period, down held from the first feedback edge
+    assert [entry[0] for entry in model.reference_log][-1] == 5
+    assert np.diff(model.feedback_edges) == pytest.approx(1 / REFERENCE, abs=1e-15)
+    assert model.detector == -1
+    assert model.phase_high == 1
+    missing = 6 / REFERENCE + 40e-12
+    assert model.phase_changes == [(pytest.approx(missing + 1e-9, abs=1e-15), 1)]
+    assert model.v_ctrl < start - 0.05
+
+    # The first edge after the hold closes the pair with the feedback ten periods early
+    model.advance(16.5 / REFERENCE)
+    index, reference, feedback = model.pairs[-1]
+    assert index == 6
+    assert reference == pytest.approx(16 / REFERENCE)
+    assert feedback - reference == pytest.approx(-10 / REFERENCE + 40e-12, abs=1e-15)
+    with pytest.raises(ValueError, match="hold"):
+        model.hold_reference(1 / REFERENCE, 2 / REFERENCE)

@@ -110,3 +110,38 @@ def test_standby_figures_may_be_null():
 def test_garbled_standby_figure_fails(key, value):
     with pytest.raises(ValueError, match=key):
         parameters.from_dict(dict(case(), **{key: value}))
+
+
+# Phase bounds, trim and temperature
+LATER = dict(phase_bound_lead_s=100e-12, phase_bound_lag_s=120e-12, trim_code=6, table_trim_code=9,
+             trim_pull_hz=-4e6, temperature_c=27.0)
+
+
+def test_later_keys_load():
+    loaded = parameters.from_dict(dict(case(), **LATER))
+    assert (loaded.phase_bound_lead_s, loaded.phase_bound_lag_s) == (100e-12, 120e-12)
+    assert (loaded.trim_code, loaded.table_trim_code) == (6, 9)
+    assert loaded.trim_pull_hz == -4e6 and loaded.temperature_c == 27.0
+    assert loaded.replace(trim_code=7).trim_code == 7
+
+
+def test_later_keys_absent_read_as_null_and_a_run_that_needs_them_refuses():
+    loaded = parameters.from_dict(case())
+    assert loaded.phase_bound_lead_s is None and loaded.trim_pull_hz is None
+    with pytest.raises(ValueError, match="phase_bound_lead_s, phase_bound_lag_s, which the tt parameter set lacks"):
+        parameters.require(loaded, parameters.PHASE_BOUNDS, "the harness")
+    parameters.require(parameters.from_dict(dict(case(), **LATER)), parameters.LATER, "the harness")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("phase_bound_lead_s", 2e-9, "outside"),
+    ("phase_bound_lag_s", -100e-12, "outside"),
+    ("phase_bound_lag_s", "100p", "not a number"),
+    ("trim_code", 16, "integer"),
+    ("table_trim_code", 8.5, "integer"),
+    ("trim_pull_hz", math.nan, "not finite"),
+    ("temperature_c", 300.0, "corner temperature"),
+])
+def test_garbled_later_key_fails(key, value, message):
+    with pytest.raises(ValueError, match=f"{key}.*{message}|{message}"):
+        parameters.from_dict(dict(case(), **dict(LATER, **{key: value})))
