@@ -124,6 +124,10 @@ def model_figures(bench, values):
         worst = max(cases, key=lambda case: case.relock_s)
         bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction}, settling "
                        f"{worst.settle_s * 1e6:.3f} us after {loop.oscillator_start_s * 1e6:.3f} us of oscillator start")
+        try:
+            bench.figure("wake_to_output_us", analysis.wake_to_output_us(cases, loop))
+        except ValueError as error:
+            bench.progress(f"no wake-to-output time: {error}")
     if loop.band_frequency_hz is not None:
         try:
             cold, _ = analysis.cold_lock_us(loop, progress=bench.progress)

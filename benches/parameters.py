@@ -10,11 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from sim import measure
+from sim import measure, oscillator
 from sim.bench import Bench
 from sim.loop_measure import (comparator_threshold, pump_gain, settled_reading, start_time,
                                step_capacitance, with_params)
 from sim.measure import MeasurementError
+from sim.ngspice import corner_setting
 
 BENCHES = Path(__file__).resolve().parent
 REFERENCE_HZ = 125e6
@@ -31,7 +32,7 @@ KEYS = ["corner", "divide", "band", "tuning_vctrl_v", "tuning_frequency_hz", "ba
         "band_frequency_hz", "pump_current_a", "pump_offset_s", "dead_zone_s", "resistance_ohm",
         "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v", "bias_wake_s",
         "oscillator_start_s", "drift_hz", "trim_amplitude_v", "trim_amp_high",
-        "amp_high_threshold_v"]
+        "amp_high_threshold_v", "trim_code", "table_trim_code", "trim_pull_hz", "temperature_c"]
 
 
 def deck(name, **values):
@@ -54,6 +55,12 @@ def trim_search(bench, band, vctrl, step="trim"):
                        f"vref {figures[f'trim_step_{weight}_vref_v']:.4f} V, "
                        f"amplitude {figures[f'trim_step_{weight}_amplitude_v']:.4f} V")
     return int(figures["trim_code"]), figures["amplitude_v"]
+
+
+def trim_pull(frequencies, code):
+    """Mean frequency change of one trim code, with its sign, from readings one code either side."""
+    neighbours = oscillator._neighbours(frequencies, code, "trim code")
+    return sum((frequencies[other] - frequencies[code]) / (other - code) for other in neighbours) / len(neighbours)
 
 
 def required(figures, *names):
@@ -180,6 +187,12 @@ class Collector:
         time, differential = measure.load_table(self.folder(step) / "start.txt", ["time", "vd"])
         self.set("oscillator_start_s", start_time(time, differential))
 
+    # trim pull at the chosen band, vctrl at vmid
+    def pull(self):
+        band, code = self.values["band"], self.trim
+        frequencies = {other: self.count(band, trim=other) for other in (code - 1, code, code + 1) if 0 <= other < 16}
+        self.set("trim_pull_hz", trim_pull(frequencies, code))
+
     # shunt capacitance on vctrl and the filter's elements
     def capacitance(self):
         step = "vctrl_cap"
@@ -248,14 +261,22 @@ def merge(paths, output):
         raise SystemExit("parameters failed:\n  " + "\n  ".join(failed))
 
 
-def parameter_set(bench, band, trim, controls, table, prefix="model"):
-    """The model's parameters from the short block benches, at the band and code and with the tuning table given."""
+def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim=None):
+    """The model's parameters from the short block benches, at the band and code and with the tuning table given.
+
+    table_trim is the code the table was measured at; without it table_trim_code stays null.
+    """
     collector = Collector(bench, prefix, trim)
     collector.set("band", band)
+    collector.values.update(trim_code=trim, table_trim_code=table_trim,
+                            temperature_c=float(corner_setting(bench.corner)["temp"]))
+    if table_trim is None:
+        bench.progress("no trim code given for the band table, so table_trim_code stays null")
     collector.values["band_vctrl_v"] = [float(control) for control in controls]
     collector.values["band_frequency_hz"] = [[float(value) for value in row] for row in table]
     for step, key in [(collector.pump, "pump_current_a"), (collector.tuning, "tuning_frequency_hz"),
-                      (collector.capacitance, "c2_f"), (collector.wake, "bias_wake_s")]:
+                      (collector.pull, "trim_pull_hz"), (collector.capacitance, "c2_f"),
+                      (collector.wake, "bias_wake_s")]:
         try:
             step()
         except (MeasurementError, RuntimeError) as error:
@@ -306,7 +327,7 @@ def main():
     band, vctrl = chosen_band(bench, table)
     code, _ = trim_search(bench, band, vctrl)
     bench.figure("trim_code", code)
-    values = parameter_set(bench, band, code, CONTROLS, table)
+    values = parameter_set(bench, band, code, CONTROLS, table, table_trim=power_up)
     trim_table(bench, values, vctrl)
     path = bench.folder / "parameters.json"
     path.write_text(json.dumps(values, indent=1) + "\n")

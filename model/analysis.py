@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import parameters as parameter_set
-from model.loop import LOCK_PPM, band_curve, simulate
+from model.loop import LOCK_PPM, band_curve, phase_outside, simulate, trim_shift
 
 REFERENCE_HZ = 125e6
 RELOCK_REFERENCES_HZ = (120e6, 125e6)
@@ -20,6 +20,7 @@ GRID = np.logspace(2, 11, 3601)
 LOGIC_DIVIDE = 2
 SEARCH_WINDOW_CYCLES = 64
 LAST_WINDOW_CYCLES = 256
+LOCK_WINDOW_REFERENCES = 128
 TRIM_DECISIONS = 6
 
 
@@ -37,6 +38,7 @@ class RelockCase(NamedTuple):
     phase_error_s: float
     settle_s: float
     relock_s: float
+    wake_to_output_s: float | None
 
 
 def open_loop(parameters, gain_hz_per_v, frequency_hz, reference_hz=REFERENCE_HZ, delay=True):
@@ -162,17 +164,35 @@ def settle_time(trace, target_hz, ppm=LOCK_PPM):
     return float(trace.time[last + 1])
 
 
-def relock_settle(parameters, reference_hz, vctrl_v, phase_error_s, frequency_shift_hz, band, run_s):
+def relock_settle(parameters, reference_hz, vctrl_v, phase_error_s, frequency_shift_hz, band, run_s,
+                  with_trace=False):
     """Settling time from release, with the run doubled up to three times until it is long enough."""
     for attempt in range(4):
         trace = simulate(parameters, reference_hz, vctrl_v, phase_error_s, int(round(run_s * reference_hz)),
                          frequency_shift_hz=frequency_shift_hz, band=band)
         try:
-            return settle_time(trace, parameters.divide * reference_hz)
+            settled = settle_time(trace, parameters.divide * reference_hz)
         except ValueError:
             if attempt == 3:
                 raise
             run_s *= 2
+            continue
+        return (settled, trace) if with_trace else settled
+
+
+def first_clean_window(parameters, trace, window=LOCK_WINDOW_REFERENCES):
+    """End time of the first whole lock window from the release in which every pair is within the bounds.
+
+    A pair that never closed (a nan error) counts as outside. None when no window of the
+    trace is clean.
+    """
+    parameter_set.require(parameters, parameter_set.PHASE_BOUNDS, "the wake-to-output time")
+    errors = np.asarray(trace.phase_error, dtype=float)
+    for start in range(0, len(errors) - window + 1, window):
+        chunk = errors[start:start + window]
+        if np.all(np.isfinite(chunk)) and not any(phase_outside(parameters, error) for error in chunk):
+            return float(trace.time[start + window - 1])
+    return None
 
 
 def standby_measured(parameters, names=("bias_wake_s", "drift_hz")):
@@ -189,6 +209,7 @@ def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=
     The bias block stays on in standby, so the wake waits for the oscillator's start alone.
     """
     standby_measured(parameters, ("drift_hz",))
+    bounded = all(getattr(parameters, name) is not None for name in parameter_set.PHASE_BOUNDS)
     cases = []
     shifts = {"cold_to_hot": (-parameters.drift_hz / 2, parameters.drift_hz / 2),
               "hot_to_cold": (parameters.drift_hz / 2, -parameters.drift_hz / 2)}
@@ -201,12 +222,18 @@ def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=
             # Lock point at the first extreme, held on C1 through standby
             vctrl = curve.lock_point(target - start)
             for phase_error in phase_errors_s:
-                settle = relock_settle(parameters, reference, vctrl, phase_error, end, band, run_s)
+                settle, trace = relock_settle(parameters, reference, vctrl, phase_error, end, band, run_s,
+                                              with_trace=True)
                 total = parameters.oscillator_start_s + settle
-                cases.append(RelockCase(reference, direction, band, phase_error, settle, total))
+                output = None
+                if bounded:
+                    clean = first_clean_window(parameters, trace)
+                    output = math.inf if clean is None else parameters.oscillator_start_s + clean
+                cases.append(RelockCase(reference, direction, band, phase_error, settle, total, output))
                 if progress:
+                    shown = "" if output is None else f", output {output * 1e6:.3f} us"
                     progress(f"relock {reference / 1e6:g} MHz {direction} band {band} "
-                             f"phase error {phase_error * 1e9:+.1f} ns: {total * 1e6:.3f} us")
+                             f"phase error {phase_error * 1e9:+.1f} ns: {total * 1e6:.3f} us{shown}")
     return cases
 
 
@@ -223,6 +250,16 @@ def relock_us(parameters, **options):
     return worst_time(case.relock_s for case in cases) * 1e6, cases
 
 
+def wake_to_output_us(cases, parameters):
+    """Worst time from the wake to out_en over the relock cases, in us.
+
+    out_en follows the first whole lock window after the release with every pair within the
+    phase check's bounds, so a case without such a window gives an infinite time.
+    """
+    parameter_set.require(parameters, parameter_set.PHASE_BOUNDS, "the wake-to-output time")
+    return worst_time(case.wake_to_output_s for case in cases) * 1e6
+
+
 class ColdLockCase(NamedTuple):
     reference_hz: float
     frequency_shift_hz: float
@@ -233,42 +270,57 @@ class ColdLockCase(NamedTuple):
     cold_lock_s: float
 
 
-def window_count(parameters, band, reference_hz, logic_cycles, frequency_shift_hz=0.0):
+def window_count(parameters, band, reference_hz, logic_cycles, frequency_shift_hz=0.0, trim=None):
     """Feedback count in a window at vmid, with the two fractional bits from q4 and q8."""
     curve = band_curve(parameters, band)
-    frequency = float(curve(parameters.vmid_v)) + frequency_shift_hz
+    frequency = float(curve(parameters.vmid_v)) + trim_shift(parameters, band, trim) + frequency_shift_hz
     window = logic_cycles * LOGIC_DIVIDE / reference_hz
     return math.floor(4 * frequency * window / parameters.divide) / 4, window
 
 
 def band_search(parameters, reference_hz, frequency_shift_hz=0.0):
-    """(band, search time) of the 5-bit search with vctrl preset to vmid.
+    """(band, search time) of the search and the last decision, with vctrl preset to vmid.
 
-    Bands fall in frequency as the code rises, so a bit stays set while the count is still high.
+    The upper four bits are searched at the power-up trim, where the band table was measured,
+    and give the centre band code | 1. Bands fall in frequency as the code rises, so a bit
+    stays set while the count is still high. The decision then counts the centre and its
+    neighbour towards the target at the kept trim, with its pull, and takes the nearer.
     """
     if parameters.band_frequency_hz is None:
         raise ValueError("band search needs the band table")
+    parameter_set.require(parameters, parameter_set.TRIM, "the last band decision")
     code = 0
     elapsed = 0.0
     for bit in range(4, 0, -1):
         trial = code | 1 << bit
-        count, window = window_count(parameters, trial, reference_hz, SEARCH_WINDOW_CYCLES, frequency_shift_hz)
+        count, window = window_count(parameters, trial, reference_hz, SEARCH_WINDOW_CYCLES, frequency_shift_hz,
+                                     parameters.table_trim_code)
         if count > SEARCH_WINDOW_CYCLES * LOGIC_DIVIDE:
             code = trial
         elapsed += window
 
-    # Nearest of the last two
-    errors = []
-    for candidate in (code, code | 1):
-        count, window = window_count(parameters, candidate, reference_hz, LAST_WINDOW_CYCLES, frequency_shift_hz)
-        errors.append(abs(count - LAST_WINDOW_CYCLES * LOGIC_DIVIDE))
-        elapsed += window
-    return (code if errors[0] <= errors[1] else code | 1), elapsed
+    # Centre and its neighbour towards the target, at the kept trim
+    target = LAST_WINDOW_CYCLES * LOGIC_DIVIDE
+    centre = code | 1
+    count, window = window_count(parameters, centre, reference_hz, LAST_WINDOW_CYCLES, frequency_shift_hz,
+                                 parameters.trim_code)
+    elapsed += window
+    neighbour = centre + 1 if count > target else centre - 1
+    if not 0 <= neighbour < 32:
+        return centre, elapsed
+    other, window = window_count(parameters, neighbour, reference_hz, LAST_WINDOW_CYCLES, frequency_shift_hz,
+                                 parameters.trim_code)
+    elapsed += window
+    return (centre if abs(count - target) <= abs(other - target) else neighbour), elapsed
 
 
 def cold_lock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, trim_step_s=None, run_s=RELOCK_RUN_S,
                     progress=None):
-    """Cold lock at each reference and temperature extreme: wake, trim, search and settling."""
+    """Cold lock at each reference and temperature extreme: wake, trim, search, retrim, decision and settling.
+
+    The settling runs on the band's curve at the kept trim, with the pull against the code
+    that curve was measured at.
+    """
     standby_measured(parameters)
     trim_step = parameters.oscillator_start_s if trim_step_s is None else trim_step_s
     trim = TRIM_DECISIONS * trim_step
@@ -277,17 +329,19 @@ def cold_lock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, trim_step_s=
         target = parameters.divide * reference
         for shift in (-parameters.drift_hz / 2, parameters.drift_hz / 2):
             band, search = band_search(parameters, reference, shift)
+            pulled = shift + trim_shift(parameters, band, parameters.trim_code)
             try:
-                vctrl = band_curve(parameters, band).lock_point(target - shift)
+                vctrl = band_curve(parameters, band).lock_point(target - pulled)
             except ValueError as error:
                 raise ValueError(f"{reference / 1e6:g} MHz reference: search ended at band {band}, {error}") from None
-            settle = relock_settle(parameters, reference, parameters.vmid_v, 0.0, shift, band, run_s)
+            settle = relock_settle(parameters, reference, parameters.vmid_v, 0.0, pulled, band, run_s)
 
             # Step the band once when the lock point is outside the window
             recentred = not parameters.vctrl_low_v <= vctrl <= parameters.vctrl_high_v
             if recentred:
                 band += -1 if vctrl > parameters.vctrl_high_v else 1
-                settle += relock_settle(parameters, reference, parameters.vmid_v, 0.0, shift, band, run_s)
+                pulled = shift + trim_shift(parameters, band, parameters.trim_code)
+                settle += relock_settle(parameters, reference, parameters.vmid_v, 0.0, pulled, band, run_s)
             total = parameters.bias_wake_s + parameters.oscillator_start_s + trim + search + settle
             cases.append(ColdLockCase(reference, shift, band, search, settle, recentred, total))
             if progress:
@@ -319,7 +373,12 @@ def main(argv=None):
         figures = bandwidth_figures(parameters)
         bandwidth, _ = bandwidth_mhz(parameters)
         margin, _ = phase_margin_deg(parameters)
-        relock, _ = relock_us(parameters, progress=progress)
+        relock, cases = relock_us(parameters, progress=progress)
+        wake_to_output = None
+        try:
+            wake_to_output = wake_to_output_us(cases, parameters)
+        except ValueError as error:
+            progress(f"no wake-to-output time: {error}")
         cold_lock = None
         if parameters.band_frequency_hz is not None:
             cold_lock, _ = cold_lock_us(parameters, progress=progress)
@@ -340,6 +399,8 @@ def main(argv=None):
     print(f"bandwidth_mhz = {bandwidth:.4g}")
     print(f"phase_margin_deg = {margin:.4g}")
     print(f"relock_us = {relock:.4g}")
+    if wake_to_output is not None:
+        print(f"wake_to_output_us = {wake_to_output:.4g}")
     if cold_lock is not None:
         print(f"cold_lock_us = {cold_lock:.4g}")
     return 0

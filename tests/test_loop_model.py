@@ -394,7 +394,7 @@ def test_command_line_prints_the_figures():
     result = subprocess.run([sys.executable, "-m", "model.loop", str(CASE), "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=120, check=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    for name in ("bandwidth_mhz", "phase_margin_deg", "relock_us", "model_crossover_low_gain_mhz",
+    for name in ("bandwidth_mhz", "phase_margin_deg", "relock_us", "wake_to_output_us", "model_crossover_low_gain_mhz",
                  "model_minus3db_high_gain_mhz"):
         assert math.isfinite(float(figures[name]))
     assert "edge-by-edge model" in result.stderr
@@ -524,3 +524,61 @@ def test_held_reference_leaves_the_pump_down():
     assert feedback - reference == pytest.approx(-10 / REFERENCE + 40e-12, abs=1e-15)
     with pytest.raises(ValueError, match="hold"):
         model.hold_reference(1 / REFERENCE, 2 / REFERENCE)
+
+
+# Last band decision at the kept trim
+@pytest.mark.parametrize("pull, band", [(-40e6, 14), (0.0, 13), (40e6, 12)])
+def test_decision_follows_the_pull_of_the_kept_trim(pull, band):
+    # Bands 12 to 14 come from the table, 40 MHz apart, measured at the power-up code 8
+    pulled_case = case(band=31, table_trim_code=8, trim_code=7, trim_pull_hz=pull)
+    found, elapsed = analysis.band_search(pulled_case, REFERENCE)
+    assert found == band
+    assert elapsed == pytest.approx((4 * 64 + 2 * 256) * 2 / REFERENCE, rel=1e-12)
+
+
+def test_window_count_carries_the_pull():
+    pulled_case = case(band=31, table_trim_code=8, trim_code=7, trim_pull_hz=-10e6)
+    window = 256 * 2 / REFERENCE
+    count, length = analysis.window_count(pulled_case, 13, REFERENCE, 256, trim=5)
+    assert length == pytest.approx(window)
+    assert count == math.floor(4 * (4.0e9 + 30e6) * window / 32) / 4
+
+
+def test_decision_needs_the_trim_keys():
+    with pytest.raises(ValueError, match="trim_pull_hz"):
+        analysis.band_search(case(trim_pull_hz=None), REFERENCE)
+
+
+# Wake to output
+def bounded_trace(errors, period=1 / REFERENCE):
+    errors = np.asarray(errors, dtype=float)
+    time = period * np.arange(1, len(errors) + 1)
+    return loop.Trace(time, errors, np.zeros_like(errors), np.zeros_like(errors))
+
+
+@pytest.mark.parametrize("spoilt, window", [(101e-12, 1), (-151e-12, 1), (-120e-12, 0), (140e-12, 1), (math.nan, 1)])
+def test_first_clean_window_on_each_side(spoilt, window):
+    bounds = case(phase_bound_lead_s=150e-12, phase_bound_lag_s=100e-12)
+    errors = np.full(3 * 128, 20e-12)
+    errors[77] = spoilt
+    trace = bounded_trace(errors)
+    assert analysis.first_clean_window(bounds, trace) == pytest.approx(trace.time[128 * (window + 1) - 1])
+
+
+def test_no_clean_window_and_no_bounds():
+    bounds = case()
+    assert analysis.first_clean_window(bounds, bounded_trace(np.full(200, 300e-12))) is None
+    with pytest.raises(ValueError, match="phase_bound_lag_s"):
+        analysis.first_clean_window(case(phase_bound_lag_s=None), bounded_trace(np.zeros(200)))
+
+
+def test_wake_to_output_of_a_clean_relock():
+    loop_parameters = case(drift_hz=0.0, pump_offset_s=0.0)
+    _, cases = analysis.relock_us(loop_parameters, references_hz=(REFERENCE,), phase_errors_s=(0.0,), run_s=2e-6)
+    assert analysis.wake_to_output_us(cases, loop_parameters) == pytest.approx(0.2 + 128e6 / REFERENCE, abs=1e-6)
+
+    # A 2 ns start spoils the first window
+    _, late = analysis.relock_us(case(), references_hz=(REFERENCE,), phase_errors_s=(2e-9,))
+    assert analysis.wake_to_output_us(late, case()) > 0.2 + 2 * 128e6 / REFERENCE - 1e-6
+    with pytest.raises(ValueError, match="phase_bound_lead_s"):
+        analysis.wake_to_output_us(cases, case(phase_bound_lead_s=None))

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from benches.parameters import trim_pull
 from model import parameters
+from sim.measure import MeasurementError
 
 CASE = Path(__file__).resolve().parent / "cases" / "loop_parameters.json"
 
@@ -126,7 +128,8 @@ def test_later_keys_load():
 
 
 def test_later_keys_absent_read_as_null_and_a_run_that_needs_them_refuses():
-    loaded = parameters.from_dict(case())
+    older = {key: value for key, value in case().items() if key not in parameters.LATER}
+    loaded = parameters.from_dict(older)
     assert loaded.phase_bound_lead_s is None and loaded.trim_pull_hz is None
     with pytest.raises(ValueError, match="phase_bound_lead_s, phase_bound_lag_s, which the tt parameter set lacks"):
         parameters.require(loaded, parameters.PHASE_BOUNDS, "the harness")
@@ -145,3 +148,18 @@ def test_later_keys_absent_read_as_null_and_a_run_that_needs_them_refuses():
 def test_garbled_later_key_fails(key, value, message):
     with pytest.raises(ValueError, match=f"{key}.*{message}|{message}"):
         parameters.from_dict(dict(case(), **dict(LATER, **{key: value})))
+
+
+# Trim pull from the counts either side of the kept code
+def test_trim_pull_known_answer_and_sign():
+    assert trim_pull({5: 4.03e9, 6: 4.02e9, 7: 4.01e9}, 6) == pytest.approx(-10e6)
+    assert trim_pull({5: 4.01e9, 6: 4.02e9, 7: 4.03e9}, 6) == pytest.approx(10e6)
+    assert trim_pull({14: 4.04e9, 15: 4.02e9}, 15) == pytest.approx(-20e6)
+    assert trim_pull({0: 4.02e9, 1: 4.04e9}, 0) == pytest.approx(20e6)
+
+
+@pytest.mark.parametrize("readings, code", [({5: 4.03e9, 7: 4.01e9}, 6), ({6: 4.02e9}, 6),
+                                            ({5: math.nan, 6: 4.02e9}, 6)])
+def test_trim_pull_without_readings_fails(readings, code):
+    with pytest.raises(MeasurementError):
+        trim_pull(readings, code)
