@@ -1,5 +1,6 @@
 """Edge-by-edge loop model"""
 
+import bisect
 import copy
 import math
 from typing import NamedTuple
@@ -13,6 +14,7 @@ from model.parameters import TRIM_CODES
 
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(8)
 STEP_VCTRL_V = 0.02
+LINEAR_SWING_V = 2e-3
 STEP_TIME_S = 1e-9
 MAXIMUM_STEPS = 2000
 EDGE_TOLERANCE_S = 1e-17
@@ -38,6 +40,16 @@ class Curve:
         self.coefficients = self.interpolator.c
         self.low = vctrl[0]
         self.high = vctrl[-1]
+        self.break_list = [float(value) for value in vctrl[:-1]]
+        self.rows = [tuple(float(value) for value in column) for column in self.coefficients.T]
+
+    def value(self, vctrl):
+        """The curve at one vctrl, in plain floats."""
+        vctrl = min(max(vctrl, self.low), self.high)
+        index = max(0, bisect.bisect_right(self.break_list, vctrl) - 1)
+        offset = vctrl - self.break_list[index]
+        c = self.rows[index]
+        return ((c[0] * offset + c[1]) * offset + c[2]) * offset + c[3]
 
     def __call__(self, vctrl):
         vctrl = np.minimum(np.maximum(vctrl, self.low), self.high)
@@ -134,8 +146,18 @@ class Filter:
             new_c1 = v_c1 + current * time / self.c1
             return new_c1, new_c1 + self.resistance * current
         final = current * self.resistance * self.c1 / self.total
-        difference = final + (v_ctrl - v_c1 - final) * np.exp(-np.asarray(time) / self.tau)
+        decay = math.exp(-time / self.tau) if isinstance(time, float) else np.exp(-np.asarray(time) / self.tau)
+        difference = final + (v_ctrl - v_c1 - final) * decay
         return (charge - self.c2 * difference) / self.total, (charge + self.c1 * difference) / self.total
+
+    def mean_vctrl(self, v_c1, v_ctrl, current, time):
+        """Mean of vctrl over a time from a start state, the integral of response's second value."""
+        charge = self.c1 * v_c1 + self.c2 * v_ctrl
+        if self.c2 == 0:
+            return v_c1 + current * time / (2 * self.c1) + self.resistance * current
+        final = current * self.resistance * self.c1 / self.total
+        decay = (v_ctrl - v_c1 - final) * self.tau * -math.expm1(-time / self.tau) / time
+        return (charge + current * time / 2 + self.c1 * (final + decay)) / self.total
 
     def swing(self, v_c1, v_ctrl, current, time):
         """Bound on the vctrl change over a time."""
@@ -278,11 +300,23 @@ class Loop:
             return np.full_like(np.asarray(time, dtype=float), self.parameters.vmid_v)
         return self.filter.response(self.v_c1, self.v_ctrl, current, time)[1]
 
+    def _vctrl_at(self, current, time):
+        if self.preset:
+            return self.parameters.vmid_v
+        return self.filter.response(self.v_c1, self.v_ctrl, current, float(time))[1]
+
     def _cycles(self, current, length):
         """Oscillator cycles over a length of time with a constant pump output."""
         if length <= 0 or not self._running():
             return 0.0
-        swing = 0.0 if self.preset else self.filter.swing(self.v_c1, self.v_ctrl, current, length)
+        if self.preset:
+            return (self.curve.value(self.parameters.vmid_v) + self.offset) * length
+        swing = self.filter.swing(self.v_c1, self.v_ctrl, current, length)
+
+        # Over a small swing the curve is linear, so the mean vctrl gives the cycles
+        if swing < LINEAR_SWING_V:
+            return (self.curve.value(self.filter.mean_vctrl(self.v_c1, self.v_ctrl, current, length))
+                    + self.offset) * length
         steps = min(MAXIMUM_STEPS, max(1, math.ceil(length / STEP_TIME_S), math.ceil(swing / STEP_VCTRL_V)))
         width = length / steps
         times = (np.arange(steps)[:, None] + 0.5 * (GAUSS_NODES + 1)) * width
@@ -299,7 +333,7 @@ class Loop:
                 high = time
             else:
                 low = time
-            step = error / float(self.curve(self._vctrl(current, time)) + self.offset)
+            step = error / (self.curve.value(self._vctrl_at(current, time)) + self.offset)
             if abs(step) < EDGE_TOLERANCE_S or high - low < EDGE_TOLERANCE_S:
                 return min(max(time - step, low), high)
 
@@ -312,7 +346,7 @@ class Loop:
     def _flow(self, current, length, cycles):
         if not self.preset:
             self.v_c1, self.v_ctrl = (float(value) for value in
-                                      self.filter.response(self.v_c1, self.v_ctrl, current, length))
+                                      self.filter.response(self.v_c1, self.v_ctrl, current, float(length)))
         self.time += length
         self.vco_cycles += cycles
         if self._dividing():

@@ -582,3 +582,23 @@ def test_wake_to_output_of_a_clean_relock():
     assert analysis.wake_to_output_us(late, case()) > 0.2 + 2 * 128e6 / REFERENCE - 1e-6
     with pytest.raises(ValueError, match="phase_bound_lead_s"):
         analysis.wake_to_output_us(cases, case(phase_bound_lead_s=None))
+
+
+# Linear path over small swings
+@pytest.mark.parametrize("c2", [1.5e-12, 0.0])
+def test_mean_vctrl_is_the_mean_of_the_response(c2):
+    response = loop.Filter(5e3, 50e-12, c2)
+    time = np.linspace(0, 8e-9, 200001)
+    for current in (300e-6, -300e-6, 0.0):
+        vctrl = response.response(0.8, 0.81, current, time)[1]
+        assert response.mean_vctrl(0.8, 0.81, current, 8e-9) == pytest.approx(np.trapezoid(vctrl, time) / 8e-9,
+                                                                               abs=1e-9)
+
+
+def test_linear_path_agrees_with_the_quadrature(monkeypatch):
+    loop_parameters = case()
+    fast = loop.simulate(loop_parameters, REFERENCE, 0.9, 1e-9, 400)
+    monkeypatch.setattr(loop, "LINEAR_SWING_V", 0.0)
+    slow = loop.simulate(loop_parameters, REFERENCE, 0.9, 1e-9, 400)
+    assert np.max(np.abs(fast.phase_error - slow.phase_error)) < 1e-15
+    assert np.max(np.abs(fast.vctrl - slow.vctrl)) < 1e-6

@@ -2,6 +2,7 @@
 """Logic bench: the Icarus reset test and the cocotb cases around the loop model."""
 
 import argparse
+import json
 import os
 import resource
 import sys
@@ -15,6 +16,8 @@ COCOTB = ROOT / "tests" / "logic" / "cocotb"
 sys.path[:0] = [str(ROOT), str(COCOTB), str(ROOT / "tests" / "logic")]
 
 import run as logic_run  # noqa: E402
+from harness import REQUIRED  # noqa: E402
+from model import parameters as parameter_set  # noqa: E402
 from model.parameters import CORNERS_FILE  # noqa: E402
 
 TOP = "boctide_logic"
@@ -29,6 +32,20 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def check_parameters(path):
+    """Refuse a parameter file that lacks a key the harness needs, at any of its corners."""
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise logic_run.CheckError(f"{path}: no parameter set ({error})") from None
+    corners = list(data["corners"]) if isinstance(data, dict) and "corners" in data else [data.get("corner")]
+    for corner in corners:
+        try:
+            parameter_set.require(parameter_set.load(path, corner), REQUIRED, "the logic bench")
+        except ValueError as error:
+            raise logic_run.CheckError(f"{path}: {error}") from None
 
 
 def cocotb_cases(parameters, workdir, case_filter):
@@ -104,6 +121,7 @@ def main():
             return 1
 
         try:
+            check_parameters(parameters)
             cases = cocotb_cases(parameters, workdir, args.cases)
         except logic_run.CheckError as error:
             progress(f"cocotb: could not run: {error}")
