@@ -4,6 +4,7 @@ module amp_trim (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       stop,
     input  logic       amp_high,
     input  logic [7:0] settle,
     output logic [3:0] trim,
@@ -26,8 +27,13 @@ module amp_trim (
         end else begin
             done <= 1'b0;
 
+            // Return a trim cut by standby to the power-up code
+            if (stop) begin
+                if (busy) trim <= 4'd8;
+                busy <= 1'b0;
+
             // Start from the middle code
-            if (start) begin
+            end else if (start) begin
                 code        <= '0;
                 trim        <= 4'd8;
                 bit_index   <= 2'd3;

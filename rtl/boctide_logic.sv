@@ -1,7 +1,7 @@
 // Boctide control logic
 
 module boctide_logic #(
-    parameter logic [15:0] BIAS_WAIT      = 16'd48,
+    parameter logic [15:0] BIAS_WAIT      = 16'd64,
     parameter logic [15:0] WAKE_WAIT      = 16'd16,
     parameter logic [7:0]  TRIM_SETTLE    = 8'd8,
     parameter logic [7:0]  BAND_SETTLE    = 8'd8,
@@ -20,6 +20,7 @@ module boctide_logic #(
     input  logic        amp_high,
     input  logic        vctrl_high,
     input  logic        vctrl_low,
+    input  logic        phase_high,
 
     output logic [4:0]  band,
     output logic [3:0]  trim,
@@ -68,6 +69,16 @@ module boctide_logic #(
         .q     ({amp_high_s, vctrl_high_s, vctrl_low_s})
     );
 
+    // Capture the phase check on every reference cycle
+    logic phase_error;
+
+    phase_capture u_phase_capture (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .phase_high  (phase_high),
+        .phase_error (phase_error)
+    );
+
     // Leave q4 and the search strobe for test benches
     logic search_count_valid;
     /* verilator lint_off UNUSEDSIGNAL */
@@ -92,9 +103,11 @@ module boctide_logic #(
     logic [7:0]             lock_tolerance;
     logic [3:0]             state;
     logic                   trim_start;
+    logic                   stop;
     logic                   trim_done;
     logic [3:0]             trim_code;
     logic                   search_start;
+    logic                   decide_start;
     logic                   search_done;
     logic                   search_fail;
     logic [4:0]             search_result;
@@ -110,6 +123,12 @@ module boctide_logic #(
     logic                   step_up;
     logic                   search_request;
     logic [PHASE_WIDTH-1:0] lock_count;
+    logic                   check_en;
+    logic                   lost;
+    logic                   lost_s;
+    logic                   reference_lost_set;
+    logic                   cp_en_request;
+    logic                   out_en_lock;
 
     fb_count #(.GRAY_WIDTH(PHASE_WIDTH - 2)) u_fb_count (
         .clk   (clk_logic),
@@ -123,6 +142,7 @@ module boctide_logic #(
         .clk      (clk_logic),
         .rst_n    (rst_logic_n),
         .start    (trim_start),
+        .stop     (stop),
         .amp_high (amp_high_s),
         .settle   (trim_settle),
         .trim     (trim_code),
@@ -133,6 +153,8 @@ module boctide_logic #(
         .clk           (clk_logic),
         .rst_n         (rst_logic_n),
         .start         (search_start),
+        .decide        (decide_start),
+        .stop          (stop),
         .phase         (phase),
         .window_coarse (window_coarse),
         .window_fine   (window_fine),
@@ -150,6 +172,7 @@ module boctide_logic #(
         .rst_n          (rst_logic_n),
         .enable         (tracking),
         .phase          (phase),
+        .phase_error    (phase_error),
         .window         (window_lock),
         .tolerance      (lock_tolerance),
         .vctrl_high     (vctrl_high_s),
@@ -177,25 +200,52 @@ module boctide_logic #(
         .search_fail    (search_fail),
         .search_result  (search_result),
         .search_band    (search_band),
-        .locked         (locked),
-        .step_request   (step_request),
-        .step_up        (step_up),
-        .search_request (search_request),
-        .state          (state),
-        .trim_start     (trim_start),
-        .search_start   (search_start),
-        .tracking       (tracking),
-        .failed         (failed),
-        .codes_valid    (codes_valid),
-        .band           (band_code),
-        .bias_en        (bias_en),
-        .en             (en),
-        .cp_en          (cp_en),
-        .preset         (preset),
-        .pfd_rst_n      (pfd_rst_n),
-        .div_rst_n      (div_rst_n),
-        .out_en         (out_en)
+        .locked             (locked),
+        .phase_error        (phase_error),
+        .step_request       (step_request),
+        .step_up            (step_up),
+        .search_request     (search_request),
+        .reference_lost     (lost_s),
+        .state              (state),
+        .trim_start         (trim_start),
+        .search_start       (search_start),
+        .decide_start       (decide_start),
+        .stop               (stop),
+        .tracking           (tracking),
+        .failed             (failed),
+        .codes_valid        (codes_valid),
+        .reference_lost_set (reference_lost_set),
+        .band               (band_code),
+        .bias_en            (bias_en),
+        .en                 (en),
+        .cp_en              (cp_en_request),
+        .preset             (preset),
+        .pfd_rst_n          (pfd_rst_n),
+        .div_rst_n          (div_rst_n),
+        .check_en           (check_en),
+        .out_en             (out_en_lock)
     );
+
+    // Watch the reference from fb while tracking
+    reference_check u_reference_check (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .fb      (fb),
+        .enable  (check_en),
+        .lost    (lost)
+    );
+
+    sync2 sync_lost (
+        .clk   (clk_logic),
+        .rst_n (rst_logic_n),
+        .d     (lost),
+        .q     (lost_s)
+    );
+
+    // Cut the pump and the output clock at once when the reference stops, since
+    // the registers that drive them are clocked by the reference
+    assign cp_en  = cp_en_request && !lost;
+    assign out_en = out_en_lock && !lost;
 
     regs #(
         .BIAS_WAIT      (BIAS_WAIT),
@@ -207,38 +257,39 @@ module boctide_logic #(
         .WINDOW_LOCK    (WINDOW_LOCK),
         .LOCK_TOLERANCE (LOCK_TOLERANCE)
     ) u_regs (
-        .clk            (clk_logic),
-        .rst_n          (rst_logic_n),
-        .address        (reg_address),
-        .write_data     (reg_write_data),
-        .write_enable   (reg_write_enable),
-        .read_data      (reg_read_data),
-        .standby        (standby),
-        .search         (search),
-        .override_band  (override_band),
-        .override_trim  (override_trim),
-        .band_forced    (band_forced),
-        .trim_forced    (trim_forced),
-        .bias_wait      (bias_wait),
-        .wake_wait      (wake_wait),
-        .trim_settle    (trim_settle),
-        .band_settle    (band_settle),
-        .window_coarse  (window_coarse),
-        .window_fine    (window_fine),
-        .window_lock    (window_lock),
-        .lock_tolerance (lock_tolerance),
-        .state          (state),
-        .locked         (locked),
-        .failed         (failed),
-        .codes_valid    (codes_valid),
-        .stepped        (stepped),
-        .amp_high       (amp_high_s),
-        .vctrl_high     (vctrl_high_s),
-        .vctrl_low      (vctrl_low_s),
-        .band           (band),
-        .trim           (trim),
-        .search_count   (search_count),
-        .lock_count     (lock_count)
+        .clk                (clk_logic),
+        .rst_n              (rst_logic_n),
+        .address            (reg_address),
+        .write_data         (reg_write_data),
+        .write_enable       (reg_write_enable),
+        .read_data          (reg_read_data),
+        .standby            (standby),
+        .search             (search),
+        .override_band      (override_band),
+        .override_trim      (override_trim),
+        .band_forced        (band_forced),
+        .trim_forced        (trim_forced),
+        .bias_wait          (bias_wait),
+        .wake_wait          (wake_wait),
+        .trim_settle        (trim_settle),
+        .band_settle        (band_settle),
+        .window_coarse      (window_coarse),
+        .window_fine        (window_fine),
+        .window_lock        (window_lock),
+        .lock_tolerance     (lock_tolerance),
+        .state              (state),
+        .locked             (locked),
+        .failed             (failed),
+        .codes_valid        (codes_valid),
+        .stepped            (stepped),
+        .reference_lost_set (reference_lost_set),
+        .amp_high           (amp_high_s),
+        .vctrl_high         (vctrl_high_s),
+        .vctrl_low          (vctrl_low_s),
+        .band               (band),
+        .trim               (trim),
+        .search_count       (search_count),
+        .lock_count         (lock_count)
     );
 
     // Apply the overrides

@@ -1,7 +1,7 @@
 // Register block
 
 module regs #(
-    parameter logic [15:0] BIAS_WAIT      = 16'd48,
+    parameter logic [15:0] BIAS_WAIT      = 16'd64,
     parameter logic [15:0] WAKE_WAIT      = 16'd16,
     parameter logic [7:0]  TRIM_SETTLE    = 8'd8,
     parameter logic [7:0]  BAND_SETTLE    = 8'd8,
@@ -37,6 +37,7 @@ module regs #(
     input  logic        failed,
     input  logic        codes_valid,
     input  logic        stepped,
+    input  logic        reference_lost_set,
     input  logic        amp_high,
     input  logic        vctrl_high,
     input  logic        vctrl_low,
@@ -60,6 +61,20 @@ module regs #(
     localparam logic [3:0] SEARCH_COUNT  = 4'hB;
     localparam logic [3:0] LOCK_COUNT    = 4'hC;
 
+    localparam logic [9:0] COARSE_LOWEST = 10'd16;
+    localparam logic [9:0] FINE_LOWEST   = 10'd64;
+    localparam logic [9:0] LOCK_LOWEST   = 10'd32;
+
+    logic reference_lost;
+    logic lost_clear;
+
+    // Clamp a window to what the search and the lock can resolve, in logic cycles
+    function automatic logic [9:0] clamp_window(input logic [15:0] value, input logic [9:0] lowest);
+        if (value > 16'd2046)          return 10'd1023;
+        else if (value[10:1] < lowest) return lowest;
+        else                           return value[10:1];
+    endfunction
+
     // Write the control and setting registers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -73,17 +88,20 @@ module regs #(
             wake_wait      <= WAKE_WAIT;
             trim_settle    <= TRIM_SETTLE;
             band_settle    <= BAND_SETTLE;
-            window_coarse  <= WINDOW_COARSE[10:1];
-            window_fine    <= WINDOW_FINE[10:1];
-            window_lock    <= WINDOW_LOCK[10:1];
+            window_coarse  <= clamp_window(16'(WINDOW_COARSE), COARSE_LOWEST);
+            window_fine    <= clamp_window(16'(WINDOW_FINE), FINE_LOWEST);
+            window_lock    <= clamp_window(16'(WINDOW_LOCK), LOCK_LOWEST);
             lock_tolerance <= LOCK_TOLERANCE;
+            lost_clear     <= 1'b0;
         end else begin
-            search <= 1'b0;
+            search     <= 1'b0;
+            lost_clear <= 1'b0;
             if (write_enable) begin
                 case (address)
                     CONTROL: begin
-                        standby <= write_data[0];
-                        search  <= write_data[1];
+                        standby    <= write_data[0];
+                        search     <= write_data[1];
+                        lost_clear <= write_data[2];
                     end
                     OVERRIDE: begin
                         band_forced   <= write_data[4:0];
@@ -97,14 +115,21 @@ module regs #(
                         trim_settle <= write_data[7:0];
                         band_settle <= write_data[15:8];
                     end
-                    COARSE_WINDOW: window_coarse  <= write_data[10:1];
-                    FINE_WINDOW:   window_fine    <= write_data[10:1];
-                    LOCK_WINDOW:   window_lock    <= write_data[10:1];
+                    COARSE_WINDOW: window_coarse  <= clamp_window(write_data, COARSE_LOWEST);
+                    FINE_WINDOW:   window_fine    <= clamp_window(write_data, FINE_LOWEST);
+                    LOCK_WINDOW:   window_lock    <= clamp_window(write_data, LOCK_LOWEST);
                     TOLERANCE:     lock_tolerance <= write_data[7:0];
                     default: ;
                 endcase
             end
         end
+    end
+
+    // Hold a reference loss until it is cleared, a new loss winning
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                  reference_lost <= 1'b0;
+        else if (reference_lost_set) reference_lost <= 1'b1;
+        else if (lost_clear)         reference_lost <= 1'b0;
     end
 
     // Register the read data
@@ -114,8 +139,8 @@ module regs #(
         end else begin
             case (address)
                 CONTROL:       read_data <= {15'd0, standby};
-                STATUS:        read_data <= {5'd0, vctrl_low, vctrl_high, amp_high, stepped,
-                                             codes_valid, failed, locked, state};
+                STATUS:        read_data <= {4'd0, reference_lost, vctrl_low, vctrl_high, amp_high,
+                                             stepped, codes_valid, failed, locked, state};
                 CODES:         read_data <= {4'd0, trim, 3'd0, band};
                 OVERRIDE:      read_data <= {override_trim, override_band, 2'd0, trim_forced,
                                              3'd0, band_forced};

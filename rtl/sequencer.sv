@@ -16,15 +16,20 @@ module sequencer (
     input  logic [4:0]  search_result,
     input  logic [4:0]  search_band,
     input  logic        locked,
+    input  logic        phase_error,
     input  logic        step_request,
     input  logic        step_up,
     input  logic        search_request,
+    input  logic        reference_lost,
     output logic [3:0]  state,
     output logic        trim_start,
     output logic        search_start,
+    output logic        decide_start,
+    output logic        stop,
     output logic        tracking,
     output logic        failed,
     output logic        codes_valid,
+    output logic        reference_lost_set,
     output logic [4:0]  band,
     output logic        bias_en,
     output logic        en,
@@ -32,6 +37,7 @@ module sequencer (
     output logic        preset,
     output logic        pfd_rst_n,
     output logic        div_rst_n,
+    output logic        check_en,
     output logic        out_en
 );
 
@@ -45,14 +51,18 @@ module sequencer (
     localparam logic [3:0] FAIL      = 4'd7;
     localparam logic [3:0] STANDBY   = 4'd8;
     localparam logic [3:0] WAKE      = 4'd9;
+    localparam logic [3:0] DECIDE    = 4'd10;
 
     logic [15:0] wait_left;
     logic [4:0]  band_code;
     logic        started;
-    logic [5:0]  request;
+    logic [6:0]  request;
+    logic        check_request;
 
-    assign tracking = state == TRACK;
-    assign failed   = state == FAIL;
+    assign tracking           = state == TRACK;
+    assign failed             = state == FAIL;
+    assign stop               = state == STANDBY;
+    assign reference_lost_set = tracking && reference_lost;
 
     // Sequence the states
     always_ff @(posedge clk or negedge rst_n) begin
@@ -63,10 +73,13 @@ module sequencer (
             started      <= 1'b0;
             trim_start   <= 1'b0;
             search_start <= 1'b0;
+            decide_start <= 1'b0;
             codes_valid  <= 1'b0;
         end else begin
             trim_start   <= 1'b0;
             search_start <= 1'b0;
+            decide_start <= 1'b0;
+            started      <= 1'b1;
 
             if (standby && state != STANDBY) begin
                 state <= STANDBY;
@@ -81,15 +94,15 @@ module sequencer (
                         if (wait_left != 0) begin
                             wait_left <= wait_left - 1'b1;
                         end else begin
-                            trim_start <= !override_trim;
-                            started    <= 1'b0;
-                            state      <= TRIM;
+                            trim_start  <= !override_trim;
+                            started     <= 1'b0;
+                            codes_valid <= 1'b0;
+                            state       <= TRIM;
                         end
                     end
 
                     // Trim at the middle band
                     TRIM: begin
-                        started <= 1'b1;
                         if (override_trim || (started && trim_done)) begin
                             search_start <= !override_band;
                             started      <= 1'b0;
@@ -97,33 +110,49 @@ module sequencer (
                         end
                     end
 
+                    // Search the upper bits, or take the forced band
                     SEARCH: begin
-                        started <= 1'b1;
+                        if (override_band || (started && search_done)) begin
+                            if (!override_band) band_code <= search_result;
+                            trim_start <= !override_trim;
+                            started    <= 1'b0;
+                            state      <= RETRIM;
+                        end
+                    end
+
+                    // Trim again at the centre band
+                    RETRIM: begin
+                        if (override_trim || (started && trim_done)) begin
+                            decide_start <= !override_band;
+                            codes_valid  <= override_band;
+                            started      <= 1'b0;
+                            state        <= override_band ? RELEASE : DECIDE;
+                        end
+                    end
+
+                    // Decide the last bit at the kept trim
+                    DECIDE: begin
                         if (override_band) begin
                             codes_valid <= 1'b1;
                             state       <= RELEASE;
                         end else if (started && search_done) begin
                             band_code   <= search_result;
                             codes_valid <= !search_fail;
-                            trim_start  <= !search_fail && !override_trim;
-                            started     <= 1'b0;
-                            state       <= search_fail ? FAIL : RETRIM;
+                            state       <= search_fail ? FAIL : RELEASE;
                         end
-                    end
-
-                    // Trim again at the chosen band
-                    RETRIM: begin
-                        started <= 1'b1;
-                        if (override_trim || (started && trim_done))
-                            state <= RELEASE;
                     end
 
                     RELEASE: state <= TRACK;
 
+                    // Wake again when the reference returns after a loss
                     TRACK: begin
-                        if (search || search_request) begin
+                        if (reference_lost) begin
+                            wait_left <= codes_valid ? wake_wait : bias_wait;
+                            state     <= codes_valid ? WAKE : BIAS;
+                        end else if (search || search_request) begin
                             search_start <= !override_band;
                             started      <= 1'b0;
+                            codes_valid  <= 1'b0;
                             state        <= SEARCH;
                         end else if (step_request) begin
                             if (step_up && band_code != 5'd31) begin
@@ -133,6 +162,7 @@ module sequencer (
                             end else begin
                                 search_start <= !override_band;
                                 started      <= 1'b0;
+                                codes_valid  <= 1'b0;
                                 state        <= SEARCH;
                             end
                         end
@@ -153,9 +183,10 @@ module sequencer (
                         if (!standby) state <= codes_valid ? WAKE : BIAS;
                     end
 
+                    // Hold the release until a loss caught in TRACK has cleared
                     WAKE: begin
-                        if (wait_left != 0) wait_left <= wait_left - 1'b1;
-                        else                state     <= TRACK;
+                        if (wait_left != 0)      wait_left <= wait_left - 1'b1;
+                        else if (!reference_lost) state    <= TRACK;
                     end
 
                     default: state <= OFF;
@@ -164,18 +195,24 @@ module sequencer (
         end
     end
 
-    // Drive the band from the search while it runs
-    assign band = state == SEARCH ? search_band : band_code;
-
-    // Request the analog controls: {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n}
+    // Drive the band from the search while it runs, and trim at the middle band
     always_comb begin
         case (state)
-            STANDBY:              request = 6'b100000;
-            BIAS, WAKE:           request = 6'b110000;
-            TRIM, RELEASE:        request = 6'b111100;
-            SEARCH, RETRIM, FAIL: request = 6'b111101;
-            TRACK:                request = 6'b111011;
-            default:              request = 6'b000000;
+            TRIM:           band = 5'd16;
+            SEARCH, DECIDE: band = search_band;
+            default:        band = band_code;
+        endcase
+    end
+
+    // Request the analog controls: {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, check}
+    always_comb begin
+        case (state)
+            STANDBY:                      request = 7'b1000000;
+            BIAS, WAKE:                   request = 7'b1100000;
+            TRIM, RELEASE:                request = 7'b1111000;
+            SEARCH, RETRIM, DECIDE, FAIL: request = 7'b1111010;
+            TRACK:                        request = 7'b1110111;
+            default:                      request = 7'b0000000;
         endcase
     end
 
@@ -185,15 +222,23 @@ module sequencer (
     // div_rst_n rises, so a release half a period before the next reference
     // edge leaves the detector a first phase error of 2 to 3 ns, against 6 to 7
     // ns for a release on the rising edge, which the detector would miss.
+    // The reference check's enable rises with the release and falls a
+    // reference cycle after the controls, so a loss it caught keeps cp_en and
+    // out_en gated until their own registers are low.
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n} <= '0;
-        else        {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n} <= request;
+        if (!rst_n) begin
+            {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, check_request} <= '0;
+            check_en <= 1'b0;
+        end else begin
+            {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, check_request} <= request;
+            check_en <= request[0] || check_request;
+        end
     end
 
     // Gate the output clock on lock
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) out_en <= 1'b0;
-        else        out_en <= state == TRACK && locked;
+        else        out_en <= tracking && locked && !phase_error && !reference_lost;
     end
 
 endmodule

@@ -41,6 +41,7 @@ module tb_count;
         .amp_high         (trim >= 4'd9),
         .vctrl_high       (1'b0),
         .vctrl_low        (1'b0),
+        .phase_high       (1'b0),
         .band             (band),
         .trim             (trim),
         .en               (en),
@@ -110,7 +111,7 @@ module tb_count;
         centre        = at_band;
         release_delay = 3 * 500.0 + 21.0;
         restart();
-        wait (dut.state == 4'd4 || dut.state == 4'd7);
+        wait (dut.state == 4'd5 || dut.state == 4'd7);
         #1;
         checks++;
         if (expect_fail != (dut.state == 4'd7) || (!expect_fail && band != 5'(expected_band))) begin

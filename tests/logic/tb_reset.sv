@@ -29,6 +29,7 @@ module tb_reset;
         .amp_high         (1'b0),
         .vctrl_high       (1'b0),
         .vctrl_low        (1'b0),
+        .phase_high       (1'b0),
         .band             (band),
         .trim             (trim),
         .bias_en          (bias_en),

@@ -16,6 +16,8 @@ module tb_standby;
     logic [3:0]  trim;
     logic        bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en;
     logic        vctrl_high = 1'b0;
+    logic        phase_high = 1'b1;
+    int          relock_left = 0;
     logic [3:0]  reg_address = 4'd0;
     logic [15:0] reg_write_data = 16'd0;
     logic        reg_write_enable = 1'b0;
@@ -56,6 +58,7 @@ module tb_standby;
         .amp_high         (trim >= 4'd9),
         .vctrl_high       (vctrl_high),
         .vctrl_low        (1'b0),
+        .phase_high       (phase_high),
         .band             (band),
         .trim             (trim),
         .bias_en          (bias_en),
@@ -77,6 +80,15 @@ module tb_standby;
     always @(band or closed or detune)
         divider.period = closed ? 500.0 / (1.0 + detune)
                                 : 500.0 / (1.0 + 0.0125 * (16.3 - real'(band)));
+
+    // Model the phase check: high until the loop is closed, for 200 reference
+    // cycles after a band change, and while the loop is detuned
+    always @(band) relock_left = 200;
+
+    always @(posedge ref_clk) begin
+        if (relock_left > 0) relock_left--;
+        #1000 phase_high = !closed || relock_left > 0 || detune != 0.0;
+    end
 
     always @(div_rst_n) begin
         if (div_rst_n) #(1021.0) divider_rst_n = 1'b1;
@@ -208,22 +220,30 @@ module tb_standby;
         check(!out_en, "output gated during the re-centring");
         wait (dut.state == 4'd3);
         vctrl_high = 1'b0;
-        check(band == band_held - 1'b1, "band stepped once before the search");
+        check(dut.u_sequencer.band_code == band_held - 1'b1, "band stepped once before the search");
         wait_lock("after the re-centring search");
         check(band == band_held, $sformatf("search after the step chose band %0d", band));
 
         $display("losing lock");
         begin
-            realtime detuned;
-            do @(posedge clk_logic); while (!dut.u_lock_detect.window_end);
-            detuned = $realtime;
-            detune  = 0.03;
-            wait (!out_en);
-            check($realtime - detuned > 1.5 * 32 * REF_PERIOD, "lock lost after one bad window");
-            check($realtime - detuned < 2.5 * 32 * REF_PERIOD,
-                  "lock held for more than two bad windows");
+            realtime phase_rise;
+            realtime restored;
+            repeat (3) @(posedge ref_clk);
+            #2000 detune = 0.03;
+            @(posedge phase_high);
+            phase_rise = $realtime;
+            wait (!dut.locked);
+            check($realtime - phase_rise <= 2 * 2 * REF_PERIOD,
+                  $sformatf("lock dropped %0.1f ns after the phase error", ($realtime - phase_rise) / 1000.0));
+            check(!out_en, "out_en fell with lock");
+            @(posedge ref_clk);
             detune = 0.0;
+            @(negedge phase_high);
+            restored = $realtime;
             wait_lock("after the frequency error is removed");
+            check($realtime - restored >= 64 * REF_PERIOD,
+                  $sformatf("lock claimed %0.1f ns after the phase error ended, within a window",
+                            ($realtime - restored) / 1000.0));
         end
 
         $display("forcing band and trim");
