@@ -61,7 +61,7 @@ module sequencer (
 
     assign tracking           = state == TRACK;
     assign failed             = state == FAIL;
-    assign stop               = state == STANDBY;
+    assign stop               = standby || state == STANDBY;
     assign reference_lost_set = tracking && reference_lost;
 
     // Sequence the states

@@ -18,6 +18,8 @@ BENCHES = {
     "reset": ("tb_reset.sv", "unknown_outputs", "unknown_outputs"),
     "count": ("tb_count.sv", "failures", "count_failures"),
     "standby": ("tb_standby.sv", "failures", "standby_failures"),
+    "reference": ("tb_reference.sv", "failures", "reference_failures"),
+    "interrupt": ("tb_interrupt.sv", "failures", "interrupt_failures"),
 }
 
 
@@ -98,8 +100,8 @@ def synth(workdir):
     return "latches", latches
 
 
-CHECKS = {"reset": lambda w: icarus("reset", w), "count": lambda w: icarus("count", w),
-          "standby": lambda w: icarus("standby", w), "lint": lint, "synth": synth}
+CHECKS = {bench: (lambda workdir, bench=bench: icarus(bench, workdir)) for bench in BENCHES}
+CHECKS.update(lint=lint, synth=synth)
 
 
 def main():

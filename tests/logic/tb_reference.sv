@@ -1,0 +1,266 @@
+// Reference-loss test
+
+`timescale 1ps/1fs
+
+module tb_reference;
+
+    localparam real REF_PERIOD = 8000.0;
+    localparam real FB_PERIOD  = 8000.0;
+
+    logic        ref_clk = 1'b0;
+    logic        ref_running = 1'b1;
+    logic        rst_n;
+    logic        fb, q4, q8;
+    logic        clk_logic;
+    logic [4:0]  band;
+    logic [3:0]  trim;
+    logic        bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en;
+    logic        phase_high = 1'b1;
+    logic        phase_forced = 1'b0;
+    logic [3:0]  reg_address = 4'd1;
+    logic [15:0] reg_write_data = 16'd0;
+    logic        reg_write_enable = 1'b0;
+    logic [15:0] reg_read_data;
+    logic        divider_rst_n = 1'b0;
+    logic        closed;
+    real         detune = 0.0;
+    int          relock_left = 0;
+    int          failures = 0;
+    int          cp_rises = 0;
+    int          out_rises = 0;
+    logic        searched = 1'b0;
+    logic        woke = 1'b0;
+    realtime     pfd_rise_time = -1.0;
+    realtime     div_rise_time = -1.0;
+    realtime     cp_rise_time = -1.0;
+    realtime     ref_fall_time = -1.0;
+    realtime     clean_time = -1.0;
+
+    always #(REF_PERIOD / 2.0) if (ref_running) ref_clk = ~ref_clk;
+
+    tspc_model divider (.rst_n(divider_rst_n), .fb(fb), .q4(q4), .q8(q8));
+
+    boctide_logic #(
+        .BIAS_WAIT   (16'd8),
+        .WAKE_WAIT   (16'd6),
+        .TRIM_SETTLE (8'd2),
+        .BAND_SETTLE (8'd4),
+        .WINDOW_LOCK (11'd64)
+    ) dut (
+        .ref_clk          (ref_clk),
+        .rst_n            (rst_n),
+        .clk_logic        (clk_logic),
+        .fb               (fb),
+        .q4               (q4),
+        .q8               (q8),
+        .amp_high         (en && trim >= 4'd9),
+        .vctrl_high       (1'b0),
+        .vctrl_low        (1'b0),
+        .phase_high       (phase_high),
+        .band             (band),
+        .trim             (trim),
+        .bias_en          (bias_en),
+        .en               (en),
+        .cp_en            (cp_en),
+        .preset           (preset),
+        .pfd_rst_n        (pfd_rst_n),
+        .div_rst_n        (div_rst_n),
+        .out_en           (out_en),
+        .reg_address      (reg_address),
+        .reg_write_data   (reg_write_data),
+        .reg_write_enable (reg_write_enable),
+        .reg_read_data    (reg_read_data)
+    );
+
+    // Model the loop: fb follows the reference once the detector runs, else the band sets it
+    assign closed = pfd_rst_n && cp_en && !preset;
+
+    always @(band or closed or detune)
+        divider.period = closed ? FB_PERIOD / 16.0 / (1.0 + detune)
+                                : FB_PERIOD / 16.0 / (1.0 + 0.0125 * (16.3 - real'(band)));
+
+    always @(div_rst_n) begin
+        if (div_rst_n) #(1021.0) divider_rst_n = 1'b1;
+        else           divider_rst_n = 1'b0;
+    end
+
+    // Model the phase check, which stays high while the reference is missing
+    always @(band) relock_left = 200;
+
+    always @(posedge ref_clk) begin
+        if (relock_left > 0) relock_left--;
+        #1000 phase_high = !closed || relock_left > 0 || detune != 0.0 || phase_forced;
+        if (!phase_high && clean_time < 0.0) clean_time = $realtime;
+        if (phase_high) clean_time = -1.0;
+    end
+
+    always @(posedge fb) if (!ref_running) #1000 phase_high = 1'b1;
+
+    // Record the release and every rise of the gated outputs
+    always @(negedge ref_clk) ref_fall_time = $realtime;
+    always @(posedge pfd_rst_n) pfd_rise_time = $realtime;
+    always @(posedge div_rst_n) div_rise_time = $realtime;
+    always @(posedge cp_en) begin
+        cp_rise_time = $realtime;
+        cp_rises++;
+    end
+    always @(posedge out_en) out_rises++;
+
+    always @(posedge clk_logic) begin
+        if (dut.state != 4'd6 && dut.state != 4'd9 && dut.state != 4'd5 && dut.state != 4'd8)
+            searched <= 1'b1;
+        if (dut.state == 4'd9) woke <= 1'b1;
+    end
+
+    task automatic check(input bit condition, input string label);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s", label);
+        end
+    endtask
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(posedge clk_logic);
+        #100;
+        reg_address      = address;
+        reg_write_data   = data;
+        reg_write_enable = 1'b1;
+        @(posedge clk_logic);
+        #100;
+        reg_write_enable = 1'b0;
+        reg_address      = 4'd1;
+    endtask
+
+    task automatic read_status(output logic [15:0] status);
+        @(posedge clk_logic);
+        #100 reg_address = 4'd1;
+        repeat (2) @(posedge clk_logic);
+        #100 status = reg_read_data;
+    endtask
+
+    task automatic wait_lock(input string label);
+        fork : wait_or_time
+            begin
+                wait (out_en);
+                disable wait_or_time;
+            end
+            begin
+                repeat (5000) @(posedge clk_logic);
+                failures++;
+                $display("FAIL no lock %s", label);
+                disable wait_or_time;
+            end
+        join
+    endtask
+
+    // Stop the reference at one level, then bring it back
+    task automatic lose_reference(input logic level, input int stopped_cycles);
+        realtime     missing;
+        realtime     gated;
+        logic [15:0] status;
+        string       name;
+        name = level ? "stopped high" : "stopped low";
+
+        $display("reference %s", name);
+        check(out_en && cp_en, {name, ": locked before the loss"});
+        if (level) @(posedge ref_clk);
+        else       @(negedge ref_clk);
+        #1 ref_running = 1'b0;
+        missing = $realtime - 1.0 + REF_PERIOD / 2.0;
+        cp_rises  = 0;
+        out_rises = 0;
+        searched  = 1'b0;
+        woke      = 1'b0;
+
+        fork : gate_or_time
+            begin
+                wait (!cp_en && !out_en);
+                disable gate_or_time;
+            end
+            begin
+                #(4.0 * FB_PERIOD);
+                disable gate_or_time;
+            end
+        join
+        gated = $realtime;
+        $display("%s: cp_en and out_en fell %0.2f ns after the first missing edge", name,
+                 (gated - missing) / 1000.0);
+        check(!cp_en && !out_en, {name, ": cp_en and out_en still high"});
+        check(gated - missing <= 1.1 * FB_PERIOD,
+              $sformatf("%s: cp_en and out_en fell %0.2f ns after the first missing edge", name,
+                        (gated - missing) / 1000.0));
+
+        #(stopped_cycles * REF_PERIOD);
+        check(!cp_en && !out_en && cp_rises == 0 && out_rises == 0,
+              {name, ": cp_en or out_en rose while the reference was missing"});
+
+        // Hold the phase check high after the return, so that lock must wait for it
+        phase_forced = 1'b1;
+        #1 ref_running = 1'b1;
+        wait (woke);
+        @(posedge pfd_rst_n);
+        #1;
+        check(cp_rises == 1 && cp_rise_time == pfd_rise_time,
+              $sformatf("%s: cp_en rose %0d times before the release", name, cp_rises));
+        check(pfd_rise_time == div_rise_time && pfd_rise_time == ref_fall_time,
+              {name, ": detector and divider not released together on a reference edge"});
+        repeat (200) @(posedge ref_clk);
+        check(!out_en && out_rises == 0, {name, ": lock claimed while the phase check fired"});
+        phase_forced = 1'b0;
+        wait_lock({"after the reference ", name, " returned"});
+        check($realtime - clean_time >= 64 * REF_PERIOD,
+              $sformatf("%s: lock claimed %0.1f ns after the phase check cleared, within a window",
+                        name, ($realtime - clean_time) / 1000.0));
+        check(!searched, {name, ": the return ran a trim or a search"});
+        read_status(status);
+        check(status[11], {name, ": reference_lost not set"});
+
+        write_register(4'h0, 16'h0004);
+        read_status(status);
+        check(!status[11], {name, ": reference_lost not cleared by CONTROL[2]"});
+    endtask
+
+    // Stop a run that hangs
+    initial begin
+        #(200e6);
+        $display("FAIL timeout");
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
+    initial begin
+        logic [15:0] status;
+
+        #1 rst_n = 1'b0;
+        repeat (4) @(posedge ref_clk);
+        #100 rst_n = 1'b1;
+
+        $display("cold start");
+        wait_lock("after the cold start");
+
+        $display("slipping the phase at 1.5 %% either way");
+        detune = 0.015;
+        repeat (400) @(posedge ref_clk);
+        detune = -0.015;
+        repeat (400) @(posedge ref_clk);
+        detune = 0.0;
+        read_status(status);
+        check(!status[11] && dut.state == 4'd6, "a slipping phase was taken for a lost reference");
+        wait_lock("after the phase slips");
+
+        $display("standby and wake with the divider held");
+        write_register(4'h0, 16'h0001);
+        repeat (50) @(posedge clk_logic);
+        write_register(4'h0, 16'h0000);
+        wait_lock("after the wake");
+        read_status(status);
+        check(!status[11], "standby was taken for a lost reference");
+
+        lose_reference(1'b1, 10);
+        lose_reference(1'b0, 10);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
