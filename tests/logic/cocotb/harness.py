@@ -126,6 +126,7 @@ class Harness:
         self.holds = []
         self.ramp = None
         self.finished_trims = []
+        self.monitors = []
 
     # Time
     def sim_fs(self, time_s):
@@ -180,7 +181,10 @@ class Harness:
         """Run for a time, or until stop(harness) holds after a logic clock edge; True when stopped."""
         end = self.loop.time + duration_s
         while self.loop.time < end:
-            if await self._interval() and stop is not None and stop(self):
+            logic_edge = await self._interval()
+            for monitor in self.monitors:
+                monitor(self)
+            if logic_edge and stop is not None and stop(self):
                 return True
         return False
 
