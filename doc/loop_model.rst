@@ -9,11 +9,21 @@ Blocks
 Detector and pump
    The detector is tri-state. A reference edge turns the up output on and a feedback edge turns the down output on, and an edge that arrives while its own output is already on is ignored. The pump drives the pump current, with the sign of the active output, from the earlier edge of a pair to the later one. At the later edge a short pulse adds the charge ``-pump_current_a * pump_offset_s``, so the pair's net charge is ``pump_current_a * (error - pump_offset_s)`` with the error taken as the feedback edge minus the reference edge. The offset's share is placed after the later edge because its place inside the pair cannot be known until then. When ``|error - pump_offset_s|`` is below ``dead_zone_s`` the pair's net charge is zero.
 
+Phase check
+   The check's bit (``Loop.phase_high``) is updated 1 ns after the earlier edge of each pair and held until the next pair. It is set when the pair's error lies beyond the bound on its own side, ``phase_bound_lead_s`` for a feedback edge that comes early and ``phase_bound_lag_s`` for one that comes late. A pulse still open at the update has outlasted its bound, so the bit is set too. While the reference is missing, the down output stays on and the bit stays high. A detector reset clears it. Every change is recorded in ``Loop.phase_changes``. A set without both bounds leaves the bit low.
+
 Filter
    The series R and C1 are in shunt with C2 (``c2_f``, the whole shunt capacitance on vctrl). The state is the voltage on C1 and vctrl. With C2 of zero, vctrl steps by R times the pump current while the pump is on.
 
 Oscillator
-   The frequency of the chosen band is the monotone cubic (PCHIP) through ``tuning_vctrl_v`` and ``tuning_frequency_hz``, plus a frequency shift for temperature drift. Outside the measured points the frequency is held at the end value rather than extrapolated, because the varactor's capacitance flattens there. Another band uses the band table (``band_vctrl_v``, ``band_frequency_hz``) through the same interpolation. A set without a band table has the chosen band only.
+   The frequency of the chosen band is the monotone cubic (PCHIP) through ``tuning_vctrl_v`` and ``tuning_frequency_hz``. Outside the measured points the frequency is held at the end value rather than extrapolated, because the varactor's capacitance flattens there. Another band uses the band table (``band_vctrl_v``, ``band_frequency_hz``) through the same interpolation. A set without a band table has the chosen band only. The trim, the temperature and any extra shift add to the curve::
+
+      f = curve(vctrl) + trim_pull_hz (trim - code of the curve)
+          + drift_hz (T - temperature_c) / 165 + frequency_shift_hz
+
+   The code of the curve is ``trim_code`` for the chosen band and ``table_trim_code`` for the table, and the pull measured at the chosen band is used for every band. Both terms are zero until ``set_trim`` and ``set_temperature`` are called, and either call refuses a set that lacks its keys.
+
+   Between edges the oscillator's cycles are the integral of the curve along the filter's response. Where vctrl moves less than 2 mV over a segment, which covers tracking, the curve is taken as linear and the cycles follow from the exact mean of vctrl. Larger swings are integrated by 8-point Gauss quadrature over steps of at most 1 ns and 20 mV. The two agree within 1 fs of phase on the test loop.
 
 Divider
    The divider count is the number of divide-by-two cycles since the last feedback edge, modulo 16. The feedback output, ``q4`` and ``q8`` are the complements of bits 3, 2 and 1 of the count, so all three rise together at the feedback edge.
@@ -53,8 +63,18 @@ One corner's parameters are a JSON object, all in SI units. ``model/corners.json
      - bias settling after ``en``, then the time to 10 % of the final tank amplitude
    * - ``drift_hz``
      - frequency of the chosen band at vmid at 125 C minus that at -40 C
+   * - ``temperature_c``
+     - the corner's temperature, at which the curves were measured
+   * - ``trim_code``, ``table_trim_code``
+     - trim code of the tuning curve (the retrim's at the chosen band) and of the band table (the power-up trim's at band 16)
+   * - ``trim_pull_hz``
+     - frequency change of one trim code at the chosen band at vmid, from ``count.sp`` one code either side of ``trim_code``
+   * - ``phase_bound_lead_s``, ``phase_bound_lag_s``
+     - the phase check's bounds for a feedback edge early and late
    * - ``trim_amplitude_v``, ``trim_amp_high``, ``amp_high_threshold_v``
      - tank amplitude and the comparator's ``amp_high`` decision for each of the 16 trim codes, and the amplitude at which ``amp_high`` flips, or null. The model takes the decisions where they are given, because at ff every code reads high and the flip lies below the trim range, so no threshold is measured there
+
+The last six keys may be absent or null in an older set, and a run that needs one stops with an error that names it. The logic bench needs all six.
 
 A positive phase error means the feedback edge lags. The pump then raises vctrl, and the frequency rises with vctrl.
 
@@ -73,8 +93,10 @@ Interface
      - a loop at time 0 on a reference edge, both capacitors at ``vctrl_v``, with the first feedback edge lagging the next reference edge by ``phase_error_s``
    * - ``Loop.advance(time)``
      - runs to an absolute time with the controls as they are
-   * - ``set_band``, ``set_pump_enable``, ``set_preset``, ``set_detector_reset``, ``set_divider_reset``, ``set_standby``, ``set_frequency_shift``, ``set_reference``, ``shift_reference``
-     - the controls that the logic drives, plus drift, reference frequency and a reference phase step
+   * - ``set_band``, ``set_trim``, ``set_pump_enable``, ``set_preset``, ``set_detector_reset``, ``set_divider_reset``, ``set_standby``, ``set_frequency_shift``, ``set_temperature``, ``set_reference``, ``shift_reference``, ``hold_reference``
+     - the controls that the logic drives, plus a frequency shift, temperature, reference frequency, a reference phase step and a held reference
+   * - ``Loop.phase_high``, ``Loop.phase_changes``
+     - the phase check's bit and ``(time, level)`` at each change
    * - ``Loop.predict_feedback_edge(horizon_s=None)``
      - time of the next feedback edge from a copy, or None
    * - ``Loop.divider_count``, ``Loop.divider_levels()``
@@ -95,15 +117,17 @@ Interface
      - the worst figure and all points at both gains
    * - ``analysis.relock_us(parameters)``
      - the worst relock time and every case
+   * - ``analysis.wake_to_output_us(cases, parameters)``
+     - the worst time from the wake to ``out_en`` over the relock cases
    * - ``analysis.band_search(parameters, reference_hz, frequency_shift_hz=0)``
-     - band left by the search and the time it took
+     - band left by the search and the last decision, and the time they took
    * - ``analysis.cold_lock_us(parameters)``
      - the worst cold lock time and every case
 
 Controls
 --------
 
-The preset switch is taken as ideal, so both capacitors sit at ``vmid_v`` while the preset is asserted. A detector reset clears the detector and any pulse in flight, and the pump delivers no charge while it is asserted. A divider reset holds the count two div2 cycles short of a feedback edge, with ``fb``, ``q4`` and ``q8`` low as in ``tspc_div16``, so the first feedback edge comes 4 oscillator cycles after the release. Standby stops the oscillator, the pump and the detector and sets vctrl equal to the voltage on C1, which then holds. The oscillator runs again at once on release, so the start-up time must be added by the caller, as the relock figure does.
+The preset switch is taken as ideal, so both capacitors sit at ``vmid_v`` while the preset is asserted. A detector reset clears the detector and any pulse in flight, and the pump delivers no charge while it is asserted. A divider reset holds the count two div2 cycles short of a feedback edge, with ``fb``, ``q4`` and ``q8`` low as in ``tspc_div16``, so the first feedback edge comes 4 oscillator cycles after the release. Standby stops the oscillator, the pump and the detector and sets vctrl equal to the voltage on C1, which then holds. ``hold_reference(start, end)`` drops every reference edge between two times, as a reference held low or high, while the oscillator and divider run on. The oscillator runs again at once on release, so the start-up time must be added by the caller, as the relock figure does.
 
 Loop figures
 ------------
@@ -112,7 +136,9 @@ The open-loop gain is ``G(s) = (Ip / 2 pi) Z(s) 2 pi Kvco / (N s) exp(-s T / 2)`
 
 Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The bias block stays on in standby, so the relock time is ``oscillator_start_s`` plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does.
 
-Cold lock adds ``bias_wake_s``, the trim and the band search ahead of the settling. The trim takes six decisions (four for the binary search and one either side at the chosen band), each of ``oscillator_start_s`` unless you give another step time. The band search runs with vctrl preset to vmid and counts feedback edges, with two fractional bits, in windows of the logic clock at half the reference: 64 cycles for each of the upper four bits and 256 cycles for each of the two candidates of the last bit, of which the nearer count wins. The loop then settles from vmid with zero phase error. When the lock point lies outside the vctrl window, the band is stepped once towards it and the settling is run again. The figure is the worst of both references and both temperature extremes. A reference beyond the bank stops the run with an error that names the band where the search ended.
+The wake-to-output time of each relock case is ``oscillator_start_s`` plus the end of the first whole lock window of 128 reference cycles, counted from the release, in which every pair lies within the phase check's bounds. A pair that does not close counts as outside. This is when ``out_en`` rises, since the logic claims lock after one such window.
+
+Cold lock adds ``bias_wake_s``, the trims and the band search ahead of the settling. The two trims take four decisions each, each of ``oscillator_start_s`` unless you give another step time. The band search runs with vctrl preset to vmid and counts feedback edges, with two fractional bits, in windows of the logic clock at half the reference. The upper four bits take 64 cycles each at the power-up trim, where the band table was measured, and give the centre band (the code with its last bit set). After the retrim, the last decision counts the centre and then its neighbour towards the target for 256 cycles each at the kept trim, with its pull, and the nearer count wins. The loop then settles from vmid with zero phase error on that band at the kept trim. When the lock point lies outside the vctrl window, the band is stepped once towards it and the settling is run again. The figure is the worst of both references and both temperature extremes. A reference beyond the bank stops the run with an error that names the band where the search ended.
 
 Command line
 ------------
@@ -122,4 +148,4 @@ Run the model on a corner of the corners file, or on any single parameter set::
    python3 -m model.loop --corner tt
    python3 -m model.loop tests/cases/loop_parameters.json
 
-Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg``, ``relock_us`` and ``cold_lock_us`` are the judged figures, and the lines that start with ``model_`` give the gains and the figures at each gain. ``cold_lock_us`` is left out, with a note on stderr, for a set without a band table.
+Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg``, ``relock_us`` and ``cold_lock_us`` are the judged figures, ``wake_to_output_us`` is printed beside ``relock_us`` where the set has the phase check's bounds, and the lines that start with ``model_`` give the gains and the figures at each gain. ``cold_lock_us`` is left out, with a note on stderr, for a set without a band table.

@@ -371,7 +371,7 @@ def test_cold_lock_adds_up():
     search = (4 * 64 + 2 * 256) * 2 / REFERENCE
     for item in cases:
         assert item.band == 13 and not item.recentred
-        assert item.cold_lock_s == pytest.approx(1.2e-6 + 6 * 0.2e-6 + search + item.settle_s, rel=1e-12)
+        assert item.cold_lock_s == pytest.approx(1.2e-6 + 8 * 0.2e-6 + search + item.settle_s, rel=1e-12)
         assert 0 < item.settle_s < 2e-6
     assert worst == pytest.approx(max(item.cold_lock_s for item in cases) * 1e6)
 
