@@ -136,7 +136,7 @@ The open-loop gain is ``G(s) = (Ip / 2 pi) Z(s) 2 pi Kvco / (N s) exp(-s T / 2)`
 
 Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The bias block stays on in standby, so the relock time is ``oscillator_start_s`` plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does.
 
-The wake-to-output time of each relock case is ``oscillator_start_s`` plus the end of the first whole lock window of 128 reference cycles, counted from the release, in which every pair lies within the phase check's bounds. A pair that does not close counts as outside. This is when ``out_en`` rises, since the logic claims lock after one such window.
+The wake-to-output time of each relock case is ``oscillator_start_s`` plus the end of the first whole lock window of 128 reference cycles after the release in which every pair lies within the phase check's bounds. The logic restarts its window at every pair outside the bounds, so the window is the first run of 128 such pairs in a row, and a pair that does not close counts as outside. This is when ``out_en`` rises.
 
 Cold lock adds ``bias_wake_s``, the trims and the band search ahead of the settling. The two trims take four decisions each, each of ``oscillator_start_s`` unless you give another step time. The band search runs with vctrl preset to vmid and counts feedback edges, with two fractional bits, in windows of the logic clock at half the reference. The upper four bits take 64 cycles each at the power-up trim, where the band table was measured, and give the centre band (the code with its last bit set). After the retrim, the last decision counts the centre and then its neighbour towards the target for 256 cycles each at the kept trim, with its pull, and the nearer count wins. The loop then settles from vmid with zero phase error on that band at the kept trim. When the lock point lies outside the vctrl window, the band is stepped once towards it and the settling is run again. The figure is the worst of both references and both temperature extremes. A reference beyond the bank stops the run with an error that names the band where the search ended.
 

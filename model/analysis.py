@@ -181,17 +181,18 @@ def relock_settle(parameters, reference_hz, vctrl_v, phase_error_s, frequency_sh
 
 
 def first_clean_window(parameters, trace, window=LOCK_WINDOW_REFERENCES):
-    """End time of the first whole lock window from the release in which every pair is within the bounds.
+    """End time of the first whole lock window after the release in which every pair is within the bounds.
 
-    A pair that never closed (a nan error) counts as outside. None when no window of the
-    trace is clean.
+    The logic restarts its window at every pair outside the bounds, so the window is the first
+    run of that many pairs in a row. A pair that never closed (a nan error) counts as outside.
+    None when the trace holds no such run.
     """
     parameter_set.require(parameters, parameter_set.PHASE_BOUNDS, "the wake-to-output time")
-    errors = np.asarray(trace.phase_error, dtype=float)
-    for start in range(0, len(errors) - window + 1, window):
-        chunk = errors[start:start + window]
-        if np.all(np.isfinite(chunk)) and not any(phase_outside(parameters, error) for error in chunk):
-            return float(trace.time[start + window - 1])
+    run = 0
+    for index, error in enumerate(trace.phase_error):
+        run = run + 1 if math.isfinite(error) and not phase_outside(parameters, error) else 0
+        if run == window:
+            return float(trace.time[index])
     return None
 
 

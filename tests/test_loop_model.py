@@ -556,13 +556,14 @@ def bounded_trace(errors, period=1 / REFERENCE):
     return loop.Trace(time, errors, np.zeros_like(errors), np.zeros_like(errors))
 
 
-@pytest.mark.parametrize("spoilt, window", [(101e-12, 1), (-151e-12, 1), (-120e-12, 0), (140e-12, 1), (math.nan, 1)])
-def test_first_clean_window_on_each_side(spoilt, window):
+@pytest.mark.parametrize("spoilt, last", [(101e-12, 205), (-151e-12, 205), (-120e-12, 127), (140e-12, 205),
+                                          (math.nan, 205)])
+def test_first_clean_window_on_each_side(spoilt, last):
     bounds = case(phase_bound_lead_s=150e-12, phase_bound_lag_s=100e-12)
     errors = np.full(3 * 128, 20e-12)
     errors[77] = spoilt
     trace = bounded_trace(errors)
-    assert analysis.first_clean_window(bounds, trace) == pytest.approx(trace.time[128 * (window + 1) - 1])
+    assert analysis.first_clean_window(bounds, trace) == pytest.approx(trace.time[last])
 
 
 def test_no_clean_window_and_no_bounds():
@@ -577,9 +578,9 @@ def test_wake_to_output_of_a_clean_relock():
     _, cases = analysis.relock_us(loop_parameters, references_hz=(REFERENCE,), phase_errors_s=(0.0,), run_s=2e-6)
     assert analysis.wake_to_output_us(cases, loop_parameters) == pytest.approx(0.2 + 128e6 / REFERENCE, abs=1e-6)
 
-    # A 2 ns start spoils the first window
+    # A 2 ns start delays the window by the pairs it spoils
     _, late = analysis.relock_us(case(), references_hz=(REFERENCE,), phase_errors_s=(2e-9,))
-    assert analysis.wake_to_output_us(late, case()) > 0.2 + 2 * 128e6 / REFERENCE - 1e-6
+    assert analysis.wake_to_output_us(late, case()) > 0.2 + 129e6 / REFERENCE
     with pytest.raises(ValueError, match="phase_bound_lead_s"):
         analysis.wake_to_output_us(cases, case(phase_bound_lead_s=None))
 
