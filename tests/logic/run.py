@@ -20,6 +20,8 @@ BENCHES = {
     "standby": ("tb_standby.sv", "failures", "standby_failures"),
     "reference": ("tb_reference.sv", "failures", "reference_failures"),
     "interrupt": ("tb_interrupt.sv", "failures", "interrupt_failures"),
+    "registers": ("tb_registers.sv", "failures", "register_failures"),
+    "lock": ("tb_lock.sv", "failures", "lock_failures"),
 }
 
 
