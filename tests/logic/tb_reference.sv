@@ -35,6 +35,9 @@ module tb_reference;
     realtime     cp_rise_time = -1.0;
     realtime     ref_fall_time = -1.0;
     realtime     clean_time = -1.0;
+    realtime     lost_fall_time = -1.0;
+    realtime     cp_request_fall_time = -1.0;
+    realtime     out_lock_fall_time = -1.0;
 
     always #(REF_PERIOD / 2.0) if (ref_running) ref_clk = ~ref_clk;
 
@@ -105,6 +108,11 @@ module tb_reference;
         cp_rises++;
     end
     always @(posedge out_en) out_rises++;
+
+    // Record the order in which the gate opens and its inputs fall
+    always @(negedge dut.lost) lost_fall_time = $realtime;
+    always @(negedge dut.cp_en_request) cp_request_fall_time = $realtime;
+    always @(negedge dut.out_en_lock) out_lock_fall_time = $realtime;
 
     always @(posedge clk_logic) begin
         if (dut.state != 4'd6 && dut.state != 4'd9 && dut.state != 4'd5 && dut.state != 4'd8)
@@ -204,6 +212,8 @@ module tb_reference;
               $sformatf("%s: cp_en rose %0d times before the release", name, cp_rises));
         check(pfd_rise_time == div_rise_time && pfd_rise_time == ref_fall_time,
               {name, ": detector and divider not released together on a reference edge"});
+        check(lost_fall_time > cp_request_fall_time && lost_fall_time > out_lock_fall_time,
+              {name, ": the check cleared before the registers behind its gates were low"});
         repeat (200) @(posedge ref_clk);
         check(!out_en && out_rises == 0, {name, ": lock claimed while the phase check fired"});
         phase_forced = 1'b0;
