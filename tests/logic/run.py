@@ -22,6 +22,7 @@ BENCHES = {
     "interrupt": ("tb_interrupt.sv", "failures", "interrupt_failures"),
     "registers": ("tb_registers.sv", "failures", "register_failures"),
     "lock": ("tb_lock.sv", "failures", "lock_failures"),
+    "sequence": ("tb_sequence.sv", "failures", "sequence_failures"),
 }
 
 
