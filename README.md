@@ -48,9 +48,12 @@ The logic in `rtl/` runs the loop: it trims the oscillator's amplitude, searches
 | fb, q8 | in | 1 | divide-by-16 output and divide-by-8 state |
 | q4 | in | 1 | divide-by-4 state, not used |
 | amp_high, vctrl_high, vctrl_low | in | 1 | comparator outputs, synchronised in two flip-flops |
+| phase_high | in | 1 | phase check beside the detector, high after a detector pulse wider than about 100 ps, sampled on every reference falling edge and synchronised in two flip-flops |
 | band, trim | out | 5, 4 | bank and tail codes, overrides included |
 | bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n | out | 1 | analog controls, from one register on the reference's falling edge |
 | out_en | out | 1 | output clock enable, high only while lock is held |
+
+`cp_en` and `out_en` are also gated by the reference-loss check, which is clocked from `fb` and clears them within about one `fb` period of a missing reference edge.
 | reg_address, reg_write_data, reg_write_enable | in | 4, 16, 1 | register writes on the rising edge of clk_logic |
 | reg_read_data | out | 16 | registered, one cycle after the address |
 
@@ -58,21 +61,37 @@ Waits are in logic cycles, windows in reference cycles.
 
 | Address | Register | Bits | Reset | Function |
 |---|---|---|---|---|
-| 0x0 | CONTROL | [0] standby, [1] search | 0 | writing 1 to [1] requests a new search, and [1] reads 0 |
-| 0x1 | STATUS (read only) | [3:0] state, [4] locked, [5] search failed, [6] codes valid, [7] band stepped, [8] amp_high, [9] vctrl_high, [10] vctrl_low | 0 | states: 0 off, 1 bias, 2 trim, 3 search, 4 retrim, 5 release, 6 track, 7 fail, 8 standby, 9 wake |
+| 0x0 | CONTROL | [0] standby, [1] search, [2] clear reference lost | 0 | writing 1 to [1] requests a new search and writing 1 to [2] clears STATUS [11], and both read 0 |
+| 0x1 | STATUS (read only) | [3:0] state, [4] locked, [5] search failed, [6] codes valid, [7] band stepped, [8] amp_high, [9] vctrl_high, [10] vctrl_low, [11] reference lost | 0 | states: 0 off, 1 bias, 2 trim, 3 search, 4 retrim, 5 release, 6 track, 7 fail, 8 standby, 9 wake, 10 decide; [11] holds until cleared, and a loss in the same cycle as the clear wins |
 | 0x2 | CODES (read only) | [4:0] band, [11:8] trim | 16, 8 | codes in use |
-| 0x3 | OVERRIDE | [4:0] band, [11:8] trim, [14] band enable, [15] trim enable | 16, 8, 0, 0 | a forced band skips the search, a forced trim skips both trims |
-| 0x4 | BIAS_TIME | [15:0] | 48 | bias wait after power-up, 0.77 us, over the 0.42 to 0.72 us that the bias block takes to wake over the crossings (`bias_wake`, schematic) |
+| 0x3 | OVERRIDE | [4:0] band, [11:8] trim, [14] band enable, [15] trim enable | 16, 8, 0, 0 | a forced band skips the search and the decision but is still retrimmed, a forced trim skips both trims |
+| 0x4 | BIAS_TIME | [15:0] | 64 | bias wait after power-up, 1.02 us, 42 % over the slowest bias wake of 0.72 us over the 24 crossings (`bias_wake`, schematic) |
 | 0x5 | WAKE_TIME | [15:0] | 16 | amplitude settling on wake |
 | 0x6 | SETTLE_TIME | [7:0] trim, [15:8] band | 8, 8 | wait after each code change, at least 3 for the trim's comparator path |
-| 0x7 | COARSE_WINDOW | [10:1] | 64 | window of the upper four band bits |
-| 0x8 | FINE_WINDOW | [10:1] | 256 | window of the last bit and the nearest-of-two compare |
-| 0x9 | LOCK_WINDOW | [10:1] | 128 | lock window |
-| 0xA | TOLERANCE | [7:0] | 2 | lock tolerance in quarter counts |
-| 0xB | SEARCH_COUNT (read only) | [13:0] | 0 | last search window's fb count, in quarters |
-| 0xC | LOCK_COUNT (read only) | [13:0] | 0 | last lock window's fb count, in quarters |
+| 0x7 | COARSE_WINDOW | [10:1] | 64 | window of each of the upper four band bits, clamped to 32 to 2046 |
+| 0x8 | FINE_WINDOW | [10:1] | 256 | window of each of the two counts of the last band decision, clamped to 128 to 2046 |
+| 0x9 | LOCK_WINDOW | [10:1] | 128 | lock window and vctrl monitor window, clamped to 64 to 2046 |
+| 0xA | TOLERANCE | [7:0] | 2 | fb count tolerance of a lock window, in quarter counts |
+| 0xB | SEARCH_COUNT (read only) | [13:0] | 0 | last search or decision window's fb count, in quarters |
+| 0xC | LOCK_COUNT (read only) | [13:0] | 0 | last whole lock window's fb count, in quarters |
 
-Lock is claimed after 4 good lock windows and lost after 2 bad ones. When vctrl is outside its window at 2 window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 windows without lock, starts a new search. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so wake waits only for the amplitude, then releases them together and skips the search. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power. It is 2.6 times the old block's 369 uW at tt, mostly in the 80 and 128 uA strings that hold the varactor biases off vdd (`make standby` at each corner on the committed design).
+A window written below its lowest value or above 2046 reads back clamped, and bit [0] is dropped. The waits, the settling times and the tolerance can be written as 0 without hanging the sequencer, although a trim settling time under 3 trims on stale comparator readings.
+
+A cold start runs the states below in order. The trim runs at band 16, and the search takes the upper four bits with coarse windows and gives the centre band (the search's code with bit [0] set). The retrim runs at that band, and the decision then counts it with a fine window at the kept trim, counts the neighbour towards the target, and keeps the nearer of the two. The codes are valid only once the decision ends, and a trim or a search clears them. When the target lies beyond the bank (band 31 still above it or band 0 still below), the decision goes to FAIL. The table gives the logic cycles of each step with the reset register values (`tests/logic/tb_sequence.sv`, Icarus, behavioural loop that holds the phase check high for 20 reference cycles after the release).
+
+| Step | State | Logic cycles |
+|---|---|---|
+| bias wait | BIAS | 65 |
+| trim, 4 bits | TRIM | 38 |
+| search, 4 coarse windows | SEARCH | 170 |
+| retrim, 4 bits | RETRIM | 38 |
+| decision, 2 fine windows | DECIDE | 278 |
+| release | RELEASE | 1 |
+| lock, one clean window after the phase check clears | TRACK | 65 |
+
+Lock is claimed after one lock window in which no reference cycle had `phase_high` and the fb count was within the tolerance, and it is dropped within two logic cycles of a `phase_high` or at a count outside the tolerance. When vctrl is outside its window at 2 monitor window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 monitor windows without lock, starts a new search.
+
+The reference-loss check runs only while tracking. When the reference stops, it clears `cp_en` and `out_en` and sets STATUS [11]. When the reference returns, the sequencer goes through WAKE as after standby, with the detector and divider held in reset and released together with the pump, and it runs no search. Lock is then claimed again through the phase check. Standby can be requested in every state. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. A standby during a trim puts the trim back to the power-up code 8, and a standby during the search or the decision puts the band back to the last chosen band. The bias block stays on, so a wake with valid codes waits only for the amplitude, then releases them together and skips the search. A wake without valid codes runs the whole sequence from the bias wait. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power. It is 2.6 times the old block's 369 uW at tt, mostly in the 80 and 128 uA strings that hold the varactor biases off vdd (`make standby` at each corner on the committed design).
 
 | Corner | Standby (uW) | Powered down (uW) | Bias block (uW) |
 |---|---|---|---|
