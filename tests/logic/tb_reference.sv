@@ -24,6 +24,7 @@ module tb_reference;
     logic        divider_rst_n = 1'b0;
     logic        closed;
     real         detune = 0.0;
+    real         release_delay = 1021.0;
     int          relock_left = 0;
     int          failures = 0;
     int          cp_rises = 0;
@@ -83,7 +84,7 @@ module tb_reference;
                                 : FB_PERIOD / 16.0 / (1.0 + 0.0125 * (16.3 - real'(band)));
 
     always @(div_rst_n) begin
-        if (div_rst_n) #(1021.0) divider_rst_n = 1'b1;
+        if (div_rst_n) #(release_delay) divider_rst_n = 1'b1;
         else           divider_rst_n = 1'b0;
     end
 
@@ -266,6 +267,16 @@ module tb_reference;
         read_status(status);
         check(!status[11], "standby was taken for a lost reference");
 
+        lose_reference(1'b1, 10);
+        lose_reference(1'b0, 10);
+
+        // Move fb by 2 ns against the reference through a wake, and lose it again
+        $display("moving fb by 2 ns");
+        release_delay = 1021.0 + 4 * 507.0;
+        write_register(4'h0, 16'h0001);
+        repeat (20) @(posedge clk_logic);
+        write_register(4'h0, 16'h0000);
+        wait_lock("after the wake that moved fb");
         lose_reference(1'b1, 10);
         lose_reference(1'b0, 10);
 
