@@ -144,11 +144,11 @@ module sequencer (
 
                     RELEASE: state <= TRACK;
 
-                    // Wake again when the reference returns after a loss
+                    // Track, and wake again when the reference returns after a loss
                     TRACK: begin
                         if (reference_lost) begin
-                            wait_left <= codes_valid ? wake_wait : bias_wait;
-                            state     <= codes_valid ? WAKE : BIAS;
+                            wait_left <= wake_wait;
+                            state     <= WAKE;
                         end else if (search || search_request) begin
                             search_start <= !override_band;
                             started      <= 1'b0;

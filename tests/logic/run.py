@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic tests: Icarus testbenches, Verilator lint and a Yosys latch check."""
+"""Logic tests: Icarus and Verilator testbenches, Verilator lint and a Yosys latch check."""
 
 import argparse
 import re
@@ -72,6 +72,27 @@ def icarus(bench, workdir):
     return name, figure(result.stdout, line)
 
 
+def verilator(bench, workdir):
+    source, line, name = BENCHES[bench]
+    progress(f"{bench}-verilator: building {source}")
+    build = Path(workdir) / f"{bench}-verilator"
+    sources = [str(path) for path in RTL] + [str(TESTS / "tspc_model.sv"), str(TESTS / source)]
+    result = run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint",
+                  "-Wno-style", "--Mdir", str(build), "--top-module", Path(source).stem, "-o", "bench"]
+                 + sources)
+    if result.returncode != 0:
+        raise CheckError(f"verilator failed:\n{result.stderr}")
+
+    progress(f"{bench}-verilator: running")
+    result = run([str(build / "bench")])
+    for text in result.stdout.splitlines():
+        if text.startswith("FAIL"):
+            progress(f"{bench}-verilator: {text}")
+    if result.returncode != 0:
+        raise CheckError(f"the Verilator bench exited with {result.returncode}:\n{result.stderr}")
+    return f"verilator_{name}", figure(result.stdout, line)
+
+
 def lint(_workdir):
     progress("lint: verilator --lint-only -Wall")
     result = run(["verilator", "--lint-only", "-Wall", "--top-module", TOP]
@@ -103,7 +124,10 @@ def synth(workdir):
     return "latches", latches
 
 
+# Verilator has no unknown values, so the reset test runs in Icarus alone
 CHECKS = {bench: (lambda workdir, bench=bench: icarus(bench, workdir)) for bench in BENCHES}
+CHECKS.update({f"{bench}-verilator": (lambda workdir, bench=bench: verilator(bench, workdir))
+               for bench in BENCHES if bench != "reset"})
 CHECKS.update(lint=lint, synth=synth)
 
 

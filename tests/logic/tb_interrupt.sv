@@ -22,8 +22,10 @@ module tb_interrupt;
     logic        closed;
     real         target_band = 16.3;
     int          relock_left = 0;
+    logic [4:0]  relock_band = 5'd16;
     int          failures = 0;
     logic [15:0] visited = '0;
+    logic [4:0]  chosen_band = 5'd16;
 
     always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
 
@@ -73,15 +75,18 @@ module tb_interrupt;
         else           divider_rst_n = 1'b0;
     end
 
-    always @(band) relock_left = 200;
-
     always @(posedge ref_clk) begin
-        if (relock_left > 0) relock_left--;
+        if (band != relock_band) relock_left = 200;
+        else if (relock_left > 0) relock_left--;
+        relock_band = band;
         #1000 phase_high = !closed || relock_left > 0;
     end
 
-    // Record the states that a wake passes through
-    always @(posedge clk_logic) visited[dut.state] <= 1'b1;
+    // Record the states that a wake passes through, and the band chosen before a trim or search
+    always @(posedge clk_logic) begin
+        visited[dut.state] <= 1'b1;
+        if (dut.state != 4'd2 && dut.state != 4'd3 && dut.state != 4'd10) chosen_band <= band;
+    end
 
     task automatic check(input bit condition, input string label);
         if (!condition) begin
@@ -103,18 +108,16 @@ module tb_interrupt;
     endtask
 
     task automatic wait_lock(input string label);
-        fork : wait_or_time
-            begin
-                wait (out_en);
-                disable wait_or_time;
-            end
-            begin
-                repeat (8000) @(posedge clk_logic);
-                failures++;
-                $display("FAIL no lock %s", label);
-                disable wait_or_time;
-            end
-        join
+        int cycles;
+        cycles = 0;
+        while (!out_en && cycles < 8000) begin
+            @(posedge clk_logic);
+            #1 cycles++;
+        end
+        if (!out_en) begin
+            failures++;
+            $display("FAIL no lock %s", label);
+        end
     endtask
 
     // Wait for a condition checked on every logic cycle, or give up
@@ -124,10 +127,10 @@ module tb_interrupt;
             @(posedge clk_logic);
             #1;
             case (which)
-                0: reached = dut.state == 4'd10 && band != dut.u_sequencer.band_code;
-                1: reached = dut.state == 4'd4 && trim != 4'd8;
-                2: reached = dut.state == 4'd2 && trim != 4'd8;
-                3: reached = dut.state == 4'd3 && band != dut.u_sequencer.band_code;
+                0: reached = dut.state == 4'd10 && band != chosen_band;
+                1: reached = dut.state == 4'd4 && trim == 4'd12;
+                2: reached = dut.state == 4'd2 && trim == 4'd12;
+                3: reached = dut.state == 4'd3 && band != chosen_band;
                 4: reached = dut.state == 4'd1;
                 5: reached = dut.state == 4'd9;
                 6: reached = dut.state == 4'd7;
@@ -194,12 +197,12 @@ module tb_interrupt;
         $display("standby during the retrim");
         write_register(4'h0, 16'h0002);
         wait_for(1, "a retrim step", reached);
-        if (reached) cut("the retrim", dut.u_sequencer.band_code, 4'd8, 1'b1);
+        if (reached) cut("the retrim", chosen_band, 4'd8, 1'b1);
 
         $display("standby during the last band decision");
         write_register(4'h0, 16'h0002);
         wait_for(0, "the decision's neighbour window", reached);
-        if (reached) cut("the decision", dut.u_sequencer.band_code, 4'd10, 1'b1);
+        if (reached) cut("the decision", chosen_band, 4'd10, 1'b1);
 
         $display("standby during a search requested while tracking");
         write_register(4'h0, 16'h0002);

@@ -95,18 +95,16 @@ module tb_lock;
     endtask
 
     task automatic wait_lock(input string label);
-        fork : wait_or_time
-            begin
-                wait (out_en);
-                disable wait_or_time;
-            end
-            begin
-                repeat (8000) @(posedge clk_logic);
-                failures++;
-                $display("FAIL no lock %s", label);
-                disable wait_or_time;
-            end
-        join
+        int cycles;
+        cycles = 0;
+        while (!out_en && cycles < 8000) begin
+            @(posedge clk_logic);
+            #1 cycles++;
+        end
+        if (!out_en) begin
+            failures++;
+            $display("FAIL no lock %s", label);
+        end
     endtask
 
     // Place one high reference cycle on either edge of the logic clock
@@ -122,18 +120,12 @@ module tb_lock;
         pulse_at = ref_cycle + 1;
         @(posedge phase_high);
         pulse_time = $realtime;
-        fork : drop_or_time
-            begin
-                wait (!dut.locked);
-                disable drop_or_time;
-            end
-            begin
-                repeat (8) @(posedge clk_logic);
-                disable drop_or_time;
-            end
-        join
-        dropped = $realtime;
-        #1;
+        repeat (8) begin
+            @(posedge clk_logic);
+            #1;
+            if (!dut.locked) break;
+        end
+        dropped = $realtime - 1.0;
         check(!dut.locked && !out_en, {"one phase error missed on the ", cycle_name});
         check(dropped - pulse_time <= 2 * 2 * REF_PERIOD,
               $sformatf("lock dropped %0.1f ns after the phase error", (dropped - pulse_time) / 1000.0));

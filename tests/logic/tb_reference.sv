@@ -26,6 +26,7 @@ module tb_reference;
     real         detune = 0.0;
     real         release_delay = 1021.0;
     int          relock_left = 0;
+    logic [4:0]  relock_band = 5'd16;
     int          failures = 0;
     int          cp_rises = 0;
     int          out_rises = 0;
@@ -37,6 +38,8 @@ module tb_reference;
     realtime     ref_fall_time = -1.0;
     realtime     clean_time = -1.0;
     realtime     lost_fall_time = -1.0;
+    realtime     cp_fall_time = -1.0;
+    realtime     out_fall_time = -1.0;
     realtime     cp_request_fall_time = -1.0;
     realtime     out_lock_fall_time = -1.0;
 
@@ -89,10 +92,10 @@ module tb_reference;
     end
 
     // Model the phase check, which stays high while the reference is missing
-    always @(band) relock_left = 200;
-
     always @(posedge ref_clk) begin
-        if (relock_left > 0) relock_left--;
+        if (band != relock_band) relock_left = 200;
+        else if (relock_left > 0) relock_left--;
+        relock_band = band;
         #1000 phase_high = !closed || relock_left > 0 || detune != 0.0 || phase_forced;
         if (!phase_high && clean_time < 0.0) clean_time = $realtime;
         if (phase_high) clean_time = -1.0;
@@ -109,6 +112,8 @@ module tb_reference;
         cp_rises++;
     end
     always @(posedge out_en) out_rises++;
+    always @(negedge cp_en) cp_fall_time = $realtime;
+    always @(negedge out_en) out_fall_time = $realtime;
 
     // Record the order in which the gate opens and its inputs fall
     always @(negedge dut.lost) lost_fall_time = $realtime;
@@ -148,18 +153,16 @@ module tb_reference;
     endtask
 
     task automatic wait_lock(input string label);
-        fork : wait_or_time
-            begin
-                wait (out_en);
-                disable wait_or_time;
-            end
-            begin
-                repeat (5000) @(posedge clk_logic);
-                failures++;
-                $display("FAIL no lock %s", label);
-                disable wait_or_time;
-            end
-        join
+        int cycles;
+        cycles = 0;
+        while (!out_en && cycles < 5000) begin
+            @(posedge clk_logic);
+            #1 cycles++;
+        end
+        if (!out_en) begin
+            failures++;
+            $display("FAIL no lock %s", label);
+        end
     endtask
 
     // Stop the reference at one level, then bring it back
@@ -181,20 +184,12 @@ module tb_reference;
         searched  = 1'b0;
         woke      = 1'b0;
 
-        fork : gate_or_time
-            begin
-                wait (!cp_en && !out_en);
-                disable gate_or_time;
-            end
-            begin
-                #(4.0 * FB_PERIOD);
-                disable gate_or_time;
-            end
-        join
-        gated = $realtime;
+        #(4.0 * FB_PERIOD);
+        gated = cp_fall_time > out_fall_time ? cp_fall_time : out_fall_time;
         $display("%s: cp_en and out_en fell %0.2f ns after the first missing edge", name,
                  (gated - missing) / 1000.0);
-        check(!cp_en && !out_en, {name, ": cp_en and out_en still high"});
+        check(!cp_en && !out_en && gated > missing - REF_PERIOD / 2.0,
+              {name, ": cp_en and out_en still high"});
         check(gated - missing <= 1.1 * FB_PERIOD,
               $sformatf("%s: cp_en and out_en fell %0.2f ns after the first missing edge", name,
                         (gated - missing) / 1000.0));

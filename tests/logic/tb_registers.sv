@@ -21,6 +21,7 @@ module tb_registers;
     logic        divider_rst_n = 1'b0;
     logic        closed;
     int          relock_left = 0;
+    logic [4:0]  relock_band = 5'd16;
     int          failures = 0;
 
     always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
@@ -69,10 +70,10 @@ module tb_registers;
         else           divider_rst_n = 1'b0;
     end
 
-    always @(band) relock_left = 200;
-
     always @(posedge ref_clk) begin
-        if (relock_left > 0) relock_left--;
+        if (band != relock_band) relock_left = 200;
+        else if (relock_left > 0) relock_left--;
+        relock_band = band;
         #1000 phase_high = !closed || relock_left > 0;
     end
 
@@ -111,18 +112,16 @@ module tb_registers;
     endtask
 
     task automatic wait_lock(input string label);
-        fork : wait_or_time
-            begin
-                wait (out_en);
-                disable wait_or_time;
-            end
-            begin
-                repeat (8000) @(posedge clk_logic);
-                failures++;
-                $display("FAIL no lock %s (state %0d)", label, dut.state);
-                disable wait_or_time;
-            end
-        join
+        int cycles;
+        cycles = 0;
+        while (!out_en && cycles < 8000) begin
+            @(posedge clk_logic);
+            #1 cycles++;
+        end
+        if (!out_en) begin
+            failures++;
+            $display("FAIL no lock %s (state %0d)", label, dut.state);
+        end
     endtask
 
     // Stop a run that hangs

@@ -18,6 +18,7 @@ module tb_standby;
     logic        vctrl_high = 1'b0;
     logic        phase_high = 1'b1;
     int          relock_left = 0;
+    logic [4:0]  relock_band = 5'd16;
     logic [3:0]  reg_address = 4'd0;
     logic [15:0] reg_write_data = 16'd0;
     logic        reg_write_enable = 1'b0;
@@ -37,6 +38,7 @@ module tb_standby;
     logic        watch_wake = 1'b0;
     logic        searched_in_wake = 1'b0;
     logic        preset_in_wake = 1'b0;
+    logic [4:0]  tracked_band = 5'd16;
 
     always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
 
@@ -83,10 +85,10 @@ module tb_standby;
 
     // Model the phase check: high until the loop is closed, for 200 reference
     // cycles after a band change, and while the loop is detuned
-    always @(band) relock_left = 200;
-
     always @(posedge ref_clk) begin
-        if (relock_left > 0) relock_left--;
+        if (band != relock_band) relock_left = 200;
+        else if (relock_left > 0) relock_left--;
+        relock_band = band;
         #1000 phase_high = !closed || relock_left > 0 || detune != 0.0;
     end
 
@@ -107,8 +109,9 @@ module tb_standby;
         pfd_rise_on_ref_fall = ref_fall_time == $realtime && !ref_clk;
     end
 
-    // Watch the wake for a search or a preset
+    // Watch the wake for a search or a preset, and keep the band of the last tracking cycle
     always @(posedge clk_logic) begin
+        if (dut.state == 4'd6) tracked_band <= band;
         if (watch_wake && (dut.state == 4'd2 || dut.state == 4'd3 || dut.state == 4'd4))
             searched_in_wake <= 1'b1;
         if (watch_wake && preset)
@@ -142,18 +145,16 @@ module tb_standby;
     endtask
 
     task automatic wait_lock(input string label);
-        fork : wait_or_time
-            begin
-                wait (out_en);
-                disable wait_or_time;
-            end
-            begin
-                repeat (5000) @(posedge clk_logic);
-                failures++;
-                $display("FAIL no lock %s", label);
-                disable wait_or_time;
-            end
-        join
+        int cycles;
+        cycles = 0;
+        while (!out_en && cycles < 5000) begin
+            @(posedge clk_logic);
+            #1 cycles++;
+        end
+        if (!out_en) begin
+            failures++;
+            $display("FAIL no lock %s", label);
+        end
     endtask
 
     task automatic check_release(input string label);
@@ -220,7 +221,7 @@ module tb_standby;
         check(!out_en, "output gated during the re-centring");
         wait (dut.state == 4'd3);
         vctrl_high = 1'b0;
-        check(dut.u_sequencer.band_code == band_held - 1'b1, "band stepped once before the search");
+        check(tracked_band == band_held - 1'b1, "band stepped once before the search");
         wait_lock("after the re-centring search");
         check(band == band_held, $sformatf("search after the step chose band %0d", band));
 
