@@ -24,7 +24,9 @@ module tb_reference;
     logic        divider_rst_n = 1'b0;
     logic        closed;
     real         detune = 0.0;
+    real         release_delay = 1021.0;
     int          relock_left = 0;
+    logic [4:0]  relock_band = 5'd16;
     int          failures = 0;
     int          cp_rises = 0;
     int          out_rises = 0;
@@ -35,6 +37,11 @@ module tb_reference;
     realtime     cp_rise_time = -1.0;
     realtime     ref_fall_time = -1.0;
     realtime     clean_time = -1.0;
+    realtime     lost_fall_time = -1.0;
+    realtime     cp_fall_time = -1.0;
+    realtime     out_fall_time = -1.0;
+    realtime     cp_request_fall_time = -1.0;
+    realtime     out_lock_fall_time = -1.0;
 
     always #(REF_PERIOD / 2.0) if (ref_running) ref_clk = ~ref_clk;
 
@@ -80,15 +87,15 @@ module tb_reference;
                                 : FB_PERIOD / 16.0 / (1.0 + 0.0125 * (16.3 - real'(band)));
 
     always @(div_rst_n) begin
-        if (div_rst_n) #(1021.0) divider_rst_n = 1'b1;
+        if (div_rst_n) #(release_delay) divider_rst_n = 1'b1;
         else           divider_rst_n = 1'b0;
     end
 
     // Model the phase check, which stays high while the reference is missing
-    always @(band) relock_left = 200;
-
     always @(posedge ref_clk) begin
-        if (relock_left > 0) relock_left--;
+        if (band != relock_band) relock_left = 200;
+        else if (relock_left > 0) relock_left--;
+        relock_band = band;
         #1000 phase_high = !closed || relock_left > 0 || detune != 0.0 || phase_forced;
         if (!phase_high && clean_time < 0.0) clean_time = $realtime;
         if (phase_high) clean_time = -1.0;
@@ -105,6 +112,13 @@ module tb_reference;
         cp_rises++;
     end
     always @(posedge out_en) out_rises++;
+    always @(negedge cp_en) cp_fall_time = $realtime;
+    always @(negedge out_en) out_fall_time = $realtime;
+
+    // Record the order in which the gate opens and its inputs fall
+    always @(negedge dut.lost) lost_fall_time = $realtime;
+    always @(negedge dut.cp_en_request) cp_request_fall_time = $realtime;
+    always @(negedge dut.out_en_lock) out_lock_fall_time = $realtime;
 
     always @(posedge clk_logic) begin
         if (dut.state != 4'd6 && dut.state != 4'd9 && dut.state != 4'd5 && dut.state != 4'd8)
@@ -139,18 +153,16 @@ module tb_reference;
     endtask
 
     task automatic wait_lock(input string label);
-        fork : wait_or_time
-            begin
-                wait (out_en);
-                disable wait_or_time;
-            end
-            begin
-                repeat (5000) @(posedge clk_logic);
-                failures++;
-                $display("FAIL no lock %s", label);
-                disable wait_or_time;
-            end
-        join
+        int cycles;
+        cycles = 0;
+        while (!out_en && cycles < 5000) begin
+            @(posedge clk_logic);
+            #1 cycles++;
+        end
+        if (!out_en) begin
+            failures++;
+            $display("FAIL no lock %s", label);
+        end
     endtask
 
     // Stop the reference at one level, then bring it back
@@ -172,20 +184,12 @@ module tb_reference;
         searched  = 1'b0;
         woke      = 1'b0;
 
-        fork : gate_or_time
-            begin
-                wait (!cp_en && !out_en);
-                disable gate_or_time;
-            end
-            begin
-                #(4.0 * FB_PERIOD);
-                disable gate_or_time;
-            end
-        join
-        gated = $realtime;
+        #(4.0 * FB_PERIOD);
+        gated = cp_fall_time > out_fall_time ? cp_fall_time : out_fall_time;
         $display("%s: cp_en and out_en fell %0.2f ns after the first missing edge", name,
                  (gated - missing) / 1000.0);
-        check(!cp_en && !out_en, {name, ": cp_en and out_en still high"});
+        check(!cp_en && !out_en && gated > missing - REF_PERIOD / 2.0,
+              {name, ": cp_en and out_en still high"});
         check(gated - missing <= 1.1 * FB_PERIOD,
               $sformatf("%s: cp_en and out_en fell %0.2f ns after the first missing edge", name,
                         (gated - missing) / 1000.0));
@@ -204,6 +208,8 @@ module tb_reference;
               $sformatf("%s: cp_en rose %0d times before the release", name, cp_rises));
         check(pfd_rise_time == div_rise_time && pfd_rise_time == ref_fall_time,
               {name, ": detector and divider not released together on a reference edge"});
+        check(lost_fall_time > cp_request_fall_time && lost_fall_time > out_lock_fall_time,
+              {name, ": the check cleared before the registers behind its gates were low"});
         repeat (200) @(posedge ref_clk);
         check(!out_en && out_rises == 0, {name, ": lock claimed while the phase check fired"});
         phase_forced = 1'b0;
@@ -256,6 +262,16 @@ module tb_reference;
         read_status(status);
         check(!status[11], "standby was taken for a lost reference");
 
+        lose_reference(1'b1, 10);
+        lose_reference(1'b0, 10);
+
+        // Move fb by 2 ns against the reference through a wake, and lose it again
+        $display("moving fb by 2 ns");
+        release_delay = 1021.0 + 4 * 507.0;
+        write_register(4'h0, 16'h0001);
+        repeat (20) @(posedge clk_logic);
+        write_register(4'h0, 16'h0000);
+        wait_lock("after the wake that moved fb");
         lose_reference(1'b1, 10);
         lose_reference(1'b0, 10);
 
