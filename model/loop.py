@@ -313,7 +313,7 @@ class Loop:
             return (self.curve.value(self.parameters.vmid_v) + self.offset) * length
         swing = self.filter.swing(self.v_c1, self.v_ctrl, current, length)
 
-        # Over a small swing the curve is linear, so the mean vctrl gives the cycles
+        # Take the cycles from the mean vctrl where the swing is small enough for a linear curve
         if swing < LINEAR_SWING_V:
             return (self.curve.value(self.filter.mean_vctrl(self.v_c1, self.v_ctrl, current, length))
                     + self.offset) * length

@@ -20,7 +20,7 @@ STANDBY = ("bias_wake_s", "drift_hz")
 OPTIONAL = STANDBY + ("band_vctrl_v", "band_frequency_hz", "trim_amplitude_v", "trim_amp_high",
                       "amp_high_threshold_v")
 
-# Newer keys, read as null where an older set lacks them; a run that needs one refuses it
+# Newer keys, read as null where an older set lacks them. A run that needs one refuses the set.
 PHASE_BOUNDS = ("phase_bound_lead_s", "phase_bound_lag_s")
 TRIM = ("trim_code", "table_trim_code", "trim_pull_hz")
 LATER = PHASE_BOUNDS + TRIM + ("temperature_c",)

@@ -518,7 +518,7 @@ async def standby_in_state(dut, corner, state):
             check(not [item for item in after if item in (TRIM, SEARCH, RETRIM, DECIDE)],
                   "the wake ran a trim or search on valid codes")
 
-        # The kept trim is the last finished retrim's
+        # Check the kept trim against the last finished retrim
         trims = [code for when, step, code in harness.finished_trims if step == RETRIM and when <= claim
                  and (when >= woken or valid_before)]
         trim_at_claim = [level for when, level, _ in harness.history["trim"] if when <= claim]
@@ -526,7 +526,7 @@ async def standby_in_state(dut, corner, state):
         check(trims and trim_at_claim == trims[-1],
               f"trim {trim_at_claim} at the lock claim, the finished retrims gave {trims}")
 
-        # Budget: relock on valid codes, a cold lock otherwise
+        # Judge a wake on valid codes as a relock and any other as a cold lock
         if valid_before:
             en_rise = [when for when, level, _ in harness.history["en"] if level and when >= woken][:1]
             settle = settle_after(harness, en_rise[0], harness.loop.reference_hz) if en_rise else None
@@ -577,7 +577,7 @@ async def reference_hold(dut, corner, level):
         harness.monitors = []
         settled = loop.v_ctrl - start_vctrl
 
-        # Gates fall within two fb periods of the first missing edge
+        # Check that the gates fall within two fb periods of the first missing edge
         for name in ("out_en", "cp_en"):
             falls = [when for when, value, _ in harness.history[name] if not value and when >= first - loop.period]
             delay = falls[0] - first if falls else None
@@ -589,7 +589,7 @@ async def reference_hold(dut, corner, level):
         harness.log(f"{label}: vctrl {settled * 1e3:+.1f} mV at the restore, peak {excursion['peak'] * 1e3:.1f} mV")
         check(abs(settled) < HOLD_VCTRL_V, f"{label}: vctrl moved {settled * 1e3:+.1f} mV by the restore")
 
-        # Lock again without a search, the loss held in the status until cleared
+        # Wait for lock without a search, then read and clear the loss bit
         back = await harness.run(HOLD_RETURN_S, stop=lambda h: h.values["out_en"] == 1)
         returned = loop.time - restore
         after = [item for _, item in state_runs(harness, first)]
@@ -643,7 +643,7 @@ async def temperature_ramp(dut, corner):
         await harness.run(RAMP_S)
         end = harness.loop.time
 
-        # Re-centrings, searches and the time without an output
+        # Count band changes, searches and the time without an output
         bands = [(when, band) for when, band, _ in harness.history["band"] if when >= begin]
         searches = [when for when, item in state_runs(harness, begin) if item == SEARCH]
         times, errors = frequency_errors(harness)
@@ -743,7 +743,7 @@ def reaches(parameters, band, trim, target):
     return curve(parameters.vctrl_low_v) + shift <= target <= curve(parameters.vctrl_high_v) + shift
 
 
-# The review's trim pull: the band decision at the kept trim
+# Decide the last band at the kept trim under the review's trim pull
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS)
 async def pull_decision(dut, corner):
@@ -756,7 +756,7 @@ async def pull_decision(dut, corner):
     harness.log(f"finished trims {trims}")
     check(trims[:1] == [("TRIM", REVIEW_TABLE_TRIM)], f"the power-up trim gave {trims[:1]}")
 
-    # The band when the first decision ends, or where today's logic releases
+    # Take the band at the first release, after DECIDE or, in logic without it, after RETRIM
     runs = state_runs(harness)
     ends = [when for (_, first), (when, second) in zip(runs, runs[1:])
             if second == RELEASE and first in (DECIDE, RETRIM)]
