@@ -61,6 +61,7 @@ module regs #(
     localparam logic [3:0] SEARCH_COUNT  = 4'hB;
     localparam logic [3:0] LOCK_COUNT    = 4'hC;
 
+    // Lowest windows, in logic cycles
     localparam logic [9:0] COARSE_LOWEST = 10'd16;
     localparam logic [9:0] FINE_LOWEST   = 10'd64;
     localparam logic [9:0] LOCK_LOWEST   = 10'd32;
