@@ -52,10 +52,10 @@ The logic in `rtl/` runs the loop: it trims the oscillator's amplitude, searches
 | band, trim | out | 5, 4 | bank and tail codes, overrides included |
 | bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n | out | 1 | analog controls, from one register on the reference's falling edge |
 | out_en | out | 1 | output clock enable, high only while lock is held |
-
-`cp_en` and `out_en` are also gated by the reference-loss check, which is clocked from `fb` and clears them within about one `fb` period of a missing reference edge.
 | reg_address, reg_write_data, reg_write_enable | in | 4, 16, 1 | register writes on the rising edge of clk_logic |
 | reg_read_data | out | 16 | registered, one cycle after the address |
+
+`cp_en` and `out_en` are also gated by the reference-loss check, which is clocked from `fb` and clears them within about one `fb` period of a missing reference edge.
 
 Waits are in logic cycles, windows in reference cycles.
 
@@ -91,7 +91,9 @@ A cold start runs the states below in order. The trim runs at band 16, and the s
 
 Lock is claimed after one lock window in which no reference cycle had `phase_high` and the fb count was within the tolerance, and it is dropped within two logic cycles of a `phase_high` or at a count outside the tolerance. When vctrl is outside its window at 2 monitor window ends in a row, the band steps once towards the centre and `out_en` falls. A second step before lock returns, or 16 monitor windows without lock, starts a new search.
 
-The reference-loss check runs only while tracking. When the reference stops, it clears `cp_en` and `out_en` and sets STATUS [11]. When the reference returns, the sequencer goes through WAKE as after standby, with the detector and divider held in reset and released together with the pump, and it runs no search. Lock is then claimed again through the phase check. Standby can be requested in every state. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. A standby during a trim puts the trim back to the power-up code 8, and a standby during the search or the decision puts the band back to the last chosen band. The bias block stays on, so a wake with valid codes waits only for the amplitude, then releases them together and skips the search. A wake without valid codes runs the whole sequence from the bias wait. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power. It is 2.6 times the old block's 369 uW at tt, mostly in the 80 and 128 uA strings that hold the varactor biases off vdd (`make standby` at each corner on the committed design).
+The reference-loss check runs only while tracking. When the reference stops, it clears `cp_en` and `out_en` and sets STATUS [11]. When the reference returns, the sequencer goes through WAKE as after standby, with the detector and divider held in reset and released together with the pump, and it runs no search. Lock is then claimed again through the phase check.
+
+Standby can be requested in every state. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. A standby during a trim puts the trim back to the power-up code 8, and a standby during the search or the decision puts the band back to the last chosen band. The bias block stays on, so a wake with valid codes waits only for the amplitude, then releases them together and skips the search. A wake without valid codes runs the whole sequence from the bias wait. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power. It is 2.6 times the old block's 369 uW at tt, mostly in the 80 and 128 uA strings that hold the varactor biases off vdd (`make standby` at each corner on the committed design).
 
 | Corner | Standby (uW) | Powered down (uW) | Bias block (uW) |
 |---|---|---|---|
