@@ -55,7 +55,7 @@ The logic in `rtl/` runs the loop: it trims the oscillator's amplitude, searches
 | reg_address, reg_write_data, reg_write_enable | in | 4, 16, 1 | register writes on the rising edge of clk_logic |
 | reg_read_data | out | 16 | registered, one cycle after the address |
 
-`cp_en` and `out_en` are also gated by the reference-loss check, which is clocked from `fb` and clears them within about one `fb` period of a missing reference edge (4.2 to 7.8 ns at 8 ns over 16 `fb` phases, RTL in Icarus with a behavioural divider, `tests/logic/tb_reference.sv` at two of them).
+`cp_en` and `out_en` are also gated by the reference-loss check, which is clocked from `fb` and clears them within about one `fb` period of a missing reference edge (4.2 to 7.8 ns at an 8 ns `fb` period and two `fb` phases, RTL in Icarus with a behavioural divider, `tests/logic/tb_reference.sv`).
 
 Waits are in logic cycles, windows in reference cycles.
 
