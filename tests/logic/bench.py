@@ -40,7 +40,9 @@ def check_parameters(path):
         data = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise logic_run.CheckError(f"{path}: no parameter set ({error})") from None
-    corners = list(data["corners"]) if isinstance(data, dict) and "corners" in data else [data.get("corner")]
+    if not isinstance(data, dict):
+        raise logic_run.CheckError(f"{path}: a parameter file must hold an object")
+    corners = list(data["corners"]) if "corners" in data else [data.get("corner")]
     for corner in corners:
         try:
             parameter_set.require(parameter_set.load(path, corner), REQUIRED, "the logic bench")

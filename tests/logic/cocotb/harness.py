@@ -361,7 +361,8 @@ class Harness:
         previous = self.values["state"]
         for name, value in values.items():
             self._record(name, value)
-        if values["state"] != previous and previous in (TRIM, RETRIM) and values["state"] not in (TRIM, RETRIM, STANDBY):
+        finished = values["state"] not in (TRIM, RETRIM, STANDBY)
+        if values["state"] != previous and previous in (TRIM, RETRIM) and finished:
             self.finished_trims.append((self.loop.time, previous, values["trim"]))
         if values["band"] != self.loop.band:
             self.loop.set_band(values["band"])

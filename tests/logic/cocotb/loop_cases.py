@@ -504,7 +504,8 @@ async def standby_in_state(dut, corner, state):
     claims = [when for when in claims if when >= woken]
     after = [item for _, item in state_runs(harness, woken)]
     harness.log(f"standby in {name} held band {held[0]} trim {held[1]}; after the wake: "
-                f"{[STATE_NAMES[item] for item in after]}, band {harness.values['band']}, trim {harness.values['trim']}")
+                f"{[STATE_NAMES[item] for item in after]}, band {harness.values['band']}, "
+                f"trim {harness.values['trim']}")
     check(locked and claims, f"no lock within {COLD_LIMIT_CYCLES} logic cycles of the wake")
 
     if locked and claims:
