@@ -603,3 +603,32 @@ def test_linear_path_agrees_with_the_quadrature(monkeypatch):
     slow = loop.simulate(loop_parameters, REFERENCE, 0.9, 1e-9, 400)
     assert np.max(np.abs(fast.phase_error - slow.phase_error)) < 1e-15
     assert np.max(np.abs(fast.vctrl - slow.vctrl)) < 1e-6
+
+
+# Figures printed by the block benches
+class FigureBench:
+    def __init__(self):
+        self.figures = {}
+        self.notes = []
+
+    def figure(self, name, value, digits=4):
+        self.figures[name] = value
+
+    def progress(self, text):
+        self.notes.append(text)
+
+
+def test_model_figures_print_wake_to_output_beside_relock():
+    from benches.model_figures import model_figures
+
+    values = json.loads(CASE.read_text())
+    values.pop("note")
+    bench = FigureBench()
+    model_figures(bench, values)
+    assert bench.figures["wake_to_output_us"] > bench.figures["relock_us"] > 0
+
+    # Without the bounds the relock stays and the wake-to-output time is left out with a note
+    bench = FigureBench()
+    model_figures(bench, dict(values, phase_bound_lead_s=None))
+    assert "relock_us" in bench.figures and "wake_to_output_us" not in bench.figures
+    assert any("phase_bound_lead_s" in note for note in bench.notes)
