@@ -148,4 +148,4 @@ Run the model on a corner of the corners file, or on any single parameter set::
    python3 -m model.loop --corner tt
    python3 -m model.loop tests/cases/loop_parameters.json
 
-Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg``, ``relock_us`` and ``cold_lock_us`` are the judged figures, ``wake_to_output_us`` is printed beside ``relock_us`` where the set has the phase check's bounds, and the lines that start with ``model_`` give the gains and the figures at each gain. ``cold_lock_us`` is left out, with a note on stderr, for a set without a band table.
+Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg``, ``relock_us`` and ``cold_lock_us`` are the judged figures, ``wake_to_output_us`` is printed beside ``relock_us`` where the set has the phase check's bounds, and the lines that start with ``model_`` give the gains and the figures at each gain. ``cold_lock_us`` is left out, with a note on stderr, for a set without a band table or without the trim keys, and ``wake_to_output_us`` for a set without the phase bounds.

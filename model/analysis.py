@@ -381,10 +381,13 @@ def main(argv=None):
         except ValueError as error:
             progress(f"no wake-to-output time: {error}")
         cold_lock = None
-        if parameters.band_frequency_hz is not None:
-            cold_lock, _ = cold_lock_us(parameters, progress=progress)
-        else:
+        if parameters.band_frequency_hz is None:
             progress("cold lock not modelled: the parameter set has no band table")
+        else:
+            try:
+                cold_lock, _ = cold_lock_us(parameters, progress=progress)
+            except ValueError as error:
+                progress(f"no cold lock: {error}")
     except ValueError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -632,3 +632,15 @@ def test_model_figures_print_wake_to_output_beside_relock():
     model_figures(bench, dict(values, phase_bound_lead_s=None))
     assert "relock_us" in bench.figures and "wake_to_output_us" not in bench.figures
     assert any("phase_bound_lead_s" in note for note in bench.notes)
+
+
+def test_command_line_leaves_out_the_cold_lock_without_the_trim_keys(tmp_path):
+    data = json.loads(CASE.read_text())
+    data.pop("note")
+    data["trim_pull_hz"] = None
+    path = tmp_path / "older.json"
+    path.write_text(json.dumps(data))
+    result = subprocess.run([sys.executable, "-m", "model.loop", str(path)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=120, check=True)
+    assert "relock_us" in result.stdout and "cold_lock_us" not in result.stdout
+    assert "no cold lock" in result.stderr and "trim_pull_hz" in result.stderr
