@@ -371,7 +371,7 @@ def test_cold_lock_adds_up():
     search = (4 * 64 + 2 * 256) * 2 / REFERENCE
     for item in cases:
         assert item.band == 13 and not item.recentred
-        assert item.cold_lock_s == pytest.approx(1.2e-6 + 6 * 0.2e-6 + search + item.settle_s, rel=1e-12)
+        assert item.cold_lock_s == pytest.approx(1.2e-6 + 8 * 0.2e-6 + search + item.settle_s, rel=1e-12)
         assert 0 < item.settle_s < 2e-6
     assert worst == pytest.approx(max(item.cold_lock_s for item in cases) * 1e6)
 
@@ -394,7 +394,7 @@ def test_command_line_prints_the_figures():
     result = subprocess.run([sys.executable, "-m", "model.loop", str(CASE), "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=120, check=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    for name in ("bandwidth_mhz", "phase_margin_deg", "relock_us", "model_crossover_low_gain_mhz",
+    for name in ("bandwidth_mhz", "phase_margin_deg", "relock_us", "wake_to_output_us", "model_crossover_low_gain_mhz",
                  "model_minus3db_high_gain_mhz"):
         assert math.isfinite(float(figures[name]))
     assert "edge-by-edge model" in result.stderr
@@ -417,3 +417,230 @@ def test_cold_lock_needs_standby_figures(key):
 def test_relock_needs_the_drift():
     with pytest.raises(ValueError, match="drift_hz"):
         analysis.relock_us(case(drift_hz=None))
+
+
+# Trim pull and temperature
+def pulled(**changes):
+    settings = dict(trim_pull_hz=-10e6, trim_code=6, table_trim_code=9, temperature_c=27.0, drift_hz=-40e6)
+    settings.update(changes)
+    return case(**settings)
+
+
+def test_trim_pull_is_taken_from_the_curve_own_code():
+    model = loop.Loop(pulled(), REFERENCE, 0.85, 0.0)
+    centre = model.oscillator_frequency()
+    model.set_trim(8)
+    assert model.oscillator_frequency() - centre == pytest.approx(-20e6, rel=1e-9)
+    model.set_trim(6)
+    assert model.oscillator_frequency() == pytest.approx(centre, rel=1e-12)
+
+    # A band of the table was measured at the power-up code 9
+    model.set_trim(8)
+    model.set_band(17)
+    assert model.oscillator_frequency() == pytest.approx(3.8464e9 + 10e6, rel=1e-9)
+
+
+def test_temperature_follows_the_drift():
+    model = loop.Loop(pulled(), REFERENCE, 0.85, 0.0)
+    centre = model.oscillator_frequency()
+    model.set_temperature(125.0)
+    assert model.oscillator_frequency() - centre == pytest.approx(-40e6 * 98 / 165, rel=1e-9)
+    model.set_temperature(-40.0)
+    assert model.oscillator_frequency() - centre == pytest.approx(40e6 * 67 / 165, rel=1e-9)
+
+    # Both terms and the shift add
+    model.set_trim(7)
+    model.set_frequency_shift(1e6)
+    assert model.oscillator_frequency() - centre == pytest.approx(40e6 * 67 / 165 - 10e6 + 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("call, key", [("set_trim", "trim_pull_hz"), ("set_trim", "table_trim_code"),
+                                       ("set_temperature", "temperature_c"), ("set_temperature", "drift_hz")])
+def test_pull_and_temperature_need_their_keys(call, key):
+    model = loop.Loop(pulled(**{key: None}), REFERENCE, 0.85, 0.0)
+    with pytest.raises(ValueError, match=key):
+        getattr(model, call)(3)
+
+
+def test_trim_code_outside_the_range_fails():
+    model = loop.Loop(pulled(), REFERENCE, 0.85, 0.0)
+    with pytest.raises(ValueError, match="outside"):
+        model.set_trim(16)
+
+
+# Phase check
+def free_running(error_s, **changes):
+    """A flat curve on 32 x the reference, so every pair keeps the initial error exactly."""
+    settings = dict(tuning_frequency_hz=[4.0e9] * 13, phase_bound_lead_s=100e-12, phase_bound_lag_s=150e-12)
+    settings.update(changes)
+    model = loop.Loop(case(**settings), REFERENCE, 0.85, error_s)
+    model.set_pump_enable(False)
+    return model
+
+
+@pytest.mark.parametrize("error, high", [(-120e-12, 1), (-80e-12, 0), (120e-12, 0), (160e-12, 1)])
+def test_phase_bit_on_each_side(error, high):
+    model = free_running(error)
+    model.advance(6.2 / REFERENCE)
+    assert [feedback - reference for _, reference, feedback in model.pairs] == pytest.approx([error] * 6, abs=1e-15)
+    assert model.phase_high == high
+    if high:
+        earlier = 1 / REFERENCE + min(error, 0.0)
+        assert model.phase_changes == [(pytest.approx(earlier + 1e-9, abs=1e-15), 1)]
+    else:
+        assert model.phase_changes == []
+
+
+def test_phase_check_needs_the_bounds():
+    model = free_running(-300e-12, phase_bound_lead_s=None)
+    model.advance(3.5 / REFERENCE)
+    assert model.phase_high == 0
+    with pytest.raises(ValueError, match="phase_bound_lead_s"):
+        loop.phase_outside(model.parameters, -300e-12)
+
+
+def test_held_reference_leaves_the_pump_down():
+    model = free_running(40e-12)
+    model.set_pump_enable(True)
+    model.advance(5.2 / REFERENCE)
+    start = model.v_ctrl
+    model.hold_reference(5.5 / REFERENCE, 15.5 / REFERENCE)
+    model.advance(15.2 / REFERENCE)
+
+    # No reference edges, feedback edges every period, down held from the first feedback edge
+    assert [entry[0] for entry in model.reference_log][-1] == 5
+    assert np.diff(model.feedback_edges) == pytest.approx(1 / REFERENCE, abs=1e-15)
+    assert model.detector == -1
+    assert model.phase_high == 1
+    missing = 6 / REFERENCE + 40e-12
+    assert model.phase_changes == [(pytest.approx(missing + 1e-9, abs=1e-15), 1)]
+    assert model.v_ctrl < start - 0.05
+
+    # The first edge after the hold closes the pair with the feedback ten periods early
+    model.advance(16.5 / REFERENCE)
+    index, reference, feedback = model.pairs[-1]
+    assert index == 6
+    assert reference == pytest.approx(16 / REFERENCE)
+    assert feedback - reference == pytest.approx(-10 / REFERENCE + 40e-12, abs=1e-15)
+    with pytest.raises(ValueError, match="hold"):
+        model.hold_reference(1 / REFERENCE, 2 / REFERENCE)
+
+
+# Last band decision at the kept trim
+@pytest.mark.parametrize("pull, band", [(-40e6, 14), (0.0, 13), (40e6, 12)])
+def test_decision_follows_the_pull_of_the_kept_trim(pull, band):
+    # Bands 12 to 14 come from the table, 40 MHz apart, measured at the power-up code 8
+    pulled_case = case(band=31, table_trim_code=8, trim_code=7, trim_pull_hz=pull)
+    found, elapsed = analysis.band_search(pulled_case, REFERENCE)
+    assert found == band
+    assert elapsed == pytest.approx((4 * 64 + 2 * 256) * 2 / REFERENCE, rel=1e-12)
+
+
+def test_window_count_carries_the_pull():
+    pulled_case = case(band=31, table_trim_code=8, trim_code=7, trim_pull_hz=-10e6)
+    window = 256 * 2 / REFERENCE
+    count, length = analysis.window_count(pulled_case, 13, REFERENCE, 256, trim=5)
+    assert length == pytest.approx(window)
+    assert count == math.floor(4 * (4.0e9 + 30e6) * window / 32) / 4
+
+
+def test_decision_needs_the_trim_keys():
+    with pytest.raises(ValueError, match="trim_pull_hz"):
+        analysis.band_search(case(trim_pull_hz=None), REFERENCE)
+
+
+# Wake to output
+def bounded_trace(errors, period=1 / REFERENCE):
+    errors = np.asarray(errors, dtype=float)
+    time = period * np.arange(1, len(errors) + 1)
+    return loop.Trace(time, errors, np.zeros_like(errors), np.zeros_like(errors))
+
+
+@pytest.mark.parametrize("spoilt, last", [(101e-12, 205), (-151e-12, 205), (-120e-12, 127), (140e-12, 205),
+                                          (math.nan, 205)])
+def test_first_clean_window_on_each_side(spoilt, last):
+    bounds = case(phase_bound_lead_s=150e-12, phase_bound_lag_s=100e-12)
+    errors = np.full(3 * 128, 20e-12)
+    errors[77] = spoilt
+    trace = bounded_trace(errors)
+    assert analysis.first_clean_window(bounds, trace) == pytest.approx(trace.time[last])
+
+
+def test_no_clean_window_and_no_bounds():
+    bounds = case()
+    assert analysis.first_clean_window(bounds, bounded_trace(np.full(200, 300e-12))) is None
+    with pytest.raises(ValueError, match="phase_bound_lag_s"):
+        analysis.first_clean_window(case(phase_bound_lag_s=None), bounded_trace(np.zeros(200)))
+
+
+def test_wake_to_output_of_a_clean_relock():
+    loop_parameters = case(drift_hz=0.0, pump_offset_s=0.0)
+    _, cases = analysis.relock_us(loop_parameters, references_hz=(REFERENCE,), phase_errors_s=(0.0,), run_s=2e-6)
+    assert analysis.wake_to_output_us(cases, loop_parameters) == pytest.approx(0.2 + 128e6 / REFERENCE, abs=1e-6)
+
+    # A 2 ns start delays the window by the pairs it spoils
+    _, late = analysis.relock_us(case(), references_hz=(REFERENCE,), phase_errors_s=(2e-9,))
+    assert analysis.wake_to_output_us(late, case()) > 0.2 + 129e6 / REFERENCE
+    with pytest.raises(ValueError, match="phase_bound_lead_s"):
+        analysis.wake_to_output_us(cases, case(phase_bound_lead_s=None))
+
+
+# Linear path over small swings
+@pytest.mark.parametrize("c2", [1.5e-12, 0.0])
+def test_mean_vctrl_is_the_mean_of_the_response(c2):
+    response = loop.Filter(5e3, 50e-12, c2)
+    time = np.linspace(0, 8e-9, 200001)
+    for current in (300e-6, -300e-6, 0.0):
+        vctrl = response.response(0.8, 0.81, current, time)[1]
+        assert response.mean_vctrl(0.8, 0.81, current, 8e-9) == pytest.approx(np.trapezoid(vctrl, time) / 8e-9,
+                                                                               abs=1e-9)
+
+
+def test_linear_path_agrees_with_the_quadrature(monkeypatch):
+    loop_parameters = case()
+    fast = loop.simulate(loop_parameters, REFERENCE, 0.9, 1e-9, 400)
+    monkeypatch.setattr(loop, "LINEAR_SWING_V", 0.0)
+    slow = loop.simulate(loop_parameters, REFERENCE, 0.9, 1e-9, 400)
+    assert np.max(np.abs(fast.phase_error - slow.phase_error)) < 1e-15
+    assert np.max(np.abs(fast.vctrl - slow.vctrl)) < 1e-6
+
+
+# Figures printed by the block benches
+class FigureBench:
+    def __init__(self):
+        self.figures = {}
+        self.notes = []
+
+    def figure(self, name, value, digits=4):
+        self.figures[name] = value
+
+    def progress(self, text):
+        self.notes.append(text)
+
+
+def test_model_figures_print_wake_to_output_beside_relock():
+    from benches.model_figures import model_figures
+
+    values = json.loads(CASE.read_text())
+    values.pop("note")
+    bench = FigureBench()
+    model_figures(bench, values)
+    assert bench.figures["wake_to_output_us"] > bench.figures["relock_us"] > 0
+
+    # Without the bounds the relock stays and the wake-to-output time is left out with a note
+    bench = FigureBench()
+    model_figures(bench, dict(values, phase_bound_lead_s=None))
+    assert "relock_us" in bench.figures and "wake_to_output_us" not in bench.figures
+    assert any("phase_bound_lead_s" in note for note in bench.notes)
+
+
+def test_command_line_leaves_out_the_cold_lock_without_the_trim_keys(tmp_path):
+    data = json.loads(CASE.read_text())
+    data.pop("note")
+    data["trim_pull_hz"] = None
+    path = tmp_path / "older.json"
+    path.write_text(json.dumps(data))
+    result = subprocess.run([sys.executable, "-m", "model.loop", str(path)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=120, check=True)
+    assert "relock_us" in result.stdout and "cold_lock_us" not in result.stdout
+    assert "no cold lock" in result.stderr and "trim_pull_hz" in result.stderr

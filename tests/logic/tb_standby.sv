@@ -16,6 +16,9 @@ module tb_standby;
     logic [3:0]  trim;
     logic        bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, out_en;
     logic        vctrl_high = 1'b0;
+    logic        phase_high = 1'b1;
+    int          relock_left = 0;
+    logic [4:0]  relock_band = 5'd16;
     logic [3:0]  reg_address = 4'd0;
     logic [15:0] reg_write_data = 16'd0;
     logic        reg_write_enable = 1'b0;
@@ -35,6 +38,7 @@ module tb_standby;
     logic        watch_wake = 1'b0;
     logic        searched_in_wake = 1'b0;
     logic        preset_in_wake = 1'b0;
+    logic [4:0]  tracked_band = 5'd16;
 
     always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
 
@@ -56,6 +60,7 @@ module tb_standby;
         .amp_high         (trim >= 4'd9),
         .vctrl_high       (vctrl_high),
         .vctrl_low        (1'b0),
+        .phase_high       (phase_high),
         .band             (band),
         .trim             (trim),
         .bias_en          (bias_en),
@@ -78,6 +83,15 @@ module tb_standby;
         divider.period = closed ? 500.0 / (1.0 + detune)
                                 : 500.0 / (1.0 + 0.0125 * (16.3 - real'(band)));
 
+    // Model the phase check: high until the loop is closed, for 200 reference
+    // cycles after a band change, and while the loop is detuned
+    always @(posedge ref_clk) begin
+        if (band != relock_band) relock_left = 200;
+        else if (relock_left > 0) relock_left--;
+        relock_band = band;
+        #1000 phase_high = !closed || relock_left > 0 || detune != 0.0;
+    end
+
     always @(div_rst_n) begin
         if (div_rst_n) #(1021.0) divider_rst_n = 1'b1;
         else           divider_rst_n = 1'b0;
@@ -95,8 +109,9 @@ module tb_standby;
         pfd_rise_on_ref_fall = ref_fall_time == $realtime && !ref_clk;
     end
 
-    // Watch the wake for a search or a preset
+    // Watch the wake for a search or a preset, and keep the band of the last tracking cycle
     always @(posedge clk_logic) begin
+        if (dut.state == 4'd6) tracked_band <= band;
         if (watch_wake && (dut.state == 4'd2 || dut.state == 4'd3 || dut.state == 4'd4))
             searched_in_wake <= 1'b1;
         if (watch_wake && preset)
@@ -130,18 +145,16 @@ module tb_standby;
     endtask
 
     task automatic wait_lock(input string label);
-        fork : wait_or_time
-            begin
-                wait (out_en);
-                disable wait_or_time;
-            end
-            begin
-                repeat (5000) @(posedge clk_logic);
-                failures++;
-                $display("FAIL no lock %s", label);
-                disable wait_or_time;
-            end
-        join
+        int cycles;
+        cycles = 0;
+        while (!out_en && cycles < 5000) begin
+            @(posedge clk_logic);
+            #1 cycles++;
+        end
+        if (!out_en) begin
+            failures++;
+            $display("FAIL no lock %s", label);
+        end
     endtask
 
     task automatic check_release(input string label);
@@ -208,22 +221,30 @@ module tb_standby;
         check(!out_en, "output gated during the re-centring");
         wait (dut.state == 4'd3);
         vctrl_high = 1'b0;
-        check(band == band_held - 1'b1, "band stepped once before the search");
+        check(tracked_band == band_held - 1'b1, "band stepped once before the search");
         wait_lock("after the re-centring search");
         check(band == band_held, $sformatf("search after the step chose band %0d", band));
 
         $display("losing lock");
         begin
-            realtime detuned;
-            do @(posedge clk_logic); while (!dut.u_lock_detect.window_end);
-            detuned = $realtime;
-            detune  = 0.03;
-            wait (!out_en);
-            check($realtime - detuned > 1.5 * 32 * REF_PERIOD, "lock lost after one bad window");
-            check($realtime - detuned < 2.5 * 32 * REF_PERIOD,
-                  "lock held for more than two bad windows");
+            realtime phase_rise;
+            realtime restored;
+            repeat (3) @(posedge ref_clk);
+            #2000 detune = 0.03;
+            @(posedge phase_high);
+            phase_rise = $realtime;
+            wait (!dut.locked);
+            check($realtime - phase_rise <= 2 * 2 * REF_PERIOD,
+                  $sformatf("lock dropped %0.1f ns after the phase error", ($realtime - phase_rise) / 1000.0));
+            check(!out_en, "out_en fell with lock");
+            @(posedge ref_clk);
             detune = 0.0;
+            @(negedge phase_high);
+            restored = $realtime;
             wait_lock("after the frequency error is removed");
+            check($realtime - restored >= 64 * REF_PERIOD,
+                  $sformatf("lock claimed %0.1f ns after the phase error ended, within a window",
+                            ($realtime - restored) / 1000.0));
         end
 
         $display("forcing band and trim");
