@@ -23,8 +23,13 @@ xclk clkin bench_gnd bench_gnd bench bench clk_logic sky130_fd_sc_hd__inv_2
 * loop blocks on vctrl
 xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 xpfd ref fb pfd_rst_n up upb dn dnb vdd 0 pfd
+xphase upb dn phase_high vdd 0 phase_check
 xcp up upb dn dnb ibias_cp preset vmid cp_en vctrl vdd 0 cp
 xfilter vctrl 0 loop_filter
+
+* logic input on phase_high
+xphase_load phase_high bench_gnd bench_gnd bench bench phase_high_b sky130_fd_sc_hd__inv_1
+cwire_phase_high phase_high 0 5f
 
 * varactors' vctrl load as a kit capacitor, the committed shunt less the filter's C2
 xvarcap vctrl 0 sky130_fd_pr__cap_mim_m3_1 W={wvar} L={wvar} MF=1 m=1

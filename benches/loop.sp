@@ -43,8 +43,12 @@ xclk clkin bench_gnd bench_gnd bench bench clk_logic sky130_fd_sc_hd__inv_2
 
 xpll ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + bias_en en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
-+ clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd 0 pll_analog
++ clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl phase_high vdd 0 pll_analog
 cout clk_out 0 20f
+
+* logic input on phase_high
+xphase_load phase_high bench_gnd bench_gnd bench bench phase_high_b sky130_fd_sc_hd__inv_1
+cwire_phase_high phase_high 0 5f
 
 * vctrl preset away from vmid
 * The pump's preset switch can only give vmid, so the filter's two capacitor nodes start

@@ -49,12 +49,17 @@ xvarcap vctrl 0 sky130_fd_pr__cap_mim_m3_1 W={wvar} L={wvar} MF=1 m=1
 xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
 xdiv2bias ibias_div div_bias en vdd 0 div2_bias
 xpfd ref fb pfd_rst_n up upb dn dnb vdd 0 pfd
+xphase upb dn phase_high vdd 0 phase_check
 xcp up upb dn dnb ibias_cp preset vmid cp_en vctrl vdd 0 cp
 xfilter vctrl 0 loop_filter
 xcompamp vpk vref clk_logic amp_high en vdd 0 comp
 xsense vctrl vsense 0 vctrl_sense
 xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp
 xcomplow vlo vsense clk_logic vctrl_low en vdd 0 comp
+
+* logic input on phase_high
+xphase_load phase_high bench_gnd bench_gnd bench bench phase_high_b sky130_fd_sc_hd__inv_1
+cwire_phase_high phase_high 0 5f
 
 * wire loads as in the analog loop, less vctrl's, which the varactor load includes
 cwire_fb fb 0 5f

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from sim import measure
+from sim import measure, phase_check
 from sim.bench import Bench
 from sim.loop_measure import (comparator_threshold, pump_gain, settled_reading, start_time,
                                step_capacitance, with_params)
@@ -31,7 +31,7 @@ KEYS = ["corner", "divide", "band", "tuning_vctrl_v", "tuning_frequency_hz", "ba
         "band_frequency_hz", "pump_current_a", "pump_offset_s", "dead_zone_s", "resistance_ohm",
         "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v", "bias_wake_s",
         "oscillator_start_s", "drift_hz", "trim_amplitude_v", "trim_amp_high",
-        "amp_high_threshold_v"]
+        "amp_high_threshold_v", "phase_bound_lead_s", "phase_bound_lag_s"]
 
 
 def deck(name, **values):
@@ -209,11 +209,23 @@ class Collector:
             return
         self.set("bias_wake_s", figures["bias_wake_s"])
 
+    # bounds of the lock check on either side, from its own bench
+    def phase_check(self):
+        try:
+            _, log = self.run("phase_check", (BENCHES / "cells/phase_check.sp").read_text())
+            figures = phase_check.figures(log, self.bench.vdd)
+        except (MeasurementError, RuntimeError) as error:
+            for key in ("phase_bound_lead_s", "phase_bound_lag_s"):
+                self.fail(key, str(error))
+            return
+        self.set("phase_bound_lead_s", figures["phase_bound_lead_s"])
+        self.set("phase_bound_lag_s", figures["phase_bound_lag_s"])
+
     def collect(self, standby=True):
         """The whole set, or without the standby figures (bias wake and drift) that only relock and cold lock use."""
         steps = [(self.pump, "pump_current_a"), (self.power_up_trim, "trim"), (self.choose_band, "band"),
                  (self.retrim, "trim"), (lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
-                 (self.capacitance, "c2_f")]
+                 (self.capacitance, "c2_f"), (self.phase_check, "phase_bound_lead_s")]
         if standby:
             steps.append((self.wake, "bias_wake_s"))
         else:
@@ -255,7 +267,8 @@ def parameter_set(bench, band, trim, controls, table, prefix="model"):
     collector.values["band_vctrl_v"] = [float(control) for control in controls]
     collector.values["band_frequency_hz"] = [[float(value) for value in row] for row in table]
     for step, key in [(collector.pump, "pump_current_a"), (collector.tuning, "tuning_frequency_hz"),
-                      (collector.capacitance, "c2_f"), (collector.wake, "bias_wake_s")]:
+                      (collector.capacitance, "c2_f"), (collector.wake, "bias_wake_s"),
+                      (collector.phase_check, "phase_bound_lead_s")]:
         try:
             step()
         except (MeasurementError, RuntimeError) as error:

@@ -1,7 +1,8 @@
 * pfdcp static phase error of detector and pump
 * vctrl is held by a DC source in place of the loop filter, and the bench reads its current.
 * Clocks are 125 MHz pulses with 50 ps edges through kit inverters. The pump current comes
-* from a bias instance whose other current outputs end in nfet_01v8 diodes (consumer stand-ins).
+* from a bias instance whose other current outputs end in nfet_01v8 diodes (consumer stand-ins). The phase
+* check and its logic input load the detector as in the loop.
 
 .param vc=0.85 off=0 tper=8n
 
@@ -22,8 +23,13 @@ xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
 xifb fbs 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
 
 xpfd ref fb rst_n up upb dn dnb vdd 0 pfd
+xphase upb dn phase_high vdd 0 phase_check
 vc vctrl 0 {vc}
 xcp up upb dn dnb icp preset vmid en vctrl vdd 0 cp
+
+* logic input on phase_high
+xphase_load phase_high 0 0 vdd vdd phase_high_b sky130_fd_sc_hd__inv_1
+cwire_phase_high phase_high 0 5f
 
 .control
 set num_threads=1

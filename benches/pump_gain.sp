@@ -23,8 +23,13 @@ xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xifb fbs 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 
 xpfd ref fb rst_n up upb dn dnb vdd 0 pfd
+xphase upb dn phase_high vdd 0 phase_check
 xcp up upb dn dnb icp preset vmid en vctrl vdd 0 cp
 vc vctrl 0 {vc}
+
+* logic input on phase_high
+xphase_load phase_high 0 0 vdd vdd phase_high_b sky130_fd_sc_hd__inv_1
+cwire_phase_high phase_high 0 5f
 
 * wire loads as in the loop
 cwire_ref ref 0 5f

@@ -2,7 +2,7 @@
 
 .subckt pll_analog ref band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + bias_en en cp_en preset pfd_rst_n div_rst_n out_en clk_logic
-+ clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl vdd vss
++ clk_out fb q4 q8 amp_high vctrl_high vctrl_low vctrl phase_high vdd vss
 
 * bias, on through standby
 xbias ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 bias_en vdd vss bias
@@ -23,6 +23,7 @@ xdiv16 fbclk div_rst_n fb q4 q8 vdd vss tspc_div16
 xpfd ref fb pfd_rst_n up upb dn dnb vdd vss pfd
 xcp up upb dn dnb ibias_cp preset vmid cp_en vctrl vdd vss cp
 xfilter vctrl vss loop_filter
+xphase upb dn phase_high vdd vss phase_check
 
 * monitors
 xcompamp vpk vref clk_logic amp_high en vdd vss comp
