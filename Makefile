@@ -2,6 +2,8 @@
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*.sp)))
+# cell decks whose readings a script of the same name in benches/ judges
+SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
@@ -61,7 +63,10 @@ signoff: setup netlist
 cells: setup netlist
 	@for bench in $(CELL_BENCHES); do \
 	  echo "== $$bench ($(CORNER))"; \
-	  SIGNOFF_CORNER=$(CORNER) python3 benches/deck.py benches/cells/$$bench.sp || exit 1; \
+	  case " $(SCRIPTED_BENCHES) " in \
+	    *" $$bench "*) SIGNOFF_CORNER=$(CORNER) python3 benches/$$bench.py || exit 1 ;; \
+	    *) SIGNOFF_CORNER=$(CORNER) python3 benches/deck.py benches/cells/$$bench.sp || exit 1 ;; \
+	  esac; \
 	done
 
 # Supply power in standby and powered down, on the transistors at one corner

@@ -34,6 +34,7 @@ The divide-by-two takes the tank's common mode directly, so its input bias rests
 | amp_high | out | CMOS | tank amplitude above its reference |
 | vctrl_high, vctrl_low | out | CMOS | vctrl above vhi or below vlo |
 | vctrl | inout | analog | control voltage on the loop filter, for observation only |
+| phase_high | out | CMOS | high when the detector's last pulse showed a phase error beyond the lock bound (about 110 ps at tt), settled within 2 ns of the earlier input edge, for the logic's lock check once a reference cycle; held high while an input is missing |
 | vdd, vss | supply | 1.71 to 1.89 V | supply and ground |
 
 ## Logic
@@ -218,6 +219,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output, and a timer that powers it down when the input has stopped | cml2cmos_duty, cml2cmos_standby |
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
+| `phase_check` | upb dn phase_high vdd vss | the detector's pulse (up or dn) from a kit nand2_1, sampled by a kit dfxtp_1 at the end of 14 kit nand2_1 and 2 inv_1, the gate of the detector's reset path, so phase_high reads high when the pulse outlasts its width at zero phase error by the bound | phase_check |
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
 | `loop_filter` | vctrl vss | 5.5 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
