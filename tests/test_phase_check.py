@@ -86,3 +86,38 @@ def test_a_search_left_wide_fails():
     text = "\n".join(line for line in LOG.splitlines() if "offset 1.01e-10" not in line)
     with pytest.raises(MeasurementError, match="wider than"):
         phase_check.figures(text, VDD)
+
+
+class StubBench:
+    corner = "tt"
+    vdd = VDD
+
+    def __init__(self, log):
+        self.log = log
+
+    def run(self, step, deck):
+        assert "phase_check" in deck
+        return {}, self.log
+
+    def progress(self, text):
+        print(text)
+
+    def figure(self, name, value, digits=4):
+        print(f"{name} = {value}")
+
+
+def test_collector_sets_both_bounds():
+    from benches.parameters import Collector
+    collector = Collector(StubBench(LOG))
+    collector.phase_check()
+    assert collector.values["phase_bound_lag_s"] == pytest.approx(100.5e-12, abs=1e-15)
+    assert collector.values["phase_bound_lead_s"] == pytest.approx(60.5e-12, abs=1e-15)
+    assert not collector.failures
+
+
+def test_collector_fails_both_bounds_on_a_run_without_cases():
+    from benches.parameters import Collector
+    collector = Collector(StubBench(lines_without("phase_case")))
+    collector.phase_check()
+    assert set(collector.failures) == {"phase_bound_lag_s", "phase_bound_lead_s"}
+    assert collector.values["phase_bound_lag_s"] is None

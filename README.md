@@ -117,6 +117,17 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start. The model's cold lock at ss with a 125 MHz reference and a drift shift ends its band search at a band whose curve does not reach the target, so the stretch row has no figure there (`cold-lock` in `signoff/pending`).
 
+The phase check's rows are the project's own and have not been in a CI run yet. The figures below come from `signoff sim signoff/boctide.toml phase` at each corner (schematic). Each bound is the phase error midway between the largest case that reads low and the smallest that reads high, 1.25 ps apart, with the detector carrying the pump and phase_high carrying a kit inverter and 5 fF.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| phase_check_bound_lag, fb late (ps) | 60 to 200 | 114.4 | 169.4 | 90.6 | `phase`, schematic |
+| phase_check_bound_lead, fb early (ps) | 60 to 200 | 111.9 | 168.1 | 88.1 | `phase`, schematic |
+| phase_check_missing_reference | 1 | 1 | 1 | 1 | `phase`, schematic |
+| phase_check_settle (ns) | at most 4 | 1.32 | 1.85 | 1.02 | `phase`, schematic |
+
+With the phase check on the detector's outputs, `pfdcp` gives 16.2 ps at tt over its 12 samples, against 20.7 ps without it in a run of the same samples (`signoff sim`, schematic). The ss and ff corners of `pfdcp` were not run again with the new load.
+
 ### Oscillator
 
 The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The varactor sections are a fifth wider than in the first redesign and the bank units 0.85 of their size, so the fine reach holds the drift and the pushing at ss (reach_margin attempts 2 and 3), and the filter resistor is 5.5 kOhm for the higher gain. The band step is read from settled counts either side of the chosen band: the bank table reads each band 7 ns after the one before it, too soon after the largest bit switches off, and gave a step a fifth short at ss (`band_step_table_mhz`, printed beside it). The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run above (`blocks` bench, schematic).
@@ -158,6 +169,7 @@ The CI run above took 1735 s (29 minutes) on 8 cores and 164 CPU-minutes; `.ci/r
 | `margin` | 8 | 91 / 94 / 138 |
 | `pump` | 4 | 100 / 87 / 86 |
 | `pfdcp` | 30 a run | 217 / 228 / 234 over 12 samples each |
+| `phase` | 4 | 55 / 71 / 60, from `signoff sim`, not yet in CI |
 | `spur` | 8 | 29 / 29 / 29 |
 | `logic` | 10 | 95 |
 
