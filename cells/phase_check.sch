@@ -100,19 +100,19 @@ N 1600 260 1720 260 {lab=stage12}
 N 1720 260 1720 240 {lab=stage12}
 N 1720 240 1760 240 {lab=stage12}
 C {lab_pin.sym} 1760 280 0 1 {name=l15 lab=vdd}
-T {bound} 1780 310 0 0 0.2 0.2 {}
+T {adds to the bound} 1780 310 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 2100 260 0 0 {name=xstage14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 1880 260 2000 260 {lab=stage13}
 N 2000 260 2000 240 {lab=stage13}
 N 2000 240 2040 240 {lab=stage13}
 C {lab_pin.sym} 2040 280 0 1 {name=l16 lab=vdd}
-T {bound} 2060 310 0 0 0.2 0.2 {}
+T {adds to the bound} 2060 310 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2380 260 0 0 {name=xtrim1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 2160 260 2340 260 {lab=stage14}
-T {bound, finer step} 2340 290 0 0 0.2 0.2 {}
+T {adds to the bound, a finer step} 2340 290 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2540 260 0 0 {name=xtrim2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 2420 260 2500 260 {lab=sample_b}
-T {bound, finer step} 2500 290 0 0 0.2 0.2 {}
+T {adds to the bound, a finer step} 2500 290 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 2830 270 0 0 {name=xflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 2580 260 2740 260 {lab=sample}
 C {lab_pin.sym} 2740 280 0 1 {name=l17 lab=pulse}

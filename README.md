@@ -212,7 +212,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
-| `benches/` | `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress at the bank ends), `margin.py` (the model's margin from this run's pump and filter) and `logic_spur.py` (the logic clock's sideband from the window comparators' kick on vctrl) as command benches, `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), the standby power deck (`standby.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress at the bank ends), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband from the window comparators' kick on vctrl) as command benches, `pfdcp.sp` (deck bench), the loop's settling run with a behavioural oscillator and dividers (`loop_settling.sp`) and its transistor run (`loop.sp`), the two first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`), the standby power deck (`standby.sp`), and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | `cm_predict.py`, the common-mode prediction |
 | `sim/` | the deck runner, the waveform and tuning measurements used by the benches, and the loop runs' edge count, correction sign and model comparison (`loop_compare.py`) |
 | `tests/` | known-answer tests of the prediction and the measurements, with their inputs in `tests/cases/` |
