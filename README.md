@@ -126,7 +126,7 @@ The phase check's rows are the project's own and have not been in a CI run yet. 
 | phase_check_missing_reference | 1 | 1 | 1 | 1 | `phase`, schematic |
 | phase_check_settle (ns) | at most 4 | 1.32 | 1.85 | 1.02 | `phase`, schematic |
 
-With the phase check on the detector's outputs, `pfdcp` gives 16.2 ps at tt over its 12 samples, against 20.7 ps without it in a run of the same samples (`signoff sim`, schematic). The ss and ff corners of `pfdcp` were not run again with the new load.
+With the phase check on the detector's outputs, `pfdcp` gives 16.2, 24.7 and 15.8 ps at tt, ss and ff over its 12 samples (`signoff sim`, schematic). Without it a run of the same samples gave 20.7 ps at tt, and the CI run above 31.8 and 14.4 ps at ss and ff. The extra cells raise the bench's CPU time from 13 to 15 s a sample to 19 to 24 s.
 
 ### Oscillator
 
