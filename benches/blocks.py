@@ -360,7 +360,7 @@ def main():
     bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)
 
     # Run the loop model on this corner's own block benches
-    values = parameter_set(bench, trim_band, code, CONTROLS, table)
+    values = parameter_set(bench, trim_band, code, CONTROLS, table, table_trim=power_up)
     margin, side = oscillator.reach_margin_steps(reach["down"], reach["up"], values["drift_hz"], pushing, step)
     bench.progress(f"least reach margin on the {side} side: reach less {oscillator.SEARCH_RESIDUAL_STEPS} step, "
                    f"the drift and the pushing over {oscillator.SUPPLY_SPAN_V} V")

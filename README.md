@@ -34,6 +34,7 @@ The divide-by-two takes the tank's common mode directly, so its input bias rests
 | amp_high | out | CMOS | tank amplitude above its reference |
 | vctrl_high, vctrl_low | out | CMOS | vctrl above vhi or below vlo |
 | vctrl | inout | analog | control voltage on the loop filter, for observation only |
+| phase_high | out | CMOS | high when the detector's last pulse showed a phase error beyond the lock bound (about 110 ps at tt), settled within 2 ns of the earlier input edge, for the logic's lock check once a reference cycle; held high while an input is missing |
 | vdd, vss | supply | 1.71 to 1.89 V | supply and ground |
 
 ## Logic
@@ -137,6 +138,17 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start.
 
+The phase check's rows are the project's own and have not been in a CI run yet. The figures below come from `signoff sim signoff/boctide.toml phase` at each corner (schematic). Each bound is the phase error midway between the largest case that reads low and the smallest that reads high, 1.25 ps apart, with the detector carrying the pump and phase_high carrying a kit inverter and 5 fF.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| phase_check_bound_lag, fb late (ps) | 60 to 200 | 114.4 | 169.4 | 90.6 | `phase`, schematic |
+| phase_check_bound_lead, fb early (ps) | 60 to 200 | 111.9 | 168.1 | 88.1 | `phase`, schematic |
+| phase_check_missing_reference | 1 | 1 | 1 | 1 | `phase`, schematic |
+| phase_check_settle (ns) | at most 4 | 1.32 | 1.85 | 1.02 | `phase`, schematic |
+
+With the phase check on the detector's outputs, `pfdcp` gives 16.2, 24.7 and 15.8 ps at tt, ss and ff over its 12 samples (`signoff sim`, schematic). Without it a run of the same samples gave 20.7 ps at tt, and the CI run above 31.8 and 14.4 ps at ss and ff. The extra cells raise the bench's CPU time from 13 to 15 s a sample to 19 to 24 s.
+
 ### Oscillator
 
 The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The varactor sections are a fifth wider than in the first redesign and the bank units 0.85 of their size, so the fine reach holds the drift and the pushing at ss (reach_margin attempts 2 and 3), and the filter resistor is 5.5 kOhm for the higher gain. The band step is read from settled counts either side of the chosen band: the bank table reads each band 7 ns after the one before it, too soon after the largest bit switches off, and gave a step a fifth short at ss (`band_step_table_mhz`, printed beside it). The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run above (`blocks` bench, schematic).
@@ -186,6 +198,7 @@ The CI run above took 1735 s (29 minutes) on 8 cores and 164 CPU-minutes; `.ci/r
 | `margin` | 8 | 91 / 94 / 138 |
 | `pump` | 4 | 100 / 87 / 86 |
 | `pfdcp` | 30 a run | 217 / 228 / 234 over 12 samples each |
+| `phase` | 4 | 55 / 71 / 60, from `signoff sim`, not yet in CI |
 | `spur` | 8 | 29 / 29 / 29 |
 | `logic` | 10 | 95 |
 
@@ -230,7 +243,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter) and `logic_spur.py` (the logic clock's sideband on vctrl); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
@@ -250,6 +263,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output, and a timer that powers it down when the input has stopped | cml2cmos_duty, cml2cmos_standby |
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
+| `phase_check` | upb dn phase_high vdd vss | the detector's pulse (up or dn) from a kit nand2_1, sampled by a kit dfxtp_1 at the end of 14 kit nand2_1 and 2 inv_1, the gate of the detector's reset path, so phase_high reads high when the pulse outlasts its width at zero phase error by the bound | phase_check |
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
 | `loop_filter` | vctrl vss | 5.5 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
