@@ -35,6 +35,10 @@ TUNE_SETTLE_S = 7e-9
 TUNE_COUNT_S = 4e-9
 TUNE_START_S = 40e-9
 TUNE_CONTROL_SETTLE_S = 20e-9
+
+# Extra wait where the two largest bank bits switch off, since an off switch's nodes rise
+# through the bled follower with a time constant of about 30 ns
+TUNE_OFF_SETTLE_S = {4: 90e-9, 3: 45e-9}
 TUNE_HOLD_S = 50e-9
 GAIN_POINTS = 10
 GAIN_TARGET_HZ = 4.00e9
@@ -111,9 +115,15 @@ def tuning_figures(bench, code):
     order = [tuning.gray(index) for index in range(32)]
     points = []
     repeats = []
+    previous = None
     for turn, control in enumerate(CONTROLS):
         for index, band in enumerate(order if turn % 2 == 0 else order[::-1]):
-            points.append((band, control, TUNE_CONTROL_SETTLE_S if index == 0 else None))
+            settle = TUNE_CONTROL_SETTLE_S if index == 0 else None
+            for bit, wait in TUNE_OFF_SETTLE_S.items():
+                if previous is not None and previous >> bit & 1 and not band >> bit & 1:
+                    settle = max(settle or TUNE_SETTLE_S, wait)
+            points.append((band, control, settle))
+            previous = band
             if control == 0.85 and band in (0, 31):
                 repeats.append(len(points) - 1)
                 points.append((band, control, TUNE_HOLD_S - TUNE_COUNT_S))

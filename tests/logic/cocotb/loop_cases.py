@@ -225,7 +225,9 @@ async def divider_phases(dut, corner):
 
     # Allow either of two bands for a target within one count of their midpoint
     target = parameters.divide * reference
-    at_vmid = sorted((abs(band_curve(parameters, band)(parameters.vmid_v) - target), band) for band in range(32))
+    # Compare the bands at the kept trim, where the last decision is made
+    at_vmid = sorted((abs(band_curve(parameters, band)(parameters.vmid_v)
+                          + trim_shift(parameters, band, parameters.trim_code) - target), band) for band in range(32))
     resolution = target / (4 * 2 * 256)
     boundary = at_vmid[1][0] - at_vmid[0][0] <= 2 * resolution
     dut._log.info(f"{corner} {PHASE_MHZ:g} MHz: nearest bands at vmid {at_vmid[0][1]} and {at_vmid[1][1]}, "
@@ -242,9 +244,10 @@ async def divider_phases(dut, corner):
         await harness.run_cycles(BAND_SETTLE_CYCLES + 1)
         counts.append(harness.loop.divider_count)
 
+        # Take the band at the release, after the last decision
         done = await harness.run_cycles(FAIL_LIMIT_CYCLES,
-                                        stop=lambda h: h.values["state"] in (RETRIM, FAIL))
-        check(done and harness.values["state"] == RETRIM, f"release delay {delay}: search did not end well")
+                                        stop=lambda h: h.values["state"] in (RELEASE, FAIL))
+        check(done and harness.values["state"] == RELEASE, f"release delay {delay}: search did not end well")
         chosen.append(harness.values["band"])
         dut._log.info(f"divider release delayed {delay} counts, count {counts[-1]} at the first window: "
                       f"band {harness.values['band']}")
