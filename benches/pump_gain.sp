@@ -1,8 +1,11 @@
 Detector and pump charge per reference cycle against phase offset
-* vctrl is held at vmid by a source, which collects the pump's charge.
+* vctrl is held at vmid by a source, which collects the pump's charge. With fine set, the
+* offsets lie a few picoseconds either side of center, for the dead zone.
 
-.param vc=0.85 offset=0 tref=8n
+.param vc=0.85 offset=0 tref=8n center=0 fine=0
 .csparam tref={tref}
+.csparam center={center}
+.csparam fine={fine}
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -52,9 +55,15 @@ alterparam vc = $&vmid_v
 setplot const
 let tstop = 4 * tref
 let tfrom = 2 * tref
-foreach k 0 1 2
+let index = 0
+if fine > 0
+  set steps = ( -20p -10p -5p -2p 2p 5p 10p 20p )
+else
+  set steps = ( -100p 0 100p )
+end
+foreach step $steps
   setplot const
-  let offset_s = ($k - 1) * 100p
+  let offset_s = center + $step
   alterparam offset = $&offset_s
   reset
   tran 10p $&const.tstop
@@ -65,8 +74,12 @@ foreach k 0 1 2
     quit 1
   end
   let cycle_charge = charge / 2
-  echo offset_{$k}_s = $&const.offset_s
-  echo charge_{$k}_c = $&cycle_charge
+  set label = "$&const.index"
+  echo offset_{$label}_s = $&const.offset_s
+  echo charge_{$label}_c = $&cycle_charge
+  destroy all
+  let const.index = const.index + 1
 end
+echo offset_points = $&const.index
 .endc
 .end

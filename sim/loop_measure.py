@@ -58,6 +58,27 @@ def pump_gain(offsets, charges):
     raise MeasurementError("the pump charge does not cross zero inside the offsets")
 
 
+def dead_zone(offsets, charges, tolerance=0.5):
+    """Dead zone of detector and pump, and the nearest offset to the zero of charge that was run.
+
+    The line is pump_gain's fit over the same points. A point is linear when its charge has
+    the line's sign and lies within tolerance of the line's charge at its offset. The dead
+    zone is the largest distance from the zero of a point that is not linear, and 0 when
+    every point is, in the model's sense that a pair inside it gives no net charge.
+    """
+    offsets, charges = _finite_points(offsets, charges)
+    current, zero = pump_gain(offsets, charges)
+    distance = offsets - zero
+    line = current * distance
+    near = distance != 0
+    if not np.any(near):
+        raise MeasurementError("no offset away from the zero of charge")
+    linear = (charges * line > 0) & (np.abs(charges - line) <= tolerance * np.abs(line))
+    outside = near & ~linear
+    width = float(np.max(np.abs(distance[outside]))) if np.any(outside) else 0.0
+    return width, float(np.min(np.abs(distance[near])))
+
+
 def _window_mean(time, signal, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:

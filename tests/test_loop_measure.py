@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from sim.loop_measure import (comparator_threshold, pump_gain, settled_reading, start_time, step_capacitance,
-                              vctrl_for_frequency, with_params)
+from sim.loop_measure import (comparator_threshold, dead_zone, pump_gain, settled_reading, start_time,
+                              step_capacitance, vctrl_for_frequency, with_params)
 from sim.measure import MeasurementError
 
 
@@ -53,6 +53,74 @@ def test_pump_gain_no_zero_fails():
 def test_pump_gain_garbled_fails(offsets, charges):
     with pytest.raises(MeasurementError):
         pump_gain(offsets, charges)
+
+
+# dead zone from offsets a few picoseconds either side of the zero
+FINE_STEPS = np.array([-20, -10, -5, -2, 2, 5, 10, 20]) * 1e-12
+
+
+def fine_charges(zero, width=0.0, current=520e-6, shift=False):
+    """Charges of a pump whose pairs inside width of the zero give almost nothing, or give width less."""
+    offsets = zero + FINE_STEPS
+    distance = offsets - zero
+    if shift:
+        charges = current * np.sign(distance) * np.maximum(np.abs(distance) - width, 0.0)
+    else:
+        charges = np.where(np.abs(distance) < width, 0.0, current * distance)
+    return offsets, np.where(charges == 0, 1e-19 * np.sign(distance), charges)
+
+
+@pytest.mark.parametrize("zero", [-1.5e-12, 7.3e-12, -9.1e-12])
+def test_dead_zone_of_a_line(zero):
+    width, nearest = dead_zone(*fine_charges(zero))
+    assert width == 0.0
+    assert nearest == pytest.approx(2e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("shift", [False, True])
+def test_dead_zone_found(shift):
+    # 3 ps of dead zone: the 2 ps points fail, and the zero lies between them
+    width, nearest = dead_zone(*fine_charges(-1.5e-12, 3e-12, shift=shift))
+    assert 2e-12 <= width <= 5.001e-12
+
+
+def test_dead_zone_wide():
+    width, _ = dead_zone(*fine_charges(0.0, 12e-12))
+    assert 10e-12 <= width <= 20e-12
+
+
+def test_dead_zone_gain_change_is_not_a_dead_zone():
+    # 30 % more gain near the zero than at the ends is still linear in this sense
+    offsets = FINE_STEPS
+    charges = 520e-6 * offsets * np.where(np.abs(offsets) < 6e-12, 1.3, 1.0)
+    assert dead_zone(offsets, charges)[0] == 0.0
+
+
+def test_dead_zone_either_order():
+    offsets, charges = fine_charges(-1.5e-12, 3e-12)
+    order = np.array([3, 0, 7, 5, 1, 6, 2, 4])
+    assert dead_zone(offsets[order], charges[order]) == dead_zone(offsets, charges)
+
+
+def test_dead_zone_wrong_sign_point():
+    offsets, charges = fine_charges(0.0)
+    charges[4] = -charges[4]
+    assert dead_zone(offsets, charges)[0] >= 2e-12
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "flat", "repeat"])
+def test_dead_zone_garbled_fails(garble):
+    offsets, charges = fine_charges(0.0)
+    if garble == "nan":
+        charges[2] = np.nan
+    elif garble == "short":
+        charges = charges[:-1]
+    elif garble == "flat":
+        charges = np.zeros_like(charges)
+    else:
+        offsets[3] = offsets[4]
+    with pytest.raises(MeasurementError):
+        dead_zone(offsets, charges)
 
 
 # capacitance from a charge step
