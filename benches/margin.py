@@ -16,7 +16,7 @@ COMMITTED = ROOT / "model/corners.json"
 
 # Keys that this bench measures again; the oscillator's keys stay as committed
 MEASURED = ("vmid_v", "vctrl_low_v", "vctrl_high_v", "pump_current_a", "pump_offset_s",
-            "resistance_ohm", "c1_f", "c2_f")
+            "dead_zone_s", "resistance_ohm", "c1_f", "c2_f")
 
 
 def merged(committed, fresh):
@@ -39,6 +39,7 @@ def main():
     collector.set("band", committed["band"])
     collector.pump()
     collector.retrim()
+    collector.pump_load()
     collector.capacitance()
     values = merged(committed, collector.values)
 

@@ -12,7 +12,7 @@ import numpy as np
 
 from sim import measure
 from sim.bench import Bench
-from sim.loop_measure import (comparator_threshold, pump_gain, settled_reading, start_time,
+from sim.loop_measure import (comparator_threshold, dead_zone, pump_gain, settled_reading, start_time,
                                step_capacitance, with_params)
 from sim.measure import MeasurementError
 
@@ -56,6 +56,16 @@ def trim_search(bench, band, vctrl, step="trim"):
     return int(figures["trim_code"]), figures["amplitude_v"]
 
 
+def charge_points(figures, count):
+    """Offsets and charges per cycle of a pump deck, which must have run count offsets."""
+    (points,) = required(figures, "offset_points")
+    if points != count:
+        raise MeasurementError(f"the pump deck ran {points:.0f} offsets, not {count}")
+    offsets = required(figures, *[f"offset_{index}_s" for index in range(count)])
+    charges = required(figures, *[f"charge_{index}_c" for index in range(count)])
+    return offsets, charges
+
+
 def required(figures, *names):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -71,7 +81,7 @@ class Collector:
         self.prefix = prefix
         self.trim = trim
         self.values = {key: None for key in KEYS}
-        self.values.update(corner=bench.corner, divide=DIVIDE, dead_zone_s=0.0)
+        self.values.update(corner=bench.corner, divide=DIVIDE)
         self.failures = {}
         self.band_counts = {}
         self.vctrl_load_f = None
@@ -91,16 +101,30 @@ class Collector:
         self.failures[key] = reason
         self.bench.progress(f"{key} failed: {reason}")
 
-    # bias levels and detector-and-pump gain
+    # bias levels, held-vctrl gain and dead zone
     def pump(self):
         figures, _ = self.run("pump_gain", deck("pump_gain.sp"))
         vmid, low, high = required(figures, "vmid_v", "vctrl_low_v", "vctrl_high_v")
         self.set("vmid_v", vmid)
         self.set("vctrl_low_v", low)
         self.set("vctrl_high_v", high)
-        offsets = required(figures, "offset_0_s", "offset_1_s", "offset_2_s")
-        charges = required(figures, "charge_0_c", "charge_1_c", "charge_2_c")
-        current, offset = pump_gain(offsets, charges)
+        current, offset = pump_gain(*charge_points(figures, 3))
+        self.bench.figure("pump_held_current_a", current, 6)
+        self.bench.figure("pump_held_offset_s", offset, 6)
+
+        figures, _ = self.run("dead_zone", deck("pump_gain.sp", center=offset, fine=1))
+        width, nearest = dead_zone(*charge_points(figures, 8))
+        self.bench.progress(f"pump charge linear down to {nearest * 1e12:.2f} ps from its zero"
+                            if width == 0 else f"pump charge not linear within {width * 1e12:.2f} ps of its zero")
+        self.bench.figure("dead_zone_nearest_s", nearest)
+        self.set("dead_zone_s", width)
+
+    # detector-and-pump gain into the filter and the running oscillator's vctrl load
+    def pump_load(self):
+        if self.values["band"] is None or self.trim is None:
+            raise RuntimeError("no band or trim code for the pump's load")
+        figures, _ = self.run("pump_load", deck("pump_load.sp", band=self.values["band"], trim=self.trim))
+        current, offset = pump_gain(*charge_points(figures, 3))
         self.set("pump_current_a", current)
         self.set("pump_offset_s", offset)
 
@@ -211,8 +235,9 @@ class Collector:
 
     def collect(self, standby=True):
         """The whole set, or without the standby figures (bias wake and drift) that only relock and cold lock use."""
-        steps = [(self.pump, "pump_current_a"), (self.power_up_trim, "trim"), (self.choose_band, "band"),
-                 (self.retrim, "trim"), (lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
+        steps = [(self.pump, "vmid_v"), (self.power_up_trim, "trim"), (self.choose_band, "band"),
+                 (self.retrim, "trim"), (self.pump_load, "pump_current_a"),
+                 (lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
                  (self.capacitance, "c2_f")]
         if standby:
             steps.append((self.wake, "bias_wake_s"))
@@ -223,7 +248,7 @@ class Collector:
                 step()
             except (MeasurementError, RuntimeError) as error:
                 self.fail(key, str(error))
-                if key in ("pump_current_a", "trim", "band"):
+                if key in ("vmid_v", "trim", "band"):
                     break
         for key in ("band_frequency_hz", "trim_amplitude_v", "trim_amp_high", "amp_high_threshold_v"):
             self.bench.progress(f"{key} left null, it comes from the blocks bench")
@@ -254,7 +279,8 @@ def parameter_set(bench, band, trim, controls, table, prefix="model"):
     collector.set("band", band)
     collector.values["band_vctrl_v"] = [float(control) for control in controls]
     collector.values["band_frequency_hz"] = [[float(value) for value in row] for row in table]
-    for step, key in [(collector.pump, "pump_current_a"), (collector.tuning, "tuning_frequency_hz"),
+    for step, key in [(collector.pump, "vmid_v"), (collector.pump_load, "pump_current_a"),
+                      (collector.tuning, "tuning_frequency_hz"),
                       (collector.capacitance, "c2_f"), (collector.wake, "bias_wake_s")]:
         try:
             step()

@@ -40,11 +40,11 @@ One corner's parameters are a JSON object, all in SI units. ``model/corners.json
    * - ``band_vctrl_v``, ``band_frequency_hz``
      - frequency of each of the 32 bands at a few vctrl points, or both null
    * - ``pump_current_a``
-     - effective pump gain, net charge per cycle over phase offset at plus and minus 100 ps
+     - effective pump gain, net charge per cycle over phase offset at plus and minus 100 ps, with the pump started from vmid into the filter and the running oscillator's vctrl load at the chosen band and trim code (``benches/pump_load.sp``)
    * - ``pump_offset_s``
-     - phase offset of zero net charge
+     - phase offset of zero net charge into the same load
    * - ``dead_zone_s``
-     - dead zone of detector and pump, 0 when there is none
+     - dead zone of detector and pump from charges 2 to 20 ps either side of the zero with vctrl held at vmid (``benches/pump_gain.sp``), 0 when every one of them is within half of the line's charge
    * - ``resistance_ohm``, ``c1_f``, ``c2_f``
      - filter R, C1 and the total shunt capacitance on vctrl
    * - ``vmid_v``, ``vctrl_low_v``, ``vctrl_high_v``
