@@ -15,7 +15,7 @@ from model import loop as loop_model
 from model import parameters as model_parameters
 from sim import measure
 from sim.bench import Bench
-from sim.loop_compare import correction_sign, count_errors, model_error_pct
+from sim.loop_compare import correction_sign, count_errors, gain_error_pct, gain_scale, trace_difference_pct
 from sim.loop_measure import vctrl_for_frequency
 
 PERIOD_S = 1 / REFERENCE_HZ
@@ -47,13 +47,17 @@ def edges_after_release(bench, path, columns, minimum):
     return waves, reference_edges, feedback_edges, errors
 
 
-def model_trace(parameters, vctrl, errors):
+def model_trace(parameters, vctrl, errors, scale=1.0):
     """Model phase error at the same reference edges, from the run's preset and first error.
 
     The model's start error is the lag the first feedback edge would have at the preset
     frequency, while the run's first error already has the first up pulse's speed-up in it.
-    The start error is solved so that the model's first edge matches the run's.
+    The start error is solved so that the model's first edge matches the run's. scale
+    multiplies the model's pump current.
     """
+    if scale != 1.0:
+        parameters = parameters.replace(pump_current_a=scale * parameters.pump_current_a)
+
     def first(start):
         trace = loop_model.simulate(parameters, REFERENCE_HZ, vctrl, start, 1, band=parameters.band)
         return float(trace.phase_error[0]) - float(errors[0])
@@ -116,7 +120,7 @@ def main():
     model = model_trace(parameters, preset, errors)
     save_trace(bench.folder / "settling_trace.txt", edges, errors, model)
     bench.progress("settling run against the model: model_error_settling_pct")
-    bench.figure("model_error_settling_pct", model_error_pct(errors, model))
+    bench.figure("model_error_settling_pct", trace_difference_pct(errors, model))
 
     # transistor run, started at the settling run's locked vctrl with a reference phase step
     stop = first_reference + (TRANSISTOR_CYCLES + 0.6) * PERIOD_S
@@ -125,7 +129,8 @@ def main():
     figures, _ = bench.run("transistors", text)
     measure.reached(figures, "loop_end_s", stop)
     waves, edges, feedback_edges, errors = edges_after_release(
-        bench, bench.folder / "transistors/loop.txt", ["v(vctrl)", "i(vdd)"], TRANSISTOR_CYCLES)
+        bench, bench.folder / "transistors/loop.txt", ["v(vctrl)", "i(vdd)", "v(xpll.outp)", "v(xpll.outn)"],
+        TRANSISTOR_CYCLES)
     time, vctrl, current = waves[0], waves[3], waves[4]
     np.savetxt(bench.folder / "phase_error.txt", np.column_stack([edges, errors]),
                header="reference_edge_s phase_error_s")
@@ -134,8 +139,10 @@ def main():
     bench.progress(f"transistor run: {errors.size} cycles, initial_error_ps, count_errors, "
                    "correction_sign, power_mw")
     bench.figure("initial_error_ps", errors[0] * 1e12)
-    counted = feedback_edges[(feedback_edges > edges[0] - PERIOD_S / 2) & (feedback_edges < edges[-1] + PERIOD_S / 2)]
-    counts = count_errors(np.append(edges - PERIOD_S / 2, edges[-1] + PERIOD_S / 2), counted)
+    oscillator_edges = measure.crossings(time, waves[5] - waves[6], 0.0)
+    counted = feedback_edges[feedback_edges > RELEASE_S]
+    counts = count_errors(counted, oscillator_edges, DIVIDE)
+    bench.progress(f"transistor run: {DIVIDE} oscillator cycles expected in each of {counted.size - 1} feedback cycles")
     bench.figure("count_errors", counts)
     means = [measure.average(time, vctrl, first, second) for first, second in zip(edges[:-1], edges[1:])]
     start = measure.average(time, vctrl, edges[0] - PERIOD_S, edges[0])
@@ -146,13 +153,16 @@ def main():
     # model against the transistor run
     model = model_trace(parameters, locked, errors)
     save_trace(bench.folder / "transistor_trace.txt", edges, errors, model)
-    bench.progress("transistor run against the model: model_error_pct")
-    bench.figure("model_error_pct", model_error_pct(errors, model))
+    bench.progress("transistor run against the model: model_error_pct, model_gain_scale, model_gain_error_pct")
+    bench.figure("model_error_pct", trace_difference_pct(errors, model))
+    scale = gain_scale(errors, lambda scale: model_trace(parameters, locked, errors, scale))
+    bench.figure("model_gain_scale", scale)
+    bench.figure("model_gain_error_pct", gain_error_pct(scale))
     bench.figure("loop_cpu_s", bench.child_cpu_seconds(), 5)
 
     failed = []
     if counts != 0:
-        failed.append(f"{counts} reference cycles without exactly one feedback edge")
+        failed.append(f"{counts} feedback cycles without exactly {DIVIDE} oscillator cycles")
     if sign != 1:
         failed.append(f"correction sign {sign}")
     failed += [f"parameters {key}: {reason}" for key, reason in values["failures"].items()]

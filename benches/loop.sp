@@ -62,9 +62,9 @@ ikick xpll.outp xpll.outn pulse(0 1m 0 20p 20p 100p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) i(vdd)
+save v(ref) v(fb) v(vctrl) i(vdd) v(xpll.outp) v(xpll.outn)
 tran 5p $&tstop 0 5p
-wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd) v(xpll.outp) v(xpll.outn)
 let loop_end_s = time[length(time) - 1]
 echo loop_end_s = $&loop_end_s
 .endc
