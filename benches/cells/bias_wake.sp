@@ -56,6 +56,7 @@ tran 1n 2u 0 1n
 linearize
 let ten = 5n
 let twake = 0
+let tlate = 0.75 * time[length(time) - 1] - ten
 let period = 16
 let samples = length(time)
 let last = samples - period
@@ -104,6 +105,12 @@ foreach source vicp vidiv vivco
   if t > twake
     let twake = t
   end
+end
+
+* An output still moving in the last quarter of the run has not settled, so its time is no reading
+if twake > tlate
+  echo "Error: an output has not settled within the first three quarters of the run"
+  quit 1
 end
 echo "bias_wake_s = $&twake"
 .endc
