@@ -268,3 +268,32 @@ def test_threshold_never_flips_or_garbled():
         comparator_threshold([0.5, float("nan")], [0.0, 1.8], 0.9)
     with pytest.raises(MeasurementError):
         comparator_threshold([0.5], [0.0], 0.9)
+
+
+# pump deck figures
+def pump_figures(count):
+    figures = {"offset_points": float(count)}
+    for index in range(count):
+        figures[f"offset_{index}_s"] = (index - 1) * 100e-12
+        figures[f"charge_{index}_c"] = (index - 1) * 51e-15
+    return figures
+
+
+def test_charge_points_read_in_order():
+    from benches.parameters import charge_points
+    offsets, charges = charge_points(pump_figures(3), 3)
+    assert offsets == [-100e-12, 0.0, 100e-12]
+    assert pump_gain(offsets, charges)[0] == pytest.approx(510e-6)
+
+
+def test_charge_points_short_run_fails():
+    from benches.parameters import charge_points
+    with pytest.raises(MeasurementError):
+        charge_points(pump_figures(3), 8)
+    figures = pump_figures(8)
+    del figures["charge_5_c"]
+    with pytest.raises(MeasurementError):
+        charge_points(figures, 8)
+    del figures["offset_points"]
+    with pytest.raises(MeasurementError):
+        charge_points(figures, 8)
