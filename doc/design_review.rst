@@ -160,7 +160,7 @@ Cases of the review of the first loop
 Cases of the review of the logic, model and corners
 ---------------------------------------------------
 
-Only the cases that the redesigned oscillator and its benches cover are listed here. D13, D16, D17, D20 to D22, D25 and D26 concern the logic and the model and stay open in ``signoff/pending`` under relock and logic_bench.
+Only the cases that the redesigned oscillator and its benches cover are listed here, with D13 and D20 as far as their benches go. D16, D17, D21, D22, D25 and D26 concern the logic and the model and stay open in ``signoff/pending`` under relock and logic_bench.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +181,11 @@ Only the cases that the redesigned oscillator and its benches cover are listed h
      - Serious
      - ``vctrl_sense``, 200 kOhm and 0.5 pF, between vctrl and both window comparators. The loop's settling, transistor and charge-step decks run ``clk_logic`` at half the reference.
      - Row logic_clock_spur of the project's own (``spur`` bench), and the ``loop`` rows with the clock running.
+   * - D13
+     - The agreement figure passed half and 1.5 times the gain, the pump gain deck held vctrl, and the count check counted feedback edges per reference period.
+     - Serious
+     - The pump's gain and offset are read into the filter and the running oscillator's vctrl load from vmid (``benches/pump_load.sp``). The transistor run counts oscillator cycles between consecutive feedback edges. The loop bench prints the model's best-fitting pump current scale, which reads 50 % from 1 at half and 1.5 times the gain. The row still holds the trace difference, because the scale fit reads 20.4, 13.7 and 14.2 % at tt, ss and ff, and at tt the pump's sink gives about 15 % less on the step's long down pulses than the model's small-signal current (design notes, Transistor loop slower than the model after a phase step).
+     - ``loop`` bench: ``count_errors``, ``model_gain_scale`` and ``model_gain_error_pct``; ``margin`` and ``blocks`` benches with the pump in its load.
    * - D14
      - Supply pushing was -386 to -449 MHz/V, three times the tuning gain.
      - Serious
@@ -201,6 +206,11 @@ Only the cases that the redesigned oscillator and its benches cover are listed h
      - Minor
      - A wake path for the new varactor legs and start-up senses that release at every crossing.
      - ``bias_wake.sp`` at the 24 crossings of process, supply, temperature and passives: 0.42 to 0.72 us, slowest at ss, 1.71 V, -40 C with high passives. Five crossings exceed 0.6 us, so the default bias wait keeps 6 % margin there, not 25 %, which stands in ``signoff/pending`` under bias-wake.
+   * - D20
+     - The trim deck told a missing decision by decision < 0, the wake deck read the comparators' kick on vlo as unsettled, and ``dead_zone_s`` was typed.
+     - Minor
+     - The trim deck reads each decision against half the supply and tells the missing mark apart at -0.5 V. The wake deck judges each output on its average over one comparator clock period, and fails when an output still moves in the last quarter of the run. ``dead_zone_s`` comes from charges 2 to 20 ps either side of the held pump's zero.
+     - ``trim.sp`` at ss, -40 C, 1.71 V reads -1.4 nV as low and goes on to code 11. ``bias_wake.sp`` at ss and ff, 125 C, 1.71 V, low passives: vlo settles in 0.13 and 0.14 us. ``dead_zone_s`` is 0 at tt, ss and ff, the nearest offset 1.9 to 2.0 ps from the zero (``margin`` bench).
    * - D23
      - A tail reference that powers down with ``en`` would wake inside the relock time.
      - Serious
