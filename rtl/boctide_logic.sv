@@ -226,12 +226,14 @@ module boctide_logic #(
         .out_en             (out_en_lock)
     );
 
-    // Watch the reference from fb while tracking
+    // Watch the reference from fb while tracking, and from q8 while locked
     reference_check u_reference_check (
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .fb      (fb),
+        .q8      (q8),
         .enable  (check_en),
+        .locked  (out_en_lock),
         .lost    (lost)
     );
 

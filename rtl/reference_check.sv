@@ -4,7 +4,9 @@ module reference_check (
     input  logic ref_clk,
     input  logic rst_n,
     input  logic fb,
+    input  logic q8,
     input  logic enable,
+    input  logic locked,
     output logic lost
 );
 
@@ -62,6 +64,35 @@ module reference_check (
         end
     end
 
-    assign lost = rise_lost || fall_lost;
+    // Bring the lock into the q8 domain
+    logic [1:0] lock_sync;
+
+    always_ff @(negedge q8 or negedge enable) begin
+        if (!enable) lock_sync <= '0;
+        else         lock_sync <= {lock_sync[0], locked};
+    end
+
+    // Compare the count at each quarter point with the one half a period
+    // earlier. In lock each reference edge lies about 2 ns from a q8 falling
+    // edge, so every half period holds exactly one edge and a missing one is
+    // caught at the next quarter point. Without lock a reference edge can
+    // fall on a quarter point and a fast fb can leave a half period without
+    // one, so only the full period is compared then.
+    // A divider reset can drop q8 while this compare is armed, but the reset
+    // is retimed on a reference falling edge, so the sample counts that edge.
+    logic [1:0] quarter_sample;
+    logic       quarter_lost;
+
+    always_ff @(negedge q8 or negedge enable) begin
+        if (!enable) begin
+            quarter_sample <= '0;
+            quarter_lost   <= 1'b0;
+        end else begin
+            quarter_sample <= edges;
+            quarter_lost   <= quarter_lost || (lock_sync[1] && edges == quarter_sample);
+        end
+    end
+
+    assign lost = rise_lost || fall_lost || quarter_lost;
 
 endmodule
