@@ -4,8 +4,10 @@
 
 module tb_reference;
 
-    localparam real REF_PERIOD = 8000.0;
-    localparam real FB_PERIOD  = 8000.0;
+    localparam real REF_PERIOD   = 8000.0;
+    localparam real FB_PERIOD    = 8000.0;
+    localparam real LOCK_PHASE   = 50.0;
+    localparam real LOCKED_LIMIT = 3000.0;
 
     logic        ref_clk = 1'b0;
     logic        ref_running = 1'b1;
@@ -24,12 +26,18 @@ module tb_reference;
     logic        divider_rst_n = 1'b0;
     logic        closed;
     real         detune = 0.0;
+    real         phase_target = LOCK_PHASE;
+    real         fb_phase = 0.0;
+    realtime     ref_rise_time = 0.0;
     real         release_delay = 1021.0;
     int          relock_left = 0;
     logic [4:0]  relock_band = 5'd16;
     int          failures = 0;
     int          cp_rises = 0;
     int          out_rises = 0;
+    int          out_falls = 0;
+    real         disarm_phase = 0.0;
+    int          armed_resets = 0;
     logic        searched = 1'b0;
     logic        woke = 1'b0;
     realtime     pfd_rise_time = -1.0;
@@ -82,16 +90,32 @@ module tb_reference;
     // Model the loop: fb follows the reference once the detector runs, else the band sets it
     assign closed = pfd_rst_n && cp_en && !preset;
 
-    always @(band or closed or detune)
-        divider.period = closed ? FB_PERIOD / 16.0 / (1.0 + detune)
-                                : FB_PERIOD / 16.0 / (1.0 + 0.0125 * (16.3 - real'(band)));
+    // Measure fb's rising edge against the reference's, within half a period
+    always @(posedge ref_clk) ref_rise_time = $realtime;
+
+    always @(posedge fb) begin
+        fb_phase = $realtime - ref_rise_time;
+        if (fb_phase > REF_PERIOD / 2.0) fb_phase -= REF_PERIOD;
+    end
+
+    // Pull fb towards phase_target on each cycle, except while the reference is
+    // missing or detune makes the phase slip
+    always @(band or closed or detune or ref_running or fb_phase or phase_target) begin
+        if (!closed)
+            divider.period = FB_PERIOD / 16.0 / (1.0 + 0.0125 * (16.3 - real'(band)));
+        else if (detune != 0.0 || !ref_running)
+            divider.period = FB_PERIOD / 16.0 / (1.0 + detune);
+        else
+            divider.period = (FB_PERIOD - 0.1 * (fb_phase - phase_target)) / 16.0;
+    end
 
     always @(div_rst_n) begin
         if (div_rst_n) #(release_delay) divider_rst_n = 1'b1;
         else           divider_rst_n = 1'b0;
     end
 
-    // Model the phase check, which stays high while the reference is missing
+    // Model the phase check, which stays high while the reference is missing.
+    // It ignores fb's phase, so lock can be held at a set phase error.
     always @(posedge ref_clk) begin
         if (band != relock_band) relock_left = 200;
         else if (relock_left > 0) relock_left--;
@@ -113,7 +137,12 @@ module tb_reference;
     end
     always @(posedge out_en) out_rises++;
     always @(negedge cp_en) cp_fall_time = $realtime;
-    always @(negedge out_en) out_fall_time = $realtime;
+    always @(negedge out_en) begin
+        out_fall_time = $realtime;
+        out_falls++;
+    end
+    always @(negedge dut.u_reference_check.lock_sync[1]) disarm_phase = fb_phase;
+    always @(negedge div_rst_n) if (q8 && dut.u_reference_check.lock_sync[1]) armed_resets++;
 
     // Record the order in which the gate opens and its inputs fall
     always @(negedge dut.lost) lost_fall_time = $realtime;
@@ -166,40 +195,56 @@ module tb_reference;
     endtask
 
     // Stop the reference at one level, then bring it back
-    task automatic lose_reference(input logic level, input int stopped_cycles);
+    task automatic lose_reference(input logic level, input bit hold_lock);
         realtime     missing;
-        realtime     gated;
+        realtime     last_edge;
         logic [15:0] status;
         string       name;
-        name = level ? "stopped high" : "stopped low";
+        name = {level ? "stopped high" : "stopped low", hold_lock ? " in lock" : " without lock"};
 
-        $display("reference %s", name);
-        check(out_en && cp_en, {name, ": locked before the loss"});
+        $display("reference %s at %0.2f ns", name, fb_phase / 1000.0);
+        if (hold_lock)
+            check(out_en && cp_en && dut.u_reference_check.lock_sync[1],
+                  {name, ": lock not held before the loss"});
+        else
+            check(cp_en && !out_en && !dut.u_reference_check.lock_sync[1],
+                  {name, ": lock held or the pump off before the loss"});
         if (level) @(posedge ref_clk);
         else       @(negedge ref_clk);
         #1 ref_running = 1'b0;
-        missing = $realtime - 1.0 + REF_PERIOD / 2.0;
+        last_edge = $realtime - 1.0;
+        missing   = last_edge + REF_PERIOD / 2.0;
         cp_rises  = 0;
         out_rises = 0;
         searched  = 1'b0;
         woke      = 1'b0;
 
         #(4.0 * FB_PERIOD);
-        gated = cp_fall_time > out_fall_time ? cp_fall_time : out_fall_time;
-        $display("%s: cp_en and out_en fell %0.2f ns after the first missing edge", name,
-                 (gated - missing) / 1000.0);
-        check(!cp_en && !out_en && gated > missing - REF_PERIOD / 2.0,
-              {name, ": cp_en and out_en still high"});
-        check(gated - missing <= 1.1 * FB_PERIOD,
-              $sformatf("%s: cp_en and out_en fell %0.2f ns after the first missing edge", name,
-                        (gated - missing) / 1000.0));
+        check(!cp_en && !out_en && cp_fall_time > last_edge, {name, ": cp_en or out_en still high"});
+        if (hold_lock) begin
+            $display("%s: cp_en fell %0.2f ns and out_en %0.2f ns after the first missing edge",
+                     name, (cp_fall_time - missing) / 1000.0, (out_fall_time - missing) / 1000.0);
+            check(out_fall_time > last_edge, {name, ": out_en fell before the reference stopped"});
+            check(cp_fall_time - missing <= LOCKED_LIMIT && out_fall_time - missing <= LOCKED_LIMIT,
+                  $sformatf("%s: cp_en and out_en fell %0.2f and %0.2f ns after the first missing edge",
+                            name, (cp_fall_time - missing) / 1000.0, (out_fall_time - missing) / 1000.0));
+        end else begin
+            $display("%s: cp_en fell %0.2f ns after the first missing edge", name,
+                     (cp_fall_time - missing) / 1000.0);
+            check(cp_fall_time - missing <= 1.1 * FB_PERIOD,
+                  $sformatf("%s: cp_en fell %0.2f ns after the first missing edge", name,
+                            (cp_fall_time - missing) / 1000.0));
+            check(!dut.u_reference_check.quarter_lost,
+                  {name, ": the quarter-point compare acted without lock"});
+        end
 
-        #(stopped_cycles * REF_PERIOD);
+        #(10 * REF_PERIOD);
         check(!cp_en && !out_en && cp_rises == 0 && out_rises == 0,
               {name, ": cp_en or out_en rose while the reference was missing"});
 
         // Hold the phase check high after the return, so that lock must wait for it
         phase_forced = 1'b1;
+        detune = 0.0;
         #1 ref_running = 1'b1;
         wait (woke);
         @(posedge pfd_rst_n);
@@ -224,6 +269,65 @@ module tb_reference;
         write_register(4'h0, 16'h0004);
         read_status(status);
         check(!status[11], {name, ": reference_lost not cleared by CONTROL[2]"});
+        repeat (4) @(posedge ref_clk);
+    endtask
+
+    // Enter standby from lock and wake
+    task automatic standby_wake();
+        logic [15:0] status;
+
+        $display("standby and wake with the divider held at %0.2f ns", fb_phase / 1000.0);
+        check(out_en && dut.u_reference_check.lock_sync[1], "lock not held before the standby");
+        write_register(4'h0, 16'h0001);
+        repeat (50) @(posedge clk_logic);
+        write_register(4'h0, 16'h0000);
+        wait_lock("after the wake");
+        read_status(status);
+        check(!status[11], "standby was taken for a lost reference");
+        repeat (4) @(posedge ref_clk);
+    endtask
+
+    // Drop lock through the phase check and keep the pump running
+    task automatic drop_lock(input real offset);
+        phase_forced = 1'b1;
+        detune       = offset;
+        repeat (20) @(posedge ref_clk);
+    endtask
+
+    // Claim lock at a phase error, hold it, and release it
+    task automatic hold_phase(input real phase);
+        logic [15:0] status;
+        int          falls;
+        string       name;
+        name = $sformatf("lock at %0.1f ns", phase / 1000.0);
+
+        $display("claiming and releasing %s", name);
+        drop_lock(0.0);
+        phase_target = phase;
+        repeat (100) @(posedge ref_clk);
+        phase_forced = 1'b0;
+        wait_lock(name);
+        falls = out_falls;
+        repeat (300) @(posedge ref_clk);
+        $display("%s: fb %0.3f ns from the reference", name, fb_phase / 1000.0);
+        check(fb_phase - phase < 20.0 && phase - fb_phase < 20.0,
+              $sformatf("%s: fb settled %0.3f ns from the reference", name, fb_phase / 1000.0));
+        check(out_en && cp_en && out_falls == falls && dut.u_reference_check.lock_sync[1],
+              {name, ": lock or the quarter-point compare not held"});
+        read_status(status);
+        check(!status[11], {name, ": the reference was taken for lost while locked"});
+
+        drop_lock(0.0);
+        repeat (50) @(posedge ref_clk);
+        read_status(status);
+        check(!out_en && cp_en && !status[11] && dut.state == 4'd6,
+              {name, ": the reference was taken for lost at the release"});
+
+        phase_target = LOCK_PHASE;
+        repeat (100) @(posedge ref_clk);
+        phase_forced = 1'b0;
+        wait_lock({"after ", name});
+        repeat (4) @(posedge ref_clk);
     endtask
 
     // Stop a run that hangs
@@ -243,37 +347,60 @@ module tb_reference;
 
         $display("cold start");
         wait_lock("after the cold start");
+        repeat (4) @(posedge ref_clk);
 
         $display("slipping the phase at 1.5 %% either way");
+        check(out_en && dut.u_reference_check.lock_sync[1], "lock not held before the slip");
         detune = 0.015;
         repeat (400) @(posedge ref_clk);
+        $display("the quarter-point compare stood down at %0.2f ns", disarm_phase / 1000.0);
         detune = -0.015;
         repeat (400) @(posedge ref_clk);
         detune = 0.0;
         read_status(status);
         check(!status[11] && dut.state == 4'd6, "a slipping phase was taken for a lost reference");
         wait_lock("after the phase slips");
+        repeat (4) @(posedge ref_clk);
 
-        $display("standby and wake with the divider held");
-        write_register(4'h0, 16'h0001);
-        repeat (50) @(posedge clk_logic);
-        write_register(4'h0, 16'h0000);
-        wait_lock("after the wake");
-        read_status(status);
-        check(!status[11], "standby was taken for a lost reference");
+        standby_wake();
 
-        lose_reference(1'b1, 10);
-        lose_reference(1'b0, 10);
+        hold_phase(1500.0);
+        hold_phase(-1500.0);
 
-        // Move fb by 2 ns against the reference through a wake, and lose it again
-        $display("moving fb by 2 ns");
-        release_delay = 1021.0 + 4 * 507.0;
-        write_register(4'h0, 16'h0001);
-        repeat (20) @(posedge clk_logic);
-        write_register(4'h0, 16'h0000);
-        wait_lock("after the wake that moved fb");
-        lose_reference(1'b1, 10);
-        lose_reference(1'b0, 10);
+        lose_reference(1'b1, 1'b1);
+        lose_reference(1'b0, 1'b1);
+        drop_lock(0.0);
+        lose_reference(1'b1, 1'b0);
+        drop_lock(0.0);
+        lose_reference(1'b0, 1'b0);
+
+        // Repeat with fb ahead of the reference, where the full period takes longest
+        $display("moving fb to %0.2f ns", -LOCK_PHASE / 1000.0);
+        phase_target = -LOCK_PHASE;
+        repeat (100) @(posedge ref_clk);
+        standby_wake();
+        lose_reference(1'b1, 1'b1);
+        lose_reference(1'b0, 1'b1);
+        drop_lock(0.0);
+        lose_reference(1'b1, 1'b0);
+        drop_lock(0.0);
+        lose_reference(1'b0, 1'b0);
+        phase_target = LOCK_PHASE;
+
+        // Lose the reference while fb runs fast or slow without lock
+        $display("detuning fb by 1.5 %% either way");
+        drop_lock(0.015);
+        lose_reference(1'b1, 1'b0);
+        drop_lock(0.015);
+        lose_reference(1'b0, 1'b0);
+        drop_lock(-0.015);
+        lose_reference(1'b1, 1'b0);
+        drop_lock(-0.015);
+        lose_reference(1'b0, 1'b0);
+
+        // The divider reset drops q8 at a reference falling edge
+        $display("%0d divider resets dropped q8 with the quarter-point compare armed", armed_resets);
+        check(armed_resets > 0, "no divider reset dropped q8 with the quarter-point compare armed");
 
         $display("failures = %0d", failures);
         $finish;
