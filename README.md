@@ -55,7 +55,7 @@ The logic in `rtl/` runs the loop: it trims the oscillator's amplitude, searches
 | reg_address, reg_write_data, reg_write_enable | in | 4, 16, 1 | register writes on the rising edge of clk_logic |
 | reg_read_data | out | 16 | registered, one cycle after the address |
 
-`cp_en` and `out_en` are also gated by the reference-loss check, which is clocked from `fb` and clears them within about one `fb` period of a missing reference edge (4.2 to 7.8 ns at an 8 ns `fb` period and two `fb` phases, RTL in Icarus with a behavioural divider, `tests/logic/tb_reference.sv`).
+`cp_en` and `out_en` are also gated by the reference-loss check, which counts both reference edges and compares the count on `fb` and `q8`. While lock is held, it compares at the quarter points of the `fb` period (the falling edges of `q8`) and clears the gates at the next quarter point after a missing reference edge, 1.91 to 2.01 ns later with `fb` 50 ps either side of the reference. Without lock it compares over a whole `fb` period, which takes 4.05 to 7.95 ns at those phases and 5.29 to 6.73 ns with `fb` 1.5 % fast or slow. These times are from the RTL in Icarus and Verilator with a behavioural divider and loop at an 8 ns `fb` period (`tests/logic/tb_reference.sv`), which also finds no false loss with lock held at 1.5 ns phase errors.
 
 Waits are in logic cycles, windows in reference cycles.
 
