@@ -153,11 +153,14 @@ def main():
     # model against the transistor run
     model = model_trace(parameters, locked, errors)
     save_trace(bench.folder / "transistor_trace.txt", edges, errors, model)
-    bench.progress("transistor run against the model: model_error_pct, model_gain_scale, model_gain_error_pct")
-    bench.figure("model_error_pct", trace_difference_pct(errors, model))
+    # Judge the model by the gain scale that fits the transistor run best, which a wrong gain moves;
+    # the trace difference passes half and 1.5 times the gain, so it is printed only
+    bench.progress("transistor run against the model: model_gain_scale, model_error_pct (gain fit), "
+                   "model_trace_difference_pct")
     scale = gain_scale(errors, lambda scale: model_trace(parameters, locked, errors, scale))
     bench.figure("model_gain_scale", scale)
-    bench.figure("model_gain_error_pct", gain_error_pct(scale))
+    bench.figure("model_error_pct", gain_error_pct(scale))
+    bench.figure("model_trace_difference_pct", trace_difference_pct(errors, model))
     bench.figure("loop_cpu_s", bench.child_cpu_seconds(), 5)
 
     failed = []
