@@ -18,8 +18,13 @@ RELOCK_RUN_S = 4e-6
 BANDWIDTH_WINDOW_MHZ = (1.5, 4.5)
 GRID = np.logspace(2, 11, 3601)
 LOGIC_DIVIDE = 2
+
+# Reset values of the logic's registers: windows in reference cycles, waits in logic cycles
 SEARCH_WINDOW_CYCLES = 64
 LAST_WINDOW_CYCLES = 256
+BAND_SETTLE_CYCLES = 8
+TRIM_SETTLE_CYCLES = 8
+BIAS_WAIT_CYCLES = 96
 LOCK_WINDOW_REFERENCES = 128
 TRIM_DECISIONS = 8
 
@@ -271,12 +276,17 @@ class ColdLockCase(NamedTuple):
     cold_lock_s: float
 
 
-def window_count(parameters, band, reference_hz, logic_cycles, frequency_shift_hz=0.0, trim=None):
-    """Feedback count in a window at vmid, with the two fractional bits from q4 and q8."""
+def window_count(parameters, band, reference_hz, reference_cycles, frequency_shift_hz=0.0, trim=None):
+    """Feedback count in a window of reference cycles at vmid, with the two fractional bits from q4 and q8."""
     curve = band_curve(parameters, band)
     frequency = float(curve(parameters.vmid_v)) + trim_shift(parameters, band, trim) + frequency_shift_hz
-    window = logic_cycles * LOGIC_DIVIDE / reference_hz
+    window = reference_cycles / reference_hz
     return math.floor(4 * frequency * window / parameters.divide) / 4, window
+
+
+def band_settle_s(reference_hz):
+    """Wait after each band change, in logic cycles of the reference divided by two."""
+    return BAND_SETTLE_CYCLES * LOGIC_DIVIDE / reference_hz
 
 
 def band_search(parameters, reference_hz, frequency_shift_hz=0.0):
@@ -296,22 +306,22 @@ def band_search(parameters, reference_hz, frequency_shift_hz=0.0):
         trial = code | 1 << bit
         count, window = window_count(parameters, trial, reference_hz, SEARCH_WINDOW_CYCLES, frequency_shift_hz,
                                      parameters.table_trim_code)
-        if count > SEARCH_WINDOW_CYCLES * LOGIC_DIVIDE:
+        if count > SEARCH_WINDOW_CYCLES:
             code = trial
-        elapsed += window
+        elapsed += band_settle_s(reference_hz) + window
 
     # Centre and its neighbour towards the target, at the kept trim
-    target = LAST_WINDOW_CYCLES * LOGIC_DIVIDE
+    target = LAST_WINDOW_CYCLES
     centre = code | 1
     count, window = window_count(parameters, centre, reference_hz, LAST_WINDOW_CYCLES, frequency_shift_hz,
                                  parameters.trim_code)
-    elapsed += window
+    elapsed += band_settle_s(reference_hz) + window
     neighbour = centre + 1 if count > target else centre - 1
     if not 0 <= neighbour < 32:
         return centre, elapsed
     other, window = window_count(parameters, neighbour, reference_hz, LAST_WINDOW_CYCLES, frequency_shift_hz,
                                  parameters.trim_code)
-    elapsed += window
+    elapsed += band_settle_s(reference_hz) + window
     return (centre if abs(count - target) <= abs(other - target) else neighbour), elapsed
 
 
@@ -323,32 +333,43 @@ def cold_lock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, trim_step_s=
     that curve was measured at.
     """
     standby_measured(parameters)
-    trim_step = parameters.oscillator_start_s if trim_step_s is None else trim_step_s
-    trim = TRIM_DECISIONS * trim_step
     cases = []
     for reference in references_hz:
-        target = parameters.divide * reference
-        for shift in (-parameters.drift_hz / 2, parameters.drift_hz / 2):
-            band, search = band_search(parameters, reference, shift)
-            pulled = shift + trim_shift(parameters, band, parameters.trim_code)
-            try:
-                vctrl = band_curve(parameters, band).lock_point(target - pulled)
-            except ValueError as error:
-                raise ValueError(f"{reference / 1e6:g} MHz reference: search ended at band {band}, {error}") from None
-            settle = relock_settle(parameters, reference, parameters.vmid_v, 0.0, pulled, band, run_s)
+        trim_step = max(parameters.oscillator_start_s, TRIM_SETTLE_CYCLES * LOGIC_DIVIDE / reference) \
+            if trim_step_s is None else trim_step_s
+        trim = TRIM_DECISIONS * trim_step
 
-            # Step the band once when the lock point is outside the window
-            recentred = not parameters.vctrl_low_v <= vctrl <= parameters.vctrl_high_v
-            if recentred:
-                band += -1 if vctrl > parameters.vctrl_high_v else 1
-                pulled = shift + trim_shift(parameters, band, parameters.trim_code)
-                settle += relock_settle(parameters, reference, parameters.vmid_v, 0.0, pulled, band, run_s)
-            total = parameters.bias_wake_s + parameters.oscillator_start_s + trim + search + settle
-            cases.append(ColdLockCase(reference, shift, band, search, settle, recentred, total))
-            if progress:
-                progress(f"cold lock {reference / 1e6:g} MHz shift {shift / 1e6:+g} MHz band {band}"
-                         f"{' re-centred' if recentred else ''}: search {search * 1e6:.3f} us, "
-                         f"settling {settle * 1e6:.3f} us, total {total * 1e6:.3f} us")
+        # The logic waits its bias time, or longer where the bias block is slower
+        bias = max(parameters.bias_wake_s, BIAS_WAIT_CYCLES * LOGIC_DIVIDE / reference)
+        cases += _cold_lock_at(parameters, reference, trim, bias, run_s, progress)
+    return cases
+
+
+def _cold_lock_at(parameters, reference, trim, bias, run_s, progress):
+    """Cold lock cases at one reference, both temperature extremes."""
+    cases = []
+    target = parameters.divide * reference
+    for shift in (-parameters.drift_hz / 2, parameters.drift_hz / 2):
+        band, search = band_search(parameters, reference, shift)
+        pulled = shift + trim_shift(parameters, band, parameters.trim_code)
+        try:
+            vctrl = band_curve(parameters, band).lock_point(target - pulled)
+        except ValueError as error:
+            raise ValueError(f"{reference / 1e6:g} MHz reference: search ended at band {band}, {error}") from None
+        settle = relock_settle(parameters, reference, parameters.vmid_v, 0.0, pulled, band, run_s)
+
+        # Step the band once when the lock point is outside the window
+        recentred = not parameters.vctrl_low_v <= vctrl <= parameters.vctrl_high_v
+        if recentred:
+            band += -1 if vctrl > parameters.vctrl_high_v else 1
+            pulled = shift + trim_shift(parameters, band, parameters.trim_code)
+            settle += relock_settle(parameters, reference, parameters.vmid_v, 0.0, pulled, band, run_s)
+        total = bias + parameters.oscillator_start_s + trim + search + settle
+        cases.append(ColdLockCase(reference, shift, band, search, settle, recentred, total))
+        if progress:
+            progress(f"cold lock {reference / 1e6:g} MHz shift {shift / 1e6:+g} MHz band {band}"
+                     f"{' re-centred' if recentred else ''}: search {search * 1e6:.3f} us, "
+                     f"settling {settle * 1e6:.3f} us, total {total * 1e6:.3f} us")
     return cases
 
 

@@ -1,7 +1,7 @@
 // Boctide control logic
 
 module boctide_logic #(
-    parameter logic [15:0] BIAS_WAIT      = 16'd64,
+    parameter logic [15:0] BIAS_WAIT      = 16'd96,
     parameter logic [15:0] WAKE_WAIT      = 16'd16,
     parameter logic [7:0]  TRIM_SETTLE    = 8'd8,
     parameter logic [7:0]  BAND_SETTLE    = 8'd8,

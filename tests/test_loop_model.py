@@ -358,7 +358,7 @@ def test_worst_time_either_order():
 def test_band_search_finds_the_nearest_band(reference, band):
     found, elapsed = analysis.band_search(case(), reference)
     assert found == band
-    assert elapsed == pytest.approx((4 * 64 + 2 * 256) * 2 / reference, rel=1e-12)
+    assert elapsed == pytest.approx((4 * (64 + 16) + 2 * (256 + 16)) / reference, rel=1e-12)
 
 
 def test_band_search_needs_the_table():
@@ -368,10 +368,13 @@ def test_band_search_needs_the_table():
 
 def test_cold_lock_adds_up():
     worst, cases = analysis.cold_lock_us(case(drift_hz=0.0), references_hz=(REFERENCE,))
-    search = (4 * 64 + 2 * 256) * 2 / REFERENCE
+    # Bias wait of 96 logic cycles (1.536 us) over the set's 1 us wake, trim decisions at the
+    # set's 0.2 us start, four coarse and two fine windows with their band settling
+    search = (4 * (64 + 16) + 2 * (256 + 16)) / REFERENCE
     for item in cases:
         assert item.band == 13 and not item.recentred
-        assert item.cold_lock_s == pytest.approx(1.2e-6 + 8 * 0.2e-6 + search + item.settle_s, rel=1e-12)
+        assert item.cold_lock_s == pytest.approx(96 * 2 / REFERENCE + 0.2e-6 + 8 * 0.2e-6 + search + item.settle_s,
+                                                 rel=1e-12)
         assert 0 < item.settle_s < 2e-6
     assert worst == pytest.approx(max(item.cold_lock_s for item in cases) * 1e6)
 
@@ -533,12 +536,12 @@ def test_decision_follows_the_pull_of_the_kept_trim(pull, band):
     pulled_case = case(band=31, table_trim_code=8, trim_code=7, trim_pull_hz=pull)
     found, elapsed = analysis.band_search(pulled_case, REFERENCE)
     assert found == band
-    assert elapsed == pytest.approx((4 * 64 + 2 * 256) * 2 / REFERENCE, rel=1e-12)
+    assert elapsed == pytest.approx((4 * (64 + 16) + 2 * (256 + 16)) / REFERENCE, rel=1e-12)
 
 
 def test_window_count_carries_the_pull():
     pulled_case = case(band=31, table_trim_code=8, trim_code=7, trim_pull_hz=-10e6)
-    window = 256 * 2 / REFERENCE
+    window = 256 / REFERENCE
     count, length = analysis.window_count(pulled_case, 13, REFERENCE, 256, trim=5)
     assert length == pytest.approx(window)
     assert count == math.floor(4 * (4.0e9 + 30e6) * window / 32) / 4

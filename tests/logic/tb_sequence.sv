@@ -122,7 +122,7 @@ module tb_sequence;
                 end
             end
         end
-        check_length(1, 2, 64 + 1, "bias");
+        check_length(1, 2, 96 + 1, "bias");
         check_length(2, 3, 4 * (8 + 1) + 2, "trim");
         check_length(3, 4, 4 * (8 + 1 + 32 + 1) + 2, "search");
         check_length(4, 10, 4 * (8 + 1) + 2, "retrim");

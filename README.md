@@ -66,7 +66,7 @@ Waits are in logic cycles, windows in reference cycles.
 | 0x1 | STATUS (read only) | [3:0] state, [4] locked, [5] search failed, [6] codes valid, [7] band stepped, [8] amp_high, [9] vctrl_high, [10] vctrl_low, [11] reference lost | 0 | states: 0 off, 1 bias, 2 trim, 3 search, 4 retrim, 5 release, 6 track, 7 fail, 8 standby, 9 wake, 10 decide; [11] holds until cleared, and a loss in the same cycle as the clear wins |
 | 0x2 | CODES (read only) | [4:0] band, [11:8] trim | 16, 8 | codes in use |
 | 0x3 | OVERRIDE | [4:0] band, [11:8] trim, [14] band enable, [15] trim enable | 16, 8, 0, 0 | a forced band skips the search and the decision but is still retrimmed, a forced trim skips both trims |
-| 0x4 | BIAS_TIME | [15:0] | 64 | bias wait after power-up, 1.02 us, 42 % over the slowest bias wake of 0.72 us over the 24 crossings (`bias_wake`, schematic) |
+| 0x4 | BIAS_TIME | [15:0] | 96 | bias wait after power-up, 1.54 us, 32 % over the slowest bias wake of 1.16 us over the 24 crossings (`bias_wake` with its outputs judged on their clock-averaged level, schematic, slowest at ss, 1.71 V, -40 C with high passives) |
 | 0x5 | WAKE_TIME | [15:0] | 16 | amplitude settling on wake |
 | 0x6 | SETTLE_TIME | [7:0] trim, [15:8] band | 8, 8 | wait after each code change, at least 3 for the trim's comparator path |
 | 0x7 | COARSE_WINDOW | [10:1] | 64 | window of each of the upper four band bits, clamped to 32 to 2046 |
@@ -82,7 +82,7 @@ A cold start runs the states below in order. The trim runs at band 16, and the s
 
 | Step | State | Logic cycles |
 |---|---|---|
-| bias wait | BIAS | 65 |
+| bias wait | BIAS | 97 |
 | trim, 4 bits | TRIM | 38 |
 | search, 4 coarse windows | SEARCH | 170 |
 | retrim, 4 bits | RETRIM | 38 |
