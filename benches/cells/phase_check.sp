@@ -73,7 +73,9 @@ foreach sign 1 -1
     let o = $sign * d
     alterparam off = $&o
     reset
-    tran 20p 29.5n
+
+    * Keep the largest step at 10 ps, because 20 ps put the bounds 6 to 14 ps high.
+    tran 10p 29.5n
     let vsup = v(vdd)[0]
 
     * phase_high 4 ns and 7.5 ns after the earlier edge of each cycle, the last read at 4 ns only
@@ -144,7 +146,7 @@ end
 alterparam off = 0
 alterparam ncycles = 1
 reset
-tran 20p 49.5n
+tran 10p 49.5n
 let missing = vector(12) * 0
 let cycle = 0
 while cycle lt 6

@@ -34,7 +34,7 @@ The divide-by-two takes the tank's common mode directly, so its input bias rests
 | amp_high | out | CMOS | tank amplitude above its reference |
 | vctrl_high, vctrl_low | out | CMOS | vctrl above vhi or below vlo |
 | vctrl | inout | analog | control voltage on the loop filter, for observation only |
-| phase_high | out | CMOS | high when the detector's last pulse showed a phase error beyond the lock bound (about 110 ps at tt), settled within 2 ns of the earlier input edge, for the logic's lock check once a reference cycle; held high while an input is missing |
+| phase_high | out | CMOS | high when the detector's last pulse showed a phase error beyond the lock bound (about 105 ps at tt), settled within 2 ns of the earlier input edge, for the logic's lock check once a reference cycle; held high while an input is missing |
 | vdd, vss | supply | 1.71 to 1.89 V | supply and ground |
 
 ## Logic
@@ -121,10 +121,10 @@ The phase check's rows are the project's own and have not been in a CI run yet. 
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| phase_check_bound_lag, fb late (ps) | 60 to 200 | 114.4 | 169.4 | 90.6 | `phase`, schematic |
-| phase_check_bound_lead, fb early (ps) | 60 to 200 | 111.9 | 168.1 | 88.1 | `phase`, schematic |
+| phase_check_bound_lag, fb late (ps) | 60 to 200 | 108.1 | 163.1 | 79.4 | `phase`, schematic |
+| phase_check_bound_lead, fb early (ps) | 60 to 200 | 104.4 | 164.4 | 74.4 | `phase`, schematic |
 | phase_check_missing_reference | 1 | 1 | 1 | 1 | `phase`, schematic |
-| phase_check_settle (ns) | at most 4 | 1.32 | 1.85 | 1.02 | `phase`, schematic |
+| phase_check_settle (ns) | at most 4 | 1.38 | 1.77 | 1.02 | `phase`, schematic |
 
 With the phase check on the detector's outputs, `pfdcp` gives 16.2, 24.7 and 15.8 ps at tt, ss and ff over its 12 samples (`signoff sim`, schematic). Without it a run of the same samples gave 20.7 ps at tt, and the CI run above 31.8 and 14.4 ps at ss and ff. The extra cells raise the bench's CPU time from 13 to 15 s a sample to 19 to 24 s.
 
@@ -169,7 +169,7 @@ The CI run above took 1735 s (29 minutes) on 8 cores and 164 CPU-minutes; `.ci/r
 | `margin` | 8 | 91 / 94 / 138 |
 | `pump` | 4 | 100 / 87 / 86 |
 | `pfdcp` | 30 a run | 217 / 228 / 234 over 12 samples each |
-| `phase` | 4 | 55 / 71 / 60, from `signoff sim`, not yet in CI |
+| `phase` | 4 | 94 / 108 / 86, from `signoff sim`, not yet in CI |
 | `spur` | 8 | 29 / 29 / 29 |
 | `logic` | 10 | 95 |
 
