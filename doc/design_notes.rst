@@ -176,7 +176,7 @@ Phase check bounds 20 ps apart
    Cause: with the pulse taken as upb NAND dnb, the bound with fb early was 20 ps below the one with fb late (66 and 86 ps at tt, 53 and 63 ps at ff at a 20 ps step, under the 60 ps floor), because upb drives the pump's 16 um output switch and falls later after its edge than dnb, which drives a 6 um switch. Fix: the dn side is taken from dn through a kit inverter, which adds about the same delay, and the two bounds are now within 5 ps at every corner (104.4 and 108.1 ps at tt, 164.4 and 163.1 ps at ss, 74.4 and 79.4 ps at ff, fb early and fb late, ``phase`` bench, schematic).
 
 Phase check bounds high at a 20 ps step
-   Cause: the flip is a race between the pulse's end at the flop's data input and the chain's edge at its clock, and with a largest step of 20 ps the transient put the bounds 6 to 8 ps high at tt and 11 to 14 ps high at ff against a 10 ps step. A 5 ps step moved the tt bounds by under 2 ps more, but one of its cases stopped on a time step too small in the bias block. Fix: the bench runs at 10 ps, which costs 86 to 108 s of CPU a corner.
+   Cause: the flip is a race between the pulse's end at the flop's data input and the chain's edge at its clock, and with a largest step of 20 ps the transient put the bounds 6 to 8 ps high at tt and 11 to 14 ps high at ff against a 10 ps step. A 5 ps step moved the bounds by under 2 ps more at tt and under 3 ps at ff, but at both corners a case stopped on a time step too small at the clocks' trailing edges in cycle 2 (bias block and pump nodes), so the 5 ps bench does not run through. Fix: the bench runs at 10 ps, which costs 86 to 108 s of CPU a corner.
 
 Comparisons read as redirections in the phase check bench
    Cause: in an ngspice control block, ``>`` and ``<`` inside ``let`` and ``if`` are taken as output and input redirection, so a comparison wrote a file and the search steered on a wrong reading. Fix: the deck compares with ``gt``, ``lt`` and ``ge``.
