@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist loop parameters test logic signoff cells standby trim-ends plots clean
+.PHONY: all setup netlist loop parameters test logic signoff cells standby trim-ends bias-crossings plots clean
 
 all: loop
 
@@ -76,6 +76,10 @@ standby: setup netlist
 # Trim search at both temperature ends of every corner, at the power-up and chosen bands
 trim-ends: setup netlist
 	python3 benches/trim_ends.py
+
+# Bias wake at the 24 crossings of process, supply, temperature and passives
+bias-crossings: setup netlist
+	python3 benches/bias_wake_crossings.py
 
 # Datasheet plots at tt, running the blocks and loop benches first where no run of them is there
 
