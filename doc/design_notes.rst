@@ -236,7 +236,7 @@ Operating point of the vctrl step bench hung at ff
    Cause: not found. With the whole analog loop, the detector and divider in reset and the preset asserted, the DC solution failed by gmin and source stepping at ff, and the transient operating point then ran for over 15 CPU-minutes without an end. Fix: ``rshunt=1e12`` in ``vctrl_cap.sp``, ``loop.sp`` and ``loop_settling.sp``, with which the step bench finishes in 35 s at ff. The shunts leak under 2 pA from vctrl.
 
 Transistor loop slower than the model after a phase step
-   Cause: in part the pump's sink on long down pulses. The transistor run starts with the feedback 1.52, 1.05 and 1.22 ns early at tt, ss and ff, so its first pulses are down pulses, and the model's pump current scale that fits it best is 0.796, 0.863 and 0.858 (``model_gain_scale``, ``loop`` bench, schematic), while the trace difference reads 8.7, 8.1 and 6.6 %. The largest step gives the lowest scale. The settling run starts with the feedback late, and over its first 15 cycles at tt its best scale is 1.00. Into the filter and the running oscillator's load, from vmid, the pump gives 441, 357 and 535 uA per cycle on down pulses of 1.5 ns at tt, ss and ff, against 534, 432 and 627 uA on up pulses of 1.5 ns and 514, 400 and 633 uA at plus and minus 100 ps (``benches/pump_load.sp`` with its offsets changed by hand, schematic). The model's single pump current is the small-signal one that sets the bandwidth, so it runs about 15 % fast on the first pulses of the transistor step. No fix yet. Row model_agreement stays on the trace difference until the model carries the pump's current on long pulses or the transistor step keeps the pump in its linear range, because the gain fit at tt already misses 20 %.
+   Cause: in part the pump's sink on long down pulses. The transistor run starts with the feedback 1.52, 1.05 and 1.22 ns early at tt, ss and ff, so its first pulses are down pulses, and the model's pump current scale that fits it best is 0.796, 0.863 and 0.858 (``model_gain_scale``, ``loop`` bench, schematic), while the trace difference reads 8.7, 8.1 and 6.6 %. The largest step gives the lowest scale. The settling run starts with the feedback late, and over its first 15 cycles at tt its best scale is 1.00. Into the filter and the running oscillator's load, from vmid, the pump gives 441, 357 and 535 uA per cycle on down pulses of 1.5 ns at tt, ss and ff, against 534, 432 and 627 uA on up pulses of 1.5 ns and 514, 400 and 633 uA at plus and minus 100 ps (``benches/pump_load.sp`` with its offsets changed by hand, schematic). The model's single pump current is the small-signal one that sets the bandwidth, so it runs about 15 % fast on the first pulses of the transistor step. No fix yet. Row model_agreement now holds the gain fit (``model_error_pct`` is 100 times the distance of the best scale from 1), and the trace difference is printed beside it as ``model_trace_difference_pct``. The row misses at tt until the model carries the pump's current on long pulses (model_agreement attempt 1).
 
 Pump gain measured with vctrl held
    Cause: ``benches/pump_gain.sp`` holds vctrl at vmid with a source, so the pump never sees the step that each pulse puts on the filter's shunt capacitance. Fix: ``benches/pump_load.sp`` places the blocks as in ``pll_analog`` with ``fb`` from a source, starts the pump from vmid into the filter, the running oscillator at the chosen band and trim code and the sense filter, and reads the charge through a zero-volt source at the pump's output. It gives 514, 400 and 633 uA at tt, ss and ff against 521, 409 and 658 uA with vctrl held, and the ``margin`` bench then gives a worst bandwidth of 1.573, 1.540 and 1.706 MHz and a phase margin of 66.0, 68.8 and 62.6 deg (model). The held deck still gives the bias levels, and its offsets of 2 to 20 ps either side of its zero give ``dead_zone_s``, which is 0 at every corner with the nearest offset 1.9 to 2.0 ps from the zero.
@@ -310,3 +310,16 @@ Sign-off over its CPU budget
 
 Two of the cuts were taken back for the redesigned core
    Cause: the core's coupled PMOS gates settle with about 30 ns after a start, so the tuning curve's readings at 25 and 75 ns differed by up to 0.058 % at ss (1.5 V), over the 0.05 % check, and the lower loop gain at ss left the settling run still moving by 5.1 ps a window at 200 reference cycles. Fix: readings at 50 and 100 ns again (0.019 % at the same point), and 240 reference cycles in the settling run. With the trim searches that every bench now runs, this costs more CPU time, which the README's run-time table gives.
+
+Bank table read too soon after the largest bits switch off
+   Cause: the bank table reads each band 7 ns after the one before it, while an off switch's nodes rise through the bled follower with a time constant of about 30 ns. At ss the table gave band 9 at 4.002 GHz at vmid where its own tuning curve gave 4.032 GHz, so the logic bench's nearest band at vmid and the model's search disagreed with the measured curve. Fix: the table waits 90 ns after bit 4 switches off and 45 ns after bit 3, four steps over the three control voltages. With it ``make parameters`` reads band 9 at 4.020 GHz at 0.85 V at ss and chooses band 10 there.
+
+Bias wake longer than the recorded 0.72 us
+   Cause: the 7 pF hold capacitors on vb1 to vb3 of the reach margin's third attempt slowed the varactor biases, and the crossings had been run before them. ``make bias-crossings`` with the wake deck that judges each output on its clock-averaged level gives 0.51 to 1.16 us over the 24 crossings, slowest at ss, 1.71 V, -40 C with high passives (vb1). Fix: BIAS_TIME's reset value is 96 logic cycles (1.54 us), 32 % over the slowest wake, and the model's cold lock takes the logic's bias wait where it is longer than the corner's wake.
+
+Model search windows counted twice over
+   Cause: the model took the search's windows (64 and 256) as logic cycles, while the registers hold them in reference cycles, so its search lasted twice the logic's and its cold lock read 14.2 to 14.7 us. Fix: the model counts the windows in reference cycles and adds the band settling of 8 logic cycles before each, as the logic does (``tests/test_loop_model.py``).
+
+Bandwidth at the floor with the pump in its real load
+   Cause: with the pump read into its real load and the settled bank table, which moves the ss lock to band 10, the model gave a crossover of 1.505 MHz at ss against the 1.5 MHz floor. Fix: the filter resistor is 5.7 kOhm (L 23.6 um), which by the model gives 1.55 MHz at ss and a -3 dB bandwidth of 4.36 MHz at ff.
+

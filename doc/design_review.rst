@@ -160,7 +160,7 @@ Cases of the review of the first loop
 Cases of the review of the logic, model and corners
 ---------------------------------------------------
 
-Only the cases that the redesigned oscillator and its benches cover are listed here, with D13 and D20 as far as their benches go. D16, D17, D21, D22, D25 and D26 concern the logic and the model and stay open in ``signoff/pending`` under relock and logic_bench.
+Every case of this review is listed. The logic bench's cases are listed with their results in the logic bench's document.
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +172,10 @@ Only the cases that the redesigned oscillator and its benches cover are listed h
      - Fix
      - Covered by
    * - D11
-     - The trim pulled the band by about a band step a code, and every bench ran at trim code 4 while the trim picks other codes.
+     - The trim pulled the band by about a band step a code, every bench ran at trim code 4 while the trim picks other codes, and at ss the retrim at the chosen band left no vctrl in the window that gives 4.00 GHz.
      - Serious
-     - Every bench that sets a trim code finds it with the transistor trim search at its corner and prints it: the power-up search at band 16 for the bank table, the search at the chosen band for the gain, common-mode, chain and model runs, its own searches in the ``loop``, ``oxide`` and ``margin`` benches. The new core pulls far less (D15). The logic's last band decision with the kept trim is pending.
-     - ``blocks`` bench: ``trim_power_up_code``, ``trim_code`` and row trim_pull of the project's own.
+     - Every bench that sets a trim code finds it with the transistor trim search at its corner and prints it. The new core pulls far less (D15). The last band decision is made at the kept trim: the search takes the upper four bits, the retrim runs at the centre band, and the state DECIDE counts the centre and its neighbour towards the target with fine windows and keeps the nearer. The model carries the trim's measured pull.
+     - ``blocks`` bench: ``trim_power_up_code``, ``trim_code`` and row trim_pull of the project's own. Logic bench case ``pull_decision`` with the review's pull of -25 MHz a code, which fails on the logic before the decision state, and ``tests/logic/tb_sequence.sv``.
    * - D12
      - The window comparators kicked vctrl at half the reference, giving sidebands of -42.8 to -40.3 dBc, and the loop decks held ``clk_logic`` at 0.
      - Serious
@@ -184,8 +184,8 @@ Only the cases that the redesigned oscillator and its benches cover are listed h
    * - D13
      - The agreement figure passed half and 1.5 times the gain, the pump gain deck held vctrl, and the count check counted feedback edges per reference period.
      - Serious
-     - The pump's gain and offset are read into the filter and the running oscillator's vctrl load from vmid (``benches/pump_load.sp``). The transistor run counts oscillator cycles between consecutive feedback edges. The loop bench prints the model's best-fitting pump current scale, which reads 50 % from 1 at half and 1.5 times the gain. The row still holds the trace difference, because the scale fit reads 20.4, 13.7 and 14.2 % at tt, ss and ff, and at tt the pump's sink gives about 15 % less on the step's long down pulses than the model's small-signal current (design notes, Transistor loop slower than the model after a phase step).
-     - ``loop`` bench: ``count_errors``, ``model_gain_scale`` and ``model_gain_error_pct``; ``margin`` and ``blocks`` benches with the pump in its load.
+     - The pump's gain and offset are read into the filter and the running oscillator's vctrl load from vmid (``benches/pump_load.sp``). Row model_agreement holds the pump current scale that fits the transistor run best, which reads 50 % from 1 at half and 1.5 times the gain. The transistor run counts oscillator cycles between consecutive feedback edges. The fit misses at tt, because the pump's sink gives about 15 % less on the step's long down pulses than the model's small-signal current, and the row stands in ``signoff/pending`` (model_agreement attempt 1).
+     - ``loop`` bench: ``count_errors``, ``model_gain_scale``, ``model_error_pct`` and ``model_trace_difference_pct``, with ``tests/test_loop_compare.py`` (traces at 0.5, 1 and 1.5 times the gain, divide-by-31 and 33); ``margin`` and ``blocks`` benches with the pump in its load.
    * - D14
      - Supply pushing was -386 to -449 MHz/V, three times the tuning gain.
      - Serious
@@ -196,6 +196,16 @@ Only the cases that the redesigned oscillator and its benches cover are listed h
      - Serious
      - A pfet_01v8 pair of W 64 um with its gates AC-coupled from the opposite node and biased from a stiff vbp, a MIM across the tank, and a tail of a 1.0 mA share and 0.15 mA a code.
      - ``blocks`` bench: ``drift_hz``, ``trim_power_up_code``, ``trim_code`` and rows trim_pull and startup_gain of the project's own, with ``startup_gain_code_0`` beside it.
+   * - D16
+     - Standby during the retrim woke on a trim of 15 at 1.1 to 1.4 V, standby during a re-search woke on stale codes, a reference held low for 10 cycles was never flagged, and LOCK_WINDOW at 0 or 1 hung the sequencer.
+     - Serious
+     - Codes are valid only when the last decision ends, and a trim or a search clears them. Standby can be requested in every state, puts the trim back to the power-up code 8 and the band back to the chosen one when it cuts a trim or a search, and a wake skips the search only with valid codes. A reference-loss check on fb clears ``cp_en`` and ``out_en`` and sets STATUS [11]. The window registers are clamped.
+     - ``tests/logic/tb_interrupt.sv``, ``tb_reference.sv`` and ``tb_registers.sv`` (Icarus and Verilator, each failing on the logic before the change); logic bench cases ``standby_in_state`` (seven states), ``reference_hold`` and ``window_registers``.
+   * - D17
+     - Lock was claimed 174 ppm off, because a count over 128 reference cycles cannot resolve 100 ppm, and the model's band table ended at 1.30 V, below the window comparator's 1.357 V at ff.
+     - Serious
+     - Lock comes from the phase check beside the detector (``cells/phase_check.sch``): one bit, high when a pulse outlasts a bound of 88 to 169 ps over the corners, and lock is claimed after one lock window with no such cycle and dropped within two logic cycles of one. The bank table is read at 0.35, 0.85 and 1.40 V.
+     - ``phase`` bench rows phase_check_bound_lag and phase_check_bound_lead of the project's own; ``tests/logic/tb_lock.sv`` (a loop 100 ppm off); logic bench case ``temperature_ramp``, which checks that ``out_en`` is never high more than 100 ppm off.
    * - D18
      - The pump's up source ran out of headroom at vctrl 1.40 V at 125 C and 1.71 V with low resistors, 2.14 and 4.38 %.
      - Minor
@@ -204,13 +214,23 @@ Only the cases that the redesigned oscillator and its benches cover are listed h
    * - D19
      - The bias block woke in 0.84 us at ff, -40 C, 1.89 V with high passives, over the logic's 0.77 us bias wait.
      - Minor
-     - A wake path for the new varactor legs and start-up senses that release at every crossing.
-     - ``bias_wake.sp`` at the 24 crossings of process, supply, temperature and passives: 0.42 to 0.72 us, slowest at ss, 1.71 V, -40 C with high passives. Five crossings exceed 0.6 us, so the default bias wait keeps 6 % margin there, not 25 %, which stands in ``signoff/pending`` under bias-wake.
+     - A wake path for the new varactor legs and start-up senses that release at every crossing, and a reset bias wait of 96 logic cycles (1.54 us), 32 % over the slowest wake.
+     - ``make bias-crossings`` (``bias_wake.sp`` at the 24 crossings, outputs judged on their clock-averaged level): 0.51 to 1.16 us, slowest at ss, 1.71 V, -40 C with high passives; ``tests/logic/tb_sequence.sv`` checks the 97-cycle bias step.
    * - D20
      - The trim deck told a missing decision by decision < 0, the wake deck read the comparators' kick on vlo as unsettled, and ``dead_zone_s`` was typed.
      - Minor
      - The trim deck reads each decision against half the supply and tells the missing mark apart at -0.5 V. The wake deck judges each output on its average over one comparator clock period, and fails when an output still moves in the last quarter of the run. ``dead_zone_s`` comes from charges 2 to 20 ps either side of the held pump's zero.
      - ``trim.sp`` at ss, -40 C, 1.71 V reads -1.4 nV as low and goes on to code 11. ``bias_wake.sp`` at ss and ff, 125 C, 1.71 V, low passives: vlo settles in 0.13 and 0.14 us. ``dead_zone_s`` is 0 at tt, ss and ff, the nearest offset 1.9 to 2.0 ps from the zero (``margin`` bench).
+   * - D21
+     - ``make plots`` after ``make`` stopped with no run of the blocks bench at tt, and the committed plots showed the first loop's design.
+     - Minor
+     - ``make plots`` runs the ``blocks`` and ``loop`` benches at tt through ``signoff sim`` where they have no run, and the plots are made again from the design as it stands. The README's tree table lists what each folder holds.
+     - ``make plots``.
+   * - D22
+     - After a wake that reaches 100 ppm in 1.5 us, the count lock detector needed 4 windows of 128 cycles before ``out_en`` rose.
+     - Serious
+     - Lock from the phase check over one window of 128 reference cycles. The model prints ``wake_to_output_us`` beside relock.
+     - ``blocks`` bench: ``wake_to_output_us`` (model); logic bench case ``relock_temperature``, which logs the wake-to-output time at each temperature change.
    * - D23
      - A tail reference that powers down with ``en`` would wake inside the relock time.
      - Serious
@@ -221,3 +241,13 @@ Only the cases that the redesigned oscillator and its benches cover are listed h
      - Serious
      - The reach each side must hold the search residual, the drift from -40 to 125 C and the pushing over 1.71 to 1.89 V. A varactor a fifth wider, bank units at 0.85 of their size and a 5.5 kOhm filter resistor give that reach at ss (reach_margin attempt 3).
      - Row reach_margin of the project's own (``blocks`` bench), with the band step from settled counts either side of the chosen band, since the bank table's step read a fifth short at ss (attempt 2).
+   * - D25
+     - A reference-loss check clocked from the reference's logic cannot act, since the PFD holds DN after the next fb edge and vctrl leaves its window in about 2 ns.
+     - Serious
+     - ``rtl/reference_check.sv`` compares a Gray count of both reference edges at every fb edge, and while lock is held at every q8 falling edge, and gates ``cp_en`` and ``out_en`` directly. It runs only while tracking, so a frozen fb in divider reset is never judged.
+     - ``tests/logic/tb_reference.sv``: the gates fall 1.9 to 2.0 ns after the first missing edge in lock and 4.1 to 8.0 ns without lock; logic bench case ``reference_hold``, held low and high for 10 and 100 cycles.
+   * - D26
+     - Standby during the last band decision left the band register on the neighbour under test, and the decision added one or two 256-cycle windows to the cold lock.
+     - Serious
+     - The decision reuses the search's fine windows (four coarse and two fine in all, as before), the band output shows the chosen band outside the decision, and codes are valid only when it ends.
+     - ``tests/logic/tb_interrupt.sv`` (standby in DECIDE) and logic bench case ``standby_in_state`` in DECIDE; ``cold_lock_us`` of the ``blocks`` bench (model).

@@ -43,7 +43,7 @@ No window or wait of the logic is shortened. The standby cases program ``BIAS_TI
    * - ``beyond_bank`` at 100 and 150 MHz
      - The band table puts the target outside the bank, the search ends in its failure state, the status register shows the failure bit and not the lock bit, and lock is never claimed and ``out_en`` never rises in four lock windows after the failure.
    * - ``divider_phases`` at 125 MHz
-     - The divider's release is delayed by 0 to 15 count steps, so the count where the first search window opens takes all 16 values. The band read when the retrim starts is the same in all 16, and includes the band nearest the target at vmid. One band of spread, either of the two nearest bands, is allowed when the target lies within one fine-window count (a quarter of an fb cycle in 512 cycles) of the midpoint of two bands at vmid.
+     - The divider's release is delayed by 0 to 15 count steps, so the count where the first search window opens takes all 16 values. The band at the release, after the last decision, is the same in all 16 and is the band nearest the target at vmid at the kept trim, with the trim's pull on the table's bands. The case read the band when the retrim started until the decision state came, which then gave the centre band before the decision. One band of spread, either of the two nearest bands, is allowed when the target lies within one fine-window count (a quarter of an fb cycle in 512 cycles) of the midpoint of two bands at vmid.
    * - ``standby_wake`` at 125 MHz
      - After a cold lock, standby sets ``en``, ``cp_en``, ``pfd_rst_n``, ``div_rst_n`` and ``out_en`` low and holds band and trim for 2 us. The wake runs no trim or search and never asserts ``preset``. ``pfd_rst_n`` and ``div_rst_n`` rise together on a reference edge, and ``cp_en`` rises with them. The frequency holds within 100 ppm within 2 us of ``en`` rising (the relock row). Lock is claimed within the wake waits plus four cycles and five lock windows of 64 logic cycles.
    * - ``standby_drift`` at 125 MHz
