@@ -58,7 +58,7 @@ def icarus(bench, workdir):
     progress(f"{bench}: compiling {source}")
     image = Path(workdir) / f"{bench}.vvp"
     sources = [str(path) for path in RTL] + [str(TESTS / "tspc_model.sv"), str(TESTS / source)]
-    result = run(["iverilog", "-g2012", "-o", str(image)] + sources)
+    result = run(["iverilog", "-g2012", f"-I{TESTS}", "-o", str(image)] + sources)
     if result.returncode != 0:
         raise CheckError(f"iverilog failed:\n{result.stderr}")
 
@@ -77,7 +77,7 @@ def verilator(bench, workdir):
     progress(f"{bench}-verilator: building {source}")
     build = Path(workdir) / f"{bench}-verilator"
     sources = [str(path) for path in RTL] + [str(TESTS / "tspc_model.sv"), str(TESTS / source)]
-    result = run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint",
+    result = run(["verilator", "--binary", "--timing", "-j", "2", f"-I{TESTS}", "-Wno-fatal", "-Wno-lint",
                   "-Wno-style", "--Mdir", str(build), "--top-module", Path(source).stem, "-o", "bench"]
                  + sources)
     if result.returncode != 0:

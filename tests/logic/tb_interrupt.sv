@@ -88,12 +88,7 @@ module tb_interrupt;
         if (dut.state != 4'd2 && dut.state != 4'd3 && dut.state != 4'd10) chosen_band <= band;
     end
 
-    task automatic check(input bit condition, input string label);
-        if (!condition) begin
-            failures++;
-            $display("FAIL %s", label);
-        end
-    endtask
+    `include "tb_common.svh"
 
     task automatic write_register(input logic [3:0] address, input logic [15:0] data);
         @(posedge clk_logic);

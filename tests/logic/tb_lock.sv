@@ -87,12 +87,7 @@ module tb_lock;
         else if (clean_time < 0.0)   clean_time = $realtime;
     end
 
-    task automatic check(input bit condition, input string label);
-        if (!condition) begin
-            failures++;
-            $display("FAIL %s", label);
-        end
-    endtask
+    `include "tb_common.svh"
 
     task automatic wait_lock(input string label);
         int cycles;

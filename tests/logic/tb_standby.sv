@@ -126,12 +126,7 @@ module tb_standby;
         end
     end
 
-    task automatic check(input bit condition, input string label);
-        if (!condition) begin
-            failures++;
-            $display("FAIL %s", label);
-        end
-    endtask
+    `include "tb_common.svh"
 
     task automatic write_register(input logic [3:0] address, input logic [15:0] data);
         @(posedge clk_logic);
