@@ -128,16 +128,7 @@ module tb_standby;
 
     `include "tb_common.svh"
 
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(posedge clk_logic);
-        #100;
-        reg_address      = address;
-        reg_write_data   = data;
-        reg_write_enable = 1'b1;
-        @(posedge clk_logic);
-        #100;
-        reg_write_enable = 1'b0;
-    endtask
+    `include "tb_write.svh"
 
     task automatic wait_lock(input string label);
         int cycles;
