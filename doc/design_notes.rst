@@ -236,7 +236,7 @@ Operating point of the vctrl step bench hung at ff
    Cause: not found. With the whole analog loop, the detector and divider in reset and the preset asserted, the DC solution failed by gmin and source stepping at ff, and the transient operating point then ran for over 15 CPU-minutes without an end. Fix: ``rshunt=1e12`` in ``vctrl_cap.sp``, ``loop.sp`` and ``loop_settling.sp``, with which the step bench finishes in 35 s at ff. The shunts leak under 2 pA from vctrl.
 
 Transistor loop slower than the model after a phase step
-   Cause: in part the pump's sink on long down pulses. The transistor run starts with the feedback 1.52, 1.05 and 1.22 ns early at tt, ss and ff, so its first pulses are down pulses, and the model's pump current scale that fits it best is 0.796, 0.863 and 0.858 (``model_gain_scale``, ``loop`` bench, schematic), while the trace difference reads 8.7, 8.1 and 6.6 %. The largest step gives the lowest scale. The settling run starts with the feedback late, and over its first 15 cycles at tt its best scale is 1.00. Into the filter and the running oscillator's load, from vmid, the pump gives 441, 357 and 535 uA per cycle on down pulses of 1.5 ns at tt, ss and ff, against 534, 432 and 627 uA on up pulses of 1.5 ns and 514, 400 and 633 uA at plus and minus 100 ps (``benches/pump_load.sp`` with its offsets changed by hand, schematic). The model's single pump current is the small-signal one that sets the bandwidth, so it runs about 15 % fast on the first pulses of the transistor step. No fix yet. Row model_agreement now holds the gain fit (``model_error_pct`` is 100 times the distance of the best scale from 1), and the trace difference is printed beside it as ``model_trace_difference_pct``. The row misses at tt until the model carries the pump's current on long pulses (model_agreement attempt 1).
+   Cause: in part the pump's sink on long down pulses. The transistor run starts with the feedback 1.52, 1.05 and 1.22 ns early at tt, ss and ff, so its first pulses are down pulses, and the model's pump current scale that fits it best is 0.796, 0.863 and 0.858 (``model_gain_scale``, ``loop`` bench, schematic), while the trace difference reads 8.7, 8.1 and 6.6 %. The largest step gives the lowest scale. The settling run starts with the feedback late, and over its first 15 cycles at tt its best scale is 1.00. Into the filter and the running oscillator's load, from vmid, the pump gives 441, 357 and 535 uA per cycle on down pulses of 1.5 ns at tt, ss and ff, against 534, 432 and 627 uA on up pulses of 1.5 ns and 514, 400 and 633 uA at plus and minus 100 ps (``benches/pump_load.sp`` with its offsets changed by hand, schematic). The model's single pump current is the small-signal one that sets the bandwidth, so it runs about 15 % fast on the first pulses of the transistor step. No fix yet. Row model_agreement now holds the gain fit (``model_error_pct`` is 100 times the distance of the best scale from 1), and the trace difference is printed beside it as ``model_trace_difference_pct``. With the 5.7 kOhm filter resistor the CI run gave 19.3, 13.9 and 14.3 % at tt, ss and ff, met at tt by 0.7 %, and the margin comes back only when the model carries the pump's current on long pulses (model_agreement attempt 1).
 
 Pump gain measured with vctrl held
    Cause: ``benches/pump_gain.sp`` holds vctrl at vmid with a source, so the pump never sees the step that each pulse puts on the filter's shunt capacitance. Fix: ``benches/pump_load.sp`` places the blocks as in ``pll_analog`` with ``fb`` from a source, starts the pump from vmid into the filter, the running oscillator at the chosen band and trim code and the sense filter, and reads the charge through a zero-volt source at the pump's output. It gives 514, 400 and 633 uA at tt, ss and ff against 521, 409 and 658 uA with vctrl held, and the ``margin`` bench then gives a worst bandwidth of 1.573, 1.540 and 1.706 MHz and a phase margin of 66.0, 68.8 and 62.6 deg (model). The held deck still gives the bias levels, and its offsets of 2 to 20 ps either side of its zero give ``dead_zone_s``, which is 0 at every corner with the nearest offset 1.9 to 2.0 ps from the zero.

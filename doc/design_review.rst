@@ -184,7 +184,7 @@ Every case of this review is listed. The logic bench's cases are listed with the
    * - D13
      - The agreement figure passed half and 1.5 times the gain, the pump gain deck held vctrl, and the count check counted feedback edges per reference period.
      - Serious
-     - The pump's gain and offset are read into the filter and the running oscillator's vctrl load from vmid (``benches/pump_load.sp``). Row model_agreement holds the pump current scale that fits the transistor run best, which reads 50 % from 1 at half and 1.5 times the gain. The transistor run counts oscillator cycles between consecutive feedback edges. The fit misses at tt, because the pump's sink gives about 15 % less on the step's long down pulses than the model's small-signal current, and the row stands in ``signoff/pending`` (model_agreement attempt 1).
+     - The pump's gain and offset are read into the filter and the running oscillator's vctrl load from vmid (``benches/pump_load.sp``). Row model_agreement holds the pump current scale that fits the transistor run best, which reads 50 % from 1 at half and 1.5 times the gain. The transistor run counts oscillator cycles between consecutive feedback edges. The fit reads 19.3, 13.9 and 14.3 % at tt, ss and ff in the CI run, near the limit at tt because the pump's sink gives about 15 % less on the step's long down pulses than the model's small-signal current (model_agreement attempt 1).
      - ``loop`` bench: ``count_errors``, ``model_gain_scale``, ``model_error_pct`` and ``model_trace_difference_pct``, with ``tests/test_loop_compare.py`` (traces at 0.5, 1 and 1.5 times the gain, divide-by-31 and 33); ``margin`` and ``blocks`` benches with the pump in its load.
    * - D14
      - Supply pushing was -386 to -449 MHz/V, three times the tuning gain.
@@ -204,7 +204,7 @@ Every case of this review is listed. The logic bench's cases are listed with the
    * - D17
      - Lock was claimed 174 ppm off, because a count over 128 reference cycles cannot resolve 100 ppm, and the model's band table ended at 1.30 V, below the window comparator's 1.357 V at ff.
      - Serious
-     - Lock comes from the phase check beside the detector (``cells/phase_check.sch``): one bit, high when a pulse outlasts a bound of 88 to 169 ps over the corners, and lock is claimed after one lock window with no such cycle and dropped within two logic cycles of one. The bank table is read at 0.35, 0.85 and 1.40 V.
+     - Lock comes from the phase check beside the detector (``cells/phase_check.sch``): one bit, high when a pulse outlasts a bound of 74 to 164 ps over the corners, and lock is claimed after one lock window with no such cycle and dropped within two logic cycles of one. The bank table is read at 0.35, 0.85 and 1.40 V.
      - ``phase`` bench rows phase_check_bound_lag and phase_check_bound_lead of the project's own; ``tests/logic/tb_lock.sv`` (a loop 100 ppm off); logic bench case ``temperature_ramp``, which checks that ``out_en`` is never high more than 100 ppm off.
    * - D18
      - The pump's up source ran out of headroom at vctrl 1.40 V at 125 C and 1.71 V with low resistors, 2.14 and 4.38 %.

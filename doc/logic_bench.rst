@@ -68,19 +68,19 @@ Every case runs at each corner of the parameter file, 87 cases for a corners fil
 Results
 -------
 
-The results below come from two runs of ``python3 tests/logic/bench.py`` around the edge-by-edge model, with a copy of ``model/corners.json`` to which the six keys were added by hand, since the committed set predates them. The copy has phase bounds of 100 ps on both sides, ``temperature_c`` from the corners (27, 125 and -40 C), ``trim_code`` and ``table_trim_code`` both equal to the code that the set's own ``trim_amp_high`` gives (5, 8 and 3), and a trim pull of -5.4, -3.2 and -9.5 MHz a code, which is the trim_pull row of the Results section of the Boctide README (0.163, 0.098 and 0.289 band steps) times a band step of about 33 MHz, with the sign that the design review found. The main column is the logic on branch main (commit 510da54), the rtl column the logic of branch rtl merged into this branch (commit bdc9337). Figures from a set made by ``make parameters`` can differ.
+The results below come from ``python3 tests/logic/bench.py`` around the edge-by-edge model (model). The before columns are the logic of the oscillator core's landing (before the decision state and the phase check), run with a copy of the corner parameters to which the six new keys were added by hand: phase bounds of 100 ps on both sides, the corners' temperatures, both trim codes equal to the code that the set's own trim table gives (5, 8 and 3), and a trim pull of -5.4, -3.2 and -9.5 MHz a code. The after columns are the logic as committed with ``model/corners.json`` from ``make parameters``, in 188.8 CPU seconds.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 11 11 11 11 11 11
 
    * - Case
-     - tt main
-     - tt rtl
-     - ss main
-     - ss rtl
-     - ff main
-     - ff rtl
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
    * - ``cold_start`` (all eight references)
      - pass
      - pass
@@ -106,9 +106,9 @@ The results below come from two runs of ``python3 tests/logic/bench.py`` around 
      - pass
      - pass
      - fail
-     - fail
      - pass
-     - fail
+     - pass
+     - pass
    * - ``standby_wake``, ``standby_drift``
      - pass
      - pass
@@ -130,20 +130,20 @@ The results below come from two runs of ``python3 tests/logic/bench.py`` around 
      - pass
      - fail
      - pass
-   * - ``reference_hold`` low
-     - fail
-     - fail
-     - fail
-     - fail
-     - fail
-     - fail
-   * - ``reference_hold`` high
-     - fail
-     - fail
+   * - ``reference_hold`` low, 10 and 100 cycles
      - fail
      - pass
      - fail
+     - pass
      - fail
+     - pass
+   * - ``reference_hold`` high, 10 and 100 cycles
+     - fail
+     - pass
+     - fail
+     - pass
+     - fail
+     - pass
    * - ``temperature_ramp``
      - pass
      - pass
@@ -173,22 +173,14 @@ The results below come from two runs of ``python3 tests/logic/bench.py`` around 
      - fail
      - pass
 
-The rtl run has 8 failures in 87 cases and took 169.8 CPU seconds (``cpu_s``), of which the three temperature ramps took 27 to 44 s each. The main run has 42 failures and took 223.7 CPU seconds.
+The before run had 42 failures in 87 cases, the after run 1.
 
 Misses
 ------
 
-The misses of the rtl run, with their reasons:
-
 ``beyond_bank`` at 150 MHz, ff
-   The model's band table at ff reaches 4.8 GHz inside the vctrl window, so 150 MHz is not beyond the bank there, and the search locks. The case's first check says so.
+   The model's band table at ff reaches past 4.8 GHz inside the vctrl window, so 150 MHz is not beyond the bank there, and the search locks. The case's first check says so, and the case stays as written.
 
-``divider_phases`` at ss and ff
-   The case reads the band when the retrim starts. In the new sequence that is the centre band of the four-bit search (9 at ss, 23 at ff), before the last decision picks 8 and 22, so every divider phase gives the same band but not the nearest one. The case is kept as it was written. On main it fails at ss because the divider phase moves the band between 9 and 10.
+Before, ``standby_in_state`` failed in every state because that logic had no last band decision, and after a cut trim or search lock was claimed on a trim from no finished retrim (15 after the RETRIM cut at ss, as the design review found in D16). ``reference_hold`` failed because nothing dropped ``out_en`` or ``cp_en``, ``window_registers`` because 0 and 1 read back 0, and ``pull_decision`` because the band released after the retrim (12, 7 and 19 at tt, ss and ff) had no vctrl in the window that gives the target at the kept code 5. divider_phases at ss failed on the bank table's band 9, read too soon after bit 4 switched off, and reference_step at ss on the count lock detector, which held lock 4 windows after the 2 % step.
 
-``reference_hold``
-   The gates fall 8.0 to 8.15 ns after the first missing edge (within the 16 ns allowed), STATUS [11] is set and cleared, and lock returns 1.8 to 2.1 us after the restore without a search. vctrl, however, is 70 mV low at tt, 49 to 50 mV low at ss (held low) and 95 to 100 mV low at ff by the restore, against 50 mV. The detector's down output turns on at the first fb edge without a reference edge, and the check, which compares the reference's edges at each fb edge with those one fb period earlier, cuts the pump only at the next fb edge of the same polarity, so the pump runs for about one fb period and delivers 4 to 5 pC. During that period vctrl on C2 swings by 1.5 to 2.3 V in the model, which has no rails. Held high at ss, the check on the falling fb edge acts before the down output turns on, and vctrl holds within 1 mV.
-
-On main, ``standby_in_state`` fails in every state because main has no last band decision, and after a cut trim or search the lock is claimed on a trim from no finished retrim (15 after the RETRIM cut at ss, as the design review found in D16). ``reference_hold`` fails because nothing drops ``out_en`` or ``cp_en``. ``window_registers`` fails because 0 and 1 read back 0, and ``pull_decision`` fails because the band released after the retrim (12, 7 and 19 at tt, ss and ff) has no vctrl in the window that gives the target at the kept code 5. In the rtl run the decision releases bands 14, 8 and 20, and at ss and ff that is the lowest band whose window still holds the target, because the 100 MHz of pull between codes 9 and 5 is about three band steps and the decision moves one.
-
-``temperature_ramp`` and ``relock_temperature`` pass on main as well, because the present core drifts 24 to 33 MHz over the whole range, a tenth of what the review measured. In the rtl run the ramp made no band change and no search, ``out_en`` was never low, and the worst error while ``out_en`` was high was 1.0 ppm. The relock cases reached 100 ppm 0.95 to 1.52 us after ``en``, and the longest wake-to-output times were 1.90, 2.24 and 1.74 us at tt, ss and ff, against 5.16 us on main at every corner.
+In the after run the reference-loss check left vctrl 34, 25 and 44 mV low at tt, ss and ff after a reference held low, and within 4 mV after one held high, against the case's 50 mV. The temperature ramps made no band change and no search, ``out_en`` was never low, and the worst error while ``out_en`` was high was 0.6, 1.2 and 0.3 ppm. The relock cases gave wake-to-output times of 1.63 to 1.90, 1.28 to 2.04 and 1.72 to 1.79 us at tt, ss and ff.

@@ -151,7 +151,7 @@ With the phase check on the detector's outputs, `pfdcp` gives 16.2, 24.7 and 15.
 
 ### Oscillator
 
-The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The varactor sections are a fifth wider than in the first redesign and the bank units 0.85 of their size, so the fine reach holds the drift and the pushing at ss (reach_margin attempts 2 and 3), and the filter resistor is 5.5 kOhm for the higher gain. The band step is read from settled counts either side of the chosen band: the bank table reads each band 7 ns after the one before it, too soon after the largest bit switches off, and gave a step a fifth short at ss (`band_step_table_mhz`, printed beside it). The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run above (`blocks` bench, schematic).
+The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The varactor sections are a fifth wider than in the first redesign and the bank units 0.85 of their size, so the fine reach holds the drift and the pushing at ss (reach_margin attempts 2 and 3), and the filter resistor is 5.7 kOhm for the higher gain and the pump gain read into its real load. The band step is read from settled counts either side of the chosen band: the bank table reads each band 7 ns after the one before it, too soon after the largest bit switches off, and gave a step a fifth short at ss (`band_step_table_mhz`, printed beside it). The table now waits 90 ns after bank bit 4 switches off and 45 ns after bit 3, and is read at vctrl 0.35, 0.85 and 1.40 V, so that the model's band table spans the window comparators' levels. The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run above (`blocks` bench, schematic).
 
 | Figure | tt before | tt | ss before | ss | ff before | ff |
 |---|---|---|---|---|---|---|
@@ -265,7 +265,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
 | `phase_check` | upb dn phase_high vdd vss | the detector's pulse (up or dn) from a kit nand2_1, sampled by a kit dfxtp_1 at the end of 14 kit nand2_1 and 2 inv_1, the gate of the detector's reset path, so phase_high reads high when the pulse outlasts its width at zero phase error by the bound | phase_check |
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
-| `loop_filter` | vctrl vss | 5.5 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
+| `loop_filter` | vctrl vss | 5.7 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
 | `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `spur` bench |

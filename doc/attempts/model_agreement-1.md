@@ -18,4 +18,12 @@ The row's figure `model_error_pct` is now 100 times the distance from 1 of the m
 | gain fit (%), the row's figure | 20.4 | 13.7 | 14.2 |
 | trace difference (%) | 8.7 | 8.1 | 6.6 |
 
-The row misses at tt. The transistor step starts with the feedback about 1.5 ns early, and on down pulses of 1.5 ns the pump gives 441 uA at tt where the model's small-signal current is 514 uA (design notes, Transistor loop slower than the model after a phase step). The next attempt is a model of the pump's current on long pulses, measured on both signs.
+These runs missed at tt. The transistor step starts with the feedback about 1.5 ns early, and on down pulses of 1.5 ns the pump gives 441 uA at tt where the model's small-signal current is 514 uA (design notes, Transistor loop slower than the model after a phase step). The filter resistor was then raised to 5.7 kOhm for the bandwidth window (design notes, Bandwidth at the floor with the pump in its real load), and `make parameters` was run again. The CI run of that commit (`.ci/run` on a clean clone, `loop` bench, schematic against the model) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| best pump current scale | 0.807 | 0.861 | 0.857 |
+| gain fit (%), the row's figure | 19.3 | 13.9 | 14.3 |
+| trace difference (%) | 9.4 | 8.3 | 6.8 |
+
+The row is met at every corner, at tt by 0.7 %. The pump's lower current on long down pulses still stands, and a model of the pump's current on long pulses, measured on both signs, would take the margin back.
