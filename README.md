@@ -110,35 +110,35 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| bank_low (GHz) | at most 3.84 | 3.503 | 3.317 | 3.708 | `blocks`, schematic | met |
-| bank_high (GHz) | at least 4.00 | 4.698 | 4.489 | 4.939 | `blocks`, schematic | met |
-| band_overlap (% of a step) | at least 30 | 294 | 221 | 384 | `blocks`, schematic | met |
-| cm_prediction (mV) | at most 25 | 15.5 | 9.5 | 13.9 | `blocks`, schematic and held prediction | met |
+| bank_low (GHz) | at most 3.84 | 3.497 | 3.312 | 3.701 | `blocks`, schematic | met |
+| bank_high (GHz) | at least 4.00 | 4.715 | 4.502 | 4.961 | `blocks`, schematic | met |
+| band_overlap (% of a step) | at least 30 | 370 | 275 | 477 | `blocks`, schematic | met |
+| cm_prediction (mV) | at most 25 | 15.9 | 9.5 | 14.1 | `blocks`, schematic and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 20.7 | 31.8 | 14.4 | `pfdcp`, schematic | met |
-| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.59 | 1.58 | 4.39 | `blocks`, model | met |
-| phase_margin (deg) | at least 55 | 66.1 | 68.9 | 63.0 | `blocks`, model | met |
-| relock (us) | at most 2 | 1.13 | 1.44 | 0.92 | `blocks`, model | met |
-| cold_lock_stretch (us) | at most 15, stretch | 14.55 | 14.73 | 14.18 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 9.1 | 10.2 | 18.2 | `loop`, settling run | met |
-| model_agreement (%) | at most 20 | 9.2 | 8.9 | 8.4 | `loop`, transistor run against the model | met |
-| power (mW) | at most 36 at tt | 9.16 | | | `loop`, transistor run | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 16.2 | 24.7 | 15.8 | `pfdcp`, schematic, with the phase check on the detector | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.62 | 1.55 | 4.35 | `blocks`, model | met |
+| phase_margin (deg) | at least 55 | 66.6 | 69.0 | 63.4 | `blocks`, model | met |
+| relock (us) | at most 2 | 1.15 | 1.46 | 0.93 | `blocks`, model, with `wake_to_output_us` 1.85, 1.97 and 1.74 beside it | met |
+| cold_lock_stretch (us) | at most 15, stretch | 10.26 | 11.01 | 10.51 | `blocks`, model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 9.1 | 10.0 | 18.0 | `loop`, settling run | met |
+| model_agreement (%, the gain fit) | at most 20 | 19.3 | 13.9 | 14.3 | `loop`, transistor run against the model, the trace difference 9.4, 8.3 and 6.8 % beside it | met |
+| power (mW) | at most 36 at tt | 9.23 | | | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| logic_bench (failed cases of 42) | 0 | 3 over tt, ss and ff (beyond_bank at ff, divider_phases and reference_step at ss) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
+| logic_bench (failed cases of 87) | 0 | 1 over tt, ss and ff (beyond_bank at ff) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | pump_match, the project's own (%) | at most 1 | 0.19 | 0.26 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.851 | 1.784 | 1.920 | `oxide`, schematic | met |
-| varactor_settle, the project's own (ppm) | at most 500 | 106 | 201 | 250 | `blocks`, schematic | met |
+| varactor_settle, the project's own (ppm) | at most 500 | 106 | 118 | 250 | `blocks`, schematic | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
-| filter_margin, the project's own (deg) | at least 55 | 66.1 | 68.9 | 63.0 | `margin`, model with this run's pump and filter | met |
-| logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.3 | -67.6 | `spur`, schematic vctrl tone through the committed gain | met |
-| supply_pushing, the project's own (MHz/V) | -50 to 50 | -36.5 | -30.5 | -43.0 | `blocks`, schematic | met |
-| reach_margin, the project's own (band steps) | at least 0 | 0.661 | 0.237 | 0.964 | `blocks`, schematic and drift | met |
-| trim_pull, the project's own (band steps) | at most 0.33 | 0.163 | 0.098 | 0.289 | `blocks`, schematic | met |
+| filter_margin, the project's own (deg) | at least 55 | 66.6 | 69.0 | 63.4 | `margin`, model with this run's pump and filter | met |
+| logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.6 | -67.6 | `spur`, schematic vctrl tone through the committed gain | met |
+| supply_pushing, the project's own (MHz/V) | -50 to 50 | -36.5 | -34.5 | -43.0 | `blocks`, schematic | met |
+| reach_margin, the project's own (band steps) | at least 0 | 0.661 | 0.211 | 0.964 | `blocks`, schematic and drift | met |
+| trim_pull, the project's own (band steps) | at most 0.33 | 0.163 | 0.092 | 0.289 | `blocks`, schematic | met |
 | startup_gain, the project's own | at least 2 | 2.53 | 2.39 | 2.69 | `blocks`, schematic (AC) | met |
 
 Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start.
 
-The phase check's rows are the project's own and have not been in a CI run yet. The figures below come from `signoff sim signoff/boctide.toml phase` at each corner (schematic). Each bound is the phase error midway between the largest case that reads low and the smallest that reads high, 1.25 ps apart, with the detector carrying the pump and phase_high carrying a kit inverter and 5 fF.
+The phase check's rows are the project's own, and the figures below come from the CI run above (`phase` bench, schematic). Each bound is the phase error midway between the largest case that reads low and the smallest that reads high, 1.25 ps apart, with the detector carrying the pump and phase_high carrying a kit inverter and 5 fF.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The phase check's rows are the project's own and have not been in a CI run yet. 
 | phase_check_missing_reference | 1 | 1 | 1 | 1 | `phase`, schematic |
 | phase_check_settle (ns) | at most 4 | 1.38 | 1.77 | 1.02 | `phase`, schematic |
 
-With the phase check on the detector's outputs, `pfdcp` gives 16.2, 24.7 and 15.8 ps at tt, ss and ff over its 12 samples (`signoff sim`, schematic). Without it a run of the same samples gave 20.7 ps at tt, and the CI run above 31.8 and 14.4 ps at ss and ff. The extra cells raise the bench's CPU time from 13 to 15 s a sample to 19 to 24 s.
+With the phase check on the detector's outputs, `pfdcp` gives 16.2, 24.7 and 15.8 ps at tt, ss and ff over its 12 samples in the CI run above, against 20.7, 31.8 and 14.4 ps without it in the CI run of the oscillator core's landing (schematic). The extra cells raise the bench's CPU time from 13 to 15 s a sample to about 25 s under CI's load.
 
 ### Oscillator
 
@@ -192,15 +192,17 @@ The CI run above took 1735 s (29 minutes) on 8 cores and 164 CPU-minutes; `.ci/r
 
 | Bench | Limit (min) | CPU in the CI run, tt / ss / ff (s) |
 |---|---|---|
-| `blocks` | 45 | 1343 / 1307 / 1480 |
-| `loop` | 30 | 987 / 891 / 1067 |
-| `oxide` | 15 | 161 / 166 / 212 |
-| `margin` | 8 | 91 / 94 / 138 |
-| `pump` | 4 | 100 / 87 / 86 |
-| `pfdcp` | 30 a run | 217 / 228 / 234 over 12 samples each |
-| `phase` | 4 | 94 / 108 / 86, from `signoff sim`, not yet in CI |
-| `spur` | 8 | 29 / 29 / 29 |
-| `logic` | 10 | 95 |
+| `blocks` | 45 | 1398 / 1375 / 1517 |
+| `loop` | 30 | 1207 / 1203 / 1242 |
+| `oxide` | 15 | 136 / 136 / 168 |
+| `margin` | 8 | 234 / 234 / 269 |
+| `pump` | 4 | 81 / 83 / 74 |
+| `pfdcp` | 30 a run | 317 / 316 / 331 over 12 samples each |
+| `phase` | 4 | 125 / 139 / 108 |
+| `spur` | 8 | 34 / 32 / 35 |
+| `logic` | 10 | 221 |
+
+Under CI's load the `blocks` bench at ff, the `loop` bench at every corner, the `margin` bench at ff and the `phase` bench at tt and ss use more than half of their limits. The loop bench grew by the pump step into its real load and the tank nodes that the cycle count saves, and the margin bench by the pump step into its real load.
 
 The planted faults took 197 s.
 
