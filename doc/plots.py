@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots"""
 
-import re
+import json
 import sys
 from pathlib import Path
 
@@ -14,23 +14,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches.blocks import CONTROLS
-from sim import measure, ngspice
+from sim import measure
 
 
 def tuning(run, output):
-    figures = ngspice.parse_figures((run / "deck.log").read_text())
-    points = {}
-    for name, value in figures.items():
-        match = re.fullmatch(r"f_b(\d+)_v(\d)_ghz", name)
-        if match:
-            points[(int(match.group(1)), int(match.group(2)))] = value
-    if not points:
-        raise SystemExit(f"no tuning points in {run}")
-    bands = sorted({band for band, _ in points})
+    """Bank table of the blocks bench's parameter set, every band at its control voltages."""
+    path = run / "model.json"
+    if not path.exists():
+        raise SystemExit(f"no parameter set {path}")
+    values = json.loads(path.read_text())
+    controls, table = values.get("band_vctrl_v"), values.get("band_frequency_hz")
+    if not controls or not table or len(table) != 32:
+        raise SystemExit(f"{path} has no bank table of 32 bands")
     figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
-    for band in bands:
-        axes.plot(CONTROLS, [points[(band, index)] for index in range(len(CONTROLS))], color="tab:blue", linewidth=0.8)
+    for row in table:
+        axes.plot(controls, np.asarray(row) / 1e9, color="tab:blue", linewidth=0.8)
     axes.axhspan(3.84, 4.00, color="tab:orange", alpha=0.25, label="3.84 to 4.00 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
@@ -43,7 +41,7 @@ def tuning(run, output):
 
 def lock(run, output):
     time, reference, feedback, vctrl = measure.load_table(
-        run / "loop" / "loop.txt", ["time", "v(ref)", "v(fb)", "v(vctrl)"])
+        run / "settling" / "settling.txt", ["time", "v(ref)", "v(fb)", "v(vctrl)"])
     reference_edges = measure.crossings(time, reference, 0.9)
     feedback_edges = measure.crossings(time, feedback, 0.9)
     reference_edges = reference_edges[reference_edges > feedback_edges[0] - 4e-9]
@@ -52,7 +50,7 @@ def lock(run, output):
     step = max(1, time.size // 4000)
     top.plot(time[::step] * 1e6, vctrl[::step], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Lock at tt, whole loop on transistors (schematic)")
+    top.set_title("Lock at tt, settling run (schematic)")
     bottom.plot(reference_edges * 1e6, errors * 1e12, ".", markersize=3)
     bottom.axhline(100, color="tab:red", linewidth=0.6)
     bottom.axhline(-100, color="tab:red", linewidth=0.6)
@@ -77,5 +75,5 @@ def newest_run(bench):
 if __name__ == "__main__":
     blocks = Path(sys.argv[1]) if len(sys.argv) > 1 else newest_run("blocks")
     loop = Path(sys.argv[2]) if len(sys.argv) > 2 else newest_run("loop")
-    tuning(blocks / "tuning", ROOT / "doc/tuning_tt.png")
+    tuning(blocks, ROOT / "doc/tuning_tt.png")
     lock(loop, ROOT / "doc/lock_tt.png")
