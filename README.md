@@ -188,7 +188,7 @@ The loop bench uses the specification's two-run scheme, because the whole transi
 
 ### Run time
 
-The CI run above took 1735 s (29 minutes) on 8 cores and 164 CPU-minutes; `.ci/run` prints both at its end. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
+The CI run above took 2042 s (34 minutes) on 8 cores and 200.7 CPU-minutes, just over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes; `.ci/run` prints both at its end. The planted faults took 418 s of it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
 
 | Bench | Limit (min) | CPU in the CI run, tt / ss / ff (s) |
 |---|---|---|
@@ -204,7 +204,6 @@ The CI run above took 1735 s (29 minutes) on 8 cores and 164 CPU-minutes; `.ci/r
 
 Under CI's load the `blocks` bench at ff, the `loop` bench at every corner, the `margin` bench at ff and the `phase` bench at tt and ss use more than half of their limits. The loop bench grew by the pump step into its real load and the tank nodes that the cycle count saves, and the margin bench by the pump step into its real load.
 
-The planted faults took 197 s.
 
 ### Planted faults
 
