@@ -93,6 +93,7 @@ set num_threads=1
 setplot const
 let tstop = 4 * tref
 let tfrom = 2 * tref
+let points = 0
 foreach k 0 1 2
   setplot const
   let offset_s = ($k - 1) * 100p
@@ -112,8 +113,9 @@ foreach k 0 1 2
   echo offset_{$k}_s = $&const.offset_s
   echo charge_{$k}_c = $&cycle_charge
   echo vctrl_{$k}_v = $&vctrl_start
+  let const.points = const.points + 1
   destroy all
 end
-echo offset_points = 3
+echo offset_points = $&const.points
 .endc
 .end
