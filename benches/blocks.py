@@ -206,7 +206,7 @@ def sensitivity_figures(bench, band, code, vmid, reach_hz):
     high = collector.count(band, supply_offset=PUSHING_STEP_V)
     pushing = oscillator.pushing(bench.vdd - PUSHING_STEP_V, low, bench.vdd + PUSHING_STEP_V, high)
     bench.figure("pushing_mhz_per_v", pushing / 1e6)
-    return pushing, reach, step
+    return pushing, reach, step, frequencies
 
 
 def startup_figures(bench, table, codes):
@@ -334,7 +334,7 @@ def main():
     code, amplitude = trim_figures(bench, trim_band, trim_vctrl)
     reach_hz, vmid, gain_pairs = gain_figures(bench, trim_band, code, table, levels)
     bench.figure("settle_ppm", tuning.settle_ppm(pairs + gain_pairs))
-    pushing, reach, step = sensitivity_figures(bench, trim_band, code, vmid, reach_hz)
+    pushing, reach, step, trim_frequencies = sensitivity_figures(bench, trim_band, code, vmid, reach_hz)
     startup_figures(bench, table, {RESET_TRIM, power_up, code})
 
     # Sweep the core at the trimmed code, its tail reference at the bias block's current
@@ -370,7 +370,8 @@ def main():
     bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)
 
     # Run the loop model on this corner's own block benches
-    values = parameter_set(bench, trim_band, code, CONTROLS, table, table_trim=power_up)
+    values = parameter_set(bench, trim_band, code, CONTROLS, table, table_trim=power_up,
+                           trim_frequencies=trim_frequencies)
     margin, side = oscillator.reach_margin_steps(reach["down"], reach["up"], values["drift_hz"], pushing, step)
     bench.progress(f"least reach margin on the {side} side: reach less {oscillator.SEARCH_RESIDUAL_STEPS} step, "
                    f"the drift and the pushing over {oscillator.SUPPLY_SPAN_V} V")

@@ -14,9 +14,10 @@ from sim.bench import Bench
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "model/corners.json"
 
-# Keys that this bench measures again; the oscillator's keys stay as committed
+# Keys that this bench measures again; the oscillator's keys and the dead zone, which the phase
+# margin does not use, stay as committed
 MEASURED = ("vmid_v", "vctrl_low_v", "vctrl_high_v", "pump_current_a", "pump_offset_s",
-            "dead_zone_s", "resistance_ohm", "c1_f", "c2_f")
+            "resistance_ohm", "c1_f", "c2_f")
 
 
 def merged(committed, fresh):
@@ -37,7 +38,7 @@ def main():
 
     collector = Collector(bench, "margin")
     collector.set("band", committed["band"])
-    collector.pump()
+    collector.pump(dead_zone_run=False)
     collector.retrim()
     collector.pump_load()
     collector.capacitance()

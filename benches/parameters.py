@@ -110,7 +110,7 @@ class Collector:
         self.bench.progress(f"{key} failed: {reason}")
 
     # bias levels, held-vctrl gain and dead zone
-    def pump(self):
+    def pump(self, dead_zone_run=True):
         figures, _ = self.run("pump_gain", deck("pump_gain.sp"))
         vmid, low, high = required(figures, "vmid_v", "vctrl_low_v", "vctrl_high_v")
         self.set("vmid_v", vmid)
@@ -119,6 +119,9 @@ class Collector:
         current, offset = pump_gain(*charge_points(figures, 3))
         self.bench.figure("pump_held_current_a", current, 6)
         self.bench.figure("pump_held_offset_s", offset, 6)
+        if not dead_zone_run:
+            self.bench.progress("dead zone not measured: this bench's figures do not use it")
+            return
 
         figures, _ = self.run("dead_zone", deck("pump_gain.sp", center=offset, fine=1))
         width, nearest = dead_zone(*charge_points(figures, 8))
@@ -212,10 +215,14 @@ class Collector:
         time, differential = measure.load_table(self.folder(step) / "start.txt", ["time", "vd"])
         self.set("oscillator_start_s", start_time(time, differential))
 
-    # trim pull at the chosen band, vctrl at vmid
-    def pull(self):
+    # trim pull at the chosen band, vctrl at vmid, from counts given or run here
+    def pull(self, frequencies=None):
         band, code = self.values["band"], self.trim
-        frequencies = {other: self.count(band, trim=other) for other in (code - 1, code, code + 1) if 0 <= other < 16}
+        if frequencies is None:
+            frequencies = {other: self.count(band, trim=other) for other in (code - 1, code, code + 1)
+                           if 0 <= other < 16}
+        else:
+            self.bench.progress(f"trim pull from the counts at codes {sorted(frequencies)} given by the caller")
         self.set("trim_pull_hz", trim_pull(frequencies, code))
 
     # shunt capacitance on vctrl and the filter's elements
@@ -260,15 +267,17 @@ class Collector:
         self.set("phase_bound_lag_s", figures["phase_bound_lag_s"])
 
     def collect(self, standby=True):
-        """The whole set, or without the standby figures (bias wake and drift) that only relock and cold lock use."""
+        """The whole set, or without the figures that only relock and cold lock use (bias wake, drift and the
+        phase check's bounds, which only the lock check reads)."""
         steps = [(self.pump, "vmid_v"), (self.power_up_trim, "trim"), (self.choose_band, "band"),
                  (self.retrim, "trim"), (self.pump_load, "pump_current_a"),
                  (lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
-                 (self.capacitance, "c2_f"), (self.phase_check, "phase_bound_lead_s")]
+                 (self.capacitance, "c2_f")]
         if standby:
-            steps.append((self.wake, "bias_wake_s"))
+            steps += [(self.phase_check, "phase_bound_lead_s"), (self.wake, "bias_wake_s")]
         else:
-            self.bench.progress("bias wake and drift not measured: this set runs neither relock nor cold lock")
+            self.bench.progress("bias wake, drift and phase check bounds not measured: this set runs neither "
+                                "relock nor cold lock, and without the bounds the model's lock check stays idle")
         for step, key in steps:
             try:
                 step()
@@ -299,10 +308,11 @@ def merge(paths, output):
         raise SystemExit("parameters failed:\n  " + "\n  ".join(failed))
 
 
-def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim=None):
+def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim=None, trim_frequencies=None):
     """The model's parameters from the short block benches, at the band and code and with the tuning table given.
 
     table_trim is the code the table was measured at; without it table_trim_code stays null.
+    trim_frequencies, counts at the band by trim code with vctrl at vmid, stand in for the pull's own counts.
     """
     collector = Collector(bench, prefix, trim)
     collector.set("band", band)
@@ -313,7 +323,7 @@ def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim
     collector.values["band_vctrl_v"] = [float(control) for control in controls]
     collector.values["band_frequency_hz"] = [[float(value) for value in row] for row in table]
     for step, key in [(collector.pump, "vmid_v"), (collector.pump_load, "pump_current_a"),
-                      (collector.tuning, "tuning_frequency_hz"), (collector.pull, "trim_pull_hz"),
+                      (collector.tuning, "tuning_frequency_hz"), (lambda: collector.pull(trim_frequencies), "trim_pull_hz"),
                       (collector.capacitance, "c2_f"), (collector.wake, "bias_wake_s"),
                       (collector.phase_check, "phase_bound_lead_s")]:
         try:

@@ -184,7 +184,7 @@ The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C
 | ss, 125 C, 1.71 V, resistors and capacitors low | 0.38 | 4.38 |
 | largest of 34 crossings of process, supply, temperature and passives | 0.55 | 4.38, largest of the 8 crossings then run |
 
-The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with `clk_logic` running at half the reference and an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 240 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench runs its own trim searches and measures its parameter set without the bias wake and the temperature drift, which only relock and cold lock use.
+The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with `clk_logic` running at half the reference and an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 240 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench runs its own trim searches and measures its parameter set without the bias wake, the temperature drift and the phase check's bounds, which only relock and cold lock use.
 
 ### Run time
 
