@@ -318,46 +318,3 @@ C {lab_pin.sym} 1530 -150 0 0 {name=l62 lab=inp}
 C {lab_pin.sym} 1570 -120 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1570 -150 0 1 {name=l64 lab=vss}
 T {lvt, sinks 200 uA at 0.5 V tank cm} 1640 -158 0 0 0.2 0.2 {}
-T {estimated wire loads, not devices} -100 100 0 0 0.3 0.3 {}
-C {capa.sym} 0 200 0 0 {name=C1
-m=1
-value=3f}
-C {lab_pin.sym} 0 170 0 1 {name=l65 lab=inp}
-C {lab_pin.sym} 0 230 0 1 {name=l66 lab=vss}
-T {wire, tank feed} 30 192 0 0 0.2 0.2 {}
-C {capa.sym} 250 200 0 0 {name=C2
-m=1
-value=3f}
-C {lab_pin.sym} 250 170 0 1 {name=l67 lab=inn}
-C {lab_pin.sym} 250 230 0 1 {name=l68 lab=vss}
-T {wire, tank feed} 280 192 0 0 0.2 0.2 {}
-C {capa.sym} 500 200 0 0 {name=C3
-m=1
-value=2f}
-C {lab_pin.sym} 500 170 0 1 {name=l69 lab=mp}
-C {lab_pin.sym} 500 230 0 1 {name=l70 lab=vss}
-T {wire, latch to latch} 530 192 0 0 0.2 0.2 {}
-C {capa.sym} 750 200 0 0 {name=C4
-m=1
-value=2f}
-C {lab_pin.sym} 750 170 0 1 {name=l71 lab=mn}
-C {lab_pin.sym} 750 230 0 1 {name=l72 lab=vss}
-T {wire, latch to latch} 780 192 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=C5
-m=1
-value=2f}
-C {lab_pin.sym} 1000 170 0 1 {name=l73 lab=outp}
-C {lab_pin.sym} 1000 230 0 1 {name=l74 lab=vss}
-T {wire, to buffer} 1030 192 0 0 0.2 0.2 {}
-C {capa.sym} 1250 200 0 0 {name=C6
-m=1
-value=2f}
-C {lab_pin.sym} 1250 170 0 1 {name=l75 lab=outn}
-C {lab_pin.sym} 1250 230 0 1 {name=l76 lab=vss}
-T {wire, to buffer} 1280 192 0 0 0.2 0.2 {}
-C {capa.sym} 1500 200 0 0 {name=C7
-m=1
-value=2f}
-C {lab_pin.sym} 1500 170 0 1 {name=l77 lab=bias}
-C {lab_pin.sym} 1500 230 0 1 {name=l78 lab=vss}
-T {wire, bias line} 1530 192 0 0 0.2 0.2 {}
