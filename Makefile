@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist loop parameters test logic signoff cells standby trim-ends bias-crossings plots clean
+.PHONY: all setup netlist layout layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings plots clean
 
 all: loop
 
@@ -28,6 +28,23 @@ build/netlist/%.spice: cells/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@test -s $@ && grep -q '^.subckt $* ' $@ || (echo "no subcircuit $* in $@"; exit 1)
+
+# Drawn cells, Magic in batch; a script that stops early leaves no GDS and fails the target
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/gds/div2.gds build/gds/div2_bias.gds
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/gds
+	@echo "layout $*"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ </dev/null >build/gds/$*.log 2>&1 || (cat build/gds/$*.log; exit 1)
+	@if grep -q '^Error' build/gds/$*.log || [ ! -s $@ ]; then cat build/gds/$*.log; rm -f $@; echo "layout/$*.tcl failed"; exit 1; fi
+
+# Picture of the drawn divider for the README
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_div2.py build/gds/div2.gds doc/layout_div2.png
 
 # Closed loop at one corner, with the bench's progress shown as it runs
 loop: setup netlist

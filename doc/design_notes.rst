@@ -84,6 +84,15 @@ No division at 0.5 V tank common mode
 Failure at ss with 300 uA loads
    Cause: the same loss of state at 125 C. Fix: loads of 200 uA per side, with the load-to-switch width ratio kept at about 0.4 or below.
 
+First layout failed DRC
+   Cause: in the first ``layout/div2.tcl`` the single-finger pair devices kept their unused bottom gate pads, which were under metal1's minimum area and whose poly contacts lay 0.19 um from the ground tap (0.235 um needed), and each clock gate's via pad left a 0.05 um notch beside the gate strap (``signoff run signoff/div2.toml --only drc,lvs``). Fix: the pair devices have top pads only, the tap moved up by 0.1 um, and the clock gate join is as wide as its via pad.
+
+Open gates in the first bias layout
+   Cause: the kit's generator moves a device by half a pad row (0.155 um for an NFET, 0.18 um for a PFET) when one row of gate pads is left out, so the gate wires of the PMOS diode and the standby pull-up in ``layout/div2_bias.tcl`` missed their pads and LVS found two unconnected gates. Fix: the device helper in ``layout/draw.tcl`` shifts such a device back, so that its diffusion is centred where the script places it.
+
+Loop benches still simulated the divider's schematic
+   Cause: with only a ``layout`` key on ``div2`` and ``div2_bias`` in ``signoff/boctide.toml``, the library's ``netlist`` key still applied to both, and the ``oxide`` bench's cell netlist included ``build/netlist/div2.spice``. Fix: both cells take that default away (``netlist = ""``) and set ``parasitics = "c"``, after which the ``oxide`` run's ``cells.spice`` holds the netlists extracted by Magic.
+
 Buffers and TSPC divider
 ------------------------
 

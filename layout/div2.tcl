@@ -76,7 +76,7 @@ proc latch {side names outP outN inP inN} {
 latch -1 {MMLP MMLN MMTP MMTN MMHP MMHN} mp mn outp outn
 latch 1 {MSLP MSLN MSTP MSTN MSHP MSHN} outp outn mn mp
 
-# Clock pairs, all four alike so that inp and inn see the same wiring
+# Clock pairs, the four drawn alike
 foreach {name x gate} {MMCT -6.0 inp MMCH -2.0 inn MSCH 2.0 inp MSCT 6.0 inn} {
     device $name nfet_01v8_lvt $x $clock_y 0 {w 2 l 0.15 nf 5}
 

@@ -47,6 +47,16 @@ proc device {name type x y flip parameters} {
         set device_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$parameters guard 0]
     }
     load $top
+
+    # The generator moves a device by half a pad row when one row of gate pads is left out,
+    # so shift it back to keep its diffusion centred on y
+    set shift [expr {[string match p* $type] ? 0.18 : 0.155}]
+    if {[dict exists $parameters topc] && ![dict get $parameters topc]} {
+        set y [expr {$y - $shift}]
+    }
+    if {[dict exists $parameters botc] && ![dict get $parameters botc]} {
+        set y [expr {$y + $shift}]
+    }
     getcell $device_cells($key) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
     identify $name
     if {$flip} {sideways}
