@@ -47,7 +47,7 @@ layout-plot: layout
 	$(PYTHON_EXE) doc/layout_div2.py build/gds/div2.gds doc/layout_div2.png
 
 # Closed loop at one corner, with the bench's progress shown as it runs
-loop: setup netlist
+loop: setup netlist layout
 	@bash benches/follow.sh loop $(CORNER)
 
 # model parameters at the three corners, three runs at once
@@ -73,7 +73,7 @@ logic: setup
 	python3 tests/logic/run.py
 	python3 tests/logic/bench.py $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
-signoff: setup netlist
+signoff: setup netlist layout
 	signoff run signoff/boctide.toml
 
 # Every cell bench at one corner, outside sign-off
@@ -100,7 +100,7 @@ bias-crossings: setup netlist
 
 # Datasheet plots at tt, running the blocks and loop benches first where no run of them is there
 
-plots: setup netlist
+plots: setup netlist layout
 	@for bench in blocks loop; do \
 	  if [ ! -e build/signoff/boctide.sim.$$bench/spec/$$bench/tt/command.log ] && \
 	     [ ! -e build/signoff/boctide/spec/$$bench/tt/command.log ]; then \

@@ -53,7 +53,7 @@ C {lab_pin.sym} 470 -600 0 1 {name=l8 lab=vdd}
 T {2x bias diode, 200 uA per side} 540 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=MMTP
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,10 +69,10 @@ C {lab_pin.sym} 20 -480 0 1 {name=l9 lab=mn}
 C {lab_pin.sym} -20 -450 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 20 -420 0 1 {name=l11 lab=mt}
 C {lab_pin.sym} 20 -450 0 1 {name=l12 lab=vss}
-T {track pair, light load on the other latch} 90 -458 0 0 0.2 0.2 {}
+T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 90 -458 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -450 0 0 {name=MMTN
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,10 +88,10 @@ C {lab_pin.sym} 470 -480 0 1 {name=l13 lab=mp}
 C {lab_pin.sym} 430 -450 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 470 -420 0 1 {name=l15 lab=mt}
 C {lab_pin.sym} 470 -450 0 1 {name=l16 lab=vss}
-T {track pair, light load on the other latch} 540 -458 0 0 0.2 0.2 {}
+T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 540 -458 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MMHP
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,10 +107,10 @@ C {lab_pin.sym} 20 -330 0 1 {name=l17 lab=mn}
 C {lab_pin.sym} -20 -300 0 0 {name=l18 lab=mp}
 C {lab_pin.sym} 20 -270 0 1 {name=l19 lab=mh}
 C {lab_pin.sym} 20 -300 0 1 {name=l20 lab=vss}
-T {hold pair, regenerates within a half cycle} 90 -308 0 0 0.2 0.2 {}
+T {hold pair, half the track width, regenerates within a half cycle} 90 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -300 0 0 {name=MMHN
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 470 -330 0 1 {name=l21 lab=mp}
 C {lab_pin.sym} 430 -300 0 0 {name=l22 lab=mn}
 C {lab_pin.sym} 470 -270 0 1 {name=l23 lab=mh}
 C {lab_pin.sym} 470 -300 0 1 {name=l24 lab=vss}
-T {hold pair, regenerates within a half cycle} 540 -308 0 0 0.2 0.2 {}
+T {hold pair, half the track width, regenerates within a half cycle} 540 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=MMCT
 L=0.15
 W=10
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1570 -600 0 1 {name=l40 lab=vdd}
 T {2x bias diode, 200 uA per side} 1640 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -450 0 0 {name=MSTP
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -222,10 +222,10 @@ C {lab_pin.sym} 1120 -480 0 1 {name=l41 lab=outn}
 C {lab_pin.sym} 1080 -450 0 0 {name=l42 lab=mp}
 C {lab_pin.sym} 1120 -420 0 1 {name=l43 lab=st}
 C {lab_pin.sym} 1120 -450 0 1 {name=l44 lab=vss}
-T {track pair, light load on the other latch} 1190 -458 0 0 0.2 0.2 {}
+T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 1190 -458 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 -450 0 0 {name=MSTN
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,10 +241,10 @@ C {lab_pin.sym} 1570 -480 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 1530 -450 0 0 {name=l46 lab=mn}
 C {lab_pin.sym} 1570 -420 0 1 {name=l47 lab=st}
 C {lab_pin.sym} 1570 -450 0 1 {name=l48 lab=vss}
-T {track pair, light load on the other latch} 1640 -458 0 0 0.2 0.2 {}
+T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 1640 -458 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MSHP
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,10 +260,10 @@ C {lab_pin.sym} 1120 -330 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 1080 -300 0 0 {name=l50 lab=outp}
 C {lab_pin.sym} 1120 -270 0 1 {name=l51 lab=sh}
 C {lab_pin.sym} 1120 -300 0 1 {name=l52 lab=vss}
-T {hold pair, regenerates within a half cycle} 1190 -308 0 0 0.2 0.2 {}
+T {hold pair, half the track width, regenerates within a half cycle} 1190 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 -300 0 0 {name=MSHN
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,7 +279,7 @@ C {lab_pin.sym} 1570 -330 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 1530 -300 0 0 {name=l54 lab=outn}
 C {lab_pin.sym} 1570 -270 0 1 {name=l55 lab=sh}
 C {lab_pin.sym} 1570 -300 0 1 {name=l56 lab=vss}
-T {hold pair, regenerates within a half cycle} 1640 -308 0 0 0.2 0.2 {}
+T {hold pair, half the track width, regenerates within a half cycle} 1640 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -150 0 0 {name=MSCT
 L=0.15
 W=10

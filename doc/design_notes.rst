@@ -90,6 +90,12 @@ First layout failed DRC
 Open gates in the first bias layout
    Cause: the kit's generator moves a device by half a pad row (0.155 um for an NFET, 0.18 um for a PFET) when one row of gate pads is left out, so the gate wires of the PMOS diode and the standby pull-up in ``layout/div2_bias.tcl`` missed their pads and LVS found two unconnected gates. Fix: the device helper in ``layout/draw.tcl`` shifts such a device back, so that its diffusion is centred where the script places it.
 
+No division at ss, 0.656 V and 4.8 GHz with the drawn wiring
+   Cause: the first drawn divider carried 6 to 7 fF on each latch node (Magic, capacitance only), where the schematic had estimated 2 fF. At ss (125 C, 1.71 V) with the tank at 0.656 V and 4.8 GHz its output ran at about 1.2 GHz, because the latches regenerated faster than the track pairs could take them over (``signoff run signoff/div2.toml``, div2 bench, extracted). Lumped capacitance on the four latch nodes of the schematic put the limit between 4 and 5 fF (study runs at ss). Fix: the buses of a latch's two outputs no longer run side by side, which took their coupling from 2.2 to 1.0 fF, and the track pairs are 3 um and the hold pairs 1.5 um wide in place of 2 um each. With these widths the first layout's extracted netlist still divided at ss with 4 fF more on each latch node (study runs). The div2 bench now gives 1.9994 to 2.0003 over the three corners.
+
+Row not measured beside undrawn cells
+   Cause: with ``bias`` and ``cml2cmos`` listed as cells with ``layout = ""`` in ``signoff/div2.toml``, signoff measured div2_toggle on the schematic only and failed the extracted row as not measured. Fix: their schematic netlists are plain includes under ``[spice]``, and the library lists only the drawn cells.
+
 Loop benches still simulated the divider's schematic
    Cause: with only a ``layout`` key on ``div2`` and ``div2_bias`` in ``signoff/boctide.toml``, the library's ``netlist`` key still applied to both, and the ``oxide`` bench's cell netlist included ``build/netlist/div2.spice``. Fix: both cells take that default away (``netlist = ""``) and set ``parasitics = "c"``, after which the ``oxide`` run's ``cells.spice`` holds the netlists extracted by Magic.
 

@@ -9,13 +9,13 @@ snap internal
 # Rows and buses, y in um
 set clock_y 0.0
 set rail_y 1.9
-set pair_y 3.6
-set load_y 9.3
-set supply_y 11.15
-set bus(mp) 5.6
-set bus(mn) 6.2
-set bus(outp) 6.8
-set bus(outn) 7.4
+set pair_y 4.0
+set load_y 10.0
+set supply_y 11.85
+set bus(mp) 6.3
+set bus(outp) 6.95
+set bus(mn) 7.6
+set bus(outn) 8.25
 set line(inp) -2.2
 set line(inn) -2.8
 set edge_y -3.6
@@ -26,11 +26,11 @@ proc latch {side names outP outN inP inN} {
     lassign $names load_p load_n track_p track_n hold_p hold_n
 
     # track pair at 6 um, hold pair at 2 um, sources joined between them
-    foreach {left right centre left_drain left_gate right_drain right_gate} [list \
-            $track_p $track_n 6.0 $outN $inN $outP $inP \
-            $hold_p $hold_n 2.0 $outN $outP $outP $outN] {
-        device $left nfet_01v8 [expr {$side * ($centre - 0.82)}] $pair_y 0 {w 2 l 0.15 nf 1 botc 0}
-        device $right nfet_01v8 [expr {$side * ($centre + 0.82)}] $pair_y 0 {w 2 l 0.15 nf 1 botc 0}
+    foreach {left right centre width left_drain left_gate right_drain right_gate} [list \
+            $track_p $track_n 6.0 3 $outN $inN $outP $inP \
+            $hold_p $hold_n 2.0 1.5 $outN $outP $outP $outN] {
+        device $left nfet_01v8 [expr {$side * ($centre - 0.82)}] $pair_y 0 [list w $width l 0.15 nf 1 botc 0]
+        device $right nfet_01v8 [expr {$side * ($centre + 0.82)}] $pair_y 0 [list w $width l 0.15 nf 1 botc 0]
         set source_y [expr {$pair_y - 0.4}]
         vias [expr {$side * ($centre - 0.6)}] $source_y 1 2
         vias [expr {$side * ($centre + 0.6)}] $source_y 1 2
@@ -47,7 +47,7 @@ proc latch {side names outP outN inP inN} {
         # gates from their top pads on metal1
         foreach {offset net} [list -0.82 $left_gate 0.82 $right_gate] {
             set x [expr {$side * ($centre + $offset)}]
-            vwire metal1 $x [expr {$pair_y + 1.16}] $bus($net) 0.23
+            vwire metal1 $x [expr {$pair_y + $width / 2.0 + 0.16}] $bus($net) 0.23
             vias $x $bus($net) 1 2
         }
     }

@@ -214,6 +214,31 @@ Under CI's load the `blocks` bench at ff, the `loop` bench at every corner, the 
 | `out_en_without_reset` | the output gate's flip-flop has no reset | logic_reset |
 | `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (97.5 to 107.3 % over tt, ss and ff in the CI run, `cp_match` deck) |
 | `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (29.0 to 31.5 deg over tt, ss and ff in the CI run, model, `margin` bench) |
+| `div2_clock_crossed` | the gate of the slave's hold clock device is wired to the `inn` line instead of `inp` (`signoff/div2.toml`) | the LVS item of div2 |
+
+## Divide-by-two layout
+
+The divide-by-two and its load bias are drawn, and every bench of `signoff/boctide.toml` that uses them simulates the netlists that Magic extracts from their layouts (capacitance only). `layout/div2.tcl` and `layout/div2_bias.tcl` place the kit's own device layouts (the sky130A Magic device generator) and draw every wire, contact and tap explicitly, with the helpers of `layout/draw.tcl`. You build both GDS files with `make layout` (Magic in batch, into `build/gds/`), and `make layout-plot` redraws the picture below from `build/gds/div2.gds`.
+
+In `div2` the four low-threshold clock devices form the bottom row and are drawn alike. `inp` and `inn` enter from the bottom edge, on the tank's side, and run on two metal2 lines of equal length, each joining two clock gates, so that each input carries 5.71 fF of wiring. The track and hold pairs sit above the clock devices, with a ground tap between the rows, and the PMOS loads sit in one well under the supply tap at the top. The two latches are mirror images about the centre. Their four nodes run on metal2 buses between the pairs and the loads, ordered so that no latch's two outputs lie side by side. Every port is labelled on metal in the top cell, and the wells and substrate are tied inside each cell.
+
+![Layout of div2](doc/layout_div2.png "div2 layout, generated from build/gds/div2.gds by doc/layout_div2.py")
+
+| Cell | Size (um) | Devices | DRC | LVS | Wiring (fF) |
+|---|---|---|---|---|---|
+| `div2` | 16.05 x 15.90 | 16 | clean, KLayout deck and Magic full rules | match | 54.7 |
+| `div2_bias` | 10.12 x 7.93 | 5 | clean, KLayout deck and Magic full rules | match | 10.4 |
+
+`signoff run signoff/div2.toml` judges both layouts and the div2 bench (`benches/div2.sp`), which drives the extracted divider through the tank's source impedance of 25 Ohm a side with 0.405 V a side (0.81 V differential peak), at 3.2 and 4.8 GHz and at both ends of the design common-mode range. The range is 0.455 to 0.656 V. It adds 50 mV each side to the tank common mode that the `blocks` bench predicted over every band code and the three corners in the CI run of commit 7e2627a, 0.5054 V at ff to 0.6056 V at ss (schematic). The divider's bias comes from `div2_bias`, fed by the `bias` block, and both `cml2cmos` buffers load its outputs with their own loads, as in the product. `bias` and `cml2cmos` are not drawn, so the bench takes their schematics. The table gives the input-to-output frequency ratio of that run, which div2_toggle holds to 1.99 to 2.01 (extracted layout).
+
+| Common mode, input | tt | ss | ff |
+|---|---|---|---|
+| 0.455 V, 3.2 GHz | 2.0001 | 2.0003 | 2.0000 |
+| 0.455 V, 4.8 GHz | 2.0003 | 2.0002 | 1.9998 |
+| 0.656 V, 3.2 GHz | 1.9997 | 1.9994 | 1.9999 |
+| 0.656 V, 4.8 GHz | 1.9997 | 1.9996 | 1.9999 |
+
+The bench took 19 to 22 s of ngspice analysis time a corner, and the whole run 26 s. The figures of the tables come from the extracted layout, except the predicted common mode. The first drawn divider did not divide at ss, 0.656 V and 4.8 GHz, so the track pairs are now 3 um and the hold pairs 1.5 um wide (`doc/design_notes.rst`).
 
 ## Set-up
 
@@ -233,6 +258,8 @@ Other targets:
 | `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures; a corner may name the kit's resistor and capacitor corner too (`CORNER=ss_res_low__cap_low`), and `CELL_BENCHES=cp_match` runs one bench |
 | `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
 | `make trim-ends` | the transistor trim search at -40 and 125 C at every corner, at band 16 and the chosen band, with the codes to spare (`benches/trim_ends.py`) |
+| `make layout` | the GDS of the drawn cells `div2` and `div2_bias` from `layout/*.tcl`, Magic in batch |
+| `make layout-plot` | `doc/layout_div2.png` from `build/gds/div2.gds` (`doc/layout_div2.py`) |
 | `make plots` | the tuning and lock plots in `doc/` from the last runs of the `blocks` and `loop` benches at tt, running either bench first (`signoff sim`) where it has no run |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs the Python packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The project commits its copies of the locked limits (`signoff/*.limits.toml`), and `signoff run` compares them with the lock.
@@ -242,13 +269,14 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
+| `layout/` | Magic Tcl scripts of the drawn cells and their drawing helpers, built by `make layout` into `build/gds/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
 | `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
-| `signoff/` | `boctide.toml`, the locked `boctide.limits.toml` and the pending list |
+| `signoff/` | `boctide.toml` and `div2.toml` (the drawn divider), their locked limits and the pending list |
 | `doc/` | design notes, the design review table, the logic bench's cases, the loop model, the attempts at missed rows (`doc/attempts/`) and the plots, made by `doc/plots.py` from the `blocks` and `loop` runs at tt |
 | `.ci/` | `run`, the CI job |
 
@@ -259,8 +287,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `vco_core` | outp outn trim3 trim2 trim1 trim0 ibias_vco en vdd vss | NMOS cross-coupled pair, a pfet_01v8 pair whose gates are AC-coupled from the opposite node and biased from a quarter of an NMOS diode voltage, a MIM across the tank, PMOS tail of a 1.0 mA share and a 4-bit binary trim of 0.15 mA a code mirrored from `ibias_vco`, standby switch | vco_startup, vco_cm_sweep, vco_cm_tran |
 | `vco_bank` | outp outn band4 band3 band2 band1 band0 vdd vss | 5-bit binary MIM bank with NMOS switches; an off switch's nodes are held by a bled follower one threshold below vdd | vco_tune |
 | `vco_varactor` | outp outn vctrl vb1 vb2 vb3 vss | three nfet_01v8 varactor sections, gates AC-coupled to the tank and biased from vb1 to vb3 | vco_tune |
-| `div2` | inp inn outp outn bias vdd vss | two source-coupled latches with low-threshold clock switches and no tail device, DC-coupled to the tank | div2_toggle, div2_weak, div2_standby |
-| `div2_bias` | ibias bias en vdd vss | load bias of div2 | div2_toggle |
+| `div2` | inp inn outp outn bias vdd vss | two source-coupled latches with low-threshold clock switches and no tail device, DC-coupled to the tank; drawn (`layout/div2.tcl`) | div2_toggle, div2_weak, div2_standby |
+| `div2_bias` | ibias bias en vdd vss | load bias of div2; drawn (`layout/div2_bias.tcl`) | div2_toggle |
 | `cml2cmos` | inp inn out en vdd vss | AC-coupled self-biased inverters to a CMOS clock, enable latched on its own output, and a timer that powers it down when the input has stopped | cml2cmos_duty, cml2cmos_standby |
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
