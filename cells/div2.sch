@@ -53,7 +53,7 @@ C {lab_pin.sym} 470 -600 0 1 {name=l8 lab=vdd}
 T {2x bias diode, 200 uA per side} 540 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=MMTP
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,10 +69,10 @@ C {lab_pin.sym} 20 -480 0 1 {name=l9 lab=mn}
 C {lab_pin.sym} -20 -450 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 20 -420 0 1 {name=l11 lab=mt}
 C {lab_pin.sym} 20 -450 0 1 {name=l12 lab=vss}
-T {track pair, light load on the other latch} 90 -458 0 0 0.2 0.2 {}
+T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 90 -458 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -450 0 0 {name=MMTN
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,10 +88,10 @@ C {lab_pin.sym} 470 -480 0 1 {name=l13 lab=mp}
 C {lab_pin.sym} 430 -450 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 470 -420 0 1 {name=l15 lab=mt}
 C {lab_pin.sym} 470 -450 0 1 {name=l16 lab=vss}
-T {track pair, light load on the other latch} 540 -458 0 0 0.2 0.2 {}
+T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 540 -458 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MMHP
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,10 +107,10 @@ C {lab_pin.sym} 20 -330 0 1 {name=l17 lab=mn}
 C {lab_pin.sym} -20 -300 0 0 {name=l18 lab=mp}
 C {lab_pin.sym} 20 -270 0 1 {name=l19 lab=mh}
 C {lab_pin.sym} 20 -300 0 1 {name=l20 lab=vss}
-T {hold pair, regenerates within a half cycle} 90 -308 0 0 0.2 0.2 {}
+T {hold pair, half the track width, regenerates within a half cycle} 90 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -300 0 0 {name=MMHN
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 470 -330 0 1 {name=l21 lab=mp}
 C {lab_pin.sym} 430 -300 0 0 {name=l22 lab=mn}
 C {lab_pin.sym} 470 -270 0 1 {name=l23 lab=mh}
 C {lab_pin.sym} 470 -300 0 1 {name=l24 lab=vss}
-T {hold pair, regenerates within a half cycle} 540 -308 0 0 0.2 0.2 {}
+T {hold pair, half the track width, regenerates within a half cycle} 540 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=MMCT
 L=0.15
 W=10
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1570 -600 0 1 {name=l40 lab=vdd}
 T {2x bias diode, 200 uA per side} 1640 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -450 0 0 {name=MSTP
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -222,10 +222,10 @@ C {lab_pin.sym} 1120 -480 0 1 {name=l41 lab=outn}
 C {lab_pin.sym} 1080 -450 0 0 {name=l42 lab=mp}
 C {lab_pin.sym} 1120 -420 0 1 {name=l43 lab=st}
 C {lab_pin.sym} 1120 -450 0 1 {name=l44 lab=vss}
-T {track pair, light load on the other latch} 1190 -458 0 0 0.2 0.2 {}
+T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 1190 -458 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 -450 0 0 {name=MSTN
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,10 +241,10 @@ C {lab_pin.sym} 1570 -480 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 1530 -450 0 0 {name=l46 lab=mn}
 C {lab_pin.sym} 1570 -420 0 1 {name=l47 lab=st}
 C {lab_pin.sym} 1570 -450 0 1 {name=l48 lab=vss}
-T {track pair, light load on the other latch} 1640 -458 0 0 0.2 0.2 {}
+T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 1640 -458 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MSHP
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,10 +260,10 @@ C {lab_pin.sym} 1120 -330 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 1080 -300 0 0 {name=l50 lab=outp}
 C {lab_pin.sym} 1120 -270 0 1 {name=l51 lab=sh}
 C {lab_pin.sym} 1120 -300 0 1 {name=l52 lab=vss}
-T {hold pair, regenerates within a half cycle} 1190 -308 0 0 0.2 0.2 {}
+T {hold pair, half the track width, regenerates within a half cycle} 1190 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 -300 0 0 {name=MSHN
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,7 +279,7 @@ C {lab_pin.sym} 1570 -330 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 1530 -300 0 0 {name=l54 lab=outn}
 C {lab_pin.sym} 1570 -270 0 1 {name=l55 lab=sh}
 C {lab_pin.sym} 1570 -300 0 1 {name=l56 lab=vss}
-T {hold pair, regenerates within a half cycle} 1640 -308 0 0 0.2 0.2 {}
+T {hold pair, half the track width, regenerates within a half cycle} 1640 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -150 0 0 {name=MSCT
 L=0.15
 W=10
@@ -318,46 +318,3 @@ C {lab_pin.sym} 1530 -150 0 0 {name=l62 lab=inp}
 C {lab_pin.sym} 1570 -120 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1570 -150 0 1 {name=l64 lab=vss}
 T {lvt, sinks 200 uA at 0.5 V tank cm} 1640 -158 0 0 0.2 0.2 {}
-T {estimated wire loads, not devices} -100 100 0 0 0.3 0.3 {}
-C {capa.sym} 0 200 0 0 {name=C1
-m=1
-value=3f}
-C {lab_pin.sym} 0 170 0 1 {name=l65 lab=inp}
-C {lab_pin.sym} 0 230 0 1 {name=l66 lab=vss}
-T {wire, tank feed} 30 192 0 0 0.2 0.2 {}
-C {capa.sym} 250 200 0 0 {name=C2
-m=1
-value=3f}
-C {lab_pin.sym} 250 170 0 1 {name=l67 lab=inn}
-C {lab_pin.sym} 250 230 0 1 {name=l68 lab=vss}
-T {wire, tank feed} 280 192 0 0 0.2 0.2 {}
-C {capa.sym} 500 200 0 0 {name=C3
-m=1
-value=2f}
-C {lab_pin.sym} 500 170 0 1 {name=l69 lab=mp}
-C {lab_pin.sym} 500 230 0 1 {name=l70 lab=vss}
-T {wire, latch to latch} 530 192 0 0 0.2 0.2 {}
-C {capa.sym} 750 200 0 0 {name=C4
-m=1
-value=2f}
-C {lab_pin.sym} 750 170 0 1 {name=l71 lab=mn}
-C {lab_pin.sym} 750 230 0 1 {name=l72 lab=vss}
-T {wire, latch to latch} 780 192 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=C5
-m=1
-value=2f}
-C {lab_pin.sym} 1000 170 0 1 {name=l73 lab=outp}
-C {lab_pin.sym} 1000 230 0 1 {name=l74 lab=vss}
-T {wire, to buffer} 1030 192 0 0 0.2 0.2 {}
-C {capa.sym} 1250 200 0 0 {name=C6
-m=1
-value=2f}
-C {lab_pin.sym} 1250 170 0 1 {name=l75 lab=outn}
-C {lab_pin.sym} 1250 230 0 1 {name=l76 lab=vss}
-T {wire, to buffer} 1280 192 0 0 0.2 0.2 {}
-C {capa.sym} 1500 200 0 0 {name=C7
-m=1
-value=2f}
-C {lab_pin.sym} 1500 170 0 1 {name=l77 lab=bias}
-C {lab_pin.sym} 1500 230 0 1 {name=l78 lab=vss}
-T {wire, bias line} 1530 192 0 0 0.2 0.2 {}
