@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist layout layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings plots clean
+.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings plots clean
 
 all: loop
 
@@ -42,6 +42,10 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ </dev/null >build/gds/$*.log 2>&1 || (cat build/gds/$*.log; exit 1)
 	@if grep -q '^Error' build/gds/$*.log || [ ! -s $@ ]; then cat build/gds/$*.log; rm -f $@; echo "layout/$*.tcl failed"; exit 1; fi
 
+# Extracted netlists of the drawn cells, which runs outside sign-off simulate
+extract: layout
+	signoff extract signoff/div2.toml
+
 # Picture of the drawn divider for the README
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_div2.py build/gds/div2.gds doc/layout_div2.png
@@ -54,7 +58,7 @@ loop: setup netlist layout
 PARAMETER_JOBS ?= 3
 PARAMETER_SETS := $(foreach corner,tt ss ff,build/parameters/$(corner)/parameters.json)
 
-parameters: setup netlist
+parameters: setup netlist extract
 	@rm -f $(PARAMETER_SETS)
 	-@$(MAKE) --no-print-directory -k -j$(PARAMETER_JOBS) $(PARAMETER_SETS)
 	python3 benches/parameters.py --merge $(PARAMETER_SETS) --output model/corners.json
@@ -63,7 +67,7 @@ build/parameters/%/parameters.json:
 	@mkdir -p $(dir $@)
 	SIGNOFF_CORNER=$* SIGNOFF_DIR=$(dir $@) python3 benches/parameters.py >$(dir $@)figures.txt 2>$(dir $@)progress.txt
 
-test: setup netlist
+test: setup netlist extract
 	python3 -m pytest -q tests
 	python3 tests/logic/run.py
 
@@ -77,7 +81,7 @@ signoff: setup netlist layout
 	signoff run signoff/boctide.toml
 
 # Every cell bench at one corner, outside sign-off
-cells: setup netlist
+cells: setup netlist extract
 	@for bench in $(CELL_BENCHES); do \
 	  echo "== $$bench ($(CORNER))"; \
 	  case " $(SCRIPTED_BENCHES) " in \
@@ -87,15 +91,15 @@ cells: setup netlist
 	done
 
 # Supply power in standby and powered down, on the transistors at one corner
-standby: setup netlist
+standby: setup netlist extract
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/dev/standby/$(CORNER) python3 benches/deck.py benches/standby.sp
 
 # Trim search at both temperature ends of every corner, at the power-up and chosen bands
-trim-ends: setup netlist
+trim-ends: setup netlist extract
 	python3 benches/trim_ends.py
 
 # Bias wake at the 24 crossings of process, supply, temperature and passives
-bias-crossings: setup netlist
+bias-crossings: setup netlist extract
 	python3 benches/bias_wake_crossings.py
 
 # Datasheet plots at tt, running the blocks and loop benches first where no run of them is there

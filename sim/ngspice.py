@@ -72,13 +72,22 @@ def corner_header(corner, vdd=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
+# Drawn cells, simulated from their extraction as sign-off does
+DRAWN = ("div2", "div2_bias")
+
+
 def cell_netlist(cells=None):
-    """Netlists of the project's leaf cells from build/netlist, and the kit's standard cells."""
+    """Netlists of the project's leaf cells from build/netlist, the drawn ones from build/extracted,
+    and the kit's standard cells."""
     folder = ROOT / "build/netlist"
     names = sorted(folder.glob("*.spice")) if cells is None else [folder / f"{c}.spice" for c in cells]
     lines = ["* cells"]
     for path in names:
-        if not path.exists():
+        if path.stem in DRAWN:
+            path = ROOT / "build/extracted" / path.name
+            if not path.exists():
+                raise SimulationError(f"missing extracted netlist {path}; run make extract")
+        elif not path.exists():
             raise SimulationError(f"missing netlist {path}; run make netlist")
         lines.append(f'.include "{path}"')
     lines.append(f'.include "{STDCELLS}"')
