@@ -15,6 +15,7 @@ from sim.bench import Bench
 
 from benches.model_figures import compare_committed, model_figures
 from benches.parameters import RESET_TRIM, TRIM_BAND, Collector, parameter_set, trim_search
+from benches.ref_spur import ref_spur_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLS = [0.35, 0.85, 1.4]
@@ -152,7 +153,7 @@ def tuning_figures(bench, code):
 
 def gain_figures(bench, band, code, table, levels):
     """Gain of the chosen band at the kept trim code over the monitor's window, both ends held for a
-    second reading; reach each side of vmid in Hz."""
+    second reading; reach each side of vmid in Hz and the steepest slope."""
     started = bench.child_cpu_seconds()
     middle = CONTROLS.index(0.85)
     controls = np.linspace(levels["vlo"], levels["vhi"], GAIN_POINTS)
@@ -183,7 +184,7 @@ def gain_figures(bench, band, code, table, levels):
     bench.figure("vhi_v", levels["vhi"])
     reach_hz = {"down": centre - gain_readings[0], "up": gain_readings[-1] - centre}
     bench.figure("gain_cpu_s", bench.child_cpu_seconds() - started, 4)
-    return reach_hz, levels["vmid"], pairs
+    return reach_hz, levels["vmid"], pairs, float(np.max(np.abs(slopes)))
 
 
 def sensitivity_figures(bench, band, code, vmid, reach_hz):
@@ -332,7 +333,7 @@ def main():
     # Retrim at the chosen band; every figure below is at the kept code
     trim_band, trim_vctrl = chosen_band(bench, table)
     code, amplitude = trim_figures(bench, trim_band, trim_vctrl)
-    reach_hz, vmid, gain_pairs = gain_figures(bench, trim_band, code, table, levels)
+    reach_hz, vmid, gain_pairs, steepest_gain = gain_figures(bench, trim_band, code, table, levels)
     bench.figure("settle_ppm", tuning.settle_ppm(pairs + gain_pairs))
     pushing, reach, step = sensitivity_figures(bench, trim_band, code, vmid, reach_hz)
     startup_figures(bench, table, {RESET_TRIM, power_up, code})
@@ -377,6 +378,9 @@ def main():
     bench.figure("reach_margin_steps", margin)
     model_figures(bench, values)
     compare_committed(bench, values)
+
+    # Reference spur through the steepest gain in the window, the worst case
+    ref_spur_figures(bench, steepest_gain, values)
     bench.figure("blocks_cpu_s", bench.child_cpu_seconds(), 5)
 
 

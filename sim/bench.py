@@ -22,11 +22,12 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.started = time.process_time()
 
-    def run(self, step, deck):
-        """One deck in its own subfolder; returns its figures and log."""
+    def run(self, step, deck, header=None):
+        """One deck in its own subfolder, with the bench's header unless another is given; returns
+        its figures and log."""
         self.progress(f"running {step}")
         started, used = time.time(), self.child_cpu_seconds()
-        figures, log = ngspice.run(deck, self.folder / step, header=self.header,
+        figures, log = ngspice.run(deck, self.folder / step, header=header or self.header,
                                    netlist=self.netlist, corner=self.corner)
         self.progress(f"{step} done in {time.time() - started:.0f} s, "
                       f"{self.child_cpu_seconds() - used:.0f} s CPU")

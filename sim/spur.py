@@ -10,12 +10,14 @@ from sim.measure import MeasurementError
 GRID_POINTS = 2000
 
 
-def tone_amplitude(time, signal, frequency, start, periods):
+def tone_amplitude(time, signal, frequency, start, periods, drift_periods=1):
     """Peak amplitude of the component at frequency over whole periods from start.
 
-    A straight line through the first and last periods' means is taken off first, so that a
-    slow drift of vctrl does not leak into the term; over whole periods the line leaves the
-    tone itself untouched.
+    A straight line through the means of the first and last drift_periods periods is taken off
+    first, so that a slow drift of vctrl does not leak into the term; over whole periods the line
+    leaves the tone itself untouched. A tone at a subharmonic bends that line unless each mean
+    spans whole periods of it too, so give drift_periods as the ratio (2 for a tone at half the
+    frequency).
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -27,7 +29,9 @@ def tone_amplitude(time, signal, frequency, start, periods):
         raise MeasurementError("time does not increase")
     if not (frequency > 0 and int(periods) == periods and periods >= 2):
         raise MeasurementError("the frequency must be positive and the periods a whole number of two or more")
-    periods = int(periods)
+    if not (int(drift_periods) == drift_periods and 1 <= drift_periods and 2 * drift_periods <= periods):
+        raise MeasurementError("the drift means must span a whole number of periods, at most half the run")
+    periods, drift_periods = int(periods), int(drift_periods)
     period = 1 / frequency
     stop = start + periods * period
     if start < time[0] or stop > time[-1] * (1 + 1e-12):
@@ -38,10 +42,11 @@ def tone_amplitude(time, signal, frequency, start, periods):
     values = np.interp(grid, time, signal)
 
     # take off the drift
-    first = values[:GRID_POINTS].mean()
-    last = values[-GRID_POINTS - 1:-1].mean()
-    span = (periods - 1) * period
-    values = values - (first + (last - first) * (grid - start - period / 2) / span)
+    width = drift_periods * GRID_POINTS
+    first = values[:width].mean()
+    last = values[-width - 1:-1].mean()
+    span = (periods - drift_periods) * period
+    values = values - (first + (last - first) * (grid - start - drift_periods * period / 2) / span)
 
     term = 2 * np.trapezoid(values * np.exp(-2j * np.pi * frequency * (grid - start)), grid) / (periods * period)
     return float(abs(term))

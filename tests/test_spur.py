@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import ref_spur
 from sim import measure
 from sim.measure import MeasurementError
 from sim.spur import largest_slope, sideband_dbc, tone_amplitude
@@ -118,3 +119,135 @@ def test_garbled_curve_fails(change):
         low, high = 1.0, 1.3
     with pytest.raises(MeasurementError):
         largest_slope(vctrl, frequency, low, high)
+
+
+# Reference spur: vctrl tones over the spur run's 96 ns, read from 32 ns over 8 reference periods
+REFERENCE_HZ = 125e6
+
+
+def vctrl_run(tones, stop=96e-9, points=24000):
+    time = np.sort(np.random.default_rng(5).uniform(0, stop, points))
+    time[0], time[-1] = 0.0, stop
+    signal = 0.84 + 3e3 * time
+    for frequency, amplitude in tones:
+        signal = signal + amplitude * np.cos(2 * np.pi * frequency * time + 0.7)
+    return time, signal
+
+
+def test_reference_spur_of_a_known_ripple():
+    print("1 mV at 125 MHz through 250 MHz/V")
+    time, vctrl = vctrl_run([(REFERENCE_HZ, 1e-3), (CLOCK_HZ, 0.4e-3)])
+    amplitude, spur = ref_spur.reference_spur(time, vctrl, 250e6)
+    assert amplitude == pytest.approx(1e-3, rel=1e-3)
+    assert spur == pytest.approx(-60.0, abs=0.01)
+
+
+def test_reference_spur_moves_6_db_with_twice_the_tone_or_gain():
+    print("twice the tone, then half the gain")
+    time, vctrl = vctrl_run([(REFERENCE_HZ, 1e-3)])
+    _, spur = ref_spur.reference_spur(time, vctrl, 250e6)
+    _, doubled = ref_spur.reference_spur(*vctrl_run([(REFERENCE_HZ, 2e-3)]), 250e6)
+    _, halved_gain = ref_spur.reference_spur(time, vctrl, 125e6)
+    assert doubled - spur == pytest.approx(6.02, abs=0.05)
+    assert spur - halved_gain == pytest.approx(6.02, abs=0.05)
+    assert halved_gain != pytest.approx(-60.0, abs=1.0)
+
+
+@pytest.mark.parametrize("frequency", [CLOCK_HZ, 2 * REFERENCE_HZ, 8e9])
+def test_tone_at_another_frequency_reads_near_zero(frequency):
+    print(f"2 mV at {frequency / 1e6:g} MHz, nothing at 125 MHz")
+    time, vctrl = vctrl_run([(frequency, 2e-3)], points=240000 if frequency > 1e9 else 24000)
+    amplitude, _ = ref_spur.reference_spur(time, vctrl, 250e6)
+    assert amplitude < 2e-3 * 1e-4
+
+
+def test_drift_means_over_the_subharmonic_period():
+    print("a 62.5 MHz tone leaks into the 125 MHz term unless the drift means span its period")
+    time, vctrl = vctrl_run([(CLOCK_HZ, 2e-3)])
+    assert tone_amplitude(time, vctrl, REFERENCE_HZ, 32e-9, 8) > 2e-3 * 0.02
+    assert tone_amplitude(time, vctrl, REFERENCE_HZ, 32e-9, 8, drift_periods=2) < 2e-3 * 1e-4
+
+
+@pytest.mark.parametrize("drift_periods", [0, 1.5, 5])
+def test_drift_periods_not_whole_or_beyond_half_the_run_fail(drift_periods):
+    time, vctrl = vctrl_run([(REFERENCE_HZ, 1e-3)])
+    with pytest.raises(MeasurementError):
+        tone_amplitude(time, vctrl, REFERENCE_HZ, 32e-9, 8, drift_periods=drift_periods)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "flat"])
+def test_reference_spur_of_a_missing_or_garbled_run_fails(change):
+    time, vctrl = vctrl_run([(REFERENCE_HZ, 1e-3)])
+    if change == "short":
+        time, vctrl = time[time < 80e-9], vctrl[time < 80e-9]
+    elif change == "nan":
+        vctrl[5000] = np.nan
+    else:
+        vctrl = np.full_like(time, 0.84)
+    with pytest.raises(MeasurementError):
+        ref_spur.reference_spur(time, vctrl, 250e6)
+
+
+def test_reference_spur_of_a_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.load_table(tmp_path / "ref_spur.txt", ["time", "v(vctrl)"])
+
+
+def charge_figures(zero, current, lock=None, offsets=(-100e-12, 0.0, 100e-12)):
+    figures = {"offset_points": len(offsets), "lock_offset_s": zero if lock is None else lock}
+    for index, offset in enumerate(offsets):
+        figures[f"offset_{index}_s"] = offset
+        figures[f"charge_{index}_c"] = current * (offset - zero)
+    return figures
+
+
+@pytest.mark.parametrize("zero", [7.3e-12, -12.6e-12, 64e-12, -81e-12])
+def test_lock_offset_of_linear_charges(zero):
+    print(f"charges of 500 uA through zero at {zero * 1e12:g} ps")
+    assert ref_spur.lock_offset(charge_figures(zero, 500e-6)) == pytest.approx(zero, abs=1e-16)
+
+
+@pytest.mark.parametrize("change", ["disagree", "missing", "count", "falling", "outside"])
+def test_lock_offset_of_a_wrong_run_fails(change):
+    figures = charge_figures(7.3e-12, 500e-6)
+    if change == "disagree":
+        figures["lock_offset_s"] = 8.3e-12
+    elif change == "missing":
+        del figures["charge_2_c"]
+    elif change == "count":
+        figures["offset_points"] = 2
+    elif change == "falling":
+        figures = charge_figures(7.3e-12, -500e-6)
+    else:
+        figures = charge_figures(150e-12, 500e-6)
+    with pytest.raises(MeasurementError):
+        ref_spur.lock_offset(figures)
+
+
+SIGNOFF_HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.option seed=1 
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_mismatch_header_sets_switch_seed_and_temperature():
+    print("header with mismatch, seed 3, 125 C")
+    text = ref_spur.mismatch_header(SIGNOFF_HEADER, 3)
+    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=3\n" in text and ".temp 125\n" in text
+    assert "MC_MM_SWITCH=0" not in text and "seed=1" not in text and ".temp 27" not in text
+    assert ".param MC_PR_SWITCH=0\n" in text and ".param vdd=1.8\n" in text
+
+
+@pytest.mark.parametrize("change", [("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), (".option seed=1 \n", ""),
+                                    (".temp 27\n", ".temp 27\n.temp 27\n"), (".temp 27", ".temp hot")])
+def test_mismatch_header_without_its_lines_fails(change):
+    with pytest.raises(MeasurementError):
+        ref_spur.mismatch_header(SIGNOFF_HEADER.replace(*change), 3)
+
+
+def test_worst_seeds_are_the_pfdcp_samples():
+    assert ref_spur.WORST_SEEDS == {"tt": 3, "ss": 3, "ff": 2}
