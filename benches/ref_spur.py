@@ -27,7 +27,9 @@ OFFSET_TOLERANCE_S = 0.01e-12
 TEMPERATURE_C = 125
 
 # Sample with the largest static_phase_error_ps of the pfdcp bench's 12 at each corner,
-# from the CI run of commit 7e2627a (16.19, 24.68 and 15.78 ps)
+# from the CI run of commit 7e2627a (16.19, 24.68 and 15.78 ps). The kit draws its mismatch
+# in an order set by the whole netlist, so in this deck a seed gives its own sample and not
+# the pfdcp sample of the same number.
 WORST_SEEDS = {"tt": 3, "ss": 3, "ff": 2}
 
 

@@ -3,8 +3,7 @@ Reference spur on vctrl from detector, pump and filter in lock
 .param cvar=0.41p wvar={sqrt(cvar/sw_cap_mim_ca)-sw_cap_mim_dw*1e6}
 .csparam tref={tref} tspur={tspur} c2={c2}
 
-* Keep the instances of pfdcp.sp first and in its order, so that a seed draws the same
-* mismatch for them as in that bench's sample of the same number.
+* supplies, bias and the bias consumers' stand-ins as in pfdcp.sp
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vpre preset 0 0
@@ -139,8 +138,8 @@ if lock = 1
 end
 echo lock_offset_s = $&lock
 
-* Read the tone at the lock offset; vctrl has no oscillator here, so the varactors' ripple
-* at twice the oscillator frequency is absent.
+* Read vctrl at the lock offset. There is no oscillator in this deck, so the varactors' ripple
+* at twice its frequency is absent; it is no reference spur, and the 125 MHz term rejects it.
 alterparam offset = $&lock
 reset
 save v(vctrl) v(vsense)

@@ -323,3 +323,12 @@ Model search windows counted twice over
 Bandwidth at the floor with the pump in its real load
    Cause: with the pump read into its real load and the settled bank table, which moves the ss lock to band 10, the model gave a crossover of 1.505 MHz at ss against the 1.5 MHz floor. Fix: the filter resistor is 5.7 kOhm (L 23.6 um), which by the model gives 1.55 MHz at ss and a -3 dB bandwidth of 4.36 MHz at ff.
 
+
+Reference spur
+--------------
+
+Logic clock tone read as a reference spur
+   Cause: the tone measurement took the drift off with a line through the means of the first and last reference periods. The window comparators put a 62.5 MHz tone on vctrl, which does not average out over one 125 MHz period, so the line bent with it and 2 mV at 62.5 MHz read 75 uV at 125 MHz (``tests/test_spur.py``). Fix: ``tone_amplitude`` takes the means over whole logic periods (``drift_periods=2``), and the same tone then reads below 0.2 nV.
+
+A seed does not carry a pfdcp sample into another deck
+   Cause: the kit draws its mismatch in an order that the whole netlist sets. With seed 3 at tt, 27 C and vctrl at 0.85 V, the ``pfdcp`` deck gives -5.26 ps alone, -2.58 ps with the spur deck's filter, comparators and clock inverter after its own instances (also when they are nested six levels deep) and -0.51 ps with them ahead (runs by hand, schematic). The spur deck at seed 3 is therefore another mismatch sample than ``pfdcp`` sample 3. Not fixed: the spur run keeps the worst ``pfdcp`` seed of each corner as its sample, and the README says so.
