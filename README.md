@@ -186,6 +186,27 @@ The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C
 
 The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with `clk_logic` running at half the reference and an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 240 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench runs its own trim searches and measures its parameter set without the bias wake and the temperature drift, which only relock and cold lock use.
 
+### Reference spur
+
+The reference spur is read on the transistors of the detector, phase check, pump and filter in lock, and is taken to the oscillator through the gain that the `blocks` bench measures at the same corner. `benches/ref_spur.py` runs `benches/ref_spur.sp` once at the end of the `blocks` bench. You can also run it alone with the gain and vctrl shunt of `model/corners.json` (`SIGNOFF_CORNER=tt python3 benches/ref_spur.py`).
+
+The deck clocks `ref` and `fb` at 125 MHz through 50 Ohm and kit inverters, and `clk_logic` at 62.5 MHz through a kit inverter into the two window comparators behind `vctrl_sense`, as in lock. vctrl carries the `loop_filter` and a kit MIM capacitor for the varactors (the measured vctrl shunt less the filter's C2), and it starts at the run's own vmid. The deck first measures the pump's charge into that load over one logic period with `fb` 100 ps early, in phase and 100 ps late, and places `fb` at the offset of zero net charge, interpolated between the two offsets that bracket it. The bench computes that offset again from the printed charges and fails when the two differ. vctrl is then run for 96 ns at that offset, and the 125 MHz term is read over the 8 reference periods from 32 ns (at tt it is steady within 1 % from 16 ns). The drift is taken off with means over whole logic periods, because the comparators' kick at 62.5 MHz would otherwise leak into the term. The sideband follows from narrow-band FM as 20 log10(Kvco A / 2 fref), with A the term's peak and Kvco the steepest slope of the chosen band over vlo to vhi, which gives the largest spur.
+
+The run is at 125 C at every corner, because the pump's leakage is worst hot. Mismatch is on, at the seed of the corner's worst `pfdcp` sample in the CI run of commit 7e2627a (3 at tt and ss, 2 at ff). Note that a seed draws other values in this deck than in `pfdcp`, since the kit's draws depend on the whole netlist (`doc/design_notes.rst`), so the run is one mismatch sample of its own. Over seeds 1 to 12 the spur deck gives -65.7 to -68.0 dBc at tt, -68.6 to -73.4 dBc at ss and -62.6 to -64.1 dBc at ff (committed gain, runs by hand), and the chosen seed is within 0.9 dB of the worst at every corner.
+
+The oscillator's varactors also put a ripple at twice the oscillator frequency on vctrl. It is not a reference spur. The deck has no oscillator, so the ripple cannot appear, and the 125 MHz term would reject it.
+
+The figures come from the schematic (pump bench on transistors, schematic filter and comparators) and the measured gain. The limit is -42 dBc at every corner. The `blocks` row is from `signoff sim signoff/boctide.toml blocks --corner ss`, and the other rows are from `benches/ref_spur.py` alone with the steepest slope of the committed tuning curve in the window.
+
+| Corner | Seed | Lock offset (ps) | Tone (mV) | Gain (MHz/V) | Spur (dBc) | CPU (s) | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | -1.79 | 0.660 | 194.5 | -65.8 | 38 | `ref_spur.py` alone, committed gain |
+| ss | 3 | 5.14 | 0.482 | 192.0 | -68.6 | 40 | `ref_spur.py` alone, committed gain |
+| ss | 3 | 5.14 | 0.482 | 185.5 | -68.9 | 43 | `blocks` bench, its own gain |
+| ff | 2 | -6.31 | 0.858 | 195.9 | -63.5 | 38 | `ref_spur.py` alone, committed gain |
+
+The spur run adds about 40 CPU-seconds to the `blocks` bench, which took 1281 CPU-seconds at ss in the run above.
+
 ### Run time
 
 The CI run above took 2042 s (34 minutes) on 8 cores and 200.7 CPU-minutes, just over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes; `.ci/run` prints both at its end. The planted faults took 418 s of it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
@@ -244,7 +265,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
