@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist loop parameters test logic signoff cells standby trim-ends bias-crossings plots clean
+.PHONY: all setup netlist loop parameters test logic signoff cells standby trim-ends bias-crossings spur-seeds plots clean
 
 all: loop
 
@@ -80,6 +80,10 @@ trim-ends: setup netlist
 # Bias wake at the 24 crossings of process, supply, temperature and passives
 bias-crossings: setup netlist
 	python3 benches/bias_wake_crossings.py
+
+# Reference spur at the 12 pfdcp seeds of every corner, three runs at once, into doc/spur_seeds.txt
+spur-seeds: setup netlist
+	python3 benches/ref_spur_seeds.py
 
 # Datasheet plots at tt, running the blocks and loop benches first where no run of them is there
 

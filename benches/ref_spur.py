@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur from the pump bench"""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -26,11 +27,12 @@ OFFSET_TOLERANCE_S = 0.01e-12
 # Leakage is worst hot, so the spur run is at 125 C at every corner
 TEMPERATURE_C = 125
 
-# Sample with the largest static_phase_error_ps of the pfdcp bench's 12 at each corner,
-# from the CI run of commit 7e2627a (16.19, 24.68 and 15.78 ps). The kit draws its mismatch
-# in an order set by the whole netlist, so in this deck a seed gives its own sample and not
-# the pfdcp sample of the same number.
-WORST_SEEDS = {"tt": 3, "ss": 3, "ff": 2}
+# The kit draws its mismatch in an order set by the whole netlist, so a seed gives this deck
+# its own sample and not the pfdcp sample of the same number. These are the seeds, of the
+# pfdcp bench's 1 to 12, with the highest spur in this deck (make spur-seeds, committed gain,
+# recorded in doc/spur_seeds.txt).
+WORST_SEEDS = {"tt": 10, "ss": 3, "ff": 10}
+SEEDS = range(1, 13)
 
 
 def mismatch_header(text, seed, temperature=TEMPERATURE_C):
@@ -71,13 +73,17 @@ def reference_spur(time, vctrl, gain_hz_per_v):
     return amplitude, sideband_dbc(gain_hz_per_v, amplitude, REFERENCE_HZ)
 
 
-def ref_spur_figures(bench, gain_hz_per_v, values):
-    """Spur at the reference frequency through the given oscillator gain, at the corner's worst seed."""
+def ref_spur_figures(bench, gain_hz_per_v, values, seed=None):
+    """Spur at the reference frequency through the given oscillator gain, at the corner's worst seed
+    unless a seed is given."""
     started = bench.child_cpu_seconds()
     process = bench.corner.partition("_")[0]
-    if process not in WORST_SEEDS:
-        raise MeasurementError(f"no worst pfdcp seed for corner {bench.corner}")
-    seed = WORST_SEEDS[process]
+    if seed is None:
+        if process not in WORST_SEEDS:
+            raise MeasurementError(f"no worst seed for corner {bench.corner}")
+        seed = WORST_SEEDS[process]
+    if seed not in SEEDS:
+        raise MeasurementError(f"seed {seed} is not one of the pfdcp bench's {SEEDS.start} to {SEEDS.stop - 1}")
     bench.progress(f"reference spur at seed {seed}, {TEMPERATURE_C} C")
 
     # write the run's own header with mismatch on
@@ -115,13 +121,16 @@ def main():
     from sim.bench import Bench
     from sim.spur import largest_slope
 
-    # run alone with the committed gain and shunt
+    # run alone with the committed gain and shunt, at the worst seed or the one given
+    arguments = argparse.ArgumentParser(description=__doc__)
+    arguments.add_argument("--seed", type=int)
+    options = arguments.parse_args()
     bench = Bench("ref_spur")
     committed = parameter_set.load(COMMITTED, bench.corner.partition("_")[0])
     gain = largest_slope(committed.tuning_vctrl_v, committed.tuning_frequency_hz,
                          committed.vctrl_low_v, committed.vctrl_high_v)
     bench.progress(f"gain and shunt from {COMMITTED.name}")
-    ref_spur_figures(bench, gain, committed.as_dict())
+    ref_spur_figures(bench, gain, committed.as_dict(), seed=options.seed)
 
 
 if __name__ == "__main__":

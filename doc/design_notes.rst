@@ -331,4 +331,4 @@ Logic clock tone read as a reference spur
    Cause: the tone measurement took the drift off with a line through the means of the first and last reference periods. The window comparators put a 62.5 MHz tone on vctrl, which does not average out over one 125 MHz period, so the line bent with it and 2 mV at 62.5 MHz read 75 uV at 125 MHz (``tests/test_spur.py``). Fix: ``tone_amplitude`` takes the means over whole logic periods (``drift_periods=2``), and the same tone then reads below 0.2 nV.
 
 A seed does not carry a pfdcp sample into another deck
-   Cause: the kit draws its mismatch in an order that the whole netlist sets. With seed 3 at tt, 27 C and vctrl at 0.85 V, the ``pfdcp`` deck gives -5.26 ps alone, -2.58 ps with the spur deck's filter, comparators and clock inverter after its own instances (also when they are nested six levels deep) and -0.51 ps with them ahead (runs by hand, schematic). The spur deck at seed 3 is therefore another mismatch sample than ``pfdcp`` sample 3. Not fixed: the spur run keeps the worst ``pfdcp`` seed of each corner as its sample, and the README says so.
+   Cause: the kit draws its mismatch in an order that the whole netlist sets. With seed 3 at tt, 27 C and vctrl at 0.85 V, the ``pfdcp`` deck gives -5.26 ps alone, -2.58 ps with the spur deck's filter, comparators and clock inverter after its own instances (also when they are nested six levels deep) and -0.51 ps with them ahead (runs by hand, schematic). The spur deck at seed 3 is therefore another mismatch sample than ``pfdcp`` sample 3. Fix: ``make spur-seeds`` runs the spur deck at ``pfdcp``'s seeds 1 to 12 at every corner (``doc/spur_seeds.txt``), and the spur run takes the seed with the highest spur in its own deck (10, 3 and 10 at tt, ss and ff).

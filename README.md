@@ -192,7 +192,7 @@ The reference spur is read on the transistors of the detector, phase check, pump
 
 The deck clocks `ref` and `fb` at 125 MHz through 50 Ohm and kit inverters, and `clk_logic` at 62.5 MHz through a kit inverter into the two window comparators behind `vctrl_sense`, as in lock. vctrl carries the `loop_filter` and a kit MIM capacitor for the varactors (the measured vctrl shunt less the filter's C2), and it starts at the run's own vmid. The deck first measures the pump's charge into that load over one logic period with `fb` 100 ps early, in phase and 100 ps late, and places `fb` at the offset of zero net charge, interpolated between the two offsets that bracket it. The bench computes that offset again from the printed charges and fails when the two differ. vctrl is then run for 96 ns at that offset, and the 125 MHz term is read over the 8 reference periods from 32 ns (at tt it is steady within 1 % from 16 ns). The drift is taken off with means over whole logic periods, because the comparators' kick at 62.5 MHz would otherwise leak into the term. The sideband follows from narrow-band FM as 20 log10(Kvco A / 2 fref), with A the term's peak and Kvco the steepest slope of the chosen band over vlo to vhi, which gives the largest spur.
 
-The run is at 125 C at every corner, because the pump's leakage is worst hot. Mismatch is on, at the seed of the corner's worst `pfdcp` sample in the CI run of commit 7e2627a (3 at tt and ss, 2 at ff). Note that a seed draws other values in this deck than in `pfdcp`, since the kit's draws depend on the whole netlist (`doc/design_notes.rst`), so the run is one mismatch sample of its own. Over seeds 1 to 12 the spur deck gives -65.7 to -68.0 dBc at tt, -68.6 to -73.4 dBc at ss and -62.6 to -64.1 dBc at ff (committed gain, runs by hand), and the chosen seed is within 0.9 dB of the worst at every corner.
+The run is at 125 C at every corner, because the pump's leakage is worst hot. Mismatch is on. A seed draws other values in this deck than in `pfdcp`, since the kit's draws depend on the whole netlist (`doc/design_notes.rst`), so the bench does not take `pfdcp`'s worst sample by its number. It runs the seed, of `pfdcp`'s 1 to 12, that gives the highest spur in this deck: 10 at tt, 3 at ss and 10 at ff. `make spur-seeds` runs all 36 and writes `doc/spur_seeds.txt` (generated, committed gain, schematic), which gave -65.7 to -68.0 dBc at tt, -68.6 to -73.0 dBc at ss and -62.6 to -63.7 dBc at ff.
 
 The oscillator's varactors also put a ripple at twice the oscillator frequency on vctrl. It is not a reference spur. The deck has no oscillator, so the ripple cannot appear, and the 125 MHz term would reject it.
 
