@@ -13,6 +13,7 @@ from model import cm_predict
 from sim import measure, oscillator, tuning
 from sim.bench import Bench
 
+from benches import jitter
 from benches.model_figures import compare_committed, model_figures
 from benches.parameters import RESET_TRIM, TRIM_BAND, Collector, parameter_set, trim_search
 
@@ -371,6 +372,10 @@ def main():
 
     # Run the loop model on this corner's own block benches
     values = parameter_set(bench, trim_band, code, CONTROLS, table, table_trim=power_up)
+    if bench.corner == "tt":
+        jitter.estimate(bench, values, trim_band, code)
+    else:
+        bench.progress("no jitter estimate: its row is at tt only")
     margin, side = oscillator.reach_margin_steps(reach["down"], reach["up"], values["drift_hz"], pushing, step)
     bench.progress(f"least reach margin on the {side} side: reach less {oscillator.SEARCH_RESIDUAL_STEPS} step, "
                    f"the drift and the pushing over {oscillator.SUPPLY_SPAN_V} V")

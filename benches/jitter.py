@@ -1,0 +1,548 @@
+#!/usr/bin/env python3
+"""Random jitter estimate"""
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from model import parameters as parameter_set
+from model.analysis import open_loop
+from model.loop import band_curve
+from sim import measure, ngspice
+from sim import phase_noise as pn
+from sim.bench import Bench
+from sim.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+REFERENCE_HZ = 125e6
+OUTPUT_DIVIDE = 2
+JITTER_BAND_HZ = (10e3, 30e6)
+REPORT_OFFSET_HZ = 1e6
+
+# Kicks: 20 a node, 8 cycles apart, the first after the amplitude settles. 10 fC and 20 fC give
+# per-charge shifts within 6.4 % rms of each other, and the fit residual grows fourfold at 20 fC.
+KICKS_PER_NODE = 20
+KICK_CHARGE_C = 10e-15
+KICK_EDGE_S = 0.5e-12
+KICK_FLAT_S = 1.5e-12
+KICK_SPACING_CYCLES = 8
+KICK_START_S = 10e-9
+KICK_TAIL_S = 6e-9
+STEPS_PER_CYCLE = 200
+
+# Time constants of the kick response in cycles: the amplitude's return and the coupled gates' bias
+FAST_CYCLES = 4.0
+SLOW_CYCLES = 30.0
+
+BIAS_POINTS = 12
+OFFSET_SWEEP = "dec 4 1e4 1e8"
+
+# Planned floors of the reference buffer and the dividers, not simulated, SSB at their own output
+REFERENCE_FLOOR_DBC = -150.0
+FEEDBACK_FLOOR_DBC = -155.0
+DIV2_FLOOR_DBC = -150.0
+
+# AC-coupled gates held at their cycle values in the frozen noise runs
+HOLDS = (["xvco.xcore.gp1", "xvco.xcore.gp2", "xamp.gp", "xamp.gn"]
+         + [f"xvco.xvar.g{side}{index}" for side in "pn" for index in (1, 2, 3)]
+         + [f"xvco.xbank.s{side}{bit}" for side in "ab" for bit in range(5)])
+
+# Noise sources of the oscillator by group, first match wins
+OSCILLATOR_GROUPS = [
+    ("nmos_pair", r"^xvco\.xcore\.xmn[12]$"),
+    ("pmos_pair", r"^xvco\.xcore\.(xmp[12]|xrg[12]|xrb[12]|xmbp|xmbn)$"),
+    ("tail", r"^xvco\.xcore\.(xmtb|xmt\d|xms\d|xmref|xmsr|xrf)$"),
+    ("varactors", r"^xvco\.xvar\."),
+    ("bank", r"^xvco\.xbank\."),
+    ("coil", r"^xvco\.xcoil\."),
+    ("bias", r"^xbias\."),
+    ("load", r"^(xdiv2|xdiv2bias|xamp)\."),
+    ("core_other", r"^xvco\.xcore\."),
+]
+LOOP_GROUPS = [("pump", r"^(xcp|xi(up|upb|dn|dnb))(\.|$)"), ("pump_bias", r"^(xbias|xddiv|xddet)(\.|$)"),
+               ("resistor", r"^(xfilter|xsense)\."), ("varactor_channels", r"^xvar\.")]
+MOS_PARTS = re.compile(r"\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)$")
+
+
+def coil_inductance():
+    text = (ROOT / "spice/coil.spice").read_text()
+    match = re.search(r"^lseries\s+\S+\s+\S+\s+([\d.]+)n\s*$", text, re.M)
+    if not match:
+        raise RuntimeError("spice/coil.spice has no series inductance in nH")
+    return float(match.group(1)) * 1e-9
+
+
+def with_params(text, **values):
+    for name, value in values.items():
+        text, count = re.subn(rf"^(\.param .*\b{name}=)[-+.0-9eE]+", rf"\g<1>{value}", text, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"no single parameter {name}")
+    return text
+
+
+def circuit(path, marker, **values):
+    text = with_params(path.read_text(), **values)
+    body, found, _ = text.partition(f"\n{marker}\n")
+    if not found:
+        raise RuntimeError(f"{path.name} has no marker {marker!r}")
+    return body
+
+
+def device_path(name):
+    """Instance path of a noise vector's device, and whether the vector is its flicker part; None for a part."""
+    if name in ("onoise_spectrum", "inoise_spectrum", "frequency"):
+        return None
+    flicker = name.endswith(".1overf") or name.endswith("_1overf")
+    if not flicker and (name.endswith("_thermal") or MOS_PARTS.search(name)):
+        return None
+    base = re.sub(r"[._]1overf$", "", name)
+    match = re.match(r"^onoise[._]([a-z])\.(.+)$", base) or re.match(r"^onoise_(([a-z])\w*)$", base)
+    if not match:
+        raise MeasurementError(f"unknown noise vector {name}")
+    path, kind = (match.group(2), match.group(1)) if "." in base else (match.group(1), match.group(2))
+    if kind == "m":
+        path = re.sub(r"\.m[^.]*$", "", path)
+    elif kind == "r":
+        path = re.sub(r"\.x0\.r(body|head)$", "", path)
+    return path, flicker
+
+
+def device_noise(vectors, points):
+    """PSDs (A^2/Hz) by device, total and flicker, of one noise run; the devices must add up to the total."""
+    if "onoise_spectrum" not in vectors:
+        raise MeasurementError("no onoise_spectrum in the noise run")
+    total = np.asarray(vectors["onoise_spectrum"]) ** 2
+    if total.size != points:
+        raise MeasurementError(f"noise run has {total.size} frequencies, {points} expected")
+    devices = {}
+    for name, values in vectors.items():
+        found = device_path(name)
+        if found is None:
+            continue
+        path, flicker = found
+        entry = devices.setdefault(path, {"total": np.zeros(points), "flicker": np.zeros(points)})
+        entry["flicker" if flicker else "total"] += np.asarray(values) ** 2
+    summed = sum(entry["total"] for entry in devices.values())
+    if not np.allclose(summed, total, rtol=0.02, atol=0):
+        worst = float(np.max(np.abs(summed / total - 1)))
+        raise MeasurementError(f"device noise adds up to the total within {100 * worst:.1f} %, not 2 %")
+    return devices
+
+
+def group_of(path, groups):
+    for name, pattern in groups:
+        if re.search(pattern, path):
+            return name
+    return "other"
+
+
+class Oscillator:
+    """ISF and frozen-point noise of the oscillator at one band and code, vctrl held."""
+
+    def __init__(self, bench, band, trim, vctrl, frequency_hz, prefix="jitter"):
+        self.bench = bench
+        self.band, self.trim, self.vctrl = band, trim, vctrl
+        self.period = 1 / frequency_hz
+        self.prefix = prefix
+
+    def run(self, step, text, netlist=None):
+        if netlist is None:
+            return self.bench.run(f"{self.prefix}/{step}", text)
+        self.bench.progress(f"running {self.prefix}/{step} with its own cell netlist")
+        return ngspice.run(text, self.bench.folder / self.prefix / step, header=self.bench.header,
+                           netlist=netlist, corner=self.bench.corner)
+
+    def kick_times(self):
+        """Kick times, outp and outn in turn.
+
+        Each node's kicks take golden-ratio steps through the cycle, which spread them evenly
+        whatever the small error of the period that they are placed with.
+        """
+        golden = (math.sqrt(5) - 1) / 2
+        return [KICK_START_S + (index * KICK_SPACING_CYCLES + (index // 2 * golden) % 1) * self.period
+                for index in range(2 * KICKS_PER_NODE)]
+
+    def isf_deck(self, charge=KICK_CHARGE_C):
+        current = charge / (KICK_EDGE_S + KICK_FLAT_S)
+        times = self.kick_times()
+        stop = times[-1] + KICK_TAIL_S
+        lines = [circuit(BENCHES / "vco_isf.sp", "* kicks", band=self.band, trim=self.trim, vc=f"{self.vctrl:.6g}")]
+        for node, chosen in (("p", times[0::2]), ("n", times[1::2])):
+            points = ["0 0"]
+            for start in chosen:
+                points += [f"{start:.6e} 0", f"{start + KICK_EDGE_S:.6e} {{kick*{current:.6g}}}",
+                           f"{start + KICK_EDGE_S + KICK_FLAT_S:.6e} {{kick*{current:.6g}}}",
+                           f"{start + 2 * KICK_EDGE_S + KICK_FLAT_S:.6e} 0"]
+            lines.append(f"ikick{node} 0 out{node} pwl({' '.join(points)})")
+        step = self.period / STEPS_PER_CYCLE
+        saved = " ".join(["v(outp)", "v(outn)"] + [f"v({node})" for node in HOLDS])
+        lines.append(f"""
+.control
+set num_threads=1
+save {saved}
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+write plain.raw {saved}
+let plain_end_s = time[length(time) - 1]
+echo plain_end_s = $&plain_end_s
+destroy all
+alterparam kick=1
+reset
+save v(outp) v(outn)
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+write kicked.raw v(outp) v(outn)
+let kicked_end_s = time[length(time) - 1]
+echo kicked_end_s = $&kicked_end_s
+.endc
+.end
+""")
+        return "\n".join(lines), stop
+
+    def isf(self, charge=KICK_CHARGE_C, step="isf"):
+        """Phase shift per charge (rad/C) of each node against the cycle phase, as Fourier fits, and the bias cycle."""
+        text, stop = self.isf_deck(charge)
+        figures, _ = self.run(step, text)
+        for name in ("plain_end_s", "kicked_end_s"):
+            measure.reached(figures, name, stop)
+        folder = self.bench.folder / self.prefix / step
+        plain = pn.read_raw(folder / "plain.raw")
+        kicked = pn.read_raw(folder / "kicked.raw")
+        plain_edges = measure.crossings(plain["time"], plain["v(outp)"] - plain["v(outn)"], 0.0)
+        kicked_edges = measure.crossings(kicked["time"], kicked["v(outp)"] - kicked["v(outn)"], 0.0)
+        times = np.array(self.kick_times()) + KICK_EDGE_S + KICK_FLAT_S / 2
+        phases, shifts, residual = pn.kick_shifts(plain_edges, kicked_edges, times, FAST_CYCLES, SLOW_CYCLES)
+        self.bench.figure("isf_fit_residual_fs", residual * 1e15)
+        self.frequency_hz = 1 / float(np.median(np.diff(plain_edges[-20:])))
+        self.period = 1 / self.frequency_hz
+        fits = {}
+        for node, chosen in (("p", slice(0, None, 2)), ("n", slice(1, None, 2))):
+            fits[node] = pn.fourier_fit(phases[chosen], shifts[chosen] / charge)
+        with open(folder / "kicks.txt", "w") as handle:
+            handle.write("node phase_rad shift_rad\n")
+            for index, (phase, shift) in enumerate(zip(phases, shifts)):
+                handle.write(f"{'pn'[index % 2]} {phase:.6f} {shift:.6e}\n")
+        self.kicks = (phases, shifts)
+        return fits, plain, plain_edges
+
+    def q_max(self, plain, plain_edges):
+        """Charge swing of one tank node: its swing times the node's share of the tank capacitance."""
+        last = (plain["time"] >= plain_edges[-2]) & (plain["time"] <= plain_edges[-1])
+        swing = (plain["v(outp)"][last].max() - plain["v(outp)"][last].min()) / 2
+        capacitance = 2 / ((2 * math.pi * self.frequency_hz) ** 2 * coil_inductance())
+        return capacitance * swing, swing
+
+    def bias_points(self, plain, plain_edges):
+        """Node voltages at evenly spaced phases of the last whole cycle."""
+        start, stop = plain_edges[-2], plain_edges[-1]
+        phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+        times = start + (stop - start) * phases / (2 * np.pi)
+        nodes = ["outp", "outn"] + HOLDS
+        levels = {node: np.interp(times, plain["time"], plain[f"v({node})"]) for node in nodes}
+        return phases, levels
+
+    def noise_deck(self, levels):
+        holds = [circuit(BENCHES / "vco_noise.sp", "* holds", band=self.band, trim=self.trim,
+                         vc=f"{self.vctrl:.6g}")]
+        holds.append("* AC-coupled gates held at DC through 1 MH, open at every noise frequency")
+        for index, node in enumerate(HOLDS):
+            holds.append(f"vhold{index} hold{index} 0 dc {levels[node][0]:.6f}")
+            holds.append(f"lhold{index} hold{index} {node} 1e6")
+        control = ["", ".control", "set num_threads=1", "option itl1=500"]
+        harmonics = f"lin {pn.HARMONICS} {self.frequency_hz:.6g} {pn.HARMONICS * self.frequency_hz:.6g}"
+        for point in range(BIAS_POINTS):
+            control.append(f"alter vfp dc={levels['outp'][point]:.6f}")
+            control.append(f"alter vfn dc={levels['outn'][point]:.6f}")
+            for index, node in enumerate(HOLDS):
+                control.append(f"alter vhold{index} dc={levels[node][point]:.6f}")
+            for output, probe in (("p", "v(sp)"), ("n", "v(sn)"), ("s", "v(sp, sn)")):
+                for sweep, setting in (("low", OFFSET_SWEEP), ("high", harmonics)):
+                    control.append(f"noise {probe} vin {setting} 1")
+                    control.append("setplot noise1")
+                    control.append(f"write point{point:02d}_{output}_{sweep}.raw")
+                    control.append("destroy all")
+            control.append(f"echo noise_point_{point:02d}_done = 1")
+        control += [".endc", ".end", ""]
+        return "\n".join(holds + control)
+
+    def noise(self, levels, step="noise", netlist=None):
+        """Device PSDs at every bias point: [point][output][sweep] -> (frequencies, devices)."""
+        figures, _ = self.run(step, self.noise_deck(levels), netlist)
+        folder = self.bench.folder / self.prefix / step
+        table = []
+        for point in range(BIAS_POINTS):
+            if figures.get(f"noise_point_{point:02d}_done") != 1:
+                raise MeasurementError(f"the noise run did not finish bias point {point}")
+            entry = {}
+            for output in "pns":
+                for sweep in ("low", "high"):
+                    path = folder / f"point{point:02d}_{output}_{sweep}.raw"
+                    vectors = pn.read_raw(path)
+                    frequency = vectors["frequency"]
+                    entry[output, sweep] = (frequency, device_noise(vectors, frequency.size))
+                    path.unlink()
+            table.append(entry)
+        return table
+
+
+def oscillator_noise(fits, phases, table, offsets_hz):
+    """SSB phase noise (linear) of the free-running oscillator by device, at offsets_hz."""
+    gamma_p = pn.fourier_value(fits["p"], phases)
+    gamma_n = pn.fourier_value(fits["n"], phases)
+    frequencies, _ = table[0]["p", "low"]
+    devices = sorted(table[0]["p", "low"][1])
+    result = {}
+    for device in devices:
+        ssb = np.zeros(len(offsets_hz))
+        for part in ("flicker", "thermal"):
+            def amplitudes(sweep):
+                rows = {}
+                for output in "pns":
+                    values = []
+                    for entry in table:
+                        record = entry[output, sweep][1].get(device)
+                        if record is None:
+                            raise MeasurementError(f"device {device} missing from a noise run")
+                        psd = record["flicker"] if part == "flicker" else record["total"] - record["flicker"]
+                        values.append(np.clip(psd, 0, None))
+                    rows[output] = np.array(values)
+                return pn.signed_amplitudes(rows["p"], rows["n"], rows["s"])
+
+            low_p, low_n = amplitudes("low")
+            high_p, high_n = amplitudes("high")
+            low_terms = []
+            for index in range(len(frequencies)):
+                low_terms.append(pn.phase_rate_terms(gamma_p, gamma_n, low_p[:, index], low_n[:, index], 1.0))
+            harmonic_terms = [pn.phase_rate_terms(gamma_p, gamma_n, high_p[:, order], high_n[:, order], 1.0)
+                              for order in range(pn.HARMONICS)]
+            curve = pn.oscillator_phase_noise(frequencies, low_terms, harmonic_terms)
+            ssb += np.exp(np.interp(np.log(offsets_hz), np.log(frequencies), np.log(np.maximum(curve, 1e-300))))
+        result[device] = ssb
+    return result
+
+
+def loop_noise(bench, values, duty, prefix="jitter"):
+    """Current PSD (A^2/Hz) into vctrl by group at its frequencies, the pump's share scaled by its on-time."""
+    curve = band_curve(parameter_set.from_dict({k: v for k, v in values.items() if k != "failures"}),
+                       values["band"])
+    lock = curve.lock_point(values["divide"] * REFERENCE_HZ)
+    text = with_params((BENCHES / "pump_noise.sp").read_text(), vc=f"{lock:.6g}")
+    text = text.split("\n.control\n")[0] + f"""
+.control
+set num_threads=1
+op
+noise v(isense) vin {OFFSET_SWEEP} 1
+setplot noise1
+write pump.raw
+destroy all
+noise v(vbmean) vin {OFFSET_SWEEP} 1
+setplot noise1
+write varactor_bias.raw
+echo pump_noise_done = 1
+.endc
+.end
+"""
+    figures, _ = bench.run(f"{prefix}/pump", text)
+    if figures.get("pump_noise_done") != 1:
+        raise MeasurementError("the pump noise run did not finish")
+    vectors = pn.read_raw(bench.folder / prefix / "pump" / "pump.raw")
+    frequency = vectors["frequency"]
+    devices = device_noise(vectors, frequency.size)
+    bias = pn.read_raw(bench.folder / prefix / "pump" / "varactor_bias.raw")
+    if not np.array_equal(bias["frequency"], frequency):
+        raise MeasurementError("the varactor bias noise run has other frequencies")
+    groups = {"varactor_bias": np.asarray(bias["onoise_spectrum"]) ** 2}
+    for path, record in devices.items():
+        group = group_of(path, LOOP_GROUPS)
+        if path == "rin":
+            continue
+        if group == "other":
+            raise MeasurementError(f"pump noise device {path} in no group")
+        if group in ("resistor", "varactor_channels"):
+            psd = record["total"]
+        else:
+            # Thermal noise is sampled by the on-time and folds, flicker passes as its mean
+            psd = duty * (record["total"] - record["flicker"]) + duty ** 2 * record["flicker"]
+        groups[group] = groups.get(group, 0) + psd
+    return frequency, groups, lock
+
+
+def reset_duty(bench, prefix="jitter"):
+    """On-time fraction of up and down in lock, from the detector's reset pulse with its inputs in phase."""
+    figures, _ = bench.run(f"{prefix}/pfd_reset", (BENCHES / "cells/pfd_reset.sp").read_text())
+    widths = [figures.get(name) for name in ("up_pulse_ps", "dn_pulse_ps")]
+    if any(width is None or not 0 < width < 2000 for width in widths):
+        raise MeasurementError(f"no reset pulse width from the detector run ({widths})")
+    width = max(widths) * 1e-12
+    return width * REFERENCE_HZ, width
+
+
+def estimate(bench, values, trim_band, code):
+    """The jitter estimate at the bench's corner; prints its figures and writes phase_noise.txt."""
+    started = bench.child_cpu_seconds()
+    loop = parameter_set.from_dict({key: value for key, value in values.items() if key != "failures"})
+    curve = band_curve(loop, trim_band)
+    vctrl = loop.vmid_v
+    frequency = float(curve(vctrl))
+    bench.progress(f"jitter estimate at band {trim_band} code {code} vctrl {vctrl:.4f} V "
+                   "(ISF and .noise, schematic, fed to the model)")
+    oscillator = Oscillator(bench, trim_band, code, vctrl, frequency)
+
+    # Impulse sensitivity of each tank node
+    fits, plain, edges = oscillator.isf()
+    q_max, swing = oscillator.q_max(plain, edges)
+    bench.figure("jitter_frequency_ghz", oscillator.frequency_hz / 1e9, 6)
+    bench.figure("jitter_q_max_fc", q_max * 1e15)
+    for node in "pn":
+        dc, rms = pn.isf_figures(fits[node])
+        bench.figure(f"isf_{node}_dc", dc * q_max)
+        bench.figure(f"isf_{node}_rms", rms * q_max)
+
+    # Device noise at frozen points of the cycle
+    phases, levels = oscillator.bias_points(plain, edges)
+    table = oscillator.noise(levels)
+    offsets = np.logspace(math.log10(JITTER_BAND_HZ[0]), math.log10(JITTER_BAND_HZ[1]), 61)
+    by_device = oscillator_noise(fits, phases, table, offsets)
+    oscillator_groups = {}
+    for device, ssb in by_device.items():
+        if device != "rin":
+            group = group_of(device, OSCILLATOR_GROUPS)
+            oscillator_groups[group] = oscillator_groups.get(group, 0) + ssb
+
+    # Pump, filter resistor and the varactor biases from one run of the bias block
+    duty, width = reset_duty(bench)
+    bench.figure("pump_on_ps", width * 1e12)
+    pump_frequency, pump_groups, lock = loop_noise(bench, values, duty)
+
+    def at_offsets(psd):
+        return np.exp(np.interp(np.log(offsets), np.log(pump_frequency), np.log(np.maximum(psd, 1e-300))))
+
+    # The frozen points miss the varactors' capacitance moving with their gate bias, so the
+    # bias noise is added as frequency noise through the vctrl gain, which the sections share
+    oscillator_gain = float(curve.gain(vctrl))
+    oscillator_groups["varactor_bias"] = oscillator_gain ** 2 * at_offsets(pump_groups["varactor_bias"]) / offsets ** 2 / 2
+    vco_ssb = sum(oscillator_groups.values())
+    gain = curve.gain(lock)
+    open_gain = open_loop(loop, gain, offsets)
+
+    floor = {name: np.full(offsets.size, 10 ** (level / 10)) for name, level in
+             (("reference", REFERENCE_FLOOR_DBC), ("feedback", FEEDBACK_FLOOR_DBC), ("div2", DIV2_FLOOR_DBC))}
+    shaped = pn.output_phase_noise(offsets, open_gain, loop.divide, OUTPUT_DIVIDE, oscillator_ssb=vco_ssb,
+                                   reference_ssb=floor["reference"], feedback_ssb=floor["feedback"],
+                                   output_ssb=floor["div2"])
+    sources = {"vco": shaped["oscillator"], "reference": shaped["reference"],
+               "dividers": shaped["feedback"] + shaped["output"]}
+    high, _ = pn.closed_loop(open_gain)
+    vco_parts = {group: ssb * high / OUTPUT_DIVIDE ** 2 for group, ssb in oscillator_groups.items()}
+    for group, name in (("pump", "pump"), ("pump_bias", "pump"), ("resistor", "resistor"),
+                        ("varactor_channels", "vco")):
+        term = pn.output_phase_noise(offsets, open_gain, loop.divide, OUTPUT_DIVIDE,
+                                     pump_current_psd=at_offsets(pump_groups[group]),
+                                     pump_current_a=loop.pump_current_a)["pump"]
+        sources[name] = sources.get(name, 0) + term
+        if group == "varactor_channels":
+            vco_parts[group] = term
+    total = sum(sources.values())
+
+    # Figures
+    carrier = oscillator.frequency_hz / OUTPUT_DIVIDE
+    jitter = pn.integrated_jitter_s(offsets, total, carrier, *JITTER_BAND_HZ)
+    bench.progress("jitter figures are an estimate: ISF from transient kicks and device noise from .noise "
+                   "at frozen points (schematic), shaped by the loop model")
+    bench.figure("jitter_ps", jitter * 1e12)
+    for name in ("vco", "pump", "resistor", "reference", "dividers"):
+        bench.figure(f"jitter_{name}_ps", pn.integrated_jitter_s(offsets, sources[name], carrier,
+                                                                 *JITTER_BAND_HZ) * 1e12)
+    for group, ssb in sorted(vco_parts.items()):
+        bench.figure(f"jitter_vco_{group}_ps", pn.integrated_jitter_s(offsets, ssb, carrier, *JITTER_BAND_HZ) * 1e12)
+    at_1mhz = float(np.interp(math.log(REPORT_OFFSET_HZ), np.log(offsets), pn.to_dbc(vco_ssb)))
+    bench.figure("vco_phase_noise_1mhz_dbc", at_1mhz)
+    bench.figure("phase_noise_1mhz_dbc", float(np.interp(math.log(REPORT_OFFSET_HZ), np.log(offsets),
+                                                         pn.to_dbc(total))))
+    tail_share = float(np.interp(math.log(REPORT_OFFSET_HZ), np.log(offsets),
+                                 oscillator_groups.get("tail", 0 * offsets) / vco_ssb))
+    bench.figure("vco_tail_share_1mhz_pct", 100 * tail_share)
+    write_table(bench.folder / "phase_noise.txt", offsets, sources, vco_parts, total)
+    bench.figure("jitter_cpu_s", bench.child_cpu_seconds() - started, 4)
+    return jitter
+
+
+def write_table(path, offsets, sources, vco_parts, total):
+    names = list(sources) + [f"vco_{group}" for group in sorted(vco_parts)]
+    columns = [sources[name] for name in sources] + [vco_parts[group] for group in sorted(vco_parts)]
+    with open(path, "w") as handle:
+        handle.write("# SSB phase noise at the 2 GHz output (dBc/Hz), estimate from .noise and the ISF\n")
+        handle.write("offset_hz total " + " ".join(names) + "\n")
+        for index, offset in enumerate(offsets):
+            row = [offset, total[index]] + [column[index] for column in columns]
+            handle.write(" ".join([f"{offset:.6g}"] + [f"{10 * math.log10(max(value, 1e-300)):.3f}"
+                                                       for value in row[1:]]) + "\n")
+
+
+def unfiltered_netlist(bench, folder):
+    """Cell netlist with the tail mirror's gate filter taken out of the core (XRF shorted, XCF removed)."""
+    cells = sorted(path.stem for path in (ROOT / "build/netlist").glob("*.spice"))
+    core = (ROOT / "build/netlist/vco_core.spice").read_text()
+    core, shorted = re.subn(r"^XRF pbias pdiode .*$", "VRF pbias pdiode 0", core, flags=re.M)
+    core, removed = re.subn(r"^XCF pbias vdd .*$\n", "", core, flags=re.M)
+    if shorted != 1 or removed != 1:
+        raise RuntimeError("vco_core has no single XRF and XCF to take out")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vco_core_unfiltered.spice").write_text(core)
+    text = ngspice.cell_netlist([cell for cell in cells if cell != "vco_core"])
+    text += f'.include "{folder / "vco_core_unfiltered.spice"}"\n'
+    (folder / "cells_unfiltered.spice").write_text(text)
+    return folder / "cells_unfiltered.spice"
+
+
+def tail_comparison(bench, values):
+    """Tail's share of the oscillator's phase noise at 1 MHz with and without the mirror gate filter.
+
+    Both use the filtered core's ISF and bias cycle, since the filter does not move the
+    large-signal swing; only the frozen noise runs differ.
+    """
+    loop = parameter_set.from_dict({key: value for key, value in values.items() if key != "failures"})
+    band, code = loop.band, loop.trim_code
+    oscillator = Oscillator(bench, band, code, loop.vmid_v, float(band_curve(loop, band)(loop.vmid_v)))
+    fits, plain, edges = oscillator.isf()
+    phases, levels = oscillator.bias_points(plain, edges)
+    offsets = np.array([REPORT_OFFSET_HZ / 10, REPORT_OFFSET_HZ, 10 * REPORT_OFFSET_HZ])
+    netlist = unfiltered_netlist(bench, bench.folder / "jitter" / "unfiltered_cells")
+    for case, table in (("filtered", oscillator.noise(levels)),
+                        ("unfiltered", oscillator.noise(levels, step="noise_unfiltered", netlist=netlist))):
+        by_device = oscillator_noise(fits, phases, table, offsets)
+        tail = sum(ssb for device, ssb in by_device.items() if group_of(device, OSCILLATOR_GROUPS) == "tail")
+        total = sum(by_device.values())
+        bench.figure(f"vco_phase_noise_1mhz_{case}_dbc", float(pn.to_dbc(total)[1]))
+        bench.figure(f"vco_tail_1mhz_{case}_dbc", float(pn.to_dbc(tail)[1]))
+        bench.figure(f"vco_tail_share_1mhz_{case}_pct", float(100 * tail[1] / total[1]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="jitter estimate from a saved parameter set")
+    parser.add_argument("--parameters", default=str(parameter_set.CORNERS_FILE),
+                        help="corners file or single parameter set (JSON) with band and trim code")
+    parser.add_argument("--tail", action="store_true",
+                        help="compare the tail's share with and without the mirror gate filter instead")
+    arguments = parser.parse_args()
+    bench = Bench("jitter")
+    data = json.loads(Path(arguments.parameters).read_text())
+    values = data["corners"][bench.corner] if "corners" in data else data
+    if values.get("trim_code") is None:
+        raise SystemExit(f"{arguments.parameters} has no trim code at {bench.corner}")
+    bench.progress(f"parameters from {arguments.parameters}")
+    if arguments.tail:
+        tail_comparison(bench, values)
+    else:
+        estimate(bench, values, values["band"], values["trim_code"])
+    bench.figure("jitter_bench_cpu_s", bench.child_cpu_seconds(), 4)
+
+
+if __name__ == "__main__":
+    main()
