@@ -373,6 +373,18 @@ echo pump_noise_done = 1
     return frequency, groups, lock
 
 
+def varactor_bias_gain(bench, band, code, vctrl, prefix="jitter", step_v=0.01):
+    """Frequency change (Hz/V) with vb1 to vb3 moved together, from counts 10 mV apart."""
+    text = with_params((BENCHES / "vco_bias_gain.sp").read_text(), band=band, trim=code, vc=f"{vctrl:.6g}")
+    figures, _ = bench.run(f"{prefix}/bias_gain", text)
+    low, high = figures.get("frequency_0mv_hz"), figures.get("frequency_10mv_hz")
+    if low is None or high is None:
+        raise MeasurementError("the varactor bias gain run printed no frequencies")
+    if low == high:
+        raise MeasurementError("the varactor bias step did not move the frequency")
+    return (high - low) / step_v
+
+
 def reset_duty(bench, prefix="jitter"):
     """On-time fraction of up and down in lock, from the detector's reset pulse with its inputs in phase."""
     figures, _ = bench.run(f"{prefix}/pfd_reset", (BENCHES / "cells/pfd_reset.sp").read_text())
@@ -424,9 +436,10 @@ def estimate(bench, values, trim_band, code):
         return np.exp(np.interp(np.log(offsets), np.log(pump_frequency), np.log(np.maximum(psd, 1e-300))))
 
     # The frozen points miss the varactors' capacitance moving with their gate bias, so the
-    # bias noise is added as frequency noise through the vctrl gain, which the sections share
-    oscillator_gain = float(curve.gain(vctrl))
-    oscillator_groups["varactor_bias"] = oscillator_gain ** 2 * at_offsets(pump_groups["varactor_bias"]) / offsets ** 2 / 2
+    # mean gate noise is added as frequency noise through the gain of the three biases together
+    bias_gain = varactor_bias_gain(bench, trim_band, code, vctrl)
+    bench.figure("varactor_bias_gain_mhz_per_v", bias_gain / 1e6)
+    oscillator_groups["varactor_bias"] = bias_gain ** 2 * at_offsets(pump_groups["varactor_bias"]) / offsets ** 2 / 2
     vco_ssb = sum(oscillator_groups.values())
     gain = curve.gain(lock)
     open_gain = open_loop(loop, gain, offsets)

@@ -62,6 +62,38 @@ def lock(run, output):
     print(f"wrote {output}")
 
 
+def phase_noise(run, output):
+    """Phase noise at the 2 GHz output by source, from the jitter table of the blocks run."""
+    path = run / "phase_noise.txt"
+    if not path.exists():
+        raise SystemExit(f"no phase noise table {path}")
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    names = lines[0].split()
+    if names[:2] != ["offset_hz", "total"]:
+        raise SystemExit(f"{path} does not start with offset_hz and total")
+    try:
+        data = np.array([line.split() for line in lines[1:]], dtype=float)
+    except ValueError:
+        raise SystemExit(f"{path} has a row that is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
+        raise SystemExit(f"{path} has rows that do not match its header")
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    for index, name in enumerate(names[1:], start=1):
+        if name.startswith("vco_"):
+            continue
+        style = {"color": "black", "linewidth": 2.0} if name == "total" else {"linewidth": 1.0}
+        axes.semilogx(data[:, 0], data[:, index], label=name, **style)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at 2 GHz (dBc/Hz)")
+    axes.set_title("Phase noise by source, tt\n(estimate from .noise and the ISF, schematic, loop model)", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
 def newest_run(bench):
     """Run folder of a bench at tt from the last signoff sim or signoff run."""
     folders = [ROOT / f"build/signoff/boctide.sim.{bench}/spec/{bench}/tt",
@@ -76,4 +108,5 @@ if __name__ == "__main__":
     blocks = Path(sys.argv[1]) if len(sys.argv) > 1 else newest_run("blocks")
     loop = Path(sys.argv[2]) if len(sys.argv) > 2 else newest_run("loop")
     tuning(blocks, ROOT / "doc/tuning_tt.png")
+    phase_noise(blocks, ROOT / "doc/phase_noise_tt.png")
     lock(loop, ROOT / "doc/lock_tt.png")
