@@ -406,7 +406,7 @@ def estimate(bench, values, trim_band, code):
                    "(ISF and .noise, schematic, fed to the model)")
     oscillator = Oscillator(bench, trim_band, code, vctrl, frequency)
 
-    # Impulse sensitivity of each tank node
+    # Measure the ISF of each tank node
     fits, plain, edges = oscillator.isf()
     q_max, swing = oscillator.q_max(plain, edges)
     bench.figure("jitter_frequency_ghz", oscillator.frequency_hz / 1e9, 6)
@@ -416,7 +416,7 @@ def estimate(bench, values, trim_band, code):
         bench.figure(f"isf_{node}_dc", dc * q_max)
         bench.figure(f"isf_{node}_rms", rms * q_max)
 
-    # Device noise at frozen points of the cycle
+    # Freeze twelve points of the cycle and take each device's noise on the tank
     phases, levels = oscillator.bias_points(plain, edges)
     table = oscillator.noise(levels)
     offsets = np.logspace(math.log10(JITTER_BAND_HZ[0]), math.log10(JITTER_BAND_HZ[1]), 61)
@@ -427,7 +427,7 @@ def estimate(bench, values, trim_band, code):
             group = group_of(device, OSCILLATOR_GROUPS)
             oscillator_groups[group] = oscillator_groups.get(group, 0) + ssb
 
-    # Pump, filter resistor and the varactor biases from one run of the bias block
+    # Take the pump, filter resistor and varactor biases from one run of the bias block
     duty, width = reset_duty(bench)
     bench.figure("pump_on_ps", width * 1e12)
     pump_frequency, pump_groups, lock = loop_noise(bench, values, duty)
@@ -441,9 +441,10 @@ def estimate(bench, values, trim_band, code):
     bench.figure("varactor_bias_gain_mhz_per_v", bias_gain / 1e6)
     oscillator_groups["varactor_bias"] = bias_gain ** 2 * at_offsets(pump_groups["varactor_bias"]) / offsets ** 2 / 2
     vco_ssb = sum(oscillator_groups.values())
+
+    # Shape each source by the open loop at the lock point's gain
     gain = curve.gain(lock)
     open_gain = open_loop(loop, gain, offsets)
-
     floor = {name: np.full(offsets.size, 10 ** (level / 10)) for name, level in
              (("reference", REFERENCE_FLOOR_DBC), ("feedback", FEEDBACK_FLOOR_DBC), ("div2", DIV2_FLOOR_DBC))}
     shaped = pn.output_phase_noise(offsets, open_gain, loop.divide, OUTPUT_DIVIDE, oscillator_ssb=vco_ssb,
@@ -463,7 +464,7 @@ def estimate(bench, values, trim_band, code):
             vco_parts[group] = term
     total = sum(sources.values())
 
-    # Figures
+    # Integrate each source from 10 kHz to 30 MHz
     carrier = oscillator.frequency_hz / OUTPUT_DIVIDE
     jitter = pn.integrated_jitter_s(offsets, total, carrier, *JITTER_BAND_HZ)
     bench.progress("jitter figures are an estimate: ISF from transient kicks and device noise from .noise "

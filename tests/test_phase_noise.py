@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.jitter import device_noise
+from benches.jitter import OSCILLATOR_GROUPS, device_noise, device_path, group_of
 from sim import phase_noise as pn
 from sim.measure import MeasurementError
 
@@ -200,3 +200,25 @@ def test_devices_that_do_not_add_up_fail(divider_raw):
     vectors = pn.read_raw(divider_raw)
     with pytest.raises(MeasurementError):
         device_noise(vectors, vectors["frequency"].size + 1)
+
+
+def test_noise_vectors_name_their_device_and_part():
+    print("kit transistor and resistor vectors of ngspice's noise plot")
+    mos = "onoise.m.xvco.xcore.xmn1.msky130_fd_pr__nfet_01v8"
+    assert device_path(mos) == ("xvco.xcore.xmn1", False)
+    assert device_path(mos + ".1overf") == ("xvco.xcore.xmn1", True)
+    assert device_path(mos + ".id") is None
+    assert device_path("onoise_r.xvco.xcore.xrf.x0.rbody_1overf") == ("xvco.xcore.xrf", True)
+    assert device_path("onoise_r.xvco.xcore.xrf.x0.rhead_thermal") is None
+    assert device_path("onoise_spectrum") is None
+    with pytest.raises(MeasurementError):
+        device_path("onoise.garbled")
+
+
+def test_oscillator_groups():
+    assert group_of("xvco.xcore.xmn2", OSCILLATOR_GROUPS) == "nmos_pair"
+    assert group_of("xvco.xcore.xrf", OSCILLATOR_GROUPS) == "tail"
+    assert group_of("xvco.xcore.xmref", OSCILLATOR_GROUPS) == "tail"
+    assert group_of("xvco.xcore.xrg1", OSCILLATOR_GROUPS) == "pmos_pair"
+    assert group_of("xbias.xmns", OSCILLATOR_GROUPS) == "bias"
+    assert group_of("xvco.xcoil.rseries", OSCILLATOR_GROUPS) == "coil"
