@@ -76,7 +76,7 @@ Start-up dip of the varactor biases
    Cause: the varactor gates' rectified charge pulls vb2 and vb3 down by about 40 mV when the oscillator starts, and they recover over about 100 ns. With the 1.2 times wider varactor, readings 50 and 100 ns after start differed by 0.054 to 0.060 % at ff, over the 0.05 % of the tuning curve (``make parameters``). A gate resistor of a third did not change it. Fix: hold capacitors of 7 pF in place of 4 pF on vb1 to vb3, which gives 0.030 to 0.035 % at ff (``count.sp``, study runs, schematic).
 
 Tail mirror filter adds noise below its corner
-   Cause: the filter on the tail mirror's gate (XRF 20 kOhm res_high_po_0p35 and XCF 20 x 20 um MIM to vdd) has its corner near 10 MHz, above most of the offsets that the jitter integrates, and below its corner the resistor's thermal and flicker noise reach the tail gates in full. The tail's free-running phase noise at 1 MHz is -106.4 dBc/Hz with the filter and -111.3 dBc/Hz with XRF shorted and XCF removed (``python3 benches/jitter.py --tail`` at tt with band 15 and code 5 of ``model/corners.json``, schematic, ISF and frozen-point .noise). Fix: none in the core. The tail is 12 % of the oscillator's frozen-point noise at 1 MHz, against about 80 % from the bias block through ``ibias_vco``, and the jitter meets its row (README, Jitter estimate).
+   Cause: the filter on the tail mirror's gate (XRF 20 kOhm res_high_po_0p35 and XCF 20 x 20 um MIM to vdd) has its corner near 10 MHz, above most of the offsets that the jitter integrates, and below its corner the resistor's thermal and flicker noise reach the tail gates in full. The tail's free-running phase noise at 1 MHz is -106.4 dBc/Hz with the filter and -111.3 dBc/Hz with XRF shorted and XCF removed (``python3 benches/jitter.py --tail`` at tt with band 15 and code 5 of ``model/corners.json``, schematic, ISF and frozen-point .noise). Fix: none in the core. The tail is 12 % of the oscillator's frozen-point noise at 1 MHz, against 87 % from the bias block through ``ibias_vco``, and the jitter meets its row (README, Jitter estimate).
 
 Kick response not linear at 20 fC
    Cause: the first ISF run kicked each tank node with 20 fC, and the fit of the crossings left 20.7 fs rms, about 4 % of the largest shift, because the amplitude's return after a kick is not a single exponential at that size. Fix: 10 fC kicks, whose fit leaves 5.4 fs rms. The per-charge shifts of the two sizes agree within 6.4 % rms over the 40 kicks (``benches/jitter.py`` ISF run at both sizes, tt, schematic).

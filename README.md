@@ -124,6 +124,7 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | model_agreement (%, the gain fit) | at most 20 | 19.3 | 13.9 | 14.3 | `loop`, transistor run against the model, the trace difference 9.4, 8.3 and 6.8 % beside it | met |
 | power (mW) | at most 36 at tt | 9.23 | | | `loop`, transistor run | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
+| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 1.044 | | | `blocks` under `signoff sim` at tt, not yet a CI run; estimate from the ISF and .noise (schematic) fed to the loop model | met |
 | logic_bench (failed cases of 87) | 0 | 1 over tt, ss and ff (beyond_bank at ff) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | pump_match, the project's own (%) | at most 1 | 0.19 | 0.26 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.851 | 1.784 | 1.920 | `oxide`, schematic | met |
@@ -186,9 +187,52 @@ The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C
 
 The loop bench uses the specification's two-run scheme, because the whole transistor loop took 24 to 29 CPU-minutes a corner to settle at 5 ps. The settling run has the bias block, detector, pump, filter and comparators as transistors, with `clk_logic` running at half the reference and an XSPICE oscillator and divide-by-32 that follow the chosen band's measured tuning curve, over 240 reference cycles. The transistor run starts in lock with a phase step of over 1 ns and shows the right count and a correction of the right sign over 14 reference cycles. The loop bench runs its own trim searches and measures its parameter set without the bias wake and the temperature drift, which only relock and cold lock use.
 
+### Jitter estimate
+
+The `blocks` bench estimates the random jitter at tt, where its row stands, in one call after the parameter set (`benches/jitter.py`). It adds 203 CPU-seconds to the bench at tt and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
+
+The oscillator runs at the chosen band and kept trim code with vctrl at vmid, loaded by the divide-by-two, the amplitude detector and 10 fF buffer inputs as in the tuning bench. One transient without kicks and one with 20 kicks of 10 fC on each tank node (trap, 200 steps a cycle, outp and outn in turn, 8 cycles apart) give each kick's lasting shift of the rising tank crossings. The fit of the crossings takes out the amplitude's return (4 cycles) and a slow drift from the coupled gates' bias networks (30 cycles). The shift per charge against the kick's phase, fitted with four harmonics, is each node's ISF over q_max. Kicks of 10 and 20 fC give per-charge shifts within 6.4 % rms of each other.
+
+Twelve points of the last unkicked cycle are then frozen. The tank nodes are held by sources, and the AC-coupled gates of the core, the varactors, the bank and the detector are held by sources through 1 MH, which is open at every noise frequency. `.noise` gives each device's current into outp, into outn and into both, split into flicker and the rest, at the offsets and at one to three times the oscillation frequency. Each device's signed currents, weighted by the two ISFs, give the Fourier terms of its effective ISF, as in the treatment of cyclostationary sources in Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". The DC term upconverts the noise at the offset and so sets the flicker corner, and the n-th term folds down the noise at n times the oscillation frequency. The ISF's DC term is -0.11 and -0.10 of q_max on outp and outn against an rms of 0.38 and 0.41, so a device's flicker corner appears in the phase noise at 7 to 9 % of its own. As a check, the coil's 3.12 Ohm series loss alone, taken as 459 Ohm across the tank with an ISF of rms 1/sqrt(2), gives -126 dBc/Hz at 1 MHz in closed form, and the estimate gives -125.0 dBc/Hz for the coil with its substrate branches (`python3 benches/jitter.py` at tt with `model/corners.json`, outside CI, the same band, code and ISF).
+
+The frozen points miss the varactors' capacitance moving with their gate bias. The mean noise of the six varactor gates on the bias block is therefore added as frequency noise through the counted gain of vb1 to vb3 moved together, -164 MHz/V at tt against 187 MHz/V for vctrl near vmid (`gain_844_mhz_per_v` of the same run).
+
+The pump's noise comes from `.noise` of `cp`, `bias`, `loop_filter` and `vctrl_sense` with vctrl held at the lock point and up and down both on. In lock both are on for the detector's reset pulse, 386 ps of each 8 ns at tt (`benches/cells/pfd_reset.sp` in the same run). The estimate assumes that the pump's thermal noise folds, so that it scales with that on-time fraction, and that its flicker noise passes as its mean, so that it scales with the fraction's square. The filter and sense resistors are not scaled. The reference buffer and the dividers are not simulated, and their planned floors are used: -150 dBc/Hz for the reference at 125 MHz, -155 dBc/Hz for the divide-by-16 at fb and -150 dBc/Hz for the divide-by-two at 2 GHz. Each source reaches the output through the open loop of `model.analysis.open_loop` with the run's parameters and the band's gain at the lock point. The oscillator and the divide-by-two pass through 1/(1+G), and the reference, the divide-by-16 and the pump through N G/(1+G). The output carries the oscillator's phase noise less 6 dB, and the jitter is integrated from 10 kHz to 30 MHz.
+
+The table gives the jitter by source from the `blocks` bench under `signoff sim` at tt on this branch (not yet a CI run). Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
+
+| Source | Jitter (ps rms) |
+|---|---|
+| oscillator | 0.950 |
+| of it, the varactor gate biases as frequency noise | 0.827 |
+| of it, the bias block through `ibias_vco` and the tail mirror | 0.434 |
+| of it, the tail, its mirror and the mirror gate filter | 0.166 |
+| of it, the cross-coupled NMOS pair, the PMOS pair and the coil | 0.032, 0.025, 0.026 |
+| pump with its bias, on for 386 ps a cycle | 0.400 |
+| filter and sense resistors | 0.057 |
+| reference buffer, planned floor | 0.133 |
+| dividers, planned floors | 0.077 |
+| total | 1.044 |
+
+| Figure, tt | Value |
+|---|---|
+| free-running oscillator, L at 1 MHz at 4.02 GHz | -89.9 dBc/Hz |
+| locked output, L at 1 MHz at 2 GHz | -104.0 dBc/Hz |
+| ISF fit residual | 5.4 fs rms |
+| q_max of one tank node | 938 fC |
+
+The varactor gates carry 250 nV/rtHz at 1 MHz, 78 % of it from two devices of the bias block (`xmtn` and `xmtm`), whose flicker noise dominates below 1 MHz. They set most of the oscillator's share, so they are the first place to lower the jitter if the stretch limit needs more margin. Of the frozen-point noise at 1 MHz, 87 % is the bias block's noise through `ibias_vco` and 12 % the tail.
+
+The tail mirror's gate filter (review case D10) does not lower the tail's noise at the offsets that count. Its corner is near 10 MHz, and below it the resistor's own noise reaches the tail gates. The comparison takes the filter out in a copy of the core for this run alone (`python3 benches/jitter.py --tail`, tt, band 15 and code 5 of `model/corners.json`, schematic, run once outside CI).
+
+| Core | Tail, L at 1 MHz (dBc/Hz) | Tail's share of the frozen-point noise at 1 MHz |
+|---|---|---|
+| with the filter (XRF 20 kOhm, XCF 20 x 20 um) | -106.4 | 12.0 % |
+| XRF shorted, XCF removed | -111.3 | 3.9 % |
+
 ### Run time
 
-The CI run above took 2042 s (34 minutes) on 8 cores and 200.7 CPU-minutes, just over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes; `.ci/run` prints both at its end. The planted faults took 418 s of it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
+The CI run above took 2042 s (34 minutes) on 8 cores and 200.7 CPU-minutes, just over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes; `.ci/run` prints both at its end. The planted faults took 418 s of it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`. The jitter estimate adds 203 CPU-seconds to `blocks` at tt (`signoff sim` on the jitter branch), which the CI figures below do not hold yet.
 
 | Bench | Limit (min) | CPU in the CI run, tt / ss / ff (s) |
 |---|---|---|
@@ -233,7 +277,7 @@ Other targets:
 | `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures; a corner may name the kit's resistor and capacitor corner too (`CORNER=ss_res_low__cap_low`), and `CELL_BENCHES=cp_match` runs one bench |
 | `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
 | `make trim-ends` | the transistor trim search at -40 and 125 C at every corner, at band 16 and the chosen band, with the codes to spare (`benches/trim_ends.py`) |
-| `make plots` | the tuning and lock plots in `doc/` from the last runs of the `blocks` and `loop` benches at tt, running either bench first (`signoff sim`) where it has no run |
+| `make plots` | the tuning, phase noise and lock plots in `doc/` from the last runs of the `blocks` and `loop` benches at tt, running either bench first (`signoff sim`) where it has no run |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs the Python packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the pending list. The project commits its copies of the locked limits (`signoff/*.limits.toml`), and `signoff run` compares them with the lock.
 
@@ -244,12 +288,12 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
-| `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison |
+| `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, and the phase noise and jitter mathematics (`phase_noise.py`) |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
 | `signoff/` | `boctide.toml`, the locked `boctide.limits.toml` and the pending list |
-| `doc/` | design notes, the design review table, the logic bench's cases, the loop model, the attempts at missed rows (`doc/attempts/`) and the plots, made by `doc/plots.py` from the `blocks` and `loop` runs at tt |
+| `doc/` | design notes, the design review table, the logic bench's cases, the loop model, the attempts at missed rows (`doc/attempts/`) and the plots (tuning, phase noise and lock), made by `doc/plots.py` from the `blocks` and `loop` runs at tt |
 | `.ci/` | `run`, the CI job |
 
 ## Cells
