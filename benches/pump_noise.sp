@@ -44,7 +44,7 @@ let vctrl_v = v(vctrl)
 echo "vctrl_v = $&vctrl_v"
 noise v(isense) vin dec 4 1e3 1e9
 setplot noise1
-let pump_noise_1mhz = onoise_spectrum[24]
+let pump_noise_1mhz = onoise_spectrum[12]
 echo "pump_noise_1mhz_a = $&pump_noise_1mhz"
 .endc
 .end

@@ -7,7 +7,6 @@ import numpy as np
 
 from sim.measure import MeasurementError
 
-BOLTZMANN = 1.380649e-23
 HARMONICS = 3
 
 
