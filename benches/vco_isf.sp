@@ -45,13 +45,14 @@ save v(outp) v(outn)
 tran 1.25p 16n 0 1.25p
 let vd = v(outp) - v(outn)
 meas tran plain_edge_s when vd=0 rise=1 td=15.5n
+echo "plain_edge_s = $&plain_edge_s"
+set plain_edge = $&plain_edge_s
 alterparam kick=1
 reset
 tran 1.25p 16n 0 1.25p
 let vd = v(outp) - v(outn)
 meas tran kicked_edge_s when vd=0 rise=1 td=15.5n
-let shift_s = kicked_edge_s - plain_edge_s
-echo "plain_edge_s = $&plain_edge_s"
+let shift_s = kicked_edge_s - $plain_edge
 echo "kick_shift_s = $&shift_s"
 .endc
 .end
