@@ -249,5 +249,13 @@ def test_mismatch_header_without_its_lines_fails(change):
         ref_spur.mismatch_header(SIGNOFF_HEADER.replace(*change), 3)
 
 
-def test_worst_seeds_are_the_pfdcp_samples():
-    assert ref_spur.WORST_SEEDS == {"tt": 3, "ss": 3, "ff": 2}
+def test_worst_seeds_are_the_recorded_worst():
+    table = Path(__file__).resolve().parent.parent / "doc/spur_seeds.txt"
+    rows = [line.split() for line in table.read_text().splitlines() if line and not line.startswith("#")]
+    assert rows[0] == ["corner", "seed", "ref_spur_dbc"]
+    spurs = {}
+    for corner, seed, spur in rows[1:]:
+        spurs.setdefault(corner, {})[int(seed)] = float(spur)
+    for corner, by_seed in spurs.items():
+        assert sorted(by_seed) == list(ref_spur.SEEDS)
+        assert ref_spur.WORST_SEEDS[corner] == max(by_seed, key=by_seed.get)
