@@ -12,8 +12,8 @@ import numpy as np
 
 from sim import measure, oscillator, phase_check
 from sim.bench import Bench
-from sim.loop_measure import (comparator_threshold, dead_zone, pump_gain, settled_reading, start_time,
-                               step_capacitance, with_params)
+from sim.loop_measure import (comparator_threshold, dead_zone, pulse_factors, pump_gain, settled_reading,
+                               start_time, step_capacitance, vctrl_for_frequency, with_params)
 from sim.measure import MeasurementError
 from sim.ngspice import corner_setting
 
@@ -33,7 +33,7 @@ KEYS = ["corner", "divide", "band", "tuning_vctrl_v", "tuning_frequency_hz", "ba
         "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v", "bias_wake_s",
         "oscillator_start_s", "drift_hz", "trim_amplitude_v", "trim_amp_high",
         "amp_high_threshold_v", "trim_code", "table_trim_code", "trim_pull_hz", "temperature_c",
-        "phase_bound_lead_s", "phase_bound_lag_s"]
+        "phase_bound_lead_s", "phase_bound_lag_s", "pump_pulse_age_s", "pump_up_factor", "pump_down_factor"]
 
 
 def deck(name, **values):
@@ -242,6 +242,25 @@ class Collector:
         self.bench.figure("c_vctrl_f", self.vctrl_load_f, 4)
         self.set("c2_f", shunt)
 
+    # pump current against a pulse's age, one pulse from the band's lock point into the vctrl load
+    def pulse(self):
+        if self.vctrl_load_f is None or self.values["tuning_frequency_hz"] is None:
+            raise RuntimeError("no vctrl load or tuning curve for the pump's pulses")
+        lock = vctrl_for_frequency(self.values["tuning_vctrl_v"], self.values["tuning_frequency_hz"],
+                                   DIVIDE * REFERENCE_HZ)
+        figures, _ = self.run("pump_pulse", deck("pump_pulse.sp", vpre=lock, cvar=self.vctrl_load_f))
+        (points,) = required(figures, "pulse_points")
+        offsets = required(figures, *[f"pulse_{index}_s" for index in range(int(points))])
+        charges = required(figures, *[f"pulse_{index}_c" for index in range(int(points))])
+        ages, up, down = pulse_factors(offsets, charges)
+        self.bench.progress(f"pump pulses from {lock:.3f} V: up factors {', '.join(f'{value:.3f}' for value in up)}, "
+                            f"down factors {', '.join(f'{value:.3f}' for value in down)} after ages "
+                            f"{', '.join(f'{age * 1e12:.0f}' for age in ages)} ps")
+        self.set("pump_pulse_age_s", list(ages))
+        self.set("pump_up_factor", list(up))
+        self.set("pump_down_factor", list(down))
+        self.bench.figure("pump_down_factor_last", down[-1], 4)
+
     # bias wake time from its own bench
     def wake(self):
         path = BENCHES / "cells/bias_wake.sp"
@@ -272,7 +291,7 @@ class Collector:
         steps = [(self.pump, "vmid_v"), (self.power_up_trim, "trim"), (self.choose_band, "band"),
                  (self.retrim, "trim"), (self.pump_load, "pump_current_a"),
                  (lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
-                 (self.capacitance, "c2_f")]
+                 (self.capacitance, "c2_f"), (self.pulse, "pump_pulse_age_s")]
         if standby:
             steps += [(self.phase_check, "phase_bound_lead_s"), (self.wake, "bias_wake_s")]
         else:
@@ -324,7 +343,8 @@ def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim
     collector.values["band_frequency_hz"] = [[float(value) for value in row] for row in table]
     for step, key in [(collector.pump, "vmid_v"), (collector.pump_load, "pump_current_a"),
                       (collector.tuning, "tuning_frequency_hz"), (lambda: collector.pull(trim_frequencies), "trim_pull_hz"),
-                      (collector.capacitance, "c2_f"), (collector.wake, "bias_wake_s"),
+                      (collector.capacitance, "c2_f"), (collector.pulse, "pump_pulse_age_s"),
+                      (collector.wake, "bias_wake_s"),
                       (collector.phase_check, "phase_bound_lead_s")]:
         try:
             step()

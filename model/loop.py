@@ -23,6 +23,7 @@ RELEASE_CYCLES = 4
 LOCK_PPM = 100.0
 TEMPERATURE_SPAN_C = 165.0
 PHASE_CHECK_DELAY_S = 1e-9
+AGE_TOLERANCE_S = 1e-15
 
 
 class Curve:
@@ -290,10 +291,27 @@ class Loop:
     def _pump_output(self):
         if self.standby or self.preset or self.detector_reset or not self.pump_enabled:
             return 0.0
-        current = self.pump_current * self.detector
+        current = self.pump_current * self.detector * self._pulse_factor()
         if self.correction_end is not None:
             current += self.correction_current
         return current
+
+    # Pump current on long pulses: the measured small-signal current times the factor of the
+    # pulse's age, since a long pulse takes vctrl far enough for the pump to lose current
+    def _pulse_factor(self):
+        ages = self.parameters.pump_pulse_age_s
+        if self.detector == 0 or ages is None:
+            return 1.0
+        factors = self.parameters.pump_up_factor if self.detector > 0 else self.parameters.pump_down_factor
+        return factors[bisect.bisect_right(ages, self.time - self.detector_since + AGE_TOLERANCE_S)]
+
+    def _next_pulse_age(self):
+        """Time of the pulse's next age boundary, or None."""
+        ages = self.parameters.pump_pulse_age_s
+        if self.detector == 0 or ages is None:
+            return None
+        index = bisect.bisect_right(ages, self.time - self.detector_since + AGE_TOLERANCE_S)
+        return self.detector_since + ages[index] if index < len(ages) else None
 
     def _vctrl(self, current, time):
         if self.preset:
@@ -364,6 +382,9 @@ class Loop:
                 end = min(end, self.correction_end)
             if self.check_time is not None:
                 end = min(end, self.check_time)
+            boundary = self._next_pulse_age()
+            if boundary is not None:
+                end = min(end, boundary)
             length = max(0.0, end - self.time)
             current = self._pump_output()
             cycles = self._cycles(current, length)

@@ -25,6 +25,8 @@ PHASE_BOUNDS = ("phase_bound_lead_s", "phase_bound_lag_s")
 TRIM = ("trim_code", "table_trim_code", "trim_pull_hz")
 LATER = PHASE_BOUNDS + TRIM + ("temperature_c",)
 PHASE_BOUND_RANGE_S = (10e-12, 1e-9)
+PULSE = ("pump_pulse_age_s", "pump_up_factor", "pump_down_factor")
+PULSE_FACTOR_RANGE = (0.3, 1.5)
 
 
 @dataclass(frozen=True)
@@ -57,6 +59,9 @@ class Parameters:
     table_trim_code: int | None = None
     trim_pull_hz: float | None = None
     temperature_c: float | None = None
+    pump_pulse_age_s: tuple | None = None
+    pump_up_factor: tuple | None = None
+    pump_down_factor: tuple | None = None
 
     def replace(self, **changes):
         """A copy with some keys changed, validated again."""
@@ -66,7 +71,7 @@ class Parameters:
 
     def as_dict(self):
         data = {name: getattr(self, name) for name in self.__dataclass_fields__}
-        for name in ("tuning_vctrl_v", "tuning_frequency_hz", "band_vctrl_v", "trim_amplitude_v", "trim_amp_high"):
+        for name in ("tuning_vctrl_v", "tuning_frequency_hz", "band_vctrl_v", "trim_amplitude_v", "trim_amp_high") + PULSE:
             if data[name] is not None:
                 data[name] = list(data[name])
         if data["band_frequency_hz"] is not None:
@@ -195,6 +200,25 @@ def from_dict(data):
             values[name] = _integer(name, data[name], 0, TRIM_CODES - 1)
     if values["temperature_c"] is not None and not -60 <= values["temperature_c"] <= 150:
         raise ValueError(f"temperature_c: {values['temperature_c']} C is not a corner temperature")
+
+    # Pump current against the age of a pulse, one factor before the first age and one after each
+    given = [data.get(name) is not None for name in PULSE]
+    if any(given) and not all(given):
+        raise ValueError(f"{', '.join(PULSE)} must all be given or all be null")
+    for name in PULSE:
+        values[name] = None
+    if all(given):
+        ages = _numbers("pump_pulse_age_s", data["pump_pulse_age_s"])
+        if not ages or ages[0] <= 0:
+            raise ValueError("pump_pulse_age_s: ages must be positive and at least one")
+        _ascending("pump_pulse_age_s", ages)
+        values["pump_pulse_age_s"] = ages
+        low, high = PULSE_FACTOR_RANGE
+        for name in ("pump_up_factor", "pump_down_factor"):
+            factors = _numbers(name, data[name], len(ages) + 1)
+            if not all(low <= factor <= high for factor in factors):
+                raise ValueError(f"{name}: {list(factors)} is outside {low} to {high}")
+            values[name] = factors
 
     return Parameters(**values)
 

@@ -58,6 +58,31 @@ def pump_gain(offsets, charges):
     raise MeasurementError("the pump charge does not cross zero inside the offsets")
 
 
+def pulse_factors(offsets, charges):
+    """Pump current against the age of a pulse, from the charge of one pulse at each offset.
+
+    offsets (s, fb minus ref) hold the same widths on both sides. The small-signal current is
+    the slope between the two smallest offsets. Between two widths a pulse's current is the
+    charge's slope there over that current. Returns the ages (every width but the largest) and
+    the up and down factors, 1 before the first age and one after each.
+    """
+    offsets, charges = _finite_points(offsets, charges)
+    widths = offsets[offsets > 0]
+    if widths.size < 2 or not np.array_equal(np.sort(-offsets[offsets < 0]), widths) or np.any(offsets == 0):
+        raise MeasurementError("the offsets must hold two or more widths on both sides and no zero")
+    up = charges[offsets > 0]
+    down = -charges[offsets < 0][::-1]
+    small = (up[0] + down[0]) / (2 * widths[0])
+    if not small > 0:
+        raise MeasurementError("the pump charge does not rise with the fb delay")
+
+    def factors(charge):
+        slopes = np.diff(charge) / np.diff(widths)
+        return (1.0,) + tuple(float(slope / small) for slope in slopes)
+
+    return tuple(float(width) for width in widths[:-1]), factors(up), factors(down)
+
+
 def dead_zone(offsets, charges, tolerance=0.5):
     """Dead zone of detector and pump, and the nearest offset to the zero of charge that was run.
 

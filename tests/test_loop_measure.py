@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from sim.loop_measure import (comparator_threshold, dead_zone, pump_gain, settled_reading, start_time,
-                              step_capacitance, vctrl_for_frequency, with_params)
+from sim.loop_measure import (comparator_threshold, dead_zone, pulse_factors, pump_gain, settled_reading,
+                              start_time, step_capacitance, vctrl_for_frequency, with_params)
 from sim.measure import MeasurementError
 
 
@@ -297,3 +297,58 @@ def test_charge_points_short_run_fails():
     del figures["offset_points"]
     with pytest.raises(MeasurementError):
         charge_points(figures, 8)
+
+
+# Pump current against a pulse's age
+PULSE_WIDTHS = np.array([0.1, 0.5, 1.0, 2.0]) * 1e-9
+
+
+def pulse_points(up_current, down_current, offset=0.0):
+    """Charges of one pulse at each width both ways, from currents (A) given per width interval."""
+    def charge(currents):
+        spans = np.diff(np.concatenate([[0.0], PULSE_WIDTHS]))
+        return np.cumsum(np.asarray(currents) * spans)
+    offsets = np.concatenate([-PULSE_WIDTHS[::-1], PULSE_WIDTHS])
+    charges = np.concatenate([-charge(down_current)[::-1], charge(up_current)]) + offset
+    return offsets, charges
+
+
+def test_pulse_factors_of_a_linear_pump():
+    ages, up, down = pulse_factors(*pulse_points([500e-6] * 4, [500e-6] * 4, offset=3e-15))
+    assert ages == pytest.approx(PULSE_WIDTHS[:-1])
+    assert up == pytest.approx([1.0] * 4)
+    assert down == pytest.approx([1.0] * 4)
+
+
+def test_pulse_factors_follow_each_sign():
+    _, up, down = pulse_factors(*pulse_points([500e-6, 500e-6, 450e-6, 400e-6], [500e-6, 500e-6, 250e-6, 250e-6]))
+    assert up == pytest.approx([1.0, 1.0, 0.9, 0.8])
+    assert down == pytest.approx([1.0, 1.0, 0.5, 0.5])
+
+    # swapped: the weak side follows
+    _, up, down = pulse_factors(*pulse_points([500e-6, 500e-6, 250e-6, 250e-6], [500e-6, 500e-6, 450e-6, 400e-6]))
+    assert up == pytest.approx([1.0, 1.0, 0.5, 0.5])
+    assert down == pytest.approx([1.0, 1.0, 0.9, 0.8])
+
+
+def test_pulse_factors_in_any_order():
+    offsets, charges = pulse_points([500e-6, 480e-6, 460e-6, 440e-6], [500e-6, 490e-6, 470e-6, 300e-6])
+    order = np.random.default_rng(3).permutation(offsets.size)
+    assert pulse_factors(offsets[order], charges[order]) == pulse_factors(offsets, charges)
+
+
+@pytest.mark.parametrize("change", ["missing_width", "zero", "nan", "falling", "one_width"])
+def test_bad_pulse_points_fail(change):
+    offsets, charges = pulse_points([500e-6] * 4, [500e-6] * 4)
+    if change == "missing_width":
+        offsets, charges = offsets[1:], charges[1:]
+    elif change == "zero":
+        offsets[0] = 0.0
+    elif change == "nan":
+        charges[2] = np.nan
+    elif change == "falling":
+        charges = -charges
+    elif change == "one_width":
+        offsets, charges = offsets[3:5], charges[3:5]
+    with pytest.raises(MeasurementError):
+        pulse_factors(offsets, charges)

@@ -647,3 +647,51 @@ def test_command_line_leaves_out_the_cold_lock_without_the_trim_keys(tmp_path):
                             text=True, timeout=120, check=True)
     assert "relock_us" in result.stdout and "cold_lock_us" not in result.stdout
     assert "no cold lock" in result.stderr and "trim_pull_hz" in result.stderr
+
+
+# Pump current on long pulses
+PULSE_AGES = [0.1e-9, 1e-9]
+
+
+def test_unit_pulse_factors_change_nothing():
+    plain = case()
+    flat = case(pump_pulse_age_s=PULSE_AGES, pump_up_factor=[1.0] * 3, pump_down_factor=[1.0] * 3)
+    first = loop.simulate(plain, REFERENCE, 0.85, -1.5e-9, 12)
+    second = loop.simulate(flat, REFERENCE, 0.85, -1.5e-9, 12)
+    assert np.allclose(first.phase_error, second.phase_error, rtol=0, atol=1e-15)
+
+
+def test_pulse_factor_by_age_and_sign():
+    model = loop.Loop(case(pump_pulse_age_s=PULSE_AGES, pump_up_factor=[1.0, 0.9, 0.8],
+                           pump_down_factor=[1.0, 0.7, 0.5]), REFERENCE, 0.85, 0.0)
+    model.detector_since = 0.0
+    for detector, age, factor, boundary in [(1, 0.05e-9, 1.0, 0.1e-9), (1, 0.5e-9, 0.9, 1e-9), (1, 2e-9, 0.8, None),
+                                            (-1, 0.05e-9, 1.0, 0.1e-9), (-1, 0.5e-9, 0.7, 1e-9),
+                                            (-1, 2e-9, 0.5, None), (0, 2e-9, 1.0, None)]:
+        model.detector, model.time = detector, age
+        assert model._pulse_factor() == factor
+        assert model._next_pulse_age() == boundary
+
+
+def test_weak_long_down_pulses_slow_the_correction():
+    plain = case()
+    weak = case(pump_pulse_age_s=PULSE_AGES, pump_up_factor=[1.0] * 3, pump_down_factor=[1.0, 1.0, 0.5])
+    late = case(pump_pulse_age_s=PULSE_AGES, pump_up_factor=[1.0, 1.0, 0.5], pump_down_factor=[1.0] * 3)
+    strong = loop.simulate(plain, REFERENCE, 0.85, -1.5e-9, 4).phase_error
+    slow = loop.simulate(weak, REFERENCE, 0.85, -1.5e-9, 4).phase_error
+    same = loop.simulate(late, REFERENCE, 0.85, -1.5e-9, 4).phase_error
+
+    # fb early: down pulses, whose second nanosecond carries half the current
+    assert abs(slow[2]) > abs(strong[2]) + 20e-12
+    assert abs(same[2] - strong[2]) < 5e-12
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(pump_pulse_age_s=PULSE_AGES, pump_up_factor=[1.0] * 3), "all be given"),
+    (dict(pump_pulse_age_s=PULSE_AGES, pump_up_factor=[1.0] * 2, pump_down_factor=[1.0] * 3), "entries"),
+    (dict(pump_pulse_age_s=[1e-9, 0.1e-9], pump_up_factor=[1.0] * 3, pump_down_factor=[1.0] * 3), "ascending"),
+    (dict(pump_pulse_age_s=PULSE_AGES, pump_up_factor=[1.0, 2.0, 1.0], pump_down_factor=[1.0] * 3), "outside"),
+])
+def test_bad_pulse_tables_fail(changes, message):
+    with pytest.raises(ValueError, match=message):
+        case(**changes)
