@@ -291,6 +291,9 @@ Feedback edges lost at the curve's end
 Divider released late in the model
    Cause: the model held the divider's count at zero in reset, with ``fb`` high, and gave the first feedback edge 32 oscillator cycles after the release. ``tspc_div16`` clears every stage, holds its outputs low and gives the first edge on the second div2 cycle after the release, and the logic times the release on that. The first phase error after a release was 8 ns late by the model, about 4 ns of lag at 125 MHz where the divider gives about 3 ns of lead. Fix: the model holds the count two div2 cycles short of the edge. It was found while the cocotb bench was written.
 
+Model faster than the transistors with the drawn divider
+   Cause: with the extracted divider, ``make parameters`` moved the ss lock from band 10 to band 9 (4.0166 GHz at vmid, against 3.98 GHz for band 10), which locks at 0.68 V instead of about 0.9 V. The transistor step then starts from a lower vctrl, its down pulses of about 1 ns take vctrl to 0.34 V, and the pump sinks less there. model_agreement read 21.0, 21.4 and 14.5 % at tt, ss and ff (CI run of 1b8730e, ``loop`` bench), over the 20 % limit at tt and ss. One pulse at each of six widths from the lock point into the vctrl load (``benches/pump_pulse.sp``) gives the down current after 1.5 ns of a pulse at 0.84 of the small-signal current at every corner, and the up current at 0.97, 0.99 and 0.84. Fix: the model scales the pump current by a factor of the pulse's age on each side, measured with the parameter set (model_agreement attempt 2). Run again on the same transistor traces, the model gave 16.7, 18.9 and 10.9 %.
+
 Run time
 --------
 
@@ -343,6 +346,10 @@ Model search windows counted twice over
 
 Bandwidth at the floor with the pump in its real load
    Cause: with the pump read into its real load and the settled bank table, which moves the ss lock to band 10, the model gave a crossover of 1.505 MHz at ss against the 1.5 MHz floor. Fix: the filter resistor is 5.7 kOhm (L 23.6 um), which by the model gives 1.55 MHz at ss and a -3 dB bandwidth of 4.36 MHz at ff.
+
+
+Repeated runs in the loop, margin and blocks benches
+   Cause: the ``margin`` bench measured the pump's dead zone, which its phase margin does not use, the ``loop`` bench measured the phase check's bounds, which its model run does not read, and the ``blocks`` bench counted the trim neighbours twice, once for trim_pull and once for the parameter set. Fix: each is run once where it is used. ``margin`` at tt went from 280 to 171 CPU-seconds (``signoff sim``), and the CI run of 1b8730e, which added the spur, the jitter estimate and the drawn divider, took 192.9 CPU-minutes against 214.7 before.
 
 
 Reference spur

@@ -1,10 +1,6 @@
 # Divide-by-two layout
 source [file join [file dirname [info script]] draw.tcl]
-set top div2
-set output [lindex $argv end]
-cellname create $top
-load $top
-snap internal
+begin_cell div2
 
 # Rows and buses, y in um
 set clock_y 0.0
@@ -133,6 +129,4 @@ pin vdd metal1 7.25 $supply_y
 pin vss metal1 7.75 $rail_y
 
 # Write the GDS
-select top cell
-gds write $output
-quit -noprompt
+write_cell

@@ -1,10 +1,6 @@
 # Divide-by-two load bias layout
 source [file join [file dirname [info script]] draw.tcl]
-set top div2_bias
-set output [lindex $argv end]
-cellname create $top
-load $top
-snap internal
+begin_cell div2_bias
 
 # Rows, y in um
 set mirror_y 0.0
@@ -70,6 +66,4 @@ pin vdd metal1 5.15 $supply_y
 pin vss metal1 4.45 $rail_y
 
 # Write the GDS
-select top cell
-gds write $output
-quit -noprompt
+write_cell

@@ -84,3 +84,20 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+# New top cell, drawn on the internal grid
+proc begin_cell {name} {
+    global top
+    set top $name
+    cellname create $name
+    load $name
+    snap internal
+}
+
+# GDS of the top cell to the path given last on the command line
+proc write_cell {} {
+    global argv
+    select top cell
+    gds write [lindex $argv end]
+    quit -noprompt
+}
