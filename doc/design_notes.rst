@@ -349,7 +349,7 @@ Bandwidth at the floor with the pump in its real load
 
 
 Repeated runs in the loop, margin and blocks benches
-   Cause: the ``margin`` bench measured the pump's dead zone, which its phase margin does not use, the ``loop`` bench measured the phase check's bounds, which its model run does not read, and the ``blocks`` bench counted the trim neighbours twice, once for trim_pull and once for the parameter set. Fix: each is run once where it is used. ``margin`` at tt went from 280 to 171 CPU-seconds (``signoff sim``), and the CI run of 1b8730e, which added the spur, the jitter estimate and the drawn divider, took 192.9 CPU-minutes against 214.7 before.
+   Cause: the ``margin`` bench measured the pump's dead zone, which its phase margin does not use, the ``loop`` bench measured the phase check's bounds, which its model run does not read, and the ``blocks`` bench counted the trim neighbours twice, once for trim_pull and once for the parameter set. Fix: each is run once where it is used. ``margin`` at tt went from 280 to 171 CPU-seconds (``signoff sim``), and the CI runs of 1b8730e and 78a9457, which added the spur, the jitter estimate and the drawn divider, took 192.9 and 197.0 CPU-minutes against 214.7 before.
 
 
 Reference spur

@@ -155,7 +155,7 @@ Cases of the review of the first loop
      - The tail mirror's gate carried 2 fF, so the reference device's noise reached the tail about 96 times over.
      - Minor
      - The new core filters the mirror gate (20 kOhm and a 20 x 20 um MIM to vdd).
-     - Jitter estimate (``benches/jitter.py --tail``, tt, band 15 and code 5 of ``model/corners.json``, schematic, ISF and frozen-point .noise): the tail's free-running phase noise at 1 MHz is -106.4 dBc/Hz with the filter (12.0 % of the oscillator's frozen-point noise) and -111.3 dBc/Hz with XRF shorted and XCF removed (3.9 %). The filter's corner is near 10 MHz, so below it the resistor's own noise adds to the reference device's. The tail is not the oscillator's largest source (``doc/design_notes.rst``).
+     - Jitter estimate (``benches/jitter.py --tail``, tt, band 15 and code 5 of ``model/corners.json``, schematic, ISF and frozen-point .noise): the tail's free-running phase noise at 1 MHz is -106.4 dBc/Hz with the filter (12.0 % of the oscillator's frozen-point noise) and -111.3 dBc/Hz with XRF shorted and XCF removed (3.9 %). The filter's corner is near 10 MHz, so below it the resistor's own noise adds to the reference device's. The tail is not the oscillator's largest source: 0.16 ps of the 1.03 ps total in the CI run of 78a9457 (``blocks``, estimate). The core was not changed, and shorting XRF, which would lower the tail's share, is open (``doc/design_notes.rst``).
 
 Cases of the review of the logic, model and corners
 ---------------------------------------------------

@@ -110,31 +110,32 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| bank_low (GHz) | at most 3.84 | 3.497 | 3.312 | 3.701 | `blocks`, schematic | met |
-| bank_high (GHz) | at least 4.00 | 4.715 | 4.502 | 4.961 | `blocks`, schematic | met |
-| band_overlap (% of a step) | at least 30 | 370 | 275 | 477 | `blocks`, schematic | met |
-| cm_prediction (mV) | at most 25 | 15.9 | 9.5 | 14.1 | `blocks`, schematic and held prediction | met |
-| div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, schematic | met |
+| bank_low (GHz) | at most 3.84 | 3.495 | 3.310 | 3.698 | `blocks`, schematic with the extracted divider | met |
+| bank_high (GHz) | at least 4.00 | 4.709 | 4.497 | 4.954 | `blocks`, schematic with the extracted divider | met |
+| band_overlap (% of a step) | at least 30 | 370 | 274 | 476 | `blocks`, schematic with the extracted divider | met |
+| cm_prediction (mV) | at most 25 | 16.2 | 9.6 | 14.4 | `blocks`, schematic with the extracted divider and held prediction | met |
+| div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, extracted divider in the chain; the `div2` bench of `signoff/div2.toml` gives 1.9994 to 2.0003 (extracted layout) | met |
 | static_phase_error, 12 samples (ps) | at most 60 | 16.2 | 24.7 | 15.8 | `pfdcp`, schematic, with the phase check on the detector | met |
-| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.62 | 1.55 | 4.35 | `blocks`, model | met |
-| phase_margin (deg) | at least 55 | 66.6 | 69.0 | 63.4 | `blocks`, model | met |
-| relock (us) | at most 2 | 1.15 | 1.46 | 0.93 | `blocks`, model, with `wake_to_output_us` 1.85, 1.97 and 1.74 beside it | met |
-| cold_lock_stretch (us) | at most 15, stretch | 10.26 | 11.01 | 10.51 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 9.1 | 10.0 | 18.0 | `loop`, settling run | met |
-| model_agreement (%, the gain fit) | at most 20 | 19.3 | 13.9 | 14.3 | `loop`, transistor run against the model, the trace difference 9.4, 8.3 and 6.8 % beside it | met |
-| power (mW) | at most 36 at tt | 9.23 | | | `loop`, transistor run | met |
+| reference_spur (dBc) | at most -42 | -65.9 | -68.7 | -62.7 | `blocks`, schematic detector, pump and filter at 125 C and the worst seed, through the bench's steepest gain | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.63 | 1.59 | 4.32 | `blocks`, model | met |
+| phase_margin (deg) | at least 55 | 66.7 | 68.9 | 63.3 | `blocks`, model | met |
+| relock (us) | at most 2 | 1.15 | 1.48 | 0.92 | `blocks`, model, with `wake_to_output_us` 1.85, 1.98 and 1.74 beside it | met |
+| cold_lock_stretch (us) | at most 15, stretch | 10.49 | 10.99 | 10.53 | `blocks`, model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 9.4 | 3.8 | 18.1 | `loop`, settling run | met |
+| model_agreement (%, the gain fit) | at most 20 | 16.5 | 18.9 | 10.8 | `loop`, transistor run with the extracted divider against the model with the pump's long-pulse factors, the trace difference 7.4, 9.6 and 4.9 % beside it | met |
+| power (mW) | at most 36 at tt | 9.27 | | | `loop`, transistor run with the extracted divider | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 1.044 | | | `blocks` under `signoff sim` at tt, not yet a CI run; estimate from the ISF and .noise (schematic) fed to the loop model | met |
+| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 1.034 | | | `blocks`, estimate from the ISF and .noise (schematic) fed to the loop model | met |
 | logic_bench (failed cases of 87) | 0 | 1 over tt, ss and ff (beyond_bank at ff) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
 | pump_match, the project's own (%) | at most 1 | 0.19 | 0.26 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
-| varactor_oxide, the project's own (V) | at most 1.95 | 1.851 | 1.784 | 1.920 | `oxide`, schematic | met |
-| varactor_settle, the project's own (ppm) | at most 500 | 106 | 118 | 250 | `blocks`, schematic | met |
+| varactor_oxide, the project's own (V) | at most 1.95 | 1.851 | 1.784 | 1.920 | `oxide`, schematic with the extracted divider | met |
+| varactor_settle, the project's own (ppm) | at most 500 | 105 | 119 | 250 | `blocks`, schematic with the extracted divider | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
-| filter_margin, the project's own (deg) | at least 55 | 66.6 | 69.0 | 63.4 | `margin`, model with this run's pump and filter | met |
-| logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.6 | -67.6 | `spur`, schematic vctrl tone through the committed gain | met |
-| supply_pushing, the project's own (MHz/V) | -50 to 50 | -36.5 | -34.5 | -43.0 | `blocks`, schematic | met |
-| reach_margin, the project's own (band steps) | at least 0 | 0.661 | 0.211 | 0.964 | `blocks`, schematic and drift | met |
-| trim_pull, the project's own (band steps) | at most 0.33 | 0.163 | 0.092 | 0.289 | `blocks`, schematic | met |
+| filter_margin, the project's own (deg) | at least 55 | 66.7 | 68.9 | 63.3 | `margin`, model with this run's pump and filter | met |
+| logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.5 | -67.6 | `spur`, schematic vctrl tone through the committed gain | met |
+| supply_pushing, the project's own (MHz/V) | -50 to 50 | -35 | -37 | -41 | `blocks`, schematic with the extracted divider | met |
+| reach_margin, the project's own (band steps) | at least 0 | 0.674 | 0.178 | 0.978 | `blocks`, schematic with the extracted divider and drift | met |
+| trim_pull, the project's own (band steps) | at most 0.33 | 0.160 | 0.096 | 0.286 | `blocks`, schematic with the extracted divider | met |
 | startup_gain, the project's own | at least 2 | 2.53 | 2.39 | 2.69 | `blocks`, schematic (AC) | met |
 
 Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start.
@@ -149,6 +150,34 @@ The phase check's rows are the project's own, and the figures below come from th
 | phase_check_settle (ns) | at most 4 | 1.38 | 1.77 | 1.02 | `phase`, schematic |
 
 With the phase check on the detector's outputs, `pfdcp` gives 16.2, 24.7 and 15.8 ps at tt, ss and ff over its 12 samples in the CI run above, against 20.7, 31.8 and 14.4 ps without it in the CI run of the oscillator core's landing (schematic). The extra cells raise the bench's CPU time from 13 to 15 s a sample to about 25 s under CI's load.
+
+### The drawn divider in the loop
+
+The table compares the rows of the `blocks`, `loop` and `pfdcp` benches at tt / ss / ff with the divider's schematic and its estimated wire loads (CI run of 7e2627a) and with its extracted layout (the CI run above). The drawn divider's inputs carry about 2.7 fF more than the estimate, and its track pairs are wider, so the bank moves down by about 0.1 %. At ss that moves the chosen band from 10 (3.98 GHz at vmid) to 9 (4.017 GHz), whose lock point is 0.68 V instead of about 0.9 V, which moves the ss figures of the loop more than the layout itself does. `pfdcp` has no divider, so its figures did not change.
+
+| Row | Schematic divider | Extracted divider |
+|---|---|---|
+| chosen band | 15 / 10 / 22 | 15 / 9 / 22 |
+| bank_low, bank_high (GHz) | 3.497, 4.715 / 3.312, 4.502 / 3.701, 4.961 | 3.495, 4.709 / 3.310, 4.497 / 3.698, 4.954 |
+| band_overlap (%) | 370 / 275 / 477 | 370 / 274 / 476 |
+| cm_prediction (mV) | 15.9 / 9.5 / 14.1 | 16.2 / 9.6 / 14.4 |
+| div2_toggle | 2.000 / 2.000 / 2.000 | 2.000 / 2.000 / 2.000 |
+| static_phase_error (ps) | 16.2 / 24.7 / 15.8 | 16.2 / 24.7 / 15.8 |
+| bandwidth (MHz) | 1.62 / 1.55 / 4.35 | 1.63 / 1.59 / 4.32 |
+| phase_margin (deg) | 66.6 / 69.0 / 63.4 | 66.7 / 68.9 / 63.3 |
+| relock (us) | 1.15 / 1.46 / 0.93 | 1.15 / 1.48 / 0.92 |
+| cold_lock_stretch (us) | 10.26 / 11.01 / 10.51 | 10.49 / 10.99 / 10.53 |
+| lock_typical, lock_corners (ps) | 9.1 / 10.0 / 18.0 | 9.4 / 3.8 / 18.1 |
+| model_agreement (%) | 19.3 / 13.9 / 14.3 | 21.0 / 21.4 / 14.5 before the model's long-pulse factors, 16.5 / 18.9 / 10.8 with them |
+| power (mW, tt) | 9.23 | 9.27 |
+| varactor_oxide (V) | 1.851 / 1.784 / 1.920 | 1.851 / 1.784 / 1.920 |
+| varactor_settle (ppm) | 106 / 118 / 250 | 105 / 119 / 250 |
+| supply_pushing (MHz/V) | -36.5 / -34.5 / -43.0 | -35 / -37 / -41 |
+| reach_margin (steps) | 0.661 / 0.211 / 0.964 | 0.674 / 0.178 / 0.978 |
+| trim_pull (steps) | 0.163 / 0.092 / 0.289 | 0.160 / 0.096 / 0.286 |
+| startup_gain | 2.53 / 2.39 / 2.69 | 2.53 / 2.39 / 2.69 |
+
+The extracted divider alone took model_agreement over its limit at tt and ss (CI run of 1b8730e), because the pump sinks less on the long down pulses of the transistor step, most of all from the lower lock point of band 9 at ss. The model now carries the pump's current against the age of a pulse on each side (`benches/pump_pulse.sp`, model_agreement attempt 2 in `doc/attempts/`).
 
 ### Oscillator
 
@@ -197,20 +226,17 @@ The run is at 125 C at every corner, because the pump's leakage is worst hot. Mi
 
 The oscillator's varactors also put a ripple at twice the oscillator frequency on vctrl. It is not a reference spur. The deck has no oscillator, so the ripple cannot appear, and the 125 MHz term would reject it.
 
-The figures come from the schematic (pump bench on transistors, schematic filter and comparators) and the measured gain. The limit is -42 dBc at every corner. The `blocks` row is from `signoff sim signoff/boctide.toml blocks --corner ss`, and the other rows are from `benches/ref_spur.py` alone with the steepest slope of the committed tuning curve in the window.
+The figures come from the schematic (pump bench on transistors, schematic filter and comparators) and the measured gain of the `blocks` bench in the CI run above. The limit is -42 dBc at every corner.
 
-| Corner | Seed | Lock offset (ps) | Tone (mV) | Gain (MHz/V) | Spur (dBc) | CPU (s) | Run |
-|---|---|---|---|---|---|---|---|
-| tt | 3 | -1.79 | 0.660 | 194.5 | -65.8 | 38 | `ref_spur.py` alone, committed gain |
-| ss | 3 | 5.14 | 0.482 | 192.0 | -68.6 | 40 | `ref_spur.py` alone, committed gain |
-| ss | 3 | 5.14 | 0.482 | 185.5 | -68.9 | 43 | `blocks` bench, its own gain |
-| ff | 2 | -6.31 | 0.858 | 195.9 | -63.5 | 38 | `ref_spur.py` alone, committed gain |
-
-The spur run adds about 40 CPU-seconds to the `blocks` bench, which took 1281 CPU-seconds at ss in the run above.
+| Corner | Seed | Lock offset (ps) | Tone (mV) | Gain (MHz/V) | Spur (dBc) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 10 | 0.52 | 0.669 | 190.3 | -65.9 | 39 |
+| ss | 3 | 5.14 | 0.482 | 189.9 | -68.7 | 42 |
+| ff | 10 | -6.33 | 0.948 | 192.6 | -62.7 | 39 |
 
 ### Jitter estimate
 
-The `blocks` bench estimates the random jitter at tt, where its row stands, in one call after the parameter set (`benches/jitter.py`). It adds 203 CPU-seconds to the bench at tt and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
+The `blocks` bench estimates the random jitter at tt, where its row stands, in one call after the parameter set (`benches/jitter.py`). It adds 221 CPU-seconds to the bench at tt in the CI run above and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
 
 The oscillator runs at the chosen band and kept trim code with vctrl at vmid, loaded by the divide-by-two, the amplitude detector and 10 fF buffer inputs as in the tuning bench. One transient without kicks and one with 20 kicks of 10 fC on each tank node (trap, 200 steps a cycle, outp and outn in turn, 8 cycles apart) give each kick's lasting shift of the rising tank crossings. The fit of the crossings takes out the amplitude's return (4 cycles) and a slow drift from the coupled gates' bias networks (30 cycles). The shift per charge against the kick's phase, fitted with four harmonics, is each node's ISF over q_max. Kicks of 10 and 20 fC give per-charge shifts within 6.4 % rms of each other.
 
@@ -220,25 +246,25 @@ The frozen points miss the varactors' capacitance moving with their gate bias. T
 
 The pump's noise comes from `.noise` of `cp`, `bias`, `loop_filter` and `vctrl_sense` with vctrl held at the lock point and up and down both on. In lock both are on for the detector's reset pulse, 386 ps of each 8 ns at tt (`benches/cells/pfd_reset.sp` in the same run). The estimate assumes that the pump's thermal noise folds, so that it scales with that on-time fraction, and that its flicker noise passes as its mean, so that it scales with the fraction's square. The filter and sense resistors are not scaled. The reference buffer and the dividers are not simulated, and their planned floors are used: -150 dBc/Hz for the reference at 125 MHz, -155 dBc/Hz for the divide-by-16 at fb and -150 dBc/Hz for the divide-by-two at 2 GHz. Each source reaches the output through the open loop of `model.analysis.open_loop` with the run's parameters and the band's gain at the lock point. The oscillator and the divide-by-two pass through 1/(1+G), and the reference, the divide-by-16 and the pump through N G/(1+G). The output carries the oscillator's phase noise less 6 dB, and the jitter is integrated from 10 kHz to 30 MHz.
 
-The table gives the jitter by source from the `blocks` bench under `signoff sim` at tt on this branch (not yet a CI run). Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
+The table gives the jitter by source from the `blocks` bench at tt in the CI run above. Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| oscillator | 0.950 |
+| oscillator | 0.941 |
 | of it, the varactor gate biases as frequency noise | 0.827 |
-| of it, the bias block through `ibias_vco` and the tail mirror | 0.434 |
-| of it, the tail, its mirror and the mirror gate filter | 0.166 |
+| of it, the bias block through `ibias_vco` and the tail mirror | 0.416 |
+| of it, the tail, its mirror and the mirror gate filter | 0.159 |
 | of it, the cross-coupled NMOS pair, the PMOS pair and the coil | 0.032, 0.025, 0.026 |
-| pump with its bias, on for 386 ps a cycle | 0.400 |
+| pump with its bias, on for 386 ps a cycle | 0.397 |
 | filter and sense resistors | 0.057 |
 | reference buffer, planned floor | 0.133 |
 | dividers, planned floors | 0.077 |
-| total | 1.044 |
+| total | 1.034 |
 
 | Figure, tt | Value |
 |---|---|
 | free-running oscillator, L at 1 MHz at 4.02 GHz | -89.9 dBc/Hz |
-| locked output, L at 1 MHz at 2 GHz | -104.0 dBc/Hz |
+| locked output, L at 1 MHz at 2 GHz | -104.1 dBc/Hz |
 | ISF fit residual | 5.4 fs rms |
 | q_max of one tank node | 938 fC |
 
@@ -253,22 +279,22 @@ The tail mirror's gate filter (review case D10) does not lower the tail's noise 
 
 ### Run time
 
-The CI run above took 2042 s (34 minutes) on 8 cores and 200.7 CPU-minutes, just over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes; `.ci/run` prints both at its end. The planted faults took 418 s of it. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`. The jitter estimate adds 203 CPU-seconds to `blocks` at tt (`signoff sim` on the jitter branch), which the CI figures below do not hold yet.
+The CI run above took 2110 s (35 minutes) on 8 cores and 197.0 CPU-minutes, under the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes, and the planted faults took 333 s of its wall time; `.ci/run` prints both at its end. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
 
 | Bench | Limit (min) | CPU in the CI run, tt / ss / ff (s) |
 |---|---|---|
-| `blocks` | 45 | 1398 / 1375 / 1517 |
-| `loop` | 30 | 1207 / 1203 / 1242 |
-| `oxide` | 15 | 136 / 136 / 168 |
-| `margin` | 8 | 234 / 234 / 269 |
-| `pump` | 4 | 81 / 83 / 74 |
-| `pfdcp` | 30 a run | 317 / 316 / 331 over 12 samples each |
-| `phase` | 4 | 125 / 139 / 108 |
-| `spur` | 8 | 34 / 32 / 35 |
-| `logic` | 10 | 221 |
+| `blocks` | 45 | 1667 / 1440 / 1564, with the spur run (about 40 s) at every corner and the jitter estimate (221 s) at tt |
+| `loop` | 30 | 1129 / 1089 / 1212 |
+| `oxide` | 15 | 144 / 136 / 170 |
+| `margin` | 8 | 196 / 202 / 252 |
+| `pump` | 4 | 73 / 74 / 65 |
+| `pfdcp` | 30 a run | 295 / 277 / 304 over 12 samples each |
+| `phase` | 4 | 112 / 131 / 104 |
+| `spur` | 8 | 29 / 27 / 29 |
+| `logic` | 10 | 197 |
+| `div2` (`signoff/div2.toml`) | 30 a run | about 22 of ngspice analysis a corner |
 
-Under CI's load the `blocks` bench at ff, the `loop` bench at every corner, the `margin` bench at ff and the `phase` bench at tt and ss use more than half of their limits. The loop bench grew by the pump step into its real load and the tank nodes that the cycle count saves, and the margin bench by the pump step into its real load.
-
+Under CI's load the `blocks` bench at tt and ff, the `loop` bench at every corner, the `margin` bench at ff and the `phase` bench at ss use more than half of their limits.
 
 ### Planted faults
 
@@ -278,7 +304,7 @@ Under CI's load the `blocks` bench at ff, the `loop` bench at every corner, the 
 |---|---|---|
 | `out_en_without_reset` | the output gate's flip-flop has no reset | logic_reset |
 | `pump_pair_swapped` | the gates of the pump amplifier's NMOS input pair are swapped | pump_match (97.5 to 107.3 % over tt, ss and ff in the CI run, `cp_match` deck) |
-| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (29.0 to 31.5 deg over tt, ss and ff in the CI run, model, `margin` bench) |
+| `filter_section_on_vctrl` | a quarter of C1 is wired to vctrl instead of the zero node | filter_margin (29.9 to 32.0 deg over tt, ss and ff in the CI run, model, `margin` bench) |
 | `div2_clock_crossed` | the gate of the slave's hold clock device is wired to the `inn` line instead of `inp` (`signoff/div2.toml`) | the LVS item of div2 |
 
 ## Divide-by-two layout

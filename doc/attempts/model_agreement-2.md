@@ -18,3 +18,13 @@ The new model on the transistor traces of the CI run of 1b8730e, with that run's
 |---|---|---|---|
 | best pump current scale | 0.833 | 0.811 | 0.891 |
 | gain fit (%), the row's figure | 16.7 | 18.9 | 10.9 |
+
+With the factors measured in the parameter set, `signoff sim signoff/boctide.toml loop` at tt and ss on commit 6ac7184 (schematic transistor run with the extracted divider against the model) gave:
+
+| Figure | tt | ss |
+|---|---|---|
+| best pump current scale | 0.835 | 0.812 |
+| gain fit (%), the row's figure | 16.5 | 18.9 |
+| trace difference (%) | 7.4 | 9.6 |
+
+The row is met at both corners, at ss by 1.1 %. The CI run of 78a9457 (`.ci/run` on a clean clone, the same benches) gave 16.5, 18.9 and 10.8 % at tt, ss and ff (scales 0.835, 0.812 and 0.892, trace differences 7.4, 9.6 and 4.9 %), met at every corner. The rest of the difference is not explained yet: the transistor run's corrections over its 14 cycles add up to about 93 % of the model's, but they come about a cycle later, which the least-squares gain fit reads as a lower scale.
