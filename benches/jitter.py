@@ -344,15 +344,17 @@ destroy all
 noise v(vbmean) vin {OFFSET_SWEEP} 1
 setplot noise1
 write varactor_bias.raw
-echo pump_noise_done = 1
+let noise_points = length(frequency)
+echo pump_noise_points = $&noise_points
 .endc
 .end
 """
     figures, _ = bench.run(f"{prefix}/pump", text)
-    if figures.get("pump_noise_done") != 1:
-        raise MeasurementError("the pump noise run did not finish")
     vectors = pn.read_raw(bench.folder / prefix / "pump" / "pump.raw")
     frequency = vectors["frequency"]
+    if figures.get("pump_noise_points") != frequency.size:
+        raise MeasurementError(f"the pump noise run gave {figures.get('pump_noise_points')} points at its end, "
+                               f"and its first table {frequency.size}")
     devices = device_noise(vectors, frequency.size)
     bias = pn.read_raw(bench.folder / prefix / "pump" / "varactor_bias.raw")
     if not np.array_equal(bias["frequency"], frequency):
