@@ -18,6 +18,7 @@ from model.loop import band_curve
 from sim import measure, ngspice
 from sim import phase_noise as pn
 from sim.bench import Bench
+from sim.loop_measure import with_params
 from sim.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,16 +81,8 @@ def coil_inductance():
     return float(match.group(1)) * 1e-9
 
 
-def with_params(text, **values):
-    for name, value in values.items():
-        text, count = re.subn(rf"^(\.param .*\b{name}=)[-+.0-9eE]+", rf"\g<1>{value}", text, flags=re.M)
-        if count != 1:
-            raise RuntimeError(f"no single parameter {name}")
-    return text
-
-
 def circuit(path, marker, **values):
-    text = with_params(path.read_text(), **values)
+    text = with_params(path.read_text(), values)
     body, found, _ = text.partition(f"\n{marker}\n")
     if not found:
         raise RuntimeError(f"{path.name} has no marker {marker!r}")
@@ -332,7 +325,7 @@ def loop_noise(bench, values, duty, prefix="jitter"):
     curve = band_curve(parameter_set.from_dict({k: v for k, v in values.items() if k != "failures"}),
                        values["band"])
     lock = curve.lock_point(values["divide"] * REFERENCE_HZ)
-    text = with_params((BENCHES / "pump_noise.sp").read_text(), vc=f"{lock:.6g}")
+    text = with_params((BENCHES / "pump_noise.sp").read_text(), {"vc": f"{lock:.6g}"})
     text = text.split("\n.control\n")[0] + f"""
 .control
 set num_threads=1
@@ -377,7 +370,8 @@ echo pump_noise_points = $&noise_points
 
 def varactor_bias_gain(bench, band, code, vctrl, prefix="jitter", step_v=0.01):
     """Frequency change (Hz/V) with vb1 to vb3 moved together, from counts 10 mV apart."""
-    text = with_params((BENCHES / "vco_bias_gain.sp").read_text(), band=band, trim=code, vc=f"{vctrl:.6g}")
+    text = with_params((BENCHES / "vco_bias_gain.sp").read_text(),
+                       {"band": band, "trim": code, "vc": f"{vctrl:.6g}"})
     figures, _ = bench.run(f"{prefix}/bias_gain", text)
     low, high = figures.get("frequency_0mv_hz"), figures.get("frequency_10mv_hz")
     if low is None or high is None:
