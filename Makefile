@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings spur-seeds plots clean
+.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings spur-seeds plots compare-schematics clean
 
 all: loop
 
@@ -117,6 +117,18 @@ plots: setup netlist layout
 	  fi; \
 	done
 	python3 doc/plots.py
+
+# Netlists of the schematics at BASE against the working tree's, device for device
+BASE ?= 5a20d65
+
+compare-schematics: netlist
+	@mkdir -p build/compare/cells build/compare/netlist $(HOME)/.xschem
+	@status=0; for cell in $(CELLS); do \
+	  git show $(BASE):cells/$$cell.sch >build/compare/cells/$$cell.sch || exit 1; \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/compare/netlist -N $$cell.spice build/compare/cells/$$cell.sch >build/compare/netlist/$$cell.log 2>&1 || exit 1; \
+	  python3 sim/netlist_compare.py build/compare/netlist/$$cell.spice build/netlist/$$cell.spice || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
