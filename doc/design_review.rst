@@ -92,7 +92,7 @@ Cases of the second reading
      - A trim found at a middle band and corrected by one code cannot hold the amplitude at the chosen band when the tank resistance rises with frequency, so the amplitude ends about 21 % high at ss.
      - Serious
      - Repeat the whole 4-bit trim at the chosen band. The blocks bench finds the trim code with the transistor amplitude detector and comparator and fails outside 10 %.
-     - The ``blocks`` bench runs the transistor trim search at band 16 and again at the chosen band (``trim_power_up_code``, ``trim_code``) and fails when the trimmed amplitude is more than 10 % from 0.9 V. ``make trim-ends`` repeats the search at -40 and 125 C, and ``tests/logic/tb_sequence.sv`` checks the retrim step of the logic.
+     - The ``blocks`` bench runs the transistor trim search at band 16 and again at the chosen band (``trim_power_up_code``, ``trim_code``) and fails when the amplitude at the chosen band's code is more than 10 % from 0.9 V. ``make trim-ends`` repeats the search at -40 and 125 C, and ``tests/logic/tb_sequence.sv`` checks the retrim step of the logic.
 
 Cases of the review of the first loop
 -------------------------------------
