@@ -42,11 +42,11 @@ C {opin.sym} 860 -130 0 0 {name=p2 lab=bias}
 C {ipin.sym} -100 -200 0 0 {name=p3 lab=en}
 C {iopin.sym} -100 -320 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -100 180 0 1 {name=p5 lab=vss}
-C {lab_pin.sym} 180 -200 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 -200 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 -60 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 140 80 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 80 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 -200 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 540 -200 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 540 -60 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 140 80 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 540 80 0 1 {name=l5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -200 0 0 {name=MOFF
 L=0.15
 W=1
