@@ -31,8 +31,8 @@ N 660 240 660 320 {lab=vss}
 N 860 240 860 320 {lab=vss}
 C {iopin.sym} -200 0 0 1 {name=p1 lab=vctrl}
 C {iopin.sym} -200 320 0 1 {name=p2 lab=vss}
-C {lab_pin.sym} 240 60 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 560 150 0 0 {name=l2 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 240 60 0 0 {name=l1 lab=vss}
+C {lab_wire.sym} 560 150 0 0 {name=l2 lab=zero}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=C2 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 260 60 0 0 {name=R1 L=23.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 210 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
