@@ -102,23 +102,23 @@ T {minimum inverter} 2808 128 0 0 0.15 0.15 {}
 T {rearms the timer in 1.1 ns at ss} 3048 -32 0 0 0.15 0.15 {}
 T {timer, 4.1 to 6.8 ns with CT} 3055 118 0 0 0.15 0.15 {}
 T {minimum, RT sets the current} 3048 208 0 0 0.15 0.15 {}
-T {timer capacitor} 3160 92 0 0 0.15 0.15 {}
-T {minimum, slow input} 3308 48 0 0 0.15 0.15 {}
-T {minimum, slow input} 3308 128 0 0 0.15 0.15 {}
-T {minimum inverter} 3508 48 0 0 0.15 0.15 {}
-T {minimum inverter} 3508 128 0 0 0.15 0.15 {}
-T {off unless en, or enl while armed} 3708 -32 0 0 0.15 0.15 {}
-T {AOI, parallel to MPS4} 3708 68 0 0 0.15 0.15 {}
-T {AOI, in series with MNS4} 3708 168 0 0 0.15 0.15 {}
-T {AOI, in series with MNS2} 3708 248 0 0 0.15 0.15 {}
-T {AOI, parallel to MPS2} 3908 68 0 0 0.15 0.15 {}
-T {AOI, holds off low while en is high} 3908 168 0 0 0.15 0.15 {}
-T {minimum inverter} 4108 68 0 0 0.15 0.15 {}
-T {minimum inverter} 4108 168 0 0 0.15 0.15 {}
-T {minimum, waking rises at once} 4308 68 0 0 0.15 0.15 {}
-T {long, waking falls 0.7 to 1.5 ns after on} 4308 168 0 0 0.15 0.15 {}
-T {minimum, slow input} 4548 68 0 0 0.15 0.15 {}
-T {minimum, slow input} 4548 168 0 0 0.15 0.15 {}
+T {timer capacitor} 3240 92 0 0 0.15 0.15 {}
+T {minimum, slow input} 3388 48 0 0 0.15 0.15 {}
+T {minimum, slow input} 3388 128 0 0 0.15 0.15 {}
+T {minimum inverter} 3588 48 0 0 0.15 0.15 {}
+T {minimum inverter} 3588 128 0 0 0.15 0.15 {}
+T {off unless en, or enl while armed} 3788 -32 0 0 0.15 0.15 {}
+T {AOI, parallel to MPS4} 3788 68 0 0 0.15 0.15 {}
+T {AOI, in series with MNS4} 3788 168 0 0 0.15 0.15 {}
+T {AOI, in series with MNS2} 3788 248 0 0 0.15 0.15 {}
+T {AOI, parallel to MPS2} 3988 68 0 0 0.15 0.15 {}
+T {AOI, holds off low while en is high} 3988 168 0 0 0.15 0.15 {}
+T {minimum inverter} 4188 68 0 0 0.15 0.15 {}
+T {minimum inverter} 4188 168 0 0 0.15 0.15 {}
+T {minimum, waking rises at once} 4388 68 0 0 0.15 0.15 {}
+T {long, waking falls 0.7 to 1.5 ns after on} 4388 168 0 0 0.15 0.15 {}
+T {minimum, slow input} 4628 68 0 0 0.15 0.15 {}
+T {minimum, slow input} 4628 168 0 0 0.15 0.15 {}
 T {Input stage, inp side} -120 -330 0 0 0.3 0.3 {}
 T {Header, footer, cross-coupled pairs} 920 -330 0 0 0.3 0.3 {}
 T {Input stage, inn side} 1600 -330 0 0 0.3 0.3 {}
@@ -129,21 +129,21 @@ T {Gating latch D} 2060 665 0 0 0.3 0.3 {}
 T {Output gate} 2660 665 0 0 0.3 0.3 {}
 T {Load on cn} 2860 1220 0 0 0.3 0.3 {}
 T {Standby timer} 2700 -215 0 0 0.3 0.3 {}
-T {Standby gate} 3580 -215 0 0 0.3 0.3 {}
-T {Wake delay} 4280 -215 0 0 0.3 0.3 {}
+T {Standby gate} 3660 -215 0 0 0.3 0.3 {}
+T {Wake delay} 4360 -215 0 0 0.3 0.3 {}
 N -120 50 10 50 {lab=inp}
 N -60 50 -60 80 {lab=inp}
 N 70 50 240 50 {lab=#net1}
-N 260 0 240 0 {lab=#net1}
+N 240 0 260 0 {lab=#net1}
 N 240 0 240 250 {lab=#net1}
 N 240 100 260 100 {lab=#net1}
 N 300 30 300 70 {lab=#net2}
 N 300 50 700 50 {lab=#net2}
-N 300 -30 300 -130 {lab=#net3}
+N 300 -130 300 -30 {lab=#net3}
 N 300 130 300 200 {lab=#net4}
-N 760 0 760 -30 {lab=vdd}
+N 760 -30 760 0 {lab=vdd}
 N 760 100 760 130 {lab=vss}
-N 720 0 700 0 {lab=#net2}
+N 700 0 720 0 {lab=#net2}
 N 700 0 700 100 {lab=#net2}
 N 700 100 720 100 {lab=#net2}
 N 760 30 760 70 {lab=#net5}
@@ -161,31 +161,31 @@ N 620 330 620 350 {lab=#net2}
 N 700 100 700 350 {lab=#net2}
 N 400 300 400 420 {lab=#net6}
 N 580 300 580 440 {lab=#net7}
-N 2480 50 2350 50 {lab=inn}
+N 2350 50 2480 50 {lab=inn}
 N 2420 50 2420 80 {lab=inn}
-N 2290 50 2120 50 {lab=#net8}
+N 2120 50 2290 50 {lab=#net8}
 N 2100 0 2120 0 {lab=#net8}
 N 2120 0 2120 250 {lab=#net8}
-N 2120 100 2100 100 {lab=#net8}
+N 2100 100 2120 100 {lab=#net8}
 N 2060 30 2060 70 {lab=#net9}
-N 2060 50 1660 50 {lab=#net9}
-N 2060 -30 2060 -130 {lab=#net3}
+N 1660 50 2060 50 {lab=#net9}
+N 2060 -130 2060 -30 {lab=#net3}
 N 2060 130 2060 200 {lab=#net4}
-N 1600 0 1600 -30 {lab=vdd}
+N 1600 -30 1600 0 {lab=vdd}
 N 1600 100 1600 130 {lab=vss}
 N 1640 0 1660 0 {lab=#net9}
 N 1660 0 1660 100 {lab=#net9}
-N 1660 100 1640 100 {lab=#net9}
+N 1640 100 1660 100 {lab=#net9}
 N 1600 30 1600 70 {lab=#net10}
-N 1600 50 1400 50 {lab=#net10}
+N 1400 50 1600 50 {lab=#net10}
 N 1780 50 1780 80 {lab=#net9}
 N 1500 50 1500 80 {lab=#net10}
-N 2120 250 1740 250 {lab=#net8}
+N 1740 250 2120 250 {lab=#net8}
 N 2080 250 2080 270 {lab=#net8}
 N 1920 250 1920 270 {lab=#net8}
 N 1740 250 1740 270 {lab=#net8}
 N 2080 330 2080 350 {lab=#net9}
-N 2080 350 1660 350 {lab=#net9}
+N 1660 350 2080 350 {lab=#net9}
 N 1920 330 1920 350 {lab=#net9}
 N 1740 330 1740 350 {lab=#net9}
 N 1660 100 1660 350 {lab=#net9}
@@ -195,35 +195,35 @@ N 300 -130 1180 -130 {lab=#net3}
 N 1180 -130 2060 -130 {lab=#net3}
 N 300 200 1180 200 {lab=#net4}
 N 1180 200 2060 200 {lab=#net4}
-N 1180 -160 1180 -190 {lab=vdd}
+N 1180 -190 1180 -160 {lab=vdd}
 N 1180 230 1180 260 {lab=vss}
-N 1140 -160 1120 -160 {lab=off}
-N 1120 -160 1120 -260 {lab=off}
-N 1140 230 1120 230 {lab=#net11}
+N 1120 -160 1140 -160 {lab=off}
+N 1120 -260 1120 -160 {lab=off}
+N 1120 230 1140 230 {lab=#net11}
 N 1120 230 1120 480 {lab=#net11}
-N 400 -40 400 -70 {lab=vdd}
+N 400 -70 400 -40 {lab=vdd}
 N 400 -10 400 50 {lab=#net2}
-N 360 -40 340 -40 {lab=#net11}
-N 340 -40 340 -240 {lab=#net11}
-N 1880 -40 1880 -70 {lab=vss}
+N 340 -40 360 -40 {lab=#net11}
+N 340 -240 340 -40 {lab=#net11}
+N 1880 -70 1880 -40 {lab=vss}
 N 1880 -10 1880 50 {lab=#net9}
 N 1920 -40 1940 -40 {lab=off}
-N 1940 -40 1940 -260 {lab=off}
-N 1020 0 1020 -30 {lab=vdd}
+N 1940 -260 1940 -40 {lab=off}
+N 1020 -30 1020 0 {lab=vdd}
 N 1020 100 1020 130 {lab=vss}
 N 1020 30 1020 70 {lab=#net10}
-N 980 0 960 0 {lab=#net5}
+N 960 0 980 0 {lab=#net5}
 N 960 0 960 100 {lab=#net5}
 N 960 100 980 100 {lab=#net5}
-N 1340 0 1340 -30 {lab=vdd}
+N 1340 -30 1340 0 {lab=vdd}
 N 1340 100 1340 130 {lab=vss}
 N 1340 30 1340 70 {lab=#net5}
 N 1380 0 1400 0 {lab=#net10}
 N 1400 0 1400 100 {lab=#net10}
-N 1400 100 1380 100 {lab=#net10}
+N 1380 100 1400 100 {lab=#net10}
 N 1020 60 1400 60 {lab=#net10}
-N 1340 40 960 40 {lab=#net5}
-N 220 760 220 730 {lab=vdd}
+N 960 40 1340 40 {lab=#net5}
+N 220 730 220 760 {lab=vdd}
 N 220 1000 220 1030 {lab=vss}
 N 220 790 220 810 {lab=#net12}
 N 220 870 220 890 {lab=#net13}
@@ -231,20 +231,20 @@ N 220 950 220 970 {lab=#net14}
 N 160 700 160 1000 {lab=en}
 N 160 1000 180 1000 {lab=en}
 N 160 760 180 760 {lab=en}
-N 180 840 120 840 {lab=#net10}
+N 120 840 180 840 {lab=#net10}
 N 120 840 120 1100 {lab=#net10}
-N 180 920 140 920 {lab=#net5}
+N 140 920 180 920 {lab=#net5}
 N 140 920 140 1080 {lab=#net5}
 N 220 880 480 880 {lab=#net13}
-N 540 840 540 810 {lab=vdd}
+N 540 810 540 840 {lab=vdd}
 N 540 920 540 950 {lab=vss}
 N 540 870 540 890 {lab=#net15}
-N 500 840 480 840 {lab=#net13}
+N 480 840 500 840 {lab=#net13}
 N 480 840 480 1320 {lab=#net13}
 N 480 920 500 920 {lab=#net13}
 N 540 880 640 880 {lab=#net15}
 N 640 700 640 1440 {lab=#net15}
-N 580 1200 580 1170 {lab=vdd}
+N 580 1170 580 1200 {lab=vdd}
 N 580 1440 580 1470 {lab=vss}
 N 580 1230 580 1250 {lab=#net16}
 N 580 1310 580 1330 {lab=#net13}
@@ -252,12 +252,12 @@ N 580 1390 580 1410 {lab=#net17}
 N 620 1200 640 1200 {lab=#net15}
 N 620 1440 640 1440 {lab=#net15}
 N 620 1280 660 1280 {lab=#net5}
-N 660 1280 660 1080 {lab=#net5}
+N 660 1080 660 1280 {lab=#net5}
 N 620 1360 680 1360 {lab=#net10}
-N 680 1360 680 1100 {lab=#net10}
-N 580 1320 480 1320 {lab=#net13}
+N 680 1100 680 1360 {lab=#net10}
+N 480 1320 580 1320 {lab=#net13}
 N 640 700 800 700 {lab=#net15}
-N 860 760 860 730 {lab=vdd}
+N 860 730 860 760 {lab=vdd}
 N 860 1000 860 1030 {lab=vss}
 N 860 790 860 810 {lab=#net18}
 N 860 870 860 890 {lab=#net19}
@@ -265,20 +265,20 @@ N 860 950 860 970 {lab=#net20}
 N 800 700 800 1000 {lab=#net15}
 N 800 1000 820 1000 {lab=#net15}
 N 800 760 820 760 {lab=#net15}
-N 820 840 760 840 {lab=#net5}
+N 760 840 820 840 {lab=#net5}
 N 760 840 760 1080 {lab=#net5}
-N 820 920 780 920 {lab=#net10}
+N 780 920 820 920 {lab=#net10}
 N 780 920 780 1100 {lab=#net10}
 N 860 880 1120 880 {lab=#net19}
-N 1180 840 1180 810 {lab=vdd}
+N 1180 810 1180 840 {lab=vdd}
 N 1180 920 1180 950 {lab=vss}
 N 1180 870 1180 890 {lab=#net21}
-N 1140 840 1120 840 {lab=#net19}
+N 1120 840 1140 840 {lab=#net19}
 N 1120 840 1120 1320 {lab=#net19}
 N 1120 920 1140 920 {lab=#net19}
 N 1180 880 1280 880 {lab=#net21}
 N 1280 700 1280 1440 {lab=#net21}
-N 1220 1200 1220 1170 {lab=vdd}
+N 1220 1170 1220 1200 {lab=vdd}
 N 1220 1440 1220 1470 {lab=vss}
 N 1220 1230 1220 1250 {lab=#net22}
 N 1220 1310 1220 1330 {lab=#net19}
@@ -286,12 +286,12 @@ N 1220 1390 1220 1410 {lab=#net23}
 N 1260 1200 1280 1200 {lab=#net21}
 N 1260 1440 1280 1440 {lab=#net21}
 N 1260 1280 1300 1280 {lab=#net10}
-N 1300 1280 1300 1100 {lab=#net10}
+N 1300 1100 1300 1280 {lab=#net10}
 N 1260 1360 1320 1360 {lab=#net5}
-N 1320 1360 1320 1080 {lab=#net5}
-N 1220 1320 1120 1320 {lab=#net19}
+N 1320 1080 1320 1360 {lab=#net5}
+N 1120 1320 1220 1320 {lab=#net19}
 N 1280 700 1440 700 {lab=#net21}
-N 1500 760 1500 730 {lab=vdd}
+N 1500 730 1500 760 {lab=vdd}
 N 1500 1000 1500 1030 {lab=vss}
 N 1500 790 1500 810 {lab=#net24}
 N 1500 870 1500 890 {lab=#net25}
@@ -299,20 +299,20 @@ N 1500 950 1500 970 {lab=#net26}
 N 1440 700 1440 1000 {lab=#net21}
 N 1440 1000 1460 1000 {lab=#net21}
 N 1440 760 1460 760 {lab=#net21}
-N 1460 840 1400 840 {lab=#net10}
+N 1400 840 1460 840 {lab=#net10}
 N 1400 840 1400 1100 {lab=#net10}
-N 1460 920 1420 920 {lab=#net5}
+N 1420 920 1460 920 {lab=#net5}
 N 1420 920 1420 1080 {lab=#net5}
 N 1500 880 1760 880 {lab=#net25}
-N 1820 840 1820 810 {lab=vdd}
+N 1820 810 1820 840 {lab=vdd}
 N 1820 920 1820 950 {lab=vss}
 N 1820 870 1820 890 {lab=#net27}
-N 1780 840 1760 840 {lab=#net25}
+N 1760 840 1780 840 {lab=#net25}
 N 1760 840 1760 1320 {lab=#net25}
 N 1760 920 1780 920 {lab=#net25}
 N 1820 880 1920 880 {lab=#net27}
 N 1920 700 1920 1440 {lab=#net27}
-N 1860 1200 1860 1170 {lab=vdd}
+N 1860 1170 1860 1200 {lab=vdd}
 N 1860 1440 1860 1470 {lab=vss}
 N 1860 1230 1860 1250 {lab=#net28}
 N 1860 1310 1860 1330 {lab=#net25}
@@ -320,12 +320,12 @@ N 1860 1390 1860 1410 {lab=#net29}
 N 1900 1200 1920 1200 {lab=#net27}
 N 1900 1440 1920 1440 {lab=#net27}
 N 1900 1280 1940 1280 {lab=#net5}
-N 1940 1280 1940 1080 {lab=#net5}
+N 1940 1080 1940 1280 {lab=#net5}
 N 1900 1360 1960 1360 {lab=#net10}
-N 1960 1360 1960 1100 {lab=#net10}
-N 1860 1320 1760 1320 {lab=#net25}
+N 1960 1100 1960 1360 {lab=#net10}
+N 1760 1320 1860 1320 {lab=#net25}
 N 1920 700 2080 700 {lab=#net27}
-N 2140 760 2140 730 {lab=vdd}
+N 2140 730 2140 760 {lab=vdd}
 N 2140 1000 2140 1030 {lab=vss}
 N 2140 790 2140 810 {lab=#net30}
 N 2140 870 2140 890 {lab=#net31}
@@ -333,20 +333,20 @@ N 2140 950 2140 970 {lab=#net32}
 N 2080 700 2080 1000 {lab=#net27}
 N 2080 1000 2100 1000 {lab=#net27}
 N 2080 760 2100 760 {lab=#net27}
-N 2100 840 2040 840 {lab=#net5}
+N 2040 840 2100 840 {lab=#net5}
 N 2040 840 2040 1080 {lab=#net5}
-N 2100 920 2060 920 {lab=#net10}
+N 2060 920 2100 920 {lab=#net10}
 N 2060 920 2060 1100 {lab=#net10}
 N 2140 880 2400 880 {lab=#net31}
-N 2460 840 2460 810 {lab=vdd}
+N 2460 810 2460 840 {lab=vdd}
 N 2460 920 2460 950 {lab=vss}
 N 2460 870 2460 890 {lab=enl}
-N 2420 840 2400 840 {lab=#net31}
+N 2400 840 2420 840 {lab=#net31}
 N 2400 840 2400 1320 {lab=#net31}
 N 2400 920 2420 920 {lab=#net31}
 N 2460 880 2560 880 {lab=enl}
 N 2560 700 2560 1440 {lab=enl}
-N 2500 1200 2500 1170 {lab=vdd}
+N 2500 1170 2500 1200 {lab=vdd}
 N 2500 1440 2500 1470 {lab=vss}
 N 2500 1230 2500 1250 {lab=#net33}
 N 2500 1310 2500 1330 {lab=#net31}
@@ -354,150 +354,150 @@ N 2500 1390 2500 1410 {lab=#net34}
 N 2540 1200 2560 1200 {lab=enl}
 N 2540 1440 2560 1440 {lab=enl}
 N 2540 1280 2580 1280 {lab=#net10}
-N 2580 1280 2580 1100 {lab=#net10}
+N 2580 1100 2580 1280 {lab=#net10}
 N 2540 1360 2600 1360 {lab=#net5}
-N 2600 1360 2600 1080 {lab=#net5}
-N 2500 1320 2400 1320 {lab=#net31}
-N 380 800 380 770 {lab=vdd}
+N 2600 1080 2600 1360 {lab=#net5}
+N 2400 1320 2500 1320 {lab=#net31}
+N 380 770 380 800 {lab=vdd}
 N 380 830 380 880 {lab=#net13}
-N 340 800 320 800 {lab=#net7}
-N 320 800 320 440 {lab=#net7}
-N 1660 800 1660 770 {lab=vdd}
+N 320 800 340 800 {lab=#net7}
+N 320 440 320 800 {lab=#net7}
+N 1660 770 1660 800 {lab=vdd}
 N 1660 830 1660 880 {lab=#net25}
-N 1620 800 1600 800 {lab=#net7}
-N 1600 800 1600 440 {lab=#net7}
+N 1600 800 1620 800 {lab=#net7}
+N 1600 440 1600 800 {lab=#net7}
 N -200 560 2620 560 {lab=en}
 N 160 560 160 700 {lab=en}
 N 960 100 960 620 {lab=#net5}
-N 960 620 720 620 {lab=#net5}
+N 720 620 960 620 {lab=#net5}
 N 720 620 720 1080 {lab=#net5}
 N 1400 100 1400 640 {lab=#net10}
-N 1400 640 1360 640 {lab=#net10}
+N 1360 640 1400 640 {lab=#net10}
 N 1360 640 1360 1100 {lab=#net10}
 N 140 1080 2720 1080 {lab=#net5}
 N 120 1100 2760 1100 {lab=#net10}
-N 2780 840 2780 810 {lab=vdd}
+N 2780 810 2780 840 {lab=vdd}
 N 2780 1000 2780 1030 {lab=vss}
-N 2940 840 2940 810 {lab=vdd}
+N 2940 810 2940 840 {lab=vdd}
 N 2780 870 2780 890 {lab=#net35}
 N 2780 950 2780 970 {lab=#net36}
 N 2780 880 2940 880 {lab=#net35}
 N 2940 870 2940 880 {lab=#net35}
 N 2940 880 3060 880 {lab=#net35}
-N 2740 840 2720 840 {lab=#net5}
+N 2720 840 2740 840 {lab=#net5}
 N 2720 840 2720 1080 {lab=#net5}
-N 2740 920 2720 920 {lab=#net5}
-N 2740 1000 2700 1000 {lab=enl}
-N 2700 1000 2700 700 {lab=enl}
-N 2900 840 2880 840 {lab=enl}
-N 2880 840 2880 700 {lab=enl}
+N 2720 920 2740 920 {lab=#net5}
+N 2700 1000 2740 1000 {lab=enl}
+N 2700 700 2700 1000 {lab=enl}
+N 2880 840 2900 840 {lab=enl}
+N 2880 700 2880 840 {lab=enl}
 N 3000 880 3000 910 {lab=#net35}
-N 3120 840 3120 810 {lab=vdd}
+N 3120 810 3120 840 {lab=vdd}
 N 3120 920 3120 950 {lab=vss}
 N 3120 870 3120 890 {lab=out}
-N 3080 840 3060 840 {lab=#net35}
+N 3060 840 3080 840 {lab=#net35}
 N 3060 840 3060 920 {lab=#net35}
 N 3060 920 3080 920 {lab=#net35}
 N 3120 880 3220 880 {lab=out}
-N 2820 1280 2820 1250 {lab=vdd}
+N 2820 1250 2820 1280 {lab=vdd}
 N 2820 1360 2820 1390 {lab=vss}
 N 2820 1310 2820 1330 {lab=#net37}
-N 2780 1280 2760 1280 {lab=#net10}
+N 2760 1280 2780 1280 {lab=#net10}
 N 2760 1280 2760 1360 {lab=#net10}
 N 2760 1360 2780 1360 {lab=#net10}
 N 2760 1100 2760 1280 {lab=#net10}
-N 2800 20 2800 -10 {lab=vdd}
+N 2800 -10 2800 20 {lab=vdd}
 N 2800 100 2800 130 {lab=vss}
 N 2800 50 2800 70 {lab=#net38}
-N 2760 20 2740 20 {lab=en}
+N 2740 20 2760 20 {lab=en}
 N 2740 20 2740 100 {lab=en}
 N 2740 100 2760 100 {lab=en}
-N 2620 560 2620 -160 {lab=en}
+N 2620 -160 2620 560 {lab=en}
 N 2620 60 2740 60 {lab=en}
 N 2800 60 2980 60 {lab=#net38}
-N 3040 -60 3040 -90 {lab=vdd}
+N 3040 -90 3040 -60 {lab=vdd}
 N 3040 180 3040 210 {lab=vss}
-N 3000 -60 2980 -60 {lab=#net38}
+N 2980 -60 3000 -60 {lab=#net38}
 N 2980 -60 2980 180 {lab=#net38}
 N 2980 180 3000 180 {lab=#net38}
 N 3040 -30 3040 30 {lab=#net39}
 N 3040 90 3040 150 {lab=#net40}
-N 3040 0 3140 0 {lab=#net39}
-N 3140 0 3140 30 {lab=#net39}
-N 3140 0 3240 0 {lab=#net39}
-N 3240 0 3240 20 {lab=#net39}
-N 3300 20 3300 -10 {lab=vdd}
-N 3300 100 3300 130 {lab=vss}
-N 3300 50 3300 70 {lab=#net41}
-N 3260 20 3240 20 {lab=#net39}
-N 3240 20 3240 100 {lab=#net39}
-N 3240 100 3260 100 {lab=#net39}
-N 3300 60 3440 60 {lab=#net41}
-N 3500 20 3500 -10 {lab=vdd}
-N 3500 100 3500 130 {lab=vss}
-N 3500 50 3500 70 {lab=#net42}
-N 3460 20 3440 20 {lab=#net41}
-N 3440 20 3440 100 {lab=#net41}
-N 3440 100 3460 100 {lab=#net41}
-N 3500 60 3600 60 {lab=#net42}
-N 3700 -60 3700 -90 {lab=vdd}
-N 3700 220 3700 250 {lab=vss}
-N 3900 140 3900 170 {lab=vss}
-N 3700 -30 3700 10 {lab=#net43}
-N 3700 -10 3900 -10 {lab=#net43}
-N 3900 -10 3900 10 {lab=#net43}
-N 3700 70 3700 110 {lab=off}
-N 3700 170 3700 190 {lab=#net44}
-N 3900 70 3900 110 {lab=off}
-N 3700 90 3900 90 {lab=off}
-N 3900 90 4040 90 {lab=off}
-N 3660 40 3640 40 {lab=enl}
-N 3640 40 3640 700 {lab=enl}
-N 3640 140 3660 140 {lab=enl}
-N 2880 700 3640 700 {lab=enl}
+N 3040 0 3220 0 {lab=#net39}
+N 3220 0 3220 30 {lab=#net39}
+N 3220 0 3320 0 {lab=#net39}
+N 3320 0 3320 20 {lab=#net39}
+N 3380 -10 3380 20 {lab=vdd}
+N 3380 100 3380 130 {lab=vss}
+N 3380 50 3380 70 {lab=#net41}
+N 3320 20 3340 20 {lab=#net39}
+N 3320 20 3320 100 {lab=#net39}
+N 3320 100 3340 100 {lab=#net39}
+N 3380 60 3520 60 {lab=#net41}
+N 3580 -10 3580 20 {lab=vdd}
+N 3580 100 3580 130 {lab=vss}
+N 3580 50 3580 70 {lab=#net42}
+N 3520 20 3540 20 {lab=#net41}
+N 3520 20 3520 100 {lab=#net41}
+N 3520 100 3540 100 {lab=#net41}
+N 3580 60 3680 60 {lab=#net42}
+N 3780 -90 3780 -60 {lab=vdd}
+N 3780 220 3780 250 {lab=vss}
+N 3980 140 3980 170 {lab=vss}
+N 3780 -30 3780 10 {lab=#net43}
+N 3780 -10 3980 -10 {lab=#net43}
+N 3980 -10 3980 10 {lab=#net43}
+N 3780 70 3780 110 {lab=off}
+N 3780 170 3780 190 {lab=#net44}
+N 3980 70 3980 110 {lab=off}
+N 3780 90 3980 90 {lab=off}
+N 3980 90 4120 90 {lab=off}
+N 3720 40 3740 40 {lab=enl}
+N 3720 40 3720 700 {lab=enl}
+N 3720 140 3740 140 {lab=enl}
+N 2880 700 3720 700 {lab=enl}
 N 2560 700 2880 700 {lab=enl}
-N 3600 -140 3600 220 {lab=#net42}
-N 3600 220 3660 220 {lab=#net42}
-N 3600 -140 3840 -140 {lab=#net42}
-N 3840 -140 3840 40 {lab=#net42}
-N 3840 40 3860 40 {lab=#net42}
-N 2620 -160 3620 -160 {lab=en}
-N 3620 -160 3620 -60 {lab=en}
-N 3620 -60 3660 -60 {lab=en}
-N 2620 300 3820 300 {lab=en}
-N 3820 300 3820 140 {lab=en}
-N 3820 140 3860 140 {lab=en}
-N 4100 40 4100 10 {lab=vdd}
-N 4100 140 4100 170 {lab=vss}
-N 4100 70 4100 110 {lab=#net11}
-N 4060 40 4040 40 {lab=off}
-N 4040 40 4040 140 {lab=off}
-N 4040 140 4060 140 {lab=off}
-N 4040 40 4040 -260 {lab=off}
-N 4040 -260 1120 -260 {lab=off}
-N 4300 40 4300 10 {lab=vdd}
-N 4300 140 4300 170 {lab=vss}
-N 4300 70 4300 110 {lab=#net6}
-N 4260 40 4240 40 {lab=#net11}
-N 4240 40 4240 140 {lab=#net11}
-N 4240 140 4260 140 {lab=#net11}
-N 4100 90 4240 90 {lab=#net11}
-N 4240 40 4240 -240 {lab=#net11}
-N 4240 -240 340 -240 {lab=#net11}
-N 4240 140 4240 480 {lab=#net11}
-N 4240 480 1120 480 {lab=#net11}
-N 4540 40 4540 10 {lab=vdd}
-N 4540 140 4540 170 {lab=vss}
-N 4540 70 4540 110 {lab=#net7}
-N 4500 40 4480 40 {lab=#net6}
-N 4480 40 4480 140 {lab=#net6}
-N 4480 140 4500 140 {lab=#net6}
-N 4300 90 4480 90 {lab=#net6}
-N 4480 140 4480 420 {lab=#net6}
-N 4480 420 400 420 {lab=#net6}
-N 4540 90 4600 90 {lab=#net7}
-N 4600 90 4600 440 {lab=#net7}
-N 4600 440 320 440 {lab=#net7}
+N 3680 -140 3680 220 {lab=#net42}
+N 3680 220 3740 220 {lab=#net42}
+N 3680 -140 3920 -140 {lab=#net42}
+N 3920 -140 3920 40 {lab=#net42}
+N 3920 40 3940 40 {lab=#net42}
+N 2620 -160 3700 -160 {lab=en}
+N 3700 -160 3700 -60 {lab=en}
+N 3700 -60 3740 -60 {lab=en}
+N 2620 300 3900 300 {lab=en}
+N 3900 140 3900 300 {lab=en}
+N 3900 140 3940 140 {lab=en}
+N 4180 10 4180 40 {lab=vdd}
+N 4180 140 4180 170 {lab=vss}
+N 4180 70 4180 110 {lab=#net11}
+N 4120 40 4140 40 {lab=off}
+N 4120 40 4120 140 {lab=off}
+N 4120 140 4140 140 {lab=off}
+N 4120 -260 4120 40 {lab=off}
+N 1120 -260 4120 -260 {lab=off}
+N 4380 10 4380 40 {lab=vdd}
+N 4380 140 4380 170 {lab=vss}
+N 4380 70 4380 110 {lab=#net6}
+N 4320 40 4340 40 {lab=#net11}
+N 4320 40 4320 140 {lab=#net11}
+N 4320 140 4340 140 {lab=#net11}
+N 4180 90 4320 90 {lab=#net11}
+N 4320 -240 4320 40 {lab=#net11}
+N 340 -240 4320 -240 {lab=#net11}
+N 4320 140 4320 480 {lab=#net11}
+N 1120 480 4320 480 {lab=#net11}
+N 4620 10 4620 40 {lab=vdd}
+N 4620 140 4620 170 {lab=vss}
+N 4620 70 4620 110 {lab=#net7}
+N 4560 40 4580 40 {lab=#net6}
+N 4560 40 4560 140 {lab=#net6}
+N 4560 140 4580 140 {lab=#net6}
+N 4380 90 4560 90 {lab=#net6}
+N 4560 140 4560 420 {lab=#net6}
+N 400 420 4560 420 {lab=#net6}
+N 4620 90 4680 90 {lab=#net7}
+N 4680 90 4680 440 {lab=#net7}
+N 320 440 4680 440 {lab=#net7}
 C {ipin.sym} -120 50 0 0 {name=p1 lab=inp}
 C {ipin.sym} 2480 50 2 0 {name=p2 lab=inn}
 C {opin.sym} 3220 880 0 0 {name=p3 lab=out}
@@ -586,27 +586,27 @@ C {lab_pin.sym} 2820 1390 3 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2800 -10 1 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 2800 130 3 0 {name=l81 lab=vss}
 C {lab_pin.sym} 3040 -90 1 0 {name=l82 lab=vdd}
-C {lab_pin.sym} 3060 60 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 3020 60 3 0 {name=l83 lab=vss}
 C {lab_pin.sym} 3040 210 3 0 {name=l84 lab=vss}
-C {lab_pin.sym} 3140 90 3 0 {name=l85 lab=vss}
-C {lab_pin.sym} 3300 -10 1 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 3300 130 3 0 {name=l87 lab=vss}
-C {lab_pin.sym} 3500 -10 1 0 {name=l88 lab=vdd}
-C {lab_pin.sym} 3500 130 3 0 {name=l89 lab=vss}
-C {lab_pin.sym} 3700 -90 1 0 {name=l90 lab=vdd}
-C {lab_pin.sym} 3700 40 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 3700 140 0 1 {name=l92 lab=vss}
-C {lab_pin.sym} 3700 250 3 0 {name=l93 lab=vss}
-C {lab_pin.sym} 3900 40 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 3900 170 3 0 {name=l95 lab=vss}
-C {lab_pin.sym} 4100 10 1 0 {name=l96 lab=vdd}
-C {lab_pin.sym} 4100 170 3 0 {name=l97 lab=vss}
-C {lab_wire.sym} 4040 -260 0 1 {name=l98 lab=off}
-C {lab_wire.sym} 3640 700 0 1 {name=l99 lab=enl}
-C {lab_pin.sym} 4300 10 1 0 {name=l100 lab=vdd}
-C {lab_pin.sym} 4300 170 3 0 {name=l101 lab=vss}
-C {lab_pin.sym} 4540 10 1 0 {name=l102 lab=vdd}
-C {lab_pin.sym} 4540 170 3 0 {name=l103 lab=vss}
+C {lab_pin.sym} 3220 90 3 0 {name=l85 lab=vss}
+C {lab_pin.sym} 3380 -10 1 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 3380 130 3 0 {name=l87 lab=vss}
+C {lab_pin.sym} 3580 -10 1 0 {name=l88 lab=vdd}
+C {lab_pin.sym} 3580 130 3 0 {name=l89 lab=vss}
+C {lab_pin.sym} 3780 -90 1 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 3780 40 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 3780 140 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 3780 250 3 0 {name=l93 lab=vss}
+C {lab_pin.sym} 3980 40 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 3980 170 3 0 {name=l95 lab=vss}
+C {lab_pin.sym} 4180 10 1 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 4180 170 3 0 {name=l97 lab=vss}
+C {lab_wire.sym} 4120 -260 0 1 {name=l98 lab=off}
+C {lab_wire.sym} 3720 700 0 1 {name=l99 lab=enl}
+C {lab_pin.sym} 4380 10 1 0 {name=l100 lab=vdd}
+C {lab_pin.sym} 4380 170 3 0 {name=l101 lab=vss}
+C {lab_pin.sym} 4620 10 1 0 {name=l102 lab=vdd}
+C {lab_pin.sym} 4620 170 3 0 {name=l103 lab=vss}
 C {capa.sym} -60 110 0 0 {name=CWP1 m=1 value=2f}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 50 1 0 {name=CCP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 0 {name=MP1P W=4.0 L=0.35 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -691,22 +691,22 @@ C {sky130_fd_pr/nfet_01v8.sym} 2800 1360 0 0 {name=MND W=1.7 L=0.15 nf=1 ad=0.49
 C {sky130_fd_pr/pfet_01v8.sym} 2780 20 0 0 {name=MPT1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 100 0 0 {name=MNT1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3020 -60 0 0 {name=MPT2 W=1.0 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3040 60 0 1 {name=RT L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3040 60 0 0 {name=RT L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 3020 180 0 0 {name=MNT2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3140 60 0 0 {name=CT model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3280 20 0 0 {name=MPT3 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3280 100 0 0 {name=MNT3 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 20 0 0 {name=MPT4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 100 0 0 {name=MNT4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3680 -60 0 0 {name=MPS1 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3680 40 0 0 {name=MPS2 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3680 140 0 0 {name=MNS2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3680 220 0 0 {name=MNS4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3880 40 0 0 {name=MPS4 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 140 0 0 {name=MNS1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4080 40 0 0 {name=MPS3 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 140 0 0 {name=MNS3 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4280 40 0 0 {name=MPK1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4280 140 0 0 {name=MNK1 W=0.42 L=3 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4520 40 0 0 {name=MPK2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4520 140 0 0 {name=MNK2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 60 0 0 {name=CT model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 20 0 0 {name=MPT3 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 100 0 0 {name=MNT3 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3560 20 0 0 {name=MPT4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 100 0 0 {name=MNT4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3760 -60 0 0 {name=MPS1 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3760 40 0 0 {name=MPS2 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 140 0 0 {name=MNS2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 220 0 0 {name=MNS4 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 40 0 0 {name=MPS4 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 140 0 0 {name=MNS1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4160 40 0 0 {name=MPS3 W=0.84 L=0.15 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 140 0 0 {name=MNS3 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 40 0 0 {name=MPK1 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4360 140 0 0 {name=MNK1 W=0.42 L=3 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 40 0 0 {name=MPK2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 140 0 0 {name=MNK2 W=0.42 L=0.15 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
