@@ -4,16 +4,110 @@ K {}
 V {}
 S {}
 E {}
-T {Divide-by-two} -400 -800 0 0 0.5 0.5 {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=inp}
-C {iopin.sym} -400 -570 0 0 {name=p2 lab=inn}
-C {iopin.sym} -400 -540 0 0 {name=p3 lab=outp}
-C {iopin.sym} -400 -510 0 0 {name=p4 lab=outn}
-C {iopin.sym} -400 -480 0 0 {name=p5 lab=bias}
-C {iopin.sym} -400 -450 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -420 0 0 {name=p7 lab=vss}
-T {master latch, tracks while inp is high} -100 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MMLP
+T {Divide-by-two} -480 -540 0 0 0.5 0.5 {}
+T {Master latch} 100 -460 0 0 0.3 0.3 {}
+T {tracks while inp is high} 100 -425 0 0 0.2 0.2 {}
+T {Slave latch} 1100 -460 0 0 0.3 0.3 {}
+T {tracks while inn is high, sized as the master} 1100 -425 0 0 0.2 0.2 {}
+T {2x bias diode,
+200 uA per side} -160 -225 0 0 0.2 0.2 {}
+T {track pair, twice the hold width,
+takes over at 4.8 GHz and ss
+with the drawn wiring} -440 -30 0 0 0.2 0.2 {}
+T {hold pair, half the track width,
+regenerates within a half cycle} 450 75 0 0 0.2 0.2 {}
+T {clock pair, lvt,
+sinks 200 uA at 0.5 V tank cm} 440 245 0 0 0.2 0.2 {}
+N 180 -200 340 -200 {lab=bias}
+N 340 -200 500 -200 {lab=bias}
+N 340 -200 340 -320 {lab=bias}
+N 140 -230 140 -260 {lab=vdd}
+N 540 -230 540 -260 {lab=vdd}
+N 20 -30 20 -100 {lab=mp}
+N 20 -100 140 -100 {lab=mp}
+N 140 -100 260 -100 {lab=mp}
+N 260 -100 260 -70 {lab=mp}
+N 260 -70 260 -30 {lab=mp}
+N 140 -170 140 -100 {lab=mp}
+N 420 -30 420 -60 {lab=mn}
+N 420 -60 420 -100 {lab=mn}
+N 420 -100 540 -100 {lab=mn}
+N 540 -100 660 -100 {lab=mn}
+N 660 -100 660 -30 {lab=mn}
+N 540 -170 540 -100 {lab=mn}
+N 300 0 320 0 {lab=mn}
+N 320 0 320 -60 {lab=mn}
+N 320 -60 420 -60 {lab=mn}
+N 380 0 360 0 {lab=mp}
+N 360 0 360 -70 {lab=mp}
+N 360 -70 260 -70 {lab=mp}
+N 260 30 260 60 {lab=mh}
+N 260 60 340 60 {lab=mh}
+N 340 60 420 60 {lab=mh}
+N 420 60 420 30 {lab=mh}
+N 340 60 340 90 {lab=mh}
+N 340 150 340 170 {lab=vss}
+N 20 30 20 200 {lab=mt}
+N 20 200 340 200 {lab=mt}
+N 340 200 660 200 {lab=mt}
+N 660 200 660 30 {lab=mt}
+N 340 200 340 230 {lab=mt}
+N 340 290 340 310 {lab=vss}
+N 1180 -200 1340 -200 {lab=bias}
+N 1340 -200 1500 -200 {lab=bias}
+N 1340 -200 1340 -320 {lab=bias}
+N 1140 -230 1140 -260 {lab=vdd}
+N 1540 -230 1540 -260 {lab=vdd}
+N 1020 -30 1020 -100 {lab=outp}
+N 1020 -100 1140 -100 {lab=outp}
+N 1140 -100 1260 -100 {lab=outp}
+N 1260 -100 1260 -70 {lab=outp}
+N 1260 -70 1260 -30 {lab=outp}
+N 1140 -170 1140 -100 {lab=outp}
+N 1420 -30 1420 -60 {lab=outn}
+N 1420 -60 1420 -100 {lab=outn}
+N 1420 -100 1540 -100 {lab=outn}
+N 1540 -100 1660 -100 {lab=outn}
+N 1660 -100 1660 -30 {lab=outn}
+N 1540 -170 1540 -100 {lab=outn}
+N 1300 0 1320 0 {lab=outn}
+N 1320 0 1320 -60 {lab=outn}
+N 1320 -60 1420 -60 {lab=outn}
+N 1380 0 1360 0 {lab=outp}
+N 1360 0 1360 -70 {lab=outp}
+N 1360 -70 1260 -70 {lab=outp}
+N 1260 30 1260 60 {lab=sh}
+N 1260 60 1340 60 {lab=sh}
+N 1340 60 1420 60 {lab=sh}
+N 1420 60 1420 30 {lab=sh}
+N 1340 60 1340 90 {lab=sh}
+N 1340 150 1340 170 {lab=vss}
+N 1020 30 1020 200 {lab=st}
+N 1020 200 1340 200 {lab=st}
+N 1340 200 1660 200 {lab=st}
+N 1660 200 1660 30 {lab=st}
+N 1340 200 1340 230 {lab=st}
+N 1340 290 1340 310 {lab=vss}
+N 40 -320 340 -320 {lab=bias}
+N 340 -320 1340 -320 {lab=bias}
+N 660 -100 800 -100 {lab=mn}
+N 800 -100 800 0 {lab=mn}
+N 800 0 980 0 {lab=mn}
+N 20 -100 -480 -100 {lab=mp}
+N -480 -100 -480 380 {lab=mp}
+N -480 380 1800 380 {lab=mp}
+N 1800 380 1800 0 {lab=mp}
+N 1800 0 1700 0 {lab=mp}
+N 1020 -100 900 -100 {lab=outp}
+N 1660 -100 1880 -100 {lab=outn}
+C {ipin.sym} 300 260 0 0 {name=p1 lab=inp}
+C {ipin.sym} 1300 260 0 0 {name=p2 lab=inn}
+C {opin.sym} 900 -100 0 1 {name=p3 lab=outp}
+C {opin.sym} 1880 -100 0 0 {name=p4 lab=outn}
+C {ipin.sym} 40 -320 0 0 {name=p5 lab=bias}
+C {iopin.sym} -460 -420 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -460 -390 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -200 0 1 {name=MMLP
 L=0.15
 W=4
 nf=2
@@ -27,12 +121,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=mp}
-C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=bias}
-C {lab_pin.sym} 20 -630 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {2x bias diode, 200 uA per side} 90 -608 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -600 0 0 {name=MMLN
+C {sky130_fd_pr/pfet_01v8.sym} 520 -200 0 0 {name=MMLN
 L=0.15
 W=4
 nf=2
@@ -46,12 +135,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 470 -570 0 1 {name=l5 lab=mn}
-C {lab_pin.sym} 430 -600 0 0 {name=l6 lab=bias}
-C {lab_pin.sym} 470 -630 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 470 -600 0 1 {name=l8 lab=vdd}
-T {2x bias diode, 200 uA per side} 540 -608 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=MMTP
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 1 {name=MMTP
 L=0.15
 W=3
 nf=1
@@ -65,12 +149,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -480 0 1 {name=l9 lab=mn}
-C {lab_pin.sym} -20 -450 0 0 {name=l10 lab=outn}
-C {lab_pin.sym} 20 -420 0 1 {name=l11 lab=mt}
-C {lab_pin.sym} 20 -450 0 1 {name=l12 lab=vss}
-T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 90 -458 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -450 0 0 {name=MMTN
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MMTN
 L=0.15
 W=3
 nf=1
@@ -84,12 +163,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 470 -480 0 1 {name=l13 lab=mp}
-C {lab_pin.sym} 430 -450 0 0 {name=l14 lab=outp}
-C {lab_pin.sym} 470 -420 0 1 {name=l15 lab=mt}
-C {lab_pin.sym} 470 -450 0 1 {name=l16 lab=vss}
-T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 540 -458 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MMHP
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MMHP
 L=0.15
 W=1.5
 nf=1
@@ -103,12 +177,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -330 0 1 {name=l17 lab=mn}
-C {lab_pin.sym} -20 -300 0 0 {name=l18 lab=mp}
-C {lab_pin.sym} 20 -270 0 1 {name=l19 lab=mh}
-C {lab_pin.sym} 20 -300 0 1 {name=l20 lab=vss}
-T {hold pair, half the track width, regenerates within a half cycle} 90 -308 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -300 0 0 {name=MMHN
+C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 1 {name=MMHN
 L=0.15
 W=1.5
 nf=1
@@ -122,12 +191,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 470 -330 0 1 {name=l21 lab=mp}
-C {lab_pin.sym} 430 -300 0 0 {name=l22 lab=mn}
-C {lab_pin.sym} 470 -270 0 1 {name=l23 lab=mh}
-C {lab_pin.sym} 470 -300 0 1 {name=l24 lab=vss}
-T {hold pair, half the track width, regenerates within a half cycle} 540 -308 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=MMCT
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 260 0 0 {name=MMCT
 L=0.15
 W=10
 nf=5
@@ -141,12 +205,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -180 0 1 {name=l25 lab=mt}
-C {lab_pin.sym} -20 -150 0 0 {name=l26 lab=inp}
-C {lab_pin.sym} 20 -120 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 20 -150 0 1 {name=l28 lab=vss}
-T {lvt, sinks 200 uA at 0.5 V tank cm} 90 -158 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 -150 0 0 {name=MMCH
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 120 0 0 {name=MMCH
 L=0.15
 W=10
 nf=5
@@ -160,13 +219,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 470 -180 0 1 {name=l29 lab=mh}
-C {lab_pin.sym} 430 -150 0 0 {name=l30 lab=inn}
-C {lab_pin.sym} 470 -120 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 470 -150 0 1 {name=l32 lab=vss}
-T {lvt, sinks 200 uA at 0.5 V tank cm} 540 -158 0 0 0.2 0.2 {}
-T {slave latch, tracks while inn is high} 1000 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -600 0 0 {name=MSLP
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -200 0 1 {name=MSLP
 L=0.15
 W=4
 nf=2
@@ -180,12 +233,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -570 0 1 {name=l33 lab=outp}
-C {lab_pin.sym} 1080 -600 0 0 {name=l34 lab=bias}
-C {lab_pin.sym} 1120 -630 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1120 -600 0 1 {name=l36 lab=vdd}
-T {2x bias diode, 200 uA per side} 1190 -608 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -600 0 0 {name=MSLN
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -200 0 0 {name=MSLN
 L=0.15
 W=4
 nf=2
@@ -199,12 +247,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1570 -570 0 1 {name=l37 lab=outn}
-C {lab_pin.sym} 1530 -600 0 0 {name=l38 lab=bias}
-C {lab_pin.sym} 1570 -630 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1570 -600 0 1 {name=l40 lab=vdd}
-T {2x bias diode, 200 uA per side} 1640 -608 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -450 0 0 {name=MSTP
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 1 {name=MSTP
 L=0.15
 W=3
 nf=1
@@ -218,12 +261,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -480 0 1 {name=l41 lab=outn}
-C {lab_pin.sym} 1080 -450 0 0 {name=l42 lab=mp}
-C {lab_pin.sym} 1120 -420 0 1 {name=l43 lab=st}
-C {lab_pin.sym} 1120 -450 0 1 {name=l44 lab=vss}
-T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 1190 -458 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -450 0 0 {name=MSTN
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MSTN
 L=0.15
 W=3
 nf=1
@@ -237,12 +275,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1570 -480 0 1 {name=l45 lab=outp}
-C {lab_pin.sym} 1530 -450 0 0 {name=l46 lab=mn}
-C {lab_pin.sym} 1570 -420 0 1 {name=l47 lab=st}
-C {lab_pin.sym} 1570 -450 0 1 {name=l48 lab=vss}
-T {track pair, twice the hold width, takes over at 4.8 GHz and ss with the drawn wiring} 1640 -458 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MSHP
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MSHP
 L=0.15
 W=1.5
 nf=1
@@ -256,12 +289,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -330 0 1 {name=l49 lab=outn}
-C {lab_pin.sym} 1080 -300 0 0 {name=l50 lab=outp}
-C {lab_pin.sym} 1120 -270 0 1 {name=l51 lab=sh}
-C {lab_pin.sym} 1120 -300 0 1 {name=l52 lab=vss}
-T {hold pair, half the track width, regenerates within a half cycle} 1190 -308 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -300 0 0 {name=MSHN
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 1 {name=MSHN
 L=0.15
 W=1.5
 nf=1
@@ -275,12 +303,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1570 -330 0 1 {name=l53 lab=outp}
-C {lab_pin.sym} 1530 -300 0 0 {name=l54 lab=outn}
-C {lab_pin.sym} 1570 -270 0 1 {name=l55 lab=sh}
-C {lab_pin.sym} 1570 -300 0 1 {name=l56 lab=vss}
-T {hold pair, half the track width, regenerates within a half cycle} 1640 -308 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -150 0 0 {name=MSCT
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 260 0 0 {name=MSCT
 L=0.15
 W=10
 nf=5
@@ -294,12 +317,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -180 0 1 {name=l57 lab=st}
-C {lab_pin.sym} 1080 -150 0 0 {name=l58 lab=inn}
-C {lab_pin.sym} 1120 -120 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1120 -150 0 1 {name=l60 lab=vss}
-T {lvt, sinks 200 uA at 0.5 V tank cm} 1190 -158 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1550 -150 0 0 {name=MSCH
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 120 0 0 {name=MSCH
 L=0.15
 W=10
 nf=5
@@ -313,8 +331,37 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1570 -180 0 1 {name=l61 lab=sh}
-C {lab_pin.sym} 1530 -150 0 0 {name=l62 lab=inp}
-C {lab_pin.sym} 1570 -120 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1570 -150 0 1 {name=l64 lab=vss}
-T {lvt, sinks 200 uA at 0.5 V tank cm} 1640 -158 0 0 0.2 0.2 {}
+C {lab_pin.sym} 140 -260 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 140 -200 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 540 -260 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 540 -200 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} 340 170 0 0 {name=l5 lab=vss}
+C {lab_pin.sym} 340 310 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 340 120 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 340 260 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 260 0 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 1140 -260 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 1140 -200 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 1540 -260 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1540 -200 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 1340 170 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 1340 310 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 1340 120 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 1340 260 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 1260 0 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1660 0 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l25 lab=outp}
+C {lab_pin.sym} 700 0 0 1 {name=l26 lab=outn}
+C {lab_pin.sym} 300 120 0 0 {name=l27 lab=inn}
+C {lab_wire.sym} 800 -100 0 0 {name=l28 lab=mn}
+C {lab_wire.sym} -480 -100 0 0 {name=l29 lab=mp}
+C {lab_pin.sym} 1300 120 0 0 {name=l30 lab=inp}
+C {lab_wire.sym} 420 60 0 0 {name=l31 lab=mh}
+C {lab_wire.sym} 660 200 0 0 {name=l32 lab=mt}
+C {lab_wire.sym} 1420 60 0 0 {name=l33 lab=sh}
+C {lab_wire.sym} 1660 200 0 0 {name=l34 lab=st}
