@@ -4,18 +4,226 @@ K {}
 V {}
 S {}
 E {}
-T {VCO active core} 0 -300 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -170 0 0 {name=p1 lab=outp}
-C {iopin.sym} -400 -140 0 0 {name=p2 lab=outn}
-C {iopin.sym} -400 -110 0 0 {name=p3 lab=trim3}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=trim2}
-C {iopin.sym} -400 -50 0 0 {name=p5 lab=trim1}
-C {iopin.sym} -400 -20 0 0 {name=p6 lab=trim0}
-C {iopin.sym} -400 10 0 0 {name=p7 lab=ibias_vco}
-C {iopin.sym} -400 40 0 0 {name=p8 lab=en}
-C {iopin.sym} -400 70 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 100 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
+T {VCO active core} -1620 -1260 0 0 0.5 0.5 {}
+T {Enable inverter} -1620 -940 0 0 0.3 0.3 {}
+T {Tail mirror} -1280 -1220 0 0 0.3 0.3 {}
+T {mirror input, 50 uA
+sunk by the bias block} -1420 -935 0 0 0.2 0.2 {}
+T {standby cut, low Vt to pass
+50 uA at ss -40 C} -1090 -800 0 0 0.2 0.2 {}
+T {mirror gate filter,
+20 kOhm} -1150 -995 0 0 0.2 0.2 {}
+T {mirror gate filter, 20 ns,
+to vdd as the sources} -1000 -1160 0 0 0.2 0.2 {}
+T {standby pull-up
+of tail gates} -680 -1090 0 0 0.2 0.2 {}
+T {Gate bias} -1020 -650 0 0 0.3 0.3 {}
+T {gate bias leg,
+two reference currents} -720 -955 0 0 0.2 0.2 {}
+T {NMOS Vgs that
+vbp follows} -1020 -555 0 0 0.2 0.2 {}
+T {quarter of the diode voltage,
+low enough in ohms that the gates'
+rectified charge settles in ns} -560 -545 0 0 0.2 0.2 {}
+T {keeps the tail in
+saturation at ss -40 C} -860 -155 0 0 0.2 0.2 {}
+T {holds vbp against
+the gate swing} -470 -80 0 0 0.2 0.2 {}
+T {Tail and trim} 0 -1100 0 0 0.3 0.3 {}
+T {0.15 mA a unit, spans ss to ff within codes 2 to 13} 0 -1065 0 0 0.2 0.2 {}
+T {fixed 1.0 mA share,
+sets code 0's start-up at ss} 90 -935 0 0 0.2 0.2 {}
+T {8 unit slice} 500 -910 0 0 0.2 0.2 {}
+T {4 unit slice} 920 -910 0 0 0.2 0.2 {}
+T {2 unit slice} 1340 -910 0 0 0.2 0.2 {}
+T {1 unit slice} 1760 -910 0 0 0.2 0.2 {}
+T {slice switch,
+low drop} 1760 -790 0 0 0.2 0.2 {}
+T {trim bit
+inverter} 150 -665 0 0 0.2 0.2 {}
+T {Cross-coupled pairs} -330 -700 0 0 0.3 0.3 {}
+T {standard Vt in strong inversion,
+small gate, capacitance hardly follows Vt} 340 -470 0 0 0.2 0.2 {}
+T {couples 90 % of the opposite
+swing to the gate} 280 -420 0 0 0.2 0.2 {}
+T {gate bias from vbp,
+settles in 8 ns} 280 -270 0 0 0.2 0.2 {}
+T {tank capacitance
+the old LVT pair gave} 280 -190 0 0 0.2 0.2 {}
+T {NMOS pair gm for
+start-up at ss} 340 50 0 0 0.2 0.2 {}
+T {estimated wire load} 660 -545 0 0 0.2 0.2 {}
+T {estimated wire load} 1820 -990 0 0 0.2 0.2 {}
+N -1480 -780 -1480 -720 {lab=#net1}
+N -1520 -810 -1540 -810 {lab=en}
+N -1540 -810 -1540 -750 {lab=en}
+N -1540 -750 -1540 -690 {lab=en}
+N -1540 -690 -1520 -690 {lab=en}
+N -1480 -840 -1480 -870 {lab=vdd}
+N -1480 -660 -1480 -640 {lab=vss}
+N -1600 -750 -1540 -750 {lab=en}
+N -1480 -780 -1220 -780 {lab=#net1}
+N -1180 -930 -1180 -960 {lab=vdd}
+N -1220 -900 -1240 -900 {lab=pdiode}
+N -1240 -900 -1240 -850 {lab=pdiode}
+N -1240 -850 -1180 -850 {lab=pdiode}
+N -1180 -870 -1180 -850 {lab=pdiode}
+N -1180 -850 -1180 -810 {lab=pdiode}
+N -1180 -750 -1180 -700 {lab=ibias_vco}
+N -1180 -700 -1120 -700 {lab=ibias_vco}
+N -1180 -850 -1000 -850 {lab=pdiode}
+N -1000 -850 -1000 -890 {lab=pdiode}
+N -1000 -950 -1000 -1000 {lab=pbias}
+N -920 -1060 -920 -1080 {lab=vdd}
+N -760 -1090 -760 -1120 {lab=vdd}
+N -760 -1030 -760 -1000 {lab=pbias}
+N -820 -930 -820 -960 {lab=vdd}
+N -860 -900 -880 -900 {lab=pbias}
+N -880 -900 -880 -1000 {lab=pbias}
+N -820 -870 -820 -590 {lab=#net2}
+N -820 -590 -820 -570 {lab=#net2}
+N -860 -540 -880 -540 {lab=#net2}
+N -880 -540 -880 -590 {lab=#net2}
+N -880 -590 -820 -590 {lab=#net2}
+N -820 -590 -680 -590 {lab=#net2}
+N -680 -590 -680 -560 {lab=#net2}
+N -820 -510 -820 -490 {lab=vss}
+N -680 -500 -680 -200 {lab=vbp}
+N -680 -200 -680 -170 {lab=vbp}
+N -680 -110 -680 -90 {lab=vss}
+N -500 -110 -500 -90 {lab=vss}
+N -680 -200 -500 -200 {lab=vbp}
+N -500 -200 -120 -200 {lab=vbp}
+N -120 -200 120 -200 {lab=vbp}
+N -500 -200 -500 -170 {lab=vbp}
+N -1000 -1000 -920 -1000 {lab=pbias}
+N -920 -1000 -880 -1000 {lab=pbias}
+N -880 -1000 -760 -1000 {lab=pbias}
+N -760 -1000 -60 -1000 {lab=pbias}
+N -60 -1000 360 -1000 {lab=pbias}
+N 360 -1000 780 -1000 {lab=pbias}
+N 780 -1000 1200 -1000 {lab=pbias}
+N 1200 -1000 1620 -1000 {lab=pbias}
+N 1620 -1000 1760 -1000 {lab=pbias}
+N 0 -930 0 -960 {lab=vdd}
+N -40 -900 -60 -900 {lab=pbias}
+N -60 -900 -60 -1000 {lab=pbias}
+N 0 -870 0 -600 {lab=top}
+N 0 -600 0 -560 {lab=top}
+N 0 -600 420 -600 {lab=top}
+N 420 -600 840 -600 {lab=top}
+N 840 -600 1260 -600 {lab=top}
+N 1260 -600 1680 -600 {lab=top}
+N 420 -930 420 -960 {lab=vdd}
+N 380 -900 360 -900 {lab=pbias}
+N 360 -900 360 -1000 {lab=pbias}
+N 420 -870 420 -810 {lab=#net3}
+N 420 -750 420 -600 {lab=top}
+N 260 -780 260 -720 {lab=#net4}
+N 220 -810 200 -810 {lab=trim3}
+N 200 -810 200 -750 {lab=trim3}
+N 200 -750 200 -690 {lab=trim3}
+N 200 -690 220 -690 {lab=trim3}
+N 260 -840 260 -870 {lab=vdd}
+N 260 -660 260 -640 {lab=vss}
+N 260 -780 380 -780 {lab=#net4}
+N 140 -750 200 -750 {lab=trim3}
+N 840 -930 840 -960 {lab=vdd}
+N 800 -900 780 -900 {lab=pbias}
+N 780 -900 780 -1000 {lab=pbias}
+N 840 -870 840 -810 {lab=#net5}
+N 840 -750 840 -600 {lab=top}
+N 680 -780 680 -720 {lab=#net6}
+N 640 -810 620 -810 {lab=trim2}
+N 620 -810 620 -750 {lab=trim2}
+N 620 -750 620 -690 {lab=trim2}
+N 620 -690 640 -690 {lab=trim2}
+N 680 -840 680 -870 {lab=vdd}
+N 680 -660 680 -640 {lab=vss}
+N 680 -780 800 -780 {lab=#net6}
+N 560 -750 620 -750 {lab=trim2}
+N 1260 -930 1260 -960 {lab=vdd}
+N 1220 -900 1200 -900 {lab=pbias}
+N 1200 -900 1200 -1000 {lab=pbias}
+N 1260 -870 1260 -810 {lab=#net7}
+N 1260 -750 1260 -600 {lab=top}
+N 1100 -780 1100 -720 {lab=#net8}
+N 1060 -810 1040 -810 {lab=trim1}
+N 1040 -810 1040 -750 {lab=trim1}
+N 1040 -750 1040 -690 {lab=trim1}
+N 1040 -690 1060 -690 {lab=trim1}
+N 1100 -840 1100 -870 {lab=vdd}
+N 1100 -660 1100 -640 {lab=vss}
+N 1100 -780 1220 -780 {lab=#net8}
+N 980 -750 1040 -750 {lab=trim1}
+N 1680 -930 1680 -960 {lab=vdd}
+N 1640 -900 1620 -900 {lab=pbias}
+N 1620 -900 1620 -1000 {lab=pbias}
+N 1680 -870 1680 -810 {lab=#net9}
+N 1680 -750 1680 -600 {lab=top}
+N 1520 -780 1520 -720 {lab=#net10}
+N 1480 -810 1460 -810 {lab=trim0}
+N 1460 -810 1460 -750 {lab=trim0}
+N 1460 -750 1460 -690 {lab=trim0}
+N 1460 -690 1480 -690 {lab=trim0}
+N 1520 -840 1520 -870 {lab=vdd}
+N 1520 -660 1520 -640 {lab=vss}
+N 1520 -780 1640 -780 {lab=#net10}
+N 1400 -750 1460 -750 {lab=trim0}
+N -250 -560 -240 -560 {lab=top}
+N -240 -560 0 -560 {lab=top}
+N 0 -560 240 -560 {lab=top}
+N 240 -560 250 -560 {lab=top}
+N 250 -560 600 -560 {lab=top}
+N -240 -530 -240 -560 {lab=top}
+N 240 -530 240 -560 {lab=top}
+N -240 -500 -250 -500 {lab=top}
+N -250 -500 -250 -560 {lab=top}
+N 240 -500 250 -500 {lab=top}
+N 250 -500 250 -560 {lab=top}
+N -200 -500 -120 -500 {lab=gp1}
+N -120 -500 -120 -380 {lab=gp1}
+N -120 -380 -120 -280 {lab=gp1}
+N 200 -500 120 -500 {lab=gp2}
+N 120 -500 120 -440 {lab=gp2}
+N 120 -440 120 -280 {lab=gp2}
+N -60 -380 240 -380 {lab=outn}
+N 60 -440 -240 -440 {lab=outp}
+N -120 -220 -120 -200 {lab=vbp}
+N 120 -220 120 -200 {lab=vbp}
+N -240 -470 -240 -440 {lab=outp}
+N -240 -440 -240 -120 {lab=outp}
+N -240 -120 -240 -20 {lab=outp}
+N -240 -20 -240 30 {lab=outp}
+N 240 -470 240 -380 {lab=outn}
+N 240 -380 240 -120 {lab=outn}
+N 240 -120 240 -10 {lab=outn}
+N 240 -10 240 30 {lab=outn}
+N -340 -120 -240 -120 {lab=outp}
+N -240 -120 -30 -120 {lab=outp}
+N 30 -120 240 -120 {lab=outn}
+N 240 -120 340 -120 {lab=outn}
+N -200 60 -120 60 {lab=outn}
+N -120 60 -120 -10 {lab=outn}
+N -120 -10 240 -10 {lab=outn}
+N 200 60 120 60 {lab=outp}
+N 120 60 120 -20 {lab=outp}
+N 120 -20 -240 -20 {lab=outp}
+N -240 90 -240 110 {lab=vss}
+N 240 90 240 110 {lab=vss}
+N 600 -500 600 -480 {lab=vss}
+N 1760 -940 1760 -920 {lab=vss}
+C {iopin.sym} -340 -120 0 1 {name=p1 lab=outp}
+C {iopin.sym} 340 -120 0 0 {name=p2 lab=outn}
+C {ipin.sym} 140 -750 0 0 {name=p3 lab=trim3}
+C {ipin.sym} 560 -750 0 0 {name=p4 lab=trim2}
+C {ipin.sym} 980 -750 0 0 {name=p5 lab=trim1}
+C {ipin.sym} 1400 -750 0 0 {name=p6 lab=trim0}
+C {ipin.sym} -1120 -700 0 1 {name=p7 lab=ibias_vco}
+C {ipin.sym} -1600 -750 0 0 {name=p8 lab=en}
+C {iopin.sym} -1600 -1160 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -1600 -1130 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -220 60 0 1 {name=MN1
 L=0.15
 W=120
 nf=30
@@ -29,12 +237,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {NMOS pair gm for start-up at ss} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 220 60 0 0 {name=MN2
 L=0.15
 W=120
 nf=30
@@ -48,12 +251,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=outn}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=outp}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {NMOS pair gm for start-up at ss} 290 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8.sym} -220 -500 0 1 {name=MP1
 L=0.15
 W=64
 nf=16
@@ -67,12 +265,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 30 0 0 {name=l9 lab=outp}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=gp1}
-C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=top}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=top}
-T {standard Vt in strong inversion, small gate, capacitance hardly follows Vt} 550 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 220 -500 0 0 {name=MP2
 L=0.15
 W=64
 nf=16
@@ -86,34 +279,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 30 0 0 {name=l13 lab=outn}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=gp2}
-C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=top}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=top}
-T {standard Vt in strong inversion, small gate, capacitance hardly follows Vt} 810 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CC1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 0 {name=l17 lab=outn}
-C {lab_pin.sym} 1040 30 0 0 {name=l18 lab=gp1}
-T {couples 90 % of the opposite swing to the gate} 1070 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l19 lab=outp}
-C {lab_pin.sym} 1300 30 0 0 {name=l20 lab=gp2}
-T {couples 90 % of the opposite swing to the gate} 1330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1560 0 0 0 {name=RG1 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1560 -30 0 0 {name=l21 lab=gp1}
-C {lab_pin.sym} 1560 30 0 0 {name=l22 lab=vbp}
-C {lab_pin.sym} 1540 0 0 0 {name=l23 lab=vss}
-T {gate bias from vbp, settles in 8 ns} 1590 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1820 0 0 0 {name=RG2 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 -30 0 0 {name=l24 lab=gp2}
-C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=vbp}
-C {lab_pin.sym} 1800 0 0 0 {name=l26 lab=vss}
-T {gate bias from vbp, settles in 8 ns} 1850 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 0 0 0 {name=CM model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 -30 0 0 {name=l27 lab=outp}
-C {lab_pin.sym} 2080 30 0 0 {name=l28 lab=outn}
-T {tank capacitance the old LVT pair gave} 2110 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MBP
+C {sky130_fd_pr/cap_mim_m3_1.sym} -90 -380 1 0 {name=CC1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 90 -440 3 0 {name=CC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} -120 -250 0 0 {name=RG1 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 -250 0 0 {name=RG2 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 3 0 {name=CM model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -840 -900 0 0 {name=MBP
 L=0.35
 W=12
 nf=1
@@ -127,12 +298,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 250 0 0 {name=l29 lab=vgsn}
-C {lab_pin.sym} -20 220 0 0 {name=l30 lab=pbias}
-C {lab_pin.sym} 20 190 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 20 220 0 0 {name=l32 lab=vdd}
-T {gate bias leg, two reference currents} 30 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 220 0 0 {name=MBN
+C {sky130_fd_pr/nfet_01v8.sym} -840 -540 0 0 {name=MBN
 L=0.15
 W=5
 nf=1
@@ -146,26 +312,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 190 0 0 {name=l33 lab=vgsn}
-C {lab_pin.sym} 240 220 0 0 {name=l34 lab=vgsn}
-C {lab_pin.sym} 280 250 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 280 220 0 0 {name=l36 lab=vss}
-T {NMOS Vgs that vbp follows} 290 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 520 220 0 0 {name=RB1 L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 190 0 0 {name=l37 lab=vgsn}
-C {lab_pin.sym} 520 250 0 0 {name=l38 lab=vbp}
-C {lab_pin.sym} 500 220 0 0 {name=l39 lab=vss}
-T {quarter of the diode voltage, low enough in ohms that the gates' rectified charge settles in ns} 550 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 780 220 0 0 {name=RB2 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 780 190 0 0 {name=l40 lab=vbp}
-C {lab_pin.sym} 780 250 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 760 220 0 0 {name=l42 lab=vss}
-T {keeps the tail in saturation at ss -40 C} 810 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 220 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 190 0 0 {name=l43 lab=vbp}
-C {lab_pin.sym} 1040 250 0 0 {name=l44 lab=vss}
-T {holds vbp against the gate swing} 1070 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 220 0 0 {name=MEIP
+C {sky130_fd_pr/res_high_po_0p69.sym} -680 -530 0 0 {name=RB1 L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -680 -140 0 0 {name=RB2 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -140 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1500 -810 0 0 {name=MEIP
 L=0.15
 W=1
 nf=1
@@ -179,12 +329,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 250 0 0 {name=l45 lab=enb}
-C {lab_pin.sym} 1280 220 0 0 {name=l46 lab=en}
-C {lab_pin.sym} 1320 190 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1320 220 0 0 {name=l48 lab=vdd}
-T {enable inverter} 1330 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 220 0 0 {name=MEIN
+C {sky130_fd_pr/nfet_01v8.sym} -1500 -690 0 0 {name=MEIN
 L=0.15
 W=0.5
 nf=1
@@ -198,12 +343,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 190 0 0 {name=l49 lab=enb}
-C {lab_pin.sym} 1540 220 0 0 {name=l50 lab=en}
-C {lab_pin.sym} 1580 250 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 1580 220 0 0 {name=l52 lab=vss}
-T {enable inverter} 1590 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 220 0 0 {name=MSR
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -780 0 0 {name=MSR
 L=0.35
 W=8
 nf=1
@@ -217,12 +357,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 250 0 0 {name=l53 lab=ibias_vco}
-C {lab_pin.sym} 1800 220 0 0 {name=l54 lab=enb}
-C {lab_pin.sym} 1840 190 0 0 {name=l55 lab=pdiode}
-C {lab_pin.sym} 1840 220 0 0 {name=l56 lab=vdd}
-T {standby cut, low Vt to pass 50 uA at ss -40 C} 1850 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 220 0 0 {name=MREF
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -900 0 0 {name=MREF
 L=0.35
 W=6
 nf=1
@@ -236,21 +371,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 250 0 0 {name=l57 lab=pdiode}
-C {lab_pin.sym} 2060 220 0 0 {name=l58 lab=pdiode}
-C {lab_pin.sym} 2100 190 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 2100 220 0 0 {name=l60 lab=vdd}
-T {mirror input, 50 uA sunk by the bias block} 2110 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 440 0 0 {name=RF L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 410 0 0 {name=l61 lab=pdiode}
-C {lab_pin.sym} 0 470 0 0 {name=l62 lab=pbias}
-C {lab_pin.sym} -20 440 0 0 {name=l63 lab=vss}
-T {mirror gate filter, 20 kOhm} 30 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=CF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 410 0 0 {name=l64 lab=pbias}
-C {lab_pin.sym} 260 470 0 0 {name=l65 lab=vdd}
-T {mirror gate filter, 20 ns, to vdd as the sources} 290 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 440 0 0 {name=MOFF
+C {sky130_fd_pr/res_high_po_0p35.sym} -1000 -920 2 1 {name=RF L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -920 -1030 2 0 {name=CF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -780 -1060 0 0 {name=MOFF
 L=0.15
 W=1
 nf=1
@@ -264,12 +387,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 470 0 0 {name=l66 lab=pbias}
-C {lab_pin.sym} 500 440 0 0 {name=l67 lab=en}
-C {lab_pin.sym} 540 410 0 0 {name=l68 lab=vdd}
-C {lab_pin.sym} 540 440 0 0 {name=l69 lab=vdd}
-T {standby pull-up of tail gates} 550 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 440 0 0 {name=MTB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -900 0 0 {name=MTB
 L=0.35
 W=115
 nf=6
@@ -283,12 +401,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 470 0 0 {name=l70 lab=top}
-C {lab_pin.sym} 760 440 0 0 {name=l71 lab=pbias}
-C {lab_pin.sym} 800 410 0 0 {name=l72 lab=vdd}
-C {lab_pin.sym} 800 440 0 0 {name=l73 lab=vdd}
-T {fixed 1.0 mA share, sets code 0's start-up at ss} 810 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 440 0 0 {name=MT3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -900 0 0 {name=MT3
 L=0.35
 W=170
 nf=6
@@ -302,12 +415,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 470 0 0 {name=l74 lab=slice3}
-C {lab_pin.sym} 1020 440 0 0 {name=l75 lab=pbias}
-C {lab_pin.sym} 1060 410 0 0 {name=l76 lab=vdd}
-C {lab_pin.sym} 1060 440 0 0 {name=l77 lab=vdd}
-T {8 unit slice, 0.15 mA a unit, spans ss to ff within codes 2 to 13} 1070 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 440 0 0 {name=MS3
+C {sky130_fd_pr/pfet_01v8.sym} 400 -780 0 0 {name=MS3
 L=0.15
 W=96
 nf=8
@@ -321,12 +429,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 470 0 0 {name=l78 lab=top}
-C {lab_pin.sym} 1280 440 0 0 {name=l79 lab=trimb3}
-C {lab_pin.sym} 1320 410 0 0 {name=l80 lab=slice3}
-C {lab_pin.sym} 1320 440 0 0 {name=l81 lab=vdd}
-T {slice switch, low drop} 1330 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 440 0 0 {name=MIP3
+C {sky130_fd_pr/pfet_01v8.sym} 240 -810 0 0 {name=MIP3
 L=0.15
 W=1
 nf=1
@@ -340,12 +443,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 470 0 0 {name=l82 lab=trimb3}
-C {lab_pin.sym} 1540 440 0 0 {name=l83 lab=trim3}
-C {lab_pin.sym} 1580 410 0 0 {name=l84 lab=vdd}
-C {lab_pin.sym} 1580 440 0 0 {name=l85 lab=vdd}
-T {trim bit inverter} 1590 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 440 0 0 {name=MIN3
+C {sky130_fd_pr/nfet_01v8.sym} 240 -690 0 0 {name=MIN3
 L=0.15
 W=0.5
 nf=1
@@ -359,12 +457,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 410 0 0 {name=l86 lab=trimb3}
-C {lab_pin.sym} 1800 440 0 0 {name=l87 lab=trim3}
-C {lab_pin.sym} 1840 470 0 0 {name=l88 lab=vss}
-C {lab_pin.sym} 1840 440 0 0 {name=l89 lab=vss}
-T {trim bit inverter} 1850 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 440 0 0 {name=MT2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -900 0 0 {name=MT2
 L=0.35
 W=85
 nf=3
@@ -378,12 +471,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 470 0 0 {name=l90 lab=slice2}
-C {lab_pin.sym} 2060 440 0 0 {name=l91 lab=pbias}
-C {lab_pin.sym} 2100 410 0 0 {name=l92 lab=vdd}
-C {lab_pin.sym} 2100 440 0 0 {name=l93 lab=vdd}
-T {4 unit slice, 0.15 mA a unit, spans ss to ff within codes 2 to 13} 2110 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MS2
+C {sky130_fd_pr/pfet_01v8.sym} 820 -780 0 0 {name=MS2
 L=0.15
 W=48
 nf=4
@@ -397,12 +485,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 690 0 0 {name=l94 lab=top}
-C {lab_pin.sym} -20 660 0 0 {name=l95 lab=trimb2}
-C {lab_pin.sym} 20 630 0 0 {name=l96 lab=slice2}
-C {lab_pin.sym} 20 660 0 0 {name=l97 lab=vdd}
-T {slice switch, low drop} 30 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 660 0 0 {name=MIP2
+C {sky130_fd_pr/pfet_01v8.sym} 660 -810 0 0 {name=MIP2
 L=0.15
 W=1
 nf=1
@@ -416,12 +499,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 690 0 0 {name=l98 lab=trimb2}
-C {lab_pin.sym} 240 660 0 0 {name=l99 lab=trim2}
-C {lab_pin.sym} 280 630 0 0 {name=l100 lab=vdd}
-C {lab_pin.sym} 280 660 0 0 {name=l101 lab=vdd}
-T {trim bit inverter} 290 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MIN2
+C {sky130_fd_pr/nfet_01v8.sym} 660 -690 0 0 {name=MIN2
 L=0.15
 W=0.5
 nf=1
@@ -435,12 +513,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 630 0 0 {name=l102 lab=trimb2}
-C {lab_pin.sym} 500 660 0 0 {name=l103 lab=trim2}
-C {lab_pin.sym} 540 690 0 0 {name=l104 lab=vss}
-C {lab_pin.sym} 540 660 0 0 {name=l105 lab=vss}
-T {trim bit inverter} 550 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 660 0 0 {name=MT1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -900 0 0 {name=MT1
 L=0.35
 W=42
 nf=2
@@ -454,12 +527,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 690 0 0 {name=l106 lab=slice1}
-C {lab_pin.sym} 760 660 0 0 {name=l107 lab=pbias}
-C {lab_pin.sym} 800 630 0 0 {name=l108 lab=vdd}
-C {lab_pin.sym} 800 660 0 0 {name=l109 lab=vdd}
-T {2 unit slice, 0.15 mA a unit, spans ss to ff within codes 2 to 13} 810 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 660 0 0 {name=MS1
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -780 0 0 {name=MS1
 L=0.15
 W=24
 nf=2
@@ -473,12 +541,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 690 0 0 {name=l110 lab=top}
-C {lab_pin.sym} 1020 660 0 0 {name=l111 lab=trimb1}
-C {lab_pin.sym} 1060 630 0 0 {name=l112 lab=slice1}
-C {lab_pin.sym} 1060 660 0 0 {name=l113 lab=vdd}
-T {slice switch, low drop} 1070 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 660 0 0 {name=MIP1
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -810 0 0 {name=MIP1
 L=0.15
 W=1
 nf=1
@@ -492,12 +555,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 690 0 0 {name=l114 lab=trimb1}
-C {lab_pin.sym} 1280 660 0 0 {name=l115 lab=trim1}
-C {lab_pin.sym} 1320 630 0 0 {name=l116 lab=vdd}
-C {lab_pin.sym} 1320 660 0 0 {name=l117 lab=vdd}
-T {trim bit inverter} 1330 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 660 0 0 {name=MIN1
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -690 0 0 {name=MIN1
 L=0.15
 W=0.5
 nf=1
@@ -511,12 +569,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 630 0 0 {name=l118 lab=trimb1}
-C {lab_pin.sym} 1540 660 0 0 {name=l119 lab=trim1}
-C {lab_pin.sym} 1580 690 0 0 {name=l120 lab=vss}
-C {lab_pin.sym} 1580 660 0 0 {name=l121 lab=vss}
-T {trim bit inverter} 1590 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 660 0 0 {name=MT0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -900 0 0 {name=MT0
 L=0.35
 W=21
 nf=1
@@ -530,12 +583,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 690 0 0 {name=l122 lab=slice0}
-C {lab_pin.sym} 1800 660 0 0 {name=l123 lab=pbias}
-C {lab_pin.sym} 1840 630 0 0 {name=l124 lab=vdd}
-C {lab_pin.sym} 1840 660 0 0 {name=l125 lab=vdd}
-T {1 unit slice, 0.15 mA a unit, spans ss to ff within codes 2 to 13} 1850 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 660 0 0 {name=MS0
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -780 0 0 {name=MS0
 L=0.15
 W=12
 nf=1
@@ -549,12 +597,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 690 0 0 {name=l126 lab=top}
-C {lab_pin.sym} 2060 660 0 0 {name=l127 lab=trimb0}
-C {lab_pin.sym} 2100 630 0 0 {name=l128 lab=slice0}
-C {lab_pin.sym} 2100 660 0 0 {name=l129 lab=vdd}
-T {slice switch, low drop} 2110 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MIP0
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -810 0 0 {name=MIP0
 L=0.15
 W=1
 nf=1
@@ -568,12 +611,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 910 0 0 {name=l130 lab=trimb0}
-C {lab_pin.sym} -20 880 0 0 {name=l131 lab=trim0}
-C {lab_pin.sym} 20 850 0 0 {name=l132 lab=vdd}
-C {lab_pin.sym} 20 880 0 0 {name=l133 lab=vdd}
-T {trim bit inverter} 30 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 880 0 0 {name=MIN0
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -690 0 0 {name=MIN0
 L=0.15
 W=0.5
 nf=1
@@ -587,16 +625,69 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 850 0 0 {name=l134 lab=trimb0}
-C {lab_pin.sym} 240 880 0 0 {name=l135 lab=trim0}
-C {lab_pin.sym} 280 910 0 0 {name=l136 lab=vss}
-C {lab_pin.sym} 280 880 0 0 {name=l137 lab=vss}
-T {trim bit inverter} 290 920 0 0 0.2 0.2 {}
-C {capa.sym} 520 880 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 850 0 0 {name=l138 lab=top}
-C {lab_pin.sym} 520 910 0 0 {name=l139 lab=vss}
-T {estimated wire load} 550 920 0 0 0.2 0.2 {}
-C {capa.sym} 780 880 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 780 850 0 0 {name=l140 lab=pbias}
-C {lab_pin.sym} 780 910 0 0 {name=l141 lab=vss}
-T {estimated wire load} 810 920 0 0 0.2 0.2 {}
+C {capa.sym} 600 -530 0 0 {name=CW1 m=1 value=5f}
+C {capa.sym} 1760 -970 0 0 {name=CW2 m=1 value=2f}
+C {lab_pin.sym} -1480 -870 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -1480 -640 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -1480 -810 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} -1480 -690 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} -1180 -960 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} -1180 -900 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} -1180 -780 0 1 {name=l7 lab=vdd}
+C {lab_wire.sym} -1000 -850 0 0 {name=l8 lab=pdiode}
+C {lab_wire.sym} -1000 -1000 0 0 {name=l9 lab=pbias}
+C {lab_pin.sym} -1020 -920 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} -920 -1080 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} -760 -1120 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} -760 -1060 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} -800 -1060 0 0 {name=l14 lab=en}
+C {lab_pin.sym} -820 -960 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} -820 -900 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} -820 -490 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} -820 -540 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} -680 -90 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} -500 -90 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -700 -530 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} -700 -140 0 0 {name=l22 lab=vss}
+C {lab_wire.sym} -680 -200 0 0 {name=l23 lab=vbp}
+C {lab_pin.sym} 0 -960 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 0 -900 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 420 -960 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 420 -900 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 420 -780 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 260 -870 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 260 -640 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 260 -810 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 260 -690 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 840 -960 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 840 -900 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 840 -780 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 680 -870 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 680 -640 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 680 -810 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 680 -690 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1260 -960 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 1260 -900 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1260 -780 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 1100 -870 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 1100 -640 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1100 -810 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1100 -690 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1680 -960 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 1680 -900 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 1680 -780 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1520 -870 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 1520 -640 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1520 -810 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1520 -690 0 1 {name=l53 lab=vss}
+C {lab_wire.sym} 0 -560 0 0 {name=l54 lab=top}
+C {lab_wire.sym} -120 -500 0 0 {name=l55 lab=gp1}
+C {lab_wire.sym} 120 -500 0 1 {name=l56 lab=gp2}
+C {lab_pin.sym} -140 -250 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 100 -250 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} -240 110 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 240 110 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} -240 60 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 240 60 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 600 -480 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1760 -920 0 0 {name=l64 lab=vss}
