@@ -106,8 +106,8 @@ N 620 1000 620 970 {lab=vb3}
 N 180 970 180 1000 {lab=vb3}
 N 400 1000 400 1020 {lab=vb3}
 N 400 1080 400 1100 {lab=vss}
-C {iopin.sym} -160 -160 0 0 {name=p1 lab=outp}
-C {iopin.sym} 960 -160 0 1 {name=p2 lab=outn}
+C {iopin.sym} -160 -160 0 1 {name=p1 lab=outp}
+C {iopin.sym} 960 -160 0 0 {name=p2 lab=outn}
 C {ipin.sym} 340 -80 0 0 {name=p3 lab=vctrl}
 C {ipin.sym} 80 120 0 0 {name=p4 lab=vb1}
 C {ipin.sym} 80 560 0 0 {name=p5 lab=vb2}
