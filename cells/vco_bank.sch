@@ -4,29 +4,222 @@ K {}
 V {}
 S {}
 E {}
-T {VCO switched capacitor bank} 0 -300 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -170 0 0 {name=p1 lab=outp}
-C {iopin.sym} -400 -140 0 0 {name=p2 lab=outn}
-C {iopin.sym} -400 -110 0 0 {name=p3 lab=band4}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=band3}
-C {iopin.sym} -400 -50 0 0 {name=p5 lab=band2}
-C {iopin.sym} -400 -20 0 0 {name=p6 lab=band1}
-C {iopin.sym} -400 10 0 0 {name=p7 lab=band0}
-C {iopin.sym} -400 40 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 70 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CFX model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outn}
-T {fixed share, sets top band at 4.5 GHz} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=CP0 model=cap_mim_m3_1 W=4.36 L=4.36 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=outp}
-C {lab_pin.sym} 260 30 0 0 {name=l4 lab=sa0}
-T {1 unit bank step} 290 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=CN0 model=cap_mim_m3_1 W=4.36 L=4.36 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=outn}
-C {lab_pin.sym} 520 30 0 0 {name=l6 lab=sb0}
-T {1 unit bank step} 550 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MSW0
+T {VCO switched capacitor bank} -380 -620 0 0 0.5 0.5 {}
+T {Bit 4, 16 unit step} -60 -420 0 0 0.3 0.3 {}
+T {Bit 3, 8 unit step} 840 -420 0 0 0.3 0.3 {}
+T {Bit 2, 4 unit step} 1740 -420 0 0 0.3 0.3 {}
+T {Bit 1, 2 unit step} 2640 -420 0 0 0.3 0.3 {}
+T {Bit 0, 1 unit step} 3540 -420 0 0 0.3 0.3 {}
+T {Fixed capacitor} -320 -420 0 0 0.3 0.3 {}
+T {fixed share, sets top
+band at 4.5 GHz} -250 50 0 0 0.2 0.2 {}
+T {switch Q well
+above coil Q} -130 20 0 0 0.2 0.2 {}
+T {holds the on switch's node near ground
+against the tank's 2f common mode} -220 -210 0 0 0.2 0.2 {}
+T {off bias, far above
+tank impedance} 180 150 0 0 0.2 0.2 {}
+T {band bit inverter} 350 -300 0 0 0.2 0.2 {}
+T {off bias one Vt
+below vdd} 550 -80 0 0 0.2 0.2 {}
+T {on bias to ground} 470 140 0 0 0.2 0.2 {}
+T {off level bleeder, keeps the
+follower out of its slow tail} 620 100 0 0 0.2 0.2 {}
+N -360 -340 -260 -340 {lab=outp}
+N -260 -340 20 -340 {lab=outp}
+N 20 -340 920 -340 {lab=outp}
+N 920 -340 1820 -340 {lab=outp}
+N 1820 -340 2720 -340 {lab=outp}
+N 2720 -340 3620 -340 {lab=outp}
+N -360 340 -260 340 {lab=outn}
+N -260 340 20 340 {lab=outn}
+N 20 340 920 340 {lab=outn}
+N 920 340 1820 340 {lab=outn}
+N 1820 340 2720 340 {lab=outn}
+N 2720 340 3620 340 {lab=outn}
+N -260 -30 -260 -340 {lab=outp}
+N -260 30 -260 340 {lab=outn}
+N 20 -310 20 -340 {lab=outp}
+N 20 -250 20 -140 {lab=sa4}
+N 20 -140 20 -30 {lab=sa4}
+N 20 30 20 140 {lab=sb4}
+N 20 140 20 250 {lab=sb4}
+N 20 310 20 340 {lab=outn}
+N 20 -140 160 -140 {lab=sa4}
+N 160 -140 160 -110 {lab=sa4}
+N 20 140 160 140 {lab=sb4}
+N 160 140 160 110 {lab=sb4}
+N 160 -50 160 0 {lab=#net1}
+N 160 0 160 50 {lab=#net1}
+N 320 -200 320 -180 {lab=#net2}
+N 320 -180 320 -160 {lab=#net2}
+N 280 -230 260 -230 {lab=band4}
+N 260 -230 260 -180 {lab=band4}
+N 260 -180 260 -130 {lab=band4}
+N 260 -130 280 -130 {lab=band4}
+N 260 -180 240 -180 {lab=band4}
+N 320 -260 320 -290 {lab=vdd}
+N 320 -100 320 -80 {lab=vss}
+N 320 -180 400 -180 {lab=#net2}
+N 400 -180 400 -50 {lab=#net2}
+N 400 -50 420 -50 {lab=#net2}
+N 460 -80 460 -110 {lab=vdd}
+N 160 0 460 0 {lab=#net1}
+N 460 0 600 0 {lab=#net1}
+N 600 0 600 20 {lab=#net1}
+N 460 -20 460 0 {lab=#net1}
+N 460 0 460 20 {lab=#net1}
+N 460 80 460 110 {lab=vss}
+N 600 80 600 110 {lab=vss}
+N 20 -140 -80 -140 {lab=sa4}
+N 20 140 -80 140 {lab=sb4}
+N -80 -80 -80 -60 {lab=vss}
+N -80 200 -80 220 {lab=vss}
+N 920 -310 920 -340 {lab=outp}
+N 920 -250 920 -140 {lab=sa3}
+N 920 -140 920 -30 {lab=sa3}
+N 920 30 920 140 {lab=sb3}
+N 920 140 920 250 {lab=sb3}
+N 920 310 920 340 {lab=outn}
+N 920 -140 1060 -140 {lab=sa3}
+N 1060 -140 1060 -110 {lab=sa3}
+N 920 140 1060 140 {lab=sb3}
+N 1060 140 1060 110 {lab=sb3}
+N 1060 -50 1060 0 {lab=#net3}
+N 1060 0 1060 50 {lab=#net3}
+N 1220 -200 1220 -180 {lab=#net4}
+N 1220 -180 1220 -160 {lab=#net4}
+N 1180 -230 1160 -230 {lab=band3}
+N 1160 -230 1160 -180 {lab=band3}
+N 1160 -180 1160 -130 {lab=band3}
+N 1160 -130 1180 -130 {lab=band3}
+N 1160 -180 1140 -180 {lab=band3}
+N 1220 -260 1220 -290 {lab=vdd}
+N 1220 -100 1220 -80 {lab=vss}
+N 1220 -180 1300 -180 {lab=#net4}
+N 1300 -180 1300 -50 {lab=#net4}
+N 1300 -50 1320 -50 {lab=#net4}
+N 1360 -80 1360 -110 {lab=vdd}
+N 1060 0 1360 0 {lab=#net3}
+N 1360 0 1500 0 {lab=#net3}
+N 1500 0 1500 20 {lab=#net3}
+N 1360 -20 1360 0 {lab=#net3}
+N 1360 0 1360 20 {lab=#net3}
+N 1360 80 1360 110 {lab=vss}
+N 1500 80 1500 110 {lab=vss}
+N 920 -140 820 -140 {lab=sa3}
+N 920 140 820 140 {lab=sb3}
+N 820 -80 820 -60 {lab=vss}
+N 820 200 820 220 {lab=vss}
+N 1820 -310 1820 -340 {lab=outp}
+N 1820 -250 1820 -140 {lab=sa2}
+N 1820 -140 1820 -30 {lab=sa2}
+N 1820 30 1820 140 {lab=sb2}
+N 1820 140 1820 250 {lab=sb2}
+N 1820 310 1820 340 {lab=outn}
+N 1820 -140 1960 -140 {lab=sa2}
+N 1960 -140 1960 -110 {lab=sa2}
+N 1820 140 1960 140 {lab=sb2}
+N 1960 140 1960 110 {lab=sb2}
+N 1960 -50 1960 0 {lab=#net5}
+N 1960 0 1960 50 {lab=#net5}
+N 2120 -200 2120 -180 {lab=#net6}
+N 2120 -180 2120 -160 {lab=#net6}
+N 2080 -230 2060 -230 {lab=band2}
+N 2060 -230 2060 -180 {lab=band2}
+N 2060 -180 2060 -130 {lab=band2}
+N 2060 -130 2080 -130 {lab=band2}
+N 2060 -180 2040 -180 {lab=band2}
+N 2120 -260 2120 -290 {lab=vdd}
+N 2120 -100 2120 -80 {lab=vss}
+N 2120 -180 2200 -180 {lab=#net6}
+N 2200 -180 2200 -50 {lab=#net6}
+N 2200 -50 2220 -50 {lab=#net6}
+N 2260 -80 2260 -110 {lab=vdd}
+N 1960 0 2260 0 {lab=#net5}
+N 2260 0 2400 0 {lab=#net5}
+N 2400 0 2400 20 {lab=#net5}
+N 2260 -20 2260 0 {lab=#net5}
+N 2260 0 2260 20 {lab=#net5}
+N 2260 80 2260 110 {lab=vss}
+N 2400 80 2400 110 {lab=vss}
+N 2720 -310 2720 -340 {lab=outp}
+N 2720 -250 2720 -140 {lab=sa1}
+N 2720 -140 2720 -30 {lab=sa1}
+N 2720 30 2720 140 {lab=sb1}
+N 2720 140 2720 250 {lab=sb1}
+N 2720 310 2720 340 {lab=outn}
+N 2720 -140 2860 -140 {lab=sa1}
+N 2860 -140 2860 -110 {lab=sa1}
+N 2720 140 2860 140 {lab=sb1}
+N 2860 140 2860 110 {lab=sb1}
+N 2860 -50 2860 0 {lab=#net7}
+N 2860 0 2860 50 {lab=#net7}
+N 3020 -200 3020 -180 {lab=#net8}
+N 3020 -180 3020 -160 {lab=#net8}
+N 2980 -230 2960 -230 {lab=band1}
+N 2960 -230 2960 -180 {lab=band1}
+N 2960 -180 2960 -130 {lab=band1}
+N 2960 -130 2980 -130 {lab=band1}
+N 2960 -180 2940 -180 {lab=band1}
+N 3020 -260 3020 -290 {lab=vdd}
+N 3020 -100 3020 -80 {lab=vss}
+N 3020 -180 3100 -180 {lab=#net8}
+N 3100 -180 3100 -50 {lab=#net8}
+N 3100 -50 3120 -50 {lab=#net8}
+N 3160 -80 3160 -110 {lab=vdd}
+N 2860 0 3160 0 {lab=#net7}
+N 3160 0 3300 0 {lab=#net7}
+N 3300 0 3300 20 {lab=#net7}
+N 3160 -20 3160 0 {lab=#net7}
+N 3160 0 3160 20 {lab=#net7}
+N 3160 80 3160 110 {lab=vss}
+N 3300 80 3300 110 {lab=vss}
+N 3620 -310 3620 -340 {lab=outp}
+N 3620 -250 3620 -140 {lab=sa0}
+N 3620 -140 3620 -30 {lab=sa0}
+N 3620 30 3620 140 {lab=sb0}
+N 3620 140 3620 250 {lab=sb0}
+N 3620 310 3620 340 {lab=outn}
+N 3620 -140 3760 -140 {lab=sa0}
+N 3760 -140 3760 -110 {lab=sa0}
+N 3620 140 3760 140 {lab=sb0}
+N 3760 140 3760 110 {lab=sb0}
+N 3760 -50 3760 0 {lab=#net9}
+N 3760 0 3760 50 {lab=#net9}
+N 3920 -200 3920 -180 {lab=#net10}
+N 3920 -180 3920 -160 {lab=#net10}
+N 3880 -230 3860 -230 {lab=band0}
+N 3860 -230 3860 -180 {lab=band0}
+N 3860 -180 3860 -130 {lab=band0}
+N 3860 -130 3880 -130 {lab=band0}
+N 3860 -180 3840 -180 {lab=band0}
+N 3920 -260 3920 -290 {lab=vdd}
+N 3920 -100 3920 -80 {lab=vss}
+N 3920 -180 4000 -180 {lab=#net10}
+N 4000 -180 4000 -50 {lab=#net10}
+N 4000 -50 4020 -50 {lab=#net10}
+N 4060 -80 4060 -110 {lab=vdd}
+N 3760 0 4060 0 {lab=#net9}
+N 4060 0 4200 0 {lab=#net9}
+N 4200 0 4200 20 {lab=#net9}
+N 4060 -20 4060 0 {lab=#net9}
+N 4060 0 4060 20 {lab=#net9}
+N 4060 80 4060 110 {lab=vss}
+N 4200 80 4200 110 {lab=vss}
+C {iopin.sym} -360 -340 0 1 {name=p1 lab=outp}
+C {iopin.sym} -360 340 0 1 {name=p2 lab=outn}
+C {ipin.sym} -20 0 0 0 {name=p3 lab=band4}
+C {ipin.sym} 880 0 0 0 {name=p4 lab=band3}
+C {ipin.sym} 1780 0 0 0 {name=p5 lab=band2}
+C {ipin.sym} 2680 0 0 0 {name=p6 lab=band1}
+C {ipin.sym} 3580 0 0 0 {name=p7 lab=band0}
+C {iopin.sym} -360 -520 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -360 -490 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 0 0 0 {name=CFX model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3620 -280 0 0 {name=CP0 model=cap_mim_m3_1 W=4.36 L=4.36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3620 280 2 0 {name=CN0 model=cap_mim_m3_1 W=4.36 L=4.36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MSW0
 L=0.15
 W=10
 nf=1
@@ -40,22 +233,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 -30 0 0 {name=l7 lab=sa0}
-C {lab_pin.sym} 760 0 0 0 {name=l8 lab=band0}
-C {lab_pin.sym} 800 30 0 0 {name=l9 lab=sb0}
-C {lab_pin.sym} 800 0 0 0 {name=l10 lab=vss}
-T {switch Q well above coil Q} 810 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 0 0 {name=RA0 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l11 lab=sa0}
-C {lab_pin.sym} 1040 30 0 0 {name=l12 lab=bandb0}
-C {lab_pin.sym} 1020 0 0 0 {name=l13 lab=vss}
-T {off bias, far above tank impedance} 1070 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 0 0 {name=RB0 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l14 lab=sb0}
-C {lab_pin.sym} 1300 30 0 0 {name=l15 lab=bandb0}
-C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=vss}
-T {off bias, far above tank impedance} 1330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MIP0
+C {sky130_fd_pr/res_high_po_0p35.sym} 3760 -80 0 0 {name=RA0 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3760 80 2 1 {name=RB0 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -230 0 0 {name=MIP0
 L=0.15
 W=1
 nf=1
@@ -69,12 +249,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 30 0 0 {name=l17 lab=bandn0}
-C {lab_pin.sym} 1540 0 0 0 {name=l18 lab=band0}
-C {lab_pin.sym} 1580 -30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l20 lab=vdd}
-T {band bit inverter} 1590 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 0 0 0 {name=MIN0
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -130 0 0 {name=MIN0
 L=0.15
 W=0.5
 nf=1
@@ -88,12 +263,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -30 0 0 {name=l21 lab=bandn0}
-C {lab_pin.sym} 1800 0 0 0 {name=l22 lab=band0}
-C {lab_pin.sym} 1840 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1840 0 0 0 {name=l24 lab=vss}
-T {band bit inverter} 1850 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MFB0
+C {sky130_fd_pr/nfet_01v8.sym} 4040 -50 0 0 {name=MFB0
 L=0.15
 W=0.5
 nf=1
@@ -107,12 +277,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 -30 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 2060 0 0 0 {name=l26 lab=bandn0}
-C {lab_pin.sym} 2100 30 0 0 {name=l27 lab=bandb0}
-C {lab_pin.sym} 2100 0 0 0 {name=l28 lab=vss}
-T {off bias one Vt below vdd} 2110 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 0 0 0 {name=MPD0
+C {sky130_fd_pr/nfet_01v8.sym} 4040 50 0 0 {name=MPD0
 L=0.15
 W=0.5
 nf=1
@@ -126,20 +291,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2360 -30 0 0 {name=l29 lab=bandb0}
-C {lab_pin.sym} 2320 0 0 0 {name=l30 lab=band0}
-C {lab_pin.sym} 2360 30 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 2360 0 0 0 {name=l32 lab=vss}
-T {on bias to ground} 2370 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CP1 model=cap_mim_m3_1 W=4.36 L=4.36 MF=2 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l33 lab=outp}
-C {lab_pin.sym} 0 230 0 0 {name=l34 lab=sa1}
-T {2 unit bank step} 30 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 200 0 0 {name=CN1 model=cap_mim_m3_1 W=4.36 L=4.36 MF=2 spiceprefix=X}
-C {lab_pin.sym} 260 170 0 0 {name=l35 lab=outn}
-C {lab_pin.sym} 260 230 0 0 {name=l36 lab=sb1}
-T {2 unit bank step} 290 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MSW1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 -280 0 0 {name=CP1 model=cap_mim_m3_1 W=4.36 L=4.36 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 280 2 0 {name=CN1 model=cap_mim_m3_1 W=4.36 L=4.36 MF=2 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MSW1
 L=0.15
 W=20
 nf=2
@@ -153,22 +307,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 170 0 0 {name=l37 lab=sa1}
-C {lab_pin.sym} 500 200 0 0 {name=l38 lab=band1}
-C {lab_pin.sym} 540 230 0 0 {name=l39 lab=sb1}
-C {lab_pin.sym} 540 200 0 0 {name=l40 lab=vss}
-T {switch Q well above coil Q} 550 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 200 0 0 {name=RA1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 780 170 0 0 {name=l41 lab=sa1}
-C {lab_pin.sym} 780 230 0 0 {name=l42 lab=bandb1}
-C {lab_pin.sym} 760 200 0 0 {name=l43 lab=vss}
-T {off bias, far above tank impedance} 810 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 200 0 0 {name=RB1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 170 0 0 {name=l44 lab=sb1}
-C {lab_pin.sym} 1040 230 0 0 {name=l45 lab=bandb1}
-C {lab_pin.sym} 1020 200 0 0 {name=l46 lab=vss}
-T {off bias, far above tank impedance} 1070 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MIP1
+C {sky130_fd_pr/res_high_po_0p35.sym} 2860 -80 0 0 {name=RA1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2860 80 2 1 {name=RB1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -230 0 0 {name=MIP1
 L=0.15
 W=1
 nf=1
@@ -182,12 +323,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 230 0 0 {name=l47 lab=bandn1}
-C {lab_pin.sym} 1280 200 0 0 {name=l48 lab=band1}
-C {lab_pin.sym} 1320 170 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1320 200 0 0 {name=l50 lab=vdd}
-T {band bit inverter} 1330 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MIN1
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -130 0 0 {name=MIN1
 L=0.15
 W=0.5
 nf=1
@@ -201,12 +337,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 170 0 0 {name=l51 lab=bandn1}
-C {lab_pin.sym} 1540 200 0 0 {name=l52 lab=band1}
-C {lab_pin.sym} 1580 230 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 1580 200 0 0 {name=l54 lab=vss}
-T {band bit inverter} 1590 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 200 0 0 {name=MFB1
+C {sky130_fd_pr/nfet_01v8.sym} 3140 -50 0 0 {name=MFB1
 L=0.15
 W=0.5
 nf=1
@@ -220,12 +351,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 170 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1800 200 0 0 {name=l56 lab=bandn1}
-C {lab_pin.sym} 1840 230 0 0 {name=l57 lab=bandb1}
-C {lab_pin.sym} 1840 200 0 0 {name=l58 lab=vss}
-T {off bias one Vt below vdd} 1850 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 200 0 0 {name=MPD1
+C {sky130_fd_pr/nfet_01v8.sym} 3140 50 0 0 {name=MPD1
 L=0.15
 W=0.5
 nf=1
@@ -239,20 +365,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 170 0 0 {name=l59 lab=bandb1}
-C {lab_pin.sym} 2060 200 0 0 {name=l60 lab=band1}
-C {lab_pin.sym} 2100 230 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 2100 200 0 0 {name=l62 lab=vss}
-T {on bias to ground} 2110 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 200 0 0 {name=CP2 model=cap_mim_m3_1 W=4.36 L=4.36 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2340 170 0 0 {name=l63 lab=outp}
-C {lab_pin.sym} 2340 230 0 0 {name=l64 lab=sa2}
-T {4 unit bank step} 2370 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CN2 model=cap_mim_m3_1 W=4.36 L=4.36 MF=4 spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l65 lab=outn}
-C {lab_pin.sym} 0 430 0 0 {name=l66 lab=sb2}
-T {4 unit bank step} 30 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MSW2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -280 0 0 {name=CP2 model=cap_mim_m3_1 W=4.36 L=4.36 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 280 2 0 {name=CN2 model=cap_mim_m3_1 W=4.36 L=4.36 MF=4 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MSW2
 L=0.15
 W=40
 nf=4
@@ -266,22 +381,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 370 0 0 {name=l67 lab=sa2}
-C {lab_pin.sym} 240 400 0 0 {name=l68 lab=band2}
-C {lab_pin.sym} 280 430 0 0 {name=l69 lab=sb2}
-C {lab_pin.sym} 280 400 0 0 {name=l70 lab=vss}
-T {switch Q well above coil Q} 290 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 400 0 0 {name=RA2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 370 0 0 {name=l71 lab=sa2}
-C {lab_pin.sym} 520 430 0 0 {name=l72 lab=bandb2}
-C {lab_pin.sym} 500 400 0 0 {name=l73 lab=vss}
-T {off bias, far above tank impedance} 550 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 400 0 0 {name=RB2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 780 370 0 0 {name=l74 lab=sb2}
-C {lab_pin.sym} 780 430 0 0 {name=l75 lab=bandb2}
-C {lab_pin.sym} 760 400 0 0 {name=l76 lab=vss}
-T {off bias, far above tank impedance} 810 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MIP2
+C {sky130_fd_pr/res_high_po_0p35.sym} 1960 -80 0 0 {name=RA2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1960 80 2 1 {name=RB2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -230 0 0 {name=MIP2
 L=0.15
 W=1
 nf=1
@@ -295,12 +397,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 430 0 0 {name=l77 lab=bandn2}
-C {lab_pin.sym} 1020 400 0 0 {name=l78 lab=band2}
-C {lab_pin.sym} 1060 370 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1060 400 0 0 {name=l80 lab=vdd}
-T {band bit inverter} 1070 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MIN2
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -130 0 0 {name=MIN2
 L=0.15
 W=0.5
 nf=1
@@ -314,12 +411,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 370 0 0 {name=l81 lab=bandn2}
-C {lab_pin.sym} 1280 400 0 0 {name=l82 lab=band2}
-C {lab_pin.sym} 1320 430 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 1320 400 0 0 {name=l84 lab=vss}
-T {band bit inverter} 1330 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=MFB2
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -50 0 0 {name=MFB2
 L=0.15
 W=0.5
 nf=1
@@ -333,12 +425,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 370 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1540 400 0 0 {name=l86 lab=bandn2}
-C {lab_pin.sym} 1580 430 0 0 {name=l87 lab=bandb2}
-C {lab_pin.sym} 1580 400 0 0 {name=l88 lab=vss}
-T {off bias one Vt below vdd} 1590 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 400 0 0 {name=MPD2
+C {sky130_fd_pr/nfet_01v8.sym} 2240 50 0 0 {name=MPD2
 L=0.15
 W=0.5
 nf=1
@@ -352,20 +439,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 370 0 0 {name=l89 lab=bandb2}
-C {lab_pin.sym} 1800 400 0 0 {name=l90 lab=band2}
-C {lab_pin.sym} 1840 430 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1840 400 0 0 {name=l92 lab=vss}
-T {on bias to ground} 1850 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 400 0 0 {name=CP3 model=cap_mim_m3_1 W=4.36 L=4.36 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2080 370 0 0 {name=l93 lab=outp}
-C {lab_pin.sym} 2080 430 0 0 {name=l94 lab=sa3}
-T {8 unit bank step} 2110 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 400 0 0 {name=CN3 model=cap_mim_m3_1 W=4.36 L=4.36 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2340 370 0 0 {name=l95 lab=outn}
-C {lab_pin.sym} 2340 430 0 0 {name=l96 lab=sb3}
-T {8 unit bank step} 2370 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSW3
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -280 0 0 {name=CP3 model=cap_mim_m3_1 W=4.36 L=4.36 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 280 2 0 {name=CN3 model=cap_mim_m3_1 W=4.36 L=4.36 MF=8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MSW3
 L=0.15
 W=80
 nf=8
@@ -379,22 +455,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 0 {name=l97 lab=sa3}
-C {lab_pin.sym} -20 600 0 0 {name=l98 lab=band3}
-C {lab_pin.sym} 20 630 0 0 {name=l99 lab=sb3}
-C {lab_pin.sym} 20 600 0 0 {name=l100 lab=vss}
-T {switch Q well above coil Q} 30 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 600 0 0 {name=RA3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 570 0 0 {name=l101 lab=sa3}
-C {lab_pin.sym} 260 630 0 0 {name=l102 lab=bandb3}
-C {lab_pin.sym} 240 600 0 0 {name=l103 lab=vss}
-T {off bias, far above tank impedance} 290 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 600 0 0 {name=RB3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 570 0 0 {name=l104 lab=sb3}
-C {lab_pin.sym} 520 630 0 0 {name=l105 lab=bandb3}
-C {lab_pin.sym} 500 600 0 0 {name=l106 lab=vss}
-T {off bias, far above tank impedance} 550 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 600 0 0 {name=MIP3
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 -80 0 0 {name=RA3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 80 2 1 {name=RB3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -230 0 0 {name=MIP3
 L=0.15
 W=1
 nf=1
@@ -408,12 +471,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 630 0 0 {name=l107 lab=bandn3}
-C {lab_pin.sym} 760 600 0 0 {name=l108 lab=band3}
-C {lab_pin.sym} 800 570 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 800 600 0 0 {name=l110 lab=vdd}
-T {band bit inverter} 810 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MIN3
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -130 0 0 {name=MIN3
 L=0.15
 W=0.5
 nf=1
@@ -427,12 +485,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 570 0 0 {name=l111 lab=bandn3}
-C {lab_pin.sym} 1020 600 0 0 {name=l112 lab=band3}
-C {lab_pin.sym} 1060 630 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 1060 600 0 0 {name=l114 lab=vss}
-T {band bit inverter} 1070 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MFB3
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -50 0 0 {name=MFB3
 L=0.15
 W=0.5
 nf=1
@@ -446,12 +499,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 570 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 1280 600 0 0 {name=l116 lab=bandn3}
-C {lab_pin.sym} 1320 630 0 0 {name=l117 lab=bandb3}
-C {lab_pin.sym} 1320 600 0 0 {name=l118 lab=vss}
-T {off bias one Vt below vdd} 1330 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=MPD3
+C {sky130_fd_pr/nfet_01v8.sym} 1340 50 0 0 {name=MPD3
 L=0.15
 W=0.5
 nf=1
@@ -465,20 +513,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 570 0 0 {name=l119 lab=bandb3}
-C {lab_pin.sym} 1540 600 0 0 {name=l120 lab=band3}
-C {lab_pin.sym} 1580 630 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 1580 600 0 0 {name=l122 lab=vss}
-T {on bias to ground} 1590 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 600 0 0 {name=CP4 model=cap_mim_m3_1 W=4.36 L=4.36 MF=16 spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 0 {name=l123 lab=outp}
-C {lab_pin.sym} 1820 630 0 0 {name=l124 lab=sa4}
-T {16 unit bank step} 1850 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 600 0 0 {name=CN4 model=cap_mim_m3_1 W=4.36 L=4.36 MF=16 spiceprefix=X}
-C {lab_pin.sym} 2080 570 0 0 {name=l125 lab=outn}
-C {lab_pin.sym} 2080 630 0 0 {name=l126 lab=sb4}
-T {16 unit bank step} 2110 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 600 0 0 {name=MSW4
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -280 0 0 {name=CP4 model=cap_mim_m3_1 W=4.36 L=4.36 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 280 2 0 {name=CN4 model=cap_mim_m3_1 W=4.36 L=4.36 MF=16 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSW4
 L=0.15
 W=160
 nf=16
@@ -492,22 +529,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2360 570 0 0 {name=l127 lab=sa4}
-C {lab_pin.sym} 2320 600 0 0 {name=l128 lab=band4}
-C {lab_pin.sym} 2360 630 0 0 {name=l129 lab=sb4}
-C {lab_pin.sym} 2360 600 0 0 {name=l130 lab=vss}
-T {switch Q well above coil Q} 2370 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 800 0 0 {name=RA4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 770 0 0 {name=l131 lab=sa4}
-C {lab_pin.sym} 0 830 0 0 {name=l132 lab=bandb4}
-C {lab_pin.sym} -20 800 0 0 {name=l133 lab=vss}
-T {off bias, far above tank impedance} 30 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 800 0 0 {name=RB4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 770 0 0 {name=l134 lab=sb4}
-C {lab_pin.sym} 260 830 0 0 {name=l135 lab=bandb4}
-C {lab_pin.sym} 240 800 0 0 {name=l136 lab=vss}
-T {off bias, far above tank impedance} 290 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 800 0 0 {name=MIP4
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 -80 0 0 {name=RA4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 80 2 1 {name=RB4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -230 0 0 {name=MIP4
 L=0.15
 W=1
 nf=1
@@ -521,12 +545,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 830 0 0 {name=l137 lab=bandn4}
-C {lab_pin.sym} 500 800 0 0 {name=l138 lab=band4}
-C {lab_pin.sym} 540 770 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 540 800 0 0 {name=l140 lab=vdd}
-T {band bit inverter} 550 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=MIN4
+C {sky130_fd_pr/nfet_01v8.sym} 300 -130 0 0 {name=MIN4
 L=0.15
 W=0.5
 nf=1
@@ -540,12 +559,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 770 0 0 {name=l141 lab=bandn4}
-C {lab_pin.sym} 760 800 0 0 {name=l142 lab=band4}
-C {lab_pin.sym} 800 830 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 800 800 0 0 {name=l144 lab=vss}
-T {band bit inverter} 810 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MFB4
+C {sky130_fd_pr/nfet_01v8.sym} 440 -50 0 0 {name=MFB4
 L=0.15
 W=0.5
 nf=1
@@ -559,12 +573,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 770 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 1020 800 0 0 {name=l146 lab=bandn4}
-C {lab_pin.sym} 1060 830 0 0 {name=l147 lab=bandb4}
-C {lab_pin.sym} 1060 800 0 0 {name=l148 lab=vss}
-T {off bias one Vt below vdd} 1070 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MPD4
+C {sky130_fd_pr/nfet_01v8.sym} 440 50 0 0 {name=MPD4
 L=0.15
 W=0.5
 nf=1
@@ -578,12 +587,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 770 0 0 {name=l149 lab=bandb4}
-C {lab_pin.sym} 1280 800 0 0 {name=l150 lab=band4}
-C {lab_pin.sym} 1320 830 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 1320 800 0 0 {name=l152 lab=vss}
-T {on bias to ground} 1330 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MGA4
+C {sky130_fd_pr/nfet_01v8.sym} -100 -110 0 0 {name=MGA4
 L=0.15
 W=20
 nf=2
@@ -597,12 +601,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 970 0 0 {name=l153 lab=sa4}
-C {lab_pin.sym} -20 1000 0 0 {name=l154 lab=band4}
-C {lab_pin.sym} 20 1030 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 20 1000 0 0 {name=l156 lab=vss}
-T {holds the on switch's node near ground against the tank's 2f common mode} 10 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MGB4
+C {sky130_fd_pr/nfet_01v8.sym} -100 170 0 0 {name=MGB4
 L=0.15
 W=20
 nf=2
@@ -616,12 +615,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 970 0 0 {name=l157 lab=sb4}
-C {lab_pin.sym} 240 1000 0 0 {name=l158 lab=band4}
-C {lab_pin.sym} 280 1030 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 280 1000 0 0 {name=l160 lab=vss}
-T {holds the on switch's node near ground against the tank's 2f common mode} 270 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MGA3
+C {sky130_fd_pr/nfet_01v8.sym} 800 -110 0 0 {name=MGA3
 L=0.15
 W=10
 nf=1
@@ -635,12 +629,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 970 0 0 {name=l161 lab=sa3}
-C {lab_pin.sym} 500 1000 0 0 {name=l162 lab=band3}
-C {lab_pin.sym} 540 1030 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 540 1000 0 0 {name=l164 lab=vss}
-T {holds the on switch's node near ground against the tank's 2f common mode} 530 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1000 0 0 {name=MGB3
+C {sky130_fd_pr/nfet_01v8.sym} 800 170 0 0 {name=MGB3
 L=0.15
 W=10
 nf=1
@@ -654,33 +643,105 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 970 0 0 {name=l165 lab=sb3}
-C {lab_pin.sym} 760 1000 0 0 {name=l166 lab=band3}
-C {lab_pin.sym} 800 1030 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 800 1000 0 0 {name=l168 lab=vss}
-T {holds the on switch's node near ground against the tank's 2f common mode} 790 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 30 1400 0 0 {name=RBL0 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 30 1370 0 0 {name=lbl0a lab=bandb0}
-C {lab_pin.sym} 30 1430 0 0 {name=lbl0b lab=vss}
-C {lab_pin.sym} 10 1400 0 0 {name=lbl0c lab=vss}
-T {off level bleeder, keeps the follower out of its slow tail} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 290 1400 0 0 {name=RBL1 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 290 1370 0 0 {name=lbl1a lab=bandb1}
-C {lab_pin.sym} 290 1430 0 0 {name=lbl1b lab=vss}
-C {lab_pin.sym} 270 1400 0 0 {name=lbl1c lab=vss}
-T {off level bleeder, keeps the follower out of its slow tail} 320 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 550 1400 0 0 {name=RBL2 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 550 1370 0 0 {name=lbl2a lab=bandb2}
-C {lab_pin.sym} 550 1430 0 0 {name=lbl2b lab=vss}
-C {lab_pin.sym} 530 1400 0 0 {name=lbl2c lab=vss}
-T {off level bleeder, keeps the follower out of its slow tail} 580 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 810 1400 0 0 {name=RBL3 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 810 1370 0 0 {name=lbl3a lab=bandb3}
-C {lab_pin.sym} 810 1430 0 0 {name=lbl3b lab=vss}
-C {lab_pin.sym} 790 1400 0 0 {name=lbl3c lab=vss}
-T {off level bleeder, keeps the follower out of its slow tail} 840 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1070 1400 0 0 {name=RBL4 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1070 1370 0 0 {name=lbl4a lab=bandb4}
-C {lab_pin.sym} 1070 1430 0 0 {name=lbl4b lab=vss}
-C {lab_pin.sym} 1050 1400 0 0 {name=lbl4c lab=vss}
-T {off level bleeder, keeps the follower out of its slow tail} 1100 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4200 50 0 0 {name=RBL0 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 50 0 0 {name=RBL1 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2400 50 0 0 {name=RBL2 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 50 0 0 {name=RBL3 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 50 0 0 {name=RBL4 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 20 -140 0 0 {name=l1 lab=sa4}
+C {lab_wire.sym} 20 140 0 0 {name=l2 lab=sb4}
+C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 140 -80 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 140 80 0 0 {name=l5 lab=vss}
+C {lab_pin.sym} 240 -180 0 0 {name=l6 lab=band4}
+C {lab_pin.sym} 320 -290 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 320 -80 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 320 -230 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 320 -130 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 460 -110 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 50 0 0 {name=l12 lab=band4}
+C {lab_pin.sym} 460 110 0 0 {name=l13 lab=vss}
+C {lab_pin.sym} 600 110 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 460 -50 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 460 50 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 580 50 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} -120 -110 0 0 {name=l18 lab=band4}
+C {lab_pin.sym} -80 -60 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} -80 -110 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} -120 170 0 0 {name=l21 lab=band4}
+C {lab_pin.sym} -80 220 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} -80 170 0 1 {name=l23 lab=vss}
+C {lab_wire.sym} 920 -140 0 0 {name=l24 lab=sa3}
+C {lab_wire.sym} 920 140 0 0 {name=l25 lab=sb3}
+C {lab_pin.sym} 920 0 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 1040 -80 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1040 80 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 1140 -180 0 0 {name=l29 lab=band3}
+C {lab_pin.sym} 1220 -290 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 1220 -80 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1220 -230 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 1220 -130 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1360 -110 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 1320 50 0 0 {name=l35 lab=band3}
+C {lab_pin.sym} 1360 110 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 1500 110 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 1360 -50 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1360 50 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1480 50 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 780 -110 0 0 {name=l41 lab=band3}
+C {lab_pin.sym} 820 -60 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 820 -110 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 780 170 0 0 {name=l44 lab=band3}
+C {lab_pin.sym} 820 220 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 820 170 0 1 {name=l46 lab=vss}
+C {lab_wire.sym} 1820 -140 0 0 {name=l47 lab=sa2}
+C {lab_wire.sym} 1820 140 0 0 {name=l48 lab=sb2}
+C {lab_pin.sym} 1820 0 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1940 -80 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1940 80 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 2040 -180 0 0 {name=l52 lab=band2}
+C {lab_pin.sym} 2120 -290 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 2120 -80 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 2120 -230 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 2120 -130 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 2260 -110 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 2220 50 0 0 {name=l58 lab=band2}
+C {lab_pin.sym} 2260 110 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 2400 110 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 2260 -50 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 2260 50 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 2380 50 0 0 {name=l63 lab=vss}
+C {lab_wire.sym} 2720 -140 0 0 {name=l64 lab=sa1}
+C {lab_wire.sym} 2720 140 0 0 {name=l65 lab=sb1}
+C {lab_pin.sym} 2720 0 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 2840 -80 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 2840 80 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 2940 -180 0 0 {name=l69 lab=band1}
+C {lab_pin.sym} 3020 -290 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 3020 -80 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 3020 -230 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 3020 -130 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 3160 -110 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 3120 50 0 0 {name=l75 lab=band1}
+C {lab_pin.sym} 3160 110 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 3300 110 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 3160 -50 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 3160 50 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 3280 50 0 0 {name=l80 lab=vss}
+C {lab_wire.sym} 3620 -140 0 0 {name=l81 lab=sa0}
+C {lab_wire.sym} 3620 140 0 0 {name=l82 lab=sb0}
+C {lab_pin.sym} 3620 0 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 3740 -80 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 3740 80 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 3840 -180 0 0 {name=l86 lab=band0}
+C {lab_pin.sym} 3920 -290 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 3920 -80 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 3920 -230 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 3920 -130 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 4060 -110 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 4020 50 0 0 {name=l92 lab=band0}
+C {lab_pin.sym} 4060 110 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 4200 110 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 4060 -50 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 4060 50 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 4180 50 0 0 {name=l97 lab=vss}
