@@ -4,197 +4,266 @@ K {}
 V {}
 S {}
 E {}
-T {Clocked comparator} 0 -400 0 0 0.4 0.4 {}
-C {iopin.sym} -300 -300 0 0 {name=p1 lab=inp}
-C {iopin.sym} -300 -270 0 0 {name=p2 lab=inn}
-C {iopin.sym} -300 -240 0 0 {name=p3 lab=clk}
-C {iopin.sym} -300 -210 0 0 {name=p4 lab=out}
-C {iopin.sym} -300 -180 0 0 {name=p5 lab=en}
-C {iopin.sym} -300 -150 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -300 -120 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPG1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=clkn}
-C {lab_pin.sym} -20 0 2 0 {name=l2 lab=clk}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {drives tail and four reset gates} 40 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPG2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 30 0 0 {name=l5 lab=clkn}
-C {lab_pin.sym} 240 0 2 0 {name=l6 lab=en}
-C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
-T {drives tail and four reset gates} 300 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MNG1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=clkn}
-C {lab_pin.sym} 500 0 2 0 {name=l10 lab=clk}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=gate1}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {series pair of clock NAND} 560 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNG2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=gate1}
-C {lab_pin.sym} 760 0 2 0 {name=l14 lab=en}
-C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {series pair of clock NAND} 820 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MTAIL W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=tail}
-C {lab_pin.sym} 1020 0 2 0 {name=l18 lab=clkn}
-C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
-T {tail switch, fast evaluation} 1080 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MINP W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=x1}
-C {lab_pin.sym} 1280 0 2 0 {name=l22 lab=inp}
-C {lab_pin.sym} 1320 -30 0 0 {name=l23 lab=tail}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd}
-T {low Vt PMOS, works to 1.35 V input at 1.71 V} 1340 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MINN W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=x2}
-C {lab_pin.sym} -20 200 2 0 {name=l26 lab=inn}
-C {lab_pin.sym} 20 170 0 0 {name=l27 lab=tail}
-C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
-T {low Vt PMOS, works to 1.35 V input at 1.71 V} 40 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPL1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 230 0 0 {name=l29 lab=lat1}
-C {lab_pin.sym} 240 200 2 0 {name=l30 lab=lat2}
-C {lab_pin.sym} 280 170 0 0 {name=l31 lab=x1}
-C {lab_pin.sym} 280 200 0 0 {name=l32 lab=vdd}
-T {regenerative pair} 300 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=MPL2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 230 0 0 {name=l33 lab=lat2}
-C {lab_pin.sym} 500 200 2 0 {name=l34 lab=lat1}
-C {lab_pin.sym} 540 170 0 0 {name=l35 lab=x2}
-C {lab_pin.sym} 540 200 0 0 {name=l36 lab=vdd}
-T {regenerative pair} 560 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MNL1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l37 lab=lat1}
-C {lab_pin.sym} 760 200 2 0 {name=l38 lab=lat2}
-C {lab_pin.sym} 800 230 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 800 200 0 0 {name=l40 lab=vss}
-T {regenerative pair} 820 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MNL2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 0 {name=l41 lab=lat2}
-C {lab_pin.sym} 1020 200 2 0 {name=l42 lab=lat1}
-C {lab_pin.sym} 1060 230 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1060 200 0 0 {name=l44 lab=vss}
-T {regenerative pair} 1080 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MNR1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 0 {name=l45 lab=lat1}
-C {lab_pin.sym} 1280 200 2 0 {name=l46 lab=clkn}
-C {lab_pin.sym} 1320 230 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1320 200 0 0 {name=l48 lab=vss}
-T {reset, small to limit load} 1340 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNR2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l49 lab=lat2}
-C {lab_pin.sym} -20 400 2 0 {name=l50 lab=clkn}
-C {lab_pin.sym} 20 430 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
-T {reset, small to limit load} 40 435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MNX1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 370 0 0 {name=l53 lab=x1}
-C {lab_pin.sym} 240 400 2 0 {name=l54 lab=clkn}
-C {lab_pin.sym} 280 430 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 280 400 0 0 {name=l56 lab=vss}
-T {resets input drain, no memory} 300 435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MNX2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 370 0 0 {name=l57 lab=x2}
-C {lab_pin.sym} 500 400 2 0 {name=l58 lab=clkn}
-C {lab_pin.sym} 540 430 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 540 400 0 0 {name=l60 lab=vss}
-T {resets input drain, no memory} 560 435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MPS1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 430 0 0 {name=l61 lab=set1b}
-C {lab_pin.sym} 760 400 2 0 {name=l62 lab=lat1}
-C {lab_pin.sym} 800 370 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 800 400 0 0 {name=l64 lab=vdd}
-T {buffer, keeps core load state independent} 820 435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MNS1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 0 {name=l65 lab=set1b}
-C {lab_pin.sym} 1020 400 2 0 {name=l66 lab=lat1}
-C {lab_pin.sym} 1060 430 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 1060 400 0 0 {name=l68 lab=vss}
-T {buffer, keeps core load state independent} 1080 435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPS2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 430 0 0 {name=l69 lab=set2b}
-C {lab_pin.sym} 1280 400 2 0 {name=l70 lab=lat2}
-C {lab_pin.sym} 1320 370 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1320 400 0 0 {name=l72 lab=vdd}
-T {buffer, keeps core load state independent} 1340 435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNS2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l73 lab=set2b}
-C {lab_pin.sym} -20 600 2 0 {name=l74 lab=lat2}
-C {lab_pin.sym} 20 630 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l76 lab=vss}
-T {buffer, keeps core load state independent} 40 635 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MPQ1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 630 0 0 {name=l77 lab=q}
-C {lab_pin.sym} 240 600 2 0 {name=l78 lab=set2b}
-C {lab_pin.sym} 280 570 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 280 600 0 0 {name=l80 lab=vdd}
-T {set NAND} 300 635 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MPQ2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l81 lab=q}
-C {lab_pin.sym} 500 600 2 0 {name=l82 lab=qb}
-C {lab_pin.sym} 540 570 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 540 600 0 0 {name=l84 lab=vdd}
-T {set NAND} 560 635 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNQ1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l85 lab=q}
-C {lab_pin.sym} 760 600 2 0 {name=l86 lab=set2b}
-C {lab_pin.sym} 800 630 0 0 {name=l87 lab=nandq}
-C {lab_pin.sym} 800 600 0 0 {name=l88 lab=vss}
-T {set NAND} 820 635 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MNQ2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 0 {name=l89 lab=nandq}
-C {lab_pin.sym} 1020 600 2 0 {name=l90 lab=qb}
-C {lab_pin.sym} 1060 630 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1060 600 0 0 {name=l92 lab=vss}
-T {set NAND} 1080 635 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=MPB1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 630 0 0 {name=l93 lab=qb}
-C {lab_pin.sym} 1280 600 2 0 {name=l94 lab=set1b}
-C {lab_pin.sym} 1320 570 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 1320 600 0 0 {name=l96 lab=vdd}
-T {reset NAND} 1340 635 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPB2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=l97 lab=qb}
-C {lab_pin.sym} -20 800 2 0 {name=l98 lab=q}
-C {lab_pin.sym} 20 770 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 20 800 0 0 {name=l100 lab=vdd}
-T {reset NAND} 40 835 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MPB3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 830 0 0 {name=l101 lab=qb}
-C {lab_pin.sym} 240 800 2 0 {name=l102 lab=en}
-C {lab_pin.sym} 280 770 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 280 800 0 0 {name=l104 lab=vdd}
-T {en low forces qb high} 300 835 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MNB1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 770 0 0 {name=l105 lab=qb}
-C {lab_pin.sym} 500 800 2 0 {name=l106 lab=set1b}
-C {lab_pin.sym} 540 830 0 0 {name=l107 lab=nandb1}
-C {lab_pin.sym} 540 800 0 0 {name=l108 lab=vss}
-T {reset NAND} 560 835 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=MNB2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l109 lab=nandb1}
-C {lab_pin.sym} 760 800 2 0 {name=l110 lab=q}
-C {lab_pin.sym} 800 830 0 0 {name=l111 lab=nandb2}
-C {lab_pin.sym} 800 800 0 0 {name=l112 lab=vss}
-T {reset NAND} 820 835 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MNB3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 0 {name=l113 lab=nandb2}
-C {lab_pin.sym} 1020 800 2 0 {name=l114 lab=en}
-C {lab_pin.sym} 1060 830 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 1060 800 0 0 {name=l116 lab=vss}
-T {reset NAND} 1080 835 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MPO W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 830 0 0 {name=l117 lab=out}
-C {lab_pin.sym} 1280 800 2 0 {name=l118 lab=qb}
-C {lab_pin.sym} 1320 770 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 1320 800 0 0 {name=l120 lab=vdd}
-T {output buffer, drives logic input} 1340 835 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNO W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l121 lab=out}
-C {lab_pin.sym} -20 1000 2 0 {name=l122 lab=qb}
-C {lab_pin.sym} 20 1030 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 20 1000 0 0 {name=l124 lab=vss}
-T {output buffer, drives logic input} 40 1035 0 0 0.15 0.15 {}
+C {ipin.sym} 380 -200 0 0 {name=p1 lab=inp}
+C {ipin.sym} 820 -200 2 0 {name=p2 lab=inn}
+C {ipin.sym} -60 -230 0 0 {name=p3 lab=clk}
+C {opin.sym} 2320 0 0 0 {name=p4 lab=out}
+C {ipin.sym} -60 -100 0 0 {name=p5 lab=en}
+C {iopin.sym} -80 -500 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -80 -470 0 0 {name=p7 lab=vss}
+T {Clocked comparator} -60 -600 0 0 0.5 0.5 {}
+T {Clock gate} 0 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -300 0 0 {name=MPG1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -300 0 0 {name=MPG2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -160 0 0 {name=MNG1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -40 0 0 {name=MNG2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 80 -300 80 -330 {}
+N 80 -330 80 -350 {}
+C {lab_pin.sym} 80 -350 1 0 {name=l1 sig_type=std_logic lab=vdd}
+N 240 -300 240 -330 {}
+N 240 -330 240 -350 {}
+C {lab_pin.sym} 240 -350 1 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -160 0 1 {name=l3 sig_type=std_logic lab=vss}
+N 80 -40 80 -10 {}
+N 80 -10 80 10 {}
+C {lab_pin.sym} 80 10 3 0 {name=l4 sig_type=std_logic lab=vss}
+N 80 -270 80 -230 {}
+N 80 -230 80 -190 {}
+N 80 -230 240 -230 {}
+N 240 -230 240 -270 {}
+N 80 -130 80 -70 {}
+N -60 -230 40 -230 {}
+N 40 -300 40 -230 {}
+N 40 -230 40 -160 {}
+N -60 -100 0 -100 {}
+N 40 -40 0 -40 {}
+N 0 -40 0 -100 {}
+N 0 -100 0 -360 {}
+N 0 -360 200 -360 {}
+N 200 -360 200 -300 {}
+T {drives tail and} 120 -420 0 0 0.2 0.2 {}
+T {four reset gates} 120 -400 0 0 0.2 0.2 {}
+T {series pair} 110 -100 0 0 0.2 0.2 {}
+T {of clock NAND} 110 -80 0 0 0.2 0.2 {}
+N 240 -230 260 -230 {}
+N 260 -230 260 -400 {}
+N 260 -400 560 -400 {}
+N 260 -230 260 -30 {}
+N 260 -30 320 -30 {}
+T {Tail and input pair} 480 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -340 0 0 {name=MTAIL W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 600 -340 600 -370 {}
+N 600 -370 600 -390 {}
+C {lab_pin.sym} 600 -390 1 0 {name=l5 sig_type=std_logic lab=vdd}
+N 560 -400 560 -340 {}
+N 560 -400 940 -400 {}
+N 940 -400 940 -90 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -200 0 0 {name=MINP W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -200 0 1 {name=MINN W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 -200 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 -200 0 0 {name=l7 sig_type=std_logic lab=vdd}
+N 600 -310 600 -260 {}
+N 480 -260 600 -260 {}
+N 600 -260 720 -260 {}
+N 480 -260 480 -230 {}
+N 720 -260 720 -230 {}
+N 380 -200 440 -200 {}
+N 760 -200 820 -200 {}
+T {tail switch,} 700 -360 0 0 0.2 0.2 {}
+T {fast evaluation} 700 -340 0 0 0.2 0.2 {}
+T {low Vt PMOS, works to 1.35 V} 470 -150 0 0 0.2 0.2 {}
+T {input at 1.71 V} 470 -130 0 0 0.2 0.2 {}
+T {Regenerative latch} 520 -90 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -40 0 1 {name=MPL1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -40 0 0 {name=MPL2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 1 {name=MNL1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MNL2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -40 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 -40 0 1 {name=l9 sig_type=std_logic lab=vdd}
+N 480 100 480 130 {}
+N 480 130 480 150 {}
+C {lab_pin.sym} 480 150 3 0 {name=l10 sig_type=std_logic lab=vss}
+N 720 100 720 130 {}
+N 720 130 720 150 {}
+C {lab_pin.sym} 720 150 3 0 {name=l11 sig_type=std_logic lab=vss}
+N 480 -170 480 -120 {}
+N 480 -120 480 -70 {}
+N 720 -170 720 -120 {}
+N 720 -120 720 -70 {}
+N 480 -10 480 0 {}
+N 480 0 480 70 {}
+N 720 -10 720 0 {}
+N 720 0 720 60 {}
+N 720 60 720 70 {}
+N 520 -40 520 60 {}
+N 520 60 520 100 {}
+N 680 -40 680 0 {}
+N 680 0 680 100 {}
+N 480 0 680 0 {}
+N 720 60 520 60 {}
+T {regenerative pair} 550 150 0 0 0.2 0.2 {}
+T {Reset} 300 -170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -90 0 0 {name=MNX1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 30 0 0 {name=MNR1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -90 0 1 {name=MNX2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 30 0 1 {name=MNR2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 360 -90 360 -60 {}
+N 360 -60 360 -40 {}
+C {lab_pin.sym} 360 -40 3 0 {name=l12 sig_type=std_logic lab=vss}
+N 360 30 360 60 {}
+N 360 60 360 80 {}
+C {lab_pin.sym} 360 80 3 0 {name=l13 sig_type=std_logic lab=vss}
+N 900 -90 900 -60 {}
+N 900 -60 900 -40 {}
+C {lab_pin.sym} 900 -40 3 0 {name=l14 sig_type=std_logic lab=vss}
+N 900 30 900 60 {}
+N 900 60 900 80 {}
+C {lab_pin.sym} 900 80 3 0 {name=l15 sig_type=std_logic lab=vss}
+N 480 -120 360 -120 {}
+N 480 0 360 0 {}
+N 720 -120 900 -120 {}
+N 720 0 900 0 {}
+N 320 -90 320 -30 {}
+N 320 -30 320 30 {}
+N 940 -90 940 30 {}
+T {resets input drain,} 190 -40 0 0 0.2 0.2 {}
+T {no memory} 190 -20 0 0 0.2 0.2 {}
+T {reset, small} 190 80 0 0 0.2 0.2 {}
+T {to limit load} 190 100 0 0 0.2 0.2 {}
+T {resets input drain,} 970 -40 0 0 0.2 0.2 {}
+T {no memory} 970 -20 0 0 0.2 0.2 {}
+T {reset, small} 970 80 0 0 0.2 0.2 {}
+T {to limit load} 970 100 0 0 0.2 0.2 {}
+N 680 100 680 200 {}
+N 680 200 1140 200 {}
+N 900 0 1140 0 {}
+T {Set buffers} 1140 -170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -60 0 0 {name=MPS2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 60 0 0 {name=MNS2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -60 0 0 {name=MPS1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 60 0 0 {name=MNS1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1360 -60 1360 -90 {}
+N 1360 -90 1360 -110 {}
+C {lab_pin.sym} 1360 -110 1 0 {name=l16 sig_type=std_logic lab=vdd}
+N 1200 -60 1200 -90 {}
+N 1200 -90 1200 -110 {}
+C {lab_pin.sym} 1200 -110 1 0 {name=l17 sig_type=std_logic lab=vdd}
+N 1360 60 1360 90 {}
+N 1360 90 1360 110 {}
+C {lab_pin.sym} 1360 110 3 0 {name=l18 sig_type=std_logic lab=vss}
+N 1200 60 1200 90 {}
+N 1200 90 1200 110 {}
+C {lab_pin.sym} 1200 110 3 0 {name=l19 sig_type=std_logic lab=vss}
+N 1160 -60 1160 0 {}
+N 1160 0 1160 60 {}
+N 1140 0 1160 0 {}
+N 1200 -30 1200 0 {}
+N 1200 0 1200 30 {}
+N 1320 -60 1320 60 {}
+N 1140 200 1320 200 {}
+N 1320 200 1320 60 {}
+N 1360 -30 1360 0 {}
+N 1360 0 1360 30 {}
+T {buffer, keeps core load} 1140 140 0 0 0.2 0.2 {}
+T {state independent} 1140 160 0 0 0.2 0.2 {}
+T {SR latch} 1520 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -200 0 0 {name=MPB1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -200 0 0 {name=MPB2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -200 0 0 {name=MPB3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -80 0 0 {name=MNB1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 40 0 0 {name=MNB2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 160 0 0 {name=MNB3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=MPQ1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 -200 0 0 {name=MPQ2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -80 0 0 {name=MNQ1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 40 0 0 {name=MNQ2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1560 -200 1560 -230 {}
+N 1560 -230 1560 -250 {}
+C {lab_pin.sym} 1560 -250 1 0 {name=l20 sig_type=std_logic lab=vdd}
+N 1680 -200 1680 -230 {}
+N 1680 -230 1680 -250 {}
+C {lab_pin.sym} 1680 -250 1 0 {name=l21 sig_type=std_logic lab=vdd}
+N 1800 -200 1800 -230 {}
+N 1800 -230 1800 -250 {}
+C {lab_pin.sym} 1800 -250 1 0 {name=l22 sig_type=std_logic lab=vdd}
+N 1920 -200 1920 -230 {}
+N 1920 -230 1920 -250 {}
+C {lab_pin.sym} 1920 -250 1 0 {name=l23 sig_type=std_logic lab=vdd}
+N 2040 -200 2040 -230 {}
+N 2040 -230 2040 -250 {}
+C {lab_pin.sym} 2040 -250 1 0 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1560 -80 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1560 40 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 -80 0 1 {name=l27 sig_type=std_logic lab=vss}
+N 1560 160 1560 190 {}
+N 1560 190 1560 210 {}
+C {lab_pin.sym} 1560 210 3 0 {name=l28 sig_type=std_logic lab=vss}
+N 1920 40 1920 70 {}
+N 1920 70 1920 90 {}
+C {lab_pin.sym} 1920 90 3 0 {name=l29 sig_type=std_logic lab=vss}
+N 1560 -170 1560 -130 {}
+N 1560 -130 1560 -110 {}
+N 1560 -130 1680 -130 {}
+N 1680 -130 1800 -130 {}
+N 1680 -170 1680 -130 {}
+N 1800 -170 1800 -130 {}
+N 1560 -50 1560 10 {}
+N 1560 70 1560 130 {}
+N 1920 -170 1920 -130 {}
+N 1920 -130 1920 -110 {}
+N 1920 -130 2040 -130 {}
+N 2040 -130 2040 -170 {}
+N 1920 -50 1920 10 {}
+N 1360 -30 1360 0 {}
+N 1360 0 1420 0 {}
+N 1420 0 1420 -140 {}
+N 1420 -140 1520 -140 {}
+N 1520 -200 1520 -140 {}
+N 1520 -140 1520 -80 {}
+N 1200 -30 1200 0 {}
+N 1200 0 1240 0 {}
+N 1240 0 1240 -340 {}
+N 1240 -340 1860 -340 {}
+N 1860 -340 1860 -140 {}
+N 1860 -140 1880 -140 {}
+N 1880 -200 1880 -140 {}
+N 1880 -140 1880 -80 {}
+C {lab_pin.sym} 1760 -200 0 0 {name=l30 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1520 160 0 0 {name=l31 sig_type=std_logic lab=en}
+N 2040 -130 2080 -130 {}
+N 2080 -130 2080 250 {}
+N 2080 250 1460 250 {}
+N 1460 250 1460 40 {}
+N 1460 40 1520 40 {}
+N 1460 40 1460 -320 {}
+N 1460 -320 1620 -320 {}
+N 1620 -320 1620 -200 {}
+N 1620 -200 1640 -200 {}
+N 1800 -130 1840 -130 {}
+N 1840 -130 1840 40 {}
+N 1840 40 1880 40 {}
+N 1840 -130 1840 -360 {}
+N 1840 -360 1980 -360 {}
+N 1980 -360 1980 -200 {}
+N 1980 -200 2000 -200 {}
+N 1980 -360 2180 -360 {}
+T {reset NAND} 1590 -30 0 0 0.2 0.2 {}
+T {en low forces qb high} 1720 -110 0 0 0.2 0.2 {}
+T {set NAND} 1950 -30 0 0 0.2 0.2 {}
+T {Output buffer} 2140 -170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -60 0 0 {name=MPO W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 60 0 0 {name=MNO W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2220 -60 2220 -90 {}
+N 2220 -90 2220 -110 {}
+C {lab_pin.sym} 2220 -110 1 0 {name=l32 sig_type=std_logic lab=vdd}
+N 2220 60 2220 90 {}
+N 2220 90 2220 110 {}
+C {lab_pin.sym} 2220 110 3 0 {name=l33 sig_type=std_logic lab=vss}
+N 2180 -360 2180 -60 {}
+N 2180 -60 2180 0 {}
+N 2180 0 2180 60 {}
+N 2220 -30 2220 0 {}
+N 2220 0 2220 30 {}
+N 2220 0 2320 0 {}
+T {output buffer,} 2250 100 0 0 0.2 0.2 {}
+T {drives logic input} 2250 120 0 0 0.2 0.2 {}
