@@ -16,7 +16,7 @@ C {opin.sym} 380 10 2 0 {name=p9 lab=vctrl}
 C {iopin.sym} -460 -560 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -460 -530 0 0 {name=p11 lab=vss}
 T {Charge pump} -460 -640 0 0 0.5 0.5 {}
-T {Enable} -400 -180 0 0 0.3 0.3 {}
+T {Enable inverter} -400 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -340 -60 0 0 {name=Meninvp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -340 80 0 0 {name=Meninvn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -320 -60 -320 -90 {lab=vdd}
@@ -33,7 +33,6 @@ N -460 10 -360 10 {lab=en}
 N -320 10 -240 10 {lab=#net1}
 N -240 10 -240 220 {lab=#net1}
 N -240 220 -220 220 {lab=#net1}
-T {enable inverter} -300 130 0 0 0.2 0.2 {}
 T {Bias input} -200 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 220 0 0 {name=Mnbpd W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -180 220 -180 250 {lab=vss}
@@ -202,7 +201,6 @@ N 1220 10 1220 -60 {lab=#net8}
 N 1220 -60 1180 -60 {lab=#net8}
 N 1220 -60 1220 -160 {lab=#net8}
 N 1220 -160 1460 -160 {lab=#net8}
-T {preset inverter} 1250 130 0 0 0.2 0.2 {}
 T {Sense select} 1520 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -60 0 0 {name=Msenp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 80 0 0 {name=Msenn W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
