@@ -21,7 +21,7 @@ T {Up pulse} -140 -900 0 0 0.4 0.4 {}
 T {Arm latch} 40 -640 0 0 0.3 0.3 {}
 T {Edge gate} 420 -860 0 0 0.3 0.3 {}
 T {Hold latch} 980 -560 0 0 0.3 0.3 {}
-T {Drivers} 1280 -860 0 0 0.3 0.3 {}
+T {Switch drivers} 1280 -860 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_1.sym} 140 -480 0 0 {name=xarmup2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nand2_1.sym} 140 -320 0 0 {name=xarmup1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N -60 -500 0 -500 {lab=ref}
@@ -218,7 +218,7 @@ T {Down pulse} -140 300 0 0 0.4 0.4 {}
 T {Arm latch} 40 560 0 0 0.3 0.3 {}
 T {Edge gate} 420 340 0 0 0.3 0.3 {}
 T {Hold latch} 980 640 0 0 0.3 0.3 {}
-T {Drivers} 1280 340 0 0 0.3 0.3 {}
+T {Switch drivers} 1280 340 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_1.sym} 140 720 0 0 {name=xarmdn2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nand2_1.sym} 140 880 0 0 {name=xarmdn1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N -60 700 0 700 {lab=fb}
@@ -411,7 +411,7 @@ N 940 1160 2240 1160 {lab=rb}
 N 900 480 2240 480 {lab=rb}
 N 1140 900 1140 1120 {lab=qd}
 N 1140 1120 1760 1120 {lab=qd}
-T {Reset} 1780 40 0 0 0.3 0.3 {}
+T {Reset gate} 1780 40 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_1.sym} 1840 160 0 0 {name=xboth VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nand2_1.sym} 2000 180 0 0 {name=xrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 1740 -80 1740 140 {lab=qu}
