@@ -13,7 +13,7 @@ T {Phase check} -160 -400 0 0 0.5 0.5 {}
 T {The detector's pulse (up or dn) clocks the flop through a chain of the reset path's own NAND2,} -160 -340 0 0 0.2 0.2 {}
 T {with the pulse as data, so phase_high reads high when the pulse outlasts the chain, that is when} -160 -320 0 0 0.2 0.2 {}
 T {the phase error exceeds the bound on either side. A missing edge holds the pulse, and phase_high, high.} -160 -300 0 0 0.2 0.2 {}
-T {Pulse} -40 -120 0 0 0.3 0.3 {}
+T {Pulse gate} -40 -120 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 0 40 0 0 {name=xdn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nand2_1.sym} 160 20 0 0 {name=xpulse VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N -120 0 100 0 {lab=upb}
