@@ -350,6 +350,7 @@ Other targets:
 | `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
 | `make trim-ends` | the transistor trim search at -40 and 125 C at every corner, at band 16 and the chosen band, with the codes to spare (`benches/trim_ends.py`) |
 | `make layout` | the GDS of the drawn cells `div2` and `div2_bias` from `layout/*.tcl`, Magic in batch |
+| `make compare-schematics` | every cell's netlist at commit 5a20d65 (`BASE=` gives another) against the working tree's, device for device |
 | `make layout-plot` | `doc/layout_div2.png` from `build/gds/div2.gds` (`doc/layout_div2.py`) |
 | `make plots` | the tuning, phase noise and lock plots in `doc/` from the last runs of the `blocks` and `loop` benches at tt, running either bench first (`signoff sim`) where it has no run |
 
@@ -365,13 +366,17 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
 | `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
-| `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, and the phase noise and jitter mathematics (`phase_noise.py`) |
+| `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, the phase noise and jitter mathematics (`phase_noise.py`) and the netlist comparison of the drawn schematics (`netlist_compare.py`) |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
 | `signoff/` | `boctide.toml` and `div2.toml` (the drawn divider), their locked limits and the pending list |
 | `doc/` | design notes, the design review table, the logic bench's cases, the loop model, the attempts at missed rows (`doc/attempts/`) and the plots (tuning, phase noise and lock), made by `doc/plots.py` from the `blocks` and `loop` runs at tt |
 | `.ci/` | `run`, the CI job |
 
 ## Cells
+
+Each cell is an xschem schematic drawn as a circuit. Wires carry the signal and bias paths, devices are grouped under short titles, pin symbols mark the ports, and labels name only the supplies and the few inner nets that a bench probes. The reason for each size stands beside its device.
+
+`make compare-schematics` netlists every cell as it stood at commit 5a20d65, when each device pin carried its own label and no wire was drawn, and compares it with the current netlist device for device (`sim/netlist_compare.py`). Two netlists are equal when they hold the same devices with the same models, parameters and pin order, the same port list, and nets that match one to one pin by pin. The run on the drawn cells gave `equal` for all 15 cells. It renamed 209 inner nets, none of which a bench, deck or script names, so no figure moves with the drawings.
 
 | Cell | Ports | Function | Cell benches |
 |---|---|---|---|
