@@ -56,6 +56,7 @@ module sequencer (
     logic [15:0] wait_left;
     logic [4:0]  band_code;
     logic        started;
+    logic [3:0]  state_next;
     logic [6:0]  request;
     logic        check_request;
 
@@ -63,6 +64,61 @@ module sequencer (
     assign failed             = state == FAIL;
     assign stop               = standby || state == STANDBY;
     assign reference_lost_set = tracking && reference_lost;
+
+    // Choose the next state
+    always_comb begin
+        state_next = state;
+        if (standby && state != STANDBY) begin
+            state_next = STANDBY;
+        end else begin
+            case (state)
+                OFF:  state_next = BIAS;
+                BIAS: if (wait_left == 0) state_next = TRIM;
+
+                // Trim at the middle band
+                TRIM: if (override_trim || (started && trim_done)) state_next = SEARCH;
+
+                // Search the upper bits, or take the forced band
+                SEARCH: if (override_band || (started && search_done)) state_next = RETRIM;
+
+                // Trim again at the centre band
+                RETRIM: begin
+                    if (override_trim || (started && trim_done))
+                        state_next = override_band ? RELEASE : DECIDE;
+                end
+
+                // Decide the last bit at the kept trim
+                DECIDE: begin
+                    if (override_band)               state_next = RELEASE;
+                    else if (started && search_done) state_next = search_fail ? FAIL : RELEASE;
+                end
+
+                RELEASE: state_next = TRACK;
+
+                // Track, and wake again when the reference returns after a loss. A step past
+                // either end of the bank starts a new search.
+                TRACK: begin
+                    if (reference_lost)
+                        state_next = WAKE;
+                    else if (search || search_request)
+                        state_next = SEARCH;
+                    else if (step_request && !(step_up && band_code != 5'd31) && !(!step_up && band_code != 5'd0))
+                        state_next = SEARCH;
+                end
+
+                FAIL: if (search) state_next = SEARCH;
+
+                // Keep the codes and wake without a search when they are valid.
+                // The bias block stays on, so the wake waits for the amplitude alone.
+                STANDBY: if (!standby) state_next = codes_valid ? WAKE : BIAS;
+
+                // Hold the release until a loss caught in TRACK has cleared
+                WAKE: if (wait_left == 0 && !reference_lost) state_next = TRACK;
+
+                default: state_next = OFF;
+            endcase
+        end
+    end
 
     // Sequence the states
     always_ff @(posedge clk or negedge rst_n) begin
@@ -81,14 +137,11 @@ module sequencer (
             decide_start <= 1'b0;
             started      <= 1'b1;
 
-            if (standby && state != STANDBY) begin
-                state <= STANDBY;
-            end else begin
+            state        <= state_next;
+
+            if (!(standby && state != STANDBY)) begin
                 case (state)
-                    OFF: begin
-                        wait_left <= bias_wait;
-                        state     <= BIAS;
-                    end
+                    OFF: wait_left <= bias_wait;
 
                     BIAS: begin
                         if (wait_left != 0) begin
@@ -97,7 +150,6 @@ module sequencer (
                             trim_start  <= !override_trim;
                             started     <= 1'b0;
                             codes_valid <= 1'b0;
-                            state       <= TRIM;
                         end
                     end
 
@@ -106,7 +158,6 @@ module sequencer (
                         if (override_trim || (started && trim_done)) begin
                             search_start <= !override_band;
                             started      <= 1'b0;
-                            state        <= SEARCH;
                         end
                     end
 
@@ -116,7 +167,6 @@ module sequencer (
                             if (!override_band) band_code <= search_result;
                             trim_start <= !override_trim;
                             started    <= 1'b0;
-                            state      <= RETRIM;
                         end
                     end
 
@@ -126,7 +176,6 @@ module sequencer (
                             decide_start <= !override_band;
                             codes_valid  <= override_band;
                             started      <= 1'b0;
-                            state        <= override_band ? RELEASE : DECIDE;
                         end
                     end
 
@@ -134,26 +183,20 @@ module sequencer (
                     DECIDE: begin
                         if (override_band) begin
                             codes_valid <= 1'b1;
-                            state       <= RELEASE;
                         end else if (started && search_done) begin
                             band_code   <= search_result;
                             codes_valid <= !search_fail;
-                            state       <= search_fail ? FAIL : RELEASE;
                         end
                     end
-
-                    RELEASE: state <= TRACK;
 
                     // Track, and wake again when the reference returns after a loss
                     TRACK: begin
                         if (reference_lost) begin
                             wait_left <= wake_wait;
-                            state     <= WAKE;
                         end else if (search || search_request) begin
                             search_start <= !override_band;
                             started      <= 1'b0;
                             codes_valid  <= 1'b0;
-                            state        <= SEARCH;
                         end else if (step_request) begin
                             if (step_up && band_code != 5'd31) begin
                                 band_code <= band_code + 1'b1;
@@ -163,7 +206,6 @@ module sequencer (
                                 search_start <= !override_band;
                                 started      <= 1'b0;
                                 codes_valid  <= 1'b0;
-                                state        <= SEARCH;
                             end
                         end
                     end
@@ -172,24 +214,14 @@ module sequencer (
                         if (search) begin
                             search_start <= !override_band;
                             started      <= 1'b0;
-                            state        <= SEARCH;
                         end
                     end
 
-                    // Keep the codes and wake without a search when they are valid.
-                    // The bias block stays on, so the wake waits for the amplitude alone.
-                    STANDBY: begin
-                        wait_left <= codes_valid ? wake_wait : bias_wait;
-                        if (!standby) state <= codes_valid ? WAKE : BIAS;
-                    end
+                    STANDBY: wait_left <= codes_valid ? wake_wait : bias_wait;
 
-                    // Hold the release until a loss caught in TRACK has cleared
-                    WAKE: begin
-                        if (wait_left != 0)      wait_left <= wait_left - 1'b1;
-                        else if (!reference_lost) state    <= TRACK;
-                    end
+                    WAKE: if (wait_left != 0) wait_left <= wait_left - 1'b1;
 
-                    default: state <= OFF;
+                    default: ;
                 endcase
             end
         end
@@ -205,19 +237,28 @@ module sequencer (
     end
 
     // Request the analog controls: {bias_en, en, cp_en, preset, pfd_rst_n, div_rst_n, check}
-    always_comb begin
-        case (state)
-            STANDBY:                      request = 7'b1000000;
-            BIAS, WAKE:                   request = 7'b1100000;
-            TRIM, RELEASE:                request = 7'b1111000;
-            SEARCH, RETRIM, DECIDE, FAIL: request = 7'b1111010;
-            TRACK:                        request = 7'b1110111;
-            default:                      request = 7'b0000000;
+    function automatic logic [6:0] controls(input logic [3:0] code);
+        case (code)
+            STANDBY:                      return 7'b1000000;
+            BIAS, WAKE:                   return 7'b1100000;
+            TRIM, RELEASE:                return 7'b1111000;
+            SEARCH, RETRIM, DECIDE, FAIL: return 7'b1111010;
+            TRACK:                        return 7'b1110111;
+            default:                      return 7'b0000000;
         endcase
+    endfunction
+
+    // Register the next state's request on the reference edge that the logic clock rises on,
+    // found by the logic clock still low. The logic clock reaches the logic well after that
+    // edge, so a request from the logic clock would leave too little of the half reference
+    // period before the retiming edge.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)    request <= '0;
+        else if (!clk) request <= controls(state_next);
     end
 
-    // Retime the controls on the reference falling edge. A request leaves the
-    // logic clock with a reference rising edge, so it has half a reference
+    // Retime the controls on the reference falling edge. A request is
+    // registered on a reference rising edge, so it has half a reference
     // period to set up. The divider's first fb edge comes about 1 ns after
     // div_rst_n rises, so a release half a period before the next reference
     // edge leaves the detector a first phase error of 2 to 3 ns, against 6 to 7
