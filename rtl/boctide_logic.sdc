@@ -22,6 +22,11 @@ create_clock -name fb -period $ref_period [get_ports fb]
 create_clock -name q8 -period [expr {$ref_period / 2}] \
     -waveform [list 0 [expr {$ref_period / 4}]] [get_ports q8]
 
+# Propagate the clocks once the tree is built
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
 # Cover the reference's jitter
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
