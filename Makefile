@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings spur-seeds plots compare-schematics clean
+.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings spur-seeds plots compare-schematics flow clean
 
 all: loop
 
@@ -117,6 +117,10 @@ plots: setup netlist layout
 	  fi; \
 	done
 	python3 doc/plots.py
+
+# Logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners
+flow:
+	python3 flow/run.py
 
 # Netlists of the schematics at BASE against the working tree's, device for device
 BASE ?= 5a20d65
