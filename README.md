@@ -104,6 +104,42 @@ Standby can be requested in every state. In standby the oscillator and pump are 
 
 Both CML-to-CMOS buffers power down with `en` low whether or not their input runs. With the input running, the latched enable switches the buffer off 1.07 to 1.31 ns after `en` falls. When the input has stopped, a timer switches it off after 4.1 to 6.8 ns. From 25 to 35 ns after `en` falls, a buffer draws 0.02 to 0.33 uA with its input stopped and 0.13 to 0.90 uA with it running, and no output pulse is shorter than a quarter period (`benches/cells/cml2cmos_standby.sp`, tt, ss and ff, schematic).
 
+## Logic flow
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform sky130hd) by one script, `flow/run.py`, with the settings of `flow/config.mk`. You run it with `make flow`, and sign-off runs it as the `flow` bench. It cleans its folder, runs synthesis, floorplan, placement, the clock tree, routing and the final report one step at a time, and then times the routed layout at the slow and fast corners, each loaded alone, with a 5 % derate on every cell and net, early and late. Its output goes to `build/flow/`, or to the bench's own folder under `build/signoff/`. The script fails when a step fails or a figure cannot be read, and it prints its progress and its CPU time.
+
+| Figure | Limit | Value | Corner |
+|---|---|---|---|
+| flow_setup, worst setup slack (ns) | at least 0 | 0.327 | slow (the fast corner has 1.153) |
+| flow_hold, worst hold slack (ns) | at least 0 | 0.112 | fast (the slow corner has 0.319) |
+| flow_route, violations after detailed routing | 0 | 0 | |
+
+The figures come from `signoff sim signoff/boctide.toml flow --corner tt` on the committed design (routed layout, the flow's own extraction). The layout has 2634 cells besides fill and tap cells, in 27362 um2 of cells at 34 % of the core. The run took 313 s of wall time and 527 s of CPU time on 2 cores, and `make flow` gave the same figures in 365 s of wall time and 610 s of CPU time. Most of it goes to pin access and the first iterations of detailed routing.
+
+The slow corner is the kit's ss view at 1.60 V and 100 C, and the fast corner its ff view at 1.95 V and -40 C. They are the kit's nearest views outside the specification's 1.71 to 1.89 V and -40 to 125 C.
+
+The constraints are written once, in `rtl/boctide_logic.sdc`, and the timing reads them as they are committed.
+
+| Clock | Source | Period (ns) | Use |
+|---|---|---|---|
+| ref_clk | port `ref_clk` | 7.5 | the reference with 6.7 % over its 125 MHz top |
+| clk_logic | the divider register | 15 | the logic clock, generated from the reference |
+| clk_logic_port | port `clk_logic` | 15 | the logic clock as it leaves for the register port and the comparators |
+| fb | port `fb` | 7.5 | the divide-by-16 output, rising with the reference in lock |
+| q8 | port `q8` | 3.75 | the divide-by-8 state, falling at the quarter points of fb |
+
+The reference and the divider's clocks are timed as related, as they are in lock, which is when the reference-loss check runs. Only the synchronisers carry asynchronous crossings: fb and q8 reach the logic clock through the count's and the loss's two-flop synchronisers, with 1.5 ns for the count's bits so that their skew stays below a quarter fb period, and lock reaches q8 through `lock_sync`. Each other exception in the SDC has its reason beside it.
+
+The flow repairs at both corners (CORNERS = slow fast) once, after the clock tree, with the SDC read again on the built tree and the 5 % derate applied. Some settings are not the flow's defaults:
+
+- Synthesis keeps Yosys's own adders (SYNTH_ARGS = -noabc).
+- The divider register is sized up to dfrtp_4 before the tree is built, because it drives the whole logic clock tree.
+- The reference check's two edge counters are clocked from the reference port, ahead of the reference's tree, and q8 is delayed by one clock delay buffer ahead of its tree. In lock a reference edge comes a quarter fb period before the q8 edge that compares the count, and at the slow corner the count's flip-flop, the compare and its setup take nearly all of that.
+- During the repair the logic clock's source latency is fixed at its slow corner arrival at the divider. With both corners loaded, the timer otherwise mixes the two corners' latencies up to the divider and shows misses inside the logic clock that neither corner has alone. For the same reason there is no repair after global routing.
+- CORE_UTILIZATION is 30 and PLACE_DENSITY 0.45. At 40 and 0.60 the router took 18 CPU-minutes.
+
+At the slow corner the logic clock reaches its registers about 2.5 ns after the reference edge that made it. The sequencer therefore registers its control request on the reference edge that the logic clock rises on, so the retiming register on the falling edge takes it from a flip-flop on the reference's own tree (flow_setup attempts 1 and 2).
+
 ## Results
 
 The table gives the figures of one `.ci/run` on a clean clone of the design as committed (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Figures marked schematic come from transistors with junction areas and estimated wire loads, except that `div2` and `div2_bias` are always their extracted layouts (capacitance only) in the `blocks`, `loop`, `oxide` and `margin` benches, which contain them, and in the runs outside sign-off (`make extract`). Figures marked model come from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Every bench that sets a trim code finds it with the transistor trim search at its own corner: the `blocks` bench trims at band 16 as the logic does at power-up, reads the bank table at that code, and trims again at the chosen band for every figure after that. Rows not met or not built stand in `signoff/pending`, which CI prints.
@@ -348,6 +384,7 @@ Other targets:
 | `make logic` | the logic's Icarus tests, Verilator lint and Yosys latch check, then the cocotb cases around the loop model (`tests/logic/bench.py`, described in `doc/logic_bench.rst`), with the parameters of `model/corners.json` or of `PARAMETERS=file` |
 | `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures; a corner may name the kit's resistor and capacitor corner too (`CORNER=ss_res_low__cap_low`), and `CELL_BENCHES=cp_match` runs one bench |
 | `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd and its timing at the slow and fast corners (`flow/run.py`), about 6 minutes on 2 cores |
 | `make trim-ends` | the transistor trim search at -40 and 125 C at every corner, at band 16 and the chosen band, with the codes to spare (`benches/trim_ends.py`) |
 | `make layout` | the GDS of the drawn cells `div2` and `div2_bias` from `layout/*.tcl`, Magic in batch |
 | `make layout-plot` | `doc/layout_div2.png` from `build/gds/div2.gds` (`doc/layout_div2.py`) |
@@ -362,7 +399,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/netlist/` |
 | `layout/` | Magic Tcl scripts of the drawn cells and their drawing helpers, built by `make layout` into `build/gds/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
-| `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
+| `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic`, and its SDC |
+| `flow/` | the logic's OpenROAD flow: `run.py`, its settings `config.mk`, the steps it adds around the clock tree and the timing at one corner (`timing.tcl`) |
 | `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, and the phase noise and jitter mathematics (`phase_noise.py`) |
