@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings spur-seeds plots compare-schematics clean
+.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby wake trim-ends bias-crossings spur-seeds plots compare-schematics clean
 
 all: loop
 
@@ -93,6 +93,21 @@ cells: setup netlist extract
 # Supply power in standby and powered down, on the transistors at one corner
 standby: setup netlist extract
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/dev/standby/$(CORNER) python3 benches/deck.py benches/standby.sp
+
+# Standby and wake on the whole transistor loop at the three corners, three runs at once
+WAKE_JOBS ?= 3
+WAKE_RUNS := $(foreach corner,tt ss ff,build/wake/$(corner)/figures.txt)
+
+wake: setup netlist extract
+	@rm -f $(WAKE_RUNS)
+	-@$(MAKE) --no-print-directory -k -j$(WAKE_JOBS) $(WAKE_RUNS)
+	python3 benches/wake.py --summary $(WAKE_RUNS)
+
+build/wake/%/figures.txt:
+	@mkdir -p $(dir $@)
+	@echo "wake at $*, progress in $(dir $@)progress.txt"
+	@SIGNOFF_CORNER=$* SIGNOFF_DIR=$(dir $@) python3 benches/wake.py >$(dir $@)run.txt 2>$(dir $@)progress.txt \
+	  && mv $(dir $@)run.txt $@ || (tail -3 $(dir $@)progress.txt; exit 1)
 
 # Trim search at both temperature ends of every corner, at the power-up and chosen bands
 trim-ends: setup netlist extract

@@ -22,13 +22,13 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.started = time.process_time()
 
-    def run(self, step, deck, header=None):
+    def run(self, step, deck, header=None, pauses=False):
         """One deck in its own subfolder, with the bench's header unless another is given; returns
-        its figures and log."""
+        its figures and log. pauses lets the deck stop and resume its transient."""
         self.progress(f"running {step}")
         started, used = time.time(), self.child_cpu_seconds()
         figures, log = ngspice.run(deck, self.folder / step, header=header or self.header,
-                                   netlist=self.netlist, corner=self.corner)
+                                   netlist=self.netlist, corner=self.corner, pauses=pauses)
         self.progress(f"{step} done in {time.time() - started:.0f} s, "
                       f"{self.child_cpu_seconds() - used:.0f} s CPU")
         return figures, log

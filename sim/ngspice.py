@@ -110,12 +110,31 @@ def parse_figures(text):
     return figures
 
 
-def run(deck_text, folder, header=None, netlist=None, corner="tt", timeout=None):
+def log_failure(text, pauses=False):
+    """The first line of an ngspice log that shows a failed run, or None.
+
+    With pauses, a deck may halt its transient at its own stop conditions and resume it, so an
+    interruption is accepted where a met stop condition comes before it.
+    """
+    stops = 0
+    for line in text.splitlines():
+        if re.match(r"^\s*(Error|ERROR)\b", line) or "doAnalyses: TRAN:  Timestep too small" in line:
+            return line
+        if pauses and "condition met: stop" in line:
+            stops += 1
+        elif "simulation interrupted" in line:
+            if stops == 0:
+                return line
+            stops -= 1
+    return None
+
+
+def run(deck_text, folder, header=None, netlist=None, corner="tt", timeout=None, pauses=False):
     """Run one deck in its folder, with the header and cells ahead of its body.
 
     The deck is written as signoff writes a deck bench: a title line, then the body with
     no model or cell includes. header and netlist are file paths (signoff's) or None for
-    the kit's corner and build/netlist.
+    the kit's corner and build/netlist. pauses lets the deck stop and resume its transient.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -134,6 +153,6 @@ def run(deck_text, folder, header=None, netlist=None, corner="tt", timeout=None)
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|doAnalyses: TRAN:  Timestep too small", text, re.M):
+    if result.returncode != 0 or log_failure(text, pauses):
         raise SimulationError(f"ngspice failed in {folder}, see {log}")
     return parse_figures(text), text

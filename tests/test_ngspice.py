@@ -52,3 +52,36 @@ def test_supply_and_temperature_override():
 def test_unknown_corner_fails(corner):
     with pytest.raises(KeyError):
         ngspice.corner_header(corner)
+
+
+PAUSED_LOG = """Initial Transient Solution
+1 : condition met: stop  when time > 2e-08
+doAnalyses: pause requested
+tran simulation interrupted
+2 : condition met: stop  when time > 5e-08
+doAnalyses: pause requested
+simulation interrupted
+end_s = 8e-08
+"""
+
+
+def test_a_clean_log_passes():
+    assert ngspice.log_failure("Initial Transient Solution\nend_s = 8e-08\n") is None
+
+
+def test_an_interruption_fails_unless_the_deck_paused_itself():
+    assert ngspice.log_failure(PAUSED_LOG, pauses=True) is None
+    assert ngspice.log_failure(PAUSED_LOG) == "tran simulation interrupted"
+
+
+def test_an_interruption_without_its_own_stop_fails():
+    log = PAUSED_LOG + "simulation interrupted\n"
+    assert ngspice.log_failure(log, pauses=True) == "simulation interrupted"
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector fb", "ERROR: singular matrix",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-08"])
+def test_an_error_fails_with_or_without_pauses(line):
+    log = PAUSED_LOG + line + "\n"
+    assert ngspice.log_failure(log) is not None
+    assert ngspice.log_failure(log, pauses=True) == line
