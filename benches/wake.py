@@ -26,12 +26,15 @@ REFERENCE_DELAY_S = 5e-9
 # The divider's first fb edge comes about 1 ns after div_rst_n rises
 DIVIDER_LATENCY_S = 1e-9
 
-# Reference edges from the first release to the standby write, logic cycles in standby and the
-# power window after the controls fall, WAKE_TIME at its reset value
+# Reference edges from the first release to the standby write, logic cycles in standby,
+# WAKE_TIME at its reset value
 LOCKED_REFERENCES = 6
 STANDBY_LOGIC_CYCLES = 3
-POWER_WINDOW_S = (16e-9, 32e-9)
 WAKE_TIME_CYCLES = 16
+
+# Standby power over one logic cycle from 24 ns after the controls fall. out_en falls 12 ns after
+# the other controls and the supply current takes about 8 ns more to settle.
+POWER_WINDOW_S = (24e-9, 40e-9)
 
 # Lock: every fb period within 100 ppm of the reference for at least 16 periods to the end of
 # the run; the deck stops once 20 periods near its end are within 90 ppm, checked every 8
