@@ -104,6 +104,47 @@ Standby can be requested in every state. In standby the oscillator and pump are 
 
 Both CML-to-CMOS buffers power down with `en` low whether or not their input runs. With the input running, the latched enable switches the buffer off 1.07 to 1.31 ns after `en` falls. When the input has stopped, a timer switches it off after 4.1 to 6.8 ns. From 25 to 35 ns after `en` falls, a buffer draws 0.02 to 0.33 uA with its input stopped and 0.13 to 0.90 uA with it running, and no output pulse is shorter than a quarter period (`benches/cells/cml2cmos_standby.sp`, tt, ss and ff, schematic).
 
+## Standby and wake on transistors
+
+`make wake` takes the whole analog loop of `spice/pll_analog.spice` on transistors, with the extracted divide-by-two, through a standby and a wake at tt, ss and ff, three runs at once (`benches/wake.py` and `benches/wake.sp`). It runs outside CI, whose CPU time is used up, and each corner takes 65 to 76 CPU-minutes, 51 to 62 of them in the transistor run. To keep it there, the lock before standby lasts six reference cycles, the standby three logic cycles, and the deck stops once the loop is back in lock.
+
+Each run finds its own codes as the `loop` bench does: the trim search at band 16, the band from counts at vmid, and the trim search again at the chosen band. The lock point is then found on the count deck (`benches/count.sp`) by secant steps from vmid, until the count is within 50 ppm of 4 GHz. The deck starts with vctrl at that point, the reference at 125 MHz through 50 Ohm and kit inverters, and `clk_logic` at half the reference, as in the `loop` bench's transistor run. The table gives the controls. They are logic stand-ins timed as the logic drives them (`rtl/sequencer.sv`, confirmed in Icarus with WAKE_TIME at its reset value), and each moves 0.4 ns after its reference edge. `bias_en` stays high, `preset` low, and the codes are held throughout.
+
+| Time (ns) | Controls | Origin |
+|---|---|---|
+| 20.0 | `cp_en`, `pfd_rst_n` and `div_rst_n` rise | bench start, 1 ns before a reference edge so that the first fb edge meets it |
+| 73.4 | `en`, `cp_en`, `pfd_rst_n` and `div_rst_n` fall | standby, one register on the reference's falling edge |
+| 85.4 | `out_en` falls | one logic cycle later |
+| 121.4 | `en` rises | the wake, three logic cycles after standby |
+| 393.4 | `cp_en`, `pfd_rst_n` and `div_rst_n` rise together | 17 logic cycles after `en`, the 16 of WAKE_TIME and the cycle that leaves WAKE, on a reference falling edge |
+
+The tank gets the same 100 fC kick at the wake as at power-up in every bench, because a tank at rest does not start in a noiseless transient. `out_en` stays low after standby, since the logic raises it only after a whole lock window.
+
+The figures are read as follows:
+
+| Figure | Definition |
+|---|---|
+| `standby_uw` | supply power averaged over one logic cycle from 24 ns after the controls fall, after `out_en` has fallen and the supply current has settled |
+| `wake_to_lock_us` | from the rising edge of `en` to the first fb edge from which every fb period is within 100 ppm of the reference period, for at least 16 periods to the end of the run |
+| `release_to_lock_us` | the same, from the release |
+| `phase_low_us` | from the rising edge of `en` to the first reference falling edge from which `phase_high`, sampled there as the logic samples it, stays low for at least 16 samples to the end of the run |
+| `model_release_to_lock_us` | the model started from the transistor run's vctrl and first phase error at the release, at the same temperature, from this run's own parameter set |
+| `model_relock_us` | the relock row's figure from this run's own parameter set at 125 MHz only: the oscillator's start plus the settling, worst over a standby from either temperature end to the other and first phase errors of 0, 1 and 2 ns either way |
+
+The deck checks fb every 8 reference cycles from 30 cycles after the release and stops once 20 periods in a row are within 90 ppm, or 2 us after the release. In the run below, every corner stopped on that check, 1.14 to 1.46 us after the release.
+
+The table gives the figures of one `make wake` on commit 98a1e21 (schematic with the extracted divider, and model where marked). The release after the wake gave the detector a first phase error of -2.16, -2.19 and -2.55 ns (fb early) at tt, ss and ff, and every corner relocked with the held codes and no search. The standby power agrees with `make standby` (1018, 800 and 1311 uW), which holds vctrl with a source.
+
+| Corner | Band, code | Standby (uW) | Wake to lock, transistors (us) | Release to lock, transistors (us) | phase_high low from the wake, transistors (us) | Release to lock, model from the same start (us) | Relock row at 125 MHz, model (us) | CPU, transistor run / whole run (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15, 5 | 1009 | 1.428 | 1.156 | 0.992 | 0.988 | 1.092 | 3697 / 4544 |
+| ss | 9, 9 | 810 | 1.476 | 1.204 | 1.024 | 1.188 | 1.372 | 3563 / 4356 |
+| ff | 23, 3 | 1298 | 1.156 | 0.884 | 0.912 | 0.868 | 0.907 | 3036 / 3924 |
+
+The transistor wake is at one temperature, the corner's own, and its standby lasts 48 ns, so vctrl neither drifts nor droops while the loop sleeps. The model's relock includes the oscillator's drift from one temperature end to the other during standby. The transistor wake is instead measured from the rising edge of `en` and includes the 272 ns of WAKE_TIME, which the relock row leaves out. The model from the same start is faster than the transistors by 15 % at tt and by 1.3 and 1.8 % at ss and ff. At tt the transistor run's fb error was still 180 to 250 ppm 0.9 us after the release and shrank slowly, so a small difference in that slow tail moves the lock time by much.
+
+Note that the run does not start in a settled lock. The first fb edge came 80, 574 and 396 ps after its reference edge at tt, ss and ff, and the oscillator was still settling from its start, so the six fb periods before standby are up to 3888, 8957 and 6139 ppm from the reference. vctrl therefore entered standby 4, 3 and 14 mV from the counted lock point, which the relock also removes. Settling the lock before standby would cost about a microsecond more on transistors at each corner. The whole transistor loop took 1.9 to 2.1 CPU-seconds a simulated nanosecond in this run, with the machine loaded by other runs.
+
 ## Results
 
 The table gives the figures of one `.ci/run` on a clean clone of the design as committed (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Figures marked schematic come from transistors with junction areas and estimated wire loads, except that `div2` and `div2_bias` are always their extracted layouts (capacitance only) in the `blocks`, `loop`, `oxide` and `margin` benches, which contain them, and in the runs outside sign-off (`make extract`). Figures marked model come from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Every bench that sets a trim code finds it with the transistor trim search at its own corner: the `blocks` bench trims at band 16 as the logic does at power-up, reads the bank table at that code, and trims again at the chosen band for every figure after that. Rows not met or not built stand in `signoff/pending`, which CI prints.
@@ -348,6 +389,7 @@ Other targets:
 | `make logic` | the logic's Icarus tests, Verilator lint and Yosys latch check, then the cocotb cases around the loop model (`tests/logic/bench.py`, described in `doc/logic_bench.rst`), with the parameters of `model/corners.json` or of `PARAMETERS=file` |
 | `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures; a corner may name the kit's resistor and capacitor corner too (`CORNER=ss_res_low__cap_low`), and `CELL_BENCHES=cp_match` runs one bench |
 | `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
+| `make wake` | standby and wake of the whole loop on transistors at tt, ss and ff, three runs at once (`benches/wake.py`), outside CI |
 | `make trim-ends` | the transistor trim search at -40 and 125 C at every corner, at band 16 and the chosen band, with the codes to spare (`benches/trim_ends.py`) |
 | `make layout` | the GDS of the drawn cells `div2` and `div2_bias` from `layout/*.tcl`, Magic in batch |
 | `make layout-plot` | `doc/layout_div2.png` from `build/gds/div2.gds` (`doc/layout_div2.py`) |
@@ -363,9 +405,9 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `layout/` | Magic Tcl scripts of the drawn cells and their drawing helpers, built by `make layout` into `build/gds/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
-| `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, and the phase noise and jitter mathematics (`phase_noise.py`) |
+| `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, the wake's standby power and relock, and the phase noise and jitter mathematics (`phase_noise.py`) |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
 | `signoff/` | `boctide.toml` and `div2.toml` (the drawn divider), their locked limits and the pending list |
 | `doc/` | design notes, the design review table, the logic bench's cases, the loop model, the attempts at missed rows (`doc/attempts/`) and the plots (tuning, phase noise and lock), made by `doc/plots.py` from the `blocks` and `loop` runs at tt |
