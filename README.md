@@ -108,13 +108,13 @@ Both CML-to-CMOS buffers power down with `en` low whether or not their input run
 
 `make wake` takes the whole analog loop of `spice/pll_analog.spice` on transistors, with the extracted divide-by-two, through a standby and a wake at tt, ss and ff, three runs at once (`benches/wake.py` and `benches/wake.sp`). It runs outside CI, whose CPU time is used up, and each corner takes 65 to 76 CPU-minutes, 51 to 62 of them in the transistor run. To keep it there, the lock before standby lasts six reference cycles, the standby three logic cycles, and the deck stops once the loop is back in lock.
 
-Each run finds its own codes as the `loop` bench does: the trim search at band 16, the band from counts at vmid, and the trim search again at the chosen band. The lock point is then found on the count deck (`benches/count.sp`) by secant steps from vmid, until the count is within 50 ppm of 4 GHz. The deck starts with vctrl at that point, the reference at 125 MHz through 50 Ohm and kit inverters, and `clk_logic` at half the reference, as in the `loop` bench's transistor run. The table gives the controls. They are logic stand-ins timed as the logic drives them (`rtl/sequencer.sv`, confirmed in Icarus with WAKE_TIME at its reset value), and each moves 0.4 ns after its reference edge. `bias_en` stays high, `preset` low, and the codes are held throughout.
+Each run finds its own codes as the `loop` bench does: the trim search at band 16, the band from counts at vmid, and the trim search again at the chosen band. The lock point is then found on the count deck (`benches/count.sp`) by secant steps from vmid, until the count is within 50 ppm of 4 GHz. The deck starts with vctrl at that point, the reference at 125 MHz through 50 Ohm and kit inverters, and `clk_logic` at half the reference, as in the `loop` bench's transistor run. The table gives the controls. They are logic stand-ins timed as the logic drives them (`rtl/sequencer.sv`, WAKE_TIME at its reset value), and each moves 0.4 ns after its reference edge. `bias_en` stays high, `preset` low, and the codes are held throughout.
 
 | Time (ns) | Controls | Origin |
 |---|---|---|
-| 20.0 | `cp_en`, `pfd_rst_n` and `div_rst_n` rise | bench start, 1 ns before a reference edge so that the first fb edge meets it |
+| 20.0 | `cp_en`, `pfd_rst_n` and `div_rst_n` rise | bench start, 1 ns before a reference edge, the divider's latency as the logic assumes it, so that the first fb edge comes near that edge |
 | 73.4 | `en`, `cp_en`, `pfd_rst_n` and `div_rst_n` fall | standby, one register on the reference's falling edge |
-| 85.4 | `out_en` falls | one logic cycle later |
+| 85.4 | `out_en` falls | the second rising edge of `clk_logic` after standby is taken |
 | 121.4 | `en` rises | the wake, three logic cycles after standby |
 | 393.4 | `cp_en`, `pfd_rst_n` and `div_rst_n` rise together | 17 logic cycles after `en`, the 16 of WAKE_TIME and the cycle that leaves WAKE, on a reference falling edge |
 
