@@ -203,7 +203,10 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | power (mW) | at most 36 at tt | 9.27 | | | `loop`, transistor run with the extracted divider | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
 | jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 1.034 | | | `blocks`, estimate from the ISF and .noise (schematic) fed to the loop model | met |
-| logic_bench (failed cases of 87) | 0 | 1 over tt, ss and ff (beyond_bank at ff) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending |
+| logic_bench (failed cases of 87) | 0 | 1 over tt, ss and ff (beyond_bank at ff) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending after three attempts |
+| flow_setup (ns) | at least 0 | 0.327 | | | `flow`, routed layout, worse of slow and fast with 5 % derate | met |
+| flow_hold (ns) | at least 0 | 0.112 | | | `flow`, routed layout, worse of slow and fast with 5 % derate | met |
+| flow_route | 0 | 0 | | | `flow`, detailed router's final report | met |
 | pump_match, the project's own (%) | at most 1 | 0.19 | 0.26 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.851 | 1.784 | 1.920 | `oxide`, schematic with the extracted divider | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 105 | 119 | 250 | `blocks`, schematic with the extracted divider | met |
