@@ -5,6 +5,7 @@
 * check and its logic input load the detector as in the loop.
 
 .param vc=0.85 off=0 tper=8n
+.csparam tper_s = {tper}
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -33,6 +34,8 @@ cwire_phase_high phase_high 0 5f
 
 .control
 set num_threads=1
+let cycle_start = 2 * tper_s
+let cycle_stop = 3 * tper_s
 let spe = vector(3)
 let k = 0
 foreach v 0.35 0.85 1.40
@@ -45,8 +48,8 @@ foreach v 0.35 0.85 1.40
     let inow = 1
 
     * cycle 3; cycles 5 to 7 gave the same figure within 0.13 ps at each corner
-    tran 20p 24n
-    meas tran inow avg i(vc) from=16n to=24n
+    tran 20p $&cycle_stop
+    meas tran inow avg i(vc) from=$&cycle_start to=$&cycle_stop
     if abs(inow) > 0.1
       echo "Error: vctrl current not measured at vctrl $v V, offset $d"
       quit 1

@@ -5,6 +5,7 @@
 * cycles 0 and 3. ncycles stops ref after that many pulses for the missing-reference run.
 
 .param off=0 tper=8n ncycles=100
+.csparam tper_s = {tper}
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -17,11 +18,11 @@ xddet idet idet 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1
 * clocks through kit inverters
 vref refg 0 PULSE({vdd} 0 1.013n 50p 50p 3.9n {tper} {ncycles})
 vfb fbg 0 PWL(0 {vdd} 1.013n {vdd} 1.063n 0 4.963n 0 5.013n {vdd}
-+ {9.013n+off} {vdd} {9.063n+off} 0 {12.963n+off} 0 {13.013n+off} {vdd}
-+ {17.013n+off} {vdd} {17.063n+off} 0 {20.963n+off} 0 {21.013n+off} {vdd}
-+ 25.013n {vdd} 25.063n 0 28.963n 0 29.013n {vdd}
-+ 33.013n {vdd} 33.063n 0 36.963n 0 37.013n {vdd}
-+ 41.013n {vdd} 41.063n 0 44.963n 0 45.013n {vdd})
++ {1.013n+tper+off} {vdd} {1.063n+tper+off} 0 {4.963n+tper+off} 0 {5.013n+tper+off} {vdd}
++ {1.013n+2*tper+off} {vdd} {1.063n+2*tper+off} 0 {4.963n+2*tper+off} 0 {5.013n+2*tper+off} {vdd}
++ {1.013n+3*tper} {vdd} {1.063n+3*tper} 0 {4.963n+3*tper} 0 {5.013n+3*tper} {vdd}
++ {1.013n+4*tper} {vdd} {1.063n+4*tper} 0 {4.963n+4*tper} 0 {5.013n+4*tper} {vdd}
++ {1.013n+5*tper} {vdd} {1.063n+5*tper} 0 {4.963n+5*tper} 0 {5.013n+5*tper} {vdd})
 rref refg refs 50
 rfb fbg fbs 50
 xiref refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
@@ -42,7 +43,11 @@ set num_threads=1
 let coarse = vector(8) * 40e-12
 let refine = 5
 let first = 1.013e-9
-let period = 8e-9
+let period = tper_s
+
+* run lengths at a 125 MHz reference, scaled with its period
+let case_stop = 29.5e-9 * period / 8e-9
+let missing_stop = 49.5e-9 * period / 8e-9
 
 * sweep each side up to the second high reading, then halve the step between the last low and the first high
 foreach sign 1 -1
@@ -75,7 +80,7 @@ foreach sign 1 -1
     reset
 
     * Keep the largest step at 10 ps, because 20 ps put the bounds 6 to 14 ps high.
-    tran 10p 29.5n
+    tran 10p $&case_stop
     let vsup = v(vdd)[0]
 
     * phase_high 4 ns and 7.5 ns after the earlier edge of each cycle, the last read at 4 ns only
@@ -146,7 +151,7 @@ end
 alterparam off = 0
 alterparam ncycles = 1
 reset
-tran 10p 49.5n
+tran 10p $&missing_stop
 let missing = vector(12) * 0
 let cycle = 0
 while cycle lt 6
