@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings spur-seeds plots compare-schematics clean
+.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby trim-ends bias-crossings crossings spur-seeds plots compare-schematics clean
 
 all: loop
 
@@ -101,6 +101,11 @@ trim-ends: setup netlist extract
 # Bias wake at the 24 crossings of process, supply, temperature and passives
 bias-crossings: setup netlist extract
 	python3 benches/bias_wake_crossings.py
+
+# Each block's shortest bench at the crossings of the supply, temperature, process and passives
+# ranges, three runs at once, into build/crossings/
+crossings: setup netlist extract
+	python3 benches/crossings.py
 
 # Reference spur at the 12 pfdcp seeds of every corner, three runs at once, into doc/spur_seeds.txt
 spur-seeds: setup netlist extract
