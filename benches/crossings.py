@@ -32,6 +32,9 @@ AMPLITUDE_TOLERANCE = 0.10
 SPARE_CODES = 2
 PUSHING_STEP_V = 0.01
 
+# A window comparator must decide within about two clock periods of the ramp past its level
+WINDOW_TRIP_MV = 20
+
 # Bands from two below to seven above the chosen one cover the output range over the vctrl
 # window at a 35 MHz band step and about 140 MHz/V, one band more than needed on each side
 STARTUP_BANDS = (-2, 7)
@@ -233,6 +236,31 @@ def comparator_levels(task):
                      "decides", "met", SCHEMATIC, 3)
 
 
+# Both window comparators on a vctrl ramp through the sense filter
+def comp_window(task):
+    try:
+        _, log = task.run("comp_window", (CELLS / "comp_window.sp").read_text())
+    except ngspice.SimulationError as error:
+        # a comparator that never decides leaves a failed measure in the log, which is read below
+        log = (task.folder / "comp_window/deck.log").read_text(errors="replace")
+        task.figures["comp_window_error"] = str(error)
+    figures = ngspice.parse_figures(log)
+    for side, level in (("upper", "vhi"), ("lower", "vlo")):
+        (decided,) = crossings.required(figures, f"{side}_decided")
+        if decided == 1:
+            (trip,) = crossings.required(figures, f"{side}_trip_mv")
+            judged(task, "comp", "comp_window", f"{side} comparator, sense past {level} at its decision", trip,
+                   "mV", SCHEMATIC, -WINDOW_TRIP_MV, WINDOW_TRIP_MV, 3)
+        else:
+            (past,) = crossings.required(figures, f"{side}_past_without_decision_mv")
+            task.row("comp", "comp_window", f"{side} comparator, sense up to {past:.0f} mV past {level}",
+                     "no decision", "mV", limit_text(-WINDOW_TRIP_MV, WINDOW_TRIP_MV), "missed", SCHEMATIC)
+    for name in ("window_high_at_vmid_v", "window_low_at_vmid_v"):
+        (level,) = crossings.required(figures, name)
+        judged(task, "comp", "comp_window", name.replace("window_", "output ").replace("_at_vmid_v", " at vmid"),
+               level, "V", SCHEMATIC, maximum=0.1 * task.crossing.vdd, digits=3)
+
+
 def cell_deck(task, deck):
     figures, log = task.run(deck.stem, deck.read_text())
     return figures, log
@@ -407,6 +435,7 @@ BENCHES_AT_CROSSING = [
     ("loop_filter_values", loop_filter_values, False),
     ("bias_wake", bias_wake, False),
     ("comp_offset", comp_offset, False),
+    ("comp_window", comp_window, False),
     ("amp_detect_level", amp_detect_level, False),
 ]
 
@@ -436,7 +465,7 @@ def execute(name, crossing, reference_hz):
 
 def jobs(selected, only=None):
     """Tasks, longest first so that the three workers finish together."""
-    order = ["oscillator", "comp_offset", "amp_detect_level", "phase_check", "comparator_levels", "cml2cmos_duty",
+    order = ["oscillator", "comp_offset", "comp_window", "amp_detect_level", "phase_check", "comparator_levels", "cml2cmos_duty",
              "pfdcp", "pump_gain", "div2_toggle", "tspc_div16_count", "cp_match", "bias_wake", "pfd_reset", "loop_filter_values"]
     listed = []
     if "held_trim" in selected and only is None:
@@ -452,12 +481,13 @@ def jobs(selected, only=None):
 
 
 def print_result(result):
-    where = f"{result['crossing']}, {result['reference_mhz']} MHz"
     for row in result["rows"]:
+        where = f"{row['crossing']}, {row['reference_mhz']} MHz"
         value = row["value"] if isinstance(row["value"], str) else f"{row['value']:g}"
         print(f"{row['block']:<24} {row['bench']:<20} {where:<46} {row['figure']}: {value} {row['unit']}"
               f" [{row['limit']}] {row['result']}", flush=True)
     if result["failure"]:
+        where = f"{result['crossing']}, {result['reference_mhz']} MHz"
         print(f"{'':<24} {result['name']:<20} {where:<46} failed: {result['failure']}", flush=True)
 
 
@@ -492,9 +522,11 @@ def main():
     failures = [result for result in results if result["failure"]]
     missed = [row for row in rows if row["result"] == "missed"]
     cpu = sum(result["cpu_s"] for result in results)
-    (OUTPUT / "results.json").write_text(json.dumps({"results": results, "cpu_s": cpu,
+    # a run of some benches or one crossing keeps the whole run's files
+    suffix = "" if only is None and not arguments else "_" + "_".join(arguments + ([only.tag] if only else []))
+    (OUTPUT / f"results{suffix}.json").write_text(json.dumps({"results": results, "cpu_s": cpu,
                                                      "wall_s": time.time() - started}, indent=1) + "\n")
-    with open(OUTPUT / "figures.txt", "w") as out:
+    with open(OUTPUT / f"figures{suffix}.txt", "w") as out:
         for result in results:
             for name, value in sorted(result["figures"].items()):
                 if isinstance(value, (int, float)):

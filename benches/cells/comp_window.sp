@@ -1,0 +1,83 @@
+Window comparators on a vctrl ramp
+* vctrl ramps from vmid up to the supply and back down to 0 V, and the sense filter feeds both
+* window comparators against the bias block's vhi and vlo, as in the analog top level. A
+* comparator's trip is the sense node's distance past its level when its output first rises.
+.param tramp=1.5u tstart=100n vco_diode_w=6 vco_diode_l=0.35
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xbias icp idiv idet ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd 0 bias
+xdcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2
+xddiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2
+xddet idet idet 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1
+xdvco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt W={vco_diode_w} L={vco_diode_l}
+
+* vctrl from vmid, up over tramp, then down over tramp
+bvctrl vctrl 0 V = {v(vmid) + (vdd - v(vmid)) * min(max((time - tstart) / tramp, 0), 1)
++ - vdd * min(max((time - tstart - tramp) / tramp, 0), 1)}
+xsense vctrl sense 0 vctrl_sense
+
+* 62.5 MHz logic clock through a kit inverter
+vck ckin 0 pulse({vdd} 0 8n 30p 30p 7.97n 16n)
+xck ckin 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+
+xcomphigh sense vhi clk vctrl_high en vdd 0 comp
+xcomplow vlo sense clk vctrl_low en vdd 0 comp
+xloadhigh vctrl_high 0 0 vdd vdd vctrl_high_b sky130_fd_sc_hd__inv_1
+xloadlow vctrl_low 0 0 vdd vdd vctrl_low_b sky130_fd_sc_hd__inv_1
+
+* as in comp_offset: gear, and no step above 20 ps
+.option method=gear reltol=1e-4
+.csparam tramp_s = {tramp}
+.csparam tstart_s = {tstart}
+
+.control
+set num_threads=1
+let tup = tstart_s + tramp_s
+let tstop = tstart_s + 2 * tramp_s
+tran 20p $&tstop 0 20p
+let half = v(vdd)[0] / 2
+
+* both outputs low at vmid before the ramp
+let high_start = -1
+let low_start = -1
+meas tran high_start max v(vctrl_high) from=50n to=$&tstart_s
+meas tran low_start max v(vctrl_low) from=50n to=$&tstart_s
+echo window_high_at_vmid_v = $&high_start
+echo window_low_at_vmid_v = $&low_start
+
+* upper comparator on the rising ramp; -1 marks no decision
+let t_high = -1
+meas tran t_high when v(vctrl_high)=$&half rise=1 from=$&tstart_s to=$&tup
+if t_high > 0
+  meas tran sense_high find v(sense) at=$&t_high
+  meas tran level_high find v(vhi) at=$&t_high
+  let upper_trip_mv = (sense_high - level_high) * 1000
+  echo upper_decided = 1
+  echo upper_trip_mv = $&upper_trip_mv
+else
+  meas tran sense_top max v(sense) from=$&tstart_s to=$&tup
+  meas tran level_top find v(vhi) at=$&tup
+  let upper_past_mv = (sense_top - level_top) * 1000
+  echo upper_decided = 0
+  echo upper_past_without_decision_mv = $&upper_past_mv
+end
+
+* lower comparator on the falling ramp
+let t_low = -1
+meas tran t_low when v(vctrl_low)=$&half rise=1 from=$&tup to=$&tstop
+if t_low > 0
+  meas tran sense_low find v(sense) at=$&t_low
+  meas tran level_low find v(vlo) at=$&t_low
+  let lower_trip_mv = (level_low - sense_low) * 1000
+  echo lower_decided = 1
+  echo lower_trip_mv = $&lower_trip_mv
+else
+  meas tran sense_bottom min v(sense) from=$&tup to=$&tstop
+  meas tran level_bottom find v(vlo) at=$&tstop
+  let lower_past_mv = (level_bottom - sense_bottom) * 1000
+  echo lower_decided = 0
+  echo lower_past_without_decision_mv = $&lower_past_mv
+end
+.endc
+.end
