@@ -1,7 +1,8 @@
 Window comparators on a vctrl ramp
 * vctrl ramps from vmid up to the supply and back down to 0 V, and the sense filter feeds both
 * window comparators against the bias block's vhi and vlo, as in the analog top level. A
-* comparator's trip is the sense node's distance past its level when its output first rises.
+* comparator's trip is the sense node's distance past its level at the clock edge that first
+* sets its output.
 .param tramp=1.5u tstart=100n vco_diode_w=6 vco_diode_l=0.35
 
 vsup vdd 0 {vdd}
@@ -17,7 +18,8 @@ bvctrl vctrl 0 V = {v(vmid) + (vdd - v(vmid)) * min(max((time - tstart) / tramp,
 + - vdd * min(max((time - tstart - tramp) / tramp, 0), 1)}
 xsense vctrl sense 0 vctrl_sense
 
-* 62.5 MHz logic clock through a kit inverter
+* 62.5 MHz logic clock through a kit inverter, rising at 8 ns + k 16 ns; each trip is read 0.1 ns
+* before the deciding edge, because the comparators kick the sense node at every edge
 vck ckin 0 pulse({vdd} 0 8n 30p 30p 7.97n 16n)
 xck ckin 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
@@ -50,8 +52,9 @@ echo window_low_at_vmid_v = $&low_start
 let t_high = -1
 meas tran t_high when v(vctrl_high)=$&half rise=1 from=$&tstart_s to=$&tup
 if t_high > 0
-  meas tran sense_high find v(sense) at=$&t_high
-  meas tran level_high find v(vhi) at=$&t_high
+  let t_edge = 8e-9 + 16e-9 * floor((t_high - 8e-9) / 16e-9) - 0.1e-9
+  meas tran sense_high find v(sense) at=$&t_edge
+  meas tran level_high find v(vhi) at=$&t_edge
   let upper_trip_mv = (sense_high - level_high) * 1000
   echo upper_decided = 1
   echo upper_trip_mv = $&upper_trip_mv
@@ -67,8 +70,9 @@ end
 let t_low = -1
 meas tran t_low when v(vctrl_low)=$&half rise=1 from=$&tup to=$&tstop
 if t_low > 0
-  meas tran sense_low find v(sense) at=$&t_low
-  meas tran level_low find v(vlo) at=$&t_low
+  let t_edge = 8e-9 + 16e-9 * floor((t_low - 8e-9) / 16e-9) - 0.1e-9
+  meas tran sense_low find v(sense) at=$&t_edge
+  meas tran level_low find v(vlo) at=$&t_edge
   let lower_trip_mv = (level_low - sense_low) * 1000
   echo lower_decided = 1
   echo lower_trip_mv = $&lower_trip_mv
