@@ -51,6 +51,7 @@ if first < 0 or last < first
   quit 1
 end
 let frequency_hz = 40 / (last - first)
-echo frequency_hz = $&frequency_hz
+* print keeps the run's ten digits, where echo gives six (10 kHz, 0.5 MHz/V of pushing)
+print frequency_hz
 .endc
 .end
