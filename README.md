@@ -277,6 +277,10 @@ The tail mirror's gate filter (review case D10) does not lower the tail's noise 
 | with the filter (XRF 20 kOhm, XCF 20 x 20 um) | -106.4 | 12.0 % |
 | XRF shorted, XCF removed | -111.3 | 3.9 % |
 
+### Crossings
+
+Sign-off's three corners do not reach every combination that the specification's ranges allow. `make crossings` runs each block's shortest bench once, outside CI, at eight crossings of process, supply, temperature and the kit's resistor and capacitor corners (slow and cold, fast and hot at low supply, passives against the transistors), and the detector, phase check and pump benches at 120 and 125 MHz. It finds the band and trim code at each crossing with the transistor trim and band searches. `doc/crossings.rst` gives every figure with its run, and the cases of the design review found at crossings. The run took 189 CPU-minutes on three cores. The divide-by-two, divide-by-16, buffers, detector, phase check, pump and bias wake meet their rows and checks at every crossing. The misses stand in `signoff/pending`: supply pushing at ss and 1.71 V (-290.5 MHz/V at -40 C with low passives, -102.3 and -62.0 MHz/V at two others), the upper window comparator at ss, -40 C and 1.71 V, which never decides with high passives, the lower window comparator's late trip on a fast ramp, the varactor settling at two crossings, the amplitude of a trim code held from one temperature end to the other, the amplitude detector's trip at ff, 125 C and 1.71 V with high passives, and cm_prediction at ss, -40 C and 1.71 V with high passives (31.2 mV).
+
 ### Run time
 
 The CI run above took 2110 s (35 minutes) on 8 cores and 197.0 CPU-minutes, under the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes, and the planted faults took 333 s of its wall time; `.ci/run` prints both at its end. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
@@ -349,6 +353,7 @@ Other targets:
 | `make cells` | every cell bench of `benches/cells/` at one corner (`CORNER=tt` by default), printing its figures; a corner may name the kit's resistor and capacitor corner too (`CORNER=ss_res_low__cap_low`), and `CELL_BENCHES=cp_match` runs one bench |
 | `make standby` | supply power of the analog loop in standby and powered down, on the transistors at one corner (`benches/standby.sp`) |
 | `make trim-ends` | the transistor trim search at -40 and 125 C at every corner, at band 16 and the chosen band, with the codes to spare (`benches/trim_ends.py`) |
+| `make crossings` | each block's shortest bench once at eight crossings of process, supply, temperature and passives, with the detector, phase check and pump benches at 120 and 125 MHz, three runs at once into `build/crossings/` (`benches/crossings.py`, described in `doc/crossings.rst`) |
 | `make layout` | the GDS of the drawn cells `div2` and `div2_bias` from `layout/*.tcl`, Magic in batch |
 | `make layout-plot` | `doc/layout_div2.png` from `build/gds/div2.gds` (`doc/layout_div2.py`) |
 | `make plots` | the tuning, phase noise and lock plots in `doc/` from the last runs of the `blocks` and `loop` benches at tt, running either bench first (`signoff sim`) where it has no run |
@@ -363,7 +368,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `layout/` | Magic Tcl scripts of the drawn cells and their drawing helpers, built by `make layout` into `build/gds/` |
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic` |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, and the phase noise and jitter mathematics (`phase_noise.py`) |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
@@ -387,6 +392,6 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
 | `loop_filter` | vctrl vss | 5.7 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
-| `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset |
+| `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset, comp_window |
 | `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `spur` bench |
 | `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd | amp_detect_level |
