@@ -85,6 +85,9 @@ Tail mirror filter adds noise below its corner
 Kick response not linear at 20 fC
    The first ISF run kicked each tank node with 20 fC, and the fit of the crossings left 20.7 fs rms, about 4 % of the largest shift, because the amplitude's return after a kick is not a single exponential at that size. The kicks were cut to 10 fC, whose fit leaves 5.4 fs rms. The per-charge shifts of the two sizes agree within 6.4 % rms over the 40 kicks (``benches/jitter.py`` ISF run at both sizes, tt, schematic).
 
+Supply pushing at slow, low-supply crossings
+   At the crossings the supply pushing at fixed codes reached -290.5 MHz/V at ss, 1.71 V, -40 C with low passives, -102.3 MHz/V with high passives and -62.0 MHz/V at ss, 1.71 V, 125 C with low passives, against the 50 MHz/V limit of the project's own row. There the supply stands only 57 to 164 mV above the highest varactor gate bias, so the sources of the varactor bias legs leave saturation. No fix is made yet, and the case stands in ``signoff/pending`` (``make crossings`` at commit cea5f17, ``benches/crossings.py oscillator``, schematic).
+
 Divide-by-two
 -------------
 
@@ -300,6 +303,9 @@ First trim on a stopped oscillator
 
 Wake from standby over 2 us at ss
    Standby powered the bias block down with the oscillator, so every wake waited 48 logic cycles for the bias before the oscillator ran. At ss the frequency came within 100 ppm 2.284 us after ``en`` rose (cocotb bench, model). A separate ``bias_en`` was added, which the logic holds high in standby, so that a wake waits only for the amplitude, and the wake took 1.372, 1.660 and 1.332 us at tt, ss and ff (logic_bench attempt 1). The bias block then draws about 0.2 mA in standby.
+
+Logic clock late at the slow corner
+   The logic clock is divided from the reference by a register and reaches its registers about 2.5 ns after the reference edge at the slow corner (ss, 1.60 V, 100 C), so the sequencer's request decode missed the half reference period before the controls' retiming register on the falling edge. The first flow run gave -1.684 ns of setup slack (flow_setup attempt 1). The sequencer now registers its request from the next state on the reference rising edge that the logic clock rises on, and the controls change on the same edges as before. The flow then gave 0.327 ns of setup slack (``signoff sim signoff/boctide.toml flow --corner tt``, routed layout, 5 % derate, flow_setup attempt 2).
 
 Loop model
 ----------

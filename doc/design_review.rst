@@ -145,7 +145,7 @@ Cases of the review of the first loop
      - The memory-less prediction ran 24 to 32 mV high.
      - Serious
      - The prediction holds the common mode and the tail node, from DC sweeps of the core and zero-order terms over the same sinusoid.
-     - Row cm_prediction, 16.2, 9.6 and 14.4 mV at tt, ss and ff in the CI run (``blocks`` bench, schematic with the extracted divider). A run of the held prediction at the crossings is not recorded yet.
+     - Row cm_prediction, 16.2, 9.6 and 14.4 mV at tt, ss and ff in the CI run (``blocks`` bench, schematic with the extracted divider). At ss, 1.71 V, -40 C with high passives the held prediction misses by 31.2 mV, because it takes band 31's amplitude from another run than the transient it is compared with (``make crossings``, ``doc/crossings.rst``), and that case stands in ``signoff/pending`` as crossing-cm-prediction.
    * - D9
      - The top varactor's gate peaked at 1.90 V to its channel at ff.
      - Minor
@@ -210,17 +210,17 @@ Every case of this review is listed. The logic bench's cases are listed with the
      - The pump's up source ran out of headroom at vctrl 1.40 V at 125 C and 1.71 V with low resistors, 2.14 and 4.38 %.
      - Minor
      - Wider up switches and a doubled integral trim.
-     - The ``pump`` bench's ``cp_match.sp`` prints the hot, low-supply case as ``mismatch_hot_max_pct`` at every corner, and ``make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match`` runs the slow crossing with low passives. ``make crossings`` runs the pump at the crossings again (``doc/crossings.rst``).
+     - The ``pump`` bench's ``cp_match.sp`` prints the hot, low-supply case as ``mismatch_hot_max_pct`` at every corner, and ``make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match`` runs the slow crossing with low passives. ``make crossings`` ran the pump at the crossings again and gave 0.54 and 0.38 % at the two cases (``doc/crossings.rst``).
    * - D19
      - The bias block woke in 0.84 us at ff, -40 C, 1.89 V with high passives, over the logic's 0.77 us bias wait.
      - Minor
      - A wake path for the new varactor legs and start-up senses that release at every crossing, and a reset bias wait of 96 logic cycles (1.54 us), 32 % over the slowest wake.
-     - ``make bias-crossings`` (``bias_wake.sp`` at the 24 crossings, outputs judged on their clock-averaged level) gives 0.51 to 1.16 us, slowest at ss, 1.71 V, -40 C with high passives. ``tests/logic/tb_sequence.sv`` checks the 97-cycle bias step, and ``make crossings`` runs the wake again (``doc/crossings.rst``).
+     - ``make bias-crossings`` (``bias_wake.sp`` at the 24 crossings, outputs judged on their clock-averaged level) gives 0.51 to 1.16 us, slowest at ss, 1.71 V, -40 C with high passives. ``tests/logic/tb_sequence.sv`` checks the 97-cycle bias step, and ``make crossings`` ran the wake again, 0.857 us at ff, -40 C, 1.89 V with high passives (``doc/crossings.rst``).
    * - D20
      - The trim deck told a missing decision by decision < 0, the wake deck read the comparators' kick on vlo as unsettled, and ``dead_zone_s`` was typed.
      - Minor
      - The trim deck reads each decision against half the supply and tells the missing mark apart at -0.5 V. The wake deck judges each output on its average over one comparator clock period, and fails when an output still moves in the last quarter of the run. ``dead_zone_s`` comes from charges 2 to 20 ps either side of the held pump's zero.
-     - ``make crossings`` runs the three cases again (``doc/crossings.rst``). ``trim.sp`` at ss, -40 C, 1.71 V reads -1.4 nV as low and goes on to code 11. ``bias_wake.sp`` at ss and ff, 125 C, 1.71 V with low passives settles vlo in 0.13 and 0.14 us. ``dead_zone_s`` comes from the parameter sets of the ``blocks`` and ``loop`` benches, and it read 0 at tt, ss and ff, with the nearest offset 1.9 to 2.0 ps from the zero, while the ``margin`` bench still measured it.
+     - ``make crossings`` ran the three cases again: the trim decides at every step at both ss, -40 C crossings, the wake at 125 C, 1.71 V with low passives takes 0.716 us at ff and 0.812 us at ss, and the dead zone reads 0 with the charge linear down to 1.5 to 2.0 ps (``doc/crossings.rst``). ``trim.sp`` at ss, -40 C, 1.71 V reads -1.4 nV as low and goes on to code 11. ``bias_wake.sp`` at ss and ff, 125 C, 1.71 V with low passives settles vlo in 0.13 and 0.14 us. ``dead_zone_s`` comes from the parameter sets of the ``blocks`` and ``loop`` benches, and it read 0 at tt, ss and ff, with the nearest offset 1.9 to 2.0 ps from the zero, while the ``margin`` bench still measured it.
    * - D21
      - ``make plots`` after ``make`` stopped with no run of the blocks bench at tt, and the committed plots showed the first loop's design.
      - Minor
