@@ -51,22 +51,23 @@ def farthest(values, target):
     return max(values, key=lambda value: abs(value - target))
 
 
+def extreme(readings, pick, word):
+    """Key and value of the reading that pick (min or max) chooses."""
+    if not readings:
+        raise MeasurementError(f"no readings to pick the {word} from")
+    required(readings, *readings)
+    key = pick(readings, key=readings.get)
+    return key, readings[key]
+
+
 def lowest(readings):
     """Key and value of the lowest of named readings."""
-    if not readings:
-        raise MeasurementError("no readings to pick the lowest from")
-    required(readings, *readings)
-    key = min(readings, key=readings.get)
-    return key, readings[key]
+    return extreme(readings, min, "lowest")
 
 
 def highest(readings):
     """Key and value of the highest of named readings."""
-    if not readings:
-        raise MeasurementError("no readings to pick the highest from")
-    required(readings, *readings)
-    key = max(readings, key=readings.get)
-    return key, readings[key]
+    return extreme(readings, max, "highest")
 
 
 def bias_wait_s(reference_hz, cycles=BIAS_TIME_CYCLES):
