@@ -183,7 +183,7 @@ Note that the run does not start in a settled lock. The first fb edge came 80, 5
 
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of the design as committed (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Figures marked schematic come from transistors with junction areas and estimated wire loads, except that `div2` and `div2_bias` are always their extracted layouts (capacitance only) in the `blocks`, `loop`, `oxide` and `margin` benches, which contain them, and in the runs outside sign-off (`make extract`). Figures marked model come from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Every bench that sets a trim code finds it with the transistor trim search at its own corner: the `blocks` bench trims at band 16 as the logic does at power-up, reads the bank table at that code, and trims again at the chosen band for every figure after that. Rows not met or not built stand in `signoff/pending`, which CI prints.
+The table gives the figures of the release run, `signoff run --release signoff/boctide.toml` on a clean clone of commit 1bfc214 (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). The commits after it change documents and a helper of the crossings script, which no bench runs. Figures marked schematic come from transistors with junction areas and estimated wire loads, except that `div2` and `div2_bias` are always their extracted layouts (capacitance only) in the `blocks`, `loop`, `oxide` and `margin` benches, which contain them, and in the runs outside sign-off (`make extract`). Figures marked model come from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Every bench that sets a trim code finds it with the transistor trim search at its own corner: the `blocks` bench trims at band 16 as the logic does at power-up, reads the bank table at that code, and trims again at the chosen band for every figure after that. Rows not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -192,8 +192,8 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | band_overlap (% of a step) | at least 30 | 370 | 274 | 476 | `blocks`, schematic with the extracted divider | met |
 | cm_prediction (mV) | at most 25 | 16.2 | 9.6 | 14.4 | `blocks`, schematic with the extracted divider and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, extracted divider in the chain; the `div2` bench of `signoff/div2.toml` gives 1.9994 to 2.0003 (extracted layout) | met |
-| static_phase_error, 12 samples (ps) | at most 60 | 16.2 | 24.7 | 15.8 | `pfdcp`, schematic, with the phase check on the detector | met |
-| reference_spur (dBc) | at most -42 | -65.9 | -68.7 | -62.7 | `blocks`, schematic detector, pump and filter at 125 C and the worst seed, through the bench's steepest gain | met |
+| static_phase_error, 12 samples (ps) | at most 60 | 15.9 | 23.2 | 15.4 | `pfdcp`, schematic, with the phase check on the detector | met |
+| reference_spur (dBc) | at most -42 | -65.5 | -70.9 | -62.5 | `blocks`, schematic detector, pump and filter at 125 C and the worst seed, through the bench's steepest gain | met |
 | bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.63 | 1.59 | 4.32 | `blocks`, model | met |
 | phase_margin (deg) | at least 55 | 66.7 | 68.9 | 63.3 | `blocks`, model | met |
 | relock (us) | at most 2 | 1.15 | 1.48 | 0.92 | `blocks`, model, with `wake_to_output_us` 1.85, 1.98 and 1.74 beside it | met |
@@ -213,14 +213,14 @@ The table gives the figures of one `.ci/run` on a clean clone of the design as c
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
 | filter_margin, the project's own (deg) | at least 55 | 66.7 | 68.9 | 63.3 | `margin`, model with this run's pump and filter | met |
 | logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.5 | -67.6 | `spur`, schematic vctrl tone through the committed gain | met |
-| supply_pushing, the project's own (MHz/V) | -50 to 50 | -35 | -37 | -41 | `blocks`, schematic with the extracted divider | met |
-| reach_margin, the project's own (band steps) | at least 0 | 0.674 | 0.178 | 0.978 | `blocks`, schematic with the extracted divider and drift | met |
-| trim_pull, the project's own (band steps) | at most 0.33 | 0.160 | 0.096 | 0.286 | `blocks`, schematic with the extracted divider | met |
+| supply_pushing, the project's own (MHz/V) | -50 to 50 | -35.0 | -36.7 | -40.6 | `blocks`, schematic with the extracted divider | met |
+| reach_margin, the project's own (band steps) | at least 0 | 0.674 | 0.179 | 0.981 | `blocks`, schematic with the extracted divider and drift | met |
+| trim_pull, the project's own (band steps) | at most 0.33 | 0.160 | 0.096 | 0.285 | `blocks`, schematic with the extracted divider | met |
 | startup_gain, the project's own | at least 2 | 2.53 | 2.39 | 2.69 | `blocks`, schematic (AC) | met |
 
 Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start.
 
-The phase check's rows are the project's own, and the figures below come from the CI run above (`phase` bench, schematic). Each bound is the phase error midway between the largest case that reads low and the smallest that reads high, 1.25 ps apart, with the detector carrying the pump and phase_high carrying a kit inverter and 5 fF.
+The phase check's rows are the project's own, and the figures below come from the release run above (`phase` bench, schematic), which gave the same figures as the CI run of 78a9457. Each bound is the phase error midway between the largest case that reads low and the smallest that reads high, 1.25 ps apart, with the detector carrying the pump and phase_high carrying a kit inverter and 5 fF.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -229,11 +229,11 @@ The phase check's rows are the project's own, and the figures below come from th
 | phase_check_missing_reference | 1 | 1 | 1 | 1 | `phase`, schematic |
 | phase_check_settle (ns) | at most 4 | 1.38 | 1.77 | 1.02 | `phase`, schematic |
 
-With the phase check on the detector's outputs, `pfdcp` gives 16.2, 24.7 and 15.8 ps at tt, ss and ff over its 12 samples in the CI run above, against 20.7, 31.8 and 14.4 ps without it in the CI run of the oscillator core's landing (schematic). The extra cells raise the bench's CPU time from 13 to 15 s a sample to about 25 s under CI's load.
+With the phase check on the detector's outputs, `pfdcp` gives 15.9, 23.2 and 15.4 ps at tt, ss and ff over its 12 samples in the release run above (16.2, 24.7 and 15.8 ps in the CI run of 78a9457, before its cycle times were taken from the reference period), against 20.7, 31.8 and 14.4 ps without it in the CI run of the oscillator core's landing (schematic). The extra cells raise the bench's CPU time from 13 to 15 s a sample to about 25 s under CI's load.
 
 ### The drawn divider in the loop
 
-The table compares the rows of the `blocks`, `loop` and `pfdcp` benches at tt / ss / ff with the divider's schematic and its estimated wire loads (CI run of 7e2627a) and with its extracted layout (the CI run above). The drawn divider's inputs carry about 2.7 fF more than the estimate, and its track pairs are wider, so the bank moves down by about 0.1 %. At ss that moves the chosen band from 10 (3.98 GHz at vmid) to 9 (4.017 GHz), whose lock point is 0.68 V instead of about 0.9 V, which moves the ss figures of the loop more than the layout itself does. `pfdcp` has no divider, so its figures did not change.
+The table compares the rows of the `blocks`, `loop` and `pfdcp` benches at tt / ss / ff with the divider's schematic and its estimated wire loads (CI run of 7e2627a) and with its extracted layout (the CI run of 78a9457). The drawn divider's inputs carry about 2.7 fF more than the estimate, and its track pairs are wider, so the bank moves down by about 0.1 %. At ss that moves the chosen band from 10 (3.98 GHz at vmid) to 9 (4.017 GHz), whose lock point is 0.68 V instead of about 0.9 V, which moves the ss figures of the loop more than the layout itself does. `pfdcp` has no divider, so its figures did not change.
 
 | Row | Schematic divider | Extracted divider |
 |---|---|---|
@@ -261,7 +261,7 @@ The extracted divider alone took model_agreement over its limit at tt and ss (CI
 
 ### Oscillator
 
-The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The varactor sections are a fifth wider than in the first redesign and the bank units 0.85 of their size, so the fine reach holds the drift and the pushing at ss (reach_margin attempts 2 and 3), and the filter resistor is 5.7 kOhm for the higher gain and the pump gain read into its real load. The band step is read from settled counts either side of the chosen band: the bank table reads each band 7 ns after the one before it, too soon after the largest bit switches off, and gave a step a fifth short at ss (`band_step_table_mhz`, printed beside it). The table now waits 90 ns after bank bit 4 switches off and 45 ns after bit 3, and is read at vctrl 0.35, 0.85 and 1.40 V, so that the model's band table spans the window comparators' levels. The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run above (`blocks` bench, schematic).
+The core's PMOS pair is a pfet_01v8 of W 64 um whose gates are AC-coupled from the opposite tank node and biased from a quarter of an NMOS diode voltage, and a MIM across the tank takes the place of the old pair's capacitance, so the pairs are a small share of the tank. The tail mirrors `ibias_vco`, a sink of the bias block from cascoded threshold and PTAT loops that does not follow vdd and stays on in standby, and the varactor gate biases are threshold diodes on a threshold current into res_high_po, referred to ground. The varactor sections are a fifth wider than in the first redesign and the bank units 0.85 of their size, so the fine reach holds the drift and the pushing at ss (reach_margin attempts 2 and 3), and the filter resistor is 5.7 kOhm for the higher gain and the pump gain read into its real load. The band step is read from settled counts either side of the chosen band: the bank table reads each band 7 ns after the one before it, too soon after the largest bit switches off, and gave a step a fifth short at ss (`band_step_table_mhz`, printed beside it). The table now waits 90 ns after bank bit 4 switches off and 45 ns after bit 3, and is read at vctrl 0.35, 0.85 and 1.40 V, so that the model's band table spans the window comparators' levels. The table gives the chosen band at its trimmed code, before (the design review, cases D11, D14 and D15) and in the CI run of 78a9457 (`blocks` bench, schematic).
 
 | Figure | tt before | tt | ss before | ss | ff before | ff |
 |---|---|---|---|---|---|---|
@@ -306,17 +306,17 @@ The run is at 125 C at every corner, because the pump's leakage is worst hot. Mi
 
 The oscillator's varactors also put a ripple at twice the oscillator frequency on vctrl. It is not a reference spur. The deck has no oscillator, so the ripple cannot appear, and the 125 MHz term would reject it.
 
-The figures come from the schematic (pump bench on transistors, schematic filter and comparators) and the measured gain of the `blocks` bench in the CI run above. The limit is -42 dBc at every corner.
+The figures come from the schematic (pump bench on transistors, schematic filter and comparators) and the measured gain of the `blocks` bench in the release run above. The detector and phase check decks take their cycle times from the reference period since the crossings were run, which moved the lock offset and the tone slightly against the earlier CI run of 78a9457 (-65.9, -68.7 and -62.7 dBc). The limit is -42 dBc at every corner.
 
 | Corner | Seed | Lock offset (ps) | Tone (mV) | Gain (MHz/V) | Spur (dBc) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 10 | 0.52 | 0.669 | 190.3 | -65.9 | 39 |
-| ss | 3 | 5.14 | 0.482 | 189.9 | -68.7 | 42 |
-| ff | 10 | -6.33 | 0.948 | 192.6 | -62.7 | 39 |
+| tt | 10 | -4.94 | 0.696 | 190.3 | -65.5 | 67 |
+| ss | 3 | 5.74 | 0.374 | 189.9 | -70.9 | 56 |
+| ff | 10 | -10.56 | 0.970 | 192.6 | -62.5 | 61 |
 
 ### Jitter estimate
 
-The `blocks` bench estimates the random jitter at tt, where its row stands, in one call after the parameter set (`benches/jitter.py`). It adds 221 CPU-seconds to the bench at tt in the CI run above and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
+The `blocks` bench estimates the random jitter at tt, where its row stands, in one call after the parameter set (`benches/jitter.py`). It added 221 CPU-seconds to the bench at tt in the CI run of 78a9457 and 373 in the release run above and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
 
 The oscillator runs at the chosen band and kept trim code with vctrl at vmid, loaded by the divide-by-two, the amplitude detector and 10 fF buffer inputs as in the tuning bench. One transient without kicks and one with 20 kicks of 10 fC on each tank node (trap, 200 steps a cycle, outp and outn in turn, 8 cycles apart) give each kick's lasting shift of the rising tank crossings. The fit of the crossings takes out the amplitude's return (4 cycles) and a slow drift from the coupled gates' bias networks (30 cycles). The shift per charge against the kick's phase, fitted with four harmonics, is each node's ISF over q_max. Kicks of 10 and 20 fC give per-charge shifts within 6.4 % rms of each other.
 
@@ -326,7 +326,7 @@ The frozen points miss the varactors' capacitance moving with their gate bias. T
 
 The pump's noise comes from `.noise` of `cp`, `bias`, `loop_filter` and `vctrl_sense` with vctrl held at the lock point and up and down both on. In lock both are on for the detector's reset pulse, 386 ps of each 8 ns at tt (`benches/cells/pfd_reset.sp` in the same run). The estimate assumes that the pump's thermal noise folds, so that it scales with that on-time fraction, and that its flicker noise passes as its mean, so that it scales with the fraction's square. The filter and sense resistors are not scaled. The reference buffer and the dividers are not simulated, and their planned floors are used: -150 dBc/Hz for the reference at 125 MHz, -155 dBc/Hz for the divide-by-16 at fb and -150 dBc/Hz for the divide-by-two at 2 GHz. Each source reaches the output through the open loop of `model.analysis.open_loop` with the run's parameters and the band's gain at the lock point. The oscillator and the divide-by-two pass through 1/(1+G), and the reference, the divide-by-16 and the pump through N G/(1+G). The output carries the oscillator's phase noise less 6 dB, and the jitter is integrated from 10 kHz to 30 MHz.
 
-The table gives the jitter by source from the `blocks` bench at tt in the CI run above. Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
+The table gives the jitter by source from the `blocks` bench at tt in the CI run of 78a9457, whose total the release run above repeats (1.034 ps). Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
 
 | Source | Jitter (ps rms) |
 |---|---|
@@ -363,22 +363,23 @@ Sign-off's three corners do not reach every combination that the specification's
 
 ### Run time
 
-The CI run above took 2110 s (35 minutes) on 8 cores and 197.0 CPU-minutes, under the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes, and the planted faults took 333 s of its wall time; `.ci/run` prints both at its end. Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a third between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
+Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The table gives the CPU time of each bench in the release run above, which ran the benches of every corner at once on 8 cores. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a half between runs with the host's load (the CI run of 78a9457 is beside it). The history of the cuts is in `doc/design_notes.rst`.
 
-| Bench | Limit (min) | CPU in the CI run, tt / ss / ff (s) |
-|---|---|---|
-| `blocks` | 45 | 1667 / 1440 / 1564, with the spur run (about 40 s) at every corner and the jitter estimate (221 s) at tt |
-| `loop` | 30 | 1129 / 1089 / 1212 |
-| `oxide` | 15 | 144 / 136 / 170 |
-| `margin` | 8 | 196 / 202 / 252 |
-| `pump` | 4 | 73 / 74 / 65 |
-| `pfdcp` | 30 a run | 295 / 277 / 304 over 12 samples each |
-| `phase` | 4 | 112 / 131 / 104 |
-| `spur` | 8 | 29 / 27 / 29 |
-| `logic` | 10 | 197 |
-| `div2` (`signoff/div2.toml`) | 30 a run | about 22 of ngspice analysis a corner |
+| Bench | Limit (min) | CPU in the release run, tt / ss / ff (s) | CPU in the CI run of 78a9457 (s) |
+|---|---|---|---|
+| `blocks` | 45 | 2404 / 2037 / 2251, with the spur run (56 to 67 s) at every corner and the jitter estimate (373 s) at tt | 1667 / 1440 / 1564 |
+| `loop` | 30 | 1444 / 1413 / 1606 | 1129 / 1089 / 1212 |
+| `oxide` | 15 | 195 / 183 / 241 | 144 / 136 / 170 |
+| `margin` | 8 | 262 / 254 / 303 | 196 / 202 / 252 |
+| `pump` | 4 | 93 / 94 / 94 | 73 / 74 / 65 |
+| `pfdcp` | 30 a run | 396 / 414 / 380 over 12 samples each | 295 / 277 / 304 |
+| `phase` | 4 | 160 / 167 / 144 | 112 / 131 / 104 |
+| `spur` | 8 | 42 / 40 / 43 | 29 / 27 / 29 |
+| `logic` | 10 | 339 | 197 |
+| `flow` | 35 | 611 | not built |
+| `div2` (`signoff/div2.toml`) | 30 a run | about 22 of ngspice analysis a corner | the same |
 
-Under CI's load the `blocks` bench at tt and ff, the `loop` bench at every corner, the `margin` bench at ff and the `phase` bench at ss use more than half of their limits.
+The CI run of 78a9457 took 2110 s and 197.0 CPU-minutes. The flow adds about 10 CPU-minutes, so the whole CI now stands over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. The `blocks` bench at tt and the `loop` bench used more than a third of their limits even in that run, and under the release run's load `blocks` at tt took 53 % of its limit. The release run, with the build and both configurations, took 3008 s of wall time and 281 CPU-minutes on this host, so the CPU budget is open and the longest benches must be split over workers before CI can count on a 2-core machine.
 
 ### Planted faults
 
@@ -414,6 +415,10 @@ In `div2` the four low-threshold clock devices form the bottom row and are drawn
 | 0.656 V, 4.8 GHz | 1.9997 | 1.9996 | 1.9999 |
 
 The bench took 19 to 22 s of ngspice analysis time a corner, and the whole run 26 s. The figures of the tables come from the extracted layout, except the predicted common mode. The first drawn divider did not divide at ss, 0.656 V and 4.8 GHz, so the track pairs are now 3 um and the hold pairs 1.5 um wide (`doc/design_notes.rst`).
+
+## Release
+
+`signoff run --release` was run once on each configuration, on a clean clone of commit 1bfc214. `signoff/div2.toml` ended SIGNOFF PASS, so the drawn divide-by-two and its bias meet every release bar. `signoff/boctide.toml` ended SIGNOFF FAIL, because a release allows no open item and the row logic_bench stands in `signoff/pending` with one missed case of 87 (`beyond_bank` at ff), three attempts recorded and no out-of-reach mark in the locked limits. Every other row of the specification passed at tt, ss and ff in that run. The cases that the crossings missed also stand in `signoff/pending` (`doc/crossings.rst`), and `doc/datasheet.rst` lists every row and part not met with its reason.
 
 ## Set-up
 
