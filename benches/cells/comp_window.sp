@@ -48,39 +48,49 @@ meas tran low_start max v(vctrl_low) from=50n to=$&tstart_s
 echo window_high_at_vmid_v = $&high_start
 echo window_low_at_vmid_v = $&low_start
 
-* upper comparator on the rising ramp; -1 marks no decision
+* upper comparator on the rising ramp, decided when its output crosses half the supply
+meas tran high_peak max v(vctrl_high) from=$&tstart_s to=$&tup
+let upper_decided = high_peak gt half
+echo upper_decided = $&upper_decided
 let t_high = -1
 meas tran t_high when v(vctrl_high)=$&half rise=1 from=$&tstart_s to=$&tup
-if t_high > 0
+if upper_decided ne (t_high gt 0)
+  echo "Error: the upper output's peak and its crossing of half the supply disagree"
+  quit 1
+end
+if upper_decided
   let t_edge = 8e-9 + 16e-9 * floor((t_high - 8e-9) / 16e-9) - 0.1e-9
   meas tran sense_high find v(sense) at=$&t_edge
   meas tran level_high find v(vhi) at=$&t_edge
   let upper_trip_mv = (sense_high - level_high) * 1000
-  echo upper_decided = 1
   echo upper_trip_mv = $&upper_trip_mv
 else
   meas tran sense_top max v(sense) from=$&tstart_s to=$&tup
   meas tran level_top find v(vhi) at=$&tup
   let upper_past_mv = (sense_top - level_top) * 1000
-  echo upper_decided = 0
   echo upper_past_without_decision_mv = $&upper_past_mv
 end
 
 * lower comparator on the falling ramp
+meas tran low_peak max v(vctrl_low) from=$&tup to=$&tstop
+let lower_decided = low_peak gt half
+echo lower_decided = $&lower_decided
 let t_low = -1
 meas tran t_low when v(vctrl_low)=$&half rise=1 from=$&tup to=$&tstop
-if t_low > 0
+if lower_decided ne (t_low gt 0)
+  echo "Error: the lower output's peak and its crossing of half the supply disagree"
+  quit 1
+end
+if lower_decided
   let t_edge = 8e-9 + 16e-9 * floor((t_low - 8e-9) / 16e-9) - 0.1e-9
   meas tran sense_low find v(sense) at=$&t_edge
   meas tran level_low find v(vlo) at=$&t_edge
   let lower_trip_mv = (level_low - sense_low) * 1000
-  echo lower_decided = 1
   echo lower_trip_mv = $&lower_trip_mv
 else
   meas tran sense_bottom min v(sense) from=$&tup to=$&tstop
   meas tran level_bottom find v(vlo) at=$&tstop
   let lower_past_mv = (level_bottom - sense_bottom) * 1000
-  echo lower_decided = 0
   echo lower_past_without_decision_mv = $&lower_past_mv
 end
 .endc
