@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop margin from the pump and filter benches"""
+"""Loop margin and logic clock sideband from this run's own block benches"""
 
 import sys
 from pathlib import Path
@@ -7,45 +7,39 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import parameters as parameter_set
+from benches.logic_spur import logic_spur_figures
 from benches.model_figures import stability_figures
 from benches.parameters import Collector
 from sim.bench import Bench
+from sim.spur import largest_slope
 
-ROOT = Path(__file__).resolve().parent.parent
-COMMITTED = ROOT / "model/corners.json"
-
-# Keys that this bench measures again; the oscillator's keys and the dead zone, which the phase
-# margin does not use, stay as committed
-MEASURED = ("vmid_v", "vctrl_low_v", "vctrl_high_v", "pump_current_a", "pump_offset_s",
-            "resistance_ohm", "c1_f", "c2_f")
+# Parameter keys whose failure leaves the margin or the sideband without an input
+USED = ("vmid_v", "trim", "band", "pump_current_a", "tuning_frequency_hz", "c2_f")
 
 
-def merged(committed, fresh):
-    """The committed set with the keys of MEASURED taken from this run; each must be measured."""
-    missing = [key for key in MEASURED if fresh.get(key) is None]
-    if missing:
-        raise SystemExit(f"not measured: {', '.join(missing)}")
-    values = dict(committed)
-    values.update({key: fresh[key] for key in MEASURED})
-    return values
+def failed_inputs(failures, used=USED):
+    """Failures of the collected steps that the margin and the sideband read, as 'key: reason'."""
+    return [f"{key}: {reason}" for key, reason in sorted(failures.items()) if key in used]
 
 
 def main():
     bench = Bench("margin")
-    committed = parameter_set.load(COMMITTED, bench.corner).as_dict()
-    bench.progress(f"band {committed['band']} and its tuning curve from {COMMITTED.name}; "
-                   "pump and filter measured here")
+    bench.progress("band, trim, tuning curve, pump and filter all measured here")
 
+    # parameter set at this corner, as the loop bench collects it
     collector = Collector(bench, "margin")
-    collector.set("band", committed["band"])
-    collector.pump(dead_zone_run=False)
-    collector.retrim()
-    collector.pump_load()
-    collector.capacitance()
-    values = merged(committed, collector.values)
+    values = collector.collect(standby=False, pulse=False)
+    failed = failed_inputs(values["failures"])
+    if failed:
+        raise SystemExit("inputs not measured: " + "; ".join(failed))
+    loop = parameter_set.from_dict(values)
 
     bench.progress("figures below come from the edge-by-edge model")
-    stability_figures(bench, parameter_set.from_dict(values))
+    stability_figures(bench, loop)
+
+    # window comparators' kick through the steepest gain of this run's curve in the window
+    gain = largest_slope(loop.tuning_vctrl_v, loop.tuning_frequency_hz, loop.vctrl_low_v, loop.vctrl_high_v)
+    logic_spur_figures(bench, gain, values)
     bench.figure("margin_cpu_s", bench.child_cpu_seconds(), 4)
 
 

@@ -285,13 +285,18 @@ class Collector:
         self.set("phase_bound_lead_s", figures["phase_bound_lead_s"])
         self.set("phase_bound_lag_s", figures["phase_bound_lag_s"])
 
-    def collect(self, standby=True):
+    def collect(self, standby=True, pulse=True):
         """The whole set, or without the figures that only relock and cold lock use (bias wake, drift and the
-        phase check's bounds, which only the lock check reads)."""
+        phase check's bounds, which only the lock check reads), and without the pump's pulse factors, which
+        only the transient model reads."""
         steps = [(self.pump, "vmid_v"), (self.power_up_trim, "trim"), (self.choose_band, "band"),
                  (self.retrim, "trim"), (self.pump_load, "pump_current_a"),
                  (lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
-                 (self.capacitance, "c2_f"), (self.pulse, "pump_pulse_age_s")]
+                 (self.capacitance, "c2_f")]
+        if pulse:
+            steps.append((self.pulse, "pump_pulse_age_s"))
+        else:
+            self.bench.progress("pump pulse factors not measured: the loop's gain and margin do not use them")
         if standby:
             steps += [(self.phase_check, "phase_bound_lead_s"), (self.wake, "bias_wake_s")]
         else:

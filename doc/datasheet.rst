@@ -328,7 +328,7 @@ The transistor wake uses the codes that the run finds, runs a standby of 48 ns a
 Results
 -------
 
-The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low) from the release run, ``signoff run --release`` on a clean clone of commit 1bfc214. Rows marked own are the project's own rows beside the specification's. Schematic figures come from transistors with junction areas and estimated wire loads, with the divide-by-two and its bias always taken from their extracted layouts (capacitance only). Model figures come from the edge-by-edge loop model with parameters that the same bench measured at that corner.
+The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low) from the release run, ``signoff run --release`` on a clean clone of commit 1bfc214. Rows marked own are the project's own rows beside the specification's. Schematic figures come from transistors with junction areas and estimated wire loads, with the divide-by-two and its bias always taken from their extracted layouts (capacitance only). Model figures come from the edge-by-edge loop model with parameters that the same bench measured at that corner. The filter_margin and logic_clock_spur rows come instead from ``signoff sim signoff/boctide.toml margin`` at each corner on commit afaacb4 with the bench that collects its own parameter set.
 
 .. list-table::
    :header-rows: 1
@@ -506,14 +506,14 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
      - at least 55
      - 66.7
      - 68.9
-     - 63.3
-     - ``margin``, model
+     - 63.1
+     - ``margin``, model on the bench's own parameter set
    * - logic_clock_spur, own (dBc)
      - at most -60
      - -71.1
      - -73.5
-     - -67.6
-     - ``spur``, schematic tone through the committed gain
+     - -67.8
+     - ``margin``, schematic tone through the bench's own tuning curve
    * - phase_check_bound_lag, own (ps)
      - 60 to 200
      - 108.1

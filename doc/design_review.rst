@@ -180,7 +180,7 @@ Every case of this review is listed. The logic bench's cases are listed with the
      - The window comparators kicked vctrl at half the reference, giving sidebands of -42.8 to -40.3 dBc, and the loop decks held ``clk_logic`` at 0.
      - Serious
      - ``vctrl_sense``, 200 kOhm and 0.5 pF, between vctrl and both window comparators. The loop's settling, transistor and charge-step decks run ``clk_logic`` at half the reference.
-     - Row logic_clock_spur of the project's own (``spur`` bench), and the ``loop`` bench's rows with the clock running.
+     - Row logic_clock_spur of the project's own (``margin`` bench, through the bench's own tuning curve), and the ``loop`` bench's rows with the clock running.
    * - D13
      - The agreement figure passed half and 1.5 times the gain, the pump gain deck held vctrl, and the count check counted feedback edges per reference period.
      - Serious

@@ -211,8 +211,8 @@ The table gives the figures of the release run, `signoff run --release signoff/b
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.851 | 1.784 | 1.920 | `oxide`, schematic with the extracted divider | met |
 | varactor_settle, the project's own (ppm) | at most 500 | 105 | 119 | 250 | `blocks`, schematic with the extracted divider | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
-| filter_margin, the project's own (deg) | at least 55 | 66.7 | 68.9 | 63.3 | `margin`, model with this run's pump and filter | met |
-| logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.5 | -67.6 | `spur`, schematic vctrl tone through the committed gain | met |
+| filter_margin, the project's own (deg) | at least 55 | 66.7 | 68.9 | 63.1 | `margin`, model with this run's own band, tuning curve, pump and filter (`signoff sim` at each corner on the committed design; ff chooses band 23 from counts, where `blocks` chooses 22 from its bank table) | met |
+| logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.5 | -67.8 | `margin`, schematic vctrl tone through the steepest gain of the bench's own tuning curve (`signoff sim` at each corner on the committed design) | met |
 | supply_pushing, the project's own (MHz/V) | -50 to 50 | -35.0 | -36.7 | -40.6 | `blocks`, schematic with the extracted divider | met |
 | reach_margin, the project's own (band steps) | at least 0 | 0.674 | 0.179 | 0.981 | `blocks`, schematic with the extracted divider and drift | met |
 | trim_pull, the project's own (band steps) | at most 0.33 | 0.160 | 0.096 | 0.285 | `blocks`, schematic with the extracted divider | met |
@@ -370,20 +370,19 @@ Every bench prints its CPU time, and every ngspice run its CPU time on the bench
 | `blocks` | 45 | 2404 / 2037 / 2251, with the spur run (56 to 67 s) at every corner and the jitter estimate (373 s) at tt | 1667 / 1440 / 1564 |
 | `loop` | 30 | 1444 / 1413 / 1606 | 1129 / 1089 / 1212 |
 | `oxide` | 15 | 195 / 183 / 241 | 144 / 136 / 170 |
-| `margin` | 8 | 262 / 254 / 303 | 196 / 202 / 252 |
+| `margin` | 45 | 743 / 769 / 862 in `signoff sim` runs of the bench that now collects its own parameter set and runs the sideband, three corners at once | 196 / 202 / 252, pump and filter alone |
 | `pump` | 4 | 93 / 94 / 94 | 73 / 74 / 65 |
 | `pfdcp` | 30 a run | 396 / 414 / 380 over 12 samples each | 295 / 277 / 304 |
 | `phase` | 4 | 160 / 167 / 144 | 112 / 131 / 104 |
-| `spur` | 8 | 42 / 40 / 43 | 29 / 27 / 29 |
 | `logic` | 10 | 339 | 197 |
 | `flow` | 35 | 611 | not built |
 | `div2` (`signoff/div2.toml`) | 30 a run | about 22 of ngspice analysis a corner | the same |
 
-The CI run of 78a9457 took 2110 s and 197.0 CPU-minutes. The flow adds about 10 CPU-minutes, so the whole CI now stands over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. The `blocks` bench at tt and the `loop` bench used more than a third of their limits even in that run, and under the release run's load `blocks` at tt took 53 % of its limit. The release run, with the build and both configurations, took 3008 s of wall time and 281 CPU-minutes on this host, so the CPU budget is open and the longest benches must be split over workers before CI can count on a 2-core machine.
+The CI run of 78a9457 took 2110 s and 197.0 CPU-minutes. The flow adds about 10 CPU-minutes, so the whole CI now stands over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. The `blocks` bench at tt and the `loop` bench used more than a third of their limits even in that run, and under the release run's load `blocks` at tt took 2404 s, 89 % of its 45-minute limit, so a busier host can stop it. The release run, with the build and both configurations, took 3008 s of wall time and 281 CPU-minutes on this host, so the CPU budget is open and the longest benches must be split over workers before CI can count on a 2-core machine.
 
 ### Planted faults
 
-`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make. A fault reruns its row's bench at every corner, so each is aimed at a short bench. The filter fault is caught by filter_margin, whose `margin` bench measures the pump and the filter at the corner (about 1 CPU-minute) and runs the model with the oscillator curve of `model/corners.json`, which the `blocks` bench holds current through model_parameters_current, and it runs its own trim search at that band.
+`signoff run` applies each patch of `tests/faults/` to a copy of the project and requires the named row to fail there. Each patch is a slip that a designer could make. A fault reruns its row's bench at every corner, so each is aimed at a short bench. The filter fault is caught by filter_margin. Its `margin` bench collects the loop's parameter set at the corner as the `loop` bench does (trim at band 16, band from counts, retrim, pump into its load, tuning curve and filter) and runs the model on it, and it also gives the logic clock's sideband through that run's own curve.
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
@@ -457,7 +456,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic`, and its SDC |
 | `flow/` | the logic's OpenROAD flow: `run.py`, its settings `config.mk`, the steps it adds around the clock tree and the timing at one corner (`timing.tcl`) |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin from this run's pump and filter), `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`) and `logic_spur.py` (the logic clock's sideband on vctrl); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin and the logic clock's sideband on vctrl from this run's own band, tuning curve, pump and filter, with `logic_spur.py`) and `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, the wake's standby power and relock, the phase noise and jitter mathematics (`phase_noise.py`) and the netlist comparison of the drawn schematics (`netlist_compare.py`) |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
@@ -486,5 +485,5 @@ Each cell is an xschem schematic drawn as a circuit. Wires carry the signal and 
 | `loop_filter` | vctrl vss | 5.7 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset, comp_window |
-| `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `spur` bench |
+| `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `margin` bench's sideband run |
 | `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd | amp_detect_level |
