@@ -25,7 +25,7 @@ def logic_spur_figures(bench, gain_hz_per_v, values):
     text = with_params(DECK.read_text(), {"c2": float(values["c2_f"]), "vpre": float(values["vmid_v"]),
                                           "vhigh": float(values["vctrl_high_v"]),
                                           "tlogic": 0.5 / LOGIC_CLOCK_HZ, "tspur": stop})
-    figures, _ = bench.run("spur", text)
+    figures, _ = bench.run("spur", text, pauses=True)
     measure.reached(figures, "spur_end_s", stop)
     for name in ("vctrl_load_f", "recentre_delay_ns", "trip_above_vhi_mv", "ramp_mv_per_us"):
         if name not in figures:

@@ -1,5 +1,5 @@
 Logic clock tone on vctrl from the window comparators
-.param c2=1.37e-12 vpre=0.85 tlogic=8n tspur=430n vhigh=1.29 iramp=20u ramp=20u tstart=0.17 trise=400n
+.param c2=1.37e-12 vpre=0.85 tlogic=8n tspur=430n vhigh=1.29 iramp=20u ramp=20u tstart=0.17 trise=1.5u
 .param cvar=0.41p wvar={sqrt(cvar/sw_cap_mim_ca)-sw_cap_mim_dw*1e6}
 .csparam tspur={tspur} trise={trise} c2={c2} vstart={vhigh-tstart} ramp_a={ramp}
 
@@ -86,11 +86,13 @@ let spur_end_s = time[length(time) - 1]
 echo spur_end_s = $&spur_end_s
 destroy all
 
-* window crossing, vctrl ramped through vhi
+* window crossing, vctrl ramped through vhi until the upper output trips
+* trise bounds the run; a filter with more shunt on vctrl ramps slower
 alterparam iramp = $&const.ramp_a
 alterparam vpre = $&const.vstart
 reset
 save v(vctrl) v(vhi) v(vctrl_high)
+stop when v(vctrl_high) > 0.9
 tran 10p $&const.trise 0 50p
 meas tran cross_s when v(vctrl)=v(vhi) rise=1
 meas tran trip_s when v(vctrl_high)=0.9 rise=1
