@@ -48,6 +48,10 @@ cwire_upb upb 0 3f
 cwire_dn dn 0 3f
 cwire_dnb dnb 0 3f
 
+* upper trip after the crossing, for the ramp's stop
+* The comparator's output can start high from the DC point, so the stop waits for vctrl past vhi too.
+btrip trip_flag 0 v = u(v(vctrl) - v(vhi)) * u(v(vctrl_high) - 0.9)
+
 * charge ramp on vctrl for the window crossing, off in the tone run
 iramp 0 vctrl {iramp}
 
@@ -91,8 +95,8 @@ destroy all
 alterparam iramp = $&const.ramp_a
 alterparam vpre = $&const.vstart
 reset
-save v(vctrl) v(vhi) v(vctrl_high)
-stop when v(vctrl_high) > 0.9
+save v(vctrl) v(vhi) v(vctrl_high) v(trip_flag)
+stop when v(trip_flag) > 0.5
 tran 10p $&const.trise 0 50p
 meas tran cross_s when v(vctrl)=v(vhi) rise=1
 meas tran trip_s when v(vctrl_high)=0.9 rise=1
