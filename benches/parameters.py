@@ -40,9 +40,10 @@ def deck(name, **values):
     return with_params((BENCHES / name).read_text(), values)
 
 
-def trim_search(bench, band, vctrl, step="trim"):
-    """The logic's 4-bit search on the transistor detector and comparator at one band."""
-    figures, _ = bench.run(step, deck("trim.sp", band=band, vctrl=vctrl))
+def trim_search(bench, band, vctrl, step="trim", header=None):
+    """The logic's 4-bit search on the transistor detector and comparator at one band, with the
+    bench's model header unless another is given."""
+    figures, _ = bench.run(step, deck("trim.sp", band=band, vctrl=vctrl), header=header)
     for name in ("trim_code", "amplitude_v"):
         if name not in figures:
             raise RuntimeError(f"the {step} run printed no {name}")

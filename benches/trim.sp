@@ -3,9 +3,10 @@ Amplitude trim search at one band
 .include spice/vco.spice
 
 * band nearest 4.00 GHz at vmid, set by the blocks bench from its tuning table
-.param band=13 vctrl=0.85 trim=0 table=0
+.param band=13 vctrl=0.85 trim=0 table=0 hold=0
 .csparam supply = vdd
 .csparam table = {table}
+.csparam hold = {hold}
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -71,6 +72,17 @@ if table > 0
     echo trim_{$code}_amp_high = $&decision
     destroy all
   end
+  quit
+end
+
+* amplitude of one held code
+if hold > 0
+  tran 5p 41n 0 5p
+  let vdiff = v(outp) - v(outn)
+  meas tran vd_high max vdiff from=30n to=40n
+  meas tran vd_low min vdiff from=30n to=40n
+  let amplitude = (vd_high - vd_low) / 2
+  echo hold_amplitude_v = $&amplitude
   quit
 end
 

@@ -251,3 +251,8 @@ Every case of this review is listed. The logic bench's cases are listed with the
      - Serious
      - The decision reuses the search's fine windows (four coarse and two fine in all, as before), the band output shows the chosen band outside the decision, and codes are valid only when it ends.
      - ``tests/logic/tb_interrupt.sv`` (standby in DECIDE), logic bench case ``standby_in_state`` in DECIDE, and row cold_lock_stretch of the ``blocks`` bench (model).
+   * - D32
+     - At ff, 1.89 V the trim code found at one temperature end leaves the amplitude 10 to 14 % off 0.9 V at the other, and the trim runs only at power-up and in the retrim.
+     - Serious
+     - Not fixed yet. ``ibias_vco`` needs the temperature coefficient that holds the amplitude at a fixed code.
+     - Row held_trim_amplitude of the project's own (``held_trim`` bench): 6.6, 5.4 and 11.9 % at tt, ss and ff (``signoff sim`` at each corner, schematic), pending at ff.

@@ -284,6 +284,16 @@ The trim keeps two codes to spare at both ends at the three corners and at both 
 
 The fewest codes to spare are two, at ff -40 C at band 16 (code 2), which is the ff corner itself. The amplitudes of these runs lie between 0.866 and 0.956 V.
 
+The trim runs only at power-up and in the retrim, so a loop that stays locked, or wakes, after the temperature has moved keeps a code found at another temperature. The `held_trim` bench holds the row held_trim_amplitude, the project's own: at the corner's process, supply and passives, it searches the code at -40 and at 125 C at bands 0 and 31 (vctrl at vmid), holds each code at the other end, and prints the largest error from 0.9 V. The table gives `signoff sim signoff/boctide.toml held_trim` at each corner on commit 708f0b4 plus the bench (schematic with the extracted divider). At ff the tail current does not follow the amplitude's temperature drift, and the row stays in `signoff/pending`.
+
+| Corner | Band 0 codes, -40 and 125 C | Held amplitude, -40 and 125 C (V) | Band 31 codes | Held amplitude (V) | Largest error (%) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 2, 2 | 0.882, 0.876 | 9, 10 | 0.959, 0.871 | +6.6 | 365 |
+| ss | 5, 5 | 0.926, 0.949 | 15, 15 | 0.891, 0.868 | +5.4 | 361 |
+| ff | 0, 1 | 0.943, 0.817 | 4, 6 | 0.999, 0.793 | -11.9 | 415 |
+
+At ss, band 31 takes the highest code at both ends, so no code is left to raise the amplitude there.
+
 The common-mode prediction holds the tank's common mode and the tail node at their cycle averages, because at 4 GHz they see only capacitance. DC sweeps of the core with both forced give each pair's current, and the held common mode is where the zero-order terms of both pair currents over vd = A cos(wt) equal the tail current. The coupled PMOS gates are driven in those sweeps as their capacitors drive them at 4 GHz, about their own DC level, and because their current then follows the tail level and hardly the common mode, the sweeps hold the tail node at twelve levels. The memory-less prediction is still printed (`vcm_plain_*`).
 
 The pump deck also prints `mismatch_hot_max_pct`, the same vctrl window at 125 C and 1.71 V with the corner's process, resistors and capacitors: 0.32, 0.26 and 0.54 % in the CI run. Only the corner's own window (`mismatch_max_pct`) is held to pump_match. At ff, whose resistors and capacitors are low, the hot case is the fast, hot, low-supply crossing, and `make cells CORNER=ss_res_low__cap_low CELL_BENCHES=cp_match` gives the slow one with low passives. Both were over 1 % before the pump's up switches were widened (`doc/design_notes.rst`).
