@@ -277,28 +277,28 @@ def band_figures(bench, code, vctrl, pairs, tail):
     bench.figure("vcm_predicted_max_v", high)
     bench.figure("div2_design_low_v", low - CM_MARGIN_V)
     bench.figure("div2_design_high_v", high + CM_MARGIN_V)
-    return amplitudes, low, high
+    return low, high
 
 
-def chain_figures(bench, end, amplitude, trim_amplitude, sweep, pairs, tail):
+def chain_figures(bench, end, trim_amplitude, sweep, pairs, tail):
+    """Common mode of the chain's transient at one bank end against its prediction at the
+    transient's own amplitude."""
     time, outp, outn, d2p, d2n, fb = measure.load_table(
         bench.folder / "chain" / f"chain_{end}.txt", ["time", "v(outp)", "v(outn)", "v(d2p)", "v(d2n)", "v(fb)"])
     tank = outp - outn
     f_vco = measure.frequency(time, tank, 0.0, start=CHAIN_SETTLE_S)
     f_div2 = measure.frequency(time, d2p - d2n, 0.0, start=CHAIN_SETTLE_S)
     f_fb = measure.frequency(time, fb, bench.vdd / 2, start=CHAIN_SETTLE_S, minimum_cycles=3)
-    edges = measure.crossings(time, tank, 0.0)
-    edges = edges[edges >= CHAIN_SETTLE_S]
-    start, stop = edges[0], edges[-1]
-    inside = (time >= start) & (time <= stop)
-    transient_amplitude = (tank[inside].max() - tank[inside].min()) / 2
+
+    # amplitude and common mode over the same whole cycles of this run
+    amplitude, start, stop = measure.cycle_amplitude(time, tank, 0.0, start=CHAIN_SETTLE_S)
     vcm = measure.average(time, (outp + outn) / 2, start, stop)
     plain = cm_predict.steady_state_cm(sweep.vd, sweep.vcm, amplitude)
     predicted, _ = cm_predict.held_steady_state_cm(pairs, tail, amplitude)
     at_trim, _ = cm_predict.held_steady_state_cm(pairs, tail, trim_amplitude)
     bench.figure(f"f_vco_{end}_ghz", f_vco / 1e9, 5)
     bench.figure(f"fb_ratio_{end}", f_vco / f_fb, 5)
-    bench.figure(f"amplitude_{end}_v", transient_amplitude)
+    bench.figure(f"amplitude_{end}_v", amplitude)
     bench.figure(f"vcm_transient_{end}_v", vcm)
     bench.figure(f"vcm_plain_{end}_v", plain)
     bench.figure(f"vcm_predicted_{end}_v", predicted)
@@ -357,16 +357,15 @@ def main():
     tail = cm_predict.load_tail(folder / "cm_tail.txt")
 
     # Predict every band, then check the divider at both ends of the range
-    amplitudes, low, high = band_figures(bench, code, trim_vctrl, pairs, tail)
+    low, high = band_figures(bench, code, trim_vctrl, pairs, tail)
     div2_figures(bench, low, high)
 
-    # Run the chain at both bank ends and compare each with its band's prediction
+    # Run the chain at both bank ends and compare each with the prediction at its own amplitude
     (low_band, low_vctrl, _), (high_band, high_vctrl, _) = ends
     chain, _ = bench.run("chain", with_params(ROOT / "benches/chain.sp", trim=code, low_band=low_band,
                                               low_vctrl=low_vctrl, high_band=high_band, high_vctrl=high_vctrl))
     measure.reached(chain, "chain_end_s", CHAIN_STOP_S)
-    results = [chain_figures(bench, end, amplitudes[band], amplitude, sweep, pairs, tail)
-               for band, _, end in ends]
+    results = [chain_figures(bench, end, amplitude, sweep, pairs, tail) for _, _, end in ends]
     worst, _ = cm_predict.worst_error([pair for pair, _ in results])
     bench.figure("cm_error_mv", worst)
     bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)

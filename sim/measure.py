@@ -69,6 +69,25 @@ def frequency(time, signal, level, start=0.0, minimum_cycles=5):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def cycle_amplitude(time, signal, level, start=0.0, minimum_cycles=5):
+    """Mean half peak-to-peak over the whole cycles after start, from rising crossings of level.
+
+    Returns the amplitude and the first and last edge, so that a mean over the same cycles can be
+    taken beside it.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = crossings(time, signal, level)
+    edges = edges[edges >= start]
+    if edges.size < minimum_cycles + 1:
+        raise MeasurementError(f"only {edges.size} rising edges after {start:g} s")
+    swings = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        inside = signal[(time >= first) & (time <= second)]
+        swings.append((inside.max() - inside.min()) / 2)
+    return float(np.mean(swings)), float(edges[0]), float(edges[-1])
+
+
 def phase_errors(reference_edges, feedback_edges):
     """Feedback edge minus the nearest reference edge, one value for each reference edge.
 

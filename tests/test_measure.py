@@ -109,3 +109,36 @@ def test_reached_accepts_the_stop_within_printed_digits():
 def test_reached_fails_short_missing_or_garbled(figures):
     with pytest.raises(measure.MeasurementError, match="run_end_s"):
         measure.reached(figures, "run_end_s", 48e-9)
+
+
+def test_cycle_amplitude_of_a_known_sine():
+    time, signal = sine(4.0e9, 12e-9, 1e-12, offset=0.0, amplitude=0.65)
+    amplitude, first, last = measure.cycle_amplitude(time, signal, 0.0, start=2e-9)
+    print(f"amplitude {amplitude:.4f} V over {first * 1e9:.3f} to {last * 1e9:.3f} ns")
+    assert amplitude == pytest.approx(0.65, rel=1e-3)
+    assert first >= 2e-9 and last <= 12e-9
+    assert last - first == pytest.approx(round((last - first) * 4e9) / 4e9, abs=1e-13)
+
+
+def test_cycle_amplitude_is_the_mean_of_a_growing_swing():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    envelope = 0.6 + 0.1 * time / 10e-9
+    signal = envelope * np.sin(2 * np.pi * 2e9 * time)
+    amplitude, first, last = measure.cycle_amplitude(time, signal, 0.0)
+    assert amplitude == pytest.approx(0.6 + 0.1 * (first + last) / 2 / 10e-9, rel=2e-3)
+    assert amplitude < 0.69
+
+
+def test_cycle_amplitude_ignores_the_offset_and_the_start():
+    time, signal = sine(1e9, 20e-9, 1e-12, offset=0.9, amplitude=0.3)
+    signal = np.where(time < 5e-9, 0.9 + 2 * (signal - 0.9), signal)
+    amplitude, _, _ = measure.cycle_amplitude(time, signal, 0.9, start=5e-9)
+    assert amplitude == pytest.approx(0.3, rel=1e-3)
+
+
+def test_cycle_amplitude_fails_without_cycles():
+    time, signal = sine(1e9, 3e-9, 1e-12, offset=0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_amplitude(time, signal, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_amplitude(time, np.full(time.size, np.nan), 0.0)
