@@ -373,10 +373,10 @@ def main():
     # Run the loop model on this corner's own block benches
     values = parameter_set(bench, trim_band, code, CONTROLS, table, table_trim=power_up,
                            trim_frequencies=trim_frequencies)
-    if bench.corner == "tt":
+    if jitter.specified(bench.process, bench.vdd, bench.temperature):
         jitter.estimate(bench, values, trim_band, code)
     else:
-        bench.progress("no jitter estimate: its row is at tt only")
+        bench.progress("no jitter estimate: the specification sets jitter at the typical process, 1.8 V and 27 C")
     margin, side = oscillator.reach_margin_steps(reach["down"], reach["up"], values["drift_hz"], pushing, step)
     bench.progress(f"least reach margin on the {side} side: reach less {oscillator.SEARCH_RESIDUAL_STEPS} step, "
                    f"the drift and the pushing over {oscillator.SUPPLY_SPAN_V} V")

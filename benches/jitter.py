@@ -28,6 +28,10 @@ OUTPUT_DIVIDE = 2
 JITTER_BAND_HZ = (10e3, 30e6)
 REPORT_OFFSET_HZ = 1e6
 
+# The specification sets integrated jitter at the typical process, 1.8 V and 27 C only. The
+# estimate costs about 6 CPU-minutes, so a bench runs it at those settings and at no other.
+SPECIFIED_SETTINGS = ("tt", 1.8, 27.0)
+
 # Kicks: 20 a node, 8 cycles apart, the first after the amplitude settles. 10 fC and 20 fC give
 # per-charge shifts within 6.4 % rms of each other, and the fit residual grows fourfold at 20 fC.
 KICKS_PER_NODE = 20
@@ -389,6 +393,12 @@ def reset_duty(bench, prefix="jitter"):
         raise MeasurementError(f"no reset pulse width from the detector run ({widths})")
     width = max(widths) * 1e-12
     return width * REFERENCE_HZ, width
+
+
+def specified(process, vdd, temperature, settings=SPECIFIED_SETTINGS):
+    """True at the process, supply and temperature where the specification sets jitter."""
+    wanted_process, wanted_vdd, wanted_temperature = settings
+    return process == wanted_process and math.isclose(vdd, wanted_vdd) and math.isclose(temperature, wanted_temperature)
 
 
 def estimate(bench, values, trim_band, code):

@@ -75,13 +75,20 @@ def compare_committed(bench, values, path=COMMITTED):
     """Count the parameters of this run that differ from the committed set by more than 5 %.
 
     The committed set also holds the trim table, which this bench does not measure again, so
-    keys that this run leaves null are listed and not compared.
+    keys that this run leaves null are listed and not compared. A corner that the set does not
+    hold, such as a crossing, prints no count, so a row on it fails as not measured.
     """
     path = Path(path)
     try:
-        committed = json.loads(path.read_text())["corners"][bench.corner]
+        corners = json.loads(path.read_text())["corners"]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise RuntimeError(f"{path}: no committed parameter set for {bench.corner} ({error})") from None
+        raise RuntimeError(f"{path}: no committed parameter sets ({error})") from None
+    if not isinstance(corners, dict) or not all(isinstance(values, dict) for values in corners.values()):
+        raise RuntimeError(f"{path}: the committed parameter sets are not a table of corners")
+    if bench.corner not in corners:
+        bench.progress(f"{path.name} holds no set for {bench.corner}, so parameters_differing is not printed")
+        return None
+    committed = corners[bench.corner]
     fresh = {key: value for key, value in values.items() if value is not None}
     skipped = sorted(key for key, value in values.items() if value is None)
     if skipped:

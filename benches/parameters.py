@@ -15,7 +15,6 @@ from sim.bench import Bench
 from sim.loop_measure import (comparator_threshold, dead_zone, pulse_factors, pump_gain, settled_reading,
                                start_time, step_capacitance, vctrl_for_frequency, with_params)
 from sim.measure import MeasurementError
-from sim.ngspice import corner_setting
 
 BENCHES = Path(__file__).resolve().parent
 REFERENCE_HZ = 125e6
@@ -341,7 +340,7 @@ def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim
     collector = Collector(bench, prefix, trim)
     collector.set("band", band)
     collector.values.update(trim_code=trim, table_trim_code=table_trim,
-                            temperature_c=float(corner_setting(bench.corner)["temp"]))
+                            temperature_c=bench.temperature)
     if table_trim is None:
         bench.progress("no trim code given for the band table, so table_trim_code stays null")
     collector.values["band_vctrl_v"] = [float(control) for control in controls]

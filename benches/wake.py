@@ -16,7 +16,7 @@ from model import parameters as model_parameters
 from sim import measure, wake
 from sim.bench import Bench
 from sim.measure import MeasurementError
-from sim.ngspice import SimulationError, corner_setting, parse_figures
+from sim.ngspice import SimulationError, parse_figures
 
 PERIOD_S = 1 / REFERENCE_HZ
 LOGIC_PERIOD_S = 2 * PERIOD_S
@@ -136,7 +136,7 @@ def relock_figures(bench, times, path, figures):
 def model_figures(bench, collector, figures, times):
     """The relock row's worst case at 125 MHz, and the model started as the transistor run's release."""
     values = dict(collector.values)
-    values.update(trim_code=collector.trim, temperature_c=float(corner_setting(bench.corner)["temp"]))
+    values.update(trim_code=collector.trim, temperature_c=bench.temperature)
     (bench.folder / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
     parameters = model_parameters.from_dict(values)
     relock, cases = analysis.relock_us(parameters, references_hz=(REFERENCE_HZ,))

@@ -8,16 +8,39 @@ from pathlib import Path
 from sim import ngspice
 
 
+class BenchError(RuntimeError):
+    pass
+
+
+def settings(corner, header, environment):
+    """Process, supply and temperature of the run.
+
+    Under signoff they come from its environment whatever the corner is called. A run by hand
+    without a header builds the kit's header from a corner name, and takes them from that name.
+    """
+    if header:
+        missing = [name for name in ("SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environment.get(name)]
+        if missing:
+            raise BenchError(f"a run with a model header needs {', '.join(missing)}")
+        try:
+            return environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+        except ValueError as error:
+            raise BenchError(f"unreadable supply or temperature ({error})") from None
+    setting = ngspice.corner_setting(corner)
+    return setting["process"], float(environment.get("SIGNOFF_VDD", setting["vdd"])), float(setting["temp"])
+
+
 class Bench:
     """Corner, model header and cell netlist of a command bench, from signoff or for a run by hand."""
 
-    def __init__(self, name):
+    def __init__(self, name, environment=None):
+        environment = os.environ if environment is None else environment
         self.name = name
-        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.header = os.environ.get("SIGNOFF_HEADER")
-        self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS.get(self.corner.partition("_")[0], ngspice.CORNERS["tt"])["vdd"]))
-        folder = os.environ.get("SIGNOFF_DIR") or ngspice.ROOT / "build/dev" / name / self.corner
+        self.corner = environment.get("SIGNOFF_CORNER", "tt")
+        self.header = environment.get("SIGNOFF_HEADER")
+        self.netlist = environment.get("SIGNOFF_NETLIST")
+        self.process, self.vdd, self.temperature = settings(self.corner, self.header, environment)
+        folder = environment.get("SIGNOFF_DIR") or ngspice.ROOT / "build/dev" / name / self.corner
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.started = time.process_time()

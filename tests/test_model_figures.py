@@ -93,3 +93,52 @@ def _case():
     data = json.loads((Path(__file__).resolve().parent / "cases" / "loop_parameters.json").read_text())
     data.pop("note")
     return data
+
+
+class Printer:
+    def __init__(self, corner):
+        self.corner = corner
+        self.figures = {}
+        self.notes = []
+
+    def figure(self, name, value, digits=4):
+        self.figures[name] = value
+
+    def progress(self, text):
+        self.notes.append(text)
+
+
+def committed_file(tmp_path, text):
+    path = tmp_path / "corners.json"
+    path.write_text(text)
+    return path
+
+
+def test_committed_comparison_counts_at_a_held_corner(tmp_path):
+    import json
+    from benches.model_figures import compare_committed
+    path = committed_file(tmp_path, json.dumps({"corners": {"tt": BASE}}))
+    bench = Printer("tt")
+    found = compare_committed(bench, changed(pump_current_a=1e-3), path)
+    assert [key for key, _ in found] == ["pump_current_a"]
+    assert bench.figures == {"parameters_differing": 1}
+
+
+def test_committed_comparison_prints_nothing_at_a_corner_it_lacks(tmp_path):
+    import json
+    from benches.model_figures import compare_committed
+    path = committed_file(tmp_path, json.dumps({"corners": {"tt": BASE}}))
+    bench = Printer("ss_cold_low")
+    assert compare_committed(bench, dict(BASE), path) is None
+    print(bench.notes)
+    assert bench.figures == {}
+
+
+def test_committed_comparison_of_a_broken_file_fails(tmp_path):
+    import pytest
+    from benches.model_figures import compare_committed
+    for text in ("", "{\"sets\": {}}", "{\"corners\": [1, 2]}"):
+        with pytest.raises(RuntimeError):
+            compare_committed(Printer("tt"), dict(BASE), committed_file(tmp_path, text))
+    with pytest.raises(RuntimeError):
+        compare_committed(Printer("tt"), dict(BASE), tmp_path / "missing.json")
