@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby wake trim-ends bias-crossings crossings spur-seeds plots compare-schematics flow clean
+.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby wake trim-ends bias-crossings crossings plots compare-schematics flow clean
 
 all: loop
 
@@ -121,10 +121,6 @@ bias-crossings: setup netlist extract
 # ranges, three runs at once, into build/crossings/
 crossings: setup netlist extract
 	python3 benches/crossings.py
-
-# Reference spur at the 12 pfdcp seeds of every corner, three runs at once, into doc/spur_seeds.txt
-spur-seeds: setup netlist extract
-	python3 benches/ref_spur_seeds.py
 
 # Datasheet plots at tt, running the blocks and loop benches first where no run of them is there
 

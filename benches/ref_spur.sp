@@ -1,7 +1,7 @@
 Reference spur on vctrl from detector, pump and filter in lock
-.param c2=1.41e-12 vpre=0.85 offset=0 tref=8n tclkq=0.4n tspur=96n
+.param c2=1.41e-12 vpre=0.85 offset=0 tref=8n tclkq=0.4n tspur=96n tscreen=40n tslope=-10p
 .param cvar=0.41p wvar={sqrt(cvar/sw_cap_mim_ca)-sw_cap_mim_dw*1e6}
-.csparam tref={tref} tspur={tspur} c2={c2}
+.csparam tref={tref} tspur={tspur} c2={c2} tscreen={tscreen} tslope={tslope}
 
 * supplies, bias and the bias consumers' stand-ins as in pfdcp.sp
 vsup vdd 0 {vdd}
@@ -68,84 +68,168 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* size the varactor stand-in from the filter's own C2 at 1 GHz
-ac lin 1 1g 1g
-let filter_c2_f = imag(1 / v(lfin)) / (2 * pi * 1e9)
-let load = const.c2 - filter_c2_f
-echo filter_c2_f = $&filter_c2_f
-echo vctrl_load_f = $&load
-if load <= 0
-  echo "Error: the shunt is below the filter's C2"
-  quit 1
-end
-alterparam cvar = $&load
-destroy all
+* Seeds to screen and seeds of the full run, set by the bench. The header carries no seed, so
+* setseed goes before every reset: the reset draws the kit's mismatch again from that seed, the
+* same sample as a run started with it.
+set screen_seeds = ( 1 2 3 4 5 6 7 8 9 10 11 12 )
+set spur_seeds = ( )
 
-* start vctrl and the filter's zero at this run's vmid
-reset
-op
-let vmid_now = v(vmid)
-echo ref_spur_vmid_v = $&vmid_now
-if vmid_now < 0.3 | vmid_now > 1.5
-  echo "Error: vmid out of range"
-  quit 1
-end
-alterparam vpre = $&vmid_now
-destroy all
-
-* pump charge over one logic period (two reference cycles) at three offsets
+* charge window of one logic period (two reference cycles) after the settling
 setplot const
 let tfrom = 2 * tref
 let tstop = 4 * tref
-let offsets = vector(3)
-let charges = vector(3)
-let points = 0
-foreach k 0 1 2
+let screened = 0
+
+* screening: each seed in phase, and the first also with fb early by tslope for the slopes
+foreach seed $screen_seeds
   setplot const
-  let offset_s = ($k - 1) * 100p
-  alterparam offset = $&offset_s
+  alterparam offset = 0
+  setseed $seed
   reset
-  save i(vpump)
-  tran 10p $&const.tstop 0 10p
-  let charge = 1
-  meas tran charge integ i(vpump) from=$&const.tfrom to=$&const.tstop
-  if charge = 1
-    echo "Error: pump charge not measured at offset $&const.offset_s"
+  ac lin 1 1g 1g
+  let filter_c2_f = imag(1 / v(lfin)) / (2 * pi * 1e9)
+  let load = const.c2 - filter_c2_f
+  if load <= 0
+    echo "Error: the shunt is below the filter's C2"
     quit 1
   end
-  let const.offsets[$k] = const.offset_s
-  let const.charges[$k] = charge / 2
-  let cycle_charge = charge / 2
-  echo offset_{$k}_s = $&const.offset_s
-  echo charge_{$k}_c = $&cycle_charge
-  let const.points = const.points + 1
+  alterparam cvar = $&load
+  op
+  let vmid_now = v(vmid)
+  if vmid_now < 0.3 | vmid_now > 1.5
+    echo "Error: vmid out of range"
+    quit 1
+  end
+  alterparam vpre = $&vmid_now
+  destroy all
+
+  setplot const
+  let slope_runs = 1
+  if screened = 0
+    let slope_runs = 2
+  end
+  let run = 0
+  while run < slope_runs
+    setplot const
+    let offset_s = run * tslope
+    alterparam offset = $&offset_s
+    setseed $seed
+    reset
+    save v(vctrl) i(vpump)
+    tran 10p $&const.tscreen 0 10p
+    let charge = 1
+    meas tran charge integ i(vpump) from=$&const.tfrom to=$&const.tstop
+    if charge = 1
+      echo "Error: pump charge not measured at seed $seed"
+      quit 1
+    end
+    let cycle_charge = charge / 2
+    let screen_end = time[length(time) - 1]
+    if const.run = 0
+      echo screen_charge_s{$seed}_c = $&cycle_charge
+      echo screen_end_s{$seed}_s = $&screen_end
+      wrdata screen_s{$seed}.txt v(vctrl)
+    else
+      echo slope_seed = $seed
+      echo slope_offset_s = $&const.offset_s
+      echo slope_charge_c = $&cycle_charge
+      echo slope_end_s = $&screen_end
+      wrdata screen_slope.txt v(vctrl)
+    end
+    destroy all
+    let const.run = const.run + 1
+  end
+  let const.screened = const.screened + 1
+end
+setplot const
+echo screened_seeds = $&const.screened
+
+* full run at each given seed
+foreach seed $spur_seeds
+  echo spur_seed = $seed
+
+  * size the varactor stand-in from the filter's own C2 at 1 GHz
+  setplot const
+  alterparam offset = 0
+  setseed $seed
+  reset
+  ac lin 1 1g 1g
+  let filter_c2_f = imag(1 / v(lfin)) / (2 * pi * 1e9)
+  let load = const.c2 - filter_c2_f
+  echo filter_c2_f = $&filter_c2_f
+  echo vctrl_load_f = $&load
+  if load <= 0
+    echo "Error: the shunt is below the filter's C2"
+    quit 1
+  end
+  alterparam cvar = $&load
+
+  * start vctrl and the filter's zero at this run's vmid
+  op
+  let vmid_now = v(vmid)
+  echo ref_spur_vmid_v = $&vmid_now
+  if vmid_now < 0.3 | vmid_now > 1.5
+    echo "Error: vmid out of range"
+    quit 1
+  end
+  alterparam vpre = $&vmid_now
+  destroy all
+
+  * pump charge over one logic period at three offsets
+  setplot const
+  let offsets = vector(3)
+  let charges = vector(3)
+  let points = 0
+  foreach k 0 1 2
+    setplot const
+    let offset_s = ($k - 1) * 100p
+    alterparam offset = $&offset_s
+    setseed $seed
+    reset
+    save i(vpump)
+    tran 10p $&const.tstop 0 10p
+    let charge = 1
+    meas tran charge integ i(vpump) from=$&const.tfrom to=$&const.tstop
+    if charge = 1
+      echo "Error: pump charge not measured at offset $&const.offset_s"
+      quit 1
+    end
+    let const.offsets[$k] = const.offset_s
+    let const.charges[$k] = charge / 2
+    let cycle_charge = charge / 2
+    echo offset_{$k}_s = $&const.offset_s
+    echo charge_{$k}_c = $&cycle_charge
+    let const.points = const.points + 1
+    destroy all
+  end
+  echo offset_points = $&const.points
+  setplot const
+
+  * lock offset between the two offsets whose charges bracket zero
+  let lock = 1
+  if charges[0] <= 0 & charges[1] >= 0
+    let lock = offsets[0] - charges[0] * (offsets[1] - offsets[0]) / (charges[1] - charges[0])
+  end
+  if charges[1] <= 0 & charges[2] >= 0
+    let lock = offsets[1] - charges[1] * (offsets[2] - offsets[1]) / (charges[2] - charges[1])
+  end
+  if lock = 1
+    echo "Error: the pump charge does not cross zero within 100 ps"
+    quit 1
+  end
+  echo lock_offset_s = $&lock
+
+  * Read vctrl at the lock offset. There is no oscillator in this deck, so the varactors' ripple
+  * at twice its frequency is absent; it is no reference spur, and the 125 MHz term rejects it.
+  alterparam offset = $&lock
+  setseed $seed
+  reset
+  save v(vctrl) v(vsense)
+  tran 10p $&const.tspur 0 10p
+  wrdata ref_spur.txt v(vctrl) v(vsense)
+  let spur_end_s = time[length(time) - 1]
+  echo ref_spur_end_s = $&spur_end_s
   destroy all
 end
-echo offset_points = $&const.points
-setplot const
-
-* lock offset between the two offsets whose charges bracket zero
-let lock = 1
-if charges[0] <= 0 & charges[1] >= 0
-  let lock = offsets[0] - charges[0] * (offsets[1] - offsets[0]) / (charges[1] - charges[0])
-end
-if charges[1] <= 0 & charges[2] >= 0
-  let lock = offsets[1] - charges[1] * (offsets[2] - offsets[1]) / (charges[2] - charges[1])
-end
-if lock = 1
-  echo "Error: the pump charge does not cross zero within 100 ps"
-  quit 1
-end
-echo lock_offset_s = $&lock
-
-* Read vctrl at the lock offset. There is no oscillator in this deck, so the varactors' ripple
-* at twice its frequency is absent; it is no reference spur, and the 125 MHz term rejects it.
-alterparam offset = $&lock
-reset
-save v(vctrl) v(vsense)
-tran 10p $&tspur 0 10p
-wrdata ref_spur.txt v(vctrl) v(vsense)
-let spur_end_s = time[length(time) - 1]
-echo ref_spur_end_s = $&spur_end_s
 .endc
 .end

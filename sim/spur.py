@@ -11,7 +11,12 @@ GRID_POINTS = 2000
 
 
 def tone_amplitude(time, signal, frequency, start, periods, drift_periods=1):
-    """Peak amplitude of the component at frequency over whole periods from start.
+    """Peak amplitude of the component at frequency over whole periods from start (see tone_phasor)."""
+    return abs(tone_phasor(time, signal, frequency, start, periods, drift_periods))
+
+
+def tone_phasor(time, signal, frequency, start, periods, drift_periods=1):
+    """Complex peak of the component at frequency over whole periods from start, phase taken at start.
 
     A straight line through the means of the first and last drift_periods periods is taken off
     first, so that a slow drift of vctrl does not leak into the term; over whole periods the line
@@ -49,7 +54,7 @@ def tone_amplitude(time, signal, frequency, start, periods, drift_periods=1):
     values = values - (first + (last - first) * (grid - start - drift_periods * period / 2) / span)
 
     term = 2 * np.trapezoid(values * np.exp(-2j * np.pi * frequency * (grid - start)), grid) / (periods * period)
-    return float(abs(term))
+    return complex(term)
 
 
 def largest_slope(vctrl, frequency, low, high):

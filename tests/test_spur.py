@@ -234,11 +234,11 @@ SIGNOFF_HEADER = """* tt
 """
 
 
-def test_mismatch_header_sets_switch_seed_and_temperature():
-    print("header with mismatch, seed 3, 125 C")
-    text = ref_spur.mismatch_header(SIGNOFF_HEADER, 3)
-    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=3\n" in text and ".temp 125\n" in text
-    assert "MC_MM_SWITCH=0" not in text and "seed=1" not in text and ".temp 27" not in text
+def test_mismatch_header_sets_switch_and_temperature_and_drops_the_seed():
+    print("header with mismatch, no seed, 125 C")
+    text = ref_spur.mismatch_header(SIGNOFF_HEADER)
+    assert ".param MC_MM_SWITCH=1\n" in text and ".temp 125\n" in text
+    assert "MC_MM_SWITCH=0" not in text and ".option seed" not in text and ".temp 27" not in text
     assert ".param MC_PR_SWITCH=0\n" in text and ".param vdd=1.8\n" in text
 
 
@@ -246,16 +246,93 @@ def test_mismatch_header_sets_switch_seed_and_temperature():
                                     (".temp 27\n", ".temp 27\n.temp 27\n"), (".temp 27", ".temp hot")])
 def test_mismatch_header_without_its_lines_fails(change):
     with pytest.raises(MeasurementError):
-        ref_spur.mismatch_header(SIGNOFF_HEADER.replace(*change), 3)
+        ref_spur.mismatch_header(SIGNOFF_HEADER.replace(*change))
 
 
-def test_worst_seeds_are_the_recorded_worst():
-    table = Path(__file__).resolve().parent.parent / "doc/spur_seeds.txt"
-    rows = [line.split() for line in table.read_text().splitlines() if line and not line.startswith("#")]
-    assert rows[0] == ["corner", "seed", "ref_spur_dbc"]
-    spurs = {}
-    for corner, seed, spur in rows[1:]:
-        spurs.setdefault(corner, {})[int(seed)] = float(spur)
-    for corner, by_seed in spurs.items():
-        assert sorted(by_seed) == list(ref_spur.SEEDS)
-        assert ref_spur.WORST_SEEDS[corner] == max(by_seed, key=by_seed.get)
+def test_spur_deck_takes_the_seed_lists_and_the_shunt():
+    text = ref_spur.spur_deck({"c2_f": 1.5e-12}, screen=[1, 2, 3])
+    assert "set screen_seeds = ( 1 2 3 )" in text.splitlines()
+    assert "set spur_seeds = (  )" in text.splitlines()
+    text = ref_spur.spur_deck({"c2_f": 1.5e-12}, full=[10])
+    assert "set spur_seeds = ( 10 )" in text.splitlines()
+    assert "c2=1.5e-12" in text and "tscreen=4e-08" in text and "tslope=-1e-11" in text
+
+
+# Screening: each seed's tone in phase moves along one complex slope with the offset
+CURRENT_A = 500e-6
+TONE_SLOPE = complex(-82e-6, -65e-6) / 1e-12
+
+
+def screening(locks, base=complex(0.3e-3, 0.2e-3), spread=None):
+    spread = spread or {}
+    charges = {seed: -CURRENT_A * lock for seed, lock in locks.items()}
+    tones = {seed: base + spread.get(seed, 0) - lock * TONE_SLOPE for seed, lock in locks.items()}
+    first = min(locks)
+    slope_charge = charges[first] + CURRENT_A * -10e-12
+    slope_tone = tones[first] + TONE_SLOPE * -10e-12
+    return charges, tones, first, -10e-12, slope_charge, slope_tone
+
+
+def test_locked_tones_are_the_tones_at_each_lock():
+    locks = {1: -0.4e-12, 2: -2.75e-12, 3: 5.9e-12, 4: -6e-12}
+    spread = {1: 0.1e-3, 2: -0.05e-3, 3: 0.2e-3j, 4: 0.0}
+    predicted = ref_spur.locked_tones(*screening(locks, spread=spread))
+    for seed, lock in locks.items():
+        amplitude, found = predicted[seed]
+        print(f"seed {seed}: {amplitude * 1e3:.4f} mV at {found * 1e12:+.2f} ps")
+        assert found == pytest.approx(lock, rel=1e-9)
+        assert amplitude == pytest.approx(abs(complex(0.3e-3, 0.2e-3) + spread[seed]), rel=1e-9)
+
+
+def test_locked_tones_see_a_swapped_slope_sign():
+    locks = {1: -3e-12, 2: 3e-12}
+    charges, tones, first, offset, slope_charge, slope_tone = screening(locks)
+    right = ref_spur.locked_tones(charges, tones, first, offset, slope_charge, slope_tone)
+    flipped = ref_spur.locked_tones(charges, tones, first, -offset, 2 * charges[first] - slope_charge,
+                                    2 * tones[first] - slope_tone)
+    assert right[1][0] == pytest.approx(right[2][0])
+    assert flipped[1][0] == pytest.approx(right[1][0]) and flipped[1][1] == pytest.approx(right[1][1])
+    with pytest.raises(MeasurementError):
+        ref_spur.locked_tones(charges, tones, first, -offset, slope_charge, slope_tone)
+
+
+@pytest.mark.parametrize("change", ["missing tone", "slope seed", "nan", "zero offset"])
+def test_locked_tones_of_a_broken_screening_fail(change):
+    charges, tones, first, offset, slope_charge, slope_tone = screening({1: -1e-12, 2: 2e-12})
+    if change == "missing tone":
+        del tones[2]
+    elif change == "slope seed":
+        first = 7
+    elif change == "nan":
+        charges[2] = float("nan")
+    else:
+        offset = 0.0
+    with pytest.raises(MeasurementError):
+        ref_spur.locked_tones(charges, tones, first, offset, slope_charge, slope_tone)
+
+
+def test_ranked_takes_the_highest_in_both_orders():
+    tones = {1: 0.59e-3, 7: 0.69e-3, 10: 0.70e-3, 8: 0.67e-3}
+    print("seed 10 highest, seed 7 within 2 %, seed 8 beyond")
+    assert ref_spur.ranked(tones) == [10, 7]
+    assert ref_spur.ranked(dict(reversed(list(tones.items())))) == [10, 7]
+    assert ref_spur.ranked({10: 0.69e-3, 7: 0.70e-3}) == [7, 10]
+    assert ref_spur.ranked({4: 0.5e-3, 2: 0.5e-3}, band=0) == [2, 4]
+    assert ref_spur.ranked(tones, band=0.05) == [10, 7, 8]
+
+
+@pytest.mark.parametrize("tones", [{}, {1: float("nan"), 2: 1e-3}, {1: 0.0, 2: 1e-3}, {1: -1e-3}])
+def test_ranked_of_missing_or_garbled_tones_fails(tones):
+    with pytest.raises(MeasurementError):
+        ref_spur.ranked(tones)
+
+
+def test_tone_phasor_keeps_the_phase_at_the_window_start():
+    from sim.spur import tone_phasor
+    time, vctrl = vctrl_run([(REFERENCE_HZ, 1e-3)])
+    phasor = tone_phasor(time, vctrl, REFERENCE_HZ, 32e-9, 8, drift_periods=2)
+    print(f"phasor {phasor * 1e3:.4f} mV")
+    assert abs(phasor) == pytest.approx(1e-3, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=2e-3)
+    later = tone_phasor(time, vctrl, REFERENCE_HZ, 34e-9, 4, drift_periods=2)
+    assert np.angle(later) == pytest.approx(0.7 + np.pi / 2, abs=2e-3)
