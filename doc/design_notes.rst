@@ -385,4 +385,13 @@ Logic clock tone read as a reference spur
    The tone measurement took the drift off with a line through the means of the first and last reference periods. The window comparators put a 62.5 MHz tone on vctrl, which does not average out over one 125 MHz period, so the line bent with it, and 2 mV at 62.5 MHz read 75 uV at 125 MHz (``tests/test_spur.py``). ``tone_amplitude`` takes the means over whole logic periods (``drift_periods=2``), and the same tone then reads below 0.2 nV.
 
 A seed does not carry a pfdcp sample into another deck
-   The kit draws its mismatch in an order that the whole netlist sets. With seed 3 at tt, 27 C and vctrl at 0.85 V, the ``pfdcp`` deck gives -5.26 ps alone, -2.58 ps with the spur deck's filter, comparators and clock inverter after its own instances (also when they are nested six levels deep), and -0.51 ps with them ahead (runs by hand, schematic). The spur deck at seed 3 is therefore another mismatch sample than ``pfdcp`` sample 3. ``make spur-seeds`` runs the spur deck at ``pfdcp``'s seeds 1 to 12 at every corner (``doc/spur_seeds.txt``), and the spur run takes the seed with the highest spur in its own deck (10, 3 and 10 at tt, ss and ff).
+   The kit draws its mismatch in an order that the whole netlist sets. With seed 3 at tt, 27 C and vctrl at 0.85 V, the ``pfdcp`` deck gives -5.26 ps alone, -2.58 ps with the spur deck's filter, comparators and clock inverter after its own instances (also when they are nested six levels deep), and -0.51 ps with them ahead (runs by hand, schematic). The spur deck at seed 3 is therefore another mismatch sample than ``pfdcp`` sample 3. The spur bench ranks its own seeds 1 to 12 in each run.
+
+Worst seed taken from a stale record
+   The spur run took the seed with the highest spur of a record made by hand at every corner with the committed gain. The cells were redrawn after the record was made, and the draws of a seed moved with the netlist. At tt the record ranked seeds 10, 3 and 6 highest, and the spur deck now ranks 10, 7 and 8, with seed 3 ninth (full runs of all 12 seeds at tt, 125 C, committed vctrl shunt, schematic). The record and its make target were removed, and the bench now ranks the seeds in its own run.
+
+Mismatch kept across a reset
+   A reset draws the kit's mismatch again, but the ``.option seed`` of the model header sets the generator back to that seed at each draw, so a run keeps one sample through every alterparam and reset. With the seed line taken out of the header and ``setseed N`` ahead of every reset, each reset draws exactly the sample of a run started with ``.option seed=N`` (the charges and lock offset of seed 3 agree to every printed digit, tt, schematic). The screening therefore runs all 12 seeds in one ngspice session.
+
+Tone at lock predicted from a run in phase
+   A full spur run of one seed takes about 60 CPU-seconds, most of it in the three charge runs that find the lock offset and in the 96 ns run at lock. The screening runs each seed for 40 ns with ``fb`` in phase and reads its charge a cycle and its complex 125 MHz tone from 8 ns over four reference periods. The first seed is also run with ``fb`` 10 ps early, which gives the pump current and the change of the complex tone with the offset. A seed's tone at lock is then its tone in phase plus its estimated lock offset times that change. At tt the slope of the tone was -80 to -84 uV/ps in its real part over the seeds, and the predicted tones came within -1.7 to +1.1 % of the full runs over the same window. The four highest seeds ranked in the order of the full runs (10, 7, 8, 11), while 2 and 4, 0.6 % apart, changed places. The tone in phase is no guide alone, because a lock offset of 6 ps moves the tone by about 0.6 mV, as much as the tone itself.

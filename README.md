@@ -298,11 +298,11 @@ The loop bench uses the specification's two-run scheme, because the whole transi
 
 ### Reference spur
 
-The reference spur is read on the transistors of the detector, phase check, pump and filter in lock, and is taken to the oscillator through the gain that the `blocks` bench measures at the same corner. `benches/ref_spur.py` runs `benches/ref_spur.sp` once at the end of the `blocks` bench. You can also run it alone with the gain and vctrl shunt of `model/corners.json` (`SIGNOFF_CORNER=tt python3 benches/ref_spur.py`).
+The reference spur is read on the transistors of the detector, phase check, pump and filter in lock, and is taken to the oscillator through the gain that the `blocks` bench measures at the same corner. `benches/ref_spur.py` runs `benches/ref_spur.sp` at the end of the `blocks` bench, with that run's gain and vctrl shunt.
 
 The deck clocks `ref` and `fb` at 125 MHz through 50 Ohm and kit inverters, and `clk_logic` at 62.5 MHz through a kit inverter into the two window comparators behind `vctrl_sense`, as in lock. vctrl carries the `loop_filter` and a kit MIM capacitor for the varactors (the measured vctrl shunt less the filter's C2), and it starts at the run's own vmid. The deck first measures the pump's charge into that load over one logic period with `fb` 100 ps early, in phase and 100 ps late, and places `fb` at the offset of zero net charge, interpolated between the two offsets that bracket it. The bench computes that offset again from the printed charges and fails when the two differ. vctrl is then run for 96 ns at that offset, and the 125 MHz term is read over the 8 reference periods from 32 ns (at tt it is steady within 1 % from 16 ns). The drift is taken off with means over whole logic periods, because the comparators' kick at 62.5 MHz would otherwise leak into the term. The sideband follows from narrow-band FM as 20 log10(Kvco A / 2 fref), with A the term's peak and Kvco the steepest slope of the chosen band over vlo to vhi, which gives the largest spur.
 
-The run is at 125 C at every corner, because the pump's leakage is worst hot. Mismatch is on. A seed draws other values in this deck than in `pfdcp`, since the kit's draws depend on the whole netlist (`doc/design_notes.rst`), so the bench does not take `pfdcp`'s worst sample by its number. It runs the seed, of `pfdcp`'s 1 to 12, that gives the highest spur in this deck: 10 at tt, 3 at ss and 10 at ff. `make spur-seeds` runs all 36 and writes `doc/spur_seeds.txt` (generated, committed gain, schematic), which gave -65.7 to -68.0 dBc at tt, -68.6 to -73.0 dBc at ss and -62.6 to -63.7 dBc at ff.
+The run is at 125 C at every corner, because the pump's leakage is worst hot. Mismatch is on, and the bench takes the worst of the deck's own seeds 1 to 12. A seed draws other values in this deck than in `pfdcp`, since the kit's draws depend on the whole netlist (`doc/design_notes.rst`). One ngspice run screens all 12 seeds. The header carries no seed, and the deck calls `setseed` before every reset, which redraws the mismatch as a run started with that seed would. Each seed runs for 40 ns with `fb` in phase, and the first seed also with `fb` 10 ps early. From its charge a cycle and its complex tone over the four reference periods from 8 ns, each seed's tone at its lock offset is predicted through the first seed's pump current and tone slope. Every seed predicted within 2 % of the highest then gets the full run above, and the highest full run gives the figures. The bench fails when a full run is more than 5 % from its prediction over the same window.
 
 The oscillator's varactors also put a ripple at twice the oscillator frequency on vctrl. It is not a reference spur. The deck has no oscillator, so the ripple cannot appear, and the 125 MHz term would reject it.
 
@@ -316,7 +316,7 @@ The figures come from the schematic (pump bench on transistors, schematic filter
 
 ### Jitter estimate
 
-The `blocks` bench estimates the random jitter at tt, where its row stands, in one call after the parameter set (`benches/jitter.py`). It added 221 CPU-seconds to the bench at tt in the CI run of 78a9457 and 373 in the release run above and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
+The `blocks` bench estimates the random jitter where its row stands, in one call after the parameter set (`benches/jitter.py`). It runs the estimate when signoff gives it the typical process, 1.8 V and 27 C, whatever the corner is called, because signoff lets no configuration add a parameter to a corner of the locked file. It added 221 CPU-seconds to the bench at tt in the CI run of 78a9457 and 373 in the release run above and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
 
 The oscillator runs at the chosen band and kept trim code with vctrl at vmid, loaded by the divide-by-two, the amplitude detector and 10 fF buffer inputs as in the tuning bench. One transient without kicks and one with 20 kicks of 10 fC on each tank node (trap, 200 steps a cycle, outp and outn in turn, 8 cycles apart) give each kick's lasting shift of the rising tank crossings. The fit of the crossings takes out the amplitude's return (4 cycles) and a slow drift from the coupled gates' bias networks (30 cycles). The shift per charge against the kick's phase, fitted with four harmonics, is each node's ISF over q_max. Kicks of 10 and 20 fC give per-charge shifts within 6.4 % rms of each other.
 
@@ -456,7 +456,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic`, and its SDC |
 | `flow/` | the logic's OpenROAD flow: `run.py`, its settings `config.mk`, the steps it adds around the clock tree and the timing at one corner (`timing.tcl`) |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin and the logic clock's sideband on vctrl from this run's own band, tuning curve, pump and filter, with `logic_spur.py`) and `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin and the logic clock's sideband on vctrl from this run's own band, tuning curve, pump and filter, with `logic_spur.py`) and `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs over its own seeds; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, the wake's standby power and relock, the phase noise and jitter mathematics (`phase_noise.py`) and the netlist comparison of the drawn schematics (`netlist_compare.py`) |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
