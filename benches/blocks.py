@@ -282,7 +282,7 @@ def band_figures(bench, code, vctrl, pairs, tail):
 
 def chain_figures(bench, end, trim_amplitude, sweep, pairs, tail):
     """Common mode of the chain's transient at one bank end against its prediction at the
-    transient's own amplitude."""
+    transient's own amplitude, and beside it at the trimmed amplitude if one is given."""
     time, outp, outn, d2p, d2n, fb = measure.load_table(
         bench.folder / "chain" / f"chain_{end}.txt", ["time", "v(outp)", "v(outn)", "v(d2p)", "v(d2n)", "v(fb)"])
     tank = outp - outn
@@ -295,15 +295,48 @@ def chain_figures(bench, end, trim_amplitude, sweep, pairs, tail):
     vcm = measure.average(time, (outp + outn) / 2, start, stop)
     plain = cm_predict.steady_state_cm(sweep.vd, sweep.vcm, amplitude)
     predicted, _ = cm_predict.held_steady_state_cm(pairs, tail, amplitude)
-    at_trim, _ = cm_predict.held_steady_state_cm(pairs, tail, trim_amplitude)
     bench.figure(f"f_vco_{end}_ghz", f_vco / 1e9, 5)
     bench.figure(f"fb_ratio_{end}", f_vco / f_fb, 5)
     bench.figure(f"amplitude_{end}_v", amplitude)
     bench.figure(f"vcm_transient_{end}_v", vcm)
     bench.figure(f"vcm_plain_{end}_v", plain)
     bench.figure(f"vcm_predicted_{end}_v", predicted)
-    bench.figure(f"vcm_predicted_trim_amplitude_{end}_v", at_trim)
+    if trim_amplitude is not None:
+        at_trim, _ = cm_predict.held_steady_state_cm(pairs, tail, trim_amplitude)
+        bench.figure(f"vcm_predicted_trim_amplitude_{end}_v", at_trim)
     return (predicted, vcm), f_vco / f_div2
+
+
+def cm_sweep(bench, code):
+    """DC sweeps of the core at the trimmed code, its tail reference at the bias block's current."""
+    bias_figures, _ = bench.run("reference", (ROOT / "benches/cells/bias_levels.sp").read_text())
+    reference = bias_figures.get("ibias_vco_ua")
+    if reference is None or not 0 < reference < 1000:
+        raise RuntimeError(f"the bias run gave no oscillator reference current ({reference})")
+    bench.figure("ibias_vco_ua", reference)
+    figures, _ = bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code,
+                                                   reference=f"{reference * 1e-6:.6g}"))
+    folder = bench.folder / "cm_sweep"
+    sweep = cm_predict.load_sweep(folder / "cm_sweep.txt")
+    pairs = cm_predict.load_pairs(folder / "cm_pairs.txt")
+    written = cm_predict.read_columns(folder / "cm_pairs.txt", ["vd"])["vd"].size
+    if figures.get("held_points") != written:
+        raise RuntimeError(f"the common-mode sweep wrote {written} held points, "
+                           f"and its run printed {figures.get('held_points')}")
+    return sweep, pairs, cm_predict.load_tail(folder / "cm_tail.txt")
+
+
+def chain_ends(bench, code, ends, trim_amplitude, sweep, pairs, tail):
+    """Chain transient at both bank ends, each end given as band, vctrl and name; prints the worst
+    common-mode error and divide-by-two ratio."""
+    (low_band, low_vctrl, _), (high_band, high_vctrl, _) = ends
+    chain, _ = bench.run("chain", with_params(ROOT / "benches/chain.sp", trim=code, low_band=low_band,
+                                              low_vctrl=low_vctrl, high_band=high_band, high_vctrl=high_vctrl))
+    measure.reached(chain, "chain_end_s", CHAIN_STOP_S)
+    results = [chain_figures(bench, end, trim_amplitude, sweep, pairs, tail) for _, _, end in ends]
+    worst, _ = cm_predict.worst_error([pair for pair, _ in results])
+    bench.figure("cm_error_mv", worst)
+    bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)
 
 
 def div2_figures(bench, low, high):
@@ -340,35 +373,14 @@ def main():
     startup_figures(bench, table, {RESET_TRIM, power_up, code})
 
     # Sweep the core at the trimmed code, its tail reference at the bias block's current
-    bias_figures, _ = bench.run("reference", (ROOT / "benches/cells/bias_levels.sp").read_text())
-    reference = bias_figures.get("ibias_vco_ua")
-    if reference is None or not 0 < reference < 1000:
-        raise RuntimeError(f"the bias run gave no oscillator reference current ({reference})")
-    bench.figure("ibias_vco_ua", reference)
-    figures, _ = bench.run("cm_sweep", with_params(ROOT / "benches/cells/vco_cm_sweep.sp", trim=code,
-                                                   reference=f"{reference * 1e-6:.6g}"))
-    folder = bench.folder / "cm_sweep"
-    sweep = cm_predict.load_sweep(folder / "cm_sweep.txt")
-    pairs = cm_predict.load_pairs(folder / "cm_pairs.txt")
-    written = cm_predict.read_columns(folder / "cm_pairs.txt", ["vd"])["vd"].size
-    if figures.get("held_points") != written:
-        raise RuntimeError(f"the common-mode sweep wrote {written} held points, "
-                           f"and its run printed {figures.get('held_points')}")
-    tail = cm_predict.load_tail(folder / "cm_tail.txt")
+    sweep, pairs, tail = cm_sweep(bench, code)
 
     # Predict every band, then check the divider at both ends of the range
     low, high = band_figures(bench, code, trim_vctrl, pairs, tail)
     div2_figures(bench, low, high)
 
     # Run the chain at both bank ends and compare each with the prediction at its own amplitude
-    (low_band, low_vctrl, _), (high_band, high_vctrl, _) = ends
-    chain, _ = bench.run("chain", with_params(ROOT / "benches/chain.sp", trim=code, low_band=low_band,
-                                              low_vctrl=low_vctrl, high_band=high_band, high_vctrl=high_vctrl))
-    measure.reached(chain, "chain_end_s", CHAIN_STOP_S)
-    results = [chain_figures(bench, end, amplitude, sweep, pairs, tail) for _, _, end in ends]
-    worst, _ = cm_predict.worst_error([pair for pair, _ in results])
-    bench.figure("cm_error_mv", worst)
-    bench.figure("div2_ratio", max((ratio for _, ratio in results), key=lambda ratio: abs(ratio - 2)), 5)
+    chain_ends(bench, code, ends, amplitude, sweep, pairs, tail)
 
     # Run the loop model on this corner's own block benches
     values = parameter_set(bench, trim_band, code, CONTROLS, table, table_trim=power_up,

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Rows missed at the crossings"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.blocks import PUSHING_STEP_V, chain_ends, cm_sweep
+from benches.parameters import Collector
+from benches.ref_spur import ref_spur_figures
+from sim import oscillator
+from sim.bench import Bench
+from sim.spur import largest_slope
+
+# The blocks bench finds the bank's ends in its whole table at 0.35, 0.85 and 1.4 V, and they
+# are the highest code at the lowest control point and the lowest code at the highest
+BANK_ENDS = ((31, 0.35, "low"), (0, 1.4, "high"))
+
+
+def main():
+    bench = Bench("crossing")
+    collector = Collector(bench, "crossing")
+
+    # find band and trim code as the logic does, vctrl at this corner's vmid
+    collector.pump(dead_zone_run=False)
+    collector.power_up_trim()
+    band = collector.choose_band()
+    collector.retrim()
+    code = collector.trim
+    bench.figure("band", band)
+
+    # supply pushing at the kept codes
+    low = collector.count(band, supply_offset=-PUSHING_STEP_V)
+    high = collector.count(band, supply_offset=PUSHING_STEP_V)
+    pushing = oscillator.pushing(bench.vdd - PUSHING_STEP_V, low, bench.vdd + PUSHING_STEP_V, high)
+    bench.figure("pushing_mhz_per_v", pushing / 1e6)
+
+    # common mode at both bank ends, each predicted at its own amplitude
+    sweep, pairs, tail = cm_sweep(bench, code)
+    chain_ends(bench, code, BANK_ENDS, None, sweep, pairs, tail)
+
+    # reference spur through the steepest gain of this run's curve in the window
+    collector.tuning(drift=False)
+    collector.capacitance()
+    if collector.failures:
+        raise SystemExit("inputs of the spur not measured: " + "; ".join(
+            f"{key}: {reason}" for key, reason in sorted(collector.failures.items())))
+    values = collector.values
+    gain = largest_slope(values["tuning_vctrl_v"], values["tuning_frequency_hz"], values["vctrl_low_v"],
+                         values["vctrl_high_v"])
+    ref_spur_figures(bench, gain, values)
+    bench.figure("crossing_cpu_s", bench.child_cpu_seconds(), 4)
+
+
+if __name__ == "__main__":
+    main()
