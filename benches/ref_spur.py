@@ -31,8 +31,9 @@ SCREEN_START_S = 8e-9
 SCREEN_PERIODS = 4
 SLOPE_OFFSET_S = -10e-12
 
-# The screening predicted the full runs within 0.8 % at tt. Every seed screened within 2 % of
-# the highest gets a full run, and a screening more than 5 % off a full run fails the bench.
+# The screening came within -1.7 to +1.1 % of the full runs at tt and ranked their four highest
+# seeds in order. Every seed screened within 2 % of the highest gets a full run, and a screening
+# more than 5 % off a full run fails the bench.
 RANK_BAND = 0.02
 SCREEN_AGREEMENT = 0.05
 
