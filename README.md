@@ -456,7 +456,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic`, and its SDC |
 | `flow/` | the logic's OpenROAD flow: `run.py`, its settings `config.mk`, the steps it adds around the clock tree and the timing at one corner (`timing.tcl`) |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin and the logic clock's sideband on vctrl from this run's own band, tuning curve, pump and filter, with `logic_spur.py`) and `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs over its own seeds; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin and the logic clock's sideband on vctrl from this run's own band, tuning curve, pump and filter, with `logic_spur.py`) and `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs over its own seeds; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; `crossing_rows.py`, the short bench of the draft crossings configuration (`signoff/drafts/crossings.toml`); the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, the wake's standby power and relock, the phase noise and jitter mathematics (`phase_noise.py`) and the netlist comparison of the drawn schematics (`netlist_compare.py`) |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
