@@ -28,7 +28,6 @@ def main():
     band = collector.choose_band()
     collector.retrim()
     code = collector.trim
-    bench.figure("band", band)
 
     # supply pushing at the kept codes
     low = collector.count(band, supply_offset=-PUSHING_STEP_V)
