@@ -57,6 +57,49 @@ The run
 
 The figures below come from ``make crossings`` at commit b2e68cd, with two exceptions. The window comparators on a ramp come from ``python3 benches/crossings.py comp_window`` at commit 8ba01c5. The oscillator and trim figures come from ``python3 benches/crossings.py oscillator`` at commit cea5f17, which prints the counted frequency with ten digits. In the first run ngspice's echo printed six, which resolves supply pushing only to 0.5 MHz/V, and tt with low passives read -50.0 MHz/V, on the limit. The held trim comes from the first run. The whole run made 145 runs in 3795 s on three cores and took 11339 CPU-seconds (189 CPU-minutes). The longest single runs were the oscillator's chain of trim searches, counts, tuning reading and start-up gain (260 to 316 s a crossing), the comparator offset deck (180 to 215 s) and the phase check (150 to 176 s a reference). The ramp decks took 1362 CPU-seconds in all. Of 408 figures, 7 missed their limit and 2 runs failed, and the ramp decks added eight misses. The misses stand in ``signoff/pending``.
 
+Crossings as corners of a configuration
+---------------------------------------
+
+``signoff/drafts/crossings.toml`` makes the crossings that missed a row into corners of a configuration of kind analog, so that ``signoff`` can judge those rows where they missed. It is a draft and CI does not run it, because CI signs off every configuration directly under ``signoff/``. Kind analog requires a typical corner, so the file also holds tt at 1.8 V and 27 C, and each row names the five crossings below as its corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - ss_cold_high
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - ss_cold_low
+     - ss
+     - 1.71
+     - -40
+     - low
+   * - ss_hot_low
+     - ss
+     - 1.71
+     - 125
+     - low
+   * - tt_low
+     - tt
+     - 1.80
+     - 27
+     - low
+   * - ff_hot_low_supply_high
+     - ff
+     - 1.71
+     - 125
+     - high
+
+Its rows carry the bounds of the specification's rows and of the comparator deck's own check. The ``crossing`` bench (``benches/crossing_rows.py``) finds the band and trim code as the logic does, then measures supply pushing at those codes (``count.sp``, 10 mV either side of the supply), the common mode of the chain at band 31 and 0.35 V and at band 0 and 1.4 V against the prediction at each transient's own amplitude, and the reference spur over the spur deck's 12 seeds through the steepest slope in the window of the tuning curve it measures. The ``comparator`` bench runs ``benches/cells/comp_window.sp``.
+
+The ``crossing`` bench took 1016 CPU-seconds at tt (``signoff sim signoff/drafts/crossings.toml crossing --corner tt``, schematic with the extracted divider). Of these, the spur took 389 s with full runs at three seeds, the tuning curve 255 s and the two trim searches 139 s. It gave -35.04 MHz/V of pushing, 6.74 mV of common-mode error and -64.71 dBc at seed 10. The ``comparator`` bench took 192 CPU-seconds at ss_cold_low and gave an upper trip 22.96 mV past vhi and a lower trip 17.33 mV past vlo, the figures of the crossing run above. A whole run of the five crossings, with the typical corner that kind analog adds, needs about 6 x (1016 + 192) s, or about 2 CPU-hours.
+
 Oscillator
 ----------
 
