@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.blocks import PUSHING_STEP_V, chain_ends, cm_sweep
@@ -16,6 +18,9 @@ from sim.spur import largest_slope
 # The blocks bench finds the bank's ends in its whole table at 0.35, 0.85 and 1.4 V, and they
 # are the highest code at the lowest control point and the lowest code at the highest
 BANK_ENDS = ((31, 0.35, "low"), (0, 1.4, "high"))
+
+# Counts over the vctrl window for the spur's gain, each a short run of its own
+GAIN_POINTS = 6
 
 
 def main():
@@ -39,15 +44,12 @@ def main():
     sweep, pairs, tail = cm_sweep(bench, code)
     chain_ends(bench, code, BANK_ENDS, None, sweep, pairs, tail)
 
-    # reference spur through the steepest gain of this run's curve in the window
-    collector.tuning(drift=False)
-    collector.capacitance()
-    if collector.failures:
-        raise SystemExit("inputs of the spur not measured: " + "; ".join(
-            f"{key}: {reason}" for key, reason in sorted(collector.failures.items())))
+    # reference spur through the steepest slope of counts over the window
     values = collector.values
-    gain = largest_slope(values["tuning_vctrl_v"], values["tuning_frequency_hz"], values["vctrl_low_v"],
-                         values["vctrl_high_v"])
+    controls = np.linspace(values["vctrl_low_v"], values["vctrl_high_v"], GAIN_POINTS)
+    frequencies = [collector.count(band, vctrl=float(control)) for control in controls]
+    gain = largest_slope(controls, frequencies, values["vctrl_low_v"], values["vctrl_high_v"])
+    collector.capacitance()
     ref_spur_figures(bench, gain, values)
     bench.figure("crossing_cpu_s", bench.child_cpu_seconds(), 4)
 
