@@ -160,6 +160,8 @@ class Collector:
             raise RuntimeError("no trim code for a count")
         if key not in self.band_counts:
             name = f"count_b{band:02d}_t{trim:02d}" + (f"_s{round(supply_offset * 1e3):+d}mv" if supply_offset else "")
+            if vctrl != self.values["vmid_v"]:
+                name += f"_v{round(vctrl * 1e3)}mv"
             figures, _ = self.run(name, deck("count.sp", band=band, trim=trim, vc=vctrl, dvdd=supply_offset))
             (self.band_counts[key],) = required(figures, "frequency_hz")
             self.bench.progress(f"band {band} trim {trim} vctrl {vctrl:.3f} V supply {supply_offset * 1e3:+.0f} mV: "
