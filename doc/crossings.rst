@@ -96,9 +96,9 @@ Crossings as corners of a configuration
      - 125
      - high
 
-Its rows carry the bounds of the specification's rows and of the comparator deck's own check. The ``crossing`` bench (``benches/crossing_rows.py``) finds the band and trim code as the logic does, then measures supply pushing at those codes (``count.sp``, 10 mV either side of the supply), the common mode of the chain at band 31 and 0.35 V and at band 0 and 1.4 V against the prediction at each transient's own amplitude, and the reference spur over the spur deck's 12 seeds through the steepest slope in the window of the tuning curve it measures. The ``comparator`` bench runs ``benches/cells/comp_window.sp``.
+Its rows carry the bounds of the specification's rows and of the comparator deck's own check. The ``crossing`` bench (``benches/crossing_rows.py``) finds the band and trim code as the logic does, then measures supply pushing at those codes (``count.sp``, 10 mV either side of the supply), the common mode of the chain at band 31 and 0.35 V and at band 0 and 1.4 V against the prediction at each transient's own amplitude, and the reference spur over the spur deck's 12 seeds. The spur's gain is the steepest slope between six counts from vlo to vhi at the kept codes. The ``comparator`` bench runs ``benches/cells/comp_window.sp``.
 
-The ``crossing`` bench took 1016 CPU-seconds at tt (``signoff sim signoff/drafts/crossings.toml crossing --corner tt``, schematic with the extracted divider). Of these, the spur took 389 s with full runs at three seeds, the tuning curve 255 s and the two trim searches 139 s. It gave -35.04 MHz/V of pushing, 6.74 mV of common-mode error and -64.71 dBc at seed 10. The ``comparator`` bench took 192 CPU-seconds at ss_cold_low and gave an upper trip 22.96 mV past vhi and a lower trip 17.33 mV past vlo, the figures of the crossing run above. A whole run of the five crossings, with the typical corner that kind analog adds, needs about 6 x (1016 + 192) s, or about 2 CPU-hours.
+The ``crossing`` bench took 773 CPU-seconds at tt (``signoff sim signoff/drafts/crossings.toml crossing --corner tt``, schematic with the extracted divider). The spur took 356 s of it with full runs at three seeds, and the two trim searches 141 s. It gave -35.04 MHz/V of pushing, 6.74 mV of common-mode error and -64.61 dBc at seed 10 through 196.8 MHz/V. The ``comparator`` bench took 192 CPU-seconds at ss_cold_low and gave an upper trip 22.96 mV past vhi and a lower trip 17.33 mV past vlo, the figures of the crossing run above. A whole run of the five crossings needs about 5 x (773 + 192) s, or 80 CPU-minutes, and 97 if signoff also runs the benches at the typical corner that kind analog adds. That is more than CI has to spare, so the configuration stays a draft.
 
 Oscillator
 ----------
