@@ -48,7 +48,7 @@ Amplitude across the bank at one trim code
    The tank's parallel resistance grows with frequency, so the code found at the band nearest 4.00 GHz gives 0.69 V at the lowest frequency and 0.95 V at the highest (tt). A prediction made with the chosen band's amplitude was 42 mV off at the low bank end. Each band is predicted at its own amplitude with the trim code held, from a short run of every band, and the bench also prints the prediction at the chosen band's amplitude (``vcm_predicted_trim_amplitude_<end>_v``).
 
 Prediction paired with another run's amplitude
-   The chain transient runs each bank end at the control voltage where the tuning table found it, while the prediction it was checked against took the band's amplitude from the band run at 0.85 V. At ss, 1.71 V and -40 C with high passives the low end is band 31 at 0.35 V, which swings 0.649 V in the chain against 0.690 V in the band run, and the row read 31.2 mV (blocks bench with that crossing's model header, schematic with the extracted divider). With the chain's own amplitude the error there is 16.7 mV. The prediction now takes the mean half swing of the chain's whole cycles after 12 ns, and the common mode is averaged over the same cycles.
+   The chain transient runs each bank end at the control voltage where the tuning table found it, while the prediction it was checked against took the band's amplitude from the band run at 0.85 V. At ss, 1.71 V and -40 C with high passives the low end is band 31 at 0.35 V, which swings 0.649 V in the chain against 0.690 V in the band run, and the row read 31.2 mV (blocks bench with that crossing's model header, schematic with the extracted divider). With the chain's own amplitude the error there is 16.7 mV, and at tt it fell from 16.2 to 6.7 mV (``signoff sim signoff/boctide.toml blocks --corner tt`` at commit 7602aa8, schematic with the extracted divider). The prediction now takes the mean half swing of the chain's whole cycles after 12 ns, and the common mode is averaged over the same cycles.
 
 Band drift with temperature
    The PMOS pair (pfet_01v8_lvt, W 280 um) sits in moderate inversion, and the kit gives this device a threshold that falls about 0.34 V from -40 to 125 C with nearly flat mobility. Its gate capacitance, a large share of the tank's, grows from 400 to 506 fF a device at zero amplitude, and about twice that in effect under the swing. At band 13, trim 4 and vmid the band moves by -286 MHz (tt, drift points of the tuning curve, schematic). It moves by -7 MHz with the pair held at its 27 C model, by -274 MHz with the NMOS pair held, and by +2 MHz with an ideal negative conductance in place of the core. The tail current's rise with temperature makes up about 68 MHz of the pair's share.

@@ -304,6 +304,8 @@ The deck clocks `ref` and `fb` at 125 MHz through 50 Ohm and kit inverters, and 
 
 The run is at 125 C at every corner, because the pump's leakage is worst hot. Mismatch is on, and the bench takes the worst of the deck's own seeds 1 to 12. A seed draws other values in this deck than in `pfdcp`, since the kit's draws depend on the whole netlist (`doc/design_notes.rst`). One ngspice run screens all 12 seeds. The header carries no seed, and the deck calls `setseed` before every reset, which redraws the mismatch as a run started with that seed would. Each seed runs for 40 ns with `fb` in phase, and the first seed also with `fb` 10 ps early. From its charge a cycle and its complex tone over the four reference periods from 8 ns, each seed's tone at its lock offset is predicted through the first seed's pump current and tone slope. Every seed predicted within 2 % of the highest then gets the full run above, and the highest full run gives the figures. The bench fails when a full run is more than 5 % from its prediction over the same window.
 
+In `signoff sim signoff/boctide.toml blocks --corner tt` at commit 7602aa8 (schematic), the screening took 167 CPU-seconds and predicted seed 10 highest at 0.705 mV and seed 7 within 2 % of it. The full runs gave 0.6958 and 0.6847 mV, 0.85 and 0.49 % under their predictions, and seed 10 gave -65.52 dBc at a lock offset of -4.94 ps. The spur took 295 CPU-seconds in all.
+
 The oscillator's varactors also put a ripple at twice the oscillator frequency on vctrl. It is not a reference spur. The deck has no oscillator, so the ripple cannot appear, and the 125 MHz term would reject it.
 
 The figures come from the schematic (pump bench on transistors, schematic filter and comparators) and the measured gain of the `blocks` bench in the release run above. The detector and phase check decks take their cycle times from the reference period since the crossings were run, which moved the lock offset and the tone slightly against the earlier CI run of 78a9457 (-65.9, -68.7 and -62.7 dBc). The limit is -42 dBc at every corner.
@@ -367,7 +369,7 @@ Every bench prints its CPU time, and every ngspice run its CPU time on the bench
 
 | Bench | Limit (min) | CPU in the release run, tt / ss / ff (s) | CPU in the CI run of 78a9457 (s) |
 |---|---|---|---|
-| `blocks` | 45 | 2404 / 2037 / 2251, with the spur run (56 to 67 s) at every corner and the jitter estimate (373 s) at tt | 1667 / 1440 / 1564 |
+| `blocks` | 55 | 2404 / 2037 / 2251, with the spur run (56 to 67 s) at every corner and the jitter estimate (373 s) at tt; 2609 at tt at commit 7602aa8 with the spur's seeds ranked in the run (295 s) | 1667 / 1440 / 1564 |
 | `loop` | 30 | 1444 / 1413 / 1606 | 1129 / 1089 / 1212 |
 | `oxide` | 15 | 195 / 183 / 241 | 144 / 136 / 170 |
 | `margin` | 45 | 743 / 769 / 862 in `signoff sim` runs of the bench that now collects its own parameter set and runs the sideband, three corners at once | 196 / 202 / 252, pump and filter alone |
