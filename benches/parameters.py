@@ -15,7 +15,6 @@ from sim.bench import Bench
 from sim.loop_measure import (comparator_threshold, dead_zone, pulse_factors, pump_gain, settled_reading,
                                start_time, step_capacitance, vctrl_for_frequency, with_params)
 from sim.measure import MeasurementError
-from sim.ngspice import corner_setting
 
 BENCHES = Path(__file__).resolve().parent
 REFERENCE_HZ = 125e6
@@ -162,6 +161,8 @@ class Collector:
             raise RuntimeError("no trim code for a count")
         if key not in self.band_counts:
             name = f"count_b{band:02d}_t{trim:02d}" + (f"_s{round(supply_offset * 1e3):+d}mv" if supply_offset else "")
+            if vctrl != self.values["vmid_v"]:
+                name += f"_v{round(vctrl * 1e3)}mv"
             figures, _ = self.run(name, deck("count.sp", band=band, trim=trim, vc=vctrl, dvdd=supply_offset))
             (self.band_counts[key],) = required(figures, "frequency_hz")
             self.bench.progress(f"band {band} trim {trim} vctrl {vctrl:.3f} V supply {supply_offset * 1e3:+.0f} mV: "
@@ -342,7 +343,7 @@ def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim
     collector = Collector(bench, prefix, trim)
     collector.set("band", band)
     collector.values.update(trim_code=trim, table_trim_code=table_trim,
-                            temperature_c=float(corner_setting(bench.corner)["temp"]))
+                            temperature_c=bench.temperature)
     if table_trim is None:
         bench.progress("no trim code given for the band table, so table_trim_code stays null")
     collector.values["band_vctrl_v"] = [float(control) for control in controls]
