@@ -148,6 +148,9 @@ BASE ?= 5a20d65
 compare-schematics: netlist
 	@mkdir -p build/compare/cells build/compare/netlist $(HOME)/.xschem
 	@status=0; for cell in $(CELLS); do \
+	  if ! git cat-file -e $(BASE):cells/$$cell.sch 2>/dev/null; then \
+	    echo "$$cell: new since $(BASE), no netlist there to compare"; continue; \
+	  fi; \
 	  git show $(BASE):cells/$$cell.sch >build/compare/cells/$$cell.sch || exit 1; \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/compare/netlist -N $$cell.spice build/compare/cells/$$cell.sch >build/compare/netlist/$$cell.log 2>&1 || exit 1; \

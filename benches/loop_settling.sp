@@ -54,8 +54,9 @@ xcp up upb dn dnb ibias_cp preset vmid cp_en vctrl vdd 0 cp
 xfilter vctrl 0 loop_filter
 xcompamp vpk vref clk_logic amp_high en vdd 0 comp
 xsense vctrl vsense 0 vctrl_sense
-xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp
-xcomplow vlo vsense clk_logic vctrl_low en vdd 0 comp
+xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp_high
+xsenselo vlo vlo_sense 0 vctrl_sense
+xcomplow vlo_sense vsense clk_logic vctrl_low en vdd 0 comp
 
 * logic input on phase_high
 xphase_load phase_high bench_gnd bench_gnd bench bench phase_high_b sky130_fd_sc_hd__inv_1

@@ -62,8 +62,9 @@ vpump pump vctrl 0
 xfilter vctrl 0 loop_filter
 xcompamp vpk vref clk_logic amp_high en vdd 0 comp
 xsense vctrl vsense 0 vctrl_sense
-xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp
-xcomplow vlo vsense clk_logic vctrl_low en vdd 0 comp
+xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp_high
+xsenselo vlo vlo_sense 0 vctrl_sense
+xcomplow vlo_sense vsense clk_logic vctrl_low en vdd 0 comp
 cout clk_out 0 20f
 
 * wire loads as in pll_analog

@@ -41,8 +41,9 @@ vpump pump vctrl 0
 xfilter vctrl 0 loop_filter
 xvarcap vctrl 0 sky130_fd_pr__cap_mim_m3_1 W={wvar} L={wvar} MF=1 m=1
 xsense vctrl vsense 0 vctrl_sense
-xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp
-xcomplow vlo vsense clk_logic vctrl_low en vdd 0 comp
+xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp_high
+xsenselo vlo vlo_sense 0 vctrl_sense
+xcomplow vlo_sense vsense clk_logic vctrl_low en vdd 0 comp
 cload_high vctrl_high 0 5f
 cload_low vctrl_low 0 5f
 

@@ -41,8 +41,9 @@ xclk clkin 0 0 vdd vdd clk_logic sky130_fd_sc_hd__inv_2
 
 * window comparators behind the sense filter, outputs loaded as logic inputs
 xsense vctrl vsense 0 vctrl_sense
-xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp
-xcomplow vlo vsense clk_logic vctrl_low en vdd 0 comp
+xcomphigh vsense vhi clk_logic vctrl_high en vdd 0 comp_high
+xsenselo vlo vlo_sense 0 vctrl_sense
+xcomplow vlo_sense vsense clk_logic vctrl_low en vdd 0 comp
 cload_high vctrl_high 0 5f
 cload_low vctrl_low 0 5f
 

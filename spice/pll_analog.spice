@@ -28,8 +28,11 @@ xphase upb dn phase_high vdd vss phase_check
 * monitors
 xcompamp vpk vref clk_logic amp_high en vdd vss comp
 xsense vctrl vsense vss vctrl_sense
-xcomphigh vsense vhi clk_logic vctrl_high en vdd vss comp
-xcomplow vlo vsense clk_logic vctrl_low en vdd vss comp
+xcomphigh vsense vhi clk_logic vctrl_high en vdd vss comp_high
+* vlo takes the same filter as vsense, so that the lower comparator's kick is common to both its
+* inputs and its trip holds on vsense's mean
+xsenselo vlo vlo_sense vss vctrl_sense
+xcomplow vlo_sense vsense clk_logic vctrl_low en vdd vss comp
 
 * estimated wire loads between blocks
 cwire_d2p d2p vss 5f

@@ -43,8 +43,9 @@ xiclk clk_src 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
 xiclk2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 vpk vpk 0 0.6
 xcompamp vpk vref clk amp_high en vdd 0 comp
-xcomphigh vctrl vhi clk vctrl_high en vdd 0 comp
-xcomplow vlo vctrl clk vctrl_low en vdd 0 comp
+xcomphigh vctrl vhi clk vctrl_high en vdd 0 comp_high
+xsenselo vlo vlo_sense 0 vctrl_sense
+xcomplow vlo_sense vctrl clk vctrl_low en vdd 0 comp
 
 * Gear, because trapezoidal steps ring at the comparators' clock edges and took 17 Newton
 * iterations a point, ten times the run time, for a wake time within 3 % of this one.
