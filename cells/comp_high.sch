@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} 960 -700 0 0 {name=p1 lab=inp}
-C {ipin.sym} 1160 -700 0 0 {name=p2 lab=inn}
+C {ipin.sym} 280 -760 0 0 {name=p1 lab=inp}
+C {ipin.sym} 920 -760 2 0 {name=p2 lab=inn}
 C {ipin.sym} -60 -230 0 0 {name=p3 lab=clk}
 C {opin.sym} 2320 0 0 0 {name=p4 lab=out}
 C {ipin.sym} -60 -100 0 0 {name=p5 lab=en}
@@ -67,8 +67,8 @@ N 480 -260 600 -260 {lab=#net3}
 N 600 -260 720 -260 {lab=#net3}
 N 480 -260 480 -230 {lab=#net3}
 N 720 -260 720 -230 {lab=#net3}
-N 380 -200 440 -200 {lab=inp_shift}
-N 760 -200 820 -200 {lab=inn_shift}
+N 420 -200 440 -200 {lab=inp_shift}
+N 760 -200 780 -200 {lab=inn_shift}
 T {tail switch,} 700 -360 0 0 0.2 0.2 {}
 T {fast evaluation} 700 -340 0 0 0.2 0.2 {}
 T {low Vt PMOS, works to 1.35 V} 470 -150 0 0 0.2 0.2 {}
@@ -267,38 +267,37 @@ N 2220 0 2220 30 {lab=out}
 N 2220 0 2320 0 {lab=out}
 T {output buffer,} 2250 100 0 0 0.2 0.2 {}
 T {drives logic input} 2250 120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 380 -200 0 0 {name=l34 sig_type=std_logic lab=inp_shift}
-C {lab_pin.sym} 820 -200 0 1 {name=l35 sig_type=std_logic lab=inn_shift}
-T {Level shift} 960 -860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -700 0 0 {name=MSFP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -550 0 0 {name=MSKP W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 960 -700 1020 -700 {lab=inp}
-N 1060 -730 1060 -760 {lab=vdd}
-C {lab_pin.sym} 1060 -760 1 0 {name=l36 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 -700 0 1 {name=l37 sig_type=std_logic lab=vss}
-N 1060 -670 1060 -620 {lab=inp_shift}
-N 1060 -620 1060 -580 {lab=inp_shift}
-N 1060 -620 1120 -620 {lab=inp_shift}
-C {lab_pin.sym} 1120 -620 0 1 {name=l38 sig_type=std_logic lab=inp_shift}
-C {lab_pin.sym} 1020 -550 0 0 {name=l39 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1060 -550 0 1 {name=l40 sig_type=std_logic lab=vss}
-N 1060 -520 1060 -500 {lab=vss}
-C {lab_pin.sym} 1060 -500 3 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -700 0 0 {name=MSFN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -550 0 0 {name=MSKN W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1160 -700 1220 -700 {lab=inn}
-N 1260 -730 1260 -760 {lab=vdd}
-C {lab_pin.sym} 1260 -760 1 0 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 -700 0 1 {name=l43 sig_type=std_logic lab=vss}
-N 1260 -670 1260 -620 {lab=inn_shift}
-N 1260 -620 1260 -580 {lab=inn_shift}
-N 1260 -620 1320 -620 {lab=inn_shift}
-C {lab_pin.sym} 1320 -620 0 1 {name=l44 sig_type=std_logic lab=inn_shift}
-C {lab_pin.sym} 1220 -550 0 0 {name=l45 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1260 -550 0 1 {name=l46 sig_type=std_logic lab=vss}
-N 1260 -520 1260 -500 {lab=vss}
-C {lab_pin.sym} 1260 -500 3 0 {name=l47 sig_type=std_logic lab=vss}
-T {follower, shifts the input} 960 -830 0 0 0.2 0.2 {}
-T {down a Vgs into the pair's range} 960 -810 0 0 0.2 0.2 {}
-T {sink, few uA, off with en} 960 -470 0 0 0.2 0.2 {}
-T {long L sets the current} 960 -450 0 0 0.2 0.2 {}
+T {Level shift} 480 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -760 0 0 {name=MSFP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -640 0 0 {name=MSKP W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -760 0 1 {name=MSFN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -640 0 1 {name=MSKN W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 280 -760 340 -760 {lab=inp}
+N 380 -790 380 -810 {lab=vdd}
+C {lab_pin.sym} 380 -810 1 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -760 0 1 {name=l35 sig_type=std_logic lab=vss}
+N 380 -730 380 -700 {lab=inp_shift}
+N 380 -700 380 -670 {lab=inp_shift}
+N 380 -700 420 -700 {lab=inp_shift}
+N 420 -700 420 -200 {lab=inp_shift}
+C {lab_pin.sym} 340 -640 0 0 {name=l36 sig_type=std_logic lab=en}
+C {lab_pin.sym} 380 -640 0 1 {name=l37 sig_type=std_logic lab=vss}
+N 380 -610 380 -590 {lab=vss}
+C {lab_pin.sym} 380 -590 3 0 {name=l38 sig_type=std_logic lab=vss}
+N 860 -760 920 -760 {lab=inn}
+N 820 -790 820 -810 {lab=vdd}
+C {lab_pin.sym} 820 -810 1 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -760 0 0 {name=l40 sig_type=std_logic lab=vss}
+N 820 -730 820 -700 {lab=inn_shift}
+N 820 -700 820 -670 {lab=inn_shift}
+N 820 -700 780 -700 {lab=inn_shift}
+N 780 -700 780 -200 {lab=inn_shift}
+C {lab_pin.sym} 860 -640 0 1 {name=l41 sig_type=std_logic lab=en}
+C {lab_pin.sym} 820 -640 0 0 {name=l42 sig_type=std_logic lab=vss}
+N 820 -610 820 -590 {lab=vss}
+C {lab_pin.sym} 820 -590 3 0 {name=l43 sig_type=std_logic lab=vss}
+T {follower, L 1 for matching,} 470 -840 0 0 0.2 0.2 {}
+T {shifts vhi down a Vgs into} 470 -820 0 0 0.2 0.2 {}
+T {the PMOS pair's range} 470 -800 0 0 0.2 0.2 {}
+T {sink, long L for a few uA,} 470 -680 0 0 0.2 0.2 {}
+T {off with en} 470 -660 0 0 0.2 0.2 {}
