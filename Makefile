@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby wake trim-ends bias-crossings crossings spur-seeds plots compare-schematics flow clean
+.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby wake trim-ends bias-crossings crossings comp-crossings comp-seeds spur-seeds plots compare-schematics flow clean
 
 all: loop
 
@@ -121,6 +121,17 @@ bias-crossings: setup netlist extract
 # ranges, three runs at once, into build/crossings/
 crossings: setup netlist extract
 	python3 benches/crossings.py
+
+# Comparator decks at the eight crossings and the range ends, one run at a time (COMP_BENCHES
+# names them, from comp_window, comparator_levels and comp_offset)
+COMP_BENCHES ?= comp_window comparator_levels
+
+comp-crossings: setup netlist extract
+	python3 benches/comp_crossings.py $(COMP_BENCHES)
+
+# Offsets of the three comparators at 12 mismatch seeds, slow, cold and low supply
+comp-seeds: setup netlist extract
+	python3 benches/comp_seeds.py
 
 # Reference spur at the 12 pfdcp seeds of every corner, three runs at once, into doc/spur_seeds.txt
 spur-seeds: setup netlist extract

@@ -32,8 +32,11 @@ AMPLITUDE_TOLERANCE = 0.10
 SPARE_CODES = 2
 PUSHING_STEP_V = 0.01
 
-# A window comparator must decide within about two clock periods of the ramp past its level
+# A window comparator's trip past its level on the slow ramp, and the upper one never below vhi
 WINDOW_TRIP_MV = 20
+
+# Comparators of the analog top level and the bias level each decides about
+COMPARATOR_LEVELS = {"amp": "vref", "high": "vhi", "low": "vlo"}
 
 # Bands from two below to seven above the chosen one cover the output range over the vctrl
 # window at a 35 MHz band step and about 140 MHz/V, one band more than needed on each side
@@ -139,7 +142,6 @@ def judged(task, block, bench, figure, value, unit, run, minimum=None, maximum=N
 
 
 SCHEMATIC = "schematic"
-OFFSET = re.compile(r"^offset_mv_cm([0-9.eE+]+) = ([-+0-9.eE]+)$", re.M)
 EXTRACTED = "schematic, extracted divider"
 
 
@@ -204,7 +206,7 @@ def oscillator_chain(task):
              SCHEMATIC, 3)
 
 
-# Window and amplitude comparators at the crossing's own vlo and vhi
+# Window and amplitude comparators at the crossing's own vref, vhi and vlo
 def comparator_levels(task):
     bias, _ = task.run("bias_levels", (CELLS / "bias_levels.sp").read_text())
     vlo, vhi, vb_room, ivco = crossings.required(bias, "vlo_v", "vhi_v", "vb_headroom_v", "ibias_vco_ua")
@@ -212,31 +214,19 @@ def comparator_levels(task):
                               ("ibias_vco", ivco, "uA")):
         task.row("bias", "bias_levels", name, value, unit, "none", "reading", SCHEMATIC)
 
-    # Upper and lower window comparators deciding at their own level
-    levels = {"vlo": round(vlo, 3), "vhi": round(vhi, 3)}
-    text = (CELLS / "comp_offset.sp").read_text()
-    old = ("let cms = vector(5)\nlet cms[0] = 0.35\nlet cms[1] = 0.40\nlet cms[2] = 0.90\nlet cms[3] = 1.30\n"
-           "let cms[4] = 1.35\n")
-    new = f"let cms = vector(2)\nlet cms[0] = {levels['vlo']:.3f}\nlet cms[1] = {levels['vhi']:.3f}\n"
-    text = crossings.replace_once(text, old, new)
-    text = crossings.replace_once(text, "while k < 5\n", "while k < 2\n")
-    try:
-        _, log = task.run("comp_window", text)
-    except ngspice.SimulationError as error:
-        log = (task.folder / "comp_window/deck.log").read_text(errors="replace")
-        task.figures["comp_window_error"] = str(error)
-    offsets = {round(float(match.group(1))): float(match.group(2)) for match in OFFSET.finditer(log)}
-    for name, level in levels.items():
-        offset = offsets.get(round(level * 1000))
-        if offset is None:
-            task.row("comp", "comp_offset at vlo and vhi", f"offset at {name} {level:.3f} V", "no decision", "mV",
-                     "decides", "missed", SCHEMATIC)
+    # Each comparator deciding about its own level
+    figures, _ = task.run("comp_levels", (CELLS / "comp_levels.sp").read_text())
+    offsets = crossings.comparator_offsets(figures, COMPARATOR_LEVELS)
+    for name, level in COMPARATOR_LEVELS.items():
+        (value,) = crossings.required(figures, f"{level}_op_v")
+        figure = f"{name} comparator, offset at {level} {value:.3f} V"
+        if offsets[name] is None:
+            task.row("comp, comp_high", "comp_levels", figure, "no decision", "mV", "decides", "missed", SCHEMATIC)
         else:
-            task.row("comp", "comp_offset at vlo and vhi", f"offset at {name} {level:.3f} V", offset, "mV",
-                     "decides", "met", SCHEMATIC, 3)
+            task.row("comp, comp_high", "comp_levels", figure, offsets[name], "mV", "decides", "met", SCHEMATIC, 3)
 
 
-# Both window comparators on a vctrl ramp through the sense filter
+# Both window comparators on a slow vctrl ramp through the sense filter
 def comp_window(task):
     try:
         _, log = task.run("comp_window", (CELLS / "comp_window.sp").read_text())
@@ -245,19 +235,28 @@ def comp_window(task):
         log = (task.folder / "comp_window/deck.log").read_text(errors="replace")
         task.figures["comp_window_error"] = str(error)
     figures = ngspice.parse_figures(log)
-    for side, level in (("upper", "vhi"), ("lower", "vlo")):
+    (step,) = crossings.required(figures, "ramp_step_mv")
+    for side, level, minimum in (("upper", "vhi", 0), ("lower", "vlo", -WINDOW_TRIP_MV)):
         (decided,) = crossings.required(figures, f"{side}_decided")
         if decided == 1:
-            (trip,) = crossings.required(figures, f"{side}_trip_mv")
-            judged(task, "comp", "comp_window", f"{side} comparator, sense past {level} at its decision", trip,
-                   "mV", SCHEMATIC, -WINDOW_TRIP_MV, WINDOW_TRIP_MV, 3)
+            trip, settled, past, end = crossings.required(figures, f"{side}_trip_mv", f"{side}_settled_trip_mv",
+                                                          f"{side}_vctrl_past_mv", f"{side}_high_at_end")
+            judged(task, "comp, comp_high", "comp_window", f"{side} comparator, sense past {level} over the "
+                   f"period of its first decision, {step:g} mV a period", trip, "mV", SCHEMATIC, minimum,
+                   WINDOW_TRIP_MV, 3)
+            judged(task, "comp, comp_high", "comp_window", f"{side} comparator, the same from its last rise",
+                   settled, "mV", SCHEMATIC, minimum, WINDOW_TRIP_MV, 3)
+            task.row("comp, comp_high", "comp_window", f"{side} comparator, vctrl past {level} at its first decision",
+                     past, "mV", "none", "reading", SCHEMATIC, 3)
+            task.row("comp, comp_high", "comp_window", f"{side} output high at the ramp's end", end, "", "1",
+                     "met" if end == 1 else "missed", SCHEMATIC)
         else:
             (past,) = crossings.required(figures, f"{side}_past_without_decision_mv")
-            task.row("comp", "comp_window", f"{side} comparator, sense up to {past:.0f} mV past {level}",
-                     "no decision", "mV", limit_text(-WINDOW_TRIP_MV, WINDOW_TRIP_MV), "missed", SCHEMATIC)
-    for name in ("window_high_at_vmid_v", "window_low_at_vmid_v"):
+            task.row("comp, comp_high", "comp_window", f"{side} comparator, sense up to {past:.0f} mV past {level}",
+                     "no decision", "mV", limit_text(minimum, WINDOW_TRIP_MV), "missed", SCHEMATIC)
+    for name, label in (("high_before_ramp_v", "upper output"), ("low_before_ramp_v", "lower output")):
         (level,) = crossings.required(figures, name)
-        judged(task, "comp", "comp_window", name.replace("window_", "output ").replace("_at_vmid_v", " at vmid"),
+        judged(task, "comp, comp_high", "comp_window", f"{label} with the sense node 20 mV short of its level",
                level, "V", SCHEMATIC, maximum=0.1 * task.crossing.vdd, digits=3)
 
 
@@ -372,14 +371,16 @@ def bias_wake(task):
 
 def comp_offset(task):
     figures, _ = cell_deck(task, CELLS / "comp_offset.sp")
-    offsets = {name: value for name, value in figures.items() if name.startswith("offset_mv_cm")}
-    if len(offsets) != 5:
-        raise MeasurementError(f"the comparator decided at {len(offsets)} of 5 common modes")
-    name, worst = max(offsets.items(), key=lambda item: abs(item[1]))
-    task.row("comp", "comp_offset", f"largest offset of 5 common modes ({name[12:]} mV)", worst, "mV", "none",
-             "reading", SCHEMATIC, 3)
-    (delay,) = crossings.required(figures, "delay_ps")
-    task.row("comp", "comp_offset", "longest delay", delay, "ps", "none", "reading", SCHEMATIC, 3)
+    for cell, prefix, delay_name in (("comp", "offset_mv_cm", "delay_ps"),
+                                     ("comp_high", "offset_mv_high_cm", "delay_high_ps")):
+        offsets = {name: value for name, value in figures.items() if name.startswith(prefix)}
+        if len(offsets) != 5:
+            raise MeasurementError(f"{cell} decided at {len(offsets)} of 5 common modes")
+        name, worst = max(offsets.items(), key=lambda item: abs(item[1]))
+        task.row(cell, "comp_offset", f"largest offset of 5 common modes ({name[len(prefix):]} mV)", worst, "mV",
+                 "none", "reading", SCHEMATIC, 3)
+        (delay,) = crossings.required(figures, delay_name)
+        task.row(cell, "comp_offset", "longest delay", delay, "ps", "none", "reading", SCHEMATIC, 3)
 
 
 def amp_detect_level(task):

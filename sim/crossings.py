@@ -90,3 +90,26 @@ def amplitude_error_pct(amplitude_v, target_v):
     if amplitude_v <= 0 or target_v <= 0:
         raise MeasurementError(f"an amplitude must be positive ({amplitude_v}, {target_v})")
     return 100 * (amplitude_v - target_v) / target_v
+
+
+def comparator_offsets(figures, names):
+    """Offset in mV of each named comparator of a comp_levels run, None where it did not decide."""
+    offsets = {}
+    for name in names:
+        (decided,) = required(figures, f"decided_{name}")
+        if decided not in (0, 1):
+            raise MeasurementError(f"decided_{name} is {decided!r}, not 0 or 1")
+        offsets[name] = required(figures, f"offset_mv_{name}")[0] if decided else None
+    return offsets
+
+
+def offset_spread(offsets):
+    """Mean, sample standard deviation, and the key and value of the largest magnitude of
+    named offsets."""
+    if len(offsets) < 2:
+        raise MeasurementError(f"a spread needs at least two offsets, not {len(offsets)}")
+    values = required(offsets, *offsets)
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    worst = max(offsets, key=lambda key: abs(offsets[key]))
+    return mean, sigma, worst, offsets[worst]

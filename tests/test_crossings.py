@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -87,3 +88,41 @@ def test_required_and_replace_once():
         crossings.replace_once("while k < 5\nwhile k < 5\n", "k < 5", "k < 2")
     with pytest.raises(MeasurementError):
         crossings.replace_once("while j < 5\n", "k < 5", "k < 2")
+
+
+def test_comparator_offsets_from_a_levels_log():
+    from sim.ngspice import parse_figures
+    figures = parse_figures((Path(__file__).parent / "cases/comp_levels_log.txt").read_text())
+    offsets = crossings.comparator_offsets(figures, ["amp", "high", "low"])
+    assert offsets == {"amp": pytest.approx(10.35), "high": pytest.approx(-22.1), "low": None}
+
+
+def test_comparator_offsets_refuse_a_missing_or_garbled_reading():
+    with pytest.raises(MeasurementError):
+        crossings.comparator_offsets({"decided_amp": 1}, ["amp"])
+    with pytest.raises(MeasurementError):
+        crossings.comparator_offsets({"offset_mv_amp": 1.0}, ["amp"])
+    with pytest.raises(MeasurementError):
+        crossings.comparator_offsets({"decided_amp": 0.5, "offset_mv_amp": 1.0}, ["amp"])
+    with pytest.raises(MeasurementError):
+        crossings.comparator_offsets({"decided_amp": 1, "offset_mv_amp": math.nan}, ["amp"])
+
+
+def test_offset_spread_known_answer():
+    mean, sigma, seed, worst = crossings.offset_spread({1: 2.0, 2: -4.0, 3: 8.0, 4: 2.0})
+    assert mean == pytest.approx(2.0)
+    assert sigma == pytest.approx(math.sqrt(72 / 3))
+    assert (seed, worst) == (3, 8.0)
+
+
+def test_offset_spread_keeps_the_sign_of_the_worst_in_both_orders():
+    assert crossings.offset_spread({1: 30.0, 2: -42.0})[2:] == (2, -42.0)
+    assert crossings.offset_spread({2: -42.0, 1: 30.0})[2:] == (2, -42.0)
+    assert crossings.offset_spread({1: -30.0, 2: 42.0})[2:] == (2, 42.0)
+
+
+def test_offset_spread_refuses_too_few_or_garbled_offsets():
+    with pytest.raises(MeasurementError):
+        crossings.offset_spread({1: 3.0})
+    with pytest.raises(MeasurementError):
+        crossings.offset_spread({1: 3.0, 2: math.nan})
