@@ -268,9 +268,9 @@ N 2220 0 2320 0 {lab=out}
 T {output buffer,} 2250 100 0 0 0.2 0.2 {}
 T {drives logic input} 2250 120 0 0 0.2 0.2 {}
 T {Level shift} 480 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -760 0 0 {name=MSFP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -760 0 0 {name=MSFP W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -640 0 0 {name=MSKP W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -760 0 1 {name=MSFN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -760 0 1 {name=MSFN W=2.2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -640 0 1 {name=MSKN W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 280 -760 340 -760 {lab=inp}
 N 380 -790 380 -810 {lab=vdd}
@@ -296,8 +296,10 @@ C {lab_pin.sym} 860 -640 0 1 {name=l41 sig_type=std_logic lab=en}
 C {lab_pin.sym} 820 -640 0 0 {name=l42 sig_type=std_logic lab=vss}
 N 820 -610 820 -590 {lab=vss}
 C {lab_pin.sym} 820 -590 3 0 {name=l43 sig_type=std_logic lab=vss}
-T {follower, L 1 for matching,} 470 -840 0 0 0.2 0.2 {}
-T {shifts vhi down a Vgs into} 470 -820 0 0 0.2 0.2 {}
-T {the PMOS pair's range} 470 -800 0 0 0.2 0.2 {}
-T {sink, long L for a few uA,} 470 -680 0 0 0.2 0.2 {}
+T {low Vt follower, L 1 for matching,} 470 -840 0 0 0.2 0.2 {}
+T {shifts vhi down 0.65 to 0.74 V} 470 -820 0 0 0.2 0.2 {}
+T {into the PMOS pair's range} 470 -800 0 0 0.2 0.2 {}
+T {W 2.2 on inn lifts the trip} 880 -840 0 0 0.2 0.2 {}
+T {3 to 7 mV above vhi} 880 -820 0 0 0.2 0.2 {}
+T {sink, long L for 3 to 7 uA,} 470 -680 0 0 0.2 0.2 {}
 T {off with en} 470 -660 0 0 0.2 0.2 {}

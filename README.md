@@ -439,9 +439,11 @@ Other targets:
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd and its timing at the slow and fast corners (`flow/run.py`), about 6 minutes on 2 cores |
 | `make wake` | standby and wake of the whole loop on transistors at tt, ss and ff, three runs at once (`benches/wake.py`), outside CI |
 | `make trim-ends` | the transistor trim search at -40 and 125 C at every corner, at band 16 and the chosen band, with the codes to spare (`benches/trim_ends.py`) |
+| `make comp-crossings` | the comparator decks `comp_window` and `comparator_levels` of `benches/crossings.py` (`COMP_BENCHES=` names others) at the eight crossings and at 1.71 V, -40 C at tt and ff and 1.89 V, 125 C at ff, one run at a time (`benches/comp_crossings.py`) |
+| `make comp-seeds` | the offsets of the three comparators at their own levels over mismatch seeds 1 to 12 at ss, 1.71 V, -40 C with high passives, one run at a time (`benches/comp_seeds.py`) |
 | `make crossings` | each block's shortest bench once at eight crossings of process, supply, temperature and passives, with the detector, phase check and pump benches at 120 and 125 MHz, three runs at once into `build/crossings/` (`benches/crossings.py`, described in `doc/crossings.rst`) |
 | `make layout` | the GDS of the drawn cells `div2` and `div2_bias` from `layout/*.tcl`, Magic in batch |
-| `make compare-schematics` | every cell's netlist at commit 5a20d65 (`BASE=` gives another) against the working tree's, device for device |
+| `make compare-schematics` | every cell's netlist at commit 5a20d65 (`BASE=` gives another) against the working tree's, device for device; a cell added since then is named and not compared |
 | `make layout-plot` | `doc/layout_div2.png` from `build/gds/div2.gds` (`doc/layout_div2.py`) |
 | `make plots` | the tuning, phase noise and lock plots in `doc/` from the last runs of the `blocks` and `loop` benches at tt, running either bench first (`signoff sim`) where it has no run |
 
@@ -456,7 +458,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `spice/` | hand-written levels above the cells: `coil.spice`, `vco.spice`, `pll_analog.spice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `boctide_logic`, and its SDC |
 | `flow/` | the logic's OpenROAD flow: `run.py`, its settings `config.mk`, the steps it adds around the clock tree and the timing at one corner (`timing.tcl`) |
-| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin and the logic clock's sideband on vctrl from this run's own band, tuning curve, pump and filter, with `logic_spur.py`) and `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
+| `benches/` | the command benches of sign-off: `blocks.py`, `loop.py`, `vco_oxide.py` (the tank's oxide stress), `margin.py` (the model's margin and the logic clock's sideband on vctrl from this run's own band, tuning curve, pump and filter, with `logic_spur.py`) and `phase_check.py` (the phase check's bounds from `benches/cells/phase_check.sp`); `ref_spur.py` with `ref_spur.sp`, the reference spur that the `blocks` bench runs; `jitter.py`, the jitter estimate that the `blocks` bench calls at tt, with its decks (`vco_isf.sp`, `vco_noise.sp`, `vco_bias_gain.sp`, `pump_noise.sp`); `parameters.py`, which measures the model's parameter set for `make parameters` and for the benches; `trim_ends.py` for `make trim-ends`; `crossings.py` for `make crossings`; `comp_crossings.py` and `comp_seeds.py` for `make comp-crossings` and `make comp-seeds`; the decks they run (`count.sp`, `trim.sp`, `tuning_curve.sp`, `pump_gain.sp`, `vctrl_cap.sp`, `chain.sp`, the loop's settling run `loop_settling.sp` and transistor run `loop.sp`); `pfdcp.sp` (deck bench); the first loop steps (`loop_behavioural.sp`, `loop_mixed.sp`); the standby power deck (`standby.sp`); `wake.py` with `wake.sp`, standby and wake on the whole transistor loop for `make wake`; and each cell's own benches in `benches/cells/`, run by `make cells` |
 | `model/` | the edge-by-edge loop model (`loop.py`), its bandwidth, phase margin, relock and cold-lock figures (`analysis.py`), the parameter set's reader and checks (`parameters.py`), the corner parameters `corners.json` made by `make parameters`, and the common-mode prediction (`cm_predict.py`) |
 | `sim/` | the deck runner and bench plumbing, and the measurements that the benches use: waveforms, tuning, oscillator figures, oxide stress, spur, the loop runs' edge count, correction sign and model comparison, the wake's standby power and relock, the phase noise and jitter mathematics (`phase_noise.py`) and the netlist comparison of the drawn schematics (`netlist_compare.py`) |
 | `tests/` | known-answer tests of the prediction, the model and the measurements, with their inputs in `tests/cases/`; the logic's Icarus tests and the cocotb bench around the model in `tests/logic/`; the planted faults in `tests/faults/` |
@@ -484,6 +486,7 @@ Each cell is an xschem schematic drawn as a circuit. Wires carry the signal and 
 | `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
 | `loop_filter` | vctrl vss | 5.7 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
-| `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair | comp_offset, comp_window |
-| `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter | none, the `margin` bench's sideband run |
+| `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair, for the amplitude and lower window levels | comp_offset, comp_levels, comp_window |
+| `comp_high` | inp inn clk out en vdd vss | `comp` behind two NMOS source followers that shift both inputs down a Vgs, for the upper window level | comp_offset, comp_levels, comp_window |
+| `vctrl_sense` | vctrl sense vss | 200 kOhm res_high_po and 0.5 pF MIM between vctrl and the two window comparators, which keeps their clock kick off the loop filter; a second one takes vlo to the lower comparator, so that its kick is common to both inputs | none, the `margin` bench's sideband run |
 | `amp_detect` | outp outn vpk en vdd vss | AC-coupled peak detector with a replica, referred to a ratio of vdd | amp_detect_level |
