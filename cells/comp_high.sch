@@ -71,8 +71,8 @@ N 420 -200 440 -200 {lab=inp_shift}
 N 760 -200 780 -200 {lab=inn_shift}
 T {tail switch,} 700 -360 0 0 0.2 0.2 {}
 T {fast evaluation} 700 -340 0 0 0.2 0.2 {}
-T {low Vt PMOS, works to 1.35 V} 470 -150 0 0 0.2 0.2 {}
-T {input at 1.71 V} 470 -130 0 0 0.2 0.2 {}
+T {low Vt PMOS, decides at 0.9 V} 470 -150 0 0 0.2 0.2 {}
+T {but not 1.3 V, ss -40 C 1.71 V} 470 -130 0 0 0.2 0.2 {}
 T {Regenerative latch} 520 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -40 0 1 {name=MPL1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -40 0 0 {name=MPL2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
