@@ -55,7 +55,7 @@ Figures marked schematic come from the transistors of the schematic. Every deck 
 The run
 -------
 
-The figures below come from ``make crossings`` at commit b2e68cd, with two exceptions. The window comparators on a ramp come from ``python3 benches/crossings.py comp_window`` at commit 8ba01c5. The oscillator and trim figures come from ``python3 benches/crossings.py oscillator`` at commit cea5f17, which prints the counted frequency with ten digits. In the first run ngspice's echo printed six, which resolves supply pushing only to 0.5 MHz/V, and tt with low passives read -50.0 MHz/V, on the limit. The held trim comes from the first run. The whole run made 145 runs in 3795 s on three cores and took 11339 CPU-seconds (189 CPU-minutes). The longest single runs were the oscillator's chain of trim searches, counts, tuning reading and start-up gain (260 to 316 s a crossing), the comparator offset deck (180 to 215 s) and the phase check (150 to 176 s a reference). The ramp decks took 1362 CPU-seconds in all. Of 408 figures, 7 missed their limit and 2 runs failed, and the ramp decks added eight misses. The misses stand in ``signoff/pending``.
+The figures below come from ``make crossings`` at commit b2e68cd, with two exceptions. The comparators come from ``make comp-crossings`` and ``make comp-seeds``, as their section says. The oscillator and trim figures come from ``python3 benches/crossings.py oscillator`` at commit cea5f17, which prints the counted frequency with ten digits. In the first run ngspice's echo printed six, which resolves supply pushing only to 0.5 MHz/V, and tt with low passives read -50.0 MHz/V, on the limit. The held trim comes from the first run. The whole run made 145 runs in 3795 s on three cores and took 11339 CPU-seconds (189 CPU-minutes). The longest single runs were the oscillator's chain of trim searches, counts, tuning reading and start-up gain (260 to 316 s a crossing), the comparator offset deck (180 to 215 s) and the phase check (150 to 176 s a reference). Of 408 figures, 7 missed their limit and 2 runs failed. The misses stand in ``signoff/pending``.
 
 Oscillator
 ----------
@@ -706,58 +706,103 @@ Bias block
 Comparators
 -----------
 
-``comp_offset`` ramps a 20 mV differential across the comparator at five common modes from 0.35 to 1.35 V. The run also gives the same deck the crossing's own vlo and vhi from ``bias_levels`` as its only common modes, and ``comp_window`` ramps vctrl from vmid up to the supply and back down to 0 V over 1.5 us each way, through the sense filter into both window comparators against the bias block's vhi and vlo. The ramp deck reads the sense node's distance past the level just before the clock edge that first sets each output, and its own check asks for a decision within 20 mV, about two clock periods of the ramp.
+The amplitude and lower window comparators are ``comp``, with its PMOS input pair at vref and vlo. The upper one is ``comp_high``, the same core behind two source followers that put the pair at 0.49 to 0.70 V. ``comp_window`` ramps vctrl through the sense filter, span 20 mV either side of the run's own vhi upwards and of its own vlo downwards, at 0.5 mV a clock period (31 mV/us). A trip is the sense node's mean less the level's mean over the clock period that ends at the edge setting the output, which is the figure the loop sees, because the comparators' kick moves the sense node within each period. The deck also gives the same reading from the output's last rise, which differs only where the output fell back once near its level, and vctrl's mean past the level, which adds the filter's lag on the ramp. Its checks ask for 0 to 20 mV for the upper comparator, which must never flag vctrl above the window below vhi, and -20 to 20 mV for the lower one. ``comp_levels`` ramps a 160 mV differential up and back down over 1.2 us each way across each of the three comparators, about the run's own vref, vhi and vlo from 1 kOhm sources, and reads the offset to within its step of 2.13 mV. ``comp_offset`` now ramps ``comp`` at 0.35, 0.40, 0.85, 0.90 and 0.95 V and ``comp_high`` at 1.20 to 1.40 V in the same run, and it was not run again at the crossings after that change.
+
+The table comes from ``make comp-crossings`` (``benches/comp_crossings.py comp_window`` and ``comparator_levels``) at commit a16f9db, schematic. It covers the eight crossings and, at high passives, 1.71 V and -40 C at tt and ff, and at low passives 1.89 V and 125 C at ff. Each ramp run took 173 to 207 CPU-seconds and each level run 147 to 184.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Largest offset (mV), longest delay (ps), five common modes
-     - Offset at vlo, vhi (mV), decides
-     - Sense past vhi, vlo at the decision (mV), -20 to 20
+     - Sense past vhi, vlo on the period mean (mV)
+     - vctrl past vhi, vlo (mV), reading
+     - Offset at vref, vhi, vlo (mV)
      - Result
    * - ss, 1.71 V, -40 C, high
-     - no decision at 1.30 and 1.35 V
-     - 0.089, -0.069
-     - no decision, 12.7
-     - missed: comp_offset, upper comparator
+     - 3.42, 1.03
+     - 7.13, 4.81
+     - 0, 4.27, 0
+     - met
    * - ss, 1.71 V, -40 C, low
-     - no decision at 1.30 and 1.35 V
-     - 0.089, -0.229
-     - 23.0, 17.3
-     - missed: comp_offset, upper comparator
+     - 3.45, 1.09
+     - 5.63, 3.31
+     - 0, 4.27, 0
+     - met
    * - ff, 1.71 V, 125 C, low
-     - 0.090, 652
-     - 0.090, -0.069
-     - -7.7, 25.3
-     - missed: lower comparator
+     - 4.56, 1.69
+     - 7.12, 4.31
+     - 0, 0, 0
+     - met
    * - ff, 1.71 V, 125 C, high
-     - 0.090, 652
-     - 0.090, -0.069
-     - -3.3, 25.1
-     - missed: lower comparator
+     - 3.26 (4.26 from the last rise), 1.36
+     - 7.63, 5.81
+     - 0, 0, 0
+     - met
    * - ss, 1.71 V, 125 C, low
-     - 0.090, 1510
-     - 0.090, -0.068
-     - -5.8, 22.6
-     - missed: lower comparator
+     - 3.73, 1.89
+     - 6.12, 4.31
+     - 0, 1.07, 0
+     - met
    * - tt, 1.80 V, 27 C, low
-     - 0.090, 1110
-     - 0.090, -0.069
-     - 5.4, 24.5
-     - missed: lower comparator
+     - 2.79, 1.43
+     - 5.12, 3.81
+     - 0, 2.13, 0
+     - met
    * - tt, 1.80 V, 27 C, high
-     - 0.090, 1110
-     - 0.090, -0.069
-     - 0.7, 33.1
-     - missed: lower comparator
+     - 2.67, 1.28
+     - 6.63, 5.31
+     - 0, 2.13, 0
+     - met
    * - ff, 1.89 V, -40 C, high
-     - 0.090, 661
-     - -0.069, -0.069
-     - -1.1, 34.6
-     - missed: lower comparator
+     - 2.14, 1.26
+     - 6.13, 5.31
+     - 0, 2.13, 0
+     - met
+   * - tt, 1.71 V, -40 C, high
+     - 2.79, 0.895
+     - 6.63, 4.81
+     - 0, 3.2, 0
+     - met
+   * - ff, 1.71 V, -40 C, high
+     - 2.15, 1.24
+     - 6.13, 5.31
+     - 0, 2.13, 0
+     - met
+   * - ff, 1.89 V, 125 C, low
+     - 5.06, 2.19
+     - 7.62, 4.81
+     - 0, -1.07, 0
+     - met
 
-The upper comparator never decides on the ramp at ss, 1.71 V, -40 C with high passives, and ``comp_offset`` at its own five common modes stops at both ss, -40 C crossings, because the comparator gives no decision at 1.30 and 1.35 V. The offsets of that deck at 0.35, 0.40 and 0.90 V are 0.089, 0.089 and -0.064 mV there. The lower comparator sets its output 22.6 to 34.6 mV past vlo at six crossings, tt included. The falling ramp moves the sense node 18 to 19 mV a clock period, twice the rising ramp's step, and this run does not tell whether the comparator takes a second clock period or the check is too tight for that ramp.
+Both window comparators decide at every one of these. The upper trip is 2.14 to 5.06 mV above vhi. It includes the lower comparator's kick, which moves the sense node but not vhi, and the 2.2 um follower on the vhi side, which holds the trip above vhi where the kick is small. At ff, 1.71 V, 125 C with high passives, the upper output rose one period early and fell back once, so the trip from its last rise is 1 mV higher. The lower trip is 0.90 to 2.19 mV past vlo, because vlo reaches the comparator through its own sense filter.
+
+``make comp-seeds`` (``benches/comp_seeds.py``, commit a16f9db, schematic) runs ``comp_levels`` with the kit's mismatch at seeds 1 to 12 at ss, 1.71 V, -40 C with high passives. A seed gives this deck its own sample, because the kit draws its mismatch in an order that the whole netlist sets. Every comparator decided at every seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator, level
+     - Offsets at seeds 1 to 12 (mV)
+     - Mean (mV)
+     - Sigma (mV)
+     - Worst (mV, seed)
+   * - amplitude, vref
+     - 7.467, 0, 3.2, -4.267, 9.6, -17.067, 3.2, 2.133, -9.6, -5.333, -4.267, -5.333
+     - -1.689
+     - 7.48
+     - -17.067 (6)
+   * - upper, vhi
+     - 2.133, -2.133, 45.867, 23.467, -16, 13.867, 1.067, 4.267, 14.933, -13.867, 21.333, 5.333
+     - 8.356
+     - 17.035
+     - 45.867 (3)
+   * - lower, vlo
+     - -14.933, -5.333, 10.667, -6.4, -21.333, 1.067, 0, 4.267, -14.933, -6.4, -6.4, -2.133
+     - -5.156
+     - 8.899
+     - -21.333 (5)
+
+A positive offset moves the trip past the level for both window comparators, and above vref for the amplitude comparator, where it becomes an amplitude error. The upper comparator's spread is about twice the others', because its pair runs at 0.49 V there and the followers add their own mismatch. Its mean includes the few millivolts that the wider follower sets on purpose. The run took 12 runs of about 170 CPU-seconds.
 
 Amplitude detector
 ------------------
@@ -820,7 +865,7 @@ The design review's cases D18 to D20, and D28, D29, D32 and D39 of its later par
      - The trim search decides at every step at both ss, -40 C crossings and keeps codes 9 and 7 (0.939 and 0.926 V). ``bias_wake`` reads 0.716 us at ff and 0.812 us at ss, 125 C, 1.71 V with low passives. The dead zone is measured by ``pump_gain`` at every crossing and both references, and reads 0 with the charge linear down to 1.5 to 2.0 ps from its zero. Met.
    * - D28
      - The upper window comparator never decided at ss, -40 C, 1.71 V with high passives (vhi 1.226 V), with the sense node 354 mV above vhi.
-     - Still so. With vctrl ramped to the supply, ``vctrl_high`` never rises with the sense node 411 mV above vhi, and ``comp_offset`` gives no decision at 1.30 and 1.35 V at both ss, -40 C crossings. With only 10 mV either side of vhi (``comp_offset`` at the crossing's vhi) it decides with an offset of -0.07 mV, so the comparator fails once the sense node moves well above its level. With low passives the ramp sets ``vctrl_high`` 23.0 mV past vhi, beyond the deck's 20 mV. Pending.
+     - The upper level now has ``comp_high``, whose source followers put the PMOS pair at 0.49 to 0.70 V. On the slow ramp it sets ``vctrl_high`` with the sense node 3.42 mV above vhi there on the period mean, and 2.14 to 5.06 mV above at the eight crossings and the three range ends. Met.
    * - D29
      - Supply pushing was -102.5 MHz/V at ss, -40 C, 1.71 V, -62 MHz/V at ss, 125 C, 1.71 V with low passives and -51.5 MHz/V at tt with low passives.
      - -102.3 MHz/V at ss, -40 C, 1.71 V with high passives, -290.5 MHz/V there with low passives, -62.0 MHz/V at ss, 125 C, 1.71 V with low passives, and -49.9 MHz/V at tt with low passives, inside the limit by 0.1 MHz/V. The supply stands 77, 57, 164 and 170 mV above the highest varactor gate bias at these crossings. Pending.

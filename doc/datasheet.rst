@@ -589,12 +589,6 @@ Rows and parts not met
    * - Supply pushing at crossings
      - -290.5, -102.3 and -62.0 MHz/V at ss, 1.71 V (-40 C low passives, -40 C high passives, 125 C low passives), limit 50
      - The supply stands 57 to 164 mV above the highest varactor gate bias, so the bias legs leave saturation.
-   * - Upper window comparator at crossings
-     - no decision at ss, 1.71 V, -40 C with high passives
-     - The pfet_01v8_lvt input pair has too little room at vhi there, so the band is never re-centred upwards.
-   * - Lower window comparator at crossings
-     - trips 22.6 to 34.6 mV past vlo on a fast falling ramp, deck check 20 mV
-     - Not established whether the comparator or the ramp rate is the cause.
    * - Varactor settling at crossings
      - 531 and 548 ppm at two crossings, limit 500
      - Cause not established.

@@ -359,7 +359,7 @@ The tail mirror's gate filter (review case D10) does not lower the tail's noise 
 
 ### Crossings
 
-Sign-off's three corners do not reach every combination that the specification's ranges allow. `make crossings` runs each block's shortest bench once, outside CI, at eight crossings of process, supply, temperature and the kit's resistor and capacitor corners (slow and cold, fast and hot at low supply, passives against the transistors), and the detector, phase check and pump benches at 120 and 125 MHz. It finds the band and trim code at each crossing with the transistor trim and band searches. `doc/crossings.rst` gives every figure with its run, and the cases of the design review found at crossings. The run took 189 CPU-minutes on three cores. The divide-by-two, divide-by-16, buffers, detector, phase check, pump and bias wake meet their rows and checks at every crossing. The misses stand in `signoff/pending`: supply pushing at ss and 1.71 V (-290.5 MHz/V at -40 C with low passives, -102.3 and -62.0 MHz/V at two others), the upper window comparator at ss, -40 C and 1.71 V, which never decides with high passives, the lower window comparator's late trip on a fast ramp, the varactor settling at two crossings, the amplitude of a trim code held from one temperature end to the other, the amplitude detector's trip at ff, 125 C and 1.71 V with high passives, and cm_prediction at ss, -40 C and 1.71 V with high passives (31.2 mV).
+Sign-off's three corners do not reach every combination that the specification's ranges allow. `make crossings` runs each block's shortest bench once, outside CI, at eight crossings of process, supply, temperature and the kit's resistor and capacitor corners (slow and cold, fast and hot at low supply, passives against the transistors), and the detector, phase check and pump benches at 120 and 125 MHz. It finds the band and trim code at each crossing with the transistor trim and band searches. `doc/crossings.rst` gives every figure with its run, and the cases of the design review found at crossings. The run took 189 CPU-minutes on three cores. The divide-by-two, divide-by-16, buffers, detector, phase check, pump and bias wake meet their rows and checks at every crossing, and so do the window comparators since `comp_high` took the upper level (`make comp-crossings`). The misses stand in `signoff/pending`: supply pushing at ss and 1.71 V (-290.5 MHz/V at -40 C with low passives, -102.3 and -62.0 MHz/V at two others), the varactor settling at two crossings, the amplitude of a trim code held from one temperature end to the other, the amplitude detector's trip at ff, 125 C and 1.71 V with high passives, and cm_prediction at ss, -40 C and 1.71 V with high passives (31.2 mV).
 
 ### Run time
 
