@@ -235,7 +235,7 @@ Window comparators kicking vctrl at half the reference
 Upper window comparator out of range at slow, cold, low supply
    At ss, -40 C and 1.71 V with high passives, vhi is 1.226 V and the pfet_01v8_lvt input pair of ``comp`` has 0.48 V of source-to-gate room. Its latch node reached only 0.91 V, and ``vctrl_high`` stayed low with the sense node 354 mV above vhi, so the band was never re-centred upwards. An NMOS-input comparator with a long tail decided at every corner, but its kick on the sense node opposes the lower comparator's, and it tripped 3 to 16 mV below vhi on the period mean (schematic).
 
-   The upper comparator is now ``comp_high``, the same core behind two nfet_01v8_lvt source followers (W 2 and 2.2, L 1) on sinks of 3 to 7 uA that en turns off. The followers shift both inputs down 0.65 to 0.74 V, so the PMOS pair works at 0.49 to 0.70 V, and they keep the pair's kick off the sense node. The wider follower on the vhi side sets the trip 2 to 5 mV above vhi. With equal followers the trip read -0.08 mV at ss, -40 C and 1.71 V (``comp_window``, schematic). The followers add about 7 uA to the comparator's 7 to 9 uA while it runs and nothing with en low (``comp_offset`` at ss, schematic). With the followers and the lower comparator's filter, the ``margin`` bench at tt gives logic_clock_spur_dbc -76.24 dBc, against -71.1 dBc before (``signoff sim signoff/boctide.toml margin --corner tt``, schematic).
+   The upper comparator is now ``comp_high``, the same core behind two nfet_01v8_lvt source followers (W 2 and 2.2, L 1) on sinks of 3 to 7 uA that en turns off. The followers shift both inputs down 0.65 to 0.74 V, so the PMOS pair works at 0.49 to 0.70 V, and they keep the pair's kick off the sense node. The wider follower on the vhi side sets the trip 2 to 5 mV above vhi. With equal followers the trip read -0.08 mV at ss, -40 C and 1.71 V (``comp_window``, schematic). The followers add about 7 uA to the comparator's 7 to 9 uA while it runs and nothing with en low (``comp_offset`` at ss, schematic). With the followers and the lower comparator's filter, the ``margin`` bench at tt gives logic_clock_spur_dbc -76.24 dBc (``signoff sim signoff/boctide.toml margin --corner tt``, schematic).
 
 Lower window comparator tripping on its own kick
    The lower comparator's pair kicks the sense node (0.5 pF) twelve times harder than vlo (6 pF), and at ff, 1.89 V and 125 C the sense node swung 27 mV in each clock period. The comparator decides on the level just before the edge, which lies below the period mean, so ``vctrl_low`` rose with the mean still 12.2 mV above vlo (``comp_window`` on a 0.5 mV a period ramp, schematic). vlo now reaches the comparator through its own ``vctrl_sense``, so the kick is common to both inputs, and the same deck then read 0.7 mV past vlo there. The upper comparator still sees that swing on the sense node alone, which lifts its trip by a few millivolts.
