@@ -706,7 +706,7 @@ Bias block
 Comparators
 -----------
 
-The amplitude and lower window comparators are ``comp``, with its PMOS input pair at vref and vlo. The upper one is ``comp_high``, the same core behind two source followers that put the pair at 0.49 to 0.70 V. ``comp_window`` ramps vctrl through the sense filter, span 20 mV either side of the run's own vhi upwards and of its own vlo downwards, at 0.5 mV a clock period (31 mV/us). A trip is the sense node's mean less the level's mean over the clock period that ends at the edge setting the output, which is the figure the loop sees, because the comparators' kick moves the sense node within each period. The deck also gives the same reading from the output's last rise, which differs only where the output fell back once near its level, and vctrl's mean past the level, which adds the filter's lag on the ramp. Its checks ask for 0 to 20 mV for the upper comparator, which must never flag vctrl above the window below vhi, and -20 to 20 mV for the lower one. ``comp_levels`` ramps a 160 mV differential up and back down over 1.2 us each way across each of the three comparators, about the run's own vref, vhi and vlo from 1 kOhm sources, and reads the offset to within its step of 2.13 mV. ``comp_offset`` now ramps ``comp`` at 0.35, 0.40, 0.85, 0.90 and 0.95 V and ``comp_high`` at 1.20 to 1.40 V in the same run, and it was not run again at the crossings after that change.
+The amplitude and lower window comparators are ``comp``, with its PMOS input pair at vref and vlo. The upper one is ``comp_high``, the same core behind two source followers that put the pair at 0.49 to 0.70 V. ``comp_window`` ramps vctrl through the sense filter, span 20 mV either side of the run's own vhi upwards and of its own vlo downwards, at 0.5 mV a clock period (31 mV/us). A trip is the sense node's mean less the level's mean over the clock period that ends at the edge setting the output, which is the figure the loop sees, because the comparators' kick moves the sense node within each period. The deck also gives the same reading from the output's last rise, which differs only where the output fell back once near its level, and vctrl's mean past the level, which adds the filter's lag on the ramp. Its checks ask for 0 to 20 mV for the upper comparator, which must never flag vctrl above the window below vhi, and -20 to 20 mV for the lower one. ``comp_levels`` ramps a 160 mV differential up and back down over 1.2 us each way across each of the three comparators, about the run's own vref, vhi and vlo from 1 kOhm sources, and reads the offset to within its step of 2.13 mV. ``comp_offset`` now ramps ``comp`` at 0.35, 0.40, 0.85, 0.90 and 0.95 V and ``comp_high`` at 1.20 to 1.40 V in the same run. After that change it ran at ss, 1.71 V, -40 C with high passives only, on that crossing's model header by hand (schematic, 235 s). ``comp`` decided at every common mode up to 0.95 V with offsets of -0.06 to 0.08 mV, and ``comp_high`` at 1.20 to 1.40 V with 3.8 to 4.3 mV, most of which the wider follower sets. The longest delays were 933 and 836 ps.
 
 The table comes from ``make comp-crossings`` (``benches/comp_crossings.py comp_window`` and ``comparator_levels``) at commit a16f9db, schematic. It covers the eight crossings and, at high passives, 1.71 V and -40 C at tt and ff, and at low passives 1.89 V and 125 C at ff. Each ramp run took 173 to 207 CPU-seconds and each level run 147 to 184.
 
