@@ -7,7 +7,7 @@ SCRIPTED_BENCHES := phase_check
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby wake trim-ends bias-crossings crossings plots compare-schematics flow clean
+.PHONY: all setup netlist layout extract layout-plot loop parameters test logic signoff cells standby wake trim-ends bias-crossings crossings comp-crossings comp-seeds plots compare-schematics flow clean
 
 all: loop
 
@@ -122,6 +122,17 @@ bias-crossings: setup netlist extract
 crossings: setup netlist extract
 	python3 benches/crossings.py
 
+# Comparator decks at the eight crossings and the range ends, one run at a time (COMP_BENCHES
+# names them, from comp_window, comparator_levels and comp_offset)
+COMP_BENCHES ?= comp_window comparator_levels
+
+comp-crossings: setup netlist extract
+	python3 benches/comp_crossings.py $(COMP_BENCHES)
+
+# Offsets of the three comparators at 12 mismatch seeds, slow, cold and low supply
+comp-seeds: setup netlist extract
+	python3 benches/comp_seeds.py
+
 # Datasheet plots at tt, running the blocks and loop benches first where no run of them is there
 
 plots: setup netlist layout
@@ -144,6 +155,9 @@ BASE ?= 5a20d65
 compare-schematics: netlist
 	@mkdir -p build/compare/cells build/compare/netlist $(HOME)/.xschem
 	@status=0; for cell in $(CELLS); do \
+	  if ! git cat-file -e $(BASE):cells/$$cell.sch 2>/dev/null; then \
+	    echo "$$cell: new since $(BASE), no netlist there to compare"; continue; \
+	  fi; \
 	  git show $(BASE):cells/$$cell.sch >build/compare/cells/$$cell.sch || exit 1; \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/compare/netlist -N $$cell.spice build/compare/cells/$$cell.sch >build/compare/netlist/$$cell.log 2>&1 || exit 1; \
