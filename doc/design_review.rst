@@ -251,8 +251,128 @@ Every case of this review is listed. The logic bench's cases are listed with the
      - Serious
      - The decision reuses the search's fine windows (four coarse and two fine in all, as before), the band output shows the chosen band outside the decision, and codes are valid only when it ends.
      - ``tests/logic/tb_interrupt.sv`` (standby in DECIDE), logic bench case ``standby_in_state`` in DECIDE, and row cold_lock_stretch of the ``blocks`` bench (model).
+
+Cases of the review of the core, logic repairs and drawn divider
+----------------------------------------------------------------
+
+Every case of this review is listed, with what is fixed and what is not. A case marked "Not fixed yet" has no change in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D27
+     - The pump's noise is taken with both switches on a held vctrl: 173 uA flows into the holding source at tt, the replica amplifier's output sits at the rail and the dump node floats. With the dump node and the amplifier held at their values between pulses, the pump term rises from 0.397 to 1.34 ps.
+     - Serious
+     - Not fixed yet. The pump's noise must be taken in the two states of a locked cycle, at operating points from a lock transient with the replica loop closed.
+     - The jitter estimate of the ``blocks`` bench at tt still uses ``benches/pump_noise.sp`` as the case describes. No test yet.
+   * - D28
+     - At ss, -40 C, 1.71 V with high passives the upper window comparator's pfet_01v8_lvt pair has 0.48 V of room under vhi (1.226 V) and never decides, so the band is never re-centred upwards.
+     - Serious
+     - The upper level has ``comp_high``, the same core behind two nfet_01v8_lvt source followers that put the pair at 0.49 to 0.70 V. vlo reaches the lower comparator through its own sense filter, so the comparator's kick is common to both of its inputs.
+     - ``make comp-crossings`` (``comp_window`` and ``comp_levels`` at eight crossings and three range ends, schematic): the upper trip is 2.14 to 5.06 mV above vhi and the lower 0.90 to 2.19 mV past vlo. ``make comp-seeds`` gives the offsets of all three comparators over 12 seeds at ss, -40 C, 1.71 V (``doc/crossings.rst``). Row logic_clock_spur of the ``margin`` bench at tt, ss and ff.
+   * - D29
+     - The varactor gate biases run out of headroom at 1.71 V: supply pushing is -102.5 MHz/V at ss, -40 C with high passives, and the same network carries 0.83 of the 1.03 ps of jitter and most of the standby power.
+     - Serious
+     - Not fixed yet. The bias block needs regulated varactor biases and filtered levels with a fast path at power-up.
+     - Row supply_pushing of the ``blocks`` bench at tt, ss and ff, and ``make crossings``, whose misses stand in ``signoff/pending`` as crossing-supply-pushing.
+   * - D30
+     - Benches took inputs from committed runs (``doc/spur_seeds.txt``, ``model/corners.json``) and looked their corner up by name, so no bench could run at a crossing.
+     - Serious
+     - Every command bench takes process, supply and temperature from signoff's settings, whatever the corner is called. The spur ranks its seeds in its own run, and the ``margin``, ``loop``, wake and jitter runs build their parameter set from their own run. The logic bench and model_parameters_current read ``model/corners.json``, as D48 allows, and so does ``make trim-ends``, which is not in CI.
+     - ``tests/test_bench.py`` (settings from signoff's environment, a missing or garbled one). ``make crossings`` runs the ``blocks`` bench's oscillator chain with each crossing's model header.
+   * - D31
+     - The reference buffer and both dividers are typed-in floors, the detector and the output buffer have no term, and the bias block's two paths are added as if independent.
+     - Serious
+     - Not fixed yet.
+     - The jitter estimate of the ``blocks`` bench at tt prints each term and names the typed floors. No test yet.
    * - D32
      - At ff, 1.89 V the trim code found at one temperature end leaves the amplitude 10 to 14 % off 0.9 V at the other, and the trim runs only at power-up and in the retrim.
      - Serious
      - Not fixed yet. ``ibias_vco`` needs the temperature coefficient that holds the amplitude at a fixed code.
      - Row held_trim_amplitude of the project's own (``held_trim`` bench): 6.6, 5.4 and 11.9 % at tt, ss and ff (``signoff sim`` at each corner, schematic), pending at ff.
+   * - D33
+     - Clearing the band override while tracking moves the band at once, with ``out_en`` high and the codes marked valid.
+     - Serious
+     - Not fixed yet.
+     - No test yet.
+   * - D34
+     - vctrl's leakage in standby is neither measured nor modelled; with vctrl lowered 200 and 400 mV during standby, a wake at ss from -40 to 125 C reaches 100 ppm in 1.98 and 2.09 us.
+     - Serious
+     - Not fixed yet.
+     - No test yet. ``make standby`` measures the standby current on transistors, not the droop.
+   * - D35
+     - CI failed on a loaded machine: ``blocks`` at tt ran past its 45 minutes and ``loop`` past its 30.
+     - Serious
+     - The ``blocks`` bench has 55 minutes and the ``logic`` bench 20; every bench prints its CPU time. The benches still run their decks one at a time.
+     - The CI log's bench times, recorded in the README.
+   * - D36
+     - A window register written mid-window is read against the running window.
+     - Minor
+     - Not fixed yet.
+     - No test yet.
+   * - D37
+     - A search request during standby or wake is lost.
+     - Minor
+     - Not fixed yet.
+     - No test yet.
+   * - D38
+     - A reference gap during the search is neither flagged nor survived: the window is timed on ``clk_logic``, which stops with the reference.
+     - Minor
+     - Not fixed yet.
+     - No test yet.
+   * - D39
+     - cm_prediction read 31.2 mV at ss, -40 C, 1.71 V with high passives, because the prediction took band 31's amplitude from the band run at 0.85 V while the chain ran at 0.35 V.
+     - Minor
+     - The prediction takes the amplitude of the chain's own transient, over the same whole cycles as its common mode.
+     - Row cm_prediction of the ``blocks`` bench at tt, ss and ff. The crossing has not been run again since the change, so crossing-cm-prediction stays in ``signoff/pending``.
+   * - D40
+     - The drawn divider's latch halves differ: extracted mp 6.38 fF against mn 7.32 fF, with the bias line over outn only, no guard ring, and no bench of the extracted duty cycle.
+     - Minor
+     - Not fixed yet.
+     - The ``div2`` bench of ``signoff/div2.toml`` gives the ratio, not the duty cycle.
+   * - D41
+     - The wire-load estimates are a third of what the drawn divider shows; ``cml2cmos`` and ``tspc_div16`` still carry 2 fF a node.
+     - Minor
+     - Not fixed yet.
+     - No test yet.
+   * - D42
+     - Standby draws 1018, 800 and 1311 uW at tt, ss and ff.
+     - Minor
+     - Not fixed yet.
+     - ``make standby`` prints the standby power on transistors at each corner (README).
+   * - D43
+     - The logic bench reads the controls 1 ps after rising fb edges, so ``cp_en`` reaches the model 8 ns after a missing reference edge.
+     - Minor
+     - Not fixed yet.
+     - No test yet.
+   * - D44
+     - A new user could not tell what is unfinished or how to integrate.
+     - Minor
+     - The README lists ``signoff/pending``, and the datasheet gives the pins, the register map, the logic's parameters, the SDC beside the RTL and the integration notes.
+     - Read against ``signoff/pending`` and ``doc/datasheet.rst``; no test.
+   * - D45
+     - Measuring the standby droop does not bound it: the junction and switch leakage on C1 can move vctrl near a rail in 10 ms at 125 C.
+     - Serious
+     - Not fixed yet.
+     - No test yet.
+   * - D46
+     - A wake on the whole transistor loop in d_cosim costs over an hour a case.
+     - Serious
+     - The wake on transistors runs outside CI, with the logic's controls as sources: the lock before standby lasts six reference cycles, the standby three logic cycles, and the deck stops once the loop is back in lock. Each corner takes 65 to 76 CPU-minutes.
+     - ``make wake`` (``benches/wake.py``, README).
+   * - D47
+     - The bench time budget was already broken: ``blocks`` 1440 to 1667 s and ``loop`` 1089 to 1212 s a corner against plans of 10 and 15 CPU-minutes.
+     - Serious
+     - As D35.
+     - As D35.
+   * - D48
+     - A rule that no bench reads the committed set would forbid the logic bench and the check that the committed set is current.
+     - Minor
+     - Two readers of ``model/corners.json`` stay: the ``logic`` bench, which runs the model at tt, ss and ff, and model_parameters_current, which fails when the committed set differs from the run by more than 5 %.
+     - Row model_parameters_current of the ``blocks`` bench at tt, ss and ff.
