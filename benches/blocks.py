@@ -109,16 +109,16 @@ def run_slots(bench, slots, name, code):
 
 def tuning_figures(bench, code):
     """Whole bank table at the power-up search's trim code, as the band search sees it."""
-    started = bench.child_cpu_seconds()
 
-    # whole table, bands in Gray order so one bit moves at a time, every other control voltage
-    # in reverse so that the band holds across each control step; the bank ends are held for a
-    # second reading 50 ns after the first at the middle control voltage
+    # one run a control voltage, side by side; bands in Gray order so one bit moves at a time,
+    # every other control voltage in reverse; the bank ends are held for a second reading 50 ns
+    # after the first at the middle control voltage
     order = [tuning.gray(index) for index in range(32)]
-    points = []
-    repeats = []
-    previous = None
-    for turn, control in enumerate(CONTROLS):
+
+    def turn_run(turn, control):
+        points = []
+        repeats = []
+        previous = None
         for index, band in enumerate(order if turn % 2 == 0 else order[::-1]):
             settle = TUNE_CONTROL_SETTLE_S if index == 0 else None
             for bit, wait in TUNE_OFF_SETTLE_S.items():
@@ -129,23 +129,29 @@ def tuning_figures(bench, code):
             if control == 0.85 and band in (0, 31):
                 repeats.append(len(points) - 1)
                 points.append((band, control, TUNE_HOLD_S - TUNE_COUNT_S))
-    slots = tuning.schedule(points, TUNE_SETTLE_S, TUNE_COUNT_S, first_settle=TUNE_START_S)
-    readings, levels = run_slots(bench, slots, "tuning", code)
+        slots = tuning.schedule(points, TUNE_SETTLE_S, TUNE_COUNT_S, first_settle=TUNE_START_S)
+        readings, levels = run_slots(bench, slots, f"tuning_{turn}", code)
+        return slots, readings, repeats, levels
+
+    turns = bench.together(*[lambda turn=turn, control=control: turn_run(turn, control)
+                             for turn, control in enumerate(CONTROLS)])
     table = np.zeros((32, len(CONTROLS)))
-    for index, (slot, reading) in enumerate(zip(slots, readings)):
-        if index - 1 not in repeats:
-            table[slot.band, CONTROLS.index(slot.control)] = reading
+    pairs = []
+    for slots, readings, repeats, _ in turns:
+        for index, (slot, reading) in enumerate(zip(slots, readings)):
+            if index - 1 not in repeats:
+                table[slot.band, CONTROLS.index(slot.control)] = reading
+        for index in repeats:
+            pairs.append((readings[index], readings[index + 1]))
+            bench.progress(f"band {slots[index].band} at {slots[index].control} V: {readings[index] / 1e9:.5f} GHz, "
+                           f"{readings[index + 1] / 1e9:.5f} GHz 50 ns later")
+    levels = turns[-1][3]
     bench.figure("f_min_ghz", table.min() / 1e9, 5)
     bench.figure("f_max_ghz", table.max() / 1e9, 5)
     percent, pair = tuning.least_overlap(table)
     bench.figure("overlap_min_pct", percent)
     bench.progress(f"least overlap between bands {pair[0]} and {pair[1]}")
-    pairs = []
-    for index in repeats:
-        pairs.append((readings[index], readings[index + 1]))
-        bench.progress(f"band {slots[index].band} at {slots[index].control} V: {readings[index] / 1e9:.5f} GHz, "
-                       f"{readings[index + 1] / 1e9:.5f} GHz 50 ns later")
-    bench.figure("tuning_cpu_s", bench.child_cpu_seconds() - started, 4)
+    bench.figure("tuning_cpu_s", sum(bench.run_cpu[f"tuning_{turn}"] for turn in range(len(CONTROLS))), 4)
     low = np.unravel_index(np.argmin(table), table.shape)
     high = np.unravel_index(np.argmax(table), table.shape)
     ends = [(int(low[0]), CONTROLS[low[1]], "low"), (int(high[0]), CONTROLS[high[1]], "high")]
@@ -155,7 +161,6 @@ def tuning_figures(bench, code):
 def gain_figures(bench, band, code, table, levels):
     """Gain of the chosen band at the kept trim code over the monitor's window, both ends held for a
     second reading; reach each side of vmid in Hz and the steepest slope."""
-    started = bench.child_cpu_seconds()
     middle = CONTROLS.index(0.85)
     controls = np.linspace(levels["vlo"], levels["vhi"], GAIN_POINTS)
     points = [(band, float(control), None) for control in controls]
@@ -184,21 +189,25 @@ def gain_figures(bench, band, code, table, levels):
     bench.figure("vlo_v", levels["vlo"])
     bench.figure("vhi_v", levels["vhi"])
     reach_hz = {"down": centre - gain_readings[0], "up": gain_readings[-1] - centre}
-    bench.figure("gain_cpu_s", bench.child_cpu_seconds() - started, 4)
+    bench.figure("gain_cpu_s", bench.run_cpu["gain"], 4)
     return reach_hz, levels["vmid"], pairs, float(np.max(np.abs(slopes)))
 
 
-def sensitivity_figures(bench, band, code, vmid, reach_hz):
-    """Band step, fine reach, trim pull and supply pushing of the chosen band at vmid, from
-    open-loop counts."""
+def sensitivity_figures(bench, band, code, vmid):
+    """Band step, trim pull and supply pushing of the chosen band at vmid, from open-loop counts."""
     collector = Collector(bench, "sensitivity", code)
     collector.values["vmid_v"] = vmid
+
+    # every count side by side, then the figures from the counts kept
+    neighbours = [other for other in (band - 1, band + 1) if 0 <= other < 32]
+    codes = [other for other in (code - 1, code + 1) if 0 <= other < 16]
+    bench.together(*([lambda: collector.count(band)] + [lambda other=other: collector.count(other) for other in neighbours]
+                     + [lambda other=other: collector.count(band, trim=other) for other in codes]
+                     + [lambda offset=offset: collector.count(band, supply_offset=offset)
+                        for offset in (-PUSHING_STEP_V, PUSHING_STEP_V)]))
     bands = {other: collector.count(other) for other in (band - 1, band, band + 1) if 0 <= other < 32}
     step = oscillator.band_step(bands, band)
     bench.figure("band_step_mhz", step / 1e6)
-    reach = {side: value / step for side, value in reach_hz.items()}
-    bench.figure("reach_down_steps", reach["down"])
-    bench.figure("reach_up_steps", reach["up"])
     frequencies = {other: collector.count(band, trim=other) for other in (code - 1, code, code + 1) if 0 <= other < 16}
     pull = oscillator.trim_pull_steps(frequencies, code, step)
     for other, frequency in sorted(frequencies.items()):
@@ -208,7 +217,7 @@ def sensitivity_figures(bench, band, code, vmid, reach_hz):
     high = collector.count(band, supply_offset=PUSHING_STEP_V)
     pushing = oscillator.pushing(bench.vdd - PUSHING_STEP_V, low, bench.vdd + PUSHING_STEP_V, high)
     bench.figure("pushing_mhz_per_v", pushing / 1e6)
-    return pushing, reach, step, frequencies
+    return pushing, step, frequencies
 
 
 def startup_figures(bench, table, codes):
@@ -367,24 +376,32 @@ def main():
     # Retrim at the chosen band; every figure below is at the kept code
     trim_band, trim_vctrl = chosen_band(bench, table)
     code, amplitude = trim_figures(bench, trim_band, trim_vctrl)
-    reach_hz, vmid, gain_pairs, steepest_gain = gain_figures(bench, trim_band, code, table, levels)
+
+    # The runs at the kept code side by side, each waiting only on what it reads
+    def sensitivity_and_model():
+        pushing, step, trim_frequencies = sensitivity_figures(bench, trim_band, code, levels["vmid"])
+
+        # Run the loop model on this corner's own block benches
+        values = parameter_set(bench, trim_band, code, CONTROLS, table, table_trim=power_up,
+                               trim_frequencies=trim_frequencies)
+        return pushing, step, values
+
+    def common_mode():
+        # Sweep the core at the trimmed code, its tail reference at the bias block's current
+        sweep, pairs, tail = cm_sweep(bench, code)
+
+        # Predict every band, then check the divider at both ends of the range; run the chain at
+        # both bank ends and compare each with the prediction at its own amplitude
+        bench.together(lambda: div2_figures(bench, *band_figures(bench, code, trim_vctrl, pairs, tail)),
+                       lambda: chain_ends(bench, code, ends, amplitude, sweep, pairs, tail))
+
+    (pushing, step, values), (reach_hz, vmid, gain_pairs, steepest_gain), *_ = bench.together(
+        sensitivity_and_model, lambda: gain_figures(bench, trim_band, code, table, levels),
+        lambda: startup_figures(bench, table, {RESET_TRIM, power_up, code}), common_mode)
     bench.figure("settle_ppm", tuning.settle_ppm(pairs + gain_pairs))
-    pushing, reach, step, trim_frequencies = sensitivity_figures(bench, trim_band, code, vmid, reach_hz)
-    startup_figures(bench, table, {RESET_TRIM, power_up, code})
-
-    # Sweep the core at the trimmed code, its tail reference at the bias block's current
-    sweep, pairs, tail = cm_sweep(bench, code)
-
-    # Predict every band, then check the divider at both ends of the range
-    low, high = band_figures(bench, code, trim_vctrl, pairs, tail)
-    div2_figures(bench, low, high)
-
-    # Run the chain at both bank ends and compare each with the prediction at its own amplitude
-    chain_ends(bench, code, ends, amplitude, sweep, pairs, tail)
-
-    # Run the loop model on this corner's own block benches
-    values = parameter_set(bench, trim_band, code, CONTROLS, table, table_trim=power_up,
-                           trim_frequencies=trim_frequencies)
+    reach = {side: value / step for side, value in reach_hz.items()}
+    bench.figure("reach_down_steps", reach["down"])
+    bench.figure("reach_up_steps", reach["up"])
     if jitter.specified(bench.process, bench.vdd, bench.temperature):
         jitter.estimate(bench, values, trim_band, code)
     else:

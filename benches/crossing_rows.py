@@ -28,7 +28,7 @@ def main():
     collector = Collector(bench, "crossing")
 
     # find band and trim code as the logic does, vctrl at this corner's vmid
-    collector.pump(dead_zone_run=False)
+    collector.pump()
     collector.power_up_trim()
     band = collector.choose_band()
     collector.retrim()

@@ -23,27 +23,33 @@ def main():
         path.write_text(held_trim.at_temperature(source, end))
         headers[end] = path
 
-    # search each end, then hold its code at the other end
+    # search each end, then hold its code at the other end; the searches run side by side, then the holds
+    ends = held_trim.TEMPERATURES_C
+    cases = [(band, end) for band in BANDS for end in ends]
+    searches = bench.together(*[lambda band=band, end=end: trim_search(bench, band, VMID_V, step=f"trim_b{band}_{end:+d}C",
+                                                                       header=headers[end]) for band, end in cases])
+    codes = {band: {} for band in BANDS}
+    for (band, end), (code, amplitude) in zip(cases, searches):
+        codes[band][end] = code
+        bench.progress(f"band {band} at {end} C: code {code}, amplitude {amplitude:.3f} V")
+        bench.figure(f"held_trim_b{band}_code_{'cold' if end < 0 else 'hot'}", code)
+
+    def hold(band, end):
+        code = codes[band][held_trim.other(end)]
+        figures, _ = bench.run(f"hold_b{band}_t{code}_{end:+d}C",
+                               deck("trim.sp", band=band, vctrl=VMID_V, trim=code, hold=1), header=headers[end])
+        if "hold_amplitude_v" not in figures:
+            raise SystemExit(f"the hold run of band {band} at {end} C printed no amplitude")
+        bench.progress(f"band {band}: code {code} held at {end} C gives {figures['hold_amplitude_v']:.3f} V")
+        return figures["hold_amplitude_v"]
+
+    amplitudes = bench.together(*[lambda band=band, end=end: hold(band, end) for band, end in cases])
     errors = {}
     for band in BANDS:
-        codes = {}
-        for end in held_trim.TEMPERATURES_C:
-            codes[end], amplitude = trim_search(bench, band, VMID_V, step=f"trim_b{band}_{end:+d}C",
-                                                header=headers[end])
-            bench.progress(f"band {band} at {end} C: code {codes[end]}, amplitude {amplitude:.3f} V")
-            bench.figure(f"held_trim_b{band}_code_{'cold' if end < 0 else 'hot'}", codes[end])
-        held = {}
-        for end in held_trim.TEMPERATURES_C:
-            code = codes[held_trim.other(end)]
-            figures, _ = bench.run(f"hold_b{band}_t{code}_{end:+d}C",
-                                   deck("trim.sp", band=band, vctrl=VMID_V, trim=code, hold=1),
-                                   header=headers[end])
-            if "hold_amplitude_v" not in figures:
-                raise SystemExit(f"the hold run of band {band} at {end} C printed no amplitude")
-            held[end] = figures["hold_amplitude_v"]
-            bench.progress(f"band {band}: code {code} held at {end} C gives {held[end]:.3f} V")
+        held = {end: amplitude for (other, end), amplitude in zip(cases, amplitudes) if other == band}
+        for end in ends:
             bench.figure(f"held_trim_b{band}_amplitude_{'cold' if end < 0 else 'hot'}_v", held[end])
-        for end, error in held_trim.held_errors(codes, held, TARGET_AMPLITUDE_V).items():
+        for end, error in held_trim.held_errors(codes[band], held, TARGET_AMPLITUDE_V).items():
             errors[(band, end)] = error
 
     # largest error over bands and ends

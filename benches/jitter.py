@@ -153,9 +153,8 @@ class Oscillator:
     def run(self, step, text, netlist=None):
         if netlist is None:
             return self.bench.run(f"{self.prefix}/{step}", text)
-        self.bench.progress(f"running {self.prefix}/{step} with its own cell netlist")
-        return ngspice.run(text, self.bench.folder / self.prefix / step, header=self.bench.header,
-                           netlist=netlist, corner=self.bench.corner)
+        self.bench.progress(f"{self.prefix}/{step} runs with its own cell netlist")
+        return self.bench.run(f"{self.prefix}/{step}", text, netlist=netlist)
 
     def kick_times(self):
         """Kick times, outp and outn in turn.
@@ -412,8 +411,20 @@ def estimate(bench, values, trim_band, code):
                    "(ISF and .noise, schematic, fed to the model)")
     oscillator = Oscillator(bench, trim_band, code, vctrl, frequency)
 
+    # The oscillator's runs, the pump's and the varactor bias gain run side by side
+    def tank():
+        fits, plain, edges = oscillator.isf()
+        phases, levels = oscillator.bias_points(plain, edges)
+        return fits, plain, edges, phases, oscillator.noise(levels)
+
+    def pump():
+        duty, width = reset_duty(bench)
+        return (width,) + loop_noise(bench, values, duty)
+
+    ((fits, plain, edges, phases, table), (width, pump_frequency, pump_groups, lock),
+     bias_gain) = bench.together(tank, pump, lambda: varactor_bias_gain(bench, trim_band, code, vctrl))
+
     # Measure the ISF of each tank node
-    fits, plain, edges = oscillator.isf()
     q_max, swing = oscillator.q_max(plain, edges)
     bench.figure("jitter_frequency_ghz", oscillator.frequency_hz / 1e9, 6)
     bench.figure("jitter_q_max_fc", q_max * 1e15)
@@ -423,8 +434,6 @@ def estimate(bench, values, trim_band, code):
         bench.figure(f"isf_{node}_rms", rms * q_max)
 
     # Freeze twelve points of the cycle and take each device's noise on the tank
-    phases, levels = oscillator.bias_points(plain, edges)
-    table = oscillator.noise(levels)
     offsets = np.logspace(math.log10(JITTER_BAND_HZ[0]), math.log10(JITTER_BAND_HZ[1]), 61)
     by_device = oscillator_noise(fits, phases, table, offsets)
     oscillator_groups = {}
@@ -434,16 +443,13 @@ def estimate(bench, values, trim_band, code):
             oscillator_groups[group] = oscillator_groups.get(group, 0) + ssb
 
     # Take the pump, filter resistor and varactor biases from one run of the bias block
-    duty, width = reset_duty(bench)
     bench.figure("pump_on_ps", width * 1e12)
-    pump_frequency, pump_groups, lock = loop_noise(bench, values, duty)
 
     def at_offsets(psd):
         return np.exp(np.interp(np.log(offsets), np.log(pump_frequency), np.log(np.maximum(psd, 1e-300))))
 
     # The frozen points miss the varactors' capacitance moving with their gate bias, so the
     # mean gate noise is added as frequency noise through the gain of the three biases together
-    bias_gain = varactor_bias_gain(bench, trim_band, code, vctrl)
     bench.figure("varactor_bias_gain_mhz_per_v", bias_gain / 1e6)
     oscillator_groups["varactor_bias"] = bias_gain ** 2 * at_offsets(pump_groups["varactor_bias"]) / offsets ** 2 / 2
     vco_ssb = sum(oscillator_groups.values())

@@ -28,7 +28,7 @@ def main():
 
     # parameter set at this corner, as the loop bench collects it
     collector = Collector(bench, "margin")
-    values = collector.collect(standby=False, pulse=False)
+    values = collector.collect(standby=False, pulse=False, dead_zone=False)
     failed = failed_inputs(values["failures"])
     if failed:
         raise SystemExit("inputs not measured: " + "; ".join(failed))

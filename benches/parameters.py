@@ -93,6 +93,7 @@ class Collector:
         self.failures = {}
         self.band_counts = {}
         self.vctrl_load_f = None
+        self.pump_held_offset_s = None
 
     def run(self, step, text):
         return self.bench.run(f"{self.prefix}/{step}", text)
@@ -109,20 +110,32 @@ class Collector:
         self.failures[key] = reason
         self.bench.progress(f"{key} failed: {reason}")
 
-    # bias levels, held-vctrl gain and dead zone
-    def pump(self, dead_zone_run=True):
+    def attempt(self, step, key):
+        """Run one step; a failed measurement is kept against its key, and False returned."""
+        try:
+            step()
+        except (MeasurementError, RuntimeError) as error:
+            self.fail(key, str(error))
+            return False
+        return True
+
+    # bias levels and held-vctrl gain
+    def pump(self):
         figures, _ = self.run("pump_gain", deck("pump_gain.sp"))
         vmid, low, high = required(figures, "vmid_v", "vctrl_low_v", "vctrl_high_v")
         self.set("vmid_v", vmid)
         self.set("vctrl_low_v", low)
         self.set("vctrl_high_v", high)
         current, offset = pump_gain(*charge_points(figures, 3))
+        self.pump_held_offset_s = offset
         self.bench.figure("pump_held_current_a", current, 6)
         self.bench.figure("pump_held_offset_s", offset, 6)
-        if not dead_zone_run:
-            self.bench.progress("dead zone not measured: this bench's figures do not use it")
-            return
 
+    # dead zone about the held gain's zero
+    def dead_zone(self):
+        offset = self.pump_held_offset_s
+        if offset is None:
+            raise RuntimeError("no held pump offset to centre the dead zone on")
         figures, _ = self.run("dead_zone", deck("pump_gain.sp", center=offset, fine=1))
         width, nearest = dead_zone(*charge_points(figures, 8))
         self.bench.progress(f"pump charge linear down to {nearest * 1e12:.2f} ps from its zero"
@@ -179,11 +192,18 @@ class Collector:
         self.set("band", chosen)
         return chosen
 
-    # tuning curve, start-up and drift of the chosen band
+    # tuning curve, start-up and drift of the chosen band, each point its own run from reset
     def tuning(self, drift=True):
         step = "tuning_curve"
-        figures, _ = self.run(step, deck("tuning_curve.sp", band=self.values["band"], trim=self.trim,
-                                         drift=int(drift)))
+        text = deck("tuning_curve.sp", band=self.values["band"], trim=self.trim, drift=int(drift))
+        runs = self.bench.together(*[lambda index=index: self.run(f"{step}_{index}", with_params(text, {"only": index}))
+                                     for index in range(9 if drift else 7)])
+        figures = {}
+        for index, (point, _) in enumerate(runs):
+            names = [name for name in point if name.startswith("point_")]
+            if any(not name.startswith(f"point_{index}_") for name in names):
+                raise MeasurementError(f"the run of point {index} printed {', '.join(sorted(names))}")
+            figures.update(point)
         points = []
         for index in range(9 if drift else 7):
             vctrl, first, later = required(figures, f"point_{index}_vctrl_v", f"point_{index}_first_hz",
@@ -214,7 +234,7 @@ class Collector:
         else:
             self.set("drift_hz", points[8][2] - points[7][2])
 
-        time, differential = measure.load_table(self.folder(step) / "start.txt", ["time", "vd"])
+        time, differential = measure.load_table(self.folder(f"{step}_0") / "start.txt", ["time", "vd"])
         self.set("oscillator_start_s", start_time(time, differential))
 
     # trim pull at the chosen band, vctrl at vmid, from counts given or run here
@@ -287,30 +307,39 @@ class Collector:
         self.set("phase_bound_lead_s", figures["phase_bound_lead_s"])
         self.set("phase_bound_lag_s", figures["phase_bound_lag_s"])
 
-    def collect(self, standby=True, pulse=True):
+    def collect(self, standby=True, pulse=True, dead_zone=True):
         """The whole set, or without the figures that only relock and cold lock use (bias wake, drift and the
-        phase check's bounds, which only the lock check reads), and without the pump's pulse factors, which
-        only the transient model reads."""
-        steps = [(self.pump, "vmid_v"), (self.power_up_trim, "trim"), (self.choose_band, "band"),
-                 (self.retrim, "trim"), (self.pump_load, "pump_current_a"),
-                 (lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
-                 (self.capacitance, "c2_f")]
-        if pulse:
-            steps.append((self.pulse, "pump_pulse_age_s"))
-        else:
+        phase check's bounds, which only the lock check reads), without the pump's pulse factors, which
+        only the transient model reads, and without the dead zone, which only the transient model reads.
+
+        Runs that do not wait on each other's results run side by side, up to the bench's workers."""
+        if not pulse:
             self.bench.progress("pump pulse factors not measured: the loop's gain and margin do not use them")
-        if standby:
-            steps += [(self.phase_check, "phase_bound_lead_s"), (self.wake, "bias_wake_s")]
-        else:
+        if not standby:
             self.bench.progress("bias wake, drift and phase check bounds not measured: this set runs neither "
                                 "relock nor cold lock, and without the bounds the model's lock check stays idle")
-        for step, key in steps:
-            try:
-                step()
-            except (MeasurementError, RuntimeError) as error:
-                self.fail(key, str(error))
-                if key in ("vmid_v", "trim", "band"):
-                    break
+        if not dead_zone:
+            self.bench.progress("dead zone not measured: this bench's figures do not use it")
+
+        # the search in order: reset band's trim, band, trim at the band; a failure ends it
+        def search():
+            for step, key in [(self.power_up_trim, "trim"), (self.choose_band, "band"), (self.retrim, "trim")]:
+                if not self.attempt(step, key):
+                    return False
+            return True
+
+        if self.attempt(self.pump, "vmid_v"):
+            beside = [lambda: self.attempt(self.dead_zone, "dead_zone_s")] if dead_zone else []
+            if standby:
+                beside += [lambda: self.attempt(self.phase_check, "phase_bound_lead_s"),
+                           lambda: self.attempt(self.wake, "bias_wake_s")]
+            found, *_ = self.bench.together(search, *beside)
+            if found:
+                self.bench.together(lambda: self.attempt(self.pump_load, "pump_current_a"),
+                                    lambda: self.attempt(lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
+                                    lambda: self.attempt(self.capacitance, "c2_f"))
+                if pulse:
+                    self.attempt(self.pulse, "pump_pulse_age_s")
         for key in ("band_frequency_hz", "trim_amplitude_v", "trim_amp_high", "amp_high_threshold_v"):
             self.bench.progress(f"{key} left null, it comes from the blocks bench")
         result = dict(self.values)
@@ -348,15 +377,21 @@ def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim
         bench.progress("no trim code given for the band table, so table_trim_code stays null")
     collector.values["band_vctrl_v"] = [float(control) for control in controls]
     collector.values["band_frequency_hz"] = [[float(value) for value in row] for row in table]
-    for step, key in [(collector.pump, "vmid_v"), (collector.pump_load, "pump_current_a"),
-                      (collector.tuning, "tuning_frequency_hz"), (lambda: collector.pull(trim_frequencies), "trim_pull_hz"),
-                      (collector.capacitance, "c2_f"), (collector.pulse, "pump_pulse_age_s"),
-                      (collector.wake, "bias_wake_s"),
-                      (collector.phase_check, "phase_bound_lead_s")]:
-        try:
-            step()
-        except (MeasurementError, RuntimeError) as error:
-            collector.fail(key, str(error))
+    # the dead zone and the pull's own counts wait on vmid, the pulses on the curve and the vctrl load
+    def held():
+        if collector.attempt(collector.pump, "vmid_v"):
+            bench.together(lambda: collector.attempt(collector.dead_zone, "dead_zone_s"),
+                           lambda: collector.attempt(lambda: collector.pull(trim_frequencies), "trim_pull_hz"))
+
+    def curve():
+        bench.together(lambda: collector.attempt(collector.tuning, "tuning_frequency_hz"),
+                       lambda: collector.attempt(collector.capacitance, "c2_f"))
+        collector.attempt(collector.pulse, "pump_pulse_age_s")
+
+    bench.together(held, curve,
+                   lambda: collector.attempt(collector.pump_load, "pump_current_a"),
+                   lambda: collector.attempt(collector.wake, "bias_wake_s"),
+                   lambda: collector.attempt(collector.phase_check, "phase_bound_lead_s"))
     values = dict(collector.values)
     values["failures"] = dict(collector.failures)
     (bench.folder / f"{prefix}.json").write_text(json.dumps(values, indent=1) + "\n")

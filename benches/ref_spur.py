@@ -36,6 +36,7 @@ SLOPE_OFFSET_S = -10e-12
 # more than 5 % off a full run fails the bench.
 RANK_BAND = 0.02
 SCREEN_AGREEMENT = 0.05
+SCREEN_RUNS = 3
 
 
 def mismatch_header(text, temperature=TEMPERATURE_C):
@@ -53,11 +54,12 @@ def mismatch_header(text, temperature=TEMPERATURE_C):
 
 
 def spur_deck(values, screen=(), full=()):
-    """The spur deck with the run's vctrl shunt, screening the seeds in screen and running those in full."""
+    """The spur deck with the run's vctrl shunt, screening the seeds in screen and running those in full;
+    the first of SEEDS also runs with fb early for the slopes, if it is screened."""
     stop = TONE_START_S + TONE_PERIODS / REFERENCE_HZ
     text = with_params(DECK.read_text(), {"c2": float(values["c2_f"]), "tref": 1 / REFERENCE_HZ, "tspur": stop,
                                           "tscreen": SCREEN_START_S + SCREEN_PERIODS / REFERENCE_HZ,
-                                          "tslope": SLOPE_OFFSET_S})
+                                          "tslope": SLOPE_OFFSET_S, "slopeseed": SEEDS[0]})
     for name, seeds in (("screen_seeds", screen), ("spur_seeds", full)):
         text, count = re.subn(rf"^set {name} = \(.*\)$", f"set {name} = ( {' '.join(str(seed) for seed in seeds)} )",
                               text, flags=re.M)
@@ -131,25 +133,33 @@ def ranked(predicted, band=RANK_BAND):
 
 
 def screen(bench, header, values):
-    """Screen every seed in one ngspice run and predict its tone at lock."""
+    """Screen every seed, in SCREEN_RUNS runs side by side, and predict its tone at lock. Each seed
+    draws its mismatch afresh from its own number, so a seed screens alike in any run."""
     started = bench.child_cpu_seconds()
     seeds = list(SEEDS)
-    figures, _ = bench.run("ref_spur_screen", spur_deck(values, screen=seeds), header=header)
-    folder = bench.folder / "ref_spur_screen"
-    (count,) = required(figures, "screened_seeds")
-    if count != len(seeds):
-        raise MeasurementError(f"the screening ran {count:.0f} seeds, not {len(seeds)}")
+    groups = [seeds[index::SCREEN_RUNS] for index in range(SCREEN_RUNS)]
+    runs = bench.together(*[lambda index=index, group=group: bench.run(
+        f"ref_spur_screen_{index}", spur_deck(values, screen=group), header=header) for index, group in enumerate(groups)])
     stop = SCREEN_START_S + SCREEN_PERIODS / REFERENCE_HZ
     charges, tones = {}, {}
-    for seed in seeds:
-        measure.reached(figures, f"screen_end_s{seed}_s", stop)
-        (charges[seed],) = required(figures, f"screen_charge_s{seed}_c")
-        tones[seed] = screen_tone(*measure.load_table(folder / f"screen_s{seed}.txt", ["time", "v(vctrl)"]))
-    slope_seed, slope_offset, slope_charge = required(figures, "slope_seed", "slope_offset_s", "slope_charge_c")
-    measure.reached(figures, "slope_end_s", stop)
+    for index, (group, (figures, _)) in enumerate(zip(groups, runs)):
+        folder = bench.folder / f"ref_spur_screen_{index}"
+        (count,) = required(figures, "screened_seeds")
+        if count != len(group):
+            raise MeasurementError(f"screening run {index} ran {count:.0f} seeds, not {len(group)}")
+        for seed in group:
+            measure.reached(figures, f"screen_end_s{seed}_s", stop)
+            (charges[seed],) = required(figures, f"screen_charge_s{seed}_c")
+            tones[seed] = screen_tone(*measure.load_table(folder / f"screen_s{seed}.txt", ["time", "v(vctrl)"]))
+        if seeds[0] in group:
+            slope_figures, slope_folder = figures, folder
+        elif "slope_seed" in figures:
+            raise MeasurementError(f"screening run {index} ran a slope without the slope seed")
+    slope_seed, slope_offset, slope_charge = required(slope_figures, "slope_seed", "slope_offset_s", "slope_charge_c")
+    measure.reached(slope_figures, "slope_end_s", stop)
     if slope_seed != seeds[0] or not math.isclose(slope_offset, SLOPE_OFFSET_S):
         raise MeasurementError(f"the slope run was at seed {slope_seed:.0f} and {slope_offset * 1e12:g} ps")
-    slope_tone = screen_tone(*measure.load_table(folder / "screen_slope.txt", ["time", "v(vctrl)"]))
+    slope_tone = screen_tone(*measure.load_table(slope_folder / "screen_slope.txt", ["time", "v(vctrl)"]))
     predicted = locked_tones(charges, tones, seeds[0], slope_offset, slope_charge, slope_tone)
     for seed, (amplitude, lock) in predicted.items():
         bench.progress(f"seed {seed}: lock near {lock * 1e12:+.2f} ps, tone {amplitude * 1e3:.4f} mV predicted")
@@ -192,8 +202,8 @@ def ref_spur_figures(bench, gain_hz_per_v, values):
     bench.progress(f"full runs at seed {', '.join(str(seed) for seed in candidates)}, within {RANK_BAND:.0%} "
                    f"of the highest predicted tone")
     results, errors = {}, []
-    for seed in candidates:
-        offset, time, vctrl = full_run(bench, header, values, seed)
+    runs = bench.together(*[lambda seed=seed: full_run(bench, header, values, seed) for seed in candidates])
+    for seed, (offset, time, vctrl) in zip(candidates, runs):
         amplitude, spur = reference_spur(time, vctrl, gain_hz_per_v)
         in_window = tone_amplitude(time, vctrl, REFERENCE_HZ, SCREEN_START_S, SCREEN_PERIODS,
                                    drift_periods=LOGIC_DIVIDE)

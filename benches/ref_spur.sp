@@ -1,7 +1,7 @@
 Reference spur on vctrl from detector, pump and filter in lock
-.param c2=1.41e-12 vpre=0.85 offset=0 tref=8n tclkq=0.4n tspur=96n tscreen=40n tslope=-10p
+.param c2=1.41e-12 vpre=0.85 offset=0 tref=8n tclkq=0.4n tspur=96n tscreen=40n tslope=-10p slopeseed=1
 .param cvar=0.41p wvar={sqrt(cvar/sw_cap_mim_ca)-sw_cap_mim_dw*1e6}
-.csparam tref={tref} tspur={tspur} c2={c2} tscreen={tscreen} tslope={tslope}
+.csparam tref={tref} tspur={tspur} c2={c2} tscreen={tscreen} tslope={tslope} slopeseed={slopeseed}
 
 * supplies, bias and the bias consumers' stand-ins as in pfdcp.sp
 vsup vdd 0 {vdd}
@@ -81,7 +81,7 @@ let tfrom = 2 * tref
 let tstop = 4 * tref
 let screened = 0
 
-* screening: each seed in phase, and the first also with fb early by tslope for the slopes
+* screening: each seed in phase, and the slope seed also with fb early by tslope for the slopes
 foreach seed $screen_seeds
   setplot const
   alterparam offset = 0
@@ -106,7 +106,7 @@ foreach seed $screen_seeds
 
   setplot const
   let slope_runs = 1
-  if screened = 0
+  if $seed = slopeseed
     let slope_runs = 2
   end
   let run = 0

@@ -2,9 +2,10 @@ VCO tuning curve of one band, settled readings
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param band=13 trim=4 vc=0.85 kick=1m tread=50n tlater=100n drift=1
+.param band=13 trim=4 vc=0.85 kick=1m tread=50n tlater=100n drift=1 only=-1
 * first reading 50 ns after start, where the coupled gates have settled to within 0.02 %, the second 50 ns after it
-.csparam tread={tread} tlater={tlater} tstop={tlater+6n} drift={drift}
+* only runs one point, each point starting from reset, so that the points may run apart
+.csparam tread={tread} tlater={tlater} tstop={tlater+6n} drift={drift} only={only}
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -67,6 +68,11 @@ foreach k 0 1 2 3 4 5 6 7 8
   if $k > 6
     if drift = 0
       break
+    end
+  end
+  if only >= 0
+    if $k <> only
+      continue
     end
   end
   let vcv = points[$k]

@@ -42,9 +42,10 @@ def oxide_figures(bench, cases):
     """Peak gate voltages at both window ends of each (band, trim code) case."""
     worst = (0.0, None)
     worst_body = (0.0, None)
-    for band, code in cases:
-        step = f"oxide_b{band}_t{code}"
-        figures, _ = bench.run(step, oxide_deck(band, code))
+    steps = [f"oxide_b{band}_t{code}" for band, code in cases]
+    runs = bench.together(*[lambda step=step, band=band, code=code: bench.run(step, oxide_deck(band, code))
+                            for step, (band, code) in zip(steps, cases)])
+    for step, (band, code), (figures, _) in zip(steps, cases, runs):
         for end in ("lo", "hi"):
             measure.reached(figures, f"oxide_{end}_end_s", STOP_S)
             path = bench.folder / step / f"oxide_{end}.txt"
@@ -69,8 +70,9 @@ def oxide_figures(bench, cases):
 def oxide_trim(bench, vctrl):
     """Trim codes of the bank's end bands, as the logic finds them when it chooses those bands."""
     cases = []
-    for band in BANDS:
-        code, amplitude = trim_search(bench, band, vctrl, step=f"trim_b{band}")
+    searches = bench.together(*[lambda band=band: trim_search(bench, band, vctrl, step=f"trim_b{band}")
+                                for band in BANDS])
+    for band, (code, amplitude) in zip(BANDS, searches):
         bench.figure(f"trim_code_b{band}", code)
         bench.figure(f"amplitude_trim_b{band}_v", amplitude)
         cases.append((band, code))

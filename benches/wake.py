@@ -158,7 +158,7 @@ def run(bench):
     collector = Collector(bench, prefix="parameters")
 
     # band and trim as the loop bench finds them, then the lock point by count
-    collector.pump(dead_zone_run=False)
+    collector.pump()
     for step in (collector.power_up_trim, collector.choose_band, collector.retrim):
         step()
     vctrl = lock_point(bench, collector, DIVIDE * REFERENCE_HZ)
@@ -196,9 +196,9 @@ def run(bench):
 
     # model relock from this run's own parameter set
     used = bench.child_cpu_seconds()
-    for step in (collector.pump, collector.pump_load, lambda: collector.tuning(drift=True), collector.capacitance,
-                 collector.pulse):
-        step()
+    bench.together(collector.dead_zone, collector.pump_load, lambda: collector.tuning(drift=True),
+                   collector.capacitance)
+    collector.pulse()
     if "release_error_ps" in figures:
         try:
             for name, value in model_figures(bench, collector, figures, times).items():

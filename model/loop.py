@@ -193,6 +193,8 @@ class Loop:
     """
 
     def __init__(self, parameters, reference_hz, vctrl_v, phase_error_s, frequency_shift_hz=0.0, band=None):
+        if parameters.dead_zone_s is None:
+            raise ValueError(f"the parameter set at {parameters.corner} has no dead zone, which the transient model reads")
         self.parameters = parameters
         self.divide = parameters.divide
         self.pump_current = parameters.pump_current_a

@@ -10,14 +10,17 @@ TRIM_CODES = 16
 MINIMUM_CURVE_POINTS = 5
 CORNERS_FILE = Path(__file__).resolve().parent / "corners.json"
 
-SCALARS = ("divide", "band", "pump_current_a", "pump_offset_s", "dead_zone_s",
+SCALARS = ("divide", "band", "pump_current_a", "pump_offset_s",
            "resistance_ohm", "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v",
            "oscillator_start_s")
 CURVES = ("tuning_vctrl_v", "tuning_frequency_hz")
 
 # Present in every set, and null where the set's bench did not measure them
 STANDBY = ("bias_wake_s", "drift_hz")
-OPTIONAL = STANDBY + ("band_vctrl_v", "band_frequency_hz", "trim_amplitude_v", "trim_amp_high",
+
+# Read only by the transient model, which refuses a set without it
+TRANSIENT = ("dead_zone_s",)
+OPTIONAL = STANDBY + TRANSIENT + ("band_vctrl_v", "band_frequency_hz", "trim_amplitude_v", "trim_amp_high",
                       "amp_high_threshold_v")
 
 # Newer keys, read as null where an older set lacks them. A run that needs one refuses the set.
@@ -40,7 +43,7 @@ class Parameters:
     band_frequency_hz: tuple | None
     pump_current_a: float
     pump_offset_s: float
-    dead_zone_s: float
+    dead_zone_s: float | None
     resistance_ohm: float
     c1_f: float
     c2_f: float
@@ -127,7 +130,7 @@ def from_dict(data):
     for name in ("resistance_ohm", "c1_f"):
         if values[name] <= 0:
             raise ValueError(f"{name}: {values[name]} must be positive")
-    for name in STANDBY:
+    for name in STANDBY + TRANSIENT:
         values[name] = None if data[name] is None else _number(name, data[name])
     for name in ("c2_f", "dead_zone_s", "bias_wake_s", "oscillator_start_s"):
         if values[name] is not None and values[name] < 0:

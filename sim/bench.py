@@ -2,7 +2,9 @@
 
 import os
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sim import ngspice
@@ -30,6 +32,10 @@ def settings(corner, header, environment):
     return setting["process"], float(environment.get("SIGNOFF_VDD", setting["vdd"])), float(setting["temp"])
 
 
+# Runs of one bench at once: each is one single-threaded ngspice in its own folder
+WORKERS = 4
+
+
 class Bench:
     """Corner, model header and cell netlist of a command bench, from signoff or for a run by hand."""
 
@@ -44,23 +50,51 @@ class Bench:
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.started = time.process_time()
+        self.workers = threading.BoundedSemaphore(WORKERS)
+        self.lock = threading.Lock()
+        self.printing = threading.Lock()
+        self.run_cpu = {}
 
-    def run(self, step, deck, header=None, pauses=False):
-        """One deck in its own subfolder, with the bench's header unless another is given; returns
-        its figures and log. pauses lets the deck stop and resume its transient."""
-        self.progress(f"running {step}")
-        started, used = time.time(), self.child_cpu_seconds()
-        figures, log = ngspice.run(deck, self.folder / step, header=header or self.header,
-                                   netlist=self.netlist, corner=self.corner, pauses=pauses)
-        self.progress(f"{step} done in {time.time() - started:.0f} s, "
-                      f"{self.child_cpu_seconds() - used:.0f} s CPU")
+    def run(self, step, deck, header=None, pauses=False, netlist=None):
+        """One deck in its own subfolder, with the bench's header and netlist unless others are given;
+        returns its figures and log. pauses lets the deck stop and resume its transient."""
+        with self.workers:
+            self.progress(f"running {step}")
+            started = time.time()
+            figures, log, cpu = ngspice.run_timed(deck, self.folder / step, header=header or self.header,
+                                                  netlist=netlist or self.netlist, corner=self.corner, pauses=pauses)
+        with self.lock:
+            self.run_cpu[step] = cpu
+        self.progress(f"{step} done in {time.time() - started:.0f} s, {cpu:.0f} s CPU")
         return figures, log
 
+    def together(self, *tasks):
+        """Call the tasks side by side and return their results in order. Their runs share the bench's
+        workers, so no more than WORKERS simulate at once however the tasks nest.
+
+        Every task runs to its end before the first failure is raised, so no run is left behind.
+        """
+        if len(tasks) == 1:
+            return [tasks[0]()]
+        with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+            futures = [pool.submit(task) for task in tasks]
+        for future in futures:
+            error = future.exception()
+            if error is not None:
+                raise error
+        return [future.result() for future in futures]
+
     def progress(self, text):
-        print(f"# {self.name} {self.corner}: {text}", file=sys.stderr, flush=True)
+        self.write(sys.stderr, f"# {self.name} {self.corner}: {text}")
 
     def figure(self, name, value, digits=4):
-        print(f"{name} = {value:.{digits}g}", flush=True)
+        self.write(sys.stdout, f"{name} = {value:.{digits}g}")
+
+    def write(self, stream, line):
+        """One whole line, so that lines of runs side by side never interleave."""
+        with self.printing:
+            stream.write(line + "\n")
+            stream.flush()
 
     def child_cpu_seconds(self):
         usage = os.times()

@@ -163,3 +163,20 @@ def test_trim_pull_known_answer_and_sign():
 def test_trim_pull_without_readings_fails(readings, code):
     with pytest.raises(MeasurementError):
         trim_pull(readings, code)
+
+
+def test_a_set_without_the_dead_zone_loads_and_the_transient_model_refuses_it():
+    from model import analysis
+    from model.loop import simulate
+    loaded = parameters.from_dict(dict(case(), dead_zone_s=None))
+    assert loaded.dead_zone_s is None
+    low, high = analysis.window_gains(loaded)
+    assert 0 < low < high
+    with pytest.raises(ValueError, match="no dead zone"):
+        simulate(loaded, 125e6, loaded.vmid_v, 100e-12, 4)
+    assert simulate(parameters.from_dict(case()), 125e6, loaded.vmid_v, 100e-12, 4).phase_error.size == 4
+
+
+def test_a_negative_dead_zone_fails():
+    with pytest.raises(ValueError, match="dead_zone_s"):
+        parameters.from_dict(dict(case(), dead_zone_s=-1e-12))

@@ -85,3 +85,14 @@ def test_an_error_fails_with_or_without_pauses(line):
     log = PAUSED_LOG + line + "\n"
     assert ngspice.log_failure(log) is not None
     assert ngspice.log_failure(log, pauses=True) == line
+
+
+def test_solver_klu_for_transients_only():
+    transient = "title\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n"
+    assert ngspice.solver(transient).splitlines()[:2] == ["title", ".options klu"]
+    noise_card = "title\nv1 a 0 1\n.noise v(a) v1 dec 10 1k 1g\n.end\n"
+    assert ngspice.solver(noise_card) == noise_card
+    noise_command = "title\n.control\n  noise v(out) vin dec 10 1k 1g\n.endc\n.end\n"
+    assert ngspice.solver(noise_command) == noise_command
+    chosen = "title\n.options klu\n.end\n"
+    assert ngspice.solver(chosen) == chosen
