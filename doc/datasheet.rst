@@ -328,7 +328,7 @@ The transistor wake uses the codes that the run finds, runs a standby of 48 ns a
 Results
 -------
 
-The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low) from the release run, ``signoff run --release`` on a clean clone of commit 1bfc214. Rows marked own are the project's own rows beside the specification's. Schematic figures come from transistors with junction areas and estimated wire loads, with the divide-by-two and its bias always taken from their extracted layouts (capacitance only). Model figures come from the edge-by-edge loop model with parameters that the same bench measured at that corner. The filter_margin and logic_clock_spur rows come instead from ``signoff sim signoff/boctide.toml margin`` at each corner on commit afaacb4 with the bench that collects its own parameter set.
+The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low) from the CI run on a clean clone of commit 64e0b18 (``.ci/run``, which calls ``signoff run signoff/boctide.toml``). Rows marked own are the project's own rows beside the specification's. Schematic figures come from transistors with junction areas and estimated wire loads, with the divide-by-two and its bias always taken from their extracted layouts (capacitance only). Model figures come from the edge-by-edge loop model with parameters that the same bench measured at that corner. The filter_margin and logic_clock_spur rows come from the ``margin`` bench of the same run, which collects its own parameter set.
 
 .. list-table::
    :header-rows: 1
@@ -348,21 +348,21 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
      - ``blocks``, schematic with the extracted divider
    * - bank_high (GHz)
      - at least 4.00
-     - 4.709
-     - 4.497
-     - 4.954
+     - 4.713
+     - 4.500
+     - 4.960
      - ``blocks``, schematic with the extracted divider
    * - band_overlap (% of a step)
      - at least 30
-     - 370
-     - 274
-     - 476
+     - 365
+     - 273
+     - 467
      - ``blocks``, schematic with the extracted divider
    * - cm_prediction (mV)
      - at most 25
-     - 16.2
-     - 9.6
-     - 14.4
+     - 6.74
+     - 5.87
+     - 6.88
      - ``blocks``, schematic with the extracted divider
    * - div2_toggle
      - 1.99 to 2.01
@@ -379,54 +379,54 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
    * - reference_spur (dBc)
      - at most -42
      - -65.5
-     - -70.9
+     - -68.3
      - -62.5
      - ``blocks``, schematic pump bench at 125 C through the measured gain
    * - bandwidth (MHz)
      - 1.5 to 4.5
-     - 1.63
+     - 1.62
      - 1.59
      - 4.32
      - ``blocks``, model
    * - phase_margin (deg)
      - at least 55
-     - 66.7
+     - 66.6
      - 68.9
      - 63.3
      - ``blocks``, model
    * - relock (us)
      - at most 2
-     - 1.15
-     - 1.48
+     - 1.14
+     - 1.47
      - 0.92
      - ``blocks``, model
    * - cold_lock_stretch (us)
      - at most 15, stretch
-     - 10.49
-     - 10.99
-     - 10.53
+     - 10.30
+     - 11.00
+     - 10.54
      - ``blocks``, model
    * - jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz)
      - at most 1.5, stretch 1.2, tt only
-     - 1.034
+     - 1.035
      - 
      - 
      - ``blocks``, estimate from the ISF and .noise (schematic) fed to the model
    * - lock_typical, lock_corners (ps)
      - at most 100
      - 9.4
-     - 3.8
+     - 3.6
      - 18.1
      - ``loop``, settling run (schematic, behavioural oscillator and dividers)
    * - model_agreement (%)
      - at most 20
-     - 16.5
-     - 18.9
-     - 10.8
+     - 16.4
+     - 18.8
+     - 10.7
      - ``loop``, transistor run with the extracted divider against the model
    * - power (mW)
      - at most 36, tt only
-     - 9.27
+     - 9.29
      - 
      - 
      - ``loop``, transistor run with the extracted divider
@@ -472,10 +472,16 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
      - 1.784
      - 1.920
      - ``oxide``, schematic with the extracted divider
+   * - held_trim_amplitude, own (% from 0.9 V)
+     - at most 10
+     - 6.58
+     - 5.40
+     - 11.9
+     - ``held_trim``, schematic with the extracted divider, missed at ff
    * - varactor_settle, own (ppm)
      - at most 500
      - 105
-     - 119
+     - 89
      - 250
      - ``blocks``, schematic with the extracted divider
    * - supply_pushing, own (MHz/V)
@@ -504,15 +510,15 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
      - ``blocks``, schematic (AC)
    * - filter_margin, own (deg)
      - at least 55
-     - 66.7
+     - 66.6
      - 68.9
      - 63.1
      - ``margin``, model on the bench's own parameter set
    * - logic_clock_spur, own (dBc)
      - at most -60
-     - -71.1
-     - -73.5
-     - -67.8
+     - -76.2
+     - -78.2
+     - -73.3
      - ``margin``, schematic tone through the bench's own tuning curve
    * - phase_check_bound_lag, own (ps)
      - 60 to 200
@@ -586,6 +592,9 @@ Rows and parts not met
    * - logic_bench
      - 1 failed case of 87 (``beyond_bank`` at ff with a 150 MHz reference), model
      - The bank at ff reaches past 4.8 GHz, so 150 MHz is not beyond it and the case's own check fails. The case stays as written, and three attempts are recorded.
+   * - held_trim_amplitude, own
+     - 11.9 % at ff (0.999 V and 0.793 V with each end's code held at the other end), limit 10 %
+     - ``ibias_vco`` rises too little with temperature to hold the amplitude at a fixed code. The redesign of the tail reference is open, with no attempt recorded.
    * - Supply pushing at crossings
      - -290.5, -102.3 and -62.0 MHz/V at ss, 1.71 V (-40 C low passives, -40 C high passives, 125 C low passives), limit 50
      - The supply stands 57 to 164 mV above the highest varactor gate bias, so the bias legs leave saturation.
@@ -602,4 +611,4 @@ Rows and parts not met
      - 31.2 mV at ss, 1.71 V, -40 C with high passives, limit 25
      - The prediction takes its amplitude from another run than the transient it is checked against.
 
-Each stands in ``signoff/pending``, which CI prints, and ``doc/crossings.rst`` gives the crossing runs in full. Sign-off's three corners meet every other row. The release verdict is in the README.
+Each stands in ``signoff/pending``, which CI prints, and ``doc/crossings.rst`` gives the crossing runs in full. Sign-off's three corners meet every other row in the CI run of 64e0b18. The release verdict is in the README.

@@ -183,36 +183,37 @@ Note that the run does not start in a settled lock. The first fb edge came 80, 5
 
 ## Results
 
-The table gives the figures of the release run, `signoff run --release signoff/boctide.toml` on a clean clone of commit 1bfc214 (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). The commits after it change documents and a helper of the crossings script, which no bench runs. Figures marked schematic come from transistors with junction areas and estimated wire loads, except that `div2` and `div2_bias` are always their extracted layouts (capacitance only) in the `blocks`, `loop`, `oxide` and `margin` benches, which contain them, and in the runs outside sign-off (`make extract`). Figures marked model come from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Every bench that sets a trim code finds it with the transistor trim search at its own corner: the `blocks` bench trims at band 16 as the logic does at power-up, reads the bank table at that code, and trims again at the chosen band for every figure after that. Rows not met or not built stand in `signoff/pending`, which CI prints.
+The table gives the figures of the CI run on a clean clone of commit 64e0b18 (`.ci/run`, which calls `signoff run signoff/boctide.toml`; tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). The design has changed since the release run of 1bfc214 (under Release): the upper window comparator, the common-mode prediction at the chain transient's own amplitude, the spur's seeds ranked in the bench's own run and the runs side by side. Figures marked schematic come from transistors with junction areas and estimated wire loads, except that `div2` and `div2_bias` are always their extracted layouts (capacitance only) in the `blocks`, `loop`, `oxide` and `margin` benches, which contain them, and in the runs outside sign-off (`make extract`). Figures marked model come from the edge-by-edge loop model with parameters measured by the same bench run at that corner. Every bench that sets a trim code finds it with the transistor trim search at its own corner: the `blocks` bench trims at band 16 as the logic does at power-up, reads the bank table at that code, and trims again at the chosen band for every figure after that. Rows not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
 | bank_low (GHz) | at most 3.84 | 3.495 | 3.310 | 3.698 | `blocks`, schematic with the extracted divider | met |
-| bank_high (GHz) | at least 4.00 | 4.709 | 4.497 | 4.954 | `blocks`, schematic with the extracted divider | met |
-| band_overlap (% of a step) | at least 30 | 370 | 274 | 476 | `blocks`, schematic with the extracted divider | met |
-| cm_prediction (mV) | at most 25 | 16.2 | 9.6 | 14.4 | `blocks`, schematic with the extracted divider and held prediction | met |
+| bank_high (GHz) | at least 4.00 | 4.713 | 4.500 | 4.960 | `blocks`, schematic with the extracted divider | met |
+| band_overlap (% of a step) | at least 30 | 365 | 273 | 467 | `blocks`, schematic with the extracted divider | met |
+| cm_prediction (mV) | at most 25 | 6.74 | 5.87 | 6.88 | `blocks`, schematic with the extracted divider and held prediction | met |
 | div2_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | `blocks`, extracted divider in the chain; the `div2` bench of `signoff/div2.toml` gives 1.9994 to 2.0003 (extracted layout) | met |
 | static_phase_error, 12 samples (ps) | at most 60 | 15.9 | 23.2 | 15.4 | `pfdcp`, schematic, with the phase check on the detector | met |
-| reference_spur (dBc) | at most -42 | -65.5 | -70.9 | -62.5 | `blocks`, schematic detector, pump and filter at 125 C and the worst seed, through the bench's steepest gain | met |
-| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.63 | 1.59 | 4.32 | `blocks`, model | met |
-| phase_margin (deg) | at least 55 | 66.7 | 68.9 | 63.3 | `blocks`, model | met |
-| relock (us) | at most 2 | 1.15 | 1.48 | 0.92 | `blocks`, model, with `wake_to_output_us` 1.85, 1.98 and 1.74 beside it | met |
-| cold_lock_stretch (us) | at most 15, stretch | 10.49 | 10.99 | 10.53 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 9.4 | 3.8 | 18.1 | `loop`, settling run | met |
-| model_agreement (%, the gain fit) | at most 20 | 16.5 | 18.9 | 10.8 | `loop`, transistor run with the extracted divider against the model with the pump's long-pulse factors, the trace difference 7.4, 9.6 and 4.9 % beside it | met |
-| power (mW) | at most 36 at tt | 9.27 | | | `loop`, transistor run with the extracted divider | met |
+| reference_spur (dBc) | at most -42 | -65.5 | -68.3 | -62.5 | `blocks`, schematic detector, pump and filter at 125 C and the worst seed, through the bench's steepest gain | met |
+| bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.62 | 1.59 | 4.32 | `blocks`, model | met |
+| phase_margin (deg) | at least 55 | 66.6 | 68.9 | 63.3 | `blocks`, model | met |
+| relock (us) | at most 2 | 1.14 | 1.47 | 0.92 | `blocks`, model, with `wake_to_output_us` 1.85, 1.98 and 1.74 beside it | met |
+| cold_lock_stretch (us) | at most 15, stretch | 10.30 | 11.00 | 10.54 | `blocks`, model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 9.4 | 3.6 | 18.1 | `loop`, settling run | met |
+| model_agreement (%, the gain fit) | at most 20 | 16.4 | 18.8 | 10.7 | `loop`, transistor run with the extracted divider against the model with the pump's long-pulse factors, the trace difference 7.4, 9.6 and 4.9 % beside it | met |
+| power (mW) | at most 36 at tt | 9.29 | | | `loop`, transistor run with the extracted divider (8.74 and 11.03 at ss and ff) | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 1.034 | | | `blocks`, estimate from the ISF and .noise (schematic) fed to the loop model | met |
+| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 1.035 | | | `blocks`, estimate from the ISF and .noise (schematic) fed to the loop model | met |
 | logic_bench (failed cases of 87) | 0 | 1 over tt, ss and ff (beyond_bank at ff) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending after three attempts |
 | flow_setup (ns) | at least 0 | 0.327 | | | `flow`, routed layout, worse of slow and fast with 5 % derate | met |
 | flow_hold (ns) | at least 0 | 0.112 | | | `flow`, routed layout, worse of slow and fast with 5 % derate | met |
 | flow_route | 0 | 0 | | | `flow`, detailed router's final report | met |
 | pump_match, the project's own (%) | at most 1 | 0.19 | 0.26 | 0.17 | `pump` (`benches/cells/cp_match.sp`), schematic | met |
 | varactor_oxide, the project's own (V) | at most 1.95 | 1.851 | 1.784 | 1.920 | `oxide`, schematic with the extracted divider | met |
-| varactor_settle, the project's own (ppm) | at most 500 | 105 | 119 | 250 | `blocks`, schematic with the extracted divider | met |
+| held_trim_amplitude, the project's own (% from 0.9 V) | at most 10 | 6.58 | 5.40 | 11.9 | `held_trim`, schematic with the extracted divider, each end's trim code held at the other temperature end | missed at ff, pending |
+| varactor_settle, the project's own (ppm) | at most 500 | 105 | 89 | 250 | `blocks`, schematic with the extracted divider | met |
 | model_parameters_current, the project's own | 0 | 0 | 0 | 0 | `blocks` against `model/corners.json` | met |
-| filter_margin, the project's own (deg) | at least 55 | 66.7 | 68.9 | 63.1 | `margin`, model with this run's own band, tuning curve, pump and filter (`signoff sim` at each corner on the committed design; ff chooses band 23 from counts, where `blocks` chooses 22 from its bank table) | met |
-| logic_clock_spur, the project's own (dBc) | at most -60 | -71.1 | -73.5 | -67.8 | `margin`, schematic vctrl tone through the steepest gain of the bench's own tuning curve (`signoff sim` at each corner on the committed design) | met |
+| filter_margin, the project's own (deg) | at least 55 | 66.6 | 68.9 | 63.1 | `margin`, model with this run's own band, tuning curve, pump and filter (ff chooses band 23 from counts, where `blocks` chooses 22 from its bank table) | met |
+| logic_clock_spur, the project's own (dBc) | at most -60 | -76.2 | -78.2 | -73.3 | `margin`, schematic vctrl tone through the steepest gain of the bench's own tuning curve | met |
 | supply_pushing, the project's own (MHz/V) | -50 to 50 | -35.0 | -36.7 | -40.6 | `blocks`, schematic with the extracted divider | met |
 | reach_margin, the project's own (band steps) | at least 0 | 0.674 | 0.179 | 0.981 | `blocks`, schematic with the extracted divider and drift | met |
 | trim_pull, the project's own (band steps) | at most 0.33 | 0.160 | 0.096 | 0.285 | `blocks`, schematic with the extracted divider | met |
@@ -220,7 +221,7 @@ The table gives the figures of the release run, `signoff run --release signoff/b
 
 Beside startup_gain the bench prints `startup_gain_code_0`, the lowest band's gain in the output range at trim code 0: 1.66, 1.32 and 2.21 at tt, ss and ff, above the 1.2 that the code must keep to start.
 
-The phase check's rows are the project's own, and the figures below come from the release run above (`phase` bench, schematic), which gave the same figures as the CI run of 78a9457. Each bound is the phase error midway between the largest case that reads low and the smallest that reads high, 1.25 ps apart, with the detector carrying the pump and phase_high carrying a kit inverter and 5 fF.
+The phase check's rows are the project's own, and the figures below come from the CI run of 64e0b18 (`phase` bench, schematic), which gave the same figures as the release run of 1bfc214 and the CI run of 78a9457. Each bound is the phase error midway between the largest case that reads low and the smallest that reads high, 1.25 ps apart, with the detector carrying the pump and phase_high carrying a kit inverter and 5 fF.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -229,7 +230,7 @@ The phase check's rows are the project's own, and the figures below come from th
 | phase_check_missing_reference | 1 | 1 | 1 | 1 | `phase`, schematic |
 | phase_check_settle (ns) | at most 4 | 1.38 | 1.77 | 1.02 | `phase`, schematic |
 
-With the phase check on the detector's outputs, `pfdcp` gives 15.9, 23.2 and 15.4 ps at tt, ss and ff over its 12 samples in the release run above (16.2, 24.7 and 15.8 ps in the CI run of 78a9457, before its cycle times were taken from the reference period), against 20.7, 31.8 and 14.4 ps without it in the CI run of the oscillator core's landing (schematic). The extra cells raise the bench's CPU time from 13 to 15 s a sample to about 25 s under CI's load.
+With the phase check on the detector's outputs, `pfdcp` gives 15.9, 23.2 and 15.4 ps at tt, ss and ff over its 12 samples in the CI run of 64e0b18 and the release run of 1bfc214 (16.2, 24.7 and 15.8 ps in the CI run of 78a9457, before its cycle times were taken from the reference period), against 20.7, 31.8 and 14.4 ps without it in the CI run of the oscillator core's landing (schematic). The extra cells raise the bench's CPU time from 13 to 15 s a sample to about 25 s under CI's load.
 
 ### The drawn divider in the loop
 
@@ -240,14 +241,14 @@ The table compares the rows of the `blocks`, `loop` and `pfdcp` benches at tt / 
 | chosen band | 15 / 10 / 22 | 15 / 9 / 22 |
 | bank_low, bank_high (GHz) | 3.497, 4.715 / 3.312, 4.502 / 3.701, 4.961 | 3.495, 4.709 / 3.310, 4.497 / 3.698, 4.954 |
 | band_overlap (%) | 370 / 275 / 477 | 370 / 274 / 476 |
-| cm_prediction (mV) | 15.9 / 9.5 / 14.1 | 16.2 / 9.6 / 14.4 |
+| cm_prediction (mV) | at most 25 | 6.74 | 5.87 | 6.88 | `blocks`, schematic with the extracted divider and held prediction | met |
 | div2_toggle | 2.000 / 2.000 / 2.000 | 2.000 / 2.000 / 2.000 |
 | static_phase_error (ps) | 16.2 / 24.7 / 15.8 | 16.2 / 24.7 / 15.8 |
 | bandwidth (MHz) | 1.62 / 1.55 / 4.35 | 1.63 / 1.59 / 4.32 |
-| phase_margin (deg) | 66.6 / 69.0 / 63.4 | 66.7 / 68.9 / 63.3 |
-| relock (us) | 1.15 / 1.46 / 0.93 | 1.15 / 1.48 / 0.92 |
-| cold_lock_stretch (us) | 10.26 / 11.01 / 10.51 | 10.49 / 10.99 / 10.53 |
-| lock_typical, lock_corners (ps) | 9.1 / 10.0 / 18.0 | 9.4 / 3.8 / 18.1 |
+| phase_margin (deg) | at least 55 | 66.6 | 68.9 | 63.3 | `blocks`, model | met |
+| relock (us) | at most 2 | 1.14 | 1.47 | 0.92 | `blocks`, model, with `wake_to_output_us` 1.85, 1.98 and 1.74 beside it | met |
+| cold_lock_stretch (us) | at most 15, stretch | 10.30 | 11.00 | 10.54 | `blocks`, model | met |
+| lock_typical, lock_corners (ps) | at most 100 | 9.4 | 3.6 | 18.1 | `loop`, settling run | met |
 | model_agreement (%) | 19.3 / 13.9 / 14.3 | 21.0 / 21.4 / 14.5 before the model's long-pulse factors, 16.5 / 18.9 / 10.8 with them |
 | power (mW, tt) | 9.23 | 9.27 |
 | varactor_oxide (V) | 1.851 / 1.784 / 1.920 | 1.851 / 1.784 / 1.920 |
@@ -318,17 +319,17 @@ In `signoff sim signoff/boctide.toml blocks --corner tt` at commit 7602aa8 (sche
 
 The oscillator's varactors also put a ripple at twice the oscillator frequency on vctrl. It is not a reference spur. The deck has no oscillator, so the ripple cannot appear, and the 125 MHz term would reject it.
 
-The figures come from the schematic (pump bench on transistors, schematic filter and comparators) and the measured gain of the `blocks` bench in the release run above. The detector and phase check decks take their cycle times from the reference period since the crossings were run, which moved the lock offset and the tone slightly against the earlier CI run of 78a9457 (-65.9, -68.7 and -62.7 dBc). The limit is -42 dBc at every corner.
+The figures come from the schematic (pump bench on transistors, schematic filter and comparators) and the measured gain of the `blocks` bench in the CI run of 64e0b18. At ss the bench's own ranking chose seed 7, where the release run of 1bfc214 took seed 3 from the record that the ranking replaced and read -70.9 dBc. The limit is -42 dBc at every corner. The CPU column holds the screening and the full runs.
 
 | Corner | Seed | Lock offset (ps) | Tone (mV) | Gain (MHz/V) | Spur (dBc) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 10 | -4.94 | 0.696 | 190.3 | -65.5 | 67 |
-| ss | 3 | 5.74 | 0.374 | 189.9 | -70.9 | 56 |
-| ff | 10 | -10.56 | 0.970 | 192.6 | -62.5 | 61 |
+| tt | 10 | -4.89 | 0.698 | 190.3 | -65.5 | 179 |
+| ss | 7 | 4.81 | 0.506 | 189.9 | -68.3 | 223 |
+| ff | 10 | -10.50 | 0.975 | 192.6 | -62.5 | 177 |
 
 ### Jitter estimate
 
-The `blocks` bench estimates the random jitter where its row stands, in one call after the parameter set (`benches/jitter.py`). It runs the estimate when signoff gives it the typical process, 1.8 V and 27 C, whatever the corner is called, because signoff lets no configuration add a parameter to a corner of the locked file. It added 221 CPU-seconds to the bench at tt in the CI run of 78a9457 and 373 in the release run above and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
+The `blocks` bench estimates the random jitter where its row stands, in one call after the parameter set (`benches/jitter.py`). It runs the estimate when signoff gives it the typical process, 1.8 V and 27 C, whatever the corner is called, because signoff lets no configuration add a parameter to a corner of the locked file. It added 243 CPU-seconds to the bench at tt in the CI run of 64e0b18, where it ran beside the bench's other runs, and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
 
 The oscillator runs at the chosen band and kept trim code with vctrl at vmid, loaded by the divide-by-two, the amplitude detector and 10 fF buffer inputs as in the tuning bench. One transient without kicks and one with 20 kicks of 10 fC on each tank node (trap, 200 steps a cycle, outp and outn in turn, 8 cycles apart) give each kick's lasting shift of the rising tank crossings. The fit of the crossings takes out the amplitude's return (4 cycles) and a slow drift from the coupled gates' bias networks (30 cycles). The shift per charge against the kick's phase, fitted with four harmonics, is each node's ISF over q_max. Kicks of 10 and 20 fC give per-charge shifts within 6.4 % rms of each other.
 
@@ -338,7 +339,7 @@ The frozen points miss the varactors' capacitance moving with their gate bias. T
 
 The pump's noise comes from `.noise` of `cp`, `bias`, `loop_filter` and `vctrl_sense` with vctrl held at the lock point and up and down both on. In lock both are on for the detector's reset pulse, 386 ps of each 8 ns at tt (`benches/cells/pfd_reset.sp` in the same run). The estimate assumes that the pump's thermal noise folds, so that it scales with that on-time fraction, and that its flicker noise passes as its mean, so that it scales with the fraction's square. The filter and sense resistors are not scaled. The reference buffer and the dividers are not simulated, and their planned floors are used: -150 dBc/Hz for the reference at 125 MHz, -155 dBc/Hz for the divide-by-16 at fb and -150 dBc/Hz for the divide-by-two at 2 GHz. Each source reaches the output through the open loop of `model.analysis.open_loop` with the run's parameters and the band's gain at the lock point. The oscillator and the divide-by-two pass through 1/(1+G), and the reference, the divide-by-16 and the pump through N G/(1+G). The output carries the oscillator's phase noise less 6 dB, and the jitter is integrated from 10 kHz to 30 MHz.
 
-The table gives the jitter by source from the `blocks` bench at tt in the CI run of 78a9457, whose total the release run above repeats (1.034 ps). Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
+The table gives the jitter by source from the `blocks` bench at tt in the CI run of 64e0b18. The CI run of 78a9457 and the release run of 1bfc214 gave every source to the same three digits and a total of 1.034 ps. Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
 
 | Source | Jitter (ps rms) |
 |---|---|
@@ -351,13 +352,13 @@ The table gives the jitter by source from the `blocks` bench at tt in the CI run
 | filter and sense resistors | 0.057 |
 | reference buffer, planned floor | 0.133 |
 | dividers, planned floors | 0.077 |
-| total | 1.034 |
+| total | 1.035 |
 
 | Figure, tt | Value |
 |---|---|
-| free-running oscillator, L at 1 MHz at 4.02 GHz | -89.9 dBc/Hz |
+| free-running oscillator, L at 1 MHz at 4.02 GHz | -90.0 dBc/Hz |
 | locked output, L at 1 MHz at 2 GHz | -104.1 dBc/Hz |
-| ISF fit residual | 5.4 fs rms |
+| ISF fit residual | 2.4 fs rms |
 | q_max of one tank node | 938 fC |
 
 The varactor gates carry 250 nV/rtHz at 1 MHz, 78 % of it from two devices of the bias block (`xmtn` and `xmtm`), whose flicker noise dominates below 1 MHz. They set most of the oscillator's share, so they are the first place to lower the jitter if the stretch limit needs more margin. Of the frozen-point noise at 1 MHz, 87 % is the bias block's noise through `ibias_vco` and 12 % the tail.
@@ -375,22 +376,23 @@ Sign-off's three corners do not reach every combination that the specification's
 
 ### Run time
 
-Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. The table gives the CPU time of each bench in the release run above, which ran the benches of every corner at once on 8 cores. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a half between runs with the host's load (the CI run of 78a9457 is beside it). The history of the cuts is in `doc/design_notes.rst`.
+Every bench prints its CPU time, and every ngspice run its CPU time on the bench's progress lines. A bench runs the ngspice runs that do not need each other's figures side by side, at most four at a time (`WORKERS` in `sim/bench.py`), and signoff runs the benches of every corner at once, so a CI run keeps all 8 cores busy. The table gives the CPU and wall time of each bench in the CI run of 64e0b18 on a clean clone. The machine is a virtual one on a shared host, and the CPU time of the same bench has varied by up to a half between runs with the host's load. The history of the cuts is in `doc/design_notes.rst`.
 
-| Bench | Limit (min) | CPU in the release run, tt / ss / ff (s) | CPU in the CI run of 78a9457 (s) |
+| Bench | Limit (min) | CPU, tt / ss / ff (s) | Wall, tt / ss / ff (min) |
 |---|---|---|---|
-| `blocks` | 55 | 2404 / 2037 / 2251, with the spur run (56 to 67 s) at every corner and the jitter estimate (373 s) at tt; 2609 at tt at commit 7602aa8 with the spur's seeds ranked in the run (295 s) | 1667 / 1440 / 1564 |
-| `loop` | 30 | 1444 / 1413 / 1606 | 1129 / 1089 / 1212 |
-| `oxide` | 15 | 195 / 183 / 241 | 144 / 136 / 170 |
-| `margin` | 45 | 743 / 769 / 862 in `signoff sim` runs of the bench that now collects its own parameter set and runs the sideband, three corners at once | 196 / 202 / 252, pump and filter alone |
-| `pump` | 4 | 93 / 94 / 94 | 73 / 74 / 65 |
-| `pfdcp` | 30 a run | 396 / 414 / 380 over 12 samples each | 295 / 277 / 304 |
-| `phase` | 4 | 160 / 167 / 144 | 112 / 131 / 104 |
-| `logic` | 10 | 339 | 197 |
-| `flow` | 35 | 611 | not built |
-| `div2` (`signoff/div2.toml`) | 30 a run | about 22 of ngspice analysis a corner | the same |
+| `blocks` | 55 | 2057 / 1842 / 1930, of which the jitter estimate 243 at tt and the spur's screening and full runs 281 to 364 | 26.1 / 22.9 / 23.1 |
+| `loop` | 30 | 1026 / 1003 / 1084 | 22.0 / 21.8 / 22.5 |
+| `margin` | 45 | 383 / 375 / 399 | 3.9 / 3.7 / 4.0 |
+| `held_trim` | 25 | 289 / 281 / 273 | 2.7 / 2.6 / 2.0 |
+| `oxide` | 15 | 151 / 141 / 168 | 3.3 / 2.3 / 2.6 |
+| `pump` | 4 | 64 / 64 / 64 | |
+| `pfdcp` | 30 a run | 336 / 358 / 312 over 12 samples each | |
+| `phase` | 4 | 106 / 118 / 94 | |
+| `logic` | 20 | 221 | |
+| `flow` | 35 | 506 | |
+| `div2` (`signoff/div2.toml`) | 30 a run | 22 s of analysis for the spec check | |
 
-The CI run of 78a9457 took 2110 s and 197.0 CPU-minutes. The flow adds about 10 CPU-minutes, so the whole CI now stands over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. The `blocks` bench at tt and the `loop` bench used more than a third of their limits even in that run, and under the release run's load `blocks` at tt took 2404 s, 89 % of its 45-minute limit, so a busier host can stop it. The release run, with the build and both configurations, took 3008 s of wall time and 281 CPU-minutes on this host, so the CPU budget is open and the longest benches must be split over workers before CI can count on a 2-core machine.
+The CI run of 64e0b18 took 2354 s of wall time (39.2 minutes) and 254.7 CPU-minutes: the build and tests, 1790 s for the specification's rows, 445 s for the planted faults and under a minute for `signoff/div2.toml`. `blocks` and `loop` set the wall time, and beside the other benches they ran about 2.3 times slower than alone (`signoff sim` at tt of the same design, both together on a quiet host: `blocks` 12.8 minutes and 1548 CPU-seconds, `loop` 9.5 minutes and 714). The CPU time stays over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes, and `blocks`, `loop` and `phase` use more than a third of their limits, so a busier host could stop them. The last CI run on record before the runs side by side, on a design without the upper comparator and on a loaded host, took 4064 s and 322 CPU-minutes.
 
 ### Planted faults
 
@@ -429,7 +431,7 @@ The bench took 19 to 22 s of ngspice analysis time a corner, and the whole run 2
 
 ## Release
 
-`signoff run --release` was run once on each configuration, on a clean clone of commit 1bfc214. `signoff/div2.toml` ended SIGNOFF PASS, so the drawn divide-by-two and its bias meet every release bar. `signoff/boctide.toml` ended SIGNOFF FAIL, because a release allows no open item and the row logic_bench stands in `signoff/pending` with one missed case of 87 (`beyond_bank` at ff), three attempts recorded and no out-of-reach mark in the locked limits. Every other row of the specification passed at tt, ss and ff in that run. The cases that the crossings missed also stand in `signoff/pending` (`doc/crossings.rst`), and `doc/datasheet.rst` lists every row and part not met with its reason.
+`signoff run --release` was run once on each configuration, on a clean clone of commit 1bfc214. `signoff/div2.toml` ended SIGNOFF PASS, so the drawn divide-by-two and its bias meet every release bar. `signoff/boctide.toml` ended SIGNOFF FAIL, because a release allows no open item and the row logic_bench stands in `signoff/pending` with one missed case of 87 (`beyond_bank` at ff), three attempts recorded and no out-of-reach mark in the locked limits. Every other row of the specification passed at tt, ss and ff in that run. The design has changed since (Results). The CI run of 64e0b18 ended SIGNOFF OPEN with logic_bench and held_trim_amplitude open, so a release run of it would end SIGNOFF FAIL on the same grounds. That release run has not been made. The cases that the crossings missed also stand in `signoff/pending` (`doc/crossings.rst`), and `doc/datasheet.rst` lists every row and part not met with its reason.
 
 ## Set-up
 
