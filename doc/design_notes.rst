@@ -387,7 +387,7 @@ Repeated runs in the loop, margin and blocks benches
    The ``margin`` bench measured the pump's dead zone, which its phase margin does not use, the ``loop`` bench measured the phase check's bounds, which its model run does not read, and the ``blocks`` bench counted the trim neighbours twice, once for trim_pull and once for the parameter set. Each is run once where it is used. The ``margin`` bench at tt went from 280 to 171 CPU-seconds (``signoff sim``), and the CI runs of 1b8730e and 78a9457, which added the spur, the jitter estimate and the drawn divider, took 192.9 and 197.0 CPU-minutes against 214.7 before.
 
 CI's wall time set by one bench's chain of runs
-   Each bench ran its ngspice runs one after another, so the ``blocks`` bench at tt took 26 minutes for 2690 CPU-seconds on a loaded host, and CI took 4064 s although the machine had 8 cores. A bench now runs the runs that do not need each other's figures side by side, on at most four single-threaded ngspice processes (``WORKERS`` in ``sim/bench.py``), and the tuning table, the longest single run at 574 s, is split into one run per control voltage, each with its own first settle. Transient decks without a noise analysis are solved with KLU, which printed the same figures for the trim, tuning curve and pump load decks at tt and took 1 to 12 % less CPU time. With these changes ``signoff sim`` at tt, with both benches started together on a quiet host, gave ``blocks`` in 12.8 minutes and 1548 CPU-seconds and ``loop`` in 9.5 minutes and 714 CPU-seconds. Most of the fall in CPU time is the host's lighter load. The split table moved bank_high from 4.7093 to 4.7133 GHz and band_overlap from 369.9 to 365 % at tt, and every other row of the two benches printed the same figure to three digits or moved by under 2 %.
+   Each bench ran its ngspice runs one after another, so the ``blocks`` bench at tt took 26 minutes for 2690 CPU-seconds on a loaded host, and CI took 4064 s although the machine had 8 cores. A bench now runs the runs that do not need each other's figures side by side, on at most four single-threaded ngspice processes (``WORKERS`` in ``sim/bench.py``), and the tuning table, the longest single run at 574 s, is split into one run per control voltage, each with its own first settle. Transient decks without a noise analysis are solved with KLU, which printed the same figures for the trim, tuning curve and pump load decks at tt and took 1 to 12 % less CPU time. With these changes ``signoff sim`` at tt, with both benches started together on a quiet host, gave ``blocks`` in 12.8 minutes and 1548 CPU-seconds and ``loop`` in 9.5 minutes and 714 CPU-seconds. Most of the fall in CPU time is the host's lighter load. The split table moved bank_high from 4.7093 to 4.7133 GHz and band_overlap from 369.9 to 365 % at tt, and every other row of the two benches printed the same figure to three digits or moved by under 2 %. The runs side by side multiply with signoff's own benches, so a bench's wall time follows the whole machine's load. On a host at load 24 a later CI run, of a bias block that has not landed, took 46 minutes for ``blocks`` at tt and stopped ``loop`` at its 30-minute limit at every corner, so the two limits were raised to 80 and 45 minutes.
 
 Reference spur
 --------------
