@@ -128,9 +128,12 @@ def model_figures(bench, values):
         bench.progress(f"no relock without a search: {error}")
     else:
         bench.figure("relock_us", relock)
+        bench.figure("relock_long_standby_us", analysis.drooped_relock_us(cases))
         worst = max(cases, key=lambda case: case.relock_s)
-        bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction}, settling "
-                       f"{worst.settle_s * 1e6:.3f} us after {loop.oscillator_start_s * 1e6:.3f} us of oscillator start")
+        release = worst.relock_s - worst.settle_s
+        bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction} from the {worst.start} "
+                       f"level, settling {worst.settle_s * 1e6:.3f} us after the release, {release * 1e6:.3f} us "
+                       f"after the wake write")
         try:
             bench.figure("wake_to_output_us", analysis.wake_to_output_us(cases, loop))
         except ValueError as error:

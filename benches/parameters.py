@@ -32,7 +32,8 @@ KEYS = ["corner", "divide", "band", "tuning_vctrl_v", "tuning_frequency_hz", "ba
         "c1_f", "c2_f", "vmid_v", "vctrl_low_v", "vctrl_high_v", "bias_wake_s",
         "oscillator_start_s", "drift_hz", "trim_amplitude_v", "trim_amp_high",
         "amp_high_threshold_v", "trim_code", "table_trim_code", "trim_pull_hz", "temperature_c",
-        "phase_bound_lead_s", "phase_bound_lag_s", "pump_pulse_age_s", "pump_up_factor", "pump_down_factor"]
+        "phase_bound_lead_s", "phase_bound_lag_s", "pump_pulse_age_s", "pump_up_factor", "pump_down_factor",
+        "standby_vctrl_v"]
 
 
 def deck(name, **values):
@@ -295,6 +296,13 @@ class Collector:
             return
         self.set("bias_wake_s", figures["bias_wake_s"])
 
+    # vctrl after a long standby at 125 C, the DC point of the standby state
+    def standby_level(self):
+        figures, _ = self.run("standby_vctrl", deck("standby_vctrl.sp", band=self.values["band"], trim=self.trim))
+        level, corner_level = required(figures, "standby_vctrl_v", "standby_vctrl_corner_v")
+        self.bench.figure("standby_vctrl_corner_v", corner_level)
+        self.set("standby_vctrl_v", level)
+
     # bounds of the lock check on either side, from its own bench
     def phase_check(self):
         try:
@@ -334,6 +342,8 @@ class Collector:
                 beside += [lambda: self.attempt(self.phase_check, "phase_bound_lead_s"),
                            lambda: self.attempt(self.wake, "bias_wake_s")]
             found, *_ = self.bench.together(search, *beside)
+            if found and standby:
+                self.attempt(self.standby_level, "standby_vctrl_v")
             if found:
                 self.bench.together(lambda: self.attempt(self.pump_load, "pump_current_a"),
                                     lambda: self.attempt(lambda: self.tuning(drift=standby), "tuning_frequency_hz"),
@@ -391,6 +401,7 @@ def parameter_set(bench, band, trim, controls, table, prefix="model", table_trim
     bench.together(held, curve,
                    lambda: collector.attempt(collector.pump_load, "pump_current_a"),
                    lambda: collector.attempt(collector.wake, "bias_wake_s"),
+                   lambda: collector.attempt(collector.standby_level, "standby_vctrl_v"),
                    lambda: collector.attempt(collector.phase_check, "phase_bound_lead_s"))
     values = dict(collector.values)
     values["failures"] = dict(collector.failures)

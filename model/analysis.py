@@ -27,6 +27,7 @@ TRIM_SETTLE_CYCLES = 8
 BIAS_WAIT_CYCLES = 96
 LOCK_WINDOW_REFERENCES = 128
 TRIM_DECISIONS = 8
+WAKE_WAIT_CYCLES = 16
 
 
 class LoopFigures(NamedTuple):
@@ -39,6 +40,7 @@ class LoopFigures(NamedTuple):
 class RelockCase(NamedTuple):
     reference_hz: float
     direction: str
+    start: str
     band: int
     phase_error_s: float
     settle_s: float
@@ -208,13 +210,26 @@ def standby_measured(parameters, names=("bias_wake_s", "drift_hz")):
         raise ValueError(f"the parameter set has no {', '.join(missing)}")
 
 
+def wake_times_s(reference_hz, wait_cycles=WAKE_WAIT_CYCLES):
+    """(en, release) after the clock edge that takes the wake write.
+
+    The controls leave the logic on the reference's falling edge, so en rises a logic cycle and
+    half a reference period after that edge, and the release WAKE_TIME + 1 logic cycles after en.
+    """
+    logic = LOGIC_DIVIDE / reference_hz
+    half = 0.5 / reference_hz
+    return logic + half, (wait_cycles + 2) * logic + half
+
+
 def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=RELOCK_PHASE_ERRORS_S,
                  run_s=RELOCK_RUN_S, progress=None):
-    """Relock from standby across the temperature range, both ways, at each reference and phase error.
+    """Relock from the wake write across the temperature range, both ways, at each reference and phase error.
 
-    The bias block stays on in standby, so the wake waits for the oscillator's start alone.
+    The bias block stays on in standby, so the wake waits for the oscillator's start alone. Nothing
+    holds vctrl in standby: after a short one it is at the lock point held on C1, after a long one
+    at the level that the leakage leaves it at 125 C.
     """
-    standby_measured(parameters, ("drift_hz",))
+    standby_measured(parameters, ("drift_hz", "standby_vctrl_v"))
     bounded = all(getattr(parameters, name) is not None for name in parameter_set.PHASE_BOUNDS)
     cases = []
     shifts = {"cold_to_hot": (-parameters.drift_hz / 2, parameters.drift_hz / 2),
@@ -223,23 +238,28 @@ def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=
         target = parameters.divide * reference
         band = relock_band(parameters, reference)
         curve = band_curve(parameters, band)
+        enable, release = wake_times_s(reference)
+        if parameters.oscillator_start_s > release - enable:
+            raise ValueError(f"the oscillator starts in {parameters.oscillator_start_s * 1e9:.1f} ns, after the "
+                             f"wake's {(release - enable) * 1e9:.1f} ns wait")
         for direction, (start, end) in shifts.items():
 
-            # Lock point at the first extreme, held on C1 through standby
-            vctrl = curve.lock_point(target - start)
-            for phase_error in phase_errors_s:
-                settle, trace = relock_settle(parameters, reference, vctrl, phase_error, end, band, run_s,
-                                              with_trace=True)
-                total = parameters.oscillator_start_s + settle
-                output = None
-                if bounded:
-                    clean = first_clean_window(parameters, trace)
-                    output = math.inf if clean is None else parameters.oscillator_start_s + clean
-                cases.append(RelockCase(reference, direction, band, phase_error, settle, total, output))
-                if progress:
-                    shown = "" if output is None else f", output {output * 1e6:.3f} us"
-                    progress(f"relock {reference / 1e6:g} MHz {direction} band {band} "
-                             f"phase error {phase_error * 1e9:+.1f} ns: {total * 1e6:.3f} us{shown}")
+            # Lock point at the first extreme held on C1, or the level of a long standby
+            starts = {"held": curve.lock_point(target - start), "drooped": parameters.standby_vctrl_v}
+            for name, vctrl in starts.items():
+                for phase_error in phase_errors_s:
+                    settle, trace = relock_settle(parameters, reference, vctrl, phase_error, end, band, run_s,
+                                                  with_trace=True)
+                    total = release + settle
+                    output = None
+                    if bounded:
+                        clean = first_clean_window(parameters, trace)
+                        output = math.inf if clean is None else release + clean
+                    cases.append(RelockCase(reference, direction, name, band, phase_error, settle, total, output))
+                    if progress:
+                        shown = "" if output is None else f", output {output * 1e6:.3f} us"
+                        progress(f"relock {reference / 1e6:g} MHz {direction} {name} at {vctrl:.3f} V band {band} "
+                                 f"phase error {phase_error * 1e9:+.1f} ns: {total * 1e6:.3f} us{shown}")
     return cases
 
 
@@ -251,13 +271,18 @@ def worst_time(seconds):
 
 
 def relock_us(parameters, **options):
-    """(worst relock time in us, cases)."""
+    """(worst relock time from the wake write in us, cases)."""
     cases = relock_cases(parameters, **options)
     return worst_time(case.relock_s for case in cases) * 1e6, cases
 
 
+def drooped_relock_us(cases):
+    """Worst relock time from the wake write in us over the cases that start after a long standby."""
+    return worst_time(case.relock_s for case in cases if case.start == "drooped") * 1e6
+
+
 def wake_to_output_us(cases, parameters):
-    """Worst time from the wake to out_en over the relock cases, in us.
+    """Worst time from the wake write to out_en over the relock cases, in us.
 
     out_en follows the first whole lock window after the release with every pair within the
     phase check's bounds, so a case without such a window gives an infinite time.
@@ -424,6 +449,7 @@ def main(argv=None):
     print(f"bandwidth_mhz = {bandwidth:.4g}")
     print(f"phase_margin_deg = {margin:.4g}")
     print(f"relock_us = {relock:.4g}")
+    print(f"relock_long_standby_us = {drooped_relock_us(cases):.4g}")
     if wake_to_output is not None:
         print(f"wake_to_output_us = {wake_to_output:.4g}")
     if cold_lock is not None:

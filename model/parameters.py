@@ -26,7 +26,9 @@ OPTIONAL = STANDBY + TRANSIENT + ("band_vctrl_v", "band_frequency_hz", "trim_amp
 # Newer keys, read as null where an older set lacks them. A run that needs one refuses the set.
 PHASE_BOUNDS = ("phase_bound_lead_s", "phase_bound_lag_s")
 TRIM = ("trim_code", "table_trim_code", "trim_pull_hz")
-LATER = PHASE_BOUNDS + TRIM + ("temperature_c",)
+# vctrl after a long standby at 125 C
+WAKE = ("standby_vctrl_v",)
+LATER = PHASE_BOUNDS + TRIM + WAKE + ("temperature_c",)
 PHASE_BOUND_RANGE_S = (10e-12, 1e-9)
 PULSE = ("pump_pulse_age_s", "pump_up_factor", "pump_down_factor")
 PULSE_FACTOR_RANGE = (0.3, 1.5)
@@ -62,6 +64,7 @@ class Parameters:
     table_trim_code: int | None = None
     trim_pull_hz: float | None = None
     temperature_c: float | None = None
+    standby_vctrl_v: float | None = None
     pump_pulse_age_s: tuple | None = None
     pump_up_factor: tuple | None = None
     pump_down_factor: tuple | None = None
@@ -201,6 +204,8 @@ def from_dict(data):
     for name in ("trim_code", "table_trim_code"):
         if values[name] is not None:
             values[name] = _integer(name, data[name], 0, TRIM_CODES - 1)
+    if values["standby_vctrl_v"] is not None and not -0.1 <= values["standby_vctrl_v"] <= 2.0:
+        raise ValueError(f"standby_vctrl_v: {values['standby_vctrl_v']} V is outside the supply")
     if values["temperature_c"] is not None and not -60 <= values["temperature_c"] <= 150:
         raise ValueError(f"temperature_c: {values['temperature_c']} C is not a corner temperature")
 

@@ -320,11 +320,57 @@ def test_band_and_trim_tables():
 
 
 # Relock
-def test_relock_without_drift_is_oscillator_start():
+def held_lock_point(loop_parameters, reference=REFERENCE):
+    band = analysis.relock_band(loop_parameters, reference)
+    return loop.band_curve(loop_parameters, band).lock_point(loop_parameters.divide * reference)
+
+
+def test_wake_times_from_the_write():
+    # tests/logic/tb_standby.sv checks the RTL's en and release at these times, 8 ns reference, WAKE_TIME 6
+    assert analysis.wake_times_s(125e6, 6) == pytest.approx((20e-9, 132e-9), abs=1e-15)
+    assert analysis.wake_times_s(125e6) == pytest.approx((20e-9, 292e-9), abs=1e-15)
+    assert analysis.wake_times_s(62.5e6, 6) == pytest.approx((40e-9, 264e-9), abs=1e-15)
+
+
+def test_relock_without_drift_is_the_wake_wait():
     loop_parameters = case(drift_hz=0.0, pump_offset_s=0.0)
+    loop_parameters = loop_parameters.replace(standby_vctrl_v=held_lock_point(loop_parameters))
     worst, cases = analysis.relock_us(loop_parameters, references_hz=(REFERENCE,), phase_errors_s=(0.0,), run_s=2e-6)
-    assert len(cases) == 2
-    assert worst == pytest.approx(0.2 + 1e6 / REFERENCE, abs=1e-3)
+    assert len(cases) == 4
+    assert {item.start for item in cases} == {"held", "drooped"}
+    assert worst == pytest.approx(0.292 + 1e6 / REFERENCE, abs=1e-3)
+
+
+def test_relock_after_a_long_standby():
+    near = case(standby_vctrl_v=held_lock_point(case()))
+    far = case(standby_vctrl_v=0.3)
+    _, near_cases = analysis.relock_us(near, references_hz=(REFERENCE,), phase_errors_s=(0.0,))
+    worst, far_cases = analysis.relock_us(far, references_hz=(REFERENCE,), phase_errors_s=(0.0,))
+    assert analysis.drooped_relock_us(far_cases) > analysis.drooped_relock_us(near_cases) + 0.1
+    assert worst == pytest.approx(analysis.drooped_relock_us(far_cases))
+
+    # The held cases are the same whatever the standby level
+    held = sorted(item.relock_s for item in near_cases if item.start == "held")
+    assert held == pytest.approx(sorted(item.relock_s for item in far_cases if item.start == "held"))
+
+
+def relock_case(start, relock_s):
+    return analysis.RelockCase(REFERENCE, "cold_to_hot", start, 13, 0.0, relock_s - 0.3e-6, relock_s, None)
+
+
+def test_long_standby_relock_takes_the_worst_drooped_case():
+    cases = [relock_case("drooped", 1.0e-6), relock_case("drooped", 1.5e-6), relock_case("held", 3.0e-6)]
+    assert analysis.drooped_relock_us(cases) == pytest.approx(1.5)
+    assert analysis.drooped_relock_us(cases[::-1]) == pytest.approx(1.5)
+    with pytest.raises(ValueError, match="no case"):
+        analysis.drooped_relock_us([relock_case("held", 1.0e-6)])
+
+
+def test_relock_needs_the_standby_level_and_a_started_oscillator():
+    with pytest.raises(ValueError, match="standby_vctrl_v"):
+        analysis.relock_us(case(standby_vctrl_v=None))
+    with pytest.raises(ValueError, match="after the wake"):
+        analysis.relock_us(case(oscillator_start_s=0.3e-6), references_hz=(REFERENCE,))
 
 
 def test_relock_leaves_out_the_bias_wake():
@@ -578,12 +624,13 @@ def test_no_clean_window_and_no_bounds():
 
 def test_wake_to_output_of_a_clean_relock():
     loop_parameters = case(drift_hz=0.0, pump_offset_s=0.0)
+    loop_parameters = loop_parameters.replace(standby_vctrl_v=held_lock_point(loop_parameters))
     _, cases = analysis.relock_us(loop_parameters, references_hz=(REFERENCE,), phase_errors_s=(0.0,), run_s=2e-6)
-    assert analysis.wake_to_output_us(cases, loop_parameters) == pytest.approx(0.2 + 128e6 / REFERENCE, abs=1e-6)
+    assert analysis.wake_to_output_us(cases, loop_parameters) == pytest.approx(0.292 + 128e6 / REFERENCE, abs=1e-6)
 
     # A 2 ns start delays the window by the pairs it spoils
     _, late = analysis.relock_us(case(), references_hz=(REFERENCE,), phase_errors_s=(2e-9,))
-    assert analysis.wake_to_output_us(late, case()) > 0.2 + 129e6 / REFERENCE
+    assert analysis.wake_to_output_us(late, case()) > 0.292 + 129e6 / REFERENCE
     with pytest.raises(ValueError, match="phase_bound_lead_s"):
         analysis.wake_to_output_us(cases, case(phase_bound_lead_s=None))
 
@@ -629,6 +676,7 @@ def test_model_figures_print_wake_to_output_beside_relock():
     bench = FigureBench()
     model_figures(bench, values)
     assert bench.figures["wake_to_output_us"] > bench.figures["relock_us"] > 0
+    assert 0 < bench.figures["relock_long_standby_us"] <= bench.figures["relock_us"]
 
     # Without the bounds the relock stays and the wake-to-output time is left out with a note
     bench = FigureBench()

@@ -34,6 +34,7 @@ module tb_standby;
     realtime     div_rise_time = -1.0;
     realtime     cp_rise_time = -1.0;
     realtime     preset_fall_time = -1.0;
+    realtime     wake_write_time = -1.0;
     logic        pfd_rise_on_ref_fall = 1'b0;
     logic        watch_wake = 1'b0;
     logic        searched_in_wake = 1'b0;
@@ -187,7 +188,14 @@ module tb_standby;
         $display("waking");
         watch_wake = 1'b1;
         write_register(4'h0, 16'h0000);
+        wake_write_time = clk_rise_time;
         wait_lock("after the wake");
+        $display("wake: en %0.1f ns and release %0.1f ns after the write's clock edge",
+                 (en_rise_time - wake_write_time) / 1000.0, (pfd_rise_time - wake_write_time) / 1000.0);
+        check(en_rise_time - wake_write_time == 2.5 * REF_PERIOD,
+              "wake: en a logic cycle and half a reference period after the write");
+        check(pfd_rise_time - wake_write_time == (WAKE_WAIT + 2) * 2 * REF_PERIOD + 0.5 * REF_PERIOD,
+              "wake: release WAKE_TIME + 1 logic cycles after en");
         watch_wake = 1'b0;
         check_release("wake");
         check(cp_rise_time == pfd_rise_time, "wake: pump enabled on the release");
