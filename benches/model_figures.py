@@ -128,10 +128,10 @@ def model_figures(bench, values):
         bench.progress(f"no relock without a search: {error}")
     else:
         bench.figure("relock_us", relock)
-        bench.figure("relock_long_standby_us", analysis.drooped_relock_us(cases))
+        bench.figure("relock_long_standby_us", analysis.long_standby_relock_us(cases))
         worst = max(cases, key=lambda case: case.relock_s)
         release = worst.relock_s - worst.settle_s
-        bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction} from the {worst.start} "
+        bench.progress(f"worst relock {worst.reference_hz / 1e6:g} MHz {worst.direction} from the {worst.start.replace('_', ' ')} "
                        f"level, settling {worst.settle_s * 1e6:.3f} us after the release, {release * 1e6:.3f} us "
                        f"after the wake write")
         try:

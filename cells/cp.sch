@@ -426,3 +426,13 @@ T {integral path, zero} 3480 40 0 0 0.2 0.2 {}
 T {near 1 MHz, scaled} 3480 60 0 0 0.2 0.2 {}
 T {with trim} 3480 80 0 0 0.2 0.2 {}
 T {turns trim off} 3620 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} -240 220 0 0 {name=l59 sig_type=std_logic lab=enb}
+T {Standby keeper} 300 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 600 0 0 {name=Mkeep W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 570 0 1 {name=l60 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 400 600 0 0 {name=l61 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 440 630 0 1 {name=l62 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 440 600 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {holds vctrl at vmid while the pump is off;} 480 560 0 0 0.2 0.2 {}
+T {long and narrow, so its load on the} 480 580 0 0 0.2 0.2 {}
+T {vmid tap stays small} 480 600 0 0 0.2 0.2 {}

@@ -89,7 +89,7 @@ Analog loop, ``pll_analog``. The codes and controls swing between vss and vdd.
      - low powers down the oscillator, divide-by-two, buffers and comparators
    * - cp_en
      - in
-     - pump enable, low in standby
+     - pump enable, low in standby; while it is low the pump's keeper holds vctrl at vmid
    * - preset
      - in
      - high drives vctrl to vmid through the pump's replica amplifier
@@ -292,7 +292,7 @@ When the reference lies beyond the bank, the decision goes to FAIL and STATUS [5
 Standby
 -------
 
-Write CONTROL [0] = 1 to enter standby and 0 to wake. In standby the oscillator, divide-by-two, buffers, comparators and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so a wake with valid codes waits WAKE_TIME for the amplitude, releases the detector, divider and pump together on a reference edge, skips the search and claims lock through the phase check. A wake without valid codes runs the whole start-up from the bias wait.
+Write CONTROL [0] = 1 to enter standby and 0 to wake. In standby the oscillator, divide-by-two, buffers, comparators and pump are off, the band and trim codes are held, and the detector and divider are held in reset. The bias block stays on, so a wake with valid codes waits WAKE_TIME for the amplitude, releases the detector, divider and pump together on a reference edge, skips the search and claims lock through the phase check. A wake without valid codes runs the whole start-up from the bias wait. While ``cp_en`` is low, a keeper in the pump holds vctrl at vmid, so a standby of any length leaves vctrl between the lock point and vmid, and at vmid within 1.5 mV after a long one at 125 C (``benches/standby_vctrl.sp``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -317,13 +317,13 @@ Write CONTROL [0] = 1 to enter standby and 0 to wake. In standby the oscillator,
      - 1.204
      - 0.884
      - same run
-   * - Relock row, standby at one temperature end and wake at the other (us)
-     - 1.15
-     - 1.48
-     - 0.92
-     - ``blocks`` bench, model
+   * - Relock row, from the wake write, standby at one temperature end and wake at the other (us)
+     - 1.438
+     - 1.771
+     - 1.221
+     - ``blocks`` bench, model, ``signoff sim`` at each corner
 
-The transistor wake uses the codes that the run finds, runs a standby of 48 ns and wakes with the WAKE_TIME of 16 logic cycles. Its figure therefore includes that wait and no temperature change. The relock row comes from the model with the run's own parameters, includes the oscillator's drift between the temperature ends and leaves out WAKE_TIME. The transistor wake did not start from a settled lock, and its vctrl entered standby 3 to 14 mV from the lock point.
+The transistor wake uses the codes that the run finds, runs a standby of 48 ns and wakes with the WAKE_TIME of 16 logic cycles. Its figure therefore includes that wait and no temperature change. The relock row comes from the model with the run's own parameters, counts from the clock edge that takes the wake write (the release follows 292 ns later at 125 MHz), includes the oscillator's drift between the temperature ends, and starts from the held lock point and from the standby level. The transistor wake did not start from a settled lock, and its vctrl entered standby 3 to 14 mV from the lock point.
 
 Results
 -------
@@ -394,12 +394,18 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
      - 68.9
      - 63.3
      - ``blocks``, model
-   * - relock (us)
+   * - relock (us), from the wake write
      - at most 2
-     - 1.14
-     - 1.47
-     - 0.92
-     - ``blocks``, model
+     - 1.438
+     - 1.771
+     - 1.221
+     - ``blocks``, model, from the held lock point and the standby level
+   * - relock_long_standby (us)
+     - at most 2
+     - 1.413
+     - 1.660
+     - 1.188
+     - ``blocks``, model, from the standby level at 125 C
    * - cold_lock_stretch (us)
      - at most 15, stretch
      - 10.30

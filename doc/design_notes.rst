@@ -195,6 +195,9 @@ Up source out of headroom at vctrl 1.40 V
 
    The up switches were widened to 32 um, which drop 61 to 77 mV and leave the source 0.22 V, and the trim was given two units with twice the integrator capacitor, so it has range without a faster integral path. A source twice as wide (Vdsat 0.125 V) was also tried and moved no figure by more than 0.05 %. Over 34 crossings of process, supply, temperature and passives the largest mismatch is now 0.55 %, at vctrl 0.35 V at ff, 125 C, 1.71 V, and 0.41 % at 1.40 V there (``cp_match`` single window per crossing, schematic). The deck's hot case repeats the window at 125 C and 1.71 V at every corner. The trim's larger capacitor slows the preset from 0.49 to 0.71 us at tt and from 0.22 to 0.40 us at ff (``cp_preset``, schematic), while ss, the slowest, went from 2.51 to 2.37 us. The ``pfdcp`` bench gives 13.3 ps at tt over 12 samples (14.4 ps before, schematic).
 
+vctrl at ground after a long standby at 125 C
+   Nothing held vctrl with the pump off, and the leakage of the pump, varactors and filters took it to 3 to 5 mV, from which the model relocked in 2.164 us at ss. A keeper from vmid, on while ``cp_en`` is low, now holds it at vmid (relock attempts 7 and 8).
+
 Static phase error 22 ps at tt
    Each output pulse ended on its own flip-flop's reset-to-output delay. Both outputs were gated by the shared reset.
 

@@ -304,8 +304,8 @@ Every case of this review is listed, with what is fixed and what is not. A case 
    * - D34
      - vctrl's leakage in standby is neither measured nor modelled; with vctrl lowered 200 and 400 mV during standby, a wake at ss from -40 to 125 C reaches 100 ppm in 1.98 and 2.09 us.
      - Serious
-     - Not fixed yet.
-     - No test yet. ``make standby`` measures the standby current on transistors, not the droop.
+     - As D45.
+     - As D45.
    * - D35
      - CI failed on a loaded machine: ``blocks`` at tt ran past its 45 minutes and ``loop`` past its 30.
      - Serious
@@ -359,8 +359,8 @@ Every case of this review is listed, with what is fixed and what is not. A case 
    * - D45
      - Measuring the standby droop does not bound it: the junction and switch leakage on C1 can move vctrl near a rail in 10 ms at 125 C.
      - Serious
-     - Not fixed yet.
-     - No test yet.
+     - A keeper in the pump holds vctrl at vmid while ``cp_en`` is low.
+     - Rows relock and relock_long_standby (``blocks``, model), from the held lock point and the standby level at 125 C on transistors.
    * - D46
      - A wake on the whole transistor loop in d_cosim costs over an hour a case.
      - Serious

@@ -63,6 +63,8 @@ One corner's parameters are a JSON object, all in SI units. ``model/corners.json
      - bias settling after ``en``, then the time to 10 % of the final tank amplitude
    * - ``drift_hz``
      - frequency of the chosen band at vmid at 125 C minus that at -40 C
+   * - ``standby_vctrl_v``
+     - vctrl at the DC point of the standby state at 125 C, where a long standby leaves it (``benches/standby_vctrl.sp``)
    * - ``temperature_c``
      - the corner's temperature, at which the curves were measured
    * - ``trim_code``, ``table_trim_code``
@@ -116,9 +118,13 @@ Interface
    * - ``analysis.bandwidth_mhz(parameters)``, ``analysis.phase_margin_deg(parameters)``
      - the worst figure and all points at both gains
    * - ``analysis.relock_us(parameters)``
-     - the worst relock time and every case
+     - the worst relock time from the wake write and every case
+   * - ``analysis.long_standby_relock_us(cases)``
+     - the worst relock time over the cases that start from ``standby_vctrl_v``
+   * - ``analysis.wake_times_s(reference_hz, wait_cycles=16)``
+     - ``en`` and the release after the clock edge that takes the wake write
    * - ``analysis.wake_to_output_us(cases, parameters)``
-     - the worst time from the wake to ``out_en`` over the relock cases
+     - the worst time from the wake write to ``out_en`` over the relock cases
    * - ``analysis.band_search(parameters, reference_hz, frequency_shift_hz=0)``
      - band left by the search and the last decision, and the time they took
    * - ``analysis.cold_lock_us(parameters)``
@@ -127,16 +133,16 @@ Interface
 Controls
 --------
 
-The preset switch is taken as ideal, so both capacitors sit at ``vmid_v`` while the preset is asserted. A detector reset clears the detector and any pulse in flight, and the pump delivers no charge while it is asserted. A divider reset holds the count two div2 cycles short of a feedback edge, with ``fb``, ``q4`` and ``q8`` low as in ``tspc_div16``, so the first feedback edge comes 4 oscillator cycles after the release. Standby stops the oscillator, the pump and the detector and sets vctrl equal to the voltage on C1, which then holds. ``hold_reference(start, end)`` drops every reference edge between two times, as a reference held low or high, while the oscillator and divider run on. The oscillator runs again at once on release, so the start-up time must be added by the caller, as the relock figure does.
+The preset switch is taken as ideal, so both capacitors sit at ``vmid_v`` while the preset is asserted. A detector reset clears the detector and any pulse in flight, and the pump delivers no charge while it is asserted. A divider reset holds the count two div2 cycles short of a feedback edge, with ``fb``, ``q4`` and ``q8`` low as in ``tspc_div16``, so the first feedback edge comes 4 oscillator cycles after the release. Standby stops the oscillator, the pump and the detector and sets vctrl equal to the voltage on C1, which then holds. In the circuit the pump's keeper then takes vctrl to vmid over a few microseconds, so a relock starts between that lock point and ``standby_vctrl_v``, and the relock cases take both ends. ``hold_reference(start, end)`` drops every reference edge between two times, as a reference held low or high, while the oscillator and divider run on. The oscillator runs again at once on release, so the caller adds the wake's wait, as the relock figure does.
 
 Loop figures
 ------------
 
 The open-loop gain is ``G(s) = (Ip / 2 pi) Z(s) 2 pi Kvco / (N s) exp(-s T / 2)``, with ``Z`` the filter impedance and ``T`` the reference period, taken at 125 MHz. The crossover is where ``|G|`` is 1. The bandwidth is the -3 dB point of ``G / (1 + G)``, searched above its peaking. The phase margin is taken at the crossover and includes the delay. Both are worked out at the lowest and highest oscillator gain inside the vctrl window. The bandwidth figure is whichever of the four frequencies lies furthest outside the 1.5 to 4.5 MHz window, or nearest its edge when all are inside. The phase margin figure is the lower one.
 
-Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The bias block stays on in standby, so the relock time is ``oscillator_start_s`` plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does.
+Relock from standby is run for a 120 MHz and a 125 MHz reference, in the band nearest the target at vmid. The loop is locked at one temperature extreme, with the curve shifted by half the drift, and wakes at the other extreme. Each case starts from two levels: the lock point held on C1, as after a short standby, and ``standby_vctrl_v``, where a long standby at 125 C leaves vctrl. The divider is released on a reference edge with a phase error of 0, plus and minus 1 ns and plus and minus 2 ns. The bias block stays on in standby, so the wake waits WAKE_TIME (16 logic cycles) for the amplitude alone, and the oscillator must start within it. The release comes 18 logic cycles and half a reference period after the clock edge that takes the wake write (292 ns at 125 MHz), and ``tests/logic/tb_standby.sv`` checks this count on the RTL. The relock time is that delay plus the time from release until the mean frequency over each reference period stays within 100 ppm of 32 times the reference. The run must hold that for at least its second half, and it is doubled until it does.
 
-The wake-to-output time of each relock case is ``oscillator_start_s`` plus the end of the first whole lock window of 128 reference cycles after the release in which every pair lies within the phase check's bounds. The logic restarts its window at every pair outside the bounds, so the window is the first run of 128 such pairs in a row, and a pair that does not close counts as outside. This is when ``out_en`` rises.
+The wake-to-output time of each relock case is the release delay plus the end of the first whole lock window of 128 reference cycles after the release in which every pair lies within the phase check's bounds. The logic restarts its window at every pair outside the bounds, so the window is the first run of 128 such pairs in a row, and a pair that does not close counts as outside. This is when ``out_en`` rises.
 
 Cold lock adds ``bias_wake_s``, the trims and the band search ahead of the settling. The two trims take four decisions each, each of ``oscillator_start_s`` unless you give another step time. The band search runs with vctrl preset to vmid and counts feedback edges, with two fractional bits, in windows of the logic clock at half the reference. The upper four bits take 64 cycles each at the power-up trim, where the band table was measured, and give the centre band (the code with its last bit set). After the retrim, the last decision counts the centre and then its neighbour towards the target for 256 cycles each at the kept trim, with its pull, and the nearer count wins. The loop then settles from vmid with zero phase error on that band at the kept trim. When the lock point lies outside the vctrl window, the band is stepped once towards it and the settling is run again. The figure is the worst of both references and both temperature extremes. A reference beyond the bank stops the run with an error that names the band where the search ended.
 
@@ -148,4 +154,4 @@ Run the model on a corner of the corners file, or on any single parameter set::
    python3 -m model.loop --corner tt
    python3 -m model.loop tests/cases/loop_parameters.json
 
-Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg``, ``relock_us`` and ``cold_lock_us`` are the judged figures, ``wake_to_output_us`` is printed beside ``relock_us`` where the set has the phase check's bounds, and the lines that start with ``model_`` give the gains and the figures at each gain. ``cold_lock_us`` is left out, with a note on stderr, for a set without a band table or without the trim keys, and ``wake_to_output_us`` for a set without the phase bounds.
+Figures are printed on stdout as ``name = number``, progress and the relock cases on stderr. Every line comes from the model. ``bandwidth_mhz``, ``phase_margin_deg``, ``relock_us``, ``relock_long_standby_us`` and ``cold_lock_us`` are the judged figures, ``wake_to_output_us`` is printed beside ``relock_us`` where the set has the phase check's bounds, and the lines that start with ``model_`` give the gains and the figures at each gain. ``cold_lock_us`` is left out, with a note on stderr, for a set without a band table or without the trim keys, and ``wake_to_output_us`` for a set without the phase bounds.

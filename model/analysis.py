@@ -245,7 +245,7 @@ def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=
         for direction, (start, end) in shifts.items():
 
             # Lock point at the first extreme held on C1, or the level of a long standby
-            starts = {"held": curve.lock_point(target - start), "drooped": parameters.standby_vctrl_v}
+            starts = {"held": curve.lock_point(target - start), "long_standby": parameters.standby_vctrl_v}
             for name, vctrl in starts.items():
                 for phase_error in phase_errors_s:
                     settle, trace = relock_settle(parameters, reference, vctrl, phase_error, end, band, run_s,
@@ -276,9 +276,9 @@ def relock_us(parameters, **options):
     return worst_time(case.relock_s for case in cases) * 1e6, cases
 
 
-def drooped_relock_us(cases):
+def long_standby_relock_us(cases):
     """Worst relock time from the wake write in us over the cases that start after a long standby."""
-    return worst_time(case.relock_s for case in cases if case.start == "drooped") * 1e6
+    return worst_time(case.relock_s for case in cases if case.start == "long_standby") * 1e6
 
 
 def wake_to_output_us(cases, parameters):
@@ -449,7 +449,7 @@ def main(argv=None):
     print(f"bandwidth_mhz = {bandwidth:.4g}")
     print(f"phase_margin_deg = {margin:.4g}")
     print(f"relock_us = {relock:.4g}")
-    print(f"relock_long_standby_us = {drooped_relock_us(cases):.4g}")
+    print(f"relock_long_standby_us = {long_standby_relock_us(cases):.4g}")
     if wake_to_output is not None:
         print(f"wake_to_output_us = {wake_to_output:.4g}")
     if cold_lock is not None:

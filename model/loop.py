@@ -550,7 +550,7 @@ class Loop:
             self.divider_phase = float(self.divide - RELEASE_CYCLES)
 
     def set_standby(self, asserted):
-        """Stop the oscillator and pump and leave vctrl on C1."""
+        """Stop the oscillator and pump and leave vctrl on C1, the short-standby end of the relock cases."""
         asserted = bool(asserted)
         if asserted and not self.standby:
             self.v_ctrl = self.v_c1

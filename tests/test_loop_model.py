@@ -337,7 +337,7 @@ def test_relock_without_drift_is_the_wake_wait():
     loop_parameters = loop_parameters.replace(standby_vctrl_v=held_lock_point(loop_parameters))
     worst, cases = analysis.relock_us(loop_parameters, references_hz=(REFERENCE,), phase_errors_s=(0.0,), run_s=2e-6)
     assert len(cases) == 4
-    assert {item.start for item in cases} == {"held", "drooped"}
+    assert {item.start for item in cases} == {"held", "long_standby"}
     assert worst == pytest.approx(0.292 + 1e6 / REFERENCE, abs=1e-3)
 
 
@@ -346,8 +346,8 @@ def test_relock_after_a_long_standby():
     far = case(standby_vctrl_v=0.3)
     _, near_cases = analysis.relock_us(near, references_hz=(REFERENCE,), phase_errors_s=(0.0,))
     worst, far_cases = analysis.relock_us(far, references_hz=(REFERENCE,), phase_errors_s=(0.0,))
-    assert analysis.drooped_relock_us(far_cases) > analysis.drooped_relock_us(near_cases) + 0.1
-    assert worst == pytest.approx(analysis.drooped_relock_us(far_cases))
+    assert analysis.long_standby_relock_us(far_cases) > analysis.long_standby_relock_us(near_cases) + 0.1
+    assert worst == pytest.approx(analysis.long_standby_relock_us(far_cases))
 
     # The held cases are the same whatever the standby level
     held = sorted(item.relock_s for item in near_cases if item.start == "held")
@@ -358,12 +358,12 @@ def relock_case(start, relock_s):
     return analysis.RelockCase(REFERENCE, "cold_to_hot", start, 13, 0.0, relock_s - 0.3e-6, relock_s, None)
 
 
-def test_long_standby_relock_takes_the_worst_drooped_case():
-    cases = [relock_case("drooped", 1.0e-6), relock_case("drooped", 1.5e-6), relock_case("held", 3.0e-6)]
-    assert analysis.drooped_relock_us(cases) == pytest.approx(1.5)
-    assert analysis.drooped_relock_us(cases[::-1]) == pytest.approx(1.5)
+def test_long_standby_relock_takes_its_worst_case():
+    cases = [relock_case("long_standby", 1.0e-6), relock_case("long_standby", 1.5e-6), relock_case("held", 3.0e-6)]
+    assert analysis.long_standby_relock_us(cases) == pytest.approx(1.5)
+    assert analysis.long_standby_relock_us(cases[::-1]) == pytest.approx(1.5)
     with pytest.raises(ValueError, match="no case"):
-        analysis.drooped_relock_us([relock_case("held", 1.0e-6)])
+        analysis.long_standby_relock_us([relock_case("held", 1.0e-6)])
 
 
 def test_relock_needs_the_standby_level_and_a_started_oscillator():

@@ -22,7 +22,7 @@ The divide-by-two takes the tank's common mode directly, so its input bias rests
 | trim3 to trim0 | in | CMOS | tail-current trim of the oscillator core |
 | bias_en | in | CMOS | low powers down the bias block; the logic keeps it high in standby, so a wake need not wait for the bias |
 | en | in | CMOS | low powers down the oscillator, divide-by-two, buffers and comparators |
-| cp_en | in | CMOS | pump enable, low in standby |
+| cp_en | in | CMOS | pump enable, low in standby; while it is low the pump's keeper holds vctrl at vmid |
 | preset | in | CMOS | high drives vctrl to vmid through the pump's replica amplifier |
 | pfd_rst_n | in | CMOS | low holds the phase detector in reset |
 | div_rst_n | in | CMOS | low holds the divide-by-16 in reset, released synchronously |
@@ -94,7 +94,7 @@ Lock is claimed after one lock window in which no reference cycle had `phase_hig
 
 The reference-loss check runs only while tracking. When the reference stops, it clears `cp_en` and `out_en` and sets STATUS [11]. When the reference returns, the sequencer goes through WAKE as after standby, with the detector and divider held in reset and released together with the pump, and it runs no search. Lock is then claimed again through the phase check.
 
-Standby can be requested in every state. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. A standby during a trim puts the trim back to the power-up code 8, and a standby during the search or the decision puts the band back to the last chosen band. The bias block stays on, so a wake with valid codes waits only for the amplitude, then releases them together and skips the search. A wake without valid codes runs the whole sequence from the bias wait. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power. It is 2.6 times the old block's 369 uW at tt, mostly in the 80 and 128 uA strings that hold the varactor biases off vdd (`make standby` at each corner on the committed design).
+Standby can be requested in every state. In standby the oscillator and pump are off, the band and trim codes are held, and the detector and divider are held in reset. A standby during a trim puts the trim back to the power-up code 8, and a standby during the search or the decision puts the band back to the last chosen band. The bias block stays on, so a wake with valid codes waits only for the amplitude, then releases them together and skips the search. A wake without valid codes runs the whole sequence from the bias wait. While `cp_en` is low, a keeper in the pump (an nfet_01v8 of W 0.42 um and L 1 um from vmid) holds vctrl at vmid, so the leakage of the pump, varactors and filters cannot take it to a rail however long the standby lasts. A long standby at 125 C leaves vctrl within 1.5 mV of vmid at tt, ss and ff (`benches/standby_vctrl.sp`, the DC point of the standby state, schematic). The keeper takes a lock point held on C1 to vmid over several microseconds, so a relock starts between the two, and the relock rows take both ends. Keeping the bias block on takes the bias wait out of every wake (logic_bench attempt 1). The table gives the supply power of the analog loop averaged 15 to 25 ns after the controls fall (`make standby`, `benches/standby.sp`, schematic). The bias block's share is the standby power less the powered-down power. It is 2.6 times the old block's 369 uW at tt, mostly in the 80 and 128 uA strings that hold the varactor biases off vdd (`make standby` at each corner on the committed design).
 
 | Corner | Standby (uW) | Powered down (uW) | Bias block (uW) |
 |---|---|---|---|
@@ -165,19 +165,19 @@ The figures are read as follows:
 | `release_to_lock_us` | the same, from the release |
 | `phase_low_us` | from the rising edge of `en` to the first reference falling edge from which `phase_high`, sampled there as the logic samples it, stays low for at least 16 samples to the end of the run |
 | `model_release_to_lock_us` | the model started from the transistor run's vctrl and first phase error at the release, at the same temperature, from this run's own parameter set |
-| `model_relock_us` | the relock row's figure from this run's own parameter set at 125 MHz only: the oscillator's start plus the settling, worst over a standby from either temperature end to the other and first phase errors of 0, 1 and 2 ns either way |
+| `model_relock_us` | the relock row's figure from this run's own parameter set at 125 MHz only: from the wake write through WAKE_TIME to 100 ppm, worst over a standby from either temperature end to the other, from the held lock point and the standby level, and first phase errors of 0, 1 and 2 ns either way |
 
 The deck checks fb every 8 reference cycles from 30 cycles after the release and stops once 20 periods in a row are within 90 ppm, or 2 us after the release. In the run below, every corner stopped on that check, 1.14 to 1.46 us after the release.
 
 The table gives the figures of one `make wake` on commit 98a1e21 (schematic with the extracted divider, and model where marked). The release after the wake gave the detector a first phase error of -2.16, -2.19 and -2.55 ns (fb early) at tt, ss and ff, and every corner relocked with the held codes and no search. The standby power agrees with `make standby` (1018, 800 and 1311 uW), which holds vctrl with a source.
 
-| Corner | Band, code | Standby (uW) | Wake to lock, transistors (us) | Release to lock, transistors (us) | phase_high low from the wake, transistors (us) | Release to lock, model from the same start (us) | Relock row at 125 MHz, model (us) | CPU, transistor run / whole run (s) |
+| Corner | Band, code | Standby (uW) | Wake to lock, transistors (us) | Release to lock, transistors (us) | phase_high low from the wake, transistors (us) | Release to lock, model from the same start (us) | Relock row at 125 MHz, model, then counted from the oscillator's start (us) | CPU, transistor run / whole run (s) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 15, 5 | 1009 | 1.428 | 1.156 | 0.992 | 0.988 | 1.092 | 3697 / 4544 |
 | ss | 9, 9 | 810 | 1.476 | 1.204 | 1.024 | 1.188 | 1.372 | 3563 / 4356 |
 | ff | 23, 3 | 1298 | 1.156 | 0.884 | 0.912 | 0.868 | 0.907 | 3036 / 3924 |
 
-The transistor wake is at one temperature, the corner's own, and its standby lasts 48 ns, so vctrl neither drifts nor droops while the loop sleeps. The model's relock includes the oscillator's drift from one temperature end to the other during standby. The transistor wake is instead measured from the rising edge of `en` and includes the 272 ns of WAKE_TIME, which the relock row leaves out. The model from the same start is faster than the transistors by 15 % at tt and by 1.3 and 1.8 % at ss and ff. At tt the transistor run's fb error was still 180 to 250 ppm 0.9 us after the release and shrank slowly, so a small difference in that slow tail moves the lock time by much.
+The transistor wake is at one temperature, the corner's own, and its standby lasts 48 ns, so vctrl neither drifts nor droops while the loop sleeps. The model's relock includes the oscillator's drift from one temperature end to the other during standby. The transistor wake is measured from the rising edge of `en` and includes the 272 ns from `en` to the release; the relock row counts from the wake write, 20 ns earlier. The model from the same start is faster than the transistors by 15 % at tt and by 1.3 and 1.8 % at ss and ff. At tt the transistor run's fb error was still 180 to 250 ppm 0.9 us after the release and shrank slowly, so a small difference in that slow tail moves the lock time by much.
 
 Note that the run does not start in a settled lock. The first fb edge came 80, 574 and 396 ps after its reference edge at tt, ss and ff, and the oscillator was still settling from its start, so the six fb periods before standby are up to 3888, 8957 and 6139 ppm from the reference. vctrl therefore entered standby 4, 3 and 14 mV from the counted lock point, which the relock also removes. Settling the lock before standby would cost about a microsecond more on transistors at each corner. The whole transistor loop took 1.9 to 2.1 CPU-seconds a simulated nanosecond in this run, with the machine loaded by other runs.
 
@@ -196,7 +196,8 @@ The table gives the figures of the CI run on a clean clone of commit 64e0b18 (`.
 | reference_spur (dBc) | at most -42 | -65.5 | -68.3 | -62.5 | `blocks`, schematic detector, pump and filter at 125 C and the worst seed, through the bench's steepest gain | met |
 | bandwidth (MHz, worst of crossover and -3 dB at the lowest and highest gain) | 1.5 to 4.5 | 1.62 | 1.59 | 4.32 | `blocks`, model | met |
 | phase_margin (deg) | at least 55 | 66.6 | 68.9 | 63.3 | `blocks`, model | met |
-| relock (us) | at most 2 | 1.14 | 1.47 | 0.92 | `blocks`, model, with `wake_to_output_us` 1.85, 1.98 and 1.74 beside it | met |
+| relock (us), from the wake write | at most 2 | 1.438 | 1.771 | 1.221 | `blocks`, model, from the held lock point and the standby level; `signoff sim` at each corner on the design of this commit, with `wake_to_output_us` 2.154, 2.279 and 2.038 beside it | met |
+| relock_long_standby (us), the project's own | at most 2 | 1.413 | 1.660 | 1.188 | `blocks`, model, from the standby level at 125 C on transistors (`benches/standby_vctrl.sp`); same runs | met |
 | cold_lock_stretch (us) | at most 15, stretch | 10.30 | 11.00 | 10.54 | `blocks`, model | met |
 | lock_typical, lock_corners (ps) | at most 100 | 9.4 | 3.6 | 18.1 | `loop`, settling run | met |
 | model_agreement (%, the gain fit) | at most 20 | 16.4 | 18.8 | 10.7 | `loop`, transistor run with the extracted divider against the model with the pump's long-pulse factors, the trace difference 7.4, 9.6 and 4.9 % beside it | met |
@@ -241,14 +242,14 @@ The table compares the rows of the `blocks`, `loop` and `pfdcp` benches at tt / 
 | chosen band | 15 / 10 / 22 | 15 / 9 / 22 |
 | bank_low, bank_high (GHz) | 3.497, 4.715 / 3.312, 4.502 / 3.701, 4.961 | 3.495, 4.709 / 3.310, 4.497 / 3.698, 4.954 |
 | band_overlap (%) | 370 / 275 / 477 | 370 / 274 / 476 |
-| cm_prediction (mV) | at most 25 | 6.74 | 5.87 | 6.88 | `blocks`, schematic with the extracted divider and held prediction | met |
+| cm_prediction (mV) | 15.9 / 9.5 / 14.1 | 16.2 / 9.6 / 14.4 |
 | div2_toggle | 2.000 / 2.000 / 2.000 | 2.000 / 2.000 / 2.000 |
 | static_phase_error (ps) | 16.2 / 24.7 / 15.8 | 16.2 / 24.7 / 15.8 |
 | bandwidth (MHz) | 1.62 / 1.55 / 4.35 | 1.63 / 1.59 / 4.32 |
-| phase_margin (deg) | at least 55 | 66.6 | 68.9 | 63.3 | `blocks`, model | met |
-| relock (us) | at most 2 | 1.14 | 1.47 | 0.92 | `blocks`, model, with `wake_to_output_us` 1.85, 1.98 and 1.74 beside it | met |
-| cold_lock_stretch (us) | at most 15, stretch | 10.30 | 11.00 | 10.54 | `blocks`, model | met |
-| lock_typical, lock_corners (ps) | at most 100 | 9.4 | 3.6 | 18.1 | `loop`, settling run | met |
+| phase_margin (deg) | 66.6 / 69.0 / 63.4 | 66.7 / 68.9 / 63.3 |
+| relock (us) | 1.15 / 1.46 / 0.93 | 1.15 / 1.48 / 0.92 |
+| cold_lock_stretch (us) | 10.26 / 11.01 / 10.51 | 10.49 / 10.99 / 10.53 |
+| lock_typical, lock_corners (ps) | 9.1 / 10.0 / 18.0 | 9.4 / 3.8 / 18.1 |
 | model_agreement (%) | 19.3 / 13.9 / 14.3 | 21.0 / 21.4 / 14.5 before the model's long-pulse factors, 16.5 / 18.9 / 10.8 with them |
 | power (mW, tt) | 9.23 | 9.27 |
 | varactor_oxide (V) | 1.851 / 1.784 / 1.920 | 1.851 / 1.784 / 1.920 |
@@ -497,7 +498,7 @@ Each cell is an xschem schematic drawn as a circuit. Wires carry the signal and 
 | `tspc_div16` | clk rst_n fb q4 q8 vdd vss | four TSPC divide-by-two stages with synchronous release | tspc_div16_count, cml2cmos_div16_chain |
 | `pfd` | ref fb rst_n up upb dn dnb vdd vss | per input one complex gate from the edge to the switch drivers, kit nand2_1 latches that hold the pulse and re-arm the input, shared reset with a reset input | pfd_reset, pfd_missing_edge |
 | `phase_check` | upb dn phase_high vdd vss | the detector's pulse (up or dn) from a kit nand2_1, sampled by a kit dfxtp_1 at the end of 14 kit nand2_1 and 2 inv_1, the gate of the detector's reset path, so phase_high reads high when the pulse outlasts its width at zero phase error by the bound | phase_check |
-| `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node and a preset to vmid | cp_match, cp_preset |
+| `cp` | up upb dn dnb ibias preset vmid en vctrl vdd vss | 500 uA current-steering pump with a replica amplifier on the dump node, a preset to vmid, and a keeper that holds vctrl at vmid while the pump is off | cp_match, cp_preset |
 | `loop_filter` | vctrl vss | 5.7 kOhm res_high_po with 58 pF, and 0.95 pF in shunt | loop_filter_values |
 | `bias` | ibias_cp ibias_div ibias_det ibias_vco vmid vref vlo vhi vb1 vb2 vb3 en vdd vss | pump, divider and detector currents of vdd over res_high_po, a 50 uA sink for the oscillator tail (`ibias_vco`) from cascoded threshold and PTAT loops, reference levels from a vdd divider, and varactor biases of threshold diodes on a threshold current into res_high_po, referred to ground, held up at start-up until their current rail runs | bias_levels, bias_wake |
 | `comp` | inp inn clk out en vdd vss | clocked comparator with a low-threshold PMOS input pair, for the amplitude and lower window levels | comp_offset, comp_levels, comp_window |
