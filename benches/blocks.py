@@ -12,6 +12,7 @@ import numpy as np
 from model import cm_predict
 from sim import measure, oscillator, tuning
 from sim.bench import Bench
+from sim.measure import MeasurementError
 
 from benches import jitter
 from benches.model_figures import compare_committed, model_figures
@@ -403,7 +404,11 @@ def main():
     bench.figure("reach_down_steps", reach["down"])
     bench.figure("reach_up_steps", reach["up"])
     if jitter.specified(bench.process, bench.vdd, bench.temperature):
-        jitter.estimate(bench, values, trim_band, code)
+        # An estimate that cannot run prints no jitter, so its rows fail as not measured
+        try:
+            jitter.estimate(bench, values, trim_band, code)
+        except MeasurementError as error:
+            bench.progress(f"no jitter estimate: {error}")
     else:
         bench.progress("no jitter estimate: the specification sets jitter at the typical process, 1.8 V and 27 C")
     margin, side = oscillator.reach_margin_steps(reach["down"], reach["up"], values["drift_hz"], pushing, step)

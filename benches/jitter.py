@@ -18,7 +18,7 @@ from model.loop import band_curve
 from sim import measure, ngspice
 from sim import phase_noise as pn
 from sim.bench import Bench
-from sim.loop_measure import with_params
+from sim.loop_measure import pump_at_lock, with_params
 from sim.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -333,6 +333,9 @@ def loop_noise(bench, values, duty, prefix="jitter"):
 .control
 set num_threads=1
 op
+let hold_current = i(vhold)
+echo pump_hold_current_a = $&hold_current
+echo pump_trim_gate_v = $&v(xcp.trim_gate)
 noise v(isense) vin {OFFSET_SWEEP} 1
 setplot noise1
 write pump.raw
@@ -346,6 +349,10 @@ echo pump_noise_points = $&noise_points
 .end
 """
     figures, _ = bench.run(f"{prefix}/pump", text)
+    hold, gate = figures.get("pump_hold_current_a"), figures.get("pump_trim_gate_v")
+    bench.progress(f"pump noise point: holding source {hold if hold is None else f'{hold * 1e6:.2f} uA'}, "
+                   f"trim gate {gate if gate is None else f'{gate:.3f} V'}")
+    pump_at_lock(hold, gate, bench.vdd)
     vectors = pn.read_raw(bench.folder / prefix / "pump" / "pump.raw")
     frequency = vectors["frequency"]
     if figures.get("pump_noise_points") != frequency.size:

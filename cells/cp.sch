@@ -436,3 +436,5 @@ C {lab_pin.sym} 440 600 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {holds vctrl at vmid while the pump is off;} 480 560 0 0 0.2 0.2 {}
 T {long and narrow, so its load on the} 480 580 0 0 0.2 0.2 {}
 T {vmid tap stays small} 480 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 170 0 0 {name=l64 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 960 -360 0 0 {name=l65 sig_type=std_logic lab=trim_gate}

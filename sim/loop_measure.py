@@ -214,3 +214,23 @@ def comparator_threshold(amplitudes, decisions, level):
     if below >= above:
         raise MeasurementError(f"decisions overlap: low at {below:.4g} V, high at {above:.4g} V")
     return float((below + above) / 2)
+
+
+# At lock the replica loop balances the sources, so the source that holds vctrl carries only
+# leakage, and the integrator that sets the trim device stays clear of both rails
+HOLD_CURRENT_LIMIT_A = 5e-6
+RAIL_MARGIN_V = 0.1
+
+
+def pump_at_lock(hold_current_a, trim_gate_v, vdd, limit_a=HOLD_CURRENT_LIMIT_A, margin_v=RAIL_MARGIN_V):
+    """Refuse a pump operating point that is not lock: a holding current over the limit either
+    way, or the trim device's gate within the margin of a rail."""
+    for name, value in (("holding current", hold_current_a), ("trim gate", trim_gate_v), ("supply", vdd)):
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise MeasurementError(f"the pump's {name} reads {value!r}")
+    if abs(hold_current_a) > limit_a:
+        raise MeasurementError(f"the source that holds vctrl carries {hold_current_a * 1e6:.1f} uA, more than "
+                               f"{limit_a * 1e6:g} uA, so the pump is not at lock")
+    if not margin_v <= trim_gate_v <= vdd - margin_v:
+        raise MeasurementError(f"the replica amplifier's integrator sits at {trim_gate_v:.3f} V, within "
+                               f"{margin_v} V of a rail of {vdd} V, so the pump is not at lock")

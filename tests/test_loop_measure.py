@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sim.loop_measure import (comparator_threshold, dead_zone, pulse_factors, pump_gain, settled_reading,
+from sim.loop_measure import (comparator_threshold, dead_zone, pulse_factors, pump_at_lock, pump_gain,
+                              settled_reading,
                               start_time, step_capacitance, vctrl_for_frequency, with_params)
 from sim.measure import MeasurementError
 
@@ -352,3 +353,27 @@ def test_bad_pulse_points_fail(change):
         offsets, charges = offsets[3:5], charges[3:5]
     with pytest.raises(MeasurementError):
         pulse_factors(offsets, charges)
+
+
+# Pump at lock
+def test_pump_at_lock_passes_a_balanced_pump():
+    pump_at_lock(1e-6, 0.9, 1.8)
+    pump_at_lock(-4.9e-6, 0.11, 1.8)
+
+
+@pytest.mark.parametrize("current", [173e-6, -173e-6, 10e-6, -5.1e-6])
+def test_pump_at_lock_refuses_a_holding_current(current):
+    with pytest.raises(MeasurementError, match="holds vctrl"):
+        pump_at_lock(current, 0.9, 1.8)
+
+
+@pytest.mark.parametrize("gate", [1.747, 0.05, 1.71, -0.2])
+def test_pump_at_lock_refuses_an_integrator_at_a_rail(gate):
+    with pytest.raises(MeasurementError, match="integrator"):
+        pump_at_lock(0.0, gate, 1.8)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 0.9, 1.8), (0.0, None, 1.8), (0.0, 0.9, "1.8")])
+def test_pump_at_lock_refuses_a_missing_reading(values):
+    with pytest.raises(MeasurementError, match="reads"):
+        pump_at_lock(*values)
