@@ -323,22 +323,87 @@ def oscillator_noise(fits, phases, table, offsets_hz):
     return result
 
 
+def sensed_pump(netlist=None):
+    """The pump's subcircuit as cp_sensed, with each dump switch's drain on a port of its own.
+
+    The pump comes from the cell netlist that a bench runs with, or from build/netlist.
+    """
+    path = ROOT / "build/netlist/cp.spice"
+    if netlist is not None:
+        includes = re.findall(r'^\.include "([^"]*/cp\.spice)"', Path(netlist).read_text(), flags=re.M)
+        if len(includes) != 1:
+            raise RuntimeError(f"{netlist} includes no single cp.spice")
+        path = Path(includes[0])
+    text = path.read_text()
+    match = re.search(r"^\.subckt cp ([^\n]*)\n(.*?)^\.ends", text, flags=re.M | re.S)
+    if not match:
+        raise RuntimeError(f"{path} holds no subcircuit cp")
+    body = match.group(2)
+    for device, drain in (("XMupdump", "dump_up"), ("XMdndump", "dump_dn")):
+        body, count = re.subn(rf"^({device}) dump ", rf"\g<1> {drain} ", body, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"{path}: no single {device} with its drain on dump")
+    return f".subckt cp_sensed {match.group(1).strip()} dump dump_up dump_dn\n{body}.ends\n"
+
+
+def switched_pump(between, pulse, duty):
+    """Current PSD (A^2/Hz) into vctrl by group, from the device PSDs of the two outputs of the
+    state between pulses: vctrl's own source, and the current that the sources put into the
+    dump node, which flows into vctrl during the reset pulse.
+
+    The filter and the varactors' channels run all the time. The pump runs 1 - duty of the
+    period between pulses and duty into vctrl: its thermal noise is sampled by its share and
+    folds, and its flicker passes as its mean. vctrl is held, so the filter and the varactors
+    put nothing into the dump node.
+    """
+    if not 0 < duty < 1:
+        raise MeasurementError(f"pump duty {duty!r} is not between 0 and 1")
+    groups = {}
+    for devices, share, switched_only in ((between, 1 - duty, False), (pulse, duty, True)):
+        for path, record in devices.items():
+            if path == "rin":
+                continue
+            group = group_of(path, LOOP_GROUPS)
+            if group == "other":
+                raise MeasurementError(f"pump noise device {path} in no group")
+            if group in ("resistor", "varactor_channels"):
+                if switched_only:
+                    continue
+                psd = record["total"]
+            else:
+                psd = share * (record["total"] - record["flicker"]) + share ** 2 * record["flicker"]
+            groups[group] = groups.get(group, 0) + psd
+    return groups
+
+
 def loop_noise(bench, values, duty, prefix="jitter"):
-    """Current PSD (A^2/Hz) into vctrl by group at its frequencies, the pump's share scaled by its on-time."""
+    """Current PSD (A^2/Hz) into vctrl by group at lock, and the varactor biases' voltage PSD.
+
+    The run holds vctrl at the lock point with the sources steered to the dump node, where the
+    replica loop balances them, as between the detector's reset pulses.
+    """
     curve = band_curve(parameter_set.from_dict({k: v for k, v in values.items() if k != "failures"}),
                        values["band"])
     lock = curve.lock_point(values["divide"] * REFERENCE_HZ)
     text = with_params((BENCHES / "pump_noise.sp").read_text(), {"vc": f"{lock:.6g}"})
-    text = text.split("\n.control\n")[0] + f"""
+    circuit, marker, _ = text.partition("\n* sensed pump\n")
+    if not marker:
+        raise RuntimeError("pump_noise.sp has no sensed pump marker")
+    text = circuit + "\n" + sensed_pump(bench.netlist) + f"""
 .control
 set num_threads=1
 op
 let hold_current = i(vhold)
 echo pump_hold_current_a = $&hold_current
 echo pump_trim_gate_v = $&v(xcp.trim_gate)
+echo pump_dump_v = $&v(dump)
 noise v(isense) vin {OFFSET_SWEEP} 1
 setplot noise1
-write pump.raw
+write between.raw
+destroy all
+noise v(inet) vin {OFFSET_SWEEP} 1
+setplot noise1
+write pulse.raw
 destroy all
 noise v(vbmean) vin {OFFSET_SWEEP} 1
 setplot noise1
@@ -351,30 +416,20 @@ echo pump_noise_points = $&noise_points
     figures, _ = bench.run(f"{prefix}/pump", text)
     hold, gate = figures.get("pump_hold_current_a"), figures.get("pump_trim_gate_v")
     bench.progress(f"pump noise point: holding source {hold if hold is None else f'{hold * 1e6:.2f} uA'}, "
-                   f"trim gate {gate if gate is None else f'{gate:.3f} V'}")
+                   f"trim gate {gate if gate is None else f'{gate:.3f} V'}, lock point {lock:.4f} V")
     pump_at_lock(hold, gate, bench.vdd)
-    vectors = pn.read_raw(bench.folder / prefix / "pump" / "pump.raw")
-    frequency = vectors["frequency"]
+    folder = bench.folder / prefix / "pump"
+    tables = {name: pn.read_raw(folder / f"{name}.raw") for name in ("between", "pulse", "varactor_bias")}
+    frequency = tables["between"]["frequency"]
     if figures.get("pump_noise_points") != frequency.size:
         raise MeasurementError(f"the pump noise run gave {figures.get('pump_noise_points')} points at its end, "
                                f"and its first table {frequency.size}")
-    devices = device_noise(vectors, frequency.size)
-    bias = pn.read_raw(bench.folder / prefix / "pump" / "varactor_bias.raw")
-    if not np.array_equal(bias["frequency"], frequency):
-        raise MeasurementError("the varactor bias noise run has other frequencies")
-    groups = {"varactor_bias": np.asarray(bias["onoise_spectrum"]) ** 2}
-    for path, record in devices.items():
-        group = group_of(path, LOOP_GROUPS)
-        if path == "rin":
-            continue
-        if group == "other":
-            raise MeasurementError(f"pump noise device {path} in no group")
-        if group in ("resistor", "varactor_channels"):
-            psd = record["total"]
-        else:
-            # Thermal noise is sampled by the on-time and folds, flicker passes as its mean
-            psd = duty * (record["total"] - record["flicker"]) + duty ** 2 * record["flicker"]
-        groups[group] = groups.get(group, 0) + psd
+    for name in ("pulse", "varactor_bias"):
+        if not np.array_equal(tables[name]["frequency"], frequency):
+            raise MeasurementError(f"the {name} noise run has other frequencies")
+    groups = switched_pump(device_noise(tables["between"], frequency.size),
+                           device_noise(tables["pulse"], frequency.size), duty)
+    groups["varactor_bias"] = np.asarray(tables["varactor_bias"]["onoise_spectrum"]) ** 2
     return frequency, groups, lock
 
 

@@ -414,10 +414,10 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
      - ``blocks``, model
    * - jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz)
      - at most 1.5, stretch 1.2, tt only
-     - 1.035
+     - 0.967
      - 
      - 
-     - ``blocks``, estimate from the ISF and .noise (schematic) fed to the model
+     - ``blocks``, estimate from the ISF and .noise (schematic) fed to the model, with the pump at lock; the detector has no term, and the reference buffer and the dividers are planned floors
    * - lock_typical, lock_corners (ps)
      - at most 100
      - 9.4

@@ -269,8 +269,8 @@ Every case of this review is listed, with what is fixed and what is not. A case 
    * - D27
      - The pump's noise is taken with both switches on a held vctrl: 173 uA flows into the holding source at tt, the replica amplifier's output sits at the rail and the dump node floats. With the dump node and the amplifier held at their values between pulses, the pump term rises from 0.397 to 1.34 ps.
      - Serious
-     - Not fixed yet. The pump's noise must be taken in the two states of a locked cycle, at operating points from a lock transient with the replica loop closed.
-     - The jitter estimate of the ``blocks`` bench at tt still uses ``benches/pump_noise.sp`` as the case describes. No test yet.
+     - The pump's noise is taken between pulses with the replica loop closed; the current into the dump node stands for the pulse. A holding current over 5 uA or an integrator at a rail stops the estimate.
+     - Row jitter (``blocks``, tt); ``tests/test_loop_measure.py``, ``tests/test_phase_noise.py``.
    * - D28
      - At ss, -40 C, 1.71 V with high passives the upper window comparator's pfet_01v8_lvt pair has 0.48 V of room under vhi (1.226 V) and never decides, so the band is never re-centred upwards.
      - Serious

@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from sim.loop_measure import (comparator_threshold, dead_zone, pulse_factors, pump_at_lock, pump_gain,
-                              settled_reading,
-                              start_time, step_capacitance, vctrl_for_frequency, with_params)
+                              settled_reading, start_time, step_capacitance, vctrl_for_frequency, with_params)
 from sim.measure import MeasurementError
 
 

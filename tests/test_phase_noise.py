@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.jitter import OSCILLATOR_GROUPS, device_noise, device_path, group_of
+from benches.jitter import OSCILLATOR_GROUPS, device_noise, device_path, group_of, sensed_pump, switched_pump
 from sim import phase_noise as pn
 from sim.measure import MeasurementError
 
@@ -222,3 +222,64 @@ def test_oscillator_groups():
     assert group_of("xvco.xcore.xrg1", OSCILLATOR_GROUPS) == "pmos_pair"
     assert group_of("xbias.xmns", OSCILLATOR_GROUPS) == "bias"
     assert group_of("xvco.xcoil.rseries", OSCILLATOR_GROUPS) == "coil"
+
+
+# Pump noise at lock
+def record(total, flicker=0.0):
+    return {"total": np.array([total]), "flicker": np.array([flicker])}
+
+
+def test_switched_pump_weights_each_state_by_its_share():
+    print("duty 0.1: between pulses the pump's thermal by 0.9, flicker by 0.81; in the pulse 0.1 and 0.01")
+    between = {"xcp.xmsrc": record(2.0, 0.5), "xfilter.xr1": record(3.0), "rin": record(7.0)}
+    pulse = {"xcp.xmsrc": record(10.0, 4.0), "xfilter.xr1": record(1.0), "xbias.xrs1": record(1.0, 1.0)}
+    groups = switched_pump(between, pulse, 0.1)
+    assert groups["pump"][0] == pytest.approx(0.9 * 1.5 + 0.81 * 0.5 + 0.1 * 6.0 + 0.01 * 4.0)
+    assert groups["resistor"][0] == pytest.approx(3.0)
+    assert groups["pump_bias"][0] == pytest.approx(0.01)
+    assert "other" not in groups
+
+    # The two outputs swapped give another pump figure
+    swapped = switched_pump(pulse, between, 0.1)
+    assert swapped["pump"][0] == pytest.approx(0.9 * 6.0 + 0.81 * 4.0 + 0.1 * 1.5 + 0.01 * 0.5)
+
+
+@pytest.mark.parametrize("duty", [0.0, 1.0, float("nan"), -0.1])
+def test_switched_pump_refuses_a_duty_outside_the_period(duty):
+    with pytest.raises(MeasurementError, match="duty"):
+        switched_pump({}, {}, duty)
+
+
+def test_switched_pump_refuses_a_device_in_no_group():
+    with pytest.raises(MeasurementError, match="no group"):
+        switched_pump({"xstray.r1": record(1.0)}, {}, 0.1)
+
+
+PUMP = """.subckt cp up upb dn dnb ibias preset vmid en vctrl vdd vss
+*.PININFO up:I
+XMupdump dump up net3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32
+XMdndump dump dnb net4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6
+XMprep vctrl net8 dump vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8
+.ends
+"""
+
+
+def test_sensed_pump_brings_out_each_dump_switch(tmp_path):
+    (tmp_path / "cp.spice").write_text(PUMP)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'* cells\n.include "{tmp_path / "loop_filter.spice"}"\n.include "{tmp_path / "cp.spice"}"\n')
+    text = sensed_pump(netlist)
+    assert text.startswith(".subckt cp_sensed up upb dn dnb ibias preset vmid en vctrl vdd vss dump dump_up dump_dn\n")
+    assert "\nXMupdump dump_up up net3 " in text and "\nXMdndump dump_dn dnb net4 " in text
+    assert "\nXMprep vctrl net8 dump vdd " in text and text.endswith(".ends\n")
+
+
+def test_sensed_pump_refuses_a_pump_it_cannot_sense(tmp_path):
+    (tmp_path / "cp.spice").write_text(PUMP.replace("XMdndump dump", "XMdndump other"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'.include "{tmp_path / "cp.spice"}"\n')
+    with pytest.raises(RuntimeError, match="XMdndump"):
+        sensed_pump(netlist)
+    netlist.write_text(f'.include "{tmp_path / "bias.spice"}"\n')
+    with pytest.raises(RuntimeError, match="no single cp.spice"):
+        sensed_pump(netlist)

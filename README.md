@@ -203,7 +203,7 @@ The table gives the figures of the CI run on a clean clone of commit 64e0b18 (`.
 | model_agreement (%, the gain fit) | at most 20 | 16.4 | 18.8 | 10.7 | `loop`, transistor run with the extracted divider against the model with the pump's long-pulse factors, the trace difference 7.4, 9.6 and 4.9 % beside it | met |
 | power (mW) | at most 36 at tt | 9.29 | | | `loop`, transistor run with the extracted divider (8.74 and 11.03 at ss and ff) | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 1.035 | | | `blocks`, estimate from the ISF and .noise (schematic) fed to the loop model | met |
+| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 0.967 | | | `blocks`, estimate from the ISF and .noise (schematic) fed to the loop model, pump at lock, `signoff sim` on the design of this commit; the detector has no term and the reference buffer and dividers are floors | met, with the detector and dividers pending |
 | logic_bench (failed cases of 87) | 0 | 1 over tt, ss and ff (beyond_bank at ff) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending after three attempts |
 | flow_setup (ns) | at least 0 | 0.327 | | | `flow`, routed layout, worse of slow and fast with 5 % derate | met |
 | flow_hold (ns) | at least 0 | 0.112 | | | `flow`, routed layout, worse of slow and fast with 5 % derate | met |
@@ -338,9 +338,9 @@ Twelve points of the last unkicked cycle are then frozen. The tank nodes are hel
 
 The frozen points miss the varactors' capacitance moving with their gate bias. The mean noise of the six varactor gates on the bias block is therefore added as frequency noise through the counted gain of vb1 to vb3 moved together, -164 MHz/V at tt against 187 MHz/V for vctrl near vmid (`gain_844_mhz_per_v` of the same run).
 
-The pump's noise comes from `.noise` of `cp`, `bias`, `loop_filter` and `vctrl_sense` with vctrl held at the lock point and up and down both on. In lock both are on for the detector's reset pulse, 386 ps of each 8 ns at tt (`benches/cells/pfd_reset.sp` in the same run). The estimate assumes that the pump's thermal noise folds, so that it scales with that on-time fraction, and that its flicker noise passes as its mean, so that it scales with the fraction's square. The filter and sense resistors are not scaled. The reference buffer and the dividers are not simulated, and their planned floors are used: -150 dBc/Hz for the reference at 125 MHz, -155 dBc/Hz for the divide-by-16 at fb and -150 dBc/Hz for the divide-by-two at 2 GHz. Each source reaches the output through the open loop of `model.analysis.open_loop` with the run's parameters and the band's gain at the lock point. The oscillator and the divide-by-two pass through 1/(1+G), and the reference, the divide-by-16 and the pump through N G/(1+G). The output carries the oscillator's phase noise less 6 dB, and the jitter is integrated from 10 kHz to 30 MHz.
+The pump's noise comes from `.noise` of `cp`, `bias`, `loop_filter` and `vctrl_sense` at lock's operating point between the detector's reset pulses (`benches/pump_noise.sp`): vctrl is held at the lock point, and up and down are both low, so the sources run into the dump node, where the replica loop holds it at vctrl and balances up against down. The estimate stops when the source that holds vctrl carries more than 5 uA or the integrator that sets the trim device sits within 0.1 V of a rail; at tt they read 0.00 uA and 0.564 V, at the lock point of 0.789 V. The current that the sources put into the dump node, sensed at each dump switch, is what they put into vctrl during the reset pulse, when the gates still hold their values, so within the replica loop's bandwidth the difference of up and down that the loop cancels does not reach vctrl. The current into vctrl's own source gives the rest of the period. In lock both switches are on for the detector's reset pulse, 386 ps of each 8 ns at tt (`benches/cells/pfd_reset.sp` in the same run), and each state is weighted by its share: the pump's thermal noise folds, so that it scales with the share, and its flicker noise passes as its mean, so that it scales with the share's square. The filter and sense resistors run all the time and are not scaled. The detector has no term, and the reference buffer and the dividers are not simulated: their planned floors stand in, -150 dBc/Hz for the reference at 125 MHz, -155 dBc/Hz for the divide-by-16 at fb and -150 dBc/Hz for the divide-by-two at 2 GHz (`signoff/pending`, jitter-detector-dividers). Each source reaches the output through the open loop of `model.analysis.open_loop` with the run's parameters and the band's gain at the lock point. The oscillator and the divide-by-two pass through 1/(1+G), and the reference, the divide-by-16 and the pump through N G/(1+G). The output carries the oscillator's phase noise less 6 dB, and the jitter is integrated from 10 kHz to 30 MHz.
 
-The table gives the jitter by source from the `blocks` bench at tt in the CI run of 64e0b18. The CI run of 78a9457 and the release run of 1bfc214 gave every source to the same three digits and a total of 1.034 ps. Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
+The table gives the jitter by source from `signoff sim signoff/boctide.toml blocks --corner tt` on the design of this commit (schematic with the extracted divider). Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
 
 | Source | Jitter (ps rms) |
 |---|---|
@@ -349,16 +349,17 @@ The table gives the jitter by source from the `blocks` bench at tt in the CI run
 | of it, the bias block through `ibias_vco` and the tail mirror | 0.416 |
 | of it, the tail, its mirror and the mirror gate filter | 0.159 |
 | of it, the cross-coupled NMOS pair, the PMOS pair and the coil | 0.032, 0.025, 0.026 |
-| pump with its bias, on for 386 ps a cycle | 0.397 |
+| pump with its bias, at lock, into vctrl for 386 ps a cycle | 0.145 |
 | filter and sense resistors | 0.057 |
 | reference buffer, planned floor | 0.133 |
 | dividers, planned floors | 0.077 |
-| total | 1.035 |
+| detector | no term |
+| total | 0.967 |
 
 | Figure, tt | Value |
 |---|---|
 | free-running oscillator, L at 1 MHz at 4.02 GHz | -90.0 dBc/Hz |
-| locked output, L at 1 MHz at 2 GHz | -104.1 dBc/Hz |
+| locked output, L at 1 MHz at 2 GHz | -104.4 dBc/Hz |
 | ISF fit residual | 2.4 fs rms |
 | q_max of one tank node | 938 fC |
 
