@@ -99,8 +99,8 @@ Standby can be requested in every state. In standby the oscillator and pump are 
 | Corner | Standby (uW) | Powered down (uW) | Bias block (uW) |
 |---|---|---|---|
 | tt | 1018 | 60 | 958 |
-| ss | 800 | 60 | 740 |
-| ff | 1311 | 74 | 1237 |
+| ss | 801 | 60 | 741 |
+| ff | 1310 | 74 | 1236 |
 
 Both CML-to-CMOS buffers power down with `en` low whether or not their input runs. With the input running, the latched enable switches the buffer off 1.07 to 1.31 ns after `en` falls. When the input has stopped, a timer switches it off after 4.1 to 6.8 ns. From 25 to 35 ns after `en` falls, a buffer draws 0.02 to 0.33 uA with its input stopped and 0.13 to 0.90 uA with it running, and no output pulse is shorter than a quarter period (`benches/cells/cml2cmos_standby.sp`, tt, ss and ff, schematic).
 
@@ -169,7 +169,7 @@ The figures are read as follows:
 
 The deck checks fb every 8 reference cycles from 30 cycles after the release and stops once 20 periods in a row are within 90 ppm, or 2 us after the release. In the run below, every corner stopped on that check, 1.14 to 1.46 us after the release.
 
-The table gives the figures of one `make wake` on commit 98a1e21 (schematic with the extracted divider, and model where marked). The release after the wake gave the detector a first phase error of -2.16, -2.19 and -2.55 ns (fb early) at tt, ss and ff, and every corner relocked with the held codes and no search. The standby power agrees with `make standby` (1018, 800 and 1311 uW), which holds vctrl with a source.
+The table gives the figures of one `make wake` on commit 98a1e21 (schematic with the extracted divider, and model where marked). The release after the wake gave the detector a first phase error of -2.16, -2.19 and -2.55 ns (fb early) at tt, ss and ff, and every corner relocked with the held codes and no search. The standby power agrees with `make standby` (1018, 801 and 1310 uW), which holds vctrl with a source.
 
 | Corner | Band, code | Standby (uW) | Wake to lock, transistors (us) | Release to lock, transistors (us) | phase_high low from the wake, transistors (us) | Release to lock, model from the same start (us) | Relock row at 125 MHz, model, then counted from the oscillator's start (us) | CPU, transistor run / whole run (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -394,7 +394,7 @@ Every bench prints its CPU time, and every ngspice run its CPU time on the bench
 | `flow` | 35 | 506 | |
 | `div2` (`signoff/div2.toml`) | 30 a run | 22 s of analysis for the spec check | |
 
-The CI run of 64e0b18 took 2354 s of wall time (39.2 minutes) and 254.7 CPU-minutes: the build and tests, 1790 s for the specification's rows, 445 s for the planted faults and under a minute for `signoff/div2.toml`. `blocks` and `loop` set the wall time, and beside the other benches they ran about 2.3 times slower than alone (`signoff sim` at tt of the same design, both together on a quiet host: `blocks` 12.8 minutes and 1548 CPU-seconds, `loop` 9.5 minutes and 714). The CPU time stays over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. A later CI run, of a design with a changed bias block that has not landed, met a host at load 24 on 8 cores: the runs took up to 3.5 times their CPU time in wall time, `blocks` at tt took 46 of its then 55 minutes and `loop` ran out of its then 30 at every corner. The limits of `blocks` and `loop` are now 80 and 45 minutes, which keeps their CPU time of the run above under 43 and 41 % of their limits. `phase` still uses more than a third of its 4 minutes. The CI run of dc9f0c5, with these limits and the same design, printed every figure of the table above unchanged and took 2743 s and 297.5 CPU-minutes on a host at load 14 to 25, with `blocks` at 2153 to 2402 and `loop` at 1241 to 1357 CPU-seconds. The last CI run on record before the runs side by side, on a design without the upper comparator and on a loaded host, took 4064 s and 322 CPU-minutes.
+The CI run of 64e0b18 took 2354 s of wall time (39.2 minutes) and 254.7 CPU-minutes: the build and tests, 1790 s for the specification's rows, 445 s for the planted faults and under a minute for `signoff/div2.toml`. `blocks` and `loop` set the wall time, and beside the other benches they ran about 2.3 times slower than alone (`signoff sim` at tt of the same design, both together on a quiet host: `blocks` 12.8 minutes and 1548 CPU-seconds, `loop` 9.5 minutes and 714). The CPU time stays over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. A later CI run, of a design with a changed bias block that has not landed, met a host at load 24 on 8 cores: the runs took up to 3.5 times their CPU time in wall time, `blocks` at tt took 46 of its then 55 minutes and `loop` ran out of its then 30 at every corner. The limits of `blocks` and `loop` are now 80 minutes each, which keeps their CPU time alone on a quiet host (1548 and 714 CPU-seconds) under a third of their limits. `phase` still uses more than a third of its 4 minutes. The CI run of dc9f0c5, with these limits and the same design, printed every figure of the table above unchanged and took 2743 s and 297.5 CPU-minutes on a host at load 14 to 25, with `blocks` at 2153 to 2402 and `loop` at 1241 to 1357 CPU-seconds. The last CI run on record before the runs side by side, on a design without the upper comparator and on a loaded host, took 4064 s and 322 CPU-minutes. The CI run of ad6b4de met a host at load 13 to 21: its specification phase took 3645 s, `blocks` took 3982 to 4389 CPU-seconds a corner and `loop` about 2010, and `loop` at ff ran out of its then 45 minutes, so lock_corners and model_agreement gave no value at ff while every other row passed. `loop` has had 80 minutes since.
 
 ### Planted faults
 
