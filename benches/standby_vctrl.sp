@@ -3,8 +3,8 @@ Level of vctrl after a long standby
 .include spice/vco.spice
 .include spice/pll_analog.spice
 
-* Nothing drives vctrl in standby, so after a long one it sits where the leakage of the
-* pump, the varactors and the filters leaves it: the DC point of the standby state.
+* After a long standby vctrl sits at the DC point of the standby state, where the pump's
+* keeper and the leakage of the pump, the varactors and the filters leave it.
 .param band=13 trim=4 tref=8n
 
 vdd vdd 0 {vdd}

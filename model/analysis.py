@@ -225,9 +225,9 @@ def relock_cases(parameters, references_hz=RELOCK_REFERENCES_HZ, phase_errors_s=
                  run_s=RELOCK_RUN_S, progress=None):
     """Relock from the wake write across the temperature range, both ways, at each reference and phase error.
 
-    The bias block stays on in standby, so the wake waits for the oscillator's start alone. Nothing
-    holds vctrl in standby: after a short one it is at the lock point held on C1, after a long one
-    at the level that the leakage leaves it at 125 C.
+    The bias block stays on in standby, so the wake waits for the oscillator's start alone. In
+    standby the pump's keeper takes vctrl from the lock point held on C1 towards vmid, so a short
+    standby leaves it at the lock point and a long one at the DC point of the standby state at 125 C.
     """
     standby_measured(parameters, ("drift_hz", "standby_vctrl_v"))
     bounded = all(getattr(parameters, name) is not None for name in parameter_set.PHASE_BOUNDS)
