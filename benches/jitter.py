@@ -396,7 +396,6 @@ op
 let hold_current = i(vhold)
 echo pump_hold_current_a = $&hold_current
 echo pump_trim_gate_v = $&v(xcp.trim_gate)
-echo pump_dump_v = $&v(dump)
 noise v(isense) vin {OFFSET_SWEEP} 1
 setplot noise1
 write between.raw
