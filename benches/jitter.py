@@ -15,11 +15,15 @@ import numpy as np
 from model import parameters as parameter_set
 from model.analysis import open_loop
 from model.loop import band_curve
+from sim import edge_noise as en
 from sim import measure, ngspice
 from sim import phase_noise as pn
 from sim.bench import Bench
 from sim.loop_measure import pump_at_lock, with_params
 from sim.measure import MeasurementError
+from sim.phase_noise import device_noise
+
+from benches import edge_jitter
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -50,11 +54,6 @@ SLOW_CYCLES = 30.0
 BIAS_POINTS = 12
 OFFSET_SWEEP = "dec 4 1e4 1e8"
 
-# Planned floors of the reference buffer and the dividers, not simulated, SSB at their own output
-REFERENCE_FLOOR_DBC = -150.0
-FEEDBACK_FLOOR_DBC = -155.0
-DIV2_FLOOR_DBC = -150.0
-
 # AC-coupled gates held at their cycle values in the frozen noise runs
 HOLDS = (["xvco.xcore.gp1", "xvco.xcore.gp2", "xamp.gp", "xamp.gn"]
          + [f"xvco.xvar.g{side}{index}" for side in "pn" for index in (1, 2, 3)]
@@ -74,7 +73,6 @@ OSCILLATOR_GROUPS = [
 ]
 LOOP_GROUPS = [("pump", r"^(xcp|xi(up|upb|dn|dnb))(\.|$)"), ("pump_bias", r"^(xbias|xddiv|xddet)(\.|$)"),
                ("resistor", r"^(xfilter|xsense)\."), ("varactor_channels", r"^xvar\.")]
-MOS_PARTS = re.compile(r"\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)$")
 
 
 def coil_inductance():
@@ -91,47 +89,6 @@ def circuit(path, marker, **values):
     if not found:
         raise RuntimeError(f"{path.name} has no marker {marker!r}")
     return body
-
-
-def device_path(name):
-    """Instance path of a noise vector's device, and whether the vector is its flicker part; None for a part."""
-    if name in ("onoise_spectrum", "inoise_spectrum", "frequency"):
-        return None
-    flicker = name.endswith(".1overf") or name.endswith("_1overf")
-    if not flicker and (name.endswith("_thermal") or MOS_PARTS.search(name)):
-        return None
-    base = re.sub(r"[._]1overf$", "", name)
-    match = re.match(r"^onoise[._]([a-z])\.(.+)$", base) or re.match(r"^onoise_(([a-z])\w*)$", base)
-    if not match:
-        raise MeasurementError(f"unknown noise vector {name}")
-    path, kind = (match.group(2), match.group(1)) if "." in base else (match.group(1), match.group(2))
-    if kind == "m":
-        path = re.sub(r"\.m[^.]*$", "", path)
-    elif kind == "r":
-        path = re.sub(r"\.x0\.r(body|head)$", "", path)
-    return path, flicker
-
-
-def device_noise(vectors, points):
-    """PSDs (A^2/Hz) by device, total and flicker, of one noise run; the devices must add up to the total."""
-    if "onoise_spectrum" not in vectors:
-        raise MeasurementError("no onoise_spectrum in the noise run")
-    total = np.asarray(vectors["onoise_spectrum"]) ** 2
-    if total.size != points:
-        raise MeasurementError(f"noise run has {total.size} frequencies, {points} expected")
-    devices = {}
-    for name, values in vectors.items():
-        found = device_path(name)
-        if found is None:
-            continue
-        path, flicker = found
-        entry = devices.setdefault(path, {"total": np.zeros(points), "flicker": np.zeros(points)})
-        entry["flicker" if flicker else "total"] += np.asarray(values) ** 2
-    summed = sum(entry["total"] for entry in devices.values())
-    if not np.allclose(summed, total, rtol=0.02, atol=0):
-        worst = float(np.max(np.abs(summed / total - 1)))
-        raise MeasurementError(f"device noise adds up to the total within {100 * worst:.1f} %, not 2 %")
-    return devices
 
 
 def group_of(path, groups):
@@ -233,6 +190,13 @@ echo kicked_end_s = $&kicked_end_s
         swing = (plain["v(outp)"][last].max() - plain["v(outp)"][last].min()) / 2
         capacitance = 2 / ((2 * math.pi * self.frequency_hz) ** 2 * coil_inductance())
         return capacitance * swing, swing
+
+    def tank_levels(self, plain, plain_edges):
+        """Common mode and single-ended amplitude of the tank over the last whole cycle."""
+        last = (plain["time"] >= plain_edges[-2]) & (plain["time"] <= plain_edges[-1])
+        common = (plain["v(outp)"][last] + plain["v(outn)"][last]) / 2
+        difference = plain["v(outp)"][last] - plain["v(outn)"][last]
+        return float(np.mean(common)), float(difference.max() - difference.min()) / 4
 
     def bias_points(self, plain, plain_edges):
         """Node voltages at evenly spaced phases of the last whole cycle."""
@@ -472,17 +436,25 @@ def estimate(bench, values, trim_band, code):
                    "(ISF and .noise, schematic, fed to the model)")
     oscillator = Oscillator(bench, trim_band, code, vctrl, frequency)
 
-    # The oscillator's runs, the pump's and the varactor bias gain run side by side
+    offsets = np.logspace(math.log10(JITTER_BAND_HZ[0]), math.log10(JITTER_BAND_HZ[1]), 61)
+    lock_point = curve.lock_point(values["divide"] * REFERENCE_HZ)
+
+    # The oscillator's runs, the pump's and the varactor bias gain run side by side; the edge
+    # decks drive the divide-by-two at the tank's common mode and amplitude from the ISF run
     def tank():
         fits, plain, edges = oscillator.isf()
         phases, levels = oscillator.bias_points(plain, edges)
-        return fits, plain, edges, phases, oscillator.noise(levels)
+        vcm, amplitude = oscillator.tank_levels(plain, edges)
+        table, blocks = bench.together(
+            lambda: oscillator.noise(levels),
+            lambda: edge_jitter.block_noise(bench, lock_point, vcm, amplitude, offsets))
+        return fits, plain, edges, phases, table, blocks
 
     def pump():
         duty, width = reset_duty(bench)
         return (width,) + loop_noise(bench, values, duty)
 
-    ((fits, plain, edges, phases, table), (width, pump_frequency, pump_groups, lock),
+    ((fits, plain, edges, phases, table, (edge_variance, edge_slow)), (width, pump_frequency, pump_groups, lock),
      bias_gain) = bench.together(tank, pump, lambda: varactor_bias_gain(bench, trim_band, code, vctrl))
 
     # Measure the ISF of each tank node
@@ -495,7 +467,6 @@ def estimate(bench, values, trim_band, code):
         bench.figure(f"isf_{node}_rms", rms * q_max)
 
     # Freeze twelve points of the cycle and take each device's noise on the tank
-    offsets = np.logspace(math.log10(JITTER_BAND_HZ[0]), math.log10(JITTER_BAND_HZ[1]), 61)
     by_device = oscillator_noise(fits, phases, table, offsets)
     oscillator_groups = {}
     for device, ssb in by_device.items():
@@ -518,13 +489,25 @@ def estimate(bench, values, trim_band, code):
     # Shape each source by the open loop at the lock point's gain
     gain = curve.gain(lock)
     open_gain = open_loop(loop, gain, offsets)
-    floor = {name: np.full(offsets.size, 10 ** (level / 10)) for name, level in
-             (("reference", REFERENCE_FLOOR_DBC), ("feedback", FEEDBACK_FLOOR_DBC), ("div2", DIV2_FLOOR_DBC))}
+
+    # Edge noise of the driven blocks, as phase noise at each block's own output. The
+    # divide-by-16 passes one divide-by-two edge in 16, so that edge's white jitter enters the
+    # feedback at the reference rate, and all its edges reach the output. Its slow part moves
+    # every edge alike, so it reaches the output high-passed, as the oscillator's does.
+    carrier = oscillator.frequency_hz / OUTPUT_DIVIDE
+
+    def edge(group, rate, slow=True):
+        return en.event_phase_noise(edge_variance[group], edge_slow[group] if slow else 0 * offsets, rate, rate)
+
+    reference_ssb = edge("reference_buffer", REFERENCE_HZ)
+    feedback_ssb = edge("feedback", REFERENCE_HZ) + edge("divide_by_2", REFERENCE_HZ, slow=False)
     shaped = pn.output_phase_noise(offsets, open_gain, loop.divide, OUTPUT_DIVIDE, oscillator_ssb=vco_ssb,
-                                   reference_ssb=floor["reference"], feedback_ssb=floor["feedback"],
-                                   output_ssb=floor["div2"])
-    sources = {"vco": shaped["oscillator"], "reference": shaped["reference"],
-               "dividers": shaped["feedback"] + shaped["output"]}
+                                   reference_ssb=reference_ssb, feedback_ssb=feedback_ssb,
+                                   output_ssb=edge("divide_by_2", carrier))
+    detector = pn.output_phase_noise(offsets, open_gain, loop.divide, OUTPUT_DIVIDE,
+                                     reference_ssb=edge("detector", REFERENCE_HZ))["reference"]
+    sources = {"vco": shaped["oscillator"], "reference": shaped["reference"], "detector": detector,
+               "dividers": shaped["feedback"] + shaped["output"], "output_buffer": edge("output_buffer", carrier)}
     high, _ = pn.closed_loop(open_gain)
     vco_parts = {group: ssb * high / OUTPUT_DIVIDE ** 2 for group, ssb in oscillator_groups.items()}
     for group, name in (("pump", "pump"), ("pump_bias", "pump"), ("resistor", "resistor"),
@@ -538,12 +521,11 @@ def estimate(bench, values, trim_band, code):
     total = sum(sources.values())
 
     # Integrate each source from 10 kHz to 30 MHz
-    carrier = oscillator.frequency_hz / OUTPUT_DIVIDE
     jitter = pn.integrated_jitter_s(offsets, total, carrier, *JITTER_BAND_HZ)
     bench.progress("jitter figures are an estimate: ISF from transient kicks and device noise from .noise "
                    "at frozen points (schematic), shaped by the loop model")
     bench.figure("jitter_ps", jitter * 1e12)
-    for name in ("vco", "pump", "resistor", "reference", "dividers"):
+    for name in ("vco", "pump", "resistor", "reference", "detector", "dividers", "output_buffer"):
         bench.figure(f"jitter_{name}_ps", pn.integrated_jitter_s(offsets, sources[name], carrier,
                                                                  *JITTER_BAND_HZ) * 1e12)
     for group, ssb in sorted(vco_parts.items()):

@@ -414,10 +414,10 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
      - ``blocks``, model
    * - jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz)
      - at most 1.5, stretch 1.2, tt only
-     - 0.967
+     - 0.974
      - 
      - 
-     - ``blocks``, estimate from the ISF and .noise (schematic) fed to the model, with the pump at lock; the detector has no term, and the reference buffer and the dividers are planned floors
+     - ``blocks``, estimate from the ISF and .noise (schematic) fed to the model, with the pump at lock and the edge noise of the reference buffer, detector, dividers and buffers injected in transients
    * - lock_typical, lock_corners (ps)
      - at most 100
      - 9.4
@@ -564,7 +564,7 @@ Plots
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt (``blocks`` bench, estimate from the ISF and .noise fed to the loop model).
+   Phase noise by source at tt (``blocks`` bench, estimate from the ISF, .noise and injected edge noise, schematic, fed to the loop model).
 
 .. figure:: layout_div2.png
 
@@ -580,7 +580,7 @@ Coil
    The tank coil is not drawn. The benches model it as a pi network (``spice/coil.spice``): 1.5 nH and 3.12 Ohm in series between outp and outn, and 40 fF with 400 Ohm to vss at each end, which gives a Q of 11 at 4 GHz. Your coil must reach that Q and inductance with its routing, because the bank's reach and the start-up gain were sized for it.
 
 Reference input
-   ``ref`` is a CMOS input. The benches drive it from a 50 Ohm source through two kit inverters (inv_2, inv_4), and the jitter estimate takes the reference buffer as a planned floor of -150 dBc/Hz at 125 MHz, not a simulation. A reference with more phase noise than that adds to the in-band jitter.
+   ``ref`` is a CMOS input. The benches drive it from a 50 Ohm source through two kit inverters (inv_2, inv_4), whose edge noise the jitter estimate includes (43 fs rms an edge at tt, white). The estimate leaves out your source's own phase noise: within the loop bandwidth a reference of L dBc/Hz at 125 MHz gives L + 24 dB at the 2 GHz output.
 
 Output
    ``clk_out`` is gated by ``out_en``, which the logic raises only while lock is held. The benches load it with 20 fF.

@@ -289,8 +289,8 @@ Every case of this review is listed, with what is fixed and what is not. A case 
    * - D31
      - The reference buffer and both dividers are typed-in floors, the detector and the output buffer have no term, and the bias block's two paths are added as if independent.
      - Serious
-     - Not fixed yet.
-     - The jitter estimate of the ``blocks`` bench at tt prints each term and names the typed floors. No test yet.
+     - Fixed in part: the reference buffer, the detector, both dividers and both buffers take their own device noise, injected as edge noise in transients at the product's operating point (``benches/edge_jitter.py``). The bias block's two paths are still added as if independent.
+     - ``tests/test_edge_noise.py``: an RC step against kT/C, the estimators with known shifts, in either order and garbled. The ``blocks`` bench at tt prints each block's edge jitter.
    * - D32
      - At ff, 1.89 V the trim code found at one temperature end leaves the amplitude 10 to 14 % off 0.9 V at the other, and the trim runs only at power-up and in the retrim.
      - Serious

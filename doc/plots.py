@@ -86,7 +86,8 @@ def phase_noise(run, output):
         axes.semilogx(data[:, 0], data[:, index], label=name, **style)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 2 GHz (dBc/Hz)")
-    axes.set_title("Phase noise by source, tt\n(estimate from .noise and the ISF, schematic, loop model)", fontsize=10)
+    axes.set_title("Phase noise by source, tt\n(estimate: .noise, ISF, injected edge noise, schematic, loop model)",
+                   fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=8)
     figure.tight_layout()

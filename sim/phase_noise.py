@@ -1,6 +1,7 @@
 """Oscillator phase noise and loop jitter"""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -52,7 +53,55 @@ def read_raw(path):
     return {name: values[:, index].copy() for index, name in enumerate(names)}
 
 
+# Noise by device
+
+
+MOS_PARTS = re.compile(r"\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)$")
+
+
+def device_path(name):
+    """Instance path of a noise vector's device, and whether the vector is its flicker part; None for a part."""
+    if name in ("onoise_spectrum", "inoise_spectrum", "frequency"):
+        return None
+    flicker = name.endswith(".1overf") or name.endswith("_1overf")
+    if not flicker and (name.endswith("_thermal") or MOS_PARTS.search(name)):
+        return None
+    base = re.sub(r"[._]1overf$", "", name)
+    match = re.match(r"^onoise[._]([a-z])\.(.+)$", base) or re.match(r"^onoise_(([a-z])\w*)$", base)
+    if not match:
+        raise MeasurementError(f"unknown noise vector {name}")
+    path, kind = (match.group(2), match.group(1)) if "." in base else (match.group(1), match.group(2))
+    if kind == "m":
+        path = re.sub(r"\.m[^.]*$", "", path)
+    elif kind == "r":
+        path = re.sub(r"\.x0\.r(body|head)$", "", path)
+    return path, flicker
+
+
+def device_noise(vectors, points):
+    """PSDs (A^2/Hz) by device, total and flicker, of one noise run; the devices must add up to the total."""
+    if "onoise_spectrum" not in vectors:
+        raise MeasurementError("no onoise_spectrum in the noise run")
+    total = np.asarray(vectors["onoise_spectrum"]) ** 2
+    if total.size != points:
+        raise MeasurementError(f"noise run has {total.size} frequencies, {points} expected")
+    devices = {}
+    for name, values in vectors.items():
+        found = device_path(name)
+        if found is None:
+            continue
+        path, flicker = found
+        entry = devices.setdefault(path, {"total": np.zeros(points), "flicker": np.zeros(points)})
+        entry["flicker" if flicker else "total"] += np.asarray(values) ** 2
+    summed = sum(entry["total"] for entry in devices.values())
+    if not np.allclose(summed, total, rtol=0.02, atol=0):
+        worst = float(np.max(np.abs(summed / total - 1)))
+        raise MeasurementError(f"device noise adds up to the total within {100 * worst:.1f} %, not 2 %")
+    return devices
+
+
 # Impulse sensitivity from kicks
+
 
 def kick_shifts(plain_edges, kicked_edges, kick_times, fast_cycles=1.5, slow_cycles=None):
     """Lasting phase shift (rad) and cycle phase (rad) of each kick, from the rising tank crossings of an
@@ -135,6 +184,7 @@ def isf_figures(fit):
 
 # Cyclostationary noise into phase
 
+
 def signed_amplitudes(positive, negative, together):
     """Signed noise amplitudes (sqrt of PSD) of one source on the two tank nodes at each bias point.
 
@@ -181,6 +231,7 @@ def to_dbc(ssb):
 
 
 # Loop shaping
+
 
 def closed_loop(open_loop_gain):
     """(high pass 1/(1+G), low pass G/(1+G))."""

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.jitter import OSCILLATOR_GROUPS, device_noise, device_path, group_of, sensed_pump, switched_pump
+from benches.jitter import OSCILLATOR_GROUPS, group_of, sensed_pump, switched_pump
+from sim.phase_noise import device_noise, device_path
 from sim import phase_noise as pn
 from sim.measure import MeasurementError
 
@@ -283,3 +284,18 @@ def test_sensed_pump_refuses_a_pump_it_cannot_sense(tmp_path):
     netlist.write_text(f'.include "{tmp_path / "bias.spice"}"\n')
     with pytest.raises(RuntimeError, match="no single cp.spice"):
         sensed_pump(netlist)
+
+
+def test_tank_levels_read_common_mode_and_amplitude_a_side():
+    print("tank at 0.53 V common mode, 0.447 V a side at 4 GHz, and the swapped sides")
+    from benches.jitter import Oscillator
+
+    time = np.linspace(0, 2e-9, 8001)
+    wave = 0.447 * np.sin(2 * np.pi * 4e9 * time)
+    oscillator = Oscillator(None, 0, 0, 0.0, 4e9)
+    for sign in (1, -1):
+        plain = {"time": time, "v(outp)": 0.53 + sign * wave, "v(outn)": 0.53 - sign * wave}
+        edges = np.arange(1, 8) / 4e9
+        common, amplitude = oscillator.tank_levels(plain, edges)
+        assert common == pytest.approx(0.53, abs=1e-3)
+        assert amplitude == pytest.approx(0.447, rel=1e-3)

@@ -203,7 +203,7 @@ The table gives the figures of the CI run on a clean clone of commit 64e0b18 (`.
 | model_agreement (%, the gain fit) | at most 20 | 16.4 | 18.8 | 10.7 | `loop`, transistor run with the extracted divider against the model with the pump's long-pulse factors, the trace difference 7.4, 9.6 and 4.9 % beside it | met |
 | power (mW) | at most 36 at tt | 9.29 | | | `loop`, transistor run with the extracted divider (8.74 and 11.03 at ss and ff) | met |
 | logic_reset | 0 | 0 | | | `logic`, Icarus | met |
-| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 0.967 | | | `blocks`, estimate from the ISF and .noise (schematic) fed to the loop model, pump at lock, `signoff sim` on the design of this commit; the detector has no term and the reference buffer and dividers are floors | met, with the detector and dividers pending |
+| jitter, jitter_stretch (ps rms, 10 kHz to 30 MHz at 2 GHz) | at most 1.5, stretch 1.2, at tt only | 0.974 | | | `blocks`, estimate from the ISF and .noise (schematic) fed to the loop model, pump at lock, edge noise of the reference buffer, detector, dividers and buffers injected in transients, `signoff sim` on the design of this commit | met |
 | logic_bench (failed cases of 87) | 0 | 1 over tt, ss and ff (beyond_bank at ff) | | | `logic`, cocotb around the model with `model/corners.json` | missed, pending after three attempts |
 | flow_setup (ns) | at least 0 | 0.327 | | | `flow`, routed layout, worse of slow and fast with 5 % derate | met |
 | flow_hold (ns) | at least 0 | 0.112 | | | `flow`, routed layout, worse of slow and fast with 5 % derate | met |
@@ -330,7 +330,7 @@ The figures come from the schematic (pump bench on transistors, schematic filter
 
 ### Jitter estimate
 
-The `blocks` bench estimates the random jitter where its row stands, in one call after the parameter set (`benches/jitter.py`). It runs the estimate when signoff gives it the typical process, 1.8 V and 27 C, whatever the corner is called, because signoff lets no configuration add a parameter to a corner of the locked file. It added 243 CPU-seconds to the bench at tt in the CI run of 64e0b18, where it ran beside the bench's other runs, and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
+The `blocks` bench estimates the random jitter where its row stands, in one call after the parameter set (`benches/jitter.py`). It runs the estimate when signoff gives it the typical process, 1.8 V and 27 C, whatever the corner is called, because signoff lets no configuration add a parameter to a corner of the locked file. It took 1138 CPU-seconds at tt in `signoff sim signoff/boctide.toml blocks --corner tt` on the design of this commit, 825 of them in the edge runs, and does not run at ss and ff. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate: a model fed with sensitivities and device noise that are simulated on the schematic. The jitter of a noiseless transient is never reported as random jitter.
 
 The oscillator runs at the chosen band and kept trim code with vctrl at vmid, loaded by the divide-by-two, the amplitude detector and 10 fF buffer inputs as in the tuning bench. One transient without kicks and one with 20 kicks of 10 fC on each tank node (trap, 200 steps a cycle, outp and outn in turn, 8 cycles apart) give each kick's lasting shift of the rising tank crossings. The fit of the crossings takes out the amplitude's return (4 cycles) and a slow drift from the coupled gates' bias networks (30 cycles). The shift per charge against the kick's phase, fitted with four harmonics, is each node's ISF over q_max. Kicks of 10 and 20 fC give per-charge shifts within 6.4 % rms of each other.
 
@@ -338,7 +338,9 @@ Twelve points of the last unkicked cycle are then frozen. The tank nodes are hel
 
 The frozen points miss the varactors' capacitance moving with their gate bias. The mean noise of the six varactor gates on the bias block is therefore added as frequency noise through the counted gain of vb1 to vb3 moved together, -164 MHz/V at tt against 187 MHz/V for vctrl near vmid (`gain_844_mhz_per_v` of the same run).
 
-The pump's noise comes from `.noise` of `cp`, `bias`, `loop_filter` and `vctrl_sense` at lock's operating point between the detector's reset pulses (`benches/pump_noise.sp`): vctrl is held at the lock point, and up and down are both low, so the sources run into the dump node, where the replica loop holds it at vctrl and balances up against down. The estimate stops when the source that holds vctrl carries more than 5 uA or the integrator that sets the trim device sits within 0.1 V of a rail; at tt they read 0.00 uA and 0.564 V, at the lock point of 0.789 V. The current that the sources put into the dump node, sensed at each dump switch, is what they put into vctrl during the reset pulse, when the gates still hold their values, so within the replica loop's bandwidth the difference of up and down that the loop cancels does not reach vctrl. The current into vctrl's own source gives the rest of the period. In lock both switches are on for the detector's reset pulse, 386 ps of each 8 ns at tt (`benches/cells/pfd_reset.sp` in the same run), and each state is weighted by its share: the pump's thermal noise folds, so that it scales with the share, and its flicker noise passes as its mean, so that it scales with the share's square. The filter and sense resistors run all the time and are not scaled. The detector has no term, and the reference buffer and the dividers are not simulated: their planned floors stand in, -150 dBc/Hz for the reference at 125 MHz, -155 dBc/Hz for the divide-by-16 at fb and -150 dBc/Hz for the divide-by-two at 2 GHz (`signoff/pending`, jitter-detector-dividers). Each source reaches the output through the open loop of `model.analysis.open_loop` with the run's parameters and the band's gain at the lock point. The oscillator and the divide-by-two pass through 1/(1+G), and the reference, the divide-by-16 and the pump through N G/(1+G). The output carries the oscillator's phase noise less 6 dB, and the jitter is integrated from 10 kHz to 30 MHz.
+The pump's noise comes from `.noise` of `cp`, `bias`, `loop_filter` and `vctrl_sense` at lock's operating point between the detector's reset pulses (`benches/pump_noise.sp`): vctrl is held at the lock point, and up and down are both low, so the sources run into the dump node, where the replica loop holds it at vctrl and balances up against down. The estimate stops when the source that holds vctrl carries more than 5 uA or the integrator that sets the trim device sits within 0.1 V of a rail; at tt they read 0.00 uA and 0.564 V, at the lock point of 0.789 V. The current that the sources put into the dump node, sensed at each dump switch, is what they put into vctrl during the reset pulse, when the gates still hold their values, so within the replica loop's bandwidth the difference of up and down that the loop cancels does not reach vctrl. The current into vctrl's own source gives the rest of the period. In lock both switches are on for the detector's reset pulse, 386 ps of each 8 ns at tt (`benches/cells/pfd_reset.sp` in the same run), and each state is weighted by its share: the pump's thermal noise folds, so that it scales with the share, and its flicker noise passes as its mean, so that it scales with the share's square. The filter and sense resistors run all the time and are not scaled. Each source reaches the output through the open loop of `model.analysis.open_loop` with the run's parameters and the band's gain at the lock point. The oscillator and the divide-by-two pass through 1/(1+G), and the reference buffer, the detector, the feedback buffer with the divide-by-16, and the pump through N G/(1+G). The output carries the oscillator's phase noise less 6 dB, and the jitter is integrated from 10 kHz to 30 MHz.
+
+The reference buffer, the detector, the divide-by-two, both buffers and the divide-by-16 are driven circuits: their noise moves edges and does not pile up as phase. `benches/edge_jitter.py` measures them in three runs of two decks in the same bench run. `benches/edge_reference.sp` takes ref through the loop bench's 50 Ohm source and kit inverters into the detector, which drives the pump; its event is the net on-time of the pump's output switches in each reference period (upb low less dn high), whose noise acts as the reference's. `benches/edge_chain.sp` drives the divide-by-two with a sinusoid at the tank's common mode and amplitude from the ISF run (0.533 V and 0.447 V a side at tt), with both buffers and the divide-by-16 as in the product; its events are the output buffer's rising edges and fb's. The pump's and the divider's bias currents and vmid come from an operating point of the bias block at the lock point in the same run (`benches/edge_bias.sp`). For each deck, a plain transient gives every node of the measured cells at 10 ps steps over a window before the event (-20 to 600 ps about the reference edge, 500 ps before the output edge, 850 ps before fb). With every node held at those levels, one `.noise` run a step reads a weighted sum of the currents into the holding sources, which gives each device's own noise current, white and flicker, as a function of time. Transients then inject these currents on each device's two nodes as PWL sources. The white part, sampled every 10 ps at 10 times its size, goes into one period in each of 60 (reference and detector), 40 (divide-by-two and output buffer) and 20 (fb) per group, with bare periods between. Its mean square edge shift against the bare periods about it, over 100, is the variance of one edge, within about 18 to 32 % (one sigma). The output's next edge, which the same noise still moves, is added. The flicker part goes in as each device's square root PSD at 1 MHz with a random sign per device, in half as many periods, and the group's summed flicker shape carries it to other offsets. The bare periods' spread, the solver's floor, stays in each figure, so each is an upper bound. The buffers' AC-coupled inputs hold their level through the bias resistor, so that resistor's noise moves many edges: each input takes a 100 nA step instead, and the shift and time constant of the buffer's edges against the other buffer's (about 2 ns) give its noise through one pole. White edge jitter sigma at f_e edges a second is L = (2 pi f)^2 sigma^2 / f_e at a clock of frequency f. The feedback sees one divide-by-two edge in 16, so that edge's white jitter enters fb at the reference rate, and all edges reach the output; the output buffer's noise reaches the output directly. On an RC step of 10 kOhm and 10 fF (`tests/cases/edge_rc.sp`) the same code gives 128 fs against sqrt(kT/C) over the slope, 129 fs.
 
 The table gives the jitter by source from `signoff sim signoff/boctide.toml blocks --corner tt` on the design of this commit (schematic with the extracted divider). Sources add in power. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
 
@@ -351,10 +353,21 @@ The table gives the jitter by source from `signoff sim signoff/boctide.toml bloc
 | of it, the cross-coupled NMOS pair, the PMOS pair and the coil | 0.032, 0.025, 0.026 |
 | pump with its bias, at lock, into vctrl for 386 ps a cycle | 0.145 |
 | filter and sense resistors | 0.057 |
-| reference buffer, planned floor | 0.133 |
-| dividers, planned floors | 0.077 |
-| detector | no term |
-| total | 0.967 |
+| reference buffer, two kit inverters | 0.018 |
+| detector | 0.062 |
+| dividers: the divide-by-two, and the feedback buffer with the divide-by-16 | 0.177 |
+| output buffer | 0.057 |
+| total | 0.974 |
+
+| Block, tt (edge runs of the same bench run) | White jitter an edge (fs rms) | Flicker at 1 MHz (fs^2/Hz) | Edge rate | CPU (s) |
+|---|---|---|---|---|
+| reference buffer | 43.0 | 3.0e-5 | 125 MHz | 156, with the detector |
+| detector, net on-time of the pump's output switches | 155.4 | 3.2e-4 | 125 MHz | |
+| divide-by-two | 331.2 | 8.4e-4 | 2 GHz | 216, with the output buffer |
+| output buffer | 103.3 | 3.4e-4 | 2 GHz | |
+| feedback buffer and divide-by-16, at fb | 264.4 | 1.3e-3 | 125 MHz | 380 |
+
+The four steps on the buffers' inputs took 72 CPU-seconds and give time constants of 1.4 to 1.9 ns; their resistors add 0.4e-6 to 5.1e-6 fs^2/Hz at 1 MHz.
 
 | Figure, tt | Value |
 |---|---|
@@ -394,7 +407,7 @@ Every bench prints its CPU time, and every ngspice run its CPU time on the bench
 | `flow` | 35 | 506 | |
 | `div2` (`signoff/div2.toml`) | 30 a run | 22 s of analysis for the spec check | |
 
-The CI run of 64e0b18 took 2354 s of wall time (39.2 minutes) and 254.7 CPU-minutes: the build and tests, 1790 s for the specification's rows, 445 s for the planted faults and under a minute for `signoff/div2.toml`. `blocks` and `loop` set the wall time, and beside the other benches they ran about 2.3 times slower than alone (`signoff sim` at tt of the same design, both together on a quiet host: `blocks` 12.8 minutes and 1548 CPU-seconds, `loop` 9.5 minutes and 714). The CPU time stays over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. A later CI run, of a design with a changed bias block that has not landed, met a host at load 24 on 8 cores: the runs took up to 3.5 times their CPU time in wall time, `blocks` at tt took 46 of its then 55 minutes and `loop` ran out of its then 30 at every corner. The limits of `blocks` and `loop` are now 80 minutes each, which keeps their CPU time alone on a quiet host (1548 and 714 CPU-seconds) under a third of their limits. `phase` still uses more than a third of its 4 minutes. The CI run of dc9f0c5, with these limits and the same design, printed every figure of the table above unchanged and took 2743 s and 297.5 CPU-minutes on a host at load 14 to 25, with `blocks` at 2153 to 2402 and `loop` at 1241 to 1357 CPU-seconds. The last CI run on record before the runs side by side, on a design without the upper comparator and on a loaded host, took 4064 s and 322 CPU-minutes. The CI run of ad6b4de met a host at load 13 to 21: its specification phase took 3645 s, `blocks` took 3982 to 4389 CPU-seconds a corner and `loop` about 2010, and `loop` at ff ran out of its then 45 minutes, so lock_corners and model_agreement gave no value at ff while every other row passed. `loop` has had 80 minutes since. The CI run of 2740861, with that limit and the same design, passed in 3454 s and 371.8 CPU-minutes on a host at load 10 to 24: specification phase 2604 s, planted faults 665 s (3 of 3 caught), `blocks` 2775 to 2988 and `loop` 1401 to 1567 CPU-seconds a corner, every figure as in the run of ad6b4de.
+The CI run of 64e0b18 took 2354 s of wall time (39.2 minutes) and 254.7 CPU-minutes: the build and tests, 1790 s for the specification's rows, 445 s for the planted faults and under a minute for `signoff/div2.toml`. `blocks` and `loop` set the wall time, and beside the other benches they ran about 2.3 times slower than alone (`signoff sim` at tt of the same design, both together on a quiet host: `blocks` 12.8 minutes and 1548 CPU-seconds, `loop` 9.5 minutes and 714). The CPU time stays over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. A later CI run, of a design with a changed bias block that has not landed, met a host at load 24 on 8 cores: the runs took up to 3.5 times their CPU time in wall time, `blocks` at tt took 46 of its then 55 minutes and `loop` ran out of its then 30 at every corner. The limit of `loop` is now 80 minutes and that of `blocks` 160, since the jitter estimate's edge runs added 825 CPU-seconds at tt, which keeps their CPU time (`loop` 714 alone on a quiet host, `blocks` 3070 at tt in `signoff sim` beside another run of the estimate) under a third of their limits. `phase` still uses more than a third of its 4 minutes. The CI run of dc9f0c5, with these limits and the same design, printed every figure of the table above unchanged and took 2743 s and 297.5 CPU-minutes on a host at load 14 to 25, with `blocks` at 2153 to 2402 and `loop` at 1241 to 1357 CPU-seconds. The last CI run on record before the runs side by side, on a design without the upper comparator and on a loaded host, took 4064 s and 322 CPU-minutes. The CI run of ad6b4de met a host at load 13 to 21: its specification phase took 3645 s, `blocks` took 3982 to 4389 CPU-seconds a corner and `loop` about 2010, and `loop` at ff ran out of its then 45 minutes, so lock_corners and model_agreement gave no value at ff while every other row passed. `loop` has had 80 minutes since. The CI run of 2740861, with that limit and the same design, passed in 3454 s and 371.8 CPU-minutes on a host at load 10 to 24: specification phase 2604 s, planted faults 665 s (3 of 3 caught), `blocks` 2775 to 2988 and `loop` 1401 to 1567 CPU-seconds a corner, every figure as in the run of ad6b4de.
 
 ### Planted faults
 
