@@ -3,7 +3,7 @@ Boctide datasheet
 
 Boctide is a 4 GHz integer-N clock generator for a system on chip in SKY130. It multiplies a 120 to 125 MHz reference by 32. A complementary LC oscillator runs at 3.84 to 4.00 GHz, and a DC-coupled source-coupled-latch divide-by-two gives you a 1.92 to 2.00 GHz output clock. The same divide-by-two clocks a TSPC divide-by-16 that closes the loop through a tri-state phase-frequency detector, a current-steering charge pump and a passive second-order filter. Logic clocked at half the reference trims the oscillator's amplitude, searches the band, claims and drops lock, gates the output clock and handles standby.
 
-The divide-by-two takes the tank's common mode directly, without coupling capacitors. Its input bias rests on a prediction of that common mode from a DC sweep of the oscillator's active core, taken as the zero-order Fourier term over the tank's sinusoid (the reference on LC VCO common mode, Sect. II.C and III).
+The divide-by-two takes the tank's common mode directly, without coupling capacitors. Its input bias rests on a prediction of that common mode from a DC sweep of the oscillator's active core, taken as the zero-order Fourier term over the tank's sinusoid (the reference on LC VCO common mode, Sect. II.C and III). Because the tank's common mode and the tail node see only capacitance at 4 GHz, the prediction holds both at their cycle averages. The memory-less form reads up to 32 mV high.
 
 Block diagram
 -------------
@@ -363,7 +363,7 @@ The table gives every row at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high)
      - 6.74
      - 5.87
      - 6.88
-     - ``blocks``, schematic with the extracted divider
+     - ``blocks``, schematic with the extracted divider, held prediction
    * - div2_toggle
      - 1.99 to 2.01
      - 2.000
