@@ -54,6 +54,21 @@ TOLERANCES = ".option reltol=1e-4 trtol=1"
 NOISE_SWEEP = "dec 1 1e4 1e8"
 
 
+def transient(name, stop_s, step_s, saved):
+    """Control section of one transient to stop_s that writes name.raw and prints name_end_s."""
+    return f"""
+.control
+set num_threads=1
+save {saved}
+tran 1p {stop_s:.6g} 0 {step_s:.4g}
+write {name}.raw {saved}
+let {name}_end_s = time[length(time) - 1]
+echo {name}_end_s = $&{name}_end_s
+.endc
+.end
+"""
+
+
 def half_rail(vectors):
     return float(vectors["v(vdd)"][0]) / 2
 
@@ -215,18 +230,7 @@ class EdgeRun:
         block = self.block
         stop = block.drive_s + (block.settle_periods + 1) * block.period_s
         saved = self.saved(self.held_nodes())
-        text = self.circuit + f"""
-{TOLERANCES}
-.control
-set num_threads=1
-save {saved}
-tran 1p {stop:.6g} 0 {block.period_s / 40:.4g}
-write plain.raw {saved}
-let plain_end_s = time[length(time) - 1]
-echo plain_end_s = $&plain_end_s
-.endc
-.end
-"""
+        text = "\n".join([self.circuit, TOLERANCES, transient("plain", stop, block.period_s / 40, saved)])
         figures, _ = self.bench.run(f"{self.prefix}/plain", text)
         measure.reached(figures, "plain_end_s", stop)
         vectors = pn.read_raw(self.folder / "plain" / "plain.raw")
@@ -362,17 +366,7 @@ echo plain_end_s = $&plain_end_s
                 lines.append(f"inoise{index} {pair[0]} {pair[1]} pwl({' '.join(points[pair])})")
         stop = block.drive_s + len(periods) * block.period_s
         saved = self.saved()
-        lines.append(f"""
-.control
-set num_threads=1
-save {saved}
-tran 1p {stop:.6g} 0 {block.period_s / 40:.4g}
-write injected.raw {saved}
-let injected_end_s = time[length(time) - 1]
-echo injected_end_s = $&injected_end_s
-.endc
-.end
-""")
+        lines.append(transient("injected", stop, block.period_s / 40, saved))
         return "\n".join(lines), stop
 
     def injected(self, periods, index):
@@ -450,17 +444,7 @@ def bias_node_gains(bench, circuit, prefix):
     for index, ((node, _, _), start) in enumerate(zip(BIAS_NODES, starts)):
         lines.append(f"istep{index} 0 {node} pwl(0 0 {start:.6e} 0 {start + 10e-12:.6e} {STEP_CURRENT_A:g})")
     saved = "v(vdd) v(clk_out) v(fbclk)"
-    lines.append(f"""
-.control
-set num_threads=1
-save {saved}
-tran 1p {stop:.6g} 0 12.5p
-write step.raw {saved}
-let step_end_s = time[length(time) - 1]
-echo step_end_s = $&step_end_s
-.endc
-.end
-""")
+    lines.append(transient("step", stop, 12.5e-12, saved))
     figures, _ = bench.run(f"{prefix}/bias_nodes", "\n".join(lines))
     measure.reached(figures, "step_end_s", stop)
     vectors = pn.read_raw(bench.folder / prefix / "bias_nodes" / "step.raw")

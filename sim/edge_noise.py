@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from sim import netlist_compare
 from sim.measure import MeasurementError
 
 # Kit primitives end the flattening; capacitors and diodes carry no noise here
@@ -24,18 +25,7 @@ class Device:
 
 def logical_lines(text):
     """Netlist lines with continuations joined, comments and blank lines dropped, lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasurementError("a netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return [line.lower() for line in lines]
+    return [line.lower() for line in netlist_compare.logical_lines(text)]
 
 
 def read_subckts(texts):
@@ -158,6 +148,17 @@ def white_samples(psd, step_s, rng):
     return rng.standard_normal(psd.shape) * np.sqrt(psd / (2 * step_s))
 
 
+def labelled(values, labels):
+    """Values of periods and their labels as arrays, checked to match and to be finite."""
+    values = np.asarray(values, dtype=float)
+    labels = np.asarray(labels, dtype=object)
+    if values.shape != labels.shape:
+        raise MeasurementError(f"{values.size} values for {labels.size} period labels")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a period's value is not finite")
+    return values, labels
+
+
 def bare_shifts(events, labels, stride=1):
     """Shift of each period from the bare periods about it, and the floor.
 
@@ -168,12 +169,7 @@ def bare_shifts(events, labels, stride=1):
     that a slow drift of the run cancels. The floor is the rms shift of the bare periods, which a noisy
     period's shift also carries.
     """
-    events = np.asarray(events, dtype=float)
-    labels = np.asarray(labels, dtype=object)
-    if events.shape != labels.shape:
-        raise MeasurementError(f"{events.size} events for {labels.size} period labels")
-    if not np.all(np.isfinite(events)):
-        raise MeasurementError("an event value is not finite")
+    events, labels = labelled(events, labels)
     every = np.nonzero(labels == "")[0]
     if stride < 1 or any(np.count_nonzero(every % stride == phase) < 3 for phase in range(stride)):
         raise MeasurementError(f"the run needs at least three bare periods in each of {stride} phases")
@@ -203,12 +199,7 @@ def injected_variance(shifts, labels, amplitude, floor, floor_factor=2.0):
     variance, so each is an upper bound. A group's rms must stand floor_factor times above the
     floor; 0 accepts any. Returns the variances and each group's count of noisy periods.
     """
-    shifts = np.asarray(shifts, dtype=float)
-    labels = np.asarray(labels, dtype=object)
-    if shifts.shape != labels.shape:
-        raise MeasurementError(f"{shifts.size} shifts for {labels.size} period labels")
-    if not np.all(np.isfinite(shifts)):
-        raise MeasurementError("a shift is not finite")
+    shifts, labels = labelled(shifts, labels)
     if amplitude <= 0:
         raise MeasurementError("the noise amplitude must be positive")
     variances, counts = {}, {}
