@@ -407,7 +407,7 @@ Every bench prints its CPU time, and every ngspice run its CPU time on the bench
 | `flow` | 35 | 506 | |
 | `div2` (`signoff/div2.toml`) | 30 a run | 22 s of analysis for the spec check | |
 
-The CI run of 64e0b18 took 2354 s of wall time (39.2 minutes) and 254.7 CPU-minutes: the build and tests, 1790 s for the specification's rows, 445 s for the planted faults and under a minute for `signoff/div2.toml`. `blocks` and `loop` set the wall time, and beside the other benches they ran about 2.3 times slower than alone (`signoff sim` at tt of the same design, both together on a quiet host: `blocks` 12.8 minutes and 1548 CPU-seconds, `loop` 9.5 minutes and 714). The CPU time stays over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. A later CI run, of a design with a changed bias block that has not landed, met a host at load 24 on 8 cores: the runs took up to 3.5 times their CPU time in wall time, `blocks` at tt took 46 of its then 55 minutes and `loop` ran out of its then 30 at every corner. The limit of `loop` is now 80 minutes and that of `blocks` 180, since the jitter estimate's edge runs added about 800 CPU-seconds at tt, which keeps their CPU time (`loop` 714 alone on a quiet host, `blocks` 3541 at tt in the CI run of ab52cf8) under a third of their limits. `phase` still uses more than a third of its 4 minutes. The CI run of dc9f0c5, with these limits and the same design, printed every figure of the table above unchanged and took 2743 s and 297.5 CPU-minutes on a host at load 14 to 25, with `blocks` at 2153 to 2402 and `loop` at 1241 to 1357 CPU-seconds. The last CI run on record before the runs side by side, on a design without the upper comparator and on a loaded host, took 4064 s and 322 CPU-minutes. The CI run of ad6b4de met a host at load 13 to 21: its specification phase took 3645 s, `blocks` took 3982 to 4389 CPU-seconds a corner and `loop` about 2010, and `loop` at ff ran out of its then 45 minutes, so lock_corners and model_agreement gave no value at ff while every other row passed. `loop` has had 80 minutes since. The CI run of 2740861, with that limit and the same design, passed in 3454 s and 371.8 CPU-minutes on a host at load 10 to 24: specification phase 2604 s, planted faults 665 s (3 of 3 caught), `blocks` 2775 to 2988 and `loop` 1401 to 1567 CPU-seconds a corner, every figure as in the run of ad6b4de. The CI run of ab52cf8, which adds the edge runs to the jitter estimate, passed in 3397 s and 368.3 CPU-minutes on a host at load 4 to 21: specification phase 2497 s, planted faults 741 s (3 of 3 caught), `blocks` 3541, 2368 and 2623 CPU-seconds at tt, ss and ff and `loop` 1361 to 1504, every figure as before but jitter, 0.974 ps.
+The CI run of 64e0b18 took 2354 s of wall time (39.2 minutes) and 254.7 CPU-minutes: the build and tests, 1790 s for the specification's rows, 445 s for the planted faults and under a minute for `signoff/div2.toml`. `blocks` and `loop` set the wall time, and beside the other benches they ran about 2.3 times slower than alone (`signoff sim` at tt of the same design, both together on a quiet host: `blocks` 12.8 minutes and 1548 CPU-seconds, `loop` 9.5 minutes and 714). The CPU time stays over the 200 CPU-minutes that a 2-core machine can run within CI's 120 minutes. A later CI run, of a design with a changed bias block that has not landed, met a host at load 24 on 8 cores: the runs took up to 3.5 times their CPU time in wall time, `blocks` at tt took 46 of its then 55 minutes and `loop` ran out of its then 30 at every corner. The limit of `loop` is now 80 minutes and that of `blocks` 220, since the jitter estimate's edge runs added about 800 CPU-seconds at tt, which keeps their CPU time (`loop` 714 alone on a quiet host, `blocks` 3541 and 4320 at tt in the CI runs of ab52cf8 and ad594d3) under a third of their limits. `phase` still uses more than a third of its 4 minutes. The CI run of dc9f0c5, with these limits and the same design, printed every figure of the table above unchanged and took 2743 s and 297.5 CPU-minutes on a host at load 14 to 25, with `blocks` at 2153 to 2402 and `loop` at 1241 to 1357 CPU-seconds. The last CI run on record before the runs side by side, on a design without the upper comparator and on a loaded host, took 4064 s and 322 CPU-minutes. The CI run of ad6b4de met a host at load 13 to 21: its specification phase took 3645 s, `blocks` took 3982 to 4389 CPU-seconds a corner and `loop` about 2010, and `loop` at ff ran out of its then 45 minutes, so lock_corners and model_agreement gave no value at ff while every other row passed. `loop` has had 80 minutes since. The CI run of 2740861, with that limit and the same design, passed in 3454 s and 371.8 CPU-minutes on a host at load 10 to 24: specification phase 2604 s, planted faults 665 s (3 of 3 caught), `blocks` 2775 to 2988 and `loop` 1401 to 1567 CPU-seconds a corner, every figure as in the run of ad6b4de. The CI run of ab52cf8, which adds the edge runs to the jitter estimate, passed in 3397 s and 368.3 CPU-minutes on a host at load 4 to 21: specification phase 2497 s, planted faults 741 s (3 of 3 caught), `blocks` 3541, 2368 and 2623 CPU-seconds at tt, ss and ff and `loop` 1361 to 1504, every figure as before but jitter, 0.974 ps. The CI run of ad594d3, the same design, passed in 3999 s and 442.1 CPU-minutes on a host at load up to 26, with the same figures, `blocks` at 4320, 3015 and 3251 and `loop` at 1709 to 1951 CPU-seconds.
 
 ### Planted faults
 
